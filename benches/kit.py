@@ -1,0 +1,137 @@
+"""Corners, deck headers and ngspice runs shared by the benches and block runs."""
+
+import dataclasses
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "thalweg.limits.toml"
+LEAF_CELLS = ["rx_term", "bias", "ctle", "track_hold", "ref_ladder", "strongarm", "qbuf", "clkbuf"]
+
+# ngspice prints these when a run is worthless, and may still exit with 0
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|is not a valid .* line",
+                   re.IGNORECASE | re.MULTILINE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: tuple
+
+    def param(self, name):
+        return dict(self.params)[name]
+
+
+def corners(limits=LIMITS):
+    table = tomllib.loads(Path(limits).read_text())
+    found = {}
+    for row in table["corner"]:
+        params = tuple(sorted(row.get("params", {}).items()))
+        found[row["name"]] = Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]), params)
+    return found
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SimulationError("PDK_ROOT does not hold asap7")
+    return Path(root)
+
+
+def header(corner):
+    """Model, temperature and corner parameters, as signoff writes them into $SIGNOFF_HEADER."""
+    lines = [f".include {pdk_root()}/asap7/models/ngspice/7nm_{corner.process.upper()}.pm",
+             f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    lines += [f".param {name}={value}" for name, value in corner.params]
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(names=LEAF_CELLS, folder=ROOT / "lane"):
+    return "\n".join(Path(folder, f"{name}.sp").read_text() for name in names) + "\n"
+
+
+@dataclasses.dataclass
+class Context:
+    """Where a bench gets its models and cells: from signoff's environment, or from a named corner."""
+    corner: Corner
+    header: str
+    netlist: str
+    folder: Path
+    from_signoff: bool
+
+    @classmethod
+    def create(cls, corner_name=None, folder=None, cells=LEAF_CELLS, cell_folder=ROOT / "lane"):
+        if corner_name is None and "SIGNOFF_HEADER" in os.environ:
+            corner = corners()[os.environ["SIGNOFF_CORNER"]]
+            header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            return cls(corner, header_text, netlist, Path(os.environ["SIGNOFF_DIR"]), True)
+        corner = corners()[corner_name or "tt"]
+        folder = Path(folder or ROOT / "build" / "runs" / corner.name)
+        return cls(corner, header(corner), cell_netlist(cells, cell_folder), folder, False)
+
+    def deck_head(self, wire_scale=1.0):
+        return self.header + f".param wire_scale={wire_scale}\n" + self.netlist
+
+
+def spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
+    return folder
+
+
+def run(deck, folder, name, timeout_s=3600, expect=()):
+    """Run one deck in batch mode. Returns the log; raises on any error, abort or missing measure."""
+    folder = spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FATAL.search(log):
+        bad = [line for line in log.splitlines() if FATAL.search(line)][:3]
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {bad}; see {folder / name}.log")
+    values = measures(log)
+    missing = [key for key in expect if key.lower() not in values]
+    if missing:
+        raise SimulationError(f"{name}: measures missing or failed: {missing}; see {folder / name}.log")
+    return log
+
+
+def measures(log):
+    """The 'name = number' lines of .meas and print, last value of each; failed measures are left out."""
+    found = {}
+    failed = {match.lower() for match in re.findall(r"(?im)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", log)}
+    failed |= {match.lower() for match in re.findall(r"(?im)^error: measure\s+(\w+)", log)}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", log):
+        found[name.lower()] = float(value)
+    return {name: value for name, value in found.items() if name not in failed}
+
+
+def read_wrdata(path, columns):
+    """wrdata writes (x, y) pairs per vector; returns the shared x and each y."""
+    import numpy
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]

@@ -1,0 +1,114 @@
+"""Measurements of the lane run: digital events for the logic, bit comparison, eye height and energy."""
+
+import numpy
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _clean(*arrays):
+    out = []
+    for array in arrays:
+        array = numpy.asarray(array, dtype=float)
+        if array.size == 0:
+            raise MeasurementError("empty waveform")
+        if not numpy.all(numpy.isfinite(array)):
+            raise MeasurementError("waveform holds NaN or infinity")
+        out.append(array)
+    if len({array.shape for array in out}) > 1:
+        raise MeasurementError("waveforms of unequal length")
+    return out
+
+
+def crossings(time, wave, level, rising):
+    """Times at which wave crosses level upwards (rising) or downwards, linearly interpolated."""
+    time, wave = _clean(time, wave)
+    above = wave > level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def digital_events(time, signals, level):
+    """Lines 'time_ps bits' at every change of the thresholded signals; bit k of the value is signals[k].
+
+    Returns (events, initial) where events is a list of (time_ps, value) in time order.
+    """
+    if not signals:
+        raise MeasurementError("no signals")
+    time = _clean(time)[0]
+    changes = []
+    initial = 0
+    for bit, wave in enumerate(signals):
+        wave = _clean(wave)[0]
+        if wave.shape != time.shape:
+            raise MeasurementError("signal and time of unequal length")
+        initial |= int(wave[0] > level) << bit
+        for rising in (True, False):
+            for moment in crossings(time, wave, level, rising):
+                changes.append((int(round(moment * 1e12)), bit, rising))
+    changes.sort()
+    value, events = initial, []
+    for moment, bit, rising in changes:
+        value = value | (1 << bit) if rising else value & ~(1 << bit)
+        if events and events[-1][0] == moment:
+            events[-1] = (moment, value)
+        else:
+            events.append((moment, value))
+    return events, initial
+
+
+def compare_bits(decisions, sent, max_latency):
+    """Compare decisions with the sent pattern at the one latency that matches best.
+
+    decisions[i] is taken as the decision on sent[i + latency]; every latency from 0 to max_latency
+    is tried and the one with the fewest errors is kept. Returns (errors, bits, latency).
+    """
+    decisions = numpy.asarray(decisions)
+    sent = numpy.asarray(sent)
+    if decisions.size == 0 or sent.size == 0:
+        raise MeasurementError("nothing to compare")
+    if not set(numpy.unique(decisions)) <= {0, 1} or not set(numpy.unique(sent)) <= {0, 1}:
+        raise MeasurementError("decisions and sent bits must be 0 or 1")
+    if decisions.size + max_latency > sent.size:
+        raise MeasurementError("the sent pattern is shorter than the decisions plus the latency searched")
+    errors = [int(numpy.count_nonzero(decisions != sent[latency:latency + decisions.size]))
+              for latency in range(max_latency + 1)]
+    latency = int(numpy.argmin(errors))
+    return errors[latency], int(decisions.size), latency
+
+
+def eye_height(held, bits):
+    """Least gap between ones and zeros that share the previous bit.
+
+    held[i] is the held differential voltage of the sample that carries bits[i]; the first sample
+    has no previous bit and is left out.
+    """
+    held, = _clean(held)
+    bits = numpy.asarray(bits)
+    if bits.shape != held.shape:
+        raise MeasurementError("held samples and bits of unequal length")
+    value, previous, level = bits[1:], bits[:-1], held[1:]
+    gaps = []
+    for before in (0, 1):
+        ones = level[(value == 1) & (previous == before)]
+        zeros = level[(value == 0) & (previous == before)]
+        if ones.size == 0 or zeros.size == 0:
+            raise MeasurementError(f"no samples of both values after a {before}")
+        gaps.append(float(ones.min() - zeros.max()))
+    return min(gaps)
+
+
+def supply_energy(time, current, vdd, start, stop):
+    """Energy drawn from a supply between start and stop; current is positive out of the supply."""
+    time, current = _clean(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start}..{stop} s lies outside the run {time[0]}..{time[-1]} s")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    power = vdd * numpy.interp(grid, time, current)
+    return float(numpy.sum(0.5 * (power[1:] + power[:-1]) * numpy.diff(grid)))

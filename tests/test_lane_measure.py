@@ -1,0 +1,112 @@
+import numpy
+import pytest
+
+from benches import lane_measure
+from benches.lane_measure import MeasurementError
+from benches.prbs import prbs7
+
+
+def test_crossings_of_a_sine():
+    time = numpy.linspace(0, 2e-9, 20001)
+    wave = numpy.sin(2 * numpy.pi * 1e9 * time + 0.3)
+    rising = lane_measure.crossings(time, wave, 0.0, rising=True)
+    falling = lane_measure.crossings(time, wave, 0.0, rising=False)
+    first_rise = (1 - 0.3 / (2 * numpy.pi)) * 1e-9
+    assert rising[0] == pytest.approx(first_rise, abs=0.05e-12)
+    assert falling[0] == pytest.approx(first_rise - 0.5e-9, abs=0.05e-12)
+    assert numpy.diff(rising) == pytest.approx([1e-9], abs=0.05e-12)
+
+
+def test_crossings_reject_garbage():
+    with pytest.raises(MeasurementError):
+        lane_measure.crossings([0, 1, 2], [0, numpy.nan, 1], 0.5, rising=True)
+    with pytest.raises(MeasurementError):
+        lane_measure.crossings([], [], 0.5, rising=True)
+
+
+def test_digital_events_order_bits_and_times():
+    time = numpy.arange(0, 1001) * 1e-12
+    def ramp(start):
+        return numpy.clip((time - start) / 2e-12, 0.0, 1.0)
+
+    first = ramp(100e-12)
+    second = ramp(300e-12) - ramp(600e-12)
+    events, initial = lane_measure.digital_events(time, [first, second], 0.5)
+    assert initial == 0
+    assert events == [(101, 0b01), (301, 0b11), (601, 0b01)]
+
+
+def test_digital_events_reject_unequal_lengths():
+    with pytest.raises(MeasurementError):
+        lane_measure.digital_events(numpy.arange(10), [numpy.zeros(9)], 0.5)
+    with pytest.raises(MeasurementError):
+        lane_measure.digital_events(numpy.arange(10), [], 0.5)
+
+
+def test_compare_finds_latency_and_counts_errors():
+    sent = prbs7(300)
+    decided = list(sent[10:150])
+    assert lane_measure.compare_bits(decided, sent, 100) == (0, 140, 10)
+    for index in (3, 50, 120):
+        decided[index] ^= 1
+    assert lane_measure.compare_bits(decided, sent, 100) == (3, 140, 10)
+
+
+def test_dead_lane_counts_errors():
+    sent = prbs7(300)
+    for stuck in (0, 1):
+        errors, bits, _ = lane_measure.compare_bits([stuck] * 140, sent, 100)
+        assert bits == 140 and errors > 50
+    inverted = [1 - bit for bit in sent[10:150]]
+    assert lane_measure.compare_bits(inverted, sent, 100)[0] > 30
+
+
+def test_compare_rejects_bad_input():
+    sent = prbs7(200)
+    with pytest.raises(MeasurementError):
+        lane_measure.compare_bits([], sent, 10)
+    with pytest.raises(MeasurementError):
+        lane_measure.compare_bits([0, 2, 1], sent, 10)
+    with pytest.raises(MeasurementError):
+        lane_measure.compare_bits(sent[:150], sent, 100)
+
+
+def test_eye_height_by_previous_bit():
+    bits = numpy.array([0, 1, 1, 0, 0, 1, 0, 1, 1, 0])
+    held = numpy.array([-0.1, 0.09, 0.15, -0.02, -0.12, 0.08, -0.03, 0.07, 0.14, -0.04])
+    # after a 0: ones 0.09, 0.08, 0.07 and zeros -0.12 -> 0.19
+    # after a 1: ones 0.15, 0.14 and zeros -0.02, -0.03, -0.04 -> 0.16
+    assert lane_measure.eye_height(held, bits) == pytest.approx(0.16)
+    swapped = held.copy()
+    swapped[[3, 6, 9]] = [-0.08, -0.09, -0.10]
+    swapped[4] = -0.01
+    # after a 0 now: ones 0.07, zeros -0.01 -> 0.08; after a 1: 0.14 - (-0.08) = 0.22
+    assert lane_measure.eye_height(swapped, bits) == pytest.approx(0.08)
+
+
+def test_closed_eye_is_negative_and_missing_groups_fail():
+    bits = numpy.array([0, 1, 0, 1, 1, 0, 0, 1])
+    held = numpy.array([-0.1, 0.05, 0.12, 0.1, 0.1, -0.1, -0.1, 0.1])
+    assert lane_measure.eye_height(held, bits) < 0
+    with pytest.raises(MeasurementError):
+        lane_measure.eye_height(numpy.array([0.1, 0.1, 0.1]), numpy.array([1, 1, 1]))
+    with pytest.raises(MeasurementError):
+        lane_measure.eye_height(held[:-1], bits)
+
+
+def test_supply_energy():
+    time = numpy.linspace(0, 20e-9, 2001)
+    current = numpy.full_like(time, 1e-3)
+    assert lane_measure.supply_energy(time, current, 0.7, 5e-9, 15e-9) == pytest.approx(7e-12, rel=1e-6)
+    ramp = time / 20e-9 * 2e-3
+    # 0.7 V times the mean of a ramp from 0.5 mA to 1.5 mA over 10 ns
+    assert lane_measure.supply_energy(time, ramp, 0.7, 5e-9, 15e-9) == pytest.approx(7e-12, rel=1e-6)
+    assert lane_measure.supply_energy(time, ramp, 0.7, 0, 5e-9) == pytest.approx(0.7 * 0.25e-3 * 5e-9, rel=1e-6)
+
+
+def test_supply_energy_rejects_bad_windows():
+    time = numpy.linspace(0, 20e-9, 101)
+    with pytest.raises(MeasurementError):
+        lane_measure.supply_energy(time, numpy.ones(101), 0.7, 5e-9, 25e-9)
+    with pytest.raises(MeasurementError):
+        lane_measure.supply_energy(time, numpy.full(101, numpy.nan), 0.7, 5e-9, 15e-9)
