@@ -1,0 +1,56 @@
+import numpy
+import pytest
+
+from model import equalizer, presets
+
+
+def test_quantize_thresholds():
+    samples = [-130, -100, -50, -10, 10, 50, 100, 130]
+    assert list(equalizer.quantize(samples)) == [0, 1, 2, 3, 4, 5, 6, 7]
+    assert list(equalizer.levels([0, 3, 4, 7])) == [-7, -1, 1, 7]
+
+
+def test_ffe_tap_positions():
+    # x = -1, 1, 3
+    assert list(equalizer.ffe([3, 4, 5], pre=1, main=2, post=-1)) == [-1, 6, 5]
+    assert list(equalizer.ffe([3, 4, 5], pre=-1, main=2, post=1)) == [-3, -2, 7]
+
+
+def test_dfe_sign_of_the_tap():
+    assert list(equalizer.dfe([5, -1, -1], h1=3)) == [1, 0, 1]
+    assert list(equalizer.dfe([5, -1, -1], h1=-3)) == [1, 1, 1]
+
+
+def test_margins_use_the_true_previous_bit():
+    margin = equalizer.margins([10, -10], h1=4, bits=[1, 0], previous_bits=[0, 1])
+    assert list(margin) == [14, 14]
+    margin = equalizer.margins([10, -10], h1=4, bits=[1, 0], previous_bits=[1, 0])
+    assert list(margin) == [6, 6]
+
+
+def test_eye_center_prefers_a_wide_opening_to_a_spike():
+    phases = numpy.arange(40) * presets.PHASE_STEP
+    scores = numpy.zeros(40)
+    scores[10:30] = 5.0
+    scores[35] = 9.0
+    phase, margin, index = presets.eye_center(phases, scores)
+    assert margin == 5.0
+    assert 14 <= index <= 25
+
+
+def test_best_taps_cancel_a_first_post_cursor():
+    bits = numpy.array([int(b) for b in "0111001011000110100111010100110" * 4])
+    samples = numpy.array([0.0, 0.0, 0.1, 0.04, 0.0])
+    codes = equalizer.quantize(presets.sampled(bits, samples, 2) * 1e3)
+    score, taps = presets.best_taps(codes, bits)
+    assert score > 0
+    assert taps.h1 > 0
+
+
+def test_presets_file_round_trip(tmp_path):
+    path = tmp_path / "presets.svh"
+    presets.write_presets(presets.Taps(-2, 16, -3, 40), "test", path)
+    assert presets.read_presets(path) == presets.Taps(-2, 16, -3, 40)
+    path.write_text("localparam signed [5:0] PRESET_LONG_PRE = 1;\n")
+    with pytest.raises(ValueError):
+        presets.read_presets(path)
