@@ -20,7 +20,6 @@ ROOT = kit.ROOT
 UI = lane_deck.UI
 TX_START = 0.25e-9
 RESET_RELEASE = 2.0e-9
-SETTLED_WORDS = 2          # words after reset that the equalizer pipeline fills
 HOLD_SAMPLE_DELAY = 30e-12  # held value read this long after the switch opens
 RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
 
@@ -129,7 +128,7 @@ def run(arguments):
     signals = [waves[node] for node in lane_deck.clock_nodes()] + [waves[node] for node in lane_deck.comparator_nodes()]
     events, _ = lane_measure.digital_events(time, signals, level)
     words = replay(folder / "lane", events, taps, three_taps=True)
-    decided = [bit for index, word in words[SETTLED_WORDS:-1] for bit in word]
+    decided = [bit for _, word in words for bit in word]
     max_latency = len(bits) - len(decided)
     errors, compared, latency = lane_measure.compare_bits(decided, bits, max_latency)
 
@@ -170,7 +169,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run at this corner outside the sign-off tool")
     parser.add_argument("--folder", type=Path, help="run folder (default build/runs/CORNER)")
-    parser.add_argument("--bits", type=int, default=256)
+    parser.add_argument("--bits", type=int, default=320)
     parser.add_argument("--minutes", type=int, default=40)
     parser.add_argument("--behavioural", action="store_true", help="behavioural cells, for the first closure only")
     arguments = parser.parse_args(argv)
