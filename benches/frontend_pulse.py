@@ -6,7 +6,7 @@ from benches import kit, lane_deck
 from lane import levels
 
 PULSE_START = 1e-9
-TAIL_UI = 24
+TAIL_UI = 16
 
 
 def deck(context, channel, boost):

@@ -79,16 +79,22 @@ def control_levels(boost=1, offset=0, fine=32, coarse_i=0x0F, coarse_q=0x0F, hol
 
 
 def lane_instance(controls):
-    """The lane with its controls tied to ctl_hi (vdd through its own source) or ground."""
+    """The lane with its controls tied to ctl_hi (vdd through its own source) or ground.
+
+    The supply net is not called vdd: on an instance line of 100 or more nodes, ngspice 45 takes a
+    node named like a parameter for that parameter and leaves the lane unpowered.
+    """
     nets = []
     for port in levels.lane_ports():
         if port in controls:
             nets.append("ctl_hi" if controls[port] else "0")
         elif port == "VSS":
             nets.append("0")
+        elif port == "VDD":
+            nets.append("vsupply")
         else:
             nets.append(port.lower() if port.startswith("D") else port)
-    return [f"xlane {levels.wrap(nets)} lane", "Vctl ctl_hi 0 {vdd}", "Vvdd VDD 0 {vdd}"]
+    return [f"xlane {levels.wrap(nets)} lane", "Vctl ctl_hi 0 {vdd}", "Vsupply vsupply 0 {vdd}"]
 
 
 def comparator_nodes():

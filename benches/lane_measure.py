@@ -62,6 +62,23 @@ def digital_events(time, signals, level):
     return events, initial
 
 
+def extend_clocks(events, period_ps, periods, clock_mask):
+    """Repeat the clock bits of the last period for more periods, holding every other bit.
+
+    The logic's pipeline needs clock edges after the analog run ends to hand out its last decisions.
+    """
+    if not events or periods < 1:
+        raise MeasurementError("nothing to extend")
+    end, last = events[-1]
+    pattern = [(moment - end + period_ps, value & clock_mask) for moment, value in events if moment > end - period_ps]
+    held = last & ~clock_mask
+    extended = list(events)
+    for period in range(periods):
+        for offset, clocks in pattern:
+            extended.append((end + period * period_ps + offset, held | clocks))
+    return extended
+
+
 def compare_bits(decisions, sent, max_latency):
     """Compare decisions with the sent pattern at the one latency that matches best.
 

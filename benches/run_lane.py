@@ -21,6 +21,8 @@ UI = lane_deck.UI
 TX_START = 0.25e-9
 RESET_RELEASE = 2.0e-9
 HOLD_SAMPLE_DELAY = 30e-12  # held value read this long after the switch opens
+CAPTURE_DELAY = 250e-12     # the logic captures a slice's comparators on the slice two phases later
+FLUSH_PERIODS = 28          # clock periods replayed after the analog run to empty the logic's pipeline
 RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
 
 
@@ -31,14 +33,14 @@ def log(message):
 def clock_delay(context, folder):
     """Delay from the bench clock's falling edge to slice 0's switch opening, in an idle lane."""
     period = lane_deck.CLOCK_PERIOD
-    falling = 1.0e-9
+    falling = 0.3e-9
     window = falling + period - UI
     lines = [f"* clock path delay, {context.corner.name}", context.deck_head()]
     lines += lane_deck.clock_pair("i", "CKIP", "CKIN", falling)
     lines += lane_deck.clock_pair("q", "CKQP", "CKQN", falling + UI)
     lines += ["Vpadp PADP_src 0 0", "Vpadn PADN_src 0 0", "Cpadp PADP_src PADP 10n", "Cpadn PADN_src PADN 10n"]
     lines += lane_deck.lane_instance(lane_deck.control_levels())
-    lines += [f".tran 1p {falling + 2 * period:.4e}",
+    lines += [f".tran 1p {falling + period + 3 * UI:.4e}",
               f".meas tran clock_delay trig v(CKIP) val={{vdd/2}} fall=1 td={window:.4e} targ v(xlane.xs0.ck) val={{vdd/2}} fall=1 td={window:.4e}",
               f".meas tran slice1_delay trig v(CKIP) val={{vdd/2}} fall=1 td={window:.4e} targ v(xlane.xs1.ck) val={{vdd/2}} fall=1 td={window:.4e}", ".end"]
     log_text = kit.run("\n".join(lines), folder / "clock", "clock", timeout_s=1800, expect=["clock_delay", "slice1_delay"])
@@ -54,7 +56,7 @@ def lane_deck_text(context, bits, clock_falling, controls, channel, stop):
     lines += lane_deck.clock_pair("q", "CKQP", "CKQN", clock_falling + UI)
     lines += lane_deck.lane_instance(controls)
     vectors = lane_deck.clock_nodes() + lane_deck.comparator_nodes() + [node for pair in lane_deck.hold_nodes() for node in pair]
-    probes = [f"v({node})" for node in vectors] + ["i(vvdd)"]
+    probes = [f"v({node})" for node in vectors] + ["i(vsupply)"]
     lines += [f".tran 1p {stop:.4e}", ".save " + " ".join(probes), ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors + ["supply"]
@@ -95,8 +97,11 @@ def replay(folder, events, taps, three_taps):
 
 def run(arguments):
     started = clock.process_time()
-    cells = ROOT / "lane" / ("behavioural" if arguments.behavioural else "")
-    context = kit.Context.create(arguments.corner, arguments.folder, cell_folder=cells)
+    context = kit.Context.create(arguments.corner, arguments.folder, cells=[])
+    if not context.from_signoff:
+        behavioural = set(arguments.behavioural or [])
+        context.netlist = "".join(kit.cell_netlist([cell], ROOT / "lane" / ("behavioural" if cell in behavioural else ""))
+                                  for cell in kit.LEAF_CELLS)
     context.netlist += (ROOT / "lane" / "slice.sp").read_text() + (ROOT / "lane" / "lane.sp").read_text()
     folder = context.folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -118,7 +123,7 @@ def run(arguments):
 
     # Transistor lane
     bits = prbs7(arguments.bits)
-    stop = TX_START + (arguments.bits - 1) * UI + phase
+    stop = TX_START + (arguments.bits - 1) * UI + phase + CAPTURE_DELAY
     deck, names = lane_deck_text(context, bits, falling, lane_deck.control_levels(), "channel_long_ladder", stop)
     kit.run(deck, folder / "lane", "lane", timeout_s=arguments.minutes * 60)
     time, waves = lane_deck.read_table(folder / "lane" / "lane.dat", names)
@@ -127,10 +132,18 @@ def run(arguments):
     # Logic
     signals = [waves[node] for node in lane_deck.clock_nodes()] + [waves[node] for node in lane_deck.comparator_nodes()]
     events, _ = lane_measure.digital_events(time, signals, level)
+    period_ps = int(round(lane_deck.CLOCK_PERIOD * 1e12))
+    events = lane_measure.extend_clocks(events, period_ps, FLUSH_PERIODS, clock_mask=0xF)
     words = replay(folder / "lane", events, taps, three_taps=True)
     decided = [bit for _, word in words for bit in word]
-    max_latency = len(bits) - len(decided)
-    errors, compared, latency = lane_measure.compare_bits(decided, bits, max_latency)
+
+    # The flushed periods decide frozen comparator outputs, so the latency is found on the decisions
+    # before them, and only bits sampled and captured within the analog run are compared.
+    real = decided[:len(decided) - 4 * FLUSH_PERIODS]
+    _, _, latency = lane_measure.compare_bits(real, bits, len(bits) - len(real))
+    last_bit = int(numpy.floor((time[-1] - CAPTURE_DELAY - TX_START - phase) / UI))
+    decided = decided[:last_bit + 1 - latency]
+    errors, compared, latency = lane_measure.compare_bits(decided, bits, len(bits) - len(decided))
 
     # Eye at the comparator inputs over the compared bits
     held, carried = [], []
@@ -153,7 +166,7 @@ def run(arguments):
     summary = {"corner": corner.name, "errors": errors, "bits": compared, "latency_ui": latency, "eye_height_mv": eye_mv,
                "energy_pj_per_bit": energy_pj, "main_cursor_mv": main_cursor_mv, "sample_phase_ps": phase * 1e12,
                "clock_delay_ps": delay * 1e12, "taps": [taps.pre, taps.main, taps.post, taps.h1],
-               "cells": "behavioural" if arguments.behavioural else "schematic",
+               "behavioural_cells": sorted(arguments.behavioural or []),
                "cpu_s": clock.process_time() - started}
     (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
@@ -169,14 +182,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run at this corner outside the sign-off tool")
     parser.add_argument("--folder", type=Path, help="run folder (default build/runs/CORNER)")
-    parser.add_argument("--bits", type=int, default=320)
+    parser.add_argument("--bits", type=int, default=176)
     parser.add_argument("--minutes", type=int, default=40)
-    parser.add_argument("--behavioural", action="store_true", help="behavioural cells, for the first closure only")
+    parser.add_argument("--behavioural", nargs="*", choices=kit.LEAF_CELLS, metavar="CELL",
+                        help="behavioural stand-ins for these cells (all if none is named), while closing the lane only")
     arguments = parser.parse_args(argv)
     if arguments.corner is None and "SIGNOFF_HEADER" not in os.environ:
         arguments.corner = "tt"
     if arguments.folder is None and arguments.corner:
-        arguments.folder = ROOT / "build" / "runs" / (arguments.corner + ("_behavioural" if arguments.behavioural else ""))
+        arguments.folder = ROOT / "build" / "runs" / (arguments.corner + ("_behavioural" if arguments.behavioural is not None else ""))
+    if arguments.behavioural == []:
+        arguments.behavioural = list(kit.LEAF_CELLS)
     try:
         return run(arguments)
     except (kit.SimulationError, lane_measure.MeasurementError, subprocess.CalledProcessError, OSError, ValueError) as error:

@@ -43,6 +43,16 @@ def test_digital_events_reject_unequal_lengths():
         lane_measure.digital_events(numpy.arange(10), [], 0.5)
 
 
+def test_extend_clocks_repeats_the_last_period():
+    events = [(0, 0b0101), (100, 0b0110), (250, 0b1010), (400, 0b1001)]
+    extended = lane_measure.extend_clocks(events, 300, 2, clock_mask=0b0011)
+    assert extended[:4] == events
+    # last period (100, 400]: clocks 10 at +0 (250 -> 150 ps in), 01 at 300 ps in; other bits held at 10xx
+    assert extended[4:] == [(550, 0b1010), (700, 0b1001), (850, 0b1010), (1000, 0b1001)]
+    with pytest.raises(MeasurementError):
+        lane_measure.extend_clocks([], 300, 2, 0b11)
+
+
 def test_compare_finds_latency_and_counts_errors():
     sent = prbs7(300)
     decided = list(sent[10:150])
