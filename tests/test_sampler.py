@@ -1,0 +1,129 @@
+"""Sampler checks: comparator sign, trim direction, reference threshold, T/H clock sense, and the bench helpers."""
+
+import os
+from pathlib import Path
+
+import pytest
+
+from benches import kit
+from benches.blocks import strongarm
+
+RUNS = Path(os.environ.get("SAMPLER_TEST_RUNS", Path(__file__).resolve().parent.parent / "build" / "tests" / "sampler"))
+
+
+@pytest.fixture(scope="module")
+def context():
+    return kit.Context.create("tt", RUNS, cells=["track_hold", "strongarm"])
+
+
+def decisions(context, cases, name):
+    """OUTP after one firing for (code, input_mv, reference_mv) cases, each behind its own T/H."""
+    sample = strongarm.FIRE_PS + 240
+    lines = ["sampler test", context.deck_head(), "Vdd VDD 0 {vdd}"] + strongarm.clocks()
+    for index, (code, input_mv, reference_mv) in enumerate(cases):
+        volts = input_mv / 1000
+        common = strongarm.common_mode(context)
+        lines += strongarm.comparator(index, code, (common + volts / 2, common - volts / 2), reference_mv, common)
+        lines += [f".meas tran out{index} FIND v(OUTP{index}) AT={sample}p"]
+    lines += [f".tran 1p {sample + 10}p"]
+    values = kit.measures(kit.run("\n".join(lines), context.folder, name, 600,
+                                  expect=[f"out{index}" for index in range(len(cases))]))
+    return [values[f"out{index}"] > context.corner.vdd / 2 for index in range(len(cases))]
+
+
+# circuits
+
+def test_comparator_sign_and_trim_direction(context):
+    cases = [("+0", 5.0, 0.0), ("+0", -5.0, 0.0), ("+8", 0.0, 0.0), ("-8", 0.0, 0.0)]
+    positive, negative, raised, lowered = decisions(context, cases, "sign_and_trim")
+    assert positive, "+5 mV must set OUTP"
+    assert not negative, "-5 mV must clear OUTP"
+    assert not raised, "a positive trim code must raise the threshold above 0 mV"
+    assert lowered, "a negative trim code must lower the threshold below 0 mV"
+
+
+def test_reference_sets_threshold(context):
+    cases = [("+0", 108.0, 120.0), ("+0", 132.0, 120.0)]
+    below, above = decisions(context, cases, "reference_threshold")
+    assert not below and above, "REFP-REFN = 120 mV must put the threshold within 10 % of +120 mV"
+
+
+def test_track_hold_clock_sense(context):
+    # input ramps by 100 mV while CK is low, then stays while CK is high
+    common = strongarm.common_mode(context)
+    ramp = "PWL(0 {a} 230p {a} 430p {b})"
+    lines = ["track_hold clock sense", context.deck_head(), "Vdd VDD 0 {vdd}",
+             "Vck CKS 0 PULSE({vdd} 0 200p 20p 20p 230p 500p)", "Rck CKS CK 100",
+             "Vckb CKBS 0 PULSE(0 {vdd} 200p 20p 20p 230p 500p)", "Rckb CKBS CKB 100",
+             "Vsp SP 0 " + ramp.format(a=common - 0.025, b=common + 0.025),
+             "Vsn SN 0 " + ramp.format(a=common + 0.025, b=common - 0.025),
+             "Rsp SP INP 1.5k", "Rsn SN INN 1.5k", "Xth INP INN HP HN CK CKB VDD 0 track_hold",
+             ".meas tran early FIND par('v(HP)-v(HN)') AT=225p", ".meas tran late FIND par('v(HP)-v(HN)') AT=445p",
+             ".meas tran tracked FIND par('v(HP)-v(HN)') AT=690p", ".tran 1p 700p"]
+    values = kit.measures(kit.run("\n".join(lines), context.folder, "track_hold_sense", 300,
+                                  expect=["early", "late", "tracked"]))
+    assert abs(values["late"] - values["early"]) < 0.005, "the hold node moved while CK was low"
+    assert abs(values["tracked"] - 0.05) < 0.005, "the hold node did not follow the input while CK was high"
+
+
+# bench helpers
+
+def test_bisect_finds_known_thresholds():
+    truth = [-37.3, 0.5, 88.8]
+    found = strongarm.bisect(lambda points: [point > value for point, value in zip(points, truth)],
+                             [-100, -100, 50], [100, 100, 150], 16)
+    for value, expected in zip(found, truth):
+        assert abs(value - expected) < 0.01
+
+
+def test_bisect_rejects_swapped_outputs():
+    with pytest.raises(ValueError, match="outside"):
+        strongarm.bisect(lambda points: [point < 3.0 for point in points], [-10], [10], 10)
+
+
+def test_bisect_rejects_threshold_outside_bracket():
+    with pytest.raises(ValueError, match="outside"):
+        strongarm.bisect(lambda points: [point > 40.0 for point in points], [-10], [10], 10)
+
+
+@pytest.mark.parametrize("answers", [[True], [True, 1.0], [None, None], []])
+def test_bisect_rejects_garbled_decisions(answers):
+    with pytest.raises(ValueError):
+        strongarm.bisect(lambda points: answers, [-1, -1], [1, 1], 4)
+
+
+@pytest.mark.parametrize("lows, highs, steps", [([1], [1], 4), ([], [], 4), ([0], [1, 2], 4), ([0], [1], 1)])
+def test_bisect_rejects_bad_brackets(lows, highs, steps):
+    with pytest.raises(ValueError):
+        strongarm.bisect(lambda points: [True] * len(points), lows, highs, steps)
+
+
+def test_code_pins_known_answers():
+    assert strongarm.code_pins("+0") == [1, 0, 0, 0, 0, 0]
+    assert strongarm.code_pins("-0") == [0, 0, 0, 0, 0, 0]
+    assert strongarm.code_pins(17) == [1, 1, 0, 0, 0, 1]
+    assert strongarm.code_pins("-5") == [0, 0, 0, 1, 0, 1]
+    assert strongarm.code_pins(-31) == [0, 1, 1, 1, 1, 1]
+    assert strongarm.code_value("-12") == -12 and strongarm.code_value("+0") == 0
+
+
+@pytest.mark.parametrize("code", ["5", "+x", "", 32, "-40", True, None, 1.5])
+def test_code_pins_rejects_garbled_codes(code):
+    with pytest.raises(ValueError):
+        strongarm.code_pins(code)
+
+
+def test_cell_matches_sizing_template():
+    from sizing.strongarm import Sizes, netlist
+
+    def elements(text):
+        found = {}
+        for line in text.splitlines():
+            body = line.split("$")[0].split()
+            if body and body[0][0] in "NCR":
+                found[body[0]] = body[1:]
+        return found
+
+    cell = elements((kit.ROOT / "lane" / "strongarm.sp").read_text())
+    template = elements(netlist(Sizes()))
+    assert cell == template, "lane/strongarm.sp and the sizing template have drifted apart"
