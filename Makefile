@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP_STAMP := build/.setup
 
-.PHONY: all setup build test lane lane-behavioural presets blocks signoff clean
+.PHONY: all setup build test lane lane-behavioural presets blocks sizing plots signoff clean
 
 all: build
 
@@ -33,12 +33,23 @@ presets: build
 
 blocks: build
 	$(PYTHON) -m benches.blocks.channel_loss
+	$(PYTHON) -m benches.blocks.return_loss --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.ctle --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.ladder --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.strongarm --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.track_hold --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.qbuf --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.clkbuf --corner $(CORNER)
+
+sizing: build
+	$(PYTHON) -m sizing.gmid --corner $(CORNER)
+	$(PYTHON) -m sizing.ctle --corner $(CORNER)
+	$(PYTHON) -m sizing.strongarm
+	$(PYTHON) -m sizing.track_hold
+	$(PYTHON) -m sizing.clock_delay
+
+plots: build
+	$(PYTHON) -m channel.plot
 
 signoff: build
 	signoff run signoff/thalweg.toml -j $$(nproc)

@@ -19,9 +19,10 @@ from model import presets
 ROOT = kit.ROOT
 UI = lane_deck.UI
 TX_START = 0.25e-9
-RESET_RELEASE = 2.0e-9
+RESET_RELEASE = 1.0e-9
 HOLD_SAMPLE_DELAY = 30e-12  # held value read this long after the switch opens
 CAPTURE_DELAY = 250e-12     # the logic captures a slice's comparators on the slice two phases later
+MAX_STEP = 3e-12           # edges still get the steps that the truncation error asks for
 FLUSH_PERIODS = 28          # clock periods replayed after the analog run to empty the logic's pipeline
 RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
 
@@ -40,7 +41,7 @@ def clock_delay(context, folder):
     lines += lane_deck.clock_pair("q", "CKQP", "CKQN", falling + UI)
     lines += ["Vpadp PADP_src 0 0", "Vpadn PADN_src 0 0", "Cpadp PADP_src PADP 10n", "Cpadn PADN_src PADN 10n"]
     lines += lane_deck.lane_instance(lane_deck.control_levels())
-    lines += [f".tran 1p {falling + period + 3 * UI:.4e}",
+    lines += [f".tran 1p {falling + period + 3 * UI:.4e} 0 {MAX_STEP:.0e}",
               f".meas tran clock_delay trig v(CKIP) val={{vdd/2}} fall=1 td={window:.4e} targ v(xlane.xs0.ck) val={{vdd/2}} fall=1 td={window:.4e}",
               f".meas tran slice1_delay trig v(CKIP) val={{vdd/2}} fall=1 td={window:.4e} targ v(xlane.xs1.ck) val={{vdd/2}} fall=1 td={window:.4e}", ".end"]
     log_text = kit.run("\n".join(lines), folder / "clock", "clock", timeout_s=1800, expect=["clock_delay", "slice1_delay"])
@@ -57,7 +58,7 @@ def lane_deck_text(context, bits, clock_falling, controls, channel, stop):
     lines += lane_deck.lane_instance(controls)
     vectors = lane_deck.clock_nodes() + lane_deck.comparator_nodes() + [node for pair in lane_deck.hold_nodes() for node in pair]
     probes = [f"v({node})" for node in vectors] + ["i(vsupply)"]
-    lines += [f".tran 1p {stop:.4e}", ".save " + " ".join(probes), ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.0e}", ".save " + " ".join(probes), ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors + ["supply"]
 
@@ -156,7 +157,9 @@ def run(arguments):
     order = numpy.argsort(carried)
     if len(carried) != compared or len(set(carried)) != compared:
         raise lane_measure.MeasurementError(f"{len(carried)} samples for {compared} compared bits")
-    eye_mv = lane_measure.eye_height(numpy.array(held)[order], numpy.array(bits)[numpy.array(carried)[order]]) * 1e3
+    held_sorted = numpy.array(held)[order]
+    carried_bits = numpy.array(bits)[numpy.array(carried)[order]]
+    eye_mv = lane_measure.eye_height(held_sorted, carried_bits) * 1e3
 
     # Energy over the compared bits
     first = TX_START + latency * UI + phase
@@ -167,7 +170,8 @@ def run(arguments):
                "energy_pj_per_bit": energy_pj, "main_cursor_mv": main_cursor_mv, "sample_phase_ps": phase * 1e12,
                "clock_delay_ps": delay * 1e12, "taps": [taps.pre, taps.main, taps.post, taps.h1],
                "behavioural_cells": sorted(arguments.behavioural or []),
-               "cpu_s": clock.process_time() - started}
+               "cpu_s": clock.process_time() - started,
+               "held_mv": [round(value * 1e3, 2) for value in held_sorted], "held_bits": [int(bit) for bit in carried_bits]}
     (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))
     print(f"errors = {errors}")
@@ -183,7 +187,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run at this corner outside the sign-off tool")
     parser.add_argument("--folder", type=Path, help="run folder (default build/runs/CORNER)")
     parser.add_argument("--bits", type=int, default=176)
-    parser.add_argument("--minutes", type=int, default=40)
+    parser.add_argument("--minutes", type=int, default=55)
     parser.add_argument("--behavioural", nargs="*", choices=kit.LEAF_CELLS, metavar="CELL",
                         help="behavioural stand-ins for these cells (all if none is named), while closing the lane only")
     arguments = parser.parse_args(argv)
