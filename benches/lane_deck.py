@@ -48,14 +48,18 @@ def link(channel):
 
 
 def clock_pair(name, positive, negative, falling, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
-    """Rail-to-rail clock pair through 200 ohm; the positive side's falling edge crosses mid-rail at falling."""
+    """Rail-to-rail clock pair through 200 ohm; the positive side's falling edge crosses mid-rail at falling.
+
+    The negative side is the positive one inverted, not delayed, so the pair is complementary from the
+    operating point on and the buffers never start from equal inputs.
+    """
     delay = (falling - period / 2 - edge / 2) % period
     width = period / 2 - edge
-    lines = []
-    for node, start in ((positive, delay), (negative, (delay + period / 2) % period)):
-        lines += [f"V{name}{node} {node}_src 0 PULSE(0 {{vdd}} {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})",
-                  f"R{name}{node} {node}_src {node} {CLOCK_SOURCE_OHM}"]
-    return lines
+    timing = f"{delay:.4e} {edge:.4e} {edge:.4e} {width:.4e} {period:.4e}"
+    return [f"V{name}{positive} {positive}_src 0 PULSE(0 {{vdd}} {timing})",
+            f"R{name}{positive} {positive}_src {positive} {CLOCK_SOURCE_OHM}",
+            f"V{name}{negative} {negative}_src 0 PULSE({{vdd}} 0 {timing})",
+            f"R{name}{negative} {negative}_src {negative} {CLOCK_SOURCE_OHM}"]
 
 
 def code_bits(value, width):

@@ -1,0 +1,282 @@
+"""Block run of the quadrature buffer against its fine and coarse codes."""
+
+import argparse
+from pathlib import Path
+
+import numpy
+
+from benches import kit
+
+PERIOD = 500e-12
+EDGE = 25e-12
+SOURCE_OHMS = 200
+WARMUP_PERIODS = 2
+FINE_MAX = 63
+COARSE_CELLS = 8
+CENTER_COARSE = 4
+DETECTOR_INPUT_FF = 1.0
+SWITCH_GATE_FF = 1.5
+COMPARATOR_CLOCK_FF = 10.5
+TABLE_CODES = [0, 1, 31, 32, 62, 63]
+
+# the bench clock starts its rise at 100 ps; codes change 60 ps before that, when both tuned nodes are settled
+SOURCE_DELAY = 100e-12
+CODE_CHANGE = 40e-12
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def crossings(time, wave, level, direction):
+    """Times at which wave crosses level going up ("rise") or down ("fall"), linearly interpolated."""
+    time = numpy.asarray(time, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasurementError(f"time and wave must be equal 1-D arrays, got {time.shape} and {wave.shape}")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(wave))):
+        raise MeasurementError("waveform holds NaN or infinity")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if direction not in ("rise", "fall"):
+        raise MeasurementError(f"direction must be rise or fall, not {direction!r}")
+
+    above = wave >= level
+    if direction == "rise":
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_after(edges, start, limit):
+    """The first edge in [start, start + limit); a missing edge is an error, never a default."""
+    edges = numpy.asarray(edges, dtype=float)
+    found = edges[(edges >= start) & (edges < start + limit)]
+    if found.size == 0:
+        raise MeasurementError(f"no edge within {limit * 1e12:.0f} ps after {start * 1e12:.1f} ps")
+    return float(found[0])
+
+
+def fine_bits(code):
+    if not isinstance(code, (int, numpy.integer)) or not 0 <= code <= FINE_MAX:
+        raise ValueError(f"fine code {code!r} outside 0..{FINE_MAX}")
+    return {f"FINE{bit}": (int(code) >> bit) & 1 for bit in range(6)}
+
+
+def coarse_bits(cells):
+    if not isinstance(cells, (int, numpy.integer)) or not 0 <= cells <= COARSE_CELLS:
+        raise ValueError(f"coarse count {cells!r} outside 0..{COARSE_CELLS}")
+    return {f"COARSE{cell}": int(cell < cells) for cell in range(COARSE_CELLS)}
+
+
+def control_sources(settings):
+    """PWL sources that hold each (fine, coarse) setting for one period, switching while the buffer is quiet."""
+    names = [f"FINE{bit}" for bit in range(5, -1, -1)] + [f"COARSE{cell}" for cell in range(7, -1, -1)]
+    levels = []
+    for fine, coarse in settings:
+        bits = fine_bits(fine) | coarse_bits(coarse)
+        levels.append([bits[name] for name in names])
+    lines = []
+    for column, name in enumerate(names):
+        points = [f"0 {{{levels[0][column]}*vdd}}"]
+        for index in range(1, len(settings)):
+            at = (WARMUP_PERIODS + index) * PERIOD + CODE_CHANGE
+            points += [f"{at * 1e12:.1f}p {{{levels[index - 1][column]}*vdd}}",
+                       f"{at * 1e12 + 10:.1f}p {{{levels[index][column]}*vdd}}"]
+        lines.append(f"V{name.lower()} {name.lower()} 0 PWL({' '.join(points)})")
+    return lines, [name.lower() for name in names]
+
+
+def bench(settings):
+    """One buffer from the bench clock, each output loaded with a clkbuf and a detector input.
+
+    The Q buffer is the same cell, so its delay at 63 - F is read from the same sweep."""
+    width = PERIOD / 2 - EDGE
+    lines = ["Vsupply vdd 0 {vdd}", "Vqbuf vdd_q 0 {vdd}", "Vhold hold 0 0",
+             f"Vclkp src_p 0 PULSE(0 {{vdd}} {SOURCE_DELAY * 1e12:.1f}p 25p 25p {width * 1e12:.1f}p 500p)",
+             f"Vclkn src_n 0 PULSE({{vdd}} 0 {SOURCE_DELAY * 1e12:.1f}p 25p 25p {width * 1e12:.1f}p 500p)",
+             f"Rclkp src_p inp {SOURCE_OHMS}", f"Rclkn src_n inn {SOURCE_OHMS}"]
+    sources, pins = control_sources(settings)
+    lines += sources
+    lines.append(f"Xdut inp inn outp outn {' '.join(pins)} vdd_q 0 qbuf")
+    for output in ("outp", "outn"):
+        lines += [f"Xck_{output} {output} hold ck_{output} ckb_{output} cmp_{output} vdd 0 clkbuf",
+                  f"Cdet_{output} {output} 0 {{{DETECTOR_INPUT_FF}f*cap_scale}}",
+                  f"Cth_{output} ck_{output} 0 {{{SWITCH_GATE_FF}f*cap_scale}}",
+                  f"Cthb_{output} ckb_{output} 0 {{{SWITCH_GATE_FF}f*cap_scale}}",
+                  f"Ccmp_{output} cmp_{output} 0 {{{COMPARATOR_CLOCK_FF}f*cap_scale}}"]
+        for net in (output, f"ck_{output}", f"ckb_{output}", f"cmp_{output}"):
+            lines.append(f"Cw_{net} {net} 0 {{0.15f*cap_scale*wire_scale}}")
+    for net in ("inp", "inn") + tuple(pins):
+        lines.append(f"Cw_{net} {net} 0 {{0.15f*cap_scale*wire_scale}}")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(context, settings, folder, name="qbuf_codes", wire_scale=1.0):
+    """One transient through the (fine, coarse) settings; returns the edge delays of each in seconds."""
+    stop = (WARMUP_PERIODS + len(settings)) * PERIOD + 300e-12
+    start = (WARMUP_PERIODS - 1) * PERIOD
+    deck = "\n".join([f"* qbuf code sweep, {context.corner.name}", context.deck_head(wire_scale), bench(settings),
+                      f".tran 1p {stop * 1e12:.0f}p {start * 1e12:.0f}p 1p",
+                      f".meas tran qbuf_current avg i(Vqbuf) from={start * 1e12:.0f}p to={stop * 1e12:.0f}p",
+                      ".control", "run", "wrdata qbuf_waves.txt v(outp) v(outn)", ".endc"])
+    folder = Path(folder)
+    log = kit.run(deck, folder, name, 3600, ["qbuf_current"])
+    time, waves = kit.read_wrdata(folder / "qbuf_waves.txt", 2)
+    return edge_table(time, waves, len(settings), context.corner.vdd), -kit.measures(log)["qbuf_current"]
+
+
+def edge_table(time, waves, entries, vdd):
+    """Rise and fall delay of both outputs for each setting, from the bench source midpoints.
+
+    OUTP rises after the source rise and OUTN after the source fall."""
+    half = vdd / 2
+    edges = {(output, direction): crossings(time, wave, half, direction)
+             for output, wave in zip(("p", "n"), waves) for direction in ("rise", "fall")}
+    table = []
+    for index in range(entries):
+        source_rise = (WARMUP_PERIODS + index) * PERIOD + SOURCE_DELAY + EDGE / 2
+        source_fall = source_rise + PERIOD / 2
+        row = {}
+        for side, (up_at, down_at) in (("p", (source_rise, source_fall)), ("n", (source_fall, source_rise))):
+            row[f"{side}_rise"] = first_after(edges[(side, "rise")], up_at, PERIOD / 2) - up_at
+            row[f"{side}_fall"] = first_after(edges[(side, "fall")], down_at, PERIOD / 2) - down_at
+        table.append(row)
+    return table
+
+
+def fine_settings():
+    """Every fine code at the center coarse setting. A code that switches three or more bits is held for a
+    second period, because a bank node that was off for many periods has drifted and its charge moves the
+    first edge after the switch by up to 0.08 ps at ss_hot."""
+    settings = []
+    for code in range(FINE_MAX + 1):
+        if code and (code ^ (code - 1)).bit_count() >= 3:
+            settings.append((code, CENTER_COARSE))
+        settings.append((code, CENTER_COARSE))
+    return settings
+
+
+def settled(settings, rows):
+    """The last row of each setting, in first-seen order."""
+    found = {}
+    for setting, row in zip(settings, rows):
+        found[setting] = row
+    return list(found.values())
+
+
+def coarse_settings():
+    return [(fine, cells) for cells in range(COARSE_CELLS + 1) for fine in (0, FINE_MAX)]
+
+
+def worst_step(values):
+    steps = numpy.diff(numpy.asarray(values, dtype=float))
+    if steps.size == 0:
+        raise MeasurementError("need at least two codes for a step")
+    return float(numpy.max(numpy.abs(steps))), float(numpy.min(steps))
+
+
+def mismatch_percent(rise_change, fall_change):
+    """Difference of the rise and fall corrections in percent of their mean."""
+    mean = (rise_change + fall_change) / 2
+    if abs(mean) < 1e-15:
+        raise MeasurementError("no correction to compare rise and fall against")
+    return 100 * abs(rise_change - fall_change) / abs(mean)
+
+
+def figures(fine_rows, coarse_rows):
+    """I on (F, n) and Q on (63 - F, 8 - n); the relative skew is I late minus Q late, on OUTP edges."""
+    results = {}
+    for edge in ("rise", "fall"):
+        delay = numpy.array([row[f"p_{edge}"] for row in fine_rows])
+        skew = delay - delay[::-1]
+        largest, least = worst_step(skew)
+        results[f"relative_fine_step_{edge}_ps"] = 1e12 * largest
+        results[f"least_fine_step_{edge}_ps"] = 1e12 * least
+        results[f"fine_range_{edge}_ps"] = 1e12 * (skew[-1] - skew[0])
+
+    coarse = {(fine, cells): row for (fine, cells), row in zip(coarse_settings(), coarse_rows)}
+
+    def skew(fine, cells, edge):
+        return coarse[(fine, cells)][f"p_{edge}"] - coarse[(FINE_MAX - fine, COARSE_CELLS - cells)][f"p_{edge}"]
+
+    ratios = []
+    for cells in range(COARSE_CELLS):
+        span = skew(FINE_MAX, cells, "fall") - skew(0, cells, "fall")
+        for fine in (0, FINE_MAX):
+            ratios.append((skew(fine, cells + 1, "fall") - skew(fine, cells, "fall")) / span)
+    results["coarse_to_fine_ratio"] = max(ratios)
+    results["least_coarse_to_fine_ratio"] = min(ratios)
+
+    center = (skew(0, CENTER_COARSE, "fall") + skew(FINE_MAX, CENTER_COARSE, "fall")) / 2
+    early = skew(0, 0, "fall") - center
+    late = skew(FINE_MAX, COARSE_CELLS, "fall") - center
+    results["range_early_ps"] = 1e12 * early
+    results["range_late_ps"] = 1e12 * late
+    results["total_relative_range_ps"] = 1e12 * min(-early, late)
+
+    results["mismatch_fine_pct"] = mismatch_percent(results["fine_range_rise_ps"], results["fine_range_fall_ps"])
+    total = {edge: skew(FINE_MAX, COARSE_CELLS, edge) - skew(0, 0, edge) for edge in ("rise", "fall")}
+    results["mismatch_total_pct"] = mismatch_percent(total["rise"], total["fall"])
+
+    # OUTP high time, and the I fall to Ib fall spacing, each against half a period
+    results["duty_error_ps"] = 1e12 * max((row["p_fall"] - row["p_rise"] for row in fine_rows), key=abs)
+    results["i_to_ib_error_ps"] = 1e12 * max((row["n_fall"] - row["p_fall"] for row in fine_rows), key=abs)
+    return results
+
+
+BUDGETS = {
+    "relative_fine_step_rise_ps": ("ps", "<= 0.5 at ss_hot"),
+    "least_fine_step_rise_ps": ("ps", "> 0, monotonic"),
+    "fine_range_rise_ps": ("ps", "for reference"),
+    "relative_fine_step_fall_ps": ("ps", "<= 0.5 at ss_hot"),
+    "least_fine_step_fall_ps": ("ps", "> 0, monotonic"),
+    "fine_range_fall_ps": ("ps", "for reference"),
+    "coarse_to_fine_ratio": ("", "<= 0.45"),
+    "least_coarse_to_fine_ratio": ("", "for reference"),
+    "range_early_ps": ("ps", "for reference"),
+    "range_late_ps": ("ps", "for reference"),
+    "total_relative_range_ps": ("ps", ">= 20 each way at ff_cold, 24 planned"),
+    "mismatch_fine_pct": ("%", "<= 5"),
+    "mismatch_total_pct": ("%", "<= 5"),
+    "duty_error_ps": ("ps", "<= 0.5"),
+    "i_to_ib_error_ps": ("ps", "<= 0.5"),
+    "qbuf_power_uw": ("uW", "about 1000 for both qbufs, four clkbufs, T/H and detector at tt"),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    arguments = parser.parse_args()
+    context = kit.Context.create(arguments.corner, arguments.folder, ["qbuf", "clkbuf"])
+    folder = Path(arguments.folder or context.folder) / "qbuf"
+
+    fine = fine_settings()
+    rows, current = simulate(context, fine + coarse_settings(), folder, wire_scale=arguments.wire_scale)
+    fine_rows, coarse_rows = settled(fine, rows[:len(fine)]), rows[len(fine):]
+
+    print(f"corner {context.corner.name}, schematic, wire_scale {arguments.wire_scale:g}, outputs loaded with clkbufs, "
+          f"{SWITCH_GATE_FF} fF switch gates and {COMPARATOR_CLOCK_FF} fF comparator clocks")
+    print("delay from the bench clock midpoint to the output midpoint, ps")
+    print(f"{'fine':>5} {'coarse':>7} {'OUTP rise':>10} {'OUTP fall':>10} {'OUTN rise':>10} {'OUTN fall':>10}")
+    shown = [(code, CENTER_COARSE, fine_rows[code]) for code in TABLE_CODES]
+    shown += [(fine, cells, row) for (fine, cells), row in zip(coarse_settings(), coarse_rows)]
+    for fine, cells, row in shown:
+        print(f"{fine:5d} {cells:7d} " + " ".join(f"{row[key] * 1e12:10.2f}" for key in
+                                                 ("p_rise", "p_fall", "n_rise", "n_fall")))
+
+    results = figures(fine_rows, coarse_rows)
+    results["qbuf_power_uw"] = 1e6 * current * context.corner.vdd
+    for name, value in results.items():
+        unit, budget = BUDGETS[name]
+        print(f"{name} = {value:.4g} {unit}   (budget {budget})")
+
+
+if __name__ == "__main__":
+    main()
