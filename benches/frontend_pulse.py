@@ -13,7 +13,7 @@ def deck(context, channel, boost):
     symbols = [0] * 8 + [1] + [0] * (TAIL_UI + 8)
     start = PULSE_START - 8 * lane_deck.UI
     stop = PULSE_START + TAIL_UI * lane_deck.UI
-    lines = [f"* front-end pulse response, {channel}, boost {boost}", context.deck_head()]
+    lines = [f"* front-end pulse response, {channel}, boost {boost}", context.deck_head(), lane_deck.OPTIONS]
     lines += lane_deck.transmitter(None, start, symbols=symbols)
     lines += lane_deck.link(channel)
     lines += ["Vvdd VDD 0 {vdd}", f"Vboost boost 0 {{{boost}*vdd}}",
@@ -29,7 +29,7 @@ def deck(context, channel, boost):
     wire = "{0.15f*cap_scale*wire_scale}"
     nets = ["PADP", "PADN", "VCM", "NBIAS", "CTP", "CTN"] + levels.TAPS + [f"h{side}{k}" for k in range(4) for side in "pn"]
     lines += [f"Cw_{net} {net} 0 {wire}" for net in nets]
-    lines += [f".tran 1p {stop:.4e}", ".save v(hp0) v(hn0)", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 1p {stop:.4e} 0 4p", ".save v(hp0) v(hn0)", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata pulse.dat v(hp0) v(hn0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

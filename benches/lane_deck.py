@@ -15,6 +15,10 @@ CLOCK_EDGE = 25e-12
 CLOCK_SOURCE_OHM = 200
 BLOCKING_CAP = "10n"
 
+# A 1 Gohm shunt on every node lets the operating point of the whole lane converge at ff_cold, where
+# bank plates and held nodes leak too little for gmin stepping. It draws under a nanoampere a node.
+OPTIONS = ".option rshunt=1e9"
+
 
 def channel_include(channel):
     """channel_long and channel_long_ladder both live in channel/long.sp."""

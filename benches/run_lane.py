@@ -36,7 +36,7 @@ def clock_delay(context, folder):
     period = lane_deck.CLOCK_PERIOD
     falling = 0.3e-9
     window = falling + period - UI
-    lines = [f"* clock path delay, {context.corner.name}", context.deck_head()]
+    lines = [f"* clock path delay, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS]
     lines += lane_deck.clock_pair("i", "CKIP", "CKIN", falling)
     lines += lane_deck.clock_pair("q", "CKQP", "CKQN", falling + UI)
     lines += ["Vpadp PADP_src 0 0", "Vpadn PADN_src 0 0", "Cpadp PADP_src PADP 10n", "Cpadn PADN_src PADN 10n"]
@@ -50,7 +50,7 @@ def clock_delay(context, folder):
 
 
 def lane_deck_text(context, bits, clock_falling, controls, channel, stop):
-    lines = [f"* thalweg-rx lane, PRBS7 through {channel}, {context.corner.name}", context.deck_head()]
+    lines = [f"* thalweg-rx lane, PRBS7 through {channel}, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS]
     lines += lane_deck.transmitter(bits, TX_START)
     lines += lane_deck.link(channel)
     lines += lane_deck.clock_pair("i", "CKIP", "CKIN", clock_falling)
@@ -186,7 +186,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run at this corner outside the sign-off tool")
     parser.add_argument("--folder", type=Path, help="run folder (default build/runs/CORNER)")
-    parser.add_argument("--bits", type=int, default=176)
+    parser.add_argument("--bits", type=int, default=184)
     parser.add_argument("--minutes", type=int, default=55)
     parser.add_argument("--behavioural", nargs="*", choices=kit.LEAF_CELLS, metavar="CELL",
                         help="behavioural stand-ins for these cells (all if none is named), while closing the lane only")

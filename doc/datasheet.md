@@ -88,7 +88,30 @@ seven comparator loads.
 
 ## Clock path
 
-CLOCK_TABLE
+Each quadrature buffer has two tuned nodes in series on each side with identical banks, so every
+edge falls on one tuned node and rises on the other, and rise and fall tune alike. A fine code F
+drives the I buffer with F and the Q buffer with 63 − F. Schematic, from
+`python3 -m benches.blocks.qbuf` (clock buffers loaded by capacitors of 1.5, 1.5 and 10.5 fF) and
+`benches.blocks.clkbuf` (real track-and-hold and seven comparators), worst of the rising and falling
+edges.
+
+| Figure | tt | ss_hot | ff_cold | Budget |
+|---|---|---|---|---|
+| Relative fine step, worst | 0.297 ps | 0.481 ps | 0.190 ps | at most 0.5 ps at ss_hot |
+| Fine range | 16.6 ps | 26.3 ps | 10.8 ps | |
+| Coarse step over fine range, worst | 0.401 | 0.407 | 0.393 | at most 0.45 |
+| Total relative range, each way | 32.9 ps | 51.0 ps | 21.8 ps | at least 20 ps at ff_cold, 24 ps planned |
+| Rise and fall tuning mismatch, fine and total | 1.2, 1.1 % | 1.9, 2.3 % | 0.5, 0.6 % | at most 5 % |
+| I duty error | 0.09 ps | 0.15 ps | 0.11 ps | 0.5 ps with Ib |
+| Power a quadrature buffer | 222 µW | 214 µW | 237 µW | |
+| CKIN to CK fall (clkbuf) | 19.7 ps | 27.7 ps | not run | |
+| CK fall to CKCMP rise | 28.1 ps | 38.1 ps | not run | |
+| CKB rise after CK fall | 1.81 ps | 2.55 ps | not run | |
+| HOLD = 1, CK peak | 13.6 mV | 11.7 mV | not run | |
+
+The mismatch is the difference between the rise and fall corrections over their mean. The ff_cold
+qbuf figures come from the bench before it held multi-bit code changes for a second period. The
+clkbuf run at ff_cold did not reach an operating point with its real loads and is listed as open.
 
 ## Budgets not met
 
@@ -98,6 +121,7 @@ CLOCK_TABLE
 | Comparator trim range ±75 mV at every corner | ±72.1 mV at ff_cold | short by 3 mV; raising the trim capacitors 4 % would reach it with a 3.06 mV step at ss_hot, not run yet |
 | T/H bandwidth well above 4 GHz | 4.28 GHz at ss_hot | marginal; the CTLE's output resistance dominates |
 | Constant-gm bias | mostly supply-referenced | see the front-end section |
+| Total tuning range ±24 ps planned at ff_cold | ±21.8 ps | meets the ±20 ps budget with 1.8 ps to spare |
 
 These are plan budgets, not rows of the specification. Each stays listed in `signoff/pending` as a
 project row until it is met.
