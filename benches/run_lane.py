@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -25,6 +26,12 @@ CAPTURE_DELAY = 250e-12     # the logic captures a slice's comparators on the sl
 MAX_STEP = 3e-12           # edges still get the steps that the truncation error asks for
 FLUSH_PERIODS = 28          # clock periods replayed after the analog run to empty the logic's pipeline
 RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
+
+
+def children_cpu():
+    """CPU seconds of the finished ngspice and Icarus runs of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def log(message):
@@ -170,7 +177,7 @@ def run(arguments):
                "energy_pj_per_bit": energy_pj, "main_cursor_mv": main_cursor_mv, "sample_phase_ps": phase * 1e12,
                "clock_delay_ps": delay * 1e12, "taps": [taps.pre, taps.main, taps.post, taps.h1],
                "behavioural_cells": sorted(arguments.behavioural or []),
-               "cpu_s": clock.process_time() - started,
+               "cpu_s": clock.process_time() - started + children_cpu(),
                "held_mv": [round(value * 1e3, 2) for value in held_sorted], "held_bits": [int(bit) for bit in carried_bits]}
     (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     log(json.dumps(summary))

@@ -25,13 +25,20 @@ inductor. A 6-bit fine bank and eight coarse cells sit in each buffer.
 Figures come from the runs named beside them. "Schematic" means ngspice on the hand-written
 transistor netlists with junction areas and 0.15 fF wire loads, with nominal devices.
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| PRBS7 through the long channel, errors at tt | see below | 0 | schematic, bench `lane` |
-| Bits compared | see below | at least 127 | schematic, bench `lane` |
-| Analog energy, long mode, tt | see below | 1.5 pJ/bit | schematic, bench `lane` |
-| Differential return loss, 10 MHz to 4 GHz | see below | at least 12 dB | schematic, bench `return_loss` |
-| Channel loss at 4 GHz, long and short | 14.0 dB, 6.0 dB | 14 ± 0.5, 6 ± 0.5 dB | schematic (ngspice AC), `benches.blocks.channel_loss` |
+| Figure | tt | ss_hot | ff_cold | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 through the long channel, bit errors | 0 | 0 | 0 | 0 | schematic, bench `lane` |
+| Bits compared after the equalizer | 143 | 143 | 143 | at least 127 | schematic, bench `lane` |
+| Eye height at the comparator inputs | 207 mV | 215 mV | 210 mV | | schematic, bench `lane` |
+| Analog energy, long mode, clock buffers included | 0.317 pJ/bit | 0.279 pJ/bit | 0.376 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
+| Differential return loss, 10 MHz to 4 GHz | 17.66 dB | 15.27 dB | 17.70 dB | at least 12 dB | schematic, bench `return_loss` |
+| Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
+
+The lane and return-loss figures come from the sign-off run in `.ci/run` on a clean clone, with the
+long-mode presets (pre −2, main 16, post 0, DFE 0). A run of 143 bits proves no low error rate, and
+ngspice's devices make no noise in a transient. The estimated BER comes with the link model, which
+is not built yet. The eye at the comparator inputs at tt is plotted in
+[doc/plots/lane_eye_tt.png](doc/plots/lane_eye_tt.png).
 
 Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md).
 
@@ -52,6 +59,10 @@ first lane:
 Each of these stands in `signoff/pending` until the training logic, the quadrature loop and the
 mismatch draw replace it. Training, the link model, the quadrature detector and the logic's flow are
 not built yet.
+
+The lane decks set `.option rshunt=1e9`, a 1 Gohm shunt from every node to ground, because the
+operating point of the whole lane does not converge at ff_cold without it. Each run takes about
+30 CPU-minutes a corner, most of it in the 2,600 transistors of the lane's transient.
 
 ## Running it
 

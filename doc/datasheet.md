@@ -21,7 +21,27 @@ The kit's models show no temperature inversion at 0.665 V, so the slow corner is
 
 ## Lane
 
-LANE_TABLE
+The whole lane on transistors carries PRBS7 through the long channel (without its lossless bulk
+delay) at each corner. The comparator outputs go through the RTL in Icarus, and the equalizer's
+decisions are compared with the sent bits at the one latency that matches. Schematic, from the
+sign-off run in `.ci/run` on a clean clone (bench `lane`), with nominal devices, trim and CTLE offset
+codes at zero, quadrature codes at mid range, no bench I/Q skew, and the long-mode presets that
+`model/presets.py` found at tt (pre −2, main 16, post 0, DFE 0).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Bit errors | 0 | 0 | 0 | 0 |
+| Bits compared | 143 | 143 | 143 | at least 127 |
+| Eye height at the comparator inputs | 207 mV | 215 mV | 210 mV | |
+| Main cursor at the hold node (pulse response) | 142.9 mV | 137.9 mV | 130.8 mV | 100 mV ± 25 % planned |
+| Sampling phase after the pulse's bit start | 642.5 ps | 647.5 ps | 624.5 ps | |
+| Bench clock to slice 0 switch opening | 57.5 ps | 80.5 ps | 42.6 ps | |
+| Analog energy, clock buffers included | 0.317 pJ/bit | 0.279 pJ/bit | 0.376 pJ/bit | 1.5 pJ/bit at tt |
+
+The eye height is the least gap between held ones and zeros that follow the same bit. At 143 bits
+the run proves no low error rate, and the transient has no device noise.
+
+![Held samples at the comparator inputs, tt](plots/lane_eye_tt.png)
 
 ## Channels
 
@@ -117,7 +137,7 @@ clkbuf run at ff_cold did not reach an operating point with its real loads and i
 
 | Budget | Figure | Status |
 |---|---|---|
-| Main cursor at the hold node, long channel, 100 mV ± 25 % | 129 to 134 mV at tt | over; the ADC's ±140 mV range still holds the long channel's main cursor, and the lane closes at tt |
+| Main cursor at the hold node, long channel, 100 mV ± 25 % | 130.8 to 142.9 mV over corners | over; many samples land beyond the +120 mV threshold, yet the lane closes at every corner |
 | Comparator trim range ±75 mV at every corner | ±72.1 mV at ff_cold | short by 3 mV; raising the trim capacitors 4 % would reach it with a 3.06 mV step at ss_hot, not run yet |
 | T/H bandwidth well above 4 GHz | 4.28 GHz at ss_hot | marginal; the CTLE's output resistance dominates |
 | Constant-gm bias | mostly supply-referenced | see the front-end section |
@@ -125,3 +145,11 @@ clkbuf run at ff_cold did not reach an operating point with its real loads and i
 
 These are plan budgets, not rows of the specification. Each stays listed in `signoff/pending` as a
 project row until it is met.
+
+## Simulation cost
+
+The whole `.ci/run` on a clean clone took 34 minutes on 8 cores, of which the specification check
+took 1677 s with the three lane runs side by side. A lane run at one corner is a pulse-response run
+of the front end, an idle run of the clock path and the 23 ns PRBS transient of the whole lane,
+about 30 CPU-minutes together. Each lane run records its CPU seconds, ngspice and Icarus included,
+in `lane_summary.json` in its run folder.
