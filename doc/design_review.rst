@@ -1,10 +1,12 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. Each finding below names a failing case, and the fix that the
-plan now carries. The last column names the run or test that covers the finding in this tree, or
-says that the part it concerns is not built yet.
+The plan went through a review before design work, from the requirements and the plan alone, by
+hand calculation and without simulation. Each finding below names a failing case and the fix that
+the plan now carries. The last column names the run or test that covers the finding in this tree,
+or says that the part it concerns is not built yet. The second table holds the cases of a second
+reading of the plan. Both cases concern the training sequencer, which is not built yet, so neither
+has been simulated.
 
 First review
 ------------

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from benches import kit
+from benches import kit, lane_deck
 from benches.blocks.qbuf import (COMPARATOR_CLOCK_FF, DETECTOR_INPUT_FF, EDGE, PERIOD, SOURCE_DELAY, SOURCE_OHMS,
                                  SWITCH_GATE_FF, MeasurementError, crossings, first_after)
 
@@ -133,7 +133,7 @@ def measure_hold(time, waves, vdd):
 def run_waves(context, folder, real, name="clkbuf"):
     """One run through the HOLD sequence; returns time, the CKIN, CK, CKB and CKCMP waves, and the log."""
     stop = PERIODS * PERIOD
-    deck = "\n".join([f"* clkbuf bench, {context.corner.name}", context.deck_head(), bench(real),
+    deck = "\n".join([f"* clkbuf bench, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS, bench(real),
                       f".tran 1p {stop * 1e12:.0f}p 0 1p",
                       f".meas tran clock_current avg i(Vclock) from={2 * PERIOD * 1e12:.0f}p "
                       f"to={HOLD_FROM * PERIOD * 1e12:.0f}p",

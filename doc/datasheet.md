@@ -124,14 +124,15 @@ edges.
 | Rise and fall tuning mismatch, fine and total | 1.2, 1.1 % | 1.9, 2.3 % | 0.5, 0.6 % | at most 5 % |
 | I duty error | 0.09 ps | 0.15 ps | 0.11 ps | 0.5 ps with Ib |
 | Power a quadrature buffer | 222 µW | 214 µW | 237 µW | |
-| CKIN to CK fall (clkbuf) | 19.7 ps | 27.7 ps | not run | |
-| CK fall to CKCMP rise | 28.1 ps | 38.1 ps | not run | |
-| CKB rise after CK fall | 1.81 ps | 2.55 ps | not run | |
-| HOLD = 1, CK peak | 13.6 mV | 11.7 mV | not run | |
+| CKIN to CK fall (clkbuf) | 19.7 ps | 27.7 ps | 14.5 ps | |
+| CK fall to CKCMP rise | 28.1 ps | 38.1 ps | 21.8 ps | |
+| CKB rise after CK fall | 1.81 ps | 2.55 ps | 1.32 ps | |
+| HOLD = 1, CK peak | 13.6 mV | 11.7 mV | 17.1 mV | |
 
 The mismatch is the difference between the rise and fall corrections over their mean. The ff_cold
 qbuf figures come from the bench before it held multi-bit code changes for a second period. The
-clkbuf run at ff_cold did not reach an operating point with its real loads and is listed as open.
+clkbuf run at ff_cold reached an operating point with its real loads only after it took the lane
+decks' 1 Gohm node shunt, so its ff_cold column comes from that later run.
 
 ## Budgets not met
 

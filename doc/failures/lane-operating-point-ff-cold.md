@@ -13,3 +13,5 @@ ties them down.
 The lane decks now set `.option rshunt=1e9`, a 1 Gohm shunt from every node to ground. The operating
 point at ff_cold then converges in one dynamic gmin pass. The shunt draws under a nanoampere a
 node, and a held node of 10 fF droops by about 10 uV in the 250 ps of a hold.
+The clkbuf block run, whose real track-and-hold and comparator loads failed the same way at
+ff_cold, takes the same option.
