@@ -14,7 +14,6 @@ import numpy
 
 from benches import frontend_pulse, kit, lane_deck, lane_measure
 from benches.prbs import prbs7
-from lane import levels
 from model import presets
 
 ROOT = kit.ROOT

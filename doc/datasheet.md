@@ -149,8 +149,9 @@ project row until it is met.
 
 ## Simulation cost
 
-The whole `.ci/run` on a clean clone took 34 minutes on 8 cores, of which the specification check
-took 1677 s with the three lane runs side by side. A lane run at one corner is a pulse-response run
+The whole `.ci/run` on a clean clone took 34 to 37 minutes on 8 cores in two runs, of which the
+specification check took 1677 to 1866 s with the three lane runs side by side. A lane run at one corner is a pulse-response run
 of the front end, an idle run of the clock path and the 23 ns PRBS transient of the whole lane,
-about 30 CPU-minutes together. Each lane run records its CPU seconds, ngspice and Icarus included,
+about 30 CPU-minutes together (1793, 1761 and 1858 CPU-seconds at tt, ss_hot and ff_cold in the
+second run). Each lane run records its CPU seconds, ngspice and Icarus included,
 in `lane_summary.json` in its run folder.
