@@ -29,7 +29,7 @@ lane-behavioural: build
 	$(PYTHON) -m benches.run_lane --corner tt --behavioural
 
 presets: build
-	$(PYTHON) -m model.presets --corner tt --write
+	$(PYTHON) -m benches.presets --corner tt --write
 
 blocks: build
 	$(PYTHON) -m benches.blocks.channel_loss

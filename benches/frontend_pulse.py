@@ -2,7 +2,9 @@
 
 import numpy
 
-from benches import kit, lane_deck
+from benches import lane_deck
+
+from simulation import kit
 from lane import levels
 
 PULSE_START = 1e-9
@@ -29,7 +31,7 @@ def deck(context, channel, boost):
     wire = "{0.15f*cap_scale*wire_scale}"
     nets = ["PADP", "PADN", "VCM", "NBIAS", "CTP", "CTN"] + levels.TAPS + [f"h{side}{k}" for k in range(4) for side in "pn"]
     lines += [f"Cw_{net} {net} 0 {wire}" for net in nets]
-    lines += [f".tran 1p {stop:.4e} 0 4p", ".save v(hp0) v(hn0)", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save v(hp0) v(hn0)", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata pulse.dat v(hp0) v(hn0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

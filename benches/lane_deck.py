@@ -14,6 +14,7 @@ TX_EDGE = 25e-12
 CLOCK_EDGE = 25e-12
 CLOCK_SOURCE_OHM = 200
 BLOCKING_CAP = "10n"
+MAX_STEP = 3e-12           # edges still get the steps that the truncation error asks for
 
 # A 1 Gohm shunt on every node lets the operating point of the whole lane converge at ff_cold, where
 # bank plates and held nodes leak too little for gmin stepping. It draws under a nanoampere a node.

@@ -12,8 +12,10 @@ from pathlib import Path
 
 import numpy
 
-from benches import frontend_pulse, kit, lane_deck, lane_measure
-from benches.prbs import prbs7
+from benches import frontend_pulse, lane_deck, lane_measure
+
+from simulation import kit
+from model.prbs import prbs7
 from model import presets
 
 ROOT = kit.ROOT
@@ -22,7 +24,6 @@ TX_START = 0.25e-9
 RESET_RELEASE = 1.0e-9
 HOLD_SAMPLE_DELAY = 30e-12  # held value read this long after the switch opens
 CAPTURE_DELAY = 250e-12     # the logic captures a slice's comparators on the slice two phases later
-MAX_STEP = 3e-12           # edges still get the steps that the truncation error asks for
 FLUSH_PERIODS = 28          # clock periods replayed after the analog run to empty the logic's pipeline
 RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
 
@@ -47,7 +48,7 @@ def clock_delay(context, folder):
     lines += lane_deck.clock_pair("q", "CKQP", "CKQN", falling + UI)
     lines += ["Vpadp PADP_src 0 0", "Vpadn PADN_src 0 0", "Cpadp PADP_src PADP 10n", "Cpadn PADN_src PADN 10n"]
     lines += lane_deck.lane_instance(lane_deck.control_levels())
-    lines += [f".tran 1p {falling + period + 3 * UI:.4e} 0 {MAX_STEP:.0e}",
+    lines += [f".tran 1p {falling + period + 3 * UI:.4e} 0 {lane_deck.MAX_STEP:.0e}",
               f".meas tran clock_delay trig v(CKIP) val={{vdd/2}} fall=1 td={window:.4e} targ v(xlane.xs0.ck) val={{vdd/2}} fall=1 td={window:.4e}",
               f".meas tran slice1_delay trig v(CKIP) val={{vdd/2}} fall=1 td={window:.4e} targ v(xlane.xs1.ck) val={{vdd/2}} fall=1 td={window:.4e}", ".end"]
     log_text = kit.run("\n".join(lines), folder / "clock", "clock", timeout_s=1800, expect=["clock_delay", "slice1_delay"])
@@ -64,7 +65,7 @@ def lane_deck_text(context, bits, clock_falling, controls, channel, stop):
     lines += lane_deck.lane_instance(controls)
     vectors = lane_deck.clock_nodes() + lane_deck.comparator_nodes() + [node for pair in lane_deck.hold_nodes() for node in pair]
     probes = [f"v({node})" for node in vectors] + ["i(vsupply)"]
-    lines += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.0e}", ".save " + " ".join(probes), ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save " + " ".join(probes), ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors + ["supply"]
 
@@ -91,15 +92,15 @@ def replay(folder, events, taps, three_taps):
     (folder / "replay.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout.upper():
         raise kit.SimulationError(f"the replay of the logic failed; see {folder / 'replay.log'}")
-    words = []
+    decided = []
     for line in decisions_file.read_text().splitlines():
-        index, bits = line.split()
+        _, bits = line.split()
         if len(bits) != 16 or set(bits) - {"0", "1"}:
             raise kit.SimulationError(f"garbled decision word: {line!r}")
-        words.append((int(index), [int(bit) for bit in bits]))
-    if not words:
+        decided += [int(bit) for bit in bits]
+    if not decided:
         raise kit.SimulationError("the logic decided no word")
-    return words
+    return decided
 
 
 def run(arguments):
@@ -141,8 +142,7 @@ def run(arguments):
     events, _ = lane_measure.digital_events(time, signals, level)
     period_ps = int(round(lane_deck.CLOCK_PERIOD * 1e12))
     events = lane_measure.extend_clocks(events, period_ps, FLUSH_PERIODS, clock_mask=0xF)
-    words = replay(folder / "lane", events, taps, three_taps=True)
-    decided = [bit for _, word in words for bit in word]
+    decided = replay(folder / "lane", events, taps, three_taps=True)
 
     # The flushed periods decide frozen comparator outputs, so the latency is found on the decisions
     # before them, and only bits sampled and captured within the analog run are compared.

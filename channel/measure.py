@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from benches import kit
+from simulation import kit
 
 FOLDER = Path(__file__).resolve().parent
 

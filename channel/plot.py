@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 
-from benches import kit  # noqa: E402
+from simulation import kit  # noqa: E402
 from channel import elements, measure  # noqa: E402
 
 OUTPUT = Path(__file__).resolve().parent.parent / "doc" / "plots" / "channel_loss.png"

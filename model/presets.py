@@ -1,14 +1,12 @@
 """Equalizer presets and the eye center from the front end's pulse response."""
 
-import argparse
 import dataclasses
 import re
-import sys
 from pathlib import Path
 
 import numpy
 
-from benches.prbs import prbs7
+from model.prbs import prbs7
 from model import equalizer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,28 +112,3 @@ def read_presets(path=PRESET_FILE):
     if set(found) != {"pre", "main", "post", "h1"}:
         raise ValueError(f"{path}: presets incomplete: {sorted(found)}")
     return Taps(**found)
-
-
-def main(argv=None):
-    from benches import frontend_pulse, kit
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--behavioural", action="store_true")
-    parser.add_argument("--write", action="store_true", help="write the long-mode presets into the logic")
-    arguments = parser.parse_args(argv)
-    cells = kit.ROOT / "lane" / ("behavioural" if arguments.behavioural else "")
-    context = kit.Context.create(arguments.corner, kit.ROOT / "build" / "presets" / arguments.corner, cell_folder=cells)
-    time, response = frontend_pulse.pulse_response(context)
-    taps, phase, margin = choose(time, response)
-    main_cursor = numpy.interp(phase, time, response) * 1e3
-    print(f"main_cursor_mv = {main_cursor:.1f}")
-    print(f"sample_phase_ps = {phase * 1e12:.1f}")
-    print(f"taps: pre {taps.pre} main {taps.main} post {taps.post} h1 {taps.h1}, worst margin {margin:.2f} LSB")
-    if arguments.write:
-        kind = "behavioural cells" if arguments.behavioural else "schematic"
-        write_presets(taps, f"{kind}, long channel, high boost, corner {arguments.corner}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

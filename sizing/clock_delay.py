@@ -6,7 +6,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from benches import kit
+from simulation import kit
 
 FINS = [4, 8, 16, 32, 57]
 LOADS_FF = [5, 20, 60]

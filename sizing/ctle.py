@@ -4,7 +4,7 @@ import argparse
 import math
 import re
 
-from benches import kit
+from simulation import kit
 from sizing import gmid
 
 POWER_BUDGET = 1.3e-3

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from benches import kit
+from simulation import kit
 
 FLAVOURS = ["nmos_rvt", "nmos_lvt", "nmos_slvt", "pmos_rvt", "pmos_lvt", "pmos_slvt"]
 DRAIN_VOLTAGES = [0.15, 0.25, 0.35]

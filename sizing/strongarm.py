@@ -4,7 +4,7 @@ import argparse
 import dataclasses
 import time
 
-from benches import kit
+from simulation import kit
 from benches.blocks.strongarm import COMMON_MODES, bisect, code_pins, code_value
 
 FOLDER = str(kit.ROOT / "build" / "sizing" / "strongarm")

@@ -2,7 +2,7 @@
 
 import argparse
 
-from benches import kit
+from simulation import kit
 
 FOLDER = str(kit.ROOT / "build" / "sizing" / "track_hold")
 FINS = [(4, 6), (6, 8), (8, 12), (12, 16)]

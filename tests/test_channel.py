@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from benches import kit
+from simulation import kit
 from benches.blocks import channel_loss
 from channel import elements, generate, measure
 

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from benches import kit
+from simulation import kit
 from benches.blocks import clkbuf, qbuf
 from benches.blocks.qbuf import MeasurementError
 

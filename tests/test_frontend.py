@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from benches import kit
+from simulation import kit
 from benches.blocks import ctle, ladder, return_loss
 from sizing import gmid
 

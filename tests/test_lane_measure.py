@@ -3,7 +3,7 @@ import pytest
 
 from benches import lane_measure
 from benches.lane_measure import MeasurementError
-from benches.prbs import prbs7
+from model.prbs import prbs7
 
 
 def test_crossings_of_a_sine():

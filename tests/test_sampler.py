@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import kit
+from simulation import kit
 from benches.blocks import strongarm
 
 RUNS = Path(os.environ.get("SAMPLER_TEST_RUNS", Path(__file__).resolve().parent.parent / "build" / "tests" / "sampler"))

@@ -5,7 +5,7 @@ import tempfile
 
 import numpy
 
-from benches import kit
+from simulation import kit
 from channel import elements, measure
 
 NYQUIST = 4e9

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import numpy
 
-from benches import kit, lane_deck
+from benches import lane_deck
+
+from simulation import kit
 from benches.blocks.qbuf import (COMPARATOR_CLOCK_FF, DETECTOR_INPUT_FF, EDGE, PERIOD, SOURCE_DELAY, SOURCE_OHMS,
                                  SWITCH_GATE_FF, MeasurementError, crossings, first_after)
 

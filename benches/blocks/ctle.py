@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from benches import kit
+from simulation import kit
 
 FRONT_END = ["rx_term", "bias", "ctle", "ref_ladder"]
 LOAD_CELLS = ["track_hold", "strongarm"]

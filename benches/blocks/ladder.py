@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from benches import kit
+from simulation import kit
 from benches.blocks import ctle
 
 TAP_ORDER = ["m3", "m2", "m1", "r0", "p1", "p2", "p3"]

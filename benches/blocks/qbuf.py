@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from benches import kit
+from simulation import kit
 
 PERIOD = 500e-12
 EDGE = 25e-12

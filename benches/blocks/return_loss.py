@@ -4,7 +4,7 @@ import argparse
 import re
 from pathlib import Path
 
-from benches import kit
+from simulation import kit
 
 DECK = kit.ROOT / "benches" / "return_loss.sp"
 CELLS = ["rx_term", "bias", "ctle"]

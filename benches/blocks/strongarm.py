@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from benches import kit
+from simulation import kit
 
 RUNS = kit.ROOT / "build" / "blocks" / "strongarm"
 # The CTLE output common mode at each corner, which the hold nodes and the ladder center follow

@@ -4,7 +4,7 @@ import argparse
 import math
 from pathlib import Path
 
-from benches import kit
+from simulation import kit
 from benches.blocks.strongarm import common_mode
 
 RUNS = kit.ROOT / "build" / "blocks" / "track_hold"

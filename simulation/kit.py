@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "thalweg.limits.toml"
+CROSSED = ROOT / "simulation" / "crossed_corners.toml"
 LEAF_CELLS = ["rx_term", "bias", "ctle", "track_hold", "ref_ladder", "strongarm", "qbuf", "clkbuf"]
 
 # ngspice prints these when a run is worthless, and may still exit with 0
@@ -34,8 +35,11 @@ class Corner:
         return dict(self.params)[name]
 
 
-def corners(limits=LIMITS):
+def corners(limits=LIMITS, crossed=False):
+    """The locked corners by name, and with crossed=True also the crossings run outside the sign-off."""
     table = tomllib.loads(Path(limits).read_text())
+    if crossed:
+        table["corner"] += tomllib.loads(CROSSED.read_text())["corner"]
     found = {}
     for row in table["corner"]:
         params = tuple(sorted(row.get("params", {}).items()))
@@ -78,7 +82,7 @@ class Context:
             header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             return cls(corner, header_text, netlist, Path(os.environ["SIGNOFF_DIR"]), True)
-        corner = corners()[corner_name or "tt"]
+        corner = corners(crossed=True)[corner_name or "tt"]
         folder = Path(folder or ROOT / "build" / "runs" / corner.name)
         return cls(corner, header(corner), cell_netlist(cells, cell_folder), folder, False)
 
