@@ -1,8 +1,9 @@
 CORNER ?= tt
+SKEW_PS ?= 8
 PYTHON ?= python3
 SETUP_STAMP := build/.setup
 
-.PHONY: all setup build test lane lane-behavioural presets blocks sizing plots signoff clean
+.PHONY: all setup build test lane model offset quad logic klu-check presets model-figures blocks crossed sizing plots signoff clean
 
 all: build
 
@@ -25,11 +26,27 @@ test: build
 lane: build
 	$(PYTHON) -m benches.run_lane --corner $(CORNER)
 
-lane-behavioural: build
-	$(PYTHON) -m benches.run_lane --corner tt --behavioural
+model: build
+	$(PYTHON) -m benches.run_lane --corner $(CORNER) --model-only
+
+model-figures: build
+	$(PYTHON) -m benches.model_figures --corner $(CORNER)
+
+offset: build
+	$(PYTHON) -m benches.offset --corner $(CORNER)
+
+quad: build
+	$(PYTHON) -m benches.quad --corner $(CORNER) --skew-ps $(SKEW_PS)
+
+logic: build
+	$(PYTHON) benches/run_logic.py
+
+klu-check: build
+	$(PYTHON) -m benches.klu_check --corner $(CORNER)
 
 presets: build
-	$(PYTHON) -m benches.presets --corner tt --write
+	$(PYTHON) -m benches.presets --mode short --write
+	$(PYTHON) -m benches.presets --mode long --write
 
 blocks: build
 	$(PYTHON) -m benches.blocks.channel_loss
@@ -40,6 +57,16 @@ blocks: build
 	$(PYTHON) -m benches.blocks.track_hold --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.qbuf --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.clkbuf --corner $(CORNER)
+	$(PYTHON) -m benches.blocks.quad_detector --corner $(CORNER)
+	$(PYTHON) -m benches.blocks.qbuf --corner $(CORNER) --sampled-edge
+	$(PYTHON) -m benches.blocks.ctle --corner $(CORNER) --main-cursor
+
+duty: build
+	$(PYTHON) -m benches.blocks.duty --corner ss_hot
+
+# the block runs at the crossings of the locked corners, run outside the sign-off
+crossed: build
+	for corner in ss_cold ff_hot_low ss_hot_rc_low ff_cold_rc_high; do $(MAKE) blocks CORNER=$$corner || exit 1; done
 
 sizing: build
 	$(PYTHON) -m sizing.gmid --corner $(CORNER)

@@ -21,7 +21,7 @@ def deck(context, channel, boost):
     lines += ["Vvdd VDD 0 {vdd}", f"Vboost boost 0 {{{boost}*vdd}}",
               "xterm PADP PADN VCM VDD 0 rx_term",
               "xbias NBIAS VDD 0 bias",
-              "xctle PADP PADN CTP CTN boost 0 0 0 0 0 NBIAS VDD 0 ctle",
+              "xctle PADP PADN CTP CTN boost 0 0 0 0 0 0 NBIAS VDD 0 ctle",
               f"xladder NBIAS VCM {' '.join(levels.TAPS)} VDD 0 ref_ladder"]
     for k in range(4):
         lines.append(f"xth{k} CTP CTN hp{k} hn{k} VDD 0 VDD 0 track_hold")

@@ -18,7 +18,9 @@ MAX_STEP = 3e-12           # edges still get the steps that the truncation error
 
 # A 1 Gohm shunt on every node lets the operating point of the whole lane converge at ff_cold, where
 # bank plates and held nodes leak too little for gmin stepping. It draws under a nanoampere a node.
-OPTIONS = ".option rshunt=1e9"
+# KLU solves a 6 ns tt lane deck in 381 CPU-s against 486 with the default solver, with the same
+# supply charge and edges within 0.005 ps (benches/klu_check.py).
+OPTIONS = ".option rshunt=1e9 klu"
 
 
 def channel_include(channel):
@@ -71,11 +73,13 @@ def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def control_levels(boost=1, offset=0, fine=32, coarse_i=0x0F, coarse_q=0x0F, hold=0, cal=0, trims=None):
-    """Port name -> 0 or 1 for every control pin of the lane. trims[(k, j)] is a 6-bit sign-magnitude code."""
+def control_levels(boost=1, offset=0, fine=32, coarse_i=0x0F, coarse_q=0x0F, hold=0, cal=0, trims=None,
+                   detcal=0, det_trim=0):
+    """Port name -> 0 or 1 for every control pin of the lane. offset, det_trim and trims[(k, j)] are 6-bit sign-magnitude codes."""
     trims = trims or {}
-    value = {"BOOST": boost, "HOLD": hold}
-    value.update(zip(levels.bus("OFS", 5), code_bits(offset, 5)))
+    value = {"BOOST": boost, "HOLD": hold, "DETCAL": detcal}
+    value.update(zip(levels.bus("DTRIM", 6), code_bits(det_trim, 6)))
+    value.update(zip(levels.bus("OFS", 6), code_bits(offset, 6)))
     value.update(zip(levels.bus("FINEI", 6), code_bits(fine, 6)))
     value.update(zip(levels.bus("FINEQ", 6), code_bits(63 - fine, 6)))
     value.update(zip(levels.bus("COARSEI", 8), code_bits(coarse_i, 8)))

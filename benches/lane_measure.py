@@ -129,3 +129,16 @@ def supply_energy(time, current, vdd, start, stop):
     grid = numpy.concatenate(([start], time[inside], [stop]))
     power = vdd * numpy.interp(grid, time, current)
     return float(numpy.sum(0.5 * (power[1:] + power[:-1]) * numpy.diff(grid)))
+
+
+def eye_error_pct(model_mv, transistor_mv):
+    """Model eye height against the transistor lane's, in percent of the transistor eye."""
+    values = []
+    for name, value in (("model", model_mv), ("transistor", transistor_mv)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, numpy.floating)) or not numpy.isfinite(value):
+            raise MeasurementError(f"{name} eye height {value!r} is not a number")
+        values.append(float(value))
+    model, transistor = values
+    if transistor <= 0:
+        raise MeasurementError(f"the transistor eye is closed ({transistor:.2f} mV), so no relative error exists")
+    return 100 * abs(model - transistor) / transistor

@@ -14,7 +14,7 @@ Cblock_n tx_out_n padn 100n
 Vsupply vdd 0 {vdd}
 Xterm padp padn vcm vdd 0 rx_term
 Xbias nbias vdd 0 bias
-Xctle padp padn outp outn vdd 0 0 0 0 0 nbias vdd 0 ctle
+Xctle padp padn outp outn vdd 0 0 0 0 0 0 nbias vdd 0 ctle
 Cload_p outp 0 30f
 Cload_n outn 0 30f
 Cw_padp padp 0 {0.15f*cap_scale*wire_scale}

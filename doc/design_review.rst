@@ -5,8 +5,8 @@ The plan went through a review before design work, from the requirements and the
 hand calculation and without simulation. Each finding below names a failing case and the fix that
 the plan now carries. The last column names the run or test that covers the finding in this tree,
 or says that the part it concerns is not built yet. The second table holds the cases of a second
-reading of the plan. Both cases concern the training sequencer, which is not built yet, so neither
-has been simulated.
+reading of the plan, both about the training sequencer. The third holds the findings of a review of
+the first lane, and the fourth those of a review of the amended plan.
 
 First review
 ------------
@@ -26,16 +26,18 @@ First review
      - serious
      - Transmission-gate switches in every fine and coarse cell, rise and fall tuning mismatch
        within 5 % of the correction, and the model uses the sampled edge's delay.
-     - ``benches.blocks.qbuf`` prints rise and fall delay against code and their mismatch. The quad
-       bench that measures the T/H turn-off instants is not built yet.
+     - ``benches.blocks.qbuf`` prints rise and fall delay against code and their mismatch, and its
+       sampled-edge table gives the model the delay of the T/H turn-off. The quad bench
+       (``benches.quad``) measures the turn-off instants but has not finished a run yet.
    * - R2
      - A ladder centred on a fixed fraction of VDD sits up to 60 mV away from the CTLE output common
        mode, which gives the four-input comparator a 30 to 40 % gain error between its pairs.
      - serious
      - The string hangs from a replica of one CTLE output branch; center within 10 mV of the CTLE
        output common mode.
-     - ``benches.blocks.ladder`` prints the difference at each corner. The offset bench is not
-       built yet.
+     - ``benches.blocks.ladder`` prints the difference at each corner. The offset bench drives the
+       signal inputs at the CTLE's operating common mode and prints the difference with the
+       fixed-seed mismatch (21.2 mV at tt, over the budget, listed as pending).
    * - R3
      - A self-synchronizing PRBS7 checker passes an all-zero stream, so a dead lane would pass.
      - serious
@@ -48,52 +50,57 @@ First review
      - XOR(I, Q) against XOR(I, Qb) adds the gate's pin-to-pin delay difference into the null twice.
      - serious
      - Second product XOR(Q, Ib) with the earlier phase on the same pin, equal dummy loads.
-     - Not built yet (quad_detector).
+     - ``benches.blocks.quad_detector`` prints the null at exact quadrature and at ±2 ps (0.28,
+       0.41 and 0.13 ps at tt, ss_hot and ff_cold; ss_hot is over the 0.3 ps budget and pending).
    * - R5
      - A 5-bit fine bank with a 0.5 ps step reaches only 11.9 ps at ff_cold, so +8 ps plus mismatch
        exhausts the coarse cells.
      - serious
      - 6-bit fine bank, coarse step within 0.45 of the fine range, eight coarse cells, about 24 ps
        planned at ff_cold.
-     - ``benches.blocks.qbuf`` prints step, fine range, coarse ratio and total range. The model case
-       at ff_cold is not built yet.
+     - ``benches.blocks.qbuf`` prints step, fine range, coarse ratio and total range. The logic
+       bench acquires at ±8 ps at every corner's figures, and its +60 ps case must end in a
+       calibration failure.
    * - R6
      - The quad bench from reset runs past the run limit when both skews share one command.
      - serious
      - One run for each skew sign, detector trim on every decision, averagers started at their
        common mode.
-     - Not built yet (quad bench).
+     - ``benches.quad`` takes the skew through ``--skew-ps`` or the row's condition and prints its
+       simulated ns and CPU seconds. No run has finished yet (pending).
    * - R7
      - During the detector comparator's trim the averagers still drive its inputs, so it trims away
        part of the skew.
      - serious
      - Switches at the detector outputs open during DETCAL.
-     - Not built yet (quad_detector).
+     - The switches are in ``lane/quad_detector.sp``. The quad bench's trim codes at −8 and +8 ps
+       are not measured yet (pending).
    * - R8
      - The long-channel run level at ff_cold exceeds a 250 mVppd CTLE linear range.
      - serious
      - CTLE 1 dB range of at least 350 mVppd at every corner, and a large-signal CTLE transfer in
        the model.
-     - ``benches.blocks.ctle`` prints the 1 dB compression point at each corner. The model's
-       large-signal transfer is not built yet.
+     - ``benches.blocks.ctle`` prints the 1 dB compression point at each corner, and the model
+       takes the CTLE's DC transfer from a sweep at the same corner.
    * - R9
      - The CPU plan left out repeated characterization, the lane's device count and the fault reruns.
      - minor
      - Offsets by a bench servo, split quad runs, lane without the lossless bulk delay.
-     - The lane bench leaves out the bulk delay and logs its CPU seconds. A whole sign-off run's CPU
-       is recorded in the datasheet.
+     - The lane bench leaves out the bulk delay, every bench prints ``cpu_s``, and the offset servo
+       costs about 20 CPU-s a comparator. A whole sign-off run's CPU is recorded in the datasheet.
    * - R10
      - No port could hold the T/H open during trim, so the CAL switch fought the CTLE.
      - serious
      - HOLD on clkbuf parks CK low and CKB high while the comparator clock runs.
-     - ``tests/test_clocking.py`` checks HOLD. The slice transient with CAL on a live line is not
-       built yet.
+     - ``tests/test_clocking.py`` checks HOLD, and the offset servo runs every comparator with HOLD
+       parking its T/H. The slice transient with CAL on a live line is not built yet.
    * - R11
      - The CTLE's own offset, about 24 mV sigma at high boost, is seen by no trim.
      - serious
      - A 5-bit current DAC at the CTLE outputs, trimmed with the partner idle and after every mode
        change.
-     - ``benches.blocks.ctle`` prints the DAC's step and range. The trim sequence is not built yet.
+     - ``benches.blocks.ctle`` prints the DAC's step and range, and the logic bench's mode-change
+       case checks that the DAC is retrimmed at the new boost.
 
 Second review
 -------------
@@ -114,7 +121,8 @@ Second review
      - serious
      - The sequencer applies the new mode's boost before the CTLE offset trim and waits for it to
        settle. FFE and DFE presets stay in the preset step.
-     - Not built yet (train_seq). The rule is in the pending row for the sequencer.
+     - ``rtl/train_seq.sv`` applies the boost and waits 512 words before the offset trim. The logic
+       bench's long → short → long case checks the retrim at each boost.
    * - S2
      - Training needs an idle partner for the CTLE offset trim and PRBS7 for the check, but nothing
        tells the partner when to change. A bench that watches the sequencer's state would pass
@@ -123,4 +131,102 @@ Second review
      - The sequencer has outputs that request idle before the offset trim and PRBS7 before the
        check, each followed by a stated wait, under a time-out. The bench transmitter follows only
        these outputs.
-     - Not built yet (train_seq). The rule is in the pending row for the sequencer.
+     - ``rtl/train_seq.sv`` has ``partner_idle_req`` and ``partner_prbs_req`` with their waits and
+       time-outs. The logic bench's partner follows only these, and its cases with a partner that
+       never follows end in a partner time-out status.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The CTLE's own offset is 21 to 27 mV sigma at high boost, and the first DAC reached only 1.6
+       to 2.0 sigma, so a 60 mV draw at ff_cold left 13 mV after its last code.
+     - serious
+     - Sign and 5-bit DAC of unit current cells, one device a unit, about 4 mV a step. Both boosts
+       share one degeneration resistor, so the offset does not move with the boost.
+     - ``benches.blocks.ctle`` prints sigma over 40 seeded draws, range over sigma (4.96, 5.46 and
+       4.78 at tt, ss_hot and ff_cold) and the fixed-seed residual after trim.
+   * - L2
+     - The long channel's main cursor was 131 to 143 mV, and in short mode nearly every sample
+       clipped.
+     - serious
+     - DC gain lowered to 0.56 in both modes, with the boost capacitors alone setting the peaking.
+       Main cursors 88 to 108 mV (long) and 92 to 118 mV (short) over the corners.
+     - ``benches.blocks.ctle --main-cursor`` at each corner. The model prints the main cursor and
+       the share of clipped codes for each mode.
+   * - L3
+     - A lane bit cost 12.5 CPU-s, and the full plan would pass CI's cut.
+     - serious
+     - Every bench prints ``cpu_s``. The lane decks use KLU. Model stages run side by side.
+     - ``benches.klu_check`` at tt: 381 CPU-s with KLU against 486 without, edges within 0.005 ps,
+       held values within 0.0001 mV, supply charge within 0.02 %. The CPU of a whole sign-off run
+       is in the datasheet.
+   * - L4
+     - A slice's T/H keeps 5 % of its previous sample at ss_hot, which no FFE tap reaches.
+     - minor
+     - The model carries the T/H's tracking error.
+     - The model bench measures the carry at each corner (0.018 at tt) and the model applies it
+       to the sample taken 4 UI earlier. ``eye_agreement`` at every corner.
+   * - L5
+     - ``channel/`` and ``model/`` imported the ngspice runner from ``benches/``.
+     - minor
+     - The runner, corners and mismatch moved to ``simulation/``.
+     - ``grep -rn "from benches" channel model`` finds nothing.
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The logic ran on the T/H clocks, which HOLD parks, so the trim froze with its time-outs. The
+       trim read bubble-corrected counts, which an untrimmed neighbour corrupts.
+     - serious
+     - The logic's clocks are the quadrature buffers' outputs, and ``capture`` hands the raw
+       comparator bits to ``trim_fsm``.
+     - The logic bench's case that parks the T/H under HOLD with every +40 mV comparator at
+       −45 mV. The planted logic fault reads the corrected bits and fails it.
+   * - M2
+     - The detector never sees Qb, so the Q chain's duty error reaches two spacings in full.
+     - serious
+     - Where the duty sigma over 40 seeds exceeds 0.3 ps, a duty trim closed by a detector pair
+       that includes Qb.
+     - ``benches.blocks.duty`` at ss_hot over 40 seeds: 1.29 ps (I against Ib) and 1.40 ps (Q
+       against Qb). The duty trim is not built yet and is pending.
+   * - M3
+     - The model knew only the CTLE offset at code zero and the nominal DAC step, so the trained code
+       could leave about 7 mV on the transistors.
+     - serious
+     - The block run measures every DAC bit and the sign at the fixed seed, and the model uses that
+       table.
+     - ``benches.blocks.ctle`` prints the table and the residual at the best code (−2.16, −0.06 and
+       +0.29 mV), and the offset bench prints the CTLE offset before and after the RTL's trim.
+   * - M4
+     - The quad deck with real comparator clock loads costs 40 to 80 CPU-min a run.
+     - serious
+     - Comparator clock pins stood in for by their measured capacitance (1.72 fF at ff_cold), and
+       the detector comparator trimmed in its own deck.
+     - ``benches.quad`` measures the pin in the same command. No quad run has finished yet, so its
+       CPU is not known (pending).
+   * - M5
+     - A sign-magnitude search can stop a whole step from the null, 1.2 ps at 2.5 mV/ps.
+     - minor
+     - Detector gain of at least 5 mV/ps at the comparator.
+     - ``benches.blocks.quad_detector``: 6.11, 5.88 and 6.25 mV/ps at tt, ss_hot and ff_cold. The
+       quad bench's trimmed offset in ps is not measured yet.

@@ -12,7 +12,8 @@ module capture (
     output logic        word_clk,
     output logic [1:0]  word_phase,
     output logic [11:0] group,
-    output logic        group_valid
+    output logic        group_valid,
+    output logic [27:0] raw
 );
 
     // Slice 0's falling edge is the rising edge of the symbol clock
@@ -71,7 +72,7 @@ module capture (
             majority[j] = (padded[j] & padded[j+1]) | (padded[j+1] & padded[j+2]) | (padded[j] & padded[j+2]);
     endfunction
 
-    logic [6:0] early0, early1;
+    logic [6:0] early0, early1, early1_raw;
     logic [6:0] corrected0, corrected1, corrected2, corrected3;
 
     always_ff @(posedge sym_clk or negedge sym_rst_n) begin
@@ -80,8 +81,13 @@ module capture (
     end
 
     always_ff @(negedge ck[2] or negedge rst_n) begin
-        if (!rst_n) early1 <= '0;
-        else        early1 <= majority(caught1);
+        if (!rst_n) begin
+            early1     <= '0;
+            early1_raw <= '0;
+        end else begin
+            early1     <= majority(caught1);
+            early1_raw <= caught1;
+        end
     end
 
     always_ff @(posedge sym_clk or negedge sym_rst_n) begin
@@ -96,6 +102,14 @@ module capture (
             corrected2 <= majority(caught2);
             corrected3 <= majority(caught3);
         end
+    end
+
+    // Raw bits for the trim
+    // The trim reads these uncorrected bits, because an untrimmed neighbour far
+    // enough off would otherwise outvote the comparator under trim.
+    always_ff @(posedge sym_clk or negedge sym_rst_n) begin
+        if (!sym_rst_n) raw <= '0;
+        else            raw <= {caught3, caught2, early1_raw, early0};
     end
 
     // Counting

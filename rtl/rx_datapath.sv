@@ -23,11 +23,15 @@ module rx_datapath (
     output logic              prbs_lock_lost,
     output logic              prbs_pass,
     output logic [31:0]       prbs_bits,
-    output logic [31:0]       prbs_errors
+    output logic [31:0]       prbs_errors,
+    output logic [27:0]       raw
 );
 
     // Long-mode presets, written by the model
+    // The file holds both modes' presets and this module uses only the long ones.
+    /* verilator lint_off UNUSEDPARAM */
     `include "presets.svh"
+    /* verilator lint_on UNUSEDPARAM */
 
     logic              sym_clk, sym_rst_n;
     logic [1:0]        word_phase;
@@ -46,7 +50,8 @@ module rx_datapath (
         .word_clk   (word_clk),
         .word_phase (word_phase),
         .group      (group),
-        .group_valid(group_valid)
+        .group_valid(group_valid),
+        .raw        (raw)
     );
 
     deserializer deserializer (

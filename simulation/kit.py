@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "thalweg.limits.toml"
 CROSSED = ROOT / "simulation" / "crossed_corners.toml"
-LEAF_CELLS = ["rx_term", "bias", "ctle", "track_hold", "ref_ladder", "strongarm", "qbuf", "clkbuf"]
+LEAF_CELLS = ["rx_term", "bias", "ctle", "track_hold", "ref_ladder", "strongarm", "qbuf", "clkbuf", "quad_detector"]
 
 # ngspice prints these when a run is worthless, and may still exit with 0
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
@@ -81,9 +81,9 @@ class Context:
             corner = corners()[os.environ["SIGNOFF_CORNER"]]
             header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            return cls(corner, header_text, netlist, Path(os.environ["SIGNOFF_DIR"]), True)
+            return cls(corner, header_text, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve(), True)
         corner = corners(crossed=True)[corner_name or "tt"]
-        folder = Path(folder or ROOT / "build" / "runs" / corner.name)
+        folder = Path(folder or ROOT / "build" / "runs" / corner.name).resolve()
         return cls(corner, header(corner), cell_netlist(cells, cell_folder), folder, False)
 
     def deck_head(self, wire_scale=1.0):

@@ -14,10 +14,11 @@ PAIR_GM_ID = 12
 TAIL_GM_ID = 12
 TAIL_VDS = 0.2
 TAIL_DEGENERATION = 80
-DC_GAIN_HIGH = 0.73
-DC_GAIN_LOW = 1.05
-ZERO_HIGH = 0.75e9
-DAC_STEP = 2.8e-3
+DC_GAIN = 0.55
+ZERO_HIGH = 0.6e9
+ZERO_LOW = 2.0e9
+DAC_STEP = 4.0e-3
+DAC_UNITS = 31
 REPLICA_SCALE = 4
 TAP_STEP = 20e-3
 TERMINATION_CURRENT = 20e-6
@@ -75,18 +76,19 @@ def main():
     choose("gm RL", gm * load, "", "the high-frequency gain the boost can reach")
 
     # degeneration
-    degeneration = 2 * (gm * load / DC_GAIN_HIGH - 1) / gm
-    choose("R degeneration", degeneration, "ohm", f"DC gain {DC_GAIN_HIGH} at high boost", "ctle", "Rdegen")
-    capacitance = 1 / (2 * math.pi * degeneration * ZERO_HIGH)
-    choose("C degeneration", capacitance * 1e15, "fF", f"zero at {ZERO_HIGH / 1e9:g} GHz, as a differential value")
-    low = 2 * (gm * load / DC_GAIN_LOW - 1) / gm
-    shunt = 1 / (1 / low - 1 / degeneration)
-    choose("shunt", shunt, "ohm", f"DC gain {DC_GAIN_LOW} at low boost, two halves and the switch", "ctle", "Rshunt_p")
+    # One resistor sets the DC gain at both boosts, and the high boost only adds capacitance.
+    degeneration = 2 * (gm * load / DC_GAIN - 1) / gm
+    choose("R degeneration", degeneration, "ohm", f"DC gain {DC_GAIN} at either boost", "ctle", "Rdegen")
+    low = 1 / (2 * math.pi * degeneration * ZERO_LOW)
+    choose("C degeneration", low * 1e15, "fF", f"low-boost zero at {ZERO_LOW / 1e9:g} GHz", "ctle", "Cdegen")
+    high = 2 * (1 / (2 * math.pi * degeneration * ZERO_HIGH) - low)
+    choose("C boost, a side", high * 1e15, "fF", f"high-boost zero at {ZERO_HIGH / 1e9:g} GHz, to VSS on each side",
+           "ctle", "Cboost_p")
 
     # offset DAC
     unit = DAC_STEP / (2 * load)
     choose("DAC unit", unit * 1e6, "uA", f"{DAC_STEP * 1e3} mV step, pushed on one side and pulled on the other")
-    choose("DAC range", 15 * DAC_STEP * 1e3, "mV", "15 units each way")
+    choose("DAC range", DAC_UNITS * DAC_STEP * 1e3, "mV", f"{DAC_UNITS} units each way")
 
     # ladder
     replica = side / REPLICA_SCALE

@@ -44,6 +44,7 @@ def table(corner, flavour, vds, folder):
 
 
 def write_csv(path, rows):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)

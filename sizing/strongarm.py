@@ -18,7 +18,7 @@ class Sizes:
     tail_fins: int = 16
     latch_fins: int = 4
     fixed_ff: float = 2.0
-    caps_ff: tuple = (0.170, 0.268, 0.445, 0.804, 1.502)
+    caps_ff: tuple = (0.1712, 0.2814, 0.4673, 0.8379, 1.5719)
     home_ratio: float = 1.45
     bit_fins: tuple = (2, 2, 3, 6, 11)
     sign_fins: tuple = (3, 4, 6, 11, 21)

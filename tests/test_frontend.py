@@ -107,24 +107,26 @@ def test_compression_point_rejects_bad_sweeps(case):
 
 
 def test_code_bits():
-    assert ctle.code_bits(0) == [0, 0, 0, 0, 0]
-    assert ctle.code_bits(5) == [1, 0, 1, 0, 0]
-    assert ctle.code_bits(-8) == [0, 0, 0, 1, 1]
-    for bad in (16, -16, 1.5, "3"):
+    assert ctle.code_bits(0) == [0, 0, 0, 0, 0, 0]
+    assert ctle.code_bits(5) == [1, 0, 1, 0, 0, 0]
+    assert ctle.code_bits(-8) == [0, 0, 0, 1, 0, 1]
+    assert ctle.code_bits(31) == [1, 1, 1, 1, 1, 0]
+    assert ctle.code_bits(-16) == [0, 0, 0, 0, 1, 1]
+    for bad in (32, -32, 1.5, "3", True):
         with pytest.raises(ValueError):
             ctle.code_bits(bad)
 
 
 def test_dac_figures_known_answer():
-    outputs = {code: 0.003 * code + (0.001 if code > 0 else 0.0) for code in ctle.DAC_CODES}
+    outputs = {code: 0.004 * code + (0.001 if code > 0 else 0.0) for code in ctle.DAC_CODES}
     figures = ctle.dac_figures(outputs)
-    assert figures["step"] == pytest.approx((0.046 + 0.045) / 30)
-    assert figures["range"] == pytest.approx(0.045)
-    assert figures["largest_step"] == pytest.approx(0.004)
+    assert figures["step"] == pytest.approx((0.125 + 0.124) / 62)
+    assert figures["range"] == pytest.approx(0.124)
+    assert figures["largest_step"] == pytest.approx(0.005)
     assert figures["positive_raises"]
     flipped = ctle.dac_figures({code: -value for code, value in outputs.items()})
     assert not flipped["positive_raises"]
-    assert flipped["range"] == pytest.approx(0.045)
+    assert flipped["range"] == pytest.approx(0.124)
 
 
 @pytest.mark.parametrize("case", ["missing", "nan", "not_monotonic"])
@@ -138,6 +140,90 @@ def test_dac_figures_rejects_bad_input(case):
         outputs[3], outputs[4] = outputs[4], outputs[3]
     with pytest.raises(ValueError):
         ctle.dac_figures(outputs)
+
+
+def table_outputs(offset, positive, negative):
+    """Ideal DC outputs (V) at the table's codes from an offset and per-bit shifts (mV)."""
+    outputs = {0: offset / 1e3}
+    for bit in range(ctle.DAC_BITS):
+        outputs[1 << bit] = (offset + positive[bit]) / 1e3
+        outputs[-(1 << bit)] = (offset + negative[bit]) / 1e3
+    return outputs
+
+
+def test_offset_table_from_outputs():
+    positive = [4.0, 8.0, 16.0, 32.0, 64.0]
+    negative = [-4.5, -9.0, -18.0, -36.0, -72.0]
+    outputs = {"high": table_outputs(-30.0, positive, negative), "low": table_outputs(12.0, negative, positive)}
+    table = ctle.table_from_outputs(outputs)
+    assert table["high"]["offset_mv"] == pytest.approx(-30.0)
+    assert table["high"]["bits"] == pytest.approx(positive)
+    assert table["high"]["bits_negative"] == pytest.approx(negative)
+    assert table["low"]["bits"] == pytest.approx(negative)
+    assert table["low"]["offset_mv"] == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("case", ["missing_code", "missing_boost", "nan"])
+def test_offset_table_rejects_bad_outputs(case):
+    outputs = {name: table_outputs(1.0, [4.0] * 5, [-4.0] * 5) for name in ("high", "low")}
+    if case == "missing_code":
+        del outputs["high"][-8]
+    elif case == "missing_boost":
+        del outputs["low"]
+    else:
+        outputs["low"][2] = float("nan")
+    with pytest.raises((KeyError, ValueError)):
+        ctle.table_from_outputs(outputs)
+
+
+def test_best_code_cancels_offset_with_the_right_sign():
+    entry = {"offset_mv": -30.0, "bits": [4.0, 8.0, 16.0, 32.0, 64.0], "bits_negative": [-4.0, -8.0, -16.0, -32.0, -64.0]}
+    code = ctle.best_code(entry)
+    assert code in (7, 8)
+    assert abs(ctle.predicted_mv(entry, code)) == pytest.approx(2.0)
+    flipped = {"offset_mv": 30.0, "bits": entry["bits"], "bits_negative": entry["bits_negative"]}
+    assert ctle.best_code(flipped) in (-7, -8)
+
+
+def test_best_code_uses_each_sign_own_bits():
+    # the negative side is half as strong, so +40 mV takes a larger magnitude than -40 mV
+    entry = {"offset_mv": 40.0, "bits": [4.0, 8.0, 16.0, 32.0, 64.0], "bits_negative": [-2.0, -4.0, -8.0, -16.0, -32.0]}
+    assert ctle.best_code(entry) == -20
+    entry = {"offset_mv": -40.0, "bits": entry["bits"], "bits_negative": entry["bits_negative"]}
+    assert ctle.best_code(entry) == 10
+
+
+def test_best_code_follows_uneven_bits():
+    # bit 4 short by 6 mV: 15 (60 mV) beats 16 (58 mV) for an offset of -59.5 mV only when the table is used
+    entry = {"offset_mv": -59.5, "bits": [4.0, 8.0, 16.0, 32.0, 58.0], "bits_negative": [-4.0] * 5}
+    assert ctle.best_code(entry) == 15
+    entry["offset_mv"] = -58.2
+    assert ctle.best_code(entry) == 16
+
+
+@pytest.mark.parametrize("key, value", [("bits", [4.0] * 4), ("bits_negative", [4.0, 8.0, float("nan"), 1.0, 1.0]),
+                                        ("offset_mv", float("inf"))])
+def test_best_code_rejects_garbled_table(key, value):
+    entry = {"offset_mv": 1.0, "bits": [4.0] * 5, "bits_negative": [-4.0] * 5}
+    entry[key] = value
+    with pytest.raises(ValueError):
+        ctle.best_code(entry)
+
+
+def test_fixed_seed_table_signs_and_weights(context):
+    table = ctle.offset_table(context, context.folder)
+    for name in ("high", "low"):
+        bits, negative = numpy.array(table[name]["bits"]), numpy.array(table[name]["bits_negative"])
+        assert numpy.all(bits > 2.5) and numpy.all(bits < 120)
+        assert numpy.all(negative < 0)
+        assert bits[1:] / bits[:-1] == pytest.approx(numpy.full(4, 2.0), rel=0.2)
+        assert -negative == pytest.approx(bits, rel=0.1)
+        assert abs(table[name]["offset_mv"]) < 100
+
+
+def test_modes_pair_each_channel_with_its_boost():
+    assert {mode: (channel, boost) for mode, channel, boost in ctle.MODES} == {
+        "long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 
 
 def test_series_rc_known_answer():

@@ -120,3 +120,18 @@ def test_supply_energy_rejects_bad_windows():
         lane_measure.supply_energy(time, numpy.ones(101), 0.7, 5e-9, 25e-9)
     with pytest.raises(MeasurementError):
         lane_measure.supply_energy(time, numpy.full(101, numpy.nan), 0.7, 5e-9, 15e-9)
+
+
+def test_eye_error_is_relative_to_the_transistor_eye():
+    assert lane_measure.eye_error_pct(180.0, 200.0) == pytest.approx(10.0)
+    assert lane_measure.eye_error_pct(200.0, 180.0) == pytest.approx(100 * 20 / 180)
+    assert lane_measure.eye_error_pct(220.0, 200.0) == pytest.approx(10.0)
+    assert lane_measure.eye_error_pct(400.0, 200.0) == pytest.approx(100.0)
+    assert lane_measure.eye_error_pct(numpy.float64(100.0), 200.0) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("model, transistor", [(None, 200.0), (180.0, numpy.nan), ("180", 200.0), (180.0, 0.0),
+                                               (180.0, -20.0), (True, 200.0)])
+def test_eye_error_rejects_garbage_and_a_closed_eye(model, transistor):
+    with pytest.raises(MeasurementError):
+        lane_measure.eye_error_pct(model, transistor)

@@ -35,7 +35,7 @@ def test_eye_center_prefers_a_wide_opening_to_a_spike():
     scores[35] = 9.0
     phase, margin, index = presets.eye_center(phases, scores)
     assert margin == 5.0
-    assert 14 <= index <= 25
+    assert index in (19, 20)
 
 
 def test_best_taps_cancel_a_first_post_cursor():
@@ -49,8 +49,15 @@ def test_best_taps_cancel_a_first_post_cursor():
 
 def test_presets_file_round_trip(tmp_path):
     path = tmp_path / "presets.svh"
-    presets.write_presets(presets.Taps(-2, 16, -3, 40), "test", path)
+    presets.write_presets(presets.Taps(-2, 16, -3, 40), presets.Taps(0, 16, -5, 12), {"long": "run a", "short": "run b"}, path)
     assert presets.read_presets(path) == presets.Taps(-2, 16, -3, 40)
+    assert presets.read_presets(path, "short") == presets.Taps(0, 16, -5, 12)
+    assert presets.read_source(path, "short") == "run b"
     path.write_text("localparam signed [5:0] PRESET_LONG_PRE = 1;\n")
     with pytest.raises(ValueError):
         presets.read_presets(path)
+
+
+def test_short_presets_have_no_pre_cursor(tmp_path):
+    with pytest.raises(ValueError):
+        presets.write_presets(presets.Taps(-2, 16, 0, 0), presets.Taps(-1, 16, 0, 0), {"long": "a", "short": "b"}, tmp_path / "p.svh")

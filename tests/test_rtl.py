@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 MODULES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
 SOURCES = [RTL / f"{name}.sv" for name in MODULES]
+LOGIC_MODULES = MODULES + ["trim_fsm", "quad_loop", "train_seq", "regs", "thalweg_logic"]
+LOGIC_SOURCES = [RTL / f"{name}.sv" for name in LOGIC_MODULES]
 REPLAY = ROOT / "benches" / "rtl" / "lane_replay_tb.sv"
 CASES = ROOT / "tests" / "cases"
 
@@ -42,6 +44,9 @@ def simulate(image, *plusargs):
     ("equalizer_tb", ["equalizer"]),
     ("prbs_tb", ["prbs"]),
     ("reset_tb", MODULES),
+    ("logic_reset_tb", LOGIC_MODULES),
+    ("quad_loop_tb", ["quad_loop"]),
+    ("trim_fsm_tb", ["trim_fsm"]),
 ])
 def test_bench(tmp_path, bench, sources):
     image = build(tmp_path, ROOT / "tests" / "rtl" / f"{bench}.sv", [RTL / f"{name}.sv" for name in sources], bench)
@@ -115,16 +120,18 @@ def test_replay_garbled_events(tmp_path, replay_image, bad_line):
     assert "line 3" in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("module", MODULES)
+@pytest.mark.parametrize("module", LOGIC_MODULES)
 def test_verilator_lint(module):
-    sources = SOURCES if module == "rx_datapath" else [RTL / f"{module}.sv"]
+    tops = {"rx_datapath": SOURCES, "thalweg_logic": LOGIC_SOURCES}
+    sources = tops.get(module, [RTL / f"{module}.sv"])
     result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", f"-I{RTL}", "--top-module", module, *map(str, sources)],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def test_yosys_synth(tmp_path):
-    script = f"read_slang -I {RTL} {' '.join(map(str, SOURCES))} --top rx_datapath; synth -top rx_datapath; stat"
+@pytest.mark.parametrize("top, sources", [("rx_datapath", SOURCES), ("thalweg_logic", LOGIC_SOURCES)])
+def test_yosys_synth(tmp_path, top, sources):
+    script = f"read_slang -I {RTL} {' '.join(map(str, sources))} --top {top}; synth -top {top}; stat"
     result = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, timeout=300,
                             cwd=tmp_path)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
@@ -132,7 +139,7 @@ def test_yosys_synth(tmp_path):
     cells = re.findall(r"^\s+(\d+)\s+(\$_\w+)", statistics, re.MULTILINE)
     total = int(re.search(r"^\s+(\d+) cells", statistics, re.MULTILINE).group(1))
     flops = sum(int(count) for count, name in cells if "DFF" in name)
-    print(f"rx_datapath cells = {total}, flops = {flops}")
+    print(f"{top} cells = {total}, flops = {flops}")
     for count, name in cells:
         print(f"  {name} = {count}")
     assert total > 0 and flops > 0

@@ -2,12 +2,13 @@
 
 import argparse
 import math
-import re
+import resource
 from pathlib import Path
 
 import numpy
 
-from simulation import kit
+from benches import frontend_pulse
+from simulation import kit, mismatch
 
 FRONT_END = ["rx_term", "bias", "ctle", "ref_ladder"]
 LOAD_CELLS = ["track_hold", "strongarm"]
@@ -15,11 +16,14 @@ SLICES = 4
 PLACEHOLDER_LOAD = "30f"
 COMPRESSION_DB = 1.0
 NYQUIST = 4e9
-DAC_CODES = range(-15, 16)
-MISMATCH_SIGMA = 10e-3
-MISMATCH_SEED = 20261219
+DAC_BITS = 5
+DAC_FULL_SCALE = 2 ** DAC_BITS - 1
+DAC_CODES = range(-DAC_FULL_SCALE, DAC_FULL_SCALE + 1)
 MISMATCH_SAMPLES = 40
-MISMATCH_DEVICES = ["Nin_p", "Nin_n", "Ntail_p", "Ntail_n"]
+RANGE_OVER_SIGMA = 4.5
+RESIDUAL_BUDGET = 3e-3
+LANE_PATHS = {"xctle": ("ctle", "xlane.xctle"), "xbias": ("bias", "xlane.xbias")}
+BOOSTS = ((1, "high"), (0, "low"))
 TAPS = ["m3", "m2", "m1", "r0", "p1", "p2", "p3"]
 
 
@@ -94,14 +98,18 @@ def bench(boost=1, code=0, load=None, drive="ac"):
                              f"Cload_{side} load_{side} 0 {capacitance:.4g}\n" for side in "pn")
     bits = code_bits(code)
     sources = "\n".join(f"Vofs{index} ofs{index} 0 {{{bit}*vdd}}" for index, bit in enumerate(bits))
+    offset_pins = " ".join(f"ofs{index}" for index in range(DAC_BITS, -1, -1))
+    # The 1 Gohm node shunt of the lane decks: at ff_cold the operating point of a few DAC codes
+    # failed without it (codes 27 and 30), and it moves the outputs by under 1 uV.
     return f"""
+.option rshunt=1e9
 Vctle vdd_ctle 0 {{vdd}}
 Vterm vdd_term 0 {{vdd}}
 Vladder vdd_ladder 0 {{vdd}}
 Vsupply vdd 0 {{vdd}}
 Xterm padp padn vcm vdd_term 0 rx_term
 Xbias nbias vdd_ctle 0 bias
-Xctle padp padn outp outn boost ofs4 ofs3 ofs2 ofs1 ofs0 nbias vdd_ctle 0 ctle
+Xctle padp padn outp outn boost {offset_pins} nbias vdd_ctle 0 ctle
 Xladder nbias vcm m3 m2 m1 r0 p1 p2 p3 vdd_ladder 0 ref_ladder
 Vboost boost 0 {{{boost}*vdd}}
 {sources}
@@ -117,11 +125,11 @@ Cw_vcm vcm 0 {{0.15f*cap_scale*wire_scale}}
 
 
 def code_bits(code):
-    """OFS0..OFS4 for a signed code: OFS4 is the sign (1 = negative), OFS3..OFS0 the magnitude."""
-    if not isinstance(code, int) or not -15 <= code <= 15:
-        raise ValueError(f"offset code {code!r} outside -15..15")
+    """OFS0..OFS5 for a signed code: OFS5 is the sign (1 = negative), OFS4..OFS0 the magnitude."""
+    if isinstance(code, bool) or not isinstance(code, int) or abs(code) > DAC_FULL_SCALE:
+        raise ValueError(f"offset code {code!r} outside -{DAC_FULL_SCALE}..{DAC_FULL_SCALE}")
     magnitude = abs(code)
-    return [(magnitude >> bit) & 1 for bit in range(4)] + [1 if code < 0 else 0]
+    return [(magnitude >> bit) & 1 for bit in range(DAC_BITS)] + [1 if code < 0 else 0]
 
 
 def peaking_db(gain_dc, gain_nyquist):
@@ -170,7 +178,7 @@ def dac_figures(outputs):
     """Mean step and the smaller reach each way from a dict of code -> differential output (V)."""
     codes = sorted(outputs)
     if codes != list(DAC_CODES):
-        raise ValueError(f"need every code from -15 to 15, got {codes}")
+        raise ValueError(f"need every code from -{DAC_FULL_SCALE} to {DAC_FULL_SCALE}, got {codes}")
     values = numpy.array([outputs[code] for code in codes], dtype=float)
     if not numpy.all(numpy.isfinite(values)):
         raise ValueError("non-finite DAC output")
@@ -178,9 +186,16 @@ def dac_figures(outputs):
     if not (numpy.all(steps > 0) or numpy.all(steps < 0)):
         raise ValueError("DAC output is not monotonic")
     zero = outputs[0]
-    reach = min(abs(outputs[15] - zero), abs(outputs[-15] - zero))
-    return {"step": abs(outputs[15] - outputs[-15]) / 30, "largest_step": float(numpy.max(numpy.abs(steps))),
-            "range": reach, "positive_raises": outputs[15] > outputs[-15]}
+    top, bottom = outputs[DAC_FULL_SCALE], outputs[-DAC_FULL_SCALE]
+    reach = min(abs(top - zero), abs(bottom - zero))
+    return {"step": abs(top - bottom) / (2 * DAC_FULL_SCALE), "largest_step": float(numpy.max(numpy.abs(steps))),
+            "range": reach, "positive_raises": top > bottom}
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children, ngspice included."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def header_for(context, wire_scale=1.0):
@@ -214,7 +229,7 @@ print output_cm supply_current
     return kit.measures(kit.run(deck, folder, "ctle_op", 300, ["output_cm", "supply_current"]))
 
 
-def run_sweep(context, boost, folder, span=0.6, step=0.004):
+def run_sweep(context, boost, folder, span=1.0, step=0.004):
     deck = header_for(context) + context.netlist + bench(boost, load=None, drive="dc") + f"""
 .control
 dc vdrive {-span / 2} {span / 2} {step}
@@ -246,7 +261,7 @@ def run_startup(context, folder, ramp=2e-6):
 Vctle vdd_ctle 0 pwl(0 0 {ramp} {{vdd}})
 Xterm padp padn vcm vdd_ctle 0 rx_term
 Xbias nbias vdd_ctle 0 bias
-Xctle padp padn outp outn vdd_ctle 0 0 0 0 0 nbias vdd_ctle 0 ctle
+Xctle padp padn outp outn vdd_ctle 0 0 0 0 0 0 nbias vdd_ctle 0 ctle
 Cload_p outp 0 {PLACEHOLDER_LOAD}
 Cload_n outn 0 {PLACEHOLDER_LOAD}
 .control
@@ -259,42 +274,126 @@ meas tran startup_current find i(vctle) at={2 * ramp}
     return values["startup_nbias"], -values["startup_current"]
 
 
-def with_mismatch(netlist, shifts):
-    """The netlist with delvtrand (V) added to the named devices of the ctle subcircuit."""
-    match = re.search(r"^\.subckt ctle\b.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if match is None:
-        raise ValueError("no ctle subcircuit in the netlist")
-    body = match.group(0)
-    for device, shift in shifts.items():
-        body, count = re.subn(rf"^({device}\s.*?)(\s*\$.*)?$", rf"\1 delvtrand={shift:.6g}\2", body, count=1,
-                              flags=re.MULTILINE)
-        if count != 1:
-            raise ValueError(f"{device} not in the ctle subcircuit")
-    return netlist[:match.start()] + body + netlist[match.end():]
+def code_levels(code, vdd):
+    return [f"alter vofs{index} dc = {bit * vdd}" for index, bit in enumerate(code_bits(code))]
 
 
-def run_offsets(context, folder, samples=MISMATCH_SAMPLES, seed=MISMATCH_SEED):
-    """Output offset at both boosts for fixed-seed threshold shifts on the pair and the tails."""
-    generator = numpy.random.default_rng(seed)
-    offsets = {1: [], 0: []}
+def sample_seed(sample):
+    return f"{mismatch.SEED}/ctle{sample}"
+
+
+def offset_steps(label, code, vdd):
+    """Control lines that set one code at both boosts and print the output as label_high and label_low."""
+    lines = code_levels(code, vdd)
+    for boost, name in BOOSTS:
+        lines += [f"alter vboost dc = {boost * vdd}", "op", f"let {label}_{name} = v(outp)-v(outn)",
+                  f"print {label}_{name}"]
+    return lines
+
+
+def run_offsets(context, folder, samples=MISMATCH_SAMPLES):
+    """Output offset at code 0 and both boosts, one draw a sample over every device of the CTLE and its bias."""
+    lines = []
     for sample in range(samples):
-        shifts = {device: generator.normal(0, MISMATCH_SIGMA) for device in MISMATCH_DEVICES}
-        context_netlist = with_mismatch(context.netlist, shifts)
-        deck = header_for(context) + context_netlist + bench(1, load=None) + f"""
-.control
-op
-let offset_high = v(outp)-v(outn)
-print offset_high
-alter vboost dc = 0
-op
-let offset_low = v(outp)-v(outn)
-print offset_low
-.endc
-"""
-        values = kit.measures(kit.run(deck, folder, f"ctle_offset_{sample}", 300, ["offset_high", "offset_low"]))
-        offsets[1].append(values["offset_high"])
-        offsets[0].append(values["offset_low"])
-    return {boost: numpy.array(values) for boost, values in offsets.items()}
+        lines += mismatch.alter_lines(context.netlist, LANE_PATHS, seed=sample_seed(sample))
+        lines += offset_steps(f"offset{sample}", 0, context.corner.vdd)
+    deck = header_for(context) + context.netlist + bench(1, load=None) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+    labels = {name: [f"offset{sample}_{name}" for sample in range(samples)] for _, name in BOOSTS}
+    values = kit.measures(kit.run(deck, folder, "ctle_offsets", 1200, sum(labels.values(), [])))
+    return {name: numpy.array([values[label] for label in labels[name]]) for _, name in BOOSTS}
+
+
+def table_codes():
+    """Code 0, then each magnitude bit alone with the sign clear and with it set."""
+    single = [1 << bit for bit in range(DAC_BITS)]
+    return [0] + single + [-code for code in single]
+
+
+def offset_table(context, folder):
+    """Fixed-seed CTLE output offset at code 0 and the shift of every DAC bit for each sign, in mV at both boosts."""
+    vdd = context.corner.vdd
+    lines = mismatch.alter_lines(context.netlist, LANE_PATHS)
+    codes = table_codes()
+    for code in codes:
+        lines += offset_steps(code_label(code), code, vdd)
+    deck = header_for(context) + context.netlist + bench(1, load=None) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+    expect = [f"{code_label(code)}_{name}" for code in codes for _, name in BOOSTS]
+    values = kit.measures(kit.run(deck, folder, "ctle_offset_table", 600, expect))
+    return table_from_outputs({name: {code: values[f"{code_label(code)}_{name}"] for code in codes} for _, name in BOOSTS})
+
+
+def code_label(code):
+    return f"code_{'m' if code < 0 else 'p'}{abs(code):02d}"
+
+
+def table_from_outputs(outputs):
+    """offset_table's dict from boost name -> {code: differential output in V} for the codes of table_codes()."""
+    table = {}
+    for _, name in BOOSTS:
+        found = outputs[name]
+        values = [found[code] for code in table_codes()]
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"non-finite output at {name} boost")
+        zero = found[0]
+        table[name] = {"offset_mv": 1e3 * zero,
+                       "bits": [1e3 * (found[1 << bit] - zero) for bit in range(DAC_BITS)],
+                       "bits_negative": [1e3 * (found[-(1 << bit)] - zero) for bit in range(DAC_BITS)]}
+    return table
+
+
+def predicted_mv(entry, code):
+    shifts = entry["bits_negative"] if code < 0 else entry["bits"]
+    return entry["offset_mv"] + sum(shift for bit, shift in enumerate(shifts) if abs(code) >> bit & 1)
+
+
+def best_code(entry):
+    """The code whose predicted output is nearest zero; on a tie the smaller magnitude, then the positive code."""
+    for key, size in (("bits", DAC_BITS), ("bits_negative", DAC_BITS)):
+        if len(entry[key]) != size or not all(math.isfinite(value) for value in entry[key]):
+            raise ValueError(f"{key} must hold {size} finite shifts")
+    if not math.isfinite(entry["offset_mv"]):
+        raise ValueError("offset_mv is not finite")
+    return min(DAC_CODES, key=lambda code: (abs(predicted_mv(entry, code)), abs(code), code < 0))
+
+
+def run_residuals(context, folder, codes):
+    """Fixed-seed output at the given code for each boost name, in V."""
+    vdd = context.corner.vdd
+    lines = mismatch.alter_lines(context.netlist, LANE_PATHS)
+    for boost, name in BOOSTS:
+        lines += code_levels(codes[name], vdd)
+        lines += [f"alter vboost dc = {boost * vdd}", "op", f"let residual_{name} = v(outp)-v(outn)", f"print residual_{name}"]
+    deck = header_for(context) + context.netlist + bench(1, load=None) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+    values = kit.measures(kit.run(deck, folder, "ctle_residual", 600, [f"residual_{name}" for _, name in BOOSTS]))
+    return {name: values[f"residual_{name}"] for _, name in BOOSTS}
+
+
+def run_draw_residuals(context, folder, samples=MISMATCH_SAMPLES):
+    """Residual at high boost after trim for each of the offset draws: bit table, best code, then a DC run there."""
+    vdd = context.corner.vdd
+    draws = [mismatch.alter_lines(context.netlist, LANE_PATHS, seed=sample_seed(sample)) for sample in range(samples)]
+    head = header_for(context) + context.netlist + bench(1, load=None) + ".control\n"
+
+    lines = []
+    for sample, alters in enumerate(draws):
+        lines += alters
+        for code in table_codes():
+            label = f"draw{sample}_{code_label(code)}"
+            lines += code_levels(code, vdd) + ["op", f"let {label} = v(outp)-v(outn)", f"print {label}"]
+    labels = [f"draw{sample}_{code_label(code)}" for sample in range(samples) for code in table_codes()]
+    values = kit.measures(kit.run(head + "\n".join(lines) + "\n.endc\n", folder, "ctle_draw_tables", 1200, labels))
+    codes = []
+    for sample in range(samples):
+        outputs = {code: values[f"draw{sample}_{code_label(code)}"] for code in table_codes()}
+        codes.append(best_code(table_from_outputs({name: outputs for _, name in BOOSTS})["high"]))
+
+    lines = []
+    for sample, alters in enumerate(draws):
+        lines += alters + code_levels(codes[sample], vdd)
+        lines += ["op", f"let trimmed{sample} = v(outp)-v(outn)", f"print trimmed{sample}"]
+    labels = [f"trimmed{sample}" for sample in range(samples)]
+    values = kit.measures(kit.run(head + "\n".join(lines) + "\n.endc\n", folder, "ctle_draw_residuals", 1200, labels))
+    return numpy.array([values[label] for label in labels]), codes
 
 
 def measure(context, folder):
@@ -315,18 +414,48 @@ def measure(context, folder):
     nbias, current = run_startup(context, folder)
     figures["startup_nbias_v"] = nbias
     figures["startup_current_ma"] = 1e3 * current
-    dac = dac_figures(run_dac(context, 1, folder, context.corner.vdd))
-    if not dac["positive_raises"]:
-        raise kit.SimulationError("offset DAC sign is inverted: positive codes lower OUTP-OUTN")
-    figures["dac_step_mv"] = 1e3 * dac["step"]
-    figures["dac_largest_step_mv"] = 1e3 * dac["largest_step"]
-    figures["dac_range_mv"] = 1e3 * dac["range"]
+    dac = {}
+    for boost, name in BOOSTS:
+        dac[name] = dac_figures(run_dac(context, boost, folder, context.corner.vdd))
+        if not dac[name]["positive_raises"]:
+            raise kit.SimulationError(f"offset DAC sign is inverted at {name} boost: positive codes lower OUTP-OUTN")
+        figures[f"dac_step_{name}_mv"] = 1e3 * dac[name]["step"]
+        figures[f"dac_largest_step_{name}_mv"] = 1e3 * dac[name]["largest_step"]
+        figures[f"dac_range_{name}_mv"] = 1e3 * dac[name]["range"]
+
     offsets = run_offsets(context, folder)
-    for boost, name in ((1, "high"), (0, "low")):
-        figures[f"offset_sigma_{name}_mv"] = 1e3 * float(numpy.std(offsets[boost]))
-        figures[f"offset_worst_{name}_mv"] = 1e3 * float(numpy.max(numpy.abs(offsets[boost])))
-    figures["offset_within_dac_pct"] = 100 * float(numpy.mean(numpy.abs(offsets[1]) <= dac["range"]))
-    return figures
+    for _, name in BOOSTS:
+        sigma = float(numpy.std(offsets[name]))
+        figures[f"offset_sigma_{name}_mv"] = 1e3 * sigma
+        figures[f"offset_worst_{name}_mv"] = 1e3 * float(numpy.max(numpy.abs(offsets[name])))
+        figures[f"range_over_sigma_{name}"] = dac[name]["range"] / sigma
+
+    table = offset_table(context, folder)
+    codes = {name: best_code(table[name]) for _, name in BOOSTS}
+    residuals = run_residuals(context, folder, codes)
+    for _, name in BOOSTS:
+        figures[f"fixed_seed_offset_{name}_mv"] = table[name]["offset_mv"]
+        figures[f"fixed_seed_code_{name}"] = codes[name]
+        figures[f"fixed_seed_predicted_{name}_mv"] = predicted_mv(table[name], codes[name])
+        figures[f"fixed_seed_residual_{name}_mv"] = 1e3 * residuals[name]
+
+    trimmed, _ = run_draw_residuals(context, folder)
+    figures["draw_residual_worst_mv"] = 1e3 * float(numpy.max(numpy.abs(trimmed)))
+    figures["draw_residual_within_pct"] = 100 * float(numpy.mean(numpy.abs(trimmed) <= RESIDUAL_BUDGET))
+    return figures, table
+
+
+MODES = (("long", "channel_long_ladder", 1), ("short", "channel_short_ladder", 0))
+MAIN_CURSOR_MV = (75, 125)
+
+
+def main_cursors(context):
+    """Peak of the pulse response at the hold node in mV, for long mode and short mode."""
+    peaks = {}
+    for mode, channel, boost in MODES:
+        _, response = frontend_pulse.pulse_response(context, channel, boost, name=f"pulse_{mode}")
+        peaks[mode] = 1e3 * float(numpy.max(response))
+    return peaks
 
 
 BUDGETS = {
@@ -345,29 +474,53 @@ BUDGETS = {
     "power_mw": ("mW", "about 1.3 mW at tt"),
     "startup_nbias_v": ("V", "the working NBIAS after a 2 us supply ramp"),
     "startup_current_ma": ("mA", "the working current after the ramp"),
-    "dac_step_mv": ("mV", "about 3 mV or less"),
-    "dac_largest_step_mv": ("mV", "monotonic"),
-    "dac_range_mv": ("mV", "at least +-40 mV"),
-    "offset_sigma_high_mv": ("mV", f"about 24 mV, {MISMATCH_SAMPLES} samples of 10 mV on pair and tails"),
-    "offset_worst_high_mv": ("mV", "none, for reference"),
-    "offset_sigma_low_mv": ("mV", "none, for reference"),
-    "offset_worst_low_mv": ("mV", "none, for reference"),
-    "offset_within_dac_pct": ("%", "none, high-boost samples the DAC can cancel"),
 }
+BUDGETS["draw_residual_worst_mv"] = ("mV", f"none, high boost, each of the {MISMATCH_SAMPLES} draws trimmed from its own bit table")
+BUDGETS["draw_residual_within_pct"] = ("%", f"none, draws left within {RESIDUAL_BUDGET * 1e3:g} mV")
+for _name in ("high", "low"):
+    BUDGETS.update({
+        f"dac_step_{_name}_mv": ("mV", "about 4 mV"),
+        f"dac_largest_step_{_name}_mv": ("mV", "monotonic"),
+        f"dac_range_{_name}_mv": ("mV", f"at least {RANGE_OVER_SIGMA} sigma of the CTLE's own offset"),
+        f"offset_sigma_{_name}_mv": ("mV", f"none, {MISMATCH_SAMPLES} draws over every CTLE and bias device"),
+        f"offset_worst_{_name}_mv": ("mV", "none, for reference"),
+        f"range_over_sigma_{_name}": ("", f"at least {RANGE_OVER_SIGMA}"),
+        f"fixed_seed_offset_{_name}_mv": ("mV", "none, at code 0 with the lane's draw"),
+        f"fixed_seed_code_{_name}": ("", "none, best code from the bit table"),
+        f"fixed_seed_predicted_{_name}_mv": ("mV", "none, the bit table's sum at that code"),
+        f"fixed_seed_residual_{_name}_mv": ("mV", f"at most {RESIDUAL_BUDGET * 1e3:g} mV each way, DC run at that code"),
+    })
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None, choices=sorted(kit.corners()))
+    parser.add_argument("--corner", default=None, choices=sorted(kit.corners(crossed=True)))
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--main-cursor", action="store_true", help="run only the pulse responses of both modes")
     arguments = parser.parse_args()
     context = kit.Context.create(arguments.corner, arguments.folder, cell_names())
     folder = Path(arguments.folder or context.folder) / "ctle"
+    if arguments.main_cursor:
+        started = cpu_seconds()
+        print(f"corner {context.corner.name}, schematic, pulse response at the hold node, nominal devices")
+        low, high = MAIN_CURSOR_MV
+        for mode, value in main_cursors(context).items():
+            print(f"main_cursor_{mode}_mv = {value:.1f} mV   (budget {low} to {high} mV)")
+        print(f"cpu_s = {cpu_seconds() - started:.0f}")
+        return
     loads = "the slice loads' series RC" if real_loads_present() else f"{PLACEHOLDER_LOAD} a side"
     print(f"corner {context.corner.name}, schematic, AC runs loaded with {loads}, DC runs with {PLACEHOLDER_LOAD} a side")
-    for name, value in measure(context, folder).items():
+    started = cpu_seconds()
+    figures, table = measure(context, folder)
+    for name, value in figures.items():
         unit, budget = BUDGETS[name]
         print(f"{name} = {value:.4g} {unit}   (budget {budget or 'none, for reference'})")
+    for _, name in BOOSTS:
+        entry = table[name]
+        print(f"offset_table {name}: offset_mv {entry['offset_mv']:.3f}, "
+              f"bits {' '.join(f'{value:.3f}' for value in entry['bits'])}, "
+              f"bits_negative {' '.join(f'{value:.3f}' for value in entry['bits_negative'])}")
+    print(f"cpu_s = {cpu_seconds() - started:.0f}")
 
 
 if __name__ == "__main__":

@@ -77,7 +77,7 @@ wrdata kick.txt relative absolute
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None, choices=sorted(kit.corners()))
+    parser.add_argument("--corner", default=None, choices=sorted(kit.corners(crossed=True)))
     parser.add_argument("--folder", default=None)
     arguments = parser.parse_args()
     context = kit.Context.create(arguments.corner, arguments.folder, ctle.cell_names())
@@ -88,8 +88,8 @@ def main():
     vdd = context.corner.vdd
     print(f"corner {context.corner.name}, schematic, high boost, offset code 0")
     print(f"center_minus_ctle_cm = {1e3 * (values['ladder_center'] - values['ctle_cm']):.2f} mV   (budget within 10 mV)")
-    trimmed = run_levels(context, folder, 15)
-    print(f"center_minus_ctle_cm_code15 = {1e3 * (trimmed['ladder_center'] - trimmed['ctle_cm']):.2f} mV"
+    trimmed = run_levels(context, folder, ctle.DAC_FULL_SCALE)
+    print(f"center_minus_ctle_cm_full_scale = {1e3 * (trimmed['ladder_center'] - trimmed['ctle_cm']):.2f} mV"
           "   (budget within 10 mV, offset DAC at full scale)")
     print(f"ladder_center = {values['ladder_center']:.4f} V   (budget none, for reference)")
     print(f"tap_spacing_min = {1e3 * spacings.min():.2f} mV   (budget 20 mV)")
@@ -101,6 +101,7 @@ def main():
     print(f"kick_peak = {1e3 * peak_absolute:.2f} mV   (budget none, {KICK_CHARGE * 1e15:.0f} fC out of REFP3)")
     print(f"kick_left_250ps = {1e3 * left:.2f} mV   (budget a small fraction of the 20 mV step, against REF0)")
     print(f"kick_left_250ps_absolute = {1e3 * left_absolute:.2f} mV   (budget none, common to every tap)")
+    print(f"cpu_s = {ctle.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -253,7 +253,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--sampled-edge", action="store_true",
+                        help="the T/H turn-off table with the fixed-seed mismatch, on the lane's clock path")
     arguments = parser.parse_args()
+    if arguments.sampled_edge:
+        print_sampled_edge(arguments)
+        return
     context = kit.Context.create(arguments.corner, arguments.folder, ["qbuf", "clkbuf"])
     folder = Path(arguments.folder or context.folder) / "qbuf"
 
@@ -276,6 +281,153 @@ def main():
     for name, value in results.items():
         unit, budget = BUDGETS[name]
         print(f"{name} = {value:.4g} {unit}   (budget {budget})")
+
+
+
+# sampled-edge table on the lane's clock path
+
+EDGE_FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63, 15, 31, 47]
+EDGE_WARMUP_PERIODS = 2
+EDGE_HOLD_PERIODS = 2
+# Codes change 130 ps into a period, after the I edges and before the Q edges, when every tuned node
+# is quiet; each slice turns off exactly once in any one period.
+EDGE_CODE_CHANGE = 130e-12
+
+
+def bench_falls(skew=0.0, first_fall=None):
+    """Mid-rail falls of the bench edge that each slice samples on, slices 0 to 3, in the first period."""
+    from benches.blocks import clock_path
+    first = clock_path.FIRST_FALL if first_fall is None else first_fall
+    return [first, first + PERIOD / 4 + skew, first + PERIOD / 2, first + 3 * PERIOD / 4 + skew]
+
+
+def path_delays(turn_offs, starts, skew=0.0):
+    """Per setting, the delay of each slice's turn-off after its bench edge, from the first turn-off in
+    [start + one period, start + two periods). turn_offs holds the four slices' turn-off instants."""
+    references = bench_falls(skew)
+    table = []
+    for start in starts:
+        row = []
+        for k in range(4):
+            instant = first_after(turn_offs[k], start + PERIOD, PERIOD)
+            delay = (instant - references[k]) % PERIOD
+            if not 0 < delay < PERIOD / 2:
+                raise MeasurementError(f"slice {k} delay {delay * 1e12:.1f} ps is not a clock path delay")
+            row.append(delay)
+        table.append(row)
+    return numpy.array(table)
+
+
+def bit_weight_curve(samples):
+    """Delay against all 64 fine codes from single-bit codes and a few multi-bit ones.
+
+    The delay is taken as a smooth function g(c) = c + k c^2 of the switched capacitance c, which is the
+    sum of the set bits' own shares. Each bit's share comes from its single-bit delay through g, and k
+    is fitted on the multi-bit codes. Returns the 64 delays and the worst residual of the fit."""
+    from scipy.optimize import minimize_scalar
+    needed = [0] + [1 << bit for bit in range(6)]
+    missing = [code for code in needed if code not in samples]
+    if missing:
+        raise MeasurementError(f"sampled-edge table needs codes {missing}")
+    single = numpy.array([samples[1 << bit] - samples[0] for bit in range(6)])
+    checks = [code for code in samples if bin(code).count("1") >= 2]
+    if not checks:
+        raise MeasurementError("no multi-bit code to fit the compression on")
+    scale = float(numpy.sum(numpy.abs(single)))
+    if scale == 0:
+        raise MeasurementError("the fine bank moves no edge")
+
+    def curve(curvature):
+        if abs(curvature) < 1e-9:
+            shares = single
+        else:
+            root = numpy.sqrt(numpy.maximum(1 + 4 * curvature * single, 0))
+            shares = (root - 1) / (2 * curvature)
+        total = numpy.array([sum(shares[bit] for bit in range(6) if (code >> bit) & 1)
+                             for code in range(FINE_MAX + 1)])
+        return total + curvature * total ** 2
+
+    def misfit(normalised):
+        values = curve(normalised / scale)
+        return sum((values[code] - (samples[code] - samples[0])) ** 2 for code in checks)
+
+    best = minimize_scalar(misfit, bounds=(-0.24, 0.24), method="bounded", options={"xatol": 1e-6})
+    values = curve(best.x / scale)
+    residual = max(abs(values[code] - (samples[code] - samples[0])) for code in checks)
+    return [float(value) for value in values], float(residual)
+
+
+def edge_schedule():
+    fine = [(code, CENTER_COARSE, CENTER_COARSE) for code in EDGE_FINE_CODES]
+    coarse = [(32, cells, COARSE_CELLS - cells) for cells in range(COARSE_CELLS + 1)]
+    return fine, coarse
+
+
+def sampled_edge_table(context, folder):
+    """The T/H turn-off delay against fine code (64, from code 0) and coarse cells (9, from 0 cells), and the
+    static skew of the four turn-offs (slice 0 is 0), with the fixed-seed mismatch, in ps.
+
+    The fine curve is the I buffer's (slices 0 and 2), sampled at EDGE_FINE_CODES and filled in by bit
+    weights, because its delay is smooth in bank capacitance. The path skew is the spacing error at F = 32
+    and four cells a buffer that the tables do not explain."""
+    from benches.blocks import clock_path
+    context = clock_path.cell_context(context)
+    fine, coarse = edge_schedule()
+    schedule = fine + coarse
+    starts = [(EDGE_WARMUP_PERIODS + EDGE_HOLD_PERIODS * index) * PERIOD + EDGE_CODE_CHANGE
+              for index in range(len(schedule))]
+    stop = starts[-1] + EDGE_HOLD_PERIODS * PERIOD
+    body = clock_path.deck(0.0, schedule, starts[1:], comparator=False)
+    alters = clock_path.alters(context, comparator=False)
+    folder = Path(folder) / "sampled_edge"
+    text = clock_path.deck_text(context, "sampled-edge table", body, stop, [f"ck{k}" for k in range(4)],
+                                start_s=starts[0], alters=alters)
+    kit.run(text, folder, "sampled_edge", timeout_s=7200)
+    time_axis, waves = kit.read_wrdata(folder / "waves.txt", 4)
+    offs = [clock_path.turn_off_times(time_axis, wave, context.corner.vdd, starts[0], stop) for wave in waves]
+    delays = path_delays(offs, starts)
+    return edge_figures(delays, len(fine))
+
+
+def edge_figures(delays, fine_count):
+    """Tables in ps from the per-setting slice delays of the edge schedule."""
+    fine, coarse = edge_schedule()
+    i_delay = (delays[:, 0] + delays[:, 2]) / 2
+    q_delay = (delays[:, 1] + delays[:, 3]) / 2
+    samples = {code: i_delay[index] for index, (code, _, _) in enumerate(fine)}
+    curve, residual = bit_weight_curve(samples)
+    coarse_i = i_delay[fine_count:]
+    if coarse_i.size != COARSE_CELLS + 1:
+        raise MeasurementError(f"expected {COARSE_CELLS + 1} coarse settings, got {coarse_i.size}")
+    center = fine_count + CENTER_COARSE
+    row = delays[center]
+    fine_offset = curve[FINE_MAX - 32] - curve[32]
+    skew = [0.0, row[1] - row[0] - fine_offset, row[2] - row[0], row[3] - row[0] - fine_offset]
+    q_check = [q_delay[index] - q_delay[fine.index((63, 4, 4))] - (curve[FINE_MAX - code] - curve[0])
+               for index, (code, _, _) in enumerate(fine)]
+    return {"fine_ps": [1e12 * value for value in curve],
+            "coarse_ps": [1e12 * (value - coarse_i[0]) for value in coarse_i],
+            "path_skew_ps": [1e12 * value for value in skew],
+            "fit_residual_ps": 1e12 * residual,
+            "q_buffer_residual_ps": 1e12 * max(q_check, key=abs)}
+
+
+def print_sampled_edge(arguments):
+    import resource
+    import time
+    started = time.process_time()
+    context = kit.Context.create(arguments.corner, arguments.folder)
+    folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"edge_{context.corner.name}")
+    table = sampled_edge_table(context, folder)
+    print(f"corner {context.corner.name}, schematic, fixed-seed mismatch, T/H turn-off delay; fine codes "
+          f"{EDGE_FINE_CODES} simulated, the rest from bit weights")
+    print("fine_ps = " + " ".join(f"{value:.3f}" for value in table["fine_ps"]))
+    print("coarse_ps = " + " ".join(f"{value:.3f}" for value in table["coarse_ps"]))
+    print("path_skew_ps = " + " ".join(f"{value:+.3f}" for value in table["path_skew_ps"]))
+    print(f"fit_residual_ps = {table['fit_residual_ps']:.3f}")
+    print(f"q_buffer_residual_ps = {table['q_buffer_residual_ps']:.3f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Comparator block run: delay, trim, offset, reference gain, input capacitance and energy at one corner."""
 
 import argparse
+import functools
+import re
 from pathlib import Path
 
 from simulation import kit
@@ -81,7 +83,23 @@ def clocks():
 
 
 def common_mode(context):
-    return COMMON_MODES[context.corner.name]
+    """Hold-node common mode: the table at the locked corners, the CTLE's own output at a crossed corner."""
+    if context.corner.name in COMMON_MODES:
+        return COMMON_MODES[context.corner.name]
+    return ctle_common_mode(context.corner.name, str(context.folder))
+
+
+@functools.lru_cache(maxsize=None)
+def ctle_common_mode(corner_name, folder):
+    """CTLE output common mode with nominal devices, idle input and offset code 0, from an operating point."""
+    front = kit.Context.create(corner_name, folder, cells=["rx_term", "bias", "ctle"])
+    pins = re.search(r"(?im)^\.subckt\s+ctle\s+(.*)$", front.netlist).group(1).split()
+    offset = " ".join("0" for pin in pins if re.fullmatch(r"OFS\d+", pin, re.IGNORECASE))
+    lines = ["ctle common mode", front.deck_head(), "Vdd VDD 0 {vdd}", "xterm PADP PADN VCM VDD 0 rx_term",
+             "xbias NBIAS VDD 0 bias", f"xctle PADP PADN CTP CTN VDD {offset} NBIAS VDD 0 ctle",
+             ".control", "op", "let ctle_cm = (v(CTP)+v(CTN))/2", "print ctle_cm", ".endc"]
+    log = kit.run("\n".join(lines), folder, f"ctle_common_mode_{corner_name}", 300, expect=["ctle_cm"])
+    return kit.measures(log)["ctle_cm"]
 
 
 def comparator(index, code, input_source, reference_mv, common):
@@ -174,9 +192,10 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--steps", type=int, default=10)
+    parser.add_argument("--cells", default=None, help="folder holding a trial strongarm.sp and track_hold.sp")
     args = parser.parse_args()
     context = kit.Context.create(args.corner, args.folder or RUNS / (args.corner or "signoff"),
-                                 cells=["track_hold", "strongarm"])
+                                 cells=["track_hold", "strongarm"], cell_folder=Path(args.cells or kit.ROOT / "lane"))
     corner = context.corner.name
 
     # offset at code 0, reference gain and trim

@@ -81,8 +81,10 @@ def bandwidth(context, name):
 
 def hold_capacitance(context, name):
     """Capacitance on one hold node with the switch open, comparator inputs included."""
-    lines = ["track_hold hold capacitance", context.deck_head(), "Vdd VDD 0 {vdd}", "Vck CK 0 0", "Vckb CKB 0 {vdd}",
-             "Vclk CLK 0 0"]
+    # The lane decks' 1 Gohm node shunt: with the switch open, the hold node's operating point failed at
+    # ss_cold, where it leaks too little to settle.
+    lines = ["track_hold hold capacitance", context.deck_head(), ".option rshunt=1e9", "Vdd VDD 0 {vdd}", "Vck CK 0 0",
+             "Vckb CKB 0 {vdd}", "Vclk CLK 0 0"]
     common = common_mode(context)
     lines += front(0, common, common) + slice_load(0, "CLK", common)
     lines += ["Iprobe 0 HP0 DC 0 AC 1", ".control", "op", "ac lin 1 1e9 1e9",

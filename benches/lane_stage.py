@@ -1,0 +1,375 @@
+"""Transistor lane stage: the whole lane with the fixed-seed mismatch and the codes that the logic trained."""
+
+import argparse
+import json
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+from benches import frontend_pulse, lane_deck, lane_measure
+from model import presets
+from model.prbs import prbs7
+from simulation import kit, mismatch
+
+ROOT = kit.ROOT
+UI = lane_deck.UI
+TX_START = 0.25e-9
+RESET_RELEASE = 1.0e-9
+HOLD_SAMPLE_DELAY = 30e-12
+CAPTURE_DELAY = 250e-12
+FLUSH_PERIODS = 28
+RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
+MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
+BOOST_NAMES = {"high": 1, "low": 0}
+LOGIC_CLOCKS = ["xlane.clki", "xlane.clkq", "xlane.clkib", "xlane.clkqb"]
+
+
+class StageError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bench_skew_ps(corner):
+    """-8 ps at the slow corners and +8 ps elsewhere, as in the model stage."""
+    return -8.0 if corner.process.lower().startswith("ss") else 8.0
+
+
+# Codes to lane pins
+
+def sign_magnitude(code):
+    """Signed trim or offset code to the 6-bit word; bit 5 set means a positive code."""
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise StageError(f"code {code!r} is not an integer")
+    if abs(code) > 31:
+        raise StageError(f"code {code} lies outside +-31")
+    return (32 if code > 0 else 0) | abs(code)
+
+
+def thermometer(cells):
+    if isinstance(cells, bool) or not isinstance(cells, int) or not 0 <= cells <= 8:
+        raise StageError(f"{cells!r} coarse cells, expected 0 to 8")
+    return (1 << cells) - 1
+
+
+def boost_level(boost):
+    if boost in BOOST_NAMES:
+        return BOOST_NAMES[boost]
+    if boost in (0, 1) and not isinstance(boost, float):
+        return int(boost)
+    raise StageError(f"boost {boost!r} is neither high nor low")
+
+
+def word(value, name):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 63:
+        raise StageError(f"{name} {value!r} is not a 6-bit word")
+    return value
+
+
+def lane_controls(codes, mode):
+    """Pin levels of the lane for the codes of a training result, with HOLD, CAL and DETCAL low."""
+    missing = [key for key in ("trims", "det_trim", "ctle_word", "boost", "fine", "coarse_i", "coarse_q") if key not in codes]
+    if missing:
+        raise StageError(f"codes without {missing}")
+    trims = codes["trims"]
+    if len(trims) != 4 or any(len(row) != 7 for row in trims):
+        raise StageError("trims must be 4 x 7")
+    boost = boost_level(codes["boost"])
+    if boost != MODES[mode][1]:
+        raise StageError(f"boost {codes['boost']!r} does not belong to {mode} mode")
+    return lane_deck.control_levels(
+        boost=boost, offset=word(codes["ctle_word"], "ctle_word"), fine=word(codes["fine"], "fine"),
+        coarse_i=thermometer(codes["coarse_i"]), coarse_q=thermometer(codes["coarse_q"]),
+        trims={(k, j): sign_magnitude(trims[k][j]) for k in range(4) for j in range(7)},
+        det_trim=sign_magnitude(codes["det_trim"]), hold=0, cal=0, detcal=0)
+
+
+# Deck pieces
+
+def lane_netlist(context):
+    if not re.search(r"(?im)^\.subckt\s+lane\s", context.netlist):
+        context.netlist += (ROOT / "lane" / "slice.sp").read_text() + (ROOT / "lane" / "lane.sp").read_text()
+    return context.netlist
+
+
+def bench_clocks(falling, skew_ps):
+    """I falls at falling, Q one UI later plus the bench skew (positive skew makes Q late)."""
+    return (lane_deck.clock_pair("i", "CKIP", "CKIN", falling)
+            + lane_deck.clock_pair("q", "CKQP", "CKQN", falling + UI + skew_ps * 1e-12))
+
+
+def control_block(alters, commands):
+    return [".control", *alters, *commands, ".endc"]
+
+
+def pulse_instances():
+    """Lane paths of the front-end pulse deck's own instances."""
+    found = {"xterm": ("rx_term", "xlane.xterm"), "xbias": ("bias", "xlane.xbias"),
+             "xctle": ("ctle", "xlane.xctle"), "xladder": ("ref_ladder", "xlane.xladder")}
+    for k in range(4):
+        found[f"xth{k}"] = ("track_hold", f"xlane.xs{k}.xth")
+        for j in range(7):
+            found[f"xc{k}_{j}"] = ("strongarm", f"xlane.xs{k}.xc{j}")
+    return found
+
+
+def pulse_deck(context, channel, boost, ctle_word):
+    """The front end's pulse deck with the lane's mismatch and the trained CTLE offset word."""
+    text = frontend_pulse.deck(context, channel, boost)
+    pattern = re.compile(r"^(xctle PADP PADN CTP CTN boost) 0 0 0 0 0 0 (NBIAS .*)$", re.MULTILINE)
+    bits = " ".join("vddctl" if bit else "0" for bit in lane_deck.code_bits(ctle_word, 6))
+    text, count = pattern.subn(rf"\1 {bits} \2", text)
+    if count != 1:
+        raise StageError("the pulse deck has no CTLE line with a six-bit offset word")
+    alters = mismatch.alter_lines(text, pulse_instances())
+    if text.count("\nrun\n") != 1:
+        raise StageError("the pulse deck has no single run command")
+    text = text.replace("\nrun\n", "\n" + "\n".join(alters) + "\nrun\n")
+    return text.replace("\n.tran ", "\nVvddctl vddctl 0 {vdd}\n.tran ", 1)
+
+
+def pulse_response(context, folder, channel, boost, ctle_word):
+    run_folder = folder / "pulse"
+    kit.run(pulse_deck(context, channel, boost, ctle_word), run_folder, "pulse", timeout_s=1800)
+    time, waves = lane_deck.read_table(run_folder / "pulse.dat", ["holdp", "holdn"])
+    differential = waves["holdp"] - waves["holdn"]
+    start = frontend_pulse.PULSE_START
+    before = (time > start - 4 * UI) & (time < start)
+    if not numpy.any(before):
+        raise StageError("no samples before the pulse")
+    grid = numpy.arange(0.0, frontend_pulse.TAIL_UI * UI, 1e-12)
+    return grid, numpy.interp(start + grid, time, differential) - float(numpy.mean(differential[before]))
+
+
+def clock_delay_deck(context, controls, skew_ps, alters):
+    period = lane_deck.CLOCK_PERIOD
+    falling = 0.3e-9
+    window = falling + period - UI
+    lines = [f"* clock path delay with mismatch, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS]
+    lines += bench_clocks(falling, skew_ps)
+    lines += ["Vpadp PADP_src 0 0", "Vpadn PADN_src 0 0", "Cpadp PADP_src PADP 10n", "Cpadn PADN_src PADN 10n"]
+    lines += lane_deck.lane_instance(controls)
+    lines.append(f".tran 1p {falling + period + 3 * UI:.4e} 0 {lane_deck.MAX_STEP:.0e}")
+
+    # The measures go in the control block, because ngspice in batch mode runs a deck with .meas lines
+    # once more after the control block's own run.
+    level = context.corner.vdd / 2
+    measures = [f"meas tran slice{k}_delay trig v(CKIP) val={level} fall=1 td={window:.4e} "
+                f"targ v(xlane.xs{k}.ck) val={level} fall=1 td={window:.4e}" for k in range(4)]
+    lines += control_block(alters, ["run", *measures]) + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_delays(context, folder, controls, skew_ps, alters):
+    """Delay from the bench I clock's falling edge to each slice's switch opening, in an idle lane."""
+    names = [f"slice{k}_delay" for k in range(4)]
+    text = kit.run(clock_delay_deck(context, controls, skew_ps, alters), folder / "clock", "clock",
+                   timeout_s=1800, expect=names)
+    values = kit.measures(text)
+    return [values[name] % lane_deck.CLOCK_PERIOD for name in names]
+
+
+def prbs_deck(context, bits, falling, skew_ps, controls, channel, stop, alters):
+    lines = [f"* thalweg-rx lane with mismatch, PRBS7 through {channel}, {context.corner.name}",
+             context.deck_head(), lane_deck.OPTIONS]
+    lines += lane_deck.transmitter(bits, TX_START)
+    lines += lane_deck.link(channel)
+    lines += bench_clocks(falling, skew_ps)
+    lines += lane_deck.lane_instance(controls)
+    vectors = (lane_deck.clock_nodes() + LOGIC_CLOCKS + lane_deck.comparator_nodes()
+               + [node for pair in lane_deck.hold_nodes() for node in pair])
+    probes = [f"v({node})" for node in vectors] + ["i(vsupply)"]
+    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save " + " ".join(probes)]
+    lines += control_block(alters, ["set wr_singlescale", "set wr_vecnames", "run", "wrdata lane.dat " + " ".join(probes)])
+    lines.append(".end")
+    return "\n".join(lines) + "\n", vectors + ["supply"]
+
+
+# Logic
+
+def replay(folder, events, taps, three_taps):
+    """Runs the comparator outputs through the logic in Icarus; returns the decided bits in time order."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise kit.SimulationError(f"{tool} is not installed")
+    event_file = folder / "events.txt"
+    with event_file.open("w") as handle:
+        for moment, value in events:
+            handle.write(f"{moment} {value & 0xF:x} {value >> 4:07x}\n")
+    binary = folder / "replay.vvp"
+    sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL_SOURCES] + [str(ROOT / "benches" / "rtl" / "lane_replay_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(binary), *sources], check=True,
+                   capture_output=True, text=True)
+    decisions_file = folder / "decisions.txt"
+    arguments = [f"+events={event_file}", f"+decisions={decisions_file}", f"+reset_ps={int(RESET_RELEASE * 1e12)}",
+                 f"+pre={taps.pre}", f"+main={taps.main}", f"+post={taps.post}", f"+h1={taps.h1}", f"+three_taps={int(three_taps)}"]
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, timeout=600)
+    (folder / "replay.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout.upper():
+        raise kit.SimulationError(f"the replay of the logic failed; see {folder / 'replay.log'}")
+    decided = []
+    for line in decisions_file.read_text().splitlines():
+        _, bits = line.split()
+        if len(bits) != 16 or set(bits) - {"0", "1"}:
+            raise kit.SimulationError(f"garbled decision word: {line!r}")
+        decided += [int(bit) for bit in bits]
+    if not decided:
+        raise kit.SimulationError("the logic decided no word")
+    return decided
+
+
+# Model stage
+
+def model_result(summary_file, mode, corner):
+    """Codes and eye height of one mode from the model stage's summary at the same corner."""
+    path = Path(summary_file)
+    if not path.is_file():
+        raise StageError(f"{path}: no model summary; run the model stage first")
+    summary = json.loads(path.read_text())
+    if summary.get("corner") != corner:
+        raise StageError(f"{path} is for corner {summary.get('corner')!r}, not {corner}")
+    result = summary.get(mode)
+    if not isinstance(result, dict) or not isinstance(result.get("codes"), dict):
+        raise StageError(f"{path} has no codes for {mode} mode")
+    eye = result.get("eye_height_mv")
+    if isinstance(eye, bool) or not isinstance(eye, (int, float)) or not numpy.isfinite(eye):
+        raise StageError(f"{path}: {mode} eye height {eye!r} is not a number")
+    return result["codes"], float(eye), result.get("codes_source", "unknown")
+
+
+# Stage
+
+def run(context, mode="long", bits=184, minutes=55, summary_file=None):
+    """Transistor lane at the context's corner with the model stage's codes. Returns the figures."""
+    started = cpu_seconds()
+    if mode not in MODES:
+        raise StageError(f"no mode {mode!r}")
+    channel, _ = MODES[mode]
+    corner = context.corner
+    folder = Path(context.folder) / f"lane_{mode}"
+    folder.mkdir(parents=True, exist_ok=True)
+    summary_file = Path(summary_file or Path(context.folder) / "model" / "model_summary.json")
+    codes, model_eye_mv, source = model_result(summary_file, mode, corner.name)
+    controls = lane_controls(codes, mode)
+    skew = bench_skew_ps(corner)
+    alters = mismatch.alter_lines(lane_netlist(context), mismatch.lane_instances())
+    log(f"lane stage at {corner.name}, {mode} mode, codes {source}, skew {skew:+.1f} ps, {len(alters)} devices altered")
+
+    # Pulse response and eye center
+    taps = presets.read_presets(mode=mode)
+    time, response = pulse_response(context, folder, channel, controls["BOOST"], codes["ctle_word"])
+    phases, scores, _ = presets.margin_by_phase(time, response, taps=taps)
+    phase, margin, _ = presets.eye_center(phases, scores)
+    main_cursor_mv = float(numpy.interp(phase, time, response)) * 1e3
+    log(f"pulse: main cursor {main_cursor_mv:.1f} mV at {phase * 1e12:.1f} ps, model margin {margin:.2f} LSB")
+
+    # Clock alignment on slice 0
+    delays = clock_delays(context, folder, controls, skew, alters)
+    period = lane_deck.CLOCK_PERIOD
+    falling = (TX_START + phase - delays[0]) % period + period
+    spacing = [((delays[(k + 1) % 4] - delays[k]) % period) * 1e12 for k in range(4)]
+    log(f"clock path {delays[0] * 1e12:.1f} ps, slice spacings {', '.join(f'{value:.1f}' for value in spacing)} ps")
+
+    # Transistor lane
+    sent = prbs7(bits)
+    stop = TX_START + (bits - 1) * UI + phase + CAPTURE_DELAY
+    deck, names = prbs_deck(context, sent, falling, skew, controls, channel, stop, alters)
+    kit.run(deck, folder / "lane", "lane", timeout_s=minutes * 60)
+    time, waves = lane_deck.read_table(folder / "lane" / "lane.dat", names)
+    level = corner.vdd / 2
+
+    # Logic on the quadrature buffers' clocks
+    signals = [waves[node] for node in LOGIC_CLOCKS] + [waves[node] for node in lane_deck.comparator_nodes()]
+    events, _ = lane_measure.digital_events(time, signals, level)
+    events = lane_measure.extend_clocks(events, int(round(period * 1e12)), FLUSH_PERIODS, clock_mask=0xF)
+    decided = replay(folder / "lane", events, taps, three_taps=mode == "long")
+
+    # Only bits sampled and captured within the analog run are compared, because the flushed periods
+    # decide frozen comparator outputs.
+    real = decided[:len(decided) - 4 * FLUSH_PERIODS]
+    _, _, latency = lane_measure.compare_bits(real, sent, len(sent) - len(real))
+    last_bit = int(numpy.floor((time[-1] - CAPTURE_DELAY - TX_START - phase) / UI))
+    decided = decided[:last_bit + 1 - latency]
+    errors, compared, latency = lane_measure.compare_bits(decided, sent, len(sent) - len(decided))
+
+    # Eye at the comparator inputs
+    held, carried = [], []
+    for k, (positive, negative) in enumerate(lane_deck.hold_nodes()):
+        for moment in lane_measure.crossings(time, waves[lane_deck.clock_nodes()[k]], level, rising=False):
+            index = int(round((moment - TX_START - phase) / UI))
+            if latency <= index < latency + compared and moment + HOLD_SAMPLE_DELAY < time[-1]:
+                held.append(numpy.interp(moment + HOLD_SAMPLE_DELAY, time, waves[positive] - waves[negative]))
+                carried.append(index)
+    if len(carried) != compared or len(set(carried)) != compared:
+        raise lane_measure.MeasurementError(f"{len(carried)} samples for {compared} compared bits")
+    order = numpy.argsort(carried)
+    held_sorted = numpy.array(held)[order]
+    carried_bits = numpy.array(sent)[numpy.array(carried)[order]]
+    eye_mv = lane_measure.eye_height(held_sorted, carried_bits) * 1e3
+
+    # Energy over the compared bits
+    first = TX_START + latency * UI + phase
+    energy = lane_measure.supply_energy(time, -waves["supply"], corner.vdd, first - UI / 2, first + (compared - 0.5) * UI)
+    energy_pj = energy / compared * 1e12
+
+    figures = {"corner": corner.name, "mode": mode, "errors": errors, "bits": compared, "latency_ui": latency,
+               "eye_height_mv": eye_mv, "model_eye_height_mv": model_eye_mv, "energy_pj_per_bit": energy_pj,
+               "main_cursor_mv": main_cursor_mv, "sample_phase_ps": phase * 1e12, "clock_delay_ps": delays[0] * 1e12,
+               "slice_spacing_ps": spacing, "bench_skew_ps": skew, "codes_source": source, "codes": codes,
+               "taps": [taps.pre, taps.main, taps.post, taps.h1],
+               "held_mv": [round(value * 1e3, 2) for value in held_sorted], "held_bits": [int(bit) for bit in carried_bits]}
+    try:
+        figures["eye_error_pct"] = lane_measure.eye_error_pct(model_eye_mv, eye_mv)
+    except lane_measure.MeasurementError as error:
+        figures["eye_error_pct"] = None
+        log(f"eye error: {error}")
+    figures["cpu_s"] = cpu_seconds() - started
+    (folder / "lane_summary.json").write_text(json.dumps(figures, indent=1))
+    return figures
+
+
+def report(figures):
+    """Prints the stage's figures; returns 1 when one of them could not be made."""
+    print(f"errors = {figures['errors']}")
+    print(f"bits = {figures['bits']}")
+    print(f"eye_height_mv = {figures['eye_height_mv']:.2f}")
+    print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.4f}")
+    print(f"main_cursor_mv = {figures['main_cursor_mv']:.2f}")
+    if figures["eye_error_pct"] is not None:
+        print(f"eye_error_pct = {figures['eye_error_pct']:.1f}")
+    print(f"cpu_s_lane_stage = {figures['cpu_s']:.1f}")
+    return 0 if figures["eye_error_pct"] is not None else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", type=Path, help="run folder holding model/model_summary.json (default build/runs/CORNER)")
+    parser.add_argument("--mode", choices=sorted(MODES), default="long")
+    parser.add_argument("--bits", type=int, default=184)
+    parser.add_argument("--minutes", type=int, default=55)
+    parser.add_argument("--summary", type=Path, help="model stage summary (default FOLDER/model/model_summary.json)")
+    arguments = parser.parse_args(argv)
+    context = kit.Context.create(arguments.corner, arguments.folder or ROOT / "build" / "runs" / arguments.corner)
+    try:
+        return report(run(context, arguments.mode, arguments.bits, arguments.minutes, arguments.summary))
+    except (StageError, kit.SimulationError, lane_measure.MeasurementError, subprocess.CalledProcessError, OSError, ValueError) as error:
+        log(f"lane stage failed: {error} {getattr(error, 'stderr', '') or ''}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+"""The link model stage of the lane bench, from block figures and the logic's training at the lane's corner."""
+
+import json
+import sys
+from pathlib import Path
+
+from benches import model_figures
+from model import codes as ideal_codes
+from model import figures, link, presets
+from simulation import kit
+
+MODES = ("long", "short")
+
+
+def bench_skew_ps(corner):
+    """The lane's bench I/Q skew: -8 ps at the slow corners and +8 ps elsewhere."""
+    return -8.0 if corner.process.lower().startswith("ss") else 8.0
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def settings_from(found, mode, skew_ps):
+    three_taps = mode == "long"
+    return link.Settings(taps=presets.read_presets(mode=mode), trims=tuple(tuple(row) for row in found["trims"]),
+                         ctle_word=found["ctle_word"], fine=found["fine"], coarse_i=found["coarse_i"],
+                         coarse_q=found["coarse_q"], bench_skew_ps=skew_ps, three_taps=three_taps)
+
+
+def train(figures_file, mode, skew_ps, folder):
+    """Codes and training time from the logic's harness; None and the reason when it cannot run."""
+    try:
+        from benches.logic import harness
+    except ImportError as error:
+        return None, f"the logic's harness cannot be imported ({error})"
+    try:
+        found = harness.train(figures_file, mode, skew_ps, folder)
+    except Exception as error:  # the harness raises whatever cocotb or Icarus gives
+        return None, f"the logic's training did not run: {type(error).__name__}: {error}"
+    if not found.get("passed"):
+        return found, f"the logic's training ended with status {found.get('described', found.get('status'))}"
+    return found, None
+
+
+def run(arguments, context):
+    started = model_figures.cpu_seconds()
+    folder = Path(context.folder) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    skew = bench_skew_ps(context.corner)
+
+    # Block figures
+    if arguments.figures:
+        figures_file = Path(arguments.figures)
+        log(f"model: figures from {figures_file}")
+    else:
+        raw, cpu, missing = model_figures.collect(context, folder / "figures", reuse=arguments.reuse, report=log)
+        for name, seconds in cpu.items():
+            print(f"cpu_s_figures_{name} = {seconds:.1f}")
+        if missing:
+            for name, reason in missing.items():
+                log(f"model: block figures missing, {name}: {reason}")
+            print(f"cpu_s = {model_figures.cpu_seconds() - started:.1f}")
+            return 1
+        figures_file = folder / "figures.json"
+        figures.save(raw, figures_file)
+    loaded = figures.load(figures_file)
+
+    # Training and the link in each mode
+    summary, problems = {"corner": context.corner.name, "figures": str(figures_file), "bench_skew_ps": skew}, []
+    for mode in MODES:
+        found, problem = train(figures_file, mode, skew, folder / f"training_{mode}")
+        if problem:
+            problems.append(f"{mode}: {problem}")
+            log(f"model: {mode}: {problem}; the link runs on the nearest codes instead")
+        if found is None or not found.get("passed"):
+            chosen, source = ideal_codes.nearest(loaded, mode, skew), "nearest codes"
+        else:
+            chosen, source = found, "trained by the logic"
+        result = link.report(loaded, mode, settings_from(chosen, mode, skew))
+        result.update(codes_source=source, codes=chosen,
+                      training_us=found.get("training_us") if found and found.get("passed") else None)
+        summary[mode] = result
+
+    for mode in MODES:
+        result = summary[mode]
+        print(f"ber_{mode} = {link.scientific(result['log10_ber'])}")
+        print(f"log10_ber_{mode} = {result['log10_ber']:.2f}")
+        print(f"least_decision_sigma_{mode} = {result['least_decision_sigma']:.2f}")
+        print(f"eye_height_mv_{mode} = {result['eye_height_mv']:.2f}")
+        print(f"main_cursor_mv_{mode} = {result['main_cursor_mv']:.2f}")
+        print(f"clipped_share_{mode} = {result['clipped_share']:.3f}")
+        print(f"phase_margin_early_ps_{mode} = {result['phase_margin_early_ps']:.1f}")
+        print(f"phase_margin_late_ps_{mode} = {result['phase_margin_late_ps']:.1f}")
+        print(f"bit_errors_{mode} = {result['bit_errors']}")
+        if result["training_us"] is not None:
+            print(f"training_us_{mode} = {result['training_us']:.2f}")
+        log(f"model: {mode} ran on {result['codes_source']}")
+    summary["cpu_s"] = model_figures.cpu_seconds() - started
+    (folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
+    print(f"{'cpu_s' if getattr(arguments, 'model_only', True) else 'cpu_s_model_stage'} = {summary['cpu_s']:.1f}")
+    for problem in problems:
+        log(f"model: training figure missing, {problem}")
+    return 1 if problems else 0
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--figures", help="a figures file instead of the block runs")
+    parser.add_argument("--reuse", action="store_true", help="take block figures already saved in the run folder")
+    arguments = parser.parse_args(argv)
+    context = kit.Context.create(arguments.corner, arguments.folder or kit.ROOT / "build" / "runs" / arguments.corner)
+    return run(arguments, context)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

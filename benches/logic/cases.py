@@ -1,0 +1,177 @@
+"""Training cases of the logic against the stand-in lane."""
+
+import json
+import os
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+from benches.logic.driver import CONTROL, TRAINING_LIMIT_US, Bench, figures_path
+from benches.logic.lane import Partner
+from model import figures as block_figures
+
+PRBS_CHECK_STATE = 10
+
+
+def load(corner):
+    return block_figures.load(figures_path(corner))
+
+
+def record_training(bench, mode, status, codes):
+    """Training time of a passing case, for the bench's summary."""
+    path = os.environ.get("LOGIC_TIMES")
+    if path and status == 0x17:
+        with open(path, "a") as stream:
+            stream.write(json.dumps({"case": bench.name, "mode": mode, "training_us": codes["train_words"] * 0.002}) + "\n")
+
+
+async def trained(bench, boost, mode="long"):
+    status = await bench.settle(TRAINING_LIMIT_US)
+    elapsed = bench.elapsed_us()
+    bench.check("training passes", status == 0x17, f"{bench.describe(status)} after {elapsed:.2f} us")
+    codes = await bench.codes()
+    bench.check("training time within 200 us", codes["train_words"] * 0.002 <= TRAINING_LIMIT_US,
+                f"{codes['train_words'] * 0.002:.2f} us")
+    bench.check_codes(codes, boost)
+    record_training(bench, mode, status, codes)
+    return status, codes
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=("tt", "ss_hot", "ff_cold"), skew_ps=(-8.0, 0.0, 8.0))
+async def acquisition(dut, corner, skew_ps):
+    """Whole training in long mode at each corner's figures and bench skew."""
+    bench = Bench(dut, f"acquisition {corner} {skew_ps:+.0f} ps")
+    await bench.start(load(corner), skew_ps=skew_ps)
+    await trained(bench, "high")
+    bench.check("HOLD only in the comparator trim", set(bench.hold_words) == {1}, bench.hold_words)
+    bench.check("partner asked for idle and for PRBS7", bench.requests["idle"] > 0 and bench.requests["prbs"] > 0,
+                bench.requests)
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+async def parked_hold_with_untrimmed_neighbour(dut):
+    """Comparator trim with the T/H parked under HOLD and every +40 mV comparator at -45 mV."""
+    bench = Bench(dut, "parked T/H, neighbour at -45 mV")
+    figures = load("tt")
+    offsets = [list(row) for row in figures["comparator_offset_mv"]]
+    for row in offsets:
+        row[4] = -45.0
+    await bench.start(figures, partner=Partner(start="idle"), offsets_mv=offsets)
+
+    # The parked sample must not move while HOLD is asserted
+    parked, moved = None, 0
+    while True:
+        await RisingEdge(dut.strobe)
+        if bench.outputs_now.hold:
+            if parked is None:
+                parked = bench.lane.held.copy()
+            moved += int(any(abs(parked - bench.lane.held) > 0))
+        elif parked is not None or bench.elapsed_us() > TRAINING_LIMIT_US:
+            break
+    bench.check("T/H parked for the whole comparator trim", parked is not None and moved == 0,
+                f"{bench.hold_words.get(1, 0)} words under HOLD, {moved} moved")
+    status, codes = await trained(bench, "high")
+    residual = bench.residuals(codes)["comparator_mv"]
+    steps = figures["comparator_trim_step_mv"]
+    worst = max(abs(residual[k][3]) / steps[k][3] for k in range(4))
+    bench.check("0 mV comparators trimmed beside the -45 mV neighbour", worst <= 1.5, f"worst {worst:.2f} steps")
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+async def coarse_exhaustion(dut):
+    """A skew beyond the whole tuning range must end in calibration failure within the time-out."""
+    bench = Bench(dut, "coarse cells exhausted, +60 ps at ff_cold")
+    await bench.start(load("ff_cold"), skew_ps=60.0)
+    status = await bench.settle(TRAINING_LIMIT_US)
+    bench.check("calibration failure in the quadrature step", status == 0x34,
+                f"{bench.describe(status)} after {bench.elapsed_us():.2f} us")
+    codes = await bench.codes()
+    bench.check("every coarse cell moved to I", (codes["coarse_i"], codes["coarse_q"]) == (8, 0),
+                f"{codes['coarse_i']}/{codes['coarse_q']}")
+    entered = [time for time, value in bench.status_log if value & 15 == 4]
+    failed = [time for time, value in bench.status_log if value == 0x34]
+    took = (failed[0] - entered[0]) / 1000 if entered and failed else float("inf")
+    bench.check("failure within the quadrature time-out of 4.1 us", took <= 4.096, f"{took:.3f} us")
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+async def mode_change(dut):
+    """Long, then short, then long again: each switch retrims the CTLE offset and passes PRBS7."""
+    bench = Bench(dut, "mode change long, short, long")
+    figures = load("tt")
+    await bench.start(figures)
+    _, long_codes = await trained(bench, "high")
+
+    words = {"long": long_codes["ctle_word"]}
+    for mode, boost, value in (("short", "low", 1), ("long", "high", 0)):
+        since = bench.lane.time_ns
+        bench.lane.channel = mode
+        await bench.write(CONTROL, value)
+        status = await bench.settle(TRAINING_LIMIT_US, since_ns=since)
+        bench.check(f"retraining for {mode} mode passes", status == 0x17, bench.describe(status))
+        codes = await bench.codes()
+        residual = bench.check_codes(codes, boost)
+        bench.check(f"{mode} mode retraining within 200 us", codes["train_words"] * 0.002 <= TRAINING_LIMIT_US,
+                    f"{codes['train_words'] * 0.002:.2f} us")
+        words[mode] = codes["ctle_word"]
+        bench.check(f"CTLE offset retrimmed at {boost} boost", abs(residual["ctle_mv"]) <= 3.0,
+                    f"word {codes['ctle_word']}")
+    bench.check("the two boosts need different CTLE words", words["short"] != words["long"], words)
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+async def short_mode_from_reset(dut):
+    """Training in short mode from reset, on the short channel."""
+    bench = Bench(dut, "short mode from reset")
+    await bench.start(load("tt"), channel="short", mode=1)
+    await trained(bench, "low", mode="short")
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(follows=("none", "idle"))
+async def partner_time_out(dut, follows):
+    """A partner that never goes idle, or never sends PRBS7, ends in a partner time-out."""
+    bench = Bench(dut, f"partner follows {follows}")
+    await bench.start(load("tt"), partner=Partner(follows=follows))
+    status = await bench.settle(TRAINING_LIMIT_US)
+    expected = 0x43 if follows == "none" else 0x46
+    bench.check("partner time-out in the step that asked", status == expected,
+                f"{bench.describe(status)} after {bench.elapsed_us():.2f} us")
+    await bench.words(2)
+    bench.check("requests dropped after the time-out",
+                not bench.outputs_now.idle_req and not bench.outputs_now.prbs_req)
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(pattern=("zeros", "ones", "alternating", "flip"))
+async def prbs_check_patterns(dut, pattern):
+    """Words that a self-synchronizing checker could accept must fail the counted check."""
+    bench = Bench(dut, f"PRBS7 check against {pattern}")
+    await bench.start(load("tt"))
+    while int(dut.logic_top.sequencer.state.value) != PRBS_CHECK_STATE:
+        await RisingEdge(dut.strobe)
+        if bench.elapsed_us() > TRAINING_LIMIT_US:
+            break
+    for _ in range(8):
+        await RisingEdge(dut.strobe)
+    bench.lane.partner.inject(pattern)
+    status = await bench.settle(TRAINING_LIMIT_US)
+    bench.check("check failed in the PRBS7 step", status == 0x56, bench.describe(status))
+    codes = await bench.codes()
+    if pattern == "flip":
+        bench.check("one line error counts three", codes["check_errors"] == 3, f"{codes['check_errors']} errors")
+    await bench.stop()
+    bench.finish()

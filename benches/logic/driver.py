@@ -1,0 +1,231 @@
+"""Runs the stand-in lane around the logic in cocotb and keeps the cases' checks."""
+
+import json
+import os
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from benches.logic.lane import COMPARATORS, SLICES, Lane, Outputs
+from model import figures as block_figures
+
+# Status of the sequencer (step in the low nibble, result in the high one)
+STEPS = {1: "comparator trim", 2: "detector trim", 3: "CTLE offset", 4: "quadrature",
+         5: "presets", 6: "PRBS7 check", 7: "trained"}
+RESULTS = {0: "running", 1: "passed", 2: "time-out", 3: "calibration failure", 4: "partner time-out",
+           5: "check failed"}
+
+# Register map
+CONTROL, STATUS, TAPS, OFFSETS, QUADRATURE = 0x00, 0x01, 0x02, 0x03, 0x04
+CHECK_BITS, CHECK_ERRORS, TRAIN_TIME, ACTIVE_TAPS, TRIM_BASE = 0x05, 0x06, 0x07, 0x08, 0x20
+
+TRAINING_LIMIT_US = 200.0
+WORD_NS = 2.0
+
+
+def figures_path(corner):
+    """Measured figures from the model bench when given, else the stand-in figures of tests/cases."""
+    folder = os.environ.get("LOGIC_FIGURES_DIR")
+    if folder:
+        return os.path.join(folder, f"{corner}.json")
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    return os.path.join(root, "tests", "cases", f"logic_figures_{corner}.json")
+
+
+def cells(thermometer):
+    if thermometer & (thermometer + 1):
+        raise ValueError(f"coarse word {thermometer:08b} is not a thermometer code")
+    return bin(thermometer).count("1")
+
+
+class Bench:
+    def __init__(self, dut, name):
+        self.dut, self.name = dut, name
+        self.checks = []
+        self.lane = None
+        self.unknown = 0
+        self.status_log = []
+        self.hold_words = {}
+        self.requests = {"idle": 0, "prbs": 0}
+        self.reset_ns = 0.0
+        self.driver = None
+        self.outputs_now = Outputs()
+
+    # Checks
+    def check(self, what, passed, detail=""):
+        self.checks.append({"case": self.name, "check": what, "passed": bool(passed), "detail": str(detail)})
+        self.dut._log.info("%s: %s %s", "pass" if passed else "MISS", what, detail)
+
+    def finish(self):
+        path = os.environ.get("LOGIC_CHECKS")
+        if path:
+            with open(path, "a") as stream:
+                for entry in self.checks:
+                    stream.write(json.dumps(entry) + "\n")
+        missed = [entry["check"] for entry in self.checks if not entry["passed"]]
+        assert self.checks, "no check was made"
+        assert not missed, f"missed: {missed}"
+
+    # Lane outputs as the stand-in sees them
+    def read(self, signal):
+        value = signal.value
+        try:
+            return int(value)
+        except ValueError:
+            self.unknown += 1
+            raise ValueError(f"{signal._name} is unknown: {value}") from None
+
+    def outputs(self):
+        dut = self.dut
+        trim = self.read(dut.trim)
+        trims = tuple(tuple(block_figures.signed_code(trim >> (6 * (COMPARATORS * k + j)) & 63)
+                            for j in range(COMPARATORS)) for k in range(SLICES))
+        return Outputs(hold=bool(self.read(dut.hold)), cal=self.read(dut.cal), trims=trims,
+                       detcal=bool(self.read(dut.detcal)),
+                       det_trim=block_figures.signed_code(self.read(dut.det_trim)),
+                       ctle_word=self.read(dut.ctle_offset), boost="high" if self.read(dut.boost) else "low",
+                       fine=self.read(dut.fine_i), coarse_i=cells(self.read(dut.coarse_i)),
+                       coarse_q=cells(self.read(dut.coarse_q)), idle_req=bool(self.read(dut.partner_idle_req)),
+                       prbs_req=bool(self.read(dut.partner_prbs_req)))
+
+    async def drive(self):
+        previous = None
+        while True:
+            await RisingEdge(self.dut.strobe)
+            outputs = self.outputs()
+            if self.read(self.dut.fine_q) != 63 - outputs.fine:
+                self.check("Q buffer on 63 - F", False, f"F {outputs.fine}, Q {self.read(self.dut.fine_q)}")
+            value, det = self.lane.word(outputs, get_sim_time("ns"))
+            self.dut.comp_next.value = value
+            self.dut.det.value = int(det)
+
+            status = self.read(self.dut.status)
+            if status != previous:
+                self.status_log.append((get_sim_time("ns") - self.reset_ns, status))
+                previous = status
+            step = status & 15
+            if outputs.hold:
+                self.hold_words[step] = self.hold_words.get(step, 0) + 1
+            self.requests["idle"] += outputs.idle_req
+            self.requests["prbs"] += outputs.prbs_req
+            self.outputs_now = outputs
+
+    async def start(self, figures, channel="long", skew_ps=0.0, partner=None, offsets_mv=None, mode=0):
+        """Reset the logic and start the stand-in lane."""
+        self.figures = figures
+        self.lane = Lane(figures, channel=channel, skew_ps=skew_ps, partner=partner, offsets_mv=offsets_mv)
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_write.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        await Timer(5, "ns")
+        if self.driver is None:
+            self.driver = cocotb.start_soon(self.drive())
+        dut.rst_n.value = 1
+        self.reset_ns = get_sim_time("ns")
+
+        # The register block leaves reset a few word clocks after rst_n, so the mode
+        # is written until it reads back
+        for _ in range(8):
+            await self.write(CONTROL, mode)
+            if await self.read_register(CONTROL) & 1 == mode:
+                break
+
+    async def words(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.strobe)
+
+    async def stop(self):
+        self.driver.cancel()
+        self.dut.rst_n.value = 0
+        await Timer(5, "ns")
+
+    # Register port, driven on the falling word clock
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.word_clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await FallingEdge(dut.word_clk)
+        dut.reg_write.value = 0
+
+    async def read_register(self, address):
+        dut = self.dut
+        await FallingEdge(dut.word_clk)
+        dut.reg_addr.value = address
+        await FallingEdge(dut.word_clk)
+        return self.read(dut.reg_rdata)
+
+    # Waiting on the sequencer
+    async def settle(self, limit_us, since_ns=None):
+        """Wait until the sequencer stops running, at most limit_us from since_ns; returns the status."""
+        since_ns = self.reset_ns if since_ns is None else since_ns
+        while True:
+            await RisingEdge(self.dut.strobe)
+            status = self.read(self.dut.status)
+            if status >> 4 != 0 and get_sim_time("ns") > since_ns + 20:
+                return status
+            if get_sim_time("ns") - since_ns > limit_us * 1000:
+                return status
+
+    def elapsed_us(self, since_ns=None):
+        return (get_sim_time("ns") - (self.reset_ns if since_ns is None else since_ns)) / 1000
+
+    @staticmethod
+    def describe(status):
+        return f"{STEPS.get(status & 15, status & 15)}, {RESULTS.get(status >> 4, status >> 4)}"
+
+    # Trained codes against the figures
+    async def codes(self):
+        """Codes read back through the register port, as signed integers."""
+        trims = []
+        for k in range(SLICES):
+            trims.append([block_figures.signed_code(await self.read_register(TRIM_BASE + COMPARATORS * k + j) & 63)
+                          for j in range(COMPARATORS)])
+        offsets = await self.read_register(OFFSETS)
+        quadrature = await self.read_register(QUADRATURE)
+        ports = self.outputs_now
+        return {"ports": ports, "trims": trims, "ctle_word": offsets & 63, "det_trim": block_figures.signed_code(offsets >> 8 & 63),
+                "boost": "high" if offsets >> 16 & 1 else "low", "fine": quadrature & 63,
+                "coarse_i": cells(quadrature >> 8 & 255), "coarse_q": cells(quadrature >> 16 & 255),
+                "check_bits": await self.read_register(CHECK_BITS),
+                "check_errors": await self.read_register(CHECK_ERRORS),
+                "train_words": await self.read_register(TRAIN_TIME),
+                "active_taps": await self.read_register(ACTIVE_TAPS)}
+
+    def residuals(self, codes):
+        figures = self.figures
+        comparators = [[self.lane.offsets_mv[k][j] + codes["trims"][k][j] * figures["comparator_trim_step_mv"][k][j]
+                        for j in range(COMPARATORS)] for k in range(SLICES)]
+        outputs = Outputs(fine=codes["fine"], coarse_i=codes["coarse_i"], coarse_q=codes["coarse_q"])
+        return {"comparator_mv": comparators,
+                "detector_mv": block_figures.detector_offset(figures, codes["det_trim"]),
+                "ctle_mv": block_figures.ctle_offset(figures, codes["boost"], codes["ctle_word"]),
+                "spacing_ps": self.lane.spacing_error_ps(outputs)}
+
+    def check_codes(self, codes, boost):
+        """The trims, the CTLE offset and quadrature that a good training leaves."""
+        residual = self.residuals(codes)
+        steps = self.figures["comparator_trim_step_mv"]
+        worst = max(abs(residual["comparator_mv"][k][j]) / steps[k][j] for k in range(SLICES) for j in range(COMPARATORS))
+        self.check("every comparator within 1.5 trim steps", worst <= 1.5, f"worst {worst:.2f} steps")
+        detector = abs(residual["detector_mv"]) / self.figures["detector_comparator_trim_step_mv"]
+        self.check("detector comparator within 1.5 trim steps", detector <= 1.5, f"{detector:.2f} steps")
+        self.check(f"CTLE offset at {boost} boost within 3 mV", abs(residual["ctle_mv"]) <= 3.0,
+                   f"{residual['ctle_mv']:.2f} mV, word {codes['ctle_word']}")
+        self.check("boost as the mode asks", codes["boost"] == boost, codes["boost"])
+        self.check("I/Q spacing within 1.5 ps", abs(residual["spacing_ps"]) <= 1.5,
+                   f"{residual['spacing_ps']:.2f} ps, F {codes['fine']}, cells {codes['coarse_i']}/{codes['coarse_q']}")
+        self.check("PRBS7 check of 1024 bits without error",
+                   codes["check_bits"] >= 1024 and codes["check_errors"] == 0,
+                   f"{codes['check_bits']} bits, {codes['check_errors']} errors")
+        ports = codes["ports"]
+        self.check("registers agree with the lane ports",
+                   ports.trims == tuple(map(tuple, codes["trims"])) and ports.ctle_word == codes["ctle_word"]
+                   and ports.det_trim == codes["det_trim"] and abs(ports.fine - codes["fine"]) <= 1
+                   and (ports.coarse_i, ports.coarse_q) == (codes["coarse_i"], codes["coarse_q"]),
+                   f"ports F {ports.fine}, cells {ports.coarse_i}/{ports.coarse_q}, CTLE word {ports.ctle_word}")
+        return residual

@@ -1,0 +1,81 @@
+"""Builds the logic with its cocotb harness in Icarus and runs cases or one training."""
+
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+RTL = ROOT / "rtl"
+HERE = Path(__file__).resolve().parent
+MODULES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath", "trim_fsm", "quad_loop", "train_seq",
+           "regs", "thalweg_logic"]
+SOURCES = [RTL / f"{name}.sv" for name in MODULES] + [HERE / "logic_harness.sv"]
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def runner():
+    from cocotb_tools.runner import get_runner
+    return get_runner("icarus")
+
+
+def build(folder):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    simulator = runner()
+    try:
+        simulator.build(sources=SOURCES, includes=[RTL], hdl_toplevel="logic_harness", build_dir=folder / "sim_build",
+                        timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
+                        log_file=folder / "build.log")
+    except (SystemExit, Exception) as error:
+        raise HarnessError(f"the logic does not build, see {folder / 'build.log'}: {error}") from error
+    return simulator
+
+
+def run(simulator, folder, module, environment, testcase=None):
+    """Runs one cocotb module; returns (tests, failed) from its results file."""
+    from cocotb_tools.runner import get_results
+    folder = Path(folder).resolve()
+    results = folder / f"{module}.xml"
+    results.unlink(missing_ok=True)
+    # The runner hands its own sys.path to the simulator as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    try:
+        simulator.test(hdl_toplevel="logic_harness", test_module=f"benches.logic.{module}", testcase=testcase,
+                       build_dir=folder / "sim_build", test_dir=folder, results_xml=results,
+                       extra_env={**environment, "COCOTB_RANDOM_SEED": "1"},
+                       log_file=folder / f"{module}.log")
+    except (SystemExit, Exception) as error:
+        if not results.exists():
+            raise HarnessError(f"cocotb did not run, see {folder / (module + '.log')}: {error}") from error
+    if not results.exists():
+        raise HarnessError(f"cocotb wrote no results, see {folder / (module + '.log')}")
+    return get_results(results)
+
+
+def train(figures, mode, skew_ps, folder):
+    """Trains the RTL from reset on the stand-in lane built from a figures file.
+
+    Returns the codes it found (trims as 4 x 7 signed codes, det_trim, ctle_word, boost, fine,
+    coarse_i, coarse_q), the PRBS7 check counts, passed, status and training_us.
+    """
+    if mode not in ("long", "short"):
+        raise ValueError(f"no mode {mode!r}")
+    folder = Path(folder).resolve()
+    simulator = build(folder)
+    result = folder / f"training_{mode}.json"
+    result.unlink(missing_ok=True)
+    run(simulator, folder, "training", {"LOGIC_FIGURES": str(Path(figures).resolve()), "LOGIC_MODE": mode,
+                                        "LOGIC_SKEW_PS": repr(float(skew_ps)), "LOGIC_RESULT": str(result)})
+    if not result.exists():
+        raise HarnessError(f"the training wrote no result, see {folder / 'training.log'}")
+    return json.loads(result.read_text())
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: harness.py FIGURES MODE SKEW_PS FOLDER")
+    print(json.dumps(train(sys.argv[1], sys.argv[2], float(sys.argv[3]), sys.argv[4]), indent=1))

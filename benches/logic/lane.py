@@ -1,0 +1,200 @@
+"""The analog lane as the training logic sees it, built from one corner's block figures."""
+
+import dataclasses
+import math
+
+import numpy
+
+from model import figures as block_figures
+from model.equalizer import THRESHOLDS_MV
+from model.link import UI_PS, Transfer
+from model.prbs import prbs7
+
+SLICES = 4
+COMPARATORS = 7
+WORD = 16
+NOISE_MV = 2.0
+PRBS7 = numpy.array(prbs7(127))
+
+# Figures the block runs do not give yet, so the stand-in sets them itself. The
+# averager is one pole at the slowest of the detector's three (3.2 ns at tt).
+BOOST_SETTLE_NS = 100.0
+AVERAGER_NS = 3.2
+PARTNER_DELAY_NS = 300.0
+
+
+@dataclasses.dataclass
+class Outputs:
+    """What the logic drives into the lane at one word."""
+    hold: bool = False
+    cal: int = 0
+    trims: tuple = ((0,) * COMPARATORS,) * SLICES
+    detcal: bool = False
+    det_trim: int = 0
+    ctle_word: int = 0
+    boost: str = "high"
+    fine: int = 32
+    coarse_i: int = 4
+    coarse_q: int = 4
+    idle_req: bool = False
+    prbs_req: bool = False
+
+
+class Partner:
+    """The link partner: its own traffic until asked, then idle or PRBS7 after a delay.
+
+    follows is "both", "idle" (never sends PRBS7) or "none". A pattern ("zeros", "ones",
+    "alternating" or "flip") replaces PRBS7 from the moment inject() is called.
+    """
+
+    def __init__(self, follows="both", delay_ns=PARTNER_DELAY_NS, start="traffic", seed=1):
+        if follows not in ("both", "idle", "none"):
+            raise ValueError(f"no partner behaviour {follows!r}")
+        if start not in ("traffic", "idle"):
+            raise ValueError(f"no partner start {start!r}")
+        self.follows, self.delay_ns = follows, delay_ns
+        self.sending, self.wanted, self.changed_ns = start, start, -math.inf
+        self.random = numpy.random.default_rng(seed)
+        self.position = 0
+        self.pattern = None
+
+    def inject(self, pattern):
+        if pattern not in ("zeros", "ones", "alternating", "flip"):
+            raise ValueError(f"no pattern {pattern!r}")
+        self.pattern = pattern
+
+    def symbols(self, time_ns, idle_req, prbs_req):
+        """Sixteen line symbols (+1, -1, or 0 for an idle line)."""
+        wanted = "traffic"
+        if idle_req and self.follows in ("both", "idle"):
+            wanted = "idle"
+        elif prbs_req and self.follows == "both":
+            wanted = "prbs"
+        if wanted != self.wanted:
+            self.wanted, self.changed_ns = wanted, time_ns
+        if self.sending != self.wanted and time_ns - self.changed_ns >= self.delay_ns:
+            self.sending = self.wanted
+
+        if self.sending == "idle":
+            return numpy.zeros(WORD)
+        if self.sending == "traffic":
+            return 2.0 * self.random.integers(0, 2, WORD) - 1
+
+        bits = PRBS7[(self.position + numpy.arange(WORD)) % 127].copy()
+        self.position = (self.position + WORD) % 127
+        if self.pattern == "zeros":
+            bits[:] = 0
+        elif self.pattern == "ones":
+            bits[:] = 1
+        elif self.pattern == "alternating":
+            bits = numpy.arange(WORD) % 2
+        elif self.pattern == "flip":
+            bits[5] ^= 1
+            self.pattern = "flipped"
+        return 2.0 * bits - 1
+
+
+class Lane:
+    """Comparator and detector outputs, one word (four samples a slice) at a time.
+
+    The T/H stops sampling while HOLD is asserted, a comparator under CAL sees its own
+    reference, and the detector comparator sees zero under DETCAL. channel is the mode
+    whose pulse response is on the line, and skew_ps is the bench's I/Q skew (Q late).
+    """
+
+    def __init__(self, figures, channel="long", skew_ps=0.0, partner=None, seed=7, offsets_mv=None):
+        self.figures = figures
+        self.channel = channel
+        self.skew_ps = skew_ps
+        self.partner = partner or Partner()
+        self.random = numpy.random.default_rng(seed)
+        self.offsets_mv = numpy.array(figures["comparator_offset_mv"] if offsets_mv is None else offsets_mv)
+        self.steps_mv = numpy.array(figures["comparator_trim_step_mv"])
+        self.transfers = {boost: Transfer(**figures["ctle_transfer"][boost]) for boost in block_figures.BOOSTS}
+        self.held = numpy.zeros(SLICES)
+        self.stream = numpy.zeros(64)
+        self.averager_mv = 0.0
+        self.boost, self.boost_from_mv, self.boost_changed_ns, self.offset_now_mv = None, 0.0, None, 0.0
+        self.weights_key, self.weights = None, None
+        self.time_ns = 0.0
+
+    # Clock path
+    def spacing_error_ps(self, outputs):
+        """I-to-Q spacing minus 125 ps as the detector sees it (positive: Q late).
+
+        The detector taps the quadrature buffers, so the clock buffers' path skews are not in it."""
+        delay_i = block_figures.qbuf_delay(self.figures, outputs.fine, outputs.coarse_i)
+        delay_q = block_figures.qbuf_delay(self.figures, 63 - outputs.fine, outputs.coarse_q)
+        return delay_q - delay_i + self.skew_ps
+
+    def instants_ps(self, outputs):
+        error = self.spacing_error_ps(outputs)
+        skews = numpy.array(self.figures["clock_path_skew_ps"])
+        return self.figures["sample_phase_ps"][self.channel] + skews + numpy.array([0.0, error, 0.0, error])
+
+    def cursor_weights(self, outputs):
+        """Weight of the symbol c - 2 UI back, for each slice and c."""
+        key = (self.channel, outputs.fine, outputs.coarse_i, outputs.coarse_q)
+        if key != self.weights_key:
+            pulse = self.figures["pulse"][self.channel]
+            times = numpy.arange(len(pulse["mv"])) * pulse["step_ps"]
+            cursors = numpy.arange(-2, int(math.ceil(times[-1] / UI_PS)) + 2)
+            moments = self.instants_ps(outputs)[:, None] + cursors[None, :] * UI_PS
+            self.weights = numpy.interp(moments, times, pulse["mv"], left=0.0, right=0.0)
+            self.weights_key = key
+        return self.weights
+
+    # CTLE offset, which follows a boost change with the stand-in's settling time
+    def ctle_offset_mv(self, outputs):
+        target = block_figures.ctle_offset(self.figures, outputs.boost, outputs.ctle_word)
+        if self.boost is not None and outputs.boost != self.boost:
+            self.boost_from_mv, self.boost_changed_ns = self.offset_now_mv, self.time_ns
+        self.boost = outputs.boost
+        if self.boost_changed_ns is None:
+            self.offset_now_mv = target
+        else:
+            decay = math.exp(-(self.time_ns - self.boost_changed_ns) / BOOST_SETTLE_NS)
+            self.offset_now_mv = target + (self.boost_from_mv - target) * decay
+        return self.offset_now_mv
+
+    def comparator_offsets_mv(self, trims):
+        return self.offsets_mv + numpy.array(trims) * self.steps_mv
+
+    def word(self, outputs, time_ns):
+        """Comparator bits of one word as a 112-bit integer (sample m of slice k, comparator j at
+        bit 28m + 7k + j) and the detector comparator's output."""
+        self.time_ns = time_ns
+        offset_mv = self.ctle_offset_mv(outputs)
+        symbols = self.partner.symbols(time_ns, outputs.idle_req, outputs.prbs_req)
+        self.stream = numpy.concatenate((self.stream[WORD:], symbols))
+
+        # Held samples in time order
+        # We sample the sixteen symbols before the two newest, which are the
+        # pre-cursors of the last ones.
+        weights = self.cursor_weights(outputs)
+        positions = len(self.stream) - WORD - 2 + numpy.arange(WORD)
+        history = self.stream[positions[:, None] + 2 - numpy.arange(weights.shape[1])[None, :]]
+        linear = numpy.sum(weights[numpy.arange(WORD) % SLICES] * history, axis=1)
+        fresh = self.transfers[outputs.boost](linear) + offset_mv
+        carry = self.figures["track_hold_carry"]
+        samples = numpy.zeros((WORD // SLICES, SLICES))
+        for m in range(WORD // SLICES):
+            if not outputs.hold:
+                self.held = (1 - carry) * fresh[SLICES * m:SLICES * (m + 1)] + carry * self.held
+            samples[m] = self.held
+
+        # Comparators
+        thresholds = THRESHOLDS_MV[None, :] + self.comparator_offsets_mv(outputs.trims)
+        calibrating = numpy.array([[outputs.hold and (outputs.cal >> (COMPARATORS * k + j)) & 1
+                                    for j in range(COMPARATORS)] for k in range(SLICES)], dtype=bool)
+        inputs = numpy.where(calibrating[None, :, :], THRESHOLDS_MV[None, None, :], samples[:, :, None])
+        noise = self.random.normal(0.0, NOISE_MV, inputs.shape)
+        decisions = (inputs + noise > thresholds[None, :, :]).reshape(-1)
+        value = int.from_bytes(numpy.packbits(decisions, bitorder="little").tobytes(), "little")
+
+        # Detector and its comparator
+        target = self.figures["detector_gain_mv_per_ps"] * (self.spacing_error_ps(outputs) - self.figures["detector_null_ps"])
+        self.averager_mv += (target - self.averager_mv) * (1 - math.exp(-2.0 / AVERAGER_NS))
+        detector_input = 0.0 if outputs.detcal else self.averager_mv
+        det = detector_input + self.random.normal(0.0, NOISE_MV) > block_figures.detector_offset(self.figures, outputs.det_trim)
+        return value, bool(det)

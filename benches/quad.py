@@ -1,0 +1,248 @@
+"""Quad bench: the clock path and detector on transistors, the loop closed by the RTL in Icarus."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+import numpy
+
+from benches import lane_deck
+from benches.blocks import clock_path, quad_detector
+from benches.blocks.qbuf import MeasurementError
+from lane import levels
+from simulation import kit, mismatch
+
+ROOT = kit.ROOT
+RTL = [ROOT / "benches" / "rtl" / "quad_bench.sv", ROOT / "rtl" / "trim_fsm.sv", ROOT / "rtl" / "quad_loop.sv"]
+COMPARATORS_PER_SLICE = 7
+LAST_CYCLES = 16
+QUAD_STOP = 130e-9
+TRIM_STOP = 420e-9
+CAPACITANCE_STOP = 2.0e-9
+LIMIT_PS = 3.0
+# averagers' common mode as a share of the supply, from the detector block run at tt (0.324 V at 0.70 V)
+COMMON_MODE_SHARE = 0.463
+CM_SOURCE_OHM = 5e6
+OUTPUT_BITS = ["detcal"] + [f"dtrim{bit}" for bit in range(5, -1, -1)] + \
+    [f"finei{bit}" for bit in range(5, -1, -1)] + [f"fineq{bit}" for bit in range(5, -1, -1)] + \
+    [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)]
+
+
+class QuadError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def compile_logic(folder, mode, trim_code=0):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / f"quad_bench_{mode}.vvp"
+    word = trim_word(trim_code)
+    command = ["iverilog", "-g2012", f"-Pquad_bench.MODE={mode}", f"-Pquad_bench.DET_TRIM={word}",
+               "-o", str(vvp)] + [str(path) for path in RTL]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise QuadError(f"iverilog failed: {done.stderr.strip()}")
+    return vvp
+
+
+def trim_word(code):
+    """Signed trim code -> the 6-bit pin word, sign bit set for a positive code."""
+    if not -31 <= code <= 31:
+        raise ValueError(f"trim code {code} outside -31..31")
+    return (32 if code > 0 else 0) | abs(code)
+
+
+def trim_code(word):
+    if not 0 <= word <= 63:
+        raise ValueError(f"trim word {word} outside 0..63")
+    return (word & 31) if word & 32 else -(word & 31)
+
+
+def bridges(vdd, clock_node, vvp, outputs):
+    """The 2 GHz clock and DET into the logic, its outputs onto the named pins through 100 ohm."""
+    digital = [f"d_{name}" for name in OUTPUT_BITS]
+    lines = [f"asense [{clock_node} det] [dclock ddet] sense",
+             f".model sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
+             f"alogic [ddet dclock] [{' '.join(digital)}] logic",
+             f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+             f"adrive [{' '.join(digital)}] [{' '.join(f'x_{name}' for name in OUTPUT_BITS)}] rail",
+             f".model rail dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p"]
+    for name in OUTPUT_BITS:
+        if name in outputs:
+            lines.append(f"Rdrive_{name} x_{name} {name} 100")
+        else:
+            lines.append(f"Rdrive_{name} x_{name} 0 1meg")
+    return lines
+
+
+def code_log(log):
+    """(time in s, F, coarse I, coarse Q, failed) for every code change the logic printed."""
+    rows = [(float(at) * 1e-12, int(fine), int(cells_i), int(cells_q), int(failed)) for at, fine, cells_i, cells_q, failed
+            in re.findall(r"(?m)^quad_bench codes at (\d+) ps fine (\d+) coarse_i (\d+) coarse_q (\d+) failed (\d+)", log)]
+    if not rows:
+        raise QuadError("the logic printed no codes")
+    return rows
+
+
+def error_ps(turn_offs, last=LAST_CYCLES):
+    """Worst deviation from a quarter period of the four spacings over the last cycles, in ps."""
+    rows = clock_path.spacings(turn_offs)
+    if rows.shape[0] < last:
+        raise MeasurementError(f"only {rows.shape[0]} cycles, need {last}")
+    deviation = rows[-last:] - clock_path.UI
+    return float(numpy.max(numpy.abs(deviation)) * 1e12), deviation
+
+
+def clock_pin_capacitance(context, folder):
+    """Charge a comparator's clock pin draws on a rising edge of its clock, over the swing, in fF."""
+    vdd = context.corner.vdd
+    lines = ["Vsupply vdd 0 {vdd}", f"Vcm cm 0 {vdd * COMMON_MODE_SHARE:.4f}",
+             f"Vinp inp 0 {vdd * COMMON_MODE_SHARE + 0.005:.4f}", f"Vinn inn 0 {vdd * COMMON_MODE_SHARE - 0.005:.4f}"]
+    lines += lane_deck.clock_pair("c", "ckp", "ckn", 600e-12)
+    lines += ["Rckn ckn 0 1meg", "xclk0 ckp 0 ck ckb cmp vdd 0 clkbuf",
+              f"Cck ck 0 {{1.5f*cap_scale}}", f"Cckb ckb 0 {{1.5f*cap_scale}}",
+              "Vsense cmp cmp_pin 0", "xdetcmp inp inn cm cm cmp_pin 0 0 0 0 0 0 0 outp outn vdd 0 strongarm",
+              f"Cflop outp 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
+    lines += [f"Cw_{net} {net} 0 {clock_path.WIRE}" for net in ("ckp", "ck", "ckb", "cmp", "cmp_pin", "outp", "outn")]
+    alters = mismatch.alter_lines(context.netlist, {"xclk0": ("clkbuf", "xlane.xs0.xclk"),
+                                                    "xdetcmp": ("strongarm", "xlane.xdetcmp")})
+    control = [".control", *alters, "run", "wrdata clock_pin.txt v(cmp) i(Vsense)", ".endc"]
+    text = "\n".join([f"* comparator clock pin, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS, *lines,
+                      f".tran 1p {CAPACITANCE_STOP * 1e12:.0f}p 0 1p", *control]) + "\n"
+    folder = Path(folder) / "clock_pin"
+    kit.run(text, folder, "clock_pin")
+    data = numpy.loadtxt(folder / "clock_pin.txt", ndmin=2)
+    if data.shape[1] != 4:
+        raise QuadError(f"clock_pin.txt has {data.shape[1]} columns, expected 4")
+    return rising_charge_ff(data[:, 0], data[:, 1], data[:, 3], vdd)
+
+
+def rising_charge_ff(time_axis, clock, current, vdd):
+    """Charge into the pin from 10 % before the last rising edge to 100 ps after its 90 % point, over vdd."""
+    lows = clock_path.crossings(time_axis, clock, 0.1 * vdd, "rise")
+    highs = clock_path.crossings(time_axis, clock, 0.9 * vdd, "rise")
+    if lows.size == 0 or highs.size == 0:
+        raise MeasurementError("the comparator clock never rises")
+    start = lows[-1] - 20e-12
+    stop = clock_path.first_after(highs, lows[-1], 200e-12) + 100e-12
+    inside = (time_axis >= start) & (time_axis <= stop)
+    charge = numpy.trapezoid(current[inside], time_axis[inside])
+    return float(charge / vdd * 1e15)
+
+
+def trim_detector(context, folder, vvp):
+    """The detector comparator trimmed by trim_fsm in its own deck: the comparator with its inputs on the
+    averagers' common mode through CAL, on a real clock buffer. Returns the signed code."""
+    vdd = context.corner.vdd
+    common = vdd * COMMON_MODE_SHARE
+    lines = ["Vsupply vdd 0 {vdd}", f"Vcm cm_source 0 {common:.4f}", f"Rcm cm_source avgcm {CM_SOURCE_OHM:g}",
+             f"Ccm avgcm 0 {{100f*cap_scale}}", "Rleakp avgp avgcm 1G", "Rleakn avgn avgcm 1G"]
+    lines += lane_deck.clock_pair("c", "ckp", "ckn", 300e-12)
+    lines += ["Rckn ckn 0 1meg", "xclk0 ckp 0 ck ckb cmp vdd 0 clkbuf",
+              f"Cck ck 0 {{1.5f*cap_scale}}", f"Cckb ckb 0 {{1.5f*cap_scale}}",
+              f"Ccmp cmp 0 {{{clock_path.COMPARATOR_CLOCK_FF}f*cap_scale}}",
+              "xdetcmp avgp avgn avgcm avgcm cmp detcal dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 det detn vdd 0 strongarm",
+              f"Cflop det 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
+    lines += [f"Cw_{net} {net} 0 {clock_path.WIRE}" for net in
+              ("ckp", "ck", "ckb", "cmp", "avgp", "avgn", "avgcm", "det", "detn", "detcal")]
+    lines += bridges(vdd, "ckp", vvp, ["detcal"] + [f"dtrim{bit}" for bit in range(6)])
+    alters = mismatch.alter_lines(context.netlist, {"xclk0": ("clkbuf", "xlane.xs0.xclk"),
+                                                    "xdetcmp": ("strongarm", "xlane.xdetcmp")})
+    text = "\n".join([f"* detector comparator trim, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS,
+                      *lines, f".ic v(avgcm)={common:.4f} v(avgp)={common:.4f} v(avgn)={common:.4f}",
+                      f".tran 2p {TRIM_STOP * 1e12:.0f}p 0 2p", ".control", *alters, "run", ".endc"]) + "\n"
+    log = kit.run(text, Path(folder) / "trim", "trim", timeout_s=14400)
+    found = re.findall(r"(?m)^quad_bench trim done at (\d+) ps code (\d+)", log)
+    if len(found) != 1:
+        raise QuadError(f"detector trim finished {len(found)} times, expected once")
+    return trim_code(int(found[0][1]))
+
+
+def quad_deck(context, skew_ps, vvp, trim, clock_pin_ff):
+    vdd = context.corner.vdd
+    body = clock_path.deck(skew_ps * 1e-12, [(32, 4, 4)], detector=True, comparator=True, dtrim=trim,
+                           comparator_clock_ff=COMPARATORS_PER_SLICE * clock_pin_ff, external_codes=True)
+    pins = [name for name in OUTPUT_BITS if name.startswith(("fine", "coarse"))]
+    body += bridges(vdd, "clki", vvp, pins)
+    body.append(quad_detector.initial_conditions(vdd))
+    saved = [f"ck{k}" for k in range(4)] + ["det"]
+    # ngspice cuts trtol to 1 when XSPICE devices are present, which made this deck several times
+    # slower than the same clock path without bridges. The bridges carry only the 2 GHz clock, DET
+    # and codes that change every few ns, so we keep the analog default.
+    body.append(".option xtrtol=7")
+    alters = clock_path.alters(context)
+    return clock_path.deck_text(context, f"quad bench, skew {skew_ps:+g} ps", body, QUAD_STOP, saved, step_s=2e-12,
+                                alters=alters), saved
+
+
+def skew_from(arguments):
+    if arguments.skew_ps is not None:
+        return arguments.skew_ps
+    if "SIGNOFF_SKEW_PS" in os.environ:
+        return float(os.environ["SIGNOFF_SKEW_PS"])
+    raise QuadError("give --skew-ps or SIGNOFF_SKEW_PS")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--skew-ps", type=float, default=None)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--detector-trim", type=int, default=None,
+                        help="skip the trim deck and use this signed code (design runs only)")
+    arguments = parser.parse_args()
+    started = time.time()
+    skew = skew_from(arguments)
+    context = clock_path.cell_context(kit.Context.create(arguments.corner, arguments.folder))
+    folder = Path(arguments.folder or context.folder) / f"quad_{'m' if skew < 0 else 'p'}{abs(skew):g}"
+    if not context.from_signoff and arguments.folder is None:
+        folder = ROOT / "build" / "clocking" / f"quad_{context.corner.name}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
+
+    clock_pin_ff = clock_pin_capacitance(context, folder)
+    print(f"comparator clock pin, measured = {clock_pin_ff:.3f} fF")
+    simulated = CAPACITANCE_STOP
+    if arguments.detector_trim is None:
+        trim = trim_detector(context, folder, compile_logic(folder, 0))
+        simulated += TRIM_STOP
+        print(f"detector trim deck, {TRIM_STOP * 1e9:g} ns")
+    else:
+        trim = arguments.detector_trim
+        print("detector trim given on the command line, trim deck not run")
+    print(f"detector_trim_code = {trim}")
+
+    vvp = compile_logic(folder, 1, trim)
+    text, saved = quad_deck(context, skew, vvp, trim, clock_pin_ff)
+    log = kit.run(text, folder, "quad", timeout_s=14400)
+    simulated += QUAD_STOP
+    codes = code_log(log)
+    time_axis, waves = kit.read_wrdata(folder / "waves.txt", len(saved))
+    window_start = QUAD_STOP - (LAST_CYCLES + 1) * clock_path.PERIOD
+    offs = [clock_path.turn_off_times(time_axis, wave, context.corner.vdd, window_start, QUAD_STOP)
+            for wave in waves[:4]]
+    worst, deviation = error_ps(offs)
+
+    print(f"corner {context.corner.name}, schematic, fixed-seed mismatch, skew {skew:+g} ps, "
+          f"{COMPARATORS_PER_SLICE} x {clock_pin_ff:.3f} fF on each comparator clock")
+    last = codes[-1]
+    print(f"last code change at {last[0] * 1e9:.1f} ns: F {last[1]}, coarse I {last[2]}, coarse Q {last[3]}, "
+          f"failed {last[4]}")
+    print("mean spacing deviation over the last 16 cycles, ps: " +
+          " ".join(f"{value * 1e12:+.3f}" for value in numpy.mean(deviation, axis=0)))
+    print(f"error_ps = {worst:.3f}   (at most {LIMIT_PS})")
+    print(f"simulated_ns = {simulated * 1e9:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+// Quad bench logic: the detector comparator trim or the quadrature loop, from reset
+`timescale 1ps/1ps
+
+// One 2 GHz clock and the detector decision come in; the word clock is that clock divided by
+// four, as in the logic's own capture. MODE 0 runs the detector comparator trim of trim_fsm,
+// MODE 1 the quadrature loop with the trim code given. Every code change is printed with its
+// time, so the bench reads the codes back from the ngspice log.
+module quad_bench #(
+    parameter MODE = 1,
+    parameter [5:0] DET_TRIM = 6'd0
+) (
+    input  wire [1:0]  in,
+    output wire [34:0] out
+);
+
+    wire clock = in[0];
+    wire det = in[1];
+
+    reg [1:0] divider = 2'd0;
+    reg [3:0] reset_words = 4'd0;
+    reg rst_n = 1'b0;
+    reg start = 1'b0;
+    reg started = 1'b0;
+    wire word_clk = divider[1];
+
+    always @(posedge clock) divider <= divider + 2'd1;
+
+    // reset for eight words, then one start pulse
+    always @(posedge word_clk) begin
+        if (reset_words != 4'd8) reset_words <= reset_words + 4'd1;
+        rst_n <= reset_words == 4'd8;
+        start <= rst_n && !started;
+        if (rst_n) started <= 1'b1;
+    end
+
+    wire busy, hold, detcal;
+    wire [27:0] cal;
+    wire [167:0] trim;
+    wire [5:0] det_trim, ctle_offset;
+    wire acquired, failed;
+    wire [5:0] fine_i, fine_q;
+    wire [7:0] coarse_i, coarse_q;
+
+    trim_fsm trim_unit (
+        .clk(word_clk), .rst_n(rst_n), .start_comparators(1'b0), .start_detector(MODE == 0 && start),
+        .start_ctle(1'b0), .raw(28'd0), .det(det), .busy(busy), .hold(hold), .cal(cal), .trim(trim),
+        .detcal(detcal), .det_trim(det_trim), .ctle_offset(ctle_offset)
+    );
+
+    quad_loop loop_unit (
+        .clk(word_clk), .rst_n(rst_n), .start(MODE == 1 && start), .det(det), .acquired(acquired),
+        .failed(failed), .fine_i(fine_i), .fine_q(fine_q), .coarse_i(coarse_i), .coarse_q(coarse_q)
+    );
+
+    wire [5:0] trim_out = MODE == 0 ? det_trim : DET_TRIM;
+    assign out = {MODE == 0 ? detcal : 1'b0, trim_out, fine_i, fine_q, coarse_i, coarse_q};
+
+    // log for the bench
+    reg was_busy = 1'b0;
+    always @(posedge word_clk) begin
+        was_busy <= busy;
+        if (MODE == 0 && was_busy && !busy)
+            $display("quad_bench trim done at %0t ps code %0d", $time, det_trim);
+    end
+
+    always @(fine_i or coarse_i or coarse_q or failed)
+        $display("quad_bench codes at %0t ps fine %0d coarse_i %0d coarse_q %0d failed %0d",
+                 $time, fine_i, $countones(coarse_i), $countones(coarse_q), failed);
+endmodule

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Bench logic: the training cases on the stand-in lane and the reset test of the whole logic."""
+
+import argparse
+import json
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.logic import harness  # noqa: E402
+
+RESET_BENCH = ROOT / "tests" / "rtl" / "logic_reset_tb.sv"
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def reset_test(folder):
+    """Unknown outputs and register reads of the Icarus reset test; raises when it cannot run."""
+    for name in ("iverilog", "vvp"):
+        if not shutil.which(name):
+            raise harness.HarnessError(f"{name} is not installed")
+    image = folder / "logic_reset_tb.vvp"
+    sources = [str(harness.RTL / f"{name}.sv") for name in harness.MODULES]
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(harness.RTL), "-o", str(image), str(RESET_BENCH), *sources],
+                           capture_output=True, text=True, timeout=300)
+    if built.returncode != 0:
+        raise harness.HarnessError(f"reset test does not build:\n{built.stdout}{built.stderr}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    found = re.search(r"^unknown_outputs = (\d+)$", ran.stdout, re.MULTILINE)
+    if ran.returncode != 0 or not found:
+        raise harness.HarnessError(f"reset test did not finish:\n{ran.stdout[-2000:]}{ran.stderr}")
+    return int(found.group(1))
+
+
+def read_lines(path):
+    if not path.exists():
+        return []
+    return [json.loads(line) for line in path.read_text().splitlines() if line.strip()]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "bench"))
+    parser.add_argument("--figures", help="folder of measured figures, one <corner>.json a corner")
+    parser.add_argument("--cases", help="run only the cases whose names match this pattern")
+    arguments = parser.parse_args()
+
+    folder = Path(arguments.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    checks, times = folder / "checks.jsonl", folder / "times.jsonl"
+    checks.unlink(missing_ok=True)
+    times.unlink(missing_ok=True)
+    environment = {"LOGIC_CHECKS": str(checks), "LOGIC_TIMES": str(times)}
+    if arguments.figures:
+        environment["LOGIC_FIGURES_DIR"] = str(Path(arguments.figures).resolve())
+    else:
+        print("figures: stand-in figures of tests/cases (not measured)")
+
+    started = time.time()
+    try:
+        unknown = reset_test(folder)
+        simulator = harness.build(folder)
+        tests, failed = harness.run(simulator, folder, "cases", environment, testcase=arguments.cases)
+    except harness.HarnessError as error:
+        print(f"logic bench cannot run: {error}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 2
+
+    # Failed checks, and every case that failed without recording a missed check
+    entries = read_lines(checks)
+    missed = [entry for entry in entries if not entry["passed"]]
+    cases = {entry["case"] for entry in entries}
+    crashed = max(0, failed - len({entry["case"] for entry in missed}))
+    for entry in entries:
+        print(f"{'pass' if entry['passed'] else 'MISS'}  {entry['case']}: {entry['check']}  {entry['detail']}")
+    if crashed:
+        print(f"{crashed} case(s) failed without finishing their checks, see {folder / 'cases.log'}")
+    if tests == 0 or not entries:
+        print("logic bench cannot run: no case recorded a check")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 2
+
+    # Training time is the worst of the passing cases from reset in each mode
+    print(f"{len(cases)} cases, {len(entries)} checks, {time.time() - started:.0f} s of wall time")
+    for mode in ("long", "short"):
+        values = [entry["training_us"] for entry in read_lines(times) if entry["mode"] == mode]
+        if values:
+            print(f"training_us_{mode} = {max(values):.2f}")
+    print(f"failures = {len(missed) + crashed}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

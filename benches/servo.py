@@ -1,0 +1,370 @@
+"""Comparator offsets on transistors, found by a successive-approximation servo in Icarus through d_cosim."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from simulation import kit, mismatch
+from benches.blocks.strongarm import code_pins
+from lane import levels
+
+RUNS = kit.ROOT / "build" / "servo"
+SOURCE = kit.ROOT / "benches" / "rtl" / "servo_sar.v"
+CELLS = ["rx_term", "bias", "ctle", "track_hold", "ref_ladder", "strongarm", "clkbuf", "quad_detector"]
+
+BITS = 9
+SPAN_MV = 256.0
+LSB_MV = 2 * SPAN_MV / 2 ** BITS
+SETTLE_CYCLES = 1
+START_PS = 600.0
+PERIOD_PS = 500.0
+SOURCE_OHMS = 1500
+# six neighbours on a hold node, 0.22 fF each in reset (benches.blocks.strongarm)
+NEIGHBOUR_FF = 6 * 0.22
+TOWARD = "~31"
+CODES_UNTRIMMED = ("+0", TOWARD)
+PARALLEL = 2
+DETECTOR_SETTLE_NS = 24     # six of the averagers' slowest time constant
+MAX_CHANNELS = 8
+DETECTOR = "xlane.xdetcmp"
+
+
+class ServoError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Channel:
+    """One comparator under the servo: its lane path, nominal threshold and reference taps."""
+    lane_path: str
+    threshold_mv: float
+    references: tuple
+
+
+def slice_channels(k):
+    return [Channel(f"xlane.xs{k}.xc{j}", float(threshold), levels.reference_pair(threshold))
+            for j, threshold in enumerate(levels.THRESHOLDS_MV)]
+
+
+def detector_channel():
+    return Channel(DETECTOR, 0.0, ("DETREF", "DETREF"))
+
+
+def detector_common_deck(context):
+    """The quadrature detector alone, its four phases from bench clocks in exact quadrature."""
+    lines = ["servo detector common mode", context.deck_head(), ".option rshunt=1e9", "Vdd VDD 0 {vdd}",
+             "Vdetcal DETCAL 0 0"]
+    for k, phase in enumerate(["CKI", "CKQ", "CKIB", "CKQB"]):
+        delay = k * PERIOD_PS / 4
+        lines += [f"V{phase} {phase}_src 0 PULSE(0 {{vdd}} {delay:g}p 25p 25p {PERIOD_PS / 2 - 25:g}p {PERIOD_PS:g}p)",
+                  f"R{phase} {phase}_src {phase} 200"]
+    lines += ["xdet CKI CKIB CKQ CKQB DETCAL AVGP AVGN AVGCM VDD 0 quad_detector",
+              f".tran 1p {DETECTOR_SETTLE_NS}n 0 2p",
+              f".meas tran detector_common AVG par('(v(xdet.m3p)+v(xdet.m3n))/2') "
+              f"FROM={DETECTOR_SETTLE_NS - 2}n TO={DETECTOR_SETTLE_NS}n"]
+    return "\n".join(lines) + "\n"
+
+
+def detector_common_mode(context, folder):
+    """The averagers' output common mode in volts at this corner, from a run of the nominal detector cell,
+    or None when the netlist holds no detector. It only biases the comparator's pairs, so mismatch is left out."""
+    if ".subckt quad_detector" not in context.netlist.lower():
+        return None
+    log = kit.run(detector_common_deck(context), Path(folder) / "detector_common", "detector_common", timeout_s=1800, expect=["detector_common"])
+    return kit.measures(log)["detector_common"]
+
+
+def offset_width(netlist):
+    """Number of OFS pins on the ctle cell."""
+    match = re.search(r"(?im)^\.subckt\s+ctle\s+(.*)$", netlist)
+    if not match:
+        raise ServoError("no ctle subcircuit in the netlist")
+    return len([port for port in match.group(1).split() if re.fullmatch(r"OFS\d+", port, re.IGNORECASE)])
+
+
+def code_word(code):
+    """Seven-bit entry of the servo's code file: TRIM5..TRIM0, and bit 6 for the sign that trims the offset."""
+    if code == TOWARD:
+        return 0x40 | 31
+    pins = code_pins(code)
+    return sum(level << bit for level, bit in zip(pins, (5, 4, 3, 2, 1, 0)))
+
+
+def signed_trim(word):
+    """Signed magnitude of a TRIM5..TRIM0 word, positive when TRIM5 is set."""
+    if not 0 <= word < 64:
+        raise ServoError(f"trim word {word} is not six bits")
+    return word & 31 if word & 32 else -(word & 31)
+
+
+def parse_servo_log(log, channels, phases):
+    """(trim word, DAC code) as found[phase][channel]; raises unless every search reported once and the servo finished."""
+    found = {}
+    for phase, channel, trim, code in re.findall(r"(?m)^servo phase (\d+) channel (\d+) trim (\d+) code (\d+)\s*$", log):
+        key = (int(phase), int(channel))
+        if key in found:
+            raise ServoError(f"servo reported phase {phase} channel {channel} twice")
+        found[key] = (int(trim), int(code))
+    if not re.search(r"(?m)^servo done\s*$", log):
+        raise ServoError("the servo did not finish its searches")
+    missing = [(phase, channel) for phase in range(phases) for channel in range(channels) if (phase, channel) not in found]
+    if missing or len(found) != phases * channels:
+        raise ServoError(f"servo results missing or extra: {missing[:4]}")
+    rows = [[found[(phase, channel)] for channel in range(channels)] for phase in range(phases)]
+    if any(not 0 <= code < 2 ** BITS or not 0 <= trim < 64 for row in rows for trim, code in row):
+        raise ServoError("servo code outside the DAC or trim word outside six bits")
+    return rows
+
+
+def threshold_mv(channel, dac_code):
+    """Switching input of a comparator from its final SAR code, halfway between that code and the next."""
+    value = channel.threshold_mv + (dac_code + 0.5 - 2 ** (BITS - 1)) * LSB_MV
+    if abs(value - channel.threshold_mv) >= SPAN_MV - LSB_MV:
+        raise ServoError(f"{channel.lane_path}: threshold {value:.1f} mV at the end of the DAC range")
+    return value
+
+
+def bit_node(channel, bit):
+    return f"dac{channel}_{bit}" if bit < BITS else f"trim{channel}_{bit - BITS}"
+
+
+def deck(context, channels, phases, vvp_file, name, detector_common=None, mismatched=True):
+    """Front end and ladder for the operating common mode, the slice clock buffer with HOLD set, and for every
+    channel a parked T/H, its comparator and a servo DAC that drives the hold node through the source resistance."""
+    vdd = context.corner.vdd
+    ofs = " ".join(["0"] * offset_width(context.netlist))
+    lines = [f"servo {name}", context.deck_head(), ".option rshunt=1e9", "Vdd VDD 0 {vdd}", "Vhigh HIGH 0 {vdd}",
+             "xterm PADP PADN VCM VDD 0 rx_term", "xbias NBIAS VDD 0 bias",
+             f"xctle PADP PADN CTP CTN HIGH {ofs} NBIAS VDD 0 ctle",
+             f"xladder NBIAS VCM {' '.join(levels.TAPS)} VDD 0 ref_ladder"]
+
+    # The first firing comes 600 ps after the trim and DAC bits leave their operating-point values at
+    # time zero. With a firing at 130 ps the first decision of a trimmed search once came out 20 mV wrong.
+    high = PERIOD_PS / 2 - 25
+    lines += [f"Vck CKSRC 0 PULSE({{vdd}} 0 {START_PS:g}p 25p 25p {high:g}p {PERIOD_PS:g}p)", "Rck CKSRC CKIN 200",
+              "xclk CKIN HIGH CK CKB CKCMP VDD 0 clkbuf"]
+    if detector_common is not None:
+        lines += [f"Vdetref DETREFS 0 {detector_common}", "Rdetref DETREFS DETREF 200", "Cdetref DETREF 0 {1p*cap_scale}"]
+
+    # comparators and their DACs
+    common = "((v(CTP)+v(CTN))/2)"
+    instances = {}
+    slice_path = None
+    for k, channel in enumerate(channels):
+        refp, refn = channel.references
+        trim = " ".join(f"TR{k}_{bit}" for bit in range(5, -1, -1))
+        level = "+".join(f"v(dac{k}_{bit})*{2 ** bit}" for bit in range(BITS))
+        half = f"(({channel.threshold_mv:g}+({level}-{2 ** (BITS - 1)})*{LSB_MV:g})/2000)"
+        center = f"{detector_common}" if channel.lane_path == DETECTOR else common
+        lines += [f"Bdp{k} SP{k} 0 V={center}+{half}", f"Bdn{k} SN{k} 0 V={center}-{half}",
+                  f"Rsp{k} SP{k} HP{k} {{{SOURCE_OHMS}*res_scale}}", f"Rsn{k} SN{k} HN{k} {{{SOURCE_OHMS}*res_scale}}",
+                  f"xc{k} HP{k} HN{k} {refp} {refn} CKCMP 0 {trim} D{k} DN{k} VDD 0 strongarm",
+                  f"Cflop{k} D{k} 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
+        lines += [f"Cw_{net}{k} {net}{k} 0 {{0.15f*cap_scale*wire_scale}}" for net in ("HP", "HN", "D", "DN")]
+        instances[f"xc{k}"] = ("strongarm", channel.lane_path)
+        if channel.lane_path != DETECTOR:
+            slice_path = channel.lane_path.rsplit(".", 1)[0]
+            lines += [f"xth{k} CTP CTN HP{k} HN{k} CK CKB VDD 0 track_hold",
+                      f"Cnbp{k} HP{k} 0 {{{NEIGHBOUR_FF:g}f*cap_scale}}", f"Cnbn{k} HN{k} 0 {{{NEIGHBOUR_FF:g}f*cap_scale}}"]
+            instances[f"xth{k}"] = ("track_hold", f"{slice_path}.xth")
+    instances["xclk"] = ("clkbuf", f"{slice_path or 'xlane.xs0'}.xclk")
+    instances.update({"xterm": ("rx_term", "xlane.xterm"), "xbias": ("bias", "xlane.xbias"),
+                      "xctle": ("ctle", "xlane.xctle"), "xladder": ("ref_ladder", "xlane.xladder")})
+    lines += [f"Cw_{net} {net} 0 {{0.15f*cap_scale*wire_scale}}"
+              for net in ["VCM", "NBIAS", "CTP", "CTN", "CKIN", "CK", "CKB", "CKCMP"] + levels.TAPS]
+
+    # servo: comparator outputs in, DAC and trim bits out
+    count = len(channels)
+    if not 0 < count <= MAX_CHANNELS:
+        raise ServoError(f"a servo deck holds 1 to {MAX_CHANNELS} comparators, not {count}")
+    outputs = [bit_node(k, bit) for k in range(count) for bit in range(BITS + 6)]
+    dacs = [node for node in outputs if node.startswith("dac")]
+    trims = [node for node in outputs if node.startswith("trim")]
+    # The Icarus shim lists the output ports in their declared order, each most significant bit first
+    ports = [f"d_{bit_node(k, bit)}" if k < count else f"spare{k}_{bit}"
+             for k in range(MAX_CHANNELS) for bit in reversed(range(BITS + 6))]
+    lines += [f"aclock [CKCMP {' '.join(f'D{k}' for k in range(count))}] "
+              f"[dclock {' '.join(f'ddec{k}' for k in range(count))}] sense",
+              f".model sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
+              f"aservo [{' '.join(f'ddec{k}' for k in reversed(range(count)))} dclock] [{' '.join(ports)}] servo",
+              f'.model servo d_cosim simulation="ivlng" sim_args=["{vvp_file}"] delay=1e-12',
+              f"adac [{' '.join('d_' + node for node in dacs)}] [{' '.join(dacs)}] unit",
+              ".model unit dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p",
+              f"atrim [{' '.join('d_' + node for node in trims)}] [{' '.join(trims)}] rail",
+              f".model rail dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p"]
+    lines += [f"Rdac_{node} {node} 0 1meg" for node in dacs]
+    lines += [f"Rtrim{k}_{bit} trim{k}_{bit} TR{k}_{bit} 100" for k in range(count) for bit in range(6)]
+
+    stop = START_PS + (2 + phases * (BITS + SETTLE_CYCLES)) * PERIOD_PS
+    alters = mismatch.alter_lines(context.netlist, instances) if mismatched else []
+    lines += [".control"] + alters + [f"tran 1p {stop:g}p 0 2p"] + [f"meas tran {name} FIND v({node}) AT=50p"
+                                                                    for name, node in operating_measures()]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+def operating_measures():
+    """Ladder taps and CTLE outputs before the first firing, as (measure name, node)."""
+    return [(f"op_{node.lower()}", node) for node in ["CTP", "CTN"] + levels.TAPS]
+
+
+def operating_point(values):
+    """Ladder center, CTLE output common mode and differential, and the tap pair of every threshold, in mV."""
+    volts = {node: values[name] for name, node in operating_measures()}
+    found = {"ladder_center": volts["REF0"], "ctle_cm": (volts["CTP"] + volts["CTN"]) / 2,
+             "ctle_diff": volts["CTP"] - volts["CTN"]}
+    for j, threshold in enumerate(levels.THRESHOLDS_MV):
+        refp, refn = levels.reference_pair(threshold)
+        found[f"tap{j}"] = volts[refp] - volts[refn]
+    return {name: value * 1e3 for name, value in found.items()}
+
+
+def compile_servo(folder, channels, codes, name):
+    """Writes the code file and builds the servo for one deck; returns the vvp file."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    codes_path = folder / f"{name}_codes.hex"
+    codes_path.write_text("".join(f"{code_word(code):02x}\n" for row in codes for code in row))
+    vvp = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", f"-DSERVO_CODES=\"{codes_path}\"", f"-Pservo_sar.CHANNELS={channels}",
+               f"-Pservo_sar.BITS={BITS}", f"-Pservo_sar.PHASES={len(codes)}", f"-Pservo_sar.SETTLE={SETTLE_CYCLES}",
+               "-o", str(vvp), str(SOURCE)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ServoError(f"iverilog failed: {done.stderr.strip()}")
+    return vvp
+
+
+def run_set(context, folder, channels, codes, name, detector_common=None, mismatched=True):
+    """(signed trim code, threshold in mV) for every phase and channel, codes[phase][channel] as trim codes."""
+    if not codes or any(len(row) != len(channels) for row in codes):
+        raise ServoError("every phase needs one code a channel")
+    vvp = compile_servo(folder, len(channels), codes, name)
+    text = deck(context, channels, len(codes), vvp, name, detector_common, mismatched)
+    log = kit.run(text, folder, name, timeout_s=7200, expect=[measure for measure, _ in operating_measures()])
+    rows = parse_servo_log(log, len(channels), len(codes))
+    found = [[(signed_trim(trim), threshold_mv(channel, code)) for channel, (trim, code) in zip(channels, row)]
+             for row in rows]
+    return found, operating_point(kit.measures(log))
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_groups(context, folder, groups, parallel=PARALLEL, mismatched=True):
+    """Runs several decks, at most parallel at a time. groups maps a deck name to (channels, codes, detector cm)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = {name: pool.submit(run_set, context, Path(folder) / name, channels, codes, name, common, mismatched)
+                   for name, (channels, codes, common) in groups.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def summarize(channel, zero, toward):
+    """Offset at code +0, and the mean step and range toward the sign that trims it, from (code, threshold) pairs.
+
+    On the negative side the span from +0 to -31 also holds the step from +0 to -0, so that step reads about
+    2 % high there, as the model's linear code law assumes.
+    """
+    (zero_code, zero_mv), (code, toward_mv) = zero, toward
+    if zero_code != 0 or abs(code) != 31:
+        raise ServoError(f"{channel.lane_path}: expected codes +0 and +-31, got {zero_code} and {code}")
+    offset = zero_mv - channel.threshold_mv
+    if (code > 0) != (offset < 0) and abs(offset) > LSB_MV:
+        raise ServoError(f"{channel.lane_path}: the servo measured the range away from the offset")
+    span = toward_mv - zero_mv
+    if span * code <= 0:
+        raise ServoError(f"{channel.lane_path}: trim code {code:+d} moved the threshold the wrong way ({span:+.1f} mV)")
+    return {"offset_mv": offset, "trim_step_mv": abs(span) / 31, "range_mv": abs(span), "code": code}
+
+
+def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
+    """Offsets of the 28 data comparators (and the detector comparator once its cell exists) at the fixed seed.
+
+    Without codes each comparator is searched at trim code +0 and then at magnitude 31 with the sign that
+    trims its offset. With codes ({(k, j): signed code}, optionally "detector"), only the offsets at those
+    codes are measured. offset_mv is taken from the nominal threshold and offset_to_tap_mv from the
+    comparator's own reference pair as the ladder sets it. The returned cpu_s covers ngspice and Icarus.
+    """
+    folder = Path(folder)
+    detector_common = detector_common_mode(context, folder)
+    trimmed = codes is not None
+    groups = {}
+    for k in range(4):
+        channels = slice_channels(k)
+        if k == 0 and detector_common is not None:
+            channels.append(detector_channel())
+        if trimmed:
+            row = [codes[(k, j)] for j in range(7)] + ([codes.get("detector", 0)] if len(channels) == 8 else [])
+            plan = [row]
+        else:
+            plan = [[code] * len(channels) for code in CODES_UNTRIMMED]
+        groups[f"slice{k}"] = (channels, plan, detector_common)
+
+    start = cpu_seconds()
+    found = run_groups(context, folder, groups, parallel)
+    cpu = cpu_seconds() - start
+
+    result = {"offset_mv": [], "offset_to_tap_mv": [], "cpu_s": cpu,
+              "comparators": sum(len(group[0]) for group in groups.values())}
+    if not trimmed:
+        result.update(trim_step_mv=[], trim_range_by_comparator_mv=[], trim_code_used=[])
+    result["operating_mv"] = found["slice0"][1]
+    for k in range(4):
+        channels = groups[f"slice{k}"][0]
+        rows = found[f"slice{k}"][0]
+        taps = [found[f"slice{k}"][1][f"tap{j}"] for j in range(7)]
+        if trimmed:
+            values = [rows[0][index][1] - channel.threshold_mv for index, channel in enumerate(channels)]
+            result["offset_mv"].append(values[:7])
+            result["offset_to_tap_mv"].append([rows[0][j][1] - taps[j] for j in range(7)])
+            if len(channels) == 8:
+                result["detector_offset_mv"] = values[7]
+            continue
+        summaries = [summarize(channel, rows[0][index], rows[1][index]) for index, channel in enumerate(channels)]
+        result["offset_mv"].append([summary["offset_mv"] for summary in summaries[:7]])
+        result["offset_to_tap_mv"].append([rows[0][j][1] - taps[j] for j in range(7)])
+        result["trim_step_mv"].append([summary["trim_step_mv"] for summary in summaries[:7]])
+        result["trim_range_by_comparator_mv"].append([summary["range_mv"] for summary in summaries[:7]])
+        result["trim_code_used"].append([summary["code"] for summary in summaries[:7]])
+        if len(channels) == 8:
+            result["detector_offset_mv"] = summaries[7]["offset_mv"]
+            result["detector_trim_step_mv"] = summaries[7]["trim_step_mv"]
+    if not trimmed:
+        result["trim_range_mv"] = min(min(row) for row in result["trim_range_by_comparator_mv"])
+    if detector_common is None:
+        result["detector_offset_mv"] = None
+        result["detector_trim_step_mv"] = None
+        result["missing"] = "detector comparator: the netlist holds no quad_detector"
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args()
+    context = kit.Context.create(args.corner, cells=CELLS)
+    folder = Path(args.folder or RUNS / context.corner.name)
+    result = comparator_offsets(context, folder)
+    print(f"corner = {context.corner.name}   (schematic, benches.servo, seed {mismatch.SEED})")
+    for k in range(4):
+        print(f"offset_slice{k} = " + " ".join(f"{value:+.1f}" for value in result["offset_to_tap_mv"][k]) + " mV")
+        print(f"trim_step_slice{k} = " + " ".join(f"{value:.3f}" for value in result["trim_step_mv"][k]) + " mV")
+    worst = max((abs(value) for row in result["offset_to_tap_mv"] for value in row))
+    print(f"untrimmed_mv = {worst:.1f}   (worst of 28 at code +0, against each comparator's reference pair)")
+    print(f"trim_range_mv = {result['trim_range_mv']:.1f}   (least range toward the sign each comparator needs)")
+    print(f"detector_offset_mv = {result['detector_offset_mv']}")
+    if "missing" in result:
+        print(f"missing: {result['missing']}")
+    print(f"cpu_s_per_comparator = {result['cpu_s'] / result['comparators']:.1f}")
+    print(f"cpu_s = {result['cpu_s']:.0f}")
+
+
+if __name__ == "__main__":
+    main()

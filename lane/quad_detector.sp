@@ -1,0 +1,142 @@
+* Quadrature error detector: XOR products of the T/H clocks, RC averagers, output switches
+.subckt quad_detector CKI CKIB CKQ CKQB DETCAL AVGP AVGN AVGCM VDD VSS
+
+* The four gates are one design. Pin A always takes the earlier phase, so the A-to-B delay
+* difference enters both products alike and drops out of their difference. Gates 3 and 4 only
+* load Qb and the other pins, so every phase drives exactly one A and one B pin.
+
+* product I, Q
+Nia1p ab1 CKI VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin: light on the CK net
+Nia1n ab1 CKI VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin
+Nib1p bb1 CKQ VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ same as the A inverter
+Nib1n bb1 CKQ VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ same as the A inverter
+Npa1 pu1 CKI VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ 2 fins: stacked pull-up near the pull-down's strength, so the average is close to VDD/2
+Npb1 pu1 CKQ VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as Npa1
+Npab1 X1 ab1 pu1 VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as Npa1
+Npbb1 X1 bb1 pu1 VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as Npa1
+Nna1 X1 CKI sa1 VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ 2 fins: two in series
+Nnb1 sa1 CKQ VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ 2 fins: two in series
+Nnab1 X1 ab1 sb1 VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as Nna1
+Nnbb1 sb1 bb1 VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as Nna1
+
+* product Q, Ib
+Nia2p ab2 CKQ VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nia2n ab2 CKQ VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nib2p bb2 CKIB VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nib2n bb2 CKIB VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Npa2 pu2 CKQ VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npb2 pu2 CKIB VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npab2 X2 ab2 pu2 VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npbb2 X2 bb2 pu2 VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nna2 X2 CKQ sa2 VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnb2 sa2 CKIB VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnab2 X2 ab2 sb2 VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnbb2 sb2 bb2 VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+
+* dummy Ib, Qb
+Nia3p ab3 CKIB VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nia3n ab3 CKIB VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nib3p bb3 CKQB VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nib3n bb3 CKQB VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Npa3 pu3 CKIB VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npb3 pu3 CKQB VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npab3 X3 ab3 pu3 VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npbb3 X3 bb3 pu3 VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nna3 X3 CKIB sa3 VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnb3 sa3 CKQB VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnab3 X3 ab3 sb3 VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnbb3 sb3 bb3 VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+
+* dummy Qb, I
+Nia4p ab4 CKQB VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nia4n ab4 CKQB VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nib4p bb4 CKI VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Nib4n bb4 CKI VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as gate 1
+Npa4 pu4 CKQB VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npb4 pu4 CKI VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npab4 X4 ab4 pu4 VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Npbb4 X4 bb4 pu4 VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nna4 X4 CKQB sa4 VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnb4 sa4 CKI VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnab4 X4 ab4 sb4 VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+Nnbb4 sb4 bb4 VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as gate 1
+
+* averagers
+* Three poles of 1.3 ns, each stage three times the impedance of the one before. The differential
+* ripple is the 4 GHz fundamental of both products in antiphase, and this keeps it under 0.2 mV
+* peak to peak at ff_cold, where R and C are both 15 % low. The slowest pole is 3.2 ns at nominal
+* R and C, so a step settles to 1 % in about 17 ns.
+* The output common mode is about 0.324 V at tt, a little under mid-rail, because the two-stack
+* pull-up of the gates is weaker than their pull-down.
+R1p X1 m1p {10k*res_scale}
+C1p m1p VSS {130f*cap_scale}
+R2p m1p m2p {30k*res_scale}
+C2p m2p VSS {43f*cap_scale}
+R3p m2p m3p {90k*res_scale}
+C3p m3p VSS {14.4f*cap_scale}
+R1n X2 m1n {10k*res_scale}
+C1n m1n VSS {130f*cap_scale}
+R2n m1n m2n {30k*res_scale}
+C2n m2n VSS {43f*cap_scale}
+R3n m2n m3n {90k*res_scale}
+C3n m3n VSS {14.4f*cap_scale}
+* The dummy products see the same first stage, so all four gates have the same output load.
+R1d3 X3 m13 {10k*res_scale}
+C1d3 m13 VSS {130f*cap_scale}
+R1d4 X4 m14 {10k*res_scale}
+C1d4 m14 VSS {130f*cap_scale}
+
+* reference for the comparator's reference pair
+* 10 Mohm against 130 kohm of averager costs 1.3 % of the differential gain. AVGCM takes
+* microseconds to settle from power-up, well inside the comparator trim that comes first.
+Rcmp m3p AVGCM {10meg*res_scale}
+Rcmn m3n AVGCM {10meg*res_scale}
+Ccm AVGCM VSS {100f*cap_scale}
+
+* output switches, open while DETCAL is asserted
+Ndcb_p detcal_b DETCAL VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static control
+Ndcb_n detcal_b DETCAL VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static control
+Nswpn AVGP detcal_b m3p VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin: carries no DC
+Nswpp AVGP DETCAL m3p VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin
+Nswnn AVGN detcal_b m3n VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nswpn
+Nswnp AVGN DETCAL m3n VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nswpp
+* The comparator kicks its inputs by a few mV each decision. These capacitors take the kick before
+* it reaches the last averager node, with the switch resistance as a fourth pole of about 0.3 ns.
+Coutp AVGP VSS {20f*cap_scale}
+Coutn AVGN VSS {20f*cap_scale}
+
+* wire loads
+Cw_ab1 ab1 VSS {0.15f*cap_scale*wire_scale}
+Cw_bb1 bb1 VSS {0.15f*cap_scale*wire_scale}
+Cw_pu1 pu1 VSS {0.15f*cap_scale*wire_scale}
+Cw_X1 X1 VSS {0.15f*cap_scale*wire_scale}
+Cw_sa1 sa1 VSS {0.15f*cap_scale*wire_scale}
+Cw_sb1 sb1 VSS {0.15f*cap_scale*wire_scale}
+Cw_ab2 ab2 VSS {0.15f*cap_scale*wire_scale}
+Cw_bb2 bb2 VSS {0.15f*cap_scale*wire_scale}
+Cw_pu2 pu2 VSS {0.15f*cap_scale*wire_scale}
+Cw_X2 X2 VSS {0.15f*cap_scale*wire_scale}
+Cw_sa2 sa2 VSS {0.15f*cap_scale*wire_scale}
+Cw_sb2 sb2 VSS {0.15f*cap_scale*wire_scale}
+Cw_ab3 ab3 VSS {0.15f*cap_scale*wire_scale}
+Cw_bb3 bb3 VSS {0.15f*cap_scale*wire_scale}
+Cw_pu3 pu3 VSS {0.15f*cap_scale*wire_scale}
+Cw_X3 X3 VSS {0.15f*cap_scale*wire_scale}
+Cw_sa3 sa3 VSS {0.15f*cap_scale*wire_scale}
+Cw_sb3 sb3 VSS {0.15f*cap_scale*wire_scale}
+Cw_ab4 ab4 VSS {0.15f*cap_scale*wire_scale}
+Cw_bb4 bb4 VSS {0.15f*cap_scale*wire_scale}
+Cw_pu4 pu4 VSS {0.15f*cap_scale*wire_scale}
+Cw_X4 X4 VSS {0.15f*cap_scale*wire_scale}
+Cw_sa4 sa4 VSS {0.15f*cap_scale*wire_scale}
+Cw_sb4 sb4 VSS {0.15f*cap_scale*wire_scale}
+Cw_m1p m1p VSS {0.15f*cap_scale*wire_scale}
+Cw_m2p m2p VSS {0.15f*cap_scale*wire_scale}
+Cw_m3p m3p VSS {0.15f*cap_scale*wire_scale}
+Cw_m1n m1n VSS {0.15f*cap_scale*wire_scale}
+Cw_m2n m2n VSS {0.15f*cap_scale*wire_scale}
+Cw_m3n m3n VSS {0.15f*cap_scale*wire_scale}
+Cw_m13 m13 VSS {0.15f*cap_scale*wire_scale}
+Cw_m14 m14 VSS {0.15f*cap_scale*wire_scale}
+Cw_detcal_b detcal_b VSS {0.15f*cap_scale*wire_scale}
+.ends quad_detector

@@ -1,0 +1,304 @@
+"""Bit-by-bit link model built from one corner's block figures, with its statistical BER."""
+
+import dataclasses
+
+import numpy
+from scipy import special, stats
+
+from model import equalizer, figures as block_figures, presets
+from model.prbs import prbs7
+
+UI_PS = 125.0
+SLICES = 4
+PATTERN = 4 * 127
+NOISE_MV = 2.0
+JITTER_PS = 1.0
+TARGET_BER = 1e-12
+LEVELS = 2 * numpy.arange(8) - 7
+CARRY_ROUNDS = 40
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    """Codes the logic drives into the lane, and the bench's I/Q skew (positive: Q late)."""
+    taps: presets.Taps
+    trims: tuple = ((0,) * 7,) * 4
+    ctle_word: int = 0
+    fine: int = 32
+    coarse_i: int = 4
+    coarse_q: int = 4
+    bench_skew_ps: float = 0.0
+    three_taps: bool = True
+
+
+def majority(decisions):
+    """Bubble correction of the capture logic: each bit becomes the majority of itself and its neighbours."""
+    decisions = numpy.asarray(decisions, dtype=bool)
+    rows = decisions.shape[0]
+    padded = numpy.hstack([numpy.ones((rows, 1), bool), decisions, numpy.zeros((rows, 1), bool)])
+    below, middle, above = padded[:, :-2], padded[:, 1:-1], padded[:, 2:]
+    return (below & middle) | (middle & above) | (below & above)
+
+
+def flash_codes(held_mv, thresholds_mv):
+    """Codes from held samples and each sample's seven thresholds; beyond the outer ones the code clips."""
+    held_mv = numpy.asarray(held_mv, dtype=float)
+    decisions = held_mv[:, None] > numpy.asarray(thresholds_mv, dtype=float)
+    return majority(decisions).sum(axis=1)
+
+
+def with_carry(fresh_mv, carry, slices=SLICES):
+    """Held samples of a cyclic pattern when each keeps a share carry of its slice's sample one round earlier."""
+    fresh_mv = numpy.asarray(fresh_mv, dtype=float)
+    if len(fresh_mv) % slices:
+        raise ValueError("a cyclic pattern must fill every slice equally")
+    held = fresh_mv.copy()
+    for _ in range(CARRY_ROUNDS):
+        held = (1 - carry) * fresh_mv + carry * numpy.roll(held, slices)
+    return held
+
+
+def log_code_probabilities(held_mv, sigma_mv, thresholds_mv):
+    """Natural log of P(code = c), c = 0..7, with Gaussian noise on each held sample."""
+    held_mv = numpy.asarray(held_mv, dtype=float)[:, None]
+    sigma_mv = numpy.asarray(sigma_mv, dtype=float)[:, None]
+    rows = len(held_mv)
+    edges = numpy.hstack([numpy.full((rows, 1), -numpy.inf), numpy.sort(thresholds_mv, axis=1),
+                          numpy.full((rows, 1), numpy.inf)])
+    lower = (edges[:, :-1] - held_mv) / sigma_mv
+    upper = (edges[:, 1:] - held_mv) / sigma_mv
+
+    # Take each band from the tail it lies in and stay in logs, so that rates far below 1e-300 keep their digits.
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        above = stats.norm.logsf(lower) + numpy.log1p(-numpy.exp(stats.norm.logsf(upper) - stats.norm.logsf(lower)))
+        below = stats.norm.logcdf(upper) + numpy.log1p(-numpy.exp(stats.norm.logcdf(lower) - stats.norm.logcdf(upper)))
+    return numpy.where(lower >= 0, above, below)
+
+
+def code_probabilities(held_mv, sigma_mv, thresholds_mv):
+    return numpy.exp(log_code_probabilities(held_mv, sigma_mv, thresholds_mv))
+
+
+def log_error_probabilities(log_probabilities, bits, taps):
+    """Natural log of the chance that each bit of a cyclic pattern is decided wrong, the previous decision right.
+
+    log_probabilities[n] is the code distribution of the sample that carries bits[n]. The FFE sees the
+    samples n - 1, n and n + 1, which are held in different slices and so carry independent noise.
+    """
+    bits = numpy.asarray(bits)
+    before = numpy.roll(log_probabilities, 1, axis=0)
+    after = numpy.roll(log_probabilities, -1, axis=0)
+    output = (taps.post * LEVELS[:, None, None] + taps.main * LEVELS[None, :, None]
+              + taps.pre * LEVELS[None, None, :])
+    previous_sign = 2 * numpy.roll(bits, 1) - 1
+    wrong = ((output[None] - taps.h1 * previous_sign[:, None, None, None]) > 0) != (bits[:, None, None, None] == 1)
+    joint = before[:, :, None, None] + log_probabilities[:, None, :, None] + after[:, None, None, :]
+    with numpy.errstate(divide="ignore"):
+        return special.logsumexp(numpy.where(wrong, joint, -numpy.inf), axis=(1, 2, 3))
+
+
+def error_probabilities(probabilities, bits, taps):
+    with numpy.errstate(divide="ignore"):
+        return numpy.exp(log_error_probabilities(numpy.log(probabilities), bits, taps))
+
+
+def log10_mean(log_values):
+    """log10 of the mean of values given as natural logs."""
+    with numpy.errstate(divide="ignore"):
+        return float((special.logsumexp(log_values) - numpy.log(len(log_values))) / numpy.log(10))
+
+
+def scientific(log10_value):
+    """A rate given by its log10, printed even where a float would underflow."""
+    if log10_value == -numpy.inf:
+        return "0"
+    exponent = int(numpy.floor(log10_value))
+    mantissa = 10 ** (log10_value - exponent)
+    if round(mantissa, 2) >= 10:
+        mantissa, exponent = mantissa / 10, exponent + 1
+    return f"{mantissa:.2f}e{exponent:+03d}"
+
+
+def decision_distances(held_mv, sigma_mv, thresholds_mv, bits, taps):
+    """For each bit, the least distance in sigma from one of its three samples to a threshold
+    whose crossing alone turns the decision wrong; zero where the noise-free decision is already wrong."""
+    held_mv, sigma_mv, bits = numpy.asarray(held_mv, float), numpy.asarray(sigma_mv, float), numpy.asarray(bits)
+    ordered = numpy.sort(thresholds_mv, axis=1)
+    codes = (held_mv[:, None] > ordered).sum(axis=1)
+    values = LEVELS[codes]
+    output = taps.pre * numpy.roll(values, -1) + taps.main * values + taps.post * numpy.roll(values, 1)
+    limit = taps.h1 * (2 * numpy.roll(bits, 1) - 1)
+    distances = numpy.where(((output - limit) > 0) != (bits == 1), 0.0, numpy.inf)
+    for shift, weight in ((1, taps.post), (0, taps.main), (-1, taps.pre)):
+        sample = numpy.roll(numpy.arange(len(bits)), shift)
+        for code in range(8):
+            moved = output + weight * (LEVELS[code] - values[sample])
+            flips = (((moved - limit) > 0) != (bits == 1)) & (code != codes[sample])
+            edge = numpy.where(code > codes[sample], ordered[sample, max(code - 1, 0)], ordered[sample, min(code, 6)])
+            distance = numpy.abs(edge - held_mv[sample]) / sigma_mv[sample]
+            distances = numpy.where(flips, numpy.minimum(distances, distance), distances)
+    return distances
+
+
+def gaussian_ber(half_height_mv, sigma_mv):
+    """Error rate of one slicer on a two-level eye."""
+    return float(stats.norm.sf(half_height_mv / sigma_mv))
+
+
+def eye_height(held_mv, bits):
+    """Least gap between held ones and zeros that follow the same bit, over a cyclic pattern."""
+    held_mv, bits = numpy.asarray(held_mv, dtype=float), numpy.asarray(bits)
+    previous = numpy.roll(bits, 1)
+    gaps = []
+    for before in (0, 1):
+        ones = held_mv[(bits == 1) & (previous == before)]
+        zeros = held_mv[(bits == 0) & (previous == before)]
+        if not ones.size or not zeros.size:
+            raise ValueError(f"the pattern has no ones and zeros after a {before}")
+        gaps.append(ones.min() - zeros.max())
+    return float(min(gaps))
+
+
+class Transfer:
+    """The CTLE's large-signal transfer, applied to what a linear front end would give."""
+
+    def __init__(self, input_mv, output_mv):
+        self.input_mv = numpy.asarray(input_mv, dtype=float)
+        self.output_mv = numpy.asarray(output_mv, dtype=float) - numpy.interp(0.0, input_mv, output_mv)
+        near = numpy.abs(self.input_mv) <= max(20.0, 2.5 * numpy.min(numpy.abs(numpy.diff(self.input_mv))))
+        if near.sum() < 2:
+            raise ValueError("the transfer has too few points around zero")
+        self.gain = float(numpy.polyfit(self.input_mv[near], self.output_mv[near], 1)[0])
+        if self.gain <= 0:
+            raise ValueError("the transfer does not rise through zero")
+
+    def __call__(self, linear_mv):
+        return numpy.interp(numpy.asarray(linear_mv) / self.gain, self.input_mv, self.output_mv)
+
+
+class Link:
+    def __init__(self, figures, mode, settings):
+        if mode not in block_figures.MODES:
+            raise ValueError(f"no channel mode {mode!r}")
+        self.figures, self.mode, self.settings = figures, mode, settings
+        self.boost = block_figures.MODES[mode]
+        pulse = figures["pulse"][mode]
+        self.pulse_mv = numpy.asarray(pulse["mv"])
+        self.pulse_ps = numpy.arange(len(self.pulse_mv)) * pulse["step_ps"]
+        self.phase_ps = figures["sample_phase_ps"][mode]
+        transfer = figures["ctle_transfer"][self.boost]
+        self.transfer = Transfer(transfer["input_mv"], transfer["output_mv"])
+        self.ctle_offset_mv = block_figures.ctle_offset(figures, self.boost, settings.ctle_word)
+        self.thresholds_mv = numpy.array(
+            [[threshold + block_figures.comparator_offset(figures, k, j, settings.trims[k][j])
+              for j, threshold in enumerate(equalizer.THRESHOLDS_MV)] for k in range(SLICES)])
+
+    def instants_ps(self):
+        """Each slice's sampling instant against slice 0, from the path skews and the buffers' codes."""
+        settings = self.settings
+        delay_i = block_figures.qbuf_delay(self.figures, settings.fine, settings.coarse_i)
+        delay_q = block_figures.qbuf_delay(self.figures, 63 - settings.fine, settings.coarse_q)
+        quadrature = delay_q - delay_i + settings.bench_skew_ps
+        return numpy.array(self.figures["clock_path_skew_ps"]) + numpy.array([0.0, quadrature, 0.0, quadrature])
+
+    @property
+    def main_cursor_mv(self):
+        return float(numpy.interp(self.phase_ps, self.pulse_ps, self.pulse_mv))
+
+    def linear(self, bits, shift_ps=0.0):
+        """Hold-node voltage of a linear front end at each bit's sampling instant, cyclic pattern."""
+        symbols = 2 * numpy.asarray(bits) - 1
+        if len(symbols) % SLICES:
+            raise ValueError("a cyclic pattern must fill every slice equally")
+        moments = self.phase_ps + shift_ps + numpy.resize(self.instants_ps(), len(symbols))
+        span = self.pulse_ps[-1]
+        first = int(numpy.floor(-moments.max() / UI_PS))
+        last = int(numpy.ceil((span - moments.min()) / UI_PS))
+        value = numpy.zeros(len(symbols))
+        for cursor in range(first, last + 1):
+            weight = numpy.interp(moments + cursor * UI_PS, self.pulse_ps, self.pulse_mv, left=0.0, right=0.0)
+            value += weight * numpy.roll(symbols, cursor)
+        return value
+
+    def held(self, bits, shift_ps=0.0):
+        fresh = self.transfer(self.linear(bits, shift_ps)) + self.ctle_offset_mv
+        return with_carry(fresh, self.figures["track_hold_carry"])
+
+    def slice_thresholds(self, count):
+        return self.thresholds_mv[numpy.arange(count) % SLICES]
+
+    def codes(self, bits, shift_ps=0.0, noise_mv=None):
+        held = self.held(bits, shift_ps)
+        if noise_mv is not None:
+            held = held + noise_mv
+        return flash_codes(held, self.slice_thresholds(len(held)))
+
+    def decide(self, bits, shift_ps=0.0, noise_mv=None):
+        """The logic's decisions on a cyclic pattern, in bit order."""
+        codes = self.codes(bits, shift_ps, noise_mv)
+        taps = self.active_taps()
+        wrapped = numpy.concatenate(([codes[-1]], codes, [codes[0]]))
+        output = equalizer.ffe(wrapped, taps.pre, taps.main, taps.post)[1:-1]
+        return equalizer.dfe(output, taps.h1, first_previous=int(bits[-1]))
+
+    def log_error_probabilities(self, bits, shift_ps=0.0, **noise):
+        held = self.held(bits, shift_ps)
+        sigma = self.sigma_mv(bits, shift_ps, **noise)
+        log_probabilities = log_code_probabilities(held, sigma, self.slice_thresholds(len(held)))
+        return log_error_probabilities(log_probabilities, bits, self.active_taps())
+
+    def sigma_mv(self, bits, shift_ps=0.0, noise_mv=NOISE_MV, jitter_ps=JITTER_PS):
+        """Noise on each held sample, the jitter taken through the held signal's slope."""
+        slope = self.held(bits, shift_ps + 0.5) - self.held(bits, shift_ps - 0.5)
+        return numpy.sqrt(noise_mv ** 2 + (slope * jitter_ps) ** 2)
+
+    def active_taps(self):
+        taps = self.settings.taps
+        return taps if self.settings.three_taps else dataclasses.replace(taps, pre=0)
+
+    def decision_distances(self, bits, shift_ps=0.0, **noise):
+        held = self.held(bits, shift_ps)
+        sigma = self.sigma_mv(bits, shift_ps, **noise)
+        return decision_distances(held, sigma, self.slice_thresholds(len(held)), bits, self.active_taps())
+
+    def log10_ber(self, bits, shift_ps=0.0, **noise):
+        return log10_mean(self.log_error_probabilities(bits, shift_ps, **noise))
+
+    def ber(self, bits, shift_ps=0.0, **noise):
+        return 10 ** self.log10_ber(bits, shift_ps, **noise)
+
+    def phase_margin(self, bits, target=TARGET_BER, step_ps=1.0):
+        """Early and late distance from the sampling point over which the estimate stays at target or below."""
+        reach = []
+        for direction in (-1, 1):
+            distance = 0.0
+            while (distance + step_ps <= UI_PS / 2
+                   and self.log10_ber(bits, direction * (distance + step_ps)) <= numpy.log10(target)):
+                distance += step_ps
+            reach.append(distance)
+        if self.log10_ber(bits) > numpy.log10(target):
+            return 0.0, 0.0
+        return reach[0], reach[1]
+
+
+def report(figures, mode, settings, bits=None):
+    """The model's figures for one mode, noise-free and statistical."""
+    bits = numpy.array(prbs7(PATTERN) if bits is None else bits)
+    link = Link(figures, mode, settings)
+    held = link.held(bits)
+    codes = flash_codes(held, link.slice_thresholds(len(held)))
+    decisions = link.decide(bits)
+    early, late = link.phase_margin(bits)
+    return {
+        "mode": mode,
+        "main_cursor_mv": link.main_cursor_mv,
+        "clipped_share": float(numpy.mean((codes == 0) | (codes == 7))),
+        "eye_height_mv": eye_height(held, bits),
+        "bit_errors": int(numpy.sum(decisions != bits)),
+        "bits": len(bits),
+        "log10_ber": link.log10_ber(bits),
+        "least_decision_sigma": float(link.decision_distances(bits).min()),
+        "phase_margin_early_ps": early,
+        "phase_margin_late_ps": late,
+        "instants_ps": [float(value) for value in link.instants_ps()],
+    }

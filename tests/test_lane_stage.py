@@ -1,0 +1,185 @@
+import copy
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from benches import lane_deck, lane_stage
+from benches.lane_stage import StageError
+from lane import levels
+from simulation import kit, mismatch
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "lane_stage_model_summary.json"
+NOMINAL = kit.Corner("tt", "tt", 0.7, 25.0, ())
+SLOW = kit.Corner("ss_hot", "ss", 0.665, 125.0, ())
+
+
+def context(tmp_path):
+    netlist = kit.cell_netlist()
+    return kit.Context(NOMINAL, "* header\n", netlist, tmp_path, False)
+
+
+def long_codes():
+    return copy.deepcopy(json.loads(CASE.read_text())["long"]["codes"])
+
+
+def pins(controls, name, width):
+    return "".join(str(controls[pin]) for pin in levels.bus(name, width))
+
+
+def control_section(deck):
+    lines = deck.splitlines()
+    start, stop = lines.index(".control"), lines.index(".endc")
+    return lines[start + 1:stop]
+
+
+# Mismatch
+
+def leaf_devices(cell):
+    return sum(1 for line in (ROOT / "lane" / f"{cell}.sp").read_text().splitlines() if line[:1] in ("N", "n"))
+
+
+def test_alter_lines_cover_every_lane_device(tmp_path):
+    netlist = lane_stage.lane_netlist(context(tmp_path))
+    alters = mismatch.alter_lines(netlist, mismatch.lane_instances())
+    paths = [mismatch.parse_alter(line)[0] for line in alters]
+    slice_devices = leaf_devices("clkbuf") + leaf_devices("track_hold") + 7 * leaf_devices("strongarm")
+    expected = (leaf_devices("rx_term") + leaf_devices("bias") + leaf_devices("ctle") + leaf_devices("ref_ladder")
+                + 2 * leaf_devices("qbuf") + 4 * slice_devices + leaf_devices("quad_detector") + leaf_devices("strongarm"))
+    assert len(paths) == len(set(paths)) == expected
+    assert "xlane.xs2.xc5.nsp" in paths or any(path.startswith("xlane.xs2.xc5.") for path in paths)
+    assert any(path.startswith("xlane.xdetcmp.") for path in paths)
+    assert any(path.startswith("xlane.xqq.") for path in paths)
+
+
+def test_lane_decks_alter_before_the_run(tmp_path):
+    run_context = context(tmp_path)
+    alters = mismatch.alter_lines(lane_stage.lane_netlist(run_context), mismatch.lane_instances())
+    controls = lane_stage.lane_controls(long_codes(), "long")
+    clock = lane_stage.clock_delay_deck(run_context, controls, 8.0, alters)
+    prbs, _ = lane_stage.prbs_deck(run_context, [1, 0, 1, 1], 1e-9, 8.0, controls, "channel_long_ladder", 2e-9, alters)
+    for deck in (clock, prbs):
+        section = control_section(deck)
+        assert section[:len(alters)] == alters
+        assert section.index("run") >= len(alters)
+        assert ".option rshunt=1e9 klu" in deck.splitlines()
+
+
+def test_pulse_deck_carries_the_lane_values_and_the_offset_word(tmp_path):
+    deck = lane_stage.pulse_deck(context(tmp_path), "channel_long_ladder", 1, 0b100011)
+    ctle = [line for line in deck.splitlines() if line.startswith("xctle PADP PADN CTP CTN boost")]
+    assert ctle == ["xctle PADP PADN CTP CTN boost vddctl 0 0 0 vddctl vddctl NBIAS VDD 0 ctle"]
+    alters = dict(mismatch.parse_alter(line) for line in deck.splitlines() if line.startswith("alter "))
+    path = next(path for path in alters if path.startswith("xc2_5."))
+    lane_path = "xlane.xs2.xc5." + path.split(".", 1)[1]
+    assert alters[path] == pytest.approx(mismatch.shift(lane_path), abs=1e-9)
+    assert alters[path] != pytest.approx(mismatch.shift("xlane.xs2.xc4." + path.split(".", 1)[1]), abs=1e-9)
+    assert sum(1 for path in alters if path.startswith("xctle.")) == leaf_devices("ctle")
+
+
+# Codes to pins
+
+def test_known_codes_give_known_pins():
+    controls = lane_stage.lane_controls(long_codes(), "long")
+    assert controls["BOOST"] == 1
+    assert pins(controls, "OFS", 6) == "100001"
+    assert pins(controls, "FINEI", 6) == "100100"
+    assert pins(controls, "FINEQ", 6) == "011011"
+    assert pins(controls, "COARSEI", 8) == "00011111"
+    assert pins(controls, "COARSEQ", 8) == "00000111"
+    assert pins(controls, "DTRIM", 6) == "000001"
+    assert "".join(str(controls[f"TRIM0_3_{bit}"]) for bit in range(5, -1, -1)) == "100101"
+    assert "".join(str(controls[f"TRIM1_0_{bit}"]) for bit in range(5, -1, -1)) == "001000"
+    assert controls["HOLD"] == controls["DETCAL"] == 0
+    assert all(controls[f"CAL{k}_{j}"] == 0 for k in range(4) for j in range(7))
+
+
+def test_trim_sign_is_not_swapped():
+    codes = long_codes()
+    codes["trims"][2][6] = -10
+    negative = lane_stage.lane_controls(codes, "long")
+    codes["trims"][2][6] = 10
+    positive = lane_stage.lane_controls(codes, "long")
+    assert (negative["TRIM2_6_5"], positive["TRIM2_6_5"]) == (0, 1)
+    assert [negative[f"TRIM2_6_{bit}"] for bit in range(5)] == [positive[f"TRIM2_6_{bit}"] for bit in range(5)]
+    assert lane_stage.sign_magnitude(-7) == 7 and lane_stage.sign_magnitude(7) == 39
+
+
+@pytest.mark.parametrize("key, value", [("fine", 64), ("fine", "36"), ("ctle_word", -1), ("coarse_i", 9), ("det_trim", 32),
+                                        ("det_trim", 1.0), ("boost", "low"), ("trims", [[0] * 7] * 3)])
+def test_bad_codes_fail(key, value):
+    codes = long_codes()
+    codes[key] = value
+    with pytest.raises(StageError):
+        lane_stage.lane_controls(codes, "long")
+
+
+def test_missing_code_fails():
+    codes = long_codes()
+    del codes["det_trim"]
+    with pytest.raises(StageError):
+        lane_stage.lane_controls(codes, "long")
+
+
+def test_lane_instance_ties_every_control_pin():
+    controls = lane_stage.lane_controls(long_codes(), "long")
+    line = lane_deck.lane_instance(controls)[0].replace("\n+ ", " ")
+    nets = line.split()[1:-1]
+    ports = levels.lane_ports()
+    assert len(nets) == len(ports)
+    for port, net in zip(ports, nets):
+        if port in controls:
+            assert net == ("ctl_hi" if controls[port] else "0")
+    assert nets[ports.index("DETCAL")] == "0" and nets[ports.index("DET")] == "det"
+
+
+# Bench skew
+
+def pulse_delays(lines):
+    found = {}
+    for line in lines:
+        match = re.match(r"V(\w+) \S+ 0 PULSE\(\S+ \S+ (\S+) ", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+@pytest.mark.parametrize("skew_ps", [8.0, -8.0])
+def test_skew_moves_the_q_source(skew_ps):
+    falling = 1.3e-9
+    delays = pulse_delays(lane_stage.bench_clocks(falling, skew_ps))
+    assert set(delays) == {"iCKIP", "iCKIN", "qCKQP", "qCKQN"}
+    spacing = (delays["qCKQP"] - delays["iCKIP"]) % lane_deck.CLOCK_PERIOD
+    assert spacing == pytest.approx(lane_deck.UI + skew_ps * 1e-12, abs=0.2e-12)
+    assert delays["qCKQN"] == delays["qCKQP"] and delays["iCKIN"] == delays["iCKIP"]
+
+
+def test_skew_sign_by_corner():
+    assert lane_stage.bench_skew_ps(NOMINAL) == 8.0
+    assert lane_stage.bench_skew_ps(SLOW) == -8.0
+
+
+# Model stage summary
+
+def test_model_result_reads_codes_and_eye():
+    codes, eye, source = lane_stage.model_result(CASE, "short", "tt")
+    assert (eye, source, codes["boost"]) == (300.0, "nearest codes", "low")
+    assert lane_stage.lane_controls(codes, "short")["BOOST"] == 0
+
+
+def test_model_result_rejects_other_corner_and_garbage(tmp_path):
+    with pytest.raises(StageError):
+        lane_stage.model_result(CASE, "long", "ss_hot")
+    with pytest.raises(StageError):
+        lane_stage.model_result(tmp_path / "none.json", "long", "tt")
+    summary = json.loads(CASE.read_text())
+    summary["long"]["eye_height_mv"] = "wide"
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps(summary))
+    with pytest.raises(StageError):
+        lane_stage.model_result(garbled, "long", "tt")
+    garbled.write_text("{\"corner\": \"tt\", \"long\": ")
+    with pytest.raises(ValueError):
+        lane_stage.model_result(garbled, "long", "tt")

@@ -1,0 +1,186 @@
+"""The stand-in lane of the logic's bench, and a short run of its training harness."""
+
+import copy
+import json
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from benches.logic import harness
+from benches.logic.driver import cells
+from benches.logic.lane import BOOST_SETTLE_NS, COMPARATORS, Lane, Outputs, Partner
+from model import figures as block_figures
+
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = CASES / "logic_figures_tt.json"
+
+
+@pytest.fixture
+def figures():
+    return block_figures.load(FIGURES)
+
+
+def votes(lane, outputs, words=8):
+    """Bits of slice 0 comparator j over a few words, as ones per comparator."""
+    count = numpy.zeros(COMPARATORS, int)
+    for n in range(words):
+        value, _ = lane.word(outputs, 2.0 * n)
+        for m in range(4):
+            count += [(value >> (28 * m + j)) & 1 for j in range(COMPARATORS)]
+    return count
+
+
+def with_offset(figures, offset_mv):
+    changed = copy.deepcopy(figures)
+    changed["comparator_offset_mv"][0][3] = offset_mv
+    return changed
+
+
+def test_comparator_under_cal_follows_its_offset(figures):
+    # A comparator that switches late answers zero at its own reference
+    calibrating = Outputs(hold=True, cal=1 << 3)
+    assert votes(Lane(with_offset(figures, 10.0)), calibrating)[3] == 0
+    assert votes(Lane(with_offset(figures, -10.0)), calibrating)[3] == 32
+
+
+def test_positive_trim_raises_the_threshold(figures):
+    trims = [[0] * COMPARATORS for _ in range(4)]
+    trims[0][3] = 7
+    outputs = Outputs(hold=True, cal=1 << 3, trims=tuple(map(tuple, trims)))
+    assert votes(Lane(with_offset(figures, -10.0)), outputs)[3] == 0
+    trims[0][3] = -7
+    outputs = Outputs(hold=True, cal=1 << 3, trims=tuple(map(tuple, trims)))
+    assert votes(Lane(with_offset(figures, 10.0)), outputs)[3] == 32
+
+
+def test_hold_parks_the_sample(figures):
+    lane = Lane(figures)
+    for n in range(20):
+        lane.word(Outputs(), 2.0 * n)
+    parked = lane.held.copy()
+    for n in range(20, 40):
+        lane.word(Outputs(hold=True), 2.0 * n)
+        assert numpy.array_equal(lane.held, parked)
+    lane.word(Outputs(), 80.0)
+    assert not numpy.array_equal(lane.held, parked)
+
+
+def test_detector_says_q_late_and_f_corrects_it(figures):
+    quiet = copy.deepcopy(figures)
+    quiet["detector_comparator_offset_mv"] = 0.0
+    late, early = Lane(quiet, skew_ps=5.0), Lane(quiet, skew_ps=-5.0)
+    assert all(late.word(Outputs(), 2.0 * n)[1] for n in range(10))
+    assert not any(early.word(Outputs(), 2.0 * n)[1] for n in range(10))
+
+    # A higher F delays I and advances Q, so it shortens the I-to-Q spacing
+    assert late.spacing_error_ps(Outputs(fine=40)) < late.spacing_error_ps(Outputs(fine=32))
+    assert late.spacing_error_ps(Outputs(coarse_i=5, coarse_q=3)) < late.spacing_error_ps(Outputs())
+
+    # DETCAL cuts the averagers off, so the comparator sees its own offset only
+    quiet["detector_comparator_offset_mv"] = 10.0
+    shorted = Lane(quiet, skew_ps=5.0)
+    assert not any(shorted.word(Outputs(detcal=True), 2.0 * n)[1] for n in range(10))
+
+
+def test_ctle_offset_follows_the_boost_with_its_settling(figures):
+    lane = Lane(figures)
+    high = block_figures.ctle_offset(figures, "high", 0)
+    low = block_figures.ctle_offset(figures, "low", 0)
+    assert lane.ctle_offset_mv(Outputs(boost="high")) == pytest.approx(high)
+    lane.time_ns = 10.0
+    lane.ctle_offset_mv(Outputs(boost="low"))
+    lane.time_ns = 10.0 + BOOST_SETTLE_NS
+    settling = lane.ctle_offset_mv(Outputs(boost="low"))
+    assert settling == pytest.approx(low + (high - low) * numpy.exp(-1.0))
+    lane.time_ns = 10.0 + 20 * BOOST_SETTLE_NS
+    assert lane.ctle_offset_mv(Outputs(boost="low")) == pytest.approx(low, abs=1e-6)
+
+
+def test_partner_answers_after_its_delay():
+    partner = Partner(delay_ns=100.0)
+    assert numpy.all(numpy.abs(partner.symbols(0.0, True, False)) == 1)
+    assert numpy.all(numpy.abs(partner.symbols(98.0, True, False)) == 1)
+    assert numpy.all(partner.symbols(100.0, True, False) == 0)
+
+    stubborn = Partner(follows="none", delay_ns=0.0)
+    assert numpy.all(numpy.abs(stubborn.symbols(500.0, True, False)) == 1)
+
+    # PRBS7 continues across words
+    prbs = Partner(delay_ns=0.0)
+    bits = numpy.concatenate([prbs.symbols(0.0, False, True) for _ in range(16)]) > 0
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, len(bits)))
+
+
+def test_partner_patterns():
+    partner = Partner(delay_ns=0.0)
+    partner.symbols(0.0, False, True)
+    partner.inject("flip")
+    clean = Partner(delay_ns=0.0)
+    clean.symbols(0.0, False, True)
+    assert numpy.sum(partner.symbols(2.0, False, True) != clean.symbols(2.0, False, True)) == 1
+    assert numpy.sum(partner.symbols(4.0, False, True) != clean.symbols(4.0, False, True)) == 0
+    with pytest.raises(ValueError):
+        partner.inject("nothing")
+    with pytest.raises(ValueError):
+        Partner(follows="sometimes")
+
+
+def test_stand_in_figures_are_current():
+    sys.path.insert(0, str(CASES))
+    import make_logic_figures
+    for corner in make_logic_figures.CORNERS:
+        written = block_figures.load(CASES / f"logic_figures_{corner}.json")
+        assert written == block_figures.validate(make_logic_figures.figures(corner))
+
+
+def test_coarse_words_must_be_thermometer():
+    assert cells(0x0F) == 4 and cells(0) == 0 and cells(0xFF) == 8
+    with pytest.raises(ValueError):
+        cells(0x0B)
+
+
+def test_garbled_figures_fail(tmp_path, figures):
+    raw = json.loads(FIGURES.read_text())
+    del raw["detector_null_ps"]
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps(raw))
+    with pytest.raises(block_figures.FiguresError):
+        block_figures.load(broken)
+    with pytest.raises(harness.HarnessError):
+        harness.train(broken, "long", 0.0, tmp_path / "run")
+    with pytest.raises(ValueError):
+        harness.train(FIGURES, "medium", 0.0, tmp_path / "run")
+
+
+def test_harness_fails_when_the_logic_does_not_build(tmp_path, monkeypatch):
+    monkeypatch.setattr(harness, "SOURCES", harness.SOURCES + [tmp_path / "missing.sv"])
+    with pytest.raises(harness.HarnessError):
+        harness.build(tmp_path / "run")
+
+
+def test_harness_trains_from_reset(tmp_path):
+    result = harness.train(FIGURES, "long", 8.0, tmp_path / "run")
+    assert result["passed"], result["described"]
+    assert 0 < result["training_us"] < 200
+    assert len(result["trims"]) == 4 and all(len(row) == COMPARATORS for row in result["trims"])
+    assert result["boost"] == "high" and result["check_errors"] == 0 and result["unknown"] == 0
+    # +8 ps of skew needs F above mid-range, or a coarse cell toward I
+    assert result["fine"] > 32 or result["coarse_i"] > result["coarse_q"]
+
+
+def test_bench_exits_when_it_cannot_run(tmp_path, monkeypatch, capsys):
+    from benches import run_logic
+    monkeypatch.setattr(harness, "SOURCES", harness.SOURCES + [tmp_path / "missing.sv"])
+    monkeypatch.setattr(sys, "argv", ["run_logic.py", "--folder", str(tmp_path / "bench")])
+    assert run_logic.main() != 0
+    printed = capsys.readouterr().out
+    assert "cannot run" in printed and "cpu_s = " in printed and "failures = " not in printed
+
+
+def test_reset_test_fails_without_a_module(tmp_path, monkeypatch):
+    from benches import run_logic
+    monkeypatch.setattr(harness, "MODULES", harness.MODULES + ["nomodule"])
+    with pytest.raises(harness.HarnessError):
+        run_logic.reset_test(tmp_path)

@@ -1,0 +1,226 @@
+"""Offset servo and offset bench helpers: the SAR in Icarus, log parsing, offsets, and the trim run on trim_fsm."""
+
+import re
+import subprocess
+
+import pytest
+
+from simulation import kit
+from benches import offset, servo
+
+CASES = kit.ROOT / "tests" / "cases"
+
+
+def channel(threshold_mv=40.0):
+    return servo.Channel("xlane.xs1.xc4", threshold_mv, ("REFP1", "REFM1"))
+
+
+# SAR logic in Icarus
+
+def run_sar(tmp_path, *plusargs):
+    codes = tmp_path / "codes.hex"
+    codes.write_text("".join(f"{servo.code_word(code):02x}\n" for code in ["+0"] * 3 + [servo.TOWARD] * 3))
+    vvp = tmp_path / "sar.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-DSERVO_CODES=\"{codes}\"", "-o", str(vvp), str(servo.SOURCE),
+                    str(CASES / "servo_sar_tb.v")], check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(vvp), *plusargs], check=True, capture_output=True, text=True).stdout
+
+
+def test_sar_finds_known_thresholds_and_trims_toward_the_offset(tmp_path):
+    rows = servo.parse_servo_log(run_sar(tmp_path), 3, 2)
+    assert rows[0] == [(32, 100), (32, 400), (32, 258)]
+    # below the middle a positive code, above it a negative one, 31 steps of 3 codes each
+    assert rows[1] == [(63, 193), (31, 307), (31, 165)]
+
+
+def test_sar_with_inverted_comparators_ends_at_the_rails(tmp_path):
+    rows = servo.parse_servo_log(run_sar(tmp_path, "+invert"), 3, 2)
+    assert [code for _, code in rows[0]] == [2 ** servo.BITS - 1, 0, 0]
+    for _, code in rows[0]:
+        with pytest.raises(servo.ServoError, match="end of the DAC range"):
+            servo.threshold_mv(channel(), code)
+
+
+# log parsing and arithmetic
+
+GOOD_LOG = """servo phase 0 channel 0 trim 32 code 300
+servo phase 0 channel 1 trim 32 code 200
+servo phase 1 channel 0 trim 31 code 217
+servo phase 1 channel 1 trim 63 code 283
+servo done
+"""
+
+
+def test_parse_servo_log_known_answer():
+    assert servo.parse_servo_log(GOOD_LOG, 2, 2) == [[(32, 300), (32, 200)], [(31, 217), (63, 283)]]
+
+
+@pytest.mark.parametrize("log", [
+    GOOD_LOG.replace("servo done\n", ""),
+    GOOD_LOG.replace("servo phase 1 channel 1 trim 63 code 283\n", ""),
+    GOOD_LOG + "servo phase 1 channel 1 trim 63 code 283\n",
+    GOOD_LOG.replace("code 283", "code 2x3"),
+    GOOD_LOG.replace("code 283", "code 612"),
+    GOOD_LOG.replace("trim 63", "trim 64"),
+    "",
+])
+def test_parse_servo_log_rejects_garbled_logs(log):
+    with pytest.raises(servo.ServoError):
+        servo.parse_servo_log(log, 2, 2)
+
+
+def test_threshold_from_code():
+    middle = 2 ** (servo.BITS - 1)
+    assert servo.threshold_mv(channel(40.0), middle) == pytest.approx(40.0 + servo.LSB_MV / 2)
+    assert servo.threshold_mv(channel(-120.0), middle - 37) == pytest.approx(-120.0 - 36.5 * servo.LSB_MV)
+    assert servo.LSB_MV == pytest.approx(1.0)
+
+
+def test_code_words_and_signed_trim():
+    assert servo.code_word("+0") == 32 and servo.code_word("-0") == 0
+    assert servo.code_word(-5) == 5 and servo.code_word("+17") == 49
+    assert servo.code_word(servo.TOWARD) == 0x5F
+    assert [servo.signed_trim(word) for word in (32, 0, 63, 31, 37)] == [0, 0, 31, -31, 5]
+    with pytest.raises(servo.ServoError):
+        servo.signed_trim(64)
+    with pytest.raises(ValueError):
+        servo.code_word("31")
+
+
+def test_summarize_both_signs():
+    positive = servo.summarize(channel(40.0), (0, 61.5), (-31, -24.6))
+    assert positive["offset_mv"] == pytest.approx(21.5)
+    assert positive["trim_step_mv"] == pytest.approx(86.1 / 31)
+    assert positive["range_mv"] == pytest.approx(86.1) and positive["code"] == -31
+    negative = servo.summarize(channel(-80.0), (0, -93.0), (31, -5.0))
+    assert negative["offset_mv"] == pytest.approx(-13.0)
+    assert negative["trim_step_mv"] == pytest.approx(88.0 / 31)
+
+
+def test_summarize_rejects_wrong_trim_direction_and_wrong_side():
+    with pytest.raises(servo.ServoError, match="wrong way"):
+        servo.summarize(channel(40.0), (0, 61.5), (-31, 70.0))
+    with pytest.raises(servo.ServoError, match="away from the offset"):
+        servo.summarize(channel(40.0), (0, 61.5), (31, 140.0))
+    with pytest.raises(servo.ServoError, match="expected codes"):
+        servo.summarize(channel(40.0), (3, 61.5), (-31, -24.6))
+
+
+def test_offset_width_reads_the_ctle_pins():
+    assert servo.offset_width(".subckt ctle INP INN OUTP OUTN BOOST OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 NBIAS VDD VSS\n") == 6
+    with pytest.raises(servo.ServoError):
+        servo.offset_width(".subckt nokit A B\n")
+
+
+def test_deck_holds_every_channel_and_its_mismatch():
+    context = kit.Context.create("tt", cells=servo.CELLS)
+    text = servo.deck(context, servo.slice_channels(2), 2, "servo.vvp", "check")
+    assert len(re.findall(r"(?m)^xc\d .* strongarm$", text)) == 7
+    assert len(re.findall(r"(?m)^xth\d .* track_hold$", text)) == 7
+    assert "@n.xc6.nsp[delvtrand]" in text and "@n.xclk." in text
+    assert "sim_args=[\"servo.vvp\"]" in text
+    for j in range(7):
+        assert f"meas tran op_{servo.levels.TAPS[j].lower()} " in text
+    with pytest.raises(servo.ServoError):
+        servo.deck(context, servo.slice_channels(0) * 2, 1, "servo.vvp", "too_many")
+
+
+# offset bench: trim codes from trim_fsm
+
+def figures(offsets, step=2.8):
+    taps = {f"tap{j}": float(threshold) for j, threshold in enumerate(servo.levels.THRESHOLDS_MV)}
+    return {"offset_mv": [list(offsets[7 * k:7 * k + 7]) for k in range(4)],
+            "trim_step_mv": [[step] * 7 for _ in range(4)], "operating_mv": taps, "detector_offset_mv": None}
+
+
+def ctle_table(offset_mv, unit=3.0):
+    return {"high": {"offset_mv": offset_mv, "bits": [unit * 2 ** bit for bit in range(5)],
+                     "bits_negative": [-unit * 2 ** bit for bit in range(5)]}}
+
+
+@pytest.mark.skipif(not offset.TRIM_FSM.is_file(), reason="rtl/trim_fsm.sv is not in the tree")
+def test_trim_fsm_cancels_known_offsets(tmp_path):
+    offsets = [(-1) ** n * (3.1 * n - 40.0) for n in range(28)]
+    codes = offset.run_trim(tmp_path, figures(offsets), ctle_table(20.0))
+    for n, value in enumerate(offsets):
+        residual = value + 2.8 * codes[(n // 7, n % 7)]
+        assert abs(residual) <= 2.8, f"comparator {n}: offset {value:+.1f} mV left {residual:+.1f} mV"
+    # a positive CTLE offset needs the front end's negative code
+    assert codes["ctle"] in (-7, -6)
+    assert "detector" not in codes
+
+
+@pytest.mark.skipif(not offset.TRIM_FSM.is_file(), reason="rtl/trim_fsm.sv is not in the tree")
+def test_trim_fsm_trims_the_detector_comparator_when_present(tmp_path):
+    found = figures([5.0] * 28)
+    found.update(detector_offset_mv=10.3, detector_trim_step_mv=1.7)
+    codes = offset.run_trim(tmp_path, found, ctle_table(-9.0))
+    assert abs(10.3 + 1.7 * codes["detector"]) <= 1.7
+    assert codes["ctle"] == 3
+
+
+def test_model_text_rejects_a_short_ctle_table():
+    table = ctle_table(5.0)
+    table["high"]["bits"] = table["high"]["bits"][:4]
+    with pytest.raises(offset.OffsetError):
+        offset.model_text(figures([0.0] * 28), table)
+
+
+TRIM_LOG = "".join(f"offset_trim comparator {n} word {32 + n % 32 if n % 2 else n % 32}\n" for n in range(28))
+
+
+def test_parse_trim_log_known_answer():
+    codes = offset.parse_trim_log(TRIM_LOG + "offset_trim ctle word 45\noffset_trim done at 5 ps\n")
+    assert codes[(0, 0)] == 0 and codes[(0, 1)] == 1 and codes[(0, 2)] == -2 and codes[(3, 6)] == 27
+    assert codes["ctle"] == -13
+
+
+@pytest.mark.parametrize("text", [
+    TRIM_LOG + "offset_trim ctle word 45\n",
+    TRIM_LOG + "offset_trim done\n",
+    TRIM_LOG.replace("comparator 5 ", "comparator 55 ") + "offset_trim ctle word 45\noffset_trim done\n",
+    "offset_trim timeout in job 0\noffset_trim done\n",
+    "",
+])
+def test_parse_trim_log_rejects_garbled_output(text):
+    with pytest.raises(offset.OffsetError):
+        offset.parse_trim_log(text)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert offset.worst([[1.0, -7.5], [3.0]]) == -7.5
+    assert offset.worst([[-7.5, 1.0], [9.0]]) == 9.0
+
+
+def test_operating_point_known_answer():
+    volts = {"CTP": 0.405, "CTN": 0.395, "REF0": 0.42}
+    volts.update({tap: 0.42 + 0.02 * (index - 3) for index, tap in enumerate(servo.levels.TAPS)})
+    found = servo.operating_point({name: volts[node] for name, node in servo.operating_measures()})
+    assert found["ctle_cm"] == pytest.approx(400.0) and found["ctle_diff"] == pytest.approx(10.0)
+    assert found["ladder_center"] == pytest.approx(420.0)
+    # the -120 mV comparator takes REFM3 on REFP, so its tap pair reads negative
+    assert found["tap0"] == pytest.approx(-120.0) and found["tap6"] == pytest.approx(120.0)
+    with pytest.raises(KeyError):
+        servo.operating_point({"op_ctp": 0.4})
+
+
+def test_detector_common_mode_deck_drives_four_phases_in_quadrature(tmp_path):
+    context = kit.Context.create("tt", tmp_path, cells=["quad_detector"])
+    deck = servo.detector_common_deck(context)
+    delays = [float(re.search(rf"^V{phase} {phase}_src 0 PULSE\(0 {{vdd}} ([0-9.]+)p", deck, re.M).group(1))
+              for phase in ["CKI", "CKQ", "CKIB", "CKQB"]]
+    assert delays == [0.0, 125.0, 250.0, 375.0]
+    assert "xdet CKI CKIB CKQ CKQB DETCAL" in deck
+
+
+def test_no_detector_in_the_netlist_gives_no_common_mode(tmp_path):
+    context = kit.Context.create("tt", tmp_path, cells=["strongarm"])
+    assert servo.detector_common_mode(context, tmp_path) is None
+
+
+def test_block_common_mode_at_a_crossed_corner_comes_from_the_ctle(tmp_path):
+    from benches.blocks import strongarm
+    locked = kit.Context.create("tt", tmp_path, cells=["track_hold", "strongarm"])
+    assert strongarm.common_mode(locked) == strongarm.COMMON_MODES["tt"]
+    crossed = kit.Context.create("ss_cold", tmp_path, cells=["track_hold", "strongarm"])
+    assert 0.35 < strongarm.common_mode(crossed) < 0.55

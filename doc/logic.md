@@ -1,0 +1,115 @@
+# Training logic
+
+The lane logic (`rtl/thalweg_logic.sv`) holds the data path (capture, deserializer, FFE and DFE, PRBS7 checker) and the four modules that train the lane from reset: `trim_fsm`, `quad_loop`, `train_seq` and `regs`. Every flop runs on clocks taken from the quadrature buffers' outputs (CLKI, CLKQ, CLKIB, CLKQB), which keep running while HOLD parks the T/H switches. The training modules and the register block run on the 500 MHz word clock, so one word is 2 ns and every wait and time-out below is counted in words.
+
+## Training sequence
+
+After reset the sequencer runs six steps in order. Each step shows its number in the status register while it runs.
+
+1. Comparator trim. HOLD is asserted and each slice asserts CAL on one comparator at a time, j = 0 to 6, with the four slices in parallel. The six-bit sign-magnitude code is found by successive approximation, sign first. Each trial waits 8 words for the code to settle and then takes 16 votes, one a word, from the raw comparator bit (never the bubble-corrected count, because an untrimmed neighbour would outvote it).
+2. Detector comparator trim, the same routine with DETCAL asserted and DET as the vote.
+3. CTLE offset. The boost of the mode being entered is applied and we wait 512 words for it to settle. Then partner_idle_req is asserted, we wait 256 words, and the partner counts as idle once 64 words in a row have every code within a span of two. The DAC word is found like a comparator trim, with the 64 votes a trial coming from the four 0 mV comparators (j = 3).
+4. Quadrature acquisition. F starts at 32 with four coarse cells on in each buffer. A successive approximation sets F from one DET decision every 4 words (8 ns), and DET = 1 keeps a bit (a higher F delays I and advances Q). A search that ends at 63 moves one cell toward I (one more in I, one fewer in Q), one that ends at 0 moves one toward Q, and the search starts again from 32. When one buffer has no cell left in that direction only the other one switches. When neither has, training stops with a calibration failure. Once F lands inside the range, it tracks by one step every 4 words for as long as the lane runs. Note that DET reaches the loop through two synchronizing flops, so a decision sees the detector about 4 ns after the code changed. A bit misjudged while the averagers still settle is removed by the tracking, one step at a time.
+5. Mode presets. Long mode uses high boost and three FFE taps, short mode low boost and the main and post-cursor taps, from `rtl/presets.svh`. The step waits 32 words for the equalizer pipeline.
+6. PRBS7 check. partner_prbs_req is asserted and we wait 256 words. The checker then restarts on every error or loss of lock until 64 clean bits in lock show that the partner sends PRBS7. The counted check restarts the checker once more and runs until at least 1024 bits, and it passes only if the checker stayed locked throughout with no error.
+
+Every trim ends with two more trials, one at the code found and one a step beyond it, and keeps the code whose votes split more evenly. The successive approximation alone stops on the near side of the null and can leave a whole step. Comparator noise makes the vote count a measure of the distance to the null. In a noiseless simulation both trials vote unanimously and the code found is kept.
+
+Writing a new mode reruns steps 3 to 6 with the new boost applied before step 3, from any state past step 2. Writing the retrain bit reruns everything from step 1.
+
+## Ports
+
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| ck | 4 | in | CLKI, CLKQ, CLKIB, CLKQB from the quadrature buffers |
+| rst_n | 1 | in | asynchronous reset, active low |
+| comp | 28 | in | slice k comparator j at bit 7k + j |
+| det | 1 | in | detector comparator output, synchronized by two flops |
+| hold | 1 | out | parks every T/H during the comparator trim |
+| cal | 28 | out | CAL of comparator 7k + j |
+| trim | 168 | out | TRIM5..0 of comparator 7k + j at bits 6(7k + j) + 5 .. 6(7k + j), bit 5 raises the threshold |
+| detcal | 1 | out | DETCAL during the detector comparator trim |
+| det_trim | 6 | out | DTRIM5..0, the same code as TRIM |
+| ctle_offset | 6 | out | OFS5..0, OFS5 set lowers OUTP − OUTN |
+| boost | 1 | out | high boost (long mode) when asserted |
+| fine_i, fine_q | 6 each | out | FINEI = F and FINEQ = 63 − F |
+| coarse_i, coarse_q | 8 each | out | thermometer coarse cells, cell 0 first |
+| partner_idle_req, partner_prbs_req | 1 each | out | requests to the link partner |
+| reg_addr, reg_wdata, reg_write | 8, 32, 1 | in | register port, sampled on the rising word clock |
+| reg_rdata | 32 | out | read data, valid one word clock after the address |
+| status | 8 | out | result in bits 7..4, step in bits 3..0 |
+| word_clk, codes, codes_valid, decisions, decisions_valid, prbs_word, prbs_locked, prbs_lock_lost, prbs_pass, prbs_bits, prbs_errors | | out | data path outputs of rx_datapath |
+
+## Registers
+
+| Address | Name | Access | Contents |
+|---|---|---|---|
+| 0x00 | CONTROL | read and write | bit 0 mode (0 long, 1 short), bit 1 tap override, bit 2 three taps under override, bit 3 PRBS7 generator enable, bit 4 retrain (reads 0) |
+| 0x01 | STATUS | read | step in bits 3..0, result in bits 7..4 |
+| 0x02 | TAPS | read and write | override taps: pre 5..0, main 13..8, post 21..16, h1 31..24 |
+| 0x03 | OFFSETS | read | CTLE offset word 5..0, detector trim 13..8, boost 16 |
+| 0x04 | QUADRATURE | read | F 5..0, coarse_i 15..8, coarse_q 23..16 |
+| 0x05 | CHECK_BITS | read | bits counted in the last PRBS7 check |
+| 0x06 | CHECK_ERRORS | read | errors in the last PRBS7 check (three for each line error) |
+| 0x07 | TRAIN_TIME | read | words from reset, retrain or mode change until trained or failed |
+| 0x08 | ACTIVE_TAPS | read | taps in use: pre 5..0, main 13..8, post 21..16, three taps 22, h1 31..24 |
+| 0x20 + 7k + j | TRIM | read | trim code of slice k comparator j in bits 5..0 |
+
+Every other address reads 0. All registers reset to 0.
+
+## Status, waits and time-outs
+
+| Step | Code | Wait | Time-out | Nominal length |
+|---|---|---|---|---|
+| Comparator trim | 1 | | 4096 words (8.19 µs) | 1344 words |
+| Detector comparator trim | 2 | | 1024 words (2.05 µs) | 192 words |
+| CTLE offset, boost settling | 3 | 512 words (1.02 µs) | | |
+| CTLE offset, idle partner | 3 | 256 words (0.51 µs) after the request | 4096 words (8.19 µs) after the wait | 64 words |
+| CTLE offset, trim | 3 | | 1024 words (2.05 µs) | 192 words |
+| Quadrature acquisition | 4 | | 2048 words (4.10 µs) | 24 words a search |
+| Mode presets | 5 | 32 words | | 32 words |
+| PRBS7, partner | 6 | 256 words (0.51 µs) after the request | 4096 words (8.19 µs) after the wait | |
+| PRBS7, counted check | 6 | | 256 words (0.51 µs) | about 66 words |
+| Trained | 7 | | | |
+
+| Result | Code | Meaning |
+|---|---|---|
+| running | 0 | the step shown is under way |
+| passed | 1 | trained, F tracking |
+| time-out | 2 | the step shown ran out of time |
+| calibration failure | 3 | every coarse cell used up in the needed direction |
+| partner time-out | 4 | the partner never went idle (step 3) or never sent PRBS7 (step 6) |
+| check failed | 5 | the counted PRBS7 check saw an error or a loss of lock |
+
+For example, 0x17 is trained and passed, 0x43 is a partner that never went idle, and 0x34 is a calibration failure in the quadrature step.
+
+## Testbench
+
+`python3 benches/run_logic.py` runs the cases below with cocotb on Icarus against a stand-in for the analog lane (`benches/logic/lane.py`), then the Icarus reset test (`tests/rtl/logic_reset_tb.sv`). It prints every check, `failures`, `unknown_outputs`, the worst training time of each mode and `cpu_s`, and it exits non-zero when the simulation cannot run. `--figures DIR` takes one `<corner>.json` a corner from the model bench instead of the stand-in figures in `tests/cases/`, which `tests/cases/make_logic_figures.py` writes from the datasheet's nominal figures with offsets drawn from fixed seeds.
+
+The stand-in models each comparator's offset and trim step, the T/H parked under HOLD while the logic's clocks keep running, the CTLE offset at both boosts with its DAC table, the bench I/Q skew, the qbufs' sampled-edge delay against code, the detector's gain, null and averager, and the partner. It adds 2 mV rms of noise to every comparator decision. Three figures have no block run yet and are set in the stand-in: the boost's settling time constant (100 ns), the detector averager's time constant (3.2 ns, its slowest pole at tt) and the partner's response time (300 ns).
+
+| Case | Checks |
+|---|---|
+| acquisition at tt, ss_hot and ff_cold, at −8, 0 and +8 ps | trained, every comparator within 1.5 trim steps, detector comparator within 1.5 steps, CTLE offset within 3 mV, I/Q spacing within 1.5 ps, 1024 PRBS7 bits without error, registers agree with the ports, HOLD only in step 1, both partner requests made |
+| parked T/H with every +40 mV comparator at −45 mV | the held sample does not move under HOLD, the 0 mV comparators trim within 1.5 steps, trained |
+| +60 ps at ff_cold | calibration failure in step 4, all eight cells moved to I, within the quadrature time-out |
+| mode change long, short, long | each retraining passes with the CTLE offset retrimmed within 3 mV at the new boost |
+| short mode from reset | trained at low boost |
+| partner that never follows, partner that never sends PRBS7 | partner time-out in step 3 and step 6 |
+| all-zero, all-one and 1010 words during the counted check, one flipped bit | check failed, and three errors for the flipped bit |
+
+`python3 benches/run_logic.py` on the stand-in figures (model) gave no failed check and no unknown output in 220 CPU seconds, with these training times from reset:
+
+| Mode | Training time |
+|---|---|
+| long | 5.96 µs (worst of 11 cases) |
+| short | 5.91 µs |
+
+A retraining after a mode change takes 2.83 µs. We also ran the case with the −45 mV neighbour on a copy of the RTL whose trim reads the bubble-corrected bits (model, stand-in figures at tt). It left a 0 mV comparator 39 trim steps off, and the PRBS7 check saw 149 errors.
+
+Two short Icarus testbenches check the modules on their own. `tests/rtl/trim_fsm_tb.sv` trims 29 noiseless comparators and the CTLE offset and checks the sign convention, the codes, and that CAL is one comparator a slice and only under HOLD. `tests/rtl/quad_loop_tb.sv` checks the search and tracking against a null at F = 45, the move toward I after a search at 63, the one-sided move when one bank is at its end, and the calibration failure. The one-sided move cannot happen from the 4 and 4 start, because differential moves bring both banks to their ends together, so that testbench sets the cells directly.
+
+## Training on measured figures
+
+The model bench trains the RTL from reset through `benches.logic.harness.train(figures, mode, skew_ps, folder)`, where `figures` is a figures file, `mode` is `"long"` or `"short"` and `folder` is a build folder of its own. It returns a dictionary with the trims (4 × 7 signed codes), `det_trim` (signed), `ctle_word` (the six-bit OFS word), `boost`, `fine`, `coarse_i` and `coarse_q` (cells on), `check_bits`, `check_errors`, `passed`, `status` and `training_us`. It raises `HarnessError` when the logic does not build or the training does not finish. The same call from a shell is `python3 benches/logic/harness.py FIGURES MODE SKEW_PS FOLDER`.
