@@ -23,75 +23,99 @@ inductor. A 6-bit fine bank and eight coarse cells sit in each buffer.
 ## Results
 
 Figures come from the runs named beside them. "Schematic" means ngspice on the hand-written
-transistor netlists with junction areas and 0.15 fF wire loads, with nominal devices.
+transistor netlists with junction areas and 0.15 fF wire loads, with every device's threshold shifted
+by its fixed-seed mismatch draw (10 mV sigma) unless a row says nominal. "Model" means the link
+model in `model/`, built from block runs at the same corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 through the long channel, bit errors | 0 | 0 | 0 | 0 | schematic, bench `lane` |
-| Bits compared after the equalizer | 143 | 143 | 143 | at least 127 | schematic, bench `lane` |
-| Eye height at the comparator inputs | 207 mV | 215 mV | 210 mV | | schematic, bench `lane` |
-| Analog energy, long mode, clock buffers included | 0.317 pJ/bit | 0.279 pJ/bit | 0.376 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
-| Differential return loss, 10 MHz to 4 GHz | 17.66 dB | 15.27 dB | 17.70 dB | at least 12 dB | schematic, bench `return_loss` |
+| Bits compared after the equalizer | 144 | 143 | 143 | at least 127 | schematic, bench `lane` |
+| Eye height at the comparator inputs | 198.8 mV | 205.4 mV | 156.0 mV | | schematic, bench `lane` |
+| Model against transistors, eye height | 8.9 % | 22.4 % | 2.8 % | at most 20 % | bench `lane` |
+| Analog energy, long mode, clock buffers and detector included | 0.375 pJ/bit | 0.318 pJ/bit | 0.460 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
+| Estimated BER, long channel | 8.4e-390 | 1.5e-260 | 1.7e-315 | 1e-12 | model, bench `model` |
+| Estimated BER, short channel | 2.7e-439 | 1.4e-481 | 5.1e-362 | 1e-12 | model, bench `model` |
+| Training time from reset, long and short mode | 5.96, 5.96 µs | 5.91, 5.91 µs | 5.96, 5.96 µs | 200 µs | RTL in Icarus against the model, bench `model` |
+| Comparator offset, worst of 28, before and after trim | 42.2, 3.2 mV | 55.4, 13.4 mV | 41.9, 11.1 mV | 12 mV after trim | schematic, bench `offset` |
+| CTLE offset before and after trim (high boost) | −6.81, −2.16 mV | −8.48, −0.06 mV | −4.74, +0.29 mV | 3 mV after trim | schematic, bench `offset` |
+| Differential return loss, 10 MHz to 4 GHz | 17.77 dB | 15.30 dB | 17.83 dB | at least 12 dB | schematic, bench `return_loss` |
+| Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus, bench `logic` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
-The lane and return-loss figures come from the sign-off run in `.ci/run` on a clean clone, with the
-long-mode presets (pre −2, main 16, post 0, DFE 0). A run of 143 bits proves no low error rate, and
-ngspice's devices make no noise in a transient. The estimated BER comes with the link model, which
-is not built yet. The eye at the comparator inputs at tt is plotted in
-[doc/plots/lane_eye_tt.png](doc/plots/lane_eye_tt.png).
+The lane, model and offset figures come from `python3 -m benches.run_lane --corner CORNER` and
+`python3 -m benches.offset --corner CORNER` on the tree as committed, and the sign-off run in
+`.ci/run` repeats them. The lane runs long mode with the codes that the logic found on the model,
+with the bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot). A run of 143 bits proves no
+low error rate, and ngspice's devices make no noise in a transient, so the error rate is the
+model's estimate, with 1 ps rms random jitter and 2 mV rms input-referred noise. The estimates are
+far below the limit because the least distance from a decision to its threshold is 34 to 47 noise
+sigmas.
 
-Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md).
+The comparator offset after trim misses the specification's 12 mV at ss_hot, the model's eye height
+lies 22.4 % from the transistors' at ss_hot against 20 %, and the quadrature error after calibration
+has no figure yet, because the quad bench has not finished a run. Each is in `signoff/pending` with
+its reason. Block figures at every corner are in
+[doc/datasheet.md](doc/datasheet.md), and the logic is described in [doc/logic.md](doc/logic.md).
 
-## The first lane and what it leaves out
+## How the lane trains
 
-The lane bench runs the whole slice on transistors, from the bench transmitter through the long
-channel to the comparators, and runs the comparator outputs through the real RTL in Icarus. In this
-first lane:
-
-- every device is nominal (no mismatch is drawn yet);
-- every comparator trim code and the CTLE offset code are zero;
-- the quadrature buffers sit at mid range (fine code 32, so I on 32 and Q on 31, four coarse cells
-  on in each) and the bench's I and Q clocks are exactly in quadrature;
-- there is no CDR. The bench aligns its clocks to the eye center that the front end's pulse
-  response and the clock path's delay give at that corner, as a CDR would;
-- the equalizer uses the long-mode presets that `model/presets.py` found at tt.
-
-Each of these stands in `signoff/pending` until the training logic, the quadrature loop and the
-mismatch draw replace it. Training, the link model, the quadrature detector and the logic's flow are
-not built yet.
+The logic trains the lane from reset in six steps, each with a status code and a time-out:
+comparator trim with HOLD parking the T/H, detector comparator trim, CTLE offset trim at the new
+mode's boost with the partner idle, quadrature acquisition, mode presets, and a PRBS7 check of 1024
+bits with the partner sending PRBS7. The lane bench at each corner first measures the blocks with
+the fixed-seed mismatch (every comparator's offset by a servo, the detector, the CTLE offset and DAC
+bits, the quadrature buffers' sampled-edge delay, the pulse responses and the T/H carry), builds
+the model from them, runs the logic's whole training from reset in Icarus against the model, and
+then runs the transistor lane with the same mismatch and every code that the logic found. There is
+no CDR. The bench aligns its clocks to the eye center that the pulse response and the clock path's
+delay give, as a CDR would.
 
 The lane decks set `.option rshunt=1e9`, a 1 Gohm shunt from every node to ground, because the
-operating point of the whole lane does not converge at ff_cold without it. Each run takes about
-30 CPU-minutes a corner, most of it in the 2,600 transistors of the lane's transient.
+operating point of the whole lane does not converge at ff_cold without it, and `.option klu`, which
+`python3 -m benches.klu_check` showed to give the same edges (within 0.005 ps) and held values
+(within 0.0001 mV) as the default solver in 381 CPU-s against 486 on a 6 ns lane deck at tt.
 
-## Running it
+## Bringing up the lane
 
 Two commands do all set-up on a fresh machine (Debian packages for a missing tool, then
 `requirements.txt`) and run the work:
 
 ```
-make lane CORNER=tt     # the whole lane on transistors, PRBS7 through the long channel
+make lane CORNER=tt     # block figures, training on the model, then the whole lane on transistors
 make test               # the project's own tests
 ```
 
-The sign-off is `signoff run signoff/thalweg.toml`. The project needs the `signoff` tool on the
-PATH, the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI, and Icarus Verilog. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-`.ci/run` runs the tests and then the whole sign-off.
+After training, read STATUS (address 0x01). 0x17 means trained and passed. The step is in bits 3..0
+and the result in bits 7..4 (1 passed, 2 time-out, 3 calibration failure, 4 partner time-out, 5
+check failed). The codes that training found are in OFFSETS (0x03), QUADRATURE (0x04) and TRIM
+(0x20 + 7k + j), the check's counts in CHECK_BITS and CHECK_ERRORS (0x05, 0x06), and the training
+time in TRAIN_TIME (0x07). Writing bit 0 of CONTROL (0x00) switches to short mode and retrains from
+the CTLE offset step. The register map is in [doc/logic.md](doc/logic.md).
 
-Other targets: `make blocks CORNER=ss_hot` runs the block characterizations at a corner,
-`make presets` recomputes the long-mode equalizer presets at tt, and `make lane-behavioural` runs
-the lane with behavioural stand-ins for the cells, which was the first closure of the bench.
+The sign-off is `signoff run signoff/thalweg.toml`. The project needs the `signoff` tool on the
+PATH, the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Icarus Verilog and cocotb (from
+`requirements.txt`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list. `.ci/run` runs the tests and then the whole
+sign-off, and prints the pending list.
+
+Other targets: `make model`, `make offset` and `make logic` run those benches alone,
+`make blocks CORNER=ss_hot` runs the block characterizations at a corner, `make crossed` runs them
+at the crossings of the corners (slow and cold, fast and hot at 0.665 V, each process with the
+passives at the other end of their spread), `make duty` runs the 40-seed duty spread of the clock
+path, `make quad CORNER=ff_cold SKEW_PS=8` runs the quad bench, `make presets` recomputes both
+modes' equalizer presets at tt, and `make klu-check` repeats the solver comparison.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
-| `lane/` | one leaf cell a file, `slice.sp` and `lane.sp` (written by `lane/levels.py`), behavioural stand-ins |
+| `lane/` | one leaf cell a file, `slice.sp` and `lane.sp` (written by `lane/levels.py`) |
 | `channel/` | element table, generator and generated RLGC ladders of the short and long channels |
-| `rtl/` | SystemVerilog data path: capture, deserializer, equalizer, PRBS7 |
-| `benches/` | the lane bench, the return-loss deck, block runs, the replay bench of the logic |
-| `model/` | equalizer arithmetic and the presets from the pulse response |
+| `rtl/` | SystemVerilog logic: capture, deserializer, equalizer, PRBS7, trim_fsm, quad_loop, train_seq, regs and the top thalweg_logic |
+| `benches/` | the lane, model, offset, quad and logic benches, block runs, the offset servo, the replay bench of the logic |
+| `model/` | block figures, the bit-by-bit link model and its BER, equalizer arithmetic and presets |
+| `simulation/` | ngspice runner, corners and their crossings, the fixed-seed mismatch generator |
 | `sizing/` | gm/ID and delay sweeps that set the cells' sizes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, failure notes and plots |

@@ -5,9 +5,12 @@ own logic. The analog slice is termination, a one-stage CTLE, four time-interlea
 slices at 2 GS/s each, and a clock path whose two quadrature buffers are tuned by switched
 capacitors. This release is pre-layout on the ASAP7 predictive kit. Every figure below says whether
 it comes from the schematic (ngspice on the hand-written transistor netlists, with junction areas
-and 0.15 fF wire loads on every net) or from the model, and names the run that made it. Devices
-are nominal in every figure of this release, so an offset is given at code zero only. Offsets after
-trim come with the trim routine and the mismatch draw.
+and 0.15 fF wire loads on every net) or from the model, and names the run that made it. A figure
+with mismatch has every device's threshold shifted by its own draw of 10 mV sigma, taken from the
+named seed thalweg-rx-1 and the device's instance path in the lane (`simulation/mismatch.py`), so
+a device has the same shift in every bench that holds it. Block characterizations without that
+note use nominal devices. The training logic, its registers and status codes are described in
+[logic.md](logic.md).
 
 ## Operating conditions
 
@@ -21,25 +24,36 @@ The kit's models show no temperature inversion at 0.665 V, so the slow corner is
 
 ## Lane
 
-The whole lane on transistors carries PRBS7 through the long channel (without its lossless bulk
-delay) at each corner. The comparator outputs go through the RTL in Icarus, and the equalizer's
-decisions are compared with the sent bits at the one latency that matches. Schematic, from the
-sign-off run in `.ci/run` on a clean clone (bench `lane`), with nominal devices, trim and CTLE offset
-codes at zero, quadrature codes at mid range, no bench I/Q skew, and the long-mode presets that
-`model/presets.py` found at tt (pre −2, main 16, post 0, DFE 0).
+The lane bench measures the blocks at its corner with the fixed-seed mismatch, trains the logic
+from reset in Icarus against the model built from them, and then runs the whole lane on transistors
+with the same mismatch and every code that the logic found: 28 comparator trims, the detector
+comparator's trim, the CTLE offset word, the fine code and the coarse cells. PRBS7 goes through the
+long channel (without its lossless bulk delay) with the bench's I/Q skew at +8 ps (tt, ff_cold) or
+−8 ps (ss_hot). The comparator outputs go through the RTL in Icarus on the quadrature buffers'
+clocks, and the equalizer's decisions are compared with the sent bits at the one latency that
+matches. Schematic, from `python3 -m benches.run_lane --corner CORNER` on the committed tree (the
+ss_hot run took the block figures other than the comparators' from an earlier run of the same
+command on the same design, so its CPU figure is lower), with the presets of `rtl/presets.svh`
+(pre 0, main 16, post 0, DFE 0).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 |
-| Bits compared | 143 | 143 | 143 | at least 127 |
-| Eye height at the comparator inputs | 207 mV | 215 mV | 210 mV | |
-| Main cursor at the hold node (pulse response) | 142.9 mV | 137.9 mV | 130.8 mV | 100 mV ± 25 % planned |
-| Sampling phase after the pulse's bit start | 642.5 ps | 647.5 ps | 624.5 ps | |
-| Bench clock to slice 0 switch opening | 57.5 ps | 80.5 ps | 42.6 ps | |
-| Analog energy, clock buffers included | 0.317 pJ/bit | 0.279 pJ/bit | 0.376 pJ/bit | 1.5 pJ/bit at tt |
+| Bits compared | 144 | 143 | 143 | at least 127 |
+| Eye height at the comparator inputs, transistors | 198.8 mV | 205.4 mV | 156.0 mV | |
+| Eye height at the comparator inputs, model | 181.1 mV | 159.5 mV | 160.3 mV | |
+| Model against transistors | 8.9 % | 22.4 % | 2.8 % | at most 20 % |
+| Main cursor at the hold node (pulse response with mismatch) | 108.8 mV | 110.9 mV | 90.8 mV | 100 mV ± 25 % planned |
+| Slice spacings from the clock-path run with the trained codes | 124.3, 125.8, 124.2, 125.7 ps | 123.7, 126.4, 123.9, 126.0 ps | 124.2, 125.9, 124.1, 125.8 ps | |
+| Analog energy, clock buffers and detector included | 0.375 pJ/bit | 0.318 pJ/bit | 0.460 pJ/bit | 1.5 pJ/bit at tt |
+| CPU of the whole bench | 3640 s | 2277 s | 3713 s | |
 
 The eye height is the least gap between held ones and zeros that follow the same bit. At 143 bits
-the run proves no low error rate, and the transient has no device noise.
+the run proves no low error rate, and the transient has no device noise. At ss_hot the model's eye
+is 22 % smaller than the transistors', over the specification's 20 %. The model's T/H carry (5.2 %
+of the sample 4 UI earlier at ss_hot) takes about 20 mV off it, and without the carry the model
+still gives 179 mV. The slice spacings are the idle clock path's T/H turn-off instants with the
+trained codes, not the quad bench's figure.
 
 ![Held samples at the comparator inputs, tt](plots/lane_eye_tt.png)
 
@@ -221,25 +235,28 @@ measured tap) and against the CTLE's fixed-seed DAC table from `benches.blocks.c
 searches every comparator once more at the code that the RTL found, and a DC run gives the CTLE's
 output at its code.
 
-Results from `python3 -m benches.offset --corner tt --parallel 1` and `--corner ss_hot --parallel 2`
-(schematic, seed thalweg-rx-1, 1178 and 1228 CPU-s for the whole bench, 20.2 and 21.9 CPU-s a
-comparator and servo set). The bench has not been run at ff_cold yet.
+Results from `python3 -m benches.offset --corner tt --parallel 1`, `--corner ss_hot --parallel 2` and
+`--corner ff_cold --parallel 2` (schematic, seed thalweg-rx-1, 1178, 1228 and 1133 CPU-s for the
+whole bench, 20.2, 21.9 and 18.7 CPU-s a comparator and servo set). The ff_cold run measured the
+detector comparator at the averagers' common mode from a run of the detector cell, the others at
+the value the cell's comment gave at tt.
 
-| Figure | tt | ss_hot | Limit or budget |
-|---|---|---|---|
-| Comparator offset before trim, worst of 28 | 42.2 mV | 55.4 mV | |
-| Comparator offset after trim, worst of 28 | 3.2 mV | 13.4 mV | at most 12 mV |
-| After trim, against the nominal thresholds | 23.5 mV | 21.5 mV | |
-| Worst ladder tap pair against its nominal threshold | −21.7 mV | −12.9 mV | |
-| Least trim range toward the sign a comparator needs | 73.0 mV | 68.0 mV | |
-| CTLE offset at high boost, before and after trim | −6.81, −2.16 mV (code +1) | −8.48, −0.06 mV (code +2) | at most 3 mV after trim |
-| Ladder center minus CTLE output common mode | 21.2 mV | 17.6 mV | at most 10 mV |
-| Detector comparator offset at code +0, two searches | −1.5, −2.5 mV | not run | |
+| Figure | tt | ss_hot | ff_cold | Limit or budget |
+|---|---|---|---|---|
+| Comparator offset before trim, worst of 28 | 42.2 mV | 55.4 mV | 41.9 mV | |
+| Comparator offset after trim, worst of 28 | 3.2 mV | 13.4 mV | 11.1 mV | at most 12 mV |
+| After trim, against the nominal thresholds | 23.5 mV | 21.5 mV | 41.5 mV | |
+| Worst ladder tap pair against its nominal threshold | −21.7 mV | −12.9 mV | −32.4 mV | |
+| Least trim range toward the sign a comparator needs | 73.0 mV | 68.0 mV | 63.0 mV | |
+| CTLE offset at high boost, before and after trim | −6.81, −2.16 mV (code +1) | −8.48, −0.06 mV (code +2) | −4.74, +0.29 mV (code +1) | at most 3 mV after trim |
+| Ladder center minus CTLE output common mode | 21.2 mV | 17.6 mV | 24.6 mV | at most 10 mV |
+| Detector comparator offset, before and after trim | −1.5, −2.5 mV | not run | −2.5, −0.5 mV | |
 
 The 12 mV row is the specification's limit, and the other limits are the plan's budgets. The
-detector comparator sees 0.324 V on both pairs, the averagers' common mode that the detector cell
-states at tt. There its step is only 1.68 mV and its range toward its sign 52 mV (a separate servo
-run of that comparator). The RTL kept it at code +0, and its two searches at that code differ by one
+detector comparator sees the averagers' common mode on both pairs. The servo now takes it from a
+24 ns run of the detector cell driven by four bench clocks in exact quadrature (0.300, 0.243 and
+0.340 V at tt, ss_hot and ff_cold). At tt, at 0.324 V, its step is only 1.68 mV and its range toward
+its sign 52 mV (a separate servo run of that comparator). The RTL kept it at code +0, and its two searches at that code differ by one
 DAC step, which is about the servo's repeatability from one deck to another.
 
 At ss_hot the trimmed offset misses the specification's 12 mV (slice 1, comparator 6, −13.4 mV at
@@ -506,20 +523,31 @@ The model itself takes about 0.1 CPU-second a mode for the bit-by-bit run and th
 
 | Budget | Figure | Status |
 |---|---|---|
-| Main cursor at the hold node, long channel, 100 mV ± 25 % | 130.8 to 142.9 mV over corners | over; many samples land beyond the +120 mV threshold, yet the lane closes at every corner |
-| Comparator trim range ±75 mV at every corner | ±72.1 mV at ff_cold | short by 3 mV; raising the trim capacitors 4 % would reach it with a 3.06 mV step at ss_hot, not run yet |
+| Comparator offset after trim, 12 mV (specification) | 13.4 mV worst of 28 at ss_hot (3.2 mV at tt), bench `offset` | the trimmed residuals at ss_hot do not follow the linear code law that the trim model assumes; one recorded attempt |
+| Quadrature error after calibration, 3 ps (specification) | no figure | the quad bench is built, but its run through d_cosim has not finished; one recorded attempt |
+| Duty of I against Ib and of Q against Qb, 0.3 ps sigma | 1.29 and 1.40 ps at ss_hot over 40 seeds | a duty trim closed by a detector pair that includes Qb is needed and not built |
+| Detector null, 0.3 ps | 0.41 ps at ss_hot | the averagers were still settling at the end of the run |
+| Ladder center within 10 mV of the CTLE output common mode | 21.2 mV (tt) and 17.6 mV (ss_hot) with the fixed-seed mismatch | the replica's own mismatch; 0.24 mV with nominal devices |
 | T/H bandwidth well above 4 GHz | 4.28 GHz at ss_hot | marginal; the CTLE's output resistance dominates |
 | Constant-gm bias | mostly supply-referenced | see the front-end section |
-| Total tuning range ±24 ps planned at ff_cold | ±21.8 ps | meets the ±20 ps budget with 1.8 ps to spare |
+| Crossed corners | CTLE peaking, CTLE DAC range at ss_cold, comparator trim range at ff_hot_low and step at ss_cold and ff_cold_rc_high | see the crossed-corner tables |
 
-These are plan budgets, not rows of the specification. Each stays listed in `signoff/pending` as a
-project row until it is met.
+The first two are rows of the specification and the others plan budgets. Each stays listed in
+`signoff/pending` until it is met.
 
 ## Simulation cost
 
-The whole `.ci/run` on a clean clone took 34 to 37 minutes on 8 cores in two runs, of which the
-specification check took 1677 to 1866 s with the three lane runs side by side. A lane run at one corner is a pulse-response run
-of the front end, an idle run of the clock path and the 23 ns PRBS transient of the whole lane,
-about 30 CPU-minutes together (1793, 1761 and 1858 CPU-seconds at tt, ss_hot and ff_cold in the
-second run). Each lane run records its CPU seconds, ngspice and Icarus included,
-in `lane_summary.json` in its run folder.
+Every bench prints its CPU seconds (`cpu_s`), ngspice and Icarus included. One corner of the
+sign-off costs, from the runs named in the lane and sampler sections:
+
+| Bench | What it runs | CPU a corner |
+|---|---|---|
+| model | servo offsets of 29 comparators (about 740 s), detector gain and null (about 780 s), sampled-edge tables (about 390 s), pulse responses in both modes (130 to 155 s), T/H carry, CTLE table and sweep, training in both modes in Icarus (about 45 s) | about 2100 s |
+| lane | the model bench's work, then the pulse and clock-path runs with mismatch and the 23 ns PRBS transient of the whole lane (1450 to 1590 s) | 3640 to 3710 s |
+| offset | two servo sets over 28 comparators and the detector comparator, the RTL's trim in Icarus, CTLE DC runs | 1130 to 1230 s |
+| return_loss | one AC run | under 1 s |
+| logic | 19 cocotb cases and the reset test in Icarus, once | about 200 s |
+
+The model bench runs its block figures side by side in three worker processes, so its wall time is
+about a third of its CPU time. The lane bench's transient is a single ngspice process and sets the
+sign-off's wall time. The planted logic fault reruns the logic bench once.
