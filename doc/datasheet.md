@@ -551,3 +551,7 @@ sign-off costs, from the runs named in the lane and sampler sections:
 The model bench runs its block figures side by side in three worker processes, so its wall time is
 about a third of its CPU time. The lane bench's transient is a single ngspice process and sets the
 sign-off's wall time. The planted logic fault reruns the logic bench once.
+
+The whole `.ci/run` on a clean clone of the release commit took 77.5 minutes on 8 cores and 395
+CPU-minutes: 228 s of project tests, 3797 s of the specification check with every bench above at
+every corner, and 618 s of the fault check.
