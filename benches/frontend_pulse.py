@@ -1,43 +1,72 @@
-"""Pulse response of the front end at the hold node, with every track-and-hold tracking."""
+"""Pulse response of the front end at a tracking hold node, with the lane's mismatch."""
 
 import numpy
 
 from benches import lane_deck
 
-from simulation import kit
+from simulation import kit, mismatch
 from lane import levels
 
 PULSE_START = 1e-9
 TAIL_UI = 16
+# In the lane the end of a slice's tracking window overlaps the start of the next slice's while the other
+# two slices hold, so two T/Hs load the CTLE as each sample is taken.
+TRACKING = 2
 
 
-def deck(context, channel, boost):
+def front_end(boost, ctle_word=0):
+    """Termination, bias, CTLE at a 6-bit offset word and reference ladder, as the lane connects them."""
+    bits = " ".join("VDD" if bit else "0" for bit in lane_deck.code_bits(ctle_word, 6))
+    lines = ["Vvdd VDD 0 {vdd}", f"Vboost boost 0 {{{boost}*vdd}}",
+             "xterm PADP PADN VCM VDD 0 rx_term",
+             "xbias NBIAS VDD 0 bias",
+             f"xctle PADP PADN CTP CTN boost {bits} NBIAS VDD 0 ctle",
+             f"xladder NBIAS VCM {' '.join(levels.TAPS)} VDD 0 ref_ladder"]
+    nets = ["PADP", "PADN", "VCM", "NBIAS", "CTP", "CTN"] + levels.TAPS
+    return lines + [f"Cw_{net} {net} 0 {levels.WIRE}" for net in nets]
+
+
+def front_end_instances():
+    return {"xterm": ("rx_term", "xlane.xterm"), "xbias": ("bias", "xlane.xbias"),
+            "xctle": ("ctle", "xlane.xctle"), "xladder": ("ref_ladder", "xlane.xladder")}
+
+
+def instances():
+    """Lane paths of the deck's own instances, for the fixed-seed mismatch."""
+    found = front_end_instances()
+    for k in range(4):
+        found[f"xth{k}"] = ("track_hold", f"xlane.xs{k}.xth")
+        for j in range(7):
+            found[f"xc{k}_{j}"] = ("strongarm", f"xlane.xs{k}.xc{j}")
+    return found
+
+
+def deck(context, channel, boost, ctle_word=0, mismatched=True, tracking=TRACKING):
     symbols = [0] * 8 + [1] + [0] * (TAIL_UI + 8)
     start = PULSE_START - 8 * lane_deck.UI
     stop = PULSE_START + TAIL_UI * lane_deck.UI
     lines = [f"* front-end pulse response, {channel}, boost {boost}", context.deck_head(), lane_deck.OPTIONS]
     lines += lane_deck.transmitter(None, start, symbols=symbols)
     lines += lane_deck.link(channel)
-    lines += ["Vvdd VDD 0 {vdd}", f"Vboost boost 0 {{{boost}*vdd}}",
-              "xterm PADP PADN VCM VDD 0 rx_term",
-              "xbias NBIAS VDD 0 bias",
-              "xctle PADP PADN CTP CTN boost 0 0 0 0 0 0 NBIAS VDD 0 ctle",
-              f"xladder NBIAS VCM {' '.join(levels.TAPS)} VDD 0 ref_ladder"]
+    lines += front_end(boost, ctle_word)
     for k in range(4):
-        lines.append(f"xth{k} CTP CTN hp{k} hn{k} VDD 0 VDD 0 track_hold")
+        switch = "VDD 0" if k < tracking else "0 VDD"
+        lines.append(f"xth{k} CTP CTN hp{k} hn{k} {switch} VDD 0 track_hold")
         for j, threshold in enumerate(levels.THRESHOLDS_MV):
             refp, refn = levels.reference_pair(threshold)
             lines.append(f"xc{k}_{j} hp{k} hn{k} {refp} {refn} 0 0 0 0 0 0 0 0 q{k}_{j} qb{k}_{j} VDD 0 strongarm")
-    wire = "{0.15f*cap_scale*wire_scale}"
-    nets = ["PADP", "PADN", "VCM", "NBIAS", "CTP", "CTN"] + levels.TAPS + [f"h{side}{k}" for k in range(4) for side in "pn"]
-    lines += [f"Cw_{net} {net} 0 {wire}" for net in nets]
-    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save v(hp0) v(hn0)", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata pulse.dat v(hp0) v(hn0)", ".endc", ".end"]
+    lines += [f"Cw_h{side}{k} h{side}{k} 0 {levels.WIRE}" for k in range(4) for side in "pn"]
+    alters = mismatch.alter_lines("\n".join(lines), instances()) if mismatched else []
+    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save v(hp0) v(hn0)", ".control", *alters,
+              "set wr_singlescale", "set wr_vecnames", "run", "wrdata pulse.dat v(hp0) v(hn0)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def pulse_response(context, channel="channel_long_ladder", boost=1, name="pulse"):
-    """Returns (time from the start of the pulse's bit, response to one symbol of +1 from an idle line, in volts)."""
+    """Returns (time from the start of the pulse's bit, response to one symbol of +1 from an idle line, in volts).
+
+    The devices carry the lane's fixed-seed mismatch, so the model and the lane take one response and one phase.
+    """
     folder = context.folder / name
     kit.run(deck(context, channel, boost), folder, name, timeout_s=1800)
     time, waves = lane_deck.read_table(folder / "pulse.dat", ["holdp", "holdn"])

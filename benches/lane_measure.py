@@ -33,6 +33,30 @@ def crossings(time, wave, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def held_at_firing(time, switch_clock, comparator_clock, held, vdd, window):
+    """Held voltage as the comparators start to fire, for every falling edge of the switch clock.
+
+    The value is read where the comparator clock first rises through a tenth of vdd after the switch opens,
+    because the comparators' kickback moves the hold node once they regenerate. Returns the switch edges and
+    the held values. The comparator clock must rise within window of each edge; an edge too close to the end
+    of the run is left out.
+    """
+    time, switch_clock, comparator_clock, held = _clean(time, switch_clock, comparator_clock, held)
+    edges = crossings(time, switch_clock, vdd / 2, rising=False)
+    firing = crossings(time, comparator_clock, 0.1 * vdd, rising=True)
+    kept, values = [], []
+    for edge in edges:
+        later = firing[firing > edge]
+        if not later.size or later[0] - edge > window:
+            if edge + window < time[-1]:
+                raise MeasurementError(f"the comparator clock does not rise within {window * 1e12:.0f} ps of the "
+                                       f"switch opening at {edge * 1e12:.1f} ps")
+            continue
+        kept.append(edge)
+        values.append(numpy.interp(later[0], time, held))
+    return numpy.array(kept), numpy.array(values)
+
+
 def digital_events(time, signals, level):
     """Lines 'time_ps bits' at every change of the thresholded signals; bit k of the value is signals[k].
 

@@ -3,7 +3,6 @@
 import argparse
 import json
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -11,7 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from benches import frontend_pulse, lane_deck, lane_measure
+from benches import lane_deck, lane_measure
+from model import figures as block_figures
 from model import presets
 from model.prbs import prbs7
 from simulation import kit, mismatch
@@ -20,13 +20,14 @@ ROOT = kit.ROOT
 UI = lane_deck.UI
 TX_START = 0.25e-9
 RESET_RELEASE = 1.0e-9
-HOLD_SAMPLE_DELAY = 30e-12
+FIRING_WINDOW = 100e-12
 CAPTURE_DELAY = 250e-12
 FLUSH_PERIODS = 28
 RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOST_NAMES = {"high": 1, "low": 0}
 LOGIC_CLOCKS = ["xlane.clki", "xlane.clkq", "xlane.clkib", "xlane.clkqb"]
+COMPARATOR_CLOCKS = [f"xlane.cmpck{k}" for k in range(4)]
 
 
 class StageError(RuntimeError):
@@ -35,12 +36,6 @@ class StageError(RuntimeError):
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def bench_skew_ps(corner):
@@ -115,45 +110,6 @@ def control_block(alters, commands):
     return [".control", *alters, *commands, ".endc"]
 
 
-def pulse_instances():
-    """Lane paths of the front-end pulse deck's own instances."""
-    found = {"xterm": ("rx_term", "xlane.xterm"), "xbias": ("bias", "xlane.xbias"),
-             "xctle": ("ctle", "xlane.xctle"), "xladder": ("ref_ladder", "xlane.xladder")}
-    for k in range(4):
-        found[f"xth{k}"] = ("track_hold", f"xlane.xs{k}.xth")
-        for j in range(7):
-            found[f"xc{k}_{j}"] = ("strongarm", f"xlane.xs{k}.xc{j}")
-    return found
-
-
-def pulse_deck(context, channel, boost, ctle_word):
-    """The front end's pulse deck with the lane's mismatch and the trained CTLE offset word."""
-    text = frontend_pulse.deck(context, channel, boost)
-    pattern = re.compile(r"^(xctle PADP PADN CTP CTN boost) 0 0 0 0 0 0 (NBIAS .*)$", re.MULTILINE)
-    bits = " ".join("vddctl" if bit else "0" for bit in lane_deck.code_bits(ctle_word, 6))
-    text, count = pattern.subn(rf"\1 {bits} \2", text)
-    if count != 1:
-        raise StageError("the pulse deck has no CTLE line with a six-bit offset word")
-    alters = mismatch.alter_lines(text, pulse_instances())
-    if text.count("\nrun\n") != 1:
-        raise StageError("the pulse deck has no single run command")
-    text = text.replace("\nrun\n", "\n" + "\n".join(alters) + "\nrun\n")
-    return text.replace("\n.tran ", "\nVvddctl vddctl 0 {vdd}\n.tran ", 1)
-
-
-def pulse_response(context, folder, channel, boost, ctle_word):
-    run_folder = folder / "pulse"
-    kit.run(pulse_deck(context, channel, boost, ctle_word), run_folder, "pulse", timeout_s=1800)
-    time, waves = lane_deck.read_table(run_folder / "pulse.dat", ["holdp", "holdn"])
-    differential = waves["holdp"] - waves["holdn"]
-    start = frontend_pulse.PULSE_START
-    before = (time > start - 4 * UI) & (time < start)
-    if not numpy.any(before):
-        raise StageError("no samples before the pulse")
-    grid = numpy.arange(0.0, frontend_pulse.TAIL_UI * UI, 1e-12)
-    return grid, numpy.interp(start + grid, time, differential) - float(numpy.mean(differential[before]))
-
-
 def clock_delay_deck(context, controls, skew_ps, alters):
     period = lane_deck.CLOCK_PERIOD
     falling = 0.3e-9
@@ -190,7 +146,7 @@ def prbs_deck(context, bits, falling, skew_ps, controls, channel, stop, alters):
     lines += bench_clocks(falling, skew_ps)
     lines += lane_deck.lane_instance(controls)
     vectors = (lane_deck.clock_nodes() + LOGIC_CLOCKS + lane_deck.comparator_nodes()
-               + [node for pair in lane_deck.hold_nodes() for node in pair])
+               + [node for pair in lane_deck.hold_nodes() for node in pair] + COMPARATOR_CLOCKS)
     probes = [f"v({node})" for node in vectors] + ["i(vsupply)"]
     lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save " + " ".join(probes)]
     lines += control_block(alters, ["set wr_singlescale", "set wr_vecnames", "run", "wrdata lane.dat " + " ".join(probes)])
@@ -250,11 +206,26 @@ def model_result(summary_file, mode, corner):
     return result["codes"], float(eye), result.get("codes_source", "unknown")
 
 
+def model_pulse(summary_file, mode, corner):
+    """The front end's pulse response and sampling phase that the model stage measured, in seconds and volts."""
+    path = Path(summary_file)
+    summary = json.loads(path.read_text())
+    if not isinstance(summary.get("figures"), str):
+        raise StageError(f"{path} names no block figures file")
+    found = block_figures.load(summary["figures"])
+    if found["corner"] != corner:
+        raise StageError(f"the block figures are for corner {found['corner']!r}, not {corner}")
+    pulse = found["pulse"][mode]
+    response = numpy.array(pulse["mv"]) * 1e-3
+    time = numpy.arange(len(response)) * pulse["step_ps"] * 1e-12
+    return time, response, found["sample_phase_ps"][mode] * 1e-12
+
+
 # Stage
 
 def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     """Transistor lane at the context's corner with the model stage's codes. Returns the figures."""
-    started = cpu_seconds()
+    started = kit.cpu_seconds()
     if mode not in MODES:
         raise StageError(f"no mode {mode!r}")
     channel, _ = MODES[mode]
@@ -268,13 +239,11 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     alters = mismatch.alter_lines(lane_netlist(context), mismatch.lane_instances())
     log(f"lane stage at {corner.name}, {mode} mode, codes {source}, skew {skew:+.1f} ps, {len(alters)} devices altered")
 
-    # Pulse response and eye center
+    # Sampling phase of the model stage's pulse response
     taps = presets.read_presets(mode=mode)
-    time, response = pulse_response(context, folder, channel, controls["BOOST"], codes["ctle_word"])
-    phases, scores, _ = presets.margin_by_phase(time, response, taps=taps)
-    phase, margin, _ = presets.eye_center(phases, scores)
+    time, response, phase = model_pulse(summary_file, mode, corner.name)
     main_cursor_mv = float(numpy.interp(phase, time, response)) * 1e3
-    log(f"pulse: main cursor {main_cursor_mv:.1f} mV at {phase * 1e12:.1f} ps, model margin {margin:.2f} LSB")
+    log(f"pulse: main cursor {main_cursor_mv:.1f} mV at {phase * 1e12:.1f} ps")
 
     # Clock alignment on slice 0
     delays = clock_delays(context, folder, controls, skew, alters)
@@ -308,10 +277,13 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     # Eye at the comparator inputs
     held, carried = [], []
     for k, (positive, negative) in enumerate(lane_deck.hold_nodes()):
-        for moment in lane_measure.crossings(time, waves[lane_deck.clock_nodes()[k]], level, rising=False):
+        switch, firing = waves[lane_deck.clock_nodes()[k]], waves[COMPARATOR_CLOCKS[k]]
+        edges, values = lane_measure.held_at_firing(time, switch, firing, waves[positive] - waves[negative],
+                                                    corner.vdd, FIRING_WINDOW)
+        for moment, value in zip(edges, values):
             index = int(round((moment - TX_START - phase) / UI))
-            if latency <= index < latency + compared and moment + HOLD_SAMPLE_DELAY < time[-1]:
-                held.append(numpy.interp(moment + HOLD_SAMPLE_DELAY, time, waves[positive] - waves[negative]))
+            if latency <= index < latency + compared:
+                held.append(value)
                 carried.append(index)
     if len(carried) != compared or len(set(carried)) != compared:
         raise lane_measure.MeasurementError(f"{len(carried)} samples for {compared} compared bits")
@@ -336,7 +308,7 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     except lane_measure.MeasurementError as error:
         figures["eye_error_pct"] = None
         log(f"eye error: {error}")
-    figures["cpu_s"] = cpu_seconds() - started
+    figures["cpu_s"] = kit.cpu_seconds() - started
     (folder / "lane_summary.json").write_text(json.dumps(figures, indent=1))
     return figures
 

@@ -44,7 +44,7 @@ def train(figures_file, mode, skew_ps, folder):
 
 
 def run(arguments, context):
-    started = model_figures.cpu_seconds()
+    started = kit.cpu_seconds()
     folder = Path(context.folder) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     skew = bench_skew_ps(context.corner)
@@ -60,7 +60,7 @@ def run(arguments, context):
         if missing:
             for name, reason in missing.items():
                 log(f"model: block figures missing, {name}: {reason}")
-            print(f"cpu_s = {model_figures.cpu_seconds() - started:.1f}")
+            print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
             return 1
         figures_file = folder / "figures.json"
         figures.save(raw, figures_file)
@@ -96,7 +96,7 @@ def run(arguments, context):
         if result["training_us"] is not None:
             print(f"training_us_{mode} = {result['training_us']:.2f}")
         log(f"model: {mode} ran on {result['codes_source']}")
-    summary["cpu_s"] = model_figures.cpu_seconds() - started
+    summary["cpu_s"] = kit.cpu_seconds() - started
     (folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
     print(f"{'cpu_s' if getattr(arguments, 'model_only', True) else 'cpu_s_model_stage'} = {summary['cpu_s']:.1f}")
     for problem in problems:

@@ -3,57 +3,33 @@
 import argparse
 import concurrent.futures
 import dataclasses
-import importlib
 import json
-import resource
 import sys
 from pathlib import Path
 
 import numpy
 
-from benches import frontend_pulse
-from benches.blocks import strongarm, track_hold
+from benches import frontend_pulse, servo
+from benches.blocks import ctle, qbuf, quad_detector, track_hold
 from model import figures, presets
 from simulation import kit, mismatch
 
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOSTS = {"high": 1, "low": 0}
-CARRY_STEP_V = 0.2
 # Stages run side by side, longest first, so the lane bench's critical path is the servo stage and
 # not the sum of all stages. Each worker runs one ngspice process at a time except the servo's two.
 WORKERS = 3
 SERVO_PARALLEL = 2
 
 
-class FigureMissing(RuntimeError):
-    """A block run that another part provides does not exist yet."""
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def provided(module, function):
-    try:
-        found = importlib.import_module(module)
-    except ImportError as error:
-        raise FigureMissing(f"{module} cannot be imported ({error})") from error
-    if not hasattr(found, function):
-        raise FigureMissing(f"{module} has no {function}() yet")
-    return getattr(found, function)
-
-
 def in_folder(context, folder):
     return dataclasses.replace(context, folder=Path(folder))
 
 
-# other parts' block runs
+# block runs
 
 def comparators(context, folder):
-    measure = provided("benches.servo", "comparator_offsets")
-    found = measure(context, folder, parallel=SERVO_PARALLEL)
+    found = servo.comparator_offsets(context, folder, parallel=SERVO_PARALLEL)
     result = {"comparator_offset_mv": found["offset_mv"], "comparator_trim_step_mv": found["trim_step_mv"],
               "comparator_trim_range_mv": found["trim_range_mv"]}
     if found.get("detector_offset_mv") is None:
@@ -65,20 +41,20 @@ def comparators(context, folder):
 
 
 def ctle_offsets(context, folder):
-    table = provided("benches.blocks.ctle", "offset_table")(context, folder)
+    table = ctle.offset_table(context, folder)
     return {"ctle_offset_mv": {boost: table[boost]["offset_mv"] for boost in BOOSTS},
             "ctle_dac_mv": {boost: {"bits": table[boost]["bits"], "bits_negative": table[boost]["bits_negative"]}
                             for boost in BOOSTS}}
 
 
 def clock_path(context, folder):
-    table = provided("benches.blocks.qbuf", "sampled_edge_table")(context, folder)
+    table = qbuf.sampled_edge_table(context, folder)
     return {"qbuf_fine_ps": table["fine_ps"], "qbuf_coarse_ps": table["coarse_ps"],
             "clock_path_skew_ps": table["path_skew_ps"]}
 
 
 def detector(context, folder):
-    found = provided("benches.blocks.quad_detector", "detector_figures")(context, folder)
+    found = quad_detector.detector_figures(context, folder)
     return {"detector_gain_mv_per_ps": found["gain_mv_per_ps"], "detector_null_ps": found["null_ps"]}
 
 
@@ -100,10 +76,9 @@ def pulses(context, folder):
 
 def transfer(context, folder):
     """The CTLE's DC transfer at both boosts, differential in and out."""
-    sweep = provided("benches.blocks.ctle", "run_sweep")
     found = {}
     for boost, level in BOOSTS.items():
-        inputs, outputs = sweep(context, level, folder)
+        inputs, outputs = ctle.run_sweep(context, level, folder)
         order = numpy.argsort(inputs)
         found[boost] = {"input_mv": [round(value * 1e3, 4) for value in inputs[order]],
                         "output_mv": [round(value * 1e3, 4) for value in outputs[order]]}
@@ -111,30 +86,8 @@ def transfer(context, folder):
 
 
 def carry(context, folder):
-    """Share of the previous sample left after one tracking window, from a 200 mV step as tracking starts.
-
-    One T/H with its seven comparators, the sampler's block run cut down to the settling case.
-    """
-    common = strongarm.common_mode(context)
-    step = "PWL(0 {low} 450p {low} 475p {high})"
-    half = CARRY_STEP_V / 4
-    lines = ["track_hold carry", context.deck_head(), "Vdd VDD 0 {vdd}"] + track_hold.clocks()
-    lines += track_hold.front(0, step.format(low=common - half, high=common + half),
-                              step.format(low=common + half, high=common - half))
-    lines += track_hold.slice_load(0, "CLK", common)
-    lines += [".meas tran before FIND par('v(HP0)-v(HN0)') AT=440p",
-              ".meas tran settled FIND par('v(HP0)-v(HN0)') AT=575p",
-              ".meas tran final FIND par('v(HP0)-v(HN0)') AT=690p", ".tran 0.5p 700p"]
-    values = kit.measures(kit.run("\n".join(lines), folder, "carry", 1200, expect=["before", "settled", "final"]))
-    return {"track_hold_carry": carry_share(values["before"], values["settled"], values["final"])}
-
-
-def carry_share(before, settled, final):
-    """Share of the held step still missing after the window: 0 when settled, 1 when the switch never closed."""
-    step = final - before
-    if abs(step) < 0.5 * CARRY_STEP_V:
-        raise ValueError(f"the hold node moved {step * 1e3:.1f} mV for a {CARRY_STEP_V * 1e3:.0f} mV step")
-    return (final - settled) / step
+    """Shares of earlier samples that a slice keeps, and its tracking window, in a front end clocked as in the lane."""
+    return track_hold.carry(context, folder)
 
 
 STAGES = {"comparators": comparators, "detector": detector, "clock_path": clock_path, "pulses": pulses,
@@ -155,9 +108,9 @@ class InProcess(concurrent.futures.Executor):
 
 def timed(stage, context, folder):
     """One stage in a worker process, with the CPU seconds that it and its simulations took."""
-    start = cpu_seconds()
+    start = kit.cpu_seconds()
     found = stage(context, folder)
-    return found, cpu_seconds() - start
+    return found, kit.cpu_seconds() - start
 
 
 def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS):
@@ -192,10 +145,6 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
         for name, future in futures.items():
             try:
                 found, cpu[name] = future.result()
-            except FigureMissing as error:
-                missing[name] = str(error)
-                report(f"{name}: missing, {error}")
-                continue
             except (kit.SimulationError, KeyError, TypeError, ValueError, OSError) as error:
                 missing[name] = f"failed, {type(error).__name__}: {error}"
                 report(f"{name}: {missing[name]}")
@@ -220,7 +169,7 @@ def main(argv=None):
     raw, cpu, missing = collect(context, folder, arguments.stage, arguments.reuse)
     for name, seconds in cpu.items():
         print(f"cpu_s_{name} = {seconds:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     if missing:
         for name, reason in missing.items():
             print(f"missing {name}: {reason}")

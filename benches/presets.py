@@ -1,7 +1,6 @@
 """Equalizer presets of one channel mode from the front end's pulse response, written into the logic."""
 
 import argparse
-import resource
 import sys
 
 import numpy
@@ -12,12 +11,6 @@ from simulation import kit
 
 MODES = {"long": ("channel_long_ladder", 1, "long channel, high boost"),
          "short": ("channel_short_ladder", 0, "short channel, low boost")}
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):
@@ -54,7 +47,7 @@ def main(argv=None):
             except ValueError as error:
                 raise SystemExit(f"short-mode presets missing ({error}); run this command with --mode short first")
         presets.write_presets(chosen["long"], chosen["short"], sources)
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     return 0
 
 

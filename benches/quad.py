@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import time
 from pathlib import Path
@@ -20,8 +19,14 @@ ROOT = kit.ROOT
 RTL = [ROOT / "benches" / "rtl" / "quad_bench.sv", ROOT / "rtl" / "trim_fsm.sv", ROOT / "rtl" / "quad_loop.sv"]
 COMPARATORS_PER_SLICE = 7
 LAST_CYCLES = 16
-QUAD_STOP = 130e-9
-TRIM_STOP = 420e-9
+# the deck stops at the first decision after the loop's tracking has turned back this often
+TURNS = 1
+# the decks stop when the logic asserts DONE, so these are only limits
+QUAD_LIMIT = 240e-9
+TRIM_LIMIT = 440e-9
+# The trim deck gave the same codes at a 5 ps step as at 2 ps at tt, ss_hot and ff_cold, in half the
+# CPU. The quad deck keeps 2 ps, because at 5 ps its spacings move by about 0.1 ps.
+TRIM_STEP = 5e-12
 CAPACITANCE_STOP = 2.0e-9
 LIMIT_PS = 3.0
 # averagers' common mode as a share of the supply, from the detector block run at tt (0.324 V at 0.70 V)
@@ -29,26 +34,20 @@ COMMON_MODE_SHARE = 0.463
 CM_SOURCE_OHM = 5e6
 OUTPUT_BITS = ["detcal"] + [f"dtrim{bit}" for bit in range(5, -1, -1)] + \
     [f"finei{bit}" for bit in range(5, -1, -1)] + [f"fineq{bit}" for bit in range(5, -1, -1)] + \
-    [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)]
+    [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)] + ["done"]
 
 
 class QuadError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def compile_logic(folder, mode, trim_code=0):
+def compile_logic(folder, mode, trim_code=0, turns=TURNS):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / f"quad_bench_{mode}.vvp"
     word = trim_word(trim_code)
     command = ["iverilog", "-g2012", f"-Pquad_bench.MODE={mode}", f"-Pquad_bench.DET_TRIM={word}",
-               "-o", str(vvp)] + [str(path) for path in RTL]
+               f"-Pquad_bench.TURNS={turns}", "-o", str(vvp)] + [str(path) for path in RTL]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise QuadError(f"iverilog failed: {done.stderr.strip()}")
@@ -69,20 +68,34 @@ def trim_code(word):
 
 
 def bridges(vdd, clock_node, vvp, outputs):
-    """The 2 GHz clock and DET into the logic, its outputs onto the named pins through 100 ohm."""
+    """The 2 GHz clock and DET into the logic, its outputs onto the named pins through 100 ohm.
+    DONE stays on its own node, x_done, for the deck's stop condition."""
     digital = [f"d_{name}" for name in OUTPUT_BITS]
     lines = [f"asense [{clock_node} det] [dclock ddet] sense",
              f".model sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
              f"alogic [ddet dclock] [{' '.join(digital)}] logic",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
              f"adrive [{' '.join(digital)}] [{' '.join(f'x_{name}' for name in OUTPUT_BITS)}] rail",
-             f".model rail dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p"]
+             f".model rail dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise=20p t_fall=20p"]
     for name in OUTPUT_BITS:
         if name in outputs:
             lines.append(f"Rdrive_{name} x_{name} {name} 100")
         else:
             lines.append(f"Rdrive_{name} x_{name} 0 1meg")
     return lines
+
+
+def stop_line(vdd):
+    """Pause the transient once DONE is high; the .tran stop is then only a limit."""
+    return f"stop when v(x_done) > {0.75 * vdd:.4f}"
+
+
+def stop_time(log, limit):
+    """Where the run stopped, in s, from the logic's own report; raises if it ran to the limit unfinished."""
+    found = re.findall(r"(?m)^quad_bench (?:settled|trim done) at (\d+) ps", log)
+    if not found:
+        raise QuadError(f"the logic did not finish within {limit * 1e9:g} ns")
+    return float(found[0]) * 1e-12
 
 
 def code_log(log):
@@ -92,6 +105,14 @@ def code_log(log):
     if not rows:
         raise QuadError("the logic printed no codes")
     return rows
+
+
+def code_changes(rows):
+    """The last row the logic printed at each instant, since one clock edge can print several."""
+    last = {}
+    for row in rows:
+        last[row[0]] = row
+    return [last[at] for at in sorted(last)]
 
 
 def error_ps(turn_offs, last=LAST_CYCLES):
@@ -160,12 +181,13 @@ def trim_detector(context, folder, vvp):
                                                     "xdetcmp": ("strongarm", "xlane.xdetcmp")})
     text = "\n".join([f"* detector comparator trim, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS,
                       *lines, f".ic v(avgcm)={common:.4f} v(avgp)={common:.4f} v(avgn)={common:.4f}",
-                      f".tran 2p {TRIM_STOP * 1e12:.0f}p 0 2p", ".control", *alters, "run", ".endc"]) + "\n"
+                      f".tran {TRIM_STEP * 1e12:g}p {TRIM_LIMIT * 1e12:.0f}p 0 {TRIM_STEP * 1e12:g}p", ".control", *alters, stop_line(vdd), "run",
+                      ".endc"]) + "\n"
     log = kit.run(text, Path(folder) / "trim", "trim", timeout_s=14400)
     found = re.findall(r"(?m)^quad_bench trim done at (\d+) ps code (\d+)", log)
     if len(found) != 1:
         raise QuadError(f"detector trim finished {len(found)} times, expected once")
-    return trim_code(int(found[0][1]))
+    return trim_code(int(found[0][1])), stop_time(log, TRIM_LIMIT)
 
 
 def quad_deck(context, skew_ps, vvp, trim, clock_pin_ff):
@@ -176,13 +198,12 @@ def quad_deck(context, skew_ps, vvp, trim, clock_pin_ff):
     body += bridges(vdd, "clki", vvp, pins)
     body.append(quad_detector.initial_conditions(vdd))
     saved = [f"ck{k}" for k in range(4)] + ["det"]
-    # ngspice cuts trtol to 1 when XSPICE devices are present, which made this deck several times
-    # slower than the same clock path without bridges. The bridges carry only the 2 GHz clock, DET
-    # and codes that change every few ns, so we keep the analog default.
+    # ngspice lowers trtol to 1 when XSPICE devices are present. We keep the analog default of the
+    # block runs, since the 2 ps step, not the truncation error, sets the time points here.
     body.append(".option xtrtol=7")
-    alters = clock_path.alters(context)
-    return clock_path.deck_text(context, f"quad bench, skew {skew_ps:+g} ps", body, QUAD_STOP, saved, step_s=2e-12,
-                                alters=alters), saved
+    commands = [*clock_path.alters(context), stop_line(vdd)]
+    return clock_path.deck_text(context, f"quad bench, skew {skew_ps:+g} ps", body, QUAD_LIMIT, saved, step_s=2e-12,
+                                alters=commands), saved
 
 
 def skew_from(arguments):
@@ -212,9 +233,9 @@ def main():
     print(f"comparator clock pin, measured = {clock_pin_ff:.3f} fF")
     simulated = CAPACITANCE_STOP
     if arguments.detector_trim is None:
-        trim = trim_detector(context, folder, compile_logic(folder, 0))
-        simulated += TRIM_STOP
-        print(f"detector trim deck, {TRIM_STOP * 1e9:g} ns")
+        trim, trim_stop = trim_detector(context, folder, compile_logic(folder, 0))
+        simulated += trim_stop
+        print(f"detector trim deck, {trim_stop * 1e9:.1f} ns, cpu_s so far {kit.cpu_seconds():.0f}")
     else:
         trim = arguments.detector_trim
         print("detector trim given on the command line, trim deck not run")
@@ -223,25 +244,32 @@ def main():
     vvp = compile_logic(folder, 1, trim)
     text, saved = quad_deck(context, skew, vvp, trim, clock_pin_ff)
     log = kit.run(text, folder, "quad", timeout_s=14400)
-    simulated += QUAD_STOP
     codes = code_log(log)
+    for at, fine, cells_i, cells_q, failed in code_changes(codes):
+        print(f"codes at {at * 1e9:6.1f} ns: F {fine}, coarse I {cells_i}, coarse Q {cells_q}")
+    if codes[-1][4]:
+        raise QuadError(f"the quadrature loop failed at {codes[-1][0] * 1e9:.1f} ns with coarse I {codes[-1][2]}, "
+                        f"coarse Q {codes[-1][3]}")
+    settled = stop_time(log, QUAD_LIMIT)
     time_axis, waves = kit.read_wrdata(folder / "waves.txt", len(saved))
-    window_start = QUAD_STOP - (LAST_CYCLES + 1) * clock_path.PERIOD
-    offs = [clock_path.turn_off_times(time_axis, wave, context.corner.vdd, window_start, QUAD_STOP)
+    stop = float(time_axis[-1])
+    if stop < settled:
+        raise QuadError(f"waves end at {stop * 1e9:.2f} ns, before the logic settled at {settled * 1e9:.2f} ns")
+    simulated += stop
+    window_start = stop - (LAST_CYCLES + 1) * clock_path.PERIOD
+    offs = [clock_path.turn_off_times(time_axis, wave, context.corner.vdd, window_start, stop)
             for wave in waves[:4]]
     worst, deviation = error_ps(offs)
 
     print(f"corner {context.corner.name}, schematic, fixed-seed mismatch, skew {skew:+g} ps, "
           f"{COMPARATORS_PER_SLICE} x {clock_pin_ff:.3f} fF on each comparator clock")
-    last = codes[-1]
-    print(f"last code change at {last[0] * 1e9:.1f} ns: F {last[1]}, coarse I {last[2]}, coarse Q {last[3]}, "
-          f"failed {last[4]}")
+    print(f"stopped at {stop * 1e9:.2f} ns, one decision after the tracking turned back {TURNS} time(s)")
     print("mean spacing deviation over the last 16 cycles, ps: " +
           " ".join(f"{value * 1e12:+.3f}" for value in numpy.mean(deviation, axis=0)))
     print(f"error_ps = {worst:.3f}   (at most {LIMIT_PS})")
     print(f"simulated_ns = {simulated * 1e9:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

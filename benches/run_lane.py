@@ -44,7 +44,7 @@ def main(argv=None):
     # Transistor lane with the trained codes
     try:
         status = lane_stage.report(lane_stage.run(context, "long", arguments.bits, arguments.minutes))
-        print(f"cpu_s = {lane_stage.cpu_seconds():.1f}")
+        print(f"cpu_s = {kit.cpu_seconds():.1f}")
         return status
     except (lane_stage.StageError, kit.SimulationError, lane_measure.MeasurementError, subprocess.CalledProcessError,
             OSError, ValueError) as error:

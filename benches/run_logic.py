@@ -4,7 +4,6 @@
 import argparse
 import json
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -15,14 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.logic import harness  # noqa: E402
+from simulation import kit  # noqa: E402
 
 RESET_BENCH = ROOT / "tests" / "rtl" / "logic_reset_tb.sv"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def reset_test(folder):
@@ -74,7 +68,7 @@ def main():
         tests, failed = harness.run(simulator, folder, "cases", environment, testcase=arguments.cases)
     except harness.HarnessError as error:
         print(f"logic bench cannot run: {error}")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {kit.cpu_seconds():.1f}")
         return 2
 
     # Failed checks, and every case that failed without recording a missed check
@@ -88,7 +82,7 @@ def main():
         print(f"{crashed} case(s) failed without finishing their checks, see {folder / 'cases.log'}")
     if tests == 0 or not entries:
         print("logic bench cannot run: no case recorded a check")
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {kit.cpu_seconds():.1f}")
         return 2
 
     # Training time is the worst of the passing cases from reset in each mode
@@ -99,7 +93,7 @@ def main():
             print(f"training_us_{mode} = {max(values):.2f}")
     print(f"failures = {len(missed) + crashed}")
     print(f"unknown_outputs = {unknown}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
     return 0
 
 

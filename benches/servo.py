@@ -19,17 +19,23 @@ CELLS = ["rx_term", "bias", "ctle", "track_hold", "ref_ladder", "strongarm", "cl
 BITS = 9
 SPAN_MV = 256.0
 LSB_MV = 2 * SPAN_MV / 2 ** BITS
-SETTLE_CYCLES = 1
+# Four firings before every search. At ss_hot the floated trim plates take about 3 ns of firings to
+# reach their running level, and with one firing the first decision of a trimmed search came out
+# more than 13 mV wrong, which sent the whole search to the wrong half of the DAC. Six firings made
+# the two-search decks 16.6 ns long, and one stopped at 15.85 ns (see LAW_PHASES).
+SETTLE_CYCLES = 4
 START_PS = 600.0
 PERIOD_PS = 500.0
 SOURCE_OHMS = 1500
 # six neighbours on a hold node, 0.22 fF each in reset (benches.blocks.strongarm)
 NEIGHBOUR_FF = 6 * 0.22
 TOWARD = "~31"
-CODES_UNTRIMMED = ("+0", TOWARD)
 PARALLEL = 2
 DETECTOR_SETTLE_NS = 24     # six of the averagers' slowest time constant
 MAX_CHANNELS = 8
+# Servo decks that ran past 15 ns at ss_hot stopped with "timestep too small" at a clock edge between
+# 15.6 and 25.9 ns, so a code-law sweep holds two searches a deck, which end at 14.6 ns.
+LAW_PHASES = 2
 DETECTOR = "xlane.xdetcmp"
 
 
@@ -265,7 +271,12 @@ def run_groups(context, folder, groups, parallel=PARALLEL, mismatched=True):
         return {name: future.result() for name, future in futures.items()}
 
 
-def summarize(channel, zero, toward):
+def end_code(zero_mv, tap_mv):
+    """The end of the trim range that moves a threshold at +0 toward its own tap: -31 for one above it."""
+    return "-31" if zero_mv > tap_mv else "+31"
+
+
+def summarize(channel, zero, toward, tap_mv=None):
     """Offset at code +0, and the mean step and range toward the sign that trims it, from (code, threshold) pairs.
 
     On the negative side the span from +0 to -31 also holds the step from +0 to -0, so that step reads about
@@ -275,7 +286,8 @@ def summarize(channel, zero, toward):
     if zero_code != 0 or abs(code) != 31:
         raise ServoError(f"{channel.lane_path}: expected codes +0 and +-31, got {zero_code} and {code}")
     offset = zero_mv - channel.threshold_mv
-    if (code > 0) != (offset < 0) and abs(offset) > LSB_MV:
+    from_tap = zero_mv - (channel.threshold_mv if tap_mv is None else tap_mv)
+    if (code > 0) != (from_tap < 0) and abs(from_tap) > LSB_MV:
         raise ServoError(f"{channel.lane_path}: the servo measured the range away from the offset")
     span = toward_mv - zero_mv
     if span * code <= 0:
@@ -283,11 +295,56 @@ def summarize(channel, zero, toward):
     return {"offset_mv": offset, "trim_step_mv": abs(span) / 31, "range_mv": abs(span), "code": code}
 
 
+def law_codes(text):
+    """Trim codes of a code-law sweep from text such as "+0,-0,+4,-31"; +0 and both ends must be there."""
+    codes = [code.strip() for code in text.split(",")]
+    for code in codes:
+        code_pins(code)
+    if len(set(codes)) != len(codes):
+        raise ServoError(f"a code appears twice in {text!r}")
+    if not {"+0", "+31", "-31"} <= set(codes):
+        raise ServoError("a code-law sweep needs +0, +31 and -31")
+    return codes
+
+
+def code_law(context, folder, slices, codes, parallel=PARALLEL):
+    """Thresholds in mV of every comparator of the given slices at each code, {(k, j): {code: mV}}.
+
+    Each code is one search of all seven comparators of a slice, LAW_PHASES codes a deck in the order given.
+    """
+    chunks = [codes[start:start + LAW_PHASES] for start in range(0, len(codes), LAW_PHASES)]
+    groups = {f"slice{k}_{n}": (slice_channels(k), [[code] * 7 for code in chunk], None)
+              for k in slices for n, chunk in enumerate(chunks)}
+    found = run_groups(context, folder, groups, parallel)
+    law = {(k, j): {} for k in slices for j in range(7)}
+    for k in slices:
+        for n, chunk in enumerate(chunks):
+            for code, row in zip(chunk, found[f"slice{k}_{n}"][0]):
+                for j in range(7):
+                    law[(k, j)][code] = row[j][1]
+    return law
+
+
+def line_error(law):
+    """Largest distance of one comparator's thresholds from the straight line through +0 and the end of the
+    same sign (+31 or -31), as (code, mV). That line is the code law the trim runs on; -0 takes the negative one.
+    """
+    zero = law["+0"]
+    worst = ("+0", 0.0)
+    for code, value in law.items():
+        magnitude = int(code[1:])
+        end = law["+31"] if code.startswith("+") else law["-31"]
+        error = value - (zero + (end - zero) * magnitude / 31)
+        if abs(error) > abs(worst[1]):
+            worst = (code, error)
+    return worst
+
+
 def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
     """Offsets of the 28 data comparators (and the detector comparator once its cell exists) at the fixed seed.
 
-    Without codes each comparator is searched at trim code +0 and then at magnitude 31 with the sign that
-    trims its offset. With codes ({(k, j): signed code}, optionally "detector"), only the offsets at those
+    Without codes each comparator is searched at trim code +0 and then, in a deck of its own, at magnitude 31
+    with the sign that trims its offset. With codes ({(k, j): signed code}, optionally "detector"), only the offsets at those
     codes are measured. offset_mv is taken from the nominal threshold and offset_to_tap_mv from the
     comparator's own reference pair as the ladder sets it. The returned cpu_s covers ngspice and Icarus.
     """
@@ -301,13 +358,26 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
             channels.append(detector_channel())
         if trimmed:
             row = [codes[(k, j)] for j in range(7)] + ([codes.get("detector", 0)] if len(channels) == 8 else [])
-            plan = [row]
         else:
-            plan = [[code] * len(channels) for code in CODES_UNTRIMMED]
-        groups[f"slice{k}"] = (channels, plan, detector_common)
+            row = ["+0"] * len(channels)
+        groups[f"slice{k}"] = (channels, [row], detector_common)
 
     start = cpu_seconds()
     found = run_groups(context, folder, groups, parallel)
+
+    # The end of the range gets its own decks, so that its code is applied at the operating point like
+    # the +0 and trimmed codes, and its sign is the one that moves each comparator toward its own tap.
+    # At ff_cold a negative code applied in the middle of a deck moved the threshold about a quarter
+    # less than the same code from the operating point. The taps there also sit 27 % wider than the
+    # nominal thresholds, so a sign taken from the nominal threshold measured the wrong end.
+    if not trimmed:
+        ends = {}
+        for k, (channels, _, common) in enumerate(groups.values()):
+            taps = [found[f"slice{k}"][1][f"tap{j}"] for j in range(7)] + [channel.threshold_mv for channel in channels[7:]]
+            zeros = [zero for _, zero in found[f"slice{k}"][0][0]]
+            ends[f"slice{k}_end"] = (channels, [[end_code(zero, tap) for zero, tap in zip(zeros, taps)]], common)
+        for name, (rows, _) in run_groups(context, folder, ends, parallel).items():
+            found[name.removesuffix("_end")][0].append(rows[0])
     cpu = cpu_seconds() - start
 
     result = {"offset_mv": [], "offset_to_tap_mv": [], "cpu_s": cpu,
@@ -326,7 +396,8 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
             if len(channels) == 8:
                 result["detector_offset_mv"] = values[7]
             continue
-        summaries = [summarize(channel, rows[0][index], rows[1][index]) for index, channel in enumerate(channels)]
+        summaries = [summarize(channel, rows[0][index], rows[1][index], (taps + [None])[index])
+                     for index, channel in enumerate(channels)]
         result["offset_mv"].append([summary["offset_mv"] for summary in summaries[:7]])
         result["offset_to_tap_mv"].append([rows[0][j][1] - taps[j] for j in range(7)])
         result["trim_step_mv"].append([summary["trim_step_mv"] for summary in summaries[:7]])
@@ -344,13 +415,33 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
     return result
 
 
+def print_law(context, folder, slices, codes):
+    start = cpu_seconds()
+    law = code_law(context, folder, slices, codes)
+    print(f"corner = {context.corner.name}   (schematic, benches.servo code law, seed {mismatch.SEED})")
+    print("codes = " + " ".join(codes))
+    for (k, j), row in law.items():
+        zero = row["+0"]
+        code, error = line_error(row)
+        print(f"law_slice{k}_{j} = " + " ".join(f"{row[step] - zero:+.1f}" for step in codes)
+              + f" mV   (from +0, line error {error:+.1f} mV at {code})")
+    code, error = max((line_error(row) for row in law.values()), key=lambda found: abs(found[1]))
+    print(f"line_error_mv = {abs(error):.1f}   (worst of {len(law)}, at code {code})")
+    print(f"cpu_s = {cpu_seconds() - start:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--law", default=None, help="codes of a code-law sweep, such as +0,-0,+1,-1,+31,-31")
+    parser.add_argument("--slices", default="0,1,2,3", help="slices of the code-law sweep")
     args = parser.parse_args()
     context = kit.Context.create(args.corner, cells=CELLS)
     folder = Path(args.folder or RUNS / context.corner.name)
+    if args.law:
+        print_law(context, folder, [int(k) for k in args.slices.split(",")], law_codes(args.law))
+        return
     result = comparator_offsets(context, folder)
     print(f"corner = {context.corner.name}   (schematic, benches.servo, seed {mismatch.SEED})")
     for k in range(4):

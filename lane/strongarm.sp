@@ -19,6 +19,10 @@ Nrstxp XP CLK VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} 
 Nrstxn XN CLK VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ matches Nrstxp
 Nrstdp DP CLK VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ 2 fins: recharges the integration node and its trim load
 Nrstdn DN CLK VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ matches Nrstdp
+* At ss_hot the two reset devices leave DP and DN 30 mV short of VDD, and up to 12 mV apart in the
+* direction of the last decision. The SAR trim and the servo then found sticky thresholds, so the
+* pair is shorted during reset. Larger reset devices did the same but pushed the delay to 150 ps.
+Nrsteq DP CLK DN VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin: equalizes well inside the low phase
 
 * Buffer XP and XN before the SR latch. Loading them with the SR gates directly made their
 * capacitance depend on the held state and gave about 7 mV of hysteresis.
@@ -72,14 +76,14 @@ Nextp0 XBP0 B0B GP0 VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-1
 Nsgp0 GP0 SIGNB VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ 3 fins: one sign switch a bit, a shared one coupled the bits
 Nextn0 XBN0 B0B GN0 VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ matches Nextp0
 Nsgn0 GN0 SIGN VDD VDD pmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ matches Nsgp0
-Cextp0 DP XBP0 {0.1712f*cap_scale}
-Cextn0 DN XBN0 {0.1712f*cap_scale}
+Cextp0 DP XBP0 {0.1738f*cap_scale}
+Cextn0 DN XBN0 {0.1738f*cap_scale}
 Nhomep0a HBP0 TRIM0 VDD VDD pmos_slvt l=20n nfin=9 asej={9*1.19e-15} adej={9*1.19e-15} psej={9*27e-9+88e-9} pdej={9*27e-9+88e-9} $ 9 fins: one or two of the pair conduct, so both must be stiff
 Nhomep0b HBP0 SIGNB VDD VDD pmos_slvt l=20n nfin=9 asej={9*1.19e-15} adej={9*1.19e-15} psej={9*27e-9+88e-9} pdej={9*27e-9+88e-9} $ matches Nhomep0a
 Nhomen0a HBN0 TRIM0 VDD VDD pmos_slvt l=20n nfin=9 asej={9*1.19e-15} adej={9*1.19e-15} psej={9*27e-9+88e-9} pdej={9*27e-9+88e-9} $ matches Nhomep0a
 Nhomen0b HBN0 SIGN VDD VDD pmos_slvt l=20n nfin=9 asej={9*1.19e-15} adej={9*1.19e-15} psej={9*27e-9+88e-9} pdej={9*27e-9+88e-9} $ matches Nhomep0a
-Chomep0 DP HBP0 {0.2482f*cap_scale}
-Chomen0 DN HBN0 {0.2482f*cap_scale}
+Chomep0 DP HBP0 {0.252f*cap_scale}
+Chomen0 DN HBN0 {0.252f*cap_scale}
 Rkeep_xbp0 XBP0 VDD {1g*res_scale} $ DC path for a floating plate
 Rkeep_xbn0 XBN0 VDD {1g*res_scale}
 Rkeep_gp0 GP0 VDD {1g*res_scale}
@@ -94,14 +98,14 @@ Nextp1 XBP1 B1B GP1 VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-1
 Nsgp1 GP1 SIGNB VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ 4 fins: scaled with the capacitor
 Nextn1 XBN1 B1B GN1 VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ matches Nextp1
 Nsgn1 GN1 SIGN VDD VDD pmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ matches Nsgp1
-Cextp1 DP XBP1 {0.2814f*cap_scale}
-Cextn1 DN XBN1 {0.2814f*cap_scale}
+Cextp1 DP XBP1 {0.2856f*cap_scale}
+Cextn1 DN XBN1 {0.2856f*cap_scale}
 Nhomep1a HBP1 TRIM1 VDD VDD pmos_slvt l=20n nfin=12 asej={12*1.19e-15} adej={12*1.19e-15} psej={12*27e-9+88e-9} pdej={12*27e-9+88e-9} $ 12 fins: scaled with the capacitor
 Nhomep1b HBP1 SIGNB VDD VDD pmos_slvt l=20n nfin=12 asej={12*1.19e-15} adej={12*1.19e-15} psej={12*27e-9+88e-9} pdej={12*27e-9+88e-9} $ matches Nhomep1a
 Nhomen1a HBN1 TRIM1 VDD VDD pmos_slvt l=20n nfin=12 asej={12*1.19e-15} adej={12*1.19e-15} psej={12*27e-9+88e-9} pdej={12*27e-9+88e-9} $ matches Nhomep1a
 Nhomen1b HBN1 SIGN VDD VDD pmos_slvt l=20n nfin=12 asej={12*1.19e-15} adej={12*1.19e-15} psej={12*27e-9+88e-9} pdej={12*27e-9+88e-9} $ matches Nhomep1a
-Chomep1 DP HBP1 {0.408f*cap_scale}
-Chomen1 DN HBN1 {0.408f*cap_scale}
+Chomep1 DP HBP1 {0.4141f*cap_scale}
+Chomen1 DN HBN1 {0.4141f*cap_scale}
 Rkeep_xbp1 XBP1 VDD {1g*res_scale}
 Rkeep_xbn1 XBN1 VDD {1g*res_scale}
 Rkeep_gp1 GP1 VDD {1g*res_scale}
@@ -116,14 +120,14 @@ Nextp2 XBP2 B2B GP2 VDD pmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-1
 Nsgp2 GP2 SIGNB VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ 6 fins: scaled with the capacitor
 Nextn2 XBN2 B2B GN2 VDD pmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ matches Nextp2
 Nsgn2 GN2 SIGN VDD VDD pmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ matches Nsgp2
-Cextp2 DP XBP2 {0.4673f*cap_scale}
-Cextn2 DN XBN2 {0.4673f*cap_scale}
+Cextp2 DP XBP2 {0.4743f*cap_scale}
+Cextn2 DN XBN2 {0.4743f*cap_scale}
 Nhomep2a HBP2 TRIM2 VDD VDD pmos_slvt l=20n nfin=18 asej={18*1.19e-15} adej={18*1.19e-15} psej={18*27e-9+88e-9} pdej={18*27e-9+88e-9} $ 18 fins: scaled with the capacitor
 Nhomep2b HBP2 SIGNB VDD VDD pmos_slvt l=20n nfin=18 asej={18*1.19e-15} adej={18*1.19e-15} psej={18*27e-9+88e-9} pdej={18*27e-9+88e-9} $ matches Nhomep2a
 Nhomen2a HBN2 TRIM2 VDD VDD pmos_slvt l=20n nfin=18 asej={18*1.19e-15} adej={18*1.19e-15} psej={18*27e-9+88e-9} pdej={18*27e-9+88e-9} $ matches Nhomep2a
 Nhomen2b HBN2 SIGN VDD VDD pmos_slvt l=20n nfin=18 asej={18*1.19e-15} adej={18*1.19e-15} psej={18*27e-9+88e-9} pdej={18*27e-9+88e-9} $ matches Nhomep2a
-Chomep2 DP HBP2 {0.6776f*cap_scale}
-Chomen2 DN HBN2 {0.6776f*cap_scale}
+Chomep2 DP HBP2 {0.6877f*cap_scale}
+Chomen2 DN HBN2 {0.6877f*cap_scale}
 Rkeep_xbp2 XBP2 VDD {1g*res_scale}
 Rkeep_xbn2 XBN2 VDD {1g*res_scale}
 Rkeep_gp2 GP2 VDD {1g*res_scale}
@@ -138,14 +142,14 @@ Nextp3 XBP3 B3B GP3 VDD pmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-1
 Nsgp3 GP3 SIGNB VDD VDD pmos_slvt l=20n nfin=11 asej={11*1.19e-15} adej={11*1.19e-15} psej={11*27e-9+88e-9} pdej={11*27e-9+88e-9} $ 11 fins: scaled with the capacitor
 Nextn3 XBN3 B3B GN3 VDD pmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ matches Nextp3
 Nsgn3 GN3 SIGN VDD VDD pmos_slvt l=20n nfin=11 asej={11*1.19e-15} adej={11*1.19e-15} psej={11*27e-9+88e-9} pdej={11*27e-9+88e-9} $ matches Nsgp3
-Cextp3 DP XBP3 {0.8379f*cap_scale}
-Cextn3 DN XBN3 {0.8379f*cap_scale}
+Cextp3 DP XBP3 {0.8505f*cap_scale}
+Cextn3 DN XBN3 {0.8505f*cap_scale}
 Nhomep3a HBP3 TRIM3 VDD VDD pmos_slvt l=20n nfin=33 asej={33*1.19e-15} adej={33*1.19e-15} psej={33*27e-9+88e-9} pdej={33*27e-9+88e-9} $ 33 fins: scaled with the capacitor
 Nhomep3b HBP3 SIGNB VDD VDD pmos_slvt l=20n nfin=33 asej={33*1.19e-15} adej={33*1.19e-15} psej={33*27e-9+88e-9} pdej={33*27e-9+88e-9} $ matches Nhomep3a
 Nhomen3a HBN3 TRIM3 VDD VDD pmos_slvt l=20n nfin=33 asej={33*1.19e-15} adej={33*1.19e-15} psej={33*27e-9+88e-9} pdej={33*27e-9+88e-9} $ matches Nhomep3a
 Nhomen3b HBN3 SIGN VDD VDD pmos_slvt l=20n nfin=33 asej={33*1.19e-15} adej={33*1.19e-15} psej={33*27e-9+88e-9} pdej={33*27e-9+88e-9} $ matches Nhomep3a
-Chomep3 DP HBP3 {1.215f*cap_scale}
-Chomen3 DN HBN3 {1.215f*cap_scale}
+Chomep3 DP HBP3 {1.233f*cap_scale}
+Chomen3 DN HBN3 {1.233f*cap_scale}
 Rkeep_xbp3 XBP3 VDD {1g*res_scale}
 Rkeep_xbn3 XBN3 VDD {1g*res_scale}
 Rkeep_gp3 GP3 VDD {1g*res_scale}
@@ -160,14 +164,14 @@ Nextp4 XBP4 B4B GP4 VDD pmos_slvt l=20n nfin=11 asej={11*1.19e-15} adej={11*1.19
 Nsgp4 GP4 SIGNB VDD VDD pmos_slvt l=20n nfin=21 asej={21*1.19e-15} adej={21*1.19e-15} psej={21*27e-9+88e-9} pdej={21*27e-9+88e-9} $ 21 fins: scaled with the capacitor
 Nextn4 XBN4 B4B GN4 VDD pmos_slvt l=20n nfin=11 asej={11*1.19e-15} adej={11*1.19e-15} psej={11*27e-9+88e-9} pdej={11*27e-9+88e-9} $ matches Nextp4
 Nsgn4 GN4 SIGN VDD VDD pmos_slvt l=20n nfin=21 asej={21*1.19e-15} adej={21*1.19e-15} psej={21*27e-9+88e-9} pdej={21*27e-9+88e-9} $ matches Nsgp4
-Cextp4 DP XBP4 {1.572f*cap_scale}
-Cextn4 DN XBN4 {1.572f*cap_scale}
+Cextp4 DP XBP4 {1.595f*cap_scale}
+Cextn4 DN XBN4 {1.595f*cap_scale}
 Nhomep4a HBP4 TRIM4 VDD VDD pmos_slvt l=20n nfin=63 asej={63*1.19e-15} adej={63*1.19e-15} psej={63*27e-9+88e-9} pdej={63*27e-9+88e-9} $ 63 fins: scaled with the capacitor
 Nhomep4b HBP4 SIGNB VDD VDD pmos_slvt l=20n nfin=63 asej={63*1.19e-15} adej={63*1.19e-15} psej={63*27e-9+88e-9} pdej={63*27e-9+88e-9} $ matches Nhomep4a
 Nhomen4a HBN4 TRIM4 VDD VDD pmos_slvt l=20n nfin=63 asej={63*1.19e-15} adej={63*1.19e-15} psej={63*27e-9+88e-9} pdej={63*27e-9+88e-9} $ matches Nhomep4a
 Nhomen4b HBN4 SIGN VDD VDD pmos_slvt l=20n nfin=63 asej={63*1.19e-15} adej={63*1.19e-15} psej={63*27e-9+88e-9} pdej={63*27e-9+88e-9} $ matches Nhomep4a
-Chomep4 DP HBP4 {2.279f*cap_scale}
-Chomen4 DN HBN4 {2.279f*cap_scale}
+Chomep4 DP HBP4 {2.313f*cap_scale}
+Chomen4 DN HBN4 {2.313f*cap_scale}
 Rkeep_xbp4 XBP4 VDD {1g*res_scale}
 Rkeep_xbn4 XBN4 VDD {1g*res_scale}
 Rkeep_gp4 GP4 VDD {1g*res_scale}

@@ -86,7 +86,8 @@ def validate(raw):
     keys = ["corner", "seed", "wire_scale", "comparator_offset_mv", "comparator_trim_step_mv",
             "comparator_trim_range_mv", "detector_comparator_offset_mv", "detector_comparator_trim_step_mv",
             "ctle_offset_mv", "ctle_dac_mv", "detector_gain_mv_per_ps", "detector_null_ps", "qbuf_fine_ps",
-            "qbuf_coarse_ps", "clock_path_skew_ps", "track_hold_carry", "pulse", "ctle_transfer",
+            "qbuf_coarse_ps", "clock_path_skew_ps", "track_hold_carry", "track_hold_kick", "track_hold_window_ps",
+            "pulse", "ctle_transfer",
             "sample_phase_ps"]
     _table(raw, "figures", keys, optional=["source"])
     for key in [name for name in ("corner", "seed", "source") if name in raw]:
@@ -137,10 +138,15 @@ def validate(raw):
                                               "clock_path_skew_ps")
 
     # front end
-    carry = _number(raw["track_hold_carry"], "track_hold_carry")
-    if not 0 <= carry < 0.5:
-        raise FiguresError(f"track_hold_carry: expected a share from 0 to 0.5, got {carry}")
-    figures["track_hold_carry"] = carry
+    for key in ("track_hold_carry", "track_hold_kick"):
+        share = _number(raw[key], key)
+        if not -0.5 < share < 0.5:
+            raise FiguresError(f"{key}: expected a share between -0.5 and 0.5, got {share}")
+        figures[key] = share
+    window = _number(raw["track_hold_window_ps"], "track_hold_window_ps")
+    if not 125 < window < 500:
+        raise FiguresError(f"track_hold_window_ps: expected more than one UI and less than the period, got {window}")
+    figures["track_hold_window_ps"] = window
     pulses = _table(raw["pulse"], "pulse", MODES)
     figures["pulse"] = {mode: _pulse(pulses[mode], f"pulse.{mode}") for mode in MODES}
     transfers = _table(raw["ctle_transfer"], "ctle_transfer", BOOSTS)

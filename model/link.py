@@ -47,14 +47,19 @@ def flash_codes(held_mv, thresholds_mv):
     return majority(decisions).sum(axis=1)
 
 
-def with_carry(fresh_mv, carry, slices=SLICES):
-    """Held samples of a cyclic pattern when each keeps a share carry of its slice's sample one round earlier."""
+def with_carry(fresh_mv, terms):
+    """Held samples of a cyclic pattern in which each sample keeps shares of earlier ones.
+
+    Each term is (distance, share, opening_mv): a sample keeps share of the sample distance bits earlier,
+    less the front end's output opening_mv at the instant that older sample met the CTLE again.
+    """
     fresh_mv = numpy.asarray(fresh_mv, dtype=float)
-    if len(fresh_mv) % slices:
+    if len(fresh_mv) % SLICES:
         raise ValueError("a cyclic pattern must fill every slice equally")
     held = fresh_mv.copy()
     for _ in range(CARRY_ROUNDS):
-        held = (1 - carry) * fresh_mv + carry * numpy.roll(held, slices)
+        held = fresh_mv + sum(share * (numpy.roll(held, distance) - numpy.asarray(opening_mv, dtype=float))
+                              for distance, share, opening_mv in terms)
     return held
 
 
@@ -220,9 +225,17 @@ class Link:
             value += weight * numpy.roll(symbols, cursor)
         return value
 
+    def front(self, bits, shift_ps=0.0):
+        """CTLE output as a tracking T/H follows it, at each bit's sampling instant."""
+        return self.transfer(self.linear(bits, shift_ps)) + self.ctle_offset_mv
+
     def held(self, bits, shift_ps=0.0):
-        fresh = self.transfer(self.linear(bits, shift_ps)) + self.ctle_offset_mv
-        return with_carry(fresh, self.figures["track_hold_carry"])
+        # Each slice opens one window before its sample and keeps a share of its own old sample. The old charge
+        # also kicks the CTLE output, and the slice that samples one UI before it keeps a share of that kick.
+        window = self.figures["track_hold_window_ps"]
+        terms = [(SLICES, self.figures["track_hold_carry"], self.front(bits, shift_ps - window)),
+                 (SLICES - 1, self.figures["track_hold_kick"], self.front(bits, shift_ps - window + UI_PS))]
+        return with_carry(self.front(bits, shift_ps), terms)
 
     def slice_thresholds(self, count):
         return self.thresholds_mv[numpy.arange(count) % SLICES]

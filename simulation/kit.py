@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import re
+import resource
 import subprocess
 import tomllib
 from pathlib import Path
@@ -45,6 +46,12 @@ def corners(limits=LIMITS, crossed=False):
         params = tuple(sorted(row.get("params", {}).items()))
         found[row["name"]] = Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]), params)
     return found
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children, ngspice and Icarus included."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def pdk_root():

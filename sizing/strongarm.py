@@ -18,7 +18,7 @@ class Sizes:
     tail_fins: int = 16
     latch_fins: int = 4
     fixed_ff: float = 2.0
-    caps_ff: tuple = (0.1712, 0.2814, 0.4673, 0.8379, 1.5719)
+    caps_ff: tuple = (0.1738, 0.2856, 0.4743, 0.8505, 1.5955)
     home_ratio: float = 1.45
     bit_fins: tuple = (2, 2, 3, 6, 11)
     sign_fins: tuple = (3, 4, 6, 11, 21)
@@ -45,6 +45,7 @@ def netlist(sizes, name="strongarm"):
              device("Nlatpp", "XN", "XP", "VDD", "VDD", "pmos_lvt", 2),
              device("Nlatpn", "XP", "XN", "VDD", "VDD", "pmos_lvt", 2)]
     lines += [device(f"Nrst{node.lower()}", node, "CLK", "VDD", "VDD", "pmos_lvt", 2) for node in ("XP", "XN", "DP", "DN")]
+    lines.append(device("Nrsteq", "DP", "CLK", "DN", "VDD", "pmos_lvt", 1))
     lines += [device("Nbufxpp", "SETN", "XP", "VDD", "VDD", "pmos_lvt", 1),
               device("Nbufxpn", "SETN", "XP", "VSS", "VSS", "nmos_lvt", 1),
               device("Nbufxnp", "SETP", "XN", "VDD", "VDD", "pmos_lvt", 1),

@@ -135,3 +135,42 @@ def test_eye_error_is_relative_to_the_transistor_eye():
 def test_eye_error_rejects_garbage_and_a_closed_eye(model, transistor):
     with pytest.raises(MeasurementError):
         lane_measure.eye_error_pct(model, transistor)
+
+
+def firing_case(firing_delay=20e-12):
+    """Switch opens at 100 and 600 ps; the held value steps to 80 and -60 mV, and the comparators pull it
+    20 % towards zero 15 ps after their clock starts."""
+    time = numpy.arange(0, 1001) * 1e-12
+    switch = numpy.where((time < 100e-12) | ((time > 350e-12) & (time < 600e-12)), 0.7, 0.0)
+    firing = numpy.where(((time > 100e-12 + firing_delay) & (time < 350e-12)) | (time > 600e-12 + firing_delay), 0.7, 0.0)
+    held = numpy.where(time < 600e-12, 0.08, -0.06)
+    for edge in (100e-12, 600e-12):
+        late = (time > edge + firing_delay + 15e-12) & (time < edge + 250e-12)
+        held[late] *= 0.8
+    return time, switch, firing, held
+
+
+def test_held_at_firing_reads_before_the_kickback():
+    time, switch, firing, held = firing_case()
+    edges, values = lane_measure.held_at_firing(time, switch, firing, held, 0.7, 100e-12)
+    assert edges == pytest.approx([100e-12, 600e-12], abs=1e-12)
+    assert values == pytest.approx([0.08, -0.06])
+
+
+def test_held_at_firing_leaves_out_an_edge_at_the_end_of_the_run():
+    time, switch, firing, held = firing_case(firing_delay=20e-12)
+    firing[time > 550e-12] = 0.0
+    cut = time < 650e-12
+    edges, values = lane_measure.held_at_firing(time[cut], switch[cut], firing[cut], held[cut], 0.7, 100e-12)
+    assert edges == pytest.approx([100e-12], abs=1e-12) and values == pytest.approx([0.08])
+
+
+def test_held_at_firing_rejects_a_late_or_inverted_comparator_clock():
+    time, switch, firing, held = firing_case(firing_delay=150e-12)
+    with pytest.raises(MeasurementError):
+        lane_measure.held_at_firing(time, switch, firing, held, 0.7, 100e-12)
+    time, switch, firing, held = firing_case()
+    with pytest.raises(MeasurementError):
+        lane_measure.held_at_firing(time, switch, 0.7 - firing, held, 0.7, 100e-12)
+    with pytest.raises(MeasurementError):
+        lane_measure.held_at_firing(time, switch, firing[:-1], held, 0.7, 100e-12)

@@ -3,9 +3,10 @@ import json
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
-from benches import lane_deck, lane_stage
+from benches import frontend_pulse, lane_deck, lane_stage
 from benches.lane_stage import StageError
 from lane import levels
 from simulation import kit, mismatch
@@ -60,6 +61,8 @@ def test_lane_decks_alter_before_the_run(tmp_path):
     controls = lane_stage.lane_controls(long_codes(), "long")
     clock = lane_stage.clock_delay_deck(run_context, controls, 8.0, alters)
     prbs, _ = lane_stage.prbs_deck(run_context, [1, 0, 1, 1], 1e-9, 8.0, controls, "channel_long_ladder", 2e-9, alters)
+    written = next(line for line in control_section(prbs) if line.startswith("wrdata"))
+    assert all(f"v({node})" in written for node in lane_stage.COMPARATOR_CLOCKS)
     for deck in (clock, prbs):
         section = control_section(deck)
         assert section[:len(alters)] == alters
@@ -67,16 +70,75 @@ def test_lane_decks_alter_before_the_run(tmp_path):
         assert ".option rshunt=1e9 klu" in deck.splitlines()
 
 
+def test_comparator_clocks_are_nets_of_the_lane():
+    # a slice's comparator clock is a port, so the saved vector is the lane net on that port
+    lane_text = (ROOT / "lane" / "lane.sp").read_text().replace("\n+ ", " ")
+    for k, node in enumerate(lane_stage.COMPARATOR_CLOCKS):
+        instance = next(line.split() for line in lane_text.splitlines() if line.startswith(f"xs{k} "))
+        ports = levels.slice_ports()
+        assert instance[1:-1][ports.index("CKCMP")].lower() == node.split(".", 1)[1]
+
+
 def test_pulse_deck_carries_the_lane_values_and_the_offset_word(tmp_path):
-    deck = lane_stage.pulse_deck(context(tmp_path), "channel_long_ladder", 1, 0b100011)
+    deck = frontend_pulse.deck(context(tmp_path), "channel_long_ladder", 1, 0b100011)
     ctle = [line for line in deck.splitlines() if line.startswith("xctle PADP PADN CTP CTN boost")]
-    assert ctle == ["xctle PADP PADN CTP CTN boost vddctl 0 0 0 vddctl vddctl NBIAS VDD 0 ctle"]
+    assert ctle == ["xctle PADP PADN CTP CTN boost VDD 0 0 0 VDD VDD NBIAS VDD 0 ctle"]
     alters = dict(mismatch.parse_alter(line) for line in deck.splitlines() if line.startswith("alter "))
     path = next(path for path in alters if path.startswith("xc2_5."))
     lane_path = "xlane.xs2.xc5." + path.split(".", 1)[1]
     assert alters[path] == pytest.approx(mismatch.shift(lane_path), abs=1e-9)
     assert alters[path] != pytest.approx(mismatch.shift("xlane.xs2.xc4." + path.split(".", 1)[1]), abs=1e-9)
     assert sum(1 for path in alters if path.startswith("xctle.")) == leaf_devices("ctle")
+    section = control_section(deck)
+    assert section.index("run") > max(index for index, line in enumerate(section) if line.startswith("alter "))
+
+
+def test_pulse_deck_tracks_on_the_first_two_slices(tmp_path):
+    deck = frontend_pulse.deck(context(tmp_path), "channel_long_ladder", 1)
+    switches = {line.split()[0]: line.split()[5:7] for line in deck.splitlines() if line.startswith("xth")}
+    assert switches == {"xth0": ["VDD", "0"], "xth1": ["VDD", "0"], "xth2": ["0", "VDD"], "xth3": ["0", "VDD"]}
+    source = next(line for line in deck.splitlines() if line.startswith("Vtxp"))
+    levels_v = [float(word.rstrip(")")) for word in source.split("PWL(")[1].split()[1::2]]
+    assert min(levels_v) == 0.0 and max(levels_v) == pytest.approx(lane_deck.TX_SWING / 2)
+    assert ".save v(hp0) v(hn0)" in deck
+    nominal = frontend_pulse.deck(context(tmp_path), "channel_long_ladder", 1, mismatched=False)
+    assert "alter " not in nominal
+
+
+def write_figures(tmp_path, corner="tt", phase=300.0):
+    raw = json.loads((ROOT / "tests" / "cases" / "model_figures_tt_standin.json").read_text())
+    raw["corner"] = corner
+    raw["pulse"]["long"] = {"step_ps": 2.0, "mv": [0.0, 10.0, 40.0, 100.0, 60.0] + [0.0] * 300}
+    raw["sample_phase_ps"]["long"] = phase
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps(raw))
+    summary = json.loads(CASE.read_text())
+    summary["figures"] = str(path)
+    summary_path = tmp_path / "model_summary.json"
+    summary_path.write_text(json.dumps(summary))
+    return summary_path
+
+
+def test_model_pulse_gives_the_model_stage_phase(tmp_path):
+    time, response, phase = lane_stage.model_pulse(write_figures(tmp_path, phase=7.0), "long", "tt")
+    assert phase == pytest.approx(7e-12)
+    assert time[1] - time[0] == pytest.approx(2e-12)
+    assert numpy.interp(phase, time, response) == pytest.approx(0.08)
+
+
+def test_model_pulse_rejects_other_corner_and_garbage(tmp_path):
+    with pytest.raises(StageError):
+        lane_stage.model_pulse(write_figures(tmp_path, corner="ss_hot"), "long", "tt")
+    summary_path = write_figures(tmp_path)
+    summary = json.loads(summary_path.read_text())
+    del summary["figures"]
+    summary_path.write_text(json.dumps(summary))
+    with pytest.raises(StageError):
+        lane_stage.model_pulse(summary_path, "long", "tt")
+    summary_path = write_figures(tmp_path)
+    (tmp_path / "figures.json").write_text("{\"corner\": ")
+    with pytest.raises(ValueError):
+        lane_stage.model_pulse(summary_path, "long", "tt")
 
 
 # Codes to pins

@@ -40,23 +40,19 @@ def test_nearest_quadrature_follows_the_bench_skew():
     assert late["fine"] > 32 > early["fine"] or late["coarse_i"] > 4 > early["coarse_i"]
 
 
-def test_a_block_run_not_yet_provided_is_missing(tmp_path, monkeypatch):
-    with pytest.raises(model_figures.FigureMissing):
-        model_figures.provided("benches.blocks.ctle", "no_such_table")
-    with pytest.raises(model_figures.FigureMissing):
-        model_figures.provided("benches.blocks.nokit_detector", "detector_figures")
-
+def test_a_failed_block_run_is_missing(tmp_path, monkeypatch):
     def broken(context, folder):
         raise kit.SimulationError("deck failed")
 
     def absent(context, folder):
-        raise model_figures.FigureMissing("not there")
+        raise OSError("not there")
 
     monkeypatch.setattr(model_figures, "STAGES", {"pulses": broken, "detector": absent})
     context = kit.Context.create("tt", tmp_path, cells=[])
     raw, cpu, missing = model_figures.collect(context, tmp_path, report=lambda text: None, workers=1)
     assert set(missing) == {"pulses", "detector"}
     assert "deck failed" in missing["pulses"]
+    assert "not there" in missing["detector"]
     assert cpu == {}
 
 
@@ -95,11 +91,3 @@ def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkey
     assert "cpu_s" in printed
     summary = json.loads((tmp_path / "model" / "model_summary.json").read_text())
     assert summary["long"]["codes_source"] == "nearest codes"
-
-
-def test_carry_share_of_a_known_step():
-    assert model_figures.carry_share(-0.1, 0.0966, 0.1) == pytest.approx(0.017)
-    assert model_figures.carry_share(0.1, -0.0966, -0.1) == pytest.approx(0.017)
-    assert model_figures.carry_share(-0.1, -0.1, 0.1) == pytest.approx(1.0)
-    with pytest.raises(ValueError):
-        model_figures.carry_share(0.0, 0.0, 0.01)

@@ -22,7 +22,8 @@ def test_standin_loads(raw):
     assert loaded["pulse"]["long"]["step_ps"] == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("key", ["comparator_offset_mv", "ctle_dac_mv", "pulse", "sample_phase_ps", "seed"])
+@pytest.mark.parametrize("key", ["comparator_offset_mv", "ctle_dac_mv", "pulse", "sample_phase_ps", "seed",
+                                 "track_hold_kick", "track_hold_window_ps"])
 def test_missing_figure_fails(raw, key):
     broken = copy.deepcopy(raw)
     del broken[key]
@@ -35,6 +36,9 @@ def test_missing_figure_fails(raw, key):
     lambda data: data["comparator_offset_mv"][1].__setitem__(3, "12"),
     lambda data: data["comparator_trim_step_mv"][0].__setitem__(0, -2.7),
     lambda data: data.__setitem__("track_hold_carry", 0.9),
+    lambda data: data.__setitem__("track_hold_kick", -0.6),
+    lambda data: data.__setitem__("track_hold_window_ps", 100.0),
+    lambda data: data.__setitem__("track_hold_window_ps", "217"),
     lambda data: data["qbuf_fine_ps"].__setitem__(0, 0.2),
     lambda data: data["ctle_dac_mv"]["low"]["bits_negative"].__setitem__(4, 47.0),
     lambda data: data["ctle_offset_mv"].__setitem__("middle", 1.0),

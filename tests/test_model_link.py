@@ -11,7 +11,7 @@ STANDIN = Path(__file__).parent / "cases" / "model_figures_tt_standin.json"
 MAIN_ONLY = presets.Taps(0, 16, 0, 0)
 
 
-def ideal_figures(top_mv, slope_mv_per_ps=0.0, carry=0.0):
+def ideal_figures(top_mv, slope_mv_per_ps=0.0, carry=0.0, kick=0.0, window_ps=250.0):
     """One-UI pulse sampled in its middle, so no neighbour reaches the sample; an ideal flash."""
     raw = copy.deepcopy(json.loads(STANDIN.read_text()))
     time_ps = numpy.arange(400.0)
@@ -26,6 +26,8 @@ def ideal_figures(top_mv, slope_mv_per_ps=0.0, carry=0.0):
     raw["clock_path_skew_ps"] = [0.0] * 4
     raw["qbuf_fine_ps"] = [0.0] * 63 + [1.0]
     raw["track_hold_carry"] = carry
+    raw["track_hold_kick"] = kick
+    raw["track_hold_window_ps"] = window_ps
     return figures.validate(raw)
 
 
@@ -102,21 +104,63 @@ def test_bubble_correction_matches_the_capture_logic():
 
 def test_carry_keeps_a_share_of_the_sample_four_bits_earlier():
     fresh = numpy.array([100.0] * 4 + [0.0] * 8)
-    held = link.with_carry(fresh, 0.05)
+    held = link.with_carry(fresh, [(4, 0.05, fresh)])
     first = 95.0 / (1 - 0.05 ** 3)
     assert held[:4] == pytest.approx([first] * 4)
     assert held[4:8] == pytest.approx([0.05 * first] * 4)
     assert held[8:] == pytest.approx([0.05 ** 2 * first] * 4)
     with pytest.raises(ValueError):
-        link.with_carry(fresh[:10], 0.05)
+        link.with_carry(fresh[:10], [(4, 0.05, fresh[:10])])
 
 
-def test_carry_shrinks_the_eye():
+def test_kick_reaches_the_sample_three_bits_later():
+    fresh = numpy.array([100.0] + [0.0] * 7)
+    held = link.with_carry(fresh, [(3, 0.1, numpy.zeros(8))])
+    first = 100.0 / (1 - 0.1 ** 8)
+    # 0 -> 3 -> 6 -> 1 around the eight-bit cycle
+    assert held[[0, 3, 6, 1]] == pytest.approx([first, 0.1 * first, 0.01 * first, 0.001 * first])
+    assert held[5] == pytest.approx(1e-7 * first)
+
+
+def test_carry_takes_off_the_front_end_output_at_the_opening():
+    fresh = numpy.array([50.0] * 4 + [-50.0] * 4)
+    opening = numpy.array([20.0] * 8)
+    held = link.with_carry(fresh, [(4, 0.1, opening)])
+    # held[0] = 50 + 0.1 (held[4] - 20) and held[4] = -50 + 0.1 (held[0] - 20)
+    first = (50.0 - 2.0 + 0.1 * (-50.0 - 2.0)) / (1 - 0.01)
+    assert held[0] == pytest.approx(first)
+    assert held[4] == pytest.approx(-50.0 + 0.1 * (first - 20.0))
+
+
+def reference_held(bits, top_mv, carry, kick):
+    """Held samples of the ideal one-UI pulse, a 250 ps window, by plain iteration."""
+    fresh = [top_mv * (2 * bit - 1) for bit in bits]
+    held = list(fresh)
+    count = len(bits)
+    for _ in range(60):
+        held = [fresh[n] + carry * (held[n - 4] - fresh[n - 2]) + kick * (held[n - 3] - fresh[n - 1])
+                for n in range(count)]
+    return numpy.array(held)
+
+
+@pytest.mark.parametrize("carry, kick", [(0.05, 0.0), (0.0, 0.02), (0.03, 0.014)])
+def test_held_samples_follow_carry_and_kick(carry, kick):
+    # the window is two UI, so the opening for the carry lies two bits back and for the kick one
+    bits = numpy.array(link.prbs7(link.PATTERN))
+    model = link.Link(ideal_figures(100.0, carry=carry, kick=kick), "long", link.Settings(MAIN_ONLY))
+    assert model.held(bits) == pytest.approx(reference_held(bits, 100.0, carry, kick), abs=1e-6)
+
+
+def test_carry_and_kick_shrink_the_eye():
     bits = numpy.array(link.prbs7(link.PATTERN))
     clean = link.Link(ideal_figures(100.0), "long", link.Settings(MAIN_ONLY))
     carried = link.Link(ideal_figures(100.0, carry=0.05), "long", link.Settings(MAIN_ONLY))
+    kicked = link.Link(ideal_figures(100.0, kick=0.02), "long", link.Settings(MAIN_ONLY))
     assert link.eye_height(clean.held(bits), bits) == pytest.approx(200.0)
-    assert link.eye_height(carried.held(bits), bits) == pytest.approx(200.0 * (1 - 2 * 0.05), rel=1e-3)
+    # held samples that already carry add a second-order term, within a millivolt here
+    assert link.eye_height(carried.held(bits), bits) == pytest.approx(200.0 * (1 - 2 * 0.05), abs=1.0)
+    # the kick opens on the previous bit, which the eye is split by, so only one of its two terms remains
+    assert link.eye_height(kicked.held(bits), bits) == pytest.approx(200.0 * (1 - 0.02), abs=1.0)
 
 
 def test_eye_height_takes_the_worst_previous_bit():

@@ -1,4 +1,6 @@
 import argparse
+import re
+import subprocess
 
 import numpy
 import pytest
@@ -66,3 +68,44 @@ def test_skew_from_option_then_environment(monkeypatch):
         quad.skew_from(argparse.Namespace(skew_ps=None))
     monkeypatch.setenv("SIGNOFF_SKEW_PS", "8")
     assert quad.skew_from(argparse.Namespace(skew_ps=None)) == 8.0
+
+
+def test_stop_time_reads_the_logic_and_fails_at_the_limit():
+    log = "quad_bench codes at 588 ps fine 32 coarse_i 4 coarse_q 4 failed 0\nquad_bench settled at 92750 ps\n"
+    assert quad.stop_time(log, 240e-9) == pytest.approx(92.75e-9)
+    assert quad.stop_time("quad_bench trim done at 406750 ps code 37\n", 440e-9) == pytest.approx(406.75e-9)
+    with pytest.raises(quad.QuadError):
+        quad.stop_time(log.replace("settled", "stalled"), 240e-9)
+
+
+def test_stop_line_sits_above_the_undefined_level():
+    assert quad.stop_line(0.7) == "stop when v(x_done) > 0.5250"
+    deck = "\n".join(quad.bridges(0.7, "clki", "logic.vvp", ["finei5"]))
+    assert "out_undef=0.3500" in deck
+    assert "Rdrive_done x_done 0 1meg" in deck
+    assert "Rdrive_finei5 x_finei5 finei5 100" in deck
+
+
+def test_logic_ports_fit_the_icarus_shim():
+    text = (quad.ROOT / "benches" / "rtl" / "quad_bench.sv").read_text()
+    widths = [int(high) + 1 for high in re.findall(r"(?m)^\s*(?:input|output)\s+wire\s+\[(\d+):0\]", text)]
+    assert widths and max(widths) <= 32
+    outputs = sum(int(high) + 1 for high in re.findall(r"(?m)^\s*output\s+wire\s+\[(\d+):0\]", text))
+    outputs += len(re.findall(r"(?m)^\s*output\s+wire\s+\w+\s*$", text))
+    assert outputs == len(quad.OUTPUT_BITS)
+
+
+def test_logic_stops_after_tracking_and_on_failure(tmp_path):
+    image = tmp_path / "quad_bench_tb.vvp"
+    sources = [quad.ROOT / "tests" / "cases" / "quad_bench_tb.sv", *quad.RTL]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert ran.returncode == 0, ran.stderr
+    assert "PASS" in ran.stdout and "FAIL" not in ran.stdout, ran.stdout[-2000:]
+
+
+def test_code_changes_keep_the_last_row_of_each_instant():
+    rows = [(0.6e-9, 32, 0, 0, 0), (0.6e-9, 32, 4, 4, 0), (28.6e-9, 48, 4, 4, 0), (36.6e-9, 56, 4, 4, 0)]
+    assert quad.code_changes(rows) == [rows[1], rows[2], rows[3]]
+    assert quad.code_changes(rows[::-1]) == [rows[0], rows[2], rows[3]]

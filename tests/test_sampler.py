@@ -66,6 +66,27 @@ def test_track_hold_clock_sense(context):
     assert abs(values["tracked"] - 0.05) < 0.005, "the hold node did not follow the input while CK was high"
 
 
+def test_decision_does_not_follow_the_previous_one():
+    # At ss_hot an incomplete reset once left DP and DN apart in the direction of the last decision
+    context = kit.Context.create("ss_hot", RUNS / "ss_hot", cells=["track_hold", "strongarm"])
+    common = strongarm.common_mode(context)
+    cases = [(60.0, -3.0), (-60.0, 3.0), (-60.0, -3.0), (60.0, 3.0)]
+    sample = strongarm.FIRE_PS + strongarm.PERIOD_PS + 240
+    lines = ["sampler memory", context.deck_head(), "Vdd VDD 0 {vdd}"] + strongarm.clocks()
+    for index, levels in enumerate(cases):
+        points = [(cycle * strongarm.PERIOD_PS + offset, level / 1000)
+                  for cycle, level in enumerate(levels) for offset in (1, strongarm.PERIOD_PS - 20)]
+        positive = "PWL(" + " ".join(f"{time:g}p {common + volts / 2:.6f}" for time, volts in points) + ")"
+        negative = "PWL(" + " ".join(f"{time:g}p {common - volts / 2:.6f}" for time, volts in points) + ")"
+        lines += strongarm.comparator(index, "+0", (positive, negative), 0.0, common)
+        lines += [f".meas tran out{index} FIND v(OUTP{index}) AT={sample}p"]
+    lines += [f".tran 1p {sample + 10}p"]
+    values = kit.measures(kit.run("\n".join(lines), context.folder, "memory", 600,
+                                  expect=[f"out{index}" for index in range(len(cases))]))
+    answers = [values[f"out{index}"] > context.corner.vdd / 2 for index in range(len(cases))]
+    assert answers == [False, True, False, True], f"decisions at -3, +3, -3, +3 mV after +-60 mV: {answers}"
+
+
 # bench helpers
 
 def test_bisect_finds_known_thresholds():

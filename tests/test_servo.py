@@ -7,6 +7,7 @@ import pytest
 
 from simulation import kit
 from benches import offset, servo
+from benches.blocks.strongarm import code_value
 
 CASES = kit.ROOT / "tests" / "cases"
 
@@ -224,3 +225,110 @@ def test_block_common_mode_at_a_crossed_corner_comes_from_the_ctle(tmp_path):
     assert strongarm.common_mode(locked) == strongarm.COMMON_MODES["tt"]
     crossed = kit.Context.create("ss_cold", tmp_path, cells=["track_hold", "strongarm"])
     assert 0.35 < strongarm.common_mode(crossed) < 0.55
+
+
+# code-law sweep
+
+def straight_law(codes, zero=140.0, positive=3.0, negative=2.5):
+    return {code: zero + (positive if code.startswith("+") else negative) * int(code[0] + code[1:]) for code in codes}
+
+
+def test_law_codes_known_answer_and_garbled_lists():
+    assert servo.law_codes("+0, -0,+4,+31,-31") == ["+0", "-0", "+4", "+31", "-31"]
+    for text in ["+0,+31", "+0,-31,+31,+4,+4"]:
+        with pytest.raises(servo.ServoError):
+            servo.law_codes(text)
+    for text in ["+0,,-31,+31", "+0,-31,+31,+32", "+0,-31,+31,32"]:
+        with pytest.raises(ValueError):
+            servo.law_codes(text)
+
+
+def test_line_error_finds_the_worst_code_in_either_order():
+    codes = ["+0", "-0", "+1", "-2", "+8", "+31", "-31"]
+    assert servo.line_error(straight_law(codes)) == ("+0", 0.0)
+    law = straight_law(codes)
+    law["-2"] -= 7.0
+    law["+8"] += 4.0
+    assert servo.line_error(law) == ("-2", pytest.approx(-7.0))
+    reordered = {code: law[code] for code in reversed(codes)}
+    assert servo.line_error(reordered) == ("-2", pytest.approx(-7.0))
+    # -0 lies on the negative line, so a gap from +0 counts as an error there
+    law = straight_law(codes)
+    law["-0"] += 11.0
+    assert servo.line_error(law) == ("-0", pytest.approx(11.0))
+
+
+def test_line_error_needs_both_ends():
+    law = straight_law(["+0", "+4", "+31", "-31"])
+    del law["-31"]
+    law["-4"] = 130.0
+    with pytest.raises(KeyError):
+        servo.line_error(law)
+
+
+def test_code_law_splits_the_codes_into_short_decks_and_reassembles_them(monkeypatch):
+    codes = ["+0", "-0", "+4", "-4", "+31", "-31", "+16"]
+    seen = {}
+
+    def fake_groups(context, folder, groups, parallel):
+        found = {}
+        for name, (channels, plan, _) in groups.items():
+            seen[name] = [row[0] for row in plan]
+            k = int(name[5])
+            found[name] = ([[(0, 1000.0 * k + 10.0 * j + codes.index(row[0])) for j in range(7)] for row in plan], {})
+        return found
+
+    monkeypatch.setattr(servo, "run_groups", fake_groups)
+    law = servo.code_law(None, "unused", [1, 3], codes)
+    assert max(len(plan) for plan in seen.values()) == servo.LAW_PHASES
+    assert sorted(code for name, plan in seen.items() if name.startswith("slice3") for code in plan) == sorted(codes)
+    assert law[(3, 5)]["+16"] == pytest.approx(3056.0) and law[(1, 0)]["-0"] == pytest.approx(1001.0)
+    assert set(law) == {(k, j) for k in (1, 3) for j in range(7)}
+
+
+def test_end_code_trims_toward_the_tap():
+    assert servo.end_code(61.5, 40.0) == "-31"
+    assert servo.end_code(39.5, 40.0) == "+31"
+    assert servo.end_code(-118.5, -150.0) == "-31"
+    assert servo.end_code(-152.5, -150.0) == "+31"
+
+
+def test_summarize_checks_the_sign_against_the_tap():
+    found = servo.summarize(channel(-120.0), (0, -124.5), (-31, -200.5), -152.4)
+    assert found["offset_mv"] == pytest.approx(-4.5) and found["trim_step_mv"] == pytest.approx(76.0 / 31)
+    with pytest.raises(servo.ServoError, match="away from the offset"):
+        servo.summarize(channel(-120.0), (0, -124.5), (31, -60.5), -152.4)
+
+
+def test_untrimmed_offsets_take_the_range_end_from_decks_of_its_own(monkeypatch, tmp_path):
+    offsets = [(-1) ** n * (2.0 * n + 1.5) for n in range(28)]
+    decks = {}
+
+    def fake_groups(context, folder, groups, parallel):
+        found = {}
+        for name, (channels, plan, _) in groups.items():
+            decks[name] = plan
+            k = int(name[5])
+            rows = []
+            for row in plan:
+                values = []
+                for j, (channel, code) in enumerate(zip(channels, row)):
+                    zero = channel.threshold_mv + offsets[7 * k + j]
+                    step = 2.5 if code.startswith("+") else 3.0
+                    values.append((code_value(code), zero + step * int(code)))
+                rows.append(values)
+            taps = {f"tap{j}": 1.25 * threshold for j, threshold in enumerate(servo.levels.THRESHOLDS_MV)}
+            found[name] = (rows, taps)
+        return found
+
+    monkeypatch.setattr(servo, "run_groups", fake_groups)
+    monkeypatch.setattr(servo, "detector_common_mode", lambda context, folder: None)
+    result = servo.comparator_offsets(None, tmp_path)
+    assert all(len(plan) == 1 for plan in decks.values()) and len(decks) == 8
+    assert decks["slice0"] == [["+0"] * 7]
+    # The taps sit 25 % wider than nominal. Comparator 1 (-83.5 mV) lies below its nominal threshold but
+    # above its -100 mV tap, so it needs -31, and comparator 6 (133.5 mV) needs +31 to reach 150 mV.
+    assert decks["slice0_end"][0] == ["-31", "-31", "-31", "+31", "+31", "+31", "+31"]
+    assert result["offset_mv"][0][:2] == [pytest.approx(1.5), pytest.approx(-3.5)]
+    assert result["trim_step_mv"][0][:2] == [pytest.approx(3.0), pytest.approx(3.0)]
+    assert result["trim_step_mv"][0][6] == pytest.approx(2.5)

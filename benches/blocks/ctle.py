@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import resource
 from pathlib import Path
 
 import numpy
@@ -190,12 +189,6 @@ def dac_figures(outputs):
     reach = min(abs(top - zero), abs(bottom - zero))
     return {"step": abs(top - bottom) / (2 * DAC_FULL_SCALE), "largest_step": float(numpy.max(numpy.abs(steps))),
             "range": reach, "positive_raises": top > bottom}
-
-
-def cpu_seconds():
-    """CPU time of this process and its finished children, ngspice included."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def header_for(context, wire_scale=1.0):
@@ -501,16 +494,16 @@ def main():
     context = kit.Context.create(arguments.corner, arguments.folder, cell_names())
     folder = Path(arguments.folder or context.folder) / "ctle"
     if arguments.main_cursor:
-        started = cpu_seconds()
+        started = kit.cpu_seconds()
         print(f"corner {context.corner.name}, schematic, pulse response at the hold node, nominal devices")
         low, high = MAIN_CURSOR_MV
         for mode, value in main_cursors(context).items():
             print(f"main_cursor_{mode}_mv = {value:.1f} mV   (budget {low} to {high} mV)")
-        print(f"cpu_s = {cpu_seconds() - started:.0f}")
+        print(f"cpu_s = {kit.cpu_seconds() - started:.0f}")
         return
     loads = "the slice loads' series RC" if real_loads_present() else f"{PLACEHOLDER_LOAD} a side"
     print(f"corner {context.corner.name}, schematic, AC runs loaded with {loads}, DC runs with {PLACEHOLDER_LOAD} a side")
-    started = cpu_seconds()
+    started = kit.cpu_seconds()
     figures, table = measure(context, folder)
     for name, value in figures.items():
         unit, budget = BUDGETS[name]
@@ -520,7 +513,7 @@ def main():
         print(f"offset_table {name}: offset_mv {entry['offset_mv']:.3f}, "
               f"bits {' '.join(f'{value:.3f}' for value in entry['bits'])}, "
               f"bits_negative {' '.join(f'{value:.3f}' for value in entry['bits_negative'])}")
-    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    print(f"cpu_s = {kit.cpu_seconds() - started:.0f}")
 
 
 if __name__ == "__main__":

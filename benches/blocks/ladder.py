@@ -101,7 +101,7 @@ def main():
     print(f"kick_peak = {1e3 * peak_absolute:.2f} mV   (budget none, {KICK_CHARGE * 1e15:.0f} fC out of REFP3)")
     print(f"kick_left_250ps = {1e3 * left:.2f} mV   (budget a small fraction of the 20 mV step, against REF0)")
     print(f"kick_left_250ps_absolute = {1e3 * left_absolute:.2f} mV   (budget none, common to every tap)")
-    print(f"cpu_s = {ctle.cpu_seconds():.0f}")
+    print(f"cpu_s = {kit.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -122,8 +122,9 @@ def characterize(context, folder, mismatched, skews=SKEWS_PS, workers=2):
 def detector_figures(context, folder):
     """Gain in mV per ps of spacing error and the null in ps, with the fixed-seed mismatch of the detector,
     both qbufs, the clkbufs and the detector comparator."""
-    gain, nulls, _ = characterize(context, Path(folder) / "detector_mismatch", True, skews=[0.0, 2.0, -2.0])
-    return {"gain_mv_per_ps": gain * 1e3 * 1e-12, "null_ps": nulls[0] * 1e12}
+    # Two points on the line give both figures, so no run is made at zero skew
+    gain, nulls, _ = characterize(context, Path(folder) / "detector_mismatch", True, skews=[2.0, -2.0])
+    return {"gain_mv_per_ps": gain * 1e3 * 1e-12, "null_ps": float(numpy.mean(nulls)) * 1e12}
 
 
 def main():

@@ -226,6 +226,7 @@ def main():
     print(f"energy_per_decision = {timing['energy_fj']:.1f} fJ   (28 comparators at 2 GHz within 0.9 mW is 16 fJ)")
     for (low, high), step in zip(STEP_PAIRS, steps):
         print(f"step_{low.replace('+', 'p').replace('-', 'm')}_{high.replace('+', 'p').replace('-', 'm')} = {step:.2f} mV")
+    print(f"cpu_s = {kit.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

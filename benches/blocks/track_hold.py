@@ -1,11 +1,18 @@
-"""T/H block run with seven comparator loads: bandwidth, settling, pedestal, kickback, droop, noise and clock energy."""
+"""T/H block run with seven comparator loads: bandwidth, settling, pedestal, kickback, droop, noise and clock energy.
+
+The carry of a slice's previous sample is measured in the front end with four slices clocked as in the lane.
+"""
 
 import argparse
 import math
 from pathlib import Path
 
-from simulation import kit
+import numpy
+
+from simulation import kit, mismatch
+from benches import frontend_pulse, lane_deck, lane_measure, lane_stage
 from benches.blocks.strongarm import common_mode
+from lane import levels
 
 RUNS = kit.ROOT / "build" / "blocks" / "track_hold"
 SOURCE_OHMS = 1500
@@ -90,6 +97,134 @@ def hold_capacitance(context, name):
     lines += ["Iprobe 0 HP0 DC 0 AC 1", ".control", "op", "ac lin 1 1e9 1e9",
               "let chold = 1 / (2 * pi * 1e9 * abs(imag(v(HP0))))", "print chold", ".endc"]
     return kit.measures(kit.run("\n".join(lines), context.folder, name, 600, expect=["chold"]))["chold"]
+
+
+# Carry in the front end
+
+CARRY_PERIODS = 5
+CARRY_FIRST_FALL = 0.45e-9
+KICK_PERIOD = 2
+KICK_UA = 50
+KICK_WIDTH = 30e-12
+PROBES = ("ck", "ckcmp", "hp", "hn")
+
+
+def slice_lines(k, clock):
+    """Slice k laid out flat, so that a source can reach its hold nodes: clock buffer, T/H and seven comparators."""
+    lines = [f"xclk{k} {clock} 0 ck{k} ckb{k} ckcmp{k} VDD 0 clkbuf",
+             f"xth{k} CTP CTN hp{k} hn{k} ck{k} ckb{k} VDD 0 track_hold",
+             f"Rtap{k} ck{k} cktap{k} {{{levels.TAP_WIRE_OHM}*res_scale}}"]
+    for j, threshold in enumerate(levels.THRESHOLDS_MV):
+        refp, refn = levels.reference_pair(threshold)
+        lines += [f"xc{k}_{j} hp{k} hn{k} {refp} {refn} ckcmp{k} 0 0 0 0 0 0 0 d{k}_{j} dn{k}_{j} VDD 0 strongarm",
+                  f"Cflop{k}_{j} d{k}_{j} 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
+    nets = [f"{name}{k}" for name in ("ck", "ckb", "ckcmp", "cktap", "hp", "hn")] + [f"dn{k}_{j}" for j in range(7)]
+    return lines + [f"Cw_{net} {net} 0 {levels.WIRE}" for net in nets]
+
+
+def slice_instances():
+    found = {}
+    for k in range(4):
+        found[f"xclk{k}"] = ("clkbuf", f"xlane.xs{k}.xclk")
+        found[f"xth{k}"] = ("track_hold", f"xlane.xs{k}.xth")
+        for j in range(7):
+            found[f"xc{k}_{j}"] = ("strongarm", f"xlane.xs{k}.xc{j}")
+    return found
+
+
+def kick_start(period=KICK_PERIOD):
+    """Slice 0's kick begins 120 ps after its sample of that period, once its comparators have decided."""
+    return CARRY_FIRST_FALL + period * lane_deck.CLOCK_PERIOD + 120e-12
+
+
+def carry_deck(context, boost=1):
+    """Idle line into the CTLE, four slices clocked as in the lane, and a charge kicked onto slice 0's held sample."""
+    lines = [f"* track_hold carry in the front end, boost {boost}", context.deck_head(), lane_deck.OPTIONS,
+             "Vpadp PADP_src 0 0", "Vpadn PADN_src 0 0", f"Cpadp PADP_src PADP {lane_deck.BLOCKING_CAP}",
+             f"Cpadn PADN_src PADN {lane_deck.BLOCKING_CAP}"]
+    lines += frontend_pulse.front_end(boost)
+    for k in range(4):
+        lines += lane_deck.clock_pair(f"s{k}", f"CKIN{k}", f"CKOUT{k}", CARRY_FIRST_FALL + k * lane_deck.UI)
+        lines += slice_lines(k, f"CKIN{k}")
+
+    # The kick moves charge from hn0 to hp0 while slice 0 holds; its share left at the next sample is the carry.
+    start = kick_start()
+    lines.append(f"Ikick hn0 hp0 PULSE(0 {KICK_UA}u {start:.4e} 5p 5p {KICK_WIDTH:.4e} 1)")
+    stop = CARRY_FIRST_FALL + CARRY_PERIODS * lane_deck.CLOCK_PERIOD
+    probes = [f"v({node}{k})" for k in range(4) for node in PROBES]
+    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save " + " ".join(probes)]
+    alters = mismatch.alter_lines("\n".join(lines), {**frontend_pulse.front_end_instances(), **slice_instances()})
+    lines += [".control", *alters, "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata carry.dat " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def carry_shares(time, clocks, firings, helds, vdd, kick_time):
+    """Share of a kick on slice 0's held sample that each slice keeps in its first sample after slice 0 tracks again.
+
+    clocks, firings and helds hold each slice's switch clock, comparator clock and differential hold voltage.
+    The kick is the change of slice 0's held value between its sample before kick_time and the instant its
+    switch closes again, less the same change one period earlier, so that droop and kickback cancel. A slice
+    whose sample ends less than half a UI before slice 0 tracks again counts as affected, because slice 2
+    samples as slice 0 opens.
+    """
+    if not clocks or not len(clocks) == len(firings) == len(helds):
+        raise lane_measure.MeasurementError("one switch clock, comparator clock and held wave a slice")
+    found = [lane_measure.held_at_firing(time, clock, firing, held, vdd, lane_stage.FIRING_WINDOW)
+             for clock, firing, held in zip(clocks, firings, helds)]
+    edges, samples = zip(*found)
+    closing = lane_measure.crossings(time, clocks[0], vdd / 2, rising=True)
+    before = numpy.nonzero(edges[0] < kick_time)[0]
+    if len(before) < 2:
+        raise lane_measure.MeasurementError("slice 0 needs two samples before the kick")
+    steps, reopened = [], []
+    for sample in before[-2:]:
+        reopen = closing[closing > edges[0][sample]]
+        if not reopen.size:
+            raise lane_measure.MeasurementError("slice 0 does not track again after its sample")
+        steps.append(numpy.interp(reopen[0] - 5e-12, time, helds[0]) - samples[0][sample])
+        reopened.append(reopen[0])
+    kick = steps[1] - steps[0]
+    if abs(kick) < 0.02:
+        raise lane_measure.MeasurementError(f"the kick moved slice 0 by only {kick * 1e3:.1f} mV")
+    shares = []
+    for k in range(len(clocks)):
+        after = numpy.nonzero(edges[k] > reopened[1] - lane_deck.UI / 2)[0]
+        if not after.size or after[0] < 1:
+            raise lane_measure.MeasurementError(f"slice {k} has no sample on each side of the kick")
+        first = after[0]
+        shares.append(float((samples[k][first] - samples[k][first - 1]) / kick))
+    return shares, float(kick)
+
+
+def tracking_window(time, clocks, level):
+    """Mean time from a switch clock's rising edge to its next falling edge, over every slice."""
+    windows = []
+    for wave in clocks:
+        rising = lane_measure.crossings(time, wave, level, rising=True)
+        falling = lane_measure.crossings(time, wave, level, rising=False)
+        windows += [float(falling[falling > edge][0] - edge) for edge in rising if numpy.any(falling > edge)]
+    if not windows:
+        raise lane_measure.MeasurementError("no tracking window in the switch clocks")
+    return float(numpy.mean(windows))
+
+
+def carry(context, folder, boost=1):
+    """Carry figures of the front end clocked as in the lane.
+
+    track_hold_carry is the share of its own previous sample that slice 0 keeps. track_hold_kick is the
+    share that slice 3, the next to sample after slice 0 opens, keeps of slice 0's old sample.
+    """
+    kit.run(carry_deck(context, boost), folder, "carry", timeout_s=1800)
+    names = [f"{node}{k}" for k in range(4) for node in PROBES]
+    time, waves = lane_deck.read_table(Path(folder) / "carry.dat", names)
+    clocks = [waves[f"ck{k}"] for k in range(4)]
+    firings = [waves[f"ckcmp{k}"] for k in range(4)]
+    helds = [waves[f"hp{k}"] - waves[f"hn{k}"] for k in range(4)]
+    vdd = context.corner.vdd
+    shares, _ = carry_shares(time, clocks, firings, helds, vdd, kick_start())
+    return {"track_hold_carry": shares[0], "track_hold_kick": shares[3],
+            "track_hold_window_ps": tracking_window(time, clocks, vdd / 2) * 1e12}
 
 
 def main():

@@ -4,14 +4,22 @@
 // One 2 GHz clock and the detector decision come in; the word clock is that clock divided by
 // four, as in the logic's own capture. MODE 0 runs the detector comparator trim of trim_fsm,
 // MODE 1 the quadrature loop with the trim code given. Every code change is printed with its
-// time, so the bench reads the codes back from the ngspice log.
+// time, so the bench reads the codes back from the ngspice log. DONE asks ngspice to stop:
+// when the trim has finished, when the loop has failed, or at the first decision after its
+// tracking has turned back TURNS times, so that the last interval is one of the loop's own
+// dither around the null.
 module quad_bench #(
     parameter MODE = 1,
-    parameter [5:0] DET_TRIM = 6'd0
+    parameter [5:0] DET_TRIM = 6'd0,
+    parameter TURNS = 1
 ) (
     input  wire [1:0]  in,
-    output wire [34:0] out
+    output wire [6:0]  trim_pins,
+    output wire [27:0] bank_pins,
+    output wire        done
 );
+
+    // The Icarus shim of d_cosim hangs on a port wider than 32 bits, so no port is wider.
 
     wire clock = in[0];
     wire det = in[1];
@@ -53,15 +61,49 @@ module quad_bench #(
     );
 
     wire [5:0] trim_out = MODE == 0 ? det_trim : DET_TRIM;
-    assign out = {MODE == 0 ? detcal : 1'b0, trim_out, fine_i, fine_q, coarse_i, coarse_q};
+    assign trim_pins = {MODE == 0 ? detcal : 1'b0, trim_out};
+    assign bank_pins = {fine_i, fine_q, coarse_i, coarse_q};
 
-    // log for the bench
+    // log and stop request for the bench
     reg was_busy = 1'b0;
+    reg trimmed = 1'b0;
+
     always @(posedge word_clk) begin
         was_busy <= busy;
-        if (MODE == 0 && was_busy && !busy)
+        if (MODE == 0 && was_busy && !busy) begin
+            trimmed <= 1'b1;
             $display("quad_bench trim done at %0t ps code %0d", $time, det_trim);
+        end
     end
+
+    // Tracking turns
+    // Decisions fall every four words from acquisition. One word after each, F is compared with
+    // its value after the previous one, and a step against the last step is a turn.
+    reg settled = 1'b0;
+    reg [7:0] track_words = 8'd0;
+    reg [5:0] fine_decided = 6'd0;
+    reg [1:0] direction = 2'd0;
+    reg [3:0] turns = 4'd0;
+    wire [1:0] step = fine_i > fine_decided ? 2'd1 : fine_i < fine_decided ? 2'd2 : 2'd0;
+
+    always @(posedge word_clk) begin
+        if (MODE == 1 && acquired && !settled) begin
+            track_words <= track_words + 8'd1;
+            if (track_words[1:0] == 2'd0) begin
+                fine_decided <= fine_i;
+                if (track_words != 8'd0 && step != 2'd0) begin
+                    direction <= step;
+                    if (direction != 2'd0 && direction != step) turns <= turns + 4'd1;
+                end
+            end
+            if (track_words[1:0] == 2'd3 && turns >= 4'(TURNS)) begin
+                settled <= 1'b1;
+                $display("quad_bench settled at %0t ps", $time);
+            end
+        end
+    end
+
+    assign done = trimmed || settled || (MODE == 1 && failed === 1'b1);
 
     always @(fine_i or coarse_i or coarse_q or failed)
         $display("quad_bench codes at %0t ps fine %0d coarse_i %0d coarse_q %0d failed %0d",

@@ -17,11 +17,14 @@ from model import figures as block_figures  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
-# Trim step, relative fine range, T/H carry and CTLE DAC step at each corner
+# Trim step, relative fine range, T/H carry, kick and window, and CTLE DAC step at each corner
 CORNERS = {
-    "tt": {"trim_step": 2.86, "fine_range": 16.6, "carry": 0.017, "dac_step": 2.97, "seed": 11},
-    "ss_hot": {"trim_step": 2.93, "fine_range": 26.3, "carry": 0.051, "dac_step": 2.87, "seed": 12},
-    "ff_cold": {"trim_step": 2.47, "fine_range": 10.8, "carry": 0.0034, "dac_step": 3.14, "seed": 13},
+    "tt": {"trim_step": 2.86, "fine_range": 16.6, "carry": 0.017, "kick": 0.0039, "window": 226.3, "dac_step": 2.97,
+           "seed": 11},
+    "ss_hot": {"trim_step": 2.93, "fine_range": 26.3, "carry": 0.051, "kick": 0.0144, "window": 217.8,
+               "dac_step": 2.87, "seed": 12},
+    "ff_cold": {"trim_step": 2.47, "fine_range": 10.8, "carry": 0.0034, "kick": 0.0013, "window": 232.0,
+                "dac_step": 3.14, "seed": 13},
 }
 COARSE_RATIO = 0.40
 
@@ -71,6 +74,8 @@ def figures(corner):
         "qbuf_coarse_ps": [round(float(value), 4) for value in coarse],
         "clock_path_skew_ps": [0.0, 0.4, -0.3, 0.2],
         "track_hold_carry": spec["carry"],
+        "track_hold_kick": spec["kick"],
+        "track_hold_window_ps": spec["window"],
         "pulse": {"long": pulse(110.0, 12.0, 25.0), "short": pulse(100.0, 5.0, 15.0)},
         "ctle_transfer": {boost: {"input_mv": list(range(-400, 401, 20)),
                                   "output_mv": [round(gain * 350.0 * math.tanh(value / 350.0), 3)

@@ -31,31 +31,32 @@ model in `model/`, built from block runs at the same corner.
 |---|---|---|---|---|---|
 | PRBS7 through the long channel, bit errors | 0 | 0 | 0 | 0 | schematic, bench `lane` |
 | Bits compared after the equalizer | 144 | 143 | 143 | at least 127 | schematic, bench `lane` |
-| Eye height at the comparator inputs | 198.8 mV | 205.4 mV | 156.0 mV | | schematic, bench `lane` |
-| Model against transistors, eye height | 8.9 % | 22.4 % | 2.8 % | at most 20 % | bench `lane` |
+| Eye height at the comparator inputs | 206.7 mV | 206.2 mV | 169.6 mV | | schematic, bench `lane` |
+| Model against transistors, eye height | 0.0 % | 0.7 % | 2.8 % | at most 20 % | bench `lane` |
 | Analog energy, long mode, clock buffers and detector included | 0.375 pJ/bit | 0.318 pJ/bit | 0.460 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
-| Estimated BER, long channel | 8.4e-390 | 1.5e-260 | 1.7e-315 | 1e-12 | model, bench `model` |
-| Estimated BER, short channel | 2.7e-439 | 1.4e-481 | 5.1e-362 | 1e-12 | model, bench `model` |
+| Estimated BER, long channel | 4.8e-504 | 3.0e-414 | 7.9e-356 | 1e-12 | model, bench `model` |
+| Estimated BER, short channel | 6.6e-620 | 3.4e-697 | 3.4e-401 | 1e-12 | model, bench `model` |
 | Training time from reset, long and short mode | 5.96, 5.96 µs | 5.91, 5.91 µs | 5.96, 5.96 µs | 200 µs | RTL in Icarus against the model, bench `model` |
-| Comparator offset, worst of 28, before and after trim | 42.2, 3.2 mV | 55.4, 13.4 mV | 41.9, 11.1 mV | 12 mV after trim | schematic, bench `offset` |
+| Comparator offset, worst of 28, before and after trim | 42.2, 3.2 mV | 55.4, 4.2 mV | 41.9, 3.9 mV | 12 mV after trim | schematic, bench `offset` |
+| Quadrature error after calibration, bench skew −8 and +8 ps | 0.48, 0.48 ps | 0.77, 0.93 ps | 0.12, 0.20 ps | 3 ps | schematic, bench `quad` |
 | CTLE offset before and after trim (high boost) | −6.81, −2.16 mV | −8.48, −0.06 mV | −4.74, +0.29 mV | 3 mV after trim | schematic, bench `offset` |
 | Differential return loss, 10 MHz to 4 GHz | 17.77 dB | 15.30 dB | 17.83 dB | at least 12 dB | schematic, bench `return_loss` |
 | Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus, bench `logic` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
-The lane, model and offset figures come from `python3 -m benches.run_lane --corner CORNER` and
-`python3 -m benches.offset --corner CORNER` on the tree as committed, and the sign-off run in
-`.ci/run` repeats them. The lane runs long mode with the codes that the logic found on the model,
+The lane, model, offset and quad figures come from `python3 -m benches.run_lane --corner CORNER`,
+`python3 -m benches.offset --corner CORNER` and `python3 -m benches.quad --corner CORNER --skew-ps
+SKEW`, named with their conditions in the datasheet, and the sign-off run in `.ci/run` repeats
+them. The lane runs long mode with the codes that the logic found on the model,
 with the bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot). A run of 143 bits proves no
 low error rate, and ngspice's devices make no noise in a transient, so the error rate is the
 model's estimate, with 1 ps rms random jitter and 2 mV rms input-referred noise. The estimates are
-far below the limit because the least distance from a decision to its threshold is 34 to 47 noise
+far below the limit because the least distance from a decision to its threshold is 40 to 56 noise
 sigmas.
 
-The comparator offset after trim misses the specification's 12 mV at ss_hot, the model's eye height
-lies 22.4 % from the transistors' at ss_hot against 20 %, and the quadrature error after calibration
-has no figure yet, because the quad bench has not finished a run. Each is in `signoff/pending` with
-its reason. Block figures at every corner are in
+Every row of the specification that the benches above measure is met at every corner. The
+logic's flow through OpenROAD is not built yet, so its three rows stand in `signoff/pending` with the
+plan budgets that are still missed. Block figures at every corner are in
 [doc/datasheet.md](doc/datasheet.md), and the logic is described in [doc/logic.md](doc/logic.md).
 
 ## How the lane trains

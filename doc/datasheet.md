@@ -31,29 +31,31 @@ comparator's trim, the CTLE offset word, the fine code and the coarse cells. PRB
 long channel (without its lossless bulk delay) with the bench's I/Q skew at +8 ps (tt, ff_cold) or
 −8 ps (ss_hot). The comparator outputs go through the RTL in Icarus on the quadrature buffers'
 clocks, and the equalizer's decisions are compared with the sent bits at the one latency that
-matches. Schematic, from `python3 -m benches.run_lane --corner CORNER` on the committed tree (the
-ss_hot run took the block figures other than the comparators' from an earlier run of the same
-command on the same design, so its CPU figure is lower), with the presets of `rtl/presets.svh`
-(pre 0, main 16, post 0, DFE 0).
+matches. Schematic, from the two stages of `python3 -m benches.run_lane --corner CORNER --reuse`,
+with the block figures other than the pulse and the T/H carry taken from a first run of the same
+command, and the strongarm as it was before its reset equalizer (see the sampler section), with the
+presets of `rtl/presets.svh` (pre 0, main 16, post 0, DFE 0).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 |
 | Bits compared | 144 | 143 | 143 | at least 127 |
-| Eye height at the comparator inputs, transistors | 198.8 mV | 205.4 mV | 156.0 mV | |
-| Eye height at the comparator inputs, model | 181.1 mV | 159.5 mV | 160.3 mV | |
-| Model against transistors | 8.9 % | 22.4 % | 2.8 % | at most 20 % |
-| Main cursor at the hold node (pulse response with mismatch) | 108.8 mV | 110.9 mV | 90.8 mV | 100 mV ± 25 % planned |
-| Slice spacings from the clock-path run with the trained codes | 124.3, 125.8, 124.2, 125.7 ps | 123.7, 126.4, 123.9, 126.0 ps | 124.2, 125.9, 124.1, 125.8 ps | |
+| Eye height at the comparator inputs, transistors | 206.7 mV | 206.2 mV | 169.6 mV | |
+| Eye height at the comparator inputs, model | 206.7 mV | 204.8 mV | 164.9 mV | |
+| Model against transistors | 0.0 % | 0.7 % | 2.8 % | at most 20 % |
+| Main cursor at the hold node, long mode (model stage's pulse with mismatch) | 112.3 mV | 116.5 mV | 92.8 mV | 100 mV ± 25 % planned |
 | Analog energy, clock buffers and detector included | 0.375 pJ/bit | 0.318 pJ/bit | 0.460 pJ/bit | 1.5 pJ/bit at tt |
-| CPU of the whole bench | 3640 s | 2277 s | 3713 s | |
+| CPU of the lane stage | 1047 s | 1003 s | 1143 s | |
 
-The eye height is the least gap between held ones and zeros that follow the same bit. At 143 bits
-the run proves no low error rate, and the transient has no device noise. At ss_hot the model's eye
-is 22 % smaller than the transistors', over the specification's 20 %. The model's T/H carry (5.2 %
-of the sample 4 UI earlier at ss_hot) takes about 20 mV off it, and without the carry the model
-still gives 179 mV. The slice spacings are the idle clock path's T/H turn-off instants with the
-trained codes, not the quad bench's figure.
+The eye height is the least gap between held ones and zeros that follow the same bit. Both eyes
+read each slice's held value where its comparator clock first rises, before the comparators' kickback
+reaches the hold node. At 143 bits the run proves no low error rate, and the transient has no device
+noise. The model's eye came within 20 % of the transistors' at ss_hot only after three fixes to the
+model's inputs, each with its failure note: the pulse response now carries the lane's mismatch (the
+bias cell's draw moves every CTLE tail), two T/Hs track in the pulse deck as in the lane, and the T/H
+carry comes from the front end with four clocked slices, which gives 0.08 % at ss_hot where the earlier
+single-T/H run gave 5.2 %. The held values of the model and the transistors then differ by 3.0 to
+3.5 mV rms.
 
 ![Held samples at the comparator inputs, tt](plots/lane_eye_tt.png)
 
@@ -214,13 +216,17 @@ reads the SR latch after each firing and settles one bit a clock. The DAC is cen
 comparator's nominal threshold and on the CTLE's own output common mode, and spans ±256 mV in 1 mV
 steps, so a switching point is known to ±0.5 mV. As in the trim, HOLD parks the T/H, the reference
 pair sits on the real ladder hung from its replica, and the comparator fires on its slice's own
-clock buffer. Every device carries the fixed-seed mismatch of its lane instance. A search is ten
-clocks (5 ns): one to settle and nine decisions. The first firing comes about 630 ps into the
-run, after the trim switches have settled from their operating-point state.
+clock buffer. Every device carries the fixed-seed mismatch of its lane instance. A search is
+thirteen clocks: four firings to settle and nine decisions. The settling firings are there because
+the floated trim plates need about 3 ns of firings at ss_hot to reach their running level, and with
+one firing the first decision of a trimmed search came out more than 13 mV wrong.
 
 Each comparator is searched twice: at trim code +0, which gives its offset, and at magnitude 31 with
-the sign that cancels that offset, which gives its mean trim step and its range in the direction it
-needs. The seven comparators of a slice share one deck, and two decks can run at a time.
+the sign that moves it toward its own ladder tap, which gives its mean trim step and its range in the
+direction it needs. The two searches run in separate decks, each with its code applied from the
+operating point on, as in the trimmed search, because a negative code applied in mid-deck moved the
+threshold about a quarter less at ff_cold. The seven comparators of a slice share one deck, and two
+decks can run at a time.
 
 Offsets are given against the comparator's own reference pair as the ladder sets it, because that is
 what the trim cancels. `comparator_offsets()` also returns them against the nominal thresholds
@@ -235,22 +241,21 @@ measured tap) and against the CTLE's fixed-seed DAC table from `benches.blocks.c
 searches every comparator once more at the code that the RTL found, and a DC run gives the CTLE's
 output at its code.
 
-Results from `python3 -m benches.offset --corner tt --parallel 1`, `--corner ss_hot --parallel 2` and
-`--corner ff_cold --parallel 2` (schematic, seed thalweg-rx-1, 1178, 1228 and 1133 CPU-s for the
-whole bench, 20.2, 21.9 and 18.7 CPU-s a comparator and servo set). The ff_cold run measured the
-detector comparator at the averagers' common mode from a run of the detector cell, the others at
-the value the cell's comment gave at tt.
+Results from `python3 -m benches.offset --corner tt --parallel 2`, `--corner ss_hot --parallel 1` and
+`--corner ff_cold --parallel 1` (schematic, seed thalweg-rx-1, the strongarm with its reset equalizer,
+1104, 1276 and 1185 CPU-s for the whole bench, 18.4, 21.4 and 19.8 CPU-s a comparator and servo
+set).
 
 | Figure | tt | ss_hot | ff_cold | Limit or budget |
 |---|---|---|---|---|
 | Comparator offset before trim, worst of 28 | 42.2 mV | 55.4 mV | 41.9 mV | |
-| Comparator offset after trim, worst of 28 | 3.2 mV | 13.4 mV | 11.1 mV | at most 12 mV |
-| After trim, against the nominal thresholds | 23.5 mV | 21.5 mV | 41.5 mV | |
+| Comparator offset after trim, worst of 28 | 3.2 mV | 4.2 mV | 3.9 mV | at most 12 mV |
+| After trim, against the nominal thresholds | 23.5 mV | 13.5 mV | 32.5 mV | |
 | Worst ladder tap pair against its nominal threshold | −21.7 mV | −12.9 mV | −32.4 mV | |
-| Least trim range toward the sign a comparator needs | 73.0 mV | 68.0 mV | 63.0 mV | |
+| Least trim range toward the sign a comparator needs | 76.0 mV | 81.0 mV | 63.0 mV | |
 | CTLE offset at high boost, before and after trim | −6.81, −2.16 mV (code +1) | −8.48, −0.06 mV (code +2) | −4.74, +0.29 mV (code +1) | at most 3 mV after trim |
 | Ladder center minus CTLE output common mode | 21.2 mV | 17.6 mV | 24.6 mV | at most 10 mV |
-| Detector comparator offset, before and after trim | −1.5, −2.5 mV | not run | −2.5, −0.5 mV | |
+| Detector comparator offset, before and after trim | −1.5, −0.5 mV | −0.5, −0.5 mV | −2.5, −0.5 mV | |
 
 The 12 mV row is the specification's limit, and the other limits are the plan's budgets. The
 detector comparator sees the averagers' common mode on both pairs. The servo now takes it from a
@@ -259,12 +264,16 @@ detector comparator sees the averagers' common mode on both pairs. The servo now
 its sign 52 mV (a separate servo run of that comparator). The RTL kept it at code +0, and its two searches at that code differ by one
 DAC step, which is about the servo's repeatability from one deck to another.
 
-At ss_hot the trimmed offset misses the specification's 12 mV (slice 1, comparator 6, −13.4 mV at
-code +20), and several comparators land 5 to 9 mV from their taps where the code law predicts less
-than 2 mV. In those searches a code moved the threshold far less than the servo's step predicts
-(slice 0, comparator 6 moved 2 mV for code −4, also with the code held from the operating point
-on). The straight code law from +0 and ±31 does not hold there, so the trim codes found on it are
-not yet trustworthy at ss_hot.
+The trim at ss_hot first left 13.4 mV, because the comparator remembered its last decision. At
+ss_hot the two reset devices left DP and DN 30 mV short of the supply and up to 12 mV apart in the
+direction of the last decision, so successive approximations settled on sticky thresholds. A 1-fin
+PMOS now shorts DP and DN during reset, and every trim capacitor is 1.5 % larger to make up the trim
+gain that it takes. `python3 -m benches.blocks.strongarm` on the changed cell gives a delay of
+144.8 ps at 1 mV, a largest step of 2.93 mV and a range of ±90.5 mV at ss_hot, and a range of
+±76.4 mV with a largest step of 2.39 mV at ff_cold. With the fixed-seed mismatch the least range
+toward the needed sign at ff_cold is 63.0 mV, short of the plan's 75 mV, but every comparator there
+ends within 3.9 mV of its tap. The per-comparator table below is from the tt run before the
+equalizer. The worst-case tt figures of the bench were the same after it.
 
 Offsets of each comparator against its reference pair at tt, in mV, with the RTL's code between them
 (comparators 0 to 6 hold thresholds −120 to +120 mV):
@@ -407,6 +416,36 @@ four cells a buffer, 2101 CPU-s.
 Both are four times the budget, so the buffers need a duty trim closed by a detector pair that
 includes Qb. The trim is not built. What it would be is in the failure note on the duty spread.
 
+### Crossed corners
+
+The qbuf, clkbuf and detector block runs were made once at the four crossings of
+`simulation/crossed_corners.toml` (`python3 -m benches.blocks.qbuf --corner NAME`, the same for
+`benches.blocks.clkbuf`, and `benches.blocks.quad_detector --corner NAME --workers 1`). Schematic,
+nominal devices, loads as in the tables above.
+
+| Figure | ss_cold | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high | Budget |
+|---|---|---|---|---|---|
+| Relative fine step, worst | 0.464 ps | 0.226 ps | 0.341 ps | 0.274 ps | at most 0.5 ps |
+| Fine range | 23.2 ps | 13.6 ps | 20.8 ps | 13.4 ps | |
+| Coarse step over fine range, worst | 0.409 | 0.392 | 0.399 | 0.400 | at most 0.45 |
+| Total relative range, each way | 45.2 ps | 27.2 ps | 40.8 ps | 26.7 ps | at least 20 ps |
+| Rise and fall tuning mismatch, fine and total | 1.3, 1.3 % | 1.4, 1.5 % | 2.1, 2.4 % | 0.7, 0.6 % | at most 5 % |
+| I duty error | 0.15 ps | 0.06 ps | 0.20 ps | 0.09 ps | 0.5 ps with Ib |
+| Power a quadrature buffer | 205 µW | 204 µW | 183 µW | 275 µW | |
+| CKIN to CK fall (clkbuf) | 23.7 ps | 18.6 ps | 26.4 ps | 15.2 ps | |
+| CK fall to CKCMP rise | 31.6 ps | 28.0 ps | 37.1 ps | 22.2 ps | |
+| CKB rise after CK fall | 1.89 ps | 2.06 ps | 2.49 ps | 1.35 ps | |
+| HOLD = 1, CK peak | 10.5 mV | 15.8 mV | 12.8 mV | 15.8 mV | |
+| Detector gain at the comparator inputs | 5.86 mV/ps | 5.83 mV/ps | 6.26 mV/ps | 6.12 mV/ps | at least 5 mV/ps |
+| Detector null, spacing error | **0.374 ps** | 0.194 ps | **0.349 ps** | 0.200 ps | at most 0.3 ps |
+| Detector ripple at the last averager node | 0.09 mV | 0.16 mV | 0.17 mV | 0.12 mV | at most 0.2 mV |
+| Averager common mode | 0.302 V | 0.303 V | 0.285 V | 0.345 V | |
+
+Figures outside their budget are in bold. Only the detector null misses, at the two crossings with
+slow devices, as it does at ss_hot. In every one of these runs the nulls found at −2, 0 and +2 ps
+agree within 0.001 ps, so the detector is linear over that span and the model's detector figures
+are taken from the runs at ±2 ps alone.
+
 ### Sampled-edge table
 
 The model takes each buffer's T/H turn-off delay against its codes from
@@ -432,11 +471,42 @@ quarter-period place at F = 32 and four cells a buffer, less what the table alre
 and I on 32. It comes from the mismatch of the buffers and clkbufs. The loop moves Q and Qb together, so it
 removes slice 1's part and leaves slice 2's and the difference between slices 3 and 1.
 
+### Quadrature error after calibration
+
+The quad bench closes the loop on transistors. It holds both qbufs, the four clkbufs with their real
+T/H switches, the detector and its comparator, with the fixed-seed mismatch. Each comparator clock
+pin is stood in for by the capacitance measured on a real comparator in the same command. The RTL
+(trim_fsm and quad_loop, under `benches/rtl/quad_bench.sv`) runs in Icarus through d_cosim from reset.
+It first trims the detector comparator in its own deck, then acquires and tracks. The deck stops at
+the first decision after the tracking has turned back once, so the last 16 cycles lie in the loop's
+own dither around its null. The figure is the worst deviation from 125 ps of the four spacings
+between T/H turn-off instants over those 16 cycles. Schematic, `python3 -m benches.quad --corner
+CORNER --skew-ps SKEW`, with the strongarm as it is now.
+
+| Corner, bench skew | Detector trim code | Stop | F, coarse I/Q at the end | Mean spacing deviations | Error | CPU |
+|---|---|---|---|---|---|---|
+| tt, +8 ps | +1 | 108.6 ns | 60, 4/4 | −0.04, +0.04, −0.05, +0.05 ps | 0.48 ps | 1542 s |
+| tt, −8 ps | +1 | 148.6 ns | 23, 3/5 | +0.04, +0.02, +0.09, −0.14 ps | 0.48 ps | 1882 s |
+| ss_hot, +8 ps | 0 | 156.6 ns | 48, 4/4 | +0.18, −0.28, +0.37, −0.26 ps | 0.93 ps | 1989 s |
+| ss_hot, −8 ps | 0 | 156.6 ns | 11, 4/4 | −0.38, +0.37, −0.13, +0.13 ps | 0.77 ps | 1955 s |
+| ff_cold, +8 ps | +1 | 164.6 ns | 53, 5/3 | −0.09, +0.16, −0.19, +0.12 ps | 0.20 ps | 1981 s |
+| ff_cold, −8 ps | +1 | 140.6 ns | 7, 3/5 | +0.02, +0.12, −0.05, −0.09 ps | 0.12 ps | 1864 s |
+
+Every run meets the specification's 3 ps and the stretch goal of 1.5 ps. The detector trim code is
+the same at −8 and +8 ps at each corner. The worst figure exceeds the mean deviations because the
+16-cycle window always holds the cycle in which a tracking step lands. The trim deck simulates about
+407 ns and the quad deck 109 to 165 ns, at 8.7 to 9.0 CPU-s a nanosecond. The loop decides every
+8 ns while the averagers need 12 ns (ff_cold) to 22 ns (ss_hot) to settle to 1 %, so the
+successive approximation misjudges its lower bits on stale averages and the tracking walks back
+for up to 13 decisions. That walk is the largest share of the bench's CPU. The CPU column comes from
+runs with the trim deck at a 2 ps step. The bench now runs that deck at 5 ps, which gave the same
+trim codes at tt, ss_hot and ff_cold in 262 to 276 CPU-s against 520 to 610.
+
 ## Model
 
-The link model in `model/` decides PRBS7 bit by bit from figures measured on the blocks at one corner, and it gives the statistical BER that a 143-bit transistor run cannot. The data path starts from the pulse response at the hold node, which the front end's transistors give through the channel ladder (long channel at high boost, short channel at low boost). For bit n, held in slice k = n mod 4 at its own instant t_k, the linear hold-node voltage v[n] is the sum over all symbols s_m = ±1 of s_m p(t_k + (n − m) UI). We then pass it through the CTLE's large-signal DC transfer (scaled by its small-signal gain, so only large swings compress), add the CTLE offset at the DAC word in use, and let each sample keep a share c of the sample its slice held 4 UI earlier:
+The link model in `model/` decides PRBS7 bit by bit from figures measured on the blocks at one corner, and it gives the statistical BER that a 143-bit transistor run cannot. The data path starts from the pulse response at the hold node, which the front end's transistors give through the channel ladder (long channel at high boost, short channel at low boost). For bit n, held in slice k = n mod 4 at its own instant t_k, the linear hold-node voltage v[n] is the sum over all symbols s_m = ±1 of s_m p(t_k + (n − m) UI). We then pass it through the CTLE's large-signal DC transfer (scaled by its small-signal gain, so only large swings compress), add the CTLE offset at the DAC word in use, and let each held sample keep two shares of earlier ones. A slice starts tracking one window W before its sample from its own old sample, so it keeps a share c of that sample's distance from the front end's output at that moment. When a slice starts tracking, its old charge also kicks the CTLE output, and the slice that samples next keeps a share k of that kick. With f(t) the front end's output:
 
-held[n] = (1 − c) v[n] + c held[n − 4]
+held[n] = f(t_n) + c (held[n − 4] − f(t_n − W)) + k (held[n − 3] − f(t_n − W + UI))
 
 Each comparator switches at its nominal threshold plus its offset at its trim code, the capture logic's majority bubble correction is applied, and the codes clip at 0 and 7 beyond ±120 mV as the flash does. The codes go through `model/equalizer.py` with the mode's presets. Slices 1 and 3 (Q and Qb) move by the bench's I/Q skew plus the difference of the two buffers' sampled-edge delays at their codes, and every slice carries its static clock path skew.
 
@@ -455,13 +525,13 @@ One JSON file a corner holds the figures, and `model/figures.py` loads it and re
 | `detector_gain_mv_per_ps`, `detector_null_ps` | detector comparator input per ps of spacing error (positive when Q is late), and its null | `benches.blocks.quad_detector.detector_figures` |
 | `qbuf_fine_ps`, `qbuf_coarse_ps` | one buffer's sampled-edge delay against fine code (64) and coarse cells on (9), from 0 | `benches.blocks.qbuf.sampled_edge_table` |
 | `clock_path_skew_ps` | static T/H turn-off error of each slice, slice 0 is 0 | same |
-| `track_hold_carry` | c above, from a 200 mV step as tracking starts | the model bench, one T/H with seven comparators |
+| `track_hold_carry`, `track_hold_kick`, `track_hold_window_ps` | c, k and W above | `benches.blocks.track_hold.carry`, the front end with four clocked slices and the lane's mismatch |
 | `pulse` | `long` and `short`, step in ps and response in mV from the pulse's bit start | `benches.frontend_pulse.pulse_response` |
 | `ctle_transfer` | per boost, differential input and output of a DC sweep in mV | `benches.blocks.ctle.run_sweep` |
 | `sample_phase_ps` | per mode, the eye center with that mode's presets | `model/presets.py` |
 | `source` | optional, where the file came from | |
 
-The CTLE offset is taken at the CTLE output, which differs from the hold node only by the T/H's pedestal. The pulse, the transfer and the carry are run with nominal devices, because mismatch shows up in them only as the offsets that are measured separately.
+The CTLE offset is taken at the CTLE output, which differs from the hold node only by the T/H's pedestal. The pulse and the carry runs carry the lane's fixed-seed mismatch, because the bias cell's mismatch moves every CTLE tail and changes the pulse's shape, not only its offset. The pulse deck keeps two T/Hs tracking, since in the lane only the sampling slice and the next one track as a sample is taken. The transfer is run with nominal devices.
 
 ### Statistical BER
 
@@ -513,7 +583,7 @@ The model itself takes about 0.1 CPU-second a mode for the bit-by-bit run and th
 | Run | CPU |
 |---|---|
 | Pulse responses, long and short mode | 164 s |
-| T/H carry, one T/H with seven comparators | 28 s |
+| T/H carry and kick, front end with four clocked slices | 114 s |
 | CTLE DC transfer, both boosts | 2 s |
 | CTLE offset table, both boosts | 3 s |
 | Sampled-edge tables of the quadrature buffers | 365 s |
@@ -523,17 +593,15 @@ The model itself takes about 0.1 CPU-second a mode for the bit-by-bit run and th
 
 | Budget | Figure | Status |
 |---|---|---|
-| Comparator offset after trim, 12 mV (specification) | 13.4 mV worst of 28 at ss_hot (3.2 mV at tt), bench `offset` | the trimmed residuals at ss_hot do not follow the linear code law that the trim model assumes; one recorded attempt |
-| Quadrature error after calibration, 3 ps (specification) | no figure | the quad bench is built, but its run through d_cosim has not finished; one recorded attempt |
 | Duty of I against Ib and of Q against Qb, 0.3 ps sigma | 1.29 and 1.40 ps at ss_hot over 40 seeds | a duty trim closed by a detector pair that includes Qb is needed and not built |
-| Detector null, 0.3 ps | 0.41 ps at ss_hot | the averagers were still settling at the end of the run |
+| Detector null, 0.3 ps | 0.41 ps at ss_hot, 0.374 and 0.349 ps at ss_cold and ss_hot_rc_low | the averagers were still settling at the end of the ss_hot run |
+| Short-mode main cursor, 100 mV ± 25 % | 124.7 mV at tt, 136.0 mV at ss_hot (model) | the low boost's gain or the short-mode ladder step is not changed yet |
 | Ladder center within 10 mV of the CTLE output common mode | 21.2 mV (tt) and 17.6 mV (ss_hot) with the fixed-seed mismatch | the replica's own mismatch; 0.24 mV with nominal devices |
 | T/H bandwidth well above 4 GHz | 4.28 GHz at ss_hot | marginal; the CTLE's output resistance dominates |
 | Constant-gm bias | mostly supply-referenced | see the front-end section |
 | Crossed corners | CTLE peaking, CTLE DAC range at ss_cold, comparator trim range at ff_hot_low and step at ss_cold and ff_cold_rc_high | see the crossed-corner tables |
 
-The first two are rows of the specification and the others plan budgets. Each stays listed in
-`signoff/pending` until it is met.
+All of these are plan budgets. Each stays listed in `signoff/pending` until it is met.
 
 ## Simulation cost
 
@@ -542,9 +610,10 @@ sign-off costs, from the runs named in the lane and sampler sections:
 
 | Bench | What it runs | CPU a corner |
 |---|---|---|
-| model | servo offsets of 29 comparators (about 740 s), detector gain and null (about 780 s), sampled-edge tables (about 390 s), pulse responses in both modes (130 to 155 s), T/H carry, CTLE table and sweep, training in both modes in Icarus (about 45 s) | about 2100 s |
-| lane | the model bench's work, then the pulse and clock-path runs with mismatch and the 23 ns PRBS transient of the whole lane (1450 to 1590 s) | 3640 to 3710 s |
-| offset | two servo sets over 28 comparators and the detector comparator, the RTL's trim in Icarus, CTLE DC runs | 1130 to 1230 s |
+| model | servo offsets of 29 comparators (18 to 21 s each), detector gain and null from two runs, sampled-edge tables (about 390 s), pulse responses with mismatch in both modes (117 to 142 s), T/H carry from the front end (107 to 137 s), CTLE table and sweep, training in both modes in Icarus (about 45 s) | |
+| lane | the model bench's work, then the clock-path run with mismatch and the 23 ns PRBS transient of the whole lane (lane stage 1000 to 1140 s) | |
+| offset | two servo sets over 28 comparators and the detector comparator, the RTL's trim in Icarus, CTLE DC runs | 1100 to 1280 s |
+| quad, each skew | clock-pin capacitance, the detector trim deck (about 407 ns at a 5 ps step, 262 to 276 s), the quad deck from reset (109 to 165 ns at 8.7 to 9.0 s a ns) | about 1300 to 1700 s |
 | return_loss | one AC run | under 1 s |
 | logic | 19 cocotb cases and the reset test in Icarus, once | about 200 s |
 
