@@ -67,14 +67,15 @@ First review
      - One run for each skew sign, detector trim on every decision, averagers started at their
        common mode.
      - ``benches.quad`` takes the skew through ``--skew-ps`` or the row's condition and prints its
-       simulated ns and CPU seconds. No run has finished yet (pending).
+       simulated ns and CPU seconds: 549 to 573 ns and 1542 to 1989 CPU-s a run at the three
+       corners, with the trim deck at a 2 ps step.
    * - R7
      - During the detector comparator's trim the averagers still drive its inputs, so it trims away
        part of the skew.
      - serious
      - Switches at the detector outputs open during DETCAL.
      - The switches are in ``lane/quad_detector.sp``. The quad bench's trim codes at −8 and +8 ps
-       are not measured yet (pending).
+       are equal at each corner (+1 at tt and ff_cold, 0 at ss_hot).
    * - R8
      - The long-channel run level at ff_cold exceeds a 250 mVppd CTLE linear range.
      - serious
@@ -174,8 +175,11 @@ Review of the first lane
      - A slice's T/H keeps 5 % of its previous sample at ss_hot, which no FFE tap reaches.
      - minor
      - The model carries the T/H's tracking error.
-     - The model bench measures the carry at each corner (0.018 at tt) and the model applies it
-       to the sample taken 4 UI earlier. ``eye_agreement`` at every corner.
+     - The model bench measures the carry in the front end with four clocked slices (0.083 % at
+       ss_hot, where a single T/H from a 1500 ohm source had given 5.1 %), and a second share, the
+       kick that a slice's old charge gives the slice sampling next (1.44 % at ss_hot). The model
+       applies both. ``eye_agreement`` at every corner (0.0, 0.7 and 2.8 % in the lane runs named
+       in the datasheet).
    * - L5
      - ``channel/`` and ``model/`` imported the ngspice runner from ``benches/``.
      - minor
@@ -222,11 +226,12 @@ Review of the amended plan
      - serious
      - Comparator clock pins stood in for by their measured capacitance (1.72 fF at ff_cold), and
        the detector comparator trimmed in its own deck.
-     - ``benches.quad`` measures the pin in the same command. No quad run has finished yet, so its
-       CPU is not known (pending).
+     - ``benches.quad`` measures the pin in the same command (1.36 to 1.80 fF). A run costs 1542 to
+       1989 CPU-s with the trim deck at a 2 ps step, about 300 s less at the 5 ps step now used.
    * - M5
      - A sign-magnitude search can stop a whole step from the null, 1.2 ps at 2.5 mV/ps.
      - minor
      - Detector gain of at least 5 mV/ps at the comparator.
      - ``benches.blocks.quad_detector``: 6.11, 5.88 and 6.25 mV/ps at tt, ss_hot and ff_cold. The
-       quad bench's trimmed offset in ps is not measured yet.
+       quad bench gives the error after calibration (0.12 to 0.93 ps), which holds the trim's
+       residual, but does not print the trimmed offset in ps on its own.

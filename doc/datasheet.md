@@ -31,21 +31,20 @@ comparator's trim, the CTLE offset word, the fine code and the coarse cells. PRB
 long channel (without its lossless bulk delay) with the bench's I/Q skew at +8 ps (tt, ff_cold) or
 −8 ps (ss_hot). The comparator outputs go through the RTL in Icarus on the quadrature buffers'
 clocks, and the equalizer's decisions are compared with the sent bits at the one latency that
-matches. Schematic, from the two stages of `python3 -m benches.run_lane --corner CORNER --reuse`,
-with the block figures other than the pulse and the T/H carry taken from a first run of the same
-command, and the strongarm as it was before its reset equalizer (see the sampler section), with the
-presets of `rtl/presets.svh` (pre 0, main 16, post 0, DFE 0).
+matches. Schematic, from bench `lane` in the sign-off run of `.ci/run` on a clean clone of commit
+c3c5274 (`python3 -m benches.run_lane` at each corner), with the presets of `rtl/presets.svh` (pre 0,
+main 16, post 0, DFE 0).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 |
 | Bits compared | 144 | 143 | 143 | at least 127 |
-| Eye height at the comparator inputs, transistors | 206.7 mV | 206.2 mV | 169.6 mV | |
-| Eye height at the comparator inputs, model | 206.7 mV | 204.8 mV | 164.9 mV | |
-| Model against transistors | 0.0 % | 0.7 % | 2.8 % | at most 20 % |
+| Eye height at the comparator inputs, transistors | 206.7 mV | 206.1 mV | 169.6 mV | |
+| Eye height at the comparator inputs, model | 206.7 mV | 204.9 mV | 164.9 mV | |
+| Model against transistors | 0.0 % | 0.6 % | 2.8 % | at most 20 % |
 | Main cursor at the hold node, long mode (model stage's pulse with mismatch) | 112.3 mV | 116.5 mV | 92.8 mV | 100 mV ± 25 % planned |
-| Analog energy, clock buffers and detector included | 0.375 pJ/bit | 0.318 pJ/bit | 0.460 pJ/bit | 1.5 pJ/bit at tt |
-| CPU of the lane stage | 1047 s | 1003 s | 1143 s | |
+| Analog energy, clock buffers and detector included | 0.376 pJ/bit | 0.319 pJ/bit | 0.461 pJ/bit | 1.5 pJ/bit at tt |
+| CPU of the whole bench (model stage, lane stage) | 2950 s (1764, 1185) | 2871 s | 2888 s | |
 
 The eye height is the least gap between held ones and zeros that follow the same bit. Both eyes
 read each slice's held value where its comparator clock first rises, before the comparators' kickback
@@ -297,17 +296,18 @@ Offsets of each comparator against its reference pair at tt, in mV, with the RTL
 
 The comparator and T/H block runs were made once at the four crossings of
 `simulation/crossed_corners.toml` (`python3 -m benches.blocks.strongarm --corner NAME`, and the same
-for `benches.blocks.track_hold`). At these corners the hold nodes sit at the CTLE's own output common
+for `benches.blocks.track_hold`). The comparator rows come from the cell with its reset equalizer,
+and the T/H rows from runs before it. At these corners the hold nodes sit at the CTLE's own output common
 mode from an operating point with nominal devices, given in the first row. Schematic.
 
 | Figure | ss_cold | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high | Budget |
 |---|---|---|---|---|---|
 | Hold-node common mode | 0.465 V | 0.416 V | 0.446 V | 0.478 V | |
-| Delay at 1 mV, clock to SR latch output | 123.1 ps | 93.9 ps | 129.3 ps | 75.3 ps | 150 ps |
-| Largest trim step (nine code pairs) | 3.09 mV | 2.08 mV | 2.39 mV | 3.09 mV | at most 3 mV |
-| Trim range, each sign | ±98.0 mV | ±62.5 mV | ±76.4 mV | ±91.7 mV | at least ±75 mV |
-| Reference-pair to signal-pair gain at 120 mV | 0.978 | 0.948 | 0.973 | 0.952 | |
-| Energy a decision | 10.2 fJ | 9.1 fJ | 8.5 fJ | 12.9 fJ | 16 fJ |
+| Delay at 1 mV, clock to SR latch output | 126.4 ps | 88.9 ps | **not measured** | 75.9 ps | 150 ps |
+| Largest trim step (nine code pairs) | **3.09 mV** | 2.15 mV | 2.39 mV | **3.01 mV** | at most 3 mV |
+| Trim range, each sign | ±98.6 mV | **±63.4 mV** | ±76.4 mV | ±92.6 mV | at least ±75 mV |
+| Reference-pair to signal-pair gain at 120 mV | 0.978 | 0.947 | 0.973 | 0.953 | |
+| Energy a decision | 10.4 fJ | 9.1 fJ | 8.5 fJ | 13.1 fJ | 16 fJ |
 | T/H tracking bandwidth | 4.45 GHz | 7.55 GHz | 6.56 GHz | 5.04 GHz | above 4 GHz |
 | T/H settling error at 125 ps | 4.60 % | 0.46 % | 0.93 % | 3.10 % | |
 | T/H differential pedestal, worst of ±50 mV | −1.26 mV | −1.63 mV | −1.35 mV | −1.72 mV | |
@@ -315,10 +315,13 @@ mode from an operating point with nominal devices, given in the first row. Schem
 | Droop over the hold phase | 0.75 mV | 1.17 mV | 0.82 mV | 0.99 mV | |
 | kT/C noise, differential | 0.69 mV rms | 1.02 mV rms | 1.02 mV rms | 0.69 mV rms | |
 
-Three of these figures miss the budgets set for the locked corners. At ff_hot_low the trim reaches
-only ±62.5 mV, because the hold nodes sit 45 mV lower than at tt and the input pair's overdrive
-shrinks with them. At ss_cold and ff_cold_rc_high the largest step is 3.09 mV, which still leaves a
-trimmed comparator within 1.6 mV of its null.
+Three of these figures miss the budgets set for the locked corners, and one is not measured. At
+ff_hot_low the trim reaches only ±63.4 mV, because the hold nodes sit 45 mV lower than at tt and the
+input pair's overdrive shrinks with them. At ss_cold and ff_cold_rc_high the largest step is 3.09 and
+3.01 mV, which still leaves a trimmed comparator within 1.6 mV of its null. At ss_hot_rc_low the
+changed cell's delay deck gave no decision at 1 mV from its measured threshold, so the run stopped
+there and its trim figures in this table (step and range) are those of the cell before the
+equalizer. The failure note on the delay deck gives what is known.
 
 ## Clock path
 
@@ -605,22 +608,25 @@ All of these are plan budgets. Each stays listed in `signoff/pending` until it i
 
 ## Simulation cost
 
-Every bench prints its CPU seconds (`cpu_s`), ngspice and Icarus included. One corner of the
-sign-off costs, from the runs named in the lane and sampler sections:
+Every bench prints its CPU seconds (`cpu_s`), ngspice and Icarus included. These figures come from
+the sign-off run of `.ci/run` on a clean clone of commit c3c5274, a corner or cell at a time:
 
-| Bench | What it runs | CPU a corner |
+| Bench | What it runs | CPU |
 |---|---|---|
-| model | servo offsets of 29 comparators (18 to 21 s each), detector gain and null from two runs, sampled-edge tables (about 390 s), pulse responses with mismatch in both modes (117 to 142 s), T/H carry from the front end (107 to 137 s), CTLE table and sweep, training in both modes in Icarus (about 45 s) | |
-| lane | the model bench's work, then the clock-path run with mismatch and the 23 ns PRBS transient of the whole lane (lane stage 1000 to 1140 s) | |
-| offset | two servo sets over 28 comparators and the detector comparator, the RTL's trim in Icarus, CTLE DC runs | 1100 to 1280 s |
-| quad, each skew | clock-pin capacitance, the detector trim deck (about 407 ns at a 5 ps step, 262 to 276 s), the quad deck from reset (109 to 165 ns at 8.7 to 9.0 s a ns) | about 1300 to 1700 s |
+| model | servo offsets of 29 comparators (773 to 830 s), detector gain and null from two runs (402 to 416 s), sampled-edge tables (about 296 s), pulse responses with mismatch in both modes (106 to 123 s), T/H carry from the front end (107 to 126 s), CTLE table and sweep, training in both modes in Icarus | 1760 to 1813 s |
+| lane | the model bench's work, then the clock-path run with mismatch and the 23 ns PRBS transient of the whole lane (lane stage about 1185 s at tt) | 2871 to 2950 s |
+| quad, each corner and skew | clock-pin capacitance, the detector trim deck at a 5 ps step, the quad deck from reset | 1336 to 1805 s |
+| offset | two servo sets over 28 comparators and the detector comparator, the RTL's trim in Icarus, CTLE DC runs | 1141 to 1236 s |
 | return_loss | one AC run | under 1 s |
-| logic | 19 cocotb cases and the reset test in Icarus, once | about 200 s |
+| logic | 19 cocotb cases and the reset test in Icarus, once | 159 s |
 
 The model bench runs its block figures side by side in three worker processes, so its wall time is
 about a third of its CPU time. The lane bench's transient is a single ngspice process and sets the
 sign-off's wall time. The planted logic fault reruns the logic bench once.
 
-The whole `.ci/run` on a clean clone of the release commit took 77.5 minutes on 8 cores and 395
-CPU-minutes: 228 s of project tests, 3797 s of the specification check with every bench above at
-every corner, and 618 s of the fault check.
+The whole `.ci/run` on a clean clone of commit c3c5274 took 81 minutes on 8 cores, ending SIGNOFF
+OPEN with the three flow rows open: 148 s of project tests, 4271 s of the specification check with
+every bench above at every corner (the benches' own CPU adds up to about 463 CPU-minutes), and 439 s
+of the fault check. Block runs at the crossed corners shared the machine for part of that time. The
+specification's aim of 30 minutes is not reached. The six quad runs take a third of the CPU, and
+most of each is the loop's tracking walk after a search misjudged on averages that had not settled.
