@@ -33,6 +33,10 @@ def crossings(time, wave, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+# a comparator clock must rise this soon after its switch opens
+FIRING_WINDOW = 100e-12
+
+
 def held_at_firing(time, switch_clock, comparator_clock, held, vdd, window):
     """Held voltage as the comparators start to fire, for every falling edge of the switch clock.
 

@@ -20,7 +20,6 @@ ROOT = kit.ROOT
 UI = lane_deck.UI
 TX_START = 0.25e-9
 RESET_RELEASE = 1.0e-9
-FIRING_WINDOW = 100e-12
 CAPTURE_DELAY = 250e-12
 FLUSH_PERIODS = 28
 RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
@@ -279,7 +278,7 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     for k, (positive, negative) in enumerate(lane_deck.hold_nodes()):
         switch, firing = waves[lane_deck.clock_nodes()[k]], waves[COMPARATOR_CLOCKS[k]]
         edges, values = lane_measure.held_at_firing(time, switch, firing, waves[positive] - waves[negative],
-                                                    corner.vdd, FIRING_WINDOW)
+                                                    corner.vdd, lane_measure.FIRING_WINDOW)
         for moment, value in zip(edges, values):
             index = int(round((moment - TX_START - phase) / UI))
             if latency <= index < latency + compared:

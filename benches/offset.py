@@ -94,7 +94,7 @@ def main():
     args = parser.parse_args()
     context = kit.Context.create(args.corner, cells=servo.CELLS)
     folder = Path(args.folder or (context.folder if context.from_signoff else RUNS / context.corner.name))
-    start = servo.cpu_seconds()
+    start = kit.cpu_seconds()
 
     untrimmed = servo.comparator_offsets(context, folder / "untrimmed", parallel=args.parallel)
     table = ctle.offset_table(context, folder / "ctle")
@@ -130,7 +130,7 @@ def main():
     servo_cpu = untrimmed["cpu_s"] + trimmed["cpu_s"]
     comparators = untrimmed["comparators"] + trimmed["comparators"]
     print(f"servo_cpu_s_per_comparator = {servo_cpu / comparators:.1f}   (per servo set)")
-    print(f"cpu_s = {servo.cpu_seconds() - start:.0f}")
+    print(f"cpu_s = {kit.cpu_seconds() - start:.0f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import dataclasses
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -257,12 +256,6 @@ def run_set(context, folder, channels, codes, name, detector_common=None, mismat
     return found, operating_point(kit.measures(log))
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def run_groups(context, folder, groups, parallel=PARALLEL, mismatched=True):
     """Runs several decks, at most parallel at a time. groups maps a deck name to (channels, codes, detector cm)."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
@@ -362,7 +355,7 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
             row = ["+0"] * len(channels)
         groups[f"slice{k}"] = (channels, [row], detector_common)
 
-    start = cpu_seconds()
+    start = kit.cpu_seconds()
     found = run_groups(context, folder, groups, parallel)
 
     # The end of the range gets its own decks, so that its code is applied at the operating point like
@@ -378,7 +371,7 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
             ends[f"slice{k}_end"] = (channels, [[end_code(zero, tap) for zero, tap in zip(zeros, taps)]], common)
         for name, (rows, _) in run_groups(context, folder, ends, parallel).items():
             found[name.removesuffix("_end")][0].append(rows[0])
-    cpu = cpu_seconds() - start
+    cpu = kit.cpu_seconds() - start
 
     result = {"offset_mv": [], "offset_to_tap_mv": [], "cpu_s": cpu,
               "comparators": sum(len(group[0]) for group in groups.values())}
@@ -416,7 +409,7 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
 
 
 def print_law(context, folder, slices, codes):
-    start = cpu_seconds()
+    start = kit.cpu_seconds()
     law = code_law(context, folder, slices, codes)
     print(f"corner = {context.corner.name}   (schematic, benches.servo code law, seed {mismatch.SEED})")
     print("codes = " + " ".join(codes))
@@ -427,7 +420,7 @@ def print_law(context, folder, slices, codes):
               + f" mV   (from +0, line error {error:+.1f} mV at {code})")
     code, error = max((line_error(row) for row in law.values()), key=lambda found: abs(found[1]))
     print(f"line_error_mv = {abs(error):.1f}   (worst of {len(law)}, at code {code})")
-    print(f"cpu_s = {cpu_seconds() - start:.0f}")
+    print(f"cpu_s = {kit.cpu_seconds() - start:.0f}")
 
 
 def main():

@@ -1,9 +1,7 @@
 """Duty error of I against Ib and of Q against Qb at the T/H switches, over seeded mismatch draws."""
 
 import argparse
-import resource
 import statistics
-import time
 from pathlib import Path
 
 import numpy
@@ -78,7 +76,7 @@ def main():
     parser.add_argument("--folder", default=None)
     parser.add_argument("--seeds", type=int, default=SEEDS)
     arguments = parser.parse_args()
-    started = time.process_time()
+    started = kit.cpu_seconds()
     context = clock_path.cell_context(kit.Context.create(arguments.corner, arguments.folder))
     folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"duty_{context.corner.name}")
 
@@ -94,8 +92,7 @@ def main():
     print(f"mean_q_duty_ps = {statistics.fmean(q_values):.4f}")
     print(f"sigma_i_duty_ps = {sigma(i_values):.4f}   (duty trim needed above {LIMIT_PS})")
     print(f"sigma_q_duty_ps = {sigma(q_values):.4f}   (duty trim needed above {LIMIT_PS})")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":

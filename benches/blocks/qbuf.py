@@ -413,9 +413,7 @@ def edge_figures(delays, fine_count):
 
 
 def print_sampled_edge(arguments):
-    import resource
-    import time
-    started = time.process_time()
+    started = kit.cpu_seconds()
     context = kit.Context.create(arguments.corner, arguments.folder)
     folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"edge_{context.corner.name}")
     table = sampled_edge_table(context, folder)
@@ -426,8 +424,7 @@ def print_sampled_edge(arguments):
     print("path_skew_ps = " + " ".join(f"{value:+.3f}" for value in table["path_skew_ps"]))
     print(f"fit_residual_ps = {table['fit_residual_ps']:.3f}")
     print(f"q_buffer_residual_ps = {table['q_buffer_residual_ps']:.3f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":

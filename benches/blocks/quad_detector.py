@@ -1,8 +1,6 @@
 """Block run of the quadrature detector on the real clock path: null, gain and ripple at the comparator."""
 
 import argparse
-import resource
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -134,7 +132,7 @@ def main():
     parser.add_argument("--mismatch", action="store_true", help="fixed-seed mismatch of the lane instances")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     arguments = parser.parse_args()
-    started = time.process_time()
+    started = kit.cpu_seconds()
     context = kit.Context.create(arguments.corner, arguments.folder)
     folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"detector_{context.corner.name}")
     gain, nulls, results = characterize(context, folder, arguments.mismatch, workers=arguments.workers)
@@ -154,8 +152,7 @@ def main():
           f"(before the output switches, at most {RIPPLE_BUDGET_MV})")
     print(f"comparator_input_ripple_mv = {max(result['ripple_comparator'] for result in results) * 1e3:.3f}   "
           "(kickback included)")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":

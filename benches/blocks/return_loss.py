@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import resource
 from pathlib import Path
 
 from simulation import kit
@@ -39,9 +38,7 @@ def main():
     folder = context.folder if context.from_signoff else Path(arguments.folder or kit.ROOT / "build" / "runs" / context.corner.name / "return_loss")
     print(f"corner {context.corner.name}, schematic, long-channel mode, budget at least 12 dB from 10 MHz to 4 GHz")
     print(f"worst_db = {worst_db(context.corner, folder, head=context.header + context.netlist):.2f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

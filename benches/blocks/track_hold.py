@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 
 from simulation import kit, mismatch
-from benches import frontend_pulse, lane_deck, lane_measure, lane_stage
+from benches import frontend_pulse, lane_deck, lane_measure
 from benches.blocks.strongarm import common_mode
 from lane import levels
 
@@ -170,7 +170,7 @@ def carry_shares(time, clocks, firings, helds, vdd, kick_time):
     """
     if not clocks or not len(clocks) == len(firings) == len(helds):
         raise lane_measure.MeasurementError("one switch clock, comparator clock and held wave a slice")
-    found = [lane_measure.held_at_firing(time, clock, firing, held, vdd, lane_stage.FIRING_WINDOW)
+    found = [lane_measure.held_at_firing(time, clock, firing, held, vdd, lane_measure.FIRING_WINDOW)
              for clock, firing, held in zip(clocks, firings, helds)]
     edges, samples = zip(*found)
     closing = lane_measure.crossings(time, clocks[0], vdd / 2, rising=True)
