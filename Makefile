@@ -3,7 +3,7 @@ SKEW_PS ?= 8
 PYTHON ?= python3
 SETUP_STAMP := build/.setup
 
-.PHONY: all setup build test lane model offset quad logic klu-check presets model-figures blocks crossed sizing plots signoff clean
+.PHONY: all setup build test lane model offset quad logic klu-check presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean
 
 all: build
 
@@ -67,6 +67,21 @@ duty: build
 # the block runs at the crossings of the locked corners, run outside the sign-off
 crossed: build
 	for corner in ss_cold ff_hot_low ss_hot_rc_low ff_cold_rc_high; do $(MAKE) blocks CORNER=$$corner || exit 1; done
+
+# quad, offset and model benches and the lane at tt with every wire load doubled, outside the sign-off
+wire-load: build
+	$(PYTHON) -m benches.wire_load --wire-scale 2
+
+# measured block figures of the logic's bench at each locked corner, about 30 CPU-minutes a corner
+logic-figures: build
+	for corner in tt ss_hot ff_cold; do \
+		$(PYTHON) -m benches.model_figures --corner $$corner --folder build/logic_figures/$$corner \
+			&& cp build/logic_figures/$$corner/figures.json benches/logic/figures/$$corner.json || exit 1; \
+	done
+
+# the quadrature generator alone: transistor tables at each corner and wire scale, the RTL loop at 11 skews
+quad-sweep: build
+	$(PYTHON) -m benches.quad_sweep
 
 sizing: build
 	$(PYTHON) -m sizing.gmid --corner $(CORNER)

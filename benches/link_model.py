@@ -38,7 +38,9 @@ def train(figures_file, mode, skew_ps, folder):
         found = harness.train(figures_file, mode, skew_ps, folder)
     except Exception as error:  # the harness raises whatever cocotb or Icarus gives
         return None, f"the logic's training did not run: {type(error).__name__}: {error}"
-    if not found.get("passed"):
+    if not isinstance(found, dict) or not isinstance(found.get("passed"), bool):
+        return None, f"the logic's training gave no verdict: {str(found)[:200]}"
+    if not found["passed"]:
         return found, f"the logic's training ended with status {found.get('described', found.get('status'))}"
     return found, None
 
@@ -48,6 +50,7 @@ def run(arguments, context):
     folder = Path(context.folder) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     skew = bench_skew_ps(context.corner)
+    print(f"wire_scale = {context.wire_scale:g}")
 
     # Block figures
     if arguments.figures:
@@ -67,12 +70,15 @@ def run(arguments, context):
     loaded = figures.load(figures_file)
 
     # Training and the link in each mode
-    summary, problems = {"corner": context.corner.name, "figures": str(figures_file), "bench_skew_ps": skew}, []
+    summary, problems, untrained = {"corner": context.corner.name, "figures": str(figures_file), "bench_skew_ps": skew}, [], []
     for mode in MODES:
         found, problem = train(figures_file, mode, skew, folder / f"training_{mode}")
         if problem:
-            problems.append(f"{mode}: {problem}")
             log(f"model: {mode}: {problem}; the link runs on the nearest codes instead")
+            if found is None:
+                problems.append(f"{mode}: {problem}")
+            else:
+                untrained.append(mode)
         if found is None or not found.get("passed"):
             chosen, source = ideal_codes.nearest(loaded, mode, skew), "nearest codes"
         else:
@@ -95,12 +101,22 @@ def run(arguments, context):
         print(f"bit_errors_{mode} = {result['bit_errors']}")
         if result["training_us"] is not None:
             print(f"training_us_{mode} = {result['training_us']:.2f}")
+        if mode in untrained:
+            print(f"training_passed_{mode} = 0")
+        elif result["training_us"] is not None:
+            print(f"training_passed_{mode} = 1")
         log(f"model: {mode} ran on {result['codes_source']}")
     summary["cpu_s"] = kit.cpu_seconds() - started
     (folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
     print(f"{'cpu_s' if getattr(arguments, 'model_only', True) else 'cpu_s_model_stage'} = {summary['cpu_s']:.1f}")
     for problem in problems:
         log(f"model: training figure missing, {problem}")
+
+    # A training that ran and ended badly is a result of the model bench, whose training rows then
+    # fail for want of a time. The lane stage must not run on codes that the logic never found.
+    if untrained and not getattr(arguments, "model_only", True):
+        log(f"model: no trained codes in {', '.join(untrained)} mode for the lane stage")
+        return 1
     return 1 if problems else 0
 
 

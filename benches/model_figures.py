@@ -3,6 +3,9 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import fcntl
+import functools
+import hashlib
 import json
 import sys
 from pathlib import Path
@@ -20,6 +23,8 @@ BOOSTS = {"high": 1, "low": 0}
 # not the sum of all stages. Each worker runs one ngspice process at a time except the servo's two.
 WORKERS = 3
 SERVO_PARALLEL = 2
+CACHE = kit.ROOT / "build" / "cache" / "model_stages"
+SOURCES = ("benches", "model", "simulation", "lane", "channel", "rtl")
 
 
 def in_folder(context, folder):
@@ -106,11 +111,42 @@ class InProcess(concurrent.futures.Executor):
         return future
 
 
-def timed(stage, context, folder):
-    """One stage in a worker process, with the CPU seconds that it and its simulations took."""
-    start = kit.cpu_seconds()
-    found = stage(context, folder)
-    return found, kit.cpu_seconds() - start
+@functools.cache
+def sources_digest():
+    digest = hashlib.sha256()
+    for top in SOURCES:
+        for path in sorted((kit.ROOT / top).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(str(path.relative_to(kit.ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def stage_key(name, context):
+    """A stage's result depends on its corner, its cells, the wire scale and the sources, and on nothing else."""
+    netlist = "\n".join(line for line in context.netlist.splitlines() if not line.lstrip().startswith("*"))
+    text = "\0".join([name, str(mismatch.SEED), f"{context.wire_scale:g}", context.header, netlist, sources_digest()])
+    return hashlib.sha256(text.encode()).hexdigest()[:32]
+
+
+def timed(name, context, folder):
+    """One stage in a worker process, with the CPU seconds that it and its simulations took.
+
+    The lane and model benches at one corner run the same stages, so a stage's result is kept under
+    build/cache by its key, and the second bench takes it instead of running the decks again. A lock
+    holds the second bench until the first has written the result.
+    """
+    CACHE.mkdir(parents=True, exist_ok=True)
+    stored = CACHE / f"{stage_key(name, context)}.json"
+    with open(stored.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            return json.loads(stored.read_text()), None
+        start = kit.cpu_seconds()
+        found = STAGES[name](context, folder)
+        partial = stored.with_suffix(".partial")
+        partial.write_text(json.dumps(found))
+        partial.replace(stored)
+        return found, kit.cpu_seconds() - start
 
 
 def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS):
@@ -120,8 +156,9 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    raw = {"corner": context.corner.name, "seed": mismatch.SEED, "wire_scale": 1.0,
-           "source": f"schematic block runs, python3 -m benches.model_figures --corner {context.corner.name}"}
+    raw = {"corner": context.corner.name, "seed": mismatch.SEED, "wire_scale": context.wire_scale,
+           "source": f"schematic block runs, python3 -m benches.model_figures --corner {context.corner.name}"
+                     + ("" if context.wire_scale == 1 else f" --wire-scale {context.wire_scale:g}")}
     cpu, missing, fresh = {}, {}, []
     for name in STAGES:
         saved = folder / f"stage_{name}.json"
@@ -141,10 +178,10 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
     else:
         pool = InProcess()
     with pool:
-        futures = {name: pool.submit(timed, STAGES[name], context, folder / name) for name in fresh}
+        futures = {name: pool.submit(timed, name, context, folder / name) for name in fresh}
         for name, future in futures.items():
             try:
-                found, cpu[name] = future.result()
+                found, seconds = future.result()
             except (kit.SimulationError, KeyError, TypeError, ValueError, OSError) as error:
                 missing[name] = f"failed, {type(error).__name__}: {error}"
                 report(f"{name}: {missing[name]}")
@@ -153,7 +190,11 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
             if "missing" in found:
                 missing[name] = found.pop("missing")
             raw.update(found)
-            report(f"{name}: done in {cpu[name]:.0f} CPU-s" + (f", but {missing[name]}" if name in missing else ""))
+            if seconds is None:
+                done = f"taken from {CACHE}, where a bench at this corner left it"
+            else:
+                cpu[name], done = seconds, f"done in {seconds:.0f} CPU-s"
+            report(f"{name}: {done}" + (f", but {missing[name]}" if name in missing else ""))
     return raw, cpu, missing
 
 
@@ -161,11 +202,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--stage", action="append", choices=sorted(STAGES), help="run only these stages")
     parser.add_argument("--reuse", action="store_true", help="take stages already saved in the folder")
     arguments = parser.parse_args(argv)
-    folder = arguments.folder or kit.ROOT / "build" / "model" / arguments.corner
-    context = kit.Context.create(arguments.corner, folder)
+    context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
+    folder = arguments.folder or kit.ROOT / "build" / "model" / context.run_name
+    context = in_folder(context, folder)
     raw, cpu, missing = collect(context, folder, arguments.stage, arguments.reuse)
     for name, seconds in cpu.items():
         print(f"cpu_s_{name} = {seconds:.1f}")

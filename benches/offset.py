@@ -90,10 +90,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--parallel", type=int, default=servo.PARALLEL, help="ngspice runs at a time")
     args = parser.parse_args()
-    context = kit.Context.create(args.corner, cells=servo.CELLS)
-    folder = Path(args.folder or (context.folder if context.from_signoff else RUNS / context.corner.name))
+    context = kit.Context.create(args.corner, cells=servo.CELLS, wire_scale=args.wire_scale)
+    folder = Path(args.folder or (context.folder if context.from_signoff else RUNS / context.run_name))
     start = kit.cpu_seconds()
 
     untrimmed = servo.comparator_offsets(context, folder / "untrimmed", parallel=args.parallel)
@@ -104,6 +105,7 @@ def main():
     residual = ctle.run_residuals(context, folder / "ctle", {"high": codes["ctle"], "low": codes["ctle"]})
 
     operating = untrimmed["operating_mv"]
+    print(f"wire_scale = {context.wire_scale:g}")
     print(f"corner = {context.corner.name}   (schematic, bench offset, seed {mismatch.SEED}, "
           "trim codes from rtl/trim_fsm.sv in Icarus on the servo's figures)")
     for k in range(4):

@@ -219,15 +219,16 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--skew-ps", type=float, default=None)
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--detector-trim", type=int, default=None,
                         help="skip the trim deck and use this signed code (design runs only)")
     arguments = parser.parse_args()
     started = time.time()
     skew = skew_from(arguments)
-    context = clock_path.cell_context(kit.Context.create(arguments.corner, arguments.folder))
+    context = clock_path.cell_context(kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale))
     folder = Path(arguments.folder or context.folder) / f"quad_{'m' if skew < 0 else 'p'}{abs(skew):g}"
     if not context.from_signoff and arguments.folder is None:
-        folder = ROOT / "build" / "clocking" / f"quad_{context.corner.name}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
+        folder = ROOT / "build" / "clocking" / f"quad_{context.run_name}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
 
     clock_pin_ff = clock_pin_capacitance(context, folder)
     print(f"comparator clock pin, measured = {clock_pin_ff:.3f} fF")
@@ -261,6 +262,7 @@ def main():
             for wave in waves[:4]]
     worst, deviation = error_ps(offs)
 
+    print(f"wire_scale = {context.wire_scale:g}")
     print(f"corner {context.corner.name}, schematic, fixed-seed mismatch, skew {skew:+g} ps, "
           f"{COMPARATORS_PER_SLICE} x {clock_pin_ff:.3f} fF on each comparator clock")
     print(f"stopped at {stop * 1e9:.2f} ns, one decision after the tracking turned back {TURNS} time(s)")

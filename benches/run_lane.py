@@ -20,6 +20,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run at this corner outside the sign-off tool")
     parser.add_argument("--folder", type=Path, help="run folder (default build/runs/CORNER)")
+    parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--bits", type=int, default=184)
     parser.add_argument("--minutes", type=int, default=55)
     parser.add_argument("--model-only", action="store_true", help="run the link model stage and stop before the transistor deck")
@@ -28,9 +29,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.corner is None and "SIGNOFF_HEADER" not in os.environ:
         arguments.corner = "tt"
-    if arguments.folder is None and arguments.corner:
-        arguments.folder = ROOT / "build" / "runs" / arguments.corner
-    context = kit.Context.create(arguments.corner, arguments.folder)
+    context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
 
     # Model stage
     try:

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.logic import harness  # noqa: E402
+from model import figures as block_figures  # noqa: E402
 from simulation import kit  # noqa: E402
 
 RESET_BENCH = ROOT / "tests" / "rtl" / "logic_reset_tb.sv"
@@ -46,7 +47,8 @@ def read_lines(path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "bench"))
-    parser.add_argument("--figures", help="folder of measured figures, one <corner>.json a corner")
+    parser.add_argument("--figures", default=str(harness.MEASURED),
+                        help="folder of block figures, one <corner>.json a corner (the measured ones by default)")
     parser.add_argument("--cases", help="run only the cases whose names match this pattern")
     arguments = parser.parse_args()
 
@@ -55,18 +57,19 @@ def main():
     checks, times = folder / "checks.jsonl", folder / "times.jsonl"
     checks.unlink(missing_ok=True)
     times.unlink(missing_ok=True)
-    environment = {"LOGIC_CHECKS": str(checks), "LOGIC_TIMES": str(times)}
-    if arguments.figures:
-        environment["LOGIC_FIGURES_DIR"] = str(Path(arguments.figures).resolve())
-    else:
-        print("figures: stand-in figures of tests/cases (not measured)")
+    figures = Path(arguments.figures).resolve()
+    environment = {"LOGIC_CHECKS": str(checks), "LOGIC_TIMES": str(times), "LOGIC_FIGURES_DIR": str(figures)}
 
     started = time.time()
     try:
+        for corner in harness.CORNERS:
+            loaded = block_figures.load(figures / f"{corner}.json")
+            origin = "; ".join(loaded[key] for key in ("source", "run") if key in loaded)
+            print(f"figures {corner}: {figures / (corner + '.json')} ({origin or 'no source given'})")
         unknown = reset_test(folder)
         simulator = harness.build(folder)
         tests, failed = harness.run(simulator, folder, "cases", environment, testcase=arguments.cases)
-    except harness.HarnessError as error:
+    except (harness.HarnessError, block_figures.FiguresError) as error:
         print(f"logic bench cannot run: {error}")
         print(f"cpu_s = {kit.cpu_seconds():.1f}")
         return 2

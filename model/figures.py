@@ -89,12 +89,12 @@ def validate(raw):
             "qbuf_coarse_ps", "clock_path_skew_ps", "track_hold_carry", "track_hold_kick", "track_hold_window_ps",
             "pulse", "ctle_transfer",
             "sample_phase_ps"]
-    _table(raw, "figures", keys, optional=["source"])
-    for key in [name for name in ("corner", "seed", "source") if name in raw]:
+    _table(raw, "figures", keys, optional=["source", "run"])
+    for key in [name for name in ("corner", "seed", "source", "run") if name in raw]:
         if not isinstance(raw[key], str) or not raw[key]:
             raise FiguresError(f"{key}: expected a name, got {raw[key]!r}")
 
-    figures = {key: raw[key] for key in ("corner", "seed", "source") if key in raw}
+    figures = {key: raw[key] for key in ("corner", "seed", "source", "run") if key in raw}
     figures["wire_scale"] = _positive(_number(raw["wire_scale"], "wire_scale"), "wire_scale")
 
     # comparators

@@ -58,9 +58,24 @@ def with_carry(fresh_mv, terms):
         raise ValueError("a cyclic pattern must fill every slice equally")
     held = fresh_mv.copy()
     for _ in range(CARRY_ROUNDS):
-        held = fresh_mv + sum(share * (numpy.roll(held, distance) - numpy.asarray(opening_mv, dtype=float))
-                              for distance, share, opening_mv in terms)
+        held = carried(fresh_mv, [(share, numpy.roll(held, distance), opening_mv)
+                                  for distance, share, opening_mv in terms])
     return held
+
+
+def carried(fresh_mv, terms):
+    """A fresh sample plus its shares of older held samples, each term (share, older_mv, opening_mv)."""
+    return fresh_mv + sum(share * (older_mv - numpy.asarray(opening_mv, dtype=float))
+                          for share, older_mv, opening_mv in terms)
+
+
+def track_hold_terms(figures):
+    """The T/H carry as (distance, share, uis) terms.
+
+    A sample keeps share of the held sample distance bits earlier, taken against the front end's output
+    one tracking window before the sample plus uis unit intervals.
+    """
+    return [(SLICES, figures["track_hold_carry"], 0), (SLICES - 1, figures["track_hold_kick"], 1)]
 
 
 def log_code_probabilities(held_mv, sigma_mv, thresholds_mv):
@@ -233,8 +248,8 @@ class Link:
         # Each slice opens one window before its sample and keeps a share of its own old sample. The old charge
         # also kicks the CTLE output, and the slice that samples one UI before it keeps a share of that kick.
         window = self.figures["track_hold_window_ps"]
-        terms = [(SLICES, self.figures["track_hold_carry"], self.front(bits, shift_ps - window)),
-                 (SLICES - 1, self.figures["track_hold_kick"], self.front(bits, shift_ps - window + UI_PS))]
+        terms = [(distance, share, self.front(bits, shift_ps - window + uis * UI_PS))
+                 for distance, share, uis in track_hold_terms(self.figures)]
         return with_carry(self.front(bits, shift_ps), terms)
 
     def slice_thresholds(self, count):

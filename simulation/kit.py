@@ -81,20 +81,29 @@ class Context:
     netlist: str
     folder: Path
     from_signoff: bool
+    wire_scale: float = 1.0
 
     @classmethod
-    def create(cls, corner_name=None, folder=None, cells=LEAF_CELLS, cell_folder=ROOT / "lane"):
+    def create(cls, corner_name=None, folder=None, cells=LEAF_CELLS, cell_folder=ROOT / "lane", wire_scale=1.0):
+        if not wire_scale > 0:
+            raise SimulationError(f"wire_scale must be positive, not {wire_scale}")
         if corner_name is None and "SIGNOFF_HEADER" in os.environ:
             corner = corners()[os.environ["SIGNOFF_CORNER"]]
             header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            return cls(corner, header_text, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve(), True)
+            return cls(corner, header_text, netlist, Path(os.environ["SIGNOFF_DIR"]).resolve(), True, wire_scale)
         corner = corners(crossed=True)[corner_name or "tt"]
-        folder = Path(folder or ROOT / "build" / "runs" / corner.name).resolve()
-        return cls(corner, header(corner), cell_netlist(cells, cell_folder), folder, False)
+        context = cls(corner, header(corner), cell_netlist(cells, cell_folder), Path(), False, wire_scale)
+        return dataclasses.replace(context, folder=Path(folder or ROOT / "build" / "runs" / context.run_name).resolve())
 
-    def deck_head(self, wire_scale=1.0):
-        return self.header + f".param wire_scale={wire_scale}\n" + self.netlist
+    @property
+    def run_name(self):
+        """The corner's name, with the wire scale when it is not 1, for run folders."""
+        return self.corner.name if self.wire_scale == 1 else f"{self.corner.name}_w{self.wire_scale:g}"
+
+    def deck_head(self, wire_scale=None):
+        scale = self.wire_scale if wire_scale is None else wire_scale
+        return self.header + f".param wire_scale={scale:g}\n" + self.netlist
 
 
 def spiceinit(folder):

@@ -10,8 +10,9 @@ import pytest
 
 from benches.logic import harness
 from benches.logic.driver import cells
-from benches.logic.lane import BOOST_SETTLE_NS, COMPARATORS, Lane, Outputs, Partner
+from benches.logic.lane import BOOST_SETTLE_NS, COMPARATORS, PRBS7, Lane, Outputs, Partner
 from model import figures as block_figures
+from model import link
 
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURES = CASES / "logic_figures_tt.json"
@@ -96,6 +97,100 @@ def test_ctle_offset_follows_the_boost_with_its_settling(figures):
     assert settling == pytest.approx(low + (high - low) * numpy.exp(-1.0))
     lane.time_ns = 10.0 + 20 * BOOST_SETTLE_NS
     assert lane.ctle_offset_mv(Outputs(boost="low")) == pytest.approx(low, abs=1e-6)
+
+
+def held_stream(lane, words):
+    """Noise-free held samples of every word, in time order."""
+    samples = []
+    for n in range(words):
+        lane.word(Outputs(prbs_req=True), 2.0 * n)
+        samples.append(lane.samples.reshape(-1).copy())
+    return numpy.concatenate(samples)
+
+
+def test_lane_holds_what_the_link_model_holds():
+    # Unequal shares of opposite sign, and pre-cursors 3 and 5 UI ahead of the main one
+    figures = block_figures.load(harness.MEASURED / "tt.json")
+    figures["track_hold_carry"], figures["track_hold_kick"] = 0.2, -0.12
+    pulse = figures["pulse"]["long"]
+    for uis, bump_mv in ((3, 20.0), (5, -9.0)):
+        at = round((figures["sample_phase_ps"]["long"] - uis * 125.0) / pulse["step_ps"])
+        pulse["mv"][at] += bump_mv
+    lane = Lane(figures, skew_ps=3.0, partner=Partner(delay_ns=0.0))
+    held = held_stream(lane, 200)[1600:]
+
+    # Sample g of the lane carries PRBS7 bit g - lead on slice g mod 4, and the model's bit i sits on slice i mod 4
+    count = 4 * 127
+    bits = PRBS7[(numpy.arange(count) - lane.lead) % 127]
+    model = link.Link(figures, "long", link.Settings(taps=None, bench_skew_ps=3.0))
+    expected = model.held(bits)[numpy.arange(1600, 1600 + len(held)) % count]
+    assert numpy.max(numpy.abs(model.held(bits) - model.front(bits))) > 5.0
+    assert numpy.allclose(held, expected, rtol=0.0, atol=1e-9)
+
+
+def test_lane_without_the_kick_fails(figures):
+    del figures["track_hold_kick"]
+    with pytest.raises(KeyError):
+        Lane(figures)
+
+
+def ramp_figures(slope_mv_per_ps):
+    """A one-UI pulse of 10 mV at the sampling instant with the given slope there, and no offset anywhere."""
+    figures = block_figures.load(FIGURES)
+    times = numpy.arange(400.0)
+    shape = numpy.where(times < 125.0, 10.0 + slope_mv_per_ps * (times - 62.5), 0.0)
+    for mode in ("long", "short"):
+        figures["pulse"][mode] = {"step_ps": 1.0, "mv": shape.tolist()}
+        figures["sample_phase_ps"][mode] = 62.5
+    for boost in ("high", "low"):
+        figures["ctle_transfer"][boost] = {"input_mv": [-500.0, 0.0, 500.0], "output_mv": [-500.0, 0.0, 500.0]}
+        figures["ctle_offset_mv"][boost] = 0.0
+    figures["comparator_offset_mv"] = [[0.0] * COMPARATORS for _ in range(4)]
+    figures["clock_path_skew_ps"] = [0.0] * 4
+    figures["qbuf_fine_ps"] = [0.0] * 64
+    figures["track_hold_carry"] = figures["track_hold_kick"] = 0.0
+    return figures
+
+
+def wrong_share(lane, words=300):
+    """Share of the 0 mV comparators' decisions against the sign of the noise-free held sample."""
+    wrong = 0
+    for n in range(words):
+        value, _ = lane.word(Outputs(), 2.0 * n)
+        for m in range(4):
+            for k in range(4):
+                wrong += ((value >> (28 * m + 7 * k + 3)) & 1) != (lane.samples[m, k] > 0)
+    return wrong / (16 * words)
+
+
+def test_jitter_goes_through_the_slope():
+    # 10 mV at the instant against 1 ps rms of jitter: P(j < -0.5 ps) is 31 %, P(j < -1 ps) is 16 %
+    assert 0.27 < wrong_share(Lane(ramp_figures(20.0))) < 0.36
+    assert 0.12 < wrong_share(Lane(ramp_figures(10.0))) < 0.21
+    assert wrong_share(Lane(ramp_figures(0.0))) < 0.01
+
+
+def test_measured_figures_name_their_run():
+    for corner in harness.CORNERS:
+        figures = block_figures.load(harness.MEASURED / f"{corner}.json")
+        assert figures["corner"] == corner
+        assert figures["source"].endswith(f"benches.model_figures --corner {corner}")
+        assert "c3c5274" in figures["run"]
+        raw = json.loads((harness.MEASURED / f"{corner}.json").read_text())
+        raw["run"] = 5
+        with pytest.raises(block_figures.FiguresError):
+            block_figures.validate(raw)
+
+
+def test_bench_exits_without_figures(tmp_path, monkeypatch, capsys):
+    from benches import run_logic
+    (tmp_path / "figures").mkdir()
+    (tmp_path / "figures" / "tt.json").write_text((harness.MEASURED / "tt.json").read_text())
+    monkeypatch.setattr(sys, "argv", ["run_logic.py", "--folder", str(tmp_path / "bench"),
+                                      "--figures", str(tmp_path / "figures")])
+    assert run_logic.main() == 2
+    printed = capsys.readouterr().out
+    assert "cannot run" in printed and "ss_hot.json" in printed and "failures = " not in printed
 
 
 def test_partner_answers_after_its_delay():

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 from pathlib import Path
 
@@ -48,12 +49,40 @@ def test_a_failed_block_run_is_missing(tmp_path, monkeypatch):
         raise OSError("not there")
 
     monkeypatch.setattr(model_figures, "STAGES", {"pulses": broken, "detector": absent})
+    monkeypatch.setattr(model_figures, "CACHE", tmp_path / "cache")
     context = kit.Context.create("tt", tmp_path, cells=[])
     raw, cpu, missing = model_figures.collect(context, tmp_path, report=lambda text: None, workers=1)
     assert set(missing) == {"pulses", "detector"}
     assert "deck failed" in missing["pulses"]
     assert "not there" in missing["detector"]
     assert cpu == {}
+
+
+def test_a_stage_is_taken_from_the_cache_only_for_the_same_circuit(tmp_path, monkeypatch):
+    runs = []
+
+    def carry(context, folder):
+        runs.append(context.netlist)
+        return {"track_hold_carry": 0.01 * len(runs)}
+
+    monkeypatch.setattr(model_figures, "STAGES", {"carry": carry})
+    monkeypatch.setattr(model_figures, "CACHE", tmp_path / "cache")
+    quiet = {"report": lambda text: None, "workers": 1}
+    context = kit.Context.create("tt", tmp_path, cells=[])
+    first = dataclasses.replace(context, netlist="* The cells of bench lane\nR1 a 0 1k\n")
+    raw, cpu, _ = model_figures.collect(first, tmp_path / "lane", **quiet)
+    assert raw["track_hold_carry"] == 0.01 and "carry" in cpu
+
+    # a comment line is no change of circuit
+    second = dataclasses.replace(first, netlist="* The cells of bench model\nR1 a 0 1k\n")
+    raw, cpu, _ = model_figures.collect(second, tmp_path / "model", **quiet)
+    assert raw["track_hold_carry"] == 0.01 and cpu == {} and len(runs) == 1
+
+    changed = [dataclasses.replace(first, netlist="R1 a 0 10k\n"), dataclasses.replace(first, wire_scale=2.0),
+               dataclasses.replace(first, header=first.header.replace("TT", "SS"))]
+    for number, other in enumerate(changed, start=2):
+        raw, cpu, _ = model_figures.collect(other, tmp_path / f"other{number}", **quiet)
+        assert raw["track_hold_carry"] == pytest.approx(0.01 * number) and "carry" in cpu
 
 
 def test_saved_stages_are_reused(tmp_path, monkeypatch):
@@ -91,3 +120,52 @@ def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkey
     assert "cpu_s" in printed
     summary = json.loads((tmp_path / "model" / "model_summary.json").read_text())
     assert summary["long"]["codes_source"] == "nearest codes"
+
+
+def run_with_training(tmp_path, monkeypatch, trained, model_only=True):
+    monkeypatch.setattr(link_model.link.Link, "phase_margin", lambda self, bits: (10.0, 20.0))
+    monkeypatch.setattr("benches.logic.harness.train", lambda figures_file, mode, skew, folder: trained(mode))
+
+    class Arguments:
+        figures = str(STANDIN)
+        reuse = False
+
+    Arguments.model_only = model_only
+    context = kit.Context.create("tt", tmp_path, cells=[])
+    return link_model.run(Arguments, context)
+
+
+def test_failed_training_is_a_result_of_the_model_bench(tmp_path, monkeypatch, capsys):
+    def trained(mode):
+        found = codes.nearest(figures.load(STANDIN), mode, 8.0)
+        if mode == "long":
+            return dict(found, passed=False, status=0x25, described="quadrature, failed", training_us=200.0)
+        return dict(found, passed=True, status=0x17, described="done, passed", training_us=42.0)
+
+    assert run_with_training(tmp_path, monkeypatch, trained) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "training_us_long" not in printed
+    assert printed["training_passed_long"] == "0"
+    assert float(printed["training_us_short"]) == 42.0
+    assert printed["training_passed_short"] == "1"
+    assert float(printed["log10_ber_long"]) < -12
+    summary = json.loads((tmp_path / "model" / "model_summary.json").read_text())
+    assert summary["long"]["codes_source"] == "nearest codes"
+    assert summary["short"]["codes_source"] == "trained by the logic"
+
+
+def test_failed_training_stops_the_lane_bench(tmp_path, monkeypatch):
+    def trained(mode):
+        return dict(codes.nearest(figures.load(STANDIN), mode, 8.0), passed=mode == "long", training_us=42.0)
+
+    assert run_with_training(tmp_path, monkeypatch, trained, model_only=False) == 1
+    assert run_with_training(tmp_path, monkeypatch, lambda mode: dict(trained(mode), passed=True), model_only=False) == 0
+
+
+def test_training_without_a_verdict_is_a_bench_error(tmp_path, monkeypatch, capsys):
+    def trained(mode):
+        return dict(codes.nearest(figures.load(STANDIN), mode, 8.0), status=0x17, training_us=42.0)
+
+    assert run_with_training(tmp_path, monkeypatch, trained) == 1
+    assert run_with_training(tmp_path, monkeypatch, lambda mode: dict(trained(mode), passed="yes")) == 1
+    assert "training_us_long" not in capsys.readouterr().out

@@ -104,7 +104,7 @@ def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, compara
     return lines
 
 
-def deck_text(context, title, body, stop_s, save, step_s=1e-12, start_s=0.0, alters=(), measures=(), wire_scale=1.0):
+def deck_text(context, title, body, stop_s, save, step_s=1e-12, start_s=0.0, alters=(), measures=(), wire_scale=None):
     """A whole deck: header, cells, body, mismatch alters, transient and a wrdata of the saved vectors."""
     control = [".control", *alters, "run", f"wrdata waves.txt {' '.join(f'v({node})' for node in save)}", ".endc"]
     return "\n".join([f"* {title}, {context.corner.name}", context.deck_head(wire_scale), lane_deck.OPTIONS,
@@ -116,7 +116,7 @@ def cell_context(context):
     """The context with the clock path's cells, whatever the caller built it with."""
     if context.from_signoff:
         return context
-    return kit.Context(context.corner, context.header, kit.cell_netlist(CELLS), context.folder, False)
+    return kit.Context(context.corner, context.header, kit.cell_netlist(CELLS), context.folder, False, context.wire_scale)
 
 
 def alters(context, detector=True, comparator=True, seed=mismatch.SEED):

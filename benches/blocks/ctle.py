@@ -191,8 +191,8 @@ def dac_figures(outputs):
             "range": reach, "positive_raises": top > bottom}
 
 
-def header_for(context, wire_scale=1.0):
-    return f"ctle block run\n{context.header}.param wire_scale={wire_scale}\n"
+def header_for(context):
+    return f"ctle block run\n{context.header}.param wire_scale={context.wire_scale:g}\n"
 
 
 def run_ac(context, boost, folder, load=None):

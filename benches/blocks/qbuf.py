@@ -115,7 +115,7 @@ def bench(settings):
     return "\n".join(lines) + "\n"
 
 
-def simulate(context, settings, folder, name="qbuf_codes", wire_scale=1.0):
+def simulate(context, settings, folder, name="qbuf_codes", wire_scale=None):
     """One transient through the (fine, coarse) settings; returns the edge delays of each in seconds."""
     stop = (WARMUP_PERIODS + len(settings)) * PERIOD + 300e-12
     start = (WARMUP_PERIODS - 1) * PERIOD
@@ -259,7 +259,7 @@ def main():
     if arguments.sampled_edge:
         print_sampled_edge(arguments)
         return
-    context = kit.Context.create(arguments.corner, arguments.folder, ["qbuf", "clkbuf"])
+    context = kit.Context.create(arguments.corner, arguments.folder, ["qbuf", "clkbuf"], wire_scale=arguments.wire_scale)
     folder = Path(arguments.folder or context.folder) / "qbuf"
 
     fine = fine_settings()

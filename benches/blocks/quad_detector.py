@@ -129,12 +129,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--mismatch", action="store_true", help="fixed-seed mismatch of the lane instances")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     arguments = parser.parse_args()
     started = kit.cpu_seconds()
-    context = kit.Context.create(arguments.corner, arguments.folder)
-    folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"detector_{context.corner.name}")
+    context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
+    folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"detector_{context.run_name}")
     gain, nulls, results = characterize(context, folder, arguments.mismatch, workers=arguments.workers)
 
     drawn = "fixed-seed mismatch" if arguments.mismatch else "nominal devices"

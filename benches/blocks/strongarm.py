@@ -13,6 +13,9 @@ COMMON_MODES = {"tt": 0.46, "ss_hot": 0.43, "ff_cold": 0.49}
 LOAD_FF = 1.0
 PERIOD_PS = 500.0
 FIRE_PS = 200.0
+# Only a hung deck should reach this. The bench's minutes in the sign-off configuration bound the
+# whole run, and fixed 900 s limits failed on a loaded machine.
+DECK_TIMEOUT_S = 3600
 
 # Adjacent codes whose steps are measured, and the codes for the range
 STEP_PAIRS = [("-31", "-30"), ("-16", "-15"), ("-1", "-0"), ("-0", "+0"), ("+0", "+1"), ("+7", "+8"),
@@ -98,7 +101,7 @@ def ctle_common_mode(corner_name, folder):
     lines = ["ctle common mode", front.deck_head(), "Vdd VDD 0 {vdd}", "xterm PADP PADN VCM VDD 0 rx_term",
              "xbias NBIAS VDD 0 bias", f"xctle PADP PADN CTP CTN VDD {offset} NBIAS VDD 0 ctle",
              ".control", "op", "let ctle_cm = (v(CTP)+v(CTN))/2", "print ctle_cm", ".endc"]
-    log = kit.run("\n".join(lines), folder, f"ctle_common_mode_{corner_name}", 300, expect=["ctle_cm"])
+    log = kit.run("\n".join(lines), folder, f"ctle_common_mode_{corner_name}", DECK_TIMEOUT_S, expect=["ctle_cm"])
     return kit.measures(log)["ctle_cm"]
 
 
@@ -129,7 +132,7 @@ def thresholds(context, cases, brackets, steps, name):
             lines += comparator(index, code, (common + volts / 2, common - volts / 2), reference_mv, common)
             lines += [f".meas tran out{index} FIND v(OUTP{index}) AT={sample}p"]
         lines += [f".tran 1p {sample + 10}p"]
-        log = kit.run("\n".join(lines), folder, name, 900, expect=[f"out{index}" for index in range(len(cases))])
+        log = kit.run("\n".join(lines), folder, name, DECK_TIMEOUT_S, expect=[f"out{index}" for index in range(len(cases))])
         values = kit.measures(log)
         return [values[f"out{index}"] > context.corner.vdd / 2 for index in range(len(cases))]
 
@@ -159,7 +162,7 @@ def delay_and_energy(context, threshold_mv, name):
               f".meas tran supply AVG i(Vdd) FROM={FIRE_PS + PERIOD_PS - 50}p TO={FIRE_PS + 3 * PERIOD_PS - 50}p",
               f".tran 0.5p {FIRE_PS + 3 * PERIOD_PS}p"]
     expect = ["clk2", "clk3", "fallp2", "risen2", "risep3", "falln3", "supply"]
-    values = kit.measures(kit.run("\n".join(lines), folder, name, 900, expect=expect))
+    values = kit.measures(kit.run("\n".join(lines), folder, name, DECK_TIMEOUT_S, expect=expect))
     negative_first = min(values["fallp2"], values["risen2"]) - values["clk2"]
     negative_last = max(values["fallp2"], values["risen2"]) - values["clk2"]
     positive_first = min(values["risep3"], values["falln3"]) - values["clk3"]
@@ -175,7 +178,7 @@ def input_capacitance(context, name):
     lines = ["strongarm input capacitance", context.deck_head(), "Vdd VDD 0 {vdd}", "Vclk CLK 0 0",
              f"Vin INP 0 DC {common} AC 1", f"Vinn INN 0 {common}", f"Vrp RP 0 {common}", f"Vrn RN 0 {common}", "Xsa INP INN RP RN CLK 0 0 0 0 0 0 0 OUTP OUTN VDD 0 strongarm",
              ".control", "ac lin 1 1e9 1e9", "let cin = abs(imag(i(Vin))) / (2 * pi * 1e9)", "print cin", ".endc"]
-    return kit.measures(kit.run("\n".join(lines), context.folder, name, 300, expect=["cin"]))["cin"] * 1e15
+    return kit.measures(kit.run("\n".join(lines), context.folder, name, DECK_TIMEOUT_S, expect=["cin"]))["cin"] * 1e15
 
 
 def step_cases():

@@ -12,6 +12,10 @@ from model import figures as block_figures
 
 PRBS_CHECK_STATE = 10
 
+# The measured CTLE offsets of the two boosts lie well within one DAC step of each other, so the
+# mode change case puts the low boost's 15 mV above the high boost's to see the word follow the boost.
+BOOST_OFFSET_APART_MV = 15.0
+
 
 def load(corner):
     return block_figures.load(figures_path(corner))
@@ -106,6 +110,7 @@ async def mode_change(dut):
     """Long, then short, then long again: each switch retrims the CTLE offset and passes PRBS7."""
     bench = Bench(dut, "mode change long, short, long")
     figures = load("tt")
+    figures["ctle_offset_mv"]["low"] = figures["ctle_offset_mv"]["high"] + BOOST_OFFSET_APART_MV
     await bench.start(figures)
     _, long_codes = await trained(bench, "high")
 
@@ -161,9 +166,10 @@ async def prbs_check_patterns(dut, pattern):
     """Words that a self-synchronizing checker could accept must fail the counted check."""
     bench = Bench(dut, f"PRBS7 check against {pattern}")
     await bench.start(load("tt"))
+    # A training that ends before the counted check cannot reach it, so the wait stops there
     while int(dut.logic_top.sequencer.state.value) != PRBS_CHECK_STATE:
         await RisingEdge(dut.strobe)
-        if bench.elapsed_us() > TRAINING_LIMIT_US:
+        if bench.elapsed_us() > TRAINING_LIMIT_US or bench.read(dut.status) >> 4:
             break
     for _ in range(8):
         await RisingEdge(dut.strobe)

@@ -2,11 +2,13 @@
 
 import json
 import os
+from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from benches.logic.harness import MEASURED
 from benches.logic.lane import COMPARATORS, SLICES, Lane, Outputs
 from model import figures as block_figures
 
@@ -25,12 +27,8 @@ WORD_NS = 2.0
 
 
 def figures_path(corner):
-    """Measured figures from the model bench when given, else the stand-in figures of tests/cases."""
-    folder = os.environ.get("LOGIC_FIGURES_DIR")
-    if folder:
-        return os.path.join(folder, f"{corner}.json")
-    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    return os.path.join(root, "tests", "cases", f"logic_figures_{corner}.json")
+    """A corner's figures from the folder in LOGIC_FIGURES_DIR, by default the measured ones."""
+    return Path(os.environ.get("LOGIC_FIGURES_DIR") or MEASURED) / f"{corner}.json"
 
 
 def cells(thermometer):

@@ -7,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 HERE = Path(__file__).resolve().parent
+MEASURED = HERE / "figures"
+CORNERS = ("tt", "ss_hot", "ff_cold")
 MODULES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath", "trim_fsm", "quad_loop", "train_seq",
            "regs", "thalweg_logic"]
 SOURCES = [RTL / f"{name}.sv" for name in MODULES] + [HERE / "logic_harness.sv"]

@@ -7,13 +7,12 @@ import numpy
 
 from model import figures as block_figures
 from model.equalizer import THRESHOLDS_MV
-from model.link import UI_PS, Transfer
+from model.link import JITTER_PS, NOISE_MV, UI_PS, Transfer, carried, track_hold_terms
 from model.prbs import prbs7
 
 SLICES = 4
 COMPARATORS = 7
 WORD = 16
-NOISE_MV = 2.0
 PRBS7 = numpy.array(prbs7(127))
 
 # Figures the block runs do not give yet, so the stand-in sets them itself. The
@@ -100,6 +99,8 @@ class Lane:
     The T/H stops sampling while HOLD is asserted, a comparator under CAL sees its own
     reference, and the detector comparator sees zero under DETCAL. channel is the mode
     whose pulse response is on the line, and skew_ps is the bench's I/Q skew (Q late).
+    Each held sample keeps the link model's T/H carry and kick, and samples holds the
+    last word's held values before jitter and noise.
     """
 
     def __init__(self, figures, channel="long", skew_ps=0.0, partner=None, seed=7, offsets_mv=None):
@@ -111,8 +112,18 @@ class Lane:
         self.offsets_mv = numpy.array(figures["comparator_offset_mv"] if offsets_mv is None else offsets_mv)
         self.steps_mv = numpy.array(figures["comparator_trim_step_mv"])
         self.transfers = {boost: Transfer(**figures["ctle_transfer"][boost]) for boost in block_figures.BOOSTS}
+        self.terms = track_hold_terms(figures)
+
+        # Instants of the front end that a word needs, against each sampling instant
+        window = figures["track_hold_window_ps"]
+        self.shifts_ps = numpy.array([0.0, -0.5, 0.5] + [uis * UI_PS - window for _, _, uis in self.terms])
+        self.lead = int(math.ceil((max(figures["sample_phase_ps"].values()) + UI_PS) / UI_PS))
+        span = max((len(pulse["mv"]) - 1) * pulse["step_ps"] for pulse in figures["pulse"].values())
+        self.cursors = numpy.arange(-self.lead, int(math.ceil((span + window) / UI_PS)) + 2)
+
         self.held = numpy.zeros(SLICES)
-        self.stream = numpy.zeros(64)
+        self.samples = numpy.zeros((WORD // SLICES, SLICES))
+        self.stream = numpy.zeros(WORD + len(self.cursors))
         self.averager_mv = 0.0
         self.boost, self.boost_from_mv, self.boost_changed_ns, self.offset_now_mv = None, 0.0, None, 0.0
         self.weights_key, self.weights = None, None
@@ -133,13 +144,13 @@ class Lane:
         return self.figures["sample_phase_ps"][self.channel] + skews + numpy.array([0.0, error, 0.0, error])
 
     def cursor_weights(self, outputs):
-        """Weight of the symbol c - 2 UI back, for each slice and c."""
+        """Weight of the symbol c UI back at each shifted instant of each slice, indexed [shift, slice, c + lead]."""
         key = (self.channel, outputs.fine, outputs.coarse_i, outputs.coarse_q)
         if key != self.weights_key:
             pulse = self.figures["pulse"][self.channel]
             times = numpy.arange(len(pulse["mv"])) * pulse["step_ps"]
-            cursors = numpy.arange(-2, int(math.ceil(times[-1] / UI_PS)) + 2)
-            moments = self.instants_ps(outputs)[:, None] + cursors[None, :] * UI_PS
+            moments = (self.instants_ps(outputs)[None, :, None] + self.shifts_ps[:, None, None]
+                       + self.cursors[None, None, :] * UI_PS)
             self.weights = numpy.interp(moments, times, pulse["mv"], left=0.0, right=0.0)
             self.weights_key = key
         return self.weights
@@ -168,20 +179,28 @@ class Lane:
         symbols = self.partner.symbols(time_ns, outputs.idle_req, outputs.prbs_req)
         self.stream = numpy.concatenate((self.stream[WORD:], symbols))
 
-        # Held samples in time order
-        # We sample the sixteen symbols before the two newest, which are the
-        # pre-cursors of the last ones.
+        # Front end at the sampling instants, half a picosecond either side and the T/H openings
+        # The sixteen samples take the symbols before the lead newest, which are their pre-cursors.
         weights = self.cursor_weights(outputs)
-        positions = len(self.stream) - WORD - 2 + numpy.arange(WORD)
-        history = self.stream[positions[:, None] + 2 - numpy.arange(weights.shape[1])[None, :]]
-        linear = numpy.sum(weights[numpy.arange(WORD) % SLICES] * history, axis=1)
-        fresh = self.transfers[outputs.boost](linear) + offset_mv
-        carry = self.figures["track_hold_carry"]
-        samples = numpy.zeros((WORD // SLICES, SLICES))
-        for m in range(WORD // SLICES):
-            if not outputs.hold:
-                self.held = (1 - carry) * fresh[SLICES * m:SLICES * (m + 1)] + carry * self.held
-            samples[m] = self.held
+        positions = len(self.stream) - WORD - self.lead + numpy.arange(WORD)
+        history = self.stream[positions[:, None] + self.lead - numpy.arange(len(self.cursors))[None, :]]
+        linear = numpy.einsum("snc,nc->sn", weights[:, numpy.arange(WORD) % SLICES], history)
+        front = self.transfers[outputs.boost](linear) + offset_mv
+        fresh, openings = front[0], front[3:]
+
+        # Held samples in time order, with the T/H carry and the jitter
+        # The slices sample in turn, so slice n - distance still holds sample n - distance when n is taken.
+        if outputs.hold:
+            self.samples = numpy.tile(self.held, (WORD // SLICES, 1))
+            samples = self.samples
+        else:
+            for n in range(WORD):
+                k = n % SLICES
+                self.held[k] = carried(fresh[n], [(share, self.held[(k - distance) % SLICES], openings[term][n])
+                                                  for term, (distance, share, _) in enumerate(self.terms)])
+                self.samples[n // SLICES, k] = self.held[k]
+            slope = (front[2] - front[1]).reshape(self.samples.shape)
+            samples = self.samples + slope * self.random.normal(0.0, JITTER_PS, self.samples.shape)
 
         # Comparators
         thresholds = THRESHOLDS_MV[None, :] + self.comparator_offsets_mv(outputs.trims)

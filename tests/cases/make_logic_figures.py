@@ -1,4 +1,4 @@
-"""Writes stand-in block figures for the logic's bench until the model bench writes measured ones.
+"""Writes stand-in block figures for the unit tests of the logic bench's stand-in lane.
 
 The numbers follow the datasheet's nominal block figures at each corner, with offsets drawn
 from fixed seeds and made-up pulse shapes, so they are test inputs and not measurements.

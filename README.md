@@ -41,7 +41,8 @@ model in `model/`, built from block runs at the same corner.
 | Quadrature error after calibration, bench skew −8 and +8 ps | 0.48, 0.48 ps | 0.77, 0.93 ps | 0.12, 0.20 ps | 3 ps | schematic, bench `quad` |
 | CTLE offset before and after trim (high boost) | −6.81, −2.16 mV | −8.48, −0.06 mV | −4.74, +0.29 mV | 3 mV after trim | schematic, bench `offset` |
 | Differential return loss, 10 MHz to 4 GHz | 17.77 dB | 15.30 dB | 17.83 dB | at least 12 dB | schematic, bench `return_loss` |
-| Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus, bench `logic` |
+| Comparator delay at 1 mV, largest trim step, trim range (nominal devices) | 98.7 ps, 2.86 mV, ±89.2 mV | 144.8 ps, 2.93 mV, ±90.5 mV | 66.6 ps, 2.39 mV, ±76.4 mV | 150 ps, 3 mV, ±75 mV | schematic, bench `strongarm` |
+| Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus on each corner's measured block figures, bench `logic` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
 The lane, model, offset, quad and return-loss figures come from the sign-off run of `.ci/run` on a
@@ -55,8 +56,33 @@ sigmas.
 
 Every row of the specification that the benches above measure is met at every corner. The
 logic's flow through OpenROAD is not built yet, so its three rows stand in `signoff/pending` with the
-plan budgets that are still missed. Block figures at every corner are in
+plan budgets that are still missed. Four planted faults (two in the logic, one in the CTLE, one in
+the comparator's trim bank) are each caught by a row of the sign-off, as the datasheet's section on
+planted faults describes. Block figures at every corner are in
 [doc/datasheet.md](doc/datasheet.md), and the logic is described in [doc/logic.md](doc/logic.md).
+
+## Doubled wire loads
+
+No analog block is drawn on ASAP7, so every net carries an estimated wire load of 0.15 fF, scaled
+with the capacitors' spread, and no extraction stands behind it. Doubling every one of those loads
+(`wire_scale = 2`) stands in for routes longer than estimated and for the via and coupling
+capacitance that extraction would add. It does not stand in for wire resistance, for coupling
+between signals or for supply drop. `make wire-load` runs the quad, offset and model benches at each
+corner and the whole lane at tt with doubled loads, and `make quad-sweep` runs the quadrature
+generator alone at both wire scales. Every specification figure holds at both scales:
+
+| Figure | Largest move when the wire loads double |
+|---|---|
+| Quadrature error after calibration | −0.43 to +0.32 ps, worst 1.09 ps (ss_hot, −8 ps) |
+| Detector null (generator sweep) | +0.06 to +0.17 ps |
+| Comparator offset after trim, worst of 28 | up to +1.0 mV, worst 4.9 mV (ff_cold) |
+| Comparator trim range toward the needed sign | −7 to −12 mV, least 56 mV (ff_cold) |
+| CTLE offset before and after trim | none |
+| Model eye height, long channel | −3.6 mV (ss_hot) |
+| Model phase margin at 1e-12 | ±2 ps |
+| Lane at tt, errors and eye | 0 errors of 143 bits, eye −1.3 mV, energy +0.008 pJ/bit |
+
+The tables with every corner, skew and code are in the datasheet's section on doubled wire loads.
 
 ## How the lane trains
 
@@ -103,7 +129,7 @@ Other targets: `make model`, `make offset` and `make logic` run those benches al
 `make blocks CORNER=ss_hot` runs the block characterizations at a corner, `make crossed` runs them
 at the crossings of the corners (slow and cold, fast and hot at 0.665 V, each process with the
 passives at the other end of their spread), `make duty` runs the 40-seed duty spread of the clock
-path, `make quad CORNER=ff_cold SKEW_PS=8` runs the quad bench, `make presets` recomputes both
+path, `make logic-figures` rewrites the logic bench's measured block figures, `make quad CORNER=ff_cold SKEW_PS=8` runs the quad bench, `make presets` recomputes both
 modes' equalizer presets at tt, and `make klu-check` repeats the solver comparison.
 
 ## Tree

@@ -185,21 +185,21 @@ longer purely constant-gm.
 
 ## Sampler
 
-Schematic. Comparator figures from `python3 -m benches.blocks.strongarm` with one comparator behind
-its own track-and-hold and a 1.5 kΩ source, and T/H figures from `benches.blocks.track_hold` with
-seven comparator loads. The trim bank changed after the T/H rows were run (the LSB 4 % down, the
-upper bits up, the whole bank about 5 % up), and the comparator rows are from runs of the changed
-cell. At ss_hot and ff_cold those runs took a copy of the cell written by `sizing/strongarm.py`
-(`--cells`), which holds the same elements as `lane/strongarm.sp`.
+Schematic. Comparator figures come from bench `strongarm` (`python3 -m benches.blocks.strongarm`, one
+comparator behind its own track-and-hold and a 1.5 kΩ source, nominal devices), run on the cell with
+its reset equalizer at each corner (`signoff sim` of that bench, 234 to 263 CPU-s). The sign-off
+judges its delay, largest trim step and trim range at every corner with the budgets below. T/H
+figures come from `benches.blocks.track_hold` with seven comparator loads, run before the trim bank
+and the reset equalizer changed.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| Delay at 1 mV, clock to SR latch output | 97.6 ps | 137.1 ps | 66.1 ps | 150 ps at ss_hot |
+| Delay at 1 mV, clock to SR latch output | 98.7 ps | 144.8 ps | 66.6 ps | 150 ps |
 | Largest trim step (nine code pairs) | 2.86 mV | 2.93 mV | 2.39 mV | at most 3 mV |
-| Trim range, each sign | ±88.6 mV | ±89.8 mV | ±75.7 mV | at least ±75 mV |
+| Trim range, each sign | ±89.2 mV | ±90.5 mV | ±76.4 mV | at least ±75 mV |
 | Offset at code zero, nominal devices | −0.04 mV | 0.00 mV | 0.00 mV | |
-| Reference-pair to signal-pair gain at 120 mV | 0.964 | 0.977 | 0.946 | |
-| Energy a decision | 10.4 fJ | 10.4 fJ | 10.4 fJ | 16 fJ |
+| Reference-pair to signal-pair gain at 120 mV | 0.964 | 0.977 | 0.947 | |
+| Energy a decision | 10.6 fJ | 10.6 fJ | 10.5 fJ | 16 fJ |
 | T/H tracking bandwidth | 5.85 GHz | 4.28 GHz | 8.05 GHz | above 4 GHz |
 | T/H settling error at 125 ps | 1.7 % | 5.1 % | 0.34 % | |
 | T/H differential pedestal at ±50 mV | ∓1.5 mV | ∓0.8 mV | ∓2.9 mV | |
@@ -505,6 +505,65 @@ for up to 13 decisions. That walk is the largest share of the bench's CPU. The C
 runs with the trim deck at a 2 ps step. The bench now runs that deck at 5 ps, which gave the same
 trim codes at tt, ss_hot and ff_cold in 262 to 276 CPU-s against 520 to 610.
 
+### Quadrature generator sweep
+
+The sweep characterizes the quadrature generator alone: both qbufs, the four clkbufs with their T/H
+switches, and the detector with its comparator, all with the fixed-seed mismatch, at tt, ss_hot and
+ff_cold and at wire scales 1 and 2. A loop closed on transistors costs about 1500 CPU-s a point, so
+66 such points are out of reach. The buffers' delay against code and the detector's line do not
+depend on the bench skew, so one set of transistor runs per corner and wire scale serves all eleven
+skews (−10 to +10 ps in 2 ps steps), and the RTL closes the loop on those tables. In every detector
+run, the spacing error measured on transistors agreed within 0.007 ps with what the tables predict.
+
+| Part | Level | How |
+|---|---|---|
+| T/H turn-off delay against fine code and coarse cells, static skew of each slice | transistors (schematic) | one transient of the sampled-edge schedule at 0 ps skew, as `benches.blocks.qbuf.sampled_edge_table`; the I buffer's table serves both buffers |
+| Detector gain and null | transistors (schematic) | two 12 ns runs at −2 and +2 ps with the detector comparator, as `benches.blocks.quad_detector.detector_figures` |
+| Spacings at any codes and skew | tables | bench skew, the buffers' delays at their codes, and the static skews |
+| Detector output | table | the line through the two detector points |
+| Averager | table | its three RC poles with the cell's R and C at the corner and their wire loads, stepped once a word; the output switch, its 20 fF and the 10 Mohm tap are left out |
+| Detector comparator | ideal | no offset and no noise, followed by the logic's two DET flops |
+| Loop | RTL | `rtl/quad_loop.sv` in Icarus under cocotb, from reset at each skew, acquisition and then 32 tracking decisions |
+| Error after calibration | tables | worst deviation from 125 ps of the four T/H spacings at the codes of the last 8 decisions |
+
+The transistor decks run at a 2 ps step at tt and ss_hot. At wire scale 1 this kept the sampled-edge
+tables within 0.07 ps of the 1 ps runs, and the detector null within 0.02 ps at tt. At ff_cold a
+2 ps step moved a static skew by 0.14 ps and the null by 0.07 ps, so ff_cold runs at 1 ps. The
+detector output is given at the reset codes (F = 32, four cells a buffer) and is read off the ±2 ps
+line. It runs from about −65 mV at −10 ps to +60 mV at +10 ps, and beyond ±2 ps only its sign
+matters to the loop.
+
+Run: `make quad-sweep` (`python3 -m benches.quad_sweep`, all three corners at wire scales 1 and 2),
+3141 CPU-s in all. Gain and null are schematic. The codes are the RTL's, closed on schematic tables,
+and the error comes from the schematic tables at those codes.
+
+| Corner | Wire scale | Gain | Null | F, coarse I/Q at −8 ps | at 0 ps | at +8 ps | Worst error (skew) | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 6.11 mV/ps | +0.03 ps | 23, 3/5 | 30, 4/4 | 58, 4/4 | 0.51 ps (+8) | 396 s |
+| tt | 2 | 6.17 mV/ps | +0.12 ps | 24, 3/5 | 30, 4/4 | 58, 4/4 | 0.57 ps (−4) | 384 s |
+| ss_hot | 1 | 5.87 mV/ps | −0.11 ps | 9, 4/4 | 30, 4/4 | 48, 4/4 | 0.95 ps (+8) | 344 s |
+| ss_hot | 2 | 5.93 mV/ps | +0.06 ps | 9, 4/4 | 30, 4/4 | 48, 4/4 | 1.00 ps (−8) | 380 s |
+| ff_cold | 1 | 6.25 mV/ps | −0.04 ps | 7, 3/5 | 30, 4/4 | 51, 5/3 | 0.34 ps (−4) | 790 s |
+| ff_cold | 2 | 6.30 mV/ps | +0.02 ps | 9, 3/5 | 28, 4/4 | 51, 5/3 | 0.33 ps (0) | 835 s |
+
+![Quadrature error after calibration and the loop's end codes against bench skew](plots/quad_sweep.png)
+
+The plot is written by `benches/quad_sweep.py` from the same run. Every point calibrates. The worst
+error, 1.00 ps at ss_hot with doubled wire loads and −8 ps, meets the specification's 3 ps and the
+stretch row's 1.5 ps. The largest part of the error at every corner is the loop's own dither. The
+averagers and the DET flops lag the 8 ns decisions, so tracking spans up to four fine codes around
+the null. At ss_hot's step of about 0.4 ps that is 0.84 ps, against 0.06 ps of detector null and
+0.09 ps of duty. Doubling the wire loads moves the null by +0.09 ps (tt), +0.17 ps (ss_hot) and
++0.06 ps (ff_cold), the gain by about 1 %, and the worst error by −0.01 to +0.06 ps.
+
+At ±8 ps and wire scale 1 the sweep agrees with the quad bench's transistor runs. The end codes are
+equal or within two fine codes (58 against 60 at tt and +8 ps, 9 against 11 at ss_hot and −8 ps, 51
+against 53 at ff_cold and +8 ps), and the errors agree within 0.09 ps (0.51, 0.48, 0.95, 0.80, 0.27
+and 0.20 ps against 0.48, 0.48, 0.93, 0.77, 0.20 and 0.12 ps). The Q buffer uses the I buffer's
+table, which it follows within 0.08 to 0.19 ps. The detector comparator's trimmed offset (−0.5 mV at
+each corner in the offset tables) is left out, and at 6 mV/ps it would move the null by about
+0.08 ps.
+
 ## Model
 
 The link model in `model/` decides PRBS7 bit by bit from figures measured on the blocks at one corner, and it gives the statistical BER that a 143-bit transistor run cannot. The data path starts from the pulse response at the hold node, which the front end's transistors give through the channel ladder (long channel at high boost, short channel at low boost). For bit n, held in slice k = n mod 4 at its own instant t_k, the linear hold-node voltage v[n] is the sum over all symbols s_m = ±1 of s_m p(t_k + (n − m) UI). We then pass it through the CTLE's large-signal DC transfer (scaled by its small-signal gain, so only large swings compress), add the CTLE offset at the DAC word in use, and let each held sample keep two shares of earlier ones. A slice starts tracking one window W before its sample from its own old sample, so it keeps a share c of that sample's distance from the front end's output at that moment. When a slice starts tracking, its old charge also kicks the CTLE output, and the slice that samples next keeps a share k of that kick. With f(t) the front end's output:
@@ -592,6 +651,74 @@ The model itself takes about 0.1 CPU-second a mode for the bit-by-bit run and th
 | Sampled-edge tables of the quadrature buffers | 365 s |
 | Model stage with training in both modes, from a figures file | 40 s |
 
+## Doubled wire loads
+
+No analog block of this design is drawn, so every net carries an estimated wire load of
+0.15 fF × cap_scale, and there is no extraction to check it against. The wire-load study runs the
+quad, offset and model benches at each corner, and the whole lane at tt, with `wire_scale = 2`, so
+every one of those loads is doubled, and sets the figures beside those at `wire_scale = 1`. All
+figures are schematic, except BER, eye height and phase margin of the model. At wire scale 2 the
+model's block figures come from block runs at wire scale 2, and training found its codes on that
+model. Wire scale 1 is the sign-off run of a clean clone of commit c3c5274. Wire scale 2 is
+`make wire-load` (`python3 -m benches.wire_load --wire-scale 2`), whose logs are in `build/wire/w2/`.
+
+Quadrature error after calibration (quad bench, loop closed by the RTL on transistors), with the
+detector comparator's trim code and the codes over the last 16 cycles:
+
+| Corner, bench skew | Trim code, scale 1 / 2 | F, coarse I/Q, scale 1 | F, coarse I/Q, scale 2 | Error, scale 1 | Error, scale 2 | CPU, scale 2 |
+|---|---|---|---|---|---|---|
+| tt, −8 ps | +1 / +1 | 23, 3/5 | 24, 3/5 | 0.48 ps | 0.17 ps | 1728 s |
+| tt, +8 ps | +1 / +1 | 60, 4/4 | 59, 4/4 | 0.48 ps | 0.34 ps | 1318 s |
+| ss_hot, −8 ps | 0 / 0 | 11, 4/4 | 12, 4/4 | 0.77 ps | 1.09 ps | 1811 s |
+| ss_hot, +8 ps | 0 / 0 | 48, 4/4 | 48, 4/4 | 0.93 ps | 0.50 ps | 1704 s |
+| ff_cold, −8 ps | +1 / +1 | 7, 3/5 | 9, 3/5 | 0.12 ps | 0.33 ps | 1795 s |
+| ff_cold, +8 ps | +1 / +1 | 53, 5/3 | 52, 5/3 | 0.20 ps | 0.32 ps | 1756 s |
+
+Offsets before and after the RTL's trim (offset bench, fixed-seed mismatch):
+
+| Figure | tt, scale 1 / 2 | ss_hot, scale 1 / 2 | ff_cold, scale 1 / 2 | Limit |
+|---|---|---|---|---|
+| Comparator offset, worst of 28, before trim | 42.2 / 42.2 mV | 55.4 / 54.4 mV | 41.9 / 41.9 mV | |
+| Comparator offset, worst of 28, after trim | 3.2 / 3.2 mV | 4.2 / 4.8 mV | 3.9 / 4.9 mV | 12 mV |
+| Least trim range toward the needed sign | 76 / 67 mV | 81 / 69 mV | 63 / 56 mV | |
+| CTLE offset before trim, high boost | −6.81 / −6.81 mV | −8.48 / −8.48 mV | −4.74 / −4.74 mV | |
+| CTLE offset after trim, code | −2.16 / −2.16 mV, +1 | −0.06 / −0.06 mV, +2 | +0.29 / +0.29 mV, +1 | 3 mV |
+| Detector comparator before and after trim | −1.5, −0.5 / −1.5, −0.5 mV | −0.5, −0.5 / −0.5, −0.5 mV | −2.5, −0.5 / −2.5, +0.5 mV | |
+| CPU at scale 2 | 1335 s | 1365 s | 1254 s | |
+
+The model's margin, from block figures measured at each wire scale (model):
+
+| Figure | tt, scale 1 / 2 | ss_hot, scale 1 / 2 | ff_cold, scale 1 / 2 | Limit |
+|---|---|---|---|---|
+| Estimated BER, long channel | 9.5e-511 / 5.9e-510 | 1.8e-410 / 9.7e-417 | 2.5e-357 / 1.2e-346 | 1e-12 |
+| Estimated BER, short channel | 2.2e-627 / 9.3e-632 | 2.6e-697 / 9.8e-693 | 1.1e-395 / 1.1e-391 | 1e-12 |
+| Eye height, long channel | 206.7 / 206.5 mV | 204.9 / 201.3 mV | 164.9 / 164.6 mV | |
+| Eye height, short channel | 227.1 / 227.2 mV | 237.8 / 236.2 mV | 183.8 / 183.8 mV | |
+| Phase margin at 1e-12, early and late, long | 54, 45 / 53, 47 ps | 51, 47 / 53, 45 ps | 50, 50 / 49, 51 ps | |
+| Phase margin at 1e-12, early and late, short | 52, 52 / 54, 50 ps | 53, 49 / 55, 47 ps | 54, 51 / 54, 51 ps | |
+| Training time from reset, long | 5.96 / 5.91 µs | 5.91 / 5.91 µs | 5.96 / 5.96 µs | 200 µs |
+| CPU of the model bench at scale 2 | 1923 s (model stage of the lane run) | 1939 s | 1863 s | |
+
+The whole lane at tt on the long channel, with the codes that training found at wire scale 2:
+
+| Figure | Scale 1 | Scale 2 | Limit |
+|---|---|---|---|
+| PRBS7 bit errors, bits compared | 0 of 144 | 0 of 143 | 0 |
+| Eye height at the comparator inputs | 206.7 mV | 205.4 mV | |
+| Model against transistors, eye height | 0.0 % | 0.5 % | 20 % |
+| Analog energy | 0.376 pJ/bit | 0.384 pJ/bit | 1.5 pJ/bit |
+| CPU | 2950 s | 3070 s | |
+
+Every figure holds its limit at both wire scales, and the quadrature error also stays under the
+stretch goal of 1.5 ps. The offsets before trim do not move, because a wire load does not change a DC
+threshold. What moves is the comparator's trim range. Its trim capacitors work against the
+integrating nodes DP and DN, and a larger wire load there dilutes each code, so the least range toward
+the needed sign falls by 7 to 12 mV. At ff_cold it is 56 mV, still above the largest offset that the
+trim must cancel there (41.9 mV), and the trimmed offsets stay within 5 mV. The quadrature errors
+move by up to 0.43 ps either way. The generator sweep in the clock path section puts the null's own
+move at 0.06 to 0.17 ps, so most of that is the loop's tracking dither landing on another code. The
+model's eye heights move by less than 2 % and its phase margins by 2 ps at most.
+
 ## Budgets not met
 
 | Budget | Figure | Status |
@@ -605,6 +732,26 @@ The model itself takes about 0.1 CPU-second a mode for the bit-by-bit run and th
 | Crossed corners | CTLE peaking, CTLE DAC range at ss_cold, comparator trim range at ff_hot_low and step at ss_cold and ff_cold_rc_high | see the crossed-corner tables |
 
 All of these are plan budgets. Each stays listed in `signoff/pending` until it is met.
+
+## Planted faults
+
+Each fault below is a patch in `tests/faults/` that the sign-off's fault check applies to a copy of
+the project. It then reruns the bench of the named row at every corner, and the fault counts as
+caught only when an item of that row turns from pass to fail while the bench still ends normally.
+The figures in the last column come from the bench's command on a patched copy at one corner.
+
+| Fault | The slip | Row that catches it | Figure on the patched copy |
+|---|---|---|---|
+| trim_reads_corrected_bits | the comparator trim reads the bubble-corrected bits | logic_bench | 82 failed checks (RTL in Icarus, `python3 benches/run_logic.py`) |
+| ctle_load_decade | CTLE load resistors of 27 Ω instead of 270 Ω, so the gain drops nearly tenfold and the output common mode rises to 0.68 V | ber_long | 2.8e-10 at tt, long-mode eye 24.5 mV (model, `python3 -m benches.run_lane --model-only --corner tt`, 2060 CPU-s) |
+| trim_extra_cap_decade | the extra capacitors of trim bit 0 at 1.738 fF instead of 0.1738 fF | comparator_trim_step | largest step 21.22 mV at tt (schematic, `python3 -m benches.blocks.strongarm`, 231 CPU-s) |
+| coarse_cells_same_way | at the top of the fine range the quadrature loop adds a coarse cell to both buffers | logic_bench | 7 failed checks, the ff_cold acquisition at +8 ps and the coarse exhaustion case (`python3 benches/run_logic.py`, 153 CPU-s) |
+
+Single value slips in the CTLE move the model's BER less than one would expect. A boost capacitor
+of 40 fF instead of 400 fF still gave 4.2e-46 at tt, and a degeneration resistor of 95 Ω or 9.5 kΩ
+kept the estimate below 1e-12 in screening runs of the model at tt (6.3e-15 with 95 Ω). Of the
+slips tried, only the tenfold loss of gain closes the eye. A fault in the layout
+of the routed logic follows with the logic's flow.
 
 ## Simulation cost
 
@@ -621,7 +768,12 @@ the sign-off run of `.ci/run` on a clean clone of commit c3c5274, a corner or ce
 | logic | 19 cocotb cases and the reset test in Icarus, once | 159 s |
 
 The model bench runs its block figures side by side in three worker processes, so its wall time is
-about a third of its CPU time. The lane bench's transient is a single ngspice process and sets the
+about a third of its CPU time. The lane bench runs the same block stages first, so each stage's
+result is kept in `build/cache/model_stages` under a hash of the corner's header, the cells' netlist
+without its comment lines, the wire scale, the seed and every source file of the benches, model,
+simulation, cells, channels and logic. The model bench at the same corner then takes the stages from
+there instead of running the decks again, and a changed cell or source file misses the cache.
+Deleting `build/cache` makes every bench run its stages afresh. The lane bench's transient is a single ngspice process and sets the
 sign-off's wall time. The planted logic fault reruns the logic bench once.
 
 The whole `.ci/run` on a clean clone of commit c3c5274 took 81 minutes on 8 cores, ending SIGNOFF

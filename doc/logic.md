@@ -85,21 +85,25 @@ For example, 0x17 is trained and passed, 0x43 is a partner that never went idle,
 
 ## Testbench
 
-`python3 benches/run_logic.py` runs the cases below with cocotb on Icarus against a stand-in for the analog lane (`benches/logic/lane.py`), then the Icarus reset test (`tests/rtl/logic_reset_tb.sv`). It prints every check, `failures`, `unknown_outputs`, the worst training time of each mode and `cpu_s`, and it exits non-zero when the simulation cannot run. `--figures DIR` takes one `<corner>.json` a corner from the model bench instead of the stand-in figures in `tests/cases/`, which `tests/cases/make_logic_figures.py` writes from the datasheet's nominal figures with offsets drawn from fixed seeds.
+`python3 benches/run_logic.py` runs the cases below with cocotb on Icarus against a stand-in for the analog lane (`benches/logic/lane.py`), then the Icarus reset test (`tests/rtl/logic_reset_tb.sv`). It prints every check, `failures`, `unknown_outputs`, the worst training time of each mode and `cpu_s`, and it exits non-zero when the simulation cannot run or a figures file is missing or garbled.
 
-The stand-in models each comparator's offset and trim step, the T/H parked under HOLD while the logic's clocks keep running, the CTLE offset at both boosts with its DAC table, the bench I/Q skew, the qbufs' sampled-edge delay against code, the detector's gain, null and averager, and the partner. It adds 2 mV rms of noise to every comparator decision. Three figures have no block run yet and are set in the stand-in: the boost's settling time constant (100 ns), the detector averager's time constant (3.2 ns, its slowest pole at tt) and the partner's response time (300 ns).
+The stand-in is built from each corner's measured block figures in `benches/logic/figures/`. These files are generated. They are the model stage's figures of the sign-off run of a clean clone of commit c3c5274 (schematic block runs with the fixed-seed mismatch), and each names its generator and that run in its `source` and `run` fields. `make logic-figures` writes them again with `benches.model_figures`, which takes about 30 CPU-minutes a corner. `--figures DIR` takes another folder with one `<corner>.json` a corner. The unit tests of the stand-in use the stand-in figures that `tests/cases/make_logic_figures.py` writes from the datasheet's nominal figures with offsets drawn from fixed seeds.
+
+The stand-in models each comparator's offset and trim step, the T/H parked under HOLD while the logic's clocks keep running, the CTLE offset at both boosts with its DAC table, the bench I/Q skew, the qbufs' sampled-edge delay against code, the detector's gain, null and averager, and the partner. Its held samples are those of the link model. Each sample sees the pulse response at its slice's instant through the CTLE transfer and keeps the model's T/H carry from its own slice and kick from the slice that samples next, through the model's own `track_hold_terms` and `carried`. It adds 1 ps rms of sampling jitter through the held signal's slope, as the model does, and 2 mV rms of noise to every comparator decision. Three figures have no block run yet and are set in the stand-in: the boost's settling time constant (100 ns), the detector averager's time constant (3.2 ns, its slowest pole at tt) and the partner's response time (300 ns).
 
 | Case | Checks |
 |---|---|
 | acquisition at tt, ss_hot and ff_cold, at −8, 0 and +8 ps | trained, every comparator within 1.5 trim steps, detector comparator within 1.5 steps, CTLE offset within 3 mV, I/Q spacing within 1.5 ps, 1024 PRBS7 bits without error, registers agree with the ports, HOLD only in step 1, both partner requests made |
 | parked T/H with every +40 mV comparator at −45 mV | the held sample does not move under HOLD, the 0 mV comparators trim within 1.5 steps, trained |
 | +60 ps at ff_cold | calibration failure in step 4, all eight cells moved to I, within the quadrature time-out |
-| mode change long, short, long | each retraining passes with the CTLE offset retrimmed within 3 mV at the new boost |
+| mode change long, short, long, with the low boost's CTLE offset put 15 mV above the high boost's | each retraining passes with the CTLE offset retrimmed within 3 mV at the new boost, and the two boosts end on different words |
 | short mode from reset | trained at low boost |
 | partner that never follows, partner that never sends PRBS7 | partner time-out in step 3 and step 6 |
 | all-zero, all-one and 1010 words during the counted check, one flipped bit | check failed, and three errors for the flipped bit |
 
-`python3 benches/run_logic.py` on the stand-in figures (model) gave no failed check and no unknown output in 220 CPU seconds, with these training times from reset:
+The measured CTLE offsets of the two boosts differ by less than 0.01 mV at every corner, so the mode change case moves the low boost's to show that the word follows the boost.
+
+`python3 benches/run_logic.py` on the measured figures (model) gave no failed check and no unknown output in 143 CPU seconds, with these training times from reset:
 
 | Mode | Training time |
 |---|---|
