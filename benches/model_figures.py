@@ -3,9 +3,6 @@
 import argparse
 import concurrent.futures
 import dataclasses
-import fcntl
-import functools
-import hashlib
 import json
 import sys
 from pathlib import Path
@@ -14,8 +11,9 @@ import numpy
 
 from benches import frontend_pulse, servo
 from benches.blocks import ctle, qbuf, quad_detector, track_hold
+from benches.blocks.clock_path import CELLS as CLOCK_PATH_CELLS
 from model import figures, presets
-from simulation import kit, mismatch
+from simulation import kit, mismatch, stored
 
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOSTS = {"high": 1, "low": 0}
@@ -23,8 +21,6 @@ BOOSTS = {"high": 1, "low": 0}
 # not the sum of all stages. Each worker runs one ngspice process at a time except the servo's two.
 WORKERS = 3
 SERVO_PARALLEL = 2
-CACHE = kit.ROOT / "build" / "cache" / "model_stages"
-SOURCES = ("benches", "model", "simulation", "lane", "channel", "rtl")
 
 
 def in_folder(context, folder):
@@ -111,42 +107,22 @@ class InProcess(concurrent.futures.Executor):
         return future
 
 
-@functools.cache
-def sources_digest():
-    digest = hashlib.sha256()
-    for top in SOURCES:
-        for path in sorted((kit.ROOT / top).rglob("*")):
-            if path.is_file() and "__pycache__" not in path.parts:
-                digest.update(str(path.relative_to(kit.ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()
-
-
-def stage_key(name, context):
-    """A stage's result depends on its corner, its cells, the wire scale and the sources, and on nothing else."""
-    netlist = "\n".join(line for line in context.netlist.splitlines() if not line.lstrip().startswith("*"))
-    text = "\0".join([name, str(mismatch.SEED), f"{context.wire_scale:g}", context.header, netlist, sources_digest()])
-    return hashlib.sha256(text.encode()).hexdigest()[:32]
+# The stages' decks hold only these cells when run outside the sign-off, so a changed cell elsewhere
+# in the lane leaves their results as they were. The others depend on the whole netlist.
+STAGE_CELLS = {"comparators": servo.CELLS, "detector": CLOCK_PATH_CELLS, "clock_path": CLOCK_PATH_CELLS}
 
 
 def timed(name, context, folder):
     """One stage in a worker process, with the CPU seconds that it and its simulations took.
 
     The lane and model benches at one corner run the same stages, so a stage's result is kept under
-    build/cache by its key, and the second bench takes it instead of running the decks again. A lock
-    holds the second bench until the first has written the result.
+    build/cache, and the second bench takes it instead of running the decks again. The CPU seconds
+    are None for a stage taken from there.
     """
-    CACHE.mkdir(parents=True, exist_ok=True)
-    stored = CACHE / f"{stage_key(name, context)}.json"
-    with open(stored.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists():
-            return json.loads(stored.read_text()), None
-        start = kit.cpu_seconds()
-        found = STAGES[name](context, folder)
-        partial = stored.with_suffix(".partial")
-        partial.write_text(json.dumps(found))
-        partial.replace(stored)
-        return found, kit.cpu_seconds() - start
+    start = kit.cpu_seconds()
+    found, computed = stored.kept(f"model_stage_{name}", context, lambda: STAGES[name](context, folder),
+                                  cells=STAGE_CELLS.get(name))
+    return found, kit.cpu_seconds() - start if computed else None
 
 
 def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS):
@@ -191,7 +167,7 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
                 missing[name] = found.pop("missing")
             raw.update(found)
             if seconds is None:
-                done = f"taken from {CACHE}, where a bench at this corner left it"
+                done = f"taken from {stored.CACHE}, where a bench at this corner left it"
             else:
                 cpu[name], done = seconds, f"done in {seconds:.0f} CPU-s"
             report(f"{name}: {done}" + (f", but {missing[name]}" if name in missing else ""))

@@ -13,7 +13,7 @@ from benches import lane_deck
 from benches.blocks import clock_path, quad_detector
 from benches.blocks.qbuf import MeasurementError
 from lane import levels
-from simulation import kit, mismatch
+from simulation import kit, mismatch, stored
 
 ROOT = kit.ROOT
 RTL = [ROOT / "benches" / "rtl" / "quad_bench.sv", ROOT / "rtl" / "trim_fsm.sv", ROOT / "rtl" / "quad_loop.sv"]
@@ -234,9 +234,15 @@ def main():
     print(f"comparator clock pin, measured = {clock_pin_ff:.3f} fF")
     simulated = CAPACITANCE_STOP
     if arguments.detector_trim is None:
-        trim, trim_stop = trim_detector(context, folder, compile_logic(folder, 0))
-        simulated += trim_stop
-        print(f"detector trim deck, {trim_stop * 1e9:.1f} ns, cpu_s so far {kit.cpu_seconds():.0f}")
+        # The trim deck holds no bench skew, so both skews at a corner share one run.
+        (trim, trim_stop), computed = stored.kept("quad_trim", context, lambda: trim_detector(context, folder, compile_logic(folder, 0)),
+                                                  cells=clock_path.CELLS)
+        if computed:
+            simulated += trim_stop
+            print(f"detector trim deck, {trim_stop * 1e9:.1f} ns, cpu_s so far {kit.cpu_seconds():.0f}")
+        else:
+            print(f"detector trim deck taken from {stored.CACHE}, where the other skew at this corner left it "
+                  f"({trim_stop * 1e9:.1f} ns)")
     else:
         trim = arguments.detector_trim
         print("detector trim given on the command line, trim deck not run")

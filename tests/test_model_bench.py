@@ -6,7 +6,7 @@ import pytest
 
 from benches import link_model, model_figures
 from model import codes, figures
-from simulation import kit
+from simulation import kit, stored
 
 STANDIN = Path(__file__).parent / "cases" / "model_figures_tt_standin.json"
 
@@ -49,7 +49,7 @@ def test_a_failed_block_run_is_missing(tmp_path, monkeypatch):
         raise OSError("not there")
 
     monkeypatch.setattr(model_figures, "STAGES", {"pulses": broken, "detector": absent})
-    monkeypatch.setattr(model_figures, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(stored, "CACHE", tmp_path / "cache")
     context = kit.Context.create("tt", tmp_path, cells=[])
     raw, cpu, missing = model_figures.collect(context, tmp_path, report=lambda text: None, workers=1)
     assert set(missing) == {"pulses", "detector"}
@@ -66,7 +66,7 @@ def test_a_stage_is_taken_from_the_cache_only_for_the_same_circuit(tmp_path, mon
         return {"track_hold_carry": 0.01 * len(runs)}
 
     monkeypatch.setattr(model_figures, "STAGES", {"carry": carry})
-    monkeypatch.setattr(model_figures, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(stored, "CACHE", tmp_path / "cache")
     quiet = {"report": lambda text: None, "workers": 1}
     context = kit.Context.create("tt", tmp_path, cells=[])
     first = dataclasses.replace(context, netlist="* The cells of bench lane\nR1 a 0 1k\n")

@@ -768,12 +768,14 @@ the sign-off run of `.ci/run` on a clean clone of commit c3c5274, a corner or ce
 | logic | 19 cocotb cases and the reset test in Icarus, once | 159 s |
 
 The model bench runs its block figures side by side in three worker processes, so its wall time is
-about a third of its CPU time. The lane bench runs the same block stages first, so each stage's
-result is kept in `build/cache/model_stages` under a hash of the corner's header, the cells' netlist
-without its comment lines, the wire scale, the seed and every source file of the benches, model,
-simulation, cells, channels and logic. The model bench at the same corner then takes the stages from
-there instead of running the decks again, and a changed cell or source file misses the cache.
-Deleting `build/cache` makes every bench run its stages afresh. The lane bench's transient is a single ngspice process and sets the
+about a third of its CPU time. Several benches run the same block runs at one corner. The lane bench runs the model bench's block
+stages, the offset bench's untrimmed servo set is the model's comparator stage, and the quad bench's
+detector trim deck holds no bench skew. Each such result is kept in `build/cache` under a hash of the
+corner's header, the subcircuits that its decks hold (the whole netlist for the pulse, carry and
+CTLE stages), the wire scale, the seed, its codes and every source file of the benches, model,
+simulation, cells, channels and logic, and the second bench takes it from there. A lock holds the
+second bench until the first has written the result, and a changed cell or source file misses. A
+bench prints which results it took. Deleting `build/cache` makes every bench run its decks afresh. The lane bench's transient is a single ngspice process and sets the
 sign-off's wall time. The planted logic fault reruns the logic bench once.
 
 The whole `.ci/run` on a clean clone of commit c3c5274 took 81 minutes on 8 cores, ending SIGNOFF
