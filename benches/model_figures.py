@@ -107,8 +107,8 @@ class InProcess(concurrent.futures.Executor):
         return future
 
 
-# The stages' decks hold only these cells when run outside the sign-off, so a changed cell elsewhere
-# in the lane leaves their results as they were. The others depend on the whole netlist.
+# The stages' decks hold only these cells when run outside the sign-off, so only these subcircuits of
+# the netlist enter their keys. The others take the whole netlist.
 STAGE_CELLS = {"comparators": servo.CELLS, "detector": CLOCK_PATH_CELLS, "clock_path": CLOCK_PATH_CELLS}
 
 

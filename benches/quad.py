@@ -234,7 +234,8 @@ def main():
     print(f"comparator clock pin, measured = {clock_pin_ff:.3f} fF")
     simulated = CAPACITANCE_STOP
     if arguments.detector_trim is None:
-        # The trim deck holds no bench skew, so both skews at a corner share one run.
+        # The trim deck holds no bench skew, so outside the sign-off both skews at a corner share one run.
+        # The sign-off's header carries the skew as a parameter, which puts each skew under a key of its own.
         (trim, trim_stop), computed = stored.kept("quad_trim", context, lambda: trim_detector(context, folder, compile_logic(folder, 0)),
                                                   cells=clock_path.CELLS)
         if computed:

@@ -31,12 +31,12 @@ model in `model/`, built from block runs at the same corner.
 |---|---|---|---|---|---|
 | PRBS7 through the long channel, bit errors | 0 | 0 | 0 | 0 | schematic, bench `lane` |
 | Bits compared after the equalizer | 144 | 143 | 143 | at least 127 | schematic, bench `lane` |
-| Eye height at the comparator inputs | 206.7 mV | 206.1 mV | 169.6 mV | | schematic, bench `lane` |
+| Eye height at the comparator inputs | 206.8 mV | 206.1 mV | 169.9 mV | | schematic, bench `lane` |
 | Model against transistors, eye height | 0.0 % | 0.6 % | 2.8 % | at most 20 % | bench `lane` |
-| Analog energy, long mode, clock buffers and detector included | 0.376 pJ/bit | 0.319 pJ/bit | 0.461 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
-| Estimated BER, long channel | 9.5e-511 | 1.8e-410 | 2.5e-357 | 1e-12 | model, bench `model` |
-| Estimated BER, short channel | 2.2e-627 | 2.6e-697 | 1.1e-395 | 1e-12 | model, bench `model` |
-| Training time from reset, long and short mode | 5.96, 5.96 µs | 5.91, 5.91 µs | 5.96, 5.96 µs | 200 µs | RTL in Icarus against the model, bench `model` |
+| Analog energy, long mode, clock buffers and detector included | 0.377 pJ/bit | 0.319 pJ/bit | 0.461 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
+| Estimated BER, long channel | 1.2e-507 | 1.8e-410 | 2.5e-357 | 1e-12 | model, bench `model` |
+| Estimated BER, short channel | 7.3e-616 | 2.6e-697 | 1.1e-395 | 1e-12 | model, bench `model` |
+| Training time from reset, long and short mode | 5.91, 5.91 µs | 5.91, 5.91 µs | 5.96, 5.96 µs | 200 µs | RTL in Icarus against the model, bench `model` |
 | Comparator offset, worst of 28, before and after trim | 42.2, 3.2 mV | 55.4, 4.2 mV | 41.9, 3.9 mV | 12 mV after trim | schematic, bench `offset` |
 | Quadrature error after calibration, bench skew −8 and +8 ps | 0.48, 0.48 ps | 0.77, 0.93 ps | 0.12, 0.20 ps | 3 ps | schematic, bench `quad` |
 | CTLE offset before and after trim (high boost) | −6.81, −2.16 mV | −8.48, −0.06 mV | −4.74, +0.29 mV | 3 mV after trim | schematic, bench `offset` |
@@ -45,9 +45,10 @@ model in `model/`, built from block runs at the same corner.
 | Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus on each corner's measured block figures, bench `logic` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
-The lane, model, offset, quad and return-loss figures come from the sign-off run of `.ci/run` on a
-clean clone of commit c3c5274, which runs `python3 -m benches.run_lane`, `benches.offset`,
-`benches.quad` and `benches.blocks.return_loss` at each corner (and the quad bench at each skew). The lane runs long mode with the codes that the logic found on the model,
+The lane, model, offset, quad, return-loss, comparator and logic figures come from the sign-off run
+of `.ci/run` on a clean clone of commit bed2961, which runs `python3 -m benches.run_lane`,
+`benches.offset`, `benches.quad`, `benches.blocks.return_loss` and `benches.blocks.strongarm` at each
+corner (and the quad bench at each skew), and `benches/run_logic.py` once. The lane runs long mode with the codes that the logic found on the model,
 with the bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot). A run of 143 bits proves no
 low error rate, and ngspice's devices make no noise in a transient, so the error rate is the
 model's estimate, with 1 ps rms random jitter and 2 mV rms input-referred noise. The estimates are

@@ -32,18 +32,18 @@ long channel (without its lossless bulk delay) with the bench's I/Q skew at +8 p
 −8 ps (ss_hot). The comparator outputs go through the RTL in Icarus on the quadrature buffers'
 clocks, and the equalizer's decisions are compared with the sent bits at the one latency that
 matches. Schematic, from bench `lane` in the sign-off run of `.ci/run` on a clean clone of commit
-c3c5274 (`python3 -m benches.run_lane` at each corner), with the presets of `rtl/presets.svh` (pre 0,
+bed2961 (`python3 -m benches.run_lane` at each corner), with the presets of `rtl/presets.svh` (pre 0,
 main 16, post 0, DFE 0).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 |
 | Bits compared | 144 | 143 | 143 | at least 127 |
-| Eye height at the comparator inputs, transistors | 206.7 mV | 206.1 mV | 169.6 mV | |
-| Eye height at the comparator inputs, model | 206.7 mV | 204.9 mV | 164.9 mV | |
+| Eye height at the comparator inputs, transistors | 206.8 mV | 206.1 mV | 169.9 mV | |
+| Eye height at the comparator inputs, model | 206.8 mV | 204.9 mV | 165.1 mV | |
 | Model against transistors | 0.0 % | 0.6 % | 2.8 % | at most 20 % |
 | Main cursor at the hold node, long mode (model stage's pulse with mismatch) | 112.3 mV | 116.5 mV | 92.8 mV | 100 mV ± 25 % planned |
-| Analog energy, clock buffers and detector included | 0.376 pJ/bit | 0.319 pJ/bit | 0.461 pJ/bit | 1.5 pJ/bit at tt |
+| Analog energy, clock buffers and detector included | 0.377 pJ/bit | 0.319 pJ/bit | 0.461 pJ/bit | 1.5 pJ/bit at tt |
 | CPU of the whole bench (model stage, lane stage) | 2950 s (1764, 1185) | 2871 s | 2888 s | |
 
 The eye height is the least gap between held ones and zeros that follow the same bit. Both eyes
@@ -661,6 +661,10 @@ figures are schematic, except BER, eye height and phase margin of the model. At 
 model's block figures come from block runs at wire scale 2, and training found its codes on that
 model. Wire scale 1 is the sign-off run of a clean clone of commit c3c5274. Wire scale 2 is
 `make wire-load` (`python3 -m benches.wire_load --wire-scale 2`), whose logs are in `build/wire/w2/`.
+Its model and lane runs trained the logic while the logic bench's stand-in lane, which the training
+drives, was being given the model's T/H carry and jitter, so their trained codes and training times
+may differ by a step from a run on either version of it. The sign-off run of commit bed2961, on the
+new version, gives 1.2e-507 and 7.3e-616 at tt at wire scale 1 instead of 9.5e-511 and 2.2e-627.
 
 Quadrature error after calibration (quad bench, loop closed by the RTL on transistors), with the
 detector comparator's trim code and the codes over the last 16 cycles:
@@ -738,7 +742,10 @@ All of these are plan budgets. Each stays listed in `signoff/pending` until it i
 Each fault below is a patch in `tests/faults/` that the sign-off's fault check applies to a copy of
 the project. It then reruns the bench of the named row at every corner, and the fault counts as
 caught only when an item of that row turns from pass to fail while the bench still ends normally.
-The figures in the last column come from the bench's command on a patched copy at one corner.
+The figures in the last column come from the bench's command on a patched copy at one corner. In the
+sign-off run of a clean clone of commit bed2961 the fault check caught all four: the CTLE fault with
+ber_long at 2.1e-10 to 2.0e-6 at the three corners (model), the trim capacitor fault with largest
+steps of 19.8 to 21.2 mV (schematic), and the logic faults with 7 and 82 failed checks.
 
 | Fault | The slip | Row that catches it | Figure on the patched copy |
 |---|---|---|---|
@@ -756,31 +763,39 @@ of the routed logic follows with the logic's flow.
 ## Simulation cost
 
 Every bench prints its CPU seconds (`cpu_s`), ngspice and Icarus included. These figures come from
-the sign-off run of `.ci/run` on a clean clone of commit c3c5274, a corner or cell at a time:
+the sign-off run of `.ci/run` on a clean clone of commit bed2961, a corner or cell at a time:
 
 | Bench | What it runs | CPU |
 |---|---|---|
-| model | servo offsets of 29 comparators (773 to 830 s), detector gain and null from two runs (402 to 416 s), sampled-edge tables (about 296 s), pulse responses with mismatch in both modes (106 to 123 s), T/H carry from the front end (107 to 126 s), CTLE table and sweep, training in both modes in Icarus | 1760 to 1813 s |
-| lane | the model bench's work, then the clock-path run with mismatch and the 23 ns PRBS transient of the whole lane (lane stage about 1185 s at tt) | 2871 to 2950 s |
-| quad, each corner and skew | clock-pin capacitance, the detector trim deck at a 5 ps step, the quad deck from reset | 1336 to 1805 s |
-| offset | two servo sets over 28 comparators and the detector comparator, the RTL's trim in Icarus, CTLE DC runs | 1141 to 1236 s |
+| lane | the model stage (servo offsets of 29 comparators 778 to 858 s, detector gain and null from two runs 418 to 424 s, sampled-edge tables about 303 s, pulse responses with mismatch in both modes 110 to 127 s, T/H carry from the front end 109 to 132 s, CTLE table and sweep, training in both modes in Icarus), then the clock-path run with mismatch and the 23 ns PRBS transient of the whole lane (1081 to 1247 s) | 2938 to 3038 s |
+| model | the model stage, with every block stage taken from the lane bench's run at the same corner | 36 to 41 s |
+| quad, each corner and skew | clock-pin capacitance, the detector trim deck at a 5 ps step, the quad deck from reset | 1338 to 1817 s |
+| offset | the RTL's trim in Icarus, the trimmed servo set over 28 comparators and the detector comparator, CTLE DC runs, with the untrimmed set taken from the lane bench's model stage | 437 to 484 s |
+| strongarm | thresholds over trim codes, delay and energy, input capacitance, nominal devices | 235 to 249 s |
 | return_loss | one AC run | under 1 s |
-| logic | 19 cocotb cases and the reset test in Icarus, once | 159 s |
+| logic | 19 cocotb cases and the reset test in Icarus, once | 158 s |
 
-The model bench runs its block figures side by side in three worker processes, so its wall time is
-about a third of its CPU time. Several benches run the same block runs at one corner. The lane bench runs the model bench's block
-stages, the offset bench's untrimmed servo set is the model's comparator stage, and the quad bench's
-detector trim deck holds no bench skew. Each such result is kept in `build/cache` under a hash of the
-corner's header, the subcircuits that its decks hold (the whole netlist for the pulse, carry and
-CTLE stages), the wire scale, the seed, its codes and every source file of the benches, model,
-simulation, cells, channels and logic, and the second bench takes it from there. A lock holds the
-second bench until the first has written the result, and a changed cell or source file misses. A
-bench prints which results it took. Deleting `build/cache` makes every bench run its decks afresh. The lane bench's transient is a single ngspice process and sets the
-sign-off's wall time. The planted logic fault reruns the logic bench once.
+The model stage runs its block stages side by side in three worker processes, so its wall time is
+about a third of its CPU time. The lane bench's transient is a single ngspice process.
 
-The whole `.ci/run` on a clean clone of commit c3c5274 took 81 minutes on 8 cores, ending SIGNOFF
-OPEN with the three flow rows open: 148 s of project tests, 4271 s of the specification check with
-every bench above at every corner (the benches' own CPU adds up to about 463 CPU-minutes), and 439 s
-of the fault check. Block runs at the crossed corners shared the machine for part of that time. The
-specification's aim of 30 minutes is not reached. The six quad runs take a third of the CPU, and
-most of each is the loop's tracking walk after a search misjudged on averages that had not settled.
+Several benches need the same block runs at one corner. The lane bench runs the model bench's block
+stages, and the offset bench's untrimmed servo set is the model's comparator stage. Each such result
+is kept in `build/cache` under a hash of the corner's header, the subcircuits that its decks hold
+(the whole netlist for the pulse, carry and CTLE stages), the wire scale, the seed, its codes and
+every source file of the benches, model, simulation, cells, channels and logic, and the second bench
+takes it from there. A lock holds the second bench until the first has written the result, a changed
+cell or source file misses, and a bench prints which results it took. Because the cells' files are
+among those source files, a planted fault in any cell misses every stage, so the CTLE fault reruns
+the whole model stage at each corner (about 1850 CPU-s) although the detector and clock-path stages
+hold no CTLE. Deleting `build/cache` makes
+every bench run its decks afresh. The quad bench keeps its detector trim the same way, but the
+sign-off's header carries the bench skew as a parameter, so under the sign-off each skew still runs
+its own trim deck (about 300 CPU-s a cell).
+
+The whole `.ci/run` on a clean clone of commit bed2961 took 84 minutes on 8 cores, ending SIGNOFF
+OPEN with the three flow rows open: 164 s of project tests, 3746 s of the specification check with
+every bench above at every corner (the benches' own CPU adds up to about 355 CPU-minutes), and
+1121 s of the fault check. The run before it, on commit 3b499c1, ran every block run in each bench
+and took 93 minutes. The specification's aim of 30 minutes is not reached. The six quad runs take
+nearly half of the CPU, and most of each is the loop's tracking walk after a search misjudged on
+averages that had not settled.
