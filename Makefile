@@ -51,6 +51,7 @@ presets: build
 blocks: build
 	$(PYTHON) -m benches.blocks.channel_loss
 	$(PYTHON) -m benches.blocks.return_loss --corner $(CORNER)
+	$(PYTHON) -m benches.blocks.bias --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.ctle --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.ladder --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.strongarm --corner $(CORNER)
