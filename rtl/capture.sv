@@ -2,7 +2,8 @@
 // caught on the falling edge of the clock two slices later and moved onto slice
 // 0's falling edge. There the four thermometer words are bubble corrected and
 // counted into 3-bit codes over three register stages, and they leave together
-// in time order. Slice 0's clock divided by four gives the 500 MHz word clock.
+// in time order. Slice 0's clock divided by four in the word_clock flop gives the
+// 500 MHz word clock.
 module capture (
     input  logic        rst_n,
     input  logic [3:0]  ck,
@@ -106,10 +107,12 @@ module capture (
 
     // Raw bits for the trim
     // The trim reads these uncorrected bits, because an untrimmed neighbour far
-    // enough off would otherwise outvote the comparator under trim.
+    // enough off would otherwise outvote the comparator under trim. They are loaded
+    // at word phase 3, as the deserializer's hand-off is, so the word clock samples
+    // them a whole symbol away from their change in RTL and in gates alike.
     always_ff @(posedge sym_clk or negedge sym_rst_n) begin
-        if (!sym_rst_n) raw <= '0;
-        else            raw <= {caught3, caught2, early1_raw, early0};
+        if (!sym_rst_n)              raw <= '0;
+        else if (word_phase == 2'd3) raw <= {caught3, caught2, early1_raw, early0};
     end
 
     // Counting
@@ -150,11 +153,23 @@ module capture (
     assign group_valid = fill[4];
 
     // Word clock
+    // word_clock is the divider's only output flop and the high bit of the phase.
+    // The flow's SDC declares its output a clock generated from slice 0's capture
+    // clock, divided by four, so it must keep its name through synthesis.
+    logic phase_low;
+    logic word_clock;
+
     always_ff @(posedge sym_clk or negedge sym_rst_n) begin
-        if (!sym_rst_n) word_phase <= 2'd0;
-        else            word_phase <= word_phase + 2'd1;
+        if (!sym_rst_n) begin
+            phase_low  <= 1'b0;
+            word_clock <= 1'b0;
+        end else begin
+            phase_low  <= ~phase_low;
+            word_clock <= word_clock ^ phase_low;
+        end
     end
 
-    assign word_clk = word_phase[1];
+    assign word_phase = {word_clock, phase_low};
+    assign word_clk   = word_clock;
 
 endmodule

@@ -4,7 +4,8 @@
 // code on either side of the null whose votes split more evenly. The data comparators
 // go one index at a time in all four slices, with HOLD parking the T/H and CAL tying
 // each comparator to its own reference, and the CTLE trim votes on the four 0 mV
-// comparators with the line idle.
+// comparators with the line idle. A start always begins its job afresh, ending
+// any job that still runs, so a retrain trims again from the first comparator.
 module trim_fsm (
     input  logic         clk,
     input  logic         rst_n,
@@ -147,11 +148,13 @@ module trim_fsm (
                 at_distance[k] <= '0;
             end
             for (int n = 0; n < 28; n++) codes[n] <= '0;
-        end else if (job == NONE) begin
-            stage    <= SEARCH;
-            index    <= '0;
-            position <= 3'd5;
-            count    <= '0;
+        end else if (job == NONE || start_comparators || start_detector || start_ctle) begin
+            stage      <= SEARCH;
+            index      <= '0;
+            position   <= 3'd5;
+            count      <= '0;
+            ctle_votes <= '0;
+            for (int k = 0; k < 4; k++) votes[k] <= '0;
 
             // A job starts every code from zero, which is its sign trial
             if (start_comparators) begin
