@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.logic import harness  # noqa: E402
+from benches.logic import checks, harness  # noqa: E402
 from model import figures as block_figures  # noqa: E402
 from simulation import kit  # noqa: E402
 
@@ -21,7 +21,8 @@ RESET_BENCH = ROOT / "tests" / "rtl" / "logic_reset_tb.sv"
 
 
 def reset_test(folder):
-    """Unknown outputs and register reads of the Icarus reset test; raises when it cannot run."""
+    """Unknown outputs and the registers read right after reset in the Icarus reset test; raises when
+    it cannot run."""
     for name in ("iverilog", "vvp"):
         if not shutil.which(name):
             raise harness.HarnessError(f"{name} is not installed")
@@ -35,7 +36,20 @@ def reset_test(folder):
     found = re.search(r"^unknown_outputs = (\d+)$", ran.stdout, re.MULTILINE)
     if ran.returncode != 0 or not found:
         raise harness.HarnessError(f"reset test did not finish:\n{ran.stdout[-2000:]}{ran.stderr}")
-    return int(found.group(1))
+    try:
+        readings = checks.parse_reset_reads(ran.stdout)
+    except checks.CheckError as error:
+        raise harness.HarnessError(f"reset test printed a garbled read: {error}") from error
+    return int(found.group(1)), readings
+
+
+def reset_misses(readings, table=checks.REGISTER_TABLE):
+    """Registers whose value after reset is not the one in the register table; raises when the table
+    cannot be read."""
+    try:
+        return checks.compare_resets(checks.register_resets(Path(table).read_text()), readings)
+    except (OSError, checks.CheckError) as error:
+        raise harness.HarnessError(f"register table of {Path(table).name} cannot be read: {error}") from error
 
 
 def read_lines(path):
@@ -54,11 +68,11 @@ def main():
 
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    checks, times = folder / "checks.jsonl", folder / "times.jsonl"
-    checks.unlink(missing_ok=True)
+    checks_file, times = folder / "checks.jsonl", folder / "times.jsonl"
+    checks_file.unlink(missing_ok=True)
     times.unlink(missing_ok=True)
     figures = Path(arguments.figures).resolve()
-    environment = {"LOGIC_CHECKS": str(checks), "LOGIC_TIMES": str(times), "LOGIC_FIGURES_DIR": str(figures)}
+    environment = {"LOGIC_CHECKS": str(checks_file), "LOGIC_TIMES": str(times), "LOGIC_FIGURES_DIR": str(figures)}
 
     started = time.time()
     try:
@@ -66,7 +80,8 @@ def main():
             loaded = block_figures.load(figures / f"{corner}.json")
             origin = "; ".join(loaded[key] for key in ("source", "run") if key in loaded)
             print(f"figures {corner}: {figures / (corner + '.json')} ({origin or 'no source given'})")
-        unknown = reset_test(folder)
+        unknown, readings = reset_test(folder)
+        resets = reset_misses(readings)
         simulator = harness.build(folder)
         tests, failed = harness.run(simulator, folder, "cases", environment, testcase=arguments.cases)
     except (harness.HarnessError, block_figures.FiguresError) as error:
@@ -75,7 +90,7 @@ def main():
         return 2
 
     # Failed checks, and every case that failed without recording a missed check
-    entries = read_lines(checks)
+    entries = read_lines(checks_file)
     missed = [entry for entry in entries if not entry["passed"]]
     cases = {entry["case"] for entry in entries}
     crashed = max(0, failed - len({entry["case"] for entry in missed}))
@@ -83,6 +98,10 @@ def main():
         print(f"{'pass' if entry['passed'] else 'MISS'}  {entry['case']}: {entry['check']}  {entry['detail']}")
     if crashed:
         print(f"{crashed} case(s) failed without finishing their checks, see {folder / 'cases.log'}")
+    for miss in resets:
+        print(f"MISS  reset test: register value after reset against the register table  {miss}")
+    print(f"{'pass' if not resets else 'MISS'}  reset test: {len(readings)} registers read after reset "
+          f"against the register table")
     if tests == 0 or not entries:
         print("logic bench cannot run: no case recorded a check")
         print(f"cpu_s = {kit.cpu_seconds():.1f}")
@@ -94,7 +113,7 @@ def main():
         values = [entry["training_us"] for entry in read_lines(times) if entry["mode"] == mode]
         if values:
             print(f"training_us_{mode} = {max(values):.2f}")
-    print(f"failures = {len(missed) + crashed}")
+    print(f"failures = {len(missed) + crashed + len(resets)}")
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {kit.cpu_seconds():.1f}")
     return 0

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from benches.logic import harness
+from benches.logic import checks, harness
 from benches.logic.driver import cells
 from benches.logic.lane import BOOST_SETTLE_NS, COMPARATORS, PRBS7, Lane, Outputs, Partner
 from model import figures as block_figures
@@ -279,3 +279,136 @@ def test_reset_test_fails_without_a_module(tmp_path, monkeypatch):
     monkeypatch.setattr(harness, "MODULES", harness.MODULES + ["nomodule"])
     with pytest.raises(harness.HarnessError):
         run_logic.reset_test(tmp_path)
+
+
+# Checks of the bench on recorded ports
+def comparator_trim(hold=True, order=range(COMPARATORS), words=192, step=1):
+    """Words of a comparator trim with CAL on each comparator of the order in every slice in turn."""
+    recorded = [checks.Word(step=1, hold=False, cal=0)] * 2
+    for index in order:
+        cal = sum(1 << (COMPARATORS * k + index) for k in range(4))
+        recorded += [checks.Word(step=step, hold=hold, cal=cal)] * words
+    recorded += [checks.Word(step=1, hold=False, cal=0)]
+    return recorded + [checks.Word(step=2, hold=False, cal=0)] * 50
+
+
+def test_hold_and_cal_passes_a_whole_trim():
+    passed, detail = checks.hold_and_cal(comparator_trim())
+    assert passed, detail
+
+    # A retrain halfway through starts again from comparator 0
+    restarted = comparator_trim(order=[0, 1, 2, 3])[:-51] + comparator_trim()[2:]
+    passed, detail = checks.hold_and_cal(restarted)
+    assert passed, detail
+
+
+def test_hold_and_cal_fails_without_hold():
+    passed, detail = checks.hold_and_cal(comparator_trim(hold=False))
+    assert not passed and "CAL without HOLD" in detail
+
+
+@pytest.mark.parametrize("change", ["hold in step 2", "two under CAL", "slices apart", "comparator skipped",
+                                    "cut short", "restart not finished", "no trim", "nothing"])
+def test_hold_and_cal_fails_on_wrong_ports(change):
+    words = comparator_trim()
+    if change == "hold in step 2":
+        words[-1] = checks.Word(step=2, hold=True, cal=1)
+    elif change == "two under CAL":
+        words[100] = checks.Word(step=1, hold=True, cal=words[100].cal | 1 << (COMPARATORS * 2 + 5))
+    elif change == "slices apart":
+        words[100] = checks.Word(step=1, hold=True, cal=1 | 1 << (COMPARATORS + 1) | 1 << 14 | 1 << 21)
+    elif change == "comparator skipped":
+        words = comparator_trim(order=[0, 1, 2, 3, 5, 6])
+    elif change == "cut short":
+        words = comparator_trim(words=100)
+    elif change == "restart not finished":
+        words = comparator_trim()[:-51] + comparator_trim(order=[0, 1, 2])[2:]
+    elif change == "no trim":
+        words = [checks.Word(step=3, hold=False, cal=0)] * 100
+    else:
+        words = []
+    passed, detail = checks.hold_and_cal(words)
+    assert not passed, detail
+
+
+def test_reset_values_match_the_register_table(tmp_path):
+    from benches import run_logic
+    unknown, readings = run_logic.reset_test(tmp_path)
+    assert unknown == 0
+    assert run_logic.reset_misses(readings) == []
+    assert readings[0x04] == 0x000F0F20 and readings[0x03] == 0x00010000 and readings[0x01] == 0x01
+    assert len(readings) == 9 + 28 + len(checks.UNUSED)
+
+    # A table entry changed in a copy, a register that reads otherwise, and one not read
+    table = tmp_path / "logic.md"
+    table.write_text(checks.REGISTER_TABLE.read_text().replace("| 0x000F0F20 |", "| 0x00000000 |"))
+    assert run_logic.reset_misses(readings, table) == ["0x04 reads 0x000f0f20, table 0x00000000"]
+    wrong = {**readings, 0x25: 3}
+    assert run_logic.reset_misses(wrong) == ["0x25 reads 0x00000003, table 0x00000000"]
+    del wrong[0x07]
+    assert "0x07 not read" in run_logic.reset_misses(wrong)
+
+
+@pytest.mark.parametrize("garble", [("| Reset |", "| Value |"), ("| 0x00010000 |", "| 65536 |"),
+                                    ("| 0x04 |", "| four |"), ("## Registers", "## Register map")])
+def test_register_table_garbled(tmp_path, garble):
+    from benches import run_logic
+    table = tmp_path / "logic.md"
+    table.write_text(checks.REGISTER_TABLE.read_text().replace(*garble))
+    with pytest.raises(harness.HarnessError):
+        run_logic.reset_misses({}, table)
+
+
+def test_reset_reads_garbled():
+    assert checks.parse_reset_reads("reset_read 03 00010000\nreset_read 20 00000000\n") == {3: 0x10000, 0x20: 0}
+    with pytest.raises(checks.CheckError):
+        checks.parse_reset_reads("reset_read 03 0001x000\n")
+
+
+def packed(bits):
+    return sum(bit << n for n, bit in enumerate(bits))
+
+
+def line_words(latency_bits, count=120, flip=None, decisions=None):
+    """The partner's PRBS7 words and decisions that repeat them latency_bits later."""
+    bits = [int(bit) for bit in PRBS7[numpy.arange(16 * count) % 127]]
+    decided = [None] * latency_bits + bits
+    if flip is not None:
+        decided[flip] ^= 1
+    if decisions is not None:
+        decided = [None] * latency_bits + [decisions(n) for n in range(len(bits))]
+    words = []
+    for number in range(count):
+        sent = tuple(bits[16 * number:16 * number + 16]) if number >= 10 else None
+        chunk = decided[16 * number:16 * number + 16]
+        words.append(checks.Word(step=6, hold=False, cal=0, sent=None if sent is None else packed(sent),
+                                 decided=None if None in chunk else packed(chunk)))
+    return words
+
+
+@pytest.mark.parametrize("latency", [37, 90])
+def test_decisions_against_the_partner(latency):
+    found, compared, errors = checks.partner_match(line_words(latency))
+    assert (found, errors) == (latency, 0) and compared > 1024
+    passed, detail = checks.decisions_agree(line_words(latency))
+    assert passed, detail
+
+
+@pytest.mark.parametrize("wrong", ["one flipped bit", "all zeros", "all ones", "alternating", "too few", "nothing sent"])
+def test_decisions_against_the_partner_fail(wrong):
+    if wrong == "one flipped bit":
+        words = line_words(37, flip=16 * 40 + 3)
+    elif wrong == "all zeros":
+        words = line_words(37, decisions=lambda n: 0)
+    elif wrong == "all ones":
+        words = line_words(37, decisions=lambda n: 1)
+    elif wrong == "alternating":
+        words = line_words(37, decisions=lambda n: n % 2)
+    elif wrong == "too few":
+        words = line_words(37, count=70)
+    else:
+        words = [checks.Word(step=6, hold=False, cal=0, decided=0)] * 100
+    passed, detail = checks.decisions_agree(words)
+    assert not passed, detail
+    if wrong == "one flipped bit":
+        assert detail.endswith(" 1 errors")

@@ -10,11 +10,18 @@ from benches.logic.driver import CONTROL, TRAINING_LIMIT_US, Bench, figures_path
 from benches.logic.lane import Partner
 from model import figures as block_figures
 
-PRBS_CHECK_STATE = 10
+CTLE_TRIM_STATE, PRBS_CHECK_STATE = 5, 10
+RETRAIN = 0x10
 
 # The measured CTLE offsets of the two boosts lie well within one DAC step of each other, so the
 # mode change case puts the low boost's 15 mV above the high boost's to see the word follow the boost.
 BOOST_OFFSET_APART_MV = 15.0
+
+# Requests during training: every comparator drifts by 6 mV (two trim steps or more) first, and each
+# request comes this many words into its step, which in step 1 is at comparator 3 and in step 3 is
+# counted from the start of the CTLE trim's job.
+DRIFT_MV = 6.0
+REQUEST_WORDS = {1: 600, 2: 50, 3: 50}
 
 
 def load(corner):
@@ -48,7 +55,7 @@ async def acquisition(dut, corner, skew_ps):
     bench = Bench(dut, f"acquisition {corner} {skew_ps:+.0f} ps")
     await bench.start(load(corner), skew_ps=skew_ps)
     await trained(bench, "high")
-    bench.check("HOLD only in the comparator trim", set(bench.hold_words) == {1}, bench.hold_words)
+    bench.check_hold_and_cal()
     bench.check("partner asked for idle and for PRBS7", bench.requests["idle"] > 0 and bench.requests["prbs"] > 0,
                 bench.requests)
     await bench.stop()
@@ -64,24 +71,62 @@ async def parked_hold_with_untrimmed_neighbour(dut):
     for row in offsets:
         row[4] = -45.0
     await bench.start(figures, partner=Partner(start="idle"), offsets_mv=offsets)
-
-    # The parked sample must not move while HOLD is asserted
-    parked, moved = None, 0
-    while True:
-        await RisingEdge(dut.strobe)
-        if bench.outputs_now.hold:
-            if parked is None:
-                parked = bench.lane.held.copy()
-            moved += int(any(abs(parked - bench.lane.held) > 0))
-        elif parked is not None or bench.elapsed_us() > TRAINING_LIMIT_US:
-            break
-    bench.check("T/H parked for the whole comparator trim", parked is not None and moved == 0,
-                f"{bench.hold_words.get(1, 0)} words under HOLD, {moved} moved")
     status, codes = await trained(bench, "high")
+    bench.check_hold_and_cal()
     residual = bench.residuals(codes)["comparator_mv"]
     steps = figures["comparator_trim_step_mv"]
     worst = max(abs(residual[k][3]) / steps[k][3] for k in range(4))
     bench.check("0 mV comparators trimmed beside the -45 mV neighbour", worst <= 1.5, f"worst {worst:.2f} steps")
+    await bench.stop()
+    bench.finish()
+
+
+async def into_step(bench, step, words):
+    """Waits until the step has run for words (in step 3, from the CTLE trim's start); returns the status."""
+    dut = bench.dut
+    while True:
+        await RisingEdge(dut.strobe)
+        status = bench.read(dut.status)
+        if status & 15 == step and (step != 3 or int(dut.logic_top.sequencer.state.value) == CTLE_TRIM_STATE):
+            break
+        if status >> 4 or bench.elapsed_us() > TRAINING_LIMIT_US:
+            return status
+    await bench.words(words)
+    return bench.read(dut.status)
+
+
+@cocotb.test()
+@cocotb.parametrize(request=("start", "mode"), step=(1, 2, 3))
+async def request_during_training(dut, request, step):
+    """A start, or a mode request, in step 1, 2 or 3 after every comparator drifted by +6 mV.
+
+    A start restarts training from the first comparator. The mode request comes during a retraining
+    that a start began right after the drift, and it must wait for step 3, so both leave every
+    comparator retrimmed."""
+    bench = Bench(dut, f"{request} request in step {step} after a +6 mV drift")
+    await bench.start(load("tt"))
+    if request == "start":
+        status = await into_step(bench, step, REQUEST_WORDS[step])
+        bench.lane.offsets_mv += DRIFT_MV
+        await bench.write(CONTROL, RETRAIN)
+    else:
+        await into_step(bench, 1, 100)
+        bench.lane.offsets_mv += DRIFT_MV
+        await bench.write(CONTROL, RETRAIN)
+        status = await into_step(bench, step, REQUEST_WORDS[step])
+        bench.lane.channel = "short"
+        await bench.write(CONTROL, 1)
+    bench.check(f"request made in step {step}", status == step, bench.describe(status))
+
+    boost = "low" if request == "mode" else "high"
+    status = await bench.settle(TRAINING_LIMIT_US, since_ns=bench.lane.time_ns)
+    bench.check("training passes", status == 0x17, f"{bench.describe(status)} after {bench.elapsed_us():.2f} us")
+    codes = await bench.codes()
+    residual = bench.check_codes(codes, boost)["comparator_mv"]
+    steps = bench.figures["comparator_trim_step_mv"]
+    worst = max(abs(residual[k][j]) / steps[k][j] for k in range(4) for j in range(7))
+    bench.check("every comparator retrimmed within one step", worst <= 1.0, f"worst {worst:.2f} steps")
+    bench.check_hold_and_cal()
     await bench.stop()
     bench.finish()
 

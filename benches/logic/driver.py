@@ -5,11 +5,13 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from benches.logic import checks
 from benches.logic.harness import MEASURED
-from benches.logic.lane import COMPARATORS, SLICES, Lane, Outputs
+from benches.logic.lane import COMPARATORS, SLICES, WORD, Lane, Outputs
 from model import figures as block_figures
 
 # Status of the sequencer (step in the low nibble, result in the high one)
@@ -44,7 +46,8 @@ class Bench:
         self.lane = None
         self.unknown = 0
         self.status_log = []
-        self.hold_words = {}
+        self.ports = []
+        self.compared_from = 0
         self.requests = {"idle": 0, "prbs": 0}
         self.reset_ns = 0.0
         self.driver = None
@@ -102,9 +105,14 @@ class Bench:
             if status != previous:
                 self.status_log.append((get_sim_time("ns") - self.reset_ns, status))
                 previous = status
-            step = status & 15
-            if outputs.hold:
-                self.hold_words[step] = self.hold_words.get(step, 0) + 1
+
+            # Ports and line of this word for the checks
+            sent = None
+            if self.lane.partner.sending == "prbs":
+                sent = int(numpy.packbits(self.lane.stream[-WORD:] > 0, bitorder="little").view("<u2")[0])
+            decided = self.read(self.dut.decisions) if self.read(self.dut.decisions_valid) else None
+            self.ports.append(checks.Word(step=status & 15, hold=outputs.hold, cal=outputs.cal, sent=sent,
+                                          decided=decided))
             self.requests["idle"] += outputs.idle_req
             self.requests["prbs"] += outputs.prbs_req
             self.outputs_now = outputs
@@ -204,6 +212,18 @@ class Bench:
                 "ctle_mv": block_figures.ctle_offset(figures, codes["boost"], codes["ctle_word"]),
                 "spacing_ps": self.lane.spacing_error_ps(outputs)}
 
+    def check_hold_and_cal(self):
+        passed, detail = checks.hold_and_cal(self.ports)
+        self.check("HOLD and CAL at the logic's ports through the comparator trim", passed, detail)
+
+    def check_decisions(self):
+        """Decisions of the PRBS7 step since the last comparison against the bits the partner sent."""
+        words = [checks.Word(word.step, word.hold, word.cal, word.sent, word.decided if word.step == 6 else None)
+                 for word in self.ports[self.compared_from:]]
+        self.compared_from = len(self.ports)
+        passed, detail = checks.decisions_agree(words)
+        self.check("PRBS7 decisions match the partner's bits", passed, detail)
+
     def check_codes(self, codes, boost):
         """The trims, the CTLE offset and quadrature that a good training leaves."""
         residual = self.residuals(codes)
@@ -220,6 +240,7 @@ class Bench:
         self.check("PRBS7 check of 1024 bits without error",
                    codes["check_bits"] >= 1024 and codes["check_errors"] == 0,
                    f"{codes['check_bits']} bits, {codes['check_errors']} errors")
+        self.check_decisions()
         ports = codes["ports"]
         self.check("registers agree with the lane ports",
                    ports.trims == tuple(map(tuple, codes["trims"])) and ports.ctle_word == codes["ctle_word"]

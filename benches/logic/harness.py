@@ -26,8 +26,8 @@ def runner():
 def build(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    simulator = runner()
     try:
+        simulator = runner()
         simulator.build(sources=SOURCES, includes=[RTL], hdl_toplevel="logic_harness", build_dir=folder / "sim_build",
                         timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
                         log_file=folder / "build.log")

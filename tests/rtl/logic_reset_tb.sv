@@ -1,4 +1,5 @@
-// Every thalweg_logic output and every register is known in reset and after it
+// Every thalweg_logic output and every register is known in reset and after it, and
+// every register's value at the first word clock after a reset is printed
 `timescale 1ps/1ps
 
 module logic_reset_tb;
@@ -43,6 +44,8 @@ module logic_reset_tb;
     // Registers
     // Every address of the map is read once, with the data checked one word clock later.
     int registers [$] = '{8'h00, 8'h01, 8'h02, 8'h03, 8'h04, 8'h05, 8'h06, 8'h07, 8'h08};
+    int resets [$];
+    int unused [4] = '{8'h09, 8'h1f, 8'h3c, 8'hff};
 
     task automatic read_all();
         foreach (registers[n]) begin
@@ -58,6 +61,8 @@ module logic_reset_tb;
 
     initial begin
         for (int n = 0; n < 28; n++) registers.push_back(8'h20 + n);
+        resets = registers;
+        foreach (unused[n]) resets.push_back(unused[n]);
 
         rst_n     = 1'b0;
         ck        = 4'b0011;
@@ -96,6 +101,18 @@ module logic_reset_tb;
                 @(negedge word_clk) reg_write = 1'b0;
                 read_all();
                 repeat (800) #125 check("after the register reads");
+
+                // Reset values
+                // Each address gets its own reset and is read at the first word clock
+                // that the register block sees out of reset, before training moves anything.
+                foreach (resets[n]) begin
+                    rst_n    = 1'b0;
+                    reg_addr = 8'(resets[n]);
+                    #3000 rst_n = 1'b1;
+                    wait (dut.word_rst_n);
+                    @(posedge word_clk) #10;
+                    $display("reset_read %02h %08h", 8'(resets[n]), reg_rdata);
+                end
 
                 $display("unknown_outputs = %0d", unknown);
                 $display("checks = %0d", checks);

@@ -42,20 +42,20 @@ Writing a new mode reruns steps 3 to 6 with the new boost applied before step 3,
 
 ## Registers
 
-| Address | Name | Access | Contents |
-|---|---|---|---|
-| 0x00 | CONTROL | read and write | bit 0 mode (0 long, 1 short), bit 1 tap override, bit 2 three taps under override, bit 3 PRBS7 generator enable, bit 4 retrain (reads 0) |
-| 0x01 | STATUS | read | step in bits 3..0, result in bits 7..4 |
-| 0x02 | TAPS | read and write | override taps: pre 5..0, main 13..8, post 21..16, h1 31..24 |
-| 0x03 | OFFSETS | read | CTLE offset word 5..0, detector trim 13..8, boost 16 |
-| 0x04 | QUADRATURE | read | F 5..0, coarse_i 15..8, coarse_q 23..16 |
-| 0x05 | CHECK_BITS | read | bits counted in the last PRBS7 check |
-| 0x06 | CHECK_ERRORS | read | errors in the last PRBS7 check (three for each line error) |
-| 0x07 | TRAIN_TIME | read | words from reset, retrain or mode change until trained or failed |
-| 0x08 | ACTIVE_TAPS | read | taps in use: pre 5..0, main 13..8, post 21..16, three taps 22, h1 31..24 |
-| 0x20 + 7k + j | TRIM | read | trim code of slice k comparator j in bits 5..0 |
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | CONTROL | read and write | 0x00000000 | bit 0 mode (0 long, 1 short), bit 1 tap override, bit 2 three taps under override, bit 3 PRBS7 generator enable, bit 4 retrain (reads 0) |
+| 0x01 | STATUS | read | 0x00000001 | step in bits 3..0, result in bits 7..4 |
+| 0x02 | TAPS | read and write | 0x00000000 | override taps: pre 5..0, main 13..8, post 21..16, h1 31..24 |
+| 0x03 | OFFSETS | read | 0x00010000 | CTLE offset word 5..0, detector trim 13..8, boost 16 |
+| 0x04 | QUADRATURE | read | 0x000F0F20 | F 5..0, coarse_i 15..8, coarse_q 23..16 |
+| 0x05 | CHECK_BITS | read | 0x00000000 | bits counted in the last PRBS7 check |
+| 0x06 | CHECK_ERRORS | read | 0x00000000 | errors in the last PRBS7 check (three for each line error) |
+| 0x07 | TRAIN_TIME | read | 0x00000000 | words from reset, retrain or mode change until trained or failed |
+| 0x08 | ACTIVE_TAPS | read | long-mode presets | taps in use: pre 5..0, main 13..8, post 21..16, three taps 22, h1 31..24 |
+| 0x20 + 7k + j | TRIM | read | 0x00000000 | trim code of slice k comparator j in bits 5..0 |
 
-Every other address reads 0. All registers reset to 0.
+Every other address reads 0. The reset column gives what a read returns at the first word clock after reset, before training moves anything. Training starts at once, so STATUS shows step 1, QUADRATURE shows F at 32 with four coarse cells on in each buffer, OFFSETS shows the high boost of long mode, and ACTIVE_TAPS shows the long-mode presets of `rtl/presets.svh` with three taps.
 
 ## Status, waits and time-outs
 
