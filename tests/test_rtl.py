@@ -129,9 +129,20 @@ def test_verilator_lint(module):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+# Output net of the word clock's divider flop after synthesis, for each top
+WORD_CLOCK = {"rx_datapath": "capture.word_clock", "thalweg_logic": "datapath.capture.word_clock"}
+
+
+def word_clock_selection(top):
+    """Yosys commands that fail unless exactly one flop drives the word clock's net, and that name it."""
+    flop = f"w:{WORD_CLOCK[top]} %ci1:+[Q] t:$_DFF* %i"
+    return f"autoname; select -assert-count 1 {flop}; select -list {flop}"
+
+
 @pytest.mark.parametrize("top, sources", [("rx_datapath", SOURCES), ("thalweg_logic", LOGIC_SOURCES)])
 def test_yosys_synth(tmp_path, top, sources):
-    script = f"read_slang -I {RTL} {' '.join(map(str, sources))} --top {top}; synth -top {top}; stat"
+    script = (f"read_slang -I {RTL} {' '.join(map(str, sources))} --top {top}; synth -top {top}; stat; "
+              f"{word_clock_selection(top)}")
     result = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, timeout=300,
                             cwd=tmp_path)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
@@ -143,3 +154,20 @@ def test_yosys_synth(tmp_path, top, sources):
     for count, name in cells:
         print(f"  {name} = {count}")
     assert total > 0 and flops > 0
+    named = re.findall(rf"^{top}/({re.escape(WORD_CLOCK[top])}\S*)$", result.stdout, re.MULTILINE)
+    assert len(named) == 1, result.stdout[-2000:]
+    print(f"word clock flop = {named[0]}")
+
+
+def test_word_clock_selection_fails_without_the_named_flop(tmp_path):
+    # A copy whose divider flop has another name must fail the selection
+    copy = tmp_path / "rtl"
+    shutil.copytree(RTL, copy)
+    capture = copy / "capture.sv"
+    capture.write_text(capture.read_text().replace("word_clock", "divider_bit"))
+    sources = [copy / f"{name}.sv" for name in MODULES]
+    script = (f"read_slang -I {copy} {' '.join(map(str, sources))} --top rx_datapath; synth -top rx_datapath; "
+              f"{word_clock_selection('rx_datapath')}")
+    result = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "Assertion failed" in result.stdout + result.stderr

@@ -118,7 +118,9 @@ and the result in bits 7..4 (1 passed, 2 time-out, 3 calibration failure, 4 part
 check failed). The codes that training found are in OFFSETS (0x03), QUADRATURE (0x04) and TRIM
 (0x20 + 7k + j), the check's counts in CHECK_BITS and CHECK_ERRORS (0x05, 0x06), and the training
 time in TRAIN_TIME (0x07). Writing bit 0 of CONTROL (0x00) switches to short mode and retrains from
-the CTLE offset step. The register map is in [doc/logic.md](doc/logic.md).
+the CTLE offset step, and a mode written during the comparator or detector trim waits for that step.
+Writing bit 4 of CONTROL retrains from the comparator trim at any time. The register map, with every
+register's value after reset, is in [doc/logic.md](doc/logic.md).
 
 The sign-off is `signoff run signoff/thalweg.toml`. The project needs the `signoff` tool on the
 PATH, the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI, Icarus Verilog and cocotb (from

@@ -2,6 +2,12 @@
 
 The lane logic (`rtl/thalweg_logic.sv`) holds the data path (capture, deserializer, FFE and DFE, PRBS7 checker) and the four modules that train the lane from reset: `trim_fsm`, `quad_loop`, `train_seq` and `regs`. Every flop runs on clocks taken from the quadrature buffers' outputs (CLKI, CLKQ, CLKIB, CLKQB), which keep running while HOLD parks the T/H switches. The training modules and the register block run on the 500 MHz word clock, so one word is 2 ns and every wait and time-out below is counted in words.
 
+## Word clock
+
+The symbol clock is slice 0's capture clock (the falling edge of CLKI). It is divided by four in `capture`, and the word clock is the output of one flop, `word_clock`, which is also the high bit of the word phase (the low bit is `phase_low`). The flow's SDC declares it as a clock generated from CLKI, divided by four. After `synth` and `autoname` in yosys the flop is the only `$_DFF` cell driving the net `datapath.capture.word_clock` (it is named `datapath.capture.word_clock_$_DFF_NN0__Q`), so the SDC can reach its output pin through that net. A test in `tests/test_rtl.py` synthesizes the logic and fails unless exactly one flop drives that net.
+
+Every value that goes from the symbol clock to the word clock is loaded at word phase 3, as the phase goes from 3 to 0, while the word clock rises as it goes from 1 to 2. The deserializer's word and the raw comparator bits for the trim are both handed over this way, so they are stable for a whole symbol on either side of the word clock's edge, and RTL simulation and gates take the same symbol.
+
 ## Training sequence
 
 After reset the sequencer runs six steps in order. Each step shows its number in the status register while it runs.
@@ -15,7 +21,9 @@ After reset the sequencer runs six steps in order. Each step shows its number in
 
 Every trim ends with two more trials, one at the code found and one a step beyond it, and keeps the code whose votes split more evenly. The successive approximation alone stops on the near side of the null and can leave a whole step. Comparator noise makes the vote count a measure of the distance to the null. In a noiseless simulation both trials vote unanimously and the code found is kept.
 
-Writing a new mode reruns steps 3 to 6 with the new boost applied before step 3, from any state past step 2. Writing the retrain bit reruns everything from step 1.
+Writing the retrain bit (a start request) restarts training from step 1 at any time. The job that runs is ended at once, every trim code goes back to zero, and the comparator trim begins again with comparator 0. The trim block starts a job afresh whenever the sequencer starts one, whatever job still runs, so no step can end on the end of a job that an earlier step started.
+
+Writing a new mode from step 3 on, or after training has ended, reruns steps 3 to 6 with the new boost applied before step 3. A mode written during step 1 or 2 is held until step 3 begins, and the boost of that mode is then applied. A mode request therefore never cuts the comparator or detector trim short. For example, a mode written while comparator 3 is under trim lets comparators 3 to 6 and the detector comparator finish, and the lane then trains in the new mode from step 3.
 
 ## Ports
 
@@ -85,7 +93,7 @@ For example, 0x17 is trained and passed, 0x43 is a partner that never went idle,
 
 ## Testbench
 
-`python3 benches/run_logic.py` runs the cases below with cocotb on Icarus against a stand-in for the analog lane (`benches/logic/lane.py`), then the Icarus reset test (`tests/rtl/logic_reset_tb.sv`). It prints every check, `failures`, `unknown_outputs`, the worst training time of each mode and `cpu_s`, and it exits non-zero when the simulation cannot run or a figures file is missing or garbled.
+`python3 benches/run_logic.py` runs the Icarus reset test (`tests/rtl/logic_reset_tb.sv`), then the cases below with cocotb on Icarus against a stand-in for the analog lane (`benches/logic/lane.py`). It prints every check, `failures`, `unknown_outputs`, the worst training time of each mode and `cpu_s`, and it exits non-zero when the simulation cannot run or a figures file is missing or garbled.
 
 The stand-in is built from each corner's measured block figures in `benches/logic/figures/`. These files are generated. They are the model stage's figures of the sign-off run of a clean clone of commit c3c5274 (schematic block runs with the fixed-seed mismatch), and each names its generator and that run in its `source` and `run` fields. `make logic-figures` writes them again with `benches.model_figures`, which takes about 30 CPU-minutes a corner. `--figures DIR` takes another folder with one `<corner>.json` a corner. The unit tests of the stand-in use the stand-in figures that `tests/cases/make_logic_figures.py` writes from the datasheet's nominal figures with offsets drawn from fixed seeds.
 
@@ -93,17 +101,23 @@ The stand-in models each comparator's offset and trim step, the T/H parked under
 
 | Case | Checks |
 |---|---|
-| acquisition at tt, ss_hot and ff_cold, at −8, 0 and +8 ps | trained, every comparator within 1.5 trim steps, detector comparator within 1.5 steps, CTLE offset within 3 mV, I/Q spacing within 1.5 ps, 1024 PRBS7 bits without error, registers agree with the ports, HOLD only in step 1, both partner requests made |
-| parked T/H with every +40 mV comparator at −45 mV | the held sample does not move under HOLD, the 0 mV comparators trim within 1.5 steps, trained |
+| acquisition at tt, ss_hot and ff_cold, at −8, 0 and +8 ps | trained, every comparator within 1.5 trim steps, detector comparator within 1.5 steps, CTLE offset within 3 mV, I/Q spacing within 1.5 ps, 1024 PRBS7 bits without error, decisions equal to the partner's bits, registers agree with the ports, HOLD and CAL at the ports, both partner requests made |
+| parked T/H with every +40 mV comparator at −45 mV | HOLD and CAL at the ports, the 0 mV comparators trim within 1.5 steps, trained |
+| start request in step 1, 2 or 3, every comparator drifted by +6 mV just before | trained, every comparator retrimmed within one trim step, HOLD and CAL at the ports through the new comparator trim |
+| mode request in step 1, 2 or 3 of a retraining started right after a +6 mV drift | trained in short mode at low boost, every comparator retrimmed within one trim step, HOLD and CAL at the ports |
 | +60 ps at ff_cold | calibration failure in step 4, all eight cells moved to I, within the quadrature time-out |
 | mode change long, short, long, with the low boost's CTLE offset put 15 mV above the high boost's | each retraining passes with the CTLE offset retrimmed within 3 mV at the new boost, and the two boosts end on different words |
 | short mode from reset | trained at low boost |
 | partner that never follows, partner that never sends PRBS7 | partner time-out in step 3 and step 6 |
 | all-zero, all-one and 1010 words during the counted check, one flipped bit | check failed, and three errors for the flipped bit |
 
+Every case that trains also checks the PRBS7 step against the line and the ports, not against what the logic says of itself. The decisions of every word in step 6 whose bits came from the partner's PRBS7 are compared with the bits the partner sent, at the latency (in bits, found modulo 127) where the two agree best, and the check needs at least 1024 bits compared without an error. HOLD and CAL are read at the logic's ports on every word: CAL is only asserted under HOLD and on one comparator a slice, the same in every slice, HOLD is only asserted in step 1 and covers it but for four words at each end, and in the last pass of the comparator trim CAL takes comparators 0 to 6 in turn for at least six trials each. The requests during training come 600 words into step 1 (comparator 3), 50 words into step 2, and 50 words into the CTLE trim's job in step 3.
+
+The reset test reads every register, and four unused addresses, at the first word clock after a reset of its own and compares each value with the Reset column of the register table above. A missing column, an entry that is not a hexadecimal word and a register that was not read all fail the bench. `tests/test_logic.py` shows each of these checks failing on a wrong input: port records without HOLD, with HOLD outside step 1, with two comparators under CAL or one skipped; a copy of this document with one reset value changed; and decisions with one flipped bit, all zeros, all ones or too few bits.
+
 The measured CTLE offsets of the two boosts differ by less than 0.01 mV at every corner, so the mode change case moves the low boost's to show that the word follows the boost.
 
-`python3 benches/run_logic.py` on the measured figures (model) gave no failed check and no unknown output in 143 CPU seconds, with these training times from reset:
+`python3 benches/run_logic.py` on the measured figures (model) gave no failed check and no unknown output in its 25 cases, 247 checks and the reset test, in 297 CPU seconds for 183 µs of simulated time on a machine with a load of about 6 on 8 cores. The training times from reset were:
 
 | Mode | Training time |
 |---|---|
