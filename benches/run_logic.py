@@ -63,7 +63,8 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "bench"))
     parser.add_argument("--figures", default=str(harness.MEASURED),
                         help="folder of block figures, one <corner>.json a corner (the measured ones by default)")
-    parser.add_argument("--cases", help="run only the cases whose names match this pattern")
+    parser.add_argument("--cases", help="run only these cases, names separated by commas, with the parameters of "
+                                        "a parametrized one (request_during_training/request=start/step=1)")
     arguments = parser.parse_args()
 
     folder = Path(arguments.folder).resolve()

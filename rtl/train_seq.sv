@@ -1,7 +1,8 @@
 // Training sequencer. From reset it trims the comparators, the detector comparator
 // and the CTLE offset, acquires quadrature, applies the mode's presets and checks
-// 1024 bits of PRBS7 from the partner, each step with its own time-out. A mode
-// change reruns everything from the CTLE offset on, with the new boost applied first.
+// 1024 bits of PRBS7 from the partner, each step with its own time-out. A retrain
+// starts again from step 1, and a mode change reruns everything from the CTLE offset
+// on with the new boost, waiting for step 3 when it comes during the trims.
 module train_seq (
     input  logic        clk,
     input  logic        rst_n,
