@@ -124,7 +124,7 @@ The measured CTLE offsets of the two boosts differ by less than 0.01 mV at every
 | long | 5.96 µs (worst of 11 cases) |
 | short | 5.91 µs |
 
-A retraining after a mode change takes 2.83 µs. We also ran the case with the −45 mV neighbour on a copy of the RTL whose trim reads the bubble-corrected bits (model, stand-in figures at tt). It left a 0 mV comparator 39 trim steps off, and the PRBS7 check saw 149 errors.
+A retraining after a mode change takes 2.83 µs. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). It missed 130 checks in 590 CPU seconds. In the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
 
 Two short Icarus testbenches check the modules on their own. `tests/rtl/trim_fsm_tb.sv` trims 29 noiseless comparators and the CTLE offset and checks the sign convention, the codes, and that CAL is one comparator a slice and only under HOLD. `tests/rtl/quad_loop_tb.sv` checks the search and tracking against a null at F = 45, the move toward I after a search at 63, the one-sided move when one bank is at its end, and the calibration failure. The one-sided move cannot happen from the 4 and 4 start, because differential moves bring both banks to their ends together, so that testbench sets the cells directly.
 
