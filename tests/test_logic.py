@@ -2,6 +2,7 @@
 
 import copy
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -412,3 +413,16 @@ def test_decisions_against_the_partner_fail(wrong):
     assert not passed, detail
     if wrong == "one flipped bit":
         assert detail.endswith(" 1 errors")
+
+
+def test_lane_ports_fields_follow_the_harness():
+    # The harness packs its outputs most significant first, the driver splits them from bit 0
+    from benches.logic.driver import LANE_PORTS
+    source = (harness.HERE / "logic_harness.sv").read_text()
+    packed = re.search(r"assign lane_ports = \{([^}]*)\};", source).group(1)
+    names = [name.strip() for name in packed.split(",")]
+    assert names[::-1] == [name for name, _ in LANE_PORTS]
+    width = int(re.search(r"logic \[(\d+):0\] lane_ports;", source).group(1)) + 1
+    assert width == sum(bits for _, bits in LANE_PORTS)
+    declared = dict(re.findall(r"logic\s+\[(\d+):0\]\s+(\w+)", source))
+    assert all(int(declared[name]) + 1 == bits for name, bits in LANE_PORTS if name in declared)

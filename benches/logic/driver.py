@@ -25,6 +25,11 @@ CONTROL, STATUS, TAPS, OFFSETS, QUADRATURE = 0x00, 0x01, 0x02, 0x03, 0x04
 CHECK_BITS, CHECK_ERRORS, TRAIN_TIME, ACTIVE_TAPS, TRIM_BASE = 0x05, 0x06, 0x07, 0x08, 0x20
 
 TRAINING_LIMIT_US = 200.0
+
+# Fields of the harness's lane_ports vector, bit 0 first
+LANE_PORTS = (("hold", 1), ("cal", 28), ("trim", 168), ("detcal", 1), ("det_trim", 6), ("ctle_offset", 6),
+              ("boost", 1), ("fine_i", 6), ("fine_q", 6), ("coarse_i", 8), ("coarse_q", 8), ("partner_idle_req", 1),
+              ("partner_prbs_req", 1), ("status", 8), ("decisions_valid", 1), ("decisions", 16))
 WORD_NS = 2.0
 
 
@@ -52,6 +57,7 @@ class Bench:
         self.reset_ns = 0.0
         self.driver = None
         self.outputs_now = Outputs()
+        self.trim_word, self.trims = None, None
 
     # Checks
     def check(self, what, passed, detail=""):
@@ -77,31 +83,41 @@ class Bench:
             self.unknown += 1
             raise ValueError(f"{signal._name} is unknown: {value}") from None
 
-    def outputs(self):
-        dut = self.dut
-        trim = self.read(dut.trim)
-        trims = tuple(tuple(block_figures.signed_code(trim >> (6 * (COMPARATORS * k + j)) & 63)
-                            for j in range(COMPARATORS)) for k in range(SLICES))
-        return Outputs(hold=bool(self.read(dut.hold)), cal=self.read(dut.cal), trims=trims,
-                       detcal=bool(self.read(dut.detcal)),
-                       det_trim=block_figures.signed_code(self.read(dut.det_trim)),
-                       ctle_word=self.read(dut.ctle_offset), boost="high" if self.read(dut.boost) else "low",
-                       fine=self.read(dut.fine_i), coarse_i=cells(self.read(dut.coarse_i)),
-                       coarse_q=cells(self.read(dut.coarse_q)), idle_req=bool(self.read(dut.partner_idle_req)),
-                       prbs_req=bool(self.read(dut.partner_prbs_req)))
+    def fields(self):
+        """The lane_ports vector of the harness split into its fields, from one read."""
+        value = self.read(self.dut.lane_ports)
+        fields = {}
+        for name, width in LANE_PORTS:
+            fields[name] = value & (1 << width) - 1
+            value >>= width
+        return fields
+
+    def outputs(self, fields=None):
+        fields = fields or self.fields()
+        trim = fields["trim"]
+        if trim != self.trim_word:
+            self.trim_word = trim
+            self.trims = tuple(tuple(block_figures.signed_code(trim >> (6 * (COMPARATORS * k + j)) & 63)
+                                     for j in range(COMPARATORS)) for k in range(SLICES))
+        return Outputs(hold=bool(fields["hold"]), cal=fields["cal"], trims=self.trims, detcal=bool(fields["detcal"]),
+                       det_trim=block_figures.signed_code(fields["det_trim"]), ctle_word=fields["ctle_offset"],
+                       boost="high" if fields["boost"] else "low", fine=fields["fine_i"],
+                       coarse_i=cells(fields["coarse_i"]), coarse_q=cells(fields["coarse_q"]),
+                       idle_req=bool(fields["partner_idle_req"]), prbs_req=bool(fields["partner_prbs_req"]))
 
     async def drive(self):
         previous = None
         while True:
             await RisingEdge(self.dut.strobe)
-            outputs = self.outputs()
-            if self.read(self.dut.fine_q) != 63 - outputs.fine:
-                self.check("Q buffer on 63 - F", False, f"F {outputs.fine}, Q {self.read(self.dut.fine_q)}")
+            fields = self.fields()
+            outputs = self.outputs(fields)
+            if fields["fine_q"] != 63 - outputs.fine:
+                self.check("Q buffer on 63 - F", False, f"F {outputs.fine}, Q {fields['fine_q']}")
             value, det = self.lane.word(outputs, get_sim_time("ns"))
             self.dut.comp_next.value = value
             self.dut.det.value = int(det)
 
-            status = self.read(self.dut.status)
+            status = fields["status"]
             if status != previous:
                 self.status_log.append((get_sim_time("ns") - self.reset_ns, status))
                 previous = status
@@ -110,7 +126,7 @@ class Bench:
             sent = None
             if self.lane.partner.sending == "prbs":
                 sent = int(numpy.packbits(self.lane.stream[-WORD:] > 0, bitorder="little").view("<u2")[0])
-            decided = self.read(self.dut.decisions) if self.read(self.dut.decisions_valid) else None
+            decided = fields["decisions"] if fields["decisions_valid"] else None
             self.ports.append(checks.Word(step=status & 15, hold=outputs.hold, cal=outputs.cal, sent=sent,
                                           decided=decided))
             self.requests["idle"] += outputs.idle_req

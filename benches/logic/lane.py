@@ -14,6 +14,7 @@ SLICES = 4
 COMPARATORS = 7
 WORD = 16
 PRBS7 = numpy.array(prbs7(127))
+CAL_BITS = numpy.arange(SLICES * COMPARATORS).reshape(SLICES, COMPARATORS)
 
 # Figures the block runs do not give yet, so the stand-in sets them itself. The
 # averager is one pole at the slowest of the detector's three (3.2 ns at tt).
@@ -204,8 +205,7 @@ class Lane:
 
         # Comparators
         thresholds = THRESHOLDS_MV[None, :] + self.comparator_offsets_mv(outputs.trims)
-        calibrating = numpy.array([[outputs.hold and (outputs.cal >> (COMPARATORS * k + j)) & 1
-                                    for j in range(COMPARATORS)] for k in range(SLICES)], dtype=bool)
+        calibrating = (outputs.cal >> CAL_BITS & 1).astype(bool) & outputs.hold
         inputs = numpy.where(calibrating[None, :, :], THRESHOLDS_MV[None, None, :], samples[:, :, None])
         noise = self.random.normal(0.0, NOISE_MV, inputs.shape)
         decisions = (inputs + noise > thresholds[None, :, :]).reshape(-1)

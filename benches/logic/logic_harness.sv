@@ -27,6 +27,12 @@ module logic_harness;
 
     thalweg_logic logic_top (.*);
 
+    // The outputs that the stand-in reads every word, in one vector so that it takes a single read
+    logic [265:0] lane_ports;
+
+    assign lane_ports = {decisions, decisions_valid, status, partner_prbs_req, partner_idle_req, coarse_q, coarse_i,
+                         fine_q, fine_i, boost, ctle_offset, det_trim, detcal, trim, cal, hold};
+
     // Quadrature clocks, 2 GHz, slice k falling 125 ps after slice k - 1
     always begin
         #125 ck[0] = 1'b0; ck[2] = 1'b1;
