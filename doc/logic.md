@@ -21,7 +21,7 @@ After reset the sequencer runs six steps in order. Each step shows its number in
 
 Every trim ends with two more trials, one at the code found and one a step beyond it, and keeps the code whose votes split more evenly. The successive approximation alone stops on the near side of the null and can leave a whole step. Comparator noise makes the vote count a measure of the distance to the null. In a noiseless simulation both trials vote unanimously and the code found is kept.
 
-Writing the retrain bit (a start request) restarts training from step 1 at any time. The job that runs is ended at once, every trim code goes back to zero, and the comparator trim begins again with comparator 0. The trim block starts a job afresh whenever the sequencer starts one, whatever job still runs, so no step can end on the end of a job that an earlier step started.
+Writing the retrain bit (a start request) restarts training from step 1 at any time. The job that runs is ended at once, the 28 comparator codes go back to zero, and the comparator trim begins again with comparator 0. The trim block starts a job afresh whenever the sequencer starts one, whatever job still runs, so no step can end on the end of a job that an earlier step started.
 
 Writing a new mode from step 3 on, or after training has ended, reruns steps 3 to 6 with the new boost applied before step 3. A mode written during step 1 or 2 is held until step 3 begins, and the boost of that mode is then applied. A mode request therefore never cuts the comparator or detector trim short. For example, a mode written while comparator 3 is under trim lets comparators 3 to 6 and the detector comparator finish, and the lane then trains in the new mode from step 3.
 
@@ -124,7 +124,7 @@ The measured CTLE offsets of the two boosts differ by less than 0.01 mV at every
 | long | 5.96 µs (worst of 11 cases) |
 | short | 5.91 µs |
 
-A retraining after a mode change takes 2.83 µs. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). It missed 130 checks in 590 CPU seconds. In the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
+A retraining after a mode change takes 2.83 µs. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). It missed 130 checks in 553 CPU seconds. In the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
 
 Two short Icarus testbenches check the modules on their own. `tests/rtl/trim_fsm_tb.sv` trims 29 noiseless comparators and the CTLE offset and checks the sign convention, the codes, and that CAL is one comparator a slice and only under HOLD. `tests/rtl/quad_loop_tb.sv` checks the search and tracking against a null at F = 45, the move toward I after a search at 63, the one-sided move when one bank is at its end, and the calibration failure. The one-sided move cannot happen from the 4 and 4 start, because differential moves bring both banks to their ends together, so that testbench sets the cells directly.
 
