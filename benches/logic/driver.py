@@ -5,11 +5,13 @@ import os
 from pathlib import Path
 
 import cocotb
+import numpy
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from benches.logic import checks
 from benches.logic.harness import MEASURED
-from benches.logic.lane import COMPARATORS, SLICES, Lane, Outputs
+from benches.logic.lane import COMPARATORS, SLICES, WORD, Lane, Outputs
 from model import figures as block_figures
 
 # Status of the sequencer (step in the low nibble, result in the high one)
@@ -23,6 +25,11 @@ CONTROL, STATUS, TAPS, OFFSETS, QUADRATURE = 0x00, 0x01, 0x02, 0x03, 0x04
 CHECK_BITS, CHECK_ERRORS, TRAIN_TIME, ACTIVE_TAPS, TRIM_BASE = 0x05, 0x06, 0x07, 0x08, 0x20
 
 TRAINING_LIMIT_US = 200.0
+
+# Fields of the harness's lane_ports vector, bit 0 first
+LANE_PORTS = (("hold", 1), ("cal", 28), ("trim", 168), ("detcal", 1), ("det_trim", 6), ("ctle_offset", 6),
+              ("boost", 1), ("fine_i", 6), ("fine_q", 6), ("coarse_i", 8), ("coarse_q", 8), ("partner_idle_req", 1),
+              ("partner_prbs_req", 1), ("status", 8), ("decisions_valid", 1), ("decisions", 16))
 WORD_NS = 2.0
 
 
@@ -44,11 +51,13 @@ class Bench:
         self.lane = None
         self.unknown = 0
         self.status_log = []
-        self.hold_words = {}
+        self.ports = []
+        self.compared_from = 0
         self.requests = {"idle": 0, "prbs": 0}
         self.reset_ns = 0.0
         self.driver = None
         self.outputs_now = Outputs()
+        self.trim_word, self.trims = None, None
 
     # Checks
     def check(self, what, passed, detail=""):
@@ -74,37 +83,52 @@ class Bench:
             self.unknown += 1
             raise ValueError(f"{signal._name} is unknown: {value}") from None
 
-    def outputs(self):
-        dut = self.dut
-        trim = self.read(dut.trim)
-        trims = tuple(tuple(block_figures.signed_code(trim >> (6 * (COMPARATORS * k + j)) & 63)
-                            for j in range(COMPARATORS)) for k in range(SLICES))
-        return Outputs(hold=bool(self.read(dut.hold)), cal=self.read(dut.cal), trims=trims,
-                       detcal=bool(self.read(dut.detcal)),
-                       det_trim=block_figures.signed_code(self.read(dut.det_trim)),
-                       ctle_word=self.read(dut.ctle_offset), boost="high" if self.read(dut.boost) else "low",
-                       fine=self.read(dut.fine_i), coarse_i=cells(self.read(dut.coarse_i)),
-                       coarse_q=cells(self.read(dut.coarse_q)), idle_req=bool(self.read(dut.partner_idle_req)),
-                       prbs_req=bool(self.read(dut.partner_prbs_req)))
+    def fields(self):
+        """The lane_ports vector of the harness split into its fields, from one read."""
+        value = self.read(self.dut.lane_ports)
+        fields = {}
+        for name, width in LANE_PORTS:
+            fields[name] = value & (1 << width) - 1
+            value >>= width
+        return fields
+
+    def outputs(self, fields=None):
+        fields = fields or self.fields()
+        trim = fields["trim"]
+        if trim != self.trim_word:
+            self.trim_word = trim
+            self.trims = tuple(tuple(block_figures.signed_code(trim >> (6 * (COMPARATORS * k + j)) & 63)
+                                     for j in range(COMPARATORS)) for k in range(SLICES))
+        return Outputs(hold=bool(fields["hold"]), cal=fields["cal"], trims=self.trims, detcal=bool(fields["detcal"]),
+                       det_trim=block_figures.signed_code(fields["det_trim"]), ctle_word=fields["ctle_offset"],
+                       boost="high" if fields["boost"] else "low", fine=fields["fine_i"],
+                       coarse_i=cells(fields["coarse_i"]), coarse_q=cells(fields["coarse_q"]),
+                       idle_req=bool(fields["partner_idle_req"]), prbs_req=bool(fields["partner_prbs_req"]))
 
     async def drive(self):
         previous = None
         while True:
             await RisingEdge(self.dut.strobe)
-            outputs = self.outputs()
-            if self.read(self.dut.fine_q) != 63 - outputs.fine:
-                self.check("Q buffer on 63 - F", False, f"F {outputs.fine}, Q {self.read(self.dut.fine_q)}")
+            fields = self.fields()
+            outputs = self.outputs(fields)
+            if fields["fine_q"] != 63 - outputs.fine:
+                self.check("Q buffer on 63 - F", False, f"F {outputs.fine}, Q {fields['fine_q']}")
             value, det = self.lane.word(outputs, get_sim_time("ns"))
             self.dut.comp_next.value = value
             self.dut.det.value = int(det)
 
-            status = self.read(self.dut.status)
+            status = fields["status"]
             if status != previous:
                 self.status_log.append((get_sim_time("ns") - self.reset_ns, status))
                 previous = status
-            step = status & 15
-            if outputs.hold:
-                self.hold_words[step] = self.hold_words.get(step, 0) + 1
+
+            # Ports and line of this word for the checks
+            sent = None
+            if self.lane.partner.sending == "prbs":
+                sent = int(numpy.packbits(self.lane.stream[-WORD:] > 0, bitorder="little").view("<u2")[0])
+            decided = fields["decisions"] if fields["decisions_valid"] else None
+            self.ports.append(checks.Word(step=status & 15, hold=outputs.hold, cal=outputs.cal, sent=sent,
+                                          decided=decided))
             self.requests["idle"] += outputs.idle_req
             self.requests["prbs"] += outputs.prbs_req
             self.outputs_now = outputs
@@ -204,6 +228,18 @@ class Bench:
                 "ctle_mv": block_figures.ctle_offset(figures, codes["boost"], codes["ctle_word"]),
                 "spacing_ps": self.lane.spacing_error_ps(outputs)}
 
+    def check_hold_and_cal(self):
+        passed, detail = checks.hold_and_cal(self.ports)
+        self.check("HOLD and CAL at the logic's ports through the comparator trim", passed, detail)
+
+    def check_decisions(self):
+        """Decisions of the PRBS7 step since the last comparison against the bits the partner sent."""
+        words = [checks.Word(word.step, word.hold, word.cal, word.sent, word.decided if word.step == 6 else None)
+                 for word in self.ports[self.compared_from:]]
+        self.compared_from = len(self.ports)
+        passed, detail = checks.decisions_agree(words)
+        self.check("PRBS7 decisions match the partner's bits", passed, detail)
+
     def check_codes(self, codes, boost):
         """The trims, the CTLE offset and quadrature that a good training leaves."""
         residual = self.residuals(codes)
@@ -220,6 +256,7 @@ class Bench:
         self.check("PRBS7 check of 1024 bits without error",
                    codes["check_bits"] >= 1024 and codes["check_errors"] == 0,
                    f"{codes['check_bits']} bits, {codes['check_errors']} errors")
+        self.check_decisions()
         ports = codes["ports"]
         self.check("registers agree with the lane ports",
                    ports.trims == tuple(map(tuple, codes["trims"])) and ports.ctle_word == codes["ctle_word"]
