@@ -13,7 +13,7 @@ from benches import frontend_pulse, servo
 from benches.blocks import ctle, qbuf, quad_detector, track_hold
 from benches.blocks.clock_path import CELLS as CLOCK_PATH_CELLS
 from model import figures, presets
-from simulation import kit, mismatch, stored
+from simulation import kit, mismatch
 
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOSTS = {"high": 1, "low": 0}
@@ -107,22 +107,11 @@ class InProcess(concurrent.futures.Executor):
         return future
 
 
-# The stages' decks hold only these cells when run outside the sign-off, so only these subcircuits of
-# the netlist enter their keys. The others take the whole netlist.
-STAGE_CELLS = {"comparators": servo.CELLS, "detector": CLOCK_PATH_CELLS, "clock_path": CLOCK_PATH_CELLS}
-
-
 def timed(name, context, folder):
-    """One stage in a worker process, with the CPU seconds that it and its simulations took.
-
-    The lane and model benches at one corner run the same stages, so a stage's result is kept under
-    build/cache, and the second bench takes it instead of running the decks again. The CPU seconds
-    are None for a stage taken from there.
-    """
+    """One stage in a worker process, with the CPU seconds that it and its simulations took."""
     start = kit.cpu_seconds()
-    found, computed = stored.kept(f"model_stage_{name}", context, lambda: STAGES[name](context, folder),
-                                  cells=STAGE_CELLS.get(name))
-    return found, kit.cpu_seconds() - start if computed else None
+    found = STAGES[name](context, folder)
+    return found, kit.cpu_seconds() - start
 
 
 def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS):
@@ -166,11 +155,8 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
             if "missing" in found:
                 missing[name] = found.pop("missing")
             raw.update(found)
-            if seconds is None:
-                done = f"taken from {stored.CACHE}, where a bench at this corner left it"
-            else:
-                cpu[name], done = seconds, f"done in {seconds:.0f} CPU-s"
-            report(f"{name}: {done}" + (f", but {missing[name]}" if name in missing else ""))
+            cpu[name] = seconds
+            report(f"{name}: done in {seconds:.0f} CPU-s" + (f", but {missing[name]}" if name in missing else ""))
     return raw, cpu, missing
 
 

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from simulation import kit, mismatch, stored
+from simulation import kit, mismatch
 from benches import servo
 from benches.blocks import ctle
 
@@ -129,12 +129,8 @@ def main():
     else:
         print(f"detector_untrimmed_mv = {untrimmed['detector_offset_mv']:.2f}")
         print(f"detector_trimmed_mv = {trimmed['detector_offset_mv']:.2f}")
-    ran = [found for found in (untrimmed, trimmed) if not found.get("reused")]
-    if len(ran) < 2:
-        print(f"servo sets taken from {stored.CACHE}: {2 - len(ran)}, where a bench at this corner left them")
-    if ran:
-        servo_cpu = sum(found["cpu_s"] for found in ran) / sum(found["comparators"] for found in ran)
-        print(f"servo_cpu_s_per_comparator = {servo_cpu:.1f}   (per servo set that ran here)")
+    servo_cpu = (untrimmed["cpu_s"] + trimmed["cpu_s"]) / (untrimmed["comparators"] + trimmed["comparators"])
+    print(f"servo_cpu_s_per_comparator = {servo_cpu:.1f}")
     print(f"cpu_s = {kit.cpu_seconds() - start:.0f}")
 
 

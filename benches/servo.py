@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from simulation import kit, mismatch, stored
+from simulation import kit, mismatch
 from benches.blocks.strongarm import code_pins
 from lane import levels
 
@@ -334,18 +334,6 @@ def line_error(law):
 
 
 def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
-    """measure_offsets, or its result for the same cells and codes from build/cache. The offset bench and
-    the model stage of the lane bench ask for the untrimmed set at one corner, and the second takes the
-    first one's result, with cpu_s 0 and reused set."""
-    wanted = None if codes is None else sorted([str(name), code] for name, code in codes.items())
-    found, computed = stored.kept("servo", context, lambda: measure_offsets(context, folder, codes, parallel),
-                                  cells=CELLS, parts=wanted)
-    if not computed:
-        found.update(cpu_s=0.0, reused=True)
-    return found
-
-
-def measure_offsets(context, folder, codes=None, parallel=PARALLEL):
     """Offsets of the 28 data comparators (and the detector comparator once its cell exists) at the fixed seed.
 
     Without codes each comparator is searched at trim code +0 and then, in a deck of its own, at magnitude 31

@@ -6,7 +6,7 @@ import pytest
 
 from benches import link_model, model_figures
 from model import codes, figures
-from simulation import kit, stored
+from simulation import kit
 
 STANDIN = Path(__file__).parent / "cases" / "model_figures_tt_standin.json"
 
@@ -49,7 +49,6 @@ def test_a_failed_block_run_is_missing(tmp_path, monkeypatch):
         raise OSError("not there")
 
     monkeypatch.setattr(model_figures, "STAGES", {"pulses": broken, "detector": absent})
-    monkeypatch.setattr(stored, "CACHE", tmp_path / "cache")
     context = kit.Context.create("tt", tmp_path, cells=[])
     raw, cpu, missing = model_figures.collect(context, tmp_path, report=lambda text: None, workers=1)
     assert set(missing) == {"pulses", "detector"}
@@ -58,31 +57,20 @@ def test_a_failed_block_run_is_missing(tmp_path, monkeypatch):
     assert cpu == {}
 
 
-def test_a_stage_is_taken_from_the_cache_only_for_the_same_circuit(tmp_path, monkeypatch):
+def test_every_bench_runs_its_own_stages(tmp_path, monkeypatch):
     runs = []
 
     def carry(context, folder):
-        runs.append(context.netlist)
+        runs.append(Path(folder))
         return {"track_hold_carry": 0.01 * len(runs)}
 
     monkeypatch.setattr(model_figures, "STAGES", {"carry": carry})
-    monkeypatch.setattr(stored, "CACHE", tmp_path / "cache")
     quiet = {"report": lambda text: None, "workers": 1}
     context = kit.Context.create("tt", tmp_path, cells=[])
-    first = dataclasses.replace(context, netlist="* The cells of bench lane\nR1 a 0 1k\n")
-    raw, cpu, _ = model_figures.collect(first, tmp_path / "lane", **quiet)
-    assert raw["track_hold_carry"] == 0.01 and "carry" in cpu
-
-    # a comment line is no change of circuit
-    second = dataclasses.replace(first, netlist="* The cells of bench model\nR1 a 0 1k\n")
-    raw, cpu, _ = model_figures.collect(second, tmp_path / "model", **quiet)
-    assert raw["track_hold_carry"] == 0.01 and cpu == {} and len(runs) == 1
-
-    changed = [dataclasses.replace(first, netlist="R1 a 0 10k\n"), dataclasses.replace(first, wire_scale=2.0),
-               dataclasses.replace(first, header=first.header.replace("TT", "SS"))]
-    for number, other in enumerate(changed, start=2):
-        raw, cpu, _ = model_figures.collect(other, tmp_path / f"other{number}", **quiet)
-        assert raw["track_hold_carry"] == pytest.approx(0.01 * number) and "carry" in cpu
+    for number, bench in enumerate(("lane", "model"), start=1):
+        raw, cpu, _ = model_figures.collect(context, tmp_path / bench, **quiet)
+        assert raw["track_hold_carry"] == pytest.approx(0.01 * number) and cpu["carry"] >= 0
+    assert runs == [tmp_path / "lane" / "carry", tmp_path / "model" / "carry"]
 
 
 def test_saved_stages_are_reused(tmp_path, monkeypatch):

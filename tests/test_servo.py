@@ -323,7 +323,7 @@ def test_untrimmed_offsets_take_the_range_end_from_decks_of_its_own(monkeypatch,
 
     monkeypatch.setattr(servo, "run_groups", fake_groups)
     monkeypatch.setattr(servo, "detector_common_mode", lambda context, folder: None)
-    result = servo.measure_offsets(None, tmp_path)
+    result = servo.comparator_offsets(None, tmp_path)
     assert all(len(plan) == 1 for plan in decks.values()) and len(decks) == 8
     assert decks["slice0"] == [["+0"] * 7]
     # The taps sit 25 % wider than nominal. Comparator 1 (-83.5 mV) lies below its nominal threshold but
