@@ -245,7 +245,10 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     log(f"pulse: main cursor {main_cursor_mv:.1f} mV at {phase * 1e12:.1f} ps")
 
     # Clock alignment on slice 0
+    cpu = {}
+    begun = kit.cpu_seconds()
     delays = clock_delays(context, folder, controls, skew, alters)
+    cpu["clock_path"] = kit.cpu_seconds() - begun
     period = lane_deck.CLOCK_PERIOD
     falling = (TX_START + phase - delays[0]) % period + period
     spacing = [((delays[(k + 1) % 4] - delays[k]) % period) * 1e12 for k in range(4)]
@@ -255,7 +258,9 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     sent = prbs7(bits)
     stop = TX_START + (bits - 1) * UI + phase + CAPTURE_DELAY
     deck, names = prbs_deck(context, sent, falling, skew, controls, channel, stop, alters)
+    begun = kit.cpu_seconds()
     kit.run(deck, folder / "lane", "lane", timeout_s=minutes * 60)
+    cpu["transient"] = kit.cpu_seconds() - begun
     time, waves = lane_deck.read_table(folder / "lane" / "lane.dat", names)
     level = corner.vdd / 2
 
@@ -263,7 +268,9 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     signals = [waves[node] for node in LOGIC_CLOCKS] + [waves[node] for node in lane_deck.comparator_nodes()]
     events, _ = lane_measure.digital_events(time, signals, level)
     events = lane_measure.extend_clocks(events, int(round(period * 1e12)), FLUSH_PERIODS, clock_mask=0xF)
+    begun = kit.cpu_seconds()
     decided = replay(folder / "lane", events, taps, three_taps=mode == "long")
+    cpu["replay"] = kit.cpu_seconds() - begun
 
     # Only bits sampled and captured within the analog run are compared, because the flushed periods
     # decide frozen comparator outputs.
@@ -308,6 +315,7 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
         figures["eye_error_pct"] = None
         log(f"eye error: {error}")
     figures["cpu_s"] = kit.cpu_seconds() - started
+    figures["cpu_s_by_stage"] = cpu
     (folder / "lane_summary.json").write_text(json.dumps(figures, indent=1))
     return figures
 
@@ -321,6 +329,8 @@ def report(figures):
     print(f"main_cursor_mv = {figures['main_cursor_mv']:.2f}")
     if figures["eye_error_pct"] is not None:
         print(f"eye_error_pct = {figures['eye_error_pct']:.1f}")
+    for name, seconds in figures.get("cpu_s_by_stage", {}).items():
+        print(f"cpu_s_lane_{name} = {seconds:.1f}")
     print(f"cpu_s_lane_stage = {figures['cpu_s']:.1f}")
     return 0 if figures["eye_error_pct"] is not None else 1
 

@@ -71,8 +71,11 @@ def run(arguments, context):
 
     # Training and the link in each mode
     summary, problems, untrained = {"corner": context.corner.name, "figures": str(figures_file), "bench_skew_ps": skew}, [], []
+    stage_cpu = {}
     for mode in MODES:
+        begun = kit.cpu_seconds()
         found, problem = train(figures_file, mode, skew, folder / f"training_{mode}")
+        stage_cpu[f"training_{mode}"] = kit.cpu_seconds() - begun
         if problem:
             log(f"model: {mode}: {problem}; the link runs on the nearest codes instead")
             if found is None:
@@ -83,7 +86,9 @@ def run(arguments, context):
             chosen, source = ideal_codes.nearest(loaded, mode, skew), "nearest codes"
         else:
             chosen, source = found, "trained by the logic"
+        begun = kit.cpu_seconds()
         result = link.report(loaded, mode, settings_from(chosen, mode, skew))
+        stage_cpu[f"link_{mode}"] = kit.cpu_seconds() - begun
         result.update(codes_source=source, codes=chosen,
                       training_us=found.get("training_us") if found and found.get("passed") else None)
         summary[mode] = result
@@ -106,6 +111,8 @@ def run(arguments, context):
         elif result["training_us"] is not None:
             print(f"training_passed_{mode} = 1")
         log(f"model: {mode} ran on {result['codes_source']}")
+    for name, seconds in stage_cpu.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
     summary["cpu_s"] = kit.cpu_seconds() - started
     (folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
     print(f"{'cpu_s' if getattr(arguments, 'model_only', True) else 'cpu_s_model_stage'} = {summary['cpu_s']:.1f}")

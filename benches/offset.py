@@ -96,13 +96,22 @@ def main():
     context = kit.Context.create(args.corner, cells=servo.CELLS, wire_scale=args.wire_scale)
     folder = Path(args.folder or (context.folder if context.from_signoff else RUNS / context.run_name))
     start = kit.cpu_seconds()
+    cpu = {}
 
-    untrimmed = servo.comparator_offsets(context, folder / "untrimmed", parallel=args.parallel)
-    table = ctle.offset_table(context, folder / "ctle")
-    codes = run_trim(folder / "trim", untrimmed, table)
+    def staged(name, function, *arguments, **options):
+        begun = kit.cpu_seconds()
+        found = function(*arguments, **options)
+        cpu[name] = kit.cpu_seconds() - begun
+        return found
+
+    untrimmed = staged("untrimmed", servo.comparator_offsets, context, folder / "untrimmed", parallel=args.parallel)
+    table = staged("ctle_table", ctle.offset_table, context, folder / "ctle")
+    codes = staged("trim", run_trim, folder / "trim", untrimmed, table)
     comparator_codes = {key: value for key, value in codes.items() if key != "ctle"}
-    trimmed = servo.comparator_offsets(context, folder / "trimmed", codes=comparator_codes, parallel=args.parallel)
-    residual = ctle.run_residuals(context, folder / "ctle", {"high": codes["ctle"], "low": codes["ctle"]})
+    trimmed = staged("trimmed", servo.comparator_offsets, context, folder / "trimmed", codes=comparator_codes,
+                     parallel=args.parallel)
+    residual = staged("ctle_trimmed", ctle.run_residuals, context, folder / "ctle",
+                      {"high": codes["ctle"], "low": codes["ctle"]})
 
     operating = untrimmed["operating_mv"]
     print(f"wire_scale = {context.wire_scale:g}")
@@ -131,7 +140,9 @@ def main():
         print(f"detector_trimmed_mv = {trimmed['detector_offset_mv']:.2f}")
     servo_cpu = (untrimmed["cpu_s"] + trimmed["cpu_s"]) / (untrimmed["comparators"] + trimmed["comparators"])
     print(f"servo_cpu_s_per_comparator = {servo_cpu:.1f}")
-    print(f"cpu_s = {kit.cpu_seconds() - start:.0f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
+    print(f"cpu_s = {kit.cpu_seconds() - start:.1f}")
 
 
 if __name__ == "__main__":

@@ -206,14 +206,21 @@ def main():
     cases = [(code, 0.0) for code in codes] + [("+0", 120.0)]
     brackets = [(code_value(code) * NOMINAL_STEP_MV - 40, code_value(code) * NOMINAL_STEP_MV + 40) for code in codes]
     brackets += [(80.0, 160.0)]
+    cpu = {}
+    begun = kit.cpu_seconds()
     found = dict(zip(cases, thresholds(context, cases, brackets, args.steps, f"thresholds_{corner}")))
+    cpu["thresholds"] = kit.cpu_seconds() - begun
     level = {code: found[(code, 0.0)] for code in codes}
     offset = (level["+0"] + level["-0"]) / 2
     steps = [level[high] - level[low] for low, high in STEP_PAIRS]
     gain_ratio = (found[("+0", 120.0)] - offset) / 120.0
 
+    begun = kit.cpu_seconds()
     timing = delay_and_energy(context, level["+0"], f"delay_{corner}")
+    cpu["delay"] = kit.cpu_seconds() - begun
+    begun = kit.cpu_seconds()
     cin = input_capacitance(context, f"cin_{corner}")
+    cpu["input_capacitance"] = kit.cpu_seconds() - begun
 
     print(f"corner = {corner}   (schematic, benches.blocks.strongarm)")
     print(f"delay_1mv = {timing['last_ps']:.1f} ps   (budget 150 at ss_hot, CLK to the later SR output at VDD/2)")
@@ -229,7 +236,9 @@ def main():
     print(f"energy_per_decision = {timing['energy_fj']:.1f} fJ   (28 comparators at 2 GHz within 0.9 mW is 16 fJ)")
     for (low, high), step in zip(STEP_PAIRS, steps):
         print(f"step_{low.replace('+', 'p').replace('-', 'm')}_{high.replace('+', 'p').replace('-', 'm')} = {step:.2f} mV")
-    print(f"cpu_s = {kit.cpu_seconds():.0f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
