@@ -57,7 +57,10 @@ def run(arguments, context):
         figures_file = Path(arguments.figures)
         log(f"model: figures from {figures_file}")
     else:
-        raw, cpu, missing = model_figures.collect(context, folder / "figures", reuse=arguments.reuse, report=log)
+        raw, cpu, missing = model_figures.collect(
+            context, folder / "figures", reuse=arguments.reuse, report=log,
+            workers=getattr(arguments, "workers", model_figures.WORKERS),
+            parallel=getattr(arguments, "servo_parallel", model_figures.SERVO_PARALLEL))
         for name, seconds in cpu.items():
             print(f"cpu_s_figures_{name} = {seconds:.1f}")
         if missing:

@@ -17,10 +17,12 @@ from simulation import kit, mismatch
 
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOSTS = {"high": 1, "low": 0}
-# Stages run side by side, longest first, so the lane bench's critical path is the servo stage and
-# not the sum of all stages. Each worker runs one ngspice process at a time except the servo's two.
-WORKERS = 3
-SERVO_PARALLEL = 2
+# Stages run side by side, longest first, so the lane bench's critical path is its longest stage and
+# not the sum of all stages. Each worker runs one ngspice process at a time except the servo's, which
+# runs the four slices' decks together.
+WORKERS = 4
+SERVO_PARALLEL = 4
+servo_parallel = SERVO_PARALLEL
 
 
 def in_folder(context, folder):
@@ -30,7 +32,7 @@ def in_folder(context, folder):
 # block runs
 
 def comparators(context, folder):
-    found = servo.comparator_offsets(context, folder, parallel=SERVO_PARALLEL)
+    found = servo.comparator_offsets(context, folder, parallel=servo_parallel)
     result = {"comparator_offset_mv": found["offset_mv"], "comparator_trim_step_mv": found["trim_step_mv"],
               "comparator_trim_range_mv": found["trim_range_mv"]}
     if found.get("detector_offset_mv") is None:
@@ -114,7 +116,12 @@ def timed(name, context, folder):
     return found, kit.cpu_seconds() - start
 
 
-def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS):
+def use_servo_parallel(count):
+    global servo_parallel
+    servo_parallel = count
+
+
+def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS, parallel=SERVO_PARALLEL):
     """Runs the named stages (all by default), and with reuse takes the others from their saved files.
 
     Returns the raw figures, the CPU seconds of each stage run and the reason for each stage missing.
@@ -139,8 +146,10 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
             missing[name] = "not run"
 
     if workers > 1:
-        pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(fresh) or 1))
+        pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(fresh) or 1),
+                                                      initializer=use_servo_parallel, initargs=(parallel,))
     else:
+        use_servo_parallel(parallel)
         pool = InProcess()
     with pool:
         futures = {name: pool.submit(timed, name, context, folder / name) for name in fresh}
@@ -167,11 +176,14 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--stage", action="append", choices=sorted(STAGES), help="run only these stages")
     parser.add_argument("--reuse", action="store_true", help="take stages already saved in the folder")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="stages at a time")
+    parser.add_argument("--servo-parallel", type=int, default=SERVO_PARALLEL, help="servo decks at a time")
     arguments = parser.parse_args(argv)
     context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
     folder = arguments.folder or kit.ROOT / "build" / "model" / context.run_name
     context = in_folder(context, folder)
-    raw, cpu, missing = collect(context, folder, arguments.stage, arguments.reuse)
+    raw, cpu, missing = collect(context, folder, arguments.stage, arguments.reuse, workers=arguments.workers,
+                                parallel=arguments.servo_parallel)
     for name, seconds in cpu.items():
         print(f"cpu_s_{name} = {seconds:.1f}")
     print(f"cpu_s = {kit.cpu_seconds():.1f}")

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import lane_measure, lane_stage, link_model
+from benches import lane_measure, lane_stage, link_model, model_figures
 from simulation import kit
 
 ROOT = kit.ROOT
@@ -26,6 +26,8 @@ def main(argv=None):
     parser.add_argument("--model-only", action="store_true", help="run the link model stage and stop before the transistor deck")
     parser.add_argument("--figures", help="a block figures file instead of the block runs, while designing")
     parser.add_argument("--reuse", action="store_true", help="take block figures saved in the run folder, while designing")
+    parser.add_argument("--workers", type=int, default=model_figures.WORKERS, help="block stages at a time")
+    parser.add_argument("--servo-parallel", type=int, default=model_figures.SERVO_PARALLEL, help="servo decks at a time")
     arguments = parser.parse_args(argv)
     if arguments.corner is None and "SIGNOFF_HEADER" not in os.environ:
         arguments.corner = "tt"

@@ -16,14 +16,19 @@ SOURCE = kit.ROOT / "benches" / "rtl" / "servo_sar.v"
 CELLS = ["rx_term", "bias", "ctle", "track_hold", "ref_ladder", "strongarm", "clkbuf", "quad_detector"]
 
 BITS = 9
-SPAN_MV = 256.0
-LSB_MV = 2 * SPAN_MV / 2 ** BITS
-# Four firings before every search. At ss_hot the floated trim plates take about 3 ns of firings to
-# reach their running level, and with one firing the first decision of a trimmed search came out
-# more than 13 mV wrong, which sent the whole search to the wrong half of the DAC. Six firings made
-# the two-search decks 16.6 ns long, and one stopped at 15.85 ns (see LAW_PHASES).
+LSB_MV = 1.0
+# Four firings before a search with trim bits set. At ss_hot the floated trim plates take about 3 ns
+# of firings to reach their running level, and with one firing the first decision of a trimmed search
+# came out more than 13 mV wrong, which sent the whole search to the wrong half of the DAC. Six
+# firings made the two-search decks 16.6 ns long, and one stopped at 15.85 ns (see LAW_PHASES).
 SETTLE_CYCLES = 4
+# The end search starts this far from the threshold at +0, toward the code's sign, because every
+# corner's range from +0 to 31 lies between 63 and 95 mV.
+END_SHIFT_MV = 80.0
 START_PS = 600.0
+# A 4 ps step gave the same codes as 2 ps in half the CPU at tt, 6 ps moved one code, and 10 ps
+# stopped with "timestep too small".
+MAX_STEP_PS = 4
 PERIOD_PS = 500.0
 SOURCE_OHMS = 1500
 # six neighbours on a hold node, 0.22 fF each in reset (benches.blocks.strongarm)
@@ -36,6 +41,36 @@ MAX_CHANNELS = 8
 # 15.6 and 25.9 ns, so a code-law sweep holds two searches a deck, which end at 14.6 ns.
 LAW_PHASES = 2
 DETECTOR = "xlane.xdetcmp"
+FRONT_END = {"xterm": ("rx_term", "xlane.xterm"), "xbias": ("bias", "xlane.xbias"), "xctle": ("ctle", "xlane.xctle")}
+
+
+@dataclasses.dataclass(frozen=True)
+class Search:
+    """A servo search: DAC bits at LSB_MV, firings before the first decision, and the DAC's middle for
+    each channel in mV (the channel's nominal threshold when None)."""
+    bits: int = BITS
+    settle: int = SETTLE_CYCLES
+    centers_mv: tuple = None
+
+    @property
+    def span_mv(self):
+        return 2 ** (self.bits - 1) * LSB_MV
+
+    def center(self, channel, index):
+        return channel.threshold_mv if self.centers_mv is None else self.centers_mv[index]
+
+
+# The search at +0 sets no trim bit, so one firing settles it, and the untrimmed thresholds lie within
+# 100 mV of nominal. The end search starts near its answer, and the trimmed search stays near nominal.
+LAW = Search()
+ZERO = Search(bits=8, settle=2)
+TRIMMED = Search(bits=8)
+
+
+def end_search(zeros, codes):
+    """The search for the range ends, centred END_SHIFT_MV from each threshold at +0 toward its code's sign."""
+    return Search(bits=7, centers_mv=tuple(zero + (END_SHIFT_MV if code.startswith("+") else -END_SHIFT_MV)
+                                           for zero, code in zip(zeros, codes)))
 
 
 class ServoError(RuntimeError):
@@ -106,7 +141,7 @@ def signed_trim(word):
     return word & 31 if word & 32 else -(word & 31)
 
 
-def parse_servo_log(log, channels, phases):
+def parse_servo_log(log, channels, phases, bits=BITS):
     """(trim word, DAC code) as found[phase][channel]; raises unless every search reported once and the servo finished."""
     found = {}
     for phase, channel, trim, code in re.findall(r"(?m)^servo phase (\d+) channel (\d+) trim (\d+) code (\d+)\s*$", log):
@@ -120,31 +155,53 @@ def parse_servo_log(log, channels, phases):
     if missing or len(found) != phases * channels:
         raise ServoError(f"servo results missing or extra: {missing[:4]}")
     rows = [[found[(phase, channel)] for channel in range(channels)] for phase in range(phases)]
-    if any(not 0 <= code < 2 ** BITS or not 0 <= trim < 64 for row in rows for trim, code in row):
+    if any(not 0 <= code < 2 ** bits or not 0 <= trim < 64 for row in rows for trim, code in row):
         raise ServoError("servo code outside the DAC or trim word outside six bits")
     return rows
 
 
-def threshold_mv(channel, dac_code):
+def threshold_mv(channel, dac_code, search=LAW, index=0):
     """Switching input of a comparator from its final SAR code, halfway between that code and the next."""
-    value = channel.threshold_mv + (dac_code + 0.5 - 2 ** (BITS - 1)) * LSB_MV
-    if abs(value - channel.threshold_mv) >= SPAN_MV - LSB_MV:
+    center = search.center(channel, index)
+    value = center + (dac_code + 0.5 - 2 ** (search.bits - 1)) * LSB_MV
+    if abs(value - center) >= search.span_mv - LSB_MV:
         raise ServoError(f"{channel.lane_path}: threshold {value:.1f} mV at the end of the DAC range")
     return value
 
 
-def bit_node(channel, bit):
-    return f"dac{channel}_{bit}" if bit < BITS else f"trim{channel}_{bit - BITS}"
+def bit_node(channel, bit, bits=BITS):
+    return f"dac{channel}_{bit}" if bit < bits else f"trim{channel}_{bit - bits}"
 
 
-def deck(context, channels, phases, vvp_file, name, detector_common=None, mismatched=True):
-    """Front end and ladder for the operating common mode, the slice clock buffer with HOLD set, and for every
-    channel a parked T/H, its comparator and a servo DAC that drives the hold node through the source resistance."""
-    vdd = context.corner.vdd
+def front_end_deck(context, mismatched=True):
+    """Termination, bias and CTLE at their operating point, for the CTLE's output voltages."""
     ofs = " ".join(["0"] * offset_width(context.netlist))
-    lines = [f"servo {name}", context.deck_head(), ".option rshunt=1e9", "Vdd VDD 0 {vdd}", "Vhigh HIGH 0 {vdd}",
+    lines = ["servo front end", context.deck_head(), ".option rshunt=1e9", "Vdd VDD 0 {vdd}", "Vhigh HIGH 0 {vdd}",
              "xterm PADP PADN VCM VDD 0 rx_term", "xbias NBIAS VDD 0 bias",
-             f"xctle PADP PADN CTP CTN HIGH {ofs} NBIAS VDD 0 ctle",
+             f"xctle PADP PADN CTP CTN HIGH {ofs} NBIAS VDD 0 ctle"]
+    alters = mismatch.alter_lines(context.netlist, FRONT_END) if mismatched else []
+    return "\n".join(lines + [".control", *alters, "op", "let front_ctp = v(CTP)", "let front_ctn = v(CTN)",
+                               "print front_ctp", "print front_ctn", ".endc"]) + "\n"
+
+
+def front_end_point(context, folder, mismatched=True):
+    """The CTLE's output voltages (CTP, CTN) at the operating point with the fixed-seed mismatch."""
+    log = kit.run(front_end_deck(context, mismatched), Path(folder) / "front_end", "front_end", timeout_s=600,
+                  expect=["front_ctp", "front_ctn"])
+    values = kit.measures(log)
+    return values["front_ctp"], values["front_ctn"]
+
+
+def deck(context, channels, phases, vvp_file, name, detector_common=None, mismatched=True, search=LAW,
+         front_end=(0.4, 0.4)):
+    """Ladder with its bias and termination, the CTLE's outputs at their operating point (front_end, in V),
+    the slice clock buffer with HOLD set, and for every channel a parked T/H, its comparator and a servo DAC
+    that drives the hold node through the source resistance."""
+    vdd = context.corner.vdd
+    bits = search.bits
+    lines = [f"servo {name}", context.deck_head(), ".option rshunt=1e9 klu", "Vdd VDD 0 {vdd}", "Vhigh HIGH 0 {vdd}",
+             "xterm PADP PADN VCM VDD 0 rx_term", "xbias NBIAS VDD 0 bias",
+             f"Vctp CTP 0 {front_end[0]:.6f}", f"Vctn CTN 0 {front_end[1]:.6f}",
              f"xladder NBIAS VCM {' '.join(levels.TAPS)} VDD 0 ref_ladder"]
 
     # The first firing comes 600 ps after the trim and DAC bits leave their operating-point values at
@@ -162,8 +219,8 @@ def deck(context, channels, phases, vvp_file, name, detector_common=None, mismat
     for k, channel in enumerate(channels):
         refp, refn = channel.references
         trim = " ".join(f"TR{k}_{bit}" for bit in range(5, -1, -1))
-        level = "+".join(f"v(dac{k}_{bit})*{2 ** bit}" for bit in range(BITS))
-        half = f"(({channel.threshold_mv:g}+({level}-{2 ** (BITS - 1)})*{LSB_MV:g})/2000)"
+        level = "+".join(f"v(dac{k}_{bit})*{2 ** bit}" for bit in range(bits))
+        half = f"(({search.center(channel, k):.4f}+({level}-{2 ** (bits - 1)})*{LSB_MV:g})/2000)"
         center = f"{detector_common}" if channel.lane_path == DETECTOR else common
         lines += [f"Bdp{k} SP{k} 0 V={center}+{half}", f"Bdn{k} SN{k} 0 V={center}-{half}",
                   f"Rsp{k} SP{k} HP{k} {{{SOURCE_OHMS}*res_scale}}", f"Rsn{k} SN{k} HN{k} {{{SOURCE_OHMS}*res_scale}}",
@@ -178,7 +235,7 @@ def deck(context, channels, phases, vvp_file, name, detector_common=None, mismat
             instances[f"xth{k}"] = ("track_hold", f"{slice_path}.xth")
     instances["xclk"] = ("clkbuf", f"{slice_path or 'xlane.xs0'}.xclk")
     instances.update({"xterm": ("rx_term", "xlane.xterm"), "xbias": ("bias", "xlane.xbias"),
-                      "xctle": ("ctle", "xlane.xctle"), "xladder": ("ref_ladder", "xlane.xladder")})
+                      "xladder": ("ref_ladder", "xlane.xladder")})
     lines += [f"Cw_{net} {net} 0 {{0.15f*cap_scale*wire_scale}}"
               for net in ["VCM", "NBIAS", "CTP", "CTN", "CKIN", "CK", "CKB", "CKCMP"] + levels.TAPS]
 
@@ -186,12 +243,12 @@ def deck(context, channels, phases, vvp_file, name, detector_common=None, mismat
     count = len(channels)
     if not 0 < count <= MAX_CHANNELS:
         raise ServoError(f"a servo deck holds 1 to {MAX_CHANNELS} comparators, not {count}")
-    outputs = [bit_node(k, bit) for k in range(count) for bit in range(BITS + 6)]
+    outputs = [bit_node(k, bit, bits) for k in range(count) for bit in range(bits + 6)]
     dacs = [node for node in outputs if node.startswith("dac")]
     trims = [node for node in outputs if node.startswith("trim")]
     # The Icarus shim lists the output ports in their declared order, each most significant bit first
-    ports = [f"d_{bit_node(k, bit)}" if k < count else f"spare{k}_{bit}"
-             for k in range(MAX_CHANNELS) for bit in reversed(range(BITS + 6))]
+    ports = [f"d_{bit_node(k, bit, bits)}" if k < count else f"spare{k}_{bit}"
+             for k in range(MAX_CHANNELS) for bit in reversed(range(bits + 6))]
     lines += [f"aclock [CKCMP {' '.join(f'D{k}' for k in range(count))}] "
               f"[dclock {' '.join(f'ddec{k}' for k in range(count))}] sense",
               f".model sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
@@ -204,11 +261,19 @@ def deck(context, channels, phases, vvp_file, name, detector_common=None, mismat
     lines += [f"Rdac_{node} {node} 0 1meg" for node in dacs]
     lines += [f"Rtrim{k}_{bit} trim{k}_{bit} TR{k}_{bit} 100" for k in range(count) for bit in range(6)]
 
-    stop = START_PS + (2 + phases * (BITS + SETTLE_CYCLES)) * PERIOD_PS
     alters = mismatch.alter_lines(context.netlist, instances) if mismatched else []
-    lines += [".control"] + alters + [f"tran 1p {stop:g}p 0 2p"] + [f"meas tran {name} FIND v({node}) AT=50p"
+    lines += [".control"] + alters + [f"tran 1p {stop_ps(phases, search):g}p 0 {MAX_STEP_PS}p"] + [f"meas tran {name} FIND v({node}) AT=50p"
                                                                     for name, node in operating_measures()]
     return "\n".join(lines + [".endc"]) + "\n"
+
+
+def stop_ps(phases, search):
+    """End of a deck, 150 ps after the falling comparator clock edge of the last decision.
+
+    The servo counts the shim's start at time zero as a falling edge, and the first real one comes half a
+    period after START_PS. The stop leaves one period more than that count needs."""
+    edges = phases * (search.bits + search.settle)
+    return START_PS + PERIOD_PS / 2 + (edges - 1) * PERIOD_PS + 150.0
 
 
 def operating_measures():
@@ -227,7 +292,7 @@ def operating_point(values):
     return {name: value * 1e3 for name, value in found.items()}
 
 
-def compile_servo(folder, channels, codes, name):
+def compile_servo(folder, channels, codes, name, search=LAW):
     """Writes the code file and builds the servo for one deck; returns the vvp file."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -235,7 +300,7 @@ def compile_servo(folder, channels, codes, name):
     codes_path.write_text("".join(f"{code_word(code):02x}\n" for row in codes for code in row))
     vvp = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", f"-DSERVO_CODES=\"{codes_path}\"", f"-Pservo_sar.CHANNELS={channels}",
-               f"-Pservo_sar.BITS={BITS}", f"-Pservo_sar.PHASES={len(codes)}", f"-Pservo_sar.SETTLE={SETTLE_CYCLES}",
+               f"-Pservo_sar.BITS={search.bits}", f"-Pservo_sar.PHASES={len(codes)}", f"-Pservo_sar.SETTLE={search.settle}",
                "-o", str(vvp), str(SOURCE)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
@@ -243,24 +308,30 @@ def compile_servo(folder, channels, codes, name):
     return vvp
 
 
-def run_set(context, folder, channels, codes, name, detector_common=None, mismatched=True):
+def run_set(context, folder, channels, codes, name, detector_common=None, mismatched=True, search=LAW,
+            front_end=(0.4, 0.4)):
     """(signed trim code, threshold in mV) for every phase and channel, codes[phase][channel] as trim codes."""
     if not codes or any(len(row) != len(channels) for row in codes):
         raise ServoError("every phase needs one code a channel")
-    vvp = compile_servo(folder, len(channels), codes, name)
-    text = deck(context, channels, len(codes), vvp, name, detector_common, mismatched)
-    log = kit.run(text, folder, name, timeout_s=7200, expect=[measure for measure, _ in operating_measures()])
-    rows = parse_servo_log(log, len(channels), len(codes))
-    found = [[(signed_trim(trim), threshold_mv(channel, code)) for channel, (trim, code) in zip(channels, row)]
-             for row in rows]
+    if search.centers_mv is not None and len(search.centers_mv) != len(channels):
+        raise ServoError("a search needs one DAC middle a channel")
+    vvp = compile_servo(folder, len(channels), codes, name, search)
+    text = deck(context, channels, len(codes), vvp, name, detector_common, mismatched, search, front_end)
+    log = kit.run(text, folder, name, timeout_s=3600, expect=[measure for measure, _ in operating_measures()])
+    rows = parse_servo_log(log, len(channels), len(codes), search.bits)
+    found = [[(signed_trim(trim), threshold_mv(channel, code, search, index))
+              for index, (channel, (trim, code)) in enumerate(zip(channels, row))] for row in rows]
     return found, operating_point(kit.measures(log))
 
 
 def run_groups(context, folder, groups, parallel=PARALLEL, mismatched=True):
-    """Runs several decks, at most parallel at a time. groups maps a deck name to (channels, codes, detector cm)."""
+    """Runs several decks, at most parallel at a time, after the front end's operating point. groups maps a
+    deck name to (channels, codes, detector cm, search)."""
+    front_end = front_end_point(context, folder, mismatched)
     with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
-        futures = {name: pool.submit(run_set, context, Path(folder) / name, channels, codes, name, common, mismatched)
-                   for name, (channels, codes, common) in groups.items()}
+        futures = {name: pool.submit(run_set, context, Path(folder) / name, channels, codes, name, common, mismatched,
+                                     search, front_end)
+                   for name, (channels, codes, common, search) in groups.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -306,7 +377,7 @@ def code_law(context, folder, slices, codes, parallel=PARALLEL):
     Each code is one search of all seven comparators of a slice, LAW_PHASES codes a deck in the order given.
     """
     chunks = [codes[start:start + LAW_PHASES] for start in range(0, len(codes), LAW_PHASES)]
-    groups = {f"slice{k}_{n}": (slice_channels(k), [[code] * 7 for code in chunk], None)
+    groups = {f"slice{k}_{n}": (slice_channels(k), [[code] * 7 for code in chunk], None, LAW)
               for k in slices for n, chunk in enumerate(chunks)}
     found = run_groups(context, folder, groups, parallel)
     law = {(k, j): {} for k in slices for j in range(7)}
@@ -353,7 +424,7 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
             row = [codes[(k, j)] for j in range(7)] + ([codes.get("detector", 0)] if len(channels) == 8 else [])
         else:
             row = ["+0"] * len(channels)
-        groups[f"slice{k}"] = (channels, [row], detector_common)
+        groups[f"slice{k}"] = (channels, [row], detector_common, TRIMMED if trimmed else ZERO)
 
     start = kit.cpu_seconds()
     found = run_groups(context, folder, groups, parallel)
@@ -365,10 +436,11 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
     # nominal thresholds, so a sign taken from the nominal threshold measured the wrong end.
     if not trimmed:
         ends = {}
-        for k, (channels, _, common) in enumerate(groups.values()):
+        for k, (channels, _, common, _) in enumerate(groups.values()):
             taps = [found[f"slice{k}"][1][f"tap{j}"] for j in range(7)] + [channel.threshold_mv for channel in channels[7:]]
             zeros = [zero for _, zero in found[f"slice{k}"][0][0]]
-            ends[f"slice{k}_end"] = (channels, [[end_code(zero, tap) for zero, tap in zip(zeros, taps)]], common)
+            codes_end = [end_code(zero, tap) for zero, tap in zip(zeros, taps)]
+            ends[f"slice{k}_end"] = (channels, [codes_end], common, end_search(zeros, codes_end))
         for name, (rows, _) in run_groups(context, folder, ends, parallel).items():
             found[name.removesuffix("_end")][0].append(rows[0])
     cpu = kit.cpu_seconds() - start

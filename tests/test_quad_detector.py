@@ -136,6 +136,23 @@ def test_path_delays_and_edge_figures():
     assert figures["fine_ps"][63] == pytest.approx(63 * 0.25, abs=1e-3)
     assert figures["coarse_ps"] == pytest.approx([3 * cells for cells in range(9)], abs=1e-3)
     assert figures["path_skew_ps"] == pytest.approx([0, 0.4, -0.2, 0.1], abs=1e-3)
+    assert figures["coarse_fit_residual_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert len(schedule) == 13
+    with pytest.raises(MeasurementError):
+        qbuf.edge_figures(table[:-1], len(fine))
+
+
+def test_coarse_curve_fills_in_a_compressed_row_of_cells():
+    def delay(cells):
+        return 4.0 * cells - 0.05 * cells ** 2 + 70.0
+    curve, residual = qbuf.coarse_curve({cells: delay(cells) for cells in (4, 8, 0, 6, 2)})
+    assert curve == pytest.approx([delay(cells) - delay(0) for cells in range(9)], abs=1e-9)
+    assert residual == pytest.approx(0.0, abs=1e-9)
+    bent = {cells: delay(cells) for cells in (0, 2, 4, 6, 8)}
+    bent[6] += 0.5
+    assert qbuf.coarse_curve(bent)[1] > 0.2
+    with pytest.raises(MeasurementError):
+        qbuf.coarse_curve({cells: delay(cells) for cells in (0, 4, 8, 2)})
 
 
 # codes and lane wiring

@@ -1,5 +1,6 @@
 """Offset servo and offset bench helpers: the SAR in Icarus, log parsing, offsets, and the trim run on trim_fsm."""
 
+import dataclasses
 import re
 import subprocess
 
@@ -124,6 +125,46 @@ def test_deck_holds_every_channel_and_its_mismatch():
         assert f"meas tran op_{servo.levels.TAPS[j].lower()} " in text
     with pytest.raises(servo.ServoError):
         servo.deck(context, servo.slice_channels(0) * 2, 1, "servo.vvp", "too_many")
+
+
+def test_deck_holds_the_ctle_as_its_operating_point_and_the_search_window():
+    context = kit.Context.create("tt", cells=servo.CELLS)
+    search = servo.end_search([10.0] * 7, ["+31"] * 6 + ["-31"])
+    text = servo.deck(context, servo.slice_channels(1), 1, "servo.vvp", "check", search=search, front_end=(0.391, 0.402))
+    assert not re.search(r"(?m)^xctle ", text) and "@n.xctle" not in text
+    assert "Vctp CTP 0 0.391000" in text and "Vctn CTN 0 0.402000" in text
+    assert "v(dac0_6)*64" in text and "dac0_7" not in text
+    assert "V=((v(CTP)+v(CTN))/2)+((90.0000+(" in text and "((-70.0000+(" in text
+    assert f"tran 1p {servo.stop_ps(1, search):g}p 0 {servo.MAX_STEP_PS}p" in text
+
+
+def test_front_end_deck_takes_the_ctle_mismatch(tmp_path):
+    context = kit.Context.create("tt", tmp_path, cells=servo.CELLS)
+    text = servo.front_end_deck(context)
+    assert "@n.xctle." in text and "xladder" not in text and "print front_ctp" in text
+    assert "@n.xctle." not in servo.front_end_deck(context, mismatched=False)
+
+
+def test_stop_leaves_one_period_after_the_last_decision():
+    # ten counted edges: the shim's start, then nine real ones from 850 ps
+    assert servo.stop_ps(1, servo.ZERO) == pytest.approx(600 + 250 + 9 * 500 + 150)
+    assert servo.stop_ps(2, servo.LAW) == pytest.approx(600 + 250 + 25 * 500 + 150)
+    assert servo.stop_ps(1, servo.TRIMMED) > servo.stop_ps(1, servo.ZERO)
+
+
+def test_search_windows_known_answer_and_ends():
+    search = servo.end_search([10.0, -20.0], ["+31", "-31"])
+    assert search.centers_mv == (90.0, -100.0) and search.bits == 7
+    assert servo.threshold_mv(channel(40.0), 64, search, 0) == pytest.approx(90.5)
+    assert servo.threshold_mv(channel(40.0), 60, search, 1) == pytest.approx(-103.5)
+    for code in (0, 127):
+        with pytest.raises(servo.ServoError, match="end of the DAC range"):
+            servo.threshold_mv(channel(40.0), code, search, 0)
+    assert servo.threshold_mv(channel(40.0), 128 + 27, servo.ZERO) == pytest.approx(67.5)
+    with pytest.raises(servo.ServoError):
+        servo.parse_servo_log(GOOD_LOG, 2, 2, bits=8)
+    with pytest.raises(servo.ServoError, match="one DAC middle a channel"):
+        servo.run_set(None, "unused", [channel()] * 2, [["+0", "+0"]], "check", search=dataclasses.replace(search, centers_mv=(1.0,)))
 
 
 # offset bench: trim codes from trim_fsm
@@ -272,7 +313,7 @@ def test_code_law_splits_the_codes_into_short_decks_and_reassembles_them(monkeyp
 
     def fake_groups(context, folder, groups, parallel):
         found = {}
-        for name, (channels, plan, _) in groups.items():
+        for name, (channels, plan, *_) in groups.items():
             seen[name] = [row[0] for row in plan]
             k = int(name[5])
             found[name] = ([[(0, 1000.0 * k + 10.0 * j + codes.index(row[0])) for j in range(7)] for row in plan], {})
@@ -306,7 +347,7 @@ def test_untrimmed_offsets_take_the_range_end_from_decks_of_its_own(monkeypatch,
 
     def fake_groups(context, folder, groups, parallel):
         found = {}
-        for name, (channels, plan, _) in groups.items():
+        for name, (channels, plan, *_) in groups.items():
             decks[name] = plan
             k = int(name[5])
             rows = []

@@ -286,7 +286,9 @@ def main():
 
 # sampled-edge table on the lane's clock path
 
-EDGE_FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63, 15, 31, 47]
+EDGE_FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63, 31]
+# Fine code 32 runs at four cells a buffer, so it is also the coarse curve's middle point.
+EDGE_COARSE_CELLS = [0, 2, 6, 8]
 EDGE_WARMUP_PERIODS = 2
 EDGE_HOLD_PERIODS = 2
 # Codes change 130 ps into a period, after the I edges and before the Q edges, when every tuned node
@@ -359,8 +361,24 @@ def bit_weight_curve(samples):
 
 def edge_schedule():
     fine = [(code, CENTER_COARSE, CENTER_COARSE) for code in EDGE_FINE_CODES]
-    coarse = [(32, cells, COARSE_CELLS - cells) for cells in range(COARSE_CELLS + 1)]
+    coarse = [(32, cells, COARSE_CELLS - cells) for cells in EDGE_COARSE_CELLS]
     return fine, coarse
+
+
+def coarse_curve(points):
+    """Delay against 0 to COARSE_CELLS cells, from {cells: delay} at five or more settings. Returns the curve
+    from 0 cells and the worst residual at the measured settings.
+
+    The cells are equal capacitors, so the delay follows the fine bank's law c + k c^2 in the cell count,
+    a quadratic, and its residual at the measured settings shows how well that holds."""
+    if len(points) < 5:
+        raise MeasurementError(f"the coarse curve needs five settings, not {len(points)}")
+    cells = numpy.array(sorted(points), dtype=float)
+    measured = numpy.array([points[count] for count in sorted(points)])
+    fit = numpy.polyfit(cells, measured, 2)
+    residual = float(numpy.max(numpy.abs(numpy.polyval(fit, cells) - measured)))
+    values = numpy.polyval(fit, numpy.arange(COARSE_CELLS + 1))
+    return [float(value - values[0]) for value in values], residual
 
 
 def sampled_edge_table(context, folder):
@@ -368,8 +386,9 @@ def sampled_edge_table(context, folder):
     static skew of the four turn-offs (slice 0 is 0), with the fixed-seed mismatch, in ps.
 
     The fine curve is the I buffer's (slices 0 and 2), sampled at EDGE_FINE_CODES and filled in by bit
-    weights, because its delay is smooth in bank capacitance. The path skew is the spacing error at F = 32
-    and four cells a buffer that the tables do not explain."""
+    weights, because its delay is smooth in bank capacitance, and the coarse curve is a quadratic through
+    the cells of EDGE_COARSE_CELLS and four. The path skew is the spacing error at F = 32 and four cells a
+    buffer that the tables do not explain."""
     from benches.blocks import clock_path
     context = clock_path.cell_context(context)
     fine, coarse = edge_schedule()
@@ -392,21 +411,25 @@ def sampled_edge_table(context, folder):
 def edge_figures(delays, fine_count):
     """Tables in ps from the per-setting slice delays of the edge schedule."""
     fine, coarse = edge_schedule()
+    if fine_count != len(fine) or len(delays) != len(fine) + len(coarse):
+        raise MeasurementError(f"expected {len(fine)} fine and {len(coarse)} coarse settings, got {fine_count} "
+                               f"and {len(delays) - fine_count}")
     i_delay = (delays[:, 0] + delays[:, 2]) / 2
     q_delay = (delays[:, 1] + delays[:, 3]) / 2
     samples = {code: i_delay[index] for index, (code, _, _) in enumerate(fine)}
     curve, residual = bit_weight_curve(samples)
-    coarse_i = i_delay[fine_count:]
-    if coarse_i.size != COARSE_CELLS + 1:
-        raise MeasurementError(f"expected {COARSE_CELLS + 1} coarse settings, got {coarse_i.size}")
-    center = fine_count + CENTER_COARSE
+    center = fine.index((32, CENTER_COARSE, CENTER_COARSE))
+    points = {CENTER_COARSE: i_delay[center]}
+    points.update({cells: i_delay[fine_count + index] for index, (_, cells, _) in enumerate(coarse)})
+    coarse_values, coarse_residual = coarse_curve(points)
     row = delays[center]
     fine_offset = curve[FINE_MAX - 32] - curve[32]
     skew = [0.0, row[1] - row[0] - fine_offset, row[2] - row[0], row[3] - row[0] - fine_offset]
     q_check = [q_delay[index] - q_delay[fine.index((63, 4, 4))] - (curve[FINE_MAX - code] - curve[0])
                for index, (code, _, _) in enumerate(fine)]
     return {"fine_ps": [1e12 * value for value in curve],
-            "coarse_ps": [1e12 * (value - coarse_i[0]) for value in coarse_i],
+            "coarse_ps": [1e12 * value for value in coarse_values],
+            "coarse_fit_residual_ps": 1e12 * coarse_residual,
             "path_skew_ps": [1e12 * value for value in skew],
             "fit_residual_ps": 1e12 * residual,
             "q_buffer_residual_ps": 1e12 * max(q_check, key=abs)}
@@ -418,11 +441,13 @@ def print_sampled_edge(arguments):
     folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"edge_{context.corner.name}")
     table = sampled_edge_table(context, folder)
     print(f"corner {context.corner.name}, schematic, fixed-seed mismatch, T/H turn-off delay; fine codes "
-          f"{EDGE_FINE_CODES} simulated, the rest from bit weights")
+          f"{EDGE_FINE_CODES} simulated, the rest from bit weights; coarse cells {sorted(EDGE_COARSE_CELLS + [4])} "
+          "simulated, the rest from a quadratic")
     print("fine_ps = " + " ".join(f"{value:.3f}" for value in table["fine_ps"]))
     print("coarse_ps = " + " ".join(f"{value:.3f}" for value in table["coarse_ps"]))
     print("path_skew_ps = " + " ".join(f"{value:+.3f}" for value in table["path_skew_ps"]))
     print(f"fit_residual_ps = {table['fit_residual_ps']:.3f}")
+    print(f"coarse_fit_residual_ps = {table['coarse_fit_residual_ps']:.3f}")
     print(f"q_buffer_residual_ps = {table['q_buffer_residual_ps']:.3f}")
     print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
