@@ -22,12 +22,12 @@ LSB_MV = 1.0
 # came out more than 13 mV wrong, which sent the whole search to the wrong half of the DAC. Six
 # firings made the two-search decks 16.6 ns long, and one stopped at 15.85 ns (see LAW_PHASES).
 SETTLE_CYCLES = 4
-# The end search starts this far from the threshold at +0, toward the code's sign, because every
-# corner's range from +0 to 31 lies between 63 and 95 mV.
+# The end search starts this far from the threshold at +0, toward the code's sign, and reaches 64 mV
+# either way. The ranges from +0 to 31 seen so far lie between 56 and 98 mV.
 END_SHIFT_MV = 80.0
 START_PS = 600.0
-# A 4 ps step gave the same codes as 2 ps in half the CPU at tt, 6 ps moved one code, and 10 ps
-# stopped with "timestep too small".
+# A 4 ps step gave the same codes as 2 ps in half the CPU at tt, 6 ps moved one code by one step,
+# and 10 ps stopped with "timestep too small".
 MAX_STEP_PS = 4
 PERIOD_PS = 500.0
 SOURCE_OHMS = 1500
