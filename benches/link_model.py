@@ -1,5 +1,6 @@
 """The link model stage of the lane bench, from block figures and the logic's training at the lane's corner."""
 
+import concurrent.futures
 import json
 import sys
 from pathlib import Path
@@ -74,11 +75,14 @@ def run(arguments, context):
 
     # Training and the link in each mode
     summary, problems, untrained = {"corner": context.corner.name, "figures": str(figures_file), "bench_skew_ps": skew}, [], []
-    stage_cpu = {}
+    # both modes train side by side, each in its own Icarus run and folder
+    begun = kit.cpu_seconds()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        trainings = {mode: pool.submit(train, figures_file, mode, skew, folder / f"training_{mode}") for mode in MODES}
+        trained = {mode: future.result() for mode, future in trainings.items()}
+    stage_cpu = {"training": kit.cpu_seconds() - begun}
     for mode in MODES:
-        begun = kit.cpu_seconds()
-        found, problem = train(figures_file, mode, skew, folder / f"training_{mode}")
-        stage_cpu[f"training_{mode}"] = kit.cpu_seconds() - begun
+        found, problem = trained[mode]
         if problem:
             log(f"model: {mode}: {problem}; the link runs on the nearest codes instead")
             if found is None:

@@ -210,22 +210,45 @@ and the reset equalizer changed.
 
 We measure every comparator's offset on transistors with a servo in the bench. A small
 successive-approximation block (`benches/rtl/servo_sar.v`) runs in Icarus inside ngspice through
-d_cosim. For each comparator it drives a 9-bit bench DAC onto the hold node through 1.5 kΩ a side,
-reads the SR latch after each firing and settles one bit a clock. The DAC is centred on the
-comparator's nominal threshold and on the CTLE's own output common mode, and spans ±256 mV in 1 mV
-steps, so a switching point is known to ±0.5 mV. As in the trim, HOLD parks the T/H, the reference
-pair sits on the real ladder hung from its replica, and the comparator fires on its slice's own
-clock buffer. Every device carries the fixed-seed mismatch of its lane instance. A search is
-thirteen clocks: four firings to settle and nine decisions. The settling firings are there because
-the floated trim plates need about 3 ns of firings at ss_hot to reach their running level, and with
-one firing the first decision of a trimmed search came out more than 13 mV wrong.
+d_cosim. For each comparator it drives a bench DAC onto the hold node through 1.5 kΩ a side,
+reads the SR latch after each firing and settles one bit a clock. The DAC steps by 1 mV, so a
+switching point is known to ±0.5 mV, and it sits on the CTLE's own output common mode. As in the
+trim, HOLD parks the T/H, the reference pair sits on the real ladder hung from its replica, and the
+comparator fires on its slice's own clock buffer. Every device carries the fixed-seed mismatch of
+its lane instance.
+
+A deck holds only what the comparators under servo need. The T/H is parked, so the CTLE only sets
+the common mode at its outputs, and it stands in the deck as two sources at the output voltages of a
+DC run of termination, bias and CTLE with their mismatch, run first in the same folder. The ladder,
+its bias and the termination that sets its replica's gate stay in as transistors, because the
+comparators kick back into the taps. The decks run with KLU at a step of at most 4 ps and end one
+clock after the last decision.
+
+| Search | DAC window | Firings to settle | Decisions |
+|---|---|---|---|
+| trim code +0 | ±128 mV about the nominal threshold | 2 | 8 |
+| magnitude 31 toward the comparator's tap | ±64 mV about the point 80 mV from the +0 threshold, on the code's side | 4 | 7 |
+| trimmed code (bench `offset`) | ±128 mV about the nominal threshold | 4 | 8 |
+
+A search with trim bits set fires four times before its first decision, because the floated trim
+plates need about 3 ns of firings at ss_hot to reach their running level, and with one firing the
+first decision of a trimmed search came out more than 13 mV wrong. At +0 no plate is floated. A
+search that ends at the edge of its window fails the bench.
+
+At tt the servo set of 29 comparators took 376 CPU-s on a busy machine, against 876 CPU-s for the
+earlier decks (the whole front end in the deck, a 2 ps step, a ±256 mV window and four settling
+firings in every search, run at the same time on the same machine). Every offset at +0 came out
+within 1 mV of the earlier decks' (26 of 29 equal), every trim step within 0.05 mV, every range within
+1.5 mV, and the least range toward the needed sign 75.5 mV against 76.0 mV (schematic, seed
+thalweg-rx-1, `benches.servo.comparator_offsets` at tt). A 5 ps step saved another 7 % but moved
+7 of the 29 offsets by 1 mV, and a 10 ps step stopped with "timestep too small".
 
 Each comparator is searched twice: at trim code +0, which gives its offset, and at magnitude 31 with
 the sign that moves it toward its own ladder tap, which gives its mean trim step and its range in the
 direction it needs. The two searches run in separate decks, each with its code applied from the
 operating point on, as in the trimmed search, because a negative code applied in mid-deck moved the
-threshold about a quarter less at ff_cold. The seven comparators of a slice share one deck, and two
-decks can run at a time.
+threshold about a quarter less at ff_cold. The seven comparators of a slice share one deck, and the
+four slices' decks run side by side.
 
 Offsets are given against the comparator's own reference pair as the ladder sets it, because that is
 what the trim cancels. `comparator_offsets()` also returns them against the nominal thresholds
@@ -453,10 +476,14 @@ are taken from the runs at ±2 ps alone.
 
 The model takes each buffer's T/H turn-off delay against its codes from
 `benches.blocks.qbuf.sampled_edge_table`, with the fixed-seed mismatch on both qbufs and the four
-clkbufs and T/H switches. It simulates 11 fine codes (code 0, each bit alone, and 15, 31, 47 and 63)
-and all nine coarse settings in one transient, and it fills in the other fine codes from the bits'
-own delays through one quadratic term for the bank's compression, fitted on the multi-bit codes.
-Schematic, `python3 -m benches.blocks.qbuf --corner tt --sampled-edge`, 396 CPU-s.
+clkbufs and T/H switches. It simulates 9 fine codes (code 0, each bit alone, 31 and 63) and the
+coarse settings of 0, 2, 4, 6 and 8 cells in one transient of 13 settings, where fine code 32 at four
+cells a buffer is also the coarse curve's middle point. It fills in the other fine codes from the
+bits' own delays through one quadratic term for the bank's compression, fitted on the multi-bit
+codes. The coarse cells are equal capacitors, so the delay is the same law in the cell count, a
+quadratic, which is fitted through the five settings. Both fits print their worst residual at the
+simulated settings (`fit_residual_ps`, `coarse_fit_residual_ps`).
+Schematic, `python3 -m benches.blocks.qbuf --corner tt --sampled-edge`.
 
 | Figure | tt |
 |---|---|
@@ -778,19 +805,13 @@ the sign-off run of `.ci/run` on a clean clone of commit bed2961, a corner or ce
 The model stage runs its block stages side by side in three worker processes, so its wall time is
 about a third of its CPU time. The lane bench's transient is a single ngspice process.
 
-Several benches need the same block runs at one corner. The lane bench runs the model bench's block
-stages, and the offset bench's untrimmed servo set is the model's comparator stage. Each such result
-is kept in `build/cache` under a hash of the corner's header, the subcircuits that its decks hold
-(the whole netlist for the pulse, carry and CTLE stages), the wire scale, the seed, its codes and
-every source file of the benches, model, simulation, cells, channels and logic, and the second bench
-takes it from there. A lock holds the second bench until the first has written the result, a changed
-cell or source file misses, and a bench prints which results it took. Because the cells' files are
-among those source files, a planted fault in any cell misses every stage, so the CTLE fault reruns
-the whole model stage at each corner (about 1850 CPU-s) although the detector and clock-path stages
-hold no CTLE. Deleting `build/cache` makes
-every bench run its decks afresh. The quad bench keeps its detector trim the same way, but the
-sign-off's header carries the bench skew as a parameter, so under the sign-off each skew still runs
-its own trim deck (about 300 CPU-s a cell).
+The table above comes from a design that kept block results in `build/cache` and shared them
+between benches. That cache is gone. A figure that two benches need is now measured by both, each
+in its own run folder: the lane and model benches each run every block stage, the offset bench runs
+its own untrimmed servo set, and each quad run its own detector trim. Every bench prints
+`cpu_s_STAGE` for each stage it ran and `cpu_s` for the whole, so a log shows what ran and what it
+cost. The servo decks and the sampled-edge tables were made cheaper to pay for the repeats (see the
+sections on offsets and on the sampled-edge table).
 
 The whole `.ci/run` on a clean clone of commit bed2961 took 84 minutes on 8 cores, ending SIGNOFF
 OPEN with the three flow rows open: 164 s of project tests, 3746 s of the specification check with
