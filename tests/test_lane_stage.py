@@ -245,3 +245,13 @@ def test_model_result_rejects_other_corner_and_garbage(tmp_path):
     garbled.write_text("{\"corner\": \"tt\", \"long\": ")
     with pytest.raises(ValueError):
         lane_stage.model_result(garbled, "long", "tt")
+
+
+def test_report_prints_the_cpu_of_each_stage(capsys):
+    figures = {"errors": 0, "bits": 130, "eye_height_mv": 200.0, "energy_pj_per_bit": 0.4, "main_cursor_mv": 100.0,
+               "eye_error_pct": 1.0, "cpu_s": 30.0, "cpu_s_by_stage": {"clock_path": 5.0, "transient": 20.0, "replay": 1.0}}
+    assert lane_stage.report(figures) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert [float(printed[f"cpu_s_lane_{name}"]) for name in ("clock_path", "transient", "replay")] == [5.0, 20.0, 1.0]
+    assert float(printed["cpu_s_lane_stage"]) == 30.0
+    assert lane_stage.report(dict(figures, eye_error_pct=None)) == 1

@@ -106,6 +106,7 @@ def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkey
         assert f"training_us_{mode}" not in printed
         assert float(printed[f"log10_ber_{mode}"]) < -12
     assert "cpu_s" in printed
+    assert float(printed["cpu_s_training"]) >= 0 and float(printed["cpu_s_link_long"]) >= 0
     summary = json.loads((tmp_path / "model" / "model_summary.json").read_text())
     assert summary["long"]["codes_source"] == "nearest codes"
 
