@@ -17,10 +17,10 @@ from simulation import kit, mismatch
 
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOSTS = {"high": 1, "low": 0}
-# Stages run side by side, longest first, so the lane bench's critical path is its longest stage and
-# not the sum of all stages. Each worker runs one ngspice process at a time except the servo's, which
-# runs the four slices' decks together.
-WORKERS = 4
+# The five long stages start together, so the lane bench's critical path is its longest stage and not
+# the sum of all stages. Each worker runs one ngspice process at a time except the servo's, which runs
+# the four slices' decks together.
+WORKERS = 5
 SERVO_PARALLEL = 4
 servo_parallel = SERVO_PARALLEL
 

@@ -483,7 +483,14 @@ bits' own delays through one quadratic term for the bank's compression, fitted o
 codes. The coarse cells are equal capacitors, so the delay is the same law in the cell count, a
 quadratic, which is fitted through the five settings. Both fits print their worst residual at the
 simulated settings (`fit_residual_ps`, `coarse_fit_residual_ps`).
-Schematic, `python3 -m benches.blocks.qbuf --corner tt --sampled-edge`.
+
+At tt the 13 settings took 308 CPU-s in the model bench's clock-path stage, against 489 CPU-s for the
+earlier schedule of 20 settings (11 fine codes and all nine coarse settings) on the same busy machine.
+The two tables agree within 0.010 ps on every fine code and within 0.010 ps on the path skews. The
+coarse curve agrees within 0.069 ps, at one cell, where the earlier table's first cell moved the delay
+3.12 ps and the others 3.13 to 3.22 ps each (schematic, seed thalweg-rx-1, `python3 -m benches.blocks.qbuf
+--corner tt --sampled-edge` before the change and `python3 -m benches.run_lane --model-only --corner tt`
+after it).
 
 | Figure | tt |
 |---|---|
