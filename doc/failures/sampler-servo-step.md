@@ -16,6 +16,18 @@ and compared the eight DAC codes that the servo found.
 | none | 234 | equal |
 
 Without a limit ngspice takes steps of about 10 ps and rejects many of them at the clock edges, so
-that run was the slowest. A whole servo set at tt with a 5 ps limit took 7 % less CPU than with 4 ps
-but moved 7 of the 29 offsets by 1 mV. The servo decks now run with KLU at a 4 ps limit, which is
-verified at tt only.
+that run was the slowest. The servo decks now run with KLU at a 4 ps limit, which is verified at tt
+only.
+
+Three attempts at the whole untrimmed set at tt, each against the earlier decks' 876 CPU-s on the
+same busy machine:
+
+| Attempt | CPU-s | Against the earlier decks |
+|---|---|---|
+| CTLE at its operating point, KLU at 4 ps, 8-bit and 7-bit windows, decks that end after the last decision | 376 | offsets within 1 mV (26 of 29 equal), steps within 0.05 mV |
+| the same at a 5 ps limit | 350 | 7 of 29 offsets 1 mV off, not kept |
+| the same at 4 ps inside the model bench, with four other stages running | 465 | |
+
+The budget of 300 CPU-s for the set is not met. Scaled by the ratio to the earlier decks (0.43), the
+sign-off's earlier 778 to 858 CPU-s would become about 335 to 370. A 6-bit window for the range end
+(±32 mV about 80 mV) was not tried, because the ranges at tt already reach 98 mV.
