@@ -266,7 +266,10 @@ output at its code.
 Results from `python3 -m benches.offset --corner tt --parallel 2`, `--corner ss_hot --parallel 1` and
 `--corner ff_cold --parallel 1` (schematic, seed thalweg-rx-1, the strongarm with its reset equalizer,
 1104, 1276 and 1185 CPU-s for the whole bench, 18.4, 21.4 and 19.8 CPU-s a comparator and servo
-set).
+set). With the cheaper servo decks, `python3 -m benches.offset --corner tt --parallel 1` gave the same
+tt figures below (42.20 and 3.20 mV, the CTLE from −6.81 to −2.16 mV at code +1, the detector
+comparator from −1.50 to −0.50 mV) in 714 CPU-s on a busy machine, 11.3 CPU-s a comparator and
+servo set: 445 for the untrimmed set, 265 for the trimmed one and 4 for the CTLE and the trim.
 
 | Figure | tt | ss_hot | ff_cold | Limit or budget |
 |---|---|---|---|---|
