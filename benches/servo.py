@@ -60,8 +60,8 @@ class Search:
         return channel.threshold_mv if self.centers_mv is None else self.centers_mv[index]
 
 
-# The search at +0 sets no trim bit, so one firing settles it, and the untrimmed thresholds lie within
-# 100 mV of nominal. The end search starts near its answer, and the trimmed search stays near nominal.
+# The search at +0 sets no trim bit, so one firing after the shim's start settles it, and the untrimmed
+# thresholds lie within 100 mV of nominal. The end search starts near its answer, and the trimmed search stays near nominal.
 LAW = Search()
 ZERO = Search(bits=8, settle=2)
 TRIMMED = Search(bits=8)
@@ -192,8 +192,7 @@ def front_end_point(context, folder, mismatched=True):
     return values["front_ctp"], values["front_ctn"]
 
 
-def deck(context, channels, phases, vvp_file, name, detector_common=None, mismatched=True, search=LAW,
-         front_end=(0.4, 0.4)):
+def deck(context, channels, phases, vvp_file, name, front_end, detector_common=None, mismatched=True, search=LAW):
     """Ladder with its bias and termination, the CTLE's outputs at their operating point (front_end, in V),
     the slice clock buffer with HOLD set, and for every channel a parked T/H, its comparator and a servo DAC
     that drives the hold node through the source resistance."""
@@ -262,8 +261,8 @@ def deck(context, channels, phases, vvp_file, name, detector_common=None, mismat
     lines += [f"Rtrim{k}_{bit} trim{k}_{bit} TR{k}_{bit} 100" for k in range(count) for bit in range(6)]
 
     alters = mismatch.alter_lines(context.netlist, instances) if mismatched else []
-    lines += [".control"] + alters + [f"tran 1p {stop_ps(phases, search):g}p 0 {MAX_STEP_PS}p"] + [f"meas tran {name} FIND v({node}) AT=50p"
-                                                                    for name, node in operating_measures()]
+    lines += [".control", *alters, f"tran 1p {stop_ps(phases, search):g}p 0 {MAX_STEP_PS}p"]
+    lines += [f"meas tran {name} FIND v({node}) AT=50p" for name, node in operating_measures()]
     return "\n".join(lines + [".endc"]) + "\n"
 
 
@@ -308,15 +307,14 @@ def compile_servo(folder, channels, codes, name, search=LAW):
     return vvp
 
 
-def run_set(context, folder, channels, codes, name, detector_common=None, mismatched=True, search=LAW,
-            front_end=(0.4, 0.4)):
+def run_set(context, folder, channels, codes, name, front_end, detector_common=None, mismatched=True, search=LAW):
     """(signed trim code, threshold in mV) for every phase and channel, codes[phase][channel] as trim codes."""
     if not codes or any(len(row) != len(channels) for row in codes):
         raise ServoError("every phase needs one code a channel")
     if search.centers_mv is not None and len(search.centers_mv) != len(channels):
         raise ServoError("a search needs one DAC middle a channel")
     vvp = compile_servo(folder, len(channels), codes, name, search)
-    text = deck(context, channels, len(codes), vvp, name, detector_common, mismatched, search, front_end)
+    text = deck(context, channels, len(codes), vvp, name, front_end, detector_common, mismatched, search)
     log = kit.run(text, folder, name, timeout_s=3600, expect=[measure for measure, _ in operating_measures()])
     rows = parse_servo_log(log, len(channels), len(codes), search.bits)
     found = [[(signed_trim(trim), threshold_mv(channel, code, search, index))
@@ -329,8 +327,8 @@ def run_groups(context, folder, groups, parallel=PARALLEL, mismatched=True):
     deck name to (channels, codes, detector cm, search)."""
     front_end = front_end_point(context, folder, mismatched)
     with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
-        futures = {name: pool.submit(run_set, context, Path(folder) / name, channels, codes, name, common, mismatched,
-                                     search, front_end)
+        futures = {name: pool.submit(run_set, context, Path(folder) / name, channels, codes, name, front_end, common,
+                                     mismatched, search)
                    for name, (channels, codes, common, search) in groups.items()}
         return {name: future.result() for name, future in futures.items()}
 

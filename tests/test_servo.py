@@ -116,7 +116,7 @@ def test_offset_width_reads_the_ctle_pins():
 
 def test_deck_holds_every_channel_and_its_mismatch():
     context = kit.Context.create("tt", cells=servo.CELLS)
-    text = servo.deck(context, servo.slice_channels(2), 2, "servo.vvp", "check")
+    text = servo.deck(context, servo.slice_channels(2), 2, "servo.vvp", "check", (0.4, 0.4))
     assert len(re.findall(r"(?m)^xc\d .* strongarm$", text)) == 7
     assert len(re.findall(r"(?m)^xth\d .* track_hold$", text)) == 7
     assert "@n.xc6.nsp[delvtrand]" in text and "@n.xclk." in text
@@ -124,13 +124,13 @@ def test_deck_holds_every_channel_and_its_mismatch():
     for j in range(7):
         assert f"meas tran op_{servo.levels.TAPS[j].lower()} " in text
     with pytest.raises(servo.ServoError):
-        servo.deck(context, servo.slice_channels(0) * 2, 1, "servo.vvp", "too_many")
+        servo.deck(context, servo.slice_channels(0) * 2, 1, "servo.vvp", "too_many", (0.4, 0.4))
 
 
 def test_deck_holds_the_ctle_as_its_operating_point_and_the_search_window():
     context = kit.Context.create("tt", cells=servo.CELLS)
     search = servo.end_search([10.0] * 7, ["+31"] * 6 + ["-31"])
-    text = servo.deck(context, servo.slice_channels(1), 1, "servo.vvp", "check", search=search, front_end=(0.391, 0.402))
+    text = servo.deck(context, servo.slice_channels(1), 1, "servo.vvp", "check", (0.391, 0.402), search=search)
     assert not re.search(r"(?m)^xctle ", text) and "@n.xctle" not in text
     assert "Vctp CTP 0 0.391000" in text and "Vctn CTN 0 0.402000" in text
     assert "v(dac0_6)*64" in text and "dac0_7" not in text
@@ -164,7 +164,8 @@ def test_search_windows_known_answer_and_ends():
     with pytest.raises(servo.ServoError):
         servo.parse_servo_log(GOOD_LOG, 2, 2, bits=8)
     with pytest.raises(servo.ServoError, match="one DAC middle a channel"):
-        servo.run_set(None, "unused", [channel()] * 2, [["+0", "+0"]], "check", search=dataclasses.replace(search, centers_mv=(1.0,)))
+        servo.run_set(None, "unused", [channel()] * 2, [["+0", "+0"]], "check", (0.4, 0.4),
+                      search=dataclasses.replace(search, centers_mv=(1.0,)))
 
 
 # offset bench: trim codes from trim_fsm
