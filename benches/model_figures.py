@@ -11,7 +11,6 @@ import numpy
 
 from benches import frontend_pulse, servo
 from benches.blocks import ctle, qbuf, quad_detector, track_hold
-from benches.blocks.clock_path import CELLS as CLOCK_PATH_CELLS
 from model import figures, presets
 from simulation import kit, mismatch
 
