@@ -23,8 +23,9 @@ LSB_MV = 1.0
 # firings made the two-search decks 16.6 ns long, and one stopped at 15.85 ns (see LAW_PHASES).
 SETTLE_CYCLES = 4
 # The end search starts this far from the threshold at +0, toward the code's sign, and reaches 64 mV
-# either way. The ranges from +0 to 31 seen so far lie between 56 and 98 mV.
-END_SHIFT_MV = 80.0
+# either way. The ranges from +0 to 31 seen so far lie between 56 mV (ff_cold, doubled wire loads)
+# and 121 mV (ff_cold, toward -31).
+END_SHIFT_MV = 90.0
 START_PS = 600.0
 # A 4 ps step gave the same codes as 2 ps in half the CPU at tt, 6 ps moved one code by one step,
 # and 10 ps stopped with "timestep too small".

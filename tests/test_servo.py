@@ -134,7 +134,7 @@ def test_deck_holds_the_ctle_as_its_operating_point_and_the_search_window():
     assert not re.search(r"(?m)^xctle ", text) and "@n.xctle" not in text
     assert "Vctp CTP 0 0.391000" in text and "Vctn CTN 0 0.402000" in text
     assert "v(dac0_6)*64" in text and "dac0_7" not in text
-    assert "V=((v(CTP)+v(CTN))/2)+((90.0000+(" in text and "((-70.0000+(" in text
+    assert "V=((v(CTP)+v(CTN))/2)+((100.0000+(" in text and "((-80.0000+(" in text
     assert f"tran 1p {servo.stop_ps(1, search):g}p 0 {servo.MAX_STEP_PS}p" in text
 
 
@@ -154,9 +154,9 @@ def test_stop_leaves_one_period_after_the_last_decision():
 
 def test_search_windows_known_answer_and_ends():
     search = servo.end_search([10.0, -20.0], ["+31", "-31"])
-    assert search.centers_mv == (90.0, -100.0) and search.bits == 7
-    assert servo.threshold_mv(channel(40.0), 64, search, 0) == pytest.approx(90.5)
-    assert servo.threshold_mv(channel(40.0), 60, search, 1) == pytest.approx(-103.5)
+    assert search.centers_mv == (100.0, -110.0) and search.bits == 7
+    assert servo.threshold_mv(channel(40.0), 64, search, 0) == pytest.approx(100.5)
+    assert servo.threshold_mv(channel(40.0), 60, search, 1) == pytest.approx(-113.5)
     for code in (0, 127):
         with pytest.raises(servo.ServoError, match="end of the DAC range"):
             servo.threshold_mv(channel(40.0), code, search, 0)

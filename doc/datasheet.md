@@ -227,7 +227,7 @@ clock after the last decision.
 | Search | DAC window | Firings to settle | Decisions |
 |---|---|---|---|
 | trim code +0 | ±128 mV about the nominal threshold | 2 | 8 |
-| magnitude 31 toward the comparator's tap | ±64 mV about the point 80 mV from the +0 threshold, on the code's side | 4 | 7 |
+| magnitude 31 toward the comparator's tap | ±64 mV about the point 90 mV from the +0 threshold, on the code's side | 4 | 7 |
 | trimmed code (bench `offset`) | ±128 mV about the nominal threshold | 4 | 8 |
 
 A search with trim bits set fires four times before its first decision, because the floated trim
@@ -241,7 +241,10 @@ firings in every search, run at the same time on the same machine). Every offset
 within 1 mV of the earlier decks' (26 of 29 equal), every trim step within 0.05 mV, every range within
 1.5 mV, and the least range toward the needed sign 75.5 mV against 76.0 mV (schematic, seed
 thalweg-rx-1, `benches.servo.comparator_offsets` at tt). A 5 ps step saved another 7 % but moved
-7 of the 29 offsets by 1 mV, and a 10 ps step stopped with "timestep too small".
+7 of the 29 offsets by 1 mV, and a 10 ps step stopped with "timestep too small". At ff_cold the
+same decks (end window then about 80 mV) ran through in 395 CPU-s, with the worst untrimmed offset at
+41.9 mV and the least range toward the needed sign at 62.5 mV, where the offset bench's earlier decks
+gave 41.9 and 63.0 mV. The ranges there span 62.5 to 120.5 mV. The decks are not yet run at ss_hot.
 
 Each comparator is searched twice: at trim code +0, which gives its offset, and at magnitude 31 with
 the sign that moves it toward its own ladder tap, which gives its mean trim step and its range in the

@@ -30,4 +30,4 @@ same busy machine:
 
 The budget of 300 CPU-s for the set is not met. Scaled by the ratio to the earlier decks (0.43), the
 sign-off's earlier 778 to 858 CPU-s would become about 335 to 370. A 6-bit window for the range end
-(±32 mV about 80 mV) was not tried, because the ranges at tt already reach 98 mV.
+(±32 mV) was not tried, because the ranges reach 98 mV at tt and span 62.5 to 120.5 mV at ff_cold.
