@@ -244,7 +244,9 @@ thalweg-rx-1, `benches.servo.comparator_offsets` at tt). A 5 ps step saved anoth
 7 of the 29 offsets by 1 mV, and a 10 ps step stopped with "timestep too small". At ff_cold the
 same decks (end window then about 80 mV) ran through in 395 CPU-s, with the worst untrimmed offset at
 41.9 mV and the least range toward the needed sign at 62.5 mV, where the offset bench's earlier decks
-gave 41.9 and 63.0 mV. The ranges there span 62.5 to 120.5 mV. The decks are not yet run at ss_hot.
+gave 41.9 and 63.0 mV. The ranges there span 62.5 to 120.5 mV. At ss_hot they took 428 CPU-s and
+gave 55.4 mV and 79.5 mV against the earlier 55.4 and 81.0 mV, with ranges from 79.5 to 99.5 mV
+(`benches.servo.comparator_offsets`, two decks at a time, on a busy machine).
 
 Each comparator is searched twice: at trim code +0, which gives its offset, and at magnitude 31 with
 the sign that moves it toward its own ladder tap, which gives its mean trim step and its range in the

@@ -16,8 +16,8 @@ and compared the eight DAC codes that the servo found.
 | none | 234 | equal |
 
 Without a limit ngspice takes steps of about 10 ps and rejects many of them at the clock edges, so
-that run was the slowest. The servo decks now run with KLU at a 4 ps limit, which is verified at tt
-only.
+that run was the slowest. The servo decks now run with KLU at a 4 ps limit. The codes were compared
+at tt only, and whole sets at ff_cold and ss_hot ran through with the earlier worst offsets.
 
 Three attempts at the whole untrimmed set at tt, each against the earlier decks' 876 CPU-s on the
 same busy machine:
