@@ -828,6 +828,18 @@ its own untrimmed servo set, and each quad run its own detector trim. Every benc
 cost. The servo decks and the sampled-edge tables were made cheaper to pay for the repeats (see the
 sections on offsets and on the sampled-edge table).
 
+The lane bench at tt (`python3 -m benches.run_lane --corner tt --workers 2 --servo-parallel 1`, on a
+machine with a load of about 8 on 8 cores) gave 0 errors in 144 bits, an eye of 206.80 mV, 0.0 %
+against the model and 0.3765 pJ/bit, as before. Its CPU by stage was 441 s for the servo set, 615 s
+for the detector's gain and null, 304 s for the sampled-edge tables, 178 s for the pulses, 184 s for
+the T/H carry, 7 s for the CTLE table and transfer, 47 s for training both modes side by side and
+15 s for the link model, then 104 s for the lane's clock-path run and 1464 s for the transient, 3364 s
+in all. The transient is one ngspice process and took 27 minutes of wall time on that machine, so the
+lane bench's critical path (the longest model stage, training, the clock-path run and the transient)
+does not fit in 25 minutes on a busy machine until the transient itself gets cheaper. In the
+sign-off the model stages run five at a time with the four servo decks side by side, so the model
+stage's wall time is that of its longest stage.
+
 The whole `.ci/run` on a clean clone of commit bed2961 took 84 minutes on 8 cores, ending SIGNOFF
 OPEN with the three flow rows open: 164 s of project tests, 3746 s of the specification check with
 every bench above at every corner (the benches' own CPU adds up to about 355 CPU-minutes), and
