@@ -1,5 +1,6 @@
 """The link model stage of the lane bench, from block figures and the logic's training at the lane's corner."""
 
+import concurrent.futures
 import json
 import sys
 from pathlib import Path
@@ -57,7 +58,10 @@ def run(arguments, context):
         figures_file = Path(arguments.figures)
         log(f"model: figures from {figures_file}")
     else:
-        raw, cpu, missing = model_figures.collect(context, folder / "figures", reuse=arguments.reuse, report=log)
+        raw, cpu, missing = model_figures.collect(
+            context, folder / "figures", reuse=arguments.reuse, report=log,
+            workers=getattr(arguments, "workers", model_figures.WORKERS),
+            parallel=getattr(arguments, "servo_parallel", model_figures.SERVO_PARALLEL))
         for name, seconds in cpu.items():
             print(f"cpu_s_figures_{name} = {seconds:.1f}")
         if missing:
@@ -71,8 +75,14 @@ def run(arguments, context):
 
     # Training and the link in each mode
     summary, problems, untrained = {"corner": context.corner.name, "figures": str(figures_file), "bench_skew_ps": skew}, [], []
+    # both modes train side by side, each in its own Icarus run and folder
+    begun = kit.cpu_seconds()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        trainings = {mode: pool.submit(train, figures_file, mode, skew, folder / f"training_{mode}") for mode in MODES}
+        trained = {mode: future.result() for mode, future in trainings.items()}
+    stage_cpu = {"training": kit.cpu_seconds() - begun}
     for mode in MODES:
-        found, problem = train(figures_file, mode, skew, folder / f"training_{mode}")
+        found, problem = trained[mode]
         if problem:
             log(f"model: {mode}: {problem}; the link runs on the nearest codes instead")
             if found is None:
@@ -83,7 +93,9 @@ def run(arguments, context):
             chosen, source = ideal_codes.nearest(loaded, mode, skew), "nearest codes"
         else:
             chosen, source = found, "trained by the logic"
+        begun = kit.cpu_seconds()
         result = link.report(loaded, mode, settings_from(chosen, mode, skew))
+        stage_cpu[f"link_{mode}"] = kit.cpu_seconds() - begun
         result.update(codes_source=source, codes=chosen,
                       training_us=found.get("training_us") if found and found.get("passed") else None)
         summary[mode] = result
@@ -106,6 +118,8 @@ def run(arguments, context):
         elif result["training_us"] is not None:
             print(f"training_passed_{mode} = 1")
         log(f"model: {mode} ran on {result['codes_source']}")
+    for name, seconds in stage_cpu.items():
+        print(f"cpu_s_{name} = {seconds:.1f}")
     summary["cpu_s"] = kit.cpu_seconds() - started
     (folder / "model_summary.json").write_text(json.dumps(summary, indent=1))
     print(f"{'cpu_s' if getattr(arguments, 'model_only', True) else 'cpu_s_model_stage'} = {summary['cpu_s']:.1f}")

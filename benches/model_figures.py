@@ -11,16 +11,17 @@ import numpy
 
 from benches import frontend_pulse, servo
 from benches.blocks import ctle, qbuf, quad_detector, track_hold
-from benches.blocks.clock_path import CELLS as CLOCK_PATH_CELLS
 from model import figures, presets
-from simulation import kit, mismatch, stored
+from simulation import kit, mismatch
 
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOSTS = {"high": 1, "low": 0}
-# Stages run side by side, longest first, so the lane bench's critical path is the servo stage and
-# not the sum of all stages. Each worker runs one ngspice process at a time except the servo's two.
-WORKERS = 3
-SERVO_PARALLEL = 2
+# The five long stages start together, so the lane bench's critical path is its longest stage and not
+# the sum of all stages. Each worker runs one ngspice process at a time except the servo's, which runs
+# the four slices' decks together.
+WORKERS = 5
+SERVO_PARALLEL = 4
+servo_parallel = SERVO_PARALLEL
 
 
 def in_folder(context, folder):
@@ -30,7 +31,7 @@ def in_folder(context, folder):
 # block runs
 
 def comparators(context, folder):
-    found = servo.comparator_offsets(context, folder, parallel=SERVO_PARALLEL)
+    found = servo.comparator_offsets(context, folder, parallel=servo_parallel)
     result = {"comparator_offset_mv": found["offset_mv"], "comparator_trim_step_mv": found["trim_step_mv"],
               "comparator_trim_range_mv": found["trim_range_mv"]}
     if found.get("detector_offset_mv") is None:
@@ -107,25 +108,19 @@ class InProcess(concurrent.futures.Executor):
         return future
 
 
-# The stages' decks hold only these cells when run outside the sign-off, so only these subcircuits of
-# the netlist enter their keys. The others take the whole netlist.
-STAGE_CELLS = {"comparators": servo.CELLS, "detector": CLOCK_PATH_CELLS, "clock_path": CLOCK_PATH_CELLS}
-
-
 def timed(name, context, folder):
-    """One stage in a worker process, with the CPU seconds that it and its simulations took.
-
-    The lane and model benches at one corner run the same stages, so a stage's result is kept under
-    build/cache, and the second bench takes it instead of running the decks again. The CPU seconds
-    are None for a stage taken from there.
-    """
+    """One stage in a worker process, with the CPU seconds that it and its simulations took."""
     start = kit.cpu_seconds()
-    found, computed = stored.kept(f"model_stage_{name}", context, lambda: STAGES[name](context, folder),
-                                  cells=STAGE_CELLS.get(name))
-    return found, kit.cpu_seconds() - start if computed else None
+    found = STAGES[name](context, folder)
+    return found, kit.cpu_seconds() - start
 
 
-def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS):
+def use_servo_parallel(count):
+    global servo_parallel
+    servo_parallel = count
+
+
+def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS, parallel=SERVO_PARALLEL):
     """Runs the named stages (all by default), and with reuse takes the others from their saved files.
 
     Returns the raw figures, the CPU seconds of each stage run and the reason for each stage missing.
@@ -150,8 +145,10 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
             missing[name] = "not run"
 
     if workers > 1:
-        pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(fresh) or 1))
+        pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(fresh) or 1),
+                                                      initializer=use_servo_parallel, initargs=(parallel,))
     else:
+        use_servo_parallel(parallel)
         pool = InProcess()
     with pool:
         futures = {name: pool.submit(timed, name, context, folder / name) for name in fresh}
@@ -166,11 +163,8 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
             if "missing" in found:
                 missing[name] = found.pop("missing")
             raw.update(found)
-            if seconds is None:
-                done = f"taken from {stored.CACHE}, where a bench at this corner left it"
-            else:
-                cpu[name], done = seconds, f"done in {seconds:.0f} CPU-s"
-            report(f"{name}: {done}" + (f", but {missing[name]}" if name in missing else ""))
+            cpu[name] = seconds
+            report(f"{name}: done in {seconds:.0f} CPU-s" + (f", but {missing[name]}" if name in missing else ""))
     return raw, cpu, missing
 
 
@@ -181,11 +175,14 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--stage", action="append", choices=sorted(STAGES), help="run only these stages")
     parser.add_argument("--reuse", action="store_true", help="take stages already saved in the folder")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="stages at a time")
+    parser.add_argument("--servo-parallel", type=int, default=SERVO_PARALLEL, help="servo decks at a time")
     arguments = parser.parse_args(argv)
     context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
     folder = arguments.folder or kit.ROOT / "build" / "model" / context.run_name
     context = in_folder(context, folder)
-    raw, cpu, missing = collect(context, folder, arguments.stage, arguments.reuse)
+    raw, cpu, missing = collect(context, folder, arguments.stage, arguments.reuse, workers=arguments.workers,
+                                parallel=arguments.servo_parallel)
     for name, seconds in cpu.items():
         print(f"cpu_s_{name} = {seconds:.1f}")
     print(f"cpu_s = {kit.cpu_seconds():.1f}")
