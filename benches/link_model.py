@@ -6,7 +6,7 @@ from pathlib import Path
 
 from benches import model_figures
 from model import codes as ideal_codes
-from model import figures, link, presets
+from model import figures, link, presets, pulse
 from simulation import kit
 
 MODES = ("long", "short")
@@ -83,21 +83,34 @@ def run(arguments, context):
             chosen, source = ideal_codes.nearest(loaded, mode, skew), "nearest codes"
         else:
             chosen, source = found, "trained by the logic"
-        result = link.report(loaded, mode, settings_from(chosen, mode, skew))
+        try:
+            result = link.report(loaded, mode, settings_from(chosen, mode, skew))
+        except pulse.PulseError as error:
+            problems.append(f"{mode}: no whole pulse response, {error}")
+            continue
         result.update(codes_source=source, codes=chosen,
                       training_us=found.get("training_us") if found and found.get("passed") else None)
         summary[mode] = result
 
-    for mode in MODES:
+    for mode in [mode for mode in MODES if mode in summary]:
         result = summary[mode]
         print(f"ber_{mode} = {link.scientific(result['log10_ber'])}")
         print(f"log10_ber_{mode} = {result['log10_ber']:.2f}")
+        for pattern in ("prbs7", "random"):
+            print(f"ber_{pattern}_{mode} = {link.scientific(result[f'log10_ber_{pattern}'])}")
         print(f"least_decision_sigma_{mode} = {result['least_decision_sigma']:.2f}")
         print(f"eye_height_mv_{mode} = {result['eye_height_mv']:.2f}")
+        print(f"worst_eye_mv_{mode} = {result['worst_eye_mv']:.2f}")
         print(f"main_cursor_mv_{mode} = {result['main_cursor_mv']:.2f}")
+        print(f"tail_share_{mode} = {result['tail_share']:.4f}")
+        print(f"tail_end_ui_{mode} = {result['tail_end_ui']}")
+        print(f"tail_remainder_share_{mode} = {result['tail_remainder_share']:.5f}")
+        print(f"pulse_join_ps_{mode} = {result['join_ps']:.0f}")
+        print(f"pulse_join_difference_mv_{mode} = {result['join_difference_mv']:.4f}")
         print(f"clipped_share_{mode} = {result['clipped_share']:.3f}")
-        print(f"phase_margin_early_ps_{mode} = {result['phase_margin_early_ps']:.1f}")
-        print(f"phase_margin_late_ps_{mode} = {result['phase_margin_late_ps']:.1f}")
+        for suffix in ("", "_prbs7", "_random"):
+            for side in ("early", "late"):
+                print(f"phase_margin_{side}_ps{suffix}_{mode} = {result[f'phase_margin_{side}_ps{suffix}']:.1f}")
         print(f"bit_errors_{mode} = {result['bit_errors']}")
         if result["training_us"] is not None:
             print(f"training_us_{mode} = {result['training_us']:.2f}")

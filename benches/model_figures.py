@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from benches import frontend_pulse, servo
+from benches import frontend_ac, frontend_pulse, servo
 from benches.blocks import ctle, qbuf, quad_detector, track_hold
 from benches.blocks.clock_path import CELLS as CLOCK_PATH_CELLS
 from model import figures, presets
@@ -91,8 +91,13 @@ def carry(context, folder):
     return track_hold.carry(context, folder)
 
 
+def front_end_ac(context, folder):
+    """The front end's pad load and hold-node transfer in AC at both boosts, which continue the pulses."""
+    return frontend_ac.front_end_ac(context, folder)
+
+
 STAGES = {"comparators": comparators, "detector": detector, "clock_path": clock_path, "pulses": pulses,
-          "carry": carry, "ctle_offsets": ctle_offsets, "transfer": transfer}
+          "carry": carry, "ctle_offsets": ctle_offsets, "transfer": transfer, "front_end_ac": front_end_ac}
 
 
 class InProcess(concurrent.futures.Executor):

@@ -159,8 +159,8 @@ def _section_abcd(values, frequency, lossy):
     return series @ shunt
 
 
-def ladder_s21(name, frequency, with_delay=False):
-    """Differential S21 of the ladder, 50 ohm source and load a side, optionally with the bulk delay."""
+def ladder_abcd(name, frequency):
+    """ABCD matrix of one side of the ladder, without the bulk delay, one 2 x 2 matrix a frequency."""
     frequency = numpy.atleast_1d(numpy.asarray(frequency, dtype=float))
     abcd = _chain(len(frequency))
     for values, groups in ladders(name):
@@ -169,7 +169,13 @@ def ladder_s21(name, frequency, with_delay=False):
             group = group @ _section_abcd(values, frequency, lossy)
         for _ in range(groups):
             abcd = abcd @ group
-    s21 = _s21(abcd)
+    return abcd
+
+
+def ladder_s21(name, frequency, with_delay=False):
+    """Differential S21 of the ladder, 50 ohm source and load a side, optionally with the bulk delay."""
+    frequency = numpy.atleast_1d(numpy.asarray(frequency, dtype=float))
+    s21 = _s21(ladder_abcd(name, frequency))
     if with_delay:
         s21 = s21 * numpy.exp(-2j * math.pi * frequency * bulk_delay(name))
     return s21

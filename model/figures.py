@@ -4,6 +4,8 @@ import json
 import math
 from pathlib import Path
 
+from model import pulse
+
 SLICES = 4
 COMPARATORS = 7
 FINE_CODES = 64
@@ -81,6 +83,19 @@ def _transfer(value, key):
     return {"input_mv": inputs, "output_mv": outputs}
 
 
+def _front_end_ac(value, key):
+    columns = ["frequency_hz", "load_re_ohm", "load_im_ohm", "gain_re", "gain_im"]
+    _table(value, key, columns)
+    frequency = _vector(value["frequency_hz"], f"{key}.frequency_hz", least=10)
+    table = {"frequency_hz": frequency}
+    table.update({name: _vector(value[name], f"{key}.{name}", len(frequency)) for name in columns[1:]})
+    try:
+        pulse.FrontEnd(table)
+    except pulse.PulseError as error:
+        raise FiguresError(f"{key}: {error}") from error
+    return table
+
+
 def validate(raw):
     """A checked copy of the figures with every number as a float; raises FiguresError."""
     keys = ["corner", "seed", "wire_scale", "comparator_offset_mv", "comparator_trim_step_mv",
@@ -89,7 +104,7 @@ def validate(raw):
             "qbuf_coarse_ps", "clock_path_skew_ps", "track_hold_carry", "track_hold_kick", "track_hold_window_ps",
             "pulse", "ctle_transfer",
             "sample_phase_ps"]
-    _table(raw, "figures", keys, optional=["source", "run"])
+    _table(raw, "figures", keys, optional=["source", "run", "front_end_ac"])
     for key in [name for name in ("corner", "seed", "source", "run") if name in raw]:
         if not isinstance(raw[key], str) or not raw[key]:
             raise FiguresError(f"{key}: expected a name, got {raw[key]!r}")
@@ -159,6 +174,9 @@ def validate(raw):
         if not 0 <= phase <= span:
             raise FiguresError(f"sample_phase_ps.{mode}: {phase} ps lies outside the pulse's {span} ps")
         figures["sample_phase_ps"][mode] = phase
+    if "front_end_ac" in raw:
+        tables = _table(raw["front_end_ac"], "front_end_ac", BOOSTS)
+        figures["front_end_ac"] = {boost: _front_end_ac(tables[boost], f"front_end_ac.{boost}") for boost in BOOSTS}
     return figures
 
 

@@ -1,21 +1,24 @@
 """Bit-by-bit link model built from one corner's block figures, with its statistical BER."""
 
+import copy
 import dataclasses
 
 import numpy
 from scipy import special, stats
 
-from model import equalizer, figures as block_figures, presets
-from model.prbs import prbs7
+from model import equalizer, figures as block_figures, presets, pulse
+from model.prbs import prbs7, prbs15
 
 UI_PS = 125.0
 SLICES = 4
 PATTERN = 4 * 127
+RANDOM_PATTERN = 4 * 32767
 NOISE_MV = 2.0
 JITTER_PS = 1.0
 TARGET_BER = 1e-12
 LEVELS = 2 * numpy.arange(8) - 7
 CARRY_ROUNDS = 40
+BLOCK_BITS = 4096
 
 
 @dataclasses.dataclass(frozen=True)
@@ -90,8 +93,8 @@ def log_code_probabilities(held_mv, sigma_mv, thresholds_mv):
 
     # Take each band from the tail it lies in and stay in logs, so that rates far below 1e-300 keep their digits.
     with numpy.errstate(divide="ignore", invalid="ignore"):
-        above = stats.norm.logsf(lower) + numpy.log1p(-numpy.exp(stats.norm.logsf(upper) - stats.norm.logsf(lower)))
-        below = stats.norm.logcdf(upper) + numpy.log1p(-numpy.exp(stats.norm.logcdf(lower) - stats.norm.logcdf(upper)))
+        above = special.log_ndtr(-lower) + numpy.log1p(-numpy.exp(special.log_ndtr(-upper) - special.log_ndtr(-lower)))
+        below = special.log_ndtr(upper) + numpy.log1p(-numpy.exp(special.log_ndtr(lower) - special.log_ndtr(upper)))
     return numpy.where(lower >= 0, above, below)
 
 
@@ -106,15 +109,30 @@ def log_error_probabilities(log_probabilities, bits, taps):
     samples n - 1, n and n + 1, which are held in different slices and so carry independent noise.
     """
     bits = numpy.asarray(bits)
-    before = numpy.roll(log_probabilities, 1, axis=0)
-    after = numpy.roll(log_probabilities, -1, axis=0)
-    output = (taps.post * LEVELS[:, None, None] + taps.main * LEVELS[None, :, None]
-              + taps.pre * LEVELS[None, None, :])
+    log_probabilities = numpy.asarray(log_probabilities, dtype=float)
+
+    # A neighbour whose tap is zero cannot move the output, and its code probabilities sum to one,
+    # so it drops out of the sum exactly and saves a factor of eight.
+    samples = [(taps.main, log_probabilities)]
+    samples += [(weight, numpy.roll(log_probabilities, shift, axis=0))
+                for weight, shift in ((taps.post, 1), (taps.pre, -1)) if weight]
+    axes = len(samples)
+    output = sum(weight * LEVELS.reshape([-1 if axis == index else 1 for axis in range(axes)])
+                 for index, (weight, _) in enumerate(samples))
     previous_sign = 2 * numpy.roll(bits, 1) - 1
-    wrong = ((output[None] - taps.h1 * previous_sign[:, None, None, None]) > 0) != (bits[:, None, None, None] == 1)
-    joint = before[:, :, None, None] + log_probabilities[:, None, :, None] + after[:, None, None, :]
-    with numpy.errstate(divide="ignore"):
-        return special.logsumexp(numpy.where(wrong, joint, -numpy.inf), axis=(1, 2, 3))
+    found = numpy.empty(len(bits))
+
+    # in blocks, so a PRBS15 pattern's code triples stay within memory
+    for start in range(0, len(bits), BLOCK_BITS):
+        block = slice(start, start + BLOCK_BITS)
+        rows = len(bits[block])
+        limit = (taps.h1 * previous_sign[block]).reshape([rows] + [1] * axes)
+        wrong = ((output[None] - limit) > 0) != (bits[block] == 1).reshape([rows] + [1] * axes)
+        joint = sum(values[block].reshape([rows] + [8 if axis == index else 1 for axis in range(axes)])
+                    for index, (_, values) in enumerate(samples))
+        with numpy.errstate(divide="ignore"):
+            found[block] = special.logsumexp(numpy.where(wrong, joint, -numpy.inf), axis=tuple(range(1, axes + 1)))
+    return found
 
 
 def error_probabilities(probabilities, bits, taps):
@@ -202,10 +220,15 @@ class Link:
             raise ValueError(f"no channel mode {mode!r}")
         self.figures, self.mode, self.settings = figures, mode, settings
         self.boost = block_figures.MODES[mode]
-        pulse = figures["pulse"][mode]
-        self.pulse_mv = numpy.asarray(pulse["mv"])
-        self.pulse_ps = numpy.arange(len(self.pulse_mv)) * pulse["step_ps"]
+        window = figures["pulse"][mode]
         self.phase_ps = figures["sample_phase_ps"][mode]
+        if "front_end_ac" in figures:
+            self.whole = pulse.whole_pulse(window, self.phase_ps, figures["front_end_ac"][self.boost], mode)
+            self.pulse_mv, step_ps = self.whole.mv, self.whole.step_ps
+        else:
+            self.whole = None
+            self.pulse_mv, step_ps = numpy.asarray(window["mv"]), window["step_ps"]
+        self.pulse_ps = numpy.arange(len(self.pulse_mv)) * step_ps
         transfer = figures["ctle_transfer"][self.boost]
         self.transfer = Transfer(transfer["input_mv"], transfer["output_mv"])
         self.ctle_offset_mv = block_figures.ctle_offset(figures, self.boost, settings.ctle_word)
@@ -221,24 +244,45 @@ class Link:
         quadrature = delay_q - delay_i + settings.bench_skew_ps
         return numpy.array(self.figures["clock_path_skew_ps"]) + numpy.array([0.0, quadrature, 0.0, quadrature])
 
+    def tail_share(self):
+        """Sum of the cursors past the transient window, over the main cursor, at slice 0's instant."""
+        window_ps = (len(self.figures["pulse"][self.mode]["mv"]) - 1) * self.figures["pulse"][self.mode]["step_ps"]
+        first = int(numpy.floor((window_ps - self.phase_ps) / UI_PS)) + 1
+        last = int(numpy.floor((self.pulse_ps[-1] - self.phase_ps) / UI_PS))
+        moments = self.phase_ps + numpy.arange(first, last + 1) * UI_PS
+        return float(numpy.interp(moments, self.pulse_ps, self.pulse_mv).sum() / self.main_cursor_mv)
+
     @property
     def main_cursor_mv(self):
         return float(numpy.interp(self.phase_ps, self.pulse_ps, self.pulse_mv))
 
     def linear(self, bits, shift_ps=0.0):
-        """Hold-node voltage of a linear front end at each bit's sampling instant, cyclic pattern."""
+        """Hold-node voltage of a linear front end at each bit's sampling instant, cyclic pattern.
+
+        Each slice samples the pulse at its own instant. A cursor longer than the pattern folds onto
+        it, as it would with the pattern repeated, so the sum is a cyclic convolution.
+        """
         symbols = 2 * numpy.asarray(bits) - 1
-        if len(symbols) % SLICES:
+        count = len(symbols)
+        if count % SLICES:
             raise ValueError("a cyclic pattern must fill every slice equally")
-        moments = self.phase_ps + shift_ps + numpy.resize(self.instants_ps(), len(symbols))
+        spectrum = self.pattern_spectrum(symbols)
         span = self.pulse_ps[-1]
-        first = int(numpy.floor(-moments.max() / UI_PS))
-        last = int(numpy.ceil((span - moments.min()) / UI_PS))
-        value = numpy.zeros(len(symbols))
-        for cursor in range(first, last + 1):
-            weight = numpy.interp(moments + cursor * UI_PS, self.pulse_ps, self.pulse_mv, left=0.0, right=0.0)
-            value += weight * numpy.roll(symbols, cursor)
+        value = numpy.empty(count)
+        for k, instant in enumerate(self.instants_ps()):
+            moment = self.phase_ps + shift_ps + instant
+            cursor = numpy.arange(int(numpy.floor(-moment / UI_PS)), int(numpy.ceil((span - moment) / UI_PS)) + 1)
+            weight = numpy.interp(moment + cursor * UI_PS, self.pulse_ps, self.pulse_mv, left=0.0, right=0.0)
+            folded = numpy.bincount(cursor % count, weights=weight, minlength=count)
+            value[k::SLICES] = numpy.fft.irfft(spectrum * numpy.fft.rfft(folded), count)[k::SLICES]
         return value
+
+    def pattern_spectrum(self, symbols):
+        # the phase scan asks for the same pattern dozens of times
+        key = symbols.tobytes()
+        if getattr(self, "_pattern", (None,))[0] != key:
+            self._pattern = (key, numpy.fft.rfft(symbols))
+        return self._pattern[1]
 
     def front(self, bits, shift_ps=0.0):
         """CTLE output as a tracking T/H follows it, at each bit's sampling instant."""
@@ -251,6 +295,47 @@ class Link:
         terms = [(distance, share, self.front(bits, shift_ps - window + uis * UI_PS))
                  for distance, share, uis in track_hold_terms(self.figures)]
         return with_carry(self.front(bits, shift_ps), terms)
+
+    def effective_cursors(self, count):
+        """Each slice's held response to one symbol, with the T/H carry, on a cyclic pattern of count bits.
+
+        Row k, column m is what a sample held in slice k moves for a symbol m bits earlier. We take
+        it from a twin of the link with a linear CTLE and no offset, one isolated one a slice.
+        """
+        twin = copy.copy(self)
+        twin.transfer, twin.ctle_offset_mv = (lambda linear_mv: numpy.asarray(linear_mv)), 0.0
+        quiet = twin.held(numpy.zeros(count, dtype=int))
+        found = numpy.empty((SLICES, count))
+        for position in range(SLICES):
+            bits = numpy.zeros(count, dtype=int)
+            bits[position] = 1
+            moved = (twin.held(bits) - quiet) / 2
+            for k in range(SLICES):
+                samples = numpy.arange(k, count, SLICES)
+                found[k, (samples - position) % count] = moved[samples]
+        return found
+
+    def worst_eye_mv(self):
+        """Peak-distortion eye: the least gap between the worst one and the worst zero after the same bit.
+
+        For each slice and previous bit every other symbol is set against its cursor, and the held
+        value of that pattern comes from the whole model, CTLE transfer and carry included.
+        """
+        count = SLICES * (int(numpy.ceil(self.pulse_ps[-1] / UI_PS)) // SLICES + 4)
+        effective = self.effective_cursors(count)
+        gaps = []
+        for previous in (0, 1):
+            ones, zeros = [], []
+            for k in range(SLICES):
+                target = count - SLICES + k
+                for bit, worst in ((1, ones), (0, zeros)):
+                    against = (effective[k] < 0) if bit else (effective[k] > 0)
+                    bits = numpy.empty(count, dtype=int)
+                    bits[(target - numpy.arange(count)) % count] = against
+                    bits[target], bits[target - 1] = bit, previous
+                    worst.append(self.held(bits)[target])
+            gaps.append(min(ones) - max(zeros))
+        return float(min(gaps))
 
     def slice_thresholds(self, count):
         return self.thresholds_mv[numpy.arange(count) % SLICES]
@@ -295,38 +380,68 @@ class Link:
     def ber(self, bits, shift_ps=0.0, **noise):
         return 10 ** self.log10_ber(bits, shift_ps, **noise)
 
-    def phase_margin(self, bits, target=TARGET_BER, step_ps=1.0):
-        """Early and late distance from the sampling point over which the estimate stays at target or below."""
+    def phase_margin(self, bits, target=TARGET_BER, step_ps=1.0, stride=8):
+        """Early and late distance from the sampling point over which the estimate stays at target or below.
+
+        Each side is walked out in strides of several steps, and the stride that fails is halved down
+        to one step. The estimate grows monotonically away from the eye's center, so this lands on the
+        same step as a walk of single steps.
+        """
+        def passes(distance):
+            return self.log10_ber(bits, distance) <= numpy.log10(target)
+
+        if not passes(0.0):
+            return 0.0, 0.0
         reach = []
         for direction in (-1, 1):
-            distance = 0.0
-            while (distance + step_ps <= UI_PS / 2
-                   and self.log10_ber(bits, direction * (distance + step_ps)) <= numpy.log10(target)):
-                distance += step_ps
-            reach.append(distance)
-        if self.log10_ber(bits) > numpy.log10(target):
-            return 0.0, 0.0
+            inside, size = 0.0, stride * step_ps
+            while inside + size <= UI_PS / 2 and passes(direction * (inside + size)):
+                inside += size
+            while size > step_ps:
+                size /= 2
+                if inside + size <= UI_PS / 2 and passes(direction * (inside + size)):
+                    inside += size
+            reach.append(inside)
         return reach[0], reach[1]
 
 
-def report(figures, mode, settings, bits=None):
-    """The model's figures for one mode, noise-free and statistical."""
+def report(figures, mode, settings, bits=None, random_bits=None, window_only=False):
+    """The model's figures for one mode, noise-free and statistical, over PRBS7 and over PRBS15.
+
+    The BER and phase margin under the plain names are the worse of the two patterns. Without the
+    front end's AC table the pulse stops at its transient window, which only a test may ask for.
+    """
     bits = numpy.array(prbs7(PATTERN) if bits is None else bits)
+    random_bits = numpy.array(prbs15(RANDOM_PATTERN) if random_bits is None else random_bits)
     link = Link(figures, mode, settings)
+    if link.whole is None and not window_only:
+        raise pulse.PulseError("the figures hold no front-end AC table, so the pulse cannot be continued")
     held = link.held(bits)
     codes = flash_codes(held, link.slice_thresholds(len(held)))
     decisions = link.decide(bits)
-    early, late = link.phase_margin(bits)
-    return {
+    found = {
         "mode": mode,
         "main_cursor_mv": link.main_cursor_mv,
         "clipped_share": float(numpy.mean((codes == 0) | (codes == 7))),
         "eye_height_mv": eye_height(held, bits),
+        "worst_eye_mv": link.worst_eye_mv(),
         "bit_errors": int(numpy.sum(decisions != bits)),
         "bits": len(bits),
-        "log10_ber": link.log10_ber(bits),
         "least_decision_sigma": float(link.decision_distances(bits).min()),
-        "phase_margin_early_ps": early,
-        "phase_margin_late_ps": late,
         "instants_ps": [float(value) for value in link.instants_ps()],
     }
+    for name, pattern in (("prbs7", bits), ("random", random_bits)):
+        early, late = link.phase_margin(pattern)
+        found.update({f"log10_ber_{name}": link.log10_ber(pattern), f"phase_margin_early_ps_{name}": early,
+                      f"phase_margin_late_ps_{name}": late})
+    found["log10_ber"] = max(found["log10_ber_prbs7"], found["log10_ber_random"])
+    for side in ("early", "late"):
+        found[f"phase_margin_{side}_ps"] = min(found[f"phase_margin_{side}_ps_prbs7"],
+                                               found[f"phase_margin_{side}_ps_random"])
+    if link.whole is not None:
+        whole = link.whole
+        found.update(tail_end_ui=whole.end_ui, tail_exponent=whole.exponent,
+                     tail_remainder_share=whole.remainder_share, join_ps=whole.join_ps,
+                     join_difference_mv=whole.join_difference_mv, overlap_rms_mv=whole.overlap_rms_mv,
+                     tail_share=link.tail_share())
+    return found

@@ -9,6 +9,16 @@ from model import codes, figures
 from simulation import kit, stored
 
 STANDIN = Path(__file__).parent / "cases" / "model_figures_tt_standin.json"
+FRONT_END_AC = Path(__file__).parent / "cases" / "front_end_ac_tt.json"
+
+
+def standin_with_ac(folder):
+    """The stand-in figures with the front end's AC table at tt, so the model can continue its pulses."""
+    raw = json.loads(STANDIN.read_text())
+    raw["front_end_ac"] = json.loads(FRONT_END_AC.read_text())["front_end_ac"]
+    path = Path(folder) / "figures_with_ac.json"
+    path.write_text(json.dumps(raw))
+    return str(path)
 
 
 def test_nearest_codes_cancel_the_measured_offsets():
@@ -105,9 +115,10 @@ def test_bench_skew_by_corner():
 def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(link_model, "train", lambda *arguments: (None, "no harness in this test"))
     monkeypatch.setattr(link_model.link.Link, "phase_margin", lambda self, bits: (10.0, 20.0))
+    monkeypatch.setattr(link_model.link, "RANDOM_PATTERN", 4 * 1024)
 
     class Arguments:
-        figures = str(STANDIN)
+        figures = standin_with_ac(tmp_path)
         reuse = False
 
     context = kit.Context.create("tt", tmp_path, cells=[])
@@ -124,10 +135,11 @@ def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkey
 
 def run_with_training(tmp_path, monkeypatch, trained, model_only=True):
     monkeypatch.setattr(link_model.link.Link, "phase_margin", lambda self, bits: (10.0, 20.0))
+    monkeypatch.setattr(link_model.link, "RANDOM_PATTERN", 4 * 1024)
     monkeypatch.setattr("benches.logic.harness.train", lambda figures_file, mode, skew, folder: trained(mode))
 
     class Arguments:
-        figures = str(STANDIN)
+        figures = standin_with_ac(tmp_path)
         reuse = False
 
     Arguments.model_only = model_only
@@ -169,3 +181,16 @@ def test_training_without_a_verdict_is_a_bench_error(tmp_path, monkeypatch, caps
     assert run_with_training(tmp_path, monkeypatch, trained) == 1
     assert run_with_training(tmp_path, monkeypatch, lambda mode: dict(trained(mode), passed="yes")) == 1
     assert "training_us_long" not in capsys.readouterr().out
+
+
+def test_figures_without_the_ac_table_give_no_ber(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(link_model, "train", lambda *arguments: (None, "no harness in this test"))
+
+    class Arguments:
+        figures = str(STANDIN)
+        reuse = False
+
+    context = kit.Context.create("tt", tmp_path, cells=[])
+    assert link_model.run(Arguments, context) == 1
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert not [key for key in printed if key.startswith(("ber_", "log10_ber_", "eye_height_mv_"))]
