@@ -3,7 +3,7 @@ SKEW_PS ?= 8
 PYTHON ?= python3
 SETUP_STAMP := build/.setup
 
-.PHONY: all setup build test lane model offset quad logic klu-check presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean
+.PHONY: all setup build test lane model offset quad logic klu-check presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean touchstone
 
 all: build
 
@@ -31,6 +31,10 @@ model: build
 
 model-figures: build
 	$(PYTHON) -m benches.model_figures --corner $(CORNER)
+
+# differential S-parameters of both channels into build/touchstone, not committed
+touchstone: build
+	$(PYTHON) -m channel.touchstone --folder build/touchstone
 
 offset: build
 	$(PYTHON) -m benches.offset --corner $(CORNER)
