@@ -9,7 +9,6 @@ import numpy
 
 from benches import frontend_pulse, lane_deck
 from channel import measure
-from lane import levels
 from simulation import kit, mismatch
 
 BOOSTS = {"high": 1, "low": 0}
@@ -28,13 +27,7 @@ def deck(context, boost, ctle_word=0, mismatched=True, tracking=frontend_pulse.T
              f"Rsp sp chp {SOURCE_OHMS:g}", f"Rsn sn chn {SOURCE_OHMS:g}",
              f"Cblockp chp PADP {lane_deck.BLOCKING_CAP}", f"Cblockn chn PADN {lane_deck.BLOCKING_CAP}"]
     lines += frontend_pulse.front_end(boost, ctle_word)
-    for k in range(4):
-        switch = "VDD 0" if k < tracking else "0 VDD"
-        lines.append(f"xth{k} CTP CTN hp{k} hn{k} {switch} VDD 0 track_hold")
-        for j, threshold in enumerate(levels.THRESHOLDS_MV):
-            refp, refn = levels.reference_pair(threshold)
-            lines.append(f"xc{k}_{j} hp{k} hn{k} {refp} {refn} 0 0 0 0 0 0 0 0 q{k}_{j} qb{k}_{j} VDD 0 strongarm")
-    lines += [f"Cw_h{side}{k} h{side}{k} 0 {levels.WIRE}" for k in range(4) for side in "pn"]
+    lines += frontend_pulse.slices(tracking)
     alters = mismatch.alter_lines("\n".join(lines), frontend_pulse.instances()) if mismatched else []
     lines += [".control", *alters, f"ac {SWEEP}",
               "wrdata front_end.ac v(padp)-v(padn) v(chp)-v(chn) v(hp0)-v(hn0)", ".endc", ".end"]

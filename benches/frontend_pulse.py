@@ -31,6 +31,18 @@ def front_end_instances():
             "xctle": ("ctle", "xlane.xctle"), "xladder": ("ref_ladder", "xlane.xladder")}
 
 
+def slices(tracking=TRACKING):
+    """Four T/Hs on the CTLE output, the first few tracking and the rest holding, each with its seven comparators."""
+    lines = []
+    for k in range(4):
+        switch = "VDD 0" if k < tracking else "0 VDD"
+        lines.append(f"xth{k} CTP CTN hp{k} hn{k} {switch} VDD 0 track_hold")
+        for j, threshold in enumerate(levels.THRESHOLDS_MV):
+            refp, refn = levels.reference_pair(threshold)
+            lines.append(f"xc{k}_{j} hp{k} hn{k} {refp} {refn} 0 0 0 0 0 0 0 0 q{k}_{j} qb{k}_{j} VDD 0 strongarm")
+    return lines + [f"Cw_h{side}{k} h{side}{k} 0 {levels.WIRE}" for k in range(4) for side in "pn"]
+
+
 def instances():
     """Lane paths of the deck's own instances, for the fixed-seed mismatch."""
     found = front_end_instances()
@@ -49,13 +61,7 @@ def deck(context, channel, boost, ctle_word=0, mismatched=True, tracking=TRACKIN
     lines += lane_deck.transmitter(None, start, symbols=symbols)
     lines += lane_deck.link(channel)
     lines += front_end(boost, ctle_word)
-    for k in range(4):
-        switch = "VDD 0" if k < tracking else "0 VDD"
-        lines.append(f"xth{k} CTP CTN hp{k} hn{k} {switch} VDD 0 track_hold")
-        for j, threshold in enumerate(levels.THRESHOLDS_MV):
-            refp, refn = levels.reference_pair(threshold)
-            lines.append(f"xc{k}_{j} hp{k} hn{k} {refp} {refn} 0 0 0 0 0 0 0 0 q{k}_{j} qb{k}_{j} VDD 0 strongarm")
-    lines += [f"Cw_h{side}{k} h{side}{k} 0 {levels.WIRE}" for k in range(4) for side in "pn"]
+    lines += slices(tracking)
     alters = mismatch.alter_lines("\n".join(lines), instances()) if mismatched else []
     lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save v(hp0) v(hn0)", ".control", *alters,
               "set wr_singlescale", "set wr_vecnames", "run", "wrdata pulse.dat v(hp0) v(hn0)", ".endc", ".end"]

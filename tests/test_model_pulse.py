@@ -1,4 +1,3 @@
-import copy
 import json
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import pytest
 
 from channel import elements
 from model import channel, figures, link, presets, pulse
+from test_model_link import ideal_figures
 
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "model_figures_tt_standin.json"
@@ -190,20 +190,11 @@ def test_measured_ac_table_continues_the_standin_pulse():
 
 def tail_figures(main_mv=50.0, first_mv=10.0, tail_mv=0.05, blocks=(1, -1)):
     """One-UI cursors sampled in their middle: main, first post-cursor, then blocks of 127 tail cursors."""
-    raw = copy.deepcopy(json.loads(STANDIN.read_text()))
+    raw = ideal_figures(main_mv)
     cursors = [main_mv, first_mv] + [sign * tail_mv for sign in blocks for _ in range(127)]
     shape = numpy.repeat(cursors, int(UI)).astype(float)
     for mode in ("long", "short"):
         raw["pulse"][mode] = {"step_ps": 1.0, "mv": shape.tolist()}
-        raw["sample_phase_ps"][mode] = 62.5
-    for boost in ("high", "low"):
-        raw["ctle_transfer"][boost] = {"input_mv": [-500.0, 0.0, 500.0], "output_mv": [-500.0, 0.0, 500.0]}
-        raw["ctle_offset_mv"][boost] = 0.0
-    raw["comparator_offset_mv"] = [[0.0] * 7 for _ in range(4)]
-    raw["clock_path_skew_ps"] = [0.0] * 4
-    raw["qbuf_fine_ps"] = [0.0] * 63 + [1.0]
-    raw["track_hold_carry"] = 0.0
-    raw["track_hold_kick"] = 0.0
     return figures.validate(raw)
 
 
@@ -219,14 +210,12 @@ def test_worst_eye_is_smaller_than_the_prbs7_eye_by_the_tail(blocks):
 
 def test_worst_eye_keeps_the_carry():
     # a carry of c takes c times the held sample four bits earlier: its worst case is c of a full swing more
-    raw = copy.deepcopy(json.loads(STANDIN.read_text()))
     loaded = tail_figures(tail_mv=0.0)
     loaded["track_hold_carry"] = 0.1
     model = link.Link(loaded, "long", link.Settings(MAIN_ONLY))
     bits = numpy.array(link.prbs7(link.PATTERN))
     assert model.worst_eye_mv() <= link.eye_height(model.held(bits), bits) + 1e-9
     assert model.worst_eye_mv() < 100.0 - 2 * 0.1 * 50.0 + 1e-6
-    assert raw
 
 
 # the cyclic sum and the random pattern
