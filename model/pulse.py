@@ -150,7 +150,6 @@ class WholePulse:
         return self.remainder_mv / self.main_mv
 
 
-
 def stop_cursor(linear_mv, step_ps, phase_ps, main_mv, start_ui, limit_ui):
     """The first cursor after which the fitted power law leaves under LEFT_SHARE of the main cursor.
 
