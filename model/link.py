@@ -384,7 +384,7 @@ class Link:
         """Early and late distance from the sampling point over which the estimate stays at target or below.
 
         Each side is walked out in strides of several steps, and the stride that fails is halved down
-        to one step. The estimate grows monotonically away from the eye's center, so this lands on the
+        to one step. Where the estimate rises steadily away from the eye's center, this lands on the
         same step as a walk of single steps.
         """
         def passes(distance):

@@ -251,3 +251,15 @@ def test_report_prints_the_worse_pattern():
     assert found["phase_margin_early_ps"] == min(found["phase_margin_early_ps_prbs7"],
                                                  found["phase_margin_early_ps_random"])
     assert found["worst_eye_mv"] < found["eye_height_mv"]
+
+
+@pytest.mark.parametrize("early, late", [(13.0, 27.0), (27.0, 13.0), (0.0, 62.0)])
+def test_phase_margin_lands_on_the_last_passing_step(monkeypatch, early, late):
+    # the estimate reaches 1e-12 exactly at -early and +late ps, and rises steadily beyond
+    def log10_ber(self, bits, shift_ps=0.0):
+        reach = early if shift_ps < 0 else late
+        return -12.0 + (abs(shift_ps) - reach) / 10
+
+    monkeypatch.setattr(link.Link, "log10_ber", log10_ber)
+    model = link.Link(tail_figures(), "long", link.Settings(MAIN_ONLY))
+    assert model.phase_margin(None) == (early, min(late, 62.0))

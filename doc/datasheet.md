@@ -630,7 +630,7 @@ where the slope is that of its held voltage against the sampling instant. From �
 - The DFE's previous decision is right, so error propagation is left out.
 - The comparators switch exactly at the thresholds of the figures file after trim.
 
-We print the least distance, in σ, from any sample to a threshold whose crossing alone turns a decision wrong, as a cross-check on the rate. The phase margin is how far every slice's instant can move early or late together, to 1 ps up to half a UI, with the estimate staying at 1e-12 or below. The scan steps out 8 ps at a time and halves the failing step down to 1 ps, which gives the same margin as single steps because the estimate only grows away from the eye's center. The phase margin printed without a pattern's name is the smaller of the two patterns'. A bit whose FFE tap is zero drops out of the sum over code triples, since its code probabilities add up to one.
+We print the least distance, in σ, from any sample to a threshold whose crossing alone turns a decision wrong, as a cross-check on the rate. The phase margin is how far every slice's instant can move early or late together, to 1 ps up to half a UI, with the estimate staying at 1e-12 or below. The scan steps out 8 ps at a time and halves the failing step down to 1 ps. Where the estimate rises steadily away from the eye's center this gives the same margin as single steps, and it did for PRBS7 in both modes at tt and ff_cold with the whole pulse. The phase margin printed without a pattern's name is the smaller of the two patterns'. A bit whose FFE tap is zero drops out of the sum over code triples, since its code probabilities add up to one.
 
 The eye height follows the lane's definition, the least gap between held ones and zeros that follow the same bit, over PRBS7. Beside it the model prints the worst-case (peak-distortion) eye of the whole pulse. For each slice and previous bit we set every other symbol against the sign of its cursor, with the cursors taken from the model itself with a linear CTLE, so the T/H carry is included. The held value of that pattern then comes from the whole model, CTLE transfer and offset included, and the worst-case eye is the least gap between the lowest such one and the highest such zero after the same bit.
 
@@ -646,7 +646,7 @@ Model, `python3 -m benches.run_lane --model-only --corner CORNER --figures FILE`
 | Eye height, PRBS7 | 206.8 mV | 205.6 mV | 204.9 mV | 202.2 mV | 165.1 mV | 166.9 mV |
 | Worst-case eye | 194.2 mV | 143.5 mV | 192.0 mV | 139.7 mV | 157.2 mV | 112.8 mV |
 | Main cursor at the hold node | 112.3 mV | 112.3 mV | 116.5 mV | 116.5 mV | 92.8 mV | 92.8 mV |
-| Phase margin, PRBS7, early and late | 54, 45 ps | 54, 45 ps | 51, 47 ps | 51, 47 ps | 50, 50 ps | 48, 48 ps |
+| Phase margin, PRBS7, early and late | 54, 45 ps | 54, 45 ps | 51, 47 ps | 51, 47 ps | 50, 50 ps | 50, 51 ps |
 | Phase margin, PRBS15, early and late | | 51, 43 ps | | 47, 43 ps | | 48, 48 ps |
 
 | Figure, short mode | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
@@ -657,10 +657,10 @@ Model, `python3 -m benches.run_lane --model-only --corner CORNER --figures FILE`
 | Eye height, PRBS7 | 227.2 mV | 229.0 mV | 237.8 mV | 239.5 mV | 184.0 mV | 185.5 mV |
 | Worst-case eye | 221.5 mV | 201.6 mV | 232.1 mV | 212.6 mV | 179.1 mV | 162.0 mV |
 | Main cursor at the hold node | 124.7 mV | 124.7 mV | 136.0 mV | 136.0 mV | 103.0 mV | 103.0 mV |
-| Phase margin, PRBS7, early and late | 52, 52 ps | 52, 52 ps | 53, 49 ps | 53, 49 ps | 55, 51 ps | 54, 50 ps |
+| Phase margin, PRBS7, early and late | 52, 52 ps | 52, 52 ps | 53, 49 ps | 53, 49 ps | 55, 51 ps | 55, 51 ps |
 | Phase margin, PRBS15, early and late | | 52, 51 ps | | 52, 48 ps | | 54, 50 ps |
 
-Training took 5.91 µs in both modes at tt and ss_hot and 5.96 µs at ff_cold, and no bit of the 508 was decided wrong without noise. The tail costs the long mode 50 to 52 mV of worst-case eye and 82 to 110 decades of BER at the three corners, and the BER stays far below 1e-12. The PRBS7 figures hardly move. With the CTLE load fault (`tests/faults/ctle_load_decade.patch`) at tt, where the CTLE's stages were run on the patched circuit and the other block figures taken from the tt file above, the long mode gives 1.4e-9 (PRBS15, 1.3e-9 over PRBS7) with a 24.4 mV eye and an 18.1 mV worst-case eye, so the fault still fails `ber_long`.
+Training took 5.91 µs in both modes at tt and ss_hot and 5.96 µs at ff_cold, and no bit of the 508 was decided wrong without noise. The tail costs the long mode 44 to 52 mV of worst-case eye and 70 to 110 decades of BER at the three corners, and the BER stays far below 1e-12. The PRBS7 figures hardly move. With the CTLE load fault (`tests/faults/ctle_load_decade.patch`) at tt, where the CTLE's stages were run on the patched circuit and the other block figures taken from the tt file above, the long mode gives 1.4e-9 (PRBS15, 1.3e-9 over PRBS7) with a 24.4 mV eye and an 18.1 mV worst-case eye, so the fault still fails `ber_long`.
 
 ### Presets
 
