@@ -112,18 +112,23 @@ def test_bench_skew_by_corner():
     assert link_model.bench_skew_ps(corners["ss_hot"]) == -8.0
 
 
-def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
+def run_untrained(tmp_path, monkeypatch, capsys, figures_file):
+    """The model stage on a figures file without the logic's training; returns its status and printed figures."""
     monkeypatch.setattr(link_model, "train", lambda *arguments: (None, "no harness in this test"))
     monkeypatch.setattr(link_model.link.Link, "phase_margin", lambda self, bits: (10.0, 20.0))
     monkeypatch.setattr(link_model.link, "RANDOM_PATTERN", 4 * 1024)
 
     class Arguments:
-        figures = standin_with_ac(tmp_path)
+        figures = figures_file
         reuse = False
 
-    context = kit.Context.create("tt", tmp_path, cells=[])
-    assert link_model.run(Arguments, context) == 1
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    status = link_model.run(Arguments, kit.Context.create("tt", tmp_path, cells=[]))
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
+    status, printed = run_untrained(tmp_path, monkeypatch, capsys, standin_with_ac(tmp_path))
+    assert status == 1
     for mode in ("long", "short"):
         assert float(printed[f"eye_height_mv_{mode}"]) > 0
         assert f"training_us_{mode}" not in printed
@@ -184,13 +189,6 @@ def test_training_without_a_verdict_is_a_bench_error(tmp_path, monkeypatch, caps
 
 
 def test_figures_without_the_ac_table_give_no_ber(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(link_model, "train", lambda *arguments: (None, "no harness in this test"))
-
-    class Arguments:
-        figures = str(STANDIN)
-        reuse = False
-
-    context = kit.Context.create("tt", tmp_path, cells=[])
-    assert link_model.run(Arguments, context) == 1
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    status, printed = run_untrained(tmp_path, monkeypatch, capsys, str(STANDIN))
+    assert status == 1
     assert not [key for key in printed if key.startswith(("ber_", "log10_ber_", "eye_height_mv_"))]
