@@ -13,6 +13,9 @@ SOURCE_OHMS = elements.PORT_OHMS
 # The bench transmitter drives 0.225 V a side into 100 ohm, so each symbol is 0.45 V open-circuit.
 OPEN_CIRCUIT_V = 2 * channel.SYMBOL_V
 LEFT_SHARE = 0.005
+# The transient and the cascade meet within 0.02 % of the main cursor rms when both come from one
+# corner and boost, and 0.2 to 0.7 % apart when the AC table is another corner's or boost's.
+AGREEMENT_SHARE = 0.001
 JOIN_AFTER_UI = 4
 FIRST_POINTS = 2 ** 16
 MOST_POINTS = 2 ** 21
@@ -182,6 +185,9 @@ def continued(window_mv, step_ps, phase_ps, linear):
         if linear_mv.shape != (points,) or not numpy.all(numpy.isfinite(linear_mv)):
             raise PulseError(f"the linear cascade gave {linear_mv.shape} values, expected {points} finite ones")
         index, difference, rms = join_index(window_mv, linear_mv, step_ps, phase_ps)
+        if rms > AGREEMENT_SHARE * main_mv:
+            raise PulseError(f"the linear cascade differs from the transient window by {rms:.3f} mV rms past the "
+                             f"main cursor of {main_mv:.1f} mV, more than {AGREEMENT_SHARE:.1%} of it")
         join_ui = int(numpy.ceil((index * step_ps - phase_ps) / UI_PS))
         found = stop_cursor(linear_mv, step_ps, phase_ps, main_mv, join_ui, int(points * step_ps / UI_PS) // 4)
         if found is not None:

@@ -10,11 +10,15 @@ from simulation import kit, stored
 
 STANDIN = Path(__file__).parent / "cases" / "model_figures_tt_standin.json"
 FRONT_END_AC = Path(__file__).parent / "cases" / "front_end_ac_tt.json"
+MEASURED = Path(__file__).parents[1] / "benches" / "logic" / "figures" / "tt.json"
 
 
-def standin_with_ac(folder):
-    """The stand-in figures with the front end's AC table at tt, so the model can continue its pulses."""
-    raw = json.loads(STANDIN.read_text())
+def measured_with_ac(folder):
+    """The measured figures at tt with the front end's AC table at tt, so the model can continue its pulses.
+
+    The stand-in's pulses come from an earlier CTLE, which the cascade of today's front end does not meet.
+    """
+    raw = json.loads(MEASURED.read_text())
     raw["front_end_ac"] = json.loads(FRONT_END_AC.read_text())["front_end_ac"]
     path = Path(folder) / "figures_with_ac.json"
     path.write_text(json.dumps(raw))
@@ -127,7 +131,7 @@ def run_untrained(tmp_path, monkeypatch, capsys, figures_file):
 
 
 def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
-    status, printed = run_untrained(tmp_path, monkeypatch, capsys, standin_with_ac(tmp_path))
+    status, printed = run_untrained(tmp_path, monkeypatch, capsys, measured_with_ac(tmp_path))
     assert status == 1
     for mode in ("long", "short"):
         assert float(printed[f"eye_height_mv_{mode}"]) > 0
@@ -144,7 +148,7 @@ def run_with_training(tmp_path, monkeypatch, trained, model_only=True):
     monkeypatch.setattr("benches.logic.harness.train", lambda figures_file, mode, skew, folder: trained(mode))
 
     class Arguments:
-        figures = standin_with_ac(tmp_path)
+        figures = measured_with_ac(tmp_path)
         reuse = False
 
     Arguments.model_only = model_only

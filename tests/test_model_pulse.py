@@ -11,6 +11,7 @@ from test_model_link import ideal_figures
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "model_figures_tt_standin.json"
 FRONT_END_AC = CASES / "front_end_ac_tt.json"
+MEASURED = Path(__file__).parents[1] / "benches" / "logic" / "figures" / "tt.json"
 MAIN_ONLY = presets.Taps(0, 16, 0, 0)
 UI = pulse.UI_PS
 
@@ -71,17 +72,19 @@ def test_an_exponential_tail_is_continued_to_its_known_sum():
 def test_the_join_lands_where_window_and_cascade_agree():
     window = exponential_pulse(2000)
 
-    def linear(points):
-        # the cascade misses the main cursor's top by 5 mV and is off by 1 mV up to 1400 ps
-        found = exponential_pulse(points) - numpy.where(numpy.arange(points) < 1400, 1.0, 0.0)
+    def linear(offset_mv, points):
+        # the cascade misses the main cursor's top by 5 mV and is off by offset_mv up to 1400 ps
+        found = exponential_pulse(points) - numpy.where(numpy.arange(points) < 1400, offset_mv, 0.0)
         found[500] -= 5.0
         return found
 
-    whole = pulse.continued(window, 1.0, 500.0, linear)
+    whole = pulse.continued(window, 1.0, 500.0, lambda points: linear(0.1, points))
     assert 1400 + UI / 2 - 1 <= whole.join_ps <= 1500
     assert whole.join_difference_mv == pytest.approx(0.0, abs=1e-9)
-    assert whole.overlap_rms_mv > 0.5
+    assert 0.05 < whole.overlap_rms_mv < 0.1
     assert whole.mv[500] == pytest.approx(100.0)
+    with pytest.raises(pulse.PulseError, match="differs from the transient window"):
+        pulse.continued(window, 1.0, 500.0, lambda points: linear(0.3, points))
 
 
 def test_a_tail_that_never_settles_is_an_error(monkeypatch):
@@ -175,15 +178,26 @@ def test_figures_without_an_ac_table_give_no_bench_figures():
         figures.validate(raw)
 
 
-def test_measured_ac_table_continues_the_standin_pulse():
-    raw = json.loads(STANDIN.read_text())
+def measured_with_ac():
+    raw = json.loads(MEASURED.read_text())
     raw["front_end_ac"] = json.loads(FRONT_END_AC.read_text())["front_end_ac"]
-    loaded = figures.validate(raw)
-    model = link.Link(loaded, "long", link.Settings(MAIN_ONLY))
-    assert model.whole is not None
+    return raw
+
+
+def test_measured_ac_table_continues_the_measured_pulse():
+    raw = measured_with_ac()
+    model = link.Link(figures.validate(raw), "long", link.Settings(MAIN_ONLY))
     assert abs(model.whole.remainder_share) < pulse.LEFT_SHARE
+    assert model.whole.overlap_rms_mv < 0.05
     assert model.pulse_ps[-1] > 10 * len(raw["pulse"]["long"]["mv"])
-    assert model.tail_share() > 0.05
+    assert 0.15 < model.tail_share() < 0.3
+
+
+def test_an_ac_table_of_the_other_boost_does_not_join():
+    raw = measured_with_ac()
+    raw["front_end_ac"]["high"] = raw["front_end_ac"]["low"]
+    with pytest.raises(pulse.PulseError, match="differs from the transient window"):
+        link.Link(figures.validate(raw), "long", link.Settings(MAIN_ONLY))
 
 
 # worst-case eye

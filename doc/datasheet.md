@@ -578,7 +578,7 @@ Each comparator switches at its nominal threshold plus its offset at its trim co
 
 The transient pulse run ends 16 UI after the pulse's bit starts, which holds the cursors near the main one with the front end's nonlinearity but cuts the channel's skin-effect tail. Past the window we continue the pulse with the linear cascade of the same path. The channel ladder of the mode (the ABCD matrices of the element table that generates the SPICE ladders, without the bulk delay, as in the pulse deck) is driven by the bench transmitter's 50 Ω a side and loaded by the pads' measured differential impedance. The hold node's response to the pads comes from an AC run of the pulse deck's front end and slices at the same corner with the same mismatch, driven at the pads through the board capacitors (`benches/frontend_ac.py`, 1 MHz to 100 GHz at 50 points a decade). The pulse of the cascade is the inverse FFT of that transfer times the transmitter's trapezoid symbol, on the window's 1 ps grid.
 
-The two are joined where they agree best. From four UI after the main cursor to half a UI before the window's end we take the instant where the difference between transient and cascade, averaged over one UI, is least, and switch from one to the other there. The cascade then runs until a power law a n^−p fitted to the cursors in the second half of the kept tail leaves less than 0.5 % of the main cursor in its closed-form remainder, a ζ(p, N + 1) past cursor N. The FFT span doubles from 65.5 ns until that cursor lies within a quarter of it, so the tail's wrap-around stays far below the remainder. A tail that still holds 0.5 % of the main cursor 4,194 UI (524 ns) after it is an error, as is a missing or malformed AC table, and the model bench then prints no BER.
+The two are joined where they agree best. From four UI after the main cursor to half a UI before the window's end we take the instant where the difference between transient and cascade, averaged over one UI, is least, and switch from one to the other there. The cascade then runs until a power law a n^−p fitted to the cursors in the second half of the kept tail leaves less than 0.5 % of the main cursor in its closed-form remainder, a ζ(p, N + 1) past cursor N. The FFT span doubles from 65.5 ns until that cursor lies within a quarter of it, so the tail's wrap-around stays far below the remainder. A tail that still holds 0.5 % of the main cursor 4,194 UI (524 ns) after it is an error, as is a missing or malformed AC table, and so is a cascade that differs from the transient window by more than 0.1 % of the main cursor rms over the overlap, which an AC table of another corner or boost does (0.2 to 0.7 %). The model bench then prints no BER.
 
 Model, `python3 -m benches.run_lane --model-only --corner CORNER --figures FILE`, where FILE is the logic bench's block figures of the corner (`benches/logic/figures/CORNER.json`, from the model stage of the sign-off run of a clean clone of commit c3c5274) with the AC table of `python3 -m benches.frontend_ac --corner CORNER` added:
 
