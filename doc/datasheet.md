@@ -568,7 +568,7 @@ each corner in the offset tables) is left out, and at 6 mV/ps it would move the 
 
 ## Model
 
-The link model in `model/` decides PRBS7 bit by bit from figures measured on the blocks at one corner, and it gives the statistical BER that a 143-bit transistor run cannot. The data path starts from the pulse response at the hold node, which the front end's transistors give through the channel ladder (long channel at high boost, short channel at low boost). For bit n, held in slice k = n mod 4 at its own instant t_k, the linear hold-node voltage v[n] is the sum over all symbols s_m = ±1 of s_m p(t_k + (n − m) UI). We then pass it through the CTLE's large-signal DC transfer (scaled by its small-signal gain, so only large swings compress), add the CTLE offset at the DAC word in use, and let each held sample keep two shares of earlier ones. A slice starts tracking one window W before its sample from its own old sample, so it keeps a share c of that sample's distance from the front end's output at that moment. When a slice starts tracking, its old charge also kicks the CTLE output, and the slice that samples next keeps a share k of that kick. With f(t) the front end's output:
+The link model in `model/` decides PRBS7 and PRBS15 bit by bit from figures measured on the blocks at one corner, and it gives the statistical BER that a 143-bit transistor run cannot. The data path starts from the pulse response at the hold node, which the front end's transistors give through the channel ladder (long channel at high boost, short channel at low boost). For bit n, held in slice k = n mod 4 at its own instant t_k, the linear hold-node voltage v[n] is the sum over all symbols s_m = ±1 of s_m p(t_k + (n − m) UI). We then pass it through the CTLE's large-signal DC transfer (scaled by its small-signal gain, so only large swings compress), add the CTLE offset at the DAC word in use, and let each held sample keep two shares of earlier ones. A slice starts tracking one window W before its sample from its own old sample, so it keeps a share c of that sample's distance from the front end's output at that moment. When a slice starts tracking, its old charge also kicks the CTLE output, and the slice that samples next keeps a share k of that kick. With f(t) the front end's output:
 
 held[n] = f(t_n) + c (held[n − 4] − f(t_n − W)) + k (held[n − 3] − f(t_n − W + UI))
 
@@ -615,7 +615,7 @@ One JSON file a corner holds the figures, and `model/figures.py` loads it and re
 | `front_end_ac` | per boost, the sweep's frequencies, the pads' differential impedance (real and imaginary) and the hold node over the pads (real and imaginary) | `benches.frontend_ac`, the pulse deck's front end and slices in AC with the lane's mismatch |
 | `source` | optional, where the file came from | |
 
-The CTLE offset is taken at the CTLE output, which differs from the hold node only by the T/H's pedestal. The pulse and the carry runs carry the lane's fixed-seed mismatch, because the bias cell's mismatch moves every CTLE tail and changes the pulse's shape, not only its offset. The pulse deck keeps two T/Hs tracking, since in the lane only the sampling slice and the next one track as a sample is taken. The transfer is run with nominal devices.
+The CTLE offset is taken at the CTLE output, which differs from the hold node only by the T/H's pedestal. The pulse, AC and carry runs carry the lane's fixed-seed mismatch, because the bias cell's mismatch moves every CTLE tail and changes the pulse's shape, not only its offset. The pulse deck keeps two T/Hs tracking, since in the lane only the sampling slice and the next one track as a sample is taken. The transfer is run with nominal devices.
 
 ### Statistical BER
 
