@@ -660,7 +660,7 @@ Model, `python3 -m benches.run_lane --model-only --corner CORNER --figures FILE`
 | Phase margin, PRBS7, early and late | 52, 52 ps | 52, 52 ps | 53, 49 ps | 53, 49 ps | 55, 51 ps | 55, 51 ps |
 | Phase margin, PRBS15, early and late | | 52, 51 ps | | 52, 48 ps | | 54, 50 ps |
 
-Training took 5.91 µs in both modes at tt and ss_hot and 5.96 µs at ff_cold, and no bit of the 508 was decided wrong without noise. The tail costs the long mode 44 to 52 mV of worst-case eye and 70 to 110 decades of BER at the three corners, and the BER stays far below 1e-12. The PRBS7 figures hardly move. With the CTLE load fault (`tests/faults/ctle_load_decade.patch`) at tt, where the CTLE's stages were run on the patched circuit and the other block figures taken from the tt file above, the long mode gives 1.4e-9 (PRBS15, 1.3e-9 over PRBS7) with a 24.4 mV eye and an 18.1 mV worst-case eye, so the fault still fails `ber_long`.
+The whole model bench at tt, with every block stage run in the same command one stage at a time (`python3 -m benches.run_lane --model-only --corner tt`), gives the same figures at tt to the last printed digit, in 2841 CPU-s, of which the AC stage took 24.5 s and the model stage with training about 115 s. Training took 5.91 µs in both modes at tt and ss_hot and 5.96 µs at ff_cold, and no bit of the 508 was decided wrong without noise. The tail costs the long mode 44 to 52 mV of worst-case eye and 70 to 110 decades of BER at the three corners, and the BER stays far below 1e-12. The PRBS7 figures hardly move. With the CTLE load fault (`tests/faults/ctle_load_decade.patch`) at tt, where the CTLE's stages were run on the patched circuit and the other block figures taken from the tt file above, the long mode gives 1.4e-9 (PRBS15, 1.3e-9 over PRBS7) with a 24.4 mV eye and an 18.1 mV worst-case eye, so the fault still fails `ber_long`.
 
 ### Presets
 
