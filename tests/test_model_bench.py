@@ -9,6 +9,20 @@ from model import codes, figures
 from simulation import kit
 
 STANDIN = Path(__file__).parent / "cases" / "model_figures_tt_standin.json"
+FRONT_END_AC = Path(__file__).parent / "cases" / "front_end_ac_tt.json"
+MEASURED = Path(__file__).parents[1] / "benches" / "logic" / "figures" / "tt.json"
+
+
+def measured_with_ac(folder):
+    """The measured figures at tt with the front end's AC table at tt, so the model can continue its pulses.
+
+    The stand-in's pulses come from an earlier CTLE, which the cascade of today's front end does not meet.
+    """
+    raw = json.loads(MEASURED.read_text())
+    raw["front_end_ac"] = json.loads(FRONT_END_AC.read_text())["front_end_ac"]
+    path = Path(folder) / "figures_with_ac.json"
+    path.write_text(json.dumps(raw))
+    return str(path)
 
 
 def test_nearest_codes_cancel_the_measured_offsets():
@@ -90,17 +104,23 @@ def test_bench_skew_by_corner():
     assert link_model.bench_skew_ps(corners["ss_hot"]) == -8.0
 
 
-def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
+def run_untrained(tmp_path, monkeypatch, capsys, figures_file):
+    """The model stage on a figures file without the logic's training; returns its status and printed figures."""
     monkeypatch.setattr(link_model, "train", lambda *arguments: (None, "no harness in this test"))
     monkeypatch.setattr(link_model.link.Link, "phase_margin", lambda self, bits: (10.0, 20.0))
+    monkeypatch.setattr(link_model.link, "RANDOM_PATTERN", 4 * 1024)
 
     class Arguments:
-        figures = str(STANDIN)
+        figures = figures_file
         reuse = False
 
-    context = kit.Context.create("tt", tmp_path, cells=[])
-    assert link_model.run(Arguments, context) == 1
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    status = link_model.run(Arguments, kit.Context.create("tt", tmp_path, cells=[]))
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
+    status, printed = run_untrained(tmp_path, monkeypatch, capsys, measured_with_ac(tmp_path))
+    assert status == 1
     for mode in ("long", "short"):
         assert float(printed[f"eye_height_mv_{mode}"]) > 0
         assert f"training_us_{mode}" not in printed
@@ -113,10 +133,11 @@ def test_model_stage_without_training_prints_the_rest_and_fails(tmp_path, monkey
 
 def run_with_training(tmp_path, monkeypatch, trained, model_only=True):
     monkeypatch.setattr(link_model.link.Link, "phase_margin", lambda self, bits: (10.0, 20.0))
+    monkeypatch.setattr(link_model.link, "RANDOM_PATTERN", 4 * 1024)
     monkeypatch.setattr("benches.logic.harness.train", lambda figures_file, mode, skew, folder: trained(mode))
 
     class Arguments:
-        figures = str(STANDIN)
+        figures = measured_with_ac(tmp_path)
         reuse = False
 
     Arguments.model_only = model_only
@@ -158,3 +179,9 @@ def test_training_without_a_verdict_is_a_bench_error(tmp_path, monkeypatch, caps
     assert run_with_training(tmp_path, monkeypatch, trained) == 1
     assert run_with_training(tmp_path, monkeypatch, lambda mode: dict(trained(mode), passed="yes")) == 1
     assert "training_us_long" not in capsys.readouterr().out
+
+
+def test_figures_without_the_ac_table_give_no_ber(tmp_path, monkeypatch, capsys):
+    status, printed = run_untrained(tmp_path, monkeypatch, capsys, str(STANDIN))
+    assert status == 1
+    assert not [key for key in printed if key.startswith(("ber_", "log10_ber_", "eye_height_mv_"))]
