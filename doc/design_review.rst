@@ -6,7 +6,8 @@ hand calculation and without simulation. Each finding below names a failing case
 the plan now carries. The last column names the run or test that covers the finding in this tree,
 or says that the part it concerns is not built yet. The second table holds the cases of a second
 reading of the plan, both about the training sequencer. The third holds the findings of a review of
-the first lane, and the fourth those of a review of the amended plan.
+the first lane, and the fourth those of a review of the amended plan. The last two hold the findings
+of a review of the trained lane and of the plan amended after it.
 
 First review
 ------------
@@ -28,7 +29,8 @@ First review
        within 5 % of the correction, and the model uses the sampled edge's delay.
      - ``benches.blocks.qbuf`` prints rise and fall delay against code and their mismatch, and its
        sampled-edge table gives the model the delay of the T/H turn-off. The quad bench
-       (``benches.quad``) measures the turn-off instants but has not finished a run yet.
+       (``benches.quad``) measures the four T/H turn-off instants at every corner and skew of the
+       sign-off.
    * - R2
      - A ladder centred on a fixed fraction of VDD sits up to 60 mV away from the CTLE output common
        mode, which gives the four-input comparator a 30 to 40 % gain error between its pairs.
@@ -235,3 +237,139 @@ Review of the amended plan
      - ``benches.blocks.quad_detector``: 6.11, 5.88 and 6.25 mV/ps at tt, ss_hot and ff_cold. The
        quad bench gives the error after calibration (0.12 to 0.93 ps), which holds the trim's
        residual, but does not print the trimmed offset in ps on its own.
+
+Review of the trained lane
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Benches shared results through ``build/cache``, so R7's check compared a code with itself,
+       a bench printed CPU for runs it did not make, and a changed kit returned old figures.
+     - serious
+     - The cache is gone. Every bench runs every deck its figures come from, in its own run
+       folder, and the CPU comes back from cheaper servo decks, sampled-edge tables, detector runs
+       and a faster quadrature search.
+     - Every bench prints ``cpu_s_STAGE`` for each stage it ran, in the clean-clone sign-off's logs.
+       The quad bench prints the detector trim code from its own trim deck at each skew.
+   * - T2
+     - The detector comparator sat at the averagers' 0.24 to 0.26 V common mode, so it took 285 ps
+       at 1 mV at ss_hot and made no decision at ss_cold.
+     - serious
+     - A PMOS follower on each averager output and a matched one on the reference pair lift the
+       comparator's inputs to the data comparators' common mode. DETCAL ties the followers'
+       inputs to the averagers' common mode, so the trim covers their offset.
+     - The ``detector_comparator`` bench and its ``detector_comparator_delay`` row at the three
+       corners, and ``benches.blocks.detector_comparator`` at the four crossings.
+   * - T3
+     - A retrain during steps 1 to 3 skipped the comparator trim and still ended trained.
+     - serious
+     - A start from the sequencer ends any running trim job and starts again from the first
+       comparator.
+     - The logic bench's ``request_during_training`` cases with a start in steps 1, 2 and 3 after
+       every comparator drifted by +6 mV (worst comparator 0.57 to 0.85 steps from its trim, and
+       2.88 to 2.98 steps with the earlier trim block).
+   * - T4
+     - Three checks of the logic bench could not fail: the parked-T/H check read the stand-in's
+       state, the reset test looked only for X, and the 1024-bit check read the design's own
+       counters.
+     - serious
+     - HOLD and CAL are checked at the logic's ports, every register's reset value is compared
+       with the register table, and the decisions are compared with the partner's bits at the
+       matched latency.
+     - ``benches/logic/checks.py`` and the tests in ``tests/test_logic.py`` that show each check
+       failing on a wrong input.
+   * - T5
+     - The model's pulse stopped 2 ns after it started, so PRBS7 hid about 16 % of ISI and the
+       worst-case eye at tt was 35 mV smaller than the model gave.
+     - serious
+     - The pulse continues with the linear cascade of channel, CTLE and T/H from AC runs at the
+       same corner. The model prints the worst-case eye, and the BER and phase margin over PRBS7
+       and PRBS15, with the worse as ``ber_long`` and ``ber_short``.
+     - ``tests/test_model_pulse.py`` (an exponential tail continued to its known sum, and a long
+       tail whose worst-case eye is smaller than the PRBS7 eye by the known amount), and the model
+       bench's ``worst_eye_mv``, ``ber_prbs7`` and ``ber_random`` at each corner.
+   * - T6
+     - The node shunt of 1 Gohm holds the floating bank and trim plates, so fitted capacitor values
+       depend on a simulator option.
+     - minor
+     - A designed DC level for every switched plate, with the buffers' rework for the duty trim.
+     - Not built yet. It goes with the duty trim of all four phases.
+   * - T7
+     - The bias takes most of its current from a resistor to the supply, so the tails move with
+       VDD.
+     - minor
+     - The constant-gm core carries the whole current.
+     - ``benches.blocks.bias`` prints the resistor's share (78 to 86 %) and the current's supply
+       sensitivity (1.38 to 1.53 % a percent). The fix is not built, and the row bias_constant_gm
+       stays pending.
+   * - T8
+     - The word clock was an unnamed counter bit, and the raw trim word changed on the edge that
+       raised it, so RTL and gates could sample different symbols.
+     - minor
+     - One named divider flop, ``word_clock`` in ``capture``, and the raw word loaded at word
+       phase 3.
+     - ``tests/test_rtl.py`` finds the flop by name after synthesis in yosys. The flow's SDC with
+       the generated clock comes with the logic's flow.
+   * - T9
+     - The quadrature loop sees I, Q and Ib only, so the Q chain's duty error lands on the Ib–Qb
+       spacing (4.55 ps with seed ``thalweg-rx-3`` at ss_hot).
+     - serious
+     - A duty trim in each buffer closed by a fall-to-fall detector, and search decisions on
+       settled averages.
+     - The search on settled averages is built (the fast averager below, U3). The duty trim is not
+       built yet, and duty_trim stays pending until the four-phase work and its five-seed sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - An XOR average sees the midpoint of a clock's rise and fall, so it misses a chain whose
+       mismatch moves its two edges apart.
+     - serious
+     - Duty trims closed on the spacing between falling edges, run before the I–Q search.
+     - Not built yet. It goes with the duty trim of all four phases.
+   * - U2
+     - A divider cannot make the level shift without losing 45 % of the gain, and a follower a
+       side adds 14 to 20 mV of offset that no trim sees if CAL shorts the comparator after it.
+     - serious
+     - A matched follower on the reference pair, and DETCAL tying the followers' inputs to the
+       averagers' common mode, so the trim covers the followers.
+     - The offset bench trims the detector comparator through its followers, and the quad bench
+       prints the trimmed offset in ps at each corner and skew.
+   * - U3
+     - Settled decisions make the quad deck longer, not shorter, so the quad budget cannot hold
+       with the quiet averager alone.
+     - serious
+     - A fast averager (DETFAST) for every search, switched to the quiet one for tracking, and
+       budgets restated from measured rates.
+     - The quad bench's ``cpu_s`` by stage and its decision counts at every corner and skew; the
+       datasheet's CPU table from the clean-clone sign-off.
+   * - U4
+     - If any mode request aborted the running job, a request in step 1 or 2 would leave
+       comparators untrimmed.
+     - serious
+     - A start restarts training from the first comparator; a mode request in step 1 or 2 is held
+       until step 3.
+     - The logic bench's ``request_during_training`` cases with a mode request in steps 1, 2 and 3
+       (worst comparator 0.88 to 0.91 steps from its trim).
+   * - U5
+     - Stopping the tail where one cursor falls below 0.1 % still drops about 5 % of the tail's sum.
+     - minor
+     - Stop on the remaining sum, with the closed-form remainder of a power law fitted to the
+       tail's end.
+     - ``tests/test_model_pulse.py`` (the power-law remainder in closed form, a tail that never
+       settles), and the model bench's ``tail_remainder_share`` at each corner.
