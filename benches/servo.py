@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 from simulation import kit, mismatch, stored
+from benches.blocks import detector_comparator
 from benches.blocks.strongarm import code_pins
 from lane import levels
 
@@ -30,7 +31,6 @@ SOURCE_OHMS = 1500
 NEIGHBOUR_FF = 6 * 0.22
 TOWARD = "~31"
 PARALLEL = 2
-DETECTOR_SETTLE_NS = 24     # six of the averagers' slowest time constant
 MAX_CHANNELS = 8
 # Servo decks that ran past 15 ns at ss_hot stopped with "timestep too small" at a clock edge between
 # 15.6 and 25.9 ns, so a code-law sweep holds two searches a deck, which end at 14.6 ns.
@@ -61,26 +61,17 @@ def detector_channel():
 
 def detector_common_deck(context):
     """The quadrature detector alone, its four phases from bench clocks in exact quadrature."""
-    lines = ["servo detector common mode", context.deck_head(), ".option rshunt=1e9", "Vdd VDD 0 {vdd}",
-             "Vdetcal DETCAL 0 0"]
-    for k, phase in enumerate(["CKI", "CKQ", "CKIB", "CKQB"]):
-        delay = k * PERIOD_PS / 4
-        lines += [f"V{phase} {phase}_src 0 PULSE(0 {{vdd}} {delay:g}p 25p 25p {PERIOD_PS / 2 - 25:g}p {PERIOD_PS:g}p)",
-                  f"R{phase} {phase}_src {phase} 200"]
-    lines += ["xdet CKI CKIB CKQ CKQB DETCAL AVGP AVGN AVGCM VDD 0 quad_detector",
-              f".tran 1p {DETECTOR_SETTLE_NS}n 0 2p",
-              f".meas tran detector_common AVG par('(v(xdet.m3p)+v(xdet.m3n))/2') "
-              f"FROM={DETECTOR_SETTLE_NS - 2}n TO={DETECTOR_SETTLE_NS}n"]
-    return "\n".join(lines) + "\n"
+    return detector_comparator.averager_deck(context)
 
 
 def detector_common_mode(context, folder):
-    """The averagers' output common mode in volts at this corner, from a run of the nominal detector cell,
-    or None when the netlist holds no detector. It only biases the comparator's pairs, so mismatch is left out."""
+    """The detector comparator's input common mode in volts at this corner, behind the detector's level shift,
+    from runs of the nominal detector cell, or None when the netlist holds no detector. It only biases the
+    comparator's pairs, so mismatch is left out."""
     if ".subckt quad_detector" not in context.netlist.lower():
         return None
-    log = kit.run(detector_common_deck(context), Path(folder) / "detector_common", "detector_common", timeout_s=1800, expect=["detector_common"])
-    return kit.measures(log)["detector_common"]
+    shift = detector_comparator.operating_point(context, Path(folder) / "detector_common")
+    return (shift["input_common"] + shift["reference_common"]) / 2
 
 
 def offset_width(netlist):

@@ -95,7 +95,9 @@ def lane_text():
         lines.append(f"xs{k} {wrap(words)}")
     lines.append("* quadrature detector on the switch clocks, its comparator on slice 0's comparator clock")
     lines.append("xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCAL AVGP AVGN AVGCM VDD VSS quad_detector")
-    lines.append(f"xdetcmp AVGP AVGN AVGCM AVGCM CMPCK0 DETCAL {' '.join(bus('DTRIM', 6))} DET DETN VDD VSS strongarm")
+    # DETCAL ties the detector's followers to one input, so the trim covers their offset too. The comparator's
+    # own CAL would short that offset out, so it is never asserted.
+    lines.append(f"xdetcmp AVGP AVGN AVGCM AVGCM CMPCK0 VSS {' '.join(bus('DTRIM', 6))} DET DETN VDD VSS strongarm")
     lines.append(f"Cflop_det DET VSS {{{FLOP_INPUT_FF}f*cap_scale}}")
     lines.append("* wire loads")
     detector_nets = [f"CKTAP{k}" for k in range(4)] + [f"CMPCK{k}" for k in range(4)] + ["AVGP", "AVGN", "AVGCM", "DETN"]

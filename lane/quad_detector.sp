@@ -1,4 +1,4 @@
-* Quadrature error detector: XOR products of the T/H clocks, RC averagers, output switches
+* Quadrature error detector: XOR products of the T/H clocks, RC averagers, level shift to the comparator
 .subckt quad_detector CKI CKIB CKQ CKQB DETCAL AVGP AVGN AVGCM VDD VSS
 
 * The four gates are one design. Pin A always takes the earlier phase, so the A-to-B delay
@@ -86,24 +86,71 @@ C1d3 m13 VSS {130f*cap_scale}
 R1d4 X4 m14 {10k*res_scale}
 C1d4 m14 VSS {130f*cap_scale}
 
-* reference for the comparator's reference pair
-* 10 Mohm against 130 kohm of averager costs 1.3 % of the differential gain. AVGCM takes
+* averagers' common mode
+* 10 Mohm against 130 kohm of averager costs 1.3 % of the differential gain. cmavg takes
 * microseconds to settle from power-up, well inside the comparator trim that comes first.
-Rcmp m3p AVGCM {10meg*res_scale}
-Rcmn m3n AVGCM {10meg*res_scale}
-Ccm AVGCM VSS {100f*cap_scale}
+Rcmp m3p cmavg {10meg*res_scale}
+Rcmn m3n cmavg {10meg*res_scale}
+Ccm cmavg VSS {100f*cap_scale}
 
-* output switches, open while DETCAL is asserted
+* follower inputs
+* DETCAL ties both followers' gates to cmavg, so the comparator trim sees the followers' own offset
+* on top of its own and cancels both.
 Ndcb_p detcal_b DETCAL VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static control
 Ndcb_n detcal_b DETCAL VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static control
-Nswpn AVGP detcal_b m3p VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin: carries no DC
-Nswpp AVGP DETCAL m3p VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin
-Nswnn AVGN detcal_b m3n VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nswpn
-Nswnp AVGN DETCAL m3n VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nswpp
-* The comparator kicks its inputs by a few mV each decision. These capacitors take the kick before
-* it reaches the last averager node, with the switch resistance as a fourth pole of about 0.3 ns.
+Nswpn fgp detcal_b m3p VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin: carries no DC
+Nswpp fgp DETCAL m3p VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin
+Nswnn fgn detcal_b m3n VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nswpn
+Nswnp fgn DETCAL m3n VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nswpp
+Ncalpn fgp DETCAL cmavg VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin: carries no DC
+Ncalpp fgp detcal_b cmavg VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin
+Ncalnn fgn DETCAL cmavg VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Ncalpn
+Ncalnp fgn detcal_b cmavg VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Ncalpp
+
+* level shift
+* A PMOS follower a side lifts the averagers from about 0.3 V to the data comparators' input common
+* mode, and a matched one on cmavg drives the reference pair. The lift is a gate-source voltage that
+* falls by about 0.1 V from -40 to 125 C, so a loop sets the followers' current instead.
+Nfolp VSS fgp AVGP VDD pmos_slvt l=20n nfin=16 asej={16*1.19e-15} adej={16*1.19e-15} psej={16*27e-9+88e-9} pdej={16*27e-9+88e-9} $ 16 fins slvt: the lowest VGS, about 0.15 V at 8 uA at tt; gain 0.96
+Nfoln VSS fgn AVGN VDD pmos_slvt l=20n nfin=16 asej={16*1.19e-15} adej={16*1.19e-15} psej={16*27e-9+88e-9} pdej={16*27e-9+88e-9} $ matches Nfolp
+Nfolr VSS cmavg AVGCM VDD pmos_slvt l=20n nfin=16 asej={16*1.19e-15} adej={16*1.19e-15} psej={16*27e-9+88e-9} pdej={16*27e-9+88e-9} $ matches Nfolp
+Nldp1 ldp1 pbias VDD VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ 8 fins slvt: pbias stays high enough for the error amplifier's pair at ss_hot
+Nldp2 ldp2 pbias ldp1 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ three in series for a low gds, so the follower keeps its gain
+Nldp3 AVGP pbias ldp2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
+Nldn1 ldn1 pbias VDD VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ matches Nldp1
+Nldn2 ldn2 pbias ldn1 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
+Nldn3 AVGN pbias ldn2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
+Nldr1 ldr1 pbias VDD VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ matches Nldp1
+Nldr2 ldr2 pbias ldr1 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
+Nldr3 AVGCM pbias ldr2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
+
+* common-mode loop
+* The error amplifier holds AVGCM on a tap of the supply, 0.663 of VDD, which lies within 25 mV of
+* the CTLE's output common mode at every corner and crossing. The signal followers carry the same
+* current as the reference follower, so AVGP and AVGN sit there too. Cpbias makes the dominant pole,
+* near 50 MHz, well below the followers' output poles.
+Rtop VDD cmtarget {674k*res_scale}
+Rbottom cmtarget VSS {1326k*res_scale}
+Ctarget cmtarget VSS {20f*cap_scale}
+Nerrp1 errm AVGCM erp1 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ slvt: the tail keeps 0.15 V at ss_cold
+Nerrp2 erp1 AVGCM erp2 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ three in series for gain
+Nerrp3 erp2 AVGCM errtail VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9}
+Nerrn1 pbias cmtarget ern1 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ matches Nerrp1
+Nerrn2 ern1 cmtarget ern2 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9}
+Nerrn3 ern2 cmtarget errtail VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9}
+Nmird1 mrd1 errm VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin slvt at about 1 uA: errm near pbias, so little systematic offset
+Nmird2 mrd2 errm mrd1 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9}
+Nmird3 errm errm mrd2 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9}
+Nmiro1 mro1 errm VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nmird1
+Nmiro2 mro2 errm mro1 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9}
+Nmiro3 pbias errm mro2 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9}
+Rerrtail errtail VSS {100k*res_scale} $ about 2 uA for the amplifier
+Cpbias pbias VDD {100f*cap_scale}
+
+* The comparator kicks its inputs by a few mV each decision. These capacitors take the kick.
 Coutp AVGP VSS {20f*cap_scale}
 Coutn AVGN VSS {20f*cap_scale}
+Coutr AVGCM VSS {20f*cap_scale}
 
 * wire loads
 Cw_ab1 ab1 VSS {0.15f*cap_scale*wire_scale}
@@ -139,4 +186,25 @@ Cw_m3n m3n VSS {0.15f*cap_scale*wire_scale}
 Cw_m13 m13 VSS {0.15f*cap_scale*wire_scale}
 Cw_m14 m14 VSS {0.15f*cap_scale*wire_scale}
 Cw_detcal_b detcal_b VSS {0.15f*cap_scale*wire_scale}
+Cw_fgp fgp VSS {0.15f*cap_scale*wire_scale}
+Cw_fgn fgn VSS {0.15f*cap_scale*wire_scale}
+Cw_cmavg cmavg VSS {0.15f*cap_scale*wire_scale}
+Cw_ldp1 ldp1 VSS {0.15f*cap_scale*wire_scale}
+Cw_ldp2 ldp2 VSS {0.15f*cap_scale*wire_scale}
+Cw_ldn1 ldn1 VSS {0.15f*cap_scale*wire_scale}
+Cw_ldn2 ldn2 VSS {0.15f*cap_scale*wire_scale}
+Cw_ldr1 ldr1 VSS {0.15f*cap_scale*wire_scale}
+Cw_ldr2 ldr2 VSS {0.15f*cap_scale*wire_scale}
+Cw_pbias pbias VSS {0.15f*cap_scale*wire_scale}
+Cw_cmtarget cmtarget VSS {0.15f*cap_scale*wire_scale}
+Cw_errm errm VSS {0.15f*cap_scale*wire_scale}
+Cw_errtail errtail VSS {0.15f*cap_scale*wire_scale}
+Cw_erp1 erp1 VSS {0.15f*cap_scale*wire_scale}
+Cw_erp2 erp2 VSS {0.15f*cap_scale*wire_scale}
+Cw_ern1 ern1 VSS {0.15f*cap_scale*wire_scale}
+Cw_ern2 ern2 VSS {0.15f*cap_scale*wire_scale}
+Cw_mrd1 mrd1 VSS {0.15f*cap_scale*wire_scale}
+Cw_mrd2 mrd2 VSS {0.15f*cap_scale*wire_scale}
+Cw_mro1 mro1 VSS {0.15f*cap_scale*wire_scale}
+Cw_mro2 mro2 VSS {0.15f*cap_scale*wire_scale}
 .ends quad_detector

@@ -95,7 +95,7 @@ def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, compara
         if comparator:
             trim = [(abs(dtrim) >> bit) & 1 for bit in range(4, -1, -1)]
             pins = ["vdd" if dtrim > 0 else "0"] + ["vdd" if bit else "0" for bit in trim]
-            lines += [f"xdetcmp avgp avgn avgcm avgcm cmp0 detcal {' '.join(pins)} det detn vdd_det 0 strongarm",
+            lines += [f"xdetcmp avgp avgn avgcm avgcm cmp0 0 {' '.join(pins)} det detn vdd_det 0 strongarm",
                       f"Cflop_det det 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
             nets += ["det", "detn"]
     else:

@@ -1,0 +1,290 @@
+"""Detector comparator block run: its input common mode behind the level shift, and its delay at 1 mV there."""
+
+import argparse
+from pathlib import Path
+
+from benches import lane_deck
+from benches.blocks import quad_detector, strongarm
+from benches.blocks.qbuf import MeasurementError
+from simulation import kit, mismatch
+
+RUNS = kit.ROOT / "build" / "blocks" / "detector_comparator"
+CELLS = ["quad_detector", "strongarm"]
+PERIOD_PS = 500.0
+EDGE_PS = 25.0
+# Both decks start the averagers near their settled values. The slowest pole is 3.2 ns at tt and 4.2 ns at
+# ss_hot, so a start 30 mV off is within 1 mV after 12 ns, and a differential start within 5 % of the
+# final one is within 0.1 % after 10 ns.
+AVERAGER_SETTLE_NS = 12
+SHIFT_SETTLE_NS = 10
+MEAN_NS = 2
+# The followers settle in well under a nanosecond, and cmavg starts where it stays.
+OFFSET_SETTLE_NS = 6
+SKEW_PS = 2.0
+AVERAGER_NODES = ["m1p", "m2p", "m3p", "m1n", "m2n", "m3n", "m13", "m14", "cmavg"]
+DIFFERENTIAL_NODES = {"m1p", "m2p", "m3p", "m1n", "m2n", "m3n"}
+# Each comparator input sees a follower, about 5 kohm at tt, and the cell's 20 fF.
+SOURCE_OHMS = 5000
+INPUT_FF = 20
+BRACKET_MV = 10.0
+THRESHOLD_STEPS = 8
+DISTANCE_BUDGET_MV = 30
+DECK_TIMEOUT_S = 1800
+DELAY_MEASURES = ["clk2", "clk3", "fallp2", "risen2", "risep3", "falln3"]
+
+
+def quadrature_clocks(tag, skew_ps):
+    """Bench clocks I, Q, Ib, Qb, 25 ps edges through 200 ohm, with Q and Qb late by skew_ps."""
+    lines = []
+    for k, phase in enumerate(["CKI", "CKQ", "CKIB", "CKQB"]):
+        delay = k * PERIOD_PS / 4 + (skew_ps if k % 2 else 0.0)
+        high = PERIOD_PS / 2 - EDGE_PS
+        lines += [f"V{phase}{tag} {phase}{tag}_src 0 PULSE(0 {{vdd}} {delay:g}p {EDGE_PS:g}p {EDGE_PS:g}p {high:g}p {PERIOD_PS:g}p)",
+                  f"R{phase}{tag} {phase}{tag}_src {phase}{tag} 200"]
+    return lines
+
+
+def detector(tag):
+    return f"xdet{tag} CKI{tag} CKIB{tag} CKQ{tag} CKQB{tag} DETCAL AVGP{tag} AVGN{tag} AVGCM{tag} VDD 0 quad_detector"
+
+
+def averager_deck(context):
+    """The nominal detector in exact quadrature, its averagers started at their tt share of the supply; their
+    mean output at the end."""
+    stop = AVERAGER_SETTLE_NS
+    start = averager_start("", quad_detector.COMMON_MODE_SHARE * context.corner.vdd, 0.0)
+    lines = ["detector averagers", context.deck_head(), lane_deck.OPTIONS, "Vdd VDD 0 {vdd}", "Vdetcal DETCAL 0 0"]
+    lines += quadrature_clocks("", 0.0) + [detector(""), ".ic " + " ".join(start), f".tran 1p {stop}n 0 2p",
+                                            f".meas tran averager_common AVG par('(v(xdet.m3p)+v(xdet.m3n))/2') "
+                                            f"FROM={stop - MEAN_NS}n TO={stop}n"]
+    return "\n".join(lines) + "\n"
+
+
+def shifted_deck(context, averager_common):
+    """Two nominal detectors, Q late and early by SKEW_PS, every averager node started at averager_common and the
+    differential at its expected value. Measures each comparator input, and the reference pair, after the shift."""
+    stop = SHIFT_SETTLE_NS
+    half = 0.5 * quadrature_detector_gain(context) * SKEW_PS * 1e-12
+    lines = ["detector level shift", context.deck_head(), lane_deck.OPTIONS, "Vdd VDD 0 {vdd}", "Vdetcal DETCAL 0 0"]
+    start = []
+    for tag, sign in (("late", 1), ("early", -1)):
+        lines += quadrature_clocks(tag, sign * SKEW_PS) + [detector(tag)]
+        start += averager_start(tag, averager_common, sign * half)
+        window = f"FROM={stop - MEAN_NS}n TO={stop}n"
+        lines += [f".meas tran input_{tag} AVG par('(v(AVGP{tag})+v(AVGN{tag}))/2') {window}",
+                  f".meas tran reference_{tag} AVG v(AVGCM{tag}) {window}",
+                  f".meas tran differential_{tag} AVG par('v(AVGP{tag})-v(AVGN{tag})') {window}",
+                  f".meas tran averager_{tag} AVG par('v(xdet{tag}.m3p)-v(xdet{tag}.m3n)') {window}"]
+    lines += [".ic " + " ".join(start), f".tran 1p {stop}n 0 2p"]
+    return "\n".join(lines) + "\n"
+
+
+def averager_start(tag, common, half):
+    """Initial values of every averager node and cmavg: common, with half the differential on each side."""
+    values = []
+    for node in AVERAGER_NODES:
+        offset = half if node in DIFFERENTIAL_NODES else 0.0
+        values.append(f"v(xdet{tag}.{node})={common + (offset if node.endswith('p') else -offset):.5f}")
+    return values
+
+
+def offset_deck(context, averager_common, seed=mismatch.SEED):
+    """One detector with the fixed-seed mismatch of xlane.xdet and DETCAL asserted, so all three followers
+    take cmavg. Measures what the comparator then sees across its inputs, and its reference pair against them."""
+    stop = OFFSET_SETTLE_NS
+    alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}, seed=seed)
+    lines = ["detector level shift offset", context.deck_head(), lane_deck.OPTIONS, "Vdd VDD 0 {vdd}",
+             "Vdetcal DETCAL 0 {vdd}"] + quadrature_clocks("", 0.0) + [detector("")]
+    lines += [".ic " + " ".join(averager_start("", averager_common, 0.0)), ".control", *alters, f"tran 1p {stop}n 0 2p",
+              "let inputs = v(AVGP)-v(AVGN)", "let reference = v(AVGCM)-(v(AVGP)+v(AVGN))/2",
+              f"meas tran shifter_offset AVG inputs FROM={stop - MEAN_NS}n TO={stop}n",
+              f"meas tran reference_offset AVG reference FROM={stop - MEAN_NS}n TO={stop}n",
+              ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def shifter_offset_mv(context, folder, averager_common):
+    """(differential offset across the comparator's inputs, their common mode less the reference pair's), in mV."""
+    context = with_cells(context)
+    log = kit.run(offset_deck(context, averager_common), Path(folder) / "offset", "offset", DECK_TIMEOUT_S,
+                  expect=["shifter_offset", "reference_offset"])
+    values = kit.measures(log)
+    return values["shifter_offset"] * 1e3, values["reference_offset"] * 1e3
+
+
+def quadrature_detector_gain(context):
+    """The detector's expected gain before the shift, in V/s, scaled to this corner's supply."""
+    return quad_detector.EXPECTED_GAIN_V_PER_S * context.corner.vdd / 0.7
+
+
+def shift_figures(values):
+    """Common mode at the comparator's two pairs, and the gain before and after the shift, from the
+    measures of shifted_deck (volts). Raises when a measure is missing or the gain has the wrong sign."""
+    names = [f"{kind}_{tag}" for kind in ("input", "reference", "differential", "averager") for tag in ("late", "early")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"level-shift measures missing: {missing}")
+    span_ps = 2 * SKEW_PS
+    after = (values["differential_late"] - values["differential_early"]) / span_ps * 1e3
+    before = (values["averager_late"] - values["averager_early"]) / span_ps * 1e3
+    if not after > 0 or not before > 0:
+        raise MeasurementError(f"detector gain {before:.3g} before and {after:.3g} mV/ps after the shift: wrong sign")
+    return {"input_common": (values["input_late"] + values["input_early"]) / 2,
+            "reference_common": (values["reference_late"] + values["reference_early"]) / 2,
+            "gain_mv_per_ps": after, "averager_gain_mv_per_ps": before, "shift_gain": after / before}
+
+
+def common_mode_distance_mv(shift, data_common):
+    """The comparator pair, inputs or reference, that sits farther from the data comparators' common mode, in mV."""
+    return max(abs(shift[name] - data_common) for name in ("input_common", "reference_common")) * 1e3
+
+
+def operating_point(context, folder):
+    """The averagers' common mode, then the comparator's inputs behind the level shift, both nominal."""
+    context = with_cells(context)
+    log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S,
+                  expect=["averager_common"])
+    averager_common = kit.measures(log)["averager_common"]
+    log = kit.run(shifted_deck(context, averager_common), Path(folder) / "shift", "shift", DECK_TIMEOUT_S)
+    figures = shift_figures(kit.measures(log))
+    figures["averager_common"] = averager_common
+    return figures
+
+
+def with_cells(context):
+    """The context with the detector and comparator cells, whatever the caller built it with."""
+    if context.from_signoff:
+        return context
+    return kit.Context(context.corner, context.header, kit.cell_netlist(CELLS), context.folder, False, context.wire_scale)
+
+
+def comparator(common, positive, negative):
+    """The detector comparator at code +0, its inputs and its reference pair each behind a follower's impedance."""
+    trim = " ".join("VDD" if level else "0" for level in strongarm.code_pins("+0"))
+    lines = [f"Vsp SP 0 {positive}", f"Vsn SN 0 {negative}", f"Vref SR 0 {common:.6f}"]
+    for source, node in (("SP", "AVGP"), ("SN", "AVGN"), ("SR", "AVGCM")):
+        lines += [f"R{node} {source} {node} {{{SOURCE_OHMS}*res_scale}}", f"C{node} {node} 0 {{{INPUT_FF}f*cap_scale}}"]
+    return lines + [f"xdetcmp AVGP AVGN AVGCM AVGCM CLK 0 {trim} DET DETN VDD 0 strongarm",
+                    f"Cdet DET 0 {strongarm.LOAD_FF}f", f"Cdetn DETN 0 {strongarm.LOAD_FF}f"]
+
+
+def clock():
+    high = PERIOD_PS / 2 - 20
+    return [f"Vclk CLKS 0 PULSE(0 {{vdd}} {strongarm.FIRE_PS}p 20p 20p {high}p {PERIOD_PS}p)", "Rclk CLKS CLK 100"]
+
+
+def threshold_mv(context, common, folder):
+    """Input-referred threshold at code +0, one firing a run, by bisection over ±BRACKET_MV."""
+    sample = strongarm.FIRE_PS + 240
+
+    def decide(points):
+        volts = points[0] / 1000
+        lines = ["detector comparator threshold", context.deck_head(), "Vdd VDD 0 {vdd}"] + clock()
+        lines += comparator(common, f"{common + volts / 2:.6f}", f"{common - volts / 2:.6f}")
+        lines += [f".meas tran out FIND v(DET) AT={sample}p", f".tran 1p {sample + 10}p"]
+        log = kit.run("\n".join(lines), folder, "threshold", DECK_TIMEOUT_S, expect=["out"])
+        return [kit.measures(log)["out"] > context.corner.vdd / 2]
+
+    return strongarm.bisect(decide, [-BRACKET_MV], [BRACKET_MV], THRESHOLD_STEPS)[0]
+
+
+def delay_deck(context, common, threshold):
+    """Three firings at 1 mV above, below and above the threshold; the last two flip the SR latch."""
+    points = []
+    for cycle, level in enumerate([threshold + 1, threshold - 1, threshold + 1]):
+        start = cycle * PERIOD_PS
+        points += [(start + 1, level / 1000), (start + PERIOD_PS - 20, level / 1000)]
+    positive = "PWL(" + " ".join(f"{time:g}p {common + volts / 2:.6f}" for time, volts in points) + ")"
+    negative = "PWL(" + " ".join(f"{time:g}p {common - volts / 2:.6f}" for time, volts in points) + ")"
+    fire, half = strongarm.FIRE_PS, "{vdd/2}"
+    lines = ["detector comparator delay", context.deck_head(), "Vdd VDD 0 {vdd}"] + clock()
+    lines += comparator(common, positive, negative)
+    lines += [f".meas tran clk2 WHEN v(CLK)={half} RISE=2", f".meas tran clk3 WHEN v(CLK)={half} RISE=3",
+              f".meas tran fallp2 WHEN v(DET)={half} FALL=1 FROM={fire + PERIOD_PS}p",
+              f".meas tran risen2 WHEN v(DETN)={half} RISE=1 FROM={fire + PERIOD_PS}p",
+              f".meas tran risep3 WHEN v(DET)={half} RISE=1 FROM={fire + 2 * PERIOD_PS}p",
+              f".meas tran falln3 WHEN v(DETN)={half} FALL=1 FROM={fire + 2 * PERIOD_PS}p",
+              f".tran 0.5p {fire + 3 * PERIOD_PS}p"]
+    return "\n".join(lines) + "\n"
+
+
+def delay_figures(values):
+    """Clock edge to the first and to the later SR output at VDD/2, worst of the two decisions, in ps.
+
+    Each output must move after its own clock edge and within that evaluation phase."""
+    missing = [name for name in DELAY_MEASURES if name not in values]
+    if missing:
+        raise MeasurementError(f"delay measures missing, so the comparator made no decision: {missing}")
+    pairs = [(values["clk2"], values["fallp2"], values["risen2"]), (values["clk3"], values["risep3"], values["falln3"])]
+    firsts, lasts = [], []
+    for edge, one, other in pairs:
+        delays = [(one - edge) * 1e12, (other - edge) * 1e12]
+        if min(delays) <= 0 or max(delays) >= PERIOD_PS / 2:
+            raise MeasurementError(f"SR outputs at {delays[0]:.1f} and {delays[1]:.1f} ps from their clock edge")
+        firsts.append(min(delays))
+        lasts.append(max(delays))
+    return {"first_ps": max(firsts), "last_ps": max(lasts)}
+
+
+def delay_1mv(context, common, folder):
+    """Threshold and delay at 1 mV of the nominal detector comparator with every input at common (volts)."""
+    context = with_cells(context)
+    threshold = threshold_mv(context, common, Path(folder) / "threshold")
+    log = kit.run(delay_deck(context, common, threshold), Path(folder) / "delay", "delay", DECK_TIMEOUT_S)
+    return threshold, delay_figures(kit.measures(log))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--common-mode", type=float, default=None,
+                        help="drive the comparator at this common mode (V) instead of the detector's own, for design runs")
+    arguments = parser.parse_args()
+    context = kit.Context.create(arguments.corner, arguments.folder or RUNS / (arguments.corner or "signoff"), cells=CELLS)
+    folder = context.folder
+    corner = context.corner.name
+    spent = {}
+    mark = kit.cpu_seconds()
+
+    data_common = strongarm.ctle_common_mode(corner, str(folder / "ctle"))
+    spent["ctle_operating_point"], mark = kit.cpu_seconds() - mark, kit.cpu_seconds()
+
+    if arguments.common_mode is None:
+        shift = operating_point(context, folder)
+        common = (shift["input_common"] + shift["reference_common"]) / 2
+        spent["detector_level_shift"], mark = kit.cpu_seconds() - mark, kit.cpu_seconds()
+        offset, reference = shifter_offset_mv(context, folder, shift["averager_common"])
+        spent["level_shift_offset"], mark = kit.cpu_seconds() - mark, kit.cpu_seconds()
+    else:
+        shift, common = None, arguments.common_mode
+
+    threshold, timing = delay_1mv(context, common, folder)
+    spent["threshold_and_delay"] = kit.cpu_seconds() - mark
+
+    print(f"corner = {corner}   (schematic, nominal devices, benches.blocks.detector_comparator)")
+    if shift is None:
+        print(f"common_mode_given = {common:.4f} V   (design run: the detector's own common mode was not measured)")
+    else:
+        distance = common_mode_distance_mv(shift, data_common)
+        print(f"averager_common_mode = {shift['averager_common']:.4f} V   (last averager nodes, before the shift)")
+        print(f"input_common_mode = {shift['input_common']:.4f} V   (comparator inputs AVGP and AVGN)")
+        print(f"reference_common_mode = {shift['reference_common']:.4f} V   (comparator reference pair AVGCM)")
+        print(f"common_mode_distance_mv = {distance:.1f}   (worse pair against the data comparators', "
+              f"at most {DISTANCE_BUDGET_MV})")
+        print(f"gain_mv_per_ps = {shift['gain_mv_per_ps']:.3f}   (bench clocks at ±{SKEW_PS:g} ps, at the comparator)")
+        print(f"shift_gain = {shift['shift_gain']:.3f}   (after the shift over before it)")
+        print(f"shifter_offset_mv = {offset:.2f}   (fixed-seed mismatch of the detector, DETCAL asserted, "
+              f"{offset / shift['gain_mv_per_ps']:.2f} ps; the comparator trim takes it out)")
+        print(f"shifter_reference_offset_mv = {reference:.2f}   (reference pair against the inputs' common mode)")
+    print(f"data_common_mode = {data_common:.4f} V   (CTLE output, operating point)")
+    print(f"threshold_code0_mv = {threshold:.2f}")
+    print(f"delay_1mv = {timing['last_ps']:.1f} ps   (CLK to the later SR output at VDD/2, at most 150)")
+    print(f"delay_1mv_first = {timing['first_ps']:.1f} ps   (first SR output)")
+    for stage, seconds in spent.items():
+        print(f"cpu_s_{stage} = {seconds:.1f}")
+    print(f"cpu_s = {sum(spent.values()):.1f}")
+
+
+if __name__ == "__main__":
+    main()
