@@ -58,6 +58,7 @@ blocks: build
 	$(PYTHON) -m benches.blocks.qbuf --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.clkbuf --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.quad_detector --corner $(CORNER)
+	$(PYTHON) -m benches.blocks.detector_comparator --corner $(CORNER)
 	$(PYTHON) -m benches.blocks.qbuf --corner $(CORNER) --sampled-edge
 	$(PYTHON) -m benches.blocks.ctle --corner $(CORNER) --main-cursor
 

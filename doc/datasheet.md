@@ -363,16 +363,24 @@ product of interest feeds a three-pole RC averager, and the comparator (a strong
 compares the two averages with its reference pair at their common mode. With Q late the I-to-Q pulses
 are wider than the Q-to-Ib pulses, so DET = 1 means Q is late and the loop raises F.
 
-The averagers' common mode sits at about 0.46 of the supply (0.324 V at tt). We left out a resistive
-level shift to the data comparators' 0.45 V, because the detector has only about 6 mV/ps to give and
-a divider up to 0.45 V would take a third of it. The strongarm's offset, trim step and delay at this
-common mode are not measured in this bench.
-DETCAL opens the switches between the averagers and the comparator and asserts the comparator's CAL,
-so its trim sees its own reference on both pairs and no skew.
+The averagers' common mode sits at about 0.46 of the supply (0.32 V at tt), where the comparator's
+NMOS pairs are slow at ss_hot and make no decision at ss_cold. A level shift therefore sits between
+the averagers and the comparator. A PMOS follower on each averager output drives AVGP and AVGN, and a
+matched follower on the averagers' common mode (cmavg, from two 10 MΩ resistors) drives AVGCM, the
+comparator's reference pair. A follower's lift is its gate-source voltage, which falls by about 0.1 V
+from −40 to 125 °C, so the followers' current is not fixed. A small loop sets it instead: an error
+amplifier holds AVGCM on a tap at 0.663 of the supply, and the signal followers take the same
+current, so all four comparator inputs sit there. The tap lies within 25 mV of the CTLE's output
+common mode at every corner and crossing. The followers keep 0.93 to 0.96 of the detector's gain.
+
+DETCAL opens the switches between the averagers and the followers and ties both followers' gates to
+cmavg. The comparator then sees the followers' offset on top of its own and no skew, and its trim
+takes out both. The comparator's own CAL is tied low in the lane, because it would short the
+followers' offset out of the trim.
 
 | Lane port | Direction | Function |
 |---|---|---|
-| DETCAL | in | opens the detector's output switches and asserts CAL on the detector comparator |
+| DETCAL | in | opens the switches between the averagers and the followers and ties both followers to the averagers' common mode |
 | DTRIM5 .. DTRIM0 | in | detector comparator trim, sign and magnitude as TRIM (DTRIM5 = 1 raises the threshold) |
 | DET | out | detector comparator output, 1 when Q is late, clocked by slice 0's comparator clock |
 
