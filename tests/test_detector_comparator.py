@@ -143,3 +143,17 @@ def test_detcal_moves_both_followers_from_the_averagers_to_their_common_mode():
         assert {devices[name][1] for name in normal if name.endswith("n")} == {"detcal_b"}
         assert {devices[name][1] for name in calibrate if name.endswith("n")} == {"DETCAL"}
     assert devices["Nfolr"][1] == "cmavg"
+
+
+def test_servo_biases_the_detector_comparator_between_its_two_pairs(monkeypatch, tmp_path):
+    from benches import servo
+    seen = {}
+
+    def operating_point(context, folder):
+        seen["folder"] = folder
+        return {"input_common": 0.47, "reference_common": 0.45, "averager_common": 0.32}
+
+    monkeypatch.setattr(detector_comparator, "operating_point", operating_point)
+    context = kit.Context.create("tt", tmp_path, cells=["quad_detector", "strongarm"])
+    assert servo.detector_common_mode(context, tmp_path) == pytest.approx(0.46)
+    assert seen["folder"] == tmp_path / "detector_common"

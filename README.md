@@ -42,6 +42,7 @@ model in `model/`, built from block runs at the same corner.
 | CTLE offset before and after trim (high boost) | −6.81, −2.16 mV | −8.48, −0.06 mV | −4.74, +0.29 mV | 3 mV after trim | schematic, bench `offset` |
 | Differential return loss, 10 MHz to 4 GHz | 17.77 dB | 15.30 dB | 17.83 dB | at least 12 dB | schematic, bench `return_loss` |
 | Comparator delay at 1 mV, largest trim step, trim range (nominal devices) | 98.7 ps, 2.86 mV, ±89.2 mV | 144.8 ps, 2.93 mV, ±90.5 mV | 66.6 ps, 2.39 mV, ±76.4 mV | 150 ps, 3 mV, ±75 mV | schematic, bench `strongarm` |
+| Detector comparator delay at 1 mV at its own input common mode, and that common mode's distance from the data comparators' (nominal devices) | 99.3 ps, 3.9 mV | 147.8 ps, 6.3 mV | 67.5 ps, 4.1 mV | 150 ps, 30 mV | schematic, bench `detector_comparator` run on its own outside the sign-off |
 | Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus on each corner's measured block figures, bench `logic` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 

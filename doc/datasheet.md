@@ -257,11 +257,13 @@ set).
 | Detector comparator offset, before and after trim | −1.5, −0.5 mV | −0.5, −0.5 mV | −2.5, −0.5 mV | |
 
 The 12 mV row is the specification's limit, and the other limits are the plan's budgets. The
-detector comparator sees the averagers' common mode on both pairs. The servo now takes it from a
-24 ns run of the detector cell driven by four bench clocks in exact quadrature (0.300, 0.243 and
-0.340 V at tt, ss_hot and ff_cold). At tt, at 0.324 V, its step is only 1.68 mV and its range toward
-its sign 52 mV (a separate servo run of that comparator). The RTL kept it at code +0, and its two searches at that code differ by one
-DAC step, which is about the servo's repeatability from one deck to another.
+detector comparator row comes from the design before the detector's level shift, when the comparator
+sat at the averagers' common mode (0.300, 0.243 and 0.340 V at tt, ss_hot and ff_cold in the servo's
+runs). At tt, at 0.324 V, its step was only 1.68 mV and its range toward its sign 52 mV (a separate
+servo run of that comparator). The RTL kept it at code +0, and its two searches at that code differ
+by one DAC step, which is about the servo's repeatability from one deck to another. The servo now
+biases both of the comparator's pairs at its input common mode behind the level shift, which it takes
+from the detector comparator bench's two common-mode runs (0.465, 0.435 and 0.490 V).
 
 The trim at ss_hot first left 13.4 mV, because the comparator remembered its last decision. At
 ss_hot the two reset devices left DP and DN 30 mV short of the supply and up to 12 mV apart in the
@@ -411,6 +413,45 @@ With the fixed-seed mismatch on the detector, its comparator, both qbufs and the
 mismatch leaves a spacing error of −0.73 ps at zero bench skew. These are the figures that
 `detector_figures` gives the model.
 
+### Detector comparator
+
+The detector comparator is a `strongarm` like the data comparators, with the same trim and the same
+foreground routine. Behind the level shift it decides at about the data comparators' common mode, so
+its delay follows theirs. Schematic, nominal devices,
+`python3 -m benches.blocks.detector_comparator --corner CORNER`. The bench runs the detector cell
+from bench clocks in exact quadrature for 12 ns to find the averagers' common mode, then two detectors
+at ±2 ps of skew for 10 ns from that level, and takes the comparator's common mode and the gain from
+the last 2 ns. It runs the CTLE's operating point for the data comparators' common mode. For the
+delay it drives the comparator at code +0 at that common mode, each input and the reference pair
+through 5 kΩ and 20 fF (about a follower at tt and the cell's output capacitor), finds its threshold
+in eight one-firing runs, and fires it at 1 mV above, below and above the threshold.
+
+| Figure | tt | ss_hot | ff_cold | Budget |
+|---|---|---|---|---|
+| Averagers' common mode | 0.321 V | 0.295 V | 0.347 V | |
+| Comparator inputs (AVGP, AVGN), common mode | 0.465 V | 0.434 V | 0.490 V | |
+| Reference pair (AVGCM) | 0.465 V | 0.437 V | 0.489 V | |
+| Data comparators' common mode (CTLE output) | 0.462 V | 0.431 V | 0.486 V | |
+| Distance of the farther pair | 3.9 mV | 6.3 mV | 4.1 mV | at most 30 mV |
+| Detector gain at the comparator, bench clocks | 5.96 mV/ps | 5.52 mV/ps | 6.03 mV/ps | at least 5 mV/ps |
+| Gain after the shift over gain before it | 0.961 | 0.929 | 0.956 | |
+| Delay at 1 mV, later and first SR output | 99.3, 78.0 ps | 147.8, 117.9 ps | 67.5, 52.2 ps | at most 150 ps |
+| Followers' offset with the fixed-seed mismatch | 23.3 mV (3.9 ps) | 22.4 mV (4.1 ps) | 23.0 mV (3.8 ps) | inside the trim range |
+| CPU | 90.5 s | 86.9 s | 89.1 s | about 100 s |
+
+The followers' offset is what the comparator sees across its inputs with DETCAL asserted, from a 6 ns
+run of the detector with the fixed-seed mismatch of xlane.xdet. It is the same at every corner, because
+it comes from the followers' threshold draws, and at about 23 mV it uses a third of the comparator's
+trim range (±76 to ±90 mV at the data comparators' common mode, see the sampler's figures). The same
+run puts the reference pair 27 to 30 mV above the inputs' common mode. Both pairs see that shift
+during the trim and in operation alike, so it leaves no offset behind the trim.
+
+At the averagers' own common mode the comparator fails the row. The same bench with the
+comparator driven at 0.25 V at ss_hot, and at 0.261 V at ss_cold (`--common-mode`, a design run),
+made no decision at 1 mV from its threshold, so the delay measure was missing and the bench stopped
+with an error. With the clock period doubled to 1 ns (a design run) the comparator at 0.25 V at ss_hot
+still made no decision.
+
 ### Duty spread
 
 The detector sees I, Q and Ib, so once the loop has centred Q between I and Ib, the duty errors of
@@ -451,9 +492,22 @@ nominal devices, loads as in the tables above.
 | Detector null, spacing error | **0.374 ps** | 0.194 ps | **0.349 ps** | 0.200 ps | at most 0.3 ps |
 | Detector ripple at the last averager node | 0.09 mV | 0.16 mV | 0.17 mV | 0.12 mV | at most 0.2 mV |
 | Averager common mode | 0.302 V | 0.303 V | 0.285 V | 0.345 V | |
+| Detector comparator inputs, common mode | 0.441 V | 0.437 V | 0.433 V | 0.490 V | |
+| Detector comparator reference pair | 0.443 V | 0.438 V | 0.436 V | 0.489 V | |
+| Data comparators' common mode (CTLE output) | 0.465 V | 0.416 V | 0.446 V | 0.478 V | |
+| Distance of the farther pair | 24.1 mV | 21.6 mV | 12.7 mV | 12.5 mV | at most 30 mV |
+| Detector gain after the level shift, bench clocks | 5.70 mV/ps | 5.47 mV/ps | 5.80 mV/ps | 5.88 mV/ps | at least 5 mV/ps |
+| Detector comparator delay at 1 mV | 134.2 ps | 89.0 ps | not decided | 76.4 ps | |
 
 Figures outside their budget are in bold. Only the detector null misses, at the two crossings with
-slow devices, as it does at ss_hot. In every one of these runs the nulls found at −2, 0 and +2 ps
+slow devices, as it does at ss_hot. The detector comparator rows come from
+`python3 -m benches.blocks.detector_comparator --corner NAME` on the cell with the level shift, with
+nominal devices and bench clocks, and the other rows from runs before the level shift was built. At
+ss_hot_rc_low the bench's common-mode stages ran (the figures above, from the same functions in a
+design run) but its delay deck gave no decision at 1 mV from the measured threshold, as the data
+comparator's delay deck does there. With the clock period doubled to 1 ns the same deck gave
+131.3 ps, so the failure at 2 GHz comes from the 250 ps between firings (the reset, or the trim
+plates' memory of the last decision), not from a slow decision. In every one of these runs the nulls found at −2, 0 and +2 ps
 agree within 0.001 ps, so the detector is linear over that span and the model's detector figures
 are taken from the runs at ±2 ps alone.
 
