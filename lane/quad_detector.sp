@@ -111,46 +111,46 @@ Ncalnp fgn detcal_b cmavg VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1
 * A PMOS follower a side lifts the averagers from about 0.3 V to the data comparators' input common
 * mode, and a matched one on cmavg drives the reference pair. The lift is a gate-source voltage that
 * falls by about 0.1 V from -40 to 125 C, so a loop sets the followers' current instead.
-Nfolp VSS fgp AVGP VDD pmos_slvt l=20n nfin=16 asej={16*1.19e-15} adej={16*1.19e-15} psej={16*27e-9+88e-9} pdej={16*27e-9+88e-9} $ 16 fins slvt: the lowest VGS, about 0.15 V at 8 uA at tt; gain 0.96
+Nfolp VSS fgp AVGP VDD pmos_slvt l=20n nfin=16 asej={16*1.19e-15} adej={16*1.19e-15} psej={16*27e-9+88e-9} pdej={16*27e-9+88e-9} $ 16 fins slvt: the lowest VGS, 0.14 V at about 4 uA at tt; gain 0.96
 Nfoln VSS fgn AVGN VDD pmos_slvt l=20n nfin=16 asej={16*1.19e-15} adej={16*1.19e-15} psej={16*27e-9+88e-9} pdej={16*27e-9+88e-9} $ matches Nfolp
 Nfolr VSS cmavg AVGCM VDD pmos_slvt l=20n nfin=16 asej={16*1.19e-15} adej={16*1.19e-15} psej={16*27e-9+88e-9} pdej={16*27e-9+88e-9} $ matches Nfolp
 Nldp1 ldp1 pbias VDD VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ 8 fins slvt: pbias stays high enough for the error amplifier's pair at ss_hot
 Nldp2 ldp2 pbias ldp1 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ three in series for a low gds, so the follower keeps its gain
-Nldp3 AVGP pbias ldp2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
+Nldp3 AVGP pbias ldp2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ as Nldp2
 Nldn1 ldn1 pbias VDD VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ matches Nldp1
-Nldn2 ldn2 pbias ldn1 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
-Nldn3 AVGN pbias ldn2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
+Nldn2 ldn2 pbias ldn1 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ matches Nldp2
+Nldn3 AVGN pbias ldn2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ matches Nldp3
 Nldr1 ldr1 pbias VDD VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ matches Nldp1
-Nldr2 ldr2 pbias ldr1 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
-Nldr3 AVGCM pbias ldr2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9}
+Nldr2 ldr2 pbias ldr1 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ matches Nldp2
+Nldr3 AVGCM pbias ldr2 VDD pmos_slvt l=20n nfin=8 asej={8*1.19e-15} adej={8*1.19e-15} psej={8*27e-9+88e-9} pdej={8*27e-9+88e-9} $ matches Nldp3
 
 * common-mode loop
 * The error amplifier holds AVGCM on a tap of the supply, 0.663 of VDD, which lies within 25 mV of
 * the CTLE's output common mode at every corner and crossing. The signal followers carry the same
 * current as the reference follower, so AVGP and AVGN sit there too. Cpbias makes the dominant pole,
 * near 50 MHz, well below the followers' output poles.
-Rtop VDD cmtarget {674k*res_scale}
-Rbottom cmtarget VSS {1326k*res_scale}
-Ctarget cmtarget VSS {20f*cap_scale}
+Rtop VDD cmtarget {674k*res_scale} $ 2 Mohm in all takes 0.35 uA
+Rbottom cmtarget VSS {1326k*res_scale} $ with Rtop, a tap at 0.663 of VDD
+Ctarget cmtarget VSS {20f*cap_scale} $ keeps supply steps off the tap
 Nerrp1 errm AVGCM erp1 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ slvt: the tail keeps 0.15 V at ss_cold
 Nerrp2 erp1 AVGCM erp2 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ three in series for gain
-Nerrp3 erp2 AVGCM errtail VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9}
+Nerrp3 erp2 AVGCM errtail VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as Nerrp2
 Nerrn1 pbias cmtarget ern1 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ matches Nerrp1
-Nerrn2 ern1 cmtarget ern2 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9}
-Nerrn3 ern2 cmtarget errtail VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9}
+Nerrn2 ern1 cmtarget ern2 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ matches Nerrp2
+Nerrn3 ern2 cmtarget errtail VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ matches Nerrp3
 Nmird1 mrd1 errm VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin slvt at about 1 uA: errm near pbias, so little systematic offset
-Nmird2 mrd2 errm mrd1 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9}
-Nmird3 errm errm mrd2 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9}
+Nmird2 mrd2 errm mrd1 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ three in series for the amplifier's gain
+Nmird3 errm errm mrd2 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as Nmird2
 Nmiro1 mro1 errm VDD VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nmird1
-Nmiro2 mro2 errm mro1 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9}
-Nmiro3 pbias errm mro2 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9}
+Nmiro2 mro2 errm mro1 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nmird2
+Nmiro3 pbias errm mro2 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ matches Nmird3
 Rerrtail errtail VSS {100k*res_scale} $ about 2 uA for the amplifier
-Cpbias pbias VDD {100f*cap_scale}
+Cpbias pbias VDD {100f*cap_scale} $ dominant pole of the loop
 
 * The comparator kicks its inputs by a few mV each decision. These capacitors take the kick.
 Coutp AVGP VSS {20f*cap_scale}
 Coutn AVGN VSS {20f*cap_scale}
-Coutr AVGCM VSS {20f*cap_scale}
+Coutr AVGCM VSS {20f*cap_scale} $ matches Coutp
 
 * wire loads
 Cw_ab1 ab1 VSS {0.15f*cap_scale*wire_scale}

@@ -446,6 +446,10 @@ trim range (±76 to ±90 mV at the data comparators' common mode, see the sample
 run puts the reference pair 27 to 30 mV above the inputs' common mode. Both pairs see that shift
 during the trim and in operation alike, so it leaves no offset behind the trim.
 
+The level shift draws 14.6 µA at tt (10.2 µW), 39.7 µA at ss_hot, where the loop raises the followers'
+current to keep their lift, and 3.2 µA at ss_cold (design runs of the nominal detector with the
+shift on a supply of its own). The rest of the detector draws 49 µA at tt.
+
 At the averagers' own common mode the comparator fails the row. The same bench with the
 comparator driven at 0.25 V at ss_hot, and at 0.261 V at ss_cold (`--common-mode`, a design run),
 made no decision at 1 mV from its threshold, so the delay measure was missing and the bench stopped
