@@ -408,6 +408,13 @@ at nominal R and C, so a code change needs about 17 ns to settle to 1 % (12 ns a
 ss_hot), while the quadrature loop decides every 8 ns. The null at ss_hot misses the plan's 0.3 ps
 for the gates, and the residue of the settling is part of it.
 
+The table above comes from runs before the level shift was built. With it,
+`python3 -m benches.blocks.quad_detector --corner ss_hot --workers 1` gives a gain at the comparator
+inputs of 5.65 mV/ps, a null of 0.411 ps, a ripple of 0.029 mV at the last averager node and 0.204 mV
+at the comparator inputs, for 967 CPU-s. The averager node is quieter, probably because the
+comparator's kick now reaches it only through the followers' gates. The cell holds 82 transistors where it held 54, and a 12 ns run of the
+detector alone at ss_hot takes 20.6 CPU-s against 13.3 before.
+
 With the fixed-seed mismatch on the detector, its comparator, both qbufs and the clkbufs
 (`--mismatch`, tt, 741 CPU-s) the gain is 6.11 mV/ps and the null 0.01 ps, while the clock path's own
 mismatch leaves a spacing error of −0.73 ps at zero bench skew. These are the figures that
