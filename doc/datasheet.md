@@ -263,7 +263,13 @@ runs). At tt, at 0.324 V, its step was only 1.68 mV and its range toward its sig
 servo run of that comparator). The RTL kept it at code +0, and its two searches at that code differ
 by one DAC step, which is about the servo's repeatability from one deck to another. The servo now
 biases both of the comparator's pairs at its input common mode behind the level shift, which it takes
-from the detector comparator bench's two common-mode runs (0.465, 0.435 and 0.490 V).
+from the detector comparator bench's two common-mode runs (0.465, 0.435 and 0.490 V). With the level
+shift, `python3 -m benches.offset --corner tt --parallel 1` (1823 CPU-s, both servo sets run in the
+same command) gives +0.5 mV before trim and −0.5 mV after for the detector comparator, and the same
+figures as the table for the 28 data comparators and the CTLE. These servo figures are the
+comparator's own. The followers' offset (about 23 mV at the fixed seed, see the detector comparator's
+figures under the clock path) reaches the comparator only through the detector cell, which the servo
+deck does not hold.
 
 The trim at ss_hot first left 13.4 mV, because the comparator remembered its last decision. At
 ss_hot the two reset devices left DP and DN 30 mV short of the supply and up to 12 mV apart in the
