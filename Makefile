@@ -3,7 +3,7 @@ SKEW_PS ?= 8
 PYTHON ?= python3
 SETUP_STAMP := build/.setup
 
-.PHONY: all setup build test lane model offset quad logic klu-check presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean
+.PHONY: all setup build test lane model offset quad quad-ss-cold logic klu-check presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean
 
 all: build
 
@@ -37,6 +37,12 @@ offset: build
 
 quad: build
 	$(PYTHON) -m benches.quad --corner $(CORNER) --skew-ps $(SKEW_PS)
+
+# the quad bench at the slow and cold crossing, both skews side by side, outside the sign-off
+quad-ss-cold: build
+	$(PYTHON) -m benches.quad --corner ss_cold --skew-ps -8 --jobs 1 > build/quad_ss_cold_m8.log 2>&1 & \
+	$(PYTHON) -m benches.quad --corner ss_cold --skew-ps 8 --jobs 1 > build/quad_ss_cold_p8.log 2>&1; \
+	status=$$?; wait $$! || status=1; cat build/quad_ss_cold_m8.log build/quad_ss_cold_p8.log; exit $$status
 
 logic: build
 	$(PYTHON) benches/run_logic.py

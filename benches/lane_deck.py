@@ -77,7 +77,7 @@ def control_levels(boost=1, offset=0, fine=32, coarse_i=0x0F, coarse_q=0x0F, hol
                    detcal=0, det_trim=0):
     """Port name -> 0 or 1 for every control pin of the lane. offset, det_trim and trims[(k, j)] are 6-bit sign-magnitude codes."""
     trims = trims or {}
-    value = {"BOOST": boost, "HOLD": hold, "DETCAL": detcal}
+    value = {"BOOST": boost, "HOLD": hold, "DETCAL": detcal, "DETFAST": 0}
     value.update(zip(levels.bus("DTRIM", 6), code_bits(det_trim, 6)))
     value.update(zip(levels.bus("OFS", 6), code_bits(offset, 6)))
     value.update(zip(levels.bus("FINEI", 6), code_bits(fine, 6)))

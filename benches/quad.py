@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -13,7 +14,7 @@ from benches import lane_deck
 from benches.blocks import clock_path, quad_detector
 from benches.blocks.qbuf import MeasurementError
 from lane import levels
-from simulation import kit, mismatch, stored
+from simulation import kit, mismatch
 
 ROOT = kit.ROOT
 RTL = [ROOT / "benches" / "rtl" / "quad_bench.sv", ROOT / "rtl" / "trim_fsm.sv", ROOT / "rtl" / "quad_loop.sv"]
@@ -34,7 +35,13 @@ COMMON_MODE_SHARE = 0.463
 CM_SOURCE_OHM = 5e6
 OUTPUT_BITS = ["detcal"] + [f"dtrim{bit}" for bit in range(5, -1, -1)] + \
     [f"finei{bit}" for bit in range(5, -1, -1)] + [f"fineq{bit}" for bit in range(5, -1, -1)] + \
-    [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)] + ["done"]
+    [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)] + ["detfast", "done"]
+# After its trim the detector comparator sees a differential ramp from -RAMP_MV to +RAMP_MV, and the
+# input at which DET turns high is its trimmed offset. A 2 GHz decision every 0.2 mV resolves it, and
+# the first and last RAMP_EDGE decisions must agree with the ramp's ends.
+RAMP_MV = 6.0
+RAMP_NS = 30.0
+RAMP_EDGE = 3
 
 
 class QuadError(RuntimeError):
@@ -163,11 +170,19 @@ def rising_charge_ff(time_axis, clock, current, vdd):
 
 def trim_detector(context, folder, vvp):
     """The detector comparator trimmed by trim_fsm in its own deck: the comparator with its inputs on the
-    averagers' common mode through CAL, on a real clock buffer. Returns the signed code."""
+    averagers' common mode through CAL, on a real clock buffer. After the trim a ramp on its inputs finds
+    what offset is left. Returns the signed code, the stop time and the trimmed offset in V."""
     vdd = context.corner.vdd
     common = vdd * COMMON_MODE_SHARE
+    slope = 2 * RAMP_MV * 1e-3 / (RAMP_NS * 1e-9)
     lines = ["Vsupply vdd 0 {vdd}", f"Vcm cm_source 0 {common:.4f}", f"Rcm cm_source avgcm {CM_SOURCE_OHM:g}",
-             f"Ccm avgcm 0 {{100f*cap_scale}}", "Rleakp avgp avgcm 1G", "Rleakn avgn avgcm 1G"]
+             f"Ccm avgcm 0 {{100f*cap_scale}}",
+             # The ramp is a capacitor charged once DONE rises, so it starts when the trim ends. The inputs
+             # stay on AVGCM until then, because CAL ties them to the reference pair and any differential
+             # there would be trimmed away.
+             f"Bramp 0 ramp I=v(x_done) > {0.75 * vdd:.4f} ? {slope * 1e-12:.6e} : 0", "Cramp ramp 0 1p",
+             f"Eavgp avgp avgcm vol='v(x_done) > {0.75 * vdd:.4f} ? (v(ramp) - {RAMP_MV * 1e-3:g}) / 2 : 0'",
+             f"Eavgn avgn avgcm vol='v(x_done) > {0.75 * vdd:.4f} ? ({RAMP_MV * 1e-3:g} - v(ramp)) / 2 : 0'"]
     lines += lane_deck.clock_pair("c", "ckp", "ckn", 300e-12)
     lines += ["Rckn ckn 0 1meg", "xclk0 ckp 0 ck ckb cmp vdd 0 clkbuf",
               f"Cck ck 0 {{1.5f*cap_scale}}", f"Cckb ckb 0 {{1.5f*cap_scale}}",
@@ -180,23 +195,50 @@ def trim_detector(context, folder, vvp):
     alters = mismatch.alter_lines(context.netlist, {"xclk0": ("clkbuf", "xlane.xs0.xclk"),
                                                     "xdetcmp": ("strongarm", "xlane.xdetcmp")})
     text = "\n".join([f"* detector comparator trim, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS,
-                      *lines, f".ic v(avgcm)={common:.4f} v(avgp)={common:.4f} v(avgn)={common:.4f}",
-                      f".tran {TRIM_STEP * 1e12:g}p {TRIM_LIMIT * 1e12:.0f}p 0 {TRIM_STEP * 1e12:g}p", ".control", *alters, stop_line(vdd), "run",
-                      ".endc"]) + "\n"
+                      *lines, f".ic v(avgcm)={common:.4f} v(ramp)=0",
+                      f".tran {TRIM_STEP * 1e12:g}p {(TRIM_LIMIT + RAMP_NS * 1e-9) * 1e12:.0f}p 0 {TRIM_STEP * 1e12:g}p",
+                      ".control", *alters, f"stop when v(ramp) > {2 * RAMP_MV * 1e-3:.6f}", "run",
+                      "wrdata ramp.txt v(ramp) v(det) v(cmp)", ".endc"]) + "\n"
     log = kit.run(text, Path(folder) / "trim", "trim", timeout_s=14400)
     found = re.findall(r"(?m)^quad_bench trim done at (\d+) ps code (\d+)", log)
     if len(found) != 1:
         raise QuadError(f"detector trim finished {len(found)} times, expected once")
-    return trim_code(int(found[0][1])), stop_time(log, TRIM_LIMIT)
+    time_axis, (ramp, det, clock) = kit.read_wrdata(Path(folder) / "trim" / "ramp.txt", 3)
+    offset = ramp_offset(time_axis, ramp - RAMP_MV * 1e-3, det, clock, vdd)
+    return trim_code(int(found[0][1])), stop_time(log, TRIM_LIMIT), offset
+
+
+def ramp_offset(time_axis, differential, det, clock, vdd):
+    """The input (V) midway between the last low and the first high decision of a rising ramp.
+
+    Each rising comparator clock decides on the input at that edge, and its decision is DET just
+    before the next rising edge, which leaves a slow decision near the offset its whole period. The
+    ramp must start with low decisions and end with high ones, and turn only once."""
+    time_axis, differential = numpy.asarray(time_axis, dtype=float), numpy.asarray(differential, dtype=float)
+    edges = clock_path.crossings(time_axis, numpy.asarray(clock, dtype=float), vdd / 2, "rise")
+    if edges.size < 2:
+        raise MeasurementError("the comparator clock rises fewer than twice")
+    inputs = numpy.interp(edges[:-1], time_axis, differential)
+    ramping = inputs > differential[0] + 1e-6
+    if numpy.count_nonzero(ramping) < 2 * RAMP_EDGE + 1:
+        raise MeasurementError("the ramp after the trim holds too few decisions")
+    decided = numpy.interp(edges[1:] - 10e-12, time_axis, numpy.asarray(det, dtype=float))[ramping] > vdd / 2
+    inputs = inputs[ramping]
+    if decided[:RAMP_EDGE].any() or not decided[-RAMP_EDGE:].all():
+        raise MeasurementError(f"the comparator's offset lies outside the ramp of ±{RAMP_MV} mV")
+    if numpy.count_nonzero(numpy.diff(decided.astype(int))) != 1:
+        raise MeasurementError("the decisions on the ramp turn more than once")
+    first_high = int(numpy.argmax(decided))
+    return float((inputs[first_high - 1] + inputs[first_high]) / 2)
 
 
 def quad_deck(context, skew_ps, vvp, trim, clock_pin_ff):
     vdd = context.corner.vdd
     body = clock_path.deck(skew_ps * 1e-12, [(32, 4, 4)], detector=True, comparator=True, dtrim=trim,
                            comparator_clock_ff=COMPARATORS_PER_SLICE * clock_pin_ff, external_codes=True)
-    pins = [name for name in OUTPUT_BITS if name.startswith(("fine", "coarse"))]
+    pins = [name for name in OUTPUT_BITS if name.startswith(("fine", "coarse"))] + ["detfast"]
     body += bridges(vdd, "clki", vvp, pins)
-    body.append(quad_detector.initial_conditions(vdd))
+    body.append(quad_detector.initial_conditions(vdd, skew_ps * 1e-12))
     saved = [f"ck{k}" for k in range(4)] + ["det"]
     # ngspice lowers trtol to 1 when XSPICE devices are present. We keep the analog default of the
     # block runs, since the 2 ps step, not the truncation error, sets the time points here.
@@ -222,6 +264,7 @@ def main():
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--detector-trim", type=int, default=None,
                         help="skip the trim deck and use this signed code (design runs only)")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time for the small decks")
     arguments = parser.parse_args()
     started = time.time()
     skew = skew_from(arguments)
@@ -230,20 +273,34 @@ def main():
     if not context.from_signoff and arguments.folder is None:
         folder = ROOT / "build" / "clocking" / f"quad_{context.run_name}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
 
-    clock_pin_ff = clock_pin_capacitance(context, folder)
+    stages = {}
+
+    def timed(name, work):
+        before = kit.cpu_seconds()
+        result = work()
+        stages[name] = kit.cpu_seconds() - before
+        return result
+
+    # The small decks run side by side; each is its own ngspice process, so the CPU of each is the
+    # CPU of all children while it ran, and their sum is printed as the stage's.
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        pin_job = pool.submit(clock_pin_capacitance, context, folder)
+        gain_job = pool.submit(lambda: quad_detector.ideal_clock_line(context, folder)[0])
+        trim_job = None
+        if arguments.detector_trim is None:
+            trim_job = pool.submit(lambda: trim_detector(context, folder, compile_logic(folder, 0)))
+        clock_pin_ff, gain = pin_job.result(), gain_job.result()
+        trim_result = trim_job.result() if trim_job else None
+    stages["clock pin, detector gain and trim decks"] = kit.cpu_seconds()
     print(f"comparator clock pin, measured = {clock_pin_ff:.3f} fF")
-    simulated = CAPACITANCE_STOP
-    if arguments.detector_trim is None:
-        # The trim deck holds no bench skew, so outside the sign-off both skews at a corner share one run.
-        # The sign-off's header carries the skew as a parameter, which puts each skew under a key of its own.
-        (trim, trim_stop), computed = stored.kept("quad_trim", context, lambda: trim_detector(context, folder, compile_logic(folder, 0)),
-                                                  cells=clock_path.CELLS)
-        if computed:
-            simulated += trim_stop
-            print(f"detector trim deck, {trim_stop * 1e9:.1f} ns, cpu_s so far {kit.cpu_seconds():.0f}")
-        else:
-            print(f"detector trim deck taken from {stored.CACHE}, where the other skew at this corner left it "
-                  f"({trim_stop * 1e9:.1f} ns)")
+    print(f"detector gain at the comparator, quiet averager, ideal clocks = {gain * 1e-9:.3f} mV/ps")
+    simulated = CAPACITANCE_STOP + 2 * quad_detector.IDEAL_STOP
+    if trim_result is not None:
+        trim, trim_stop, offset = trim_result
+        simulated += trim_stop + RAMP_NS * 1e-9
+        print(f"detector trim deck, {trim_stop * 1e9:.1f} ns and a {RAMP_NS:g} ns ramp")
+        print(f"detector_offset_mv = {offset * 1e3:+.3f}   (after the trim, from the ramp)")
+        print(f"detector_offset_ps = {offset / gain * 1e12:+.3f}   (trimmed offset over the gain)")
     else:
         trim = arguments.detector_trim
         print("detector trim given on the command line, trim deck not run")
@@ -251,7 +308,7 @@ def main():
 
     vvp = compile_logic(folder, 1, trim)
     text, saved = quad_deck(context, skew, vvp, trim, clock_pin_ff)
-    log = kit.run(text, folder, "quad", timeout_s=14400)
+    log = timed("quad deck", lambda: kit.run(text, folder, "quad", timeout_s=14400))
     codes = code_log(log)
     for at, fine, cells_i, cells_q, failed in code_changes(codes):
         print(f"codes at {at * 1e9:6.1f} ns: F {fine}, coarse I {cells_i}, coarse Q {cells_q}")
@@ -276,7 +333,10 @@ def main():
     print("mean spacing deviation over the last 16 cycles, ps: " +
           " ".join(f"{value * 1e12:+.3f}" for value in numpy.mean(deviation, axis=0)))
     print(f"error_ps = {worst:.3f}   (at most {LIMIT_PS})")
-    print(f"simulated_ns = {simulated * 1e9:.0f}")
+    print(f"simulated_ns = {simulated * 1e9:.0f}, quad deck {stop * 1e9:.1f}")
+    print(f"code changes after reset = {len(code_changes(codes)) - 1}")
+    for name, seconds in stages.items():
+        print(f"cpu_s {name} = {seconds:.1f}")
     print(f"wall_s = {time.time() - started:.0f}")
     print(f"cpu_s = {kit.cpu_seconds():.1f}")
 

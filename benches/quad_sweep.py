@@ -32,6 +32,12 @@ TRACK_DECISIONS = 32
 DETECTOR_FLOPS = 2
 WORD = 2e-9
 AVERAGER = ["R1p", "C1p", "R2p", "C2p", "R3p", "C3p"]
+FAST_BRANCHES = ["Rf2p", "Rf3p"]
+# The XOR gates' output resistance adds to the first resistor in both modes, and each fast branch
+# adds its transmission gate's. These values put the slowest poles at the 6 ns (quiet) and 3.3 ns
+# (fast) that the averagers showed at tt on ideal clocks; they scale with the corner's res_scale.
+GATE_OHM = 16e3
+GATE_ON_OHM = {1: 1.5e3, 2: 3e3, 3: 6e3}
 UNITS = {"": 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # the error is the worst over the codes of the last decisions, as the loop dithers about its null
 DITHER_DECISIONS = 8
@@ -265,6 +271,29 @@ def averager_ladder(netlist, corner, wire_scale):
             "capacitors_f": [values[name] for name in AVERAGER[1::2]]}
 
 
+def loop_ladders(ladder, netlist, corner):
+    """The quiet and fast ladders as the loop sees them: the cell's ladder with the gates' output
+    resistance, and in the fast one every resistor shunted by its transmission gate branch."""
+    scale = corner.param("res_scale")
+    branches = [0.0]
+    for name in FAST_BRANCHES:
+        found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[kmunpf]?)\*res_scale\}}", netlist,
+                          re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise SweepError(f"no {name} in the quad_detector cell")
+        branches.append(float(found.group(1)) * UNITS[found.group(2).lower()] * scale)
+    quiet = list(ladder["resistors_ohm"])
+    quiet[0] += GATE_OHM * scale
+    fast = []
+    for stage, (resistor, branch) in enumerate(zip(ladder["resistors_ohm"], branches), start=1):
+        shunt = branch + GATE_ON_OHM[stage] * scale
+        fast.append(resistor * shunt / (resistor + shunt))
+    fast[0] += GATE_OHM * scale
+    capacitors = list(ladder["capacitors_f"])
+    return {"quiet": {"resistors_ohm": quiet, "capacitors_f": capacitors},
+            "fast": {"resistors_ohm": fast, "capacitors_f": capacitors}}
+
+
 class Averager:
     """The RC ladder stepped one word at a time, its input held over the word. Returns the last node."""
 
@@ -294,6 +323,21 @@ class Averager:
     def step(self, value):
         self.state = self.carry @ self.state + self.drive * value
         return float(self.state[-1])
+
+
+class SwitchedAverager:
+    """Quiet and fast ladders on the same capacitors, so the charge carries over at a switch."""
+
+    def __init__(self, ladders, step_s=WORD):
+        self.quiet, self.fast = Averager(ladders["quiet"], step_s), Averager(ladders["fast"], step_s)
+        if self.quiet.state.shape != self.fast.state.shape:
+            raise SweepError("the quiet and fast ladders must have the same capacitors")
+
+    def step(self, value, fast):
+        chosen, other = (self.fast, self.quiet) if fast else (self.quiet, self.fast)
+        output = chosen.step(value)
+        other.state = chosen.state.copy()
+        return output
 
 
 # the loop in Icarus
@@ -463,7 +507,8 @@ def main(argv=None):
         " the sampled-edge table at skew 0 and the detector with its comparator at -2 and +2 ps")
     say("# tables: the buffers' delay at each code and the detector's line through those two points")
     say("# RTL: rtl/quad_loop.sv in Icarus from reset at each skew; DET is the sign of the detector's line through the"
-        f" averager's three RC poles (the cell's R and C at the corner), an ideal comparator and {DETECTOR_FLOPS} flops;"
+        f" averager's three RC poles (the cell's R and C at the corner with the gates' output resistance), fast while the"
+        f" loop searches and quiet while it tracks, an ideal comparator and {DETECTOR_FLOPS} flops;"
         f" {TRACK_DECISIONS} tracking decisions")
     say(f"# detector_mv at the reset codes F 32, four cells a buffer; error_ps the worst T/H spacing error at the"
         f" codes of the last {DITHER_DECISIONS} decisions, from the tables")
@@ -476,8 +521,9 @@ def main(argv=None):
         say("no tables, so no loop was run")
         say(f"cpu_s = {kit.cpu_seconds():.1f}")
         return 1
-    ladders = {(corner, scale): averager_ladder(kit.cell_netlist(["quad_detector"]), kit.corners()[corner], scale)
-               for corner, scale in tables}
+    netlist = kit.cell_netlist(["quad_detector"])
+    ladders = {(corner, scale): loop_ladders(averager_ladder(netlist, kit.corners()[corner], scale), netlist,
+                                             kit.corners()[corner]) for corner, scale in tables}
     points = sweep_points(tables, ladders)
     results = close_loops(points, folder / "loop")
     rows = rows_from(points, results)

@@ -67,7 +67,7 @@ def detector_common_deck(context):
         delay = k * PERIOD_PS / 4
         lines += [f"V{phase} {phase}_src 0 PULSE(0 {{vdd}} {delay:g}p 25p 25p {PERIOD_PS / 2 - 25:g}p {PERIOD_PS:g}p)",
                   f"R{phase} {phase}_src {phase} 200"]
-    lines += ["xdet CKI CKIB CKQ CKQB DETCAL AVGP AVGN AVGCM VDD 0 quad_detector",
+    lines += ["xdet CKI CKIB CKQ CKQB DETCAL 0 AVGP AVGN AVGCM VDD 0 quad_detector",
               f".tran 1p {DETECTOR_SETTLE_NS}n 0 2p",
               f".meas tran detector_common AVG par('(v(xdet.m3p)+v(xdet.m3n))/2') "
               f"FROM={DETECTOR_SETTLE_NS - 2}n TO={DETECTOR_SETTLE_NS}n"]

@@ -66,7 +66,7 @@ def slice_text():
 
 def lane_ports():
     ports = ["PADP", "PADN", "CKIP", "CKIN", "CKQP", "CKQN", "BOOST"] + bus("OFS", 6)
-    ports += bus("FINEI", 6) + bus("COARSEI", 8) + bus("FINEQ", 6) + bus("COARSEQ", 8) + ["HOLD", "DETCAL"] + bus("DTRIM", 6)
+    ports += bus("FINEI", 6) + bus("COARSEI", 8) + bus("FINEQ", 6) + bus("COARSEQ", 8) + ["HOLD", "DETCAL", "DETFAST"] + bus("DTRIM", 6)
     for k in range(4):
         ports += [f"CAL{k}_{j}" for j in range(7)]
     for k in range(4):
@@ -94,7 +94,7 @@ def lane_text():
         words += [f"D{k}_{j}" for j in range(7)] + [f"CKTAP{k}", f"CMPCK{k}", "VDD", "VSS", "slice"]
         lines.append(f"xs{k} {wrap(words)}")
     lines.append("* quadrature detector on the switch clocks, its comparator on slice 0's comparator clock")
-    lines.append("xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCAL AVGP AVGN AVGCM VDD VSS quad_detector")
+    lines.append("xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCAL DETFAST AVGP AVGN AVGCM VDD VSS quad_detector")
     lines.append(f"xdetcmp AVGP AVGN AVGCM AVGCM CMPCK0 DETCAL {' '.join(bus('DTRIM', 6))} DET DETN VDD VSS strongarm")
     lines.append(f"Cflop_det DET VSS {{{FLOP_INPUT_FF}f*cap_scale}}")
     lines.append("* wire loads")

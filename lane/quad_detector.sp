@@ -1,5 +1,5 @@
 * Quadrature error detector: XOR products of the T/H clocks, RC averagers, output switches
-.subckt quad_detector CKI CKIB CKQ CKQB DETCAL AVGP AVGN AVGCM VDD VSS
+.subckt quad_detector CKI CKIB CKQ CKQB DETCAL DETFAST AVGP AVGN AVGCM VDD VSS
 
 * The four gates are one design. Pin A always takes the earlier phase, so the A-to-B delay
 * difference enters both products alike and drops out of their difference. Gates 3 and 4 only
@@ -64,8 +64,9 @@ Nnbb4 sb4 bb4 VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} 
 * averagers
 * Three poles of 1.3 ns, each stage three times the impedance of the one before. The differential
 * ripple is the 4 GHz fundamental of both products in antiphase, and this keeps it under 0.2 mV
-* peak to peak at ff_cold, where R and C are both 15 % low. The slowest pole is 3.2 ns at nominal
-* R and C, so a step settles to 1 % in about 17 ns.
+* peak to peak at ff_cold, where R and C are both 15 % low. The ladder alone has its slowest pole
+* at 3.2 ns, but the gates' output resistance adds to the first resistor, and with ideal clocks the
+* slowest pole measures about 6 ns at tt and 8 ns at ss_hot (1 % after 32 and 37 ns).
 * The output common mode is about 0.324 V at tt, a little under mid-rail, because the two-stack
 * pull-up of the gates is weaker than their pull-down.
 R1p X1 m1p {10k*res_scale}
@@ -85,6 +86,35 @@ R1d3 X3 m13 {10k*res_scale}
 C1d3 m13 VSS {130f*cap_scale}
 R1d4 X4 m14 {10k*res_scale}
 C1d4 m14 VSS {130f*cap_scale}
+
+* fast averager
+* With DETFAST high a transmission gate bypasses the first resistor and a gate with a resistor
+* shunts each of the other two, so the capacitors stay and every charge carries over between
+* the modes. The gates' own output resistance (about 15 kohm) then sets the slowest pole, 3.3 ns
+* at tt and 4.2 ns at ss_hot against 6 and 8 ns quiet, and the ripple at the comparator rises to
+* 2 mV peak to peak at ff_cold. The loop searches on this and tracks on the quiet averager.
+Nf1pn X1 DETFAST m1p VSS nmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ 4 fins: a few kohm on, well under the gate's own output resistance
+Nf1pp X1 detfast_b m1p VDD pmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ as the NMOS, so the two channels' charge mostly cancels at the switch
+Nf1nn X2 DETFAST m1n VSS nmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ 4 fins: a few kohm on, well under the gate's own output resistance
+Nf1np X2 detfast_b m1n VDD pmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ as the NMOS, so the two channels' charge mostly cancels at the switch
+Rf2p m1p f2p {3k*res_scale}
+Nf2pn f2p DETFAST m2p VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ 2 fins with 3k: the fast stage 2 near 2.5 kohm
+Nf2pp f2p detfast_b m2p VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as the NMOS, so the two channels' charge mostly cancels at the switch
+Rf2n m1n f2n {3k*res_scale}
+Nf2nn f2n DETFAST m2n VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ 2 fins with 3k: the fast stage 2 near 2.5 kohm
+Nf2np f2n detfast_b m2n VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ as the NMOS, so the two channels' charge mostly cancels at the switch
+Rf3p m2p f3p {15k*res_scale}
+Nf3pn f3p DETFAST m3p VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin with 15k: this stage sets the fast ripple, 2 mV at ff_cold
+Nf3pp f3p detfast_b m3p VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as the NMOS, so the two channels' charge mostly cancels at the switch
+Rf3n m2n f3n {15k*res_scale}
+Nf3nn f3n DETFAST m3n VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ 1 fin with 15k: this stage sets the fast ripple, 2 mV at ff_cold
+Nf3np f3n detfast_b m3n VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ as the NMOS, so the two channels' charge mostly cancels at the switch
+Nf1d3n X3 DETFAST m13 VSS nmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ as Nf1pn
+Nf1d3p X3 detfast_b m13 VDD pmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ as Nf1pp
+Nf1d4n X4 DETFAST m14 VSS nmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ as Nf1pn
+Nf1d4p X4 detfast_b m14 VDD pmos_slvt l=20n nfin=4 asej={4*1.19e-15} adej={4*1.19e-15} psej={4*27e-9+88e-9} pdej={4*27e-9+88e-9} $ as Nf1pp
+Ndfb_p detfast_b DETFAST VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static control
+Ndfb_n detfast_b DETFAST VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static control
 
 * reference for the comparator's reference pair
 * 10 Mohm against 130 kohm of averager costs 1.3 % of the differential gain. AVGCM takes
@@ -139,4 +169,9 @@ Cw_m3n m3n VSS {0.15f*cap_scale*wire_scale}
 Cw_m13 m13 VSS {0.15f*cap_scale*wire_scale}
 Cw_m14 m14 VSS {0.15f*cap_scale*wire_scale}
 Cw_detcal_b detcal_b VSS {0.15f*cap_scale*wire_scale}
+Cw_f2p f2p VSS {0.15f*cap_scale*wire_scale}
+Cw_f2n f2n VSS {0.15f*cap_scale*wire_scale}
+Cw_f3p f3p VSS {0.15f*cap_scale*wire_scale}
+Cw_f3n f3n VSS {0.15f*cap_scale*wire_scale}
+Cw_detfast_b detfast_b VSS {0.15f*cap_scale*wire_scale}
 .ends quad_detector

@@ -2,7 +2,8 @@
 // code F (I buffer on F, Q buffer on 63 - F) from one detector decision every four
 // words, and a search that ends at either end of the range moves one coarse cell
 // from one buffer to the other and starts again. Once acquired, F tracks by one step
-// a decision.
+// a decision. The detector's fast averager is selected until the loop tracks, so each
+// search decision sees an average settled from the last step.
 module quad_loop (
     input  logic       clk,
     input  logic       rst_n,
@@ -10,6 +11,7 @@ module quad_loop (
     input  logic       det,
     output logic       acquired,
     output logic       failed,
+    output logic       det_fast,
     output logic [5:0] fine_i,
     output logic [5:0] fine_q,
     output logic [7:0] coarse_i,
@@ -17,7 +19,8 @@ module quad_loop (
 );
 
     // One decision every four words (8 ns). In the lane top DET comes through two
-    // synchronizing flops, so the averagers get about 4 ns of that to follow a code change.
+    // synchronizing flops, so the averagers get about 4 ns of that to follow a code change,
+    // about one time constant of the fast averager at the slow corner.
     localparam int DECISION_WORDS = 4;
 
     typedef enum logic [1:0] {
@@ -116,5 +119,6 @@ module quad_loop (
     assign coarse_q = thermometer(cells_q);
     assign acquired = state == TRACK;
     assign failed   = state == FAILED;
+    assign det_fast = state != TRACK;
 
 endmodule

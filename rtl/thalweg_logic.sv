@@ -19,6 +19,7 @@ module thalweg_logic (
     output logic [5:0]   fine_q,
     output logic [7:0]   coarse_i,
     output logic [7:0]   coarse_q,
+    output logic         det_fast,
     output logic         partner_idle_req,
     output logic         partner_prbs_req,
 
@@ -180,6 +181,7 @@ module thalweg_logic (
         .det     (det_pipe[1]),
         .acquired(quad_acquired),
         .failed  (quad_failed),
+        .det_fast(det_fast),
         .fine_i  (fine_i),
         .fine_q  (fine_q),
         .coarse_i(coarse_i),

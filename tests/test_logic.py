@@ -1,5 +1,6 @@
 """The stand-in lane of the logic's bench, and a short run of its training harness."""
 
+import math
 import copy
 import json
 import sys
@@ -10,7 +11,8 @@ import pytest
 
 from benches.logic import harness
 from benches.logic.driver import cells
-from benches.logic.lane import BOOST_SETTLE_NS, COMPARATORS, PRBS7, Lane, Outputs, Partner
+from benches.logic.lane import (BOOST_SETTLE_NS, COMPARATORS, FAST_AVERAGER_NS, PRBS7, QUIET_AVERAGER_NS, Lane, Outputs,
+                                Partner)
 from model import figures as block_figures
 from model import link
 
@@ -279,3 +281,15 @@ def test_reset_test_fails_without_a_module(tmp_path, monkeypatch):
     monkeypatch.setattr(harness, "MODULES", harness.MODULES + ["nomodule"])
     with pytest.raises(harness.HarnessError):
         run_logic.reset_test(tmp_path)
+
+
+def test_fast_averager_follows_a_step_sooner(figures):
+    flat = copy.deepcopy(figures)
+    flat["detector_comparator_offset_mv"] = 0.0
+    quiet, fast = Lane(flat, skew_ps=5.0), Lane(flat, skew_ps=5.0)
+    quiet.word(Outputs(), 0.0)
+    fast.word(Outputs(det_fast=True), 0.0)
+    target = flat["detector_gain_mv_per_ps"] * (quiet.spacing_error_ps(Outputs()) - flat["detector_null_ps"])
+    assert quiet.averager_mv == pytest.approx(target * (1 - math.exp(-2.0 / QUIET_AVERAGER_NS)))
+    assert fast.averager_mv == pytest.approx(target * (1 - math.exp(-2.0 / FAST_AVERAGER_NS)))
+    assert abs(fast.averager_mv) > abs(quiet.averager_mv)

@@ -91,7 +91,7 @@ def test_logic_ports_fit_the_icarus_shim():
     widths = [int(high) + 1 for high in re.findall(r"(?m)^\s*(?:input|output)\s+wire\s+\[(\d+):0\]", text)]
     assert widths and max(widths) <= 32
     outputs = sum(int(high) + 1 for high in re.findall(r"(?m)^\s*output\s+wire\s+\[(\d+):0\]", text))
-    outputs += len(re.findall(r"(?m)^\s*output\s+wire\s+\w+\s*$", text))
+    outputs += len(re.findall(r"(?m)^\s*output\s+wire\s+\w+\s*,?\s*$", text))
     assert outputs == len(quad.OUTPUT_BITS)
 
 
@@ -109,3 +109,38 @@ def test_code_changes_keep_the_last_row_of_each_instant():
     rows = [(0.6e-9, 32, 0, 0, 0), (0.6e-9, 32, 4, 4, 0), (28.6e-9, 48, 4, 4, 0), (36.6e-9, 56, 4, 4, 0)]
     assert quad.code_changes(rows) == [rows[1], rows[2], rows[3]]
     assert quad.code_changes(rows[::-1]) == [rows[0], rows[2], rows[3]]
+
+
+def ramp_record(offset_v, flip_back=None, start_v=-6e-3, stop_v=6e-3):
+    """A 2 GHz comparator on a rising ramp: DET high from the first edge whose input exceeds offset_v,
+    held until the next edge, with an optional second turn back to low at flip_back."""
+    time_axis = numpy.arange(0, 30e-9, 5e-12)
+    ramp = numpy.clip(start_v + (stop_v - start_v) * (time_axis - 2e-9) / 26e-9, start_v, stop_v)
+    clock = numpy.where((time_axis % 500e-12) < 250e-12, 0.7, 0.0)
+    det = numpy.zeros_like(time_axis)
+    state = 0.0
+    for index in range(1, time_axis.size):
+        if clock[index] > 0.35 >= clock[index - 1]:
+            state = 0.7 if ramp[index] > offset_v else 0.0
+            if flip_back is not None and ramp[index] > flip_back:
+                state = 0.0
+        det[index] = state
+    return time_axis, ramp, det, clock
+
+
+@pytest.mark.parametrize("offset_v", [1.3e-3, -2.1e-3])
+def test_ramp_offset_finds_a_known_offset(offset_v):
+    found = quad.ramp_offset(*ramp_record(offset_v), 0.7)
+    assert found == pytest.approx(offset_v, abs=0.15e-3)
+
+
+def test_ramp_offset_fails_outside_the_ramp_on_a_second_turn_and_on_too_few_decisions():
+    with pytest.raises(MeasurementError):
+        quad.ramp_offset(*ramp_record(-5.95e-3), 0.7)
+    with pytest.raises(MeasurementError):
+        quad.ramp_offset(*ramp_record(7e-3), 0.7)
+    with pytest.raises(MeasurementError):
+        quad.ramp_offset(*ramp_record(0.0, flip_back=3e-3), 0.7)
+    time_axis, ramp, det, clock = ramp_record(0.0)
+    with pytest.raises(MeasurementError):
+        quad.ramp_offset(time_axis[:600], ramp[:600], det[:600], clock[:600], 0.7)

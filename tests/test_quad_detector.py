@@ -1,3 +1,5 @@
+import re
+
 import numpy
 import pytest
 
@@ -152,11 +154,11 @@ def test_code_levels_put_q_on_the_complement():
 
 def test_lane_holds_the_detector_with_its_ports():
     ports = levels.lane_ports()
-    assert ["DETCAL", "DTRIM5", "DTRIM4", "DTRIM3", "DTRIM2", "DTRIM1", "DTRIM0"] == \
-        ports[ports.index("DETCAL"):ports.index("DETCAL") + 7]
+    assert ["DETCAL", "DETFAST", "DTRIM5", "DTRIM4", "DTRIM3", "DTRIM2", "DTRIM1", "DTRIM0"] == \
+        ports[ports.index("DETCAL"):ports.index("DETCAL") + 8]
     assert "DET" in ports
     text = levels.lane_text()
-    assert "xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCAL AVGP AVGN AVGCM VDD VSS quad_detector" in text
+    assert "xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCAL DETFAST AVGP AVGN AVGCM VDD VSS quad_detector" in text
     assert "Cdet_" not in text
     paths = mismatch.device_paths(kit.cell_netlist() + levels.slice_text() + text, "lane", "xlane")
     assert "xlane.xdet.nna1" in paths and "xlane.xdetcmp.nsp" in paths
@@ -174,3 +176,45 @@ def test_ripple_leaves_out_the_settling_slope():
     assert quad_detector.detrended_span(time_axis, ripple + 0.5e-3 * time_axis / 1e-9) == pytest.approx(0.2e-3, rel=0.02)
     with pytest.raises(MeasurementError):
         quad_detector.detrended_span(time_axis[:2], ripple[:2])
+
+
+# settling fit
+
+def test_settled_value_of_a_known_exponential_with_and_without_its_time_constant():
+    centres = numpy.arange(2e-9, 6e-9, 0.5e-9)
+    means = 4e-3 - 3e-3 * numpy.exp(-(centres - centres[0]) / 7.5e-9)
+    assert quad_detector.settled_value(centres, means, tau=7.5e-9)[0] == pytest.approx(4e-3, abs=1e-7)
+    # a wrong time constant by a factor of two misses by far more than the fit's tolerance
+    assert abs(quad_detector.settled_value(centres, means, tau=3.75e-9)[0] - 4e-3) > 3e-4
+    falling = -2e-3 + 5e-3 * numpy.exp(-(centres - centres[0]) / 3e-9)
+    final, tau = quad_detector.settled_value(centres, falling)
+    assert final == pytest.approx(-2e-3, abs=2e-5) and tau == pytest.approx(3e-9, abs=0.06e-9)
+
+
+def test_settled_value_fails_on_too_few_or_garbled_means():
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_value([1e-9, 2e-9], [0.0, 1.0])
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_value([1e-9, 2e-9, 3e-9], [0.0, numpy.nan, 1.0])
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_value([1e-9, 2e-9, 3e-9, 4e-9], [0.0, 1.0, 0.0, 1.0])
+
+
+def test_period_means_of_a_square_are_its_duty():
+    time_axis = numpy.arange(0, 3e-9, 1e-12)
+    wave = numpy.where((time_axis % 500e-12) < 125e-12, 1.0, 0.0)
+    centres, means = quad_detector.period_means(time_axis, wave, 0.0, 2.5e-9)
+    assert centres[0] == pytest.approx(250e-12)
+    assert means == pytest.approx(0.25, abs=0.01)
+    with pytest.raises(MeasurementError):
+        quad_detector.period_means(time_axis, wave, 0.0, 1e-9)
+
+
+def test_ideal_clock_deck_keeps_the_quiet_averager_and_delays_q():
+    context = kit.Context.create("tt", None)
+    text = quad_detector.ideal_clock_deck(clock_path.cell_context(context), 2.0)
+    assert "Vdetfast detfast 0 0" in text
+    assert "xdet cki ckib ckq ckqb detcal detfast avgp avgn avgcm vdd 0 quad_detector" in text
+    delays = dict(re.findall(r"(?m)^V(ck\w+) \w+ 0 PULSE\(0 \{vdd\} ([0-9.]+)p", text))
+    assert float(delays["ckq"]) - float(delays["cki"]) == pytest.approx(127.0)
+    assert float(delays["ckqb"]) - float(delays["ckib"]) == pytest.approx(127.0)

@@ -172,7 +172,9 @@ def test_rows_take_the_worst_of_the_dither_and_keep_failures():
 
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is not installed")
 def test_rtl_loop_settles_where_the_tables_say(tmp_path):
-    points = quad_sweep.sweep_points({("tt", 1.0): tables()}, {("tt", 1.0): LADDER}, skews=[2.0, -2.0, 60.0])
+    netlist, corner = kit.cell_netlist(["quad_detector"]), kit.corners()["tt"]
+    ladders = quad_sweep.loop_ladders(quad_sweep.averager_ladder(netlist, corner, 1.0), netlist, corner)
+    points = quad_sweep.sweep_points({("tt", 1.0): tables()}, {("tt", 1.0): ladders}, skews=[2.0, -2.0, 60.0])
     results = quad_sweep.close_loops(points, tmp_path)
     rows = quad_sweep.rows_from(points, results)
     late, early, beyond = rows
@@ -185,3 +187,32 @@ def test_rtl_loop_settles_where_the_tables_say(tmp_path):
         assert abs(row["fine"] - null) <= 2.5 and (row["coarse_i"], row["coarse_q"]) == (4, 4)
         assert row["error_ps"] <= 0.5
     assert beyond["error_ps"] is None and (beyond["coarse_i"], beyond["coarse_q"]) == (8, 0)
+
+
+def test_loop_ladders_add_the_gates_and_shunt_in_fast():
+    netlist = kit.cell_netlist(["quad_detector"])
+    corner = kit.corners()["tt"]
+    ladders = quad_sweep.loop_ladders(quad_sweep.averager_ladder(netlist, corner, 1.0), netlist, corner)
+    quiet, fast = ladders["quiet"]["resistors_ohm"], ladders["fast"]["resistors_ohm"]
+    assert quiet == pytest.approx([10e3 + quad_sweep.GATE_OHM, 30e3, 90e3])
+    assert fast[1] == pytest.approx(30e3 * 6e3 / 36e3)
+    assert fast[2] == pytest.approx(90e3 * 21e3 / 111e3)
+    assert all(low < high for low, high in zip(fast, quiet))
+    assert ladders["fast"]["capacitors_f"] == ladders["quiet"]["capacitors_f"]
+    stripped = "\n".join(line for line in netlist.splitlines() if not line.startswith("Rf3p"))
+    with pytest.raises(SweepError):
+        quad_sweep.loop_ladders(quad_sweep.averager_ladder(stripped, corner, 1.0), stripped, corner)
+
+
+def test_switched_averager_keeps_its_charge_and_settles_faster_when_fast():
+    slow = {"resistors_ohm": [20e3, 30e3], "capacitors_f": [200e-15, 50e-15]}
+    quick = {"resistors_ohm": [5e3, 8e3], "capacitors_f": [200e-15, 50e-15]}
+    switched = quad_sweep.SwitchedAverager({"quiet": slow, "fast": quick}, step_s=1e-9)
+    plain = quad_sweep.Averager(slow, step_s=1e-9)
+    fast_outputs = [switched.step(1.0, True) for _ in range(3)]
+    assert fast_outputs[-1] > plain.step(1.0) and fast_outputs[-1] < 1.0
+    # quiet from the fast state: the same as a quiet ladder started there
+    plain.state = switched.quiet.state.copy()
+    assert switched.step(1.0, False) == pytest.approx(plain.step(1.0))
+    with pytest.raises(SweepError):
+        quad_sweep.SwitchedAverager({"quiet": slow, "fast": {"resistors_ohm": [5e3], "capacitors_f": [2e-13]}})

@@ -65,12 +65,12 @@ def bank_pins(buffer):
 
 
 def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, comparator_clock_ff=COMPARATOR_CLOCK_FF,
-         detcal=0, dtrim=0, external_codes=False):
+         detcal=0, dtrim=0, external_codes=False, detfast=0):
     """Netlist body: bench clocks with I-to-Q skew (Q late for a positive skew), the clock path and its loads.
 
     The T/H inputs sit at the CTLE's common mode, 20 mV apart. Comparator clock pins are a capacitance,
-    except the detector comparator on slice 0's comparator clock. With external_codes the bank pins are
-    left for the caller to drive."""
+    except the detector comparator on slice 0's comparator clock. With external_codes the bank pins and
+    the detector's DETFAST are left for the caller to drive; otherwise detfast (0 or 1) sets the averager."""
     lines = ["Vsupply vdd 0 {vdd}", "Vqbuf vdd_q 0 {vdd}", "Vclock vdd_ck 0 {vdd}", "Vdetector vdd_det 0 {vdd}",
              "Vhold hold 0 0", f"Vcm cm 0 {INPUT_COMMON_MODE}",
              f"Vinp in_p 0 {INPUT_COMMON_MODE + INPUT_SPLIT / 2}", f"Vinn in_n 0 {INPUT_COMMON_MODE - INPUT_SPLIT / 2}"]
@@ -90,8 +90,10 @@ def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, compara
         nets += [phase, f"ck{k}", f"ckb{k}", f"cmp{k}", f"holdp{k}", f"holdn{k}", f"tap{k}"]
     if detector:
         lines += [f"Vdetcal detcal 0 {{{detcal}*vdd}}",
-                  "xdet tap0 tap2 tap1 tap3 detcal avgp avgn avgcm vdd_det 0 quad_detector"]
-        nets += ["detcal", "avgp", "avgn", "avgcm"]
+                  "xdet tap0 tap2 tap1 tap3 detcal detfast avgp avgn avgcm vdd_det 0 quad_detector"]
+        if not external_codes:
+            lines.append(f"Vdetfast detfast 0 {{{detfast}*vdd}}")
+        nets += ["detcal", "detfast", "avgp", "avgn", "avgcm"]
         if comparator:
             trim = [(abs(dtrim) >> bit) & 1 for bit in range(4, -1, -1)]
             pins = ["vdd" if dtrim > 0 else "0"] + ["vdd" if bit else "0" for bit in trim]

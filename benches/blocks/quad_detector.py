@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy
 
+from benches import lane_deck
 from benches.blocks import clock_path
 from benches.blocks.qbuf import MeasurementError
-from simulation import kit
+from simulation import kit, mismatch
 
 SKEWS_PS = [0.0, 2.0, -2.0]
 STOP = 12e-9
@@ -21,6 +22,21 @@ RIPPLE_BUDGET_MV = 0.2
 # from the tt block run: 0.324 V common mode at 0.70 V, 5.9 mV/ps
 COMMON_MODE_SHARE = 0.463
 EXPECTED_GAIN_V_PER_S = 5.9e9
+# The detector alone on ideal clocks, quiet averager, gives its gain, its own null, its common mode
+# and its slowest time constant for a few CPU seconds. 30 ns is four slowest time constants at
+# ss_hot, and the settled value comes from a fit of the last 22 ns.
+IDEAL_SKEWS_PS = (-2.0, 2.0)
+IDEAL_STOP = 30e-9
+IDEAL_FIT_START = 8e-9
+IDEAL_WINDOW = 4e-9
+IDEAL_EDGE = 25e-12
+# The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts from the
+# ideal-clock figures and is too short to settle, so its settled value is extrapolated with the
+# slowest time constant of the ideal-clock runs, from one-period means after PATH_FIT_START.
+PATH_STOP = 6e-9
+PATH_FIT_START = 2e-9
+PATH_STEP = 2e-12
+TAU_GRID = numpy.arange(1e-9, 20e-9, 0.05e-9)
 
 
 def window_mean(time_axis, wave, start, stop):
@@ -69,16 +85,46 @@ def detector_line(points):
     return gain, [error - value / gain for error, value in points], errors
 
 
-def initial_conditions(vdd, skew_s=0.0):
+def period_means(time_axis, wave, start, stop):
+    """Centres and means of the whole periods of the 2 GHz clock between start and stop."""
+    edges = numpy.arange(start, stop - clock_path.PERIOD / 2, clock_path.PERIOD)
+    if edges.size < 3:
+        raise MeasurementError(f"fewer than three periods between {start * 1e9:g} and {stop * 1e9:g} ns")
+    return edges + clock_path.PERIOD / 2, numpy.array([window_mean(time_axis, wave, edge, edge + clock_path.PERIOD)
+                                                      for edge in edges])
+
+
+def settled_value(centres, means, tau=None):
+    """Final value of a + b exp(-t / tau) fitted to means, with tau given or chosen from TAU_GRID.
+    Returns (a, tau)."""
+    centres, means = numpy.asarray(centres, dtype=float), numpy.asarray(means, dtype=float)
+    if centres.size < 3 or centres.shape != means.shape or not numpy.all(numpy.isfinite(means)):
+        raise MeasurementError("need three or more finite means to fit a settling")
+    best = None
+    for candidate in (TAU_GRID if tau is None else [tau]):
+        basis = numpy.vstack([numpy.ones_like(centres), numpy.exp(-(centres - centres[0]) / candidate)]).T
+        solution, _, _, _ = numpy.linalg.lstsq(basis, means, rcond=None)
+        residual = float(numpy.sum((basis @ solution - means) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, candidate, solution[0])
+    if tau is None and best[1] in (TAU_GRID[0], TAU_GRID[-1]):
+        raise MeasurementError(f"the settling fit ended at the grid's edge, {best[1] * 1e9:.2f} ns")
+    return float(best[2]), float(best[1])
+
+
+def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None):
     """Averagers start near where they settle: the common mode at its tt share of the supply, and the
-    differential at the expected gain times the bench skew. Only the guess's error is left to settle."""
-    common = COMMON_MODE_SHARE * vdd
-    half = 0.5 * EXPECTED_GAIN_V_PER_S * skew_s * vdd / 0.7
+    differential at the expected gain times the bench skew, or as given. Only the guess's error is left
+    to settle."""
+    common = COMMON_MODE_SHARE * vdd if common is None else common
+    if differential is None:
+        differential = EXPECTED_GAIN_V_PER_S * skew_s * vdd / 0.7
+    half = 0.5 * differential
     values = {node: common for node in AVERAGER_NODES}
     for stage in ("m1", "m2", "m3"):
         values[f"{stage}p"] = common + half
         values[f"{stage}n"] = common - half
-    nodes = [f"v(xdet.{node})={value:.5f}" for node, value in values.items()]
+    nodes = [f"v({prefix}.{node})={value:.5f}" for node, value in values.items()]
     return ".ic " + " ".join(nodes + [f"v(avgp)={common + half:.5f}", f"v(avgn)={common - half:.5f}"])
 
 
@@ -93,9 +139,9 @@ def run_point(context, folder, skew_ps, mismatched):
     return measure(time_axis, waves, context.corner.vdd)
 
 
-def measure(time_axis, waves, vdd):
+def measure(time_axis, waves, vdd, stop=STOP):
     clocks, (avgp, avgn, m3p, m3n) = waves[:4], waves[4:]
-    start, stop = STOP - WINDOW, STOP
+    start = stop - WINDOW
     offs = [clock_path.turn_off_times(time_axis, wave, vdd, start - clock_path.PERIOD, stop) for wave in clocks]
     rows = clock_path.spacings(offs)
     inside = (time_axis >= start) & (time_axis <= stop)
@@ -117,12 +163,72 @@ def characterize(context, folder, mismatched, skews=SKEWS_PS, workers=2):
     return gain, nulls, results
 
 
+def ideal_clock_deck(context, skew_ps, differential=None):
+    """The detector alone with its lane mismatch on ideal clocks (Q late by skew_ps), quiet averager."""
+    vdd = context.corner.vdd
+    lines = ["Vsupply vdd 0 {vdd}", "Vdetcal detcal 0 0", "Vdetfast detfast 0 0"]
+    for k, phase in enumerate(["cki", "ckq", "ckib", "ckqb"]):
+        delay = clock_path.FIRST_FALL + k * clock_path.UI + (skew_ps * 1e-12 if phase in ("ckq", "ckqb") else 0.0)
+        high = clock_path.PERIOD / 2 - IDEAL_EDGE
+        lines += [f"V{phase} {phase}_src 0 PULSE(0 {{vdd}} {delay * 1e12:.3f}p {IDEAL_EDGE * 1e12:g}p {IDEAL_EDGE * 1e12:g}p "
+                  f"{high * 1e12:g}p {clock_path.PERIOD * 1e12:g}p)", f"R{phase} {phase}_src {phase} 200"]
+    lines += ["xdet cki ckib ckq ckqb detcal detfast avgp avgn avgcm vdd 0 quad_detector",
+              "Cavgp avgp 0 {2f*cap_scale}", "Cavgn avgn 0 {2f*cap_scale}",
+              initial_conditions(vdd, skew_ps * 1e-12, differential)]
+    alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")})
+    return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, {context.corner.name}", context.deck_head(),
+                      lane_deck.OPTIONS, *lines, f".tran 2p {IDEAL_STOP * 1e12:.0f}p 0 2p", ".control", *alters, "run",
+                      "wrdata ideal.txt v(avgp)-v(avgn) (v(xdet.m3p)+v(xdet.m3n))/2", ".endc"]) + "\n"
+
+
+def ideal_clock_line(context, folder, workers=1):
+    """The detector alone on ideal clocks: gain (V/s) and null (s) from the settled input at two skews,
+    the slowest time constant (s) and the common mode (V)."""
+    context = clock_path.cell_context(context)
+
+    def point(skew):
+        name = f"ideal_{'m' if skew < 0 else 'p'}{abs(skew):g}"
+        kit.run(ideal_clock_deck(context, skew), Path(folder) / name, name, timeout_s=3600)
+        time_axis, (differential, common) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 2)
+        final, tau = settled_value(*period_means(time_axis, differential, IDEAL_FIT_START, IDEAL_STOP))
+        return skew * 1e-12, final, tau, window_mean(time_axis, common, IDEAL_STOP - IDEAL_WINDOW, IDEAL_STOP)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        points = list(pool.map(point, IDEAL_SKEWS_PS))
+    gain, nulls, _ = detector_line([point[:2] for point in points])
+    return gain, float(numpy.mean(nulls)), float(numpy.mean([point[2] for point in points])), \
+        float(numpy.mean([point[3] for point in points]))
+
+
+def path_null(context, folder, gain, ideal_null, tau, common):
+    """Null (s) on the real clock path with the fixed-seed mismatch: one short run at zero bench skew,
+    the averagers started at the ideal-clock null and common mode, its settled input extrapolated."""
+    vdd = context.corner.vdd
+    body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=-gain * ideal_null, common=common)]
+    text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
+                                alters=clock_path.alters(context))
+    kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
+    time_axis, waves = kit.read_wrdata(Path(folder) / "path" / "waves.txt", len(SAVED))
+    found = measure(time_axis, waves, vdd, PATH_STOP)
+    settled, _ = settled_value(*period_means(time_axis, waves[4] - waves[5], PATH_FIT_START, PATH_STOP), tau=tau)
+    found["settled"] = settled
+    return found["spacing_error"] - settled / gain, found
+
+
 def detector_figures(context, folder):
     """Gain in mV per ps of spacing error and the null in ps, with the fixed-seed mismatch of the detector,
-    both qbufs, the clkbufs and the detector comparator."""
-    # Two points on the line give both figures, so no run is made at zero skew
-    gain, nulls, _ = characterize(context, Path(folder) / "detector_mismatch", True, skews=[2.0, -2.0])
-    return {"gain_mv_per_ps": gain * 1e3 * 1e-12, "null_ps": float(numpy.mean(nulls)) * 1e12}
+    both qbufs, the clkbufs and the detector comparator.
+
+    The gain, a first null, the common mode and the slowest time constant come from the detector alone
+    on ideal clocks, which costs little. The null then comes from one short run of the whole clock path
+    at zero skew, started there."""
+    context = clock_path.cell_context(context)
+    folder = Path(folder) / "detector_mismatch"
+    gain, ideal_null, tau, common = ideal_clock_line(context, folder, workers=2)
+    null, found = path_null(context, folder, gain, ideal_null, tau, common)
+    return {"gain_mv_per_ps": gain * 1e3 * 1e-12, "null_ps": null * 1e12, "ideal_null_ps": ideal_null * 1e12,
+            "tau_ns": tau * 1e9, "common_mode_v": common, "input_mv": found["input"] * 1e3,
+            "settled_mv": found["settled"] * 1e3}
 
 
 def main():

@@ -80,7 +80,7 @@ class Bench:
         trims = tuple(tuple(block_figures.signed_code(trim >> (6 * (COMPARATORS * k + j)) & 63)
                             for j in range(COMPARATORS)) for k in range(SLICES))
         return Outputs(hold=bool(self.read(dut.hold)), cal=self.read(dut.cal), trims=trims,
-                       detcal=bool(self.read(dut.detcal)),
+                       detcal=bool(self.read(dut.detcal)), det_fast=bool(self.read(dut.det_fast)),
                        det_trim=block_figures.signed_code(self.read(dut.det_trim)),
                        ctle_word=self.read(dut.ctle_offset), boost="high" if self.read(dut.boost) else "low",
                        fine=self.read(dut.fine_i), coarse_i=cells(self.read(dut.coarse_i)),

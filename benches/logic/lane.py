@@ -15,10 +15,13 @@ COMPARATORS = 7
 WORD = 16
 PRBS7 = numpy.array(prbs7(127))
 
-# Figures the block runs do not give yet, so the stand-in sets them itself. The
-# averager is one pole at the slowest of the detector's three (3.2 ns at tt).
+# Figures the block runs do not give yet, so the stand-in sets them itself. Each
+# averager is one pole at its slowest, as measured at tt on ideal clocks with the
+# gates' output resistance included: 6 ns quiet and 3.3 ns fast. Both take the
+# quiet averager's gain, since the loop reads only the sign.
 BOOST_SETTLE_NS = 100.0
-AVERAGER_NS = 3.2
+QUIET_AVERAGER_NS = 6.0
+FAST_AVERAGER_NS = 3.3
 PARTNER_DELAY_NS = 300.0
 
 
@@ -29,6 +32,7 @@ class Outputs:
     cal: int = 0
     trims: tuple = ((0,) * COMPARATORS,) * SLICES
     detcal: bool = False
+    det_fast: bool = False
     det_trim: int = 0
     ctle_word: int = 0
     boost: str = "high"
@@ -213,7 +217,8 @@ class Lane:
 
         # Detector and its comparator
         target = self.figures["detector_gain_mv_per_ps"] * (self.spacing_error_ps(outputs) - self.figures["detector_null_ps"])
-        self.averager_mv += (target - self.averager_mv) * (1 - math.exp(-2.0 / AVERAGER_NS))
+        pole_ns = FAST_AVERAGER_NS if outputs.det_fast else QUIET_AVERAGER_NS
+        self.averager_mv += (target - self.averager_mv) * (1 - math.exp(-2.0 / pole_ns))
         detector_input = 0.0 if outputs.detcal else self.averager_mv
         det = detector_input + self.random.normal(0.0, NOISE_MV) > block_figures.detector_offset(self.figures, outputs.det_trim)
         return value, bool(det)

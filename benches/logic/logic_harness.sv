@@ -12,7 +12,7 @@ module logic_harness;
     logic [31:0]  reg_wdata = '0;
     logic         reg_write = 1'b0;
 
-    logic         hold, detcal, boost, partner_idle_req, partner_prbs_req;
+    logic         hold, detcal, det_fast, boost, partner_idle_req, partner_prbs_req;
     logic [27:0]  cal;
     logic [167:0] trim;
     logic [5:0]   det_trim, ctle_offset, fine_i, fine_q;

@@ -45,7 +45,7 @@ async def close(dut, point):
     await FallingEdge(dut.clk)
     dut.start.value = 0
 
-    averager = quad_sweep.Averager(point["averager"], WORD_NS * 1e-9)
+    averager = quad_sweep.SwitchedAverager(point["averager"], WORD_NS * 1e-9)
     flops = [0] * quad_sweep.DETECTOR_FLOPS
     history = []
     acquired_at = None
@@ -56,7 +56,7 @@ async def close(dut, point):
         state = codes(dut)
         history.append(state)
         target = quad_sweep.detector_output_mv(tables, point["skew_ps"], *state)
-        flops.append(int(averager.step(target) > 0))
+        flops.append(int(averager.step(target, bool(int(dut.det_fast.value))) > 0))
         dut.det.value = flops.pop(0)
         if int(dut.failed.value):
             return {"failed": True, "words": words, "codes": list(state), "history": history[-1:]}

@@ -16,6 +16,7 @@ module quad_bench #(
     input  wire [1:0]  in,
     output wire [6:0]  trim_pins,
     output wire [27:0] bank_pins,
+    output wire        det_fast_pin,
     output wire        done
 );
 
@@ -33,10 +34,11 @@ module quad_bench #(
 
     always @(posedge clock) divider <= divider + 2'd1;
 
-    // reset for eight words, then one start pulse
+    // Reset for four words, then one start pulse. The loop selects the fast averager from reset,
+    // so the averagers settle from their initial guess within the reset.
     always @(posedge word_clk) begin
-        if (reset_words != 4'd8) reset_words <= reset_words + 4'd1;
-        rst_n <= reset_words == 4'd8;
+        if (reset_words != 4'd4) reset_words <= reset_words + 4'd1;
+        rst_n <= reset_words == 4'd4;
         start <= rst_n && !started;
         if (rst_n) started <= 1'b1;
     end
@@ -45,7 +47,7 @@ module quad_bench #(
     wire [27:0] cal;
     wire [167:0] trim;
     wire [5:0] det_trim, ctle_offset;
-    wire acquired, failed;
+    wire acquired, failed, det_fast;
     wire [5:0] fine_i, fine_q;
     wire [7:0] coarse_i, coarse_q;
 
@@ -57,12 +59,13 @@ module quad_bench #(
 
     quad_loop loop_unit (
         .clk(word_clk), .rst_n(rst_n), .start(MODE == 1 && start), .det(det), .acquired(acquired),
-        .failed(failed), .fine_i(fine_i), .fine_q(fine_q), .coarse_i(coarse_i), .coarse_q(coarse_q)
+        .failed(failed), .det_fast(det_fast), .fine_i(fine_i), .fine_q(fine_q), .coarse_i(coarse_i), .coarse_q(coarse_q)
     );
 
     wire [5:0] trim_out = MODE == 0 ? det_trim : DET_TRIM;
     assign trim_pins = {MODE == 0 ? detcal : 1'b0, trim_out};
     assign bank_pins = {fine_i, fine_q, coarse_i, coarse_q};
+    assign det_fast_pin = MODE == 1 ? det_fast : 1'b0;
 
     // log and stop request for the bench
     reg was_busy = 1'b0;

@@ -11,7 +11,7 @@ module logic_reset_tb;
     logic [31:0]  reg_wdata;
     logic         reg_write;
 
-    logic         hold, detcal, boost, partner_idle_req, partner_prbs_req;
+    logic         hold, detcal, det_fast, boost, partner_idle_req, partner_prbs_req;
     logic [27:0]  cal;
     logic [167:0] trim;
     logic [5:0]   det_trim, ctle_offset, fine_i, fine_q;
@@ -28,8 +28,8 @@ module logic_reset_tb;
     int checks = 0;
 
     task automatic check(input string when);
-        logic [450:0] outputs;
-        outputs = {hold, cal, trim, detcal, det_trim, ctle_offset, boost, fine_i, fine_q, coarse_i, coarse_q,
+        logic [451:0] outputs;
+        outputs = {hold, cal, trim, detcal, det_trim, ctle_offset, boost, fine_i, fine_q, coarse_i, coarse_q, det_fast,
                    partner_idle_req, partner_prbs_req, reg_rdata, status, word_clk, codes, codes_valid,
                    decisions, decisions_valid, prbs_word, prbs_locked, prbs_lock_lost, prbs_pass, prbs_bits,
                    prbs_errors};

@@ -1,4 +1,5 @@
-// quad_loop: search direction, coarse moves, one-sided moves at the end of a bank, failure and tracking
+// quad_loop: search direction, coarse moves, one-sided moves at the end of a bank, failure, tracking
+// and the averager select
 `timescale 1ps/1ps
 
 module quad_loop_tb;
@@ -7,7 +8,7 @@ module quad_loop_tb;
     logic       rst_n;
     logic       start = 1'b0;
     logic       det = 1'b0;
-    logic       acquired, failed;
+    logic       acquired, failed, det_fast;
     logic [5:0] fine_i, fine_q;
     logic [7:0] coarse_i, coarse_q;
 
@@ -40,12 +41,16 @@ module quad_loop_tb;
         rst_n = 1'b0;
         #3000 rst_n = 1'b1;
         expect_state("reset at mid range", fine_i == 6'd32 && fine_q == 6'd31 && coarse_i == 8'h0f && coarse_q == 8'h0f);
+        expect_state("fast averager from reset", det_fast === 1'b1);
 
         // Null inside the range: the search lands next to it and tracking dithers around it
         null_code = 45;
         follow    = 1'b1;
         begin_search();
-        repeat (40) @(negedge clk);
+        repeat (10) @(negedge clk);
+        expect_state("fast averager while searching", !acquired && det_fast === 1'b1);
+        repeat (30) @(negedge clk);
+        expect_state("quiet averager while tracking", acquired && det_fast === 1'b0);
         expect_state("acquired near code 45", acquired && fine_i >= 6'd43 && fine_i <= 6'd46);
         expect_state("Q on 63 - F", fine_q == 6'd63 - fine_i);
         repeat (80) @(negedge clk);
@@ -57,6 +62,7 @@ module quad_loop_tb;
         begin_search();
         repeat (30) @(negedge clk);
         expect_state("one move toward I after a search at 63", coarse_i == 8'h1f && coarse_q == 8'h07);
+        expect_state("fast again once a start ends tracking", det_fast === 1'b1);
         repeat (200) @(negedge clk);
         expect_state("calibration failure with I full and Q empty", failed && coarse_i == 8'hff && coarse_q == 8'h00);
 
