@@ -42,6 +42,9 @@ OUTPUT_BITS = ["detcal"] + [f"dtrim{bit}" for bit in range(5, -1, -1)] + \
 RAMP_MV = 6.0
 RAMP_NS = 30.0
 RAMP_EDGE = 3
+# The gain only turns the trimmed offset into ps, so its ideal-clock runs stop after two of the quiet
+# averager's slowest time constants.
+GAIN_STOP = 16e-9
 
 
 class QuadError(RuntimeError):
@@ -285,7 +288,7 @@ def main():
     # CPU of all children while it ran, and their sum is printed as the stage's.
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         pin_job = pool.submit(clock_pin_capacitance, context, folder)
-        gain_job = pool.submit(lambda: quad_detector.ideal_clock_line(context, folder)[0])
+        gain_job = pool.submit(lambda: quad_detector.ideal_clock_line(context, folder, stop=GAIN_STOP)[0])
         trim_job = None
         if arguments.detector_trim is None:
             trim_job = pool.submit(lambda: trim_detector(context, folder, compile_logic(folder, 0)))
@@ -294,7 +297,7 @@ def main():
     stages["clock pin, detector gain and trim decks"] = kit.cpu_seconds()
     print(f"comparator clock pin, measured = {clock_pin_ff:.3f} fF")
     print(f"detector gain at the comparator, quiet averager, ideal clocks = {gain * 1e-9:.3f} mV/ps")
-    simulated = CAPACITANCE_STOP + 2 * quad_detector.IDEAL_STOP
+    simulated = CAPACITANCE_STOP + 2 * GAIN_STOP
     if trim_result is not None:
         trim, trim_stop, offset = trim_result
         simulated += trim_stop + RAMP_NS * 1e-9
@@ -333,7 +336,8 @@ def main():
     print("mean spacing deviation over the last 16 cycles, ps: " +
           " ".join(f"{value * 1e12:+.3f}" for value in numpy.mean(deviation, axis=0)))
     print(f"error_ps = {worst:.3f}   (at most {LIMIT_PS})")
-    print(f"simulated_ns = {simulated * 1e9:.0f}, quad deck {stop * 1e9:.1f}")
+    print(f"quad_deck_ns = {stop * 1e9:.1f}")
+    print(f"simulated_ns = {simulated * 1e9:.0f}")
     print(f"code changes after reset = {len(code_changes(codes)) - 1}")
     for name, seconds in stages.items():
         print(f"cpu_s {name} = {seconds:.1f}")

@@ -180,12 +180,14 @@ def test_ripple_leaves_out_the_settling_slope():
 
 # settling fit
 
-def test_settled_value_of_a_known_exponential_with_and_without_its_time_constant():
-    centres = numpy.arange(2e-9, 6e-9, 0.5e-9)
+def test_settled_value_of_known_exponentials_either_way():
+    centres = numpy.arange(8e-9, 30e-9, 0.5e-9)
     means = 4e-3 - 3e-3 * numpy.exp(-(centres - centres[0]) / 7.5e-9)
-    assert quad_detector.settled_value(centres, means, tau=7.5e-9)[0] == pytest.approx(4e-3, abs=1e-7)
-    # a wrong time constant by a factor of two misses by far more than the fit's tolerance
-    assert abs(quad_detector.settled_value(centres, means, tau=3.75e-9)[0] - 4e-3) > 3e-4
+    final, tau = quad_detector.settled_value(centres, means)
+    assert final == pytest.approx(4e-3, abs=2e-6) and tau == pytest.approx(7.5e-9, abs=0.06e-9)
+    # the last mean alone is 0.16 mV short, so the fit must do better than the plain window
+    assert abs(means[-1] - 4e-3) > 1e-4
+    centres = numpy.arange(2e-9, 6e-9, 0.5e-9)
     falling = -2e-3 + 5e-3 * numpy.exp(-(centres - centres[0]) / 3e-9)
     final, tau = quad_detector.settled_value(centres, falling)
     assert final == pytest.approx(-2e-3, abs=2e-5) and tau == pytest.approx(3e-9, abs=0.06e-9)
@@ -213,7 +215,7 @@ def test_period_means_of_a_square_are_its_duty():
 def test_ideal_clock_deck_keeps_the_quiet_averager_and_delays_q():
     context = kit.Context.create("tt", None)
     text = quad_detector.ideal_clock_deck(clock_path.cell_context(context), 2.0)
-    assert "Vdetfast detfast 0 0" in text
+    assert "Vdetfast detfast 0 {0*vdd}" in text
     assert "xdet cki ckib ckq ckqb detcal detfast avgp avgn avgcm vdd 0 quad_detector" in text
     delays = dict(re.findall(r"(?m)^V(ck\w+) \w+ 0 PULSE\(0 \{vdd\} ([0-9.]+)p", text))
     assert float(delays["ckq"]) - float(delays["cki"]) == pytest.approx(127.0)

@@ -30,11 +30,12 @@ IDEAL_STOP = 30e-9
 IDEAL_FIT_START = 8e-9
 IDEAL_WINDOW = 4e-9
 IDEAL_EDGE = 25e-12
+# step runs of the nominal detector for the averagers' time constants and ripple
+AVERAGER_STOP = 50e-9
 # The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts from the
-# ideal-clock figures and is too short to settle, so its settled value is extrapolated with the
-# slowest time constant of the ideal-clock runs, from one-period means after PATH_FIT_START.
-PATH_STOP = 6e-9
-PATH_FIT_START = 2e-9
+# ideal-clock null and common mode. Its input still drifts by about 0.2 mV/ns at 12 ns, because the
+# clock path's own spacing settles too, and a fit over its first 6 ns did not find where it ends.
+PATH_STOP = 12e-9
 PATH_STEP = 2e-12
 TAU_GRID = numpy.arange(1e-9, 20e-9, 0.05e-9)
 
@@ -94,20 +95,19 @@ def period_means(time_axis, wave, start, stop):
                                                       for edge in edges])
 
 
-def settled_value(centres, means, tau=None):
-    """Final value of a + b exp(-t / tau) fitted to means, with tau given or chosen from TAU_GRID.
-    Returns (a, tau)."""
+def settled_value(centres, means):
+    """Final value of a + b exp(-t / tau) fitted to means, with the best tau of TAU_GRID. Returns (a, tau)."""
     centres, means = numpy.asarray(centres, dtype=float), numpy.asarray(means, dtype=float)
     if centres.size < 3 or centres.shape != means.shape or not numpy.all(numpy.isfinite(means)):
         raise MeasurementError("need three or more finite means to fit a settling")
     best = None
-    for candidate in (TAU_GRID if tau is None else [tau]):
+    for candidate in TAU_GRID:
         basis = numpy.vstack([numpy.ones_like(centres), numpy.exp(-(centres - centres[0]) / candidate)]).T
         solution, _, _, _ = numpy.linalg.lstsq(basis, means, rcond=None)
         residual = float(numpy.sum((basis @ solution - means) ** 2))
         if best is None or residual < best[0]:
             best = (residual, candidate, solution[0])
-    if tau is None and best[1] in (TAU_GRID[0], TAU_GRID[-1]):
+    if best[1] in (TAU_GRID[0], TAU_GRID[-1]):
         raise MeasurementError(f"the settling fit ended at the grid's edge, {best[1] * 1e9:.2f} ns")
     return float(best[2]), float(best[1])
 
@@ -163,10 +163,11 @@ def characterize(context, folder, mismatched, skews=SKEWS_PS, workers=2):
     return gain, nulls, results
 
 
-def ideal_clock_deck(context, skew_ps, differential=None):
-    """The detector alone with its lane mismatch on ideal clocks (Q late by skew_ps), quiet averager."""
+def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_STOP, mismatched=True):
+    """The detector alone on ideal clocks (Q late by skew_ps), by default with its lane mismatch and the
+    quiet averager."""
     vdd = context.corner.vdd
-    lines = ["Vsupply vdd 0 {vdd}", "Vdetcal detcal 0 0", "Vdetfast detfast 0 0"]
+    lines = ["Vsupply vdd 0 {vdd}", "Vdetcal detcal 0 0", f"Vdetfast detfast 0 {{{detfast}*vdd}}"]
     for k, phase in enumerate(["cki", "ckq", "ckib", "ckqb"]):
         delay = clock_path.FIRST_FALL + k * clock_path.UI + (skew_ps * 1e-12 if phase in ("ckq", "ckqb") else 0.0)
         high = clock_path.PERIOD / 2 - IDEAL_EDGE
@@ -175,34 +176,53 @@ def ideal_clock_deck(context, skew_ps, differential=None):
     lines += ["xdet cki ckib ckq ckqb detcal detfast avgp avgn avgcm vdd 0 quad_detector",
               "Cavgp avgp 0 {2f*cap_scale}", "Cavgn avgn 0 {2f*cap_scale}",
               initial_conditions(vdd, skew_ps * 1e-12, differential)]
-    alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")})
+    alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}) if mismatched else []
     return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, {context.corner.name}", context.deck_head(),
-                      lane_deck.OPTIONS, *lines, f".tran 2p {IDEAL_STOP * 1e12:.0f}p 0 2p", ".control", *alters, "run",
+                      lane_deck.OPTIONS, *lines, f".tran 2p {stop * 1e12:.0f}p 0 2p", ".control", *alters, "run",
                       "wrdata ideal.txt v(avgp)-v(avgn) (v(xdet.m3p)+v(xdet.m3n))/2", ".endc"]) + "\n"
 
 
-def ideal_clock_line(context, folder, workers=1):
+def averager_step(context, folder, detfast, skew_ps=8.0):
+    """Nominal detector on ideal clocks from zero differential to the skew's value: the slowest time
+    constant (s) fitted after 8 ns, the time (s) until the one-period mean stays within 1 % of the
+    settled value, and the ripple (V) peak to peak at the comparator inputs over the last nanosecond."""
+    name = f"averager_{'fast' if detfast else 'quiet'}"
+    kit.run(ideal_clock_deck(clock_path.cell_context(context), skew_ps, differential=0.0, detfast=detfast,
+                             stop=AVERAGER_STOP, mismatched=False), Path(folder) / name, name, timeout_s=3600)
+    time_axis, (differential, _) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 2)
+    centres, means = period_means(time_axis, differential, 0.0, AVERAGER_STOP)
+    final, tau = settled_value(centres[centres >= IDEAL_FIT_START], means[centres >= IDEAL_FIT_START])
+    outside = numpy.nonzero(numpy.abs(means - final) > 0.01 * abs(final))[0]
+    settle = centres[outside[-1] + 1] if outside.size and outside[-1] + 1 < centres.size else centres[0]
+    last = time_axis >= AVERAGER_STOP - 1e-9
+    return tau, settle, detrended_span(time_axis[last], differential[last])
+
+
+def ideal_clock_line(context, folder, workers=1, stop=IDEAL_STOP):
     """The detector alone on ideal clocks: gain (V/s) and null (s) from the settled input at two skews,
-    the slowest time constant (s) and the common mode (V)."""
+    and the common mode (V). A stop before IDEAL_STOP takes the mean of the last window instead of the
+    fit, which leaves the gain within about 2 % and the null unsettled."""
     context = clock_path.cell_context(context)
 
     def point(skew):
         name = f"ideal_{'m' if skew < 0 else 'p'}{abs(skew):g}"
-        kit.run(ideal_clock_deck(context, skew), Path(folder) / name, name, timeout_s=3600)
+        kit.run(ideal_clock_deck(context, skew, stop=stop), Path(folder) / name, name, timeout_s=3600)
         time_axis, (differential, common) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 2)
-        final, tau = settled_value(*period_means(time_axis, differential, IDEAL_FIT_START, IDEAL_STOP))
-        return skew * 1e-12, final, tau, window_mean(time_axis, common, IDEAL_STOP - IDEAL_WINDOW, IDEAL_STOP)
+        if stop < IDEAL_STOP:
+            final = window_mean(time_axis, differential, stop - IDEAL_WINDOW / 2, stop)
+        else:
+            final, _ = settled_value(*period_means(time_axis, differential, IDEAL_FIT_START, stop))
+        return skew * 1e-12, final, window_mean(time_axis, common, stop - IDEAL_WINDOW / 2, stop)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         points = list(pool.map(point, IDEAL_SKEWS_PS))
     gain, nulls, _ = detector_line([point[:2] for point in points])
-    return gain, float(numpy.mean(nulls)), float(numpy.mean([point[2] for point in points])), \
-        float(numpy.mean([point[3] for point in points]))
+    return gain, float(numpy.mean(nulls)), float(numpy.mean([point[2] for point in points]))
 
 
-def path_null(context, folder, gain, ideal_null, tau, common):
-    """Null (s) on the real clock path with the fixed-seed mismatch: one short run at zero bench skew,
-    the averagers started at the ideal-clock null and common mode, its settled input extrapolated."""
+def path_null(context, folder, gain, ideal_null, common):
+    """Null (s) on the real clock path with the fixed-seed mismatch: one run at zero bench skew, the
+    averagers started at the ideal-clock null and common mode."""
     vdd = context.corner.vdd
     body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=-gain * ideal_null, common=common)]
     text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
@@ -210,25 +230,21 @@ def path_null(context, folder, gain, ideal_null, tau, common):
     kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(Path(folder) / "path" / "waves.txt", len(SAVED))
     found = measure(time_axis, waves, vdd, PATH_STOP)
-    settled, _ = settled_value(*period_means(time_axis, waves[4] - waves[5], PATH_FIT_START, PATH_STOP), tau=tau)
-    found["settled"] = settled
-    return found["spacing_error"] - settled / gain, found
+    return found["spacing_error"] - found["input"] / gain, found
 
 
 def detector_figures(context, folder):
     """Gain in mV per ps of spacing error and the null in ps, with the fixed-seed mismatch of the detector,
     both qbufs, the clkbufs and the detector comparator.
 
-    The gain, a first null, the common mode and the slowest time constant come from the detector alone
-    on ideal clocks, which costs little. The null then comes from one short run of the whole clock path
-    at zero skew, started there."""
+    The gain, a first null and the common mode come from the detector alone on ideal clocks, which
+    costs little. The null then comes from one run of the whole clock path at zero skew, started there."""
     context = clock_path.cell_context(context)
     folder = Path(folder) / "detector_mismatch"
-    gain, ideal_null, tau, common = ideal_clock_line(context, folder, workers=2)
-    null, found = path_null(context, folder, gain, ideal_null, tau, common)
+    gain, ideal_null, common = ideal_clock_line(context, folder, workers=2)
+    null, found = path_null(context, folder, gain, ideal_null, common)
     return {"gain_mv_per_ps": gain * 1e3 * 1e-12, "null_ps": null * 1e12, "ideal_null_ps": ideal_null * 1e12,
-            "tau_ns": tau * 1e9, "common_mode_v": common, "input_mv": found["input"] * 1e3,
-            "settled_mv": found["settled"] * 1e3}
+            "drift_mv": found["drift"] * 1e3}
 
 
 def main():
@@ -238,10 +254,22 @@ def main():
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--mismatch", action="store_true", help="fixed-seed mismatch of the lane instances")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--averagers", action="store_true",
+                        help="only the fast and quiet averagers' step runs on ideal clocks, nominal devices")
     arguments = parser.parse_args()
     started = kit.cpu_seconds()
     context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
     folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"detector_{context.run_name}")
+    if arguments.averagers:
+        print(f"corner {context.corner.name}, schematic, nominal detector on ideal clocks ({IDEAL_EDGE * 1e12:g} ps "
+              f"edges), +8 ps, averagers from zero differential, {AVERAGER_STOP * 1e9:g} ns")
+        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+            found = dict(zip(("quiet", "fast"), pool.map(lambda fast: averager_step(context, folder, fast), (0, 1))))
+        for mode, (tau, settle, ripple) in found.items():
+            print(f"{mode}_slowest_pole_ns = {tau * 1e9:.2f}   {mode}_settle_1pct_ns = {settle * 1e9:.1f}   "
+                  f"{mode}_ripple_mv = {ripple * 1e3:.3f}")
+        print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
+        return
     gain, nulls, results = characterize(context, folder, arguments.mismatch, workers=arguments.workers)
 
     drawn = "fixed-seed mismatch" if arguments.mismatch else "nominal devices"

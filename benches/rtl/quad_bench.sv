@@ -34,11 +34,11 @@ module quad_bench #(
 
     always @(posedge clock) divider <= divider + 2'd1;
 
-    // Reset for four words, then one start pulse. The loop selects the fast averager from reset,
-    // so the averagers settle from their initial guess within the reset.
+    // Reset for two words, then one start pulse. The loop selects the fast averager from reset, and
+    // the first decision falls four words after the start.
     always @(posedge word_clk) begin
-        if (reset_words != 4'd4) reset_words <= reset_words + 4'd1;
-        rst_n <= reset_words == 4'd4;
+        if (reset_words != 4'd2) reset_words <= reset_words + 4'd1;
+        rst_n <= reset_words == 4'd2;
         start <= rst_n && !started;
         if (rst_n) started <= 1'b1;
     end
