@@ -373,6 +373,7 @@ so its trim sees its own reference on both pairs and no skew.
 | Lane port | Direction | Function |
 |---|---|---|
 | DETCAL | in | opens the detector's output switches and asserts CAL on the detector comparator |
+| DETFAST | in | selects the fast averager; quad_loop drives it high until it tracks, and the trained lane ties it low |
 | DTRIM5 .. DTRIM0 | in | detector comparator trim, sign and magnitude as TRIM (DTRIM5 = 1 raises the threshold) |
 | DET | out | detector comparator output, 1 when Q is late, clocked by slice 0's comparator clock |
 
@@ -393,10 +394,35 @@ the null is the spacing error at which the comparator input would be zero.
 | Comparator input still moving at the end | 0.30 mV/ns | 0.25 mV/ns | 0.23 mV/ns | |
 | CPU, three runs | 801 s | 794 s | 772 s | |
 
-The ripple is peak to peak after taking out the settling slope. The slowest averager pole is 3.2 ns
-at nominal R and C, so a code change needs about 17 ns to settle to 1 % (12 ns at ff_cold, 22 ns at
-ss_hot), while the quadrature loop decides every 8 ns. The null at ss_hot misses the plan's 0.3 ps
-for the gates, and the residue of the settling is part of it.
+The ripple is peak to peak after taking out the settling slope. The null at ss_hot misses the plan's
+0.3 ps for the gates, and the residue of the settling is part of it.
+
+#### Fast and quiet averagers
+
+The loop searches on a fast averager and tracks on the quiet one. With DETFAST high, a 4-fin
+transmission gate bypasses each first-stage resistor, and 3 k and 15 k behind 2-fin and 1-fin gates
+shunt the second and third. The capacitors are the same in both modes, so the charge carries over
+when the loop switches. The XOR gates' own output resistance (about 16 kohm averaged over a period)
+adds to the first resistor in both modes, which is why the quiet averager is twice as slow as its
+ladder alone and why the fast one cannot go much faster without smaller capacitors. The gates'
+output level depends on their load, so the fast mode has about 1.45 times the quiet gain.
+
+Schematic, `python3 -m benches.blocks.quad_detector --corner tt --averagers`: the nominal detector
+alone on ideal clocks (25 ps edges, 200 ohm sources), +8 ps, both averagers from zero differential,
+50 ns, 155 CPU-s. The slowest pole is fitted to one-period means after 8 ns, and the ripple is at
+the comparator inputs over the last nanosecond.
+
+| Figure | Quiet | Fast |
+|---|---|---|
+| Slowest pole, tt | 7.05 ns | 3.85 ns |
+| Settling to 1 % from zero, tt | 35.2 ns | 18.2 ns |
+| Ripple at the comparator inputs, tt | 0.009 mV | 0.49 mV |
+
+Design runs of the same deck before the command existed gave a fast ripple of 2.0 mV at ff_cold and
+0.1 mV at ss_hot, with the slowest fast pole at about 4.2 ns at ss_hot against 8 ns quiet. A fine
+step at ss_hot (0.42 ps) gives about 3.7 mV at the fast gain, so the fast ripple stays below one step
+everywhere. In the lane DET passes two flops on the word clock, so the fast averager gets about 4 ns
+of each 8 ns search decision, about one slowest time constant at ss_hot.
 
 With the fixed-seed mismatch on the detector, its comparator, both qbufs and the clkbufs
 (`--mismatch`, tt, 741 CPU-s) the gain is 6.11 mV/ps and the null 0.01 ps, while the clock path's own
@@ -480,30 +506,42 @@ The quad bench closes the loop on transistors. It holds both qbufs, the four clk
 T/H switches, the detector and its comparator, with the fixed-seed mismatch. Each comparator clock
 pin is stood in for by the capacitance measured on a real comparator in the same command. The RTL
 (trim_fsm and quad_loop, under `benches/rtl/quad_bench.sv`) runs in Icarus through d_cosim from reset.
-It first trims the detector comparator in its own deck, then acquires and tracks. The deck stops at
-the first decision after the tracking has turned back once, so the last 16 cycles lie in the loop's
-own dither around its null. The figure is the worst deviation from 125 ps of the four spacings
-between T/H turn-off instants over those 16 cycles. Schematic, `python3 -m benches.quad --corner
-CORNER --skew-ps SKEW`, with the strongarm as it is now.
+Every run first trims the detector comparator in its own deck, so the trim codes at −8 and +8 ps come
+from two runs. After the trim the same deck ramps the comparator's inputs from −6 to +6 mV, and the
+input at which DET turns is the trimmed offset, which the bench turns into ps with the gain of two
+16 ns runs of the detector alone on ideal clocks. The loop then acquires on the fast averager and
+tracks on the quiet one. The deck stops at the first decision after the tracking has turned back
+once, so the last 16 cycles lie in the loop's own dither around its null. The figure is the worst
+deviation from 125 ps of the four spacings between T/H turn-off instants over those 16 cycles.
+Schematic, `python3 -m benches.quad --corner CORNER --skew-ps SKEW --jobs 1`, three cells at a time on
+the shared machine (load average about 7.5 on 8 cores).
 
-| Corner, bench skew | Detector trim code | Stop | F, coarse I/Q at the end | Mean spacing deviations | Error | CPU |
-|---|---|---|---|---|---|---|
-| tt, +8 ps | +1 | 108.6 ns | 60, 4/4 | −0.04, +0.04, −0.05, +0.05 ps | 0.48 ps | 1542 s |
-| tt, −8 ps | +1 | 148.6 ns | 23, 3/5 | +0.04, +0.02, +0.09, −0.14 ps | 0.48 ps | 1882 s |
-| ss_hot, +8 ps | 0 | 156.6 ns | 48, 4/4 | +0.18, −0.28, +0.37, −0.26 ps | 0.93 ps | 1989 s |
-| ss_hot, −8 ps | 0 | 156.6 ns | 11, 4/4 | −0.38, +0.37, −0.13, +0.13 ps | 0.77 ps | 1955 s |
-| ff_cold, +8 ps | +1 | 164.6 ns | 53, 5/3 | −0.09, +0.16, −0.19, +0.12 ps | 0.20 ps | 1981 s |
-| ff_cold, −8 ps | +1 | 140.6 ns | 7, 3/5 | +0.02, +0.12, −0.05, −0.09 ps | 0.12 ps | 1864 s |
+| Corner, bench skew | Trim code | Trimmed offset | Stop | F, coarse I/Q at the end | Mean spacing deviations | Error | CPU, trim and small decks / quad deck | Wall |
+|---|---|---|---|---|---|---|---|---|
+| tt, +8 ps (design run, four reset words) | 0 | −1.59 mV, −0.25 ps | 84.6 ns | 62, 4/4 | −0.30, +0.29, −0.31, +0.32 ps | 0.33 ps | 549 / 1326 s | 1949 s |
+| ss_hot, +8 ps | 0 | +0.43 mV, +0.07 ps | 80.6 ns | 49, 4/4 | +0.18, −0.29, +0.37, −0.26 ps | 0.93 ps | 509 / 1216 s | 2022 s |
+| ss_hot, −8 ps | 0 | +0.43 mV, +0.07 ps | 112.6 ns | 10, 4/4 | −0.38, +0.36, −0.13, +0.13 ps | 0.77 ps | 504 / 1654 s | 2457 s |
+QUAD_ROWS
+Every run meets the specification's 3 ps and the stretch goal of 1.5 ps, and the trim codes of the
+two skews at each corner agree. At tt and ss_hot, +8 ps, the search ended within one code of where
+tracking settled and the deck stopped at about 81 to 85 ns, against 109 and 157 ns when the loop
+searched on the quiet averager. At ss_hot, −8 ps, the search still ended four codes below the null
+(at F = 7) and tracking needed five decisions to come back, so that deck ran 113 ns. The quad deck
+now costs 15 to 16 CPU-s a simulated nanosecond on this machine under load, against the 8.7 to 9.0
+of the clean-clone sign-off, and the trim deck about 400 CPU-s against 262 to 276. Neither the CPU
+budget of 1,300 s a cell nor the 25-minute wall time is met in these runs. The figures before this
+change, from the clean-clone sign-off of bed2961 with the trim deck at a 2 ps step, were:
 
-Every run meets the specification's 3 ps and the stretch goal of 1.5 ps. The detector trim code is
-the same at −8 and +8 ps at each corner. The worst figure exceeds the mean deviations because the
-16-cycle window always holds the cycle in which a tracking step lands. The trim deck simulates about
-407 ns and the quad deck 109 to 165 ns, at 8.7 to 9.0 CPU-s a nanosecond. The loop decides every
-8 ns while the averagers need 12 ns (ff_cold) to 22 ns (ss_hot) to settle to 1 %, so the
-successive approximation misjudges its lower bits on stale averages and the tracking walks back
-for up to 13 decisions. That walk is the largest share of the bench's CPU. The CPU column comes from
-runs with the trim deck at a 2 ps step. The bench now runs that deck at 5 ps, which gave the same
-trim codes at tt, ss_hot and ff_cold in 262 to 276 CPU-s against 520 to 610.
+| Corner, bench skew | Detector trim code | Stop | F, coarse I/Q at the end | Error | CPU |
+|---|---|---|---|---|---|
+| tt, +8 ps | +1 | 108.6 ns | 60, 4/4 | 0.48 ps | 1542 s |
+| tt, −8 ps | +1 | 148.6 ns | 23, 3/5 | 0.48 ps | 1882 s |
+| ss_hot, +8 ps | 0 | 156.6 ns | 48, 4/4 | 0.93 ps | 1989 s |
+| ss_hot, −8 ps | 0 | 156.6 ns | 11, 4/4 | 0.77 ps | 1955 s |
+| ff_cold, +8 ps | +1 | 164.6 ns | 53, 5/3 | 0.20 ps | 1981 s |
+| ff_cold, −8 ps | +1 | 140.6 ns | 7, 3/5 | 0.12 ps | 1864 s |
+
+`make quad-ss-cold` runs the bench at ss_cold at −8 and +8 ps, outside the sign-off.
 
 ### Quadrature generator sweep
 
@@ -518,7 +556,7 @@ run, the spacing error measured on transistors agreed within 0.007 ps with what 
 | Part | Level | How |
 |---|---|---|
 | T/H turn-off delay against fine code and coarse cells, static skew of each slice | transistors (schematic) | one transient of the sampled-edge schedule at 0 ps skew, as `benches.blocks.qbuf.sampled_edge_table`; the I buffer's table serves both buffers |
-| Detector gain and null | transistors (schematic) | two 12 ns runs at −2 and +2 ps with the detector comparator, as `benches.blocks.quad_detector.detector_figures` |
+| Detector gain and null | transistors (schematic) | two 12 ns runs at −2 and +2 ps with the detector comparator |
 | Spacings at any codes and skew | tables | bench skew, the buffers' delays at their codes, and the static skews |
 | Detector output | table | the line through the two detector points |
 | Averager | table | its three RC poles with the cell's R and C at the corner and their wire loads, stepped once a word; the output switch, its 20 fF and the 10 Mohm tap are left out |
@@ -592,6 +630,16 @@ One JSON file a corner holds the figures, and `model/figures.py` loads it and re
 | `ctle_transfer` | per boost, differential input and output of a DC sweep in mV | `benches.blocks.ctle.run_sweep` |
 | `sample_phase_ps` | per mode, the eye center with that mode's presets | `model/presets.py` |
 | `source` | optional, where the file came from | |
+
+The detector's gain comes from the detector alone on ideal clocks at −2 and +2 ps (30 ns each, quiet
+averager, its lane mismatch, the settled input fitted over the last 22 ns). The null comes from one
+12 ns run of the whole clock path with its mismatch at zero bench skew, the averagers started at the
+ideal-clock null and common mode, with that gain. At tt (schematic, `detector_figures` as it stood
+with 40 ns ideal-clock runs, 294 CPU-s) this gave 6.37 mV/ps and +0.12 ps, against 6.11 mV/ps and
++0.01 ps from the two 12 ns clock-path runs it replaces. The comparator input of the clock-path run
+was still moving by 0.23 mV over its last nanosecond (0.04 ps), because the clock path's own spacing
+settles over tens of nanoseconds. A 6 ns run extrapolated with the ideal-clock time constant gave
++0.73 ps at 197 CPU-s, which the 12 ns trajectory does not support, so the 12 ns run stays.
 
 The CTLE offset is taken at the CTLE output, which differs from the hold node only by the T/H's pedestal. The pulse and the carry runs carry the lane's fixed-seed mismatch, because the bias cell's mismatch moves every CTLE tail and changes the pulse's shape, not only its offset. The pulse deck keeps two T/Hs tracking, since in the lane only the sampling slice and the next one track as a sample is taken. The transfer is run with nominal devices.
 

@@ -19,3 +19,10 @@ The bench now stops at the first decision after the tracking has turned back onc
 cycles lie in the loop's own dither around its null. With the current strongarm the ss_hot run at
 -8 ps then stopped at 156.6 ns with F = 11 and gave 0.77 ps, and the tt run at +8 ps stopped at
 108.6 ns with F = 60 and gave 0.48 ps.
+
+The stop rule hides the lag but does not remove it, and the walk back was most of the deck's length.
+The loop now searches on a fast averager (DETFAST high until it tracks, slowest pole 3.9 ns at tt
+against 7 ns quiet) and tracks on the quiet one. In a design run at tt, +8 ps (schematic, fixed-seed
+mismatch, detector trim code 0, four reset words) the search went 32, 48, 56, 60, 62 and 61 and ended
+next to the null, the tracking turned after three decisions, and the deck stopped at 84.6 ns with
+0.33 ps.
