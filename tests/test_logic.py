@@ -2,6 +2,7 @@
 
 import copy
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -11,7 +12,8 @@ import pytest
 
 from benches.logic import checks, harness
 from benches.logic.driver import cells
-from benches.logic.lane import BOOST_SETTLE_NS, COMPARATORS, PRBS7, Lane, Outputs, Partner
+from benches.logic.lane import (BOOST_SETTLE_NS, COMPARATORS, FAST_AVERAGER_NS, PRBS7, QUIET_AVERAGER_NS, Lane, Outputs,
+                                Partner)
 from model import figures as block_figures
 from model import link
 
@@ -426,3 +428,15 @@ def test_lane_ports_fields_follow_the_harness():
     assert width == sum(bits for _, bits in LANE_PORTS)
     declared = dict(re.findall(r"logic\s+\[(\d+):0\]\s+(\w+)", source))
     assert all(int(declared[name]) + 1 == bits for name, bits in LANE_PORTS if name in declared)
+
+
+def test_fast_averager_follows_a_step_sooner(figures):
+    flat = copy.deepcopy(figures)
+    flat["detector_comparator_offset_mv"] = 0.0
+    quiet, fast = Lane(flat, skew_ps=5.0), Lane(flat, skew_ps=5.0)
+    quiet.word(Outputs(), 0.0)
+    fast.word(Outputs(det_fast=True), 0.0)
+    target = flat["detector_gain_mv_per_ps"] * (quiet.spacing_error_ps(Outputs()) - flat["detector_null_ps"])
+    assert quiet.averager_mv == pytest.approx(target * (1 - math.exp(-2.0 / QUIET_AVERAGER_NS)))
+    assert fast.averager_mv == pytest.approx(target * (1 - math.exp(-2.0 / FAST_AVERAGER_NS)))
+    assert abs(fast.averager_mv) > abs(quiet.averager_mv)

@@ -45,7 +45,7 @@ def quadrature_clocks(tag, skew_ps):
 
 
 def detector(tag):
-    return f"xdet{tag} CKI{tag} CKIB{tag} CKQ{tag} CKQB{tag} DETCAL AVGP{tag} AVGN{tag} AVGCM{tag} VDD 0 quad_detector"
+    return f"xdet{tag} CKI{tag} CKIB{tag} CKQ{tag} CKQB{tag} DETCAL 0 AVGP{tag} AVGN{tag} AVGCM{tag} VDD 0 quad_detector"
 
 
 def averager_deck(context):

@@ -27,9 +27,9 @@ CHECK_BITS, CHECK_ERRORS, TRAIN_TIME, ACTIVE_TAPS, TRIM_BASE = 0x05, 0x06, 0x07,
 TRAINING_LIMIT_US = 200.0
 
 # Fields of the harness's lane_ports vector, bit 0 first
-LANE_PORTS = (("hold", 1), ("cal", 28), ("trim", 168), ("detcal", 1), ("det_trim", 6), ("ctle_offset", 6),
-              ("boost", 1), ("fine_i", 6), ("fine_q", 6), ("coarse_i", 8), ("coarse_q", 8), ("partner_idle_req", 1),
-              ("partner_prbs_req", 1), ("status", 8), ("decisions_valid", 1), ("decisions", 16))
+LANE_PORTS = (("hold", 1), ("cal", 28), ("trim", 168), ("detcal", 1), ("det_fast", 1), ("det_trim", 6),
+              ("ctle_offset", 6), ("boost", 1), ("fine_i", 6), ("fine_q", 6), ("coarse_i", 8), ("coarse_q", 8),
+              ("partner_idle_req", 1), ("partner_prbs_req", 1), ("status", 8), ("decisions_valid", 1), ("decisions", 16))
 WORD_NS = 2.0
 
 
@@ -100,7 +100,7 @@ class Bench:
             self.trims = tuple(tuple(block_figures.signed_code(trim >> (6 * (COMPARATORS * k + j)) & 63)
                                      for j in range(COMPARATORS)) for k in range(SLICES))
         return Outputs(hold=bool(fields["hold"]), cal=fields["cal"], trims=self.trims, detcal=bool(fields["detcal"]),
-                       det_trim=block_figures.signed_code(fields["det_trim"]), ctle_word=fields["ctle_offset"],
+                       det_fast=bool(fields["det_fast"]), det_trim=block_figures.signed_code(fields["det_trim"]), ctle_word=fields["ctle_offset"],
                        boost="high" if fields["boost"] else "low", fine=fields["fine_i"],
                        coarse_i=cells(fields["coarse_i"]), coarse_q=cells(fields["coarse_q"]),
                        idle_req=bool(fields["partner_idle_req"]), prbs_req=bool(fields["partner_prbs_req"]))

@@ -12,7 +12,7 @@ module logic_harness;
     logic [31:0]  reg_wdata = '0;
     logic         reg_write = 1'b0;
 
-    logic         hold, detcal, boost, partner_idle_req, partner_prbs_req;
+    logic         hold, detcal, det_fast, boost, partner_idle_req, partner_prbs_req;
     logic [27:0]  cal;
     logic [167:0] trim;
     logic [5:0]   det_trim, ctle_offset, fine_i, fine_q;
@@ -28,10 +28,10 @@ module logic_harness;
     thalweg_logic logic_top (.*);
 
     // The outputs that the stand-in reads every word, in one vector so that it takes a single read
-    logic [265:0] lane_ports;
+    logic [266:0] lane_ports;
 
     assign lane_ports = {decisions, decisions_valid, status, partner_prbs_req, partner_idle_req, coarse_q, coarse_i,
-                         fine_q, fine_i, boost, ctle_offset, det_trim, detcal, trim, cal, hold};
+                         fine_q, fine_i, boost, ctle_offset, det_trim, det_fast, detcal, trim, cal, hold};
 
     // Quadrature clocks, 2 GHz, slice k falling 125 ps after slice k - 1
     always begin
