@@ -521,14 +521,15 @@ the shared machine (load average about 7.5 on 8 cores).
 | tt, +8 ps (design run, four reset words) | 0 | −1.59 mV, −0.25 ps | 84.6 ns | 62, 4/4 | −0.30, +0.29, −0.31, +0.32 ps | 0.33 ps | 549 / 1326 s | 1949 s |
 | ss_hot, +8 ps | 0 | +0.43 mV, +0.07 ps | 80.6 ns | 49, 4/4 | +0.18, −0.29, +0.37, −0.26 ps | 0.93 ps | 509 / 1216 s | 2022 s |
 | ss_hot, −8 ps | 0 | +0.43 mV, +0.07 ps | 112.6 ns | 10, 4/4 | −0.38, +0.36, −0.13, +0.13 ps | 0.77 ps | 504 / 1654 s | 2457 s |
+| ff_cold, +8 ps | +1 | −0.59 mV, −0.09 ps | 128.6 ns | 53, 5/3 | +0.06, +0.02, −0.03, −0.05 ps | 0.20 ps | 478 / 1955 s | 2515 s |
 | ff_cold, −8 ps | +1 | −0.59 mV, −0.09 ps | 128.6 ns | 7, 3/5 | +0.17, −0.04, +0.12, −0.25 ps | 0.30 ps | 488 / 1964 s | 2750 s |
 Every run shown meets the specification's 3 ps and the stretch goal of 1.5 ps, and where both skews
 ran the trim codes agree. At tt and ss_hot, +8 ps, the search ended within one code of where
 tracking settled and the deck stopped at about 81 to 85 ns, against 109 and 157 ns when the loop
 searched on the quiet averager. At ss_hot, −8 ps, the search still ended four codes below the null
-(at F = 7) and tracking needed five decisions to come back, so that deck ran 113 ns. At ff_cold,
-−8 ps, the first search ran F to 1 and moved one coarse cell, as before, and the second ended one code
-from the null, 128.6 ns in all. The quad deck
+(at F = 7) and tracking needed five decisions to come back, so that deck ran 113 ns. At ff_cold
+both skews need one coarse move, as before, so each deck holds two searches and ran 128.6 ns. The run
+at tt, −8 ps, with this design is not recorded here. The quad deck
 now costs 15 to 16 CPU-s a simulated nanosecond on this machine under load, against the 8.7 to 9.0
 of the clean-clone sign-off, and the trim deck about 400 CPU-s against 262 to 276. Neither the CPU
 budget of 1,300 s a cell nor the 25-minute wall time is met in these runs. The figures before this
