@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 
 from benches import lane_deck
-from benches.blocks import clock_path, quad_detector
+from benches.blocks import clock_path, detector_comparator, quad_detector
 from benches.blocks.qbuf import MeasurementError
 from lane import levels
 from simulation import kit, mismatch
@@ -32,7 +32,6 @@ CAPACITANCE_STOP = 2.0e-9
 LIMIT_PS = 3.0
 # averagers' common mode as a share of the supply, from the detector block run at tt (0.324 V at 0.70 V)
 COMMON_MODE_SHARE = 0.463
-CM_SOURCE_OHM = 5e6
 OUTPUT_BITS = ["detcal"] + [f"dtrim{bit}" for bit in range(5, -1, -1)] + \
     [f"finei{bit}" for bit in range(5, -1, -1)] + [f"fineq{bit}" for bit in range(5, -1, -1)] + \
     [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)] + ["detfast", "done"]
@@ -172,33 +171,35 @@ def rising_charge_ff(time_axis, clock, current, vdd):
 
 
 def trim_detector(context, folder, vvp):
-    """The detector comparator trimmed by trim_fsm in its own deck: the comparator with its inputs on the
-    averagers' common mode through CAL, on a real clock buffer. After the trim a ramp on its inputs finds
-    what offset is left. Returns the signed code, the stop time and the trimmed offset in V."""
+    """The detector comparator trimmed by trim_fsm in its own deck, on a real clock buffer. Its inputs and
+    reference pair sit where the detector's followers put them with DETCAL asserted, from a run of the
+    detector with its mismatch first, so the trim covers the followers' offset as in the lane. After the
+    trim a ramp on its inputs finds what offset is left. Returns the signed code, the stop time and the
+    trimmed offset in V."""
     vdd = context.corner.vdd
-    common = vdd * COMMON_MODE_SHARE
+    level, differential, inputs_less_reference = detector_comparator.follower_outputs(context, Path(folder) / "followers")
+    inputs_common = level + inputs_less_reference
     slope = 2 * RAMP_MV * 1e-3 / (RAMP_NS * 1e-9)
-    lines = ["Vsupply vdd 0 {vdd}", f"Vcm cm_source 0 {common:.4f}", f"Rcm cm_source avgcm {CM_SOURCE_OHM:g}",
-             f"Ccm avgcm 0 {{100f*cap_scale}}",
-             # The ramp is a capacitor charged once DONE rises, so it starts when the trim ends. The inputs
-             # stay on AVGCM until then, because CAL ties them to the reference pair and any differential
-             # there would be trimmed away.
-             f"Bramp 0 ramp I=v(x_done) > {0.75 * vdd:.4f} ? {slope * 1e-12:.6e} : 0", "Cramp ramp 0 1p",
-             f"Eavgp avgp avgcm vol='v(x_done) > {0.75 * vdd:.4f} ? (v(ramp) - {RAMP_MV * 1e-3:g}) / 2 : 0'",
-             f"Eavgn avgn avgcm vol='v(x_done) > {0.75 * vdd:.4f} ? ({RAMP_MV * 1e-3:g} - v(ramp)) / 2 : 0'"]
+    done = f"v(x_done) > {0.75 * vdd:.4f}"
+    ramp = f"({done} ? (v(ramp) - {RAMP_MV * 1e-3:g}) / 2 : 0)"
+    lines = ["Vsupply vdd 0 {vdd}", f"Vref avgcm 0 {level:.5f}",
+             # The ramp is a capacitor charged once DONE rises, so it starts when the trim ends.
+             f"Bramp 0 ramp I={done} ? {slope * 1e-12:.6e} : 0", "Cramp ramp 0 1p",
+             f"Eavgp avgp 0 vol='{inputs_common + differential / 2:.6f} + {ramp}'",
+             f"Eavgn avgn 0 vol='{inputs_common - differential / 2:.6f} - {ramp}'"]
     lines += lane_deck.clock_pair("c", "ckp", "ckn", 300e-12)
     lines += ["Rckn ckn 0 1meg", "xclk0 ckp 0 ck ckb cmp vdd 0 clkbuf",
               f"Cck ck 0 {{1.5f*cap_scale}}", f"Cckb ckb 0 {{1.5f*cap_scale}}",
               f"Ccmp cmp 0 {{{clock_path.COMPARATOR_CLOCK_FF}f*cap_scale}}",
-              "xdetcmp avgp avgn avgcm avgcm cmp detcal dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 det detn vdd 0 strongarm",
+              "xdetcmp avgp avgn avgcm avgcm cmp 0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 det detn vdd 0 strongarm",
               f"Cflop det 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
     lines += [f"Cw_{net} {net} 0 {clock_path.WIRE}" for net in
-              ("ckp", "ck", "ckb", "cmp", "avgp", "avgn", "avgcm", "det", "detn", "detcal")]
-    lines += bridges(vdd, "ckp", vvp, ["detcal"] + [f"dtrim{bit}" for bit in range(6)])
+              ("ckp", "ck", "ckb", "cmp", "avgp", "avgn", "avgcm", "det", "detn")]
+    lines += bridges(vdd, "ckp", vvp, [f"dtrim{bit}" for bit in range(6)])
     alters = mismatch.alter_lines(context.netlist, {"xclk0": ("clkbuf", "xlane.xs0.xclk"),
                                                     "xdetcmp": ("strongarm", "xlane.xdetcmp")})
     text = "\n".join([f"* detector comparator trim, {context.corner.name}", context.deck_head(), lane_deck.OPTIONS,
-                      *lines, f".ic v(avgcm)={common:.4f} v(ramp)=0",
+                      *lines, ".ic v(ramp)=0",
                       f".tran {TRIM_STEP * 1e12:g}p {(TRIM_LIMIT + RAMP_NS * 1e-9) * 1e12:.0f}p 0 {TRIM_STEP * 1e12:g}p",
                       ".control", *alters, f"stop when v(ramp) > {2 * RAMP_MV * 1e-3:.6f}", "run",
                       "wrdata ramp.txt v(ramp) v(det) v(cmp)", ".endc"]) + "\n"

@@ -99,6 +99,7 @@ def offset_deck(context, averager_common, seed=mismatch.SEED):
               "let inputs = v(AVGP)-v(AVGN)", "let reference = v(AVGCM)-(v(AVGP)+v(AVGN))/2",
               f"meas tran shifter_offset AVG inputs FROM={stop - MEAN_NS}n TO={stop}n",
               f"meas tran reference_offset AVG reference FROM={stop - MEAN_NS}n TO={stop}n",
+              f"meas tran reference_level AVG v(AVGCM) FROM={stop - MEAN_NS}n TO={stop}n",
               ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -110,6 +111,19 @@ def shifter_offset_mv(context, folder, averager_common):
                   expect=["shifter_offset", "reference_offset"])
     values = kit.measures(log)
     return values["shifter_offset"] * 1e3, values["reference_offset"] * 1e3
+
+
+def follower_outputs(context, folder):
+    """What the level shift puts before the comparator with DETCAL asserted and the fixed-seed mismatch, in V:
+    the reference pair's level, the differential across the inputs, and the inputs' common mode less the
+    reference pair's."""
+    context = with_cells(context)
+    log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S,
+                  expect=["averager_common"])
+    log = kit.run(offset_deck(context, kit.measures(log)["averager_common"]), Path(folder) / "offset", "offset",
+                  DECK_TIMEOUT_S, expect=["shifter_offset", "reference_offset", "reference_level"])
+    values = kit.measures(log)
+    return values["reference_level"], values["shifter_offset"], -values["reference_offset"]
 
 
 def quadrature_detector_gain(context):

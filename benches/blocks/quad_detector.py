@@ -150,6 +150,7 @@ def measure(time_axis, waves, vdd, stop=STOP):
     early = window_mean(time_axis, comparator, start - WINDOW, start)
     late = window_mean(time_axis, comparator, start, stop)
     return {"spacing_error": spacing_error(rows), "input": late, "drift": late - early,
+            "averager_input": window_mean(time_axis, averager, start, stop),
             "ripple_comparator": detrended_span(time_axis[inside], comparator[inside]),
             "ripple_averager": detrended_span(time_axis[inside], averager[inside]),
             "common_mode": window_mean(time_axis, m3p, start, stop)}
@@ -179,7 +180,8 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
     alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}) if mismatched else []
     return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, {context.corner.name}", context.deck_head(),
                       lane_deck.OPTIONS, *lines, f".tran 2p {stop * 1e12:.0f}p 0 2p", ".control", *alters, "run",
-                      "wrdata ideal.txt v(avgp)-v(avgn) (v(xdet.m3p)+v(xdet.m3n))/2", ".endc"]) + "\n"
+                      "wrdata ideal.txt v(avgp)-v(avgn) (v(xdet.m3p)+v(xdet.m3n))/2 v(xdet.m3p)-v(xdet.m3n)",
+                      ".endc"]) + "\n"
 
 
 def averager_step(context, folder, detfast, skew_ps=8.0):
@@ -189,7 +191,7 @@ def averager_step(context, folder, detfast, skew_ps=8.0):
     name = f"averager_{'fast' if detfast else 'quiet'}"
     kit.run(ideal_clock_deck(clock_path.cell_context(context), skew_ps, differential=0.0, detfast=detfast,
                              stop=AVERAGER_STOP, mismatched=False), Path(folder) / name, name, timeout_s=3600)
-    time_axis, (differential, _) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 2)
+    time_axis, (differential, _, _) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 3)
     centres, means = period_means(time_axis, differential, 0.0, AVERAGER_STOP)
     final, tau = settled_value(centres[centres >= IDEAL_FIT_START], means[centres >= IDEAL_FIT_START])
     outside = numpy.nonzero(numpy.abs(means - final) > 0.01 * abs(final))[0]
@@ -199,38 +201,44 @@ def averager_step(context, folder, detfast, skew_ps=8.0):
 
 
 def ideal_clock_line(context, folder, workers=1, stop=IDEAL_STOP):
-    """The detector alone on ideal clocks: gain (V/s) and null (s) from the settled input at two skews,
-    and the common mode (V). A stop before IDEAL_STOP takes the mean of the last window instead of the
-    fit, which leaves the gain within about 2 % and the null unsettled."""
+    """The detector alone on ideal clocks: gain at the comparator inputs (V/s), the null (s) and gain (V/s)
+    of the averagers ahead of the level shift, from the settled inputs at two skews, and the common mode (V).
+    The null is taken ahead of the followers because the comparator trim covers their offset. A stop before
+    IDEAL_STOP takes the mean of the last window instead of the fit, which leaves the gain within about 2 %
+    and the null unsettled."""
     context = clock_path.cell_context(context)
+
+    def settled(time_axis, wave):
+        if stop < IDEAL_STOP:
+            return window_mean(time_axis, wave, stop - IDEAL_WINDOW / 2, stop)
+        return settled_value(*period_means(time_axis, wave, IDEAL_FIT_START, stop))[0]
 
     def point(skew):
         name = f"ideal_{'m' if skew < 0 else 'p'}{abs(skew):g}"
         kit.run(ideal_clock_deck(context, skew, stop=stop), Path(folder) / name, name, timeout_s=3600)
-        time_axis, (differential, common) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 2)
-        if stop < IDEAL_STOP:
-            final = window_mean(time_axis, differential, stop - IDEAL_WINDOW / 2, stop)
-        else:
-            final, _ = settled_value(*period_means(time_axis, differential, IDEAL_FIT_START, stop))
-        return skew * 1e-12, final, window_mean(time_axis, common, stop - IDEAL_WINDOW / 2, stop)
+        time_axis, (comparator, common, averager) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 3)
+        return (skew * 1e-12, settled(time_axis, comparator), settled(time_axis, averager),
+                window_mean(time_axis, common, stop - IDEAL_WINDOW / 2, stop))
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         points = list(pool.map(point, IDEAL_SKEWS_PS))
-    gain, nulls, _ = detector_line([point[:2] for point in points])
-    return gain, float(numpy.mean(nulls)), float(numpy.mean([point[2] for point in points]))
+    gain, _, _ = detector_line([(point[0], point[1]) for point in points])
+    averager_gain, nulls, _ = detector_line([(point[0], point[2]) for point in points])
+    return gain, float(numpy.mean(nulls)), float(numpy.mean([point[3] for point in points])), averager_gain
 
 
-def path_null(context, folder, gain, ideal_null, common):
-    """Null (s) on the real clock path with the fixed-seed mismatch: one run at zero bench skew, the
-    averagers started at the ideal-clock null and common mode."""
+def path_null(context, folder, averager_gain, ideal_null, common):
+    """Null (s) of the averagers on the real clock path with the fixed-seed mismatch: one run at zero bench
+    skew, the averagers started at the ideal-clock null and common mode."""
     vdd = context.corner.vdd
-    body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=-gain * ideal_null, common=common)]
+    body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=-averager_gain * ideal_null,
+                                                                    common=common)]
     text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
                                 alters=clock_path.alters(context))
     kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(Path(folder) / "path" / "waves.txt", len(SAVED))
     found = measure(time_axis, waves, vdd, PATH_STOP)
-    return found["spacing_error"] - found["input"] / gain, found
+    return found["spacing_error"] - found["averager_input"] / averager_gain, found
 
 
 def detector_figures(context, folder):
@@ -241,8 +249,8 @@ def detector_figures(context, folder):
     costs little. The null then comes from one run of the whole clock path at zero skew, started there."""
     context = clock_path.cell_context(context)
     folder = Path(folder) / "detector_mismatch"
-    gain, ideal_null, common = ideal_clock_line(context, folder, workers=2)
-    null, found = path_null(context, folder, gain, ideal_null, common)
+    gain, ideal_null, common, averager_gain = ideal_clock_line(context, folder, workers=2)
+    null, found = path_null(context, folder, averager_gain, ideal_null, common)
     return {"gain_mv_per_ps": gain * 1e3 * 1e-12, "null_ps": null * 1e12, "ideal_null_ps": ideal_null * 1e12,
             "drift_mv": found["drift"] * 1e3}
 
