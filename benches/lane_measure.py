@@ -107,11 +107,10 @@ def extend_clocks(events, period_ps, periods, clock_mask):
     return extended
 
 
-def compare_bits(decisions, sent, max_latency):
-    """Compare decisions with the sent pattern at the one latency that matches best.
+def latency_errors(decisions, sent, max_latency):
+    """Errors of decisions against sent at every latency from 0 to max_latency.
 
-    decisions[i] is taken as the decision on sent[i + latency]; every latency from 0 to max_latency
-    is tried and the one with the fewest errors is kept. Returns (errors, bits, latency).
+    decisions[i] is taken as the decision on sent[i + latency].
     """
     decisions = numpy.asarray(decisions)
     sent = numpy.asarray(sent)
@@ -121,10 +120,19 @@ def compare_bits(decisions, sent, max_latency):
         raise MeasurementError("decisions and sent bits must be 0 or 1")
     if decisions.size + max_latency > sent.size:
         raise MeasurementError("the sent pattern is shorter than the decisions plus the latency searched")
-    errors = [int(numpy.count_nonzero(decisions != sent[latency:latency + decisions.size]))
-              for latency in range(max_latency + 1)]
+    return [int(numpy.count_nonzero(decisions != sent[latency:latency + decisions.size]))
+            for latency in range(max_latency + 1)]
+
+
+def compare_bits(decisions, sent, max_latency):
+    """Compare decisions with the sent pattern at the one latency that matches best.
+
+    Every latency from 0 to max_latency is tried and the one with the fewest errors is kept.
+    Returns (errors, bits, latency).
+    """
+    errors = latency_errors(decisions, sent, max_latency)
     latency = int(numpy.argmin(errors))
-    return errors[latency], int(decisions.size), latency
+    return errors[latency], len(decisions), latency
 
 
 def eye_height(held, bits):
