@@ -1,19 +1,20 @@
 """Transistor lane stage: the whole lane with the fixed-seed mismatch and the codes that the logic trained."""
 
 import argparse
+import concurrent.futures
 import json
 import re
 import shutil
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy
 
-from benches import lane_deck, lane_measure
+from benches import lane_deck, lane_measure, lane_windows
 from model import figures as block_figures
 from model import presets
-from model.prbs import prbs7
 from simulation import kit, mismatch
 
 ROOT = kit.ROOT
@@ -222,7 +223,52 @@ def model_pulse(summary_file, mode, corner):
 
 # Stage
 
-def run(context, mode="long", bits=184, minutes=55, summary_file=None):
+def simulate(deck, folder, timeout_s):
+    """One transient deck in a worker process; returns the CPU seconds that it took."""
+    begun = kit.cpu_seconds()
+    kit.run(deck, folder, "lane", timeout_s=timeout_s)
+    return kit.cpu_seconds() - begun
+
+
+def deck_result(context, window, folder, phase, taps, three_taps, names):
+    """Replays one deck through the logic and takes its compared bits, held values and energy."""
+    corner, period = context.corner, lane_deck.CLOCK_PERIOD
+    time, waves = lane_deck.read_table(folder / "lane.dat", names)
+    level = corner.vdd / 2
+
+    # Logic on the quadrature buffers' clocks
+    signals = [waves[node] for node in LOGIC_CLOCKS] + [waves[node] for node in lane_deck.comparator_nodes()]
+    events, _ = lane_measure.digital_events(time, signals, level)
+    events = lane_measure.extend_clocks(events, int(round(period * 1e12)), FLUSH_PERIODS, clock_mask=0xF)
+    begun = kit.cpu_seconds()
+    decided = replay(folder, events, taps, three_taps)
+    replay_s = kit.cpu_seconds() - begun
+
+    # Every compared bit must be sampled and captured within the analog run, because the flushed
+    # periods decide frozen comparator outputs. The run ends exactly a capture delay after the last
+    # sample, so a thousandth of a UI keeps rounding from dropping that bit.
+    lane_windows.check_end(window, int(numpy.floor((time[-1] - CAPTURE_DELAY - TX_START - phase) / UI + 1e-3)))
+    latency, decisions = lane_windows.match(window, decided)
+
+    # Held values at the comparator inputs
+    samples = []
+    for k, (positive, negative) in enumerate(lane_deck.hold_nodes()):
+        switch, firing = waves[lane_deck.clock_nodes()[k]], waves[COMPARATOR_CLOCKS[k]]
+        edges, values = lane_measure.held_at_firing(time, switch, firing, waves[positive] - waves[negative],
+                                                    corner.vdd, lane_measure.FIRING_WINDOW)
+        samples += [(int(round((moment - TX_START - phase) / UI)), value) for moment, value in zip(edges, values)]
+    held = lane_windows.held_values(window, samples)
+
+    # Energy over the compared bits
+    first = TX_START + window.warmup * UI + phase
+    energy = lane_measure.supply_energy(time, -waves["supply"], corner.vdd, first - UI / 2,
+                                        first + (window.compared - 0.5) * UI)
+    result = lane_windows.DeckResult(window, latency, decisions, lane_windows.sequence(window)[window.warmup:],
+                                     held, energy)
+    return result, replay_s
+
+
+def run(context, mode="long", minutes=55, summary_file=None, windows=None):
     """Transistor lane at the context's corner with the model stage's codes. Returns the figures."""
     started = kit.cpu_seconds()
     if mode not in MODES:
@@ -254,61 +300,46 @@ def run(context, mode="long", bits=184, minutes=55, summary_file=None):
     spacing = [((delays[(k + 1) % 4] - delays[k]) % period) * 1e12 for k in range(4)]
     log(f"clock path {delays[0] * 1e12:.1f} ps, slice spacings {', '.join(f'{value:.1f}' for value in spacing)} ps")
 
-    # Transistor lane
-    sent = prbs7(bits)
-    stop = TX_START + (bits - 1) * UI + phase + CAPTURE_DELAY
-    deck, names = prbs_deck(context, sent, falling, skew, controls, channel, stop, alters)
-    begun = kit.cpu_seconds()
-    kit.run(deck, folder / "lane", "lane", timeout_s=minutes * 60)
-    cpu["transient"] = kit.cpu_seconds() - begun
-    time, waves = lane_deck.read_table(folder / "lane" / "lane.dat", names)
-    level = corner.vdd / 2
+    # Transistor decks side by side, one window of the sequence each
+    windows = windows or lane_windows.plan()
+    decks, names = [], None
+    for window in windows:
+        stop = TX_START + (window.sent - 1) * UI + phase + CAPTURE_DELAY
+        deck, names = prbs_deck(context, lane_windows.sequence(window), falling, skew, controls, channel, stop, alters)
+        decks.append(deck)
+        log(f"deck {window.name}: bits {window.start} to {window.start + window.sent - 1} sent, "
+            f"{window.first} to {window.first + window.compared - 1} compared, {stop * 1e9:.2f} ns")
+    wall = clock.monotonic()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(windows)) as pool:
+        futures = [pool.submit(simulate, deck, folder / window.name, minutes * 60) for window, deck in zip(windows, decks)]
+        seconds = [future.result() for future in futures]
+    wall_s = clock.monotonic() - wall
+    for window, value in zip(windows, seconds):
+        cpu[f"transient_{window.name}"] = value
+    log(f"transient decks took {wall_s:.0f} s of wall time")
 
-    # Logic on the quadrature buffers' clocks
-    signals = [waves[node] for node in LOGIC_CLOCKS] + [waves[node] for node in lane_deck.comparator_nodes()]
-    events, _ = lane_measure.digital_events(time, signals, level)
-    events = lane_measure.extend_clocks(events, int(round(period * 1e12)), FLUSH_PERIODS, clock_mask=0xF)
-    begun = kit.cpu_seconds()
-    decided = replay(folder / "lane", events, taps, three_taps=mode == "long")
-    cpu["replay"] = kit.cpu_seconds() - begun
+    results = []
+    cpu["replay"] = 0.0
+    for window in windows:
+        result, replay_s = deck_result(context, window, folder / window.name, phase, taps, mode == "long", names)
+        cpu["replay"] += replay_s
+        results.append(result)
+        log(f"deck {window.name}: latency {result.latency} bits, "
+            f"{sum(a != b for a, b in zip(result.decisions, result.sent))} errors in {window.compared}")
+    combined = lane_windows.combine(results)
+    eye_mv = combined["eye_height"] * 1e3
 
-    # Only bits sampled and captured within the analog run are compared, because the flushed periods
-    # decide frozen comparator outputs.
-    real = decided[:len(decided) - 4 * FLUSH_PERIODS]
-    _, _, latency = lane_measure.compare_bits(real, sent, len(sent) - len(real))
-    last_bit = int(numpy.floor((time[-1] - CAPTURE_DELAY - TX_START - phase) / UI))
-    decided = decided[:last_bit + 1 - latency]
-    errors, compared, latency = lane_measure.compare_bits(decided, sent, len(sent) - len(decided))
-
-    # Eye at the comparator inputs
-    held, carried = [], []
-    for k, (positive, negative) in enumerate(lane_deck.hold_nodes()):
-        switch, firing = waves[lane_deck.clock_nodes()[k]], waves[COMPARATOR_CLOCKS[k]]
-        edges, values = lane_measure.held_at_firing(time, switch, firing, waves[positive] - waves[negative],
-                                                    corner.vdd, lane_measure.FIRING_WINDOW)
-        for moment, value in zip(edges, values):
-            index = int(round((moment - TX_START - phase) / UI))
-            if latency <= index < latency + compared:
-                held.append(value)
-                carried.append(index)
-    if len(carried) != compared or len(set(carried)) != compared:
-        raise lane_measure.MeasurementError(f"{len(carried)} samples for {compared} compared bits")
-    order = numpy.argsort(carried)
-    held_sorted = numpy.array(held)[order]
-    carried_bits = numpy.array(sent)[numpy.array(carried)[order]]
-    eye_mv = lane_measure.eye_height(held_sorted, carried_bits) * 1e3
-
-    # Energy over the compared bits
-    first = TX_START + latency * UI + phase
-    energy = lane_measure.supply_energy(time, -waves["supply"], corner.vdd, first - UI / 2, first + (compared - 0.5) * UI)
-    energy_pj = energy / compared * 1e12
-
-    figures = {"corner": corner.name, "mode": mode, "errors": errors, "bits": compared, "latency_ui": latency,
-               "eye_height_mv": eye_mv, "model_eye_height_mv": model_eye_mv, "energy_pj_per_bit": energy_pj,
+    figures = {"corner": corner.name, "mode": mode, "errors": combined["errors"], "bits": combined["bits"],
+               "latency_ui": [result.latency for result in results],
+               "windows": [{"name": w.name, "first_sent": w.start, "sent": w.sent, "first_compared": w.first,
+                            "compared": w.compared} for w in windows],
+               "eye_height_mv": eye_mv, "model_eye_height_mv": model_eye_mv,
+               "energy_pj_per_bit": combined["energy_per_bit"] * 1e12,
                "main_cursor_mv": main_cursor_mv, "sample_phase_ps": phase * 1e12, "clock_delay_ps": delays[0] * 1e12,
                "slice_spacing_ps": spacing, "bench_skew_ps": skew, "codes_source": source, "codes": codes,
-               "taps": [taps.pre, taps.main, taps.post, taps.h1],
-               "held_mv": [round(value * 1e3, 2) for value in held_sorted], "held_bits": [int(bit) for bit in carried_bits]}
+               "taps": [taps.pre, taps.main, taps.post, taps.h1], "held_positions": combined["positions"],
+               "held_mv": [round(value * 1e3, 2) for value in combined["held"]], "held_bits": combined["held_bits"],
+               "transient_wall_s": wall_s}
     try:
         figures["eye_error_pct"] = lane_measure.eye_error_pct(model_eye_mv, eye_mv)
     except lane_measure.MeasurementError as error:
@@ -340,13 +371,12 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path, help="run folder holding model/model_summary.json (default build/runs/CORNER)")
     parser.add_argument("--mode", choices=sorted(MODES), default="long")
-    parser.add_argument("--bits", type=int, default=184)
     parser.add_argument("--minutes", type=int, default=55)
     parser.add_argument("--summary", type=Path, help="model stage summary (default FOLDER/model/model_summary.json)")
     arguments = parser.parse_args(argv)
     context = kit.Context.create(arguments.corner, arguments.folder or ROOT / "build" / "runs" / arguments.corner)
     try:
-        return report(run(context, arguments.mode, arguments.bits, arguments.minutes, arguments.summary))
+        return report(run(context, arguments.mode, arguments.minutes, arguments.summary))
     except (StageError, kit.SimulationError, lane_measure.MeasurementError, subprocess.CalledProcessError, OSError, ValueError) as error:
         log(f"lane stage failed: {error} {getattr(error, 'stderr', '') or ''}")
         return 1

@@ -21,7 +21,6 @@ def main(argv=None):
     parser.add_argument("--corner", help="run at this corner outside the sign-off tool")
     parser.add_argument("--folder", type=Path, help="run folder (default build/runs/CORNER)")
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
-    parser.add_argument("--bits", type=int, default=184)
     parser.add_argument("--minutes", type=int, default=55)
     parser.add_argument("--model-only", action="store_true", help="run the link model stage and stop before the transistor deck")
     parser.add_argument("--figures", help="a block figures file instead of the block runs, while designing")
@@ -44,7 +43,7 @@ def main(argv=None):
 
     # Transistor lane with the trained codes
     try:
-        status = lane_stage.report(lane_stage.run(context, "long", arguments.bits, arguments.minutes))
+        status = lane_stage.report(lane_stage.run(context, "long", arguments.minutes))
         print(f"cpu_s = {kit.cpu_seconds():.1f}")
         return status
     except (lane_stage.StageError, kit.SimulationError, lane_measure.MeasurementError, subprocess.CalledProcessError,
