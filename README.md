@@ -94,7 +94,9 @@ bits with the partner sending PRBS7. The lane bench at each corner first measure
 the fixed-seed mismatch (every comparator's offset by a servo, the detector, the CTLE offset and DAC
 bits, the quadrature buffers' sampled-edge delay, the pulse responses and the T/H carry), builds
 the model from them, runs the logic's whole training from reset in Icarus against the model, and
-then runs the transistor lane with the same mismatch and every code that the logic found. There is
+then runs the transistor lane with the same mismatch and every code that the logic found. The lane's
+transient is two decks run side by side, each sending its own window of the PRBS7 sequence, and
+together they compare every position of the sequence once (127 bits). There is
 no CDR. The bench aligns its clocks to the eye center that the pulse response and the clock path's
 delay give, as a CDR would.
 

@@ -56,6 +56,36 @@ carry comes from the front end with four clocked slices, which gives 0.08 % at s
 single-T/H run gave 5.2 %. The held values of the model and the transistors then differ by 3.0 to
 3.5 mV rms.
 
+The transient is now run as two decks side by side, each an ngspice process with one thread in its
+own run folder. Each deck starts from an idle line and sends its own consecutive window of the same
+PRBS7 sequence, and only the bits after a 44-bit warm-up are compared. The warm-up covers the channel
+and CTLE settling and the logic's latency, which is 40 bits at tt, with one slice period to spare
+for the clock alignment at other corners.
+
+| Deck | Bits sent | Bits compared | Simulated |
+|---|---|---|---|
+| first | 0 to 107 | 44 to 107 (64) | 14.50 ns |
+| second | 64 to 170 | 108 to 170 (63) | 14.37 ns |
+
+The second deck's warm-up falls on bits that the first deck compares, so together they compare bits
+44 to 170, every position of the sequence exactly once. The two decks simulate 28.87 ns against
+24.00 ns for the single deck of 184 bits, 4.87 ns more. That is the second deck's warm-up (1.0 ns of
+start and capture and 44 bits, 6.5 ns) and the first deck's 4 spare warm-up bits (0.5 ns), less the
+17 bits that the single deck compared a second time round the sequence (2.1 ns).
+
+Each deck's comparator outputs go through the logic in Icarus on their own. Its latency is searched
+from 0 to 44 bits over its first 64 or 63 decisions, and the deck fails the bench when the best
+latency ties with another, leaves more than a quarter of those decisions wrong, or gives fewer
+compared bits than planned. Errors and bits are counted over the distinct positions of both decks.
+The eye height is taken from the held values of both decks in bit order, and the energy per bit is
+the two decks' supply energy over their compared bits, divided by the bits compared.
+
+At tt (`python3 -m benches.run_lane --corner tt --folder build/lane_tt --workers 2
+--servo-parallel 2`, schematic, on a machine with a load of 5 to 7 on 8 cores) the lane gave 0
+errors in 127 bits, an eye of 206.73 mV against the model's 206.76 mV (0.0 %) and 0.3758 pJ/bit.
+Both decks matched at a latency of 40 bits. The single deck of 184 bits had given 0 errors in 144
+bits, 206.80 mV and 0.3765 pJ/bit at the same corner.
+
 ![Held samples at the comparator inputs, tt](plots/lane_eye_tt.png)
 
 ## Channels
@@ -818,7 +848,7 @@ the sign-off run of `.ci/run` on a clean clone of commit bed2961, a corner or ce
 | logic | 19 cocotb cases and the reset test in Icarus, once | 158 s |
 
 The model stage runs its block stages side by side in three worker processes, so its wall time is
-about a third of its CPU time. The lane bench's transient is a single ngspice process.
+about a third of its CPU time. The lane bench's transient runs as two ngspice processes side by side.
 
 The table above comes from a design that kept block results in `build/cache` and shared them
 between benches. That cache is gone. A figure that two benches need is now measured by both, each
@@ -839,6 +869,13 @@ lane bench's critical path (the longest model stage, training, the clock-path ru
 does not fit in 25 minutes on a busy machine until the transient itself gets cheaper. In the
 sign-off the model stages run five at a time with the four servo decks side by side, so the model
 stage's wall time is that of its longest stage.
+
+With the transient split into two decks (see the lane section), the same command with
+`--servo-parallel 2` at a load of 5 to 7 spent 1614 s in the model stage, 78 s in the clock-path
+run, 919 s and 914 s in the two transient decks and 0.4 s in the replays, 3530 s in all. The decks
+took 926 s (15.4 minutes) of wall time side by side, against 27 minutes for the single deck, and
+1833 CPU-s against 1464. The whole bench took 27.0 minutes of wall time, of which about 11 went to
+the model stage, so it still misses 25 minutes with two workers on a busy machine.
 
 The whole `.ci/run` on a clean clone of commit bed2961 took 84 minutes on 8 cores, ending SIGNOFF
 OPEN with the three flow rows open: 164 s of project tests, 3746 s of the specification check with
