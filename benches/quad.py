@@ -41,6 +41,9 @@ OUTPUT_BITS = ["detcal"] + [f"dtrim{bit}" for bit in range(5, -1, -1)] + \
 RAMP_MV = 6.0
 RAMP_NS = 30.0
 RAMP_EDGE = 3
+# Near its offset a slow comparator can dither over a step or two of the ramp, so the offset is the
+# middle of the band from the first high to the last low decision, which must stay this narrow.
+RAMP_BAND_MV = 1.0
 # The gain only turns the trimmed offset into ps, so its ideal-clock runs stop after two of the quiet
 # averager's slowest time constants.
 GAIN_STOP = 16e-9
@@ -213,11 +216,12 @@ def trim_detector(context, folder, vvp):
 
 
 def ramp_offset(time_axis, differential, det, clock, vdd):
-    """The input (V) midway between the last low and the first high decision of a rising ramp.
+    """The input (V) midway between the first high and the last low decision of a rising ramp.
 
     Each rising comparator clock decides on the input at that edge, and its decision is DET just
     before the next rising edge, which leaves a slow decision near the offset its whole period. The
-    ramp must start with low decisions and end with high ones, and turn only once."""
+    ramp must start with low decisions and end with high ones, and any dither between them must lie
+    within RAMP_BAND_MV."""
     time_axis, differential = numpy.asarray(time_axis, dtype=float), numpy.asarray(differential, dtype=float)
     edges = clock_path.crossings(time_axis, numpy.asarray(clock, dtype=float), vdd / 2, "rise")
     if edges.size < 2:
@@ -230,10 +234,12 @@ def ramp_offset(time_axis, differential, det, clock, vdd):
     inputs = inputs[ramping]
     if decided[:RAMP_EDGE].any() or not decided[-RAMP_EDGE:].all():
         raise MeasurementError(f"the comparator's offset lies outside the ramp of ±{RAMP_MV} mV")
-    if numpy.count_nonzero(numpy.diff(decided.astype(int))) != 1:
-        raise MeasurementError("the decisions on the ramp turn more than once")
     first_high = int(numpy.argmax(decided))
-    return float((inputs[first_high - 1] + inputs[first_high]) / 2)
+    last_low = int(numpy.flatnonzero(~decided)[-1])
+    if inputs[last_low] - inputs[first_high] > RAMP_BAND_MV * 1e-3:
+        raise MeasurementError(f"the decisions on the ramp dither over {(inputs[last_low] - inputs[first_high]) * 1e3:.2f} mV, "
+                               f"more than {RAMP_BAND_MV} mV")
+    return float((inputs[first_high] + inputs[last_low]) / 2)
 
 
 def quad_deck(context, skew_ps, vvp, trim, clock_pin_ff):

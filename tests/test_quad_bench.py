@@ -111,9 +111,10 @@ def test_code_changes_keep_the_last_row_of_each_instant():
     assert quad.code_changes(rows[::-1]) == [rows[0], rows[2], rows[3]]
 
 
-def ramp_record(offset_v, flip_back=None, start_v=-6e-3, stop_v=6e-3):
+def ramp_record(offset_v, flip_back=None, start_v=-6e-3, stop_v=6e-3, dither_v=0.0):
     """A 2 GHz comparator on a rising ramp: DET high from the first edge whose input exceeds offset_v,
-    held until the next edge, with an optional second turn back to low at flip_back."""
+    held until the next edge, with an optional second turn back to low at flip_back, and decisions that
+    alternate while the input lies within dither_v of offset_v."""
     time_axis = numpy.arange(0, 30e-9, 5e-12)
     ramp = numpy.clip(start_v + (stop_v - start_v) * (time_axis - 2e-9) / 26e-9, start_v, stop_v)
     clock = numpy.where((time_axis % 500e-12) < 250e-12, 0.7, 0.0)
@@ -122,6 +123,8 @@ def ramp_record(offset_v, flip_back=None, start_v=-6e-3, stop_v=6e-3):
     for index in range(1, time_axis.size):
         if clock[index] > 0.35 >= clock[index - 1]:
             state = 0.7 if ramp[index] > offset_v else 0.0
+            if abs(ramp[index] - offset_v) < dither_v:
+                state = 0.7 * (int(round(time_axis[index] / 500e-12)) % 2)
             if flip_back is not None and ramp[index] > flip_back:
                 state = 0.0
         det[index] = state
@@ -132,6 +135,19 @@ def ramp_record(offset_v, flip_back=None, start_v=-6e-3, stop_v=6e-3):
 def test_ramp_offset_finds_a_known_offset(offset_v):
     found = quad.ramp_offset(*ramp_record(offset_v), 0.7)
     assert found == pytest.approx(offset_v, abs=0.15e-3)
+
+
+@pytest.mark.parametrize("offset_v", [0.9e-3, -1.4e-3])
+def test_ramp_offset_takes_the_middle_of_a_narrow_dither(offset_v):
+    time_axis, ramp, det, clock = ramp_record(offset_v, dither_v=0.35e-3)
+    decided = det[numpy.flatnonzero(numpy.diff((clock > 0.35).astype(int)) == 1)]
+    assert numpy.count_nonzero(numpy.diff((decided > 0.35).astype(int))) > 1
+    assert quad.ramp_offset(time_axis, ramp, det, clock, 0.7) == pytest.approx(offset_v, abs=0.15e-3)
+
+
+def test_ramp_offset_fails_on_a_wide_dither():
+    with pytest.raises(MeasurementError):
+        quad.ramp_offset(*ramp_record(0.0, dither_v=1.5e-3), 0.7)
 
 
 def test_ramp_offset_fails_outside_the_ramp_on_a_second_turn_and_on_too_few_decisions():
