@@ -115,6 +115,8 @@ def test_lane_holds_what_the_link_model_holds():
     # Unequal shares of opposite sign, and pre-cursors 3 and 5 UI ahead of the main one
     figures = block_figures.load(harness.MEASURED / "tt.json")
     figures["track_hold_carry"], figures["track_hold_kick"] = 0.2, -0.12
+    # The stand-in holds the pulse's transient window only, so the model here must not continue it
+    figures.pop("front_end_ac", None)
     pulse = figures["pulse"]["long"]
     for uis, bump_mv in ((3, 20.0), (5, -9.0)):
         at = round((figures["sample_phase_ps"]["long"] - uis * 125.0) / pulse["step_ps"])
@@ -178,7 +180,7 @@ def test_measured_figures_name_their_run():
         figures = block_figures.load(harness.MEASURED / f"{corner}.json")
         assert figures["corner"] == corner
         assert figures["source"].endswith(f"benches.model_figures --corner {corner}")
-        assert "c3c5274" in figures["run"]
+        assert "ad24a62" in figures["run"] and "68064e3" in figures["run"]
         raw = json.loads((harness.MEASURED / f"{corner}.json").read_text())
         raw["run"] = 5
         with pytest.raises(block_figures.FiguresError):
