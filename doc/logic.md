@@ -95,7 +95,7 @@ For example, 0x17 is trained and passed, 0x43 is a partner that never went idle,
 
 `python3 benches/run_logic.py` runs the Icarus reset test (`tests/rtl/logic_reset_tb.sv`), then the cases below with cocotb on Icarus against a stand-in for the analog lane (`benches/logic/lane.py`). It prints every check, `failures`, `unknown_outputs`, the worst training time of each mode and `cpu_s`, and it exits non-zero when the simulation cannot run or a figures file is missing or garbled.
 
-The stand-in is built from each corner's measured block figures in `benches/logic/figures/`. These files are generated. They are the model stage's figures of the sign-off run of a clean clone of commit c3c5274 (schematic block runs with the fixed-seed mismatch), and each names its generator and that run in its `source` and `run` fields. `make logic-figures` writes them again with `benches.model_figures`, which takes about 30 CPU-minutes a corner. `--figures DIR` takes another folder with one `<corner>.json` a corner. The unit tests of the stand-in use the stand-in figures that `tests/cases/make_logic_figures.py` writes from the datasheet's nominal figures with offsets drawn from fixed seeds.
+The stand-in is built from each corner's measured block figures in `benches/logic/figures/`. These files are generated. They come from `python3 -m benches.model_figures --corner CORNER` at commit ad24a62 with every stage (schematic block runs with the fixed-seed mismatch, about 1,500 CPU-s a corner on the loaded machine), and the detector stage was run again at commit 68064e3, once its null was taken ahead of the detector's followers. Each file names its generator and that run in its `source` and `run` fields. `make logic-figures` writes them again. `--figures DIR` takes another folder with one `<corner>.json` a corner. The unit tests of the stand-in use the stand-in figures that `tests/cases/make_logic_figures.py` writes from the datasheet's nominal figures with offsets drawn from fixed seeds.
 
 The stand-in models each comparator's offset and trim step, the T/H parked under HOLD while the logic's clocks keep running, the CTLE offset at both boosts with its DAC table, the bench I/Q skew, the qbufs' sampled-edge delay against code, the detector's gain, null and averager, and the partner. Its held samples are those of the link model. Each sample sees the pulse response at its slice's instant through the CTLE transfer and keeps the model's T/H carry from its own slice and kick from the slice that samples next, through the model's own `track_hold_terms` and `carried`. It adds 1 ps rms of sampling jitter through the held signal's slope, as the model does, and 2 mV rms of noise to every comparator decision. Three figures have no block run yet and are set in the stand-in: the boost's settling time constant (100 ns), the detector averager's time constant (3.2 ns, its slowest pole at tt) and the partner's response time (300 ns).
 
