@@ -16,4 +16,4 @@ averagers' own gain from the same ideal-clock runs, and keeps the gain at the co
 the decision. The same runs then gave +0.06, +0.13 and −0.01 ps. The quad bench's trim deck holds the
 comparator with its inputs and reference pair where the followers put them with DETCAL asserted, from
 a short run of the detector cell with its mismatch, so the trim code it finds covers the followers
-too (codes +8 at tt and ss_hot, against 0 and +1 without the followers).
+too (codes +8 at tt and +7 at ss_hot, against 0 at both without the followers).
