@@ -235,8 +235,8 @@ Review of the amended plan
      - minor
      - Detector gain of at least 5 mV/ps at the comparator.
      - ``benches.blocks.quad_detector``: 6.11, 5.88 and 6.25 mV/ps at tt, ss_hot and ff_cold. The
-       quad bench gives the error after calibration (0.12 to 0.93 ps), which holds the trim's
-       residual, but does not print the trimmed offset in ps on its own.
+       quad bench prints the detector comparator's trimmed offset in ps from a ramp after its own
+       trim deck, at each corner and skew.
 
 Review of the trained lane
 --------------------------
