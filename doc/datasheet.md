@@ -660,14 +660,21 @@ T/H switches, the detector and its comparator, with the fixed-seed mismatch. Eac
 pin is stood in for by the capacitance measured on a real comparator in the same command. The RTL
 (trim_fsm and quad_loop, under `benches/rtl/quad_bench.sv`) runs in Icarus through d_cosim from reset.
 Every run first trims the detector comparator in its own deck, so the trim codes at −8 and +8 ps come
-from two runs. After the trim the same deck ramps the comparator's inputs from −6 to +6 mV, and the
-input at which DET turns is the trimmed offset, which the bench turns into ps with the gain of two
+from two runs. The comparator's inputs and reference pair sit where the detector's followers put them
+with DETCAL asserted, from a 6 ns run of the detector cell with its mismatch in the same command, so
+the trim covers the followers' offset (about 23 mV at the fixed seed) as it does in the lane. After
+the trim the same deck ramps the comparator's inputs from −6 to +6 mV, and the middle of the band
+where DET turns is the trimmed offset, which the bench turns into ps with the gain of two
 16 ns runs of the detector alone on ideal clocks. The loop then acquires on the fast averager and
 tracks on the quiet one. The deck stops at the first decision after the tracking has turned back
 once, so the last 16 cycles lie in the loop's own dither around its null. The figure is the worst
 deviation from 125 ps of the four spacings between T/H turn-off instants over those 16 cycles.
 Schematic, `python3 -m benches.quad --corner CORNER --skew-ps SKEW --jobs 1`, three cells at a time on
-the shared machine (load average about 7.5 on 8 cores).
+the shared machine (load average about 7.5 on 8 cores). These runs came before the level shift was
+merged, so their trim decks saw no followers. With the followers, the same bench gave at tt, +8 ps,
+trim code +8, a trimmed offset of −0.59 mV (−0.10 ps), a stop at 80.6 ns, spacing deviations of
+−0.04, +0.04, −0.05 and +0.05 ps and an error of 0.48 ps, for 541 CPU-s of small decks and 1,162 of
+quad deck (1,773 s of wall time, load 3 to 9). The sign-off figures are in the table after the next.
 
 | Corner, bench skew | Trim code | Trimmed offset | Stop | F, coarse I/Q at the end | Mean spacing deviations | Error | CPU, trim and small decks / quad deck | Wall |
 |---|---|---|---|---|---|---|---|---|
