@@ -30,38 +30,47 @@ model in `model/`, built from block runs at the same corner.
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 through the long channel, bit errors | 0 | 0 | 0 | 0 | schematic, bench `lane` |
-| Bits compared after the equalizer | 144 | 143 | 143 | at least 127 | schematic, bench `lane` |
-| Eye height at the comparator inputs | 206.8 mV | 206.1 mV | 169.9 mV | | schematic, bench `lane` |
-| Model against transistors, eye height | 0.0 % | 0.6 % | 2.8 % | at most 20 % | bench `lane` |
-| Analog energy, long mode, clock buffers and detector included | 0.377 pJ/bit | 0.319 pJ/bit | 0.461 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
-| Estimated BER, long channel | 1.2e-507 | 1.8e-410 | 2.5e-357 | 1e-12 | model, bench `model` |
-| Estimated BER, short channel | 7.3e-616 | 2.6e-697 | 1.1e-395 | 1e-12 | model, bench `model` |
+| Bits compared after the equalizer | 127 | 127 | 127 | at least 127 | schematic, bench `lane` |
+| Eye height at the comparator inputs | 206.7 mV | 206.4 mV | 169.9 mV | | schematic, bench `lane` |
+| Model against transistors, eye height | 0.5 % | 2.0 % | 1.7 % | at most 20 % | bench `lane` |
+| Analog energy, long mode, clock buffers and detector included | 0.377 pJ/bit | 0.320 pJ/bit | 0.462 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
+| Estimated BER, long channel, worse of PRBS7 and PRBS15 on the whole pulse | 2.1e-392 | 1.5e-300 | 2.4e-286 | 1e-12 | model, bench `model` |
+| Worst-case eye at the comparator inputs, long and short mode | 143.6, 201.6 mV | 139.8, 212.7 mV | 112.8, 162.0 mV | | model, bench `model` |
+| Estimated BER, short channel, worse of PRBS7 and PRBS15 on the whole pulse | 3.5e-567 | 1.0e-638 | 7.5e-359 | 1e-12 | model, bench `model` |
 | Training time from reset, long and short mode | 5.91, 5.91 µs | 5.91, 5.91 µs | 5.96, 5.96 µs | 200 µs | RTL in Icarus against the model, bench `model` |
-| Comparator offset, worst of 28, before and after trim | 42.2, 3.2 mV | 55.4, 4.2 mV | 41.9, 3.9 mV | 12 mV after trim | schematic, bench `offset` |
-| Quadrature error after calibration, bench skew −8 and +8 ps | 0.48, 0.48 ps | 0.77, 0.93 ps | 0.12, 0.20 ps | 3 ps | schematic, bench `quad` |
+| Comparator offset, worst of 28, before and after trim | 42.2, 3.2 mV | 55.4, 4.8 mV | 41.9, 3.9 mV | 12 mV after trim | schematic, bench `offset` |
+| Detector comparator offset alone, before and after trim | +0.5, −0.5 mV | +0.5, +2.5 mV | +0.5, −1.5 mV | | schematic, bench `offset` |
+| Detector comparator with its followers, trim code and offset after trim | +8, −0.10 ps | +7, −0.24 ps | +9, −0.03 ps | | schematic, bench `quad` |
+| Quadrature error after calibration, bench skew −8 and +8 ps | no figure, 0.48 ps | 0.77, 1.04 ps | no figure, 0.34 ps | 3 ps | schematic, bench `quad` |
 | CTLE offset before and after trim (high boost) | −6.81, −2.16 mV | −8.48, −0.06 mV | −4.74, +0.29 mV | 3 mV after trim | schematic, bench `offset` |
 | Differential return loss, 10 MHz to 4 GHz | 17.77 dB | 15.30 dB | 17.83 dB | at least 12 dB | schematic, bench `return_loss` |
 | Comparator delay at 1 mV, largest trim step, trim range (nominal devices) | 98.7 ps, 2.86 mV, ±89.2 mV | 144.8 ps, 2.93 mV, ±90.5 mV | 66.6 ps, 2.39 mV, ±76.4 mV | 150 ps, 3 mV, ±75 mV | schematic, bench `strongarm` |
-| Detector comparator delay at 1 mV at its own input common mode, and that common mode's distance from the data comparators' (nominal devices) | 99.3 ps, 3.9 mV | 147.8 ps, 6.3 mV | 67.5 ps, 4.1 mV | 150 ps, 30 mV | schematic, bench `detector_comparator` run on its own outside the sign-off |
+| Detector comparator delay at 1 mV at its own input common mode, and that common mode's distance from the data comparators' (nominal devices) | 99.3 ps, 3.8 mV | 147.9 ps, 6.1 mV | 67.5 ps, 4.0 mV | 150 ps, 30 mV | schematic, bench `detector_comparator` |
 | Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus on each corner's measured block figures, bench `logic` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
-The lane, model, offset, quad, return-loss, comparator and logic figures come from the sign-off run
-of `.ci/run` on a clean clone of commit bed2961, which runs `python3 -m benches.run_lane`,
-`benches.offset`, `benches.quad`, `benches.blocks.return_loss` and `benches.blocks.strongarm` at each
-corner (and the quad bench at each skew), and `benches/run_logic.py` once. The lane runs long mode with the codes that the logic found on the model,
-with the bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot). A run of 143 bits proves no
-low error rate, and ngspice's devices make no noise in a transient, so the error rate is the
-model's estimate, with 1 ps rms random jitter and 2 mV rms input-referred noise. The estimates are
-far below the limit because the least distance from a decision to its threshold is 40 to 56 noise
-sigmas.
+The lane, model, offset, quad, return-loss, comparator, detector comparator and logic figures come
+from the sign-off run of `.ci/run` on a clean clone of commit 24b8377, which runs
+`python3 -m benches.run_lane`, `benches.offset`, `benches.quad`, `benches.blocks.return_loss`,
+`benches.blocks.strongarm` and `benches.blocks.detector_comparator` at each corner (and the quad bench
+at each skew), and `benches/run_logic.py` once. Every bench runs every deck its figures come from, and
+none takes a result from another. The lane runs long mode with the codes that the logic found on the
+model, with the bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot), as two transient decks
+side by side that compare consecutive windows of the sequence. A run of 127 bits proves no low error
+rate, and ngspice's devices make no noise in a transient, so the error rate is the model's estimate,
+with 1 ps rms random jitter and 2 mV rms input-referred noise, over the whole pulse and the worse of
+PRBS7 and PRBS15. In that run the quad cells at tt and ff_cold, −8 ps, reached the bench's limit of
+60 minutes on the loaded machine and gave no figure, which is why the limit is now 90 minutes. At
+ff_cold, −8 ps, the bench met the row at 0.30 ps in a run before the level shift was merged (see the
+datasheet).
 
-Every row of the specification that the benches above measure is met at every corner. The
-logic's flow through OpenROAD is not built yet, so its three rows stand in `signoff/pending` with the
-plan budgets that are still missed. Four planted faults (two in the logic, one in the CTLE, one in
+In that run every row of the specification that the benches measure was met at every corner where
+it gave a figure, and the quadrature error gave none at tt and ff_cold, −8 ps. The logic's flow
+through OpenROAD is not built yet, so its three rows stand in `signoff/pending` with the plan budgets
+and CPU budgets that are still missed. Four planted faults (two in the logic, one in the CTLE, one in
 the comparator's trim bank) are each caught by a row of the sign-off, as the datasheet's section on
-planted faults describes. Block figures at every corner are in
-[doc/datasheet.md](doc/datasheet.md), and the logic is described in [doc/logic.md](doc/logic.md).
+planted faults describes. Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md),
+and the logic is described in [doc/logic.md](doc/logic.md).
 
 ## Doubled wire loads
 

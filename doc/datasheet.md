@@ -1007,29 +1007,37 @@ of the routed logic follows with the logic's flow.
 
 ## Simulation cost
 
-Every bench prints its CPU seconds (`cpu_s`), ngspice and Icarus included. These figures come from
-the sign-off run of `.ci/run` on a clean clone of commit bed2961, a corner or cell at a time:
+Every bench prints its CPU seconds by stage (`cpu_s_STAGE`, or `cpu_s` with the stage's name for the
+quad bench) and in all (`cpu_s`), ngspice and Icarus included, so a log shows each stage that ran and
+what it cost. No bench takes a result from another. These figures come from the sign-off run of
+`.ci/run` on a clean clone of commit 24b8377, a corner or cell at a time, with eight benches sharing
+the 8 cores (load 8 to 30). Wall time is from the bench's start to its end in that run.
 
-| Bench | What it runs | CPU |
-|---|---|---|
-| lane | the model stage (servo offsets of 29 comparators 778 to 858 s, detector gain and null from two runs 418 to 424 s, sampled-edge tables about 303 s, pulse responses with mismatch in both modes 110 to 127 s, T/H carry from the front end 109 to 132 s, CTLE table and sweep, training in both modes in Icarus), then the clock-path run with mismatch and the 23 ns PRBS transient of the whole lane (1081 to 1247 s) | 2938 to 3038 s |
-| model | the model stage, with every block stage taken from the lane bench's run at the same corner | 36 to 41 s |
-| quad, each corner and skew | clock-pin capacitance, the detector trim deck at a 5 ps step, the quad deck from reset | 1338 to 1817 s |
-| offset | the RTL's trim in Icarus, the trimmed servo set over 28 comparators and the detector comparator, CTLE DC runs, with the untrimmed set taken from the lane bench's model stage | 437 to 484 s |
-| strongarm | thresholds over trim codes, delay and energy, input capacitance, nominal devices | 235 to 249 s |
-| return_loss | one AC run | under 1 s |
-| logic | 19 cocotb cases and the reset test in Icarus, once | 158 s |
+| Bench | CPU by stage | CPU | Wall | Budget |
+|---|---|---|---|---|
+| lane | model stage 1516 to 1544 s (servo set 447 to 474, detector gain and null 292 to 309, sampled-edge tables 287 to 294, pulses 155 to 181, T/H carry 154 to 177, AC runs 12 to 32, CTLE table and transfer 7, training 32 to 35, link model 72 to 85), clock path 73 to 82 s, two transient decks 782 to 899 s each | 3165 to 3374 s | 33 to 36 min | 1000 + 1200 s, 25 min |
+| model | servo set 380 to 409 s, detector gain and null 248 to 266 s, sampled-edge tables 263 to 272 s, pulses 131 to 154 s, T/H carry 132 to 154 s, AC runs 14 to 29 s, CTLE 5 to 7 s, training 31 to 34 s, link model 74 to 77 s | 1312 to 1369 s | 8 to 12 min | 1000 s |
+| quad, each corner and skew | clock pin, detector gain and trim decks 462 to 506 s, quad deck 1183 to 1736 s (tt +8, ss_hot ±8, ff_cold +8) | 1685 to 2198 s | 43 to 56 min | 1300 s, 25 min |
+| offset | untrimmed servo set 406 to 421 s, trimmed set 242 to 288 s, CTLE table and trim 5 s | 667 to 714 s | 6 to 10 min | 700 s |
+| strongarm | thresholds 237 to 263 s, delay 5 to 7 s | 242 to 269 s | 4 min | about 250 s |
+| detector_comparator | level shift 46 to 50 s, followers' offset 7 to 9 s, thresholds and delay 13 to 16 s | 67 to 75 s | 1 min | about 100 s |
+| return_loss | one AC run | under 1 s | | |
+| logic, once | 25 cocotb cases and the reset test in Icarus | 242 s | 6 min | about 200 s |
+
+The quad cells at tt and ff_cold, −8 ps, reached the bench's limit of 60 minutes in that run and were
+stopped, so their CPU is not in the table. The quad cell at ff_cold, +8 ps, started 34 minutes into
+the run, when the first bench ended, and it set the end of the specification check. Most of the
+budgets are missed, and each stands in `signoff/pending` with these figures.
 
 The model stage runs its block stages side by side in three worker processes, so its wall time is
 about a third of its CPU time. The lane bench's transient runs as two ngspice processes side by side.
 
-The table above comes from a design that kept block results in `build/cache` and shared them
-between benches. That cache is gone. A figure that two benches need is now measured by both, each
-in its own run folder: the lane and model benches each run every block stage, the offset bench runs
-its own untrimmed servo set, and each quad run its own detector trim. Every bench prints
-`cpu_s_STAGE` for each stage it ran and `cpu_s` for the whole, so a log shows what ran and what it
-cost. The servo decks and the sampled-edge tables were made cheaper to pay for the repeats (see the
-sections on offsets and on the sampled-edge table).
+Before that run, block results that several benches need were kept in `build/cache` and shared
+between benches. That cache is gone. A figure that two benches need is now measured by both, each in
+its own run folder: the lane and model benches each run every block stage, the offset bench runs its
+own untrimmed servo set, and each quad run its own detector trim. The servo decks and the
+sampled-edge tables were made cheaper to pay for the repeats (see the sections on offsets and on the
+sampled-edge table).
 
 The lane bench at tt (`python3 -m benches.run_lane --corner tt --workers 2 --servo-parallel 1`, on a
 machine with a load of about 8 on 8 cores) gave 0 errors in 144 bits, an eye of 206.80 mV, 0.0 %
