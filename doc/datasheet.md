@@ -86,6 +86,11 @@ errors in 127 bits, an eye of 206.73 mV against the model's 206.76 mV (0.0 %) an
 Both decks matched at a latency of 40 bits. The single deck of 184 bits had given 0 errors in 144
 bits, 206.80 mV and 0.3765 pJ/bit at the same corner.
 
+In the clean-clone sign-off run of 24b8377 the lane gave 0 errors in 127 bits at every corner, eyes
+of 206.73, 206.43 and 169.85 mV (0.5, 2.0 and 1.7 % from the model) and 0.3765, 0.3197 and 0.4615
+pJ/bit at tt, ss_hot and ff_cold. The plot below holds that run's samples at tt
+(`python3 -m benches.plot_lane`).
+
 ![Held samples at the comparator inputs, tt](plots/lane_eye_tt.png)
 
 ## Channels
