@@ -16,11 +16,11 @@ from simulation import kit, mismatch
 
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOSTS = {"high": 1, "low": 0}
-# Three stages at a time, and the servo's slices two at a time. In the sign-off eight benches share
-# the cores, and wider pools here only take CPU from the single-process quad decks, whose wall time
-# then approaches the bench's limit.
-WORKERS = 3
-SERVO_PARALLEL = 2
+# The five long stages start together, so the lane bench's critical path is its longest stage and not
+# the sum of all stages. Each worker runs one ngspice process at a time except the servo's, which runs
+# the four slices' decks together.
+WORKERS = 5
+SERVO_PARALLEL = 4
 servo_parallel = SERVO_PARALLEL
 
 

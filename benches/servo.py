@@ -36,7 +36,7 @@ SOURCE_OHMS = 1500
 # six neighbours on a hold node, 0.22 fF each in reset (benches.blocks.strongarm)
 NEIGHBOUR_FF = 6 * 0.22
 TOWARD = "~31"
-PARALLEL = 2
+PARALLEL = 4
 MAX_CHANNELS = 8
 # Servo decks that ran past 15 ns at ss_hot stopped with "timestep too small" at a clock edge between
 # 15.6 and 25.9 ns, so a code-law sweep holds two searches a deck, which end at 14.6 ns.

@@ -290,7 +290,7 @@ the sign that moves it toward its own ladder tap, which gives its mean trim step
 direction it needs. The two searches run in separate decks, each with its code applied from the
 operating point on, as in the trimmed search, because a negative code applied in mid-deck moved the
 threshold about a quarter less at ff_cold. The seven comparators of a slice share one deck, and the
-four slices' decks run two at a time.
+four slices' decks run side by side.
 
 Offsets are given against the comparator's own reference pair as the ladder sets it, because that is
 what the trim cancels. `comparator_offsets()` also returns them against the nominal thresholds
@@ -1052,9 +1052,9 @@ the T/H carry, 7 s for the CTLE table and transfer, 47 s for training both modes
 15 s for the link model, then 104 s for the lane's clock-path run and 1464 s for the transient, 3364 s
 in all. The transient is one ngspice process and took 27 minutes of wall time on that machine, so the
 lane bench's critical path (the longest model stage, training, the clock-path run and the transient)
-does not fit in 25 minutes on a busy machine until the transient itself gets cheaper. The model stages run three at a time and the servo's slice decks two at a time. Wider pools
-(five stages and four servo decks) put 30 processes on the 8 cores at the start of a sign-off run,
-where they took most of the CPU from the single-process quad decks that started beside them.
+does not fit in 25 minutes on a busy machine until the transient itself gets cheaper. In the
+sign-off the model stages run five at a time with the four servo decks side by side, so the model
+stage's wall time is that of its longest stage.
 
 With the transient split into two decks (see the lane section), the same command with
 `--servo-parallel 2` at a load of 5 to 7 spent 1614 s in the model stage, 78 s in the clock-path
