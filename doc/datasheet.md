@@ -1063,10 +1063,11 @@ took 926 s (15.4 minutes) of wall time side by side, against 27 minutes for the 
 1833 CPU-s against 1464. The whole bench took 27.0 minutes of wall time, of which about 11 went to
 the model stage, so it still misses 25 minutes with two workers on a busy machine.
 
-The whole `.ci/run` on a clean clone of commit bed2961 took 84 minutes on 8 cores, ending SIGNOFF
-OPEN with the three flow rows open: 164 s of project tests, 3746 s of the specification check with
-every bench above at every corner (the benches' own CPU adds up to about 355 CPU-minutes), and
-1121 s of the fault check. The run before it, on commit 3b499c1, ran every block run in each bench
-and took 93 minutes. The specification's aim of 30 minutes is not reached. The six quad runs take
-nearly half of the CPU, and most of each is the loop's tracking walk after a search misjudged on
-averages that had not settled.
+The whole `.ci/run` on a clean clone of commit 24b8377 took 102 minutes on 8 cores: 5 minutes of
+project tests, 4717 s of the specification check and 1124 s of the fault check. It ended SIGNOFF
+FAIL, because the quad cells at tt and ff_cold, −8 ps, reached the quad bench's limit of 60 minutes
+and the planted trim fault's logic bench the logic bench's 15 minutes, so those items gave no value.
+Every other item was met or is on the pending list, and the other three planted faults were caught.
+The limits are now 90 and 30 minutes, and the sign-off runs one job more than there are cores, so
+the sixth quad cell no longer waits 34 minutes for a free slot. That configuration has not been run
+in full yet. The 75-minute budget is missed, and the specification's aim of 30 minutes is far off.
