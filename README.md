@@ -68,8 +68,9 @@ In that run every row of the specification that the benches measure was met at e
 it gave a figure, and the quadrature error gave none at tt and ff_cold, −8 ps. The logic's flow
 through OpenROAD is not built yet, so its three rows stand in `signoff/pending` with the plan budgets
 and CPU budgets that are still missed. Four planted faults (two in the logic, one in the CTLE, one in
-the comparator's trim bank) are each caught by a row of the sign-off, as the datasheet's section on
-planted faults describes. Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md),
+the comparator's trim bank) each target a row of the sign-off, as the datasheet's section on planted
+faults describes. In the run of 24b8377 three were caught, and the logic's trim fault reached the
+logic bench's limit of 15 minutes before it gave a figure, so that limit is now 30 minutes. Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md),
 and the logic is described in [doc/logic.md](doc/logic.md).
 
 ## Doubled wire loads
