@@ -118,9 +118,7 @@ def follower_outputs(context, folder):
     the reference pair's level, the differential across the inputs, and the inputs' common mode less the
     reference pair's."""
     context = with_cells(context)
-    log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S,
-                  expect=["averager_common"])
-    log = kit.run(offset_deck(context, kit.measures(log)["averager_common"]), Path(folder) / "offset", "offset",
+    log = kit.run(offset_deck(context, averager_common(context, folder)), Path(folder) / "offset", "offset",
                   DECK_TIMEOUT_S, expect=["shifter_offset", "reference_offset", "reference_level"])
     values = kit.measures(log)
     return values["reference_level"], values["shifter_offset"], -values["reference_offset"]
@@ -156,13 +154,18 @@ def common_mode_distance_mv(shift, data_common):
 def operating_point(context, folder):
     """The averagers' common mode, then the comparator's inputs behind the level shift, both nominal."""
     context = with_cells(context)
+    common = averager_common(context, folder)
+    log = kit.run(shifted_deck(context, common), Path(folder) / "shift", "shift", DECK_TIMEOUT_S)
+    figures = shift_figures(kit.measures(log))
+    figures["averager_common"] = common
+    return figures
+
+
+def averager_common(context, folder):
+    """The nominal averagers' output common mode in exact quadrature, in V."""
     log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S,
                   expect=["averager_common"])
-    averager_common = kit.measures(log)["averager_common"]
-    log = kit.run(shifted_deck(context, averager_common), Path(folder) / "shift", "shift", DECK_TIMEOUT_S)
-    figures = shift_figures(kit.measures(log))
-    figures["averager_common"] = averager_common
-    return figures
+    return kit.measures(log)["averager_common"]
 
 
 def with_cells(context):
