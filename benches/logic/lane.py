@@ -7,7 +7,7 @@ import numpy
 
 from model import figures as block_figures
 from model.equalizer import THRESHOLDS_MV
-from model.link import JITTER_PS, NOISE_MV, UI_PS, Transfer, carried, track_hold_terms
+from model.link import JITTER_PS, NOISE_MV, UI_PS, Transfer, track_hold_terms
 from model.prbs import prbs7
 
 SLICES = 4
@@ -129,6 +129,11 @@ class Lane:
         self.held = numpy.zeros(SLICES)
         self.samples = numpy.zeros((WORD // SLICES, SLICES))
         self.stream = numpy.zeros(WORD + len(self.cursors))
+
+        # Stream index of the symbol c UI back from each of the word's samples, the same every word
+        positions = len(self.stream) - WORD - self.lead + numpy.arange(WORD)
+        self.history_index = positions[:, None] + self.lead - numpy.arange(len(self.cursors))[None, :]
+        self.thresholds_key, self.thresholds = None, None
         self.averager_mv = 0.0
         self.boost, self.boost_from_mv, self.boost_changed_ns, self.offset_now_mv = None, 0.0, None, 0.0
         self.weights_key, self.weights = None, None
@@ -149,14 +154,16 @@ class Lane:
         return self.figures["sample_phase_ps"][self.channel] + skews + numpy.array([0.0, error, 0.0, error])
 
     def cursor_weights(self, outputs):
-        """Weight of the symbol c UI back at each shifted instant of each slice, indexed [shift, slice, c + lead]."""
+        """Weight of the symbol c UI back at each shifted instant of each of the word's samples, indexed
+        [shift, sample, c + lead]."""
         key = (self.channel, outputs.fine, outputs.coarse_i, outputs.coarse_q)
         if key != self.weights_key:
             pulse = self.figures["pulse"][self.channel]
             times = numpy.arange(len(pulse["mv"])) * pulse["step_ps"]
             moments = (self.instants_ps(outputs)[None, :, None] + self.shifts_ps[:, None, None]
                        + self.cursors[None, None, :] * UI_PS)
-            self.weights = numpy.interp(moments, times, pulse["mv"], left=0.0, right=0.0)
+            weights = numpy.interp(moments, times, pulse["mv"], left=0.0, right=0.0)
+            self.weights = weights[:, numpy.arange(WORD) % SLICES]
             self.weights_key = key
         return self.weights
 
@@ -186,24 +193,30 @@ class Lane:
 
         # Front end at the sampling instants, half a picosecond either side and the T/H openings
         # The sixteen samples take the symbols before the lead newest, which are their pre-cursors.
-        weights = self.cursor_weights(outputs)
-        positions = len(self.stream) - WORD - self.lead + numpy.arange(WORD)
-        history = self.stream[positions[:, None] + self.lead - numpy.arange(len(self.cursors))[None, :]]
-        linear = numpy.einsum("snc,nc->sn", weights[:, numpy.arange(WORD) % SLICES], history)
+        history = self.stream[self.history_index]
+        linear = numpy.einsum("snc,nc->sn", self.cursor_weights(outputs), history)
         front = self.transfers[outputs.boost](linear) + offset_mv
         fresh, openings = front[0], front[3:]
 
         # Held samples in time order, with the T/H carry and the jitter
         # The slices sample in turn, so slice n - distance still holds sample n - distance when n is taken.
+        # This is the link model's carry on plain floats, summed in the same order so that it gives the
+        # same numbers, because numpy scalars made it the costliest part of a word.
         if outputs.hold:
             self.samples = numpy.tile(self.held, (WORD // SLICES, 1))
             samples = self.samples
         else:
+            held, fresh, openings, ordered = self.held.tolist(), fresh.tolist(), openings.tolist(), []
+            terms = [(distance, share, openings[term]) for term, (distance, share, _) in enumerate(self.terms)]
             for n in range(WORD):
                 k = n % SLICES
-                self.held[k] = carried(fresh[n], [(share, self.held[(k - distance) % SLICES], openings[term][n])
-                                                  for term, (distance, share, _) in enumerate(self.terms)])
-                self.samples[n // SLICES, k] = self.held[k]
+                kept = 0.0
+                for distance, share, opening in terms:
+                    kept += share * (held[(k - distance) % SLICES] - opening[n])
+                held[k] = fresh[n] + kept
+                ordered.append(held[k])
+            self.held = numpy.array(held)
+            self.samples = numpy.array(ordered).reshape(self.samples.shape)
             slope = (front[2] - front[1]).reshape(self.samples.shape)
             samples = self.samples + slope * self.random.normal(0.0, JITTER_PS, self.samples.shape)
 
