@@ -36,19 +36,22 @@ def build(folder):
     return simulator
 
 
-def run(simulator, folder, module, environment, testcase=None):
+def run(simulator, folder, module, environment, testcase=None, test_filter=None, build_dir=None):
     """Runs one cocotb module; returns (tests, failed) from its results file."""
     from cocotb_tools.runner import get_results
     folder = Path(folder).resolve()
     results = folder / f"{module}.xml"
     results.unlink(missing_ok=True)
-    # The runner hands its own sys.path to the simulator as PYTHONPATH
+    # The runner hands its own sys.path to the simulator as PYTHONPATH. cocotb would have pytest rewrite
+    # the asserts of every module that the cases import, scipy included, and compile each anew in every
+    # run, which took 8 CPU-s a run; the cases give their own messages, so the rewriting is off.
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     try:
         simulator.test(hdl_toplevel="logic_harness", test_module=f"benches.logic.{module}", testcase=testcase,
-                       build_dir=folder / "sim_build", test_dir=folder, results_xml=results,
-                       extra_env={**environment, "COCOTB_RANDOM_SEED": "1"},
+                       test_filter=test_filter, build_dir=build_dir or folder / "sim_build", test_dir=folder,
+                       results_xml=results,
+                       extra_env={**environment, "COCOTB_RANDOM_SEED": "1", "COCOTB_REWRITE_ASSERTION_FILES": ""},
                        log_file=folder / f"{module}.log")
     except (SystemExit, Exception) as error:
         if not results.exists():
