@@ -442,3 +442,89 @@ def test_fast_averager_follows_a_step_sooner(figures):
     assert quiet.averager_mv == pytest.approx(target * (1 - math.exp(-2.0 / QUIET_AVERAGER_NS)))
     assert fast.averager_mv == pytest.approx(target * (1 - math.exp(-2.0 / FAST_AVERAGER_NS)))
     assert abs(fast.averager_mv) > abs(quiet.averager_mv)
+
+
+# Early end of a case and the bench's groups
+
+class StandIn:
+    """Just the handles that Bench logs through and stops with."""
+
+    class _log:
+        @staticmethod
+        def info(*arguments):
+            pass
+
+
+def trim_end_bench(figures, ends_early=True):
+    from benches.logic.driver import Bench
+    bench = Bench(StandIn(), "trim end", ends_early=ends_early)
+    bench.figures, bench.lane = figures, Lane(figures)
+    return bench
+
+
+def best_trims(figures):
+    steps, offsets = numpy.array(figures["comparator_trim_step_mv"]), numpy.array(figures["comparator_offset_mv"])
+    return tuple(tuple(int(code) for code in row) for row in numpy.round(-offsets / steps))
+
+
+def test_trim_end_passes_trimmed_comparators(figures):
+    bench = trim_end_bench(figures)
+    bench.check_trim_end(Outputs(trims=best_trims(figures)))
+    assert [entry["passed"] for entry in bench.checks] == [True]
+    assert not bench.decided
+
+
+@pytest.mark.parametrize("wrong", ["untrimmed", "sign", "one comparator two steps off"])
+def test_trim_end_fails_and_decides_the_case(figures, wrong):
+    trims = [list(row) for row in best_trims(figures)]
+    if wrong == "untrimmed":
+        figures["comparator_offset_mv"][2][5] = 9.0
+        trims = [[0] * COMPARATORS for _ in trims]
+    elif wrong == "sign":
+        figures["comparator_offset_mv"][1][1] = 8.0
+        trims = [[-code for code in row] for row in best_trims(figures)]
+    else:
+        trims[3][6] += 2
+    bench = trim_end_bench(figures)
+    bench.check_trim_end(Outputs(trims=tuple(map(tuple, trims))))
+    assert [entry["passed"] for entry in bench.checks] == [False]
+    assert bench.decided
+
+
+def test_a_miss_decides_only_an_early_ending_case(figures):
+    bench = trim_end_bench(figures, ends_early=False)
+    bench.check("anything", False)
+    assert not bench.decided
+
+
+def test_decided_case_stops_and_fails(figures):
+    import asyncio
+    from benches.logic.driver import Decided, ends_when_decided
+    bench = trim_end_bench(figures)
+    stopped = []
+
+    async def stop():
+        stopped.append(True)
+    bench.stop = stop
+
+    @ends_when_decided
+    async def case(dut, corner):
+        bench.check(f"a check at {corner}", False)
+        raise Decided(bench)
+
+    with pytest.raises(AssertionError, match="a check at tt"):
+        asyncio.run(case(None, corner="tt"))
+    assert stopped == [True]
+
+
+@pytest.mark.parametrize("name, group", [("mode_change", 0), ("partner_time_out/follows=idle", 0),
+                                         ("request_during_training/request=mode/step=3", 1),
+                                         ("acquisition/corner=tt/skew_ps=-8.0", 2), ("short_mode_from_reset", 2),
+                                         ("acquisition/corner=ff_cold/skew_ps=8.0", 3),
+                                         ("parked_hold_with_untrimmed_neighbour", 3), ("mode_change_twice", 3)])
+def test_every_case_runs_in_exactly_one_group(name, group):
+    from benches import run_logic
+    filters = run_logic.group_filters()
+    assert len(filters) == len(run_logic.GROUPS) + 1
+    found = [number for number, pattern in enumerate(filters) if re.search(pattern, f"benches.logic.cases.{name}")]
+    assert found == [group]

@@ -4,9 +4,8 @@ import json
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge
 
-from benches.logic.driver import CONTROL, TRAINING_LIMIT_US, Bench, figures_path
+from benches.logic.driver import CONTROL, TRAINING_LIMIT_US, Bench, ends_when_decided, figures_path, worst_steps
 from benches.logic.lane import Partner
 from model import figures as block_figures
 
@@ -50,9 +49,10 @@ async def trained(bench, boost, mode="long"):
 
 @cocotb.test()
 @cocotb.parametrize(corner=("tt", "ss_hot", "ff_cold"), skew_ps=(-8.0, 0.0, 8.0))
+@ends_when_decided
 async def acquisition(dut, corner, skew_ps):
     """Whole training in long mode at each corner's figures and bench skew."""
-    bench = Bench(dut, f"acquisition {corner} {skew_ps:+.0f} ps")
+    bench = Bench(dut, f"acquisition {corner} {skew_ps:+.0f} ps", ends_early=True)
     await bench.start(load(corner), skew_ps=skew_ps)
     await trained(bench, "high")
     bench.check_hold_and_cal()
@@ -63,9 +63,10 @@ async def acquisition(dut, corner, skew_ps):
 
 
 @cocotb.test()
+@ends_when_decided
 async def parked_hold_with_untrimmed_neighbour(dut):
     """Comparator trim with the T/H parked under HOLD and every +40 mV comparator at -45 mV."""
-    bench = Bench(dut, "parked T/H, neighbour at -45 mV")
+    bench = Bench(dut, "parked T/H, neighbour at -45 mV", ends_early=True)
     figures = load("tt")
     offsets = [list(row) for row in figures["comparator_offset_mv"]]
     for row in offsets:
@@ -85,7 +86,7 @@ async def into_step(bench, step, words):
     """Waits until the step has run for words (in step 3, from the CTLE trim's start); returns the status."""
     dut = bench.dut
     while True:
-        await RisingEdge(dut.strobe)
+        await bench.strobe()
         status = bench.read(dut.status)
         if status & 15 == step and (step != 3 or int(dut.logic_top.sequencer.state.value) == CTLE_TRIM_STATE):
             break
@@ -97,13 +98,14 @@ async def into_step(bench, step, words):
 
 @cocotb.test()
 @cocotb.parametrize(request=("start", "mode"), step=(1, 2, 3))
+@ends_when_decided
 async def request_during_training(dut, request, step):
     """A start, or a mode request, in step 1, 2 or 3 after every comparator drifted by +6 mV.
 
     A start restarts training from the first comparator. The mode request comes during a retraining
     that a start began right after the drift, and it must wait for step 3, so both leave every
     comparator retrimmed."""
-    bench = Bench(dut, f"{request} request in step {step} after a +6 mV drift")
+    bench = Bench(dut, f"{request} request in step {step} after a +6 mV drift", ends_early=True)
     await bench.start(load("tt"))
     if request == "start":
         status = await into_step(bench, step, REQUEST_WORDS[step])
@@ -122,9 +124,7 @@ async def request_during_training(dut, request, step):
     status = await bench.settle(TRAINING_LIMIT_US, since_ns=bench.lane.time_ns)
     bench.check("training passes", status == 0x17, f"{bench.describe(status)} after {bench.elapsed_us():.2f} us")
     codes = await bench.codes()
-    residual = bench.check_codes(codes, boost)["comparator_mv"]
-    steps = bench.figures["comparator_trim_step_mv"]
-    worst = max(abs(residual[k][j]) / steps[k][j] for k in range(4) for j in range(7))
+    worst = worst_steps(bench.check_codes(codes, boost)["comparator_mv"], bench.figures["comparator_trim_step_mv"])
     bench.check("every comparator retrimmed within one step", worst <= 1.0, f"worst {worst:.2f} steps")
     bench.check_hold_and_cal()
     await bench.stop()
@@ -132,9 +132,10 @@ async def request_during_training(dut, request, step):
 
 
 @cocotb.test()
+@ends_when_decided
 async def coarse_exhaustion(dut):
     """A skew beyond the whole tuning range must end in calibration failure within the time-out."""
-    bench = Bench(dut, "coarse cells exhausted, +60 ps at ff_cold")
+    bench = Bench(dut, "coarse cells exhausted, +60 ps at ff_cold", ends_early=True)
     await bench.start(load("ff_cold"), skew_ps=60.0)
     status = await bench.settle(TRAINING_LIMIT_US)
     bench.check("calibration failure in the quadrature step", status == 0x34,
@@ -151,9 +152,10 @@ async def coarse_exhaustion(dut):
 
 
 @cocotb.test()
+@ends_when_decided
 async def mode_change(dut):
     """Long, then short, then long again: each switch retrims the CTLE offset and passes PRBS7."""
-    bench = Bench(dut, "mode change long, short, long")
+    bench = Bench(dut, "mode change long, short, long", ends_early=True)
     figures = load("tt")
     figures["ctle_offset_mv"]["low"] = figures["ctle_offset_mv"]["high"] + BOOST_OFFSET_APART_MV
     await bench.start(figures)
@@ -179,9 +181,10 @@ async def mode_change(dut):
 
 
 @cocotb.test()
+@ends_when_decided
 async def short_mode_from_reset(dut):
     """Training in short mode from reset, on the short channel."""
-    bench = Bench(dut, "short mode from reset")
+    bench = Bench(dut, "short mode from reset", ends_early=True)
     await bench.start(load("tt"), channel="short", mode=1)
     await trained(bench, "low", mode="short")
     await bench.stop()
@@ -190,9 +193,10 @@ async def short_mode_from_reset(dut):
 
 @cocotb.test()
 @cocotb.parametrize(follows=("none", "idle"))
+@ends_when_decided
 async def partner_time_out(dut, follows):
     """A partner that never goes idle, or never sends PRBS7, ends in a partner time-out."""
-    bench = Bench(dut, f"partner follows {follows}")
+    bench = Bench(dut, f"partner follows {follows}", ends_early=True)
     await bench.start(load("tt"), partner=Partner(follows=follows))
     status = await bench.settle(TRAINING_LIMIT_US)
     expected = 0x43 if follows == "none" else 0x46
@@ -207,17 +211,18 @@ async def partner_time_out(dut, follows):
 
 @cocotb.test()
 @cocotb.parametrize(pattern=("zeros", "ones", "alternating", "flip"))
+@ends_when_decided
 async def prbs_check_patterns(dut, pattern):
     """Words that a self-synchronizing checker could accept must fail the counted check."""
-    bench = Bench(dut, f"PRBS7 check against {pattern}")
+    bench = Bench(dut, f"PRBS7 check against {pattern}", ends_early=True)
     await bench.start(load("tt"))
     # A training that ends before the counted check cannot reach it, so the wait stops there
     while int(dut.logic_top.sequencer.state.value) != PRBS_CHECK_STATE:
-        await RisingEdge(dut.strobe)
+        await bench.strobe()
         if bench.elapsed_us() > TRAINING_LIMIT_US or bench.read(dut.status) >> 4:
             break
     for _ in range(8):
-        await RisingEdge(dut.strobe)
+        await bench.strobe()
     bench.lane.partner.inject(pattern)
     status = await bench.settle(TRAINING_LIMIT_US)
     bench.check("check failed in the PRBS7 step", status == 0x56, bench.describe(status))

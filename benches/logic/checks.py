@@ -1,7 +1,7 @@
 """Checks of the logic bench on recorded port values, kept apart from cocotb so that tests can feed them."""
 
-import dataclasses
 import re
+import typing
 from pathlib import Path
 
 import numpy
@@ -28,10 +28,12 @@ class CheckError(ValueError):
     pass
 
 
-@dataclasses.dataclass
-class Word:
+class Word(typing.NamedTuple):
     """One word at the logic's ports: the step shown in STATUS, HOLD and CAL, the bits the partner
-    sent (None unless PRBS7) and the decisions (None unless valid), both with the earliest in bit 0."""
+    sent (None unless PRBS7) and the decisions (None unless valid), both with the earliest in bit 0.
+
+    A tuple of plain numbers, which the garbage collector stops tracking, so that the thousands a case
+    records cost its collections nothing."""
     step: int
     hold: bool
     cal: int

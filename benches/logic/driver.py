@@ -1,5 +1,6 @@
 """Runs the stand-in lane around the logic in cocotb and keeps the cases' checks."""
 
+import functools
 import json
 import os
 from pathlib import Path
@@ -38,6 +39,31 @@ def figures_path(corner):
     return Path(os.environ.get("LOGIC_FIGURES_DIR") or MEASURED) / f"{corner}.json"
 
 
+class Decided(Exception):
+    """Raised into a case's waits once a check has failed, so that the case ends there."""
+
+    def __init__(self, bench):
+        super().__init__(bench.name)
+        self.bench = bench
+
+
+def ends_when_decided(case):
+    """Ends a case at the first wait after a failed check instead of running it out to its time-outs."""
+    @functools.wraps(case)
+    async def run(dut, **parameters):
+        try:
+            await case(dut, **parameters)
+        except Decided as decided:
+            await decided.bench.stop()
+            decided.bench.finish()
+    return run
+
+
+def worst_steps(residual_mv, steps_mv):
+    """The largest comparator residual in trim steps."""
+    return max(abs(residual_mv[k][j]) / steps_mv[k][j] for k in range(SLICES) for j in range(COMPARATORS))
+
+
 def cells(thermometer):
     if thermometer & (thermometer + 1):
         raise ValueError(f"coarse word {thermometer:08b} is not a thermometer code")
@@ -45,8 +71,10 @@ def cells(thermometer):
 
 
 class Bench:
-    def __init__(self, dut, name):
+    def __init__(self, dut, name, ends_early=False):
         self.dut, self.name = dut, name
+        self.ends_early = ends_early
+        self.decided = False
         self.checks = []
         self.lane = None
         self.unknown = 0
@@ -63,6 +91,8 @@ class Bench:
     def check(self, what, passed, detail=""):
         self.checks.append({"case": self.name, "check": what, "passed": bool(passed), "detail": str(detail)})
         self.dut._log.info("%s: %s %s", "pass" if passed else "MISS", what, detail)
+        if not passed and self.ends_early:
+            self.decided = True
 
     def finish(self):
         path = os.environ.get("LOGIC_CHECKS")
@@ -120,6 +150,8 @@ class Bench:
             status = fields["status"]
             if status != previous:
                 self.status_log.append((get_sim_time("ns") - self.reset_ns, status))
+                if previous == 1 and status == 2 and self.ends_early:
+                    self.check_trim_end(outputs)
                 previous = status
 
             # Ports and line of this word for the checks
@@ -155,9 +187,15 @@ class Bench:
             if await self.read_register(CONTROL) & 1 == mode:
                 break
 
+    async def strobe(self):
+        """The next word's strobe; raises Decided once a check of an early-ending case has failed."""
+        await RisingEdge(self.dut.strobe)
+        if self.decided:
+            raise Decided(self)
+
     async def words(self, count):
         for _ in range(count):
-            await RisingEdge(self.dut.strobe)
+            await self.strobe()
 
     async def stop(self):
         self.driver.cancel()
@@ -186,7 +224,7 @@ class Bench:
         """Wait until the sequencer stops running, at most limit_us from since_ns; returns the status."""
         since_ns = self.reset_ns if since_ns is None else since_ns
         while True:
-            await RisingEdge(self.dut.strobe)
+            await self.strobe()
             status = self.read(self.dut.status)
             if status >> 4 != 0 and get_sim_time("ns") > since_ns + 20:
                 return status
@@ -228,6 +266,13 @@ class Bench:
                 "ctle_mv": block_figures.ctle_offset(figures, codes["boost"], codes["ctle_word"]),
                 "spacing_ps": self.lane.spacing_error_ps(outputs)}
 
+    def check_trim_end(self, outputs):
+        """The trims at the ports as the comparator trim hands over to the detector trim, against the
+        offsets of that moment. They stay until the next comparator trim, so a miss here decides the case."""
+        worst = worst_steps(self.lane.comparator_offsets_mv(outputs.trims), self.figures["comparator_trim_step_mv"])
+        self.check("every comparator within 1.5 trim steps as the comparator trim ends", worst <= 1.5,
+                   f"worst {worst:.2f} steps")
+
     def check_hold_and_cal(self):
         passed, detail = checks.hold_and_cal(self.ports)
         self.check("HOLD and CAL at the logic's ports through the comparator trim", passed, detail)
@@ -243,8 +288,7 @@ class Bench:
     def check_codes(self, codes, boost):
         """The trims, the CTLE offset and quadrature that a good training leaves."""
         residual = self.residuals(codes)
-        steps = self.figures["comparator_trim_step_mv"]
-        worst = max(abs(residual["comparator_mv"][k][j]) / steps[k][j] for k in range(SLICES) for j in range(COMPARATORS))
+        worst = worst_steps(residual["comparator_mv"], self.figures["comparator_trim_step_mv"])
         self.check("every comparator within 1.5 trim steps", worst <= 1.5, f"worst {worst:.2f} steps")
         detector = abs(residual["detector_mv"]) / self.figures["detector_comparator_trim_step_mv"]
         self.check("detector comparator within 1.5 trim steps", detector <= 1.5, f"{detector:.2f} steps")
