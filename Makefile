@@ -1,6 +1,8 @@
 CORNER ?= tt
 SKEW_PS ?= 8
 PYTHON ?= python3
+# test processes, one a core by default
+TEST_JOBS ?= auto
 SETUP_STAMP := build/.setup
 
 .PHONY: all setup build test lane model offset quad quad-ss-cold logic klu-check presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean touchstone
@@ -21,7 +23,7 @@ build: $(SETUP_STAMP)
 	iverilog -g2012 -I rtl -o build/rx_datapath.vvp rtl/*.sv
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
 lane: build
 	$(PYTHON) -m benches.run_lane --corner $(CORNER)

@@ -1,19 +1,21 @@
 """Sampler checks: comparator sign, trim direction, reference threshold, T/H clock sense, and the bench helpers."""
 
-import os
-from pathlib import Path
-
 import pytest
 
 from simulation import kit
 from benches.blocks import strongarm
 
-RUNS = Path(os.environ.get("SAMPLER_TEST_RUNS", Path(__file__).resolve().parent.parent / "build" / "tests" / "sampler"))
+
+
+# Each test process runs its decks in its own folder, because every run rewrites the folder's .spiceinit
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    return tmp_path_factory.mktemp("sampler")
 
 
 @pytest.fixture(scope="module")
-def context():
-    return kit.Context.create("tt", RUNS, cells=["track_hold", "strongarm"])
+def context(runs):
+    return kit.Context.create("tt", runs, cells=["track_hold", "strongarm"])
 
 
 def decisions(context, cases, name):
@@ -66,9 +68,9 @@ def test_track_hold_clock_sense(context):
     assert abs(values["tracked"] - 0.05) < 0.005, "the hold node did not follow the input while CK was high"
 
 
-def test_decision_does_not_follow_the_previous_one():
+def test_decision_does_not_follow_the_previous_one(runs):
     # At ss_hot an incomplete reset once left DP and DN apart in the direction of the last decision
-    context = kit.Context.create("ss_hot", RUNS / "ss_hot", cells=["track_hold", "strongarm"])
+    context = kit.Context.create("ss_hot", runs / "ss_hot", cells=["track_hold", "strongarm"])
     common = strongarm.common_mode(context)
     cases = [(60.0, -3.0), (-60.0, 3.0), (-60.0, -3.0), (60.0, 3.0)]
     sample = strongarm.FIRE_PS + strongarm.PERIOD_PS + 240
