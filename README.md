@@ -70,7 +70,9 @@ through OpenROAD is not built yet, so its three rows stand in `signoff/pending` 
 and CPU budgets that are still missed. Four planted faults (two in the logic, one in the CTLE, one in
 the comparator's trim bank) each target a row of the sign-off, as the datasheet's section on planted
 faults describes. In the run of 24b8377 three were caught, and the logic's trim fault reached the
-logic bench's limit of 15 minutes before it gave a figure, so that limit is now 30 minutes. Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md),
+logic bench's limit of 15 minutes before it gave a figure, so that limit is now 30 minutes. The logic
+bench now runs its cases in four Icarus processes side by side and ends a case at its first missed
+check, so the copy with the trim fault took 77 CPU-s and 42 s with two processes. Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md),
 and the logic is described in [doc/logic.md](doc/logic.md).
 
 ## Doubled wire loads
@@ -123,7 +125,7 @@ Two commands do all set-up on a fresh machine (Debian packages for a missing too
 
 ```
 make lane CORNER=tt     # block figures, training on the model, then the whole lane on transistors
-make test               # the project's own tests
+make test               # the project's own tests, one process a core (TEST_JOBS=2 for two)
 ```
 
 After training, read STATUS (address 0x01). 0x17 means trained and passed. The step is in bits 3..0

@@ -999,10 +999,10 @@ steps of 19.8 to 21.2 mV (schematic), and the logic faults with 7 and 82 failed 
 
 | Fault | The slip | Row that catches it | Figure on the patched copy |
 |---|---|---|---|
-| trim_reads_corrected_bits | the comparator trim reads the bubble-corrected bits | logic_bench | 82 failed checks (RTL in Icarus, `python3 benches/run_logic.py`) |
+| trim_reads_corrected_bits | the comparator trim reads the bubble-corrected bits | logic_bench | 25 failed checks, every case at the end of its comparator trim with its worst comparator 38.9 to 51.6 trim steps off (RTL in Icarus, `python3 benches/run_logic.py --jobs 2`, 77 CPU-s, 42 s) |
 | ctle_load_decade | CTLE load resistors of 27 Ω instead of 270 Ω, so the gain drops nearly tenfold and the output common mode rises to 0.68 V | ber_long | 2.8e-10 at tt, long-mode eye 24.5 mV (model, `python3 -m benches.run_lane --model-only --corner tt`, 2060 CPU-s) |
 | trim_extra_cap_decade | the extra capacitors of trim bit 0 at 1.738 fF instead of 0.1738 fF | comparator_trim_step | largest step 21.22 mV at tt (schematic, `python3 -m benches.blocks.strongarm`, 231 CPU-s) |
-| coarse_cells_same_way | at the top of the fine range the quadrature loop adds a coarse cell to both buffers | logic_bench | 7 failed checks, the ff_cold acquisition at +8 ps and the coarse exhaustion case (`python3 benches/run_logic.py`, 153 CPU-s) |
+| coarse_cells_same_way | at the top of the fine range the quadrature loop adds a coarse cell to both buffers | logic_bench | 8 failed checks, the ff_cold acquisition at +8 ps and the coarse exhaustion case (`python3 benches/run_logic.py --jobs 2`, 261 CPU-s, 2.2 min) |
 
 Single value slips in the CTLE move the model's BER less than one would expect. A boost capacitor
 of 40 fF instead of 400 fF still gave 4.2e-46 at tt, and a degeneration resistor of 95 Ω or 9.5 kΩ
@@ -1027,7 +1027,18 @@ the 8 cores (load 8 to 30). Wall time is from the bench's start to its end in th
 | strongarm | thresholds 237 to 263 s, delay 5 to 7 s | 242 to 269 s | 4 min | about 250 s |
 | detector_comparator | level shift 46 to 50 s, followers' offset 7 to 9 s, thresholds and delay 13 to 16 s | 67 to 75 s | 1 min | about 100 s |
 | return_loss | one AC run | under 1 s | | |
-| logic, once | 25 cocotb cases and the reset test in Icarus | 242 s | 6 min | about 200 s |
+| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 58 to 67 s each | 253 s | 2.2 min | about 200 s |
+
+The logic row is not from that run. It comes from `python3 benches/run_logic.py --jobs 2` at commit
+d250081 on a machine with a load of about 8, where two of the four groups ran at a time. In the
+sign-off all four run side by side, so the bench takes about as long as its longest group, near a
+minute. Beside an unchanged copy of the bench at commit f14eac3, one process each and under the same
+load, the bench took 253 CPU-s against 289. The savings are a stand-in lane that costs half as much
+a word and no assertion rewriting in the simulator, which had recompiled every module the cases
+import, scipy included, at 8 CPU-s a process. A case of a planted fault's copy now ends at its first
+missed check. The copy with the trim fault took 77 CPU-s and 42 s (two groups at a time), against
+553 CPU-s and more than 15 minutes in the sign-off run, and the copy with the coarse cell fault took
+261 CPU-s and 2.2 minutes.
 
 The quad cells at tt and ff_cold, −8 ps, reached the bench's limit of 60 minutes in that run and were
 stopped, so their CPU is not in the table. The quad cell at ff_cold, +8 ps, started 34 minutes into

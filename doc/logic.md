@@ -93,11 +93,13 @@ For example, 0x17 is trained and passed, 0x43 is a partner that never went idle,
 
 ## Testbench
 
-`python3 benches/run_logic.py` runs the Icarus reset test (`tests/rtl/logic_reset_tb.sv`), then the cases below with cocotb on Icarus against a stand-in for the analog lane (`benches/logic/lane.py`). It prints every check, `failures`, `unknown_outputs`, the worst training time of each mode and `cpu_s`, and it exits non-zero when the simulation cannot run or a figures file is missing or garbled.
+`python3 benches/run_logic.py` runs the Icarus reset test (`tests/rtl/logic_reset_tb.sv`), then the cases below with cocotb on Icarus against a stand-in for the analog lane (`benches/logic/lane.py`). It prints every check, `failures`, `unknown_outputs`, the worst training time of each mode, the CPU seconds of each stage (`cpu_s_reset_test`, `cpu_s_build`, `cpu_s_group1` to `cpu_s_group4`) and `cpu_s` for all of them, and it exits non-zero when the simulation cannot run or a figures file is missing or garbled.
+
+The cases run in four groups, each in an Icarus process and a folder of its own (`group1` to `group4` in the run folder), all four side by side unless `--jobs` sets fewer. The groups are balanced on the cases' CPU time, and the last one takes every case that the others do not name, so a new case always runs. `--cases` runs the named cases as one group. A case ends at the first word after one of its checks has missed, instead of running on to the logic's time-outs, because its outcome is then decided. Every training is also checked where the comparator trim hands over to the detector trim: each comparator must then be within 1.5 trim steps, at the offsets of that moment. The trims stay as they are until the next comparator trim, so a wrong trim ends the case there, 2.7 µs after reset, and not at the partner time-out near 12.8 µs that it would otherwise cause. A passing case runs in full. The model bench's training (below) does not end early, because it hands its codes to the lane whatever they are.
 
 The stand-in is built from each corner's measured block figures in `benches/logic/figures/`. These files are generated. They come from `python3 -m benches.model_figures --corner CORNER` at commit ad24a62 with every stage (schematic block runs with the fixed-seed mismatch, about 1,500 CPU-s a corner on the loaded machine), and the detector stage was run again at commit 68064e3, once its null was taken ahead of the detector's followers. Each file names its generator and that run in its `source` and `run` fields. `make logic-figures` writes them again. `--figures DIR` takes another folder with one `<corner>.json` a corner. The unit tests of the stand-in use the stand-in figures that `tests/cases/make_logic_figures.py` writes from the datasheet's nominal figures with offsets drawn from fixed seeds.
 
-The stand-in models each comparator's offset and trim step, the T/H parked under HOLD while the logic's clocks keep running, the CTLE offset at both boosts with its DAC table, the bench I/Q skew, the qbufs' sampled-edge delay against code, the detector's gain, null and averager, and the partner. Its held samples are those of the link model. Each sample sees the pulse response at its slice's instant through the CTLE transfer and keeps the model's T/H carry from its own slice and kick from the slice that samples next, through the model's own `track_hold_terms` and `carried`. It adds 1 ps rms of sampling jitter through the held signal's slope, as the model does, and 2 mV rms of noise to every comparator decision. Three figures have no block run yet and are set in the stand-in: the boost's settling time constant (100 ns), the detector averager's time constant (3.2 ns, its slowest pole at tt) and the partner's response time (300 ns).
+The stand-in models each comparator's offset and trim step, the T/H parked under HOLD while the logic's clocks keep running, the CTLE offset at both boosts with its DAC table, the bench I/Q skew, the qbufs' sampled-edge delay against code, the detector's gain, null and averager, and the partner. Its held samples are those of the link model. Each sample sees the pulse response at its slice's instant through the CTLE transfer and keeps the model's T/H carry from its own slice and kick from the slice that samples next, through the model's own `track_hold_terms`. The stand-in sums them on plain floats in the order of the model's `carried`, so it gives the same numbers at about half the cost of a word. It adds 1 ps rms of sampling jitter through the held signal's slope, as the model does, and 2 mV rms of noise to every comparator decision. Three figures have no block run yet and are set in the stand-in: the boost's settling time constant (100 ns), the detector averager's time constant (3.2 ns, its slowest pole at tt) and the partner's response time (300 ns).
 
 | Case | Checks |
 |---|---|
@@ -117,14 +119,14 @@ The reset test reads every register, and four unused addresses, at the first wor
 
 The measured CTLE offsets of the two boosts differ by less than 0.01 mV at every corner, so the mode change case moves the low boost's to show that the word follows the boost.
 
-`python3 benches/run_logic.py` on the measured figures (model) gave no failed check and no unknown output in its 25 cases, 247 checks and the reset test, in 297 CPU seconds for 183 µs of simulated time on a machine with a load of about 6 on 8 cores. The training times from reset were:
+`python3 benches/run_logic.py --jobs 2` at commit d250081 on the measured figures (model) gave no failed check and no unknown output in its 25 cases, 274 checks and the reset test, in 253 CPU seconds and 2.2 minutes for 183 µs of simulated time on a machine with a load of about 8 on 8 cores. The training times from reset were:
 
 | Mode | Training time |
 |---|---|
 | long | 5.96 µs (worst of 11 cases) |
 | short | 5.91 µs |
 
-A retraining after a mode change takes 2.83 µs. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). It missed 130 checks in 553 CPU seconds. In the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
+A retraining after a mode change takes 2.83 µs. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). Every case ended where its comparator trim did, with its worst comparator 38.9 to 51.6 trim steps off, so the bench missed 25 checks in 77 CPU seconds and 42 s. Before cases ended at their first miss, the same copy missed 130 checks in 553 CPU seconds, and in the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
 
 Two short Icarus testbenches check the modules on their own. `tests/rtl/trim_fsm_tb.sv` trims 29 noiseless comparators and the CTLE offset and checks the sign convention, the codes, and that CAL is one comparator a slice and only under HOLD. `tests/rtl/quad_loop_tb.sv` checks the search and tracking against a null at F = 45, the move toward I after a search at 63, the one-sided move when one bank is at its end, and the calibration failure. The one-sided move cannot happen from the 4 and 4 start, because differential moves bring both banks to their ends together, so that testbench sets the cells directly.
 
