@@ -528,3 +528,23 @@ def test_every_case_runs_in_exactly_one_group(name, group):
     assert len(filters) == len(run_logic.GROUPS) + 1
     found = [number for number, pattern in enumerate(filters) if re.search(pattern, f"benches.logic.cases.{name}")]
     assert found == [group]
+
+
+def test_bench_ends_a_case_where_its_trim_misses(tmp_path, monkeypatch, capsys):
+    # A 200 mV comparator lies beyond the trim range, so the case must end as the comparator trim ends
+    from benches import run_logic
+    (tmp_path / "figures").mkdir()
+    for corner in harness.CORNERS:
+        raw = json.loads((harness.MEASURED / f"{corner}.json").read_text())
+        raw["comparator_offset_mv"][1][2] = 200.0
+        (tmp_path / "figures" / f"{corner}.json").write_text(json.dumps(raw))
+    monkeypatch.setattr(sys, "argv", ["run_logic.py", "--folder", str(tmp_path / "bench"), "--figures",
+                                      str(tmp_path / "figures"), "--cases", "short_mode_from_reset"])
+    assert run_logic.main() == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"(?m)^MISS  short mode from reset: every comparator within 1\.5 trim steps as the comparator "
+                     r"trim ends  worst \d+\.\d+ steps$", printed), printed
+    assert "failures = 1\n" in printed and "training passes" not in printed
+    results = (tmp_path / "bench" / "group1" / "cases.xml").read_text()
+    ended_ns = float(re.search(r'name="sim_time_stop" value="([0-9.]+)"', results)[1])
+    assert 1000 < ended_ns < 4000
