@@ -115,7 +115,7 @@ The stand-in models each comparator's offset and trim step, the T/H parked under
 
 Every case that trains also checks the PRBS7 step against the line and the ports, not against what the logic says of itself. The decisions of every word in step 6 whose bits came from the partner's PRBS7 are compared with the bits the partner sent, at the latency (in bits, found modulo 127) where the two agree best, and the check needs at least 1024 bits compared without an error. HOLD and CAL are read at the logic's ports on every word: CAL is only asserted under HOLD and on one comparator a slice, the same in every slice, HOLD is only asserted in step 1 and covers it but for four words at each end, and in the last pass of the comparator trim CAL takes comparators 0 to 6 in turn for at least six trials each. The requests during training come 600 words into step 1 (comparator 3), 50 words into step 2, and 50 words into the CTLE trim's job in step 3.
 
-The reset test reads every register, and four unused addresses, at the first word clock after a reset of its own and compares each value with the Reset column of the register table above. A missing column, an entry that is not a hexadecimal word and a register that was not read all fail the bench. `tests/test_logic.py` shows each of these checks failing on a wrong input: port records without HOLD, with HOLD outside step 1, with two comparators under CAL or one skipped; a copy of this document with one reset value changed; and decisions with one flipped bit, all zeros, all ones or too few bits.
+The reset test reads every register, and four unused addresses, at the first word clock after a reset of its own and compares each value with the Reset column of the register table above. A missing column, an entry that is not a hexadecimal word and a register that was not read all fail the bench. `tests/test_logic.py` shows each of these checks failing on a wrong input: port records without HOLD, with HOLD outside step 1, with two comparators under CAL or one skipped; a copy of this document with one reset value changed; and decisions with one flipped bit, all zeros, all ones or too few bits. It also shows the check at the end of the comparator trim failing on an untrimmed comparator, on trims of the wrong sign and on one comparator two steps off, a bench run whose figures put one comparator at 200 mV ending that case at 2.7 µs, and each case name falling in exactly one group.
 
 The measured CTLE offsets of the two boosts differ by less than 0.01 mV at every corner, so the mode change case moves the low boost's to show that the word follows the boost.
 
