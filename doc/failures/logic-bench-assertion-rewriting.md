@@ -10,5 +10,6 @@ Python process. cocotb installs pytest's assertion rewriting for every file that
 
 The harness now sets `COCOTB_REWRITE_ASSERTION_FILES` to an empty string, which leaves the hook out.
 The cases report every check through their own messages, so the rewriting gave them nothing. The same
-empty run now takes 5.9 CPU-s. The model and lane benches train through the same harness, so their
-training stage should lose the same start-up cost, but that was not measured.
+empty run now takes 5.9 CPU-s. The model and lane benches train through the same harness. One training
+in long mode on the tt figures at +8 ps (`python3 benches/logic/harness.py`) took 12.6 CPU-s, against
+22.9 for the harness of commit f14eac3 run beside it, and both found the same codes.
