@@ -93,6 +93,7 @@ def main():
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--parallel", type=int, default=servo.PARALLEL, help="ngspice runs at a time")
     args = parser.parse_args()
+    kit.yield_cores()
     context = kit.Context.create(args.corner, cells=servo.CELLS, wire_scale=args.wire_scale)
     folder = Path(args.folder or (context.folder if context.from_signoff else RUNS / context.run_name))
     start = kit.cpu_seconds()

@@ -28,6 +28,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=model_figures.WORKERS, help="block stages at a time")
     parser.add_argument("--servo-parallel", type=int, default=model_figures.SERVO_PARALLEL, help="servo decks at a time")
     arguments = parser.parse_args(argv)
+    kit.yield_cores()
     if arguments.corner is None and "SIGNOFF_HEADER" not in os.environ:
         arguments.corner = "tt"
     context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)

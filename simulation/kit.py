@@ -54,6 +54,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+# The quad cells are single ngspice processes and set the sign-off's longest chain, so the benches
+# that run many decks side by side lower their priority and leave those cells whole cores.
+SIDE_BY_SIDE_NICE = 10
+
+
+def yield_cores():
+    os.nice(SIDE_BY_SIDE_NICE)
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "asap7").is_dir():
