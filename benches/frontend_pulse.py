@@ -7,7 +7,9 @@ from benches import lane_deck
 from simulation import kit, mismatch
 from lane import levels
 
-PULSE_START = 1e-9
+# The deck starts at its operating point with an idle line, so four idle UI give the baseline.
+LEAD_UI = 4
+PULSE_START = LEAD_UI * lane_deck.UI
 TAIL_UI = 16
 # In the lane the end of a slice's tracking window overlaps the start of the next slice's while the other
 # two slices hold, so two T/Hs load the CTLE as each sample is taken.
@@ -54,8 +56,8 @@ def instances():
 
 
 def deck(context, channel, boost, ctle_word=0, mismatched=True, tracking=TRACKING):
-    symbols = [0] * 8 + [1] + [0] * (TAIL_UI + 8)
-    start = PULSE_START - 8 * lane_deck.UI
+    symbols = [0] * LEAD_UI + [1] + [0] * (TAIL_UI + 8)
+    start = PULSE_START - LEAD_UI * lane_deck.UI
     stop = PULSE_START + TAIL_UI * lane_deck.UI
     lines = [f"* front-end pulse response, {channel}, boost {boost}", context.deck_head(), lane_deck.OPTIONS]
     lines += lane_deck.transmitter(None, start, symbols=symbols)
@@ -77,7 +79,7 @@ def pulse_response(context, channel="channel_long_ladder", boost=1, name="pulse"
     kit.run(deck(context, channel, boost), folder, name, timeout_s=1800)
     time, waves = lane_deck.read_table(folder / "pulse.dat", ["holdp", "holdn"])
     differential = waves["holdp"] - waves["holdn"]
-    before = (time > PULSE_START - 4 * lane_deck.UI) & (time < PULSE_START)
+    before = (time > PULSE_START - LEAD_UI * lane_deck.UI) & (time < PULSE_START)
     if not numpy.any(before):
         raise kit.SimulationError("no samples before the pulse")
     baseline = float(numpy.mean(differential[before]))

@@ -102,12 +102,11 @@ def detector_common_deck(context):
 
 def detector_common_mode(context, folder):
     """The detector comparator's input common mode in volts at this corner, behind the detector's level shift,
-    from runs of the nominal detector cell, or None when the netlist holds no detector. It only biases the
+    from one run of the nominal detector cell, or None when the netlist holds no detector. It only biases the
     comparator's pairs, so mismatch is left out."""
     if ".subckt quad_detector" not in context.netlist.lower():
         return None
-    shift = detector_comparator.operating_point(context, Path(folder) / "detector_common")
-    return (shift["input_common"] + shift["reference_common"]) / 2
+    return detector_comparator.comparator_common_mode(context, Path(folder) / "detector_common")
 
 
 def offset_width(netlist):

@@ -88,13 +88,15 @@ def log_code_probabilities(held_mv, sigma_mv, thresholds_mv):
     rows = len(held_mv)
     edges = numpy.hstack([numpy.full((rows, 1), -numpy.inf), numpy.sort(thresholds_mv, axis=1),
                           numpy.full((rows, 1), numpy.inf)])
-    lower = (edges[:, :-1] - held_mv) / sigma_mv
-    upper = (edges[:, 1:] - held_mv) / sigma_mv
+    distances = (edges - held_mv) / sigma_mv
+    lower, upper = distances[:, :-1], distances[:, 1:]
 
     # Take each band from the tail it lies in and stay in logs, so that rates far below 1e-300 keep their digits.
+    # Neighbouring bands share an edge, so each tail is taken once an edge.
+    rising, falling = special.log_ndtr(distances), special.log_ndtr(-distances)
     with numpy.errstate(divide="ignore", invalid="ignore"):
-        above = special.log_ndtr(-lower) + numpy.log1p(-numpy.exp(special.log_ndtr(-upper) - special.log_ndtr(-lower)))
-        below = special.log_ndtr(upper) + numpy.log1p(-numpy.exp(special.log_ndtr(lower) - special.log_ndtr(upper)))
+        above = falling[:, :-1] + numpy.log1p(-numpy.exp(falling[:, 1:] - falling[:, :-1]))
+        below = rising[:, 1:] + numpy.log1p(-numpy.exp(rising[:, :-1] - rising[:, 1:]))
     return numpy.where(lower >= 0, above, below)
 
 

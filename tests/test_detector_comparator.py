@@ -149,11 +149,29 @@ def test_servo_biases_the_detector_comparator_between_its_two_pairs(monkeypatch,
     from benches import servo
     seen = {}
 
-    def operating_point(context, folder):
-        seen["folder"] = folder
-        return {"input_common": 0.47, "reference_common": 0.45, "averager_common": 0.32}
+    def run(deck, folder, name, timeout_s=3600, expect=()):
+        seen.update(deck=deck, folder=folder, expect=expect)
+        return "input_common = 0.47\nreference_common = 0.45\naverager_common = 0.32\n"
 
-    monkeypatch.setattr(detector_comparator, "operating_point", operating_point)
+    monkeypatch.setattr(detector_comparator.kit, "run", run)
     context = kit.Context.create("tt", tmp_path, cells=["quad_detector", "strongarm"])
     assert servo.detector_common_mode(context, tmp_path) == pytest.approx(0.46)
-    assert seen["folder"] == tmp_path / "detector_common"
+    assert seen["folder"] == tmp_path / "detector_common" / "averagers"
+    assert set(seen["expect"]) == {"input_common", "reference_common"}
+    assert ".meas tran input_common AVG par('(v(AVGP)+v(AVGN))/2')" in seen["deck"]
+    assert ".meas tran reference_common AVG v(AVGCM)" in seen["deck"]
+    assert sum(1 for line in seen["deck"].splitlines() if line.startswith("xdet")) == 1
+
+
+@pytest.mark.parametrize("values, expected", [({"input_common": 0.47, "reference_common": 0.45}, 0.46),
+                                              ({"input_common": 0.40, "reference_common": 0.44}, 0.42)])
+def test_pair_midpoint_known_answer_in_either_order(values, expected):
+    assert detector_comparator.pair_midpoint(values) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("name", ["input_common", "reference_common"])
+def test_pair_midpoint_needs_both_pairs(name):
+    values = {"input_common": 0.47, "reference_common": 0.45}
+    del values[name]
+    with pytest.raises(MeasurementError):
+        detector_comparator.pair_midpoint(values)

@@ -93,6 +93,37 @@ def test_pulse_deck_carries_the_lane_values_and_the_offset_word(tmp_path):
     assert section.index("run") > max(index for index, line in enumerate(section) if line.startswith("alter "))
 
 
+def test_pulse_deck_starts_its_bit_after_four_idle_ui(tmp_path):
+    deck = frontend_pulse.deck(context(tmp_path), "channel_long_ladder", 1)
+    source = next(line for line in deck.splitlines() if line.startswith("Vtxp"))
+    words = source.split("PWL(")[1].rstrip(")").split()
+    points = [(float(time), float(level)) for time, level in zip(words[::2], words[1::2])]
+    first = min(time for time, level in points if level != 0.0)
+    assert frontend_pulse.PULSE_START == pytest.approx(4 * lane_deck.UI)
+    assert first == pytest.approx(frontend_pulse.PULSE_START + lane_deck.TX_EDGE, abs=1e-13)
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert float(tran.split()[2]) == pytest.approx(frontend_pulse.PULSE_START + 16 * lane_deck.UI)
+
+
+def test_pulse_response_takes_its_baseline_from_the_idle_lead(monkeypatch, tmp_path):
+    step = 1e-12
+    time = numpy.arange(0.0, frontend_pulse.PULSE_START + 16 * lane_deck.UI + step / 2, step)
+    shape = numpy.where(time >= frontend_pulse.PULSE_START,
+                        0.1 * numpy.exp(-(time - frontend_pulse.PULSE_START) / 200e-12), 0.0)
+
+    def run(deck, folder, name, timeout_s=3600, expect=()):
+        table = numpy.column_stack([time, 0.45 + 0.003 + shape / 2, 0.45 - shape / 2])
+        numpy.savetxt(Path(folder) / "pulse.dat", table, header="time holdp holdn", comments="")
+        return ""
+
+    monkeypatch.setattr(frontend_pulse.kit, "run", run)
+    (tmp_path / "pulse").mkdir()
+    grid, response = frontend_pulse.pulse_response(context(tmp_path))
+    assert grid[0] == 0.0 and grid[-1] == pytest.approx(16 * lane_deck.UI - 1e-12)
+    assert response[0] == pytest.approx(0.1, abs=1e-9)
+    assert response[200] == pytest.approx(0.1 * numpy.exp(-1), abs=1e-6)
+
+
 def test_pulse_deck_tracks_on_the_first_two_slices(tmp_path):
     deck = frontend_pulse.deck(context(tmp_path), "channel_long_ladder", 1)
     switches = {line.split()[0]: line.split()[5:7] for line in deck.splitlines() if line.startswith("xth")}

@@ -139,7 +139,7 @@ def test_path_delays_and_edge_figures():
     assert figures["coarse_ps"] == pytest.approx([3 * cells for cells in range(9)], abs=1e-3)
     assert figures["path_skew_ps"] == pytest.approx([0, 0.4, -0.2, 0.1], abs=1e-3)
     assert figures["coarse_fit_residual_ps"] == pytest.approx(0.0, abs=1e-6)
-    assert len(schedule) == 13
+    assert len(schedule) == 10
     with pytest.raises(MeasurementError):
         qbuf.edge_figures(table[:-1], len(fine))
 
@@ -154,7 +154,18 @@ def test_coarse_curve_fills_in_a_compressed_row_of_cells():
     bent[6] += 0.5
     assert qbuf.coarse_curve(bent)[1] > 0.2
     with pytest.raises(MeasurementError):
-        qbuf.coarse_curve({cells: delay(cells) for cells in (0, 4, 8, 2)})
+        qbuf.coarse_curve({cells: delay(cells) for cells in (0, 8)})
+
+
+def test_coarse_curve_from_the_table_cells_and_the_middle():
+    def delay(cells):
+        return 4.0 * cells - 0.05 * cells ** 2 + 70.0
+    points = {cells: delay(cells) for cells in qbuf.EDGE_COARSE_CELLS + [qbuf.CENTER_COARSE]}
+    assert len(points) == 3
+    curve, residual = qbuf.coarse_curve(points)
+    assert curve == pytest.approx([delay(cells) - delay(0) for cells in range(9)], abs=1e-9)
+    assert curve[8] == pytest.approx(28.8)
+    assert residual == pytest.approx(0.0, abs=1e-9)
 
 
 # codes and lane wiring
@@ -208,6 +219,17 @@ def test_settled_value_of_known_exponentials_either_way():
     falling = -2e-3 + 5e-3 * numpy.exp(-(centres - centres[0]) / 3e-9)
     final, tau = quad_detector.settled_value(centres, falling)
     assert final == pytest.approx(-2e-3, abs=2e-5) and tau == pytest.approx(3e-9, abs=0.06e-9)
+
+
+def test_ideal_clock_run_settles_a_slow_averager_by_its_fit():
+    """A quiet averager with an 8 ns pole, 3 mV short at the start, over the ideal-clock runs' span."""
+    period = 500e-12
+    time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
+    wave = 6e-3 - 3e-3 * numpy.exp(-time_axis / 8e-9) + 0.2e-3 * numpy.sin(2 * numpy.pi * time_axis / period)
+    centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, tau = quad_detector.settled_value(centres, means)
+    assert final == pytest.approx(6e-3, abs=5e-6) and tau == pytest.approx(8e-9, abs=0.1e-9)
+    assert abs(means[-1] - 6e-3) > 0.2e-3
 
 
 def test_settled_value_fails_on_too_few_or_garbled_means():

@@ -99,6 +99,25 @@ def test_garbled_waveform_fails():
         track_hold.carry_shares(time, clocks, firings, helds, VDD, KICK_TIME)
 
 
+def test_carry_deck_ends_after_the_last_sample_the_shares_read(tmp_path):
+    from simulation import kit
+    context = kit.Context(kit.Corner("tt", "tt", 0.7, 25.0, ()), "* header\n", kit.cell_netlist(), tmp_path, False)
+    tran = next(line for line in track_hold.carry_deck(context).splitlines() if line.startswith(".tran"))
+    stop = float(tran.split()[2])
+    assert stop == pytest.approx(track_hold.CARRY_FIRST_FALL + 4 * 500e-12, rel=1e-3)
+    # slice 1 samples last after slice 0 tracks again, and its comparators fire within 100 ps
+    last = track_hold.CARRY_FIRST_FALL + 125e-12 + 3 * 500e-12
+    assert stop > last + 100e-12 + 150e-12
+
+
+def test_carry_shares_from_a_run_of_four_periods():
+    time, clocks, firings, helds = held_waves([0.05, 0.0, 0.0, 0.01], 0.24)
+    end = time < FIRST_FALL + 4 * 500e-12
+    shares, kick = track_hold.carry_shares(time[end], [wave[end] for wave in clocks], [wave[end] for wave in firings],
+                                           [wave[end] for wave in helds], VDD, KICK_TIME)
+    assert shares == pytest.approx([0.05, 0.0, 0.0, 0.01], abs=2e-3)
+
+
 def test_carry_deck_kicks_slice_zero_between_its_samples(tmp_path):
     from simulation import kit
     context = kit.Context(kit.Corner("tt", "tt", 0.7, 25.0, ()), "* header\n", kit.cell_netlist(), tmp_path, False)

@@ -54,9 +54,11 @@ def averager_deck(context):
     stop = AVERAGER_SETTLE_NS
     start = averager_start("", quad_detector.COMMON_MODE_SHARE * context.corner.vdd, 0.0)
     lines = ["detector averagers", context.deck_head(), lane_deck.OPTIONS, "Vdd VDD 0 {vdd}", "Vdetcal DETCAL 0 0"]
+    window = f"FROM={stop - MEAN_NS}n TO={stop}n"
     lines += quadrature_clocks("", 0.0) + [detector(""), ".ic " + " ".join(start), f".tran 1p {stop}n 0 2p",
-                                            f".meas tran averager_common AVG par('(v(xdet.m3p)+v(xdet.m3n))/2') "
-                                            f"FROM={stop - MEAN_NS}n TO={stop}n"]
+                                            f".meas tran averager_common AVG par('(v(xdet.m3p)+v(xdet.m3n))/2') {window}",
+                                            f".meas tran input_common AVG par('(v(AVGP)+v(AVGN))/2') {window}",
+                                            f".meas tran reference_common AVG v(AVGCM) {window}"]
     return "\n".join(lines) + "\n"
 
 
@@ -166,6 +168,23 @@ def averager_common(context, folder):
     log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S,
                   expect=["averager_common"])
     return kit.measures(log)["averager_common"]
+
+
+def comparator_common_mode(context, folder):
+    """The comparator's operating common mode in V, midway between its inputs and its reference pair, from the
+    averager deck alone. At zero skew the two detectors of the level-shift deck add nothing to it."""
+    context = with_cells(context)
+    log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S,
+                  expect=["input_common", "reference_common"])
+    return pair_midpoint(kit.measures(log))
+
+
+def pair_midpoint(values):
+    """Midway between the input and reference common modes (V); raises when either is missing."""
+    missing = [name for name in ("input_common", "reference_common") if name not in values]
+    if missing:
+        raise MeasurementError(f"common-mode measures missing: {missing}")
+    return (values["input_common"] + values["reference_common"]) / 2
 
 
 def with_cells(context):

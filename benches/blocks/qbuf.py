@@ -286,9 +286,11 @@ def main():
 
 # sampled-edge table on the lane's clock path
 
-EDGE_FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63, 31]
+# The single bits and code 63 fix the bit-weight curve. Code 31 moved it by at most 0.011 ps and cells 2 and
+# 6 the coarse curve by at most 0.07 ps (ss_hot), against steps of 0.08 and 2.1 ps, so they were dropped.
+EDGE_FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
 # Fine code 32 runs at four cells a buffer, so it is also the coarse curve's middle point.
-EDGE_COARSE_CELLS = [0, 2, 6, 8]
+EDGE_COARSE_CELLS = [0, 8]
 EDGE_WARMUP_PERIODS = 2
 EDGE_HOLD_PERIODS = 2
 # Codes change 130 ps into a period, after the I edges and before the Q edges, when every tuned node
@@ -366,13 +368,13 @@ def edge_schedule():
 
 
 def coarse_curve(points):
-    """Delay against 0 to COARSE_CELLS cells, from {cells: delay} at five or more settings. Returns the curve
+    """Delay against 0 to COARSE_CELLS cells, from {cells: delay} at three or more settings. Returns the curve
     from 0 cells and the worst residual at the measured settings.
 
     The cells are equal capacitors, so the delay follows the fine bank's law c + k c^2 in the cell count,
-    a quadratic, and its residual at the measured settings shows how well that holds."""
-    if len(points) < 5:
-        raise MeasurementError(f"the coarse curve needs five settings, not {len(points)}")
+    a quadratic. Three settings fix it exactly, and any more show how well that law holds."""
+    if len(points) < 3:
+        raise MeasurementError(f"the coarse curve needs three settings, not {len(points)}")
     cells = numpy.array(sorted(points), dtype=float)
     measured = numpy.array([points[count] for count in sorted(points)])
     fit = numpy.polyfit(cells, measured, 2)
@@ -386,7 +388,7 @@ def sampled_edge_table(context, folder):
     static skew of the four turn-offs (slice 0 is 0), with the fixed-seed mismatch, in ps.
 
     The fine curve is the I buffer's (slices 0 and 2), sampled at EDGE_FINE_CODES and filled in by bit
-    weights, because its delay is smooth in bank capacitance, and the coarse curve is a quadratic through
+    weights, because its delay is smooth in bank capacitance, and the coarse curve is the quadratic through
     the cells of EDGE_COARSE_CELLS and four. The path skew is the spacing error at F = 32 and four cells a
     buffer that the tables do not explain."""
     from benches.blocks import clock_path

@@ -23,10 +23,11 @@ RIPPLE_BUDGET_MV = 0.2
 COMMON_MODE_SHARE = 0.463
 EXPECTED_GAIN_V_PER_S = 5.9e9
 # The detector alone on ideal clocks, quiet averager, gives its gain, its own null, its common mode
-# and its slowest time constant for a few CPU seconds. 30 ns is four slowest time constants at
-# ss_hot, and the settled value comes from a fit of the last 22 ns.
+# and its slowest time constant for a few CPU seconds. The settled value comes from a fit after 8 ns.
+# Against runs of 30 ns, 20 ns runs gave the gain within 0.3 % and the null within 0.035 ps at tt, ss_hot
+# and ff_cold, and 16 ns runs left the fit at the edge of its grid at ss_hot and ff_cold.
 IDEAL_SKEWS_PS = (-2.0, 2.0)
-IDEAL_STOP = 30e-9
+IDEAL_STOP = 20e-9
 IDEAL_FIT_START = 8e-9
 IDEAL_WINDOW = 4e-9
 IDEAL_EDGE = 25e-12

@@ -101,7 +101,8 @@ def hold_capacitance(context, name):
 
 # Carry in the front end
 
-CARRY_PERIODS = 5
+# The last sample that the shares need is slice 1's, about 2.1 ns into the run.
+CARRY_PERIODS = 4
 CARRY_FIRST_FALL = 0.45e-9
 KICK_PERIOD = 2
 KICK_UA = 50
