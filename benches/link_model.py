@@ -3,6 +3,7 @@
 import concurrent.futures
 import json
 import sys
+import time
 from pathlib import Path
 
 from benches import model_figures
@@ -46,6 +47,12 @@ def train(figures_file, mode, skew_ps, folder):
     return found, None
 
 
+def mode_report(loaded, mode, settings):
+    """The link model's figures of one mode and the CPU seconds they took, in a worker process."""
+    begun = time.process_time()
+    return link.report(loaded, mode, settings), time.process_time() - begun
+
+
 def run(arguments, context):
     started = kit.cpu_seconds()
     folder = Path(context.folder) / "model"
@@ -81,6 +88,7 @@ def run(arguments, context):
         trainings = {mode: pool.submit(train, figures_file, mode, skew, folder / f"training_{mode}") for mode in MODES}
         trained = {mode: future.result() for mode, future in trainings.items()}
     stage_cpu = {"training": kit.cpu_seconds() - begun}
+    chosen = {}
     for mode in MODES:
         found, problem = trained[mode]
         if problem:
@@ -90,20 +98,24 @@ def run(arguments, context):
             else:
                 untrained.append(mode)
         if found is None or not found.get("passed"):
-            chosen, source = ideal_codes.nearest(loaded, mode, skew), "nearest codes"
+            chosen[mode] = ideal_codes.nearest(loaded, mode, skew), "nearest codes"
         else:
-            chosen, source = found, "trained by the logic"
-        begun = kit.cpu_seconds()
-        try:
-            result = link.report(loaded, mode, settings_from(chosen, mode, skew))
-        except pulse.PulseError as error:
-            problems.append(f"{mode}: no whole pulse response, {error}")
-            continue
-        finally:
-            stage_cpu[f"link_{mode}"] = kit.cpu_seconds() - begun
-        result.update(codes_source=source, codes=chosen,
-                      training_us=found.get("training_us") if found and found.get("passed") else None)
-        summary[mode] = result
+            chosen[mode] = found, "trained by the logic"
+
+    # both modes side by side, each in a process of its own
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(MODES)) as pool:
+        reports = {mode: pool.submit(mode_report, loaded, mode, settings_from(chosen[mode][0], mode, skew))
+                   for mode in MODES}
+        for mode, future in reports.items():
+            try:
+                result, stage_cpu[f"link_{mode}"] = future.result()
+            except pulse.PulseError as error:
+                problems.append(f"{mode}: no whole pulse response, {error}")
+                continue
+            found = trained[mode][0]
+            result.update(codes_source=chosen[mode][1], codes=chosen[mode][0],
+                          training_us=found.get("training_us") if found and found.get("passed") else None)
+            summary[mode] = result
 
     for mode in [mode for mode in MODES if mode in summary]:
         result = summary[mode]

@@ -157,6 +157,22 @@ def test_coarse_curve_fills_in_a_compressed_row_of_cells():
         qbuf.coarse_curve({cells: delay(cells) for cells in (0, 8)})
 
 
+@pytest.mark.parametrize("corner, step", [("tt", "2p"), ("ss_hot", "2p"), ("ff_cold", "1p"), ("ss_cold", "1p")])
+def test_sampled_edge_deck_keeps_a_fine_step_where_the_edges_are_fastest(monkeypatch, tmp_path, corner, step):
+    decks = []
+
+    def run(deck, folder, name, timeout_s=3600, expect=()):
+        decks.append(deck)
+        raise kit.SimulationError("deck written")
+
+    monkeypatch.setattr(qbuf.kit, "run", run)
+    context = kit.Context(kit.Corner(corner, "tt", 0.7, 25.0, ()), "* header\n", kit.cell_netlist(), tmp_path, False)
+    with pytest.raises(kit.SimulationError):
+        qbuf.sampled_edge_table(context, tmp_path)
+    tran = next(line for line in decks[0].splitlines() if line.startswith(".tran"))
+    assert tran.split()[1] == step and tran.split()[-1] == step
+
+
 def test_coarse_curve_from_the_table_cells_and_the_middle():
     def delay(cells):
         return 4.0 * cells - 0.05 * cells ** 2 + 70.0

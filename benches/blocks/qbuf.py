@@ -296,6 +296,14 @@ EDGE_HOLD_PERIODS = 2
 # Codes change 130 ps into a period, after the I edges and before the Q edges, when every tuned node
 # is quiet; each slice turns off exactly once in any one period.
 EDGE_CODE_CHANGE = 130e-12
+# A 2 ps step gave the tables of tt and ss_hot within 0.03 ps of the 1 ps ones (0.07 ps on the coarse
+# cells). The fastest edges, at ff_cold and any other corner, keep 1 ps.
+EDGE_STEPS = {"tt": 2e-12, "ss_hot": 2e-12}
+EDGE_STEP = 1e-12
+
+
+def edge_step(corner):
+    return EDGE_STEPS.get(corner, EDGE_STEP)
 
 
 def bench_falls(skew=0.0, first_fall=None):
@@ -402,7 +410,7 @@ def sampled_edge_table(context, folder):
     alters = clock_path.alters(context, comparator=False)
     folder = Path(folder) / "sampled_edge"
     text = clock_path.deck_text(context, "sampled-edge table", body, stop, [f"ck{k}" for k in range(4)],
-                                start_s=starts[0], alters=alters)
+                                step_s=edge_step(context.corner.name), start_s=starts[0], alters=alters)
     kit.run(text, folder, "sampled_edge", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(folder / "waves.txt", 4)
     offs = [clock_path.turn_off_times(time_axis, wave, context.corner.vdd, starts[0], stop) for wave in waves]
