@@ -251,6 +251,8 @@ def deck(context, channels, phases, vvp_file, name, front_end, detector_common=N
     lines += [f"Rdac_{node} {node} 0 1meg" for node in dacs]
     lines += [f"Rtrim{k}_{bit} trim{k}_{bit} TR{k}_{bit} 100" for k in range(count) for bit in range(6)]
 
+    # only the measured nodes kept
+    lines.append(".save " + " ".join(f"v({node})" for _, node in operating_measures()))
     alters = mismatch.alter_lines(context.netlist, instances) if mismatched else []
     lines += [".control", *alters, f"tran 1p {stop_ps(phases, search):g}p 0 {MAX_STEP_PS}p"]
     lines += [f"meas tran {name} FIND v({node}) AT=50p" for name, node in operating_measures()]

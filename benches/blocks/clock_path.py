@@ -106,12 +106,17 @@ def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, compara
     return lines
 
 
-def deck_text(context, title, body, stop_s, save, step_s=1e-12, start_s=0.0, alters=(), measures=(), wire_scale=None):
-    """A whole deck: header, cells, body, mismatch alters, transient and a wrdata of the saved vectors."""
-    control = [".control", *alters, "run", f"wrdata waves.txt {' '.join(f'v({node})' for node in save)}", ".endc"]
+def deck_text(context, title, body, stop_s, save, step_s=1e-12, start_s=0.0, alters=(), measures=(), wire_scale=None,
+              save_only=False):
+    """A whole deck: header, cells, body, mismatch alters, transient and a wrdata of the saved vectors.
+
+    With save_only ngspice keeps no other vector, which the measures must then not need."""
+    vectors = " ".join(f"v({node})" for node in save)
+    control = [".control", *alters, "run", f"wrdata waves.txt {vectors}", ".endc"]
+    kept = [f".save {vectors}"] if save_only else []
     return "\n".join([f"* {title}, {context.corner.name}", context.deck_head(wire_scale), lane_deck.OPTIONS,
                       *body, f".tran {step_s * 1e12:g}p {stop_s * 1e12:.0f}p {start_s * 1e12:.0f}p {step_s * 1e12:g}p",
-                      *measures, *control]) + "\n"
+                      *kept, *measures, *control]) + "\n"
 
 
 def cell_context(context):

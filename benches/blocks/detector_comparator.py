@@ -58,7 +58,8 @@ def averager_deck(context):
     lines += quadrature_clocks("", 0.0) + [detector(""), ".ic " + " ".join(start), f".tran 1p {stop}n 0 2p",
                                             f".meas tran averager_common AVG par('(v(xdet.m3p)+v(xdet.m3n))/2') {window}",
                                             f".meas tran input_common AVG par('(v(AVGP)+v(AVGN))/2') {window}",
-                                            f".meas tran reference_common AVG v(AVGCM) {window}"]
+                                            f".meas tran reference_common AVG v(AVGCM) {window}",
+                                            ".save v(xdet.m3p) v(xdet.m3n) v(AVGP) v(AVGN) v(AVGCM)"]
     return "\n".join(lines) + "\n"
 
 

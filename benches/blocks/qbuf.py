@@ -287,7 +287,7 @@ def main():
 # sampled-edge table on the lane's clock path
 
 # The single bits and code 63 fix the bit-weight curve. Code 31 moved it by at most 0.011 ps and cells 2 and
-# 6 the coarse curve by at most 0.07 ps (ss_hot), against steps of 0.08 and 2.1 ps, so they were dropped.
+# 6 the coarse curve by at most 0.07 ps (ss_hot), against steps of 0.08 and 2.0 ps, so they were dropped.
 EDGE_FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
 # Fine code 32 runs at four cells a buffer, so it is also the coarse curve's middle point.
 EDGE_COARSE_CELLS = [0, 8]
@@ -410,7 +410,7 @@ def sampled_edge_table(context, folder):
     alters = clock_path.alters(context, comparator=False)
     folder = Path(folder) / "sampled_edge"
     text = clock_path.deck_text(context, "sampled-edge table", body, stop, [f"ck{k}" for k in range(4)],
-                                step_s=edge_step(context.corner.name), start_s=starts[0], alters=alters)
+                                step_s=edge_step(context.corner.name), start_s=starts[0], alters=alters, save_only=True)
     kit.run(text, folder, "sampled_edge", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(folder / "waves.txt", 4)
     offs = [clock_path.turn_off_times(time_axis, wave, context.corner.vdd, starts[0], stop) for wave in waves]

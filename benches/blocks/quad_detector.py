@@ -180,7 +180,8 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
               initial_conditions(vdd, skew_ps * 1e-12, differential)]
     alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}) if mismatched else []
     return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, {context.corner.name}", context.deck_head(),
-                      lane_deck.OPTIONS, *lines, f".tran 2p {stop * 1e12:.0f}p 0 2p", ".control", *alters, "run",
+                      lane_deck.OPTIONS, *lines, f".tran 2p {stop * 1e12:.0f}p 0 2p",
+                      ".save v(avgp) v(avgn) v(xdet.m3p) v(xdet.m3n)", ".control", *alters, "run",
                       "wrdata ideal.txt v(avgp)-v(avgn) (v(xdet.m3p)+v(xdet.m3n))/2 v(xdet.m3p)-v(xdet.m3n)",
                       ".endc"]) + "\n"
 
@@ -235,7 +236,7 @@ def path_null(context, folder, averager_gain, ideal_null, common):
     body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=-averager_gain * ideal_null,
                                                                     common=common)]
     text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
-                                alters=clock_path.alters(context))
+                                alters=clock_path.alters(context), save_only=True)
     kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(Path(folder) / "path" / "waves.txt", len(SAVED))
     found = measure(time_axis, waves, vdd, PATH_STOP)
