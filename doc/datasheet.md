@@ -626,13 +626,21 @@ are taken from the runs at ±2 ps alone.
 
 The model takes each buffer's T/H turn-off delay against its codes from
 `benches.blocks.qbuf.sampled_edge_table`, with the fixed-seed mismatch on both qbufs and the four
-clkbufs and T/H switches. It simulates 9 fine codes (code 0, each bit alone, 31 and 63) and the
-coarse settings of 0, 2, 4, 6 and 8 cells in one transient of 13 settings, where fine code 32 at four
-cells a buffer is also the coarse curve's middle point. It fills in the other fine codes from the
-bits' own delays through one quadratic term for the bank's compression, fitted on the multi-bit
-codes. The coarse cells are equal capacitors, so the delay is the same law in the cell count, a
-quadratic, which is fitted through the five settings. Both fits print their worst residual at the
-simulated settings (`fit_residual_ps`, `coarse_fit_residual_ps`).
+clkbufs and T/H switches. It simulates 8 fine codes (code 0, each bit alone and 63) and the coarse
+settings of 0, 4 and 8 cells in one transient of 10 settings, where fine code 32 at four cells a
+buffer is also the coarse curve's middle point. It fills in the other fine codes from the bits' own
+delays through one quadratic term for the bank's compression, fitted on code 63. The coarse cells are
+equal capacitors, so the delay is the same law in the cell count, a quadratic through the three
+settings. The deck runs at a 2 ps step at tt and ss_hot and at 1 ps elsewhere, since the fastest
+edges, at ff_cold, need the finer step (see the note on the quadrature sweep's time step).
+
+The schedule was 13 settings before, with fine code 31 and coarse cells 2 and 6 as well, and both
+fits printed their worst residual there (0.04 to 0.05 ps on the fine curve and 0.01 to 0.09 ps on
+the coarse one). We rebuilt the tables from the waveforms of the clean-clone sign-off run of 24b8377
+without those settings. The fine curve moved by at most 0.011 ps and the coarse curve by at most
+0.021, 0.068 and 0.007 ps at tt, ss_hot and ff_cold, against a least fine step of 0.08 ps and a
+coarse cell of 2.0 to 4.9 ps. With the three dropped settings the residuals are zero by construction,
+so `fit_residual_ps` and `coarse_fit_residual_ps` no longer test the laws.
 
 At tt the 13 settings took 308 CPU-s in the model bench's clock-path stage, against 489 CPU-s for the
 earlier schedule of 20 settings (11 fine codes and all nine coarse settings) on the same busy machine.
@@ -819,8 +827,11 @@ One JSON file a corner holds the figures, and `model/figures.py` loads it and re
 | `front_end_ac` | per boost, the sweep's frequencies, the pads' differential impedance (real and imaginary) and the hold node over the pads (real and imaginary) | `benches.frontend_ac`, the pulse deck's front end and slices in AC with the lane's mismatch |
 | `source` | optional, where the file came from | |
 
-The detector's gain comes from the detector alone on ideal clocks at −2 and +2 ps (30 ns each, quiet
-averager, its lane mismatch, the settled input fitted over the last 22 ns). The null comes from one
+The detector's gain comes from the detector alone on ideal clocks at −2 and +2 ps (20 ns each, quiet
+averager, its lane mismatch, the settled input fitted over the last 12 ns). Runs of 30 ns, fitted
+over their last 22 ns, gave the gain within 0.3 % and the ideal-clock null within 0.035 ps at the
+three corners (waveforms of the clean-clone sign-off run of 24b8377 cut at 20 ns), and 16 ns left the
+fit at the edge of its grid at ss_hot and ff_cold. The null comes from one
 12 ns run of the whole clock path with its mismatch at zero bench skew, the averagers started at the
 ideal-clock null and common mode, with that gain. At tt (schematic, `detector_figures` as it stood
 with 40 ns ideal-clock runs, 294 CPU-s) this gave 6.37 mV/ps and +0.12 ps, against 6.11 mV/ps and
@@ -828,6 +839,11 @@ with 40 ns ideal-clock runs, 294 CPU-s) this gave 6.37 mV/ps and +0.12 ps, again
 was still moving by 0.23 mV over its last nanosecond (0.04 ps), because the clock path's own spacing
 settles over tens of nanoseconds. A 6 ns run extrapolated with the ideal-clock time constant gave
 +0.73 ps at 197 CPU-s, which the 12 ns trajectory does not support, so the 12 ns run stays.
+Read period by period in the sign-off run of 24b8377, that run's averager input swings 5 to 6 mV
+away from its start within 4 ns and then returns with a pole near 10 ns, so the null it gives can
+sit several fine steps from the settled one (a fit over 4 to 12 ns gives −0.51 ps at tt against the
++0.065 ps it printed). The figure is repeatable but not settled (see the failure note on the
+detector null read before the averagers settle).
 
 The CTLE offset is taken at the CTLE output, which differs from the hold node only by the T/H's pedestal. The pulse, AC and carry runs carry the lane's fixed-seed mismatch, because the bias cell's mismatch moves every CTLE tail and changes the pulse's shape, not only its offset. The pulse deck keeps two T/Hs tracking, since in the lane only the sampling slice and the next one track as a sample is taken. The transfer is run with nominal devices.
 
@@ -889,17 +905,26 @@ The worst margin is 5 LSB in both modes, at main cursors of 104.2 mV (long) and 
 
 ### Cost
 
-The whole pulse takes 1 to 4 CPU-seconds a mode, most of it in the FFT spans of the cascade. Over PRBS15 one estimate takes about 1.8 CPU-seconds, and the phase scan about 20 of them a mode, so the model stage now takes 123 to 140 CPU-seconds from a figures file, against 51 to 62 before. The two trainings in Icarus take about 40 of those. The runs of the model bench cost, at tt:
+The whole pulse takes 1 to 4 CPU-seconds a mode, most of it in the FFT spans of the cascade. Over PRBS15 one estimate takes about 1.8 CPU-seconds, and the phase scan about 20 of them a mode, so the model stage now takes 123 to 140 CPU-seconds from a figures file, against 51 to 62 before. The two trainings in Icarus take about 40 of those. The runs of the model bench at tt cost as below (`python3 -m benches.run_lane --model-only --corner
+tt --workers 3 --servo-parallel 1` at commit 30b6566, a single run beside other work at a load of
+about 7 on the 8 cores, 1239 CPU-s and 8.4 minutes in all). The clean-clone sign-off run of 24b8377
+is beside it, at a load of 8 to 30.
 
-| Run | CPU |
-|---|---|
-| Pulse responses, long and short mode | 164 s |
-| T/H carry and kick, front end with four clocked slices | 114 s |
-| CTLE DC transfer, both boosts | 2 s |
-| CTLE offset table, both boosts | 3 s |
-| Sampled-edge tables of the quadrature buffers | 365 s |
-| Front end in AC, both boosts (22 s at tt, 36 s at ss_hot, 11 s at ff_cold) | 22 s |
-| Model stage with training in both modes, from a figures file | 127 s |
+| Run | CPU | Sign-off run of 24b8377 |
+|---|---|---|
+| Servo set, 29 comparators and the detector comparator's common mode | 426 s | 409 s |
+| Detector gain and null | 229 s | 266 s |
+| Sampled-edge tables of the quadrature buffers | 138 s | 266 s |
+| Pulse responses, long and short mode | 142 s | 148 s |
+| T/H carry and kick, front end with four clocked slices | 143 s | 146 s |
+| CTLE DC transfer and offset table, both boosts | 6 s | 6 s |
+| Front end in AC, both boosts | 26 s | 21 s |
+| Training in both modes, side by side | 46 s | 31 s |
+| Link model, long and short mode, side by side | 44 s and 41 s | 37 s and 40 s |
+
+A deck's CPU seconds on this machine grow with the number of busy cores, by up to two times at the
+sign-off's load, so the columns compare the work only roughly. The same T/H carry deck took 116 s
+in another run at a load of about 5.
 
 ## Doubled wire loads
 
