@@ -1041,12 +1041,15 @@ Every bench prints its CPU seconds by stage (`cpu_s_STAGE`, or `cpu_s` with the 
 quad bench) and in all (`cpu_s`), ngspice and Icarus included, so a log shows each stage that ran and
 what it cost. No bench takes a result from another. These figures come from the sign-off run of
 `.ci/run` on a clean clone of commit 24b8377, a corner or cell at a time, with eight benches sharing
-the 8 cores (load 8 to 30). Wall time is from the bench's start to its end in that run.
+the 8 cores (load 8 to 30). Wall time is from the bench's start to its end in that run. The model
+and lane rows are the exception. They come from single runs of commit 30b6566 outside the sign-off,
+after the model stage was made cheaper, and the paragraphs below the table give the sign-off's
+figures for them.
 
 | Bench | CPU by stage | CPU | Wall | Budget |
 |---|---|---|---|---|
 | lane | model stage 1516 to 1544 s (servo set 447 to 474, detector gain and null 292 to 309, sampled-edge tables 287 to 294, pulses 155 to 181, T/H carry 154 to 177, AC runs 12 to 32, CTLE table and transfer 7, training 32 to 35, link model 72 to 85), clock path 73 to 82 s, two transient decks 782 to 899 s each | 3165 to 3374 s | 33 to 36 min | 1000 + 1200 s, 25 min |
-| model | servo set 380 to 409 s, detector gain and null 248 to 266 s, sampled-edge tables 263 to 272 s, pulses 131 to 154 s, T/H carry 132 to 154 s, AC runs 14 to 29 s, CTLE 5 to 7 s, training 31 to 34 s, link model 74 to 77 s | 1312 to 1369 s | 8 to 12 min | 1000 s |
+| model | servo set 426 to 479 s, detector gain and null 229 to 308 s, sampled-edge tables 138 to 280 s, pulses 142 to 177 s, T/H carry 141 to 167 s, AC runs 12 to 36 s, CTLE 6 to 7 s, training 41 to 47 s, link model 34 to 44 s a mode, the two side by side | 1239 to 1489 s | 8.4 to 9.6 min | 1000 s |
 | quad, each corner and skew | clock pin, detector gain and trim decks 462 to 506 s, quad deck 1183 to 1736 s (tt +8, ss_hot ±8, ff_cold +8) | 1685 to 2198 s | 43 to 56 min | 1300 s, 25 min |
 | offset | untrimmed servo set 406 to 421 s, trimmed set 242 to 288 s, CTLE table and trim 5 s | 667 to 714 s | 6 to 10 min | 700 s |
 | strongarm | thresholds 237 to 263 s, delay 5 to 7 s | 242 to 269 s | 4 min | about 250 s |
@@ -1059,8 +1062,38 @@ stopped, so their CPU is not in the table. The quad cell at ff_cold, +8 ps, star
 the run, when the first bench ended, and it set the end of the specification check. Most of the
 budgets are missed, and each stands in `signoff/pending` with these figures.
 
-The model stage runs its block stages side by side in three worker processes, so its wall time is
-about a third of its CPU time. The lane bench's transient runs as two ngspice processes side by side.
+The model stage runs its block stages side by side in five worker processes, with the servo's four
+decks side by side, so its wall time is that of its longest stage. The lane bench's transient runs as
+two ngspice processes side by side.
+
+The model row comes from `python3 -m benches.run_lane --model-only --corner CORNER --workers 3
+--servo-parallel 1` at tt, ss_hot and ff_cold, one after the other, beside other work that kept the
+load at 6 to 7 on the 8 cores. In the sign-off run of 24b8377 the same bench took 1312 to 1369 CPU-s
+and 8 to 12 minutes. The model stage now runs one detector deck for the servo's common mode, 10
+sampled-edge settings instead of 13 at a 2 ps step at tt and ss_hot, ideal-clock detector runs of
+20 ns instead of 30, a pulse deck with half the idle lead and a carry deck of four periods instead of
+five, and the two modes of the link model side by side. Every code that the logic trained stayed the
+same at the three corners, and so did the training times (5.91, 5.91 and 5.96 µs). Before is the
+model bench of the sign-off run of 24b8377.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| ber_long | 2.08e-392 | 1.64e-392 | 1.52e-300 | 1.53e-300 | 2.38e-286 | 2.22e-286 |
+| ber_short | 3.51e-567 | 3.21e-567 | 1.02e-638 | 1.01e-638 | 7.54e-359 | 7.54e-359 |
+| Eye height, long mode | 205.63 mV | 205.64 mV | 202.25 mV | 202.25 mV | 166.91 mV | 166.91 mV |
+
+A deck's CPU seconds on this machine move with the other work on it, by 20 % between runs at similar
+loads and by up to two times at the sign-off's load, so these runs show the work only roughly. The
+same ff_cold bench took more CPU here than in the sign-off, though its sampled-edge deck is 22
+periods long instead of 28 and its ideal-clock runs 20 ns instead of 30. The budget of 1000 CPU-s is
+still missed, by the servo set (about 430 to 480 s against 300) and the detector's 12 ns clock-path
+run (see the failure notes on the model stage's CPU and on the detector null).
+
+The lane bench's model stage took 15 % more CPU than the model bench in the sign-off (1516 to 1544
+against 1312 to 1369 s), with the same decks, netlist and pools. The difference is the load it ran
+under. The servo's two common-mode decks, the only decks of the stage that print their own analysis
+time, took 45 and 76 s in the model bench, 98 and 174 s in the lane bench, and 46 s for both in the
+detector comparator bench of the same run.
 
 Before that run, block results that several benches need were kept in `build/cache` and shared
 between benches. That cache is gone. A figure that two benches need is now measured by both, each in

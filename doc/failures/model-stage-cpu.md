@@ -38,7 +38,7 @@ The runs of the whole stage (schematic, fixed-seed mismatch, `python3 -m benches
 | Run | Commit | Pools (stages, servo decks) | Load | CPU | Wall |
 |---|---|---|---|---|---|
 | Sign-off, tt, ss_hot, ff_cold | 24b8377 | 5, 4 | 8 to 30 | 1369, 1342, 1312 s | 8 to 12 min |
-| Lane bench's model stage, datasheet run at tt | before 24b8377 | 3, 2 | 5 to 7 | 1614 s | about 11 min |
+| Lane bench's model stage, datasheet run at tt | before 24b8377 | 2, 2 | 5 to 7 | 1614 s | about 11 min |
 | First attempt, tt | 6e906ab | 2, 2 | about 6 | 1185 s | 9.4 min |
 | Second attempt, tt and ss_hot | f988b76 | 3, 1 | about 7 | 1255, 1228 s | 8.4, 8.2 min |
 | Third attempt, tt | 30b6566 | 3, 1 | about 7 | 1239 s | 8.4 min |
