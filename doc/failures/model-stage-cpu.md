@@ -41,13 +41,15 @@ The runs of the whole stage (schematic, fixed-seed mismatch, `python3 -m benches
 | Lane bench's model stage, datasheet run at tt | before 24b8377 | 2, 2 | 5 to 7 | 1614 s | about 11 min |
 | First attempt, tt | 6e906ab | 2, 2 | about 6 | 1185 s | 9.4 min |
 | Second attempt, tt and ss_hot | f988b76 | 3, 1 | about 7 | 1255, 1228 s | 8.4, 8.2 min |
-| Third attempt, tt | 30b6566 | 3, 1 | about 7 | 1239 s | 8.4 min |
+| Third attempt, tt, ss_hot, ff_cold | 30b6566 | 3, 1 | 6 to 7 | 1239, 1392, 1489 s | 8.4, 9.5, 9.6 min |
 
 By stage in the third attempt at tt: servo set 426 s, detector gain and null 229 s, sampled-edge
 tables 138 s, pulses 142 s, T/H carry 143 s, CTLE 6 s, AC runs 26 s, training 46 s and the link
-model 44 and 41 s side by side. Every code that the logic trained stayed the same at tt and ss_hot,
-and ber_long moved from 2.1e-392 to 1.6e-392 at tt and from 1.52e-300 to 1.53e-300 at ss_hot, with
-the eye heights within 0.01 mV.
+model 44 and 41 s side by side. Every code that the logic trained stayed the same at the three
+corners, and ber_long moved from 2.1e-392 to 1.6e-392 at tt, from 1.52e-300 to 1.53e-300 at ss_hot
+and from 2.4e-286 to 2.2e-286 at ff_cold, with the eye heights within 0.01 mV. The ss_hot and ff_cold
+runs of the third attempt took more CPU than the sign-off's for less work, at a lower load, which
+shows how far these figures move with the machine's other work.
 
 The budget of 1000 CPU-s is still missed at these loads. The servo set (about 420 s against 300)
 and the detector's 12 ns clock-path run (about 150 s of the 229) are what is left. Neither can be
