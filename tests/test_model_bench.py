@@ -185,3 +185,15 @@ def test_figures_without_the_ac_table_give_no_ber(tmp_path, monkeypatch, capsys)
     status, printed = run_untrained(tmp_path, monkeypatch, capsys, str(STANDIN))
     assert status == 1
     assert not [key for key in printed if key.startswith(("ber_", "log10_ber_", "eye_height_mv_"))]
+
+
+def test_a_mode_without_a_whole_pulse_prints_no_ber_and_fails(tmp_path, monkeypatch, capsys):
+    raw = json.loads(Path(measured_with_ac(tmp_path)).read_text())
+    # the high boost's AC table does not meet the low-boost pulse, so short mode has no whole pulse
+    raw["front_end_ac"]["low"] = raw["front_end_ac"]["high"]
+    path = tmp_path / "figures_short_ac.json"
+    path.write_text(json.dumps(raw))
+    status, printed = run_untrained(tmp_path, monkeypatch, capsys, str(path))
+    assert status == 1
+    assert float(printed["eye_height_mv_long"]) > 0 and "cpu_s_link_long" in printed
+    assert "eye_height_mv_short" not in printed and "log10_ber_short" not in printed

@@ -50,7 +50,7 @@ def test_ideal_clock_deck_saves_its_table(tmp_path):
     assert unsaved(deck) == set()
 
 
-def test_path_null_deck_saves_its_table(monkeypatch, tmp_path):
+def test_clock_path_decks_of_the_model_save_their_tables(monkeypatch, tmp_path):
     decks = []
 
     def run(deck, folder, name, timeout_s=3600, expect=()):
