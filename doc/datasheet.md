@@ -1048,7 +1048,7 @@ figures for them.
 
 | Bench | CPU by stage | CPU | Wall | Budget |
 |---|---|---|---|---|
-| lane | model stage 1516 to 1544 s (servo set 447 to 474, detector gain and null 292 to 309, sampled-edge tables 287 to 294, pulses 155 to 181, T/H carry 154 to 177, AC runs 12 to 32, CTLE table and transfer 7, training 32 to 35, link model 72 to 85), clock path 73 to 82 s, two transient decks 782 to 899 s each | 3165 to 3374 s | 33 to 36 min | 1000 + 1200 s, 25 min |
+| lane, tt | model stage 1367 s (servo set 466, detector gain and null 278, sampled-edge tables 156, pulses 157, T/H carry 151, AC runs 26, CTLE table and transfer 7, training 47, link model 40 and 39 side by side), clock path 93 s, two transient decks 772 and 761 s | 2998 s | 24.0 min | 1000 + 1200 s, 25 min |
 | model | servo set 426 to 479 s, detector gain and null 229 to 308 s, sampled-edge tables 138 to 280 s, pulses 142 to 177 s, T/H carry 141 to 167 s, AC runs 12 to 36 s, CTLE 6 to 7 s, training 41 to 47 s, link model 34 to 44 s a mode, the two side by side | 1239 to 1489 s | 8.4 to 9.6 min | 1000 s |
 | quad, each corner and skew | clock pin, detector gain and trim decks 462 to 506 s, quad deck 1183 to 1736 s (tt +8, ss_hot ±8, ff_cold +8) | 1685 to 2198 s | 43 to 56 min | 1300 s, 25 min |
 | offset | untrimmed servo set 406 to 421 s, trimmed set 242 to 288 s, CTLE table and trim 5 s | 667 to 714 s | 6 to 10 min | 700 s |
@@ -1088,6 +1088,14 @@ same ff_cold bench took more CPU here than in the sign-off, though its sampled-e
 periods long instead of 28 and its ideal-clock runs 20 ns instead of 30. The budget of 1000 CPU-s is
 still missed, by the servo set (about 430 to 480 s against 300) and the detector's 12 ns clock-path
 run (see the failure notes on the model stage's CPU and on the detector null).
+
+The lane row comes from `python3 -m benches.run_lane --corner tt --workers 3 --servo-parallel 1`,
+run after the three model benches at a load of about 6. It gave 0 errors in 127 bits, an eye of
+206.73 mV, 0.5 % against the model and 0.3765 pJ/bit, the same as in the sign-off run of 24b8377,
+where the lane bench took 3165 to 3374 CPU-s (model stage 1516 to 1544, two transient decks 782 to
+899 s each) and 33 to 36 minutes at each corner. Its wall time of 24.0 minutes holds the model
+stage's 9 minutes with three stages at a time, so the bench meets its 25 minutes at tt on this load
+only just.
 
 The lane bench's model stage took 15 % more CPU than the model bench in the sign-off (1516 to 1544
 against 1312 to 1369 s), with the same decks, netlist and pools. The difference is the load it ran
