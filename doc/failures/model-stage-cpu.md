@@ -42,6 +42,7 @@ The runs of the whole stage (schematic, fixed-seed mismatch, `python3 -m benches
 | First attempt, tt | 6e906ab | 2, 2 | about 6 | 1185 s | 9.4 min |
 | Second attempt, tt and ss_hot | f988b76 | 3, 1 | about 7 | 1255, 1228 s | 8.4, 8.2 min |
 | Third attempt, tt, ss_hot, ff_cold | 30b6566 | 3, 1 | 6 to 7 | 1239, 1392, 1489 s | 8.4, 9.5, 9.6 min |
+| Third attempt, the lane bench's model stage at tt | 30b6566 | 3, 1 | about 6 | 1367 s | 9.3 min |
 
 By stage in the third attempt at tt: servo set 426 s, detector gain and null 229 s, sampled-edge
 tables 138 s, pulses 142 s, T/H carry 143 s, CTLE 6 s, AC runs 26 s, training 46 s and the link
