@@ -32,8 +32,8 @@ and kept only where it left the figures within their resolution.
 | Each sampled-edge setting held one period instead of two | sampled-edge tables | slice 3's first edge after a change was 0.18 ps off, and slice 2's fell out of the window at ss_hot | no |
 | The carry's kick one period earlier, in three periods | carry | 98 against 116 CPU-s at tt, with the carry share 1.7 % off; not tried at the other corners | no |
 
-The runs of the whole stage (schematic, fixed-seed mismatch, `python3 -m benches.run_lane
---model-only`), each at tt unless named, a single bench on the machine beside the runs of other work:
+The runs of the whole stage, schematic with the fixed-seed mismatch. Apart from the sign-off, each is
+`python3 -m benches.run_lane --model-only` alone beside other work on the machine.
 
 | Run | Commit | Pools (stages, servo decks) | Load | CPU | Wall |
 |---|---|---|---|---|---|
@@ -43,6 +43,7 @@ The runs of the whole stage (schematic, fixed-seed mismatch, `python3 -m benches
 | Second attempt, tt and ss_hot | f988b76 | 3, 1 | about 7 | 1255, 1228 s | 8.4, 8.2 min |
 | Third attempt, tt, ss_hot, ff_cold | 30b6566 | 3, 1 | 6 to 7 | 1239, 1392, 1489 s | 8.4, 9.5, 9.6 min |
 | Third attempt, the lane bench's model stage at tt | 30b6566 | 3, 1 | about 6 | 1367 s | 9.3 min |
+| Paired runs at tt, one after the other: before (f14eac3), then after (30b6566) | both | 3, 1 | about 5.5 | 1287 s, 1233 s | 8.2, 8.1 min |
 
 By stage in the third attempt at tt: servo set 426 s, detector gain and null 229 s, sampled-edge
 tables 138 s, pulses 142 s, T/H carry 143 s, CTLE 6 s, AC runs 26 s, training 46 s and the link
@@ -52,8 +53,17 @@ and from 2.4e-286 to 2.2e-286 at ff_cold, with the eye heights within 0.01 mV. T
 runs of the third attempt took more CPU than the sign-off's for less work, at a lower load, which
 shows how far these figures move with the machine's other work.
 
-The budget of 1000 CPU-s is still missed at these loads. The servo set (about 420 s against 300)
+The paired runs show how little of the saving reaches the total on this machine. By stage, before
+and after: servo set 379 and 425 s, detector gain and null 241 and 238 s, sampled-edge tables 244
+and 137 s, pulses 126 and 147 s, T/H carry 152 and 143 s, AC runs 23 and 28 s, training 43 and 41 s,
+link model 72 and 68 s. Only the sampled-edge tables clearly moved. We then ran the two servo decks
+of slice 2 and the two ideal-clock decks at +2 ps side by side, each before and after, four at
+once: the servo decks took 37.4 and 37.3 CPU-s, so keeping only the measured vectors saves nothing,
+and the 20 ns ideal-clock deck took 39.5 CPU-s against 44.8 s for 30 ns, far less than its length.
+The servo set's 379 against 425 s is the machine's spread between two runs, not the change.
+
+The budget of 1000 CPU-s is still missed at these loads. The servo set (about 430 to 480 s against 300)
 and the detector's 12 ns clock-path run (about 150 s of the 229) are what is left. Neither can be
 cut without moving its figures. The servo's windows and settling firings are set by the offsets
-and trim ranges at the three corners (see the note on the servo step), and the clock-path run's null
+and trim ranges at the three corners (see the note on the servo decks' time step), and the clock-path run's null
 is not settled at 12 ns (see the note on the detector null), so a shorter run would move it.
