@@ -1085,7 +1085,9 @@ model bench of the sign-off run of 24b8377.
 A deck's CPU seconds on this machine move with the other work on it, by 20 % between runs at similar
 loads and by up to two times at the sign-off's load, so these runs show the work only roughly. The
 same ff_cold bench took more CPU here than in the sign-off, though its sampled-edge deck is 22
-periods long instead of 28 and its ideal-clock runs 20 ns instead of 30. The budget of 1000 CPU-s is
+periods long instead of 28 and its ideal-clock runs 20 ns instead of 30. Run one after the other at
+tt at a load of about 5.5, the model bench of f14eac3 took 1287 CPU-s and that of 30b6566 1233 CPU-s,
+and of the stages only the sampled-edge tables clearly moved (244 against 137 s). The budget of 1000 CPU-s is
 still missed, by the servo set (about 430 to 480 s against 300) and the detector's 12 ns clock-path
 run (see the failure notes on the model stage's CPU and on the detector null).
 
