@@ -626,13 +626,21 @@ are taken from the runs at ±2 ps alone.
 
 The model takes each buffer's T/H turn-off delay against its codes from
 `benches.blocks.qbuf.sampled_edge_table`, with the fixed-seed mismatch on both qbufs and the four
-clkbufs and T/H switches. It simulates 9 fine codes (code 0, each bit alone, 31 and 63) and the
-coarse settings of 0, 2, 4, 6 and 8 cells in one transient of 13 settings, where fine code 32 at four
-cells a buffer is also the coarse curve's middle point. It fills in the other fine codes from the
-bits' own delays through one quadratic term for the bank's compression, fitted on the multi-bit
-codes. The coarse cells are equal capacitors, so the delay is the same law in the cell count, a
-quadratic, which is fitted through the five settings. Both fits print their worst residual at the
-simulated settings (`fit_residual_ps`, `coarse_fit_residual_ps`).
+clkbufs and T/H switches. It simulates 8 fine codes (code 0, each bit alone and 63) and the coarse
+settings of 0, 4 and 8 cells in one transient of 10 settings, where fine code 32 at four cells a
+buffer is also the coarse curve's middle point. It fills in the other fine codes from the bits' own
+delays through one quadratic term for the bank's compression, fitted on code 63. The coarse cells are
+equal capacitors, so the delay is the same law in the cell count, a quadratic through the three
+settings. The deck runs at a 2 ps step at tt and ss_hot and at 1 ps elsewhere, since the fastest
+edges, at ff_cold, need the finer step (see the note on the quadrature sweep's time step).
+
+The schedule was 13 settings before, with fine code 31 and coarse cells 2 and 6 as well, and both
+fits printed their worst residual there (0.04 to 0.05 ps on the fine curve and 0.01 to 0.09 ps on
+the coarse one). We rebuilt the tables from the waveforms of the clean-clone sign-off run of 24b8377
+without those settings. The fine curve moved by at most 0.011 ps and the coarse curve by at most
+0.021, 0.068 and 0.007 ps at tt, ss_hot and ff_cold, against a least fine step of 0.08 ps and a
+coarse cell of 2.0 to 4.9 ps. With the three dropped settings the residuals are zero by construction,
+so `fit_residual_ps` and `coarse_fit_residual_ps` no longer test the laws.
 
 At tt the 13 settings took 308 CPU-s in the model bench's clock-path stage, against 489 CPU-s for the
 earlier schedule of 20 settings (11 fine codes and all nine coarse settings) on the same busy machine.
@@ -819,8 +827,11 @@ One JSON file a corner holds the figures, and `model/figures.py` loads it and re
 | `front_end_ac` | per boost, the sweep's frequencies, the pads' differential impedance (real and imaginary) and the hold node over the pads (real and imaginary) | `benches.frontend_ac`, the pulse deck's front end and slices in AC with the lane's mismatch |
 | `source` | optional, where the file came from | |
 
-The detector's gain comes from the detector alone on ideal clocks at −2 and +2 ps (30 ns each, quiet
-averager, its lane mismatch, the settled input fitted over the last 22 ns). The null comes from one
+The detector's gain comes from the detector alone on ideal clocks at −2 and +2 ps (20 ns each, quiet
+averager, its lane mismatch, the settled input fitted over the last 12 ns). Runs of 30 ns, fitted
+over their last 22 ns, gave the gain within 0.3 % and the ideal-clock null within 0.035 ps at the
+three corners (waveforms of the clean-clone sign-off run of 24b8377 cut at 20 ns), and 16 ns left the
+fit at the edge of its grid at ss_hot and ff_cold. The null comes from one
 12 ns run of the whole clock path with its mismatch at zero bench skew, the averagers started at the
 ideal-clock null and common mode, with that gain. At tt (schematic, `detector_figures` as it stood
 with 40 ns ideal-clock runs, 294 CPU-s) this gave 6.37 mV/ps and +0.12 ps, against 6.11 mV/ps and
@@ -828,6 +839,11 @@ with 40 ns ideal-clock runs, 294 CPU-s) this gave 6.37 mV/ps and +0.12 ps, again
 was still moving by 0.23 mV over its last nanosecond (0.04 ps), because the clock path's own spacing
 settles over tens of nanoseconds. A 6 ns run extrapolated with the ideal-clock time constant gave
 +0.73 ps at 197 CPU-s, which the 12 ns trajectory does not support, so the 12 ns run stays.
+Read period by period in the sign-off run of 24b8377, that run's averager input swings 5 to 6 mV
+away from its start within 4 ns and then returns with a pole near 10 ns, so the null it gives can
+sit several fine steps from the settled one (a fit over 4 to 12 ns gives −0.51 ps at tt against the
++0.065 ps it printed). The figure is repeatable but not settled (see the failure note on the
+detector null read before the averagers settle).
 
 The CTLE offset is taken at the CTLE output, which differs from the hold node only by the T/H's pedestal. The pulse, AC and carry runs carry the lane's fixed-seed mismatch, because the bias cell's mismatch moves every CTLE tail and changes the pulse's shape, not only its offset. The pulse deck keeps two T/Hs tracking, since in the lane only the sampling slice and the next one track as a sample is taken. The transfer is run with nominal devices.
 
@@ -889,17 +905,26 @@ The worst margin is 5 LSB in both modes, at main cursors of 104.2 mV (long) and 
 
 ### Cost
 
-The whole pulse takes 1 to 4 CPU-seconds a mode, most of it in the FFT spans of the cascade. Over PRBS15 one estimate takes about 1.8 CPU-seconds, and the phase scan about 20 of them a mode, so the model stage now takes 123 to 140 CPU-seconds from a figures file, against 51 to 62 before. The two trainings in Icarus take about 40 of those. The runs of the model bench cost, at tt:
+The whole pulse takes 1 to 4 CPU-seconds a mode, most of it in the FFT spans of the cascade. Over PRBS15 one estimate takes about 1.8 CPU-seconds, and the phase scan about 20 of them a mode, so the model stage now takes 123 to 140 CPU-seconds from a figures file, against 51 to 62 before. The two trainings in Icarus take about 40 of those. The runs of the model bench at tt cost as below (`python3 -m benches.run_lane --model-only --corner
+tt --workers 3 --servo-parallel 1` at commit 30b6566, a single run beside other work at a load of
+about 7 on the 8 cores, 1239 CPU-s and 8.4 minutes in all). The clean-clone sign-off run of 24b8377
+is beside it, at a load of 8 to 30.
 
-| Run | CPU |
-|---|---|
-| Pulse responses, long and short mode | 164 s |
-| T/H carry and kick, front end with four clocked slices | 114 s |
-| CTLE DC transfer, both boosts | 2 s |
-| CTLE offset table, both boosts | 3 s |
-| Sampled-edge tables of the quadrature buffers | 365 s |
-| Front end in AC, both boosts (22 s at tt, 36 s at ss_hot, 11 s at ff_cold) | 22 s |
-| Model stage with training in both modes, from a figures file | 127 s |
+| Run | CPU | Sign-off run of 24b8377 |
+|---|---|---|
+| Servo set, 29 comparators and the detector comparator's common mode | 426 s | 409 s |
+| Detector gain and null | 229 s | 266 s |
+| Sampled-edge tables of the quadrature buffers | 138 s | 266 s |
+| Pulse responses, long and short mode | 142 s | 148 s |
+| T/H carry and kick, front end with four clocked slices | 143 s | 146 s |
+| CTLE DC transfer and offset table, both boosts | 6 s | 6 s |
+| Front end in AC, both boosts | 26 s | 21 s |
+| Training in both modes, side by side | 46 s | 31 s |
+| Link model, long and short mode, side by side | 44 s and 41 s | 37 s and 40 s |
+
+A deck's CPU seconds on this machine grow with the number of busy cores, by up to two times at the
+sign-off's load, so the columns compare the work only roughly. The same T/H carry deck took 116 s
+in another run at a load of about 5.
 
 ## Doubled wire loads
 
@@ -1016,12 +1041,15 @@ Every bench prints its CPU seconds by stage (`cpu_s_STAGE`, or `cpu_s` with the 
 quad bench) and in all (`cpu_s`), ngspice and Icarus included, so a log shows each stage that ran and
 what it cost. No bench takes a result from another. These figures come from the sign-off run of
 `.ci/run` on a clean clone of commit 24b8377, a corner or cell at a time, with eight benches sharing
-the 8 cores (load 8 to 30). Wall time is from the bench's start to its end in that run.
+the 8 cores (load 8 to 30). Wall time is from the bench's start to its end in that run. The model
+and lane rows are the exception. They come from single runs of commit 30b6566 outside the sign-off,
+after the model stage was made cheaper, and the paragraphs below the table give the sign-off's
+figures for them.
 
 | Bench | CPU by stage | CPU | Wall | Budget |
 |---|---|---|---|---|
-| lane | model stage 1516 to 1544 s (servo set 447 to 474, detector gain and null 292 to 309, sampled-edge tables 287 to 294, pulses 155 to 181, T/H carry 154 to 177, AC runs 12 to 32, CTLE table and transfer 7, training 32 to 35, link model 72 to 85), clock path 73 to 82 s, two transient decks 782 to 899 s each | 3165 to 3374 s | 33 to 36 min | 1000 + 1200 s, 25 min |
-| model | servo set 380 to 409 s, detector gain and null 248 to 266 s, sampled-edge tables 263 to 272 s, pulses 131 to 154 s, T/H carry 132 to 154 s, AC runs 14 to 29 s, CTLE 5 to 7 s, training 31 to 34 s, link model 74 to 77 s | 1312 to 1369 s | 8 to 12 min | 1000 s |
+| lane, tt | model stage 1367 s (servo set 466, detector gain and null 278, sampled-edge tables 156, pulses 157, T/H carry 151, AC runs 26, CTLE table and transfer 7, training 47, link model 40 and 39 side by side), clock path 93 s, two transient decks 772 and 761 s | 2998 s | 24.0 min | 1000 + 1200 s, 25 min |
+| model | servo set 426 to 479 s, detector gain and null 229 to 308 s, sampled-edge tables 138 to 280 s, pulses 142 to 177 s, T/H carry 141 to 167 s, AC runs 12 to 36 s, CTLE 6 to 7 s, training 41 to 47 s, link model 34 to 44 s a mode, the two side by side | 1239 to 1489 s | 8.4 to 9.6 min | 1000 s |
 | quad, each corner and skew | clock pin, detector gain and trim decks 462 to 506 s, quad deck 1183 to 1736 s (tt +8, ss_hot ±8, ff_cold +8) | 1685 to 2198 s | 43 to 56 min | 1300 s, 25 min |
 | offset | untrimmed servo set 406 to 421 s, trimmed set 242 to 288 s, CTLE table and trim 5 s | 667 to 714 s | 6 to 10 min | 700 s |
 | strongarm | thresholds 237 to 263 s, delay 5 to 7 s | 242 to 269 s | 4 min | about 250 s |
@@ -1045,8 +1073,48 @@ stopped, so their CPU is not in the table. The quad cell at ff_cold, +8 ps, star
 the run, when the first bench ended, and it set the end of the specification check. Most of the
 budgets are missed, and each stands in `signoff/pending` with these figures.
 
-The model stage runs its block stages side by side in three worker processes, so its wall time is
-about a third of its CPU time. The lane bench's transient runs as two ngspice processes side by side.
+The model stage runs its block stages side by side in five worker processes, with the servo's four
+decks side by side, so its wall time is that of its longest stage. The lane bench's transient runs as
+two ngspice processes side by side.
+
+The model row comes from `python3 -m benches.run_lane --model-only --corner CORNER --workers 3
+--servo-parallel 1` at tt, ss_hot and ff_cold, one after the other, beside other work that kept the
+load at 6 to 7 on the 8 cores. In the sign-off run of 24b8377 the same bench took 1312 to 1369 CPU-s
+and 8 to 12 minutes. The model stage now runs one detector deck for the servo's common mode, 10
+sampled-edge settings instead of 13 at a 2 ps step at tt and ss_hot, ideal-clock detector runs of
+20 ns instead of 30, a pulse deck with half the idle lead and a carry deck of four periods instead of
+five, and the two modes of the link model side by side. Every code that the logic trained stayed the
+same at the three corners, and so did the training times (5.91, 5.91 and 5.96 µs). Before is the
+model bench of the sign-off run of 24b8377.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| ber_long | 2.08e-392 | 1.64e-392 | 1.52e-300 | 1.53e-300 | 2.38e-286 | 2.22e-286 |
+| ber_short | 3.51e-567 | 3.21e-567 | 1.02e-638 | 1.01e-638 | 7.54e-359 | 7.54e-359 |
+| Eye height, long mode | 205.63 mV | 205.64 mV | 202.25 mV | 202.25 mV | 166.91 mV | 166.91 mV |
+
+A deck's CPU seconds on this machine move with the other work on it, by 20 % between runs at similar
+loads and by up to two times at the sign-off's load, so these runs show the work only roughly. The
+same ff_cold bench took more CPU here than in the sign-off, though its sampled-edge deck is 22
+periods long instead of 28 and its ideal-clock runs 20 ns instead of 30. Run one after the other at
+tt at a load of about 5.5, the model bench of f14eac3 took 1287 CPU-s and that of 30b6566 1233 CPU-s,
+and of the stages only the sampled-edge tables clearly moved (244 against 137 s). The budget of 1000 CPU-s is
+still missed, by the servo set (about 430 to 480 s against 300) and the detector's 12 ns clock-path
+run (see the failure notes on the model stage's CPU and on the detector null).
+
+The lane row comes from `python3 -m benches.run_lane --corner tt --workers 3 --servo-parallel 1`,
+run after the three model benches at a load of about 6. It gave 0 errors in 127 bits, an eye of
+206.73 mV, 0.5 % against the model and 0.3765 pJ/bit, the same as in the sign-off run of 24b8377,
+where the lane bench took 3165 to 3374 CPU-s (model stage 1516 to 1544, two transient decks 782 to
+899 s each) and 33 to 36 minutes at each corner. Its wall time of 24.0 minutes holds the model
+stage's 9 minutes with three stages at a time, so the bench meets its 25 minutes at tt on this load
+only just.
+
+The lane bench's model stage took 15 % more CPU than the model bench in the sign-off (1516 to 1544
+against 1312 to 1369 s), with the same decks, netlist and pools. The difference is the load it ran
+under. The servo's two common-mode decks, the only decks of the stage that print their own analysis
+time, took 45 and 76 s in the model bench, 98 and 174 s in the lane bench, and 46 s for both in the
+detector comparator bench of the same run.
 
 Before that run, block results that several benches need were kept in `build/cache` and shared
 between benches. That cache is gone. A figure that two benches need is now measured by both, each in
