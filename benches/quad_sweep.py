@@ -142,7 +142,7 @@ def measure_tables(pairs, folder, jobs=JOBS, report=print):
             report(f"# {corner} wire_scale {scale:g} detector line: failed, {error}")
             continue
         table = {"corner": corner, "wire_scale": scale, "fine_ps": edge["fine_ps"], "coarse_ps": edge["coarse_ps"],
-                 "path_skew_ps": edge["path_skew_ps"], "fit_residual_ps": edge["fit_residual_ps"],
+                 "path_skew_ps": edge["path_skew_ps"],
                  "q_buffer_residual_ps": edge["q_buffer_residual_ps"], "detector_points": points,
                  "gain_mv_per_ps": gain, "null_ps": null, "step_ps": step_for(corner) * 1e12, "cpu_s": cpu}
         where = Path(folder) / run_name(corner, scale)

@@ -138,7 +138,6 @@ def test_path_delays_and_edge_figures():
     assert figures["fine_ps"][63] == pytest.approx(63 * 0.25, abs=1e-3)
     assert figures["coarse_ps"] == pytest.approx([3 * cells for cells in range(9)], abs=1e-3)
     assert figures["path_skew_ps"] == pytest.approx([0, 0.4, -0.2, 0.1], abs=1e-3)
-    assert figures["coarse_fit_residual_ps"] == pytest.approx(0.0, abs=1e-6)
     assert len(schedule) == 10
     with pytest.raises(MeasurementError):
         qbuf.edge_figures(table[:-1], len(fine))

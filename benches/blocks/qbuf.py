@@ -427,11 +427,11 @@ def edge_figures(delays, fine_count):
     i_delay = (delays[:, 0] + delays[:, 2]) / 2
     q_delay = (delays[:, 1] + delays[:, 3]) / 2
     samples = {code: i_delay[index] for index, (code, _, _) in enumerate(fine)}
-    curve, residual = bit_weight_curve(samples)
+    curve, _ = bit_weight_curve(samples)
     center = fine.index((32, CENTER_COARSE, CENTER_COARSE))
     points = {CENTER_COARSE: i_delay[center]}
     points.update({cells: i_delay[fine_count + index] for index, (_, cells, _) in enumerate(coarse)})
-    coarse_values, coarse_residual = coarse_curve(points)
+    coarse_values, _ = coarse_curve(points)
     row = delays[center]
     fine_offset = curve[FINE_MAX - 32] - curve[32]
     skew = [0.0, row[1] - row[0] - fine_offset, row[2] - row[0], row[3] - row[0] - fine_offset]
@@ -439,9 +439,7 @@ def edge_figures(delays, fine_count):
                for index, (code, _, _) in enumerate(fine)]
     return {"fine_ps": [1e12 * value for value in curve],
             "coarse_ps": [1e12 * value for value in coarse_values],
-            "coarse_fit_residual_ps": 1e12 * coarse_residual,
             "path_skew_ps": [1e12 * value for value in skew],
-            "fit_residual_ps": 1e12 * residual,
             "q_buffer_residual_ps": 1e12 * max(q_check, key=abs)}
 
 
@@ -456,8 +454,6 @@ def print_sampled_edge(arguments):
     print("fine_ps = " + " ".join(f"{value:.3f}" for value in table["fine_ps"]))
     print("coarse_ps = " + " ".join(f"{value:.3f}" for value in table["coarse_ps"]))
     print("path_skew_ps = " + " ".join(f"{value:+.3f}" for value in table["path_skew_ps"]))
-    print(f"fit_residual_ps = {table['fit_residual_ps']:.3f}")
-    print(f"coarse_fit_residual_ps = {table['coarse_fit_residual_ps']:.3f}")
     print(f"q_buffer_residual_ps = {table['q_buffer_residual_ps']:.3f}")
     print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 

@@ -639,8 +639,9 @@ fits printed their worst residual there (0.04 to 0.05 ps on the fine curve and 0
 the coarse one). We rebuilt the tables from the waveforms of the clean-clone sign-off run of 24b8377
 without those settings. The fine curve moved by at most 0.011 ps and the coarse curve by at most
 0.021, 0.068 and 0.007 ps at tt, ss_hot and ff_cold, against a least fine step of 0.08 ps and a
-coarse cell of 2.0 to 4.9 ps. With the three dropped settings the residuals are zero by construction,
-so `fit_residual_ps` and `coarse_fit_residual_ps` no longer test the laws.
+coarse cell of 2.0 to 4.9 ps. Without those settings each fit passes exactly through its points, so
+the block run no longer prints a fit residual. What still tests the fine law is the Q buffer, whose
+delays at the same fine codes must follow the I buffer's curve (`q_buffer_residual_ps`).
 
 At tt the 13 settings took 308 CPU-s in the model bench's clock-path stage, against 489 CPU-s for the
 earlier schedule of 20 settings (11 fine codes and all nine coarse settings) on the same busy machine.
