@@ -28,12 +28,9 @@ TRIM_LIMIT = 440e-9
 # The trim deck gave the same codes at a 5 ps step as at 2 ps at tt, ss_hot and ff_cold, in half the
 # CPU. A longer step saves it nothing, since the comparator's own edges set its time points.
 TRIM_STEP = 5e-12
-# The quad deck's time points are set by its step. At 2.5 ps the first 12 ns at tt, -8 ps, land their
-# spacings within 0.04 ps of a 1 ps run for 16 % fewer iterations than at 2 ps, while 3 to 5 ps move
-# them by 0.10 to 0.20 ps. The fast process keeps 2 ps: its edges are the fastest, and at ff_cold the
-# spacings at 2.5 ps lie 0.18 ps from those at 2 ps, though both lie within 0.09 ps of a 1 ps run.
-QUAD_STEPS = {"ff": 2e-12}
-QUAD_STEP = 2.5e-12
+# The quad deck's time points are set by its step. A 2.5 ps step saves 17 % of them, but at tt, +8 ps,
+# it moved error_ps by 0.12 ps, in the period where the last code change lands, so the deck keeps 2 ps.
+QUAD_STEP = 2e-12
 CAPACITANCE_STOP = 2.0e-9
 LIMIT_PS = 3.0
 # averagers' common mode as a share of the supply, from the detector block run at tt (0.324 V at 0.70 V)
@@ -261,12 +258,8 @@ def quad_deck(context, skew_ps, vvp, trim, clock_pin_ff):
     body.append(".option xtrtol=7")
     commands = [*clock_path.alters(context), stop_line(vdd)]
     return clock_path.deck_text(context, f"quad bench, skew {skew_ps:+g} ps", body, QUAD_LIMIT, saved,
-                                step_s=quad_step(context.corner),
+                                step_s=QUAD_STEP,
                                 alters=commands), saved
-
-
-def quad_step(corner):
-    return QUAD_STEPS.get(corner.process, QUAD_STEP)
 
 
 def skew_from(arguments):

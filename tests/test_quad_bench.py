@@ -7,7 +7,6 @@ import pytest
 
 from benches import quad
 from benches.blocks.qbuf import MeasurementError
-from simulation import kit
 
 PS = 1e-12
 UI = 125 * PS
@@ -77,14 +76,6 @@ def test_stop_time_reads_the_logic_and_fails_at_the_limit():
     assert quad.stop_time("quad_bench trim done at 406750 ps code 37\n", 440e-9) == pytest.approx(406.75e-9)
     with pytest.raises(quad.QuadError):
         quad.stop_time(log.replace("settled", "stalled"), 240e-9)
-
-
-def test_quad_step_is_finer_on_the_fast_process():
-    corners = kit.corners(crossed=True)
-    assert quad.quad_step(corners["tt"]) == pytest.approx(2.5 * PS)
-    assert quad.quad_step(corners["ss_hot"]) == pytest.approx(2.5 * PS)
-    assert quad.quad_step(corners["ff_cold"]) == pytest.approx(2 * PS)
-    assert quad.quad_step(corners["ff_cold_rc_high"]) == pytest.approx(2 * PS)
 
 
 def test_stop_line_sits_above_the_undefined_level():
