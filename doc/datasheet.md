@@ -693,8 +693,14 @@ ran the trim codes agree. At tt and ss_hot, +8 ps, the search ended within one c
 tracking settled and the deck stopped at about 81 to 85 ns, against 109 and 157 ns when the loop
 searched on the quiet averager. At ss_hot, −8 ps, the search still ended four codes below the null
 (at F = 7) and tracking needed five decisions to come back, so that deck ran 113 ns. At ff_cold
-both skews need one coarse move, as before, so each deck holds two searches and ran 128.6 ns. The run
-at tt, −8 ps, with this design is not recorded here. The quad deck
+both skews need one coarse move, as before, so each deck holds two searches and ran 128.6 ns. The cell
+at tt, −8 ps, ran once with this design, at a 2.5 ps step in place of 2 ps (a trial of a cheaper deck,
+outside the sign-off, three quad cells and two or three other runs on the 8 cores): trim code +8, a
+trimmed offset of −0.59 mV (−0.10 ps), one coarse move, a stop at 128.6 ns with F = 24 and 3/5 cells,
+mean spacing deviations of +0.03, +0.01, +0.05 and −0.08 ps and an error of 0.58 ps, for 494 CPU-s of
+small decks and 1,829 of quad deck (41 minutes of wall time). The same trial at tt, +8 ps, repeated
+the sign-off's codes and moved its error from 0.48 to 0.60 ps, so the deck keeps its 2 ps step (see
+the failure note on the quad cell's CPU budget). The quad deck
 now costs 15 to 16 CPU-s a simulated nanosecond on this machine under load, against the 8.7 to 9.0
 of the clean-clone sign-off, and the trim deck about 400 CPU-s against 262 to 276. Neither the CPU
 budget of 1,300 s a cell nor the 25-minute wall time is met in these runs. The figures before this
@@ -1030,7 +1036,13 @@ the 8 cores (load 8 to 30). Wall time is from the bench's start to its end in th
 | logic, once | 25 cocotb cases and the reset test in Icarus | 242 s | 6 min | about 200 s |
 
 The quad cells at tt and ff_cold, −8 ps, reached the bench's limit of 60 minutes in that run and were
-stopped, so their CPU is not in the table. The quad cell at ff_cold, +8 ps, started 34 minutes into
+stopped, so their CPU is not in the table. Single runs of a quad cell outside the sign-off, three
+cells at a time with two or three other runs on the 8 cores (load average 6 to 7), gave at tt, −8 ps,
+494 CPU-s of small decks and 1,829 of quad deck in 41 minutes, and at tt, +8 ps, 500 and 1,151 in
+29 minutes, both with the quad deck at a 2.5 ps step, which saves 17 % of its time points but costs
+as much CPU a simulated nanosecond (14.2 and 14.3 s) under that load. The small decks are the
+detector trim deck (about 350 s), the gain runs (52 s), the followers' runs (28 s) and the clock pin
+(6 s). The quad cell at ff_cold, +8 ps, started 34 minutes into
 the run, when the first bench ended, and it set the end of the specification check. Most of the
 budgets are missed, and each stands in `signoff/pending` with these figures.
 
