@@ -69,3 +69,13 @@ took about 350 CPU-s at its 5 ps step at tt and 335 at 7.5 ps, where the trimmed
 −0.58 to −0.98 mV. At 10 ps it stopped with a timestep too small at 105 ns. The comparator's
 regenerating edges, not the step, set its points, so the step stays 5 ps. Its length is the trim
 routine's own, eight trials of 24 words.
+
+## Where the cell stands
+
+The cell stays over its budget. At 2 ps its quad deck costs 13.5 to 14.7 CPU-s a simulated ns on a
+loaded machine (8.7 to 9.0 in the clean-clone sign-off of bed2961, on a lighter load), and it runs
+80.6 ns for one search and 128.6 ns for two, so a cell with a coarse move needs about 1,800 CPU-s of
+quad deck and 500 of small decks. Bench settings leave only a few percent (a shorter reset in the
+bench's logic would save about 4 ns a deck). A cheaper cell needs fewer or shorter decisions in
+quad_loop, a trim routine with fewer words in trim_fsm, or fewer transistors in the clock path, and
+each of those moves the logic bench, the model's training time and the logic's documentation with it.
