@@ -73,7 +73,7 @@ routine's own, eight trials of 24 words.
 ## Where the cell stands
 
 The cell stays over its budget. At 2 ps its quad deck costs 13.5 to 14.7 CPU-s a simulated ns on a
-loaded machine (8.7 to 9.0 in the clean-clone sign-off of bed2961, on a lighter load), and it runs
+loaded machine (8.7 to 9.0 in the clean-clone sign-off of bed2961, before the level shift), and it runs
 80.6 ns for one search and 128.6 ns for two, so a cell with a coarse move needs about 1,800 CPU-s of
 quad deck and 500 of small decks. Bench settings leave only a few percent (a shorter reset in the
 bench's logic would save about 4 ns a deck). A cheaper cell needs fewer or shorter decisions in
