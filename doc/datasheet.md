@@ -610,6 +610,27 @@ nominal devices, loads as in the tables above.
 | Detector gain after the level shift, bench clocks | 5.70 mV/ps | 5.47 mV/ps | 5.80 mV/ps | 5.88 mV/ps | at least 5 mV/ps |
 | Detector comparator delay at 1 mV | 134.2 ps | 89.0 ps | not decided | 76.4 ps | |
 
+The quad bench ran once at ss_cold at both skews (`make quad-ss-cold`, the two cells side by side with
+one or two other runs of ours and two or three others on the 8 cores, load average about 6). Schematic,
+fixed-seed mismatch, quad deck at a 2 ps step, as in the sign-off.
+
+| Figure at ss_cold | −8 ps | +8 ps | Limit |
+|---|---|---|---|
+| Detector trim code, trimmed offset | +8, −2.38 mV (−0.43 ps) | +8, −2.38 mV (−0.43 ps) | |
+| Search, F after each decision | 16, 8, 4, 6, 7, 7 | 48, 56, 60, 58, 57, 56 | |
+| Stop, F and coarse I/Q at the end | 104.6 ns, 9, 4/4 | 112.6 ns, 53, 4/4 | |
+| Mean spacing deviations over the last 16 cycles | −0.94, +1.02, −0.99, +0.90 ps | −0.47, +0.49, −0.56, +0.56 ps | |
+| Quadrature error | 1.28 ps | 0.58 ps | 3 ps |
+| CPU, small decks / quad deck | 606 / 1310 s | 610 / 1412 s | |
+| Wall time | 33 min | 35 min | |
+
+Both skews meet the specification's 3 ps, and the trim codes of the two runs agree. The comparator
+decides at ss_cold behind its level shift, and the loop acquires without a coarse move. Its searches
+still overshoot, because the fast averager lags the 8 ns decisions at the cold corner: at −8 ps F ran
+down to 4 and tracking took five decisions back to 11, and at +8 ps the search ended at 56 and
+tracking walked down to 51. In both runs Q sits about 0.5 to 1 ps early between I and Ib, in line with
+the trimmed offset (−0.43 ps) and the detector's own null at this crossing (0.374 ps) adding up.
+
 Figures outside their budget are in bold. Only the detector null misses, at the two crossings with
 slow devices, as it does at ss_hot. The detector comparator rows come from
 `python3 -m benches.blocks.detector_comparator --corner NAME` on the cell with the level shift, with
@@ -715,7 +736,8 @@ change, from the clean-clone sign-off of bed2961 with the trim deck at a 2 ps st
 | ff_cold, +8 ps | +1 | 164.6 ns | 53, 5/3 | 0.20 ps | 1981 s |
 | ff_cold, −8 ps | +1 | 140.6 ns | 7, 3/5 | 0.12 ps | 1864 s |
 
-`make quad-ss-cold` runs the bench at ss_cold at −8 and +8 ps, outside the sign-off.
+`make quad-ss-cold` runs the bench at ss_cold at −8 and +8 ps, outside the sign-off. Its figures are with
+the crossed corners of the clock path above.
 
 ### Quadrature generator sweep
 
