@@ -627,9 +627,10 @@ fixed-seed mismatch, quad deck at a 2 ps step, as in the sign-off.
 Both skews meet the specification's 3 ps, and the trim codes of the two runs agree. The comparator
 decides at ss_cold behind its level shift, and the loop acquires without a coarse move. Its searches
 still overshoot, because the fast averager lags the 8 ns decisions at the cold corner: at −8 ps F ran
-down to 4 and tracking took five decisions back to 11, and at +8 ps the search ended at 56 and
-tracking walked down to 51. In both runs Q sits about 0.5 to 1 ps early between I and Ib, in line with
-the trimmed offset (−0.43 ps) and the detector's own null at this crossing (0.374 ps) adding up.
+down to 4 and tracking took four decisions back up to 11, and at +8 ps the search ended at 56 and
+tracking took five down to 51. In both runs Q sits 0.5 to 1 ps early between I and Ib. The trimmed
+offset (−0.43 ps) and the detector's null at this crossing with nominal devices (0.374 ps) are of
+that size, and these runs do not separate the causes.
 
 Figures outside their budget are in bold. Only the detector null misses, at the two crossings with
 slow devices, as it does at ss_hot. The detector comparator rows come from
