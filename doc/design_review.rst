@@ -267,7 +267,8 @@ Review of the trained lane
        comparator's inputs to the data comparators' common mode. DETCAL ties the followers'
        inputs to the averagers' common mode, so the trim covers their offset.
      - The ``detector_comparator`` bench and its ``detector_comparator_delay`` row at the three
-       corners, and ``benches.blocks.detector_comparator`` at the four crossings.
+       corners, ``benches.blocks.detector_comparator`` at the four crossings, and the quad bench at
+       ss_cold at −8 and +8 ps (``make quad-ss-cold``: trim code +8 in both runs, 1.28 and 0.58 ps).
    * - T3
      - A retrain during steps 1 to 3 skipped the comparator trim and still ended trained.
      - serious
@@ -355,7 +356,9 @@ Review of the trained lane
        with the quiet averager alone.
      - serious
      - A fast averager (DETFAST) for every search, switched to the quiet one for tracking, and
-       budgets restated from measured rates.
+       budgets restated from measured rates. The cell still misses its 1,300 CPU-s after three
+       recorded attempts (the fast averager, the trim deck's step, the quad deck's step and solver
+       options), so the budget stands as pending with its best figure.
      - The quad bench's ``cpu_s`` by stage and its decision counts at every corner and skew; the
        datasheet's CPU table from the clean-clone sign-off.
    * - U4
