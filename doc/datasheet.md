@@ -610,6 +610,18 @@ nominal devices, loads as in the tables above.
 | Detector gain after the level shift, bench clocks | 5.70 mV/ps | 5.47 mV/ps | 5.80 mV/ps | 5.88 mV/ps | at least 5 mV/ps |
 | Detector comparator delay at 1 mV | 134.2 ps | 89.0 ps | not decided | 76.4 ps | |
 
+Figures outside their budget are in bold. Only the detector null misses, at the two crossings with
+slow devices, as it does at ss_hot. The detector comparator rows come from
+`python3 -m benches.blocks.detector_comparator --corner NAME` on the cell with the level shift, with
+nominal devices and bench clocks, and the other rows from runs before the level shift was built. At
+ss_hot_rc_low the bench's common-mode stages ran (the figures above, from the same functions in a
+design run) but its delay deck gave no decision at 1 mV from the measured threshold, as the data
+comparator's delay deck does there. With the clock period doubled to 1 ns the same deck gave
+131.3 ps, so the failure at 2 GHz comes from the 250 ps between firings (the reset, or the trim
+plates' memory of the last decision), not from a slow decision. In every one of these runs the nulls found at −2, 0 and +2 ps
+agree within 0.001 ps, so the detector is linear over that span and the model's detector figures
+are taken from the runs at ±2 ps alone.
+
 The quad bench ran once at ss_cold at both skews (`make quad-ss-cold`, the two cells side by side with
 one or two other runs of ours and two or three others on the 8 cores, load average about 6). Schematic,
 fixed-seed mismatch, quad deck at a 2 ps step, as in the sign-off.
@@ -631,18 +643,6 @@ down to 4 and tracking took four decisions back up to 11, and at +8 ps the searc
 tracking took five down to 51. In both runs Q sits 0.5 to 1 ps early between I and Ib. The trimmed
 offset (−0.43 ps) and the detector's null at this crossing with nominal devices (0.374 ps) are of
 that size, and these runs do not separate the causes.
-
-Figures outside their budget are in bold. Only the detector null misses, at the two crossings with
-slow devices, as it does at ss_hot. The detector comparator rows come from
-`python3 -m benches.blocks.detector_comparator --corner NAME` on the cell with the level shift, with
-nominal devices and bench clocks, and the other rows from runs before the level shift was built. At
-ss_hot_rc_low the bench's common-mode stages ran (the figures above, from the same functions in a
-design run) but its delay deck gave no decision at 1 mV from the measured threshold, as the data
-comparator's delay deck does there. With the clock period doubled to 1 ns the same deck gave
-131.3 ps, so the failure at 2 GHz comes from the 250 ps between firings (the reset, or the trim
-plates' memory of the last decision), not from a slow decision. In every one of these runs the nulls found at −2, 0 and +2 ps
-agree within 0.001 ps, so the detector is linear over that span and the model's detector figures
-are taken from the runs at ±2 ps alone.
 
 ### Sampled-edge table
 
