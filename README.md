@@ -62,10 +62,10 @@ with 1 ps rms random jitter and 2 mV rms input-referred noise, over the whole pu
 PRBS7 and PRBS15. In that run the quad cells at tt and ff_cold, −8 ps, reached the bench's limit of
 60 minutes on the loaded machine and gave no figure, which is why the limit is now 90 minutes. At
 ff_cold, −8 ps, the bench met the row at 0.30 ps in a run before the level shift was merged (see the
-datasheet). Single runs outside the sign-off gave 0.58 ps at tt, −8 ps (with the quad deck at a
-2.5 ps step, a trial of a cheaper deck), and 1.28 and 0.58 ps at −8 and +8 ps at the slow, cold
-crossing ss_cold (`make quad-ss-cold`). A quad cell still takes 1,650 to 2,320 CPU-s against its
-budget of 1,300.
+datasheet). Single runs outside the sign-off gave 0.30 ps at ff_cold, −8 ps, 0.58 ps at tt, −8 ps
+(with the quad deck at a 2.5 ps step, a trial of a cheaper deck), and 1.28 and 0.58 ps at −8 and
++8 ps at the slow, cold crossing ss_cold (`make quad-ss-cold`). A quad cell still takes 1,650 to
+2,320 CPU-s against its budget of 1,300.
 
 In that run every row of the specification that the benches measure was met at every corner where
 it gave a figure, and the quadrature error gave none at tt and ff_cold, −8 ps. The logic's flow

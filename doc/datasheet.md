@@ -722,7 +722,11 @@ trimmed offset of −0.59 mV (−0.10 ps), one coarse move, a stop at 128.6 ns w
 mean spacing deviations of +0.03, +0.01, +0.05 and −0.08 ps and an error of 0.58 ps, for 494 CPU-s of
 small decks and 1,829 of quad deck (41 minutes of wall time). The same trial at tt, +8 ps, repeated
 the sign-off's codes and moved its error from 0.48 to 0.60 ps, so the deck keeps its 2 ps step (see
-the failure note on the quad cell's CPU budget). The quad deck
+the failure note on the quad cell's CPU budget). The cell at ff_cold, −8 ps, ran once with this design
+at 2 ps (outside the sign-off, with one other quad cell of ours and two or three other runs): trim
+code +9, a trimmed offset of −0.19 mV (−0.03 ps), a stop at 128.6 ns with F = 7 and 3/5 cells, mean
+spacing deviations of +0.17, −0.04, +0.12 and −0.25 ps and an error of 0.30 ps, the same as the
+design run in the table, for 355 CPU-s of small decks and 1,725 of quad deck (35 minutes). The quad deck
 now costs 15 to 16 CPU-s a simulated nanosecond on this machine under load, against the 8.7 to 9.0
 of the clean-clone sign-off, and the trim deck about 400 CPU-s against 262 to 276. Neither the CPU
 budget of 1,300 s a cell nor the 25-minute wall time is met in these runs. The figures before this
@@ -1063,7 +1067,9 @@ stopped, so their CPU is not in the table. Single runs of a quad cell outside th
 cells at a time with two or three other runs on the 8 cores (load average 6 to 7), gave at tt, −8 ps,
 494 CPU-s of small decks and 1,829 of quad deck in 41 minutes, and at tt, +8 ps, 500 and 1,151 in
 29 minutes, both with the quad deck at a 2.5 ps step, which saves 17 % of its time points but costs
-as much CPU a simulated nanosecond (14.2 and 14.3 s) under that load. The small decks are the
+as much CPU a simulated nanosecond (14.2 and 14.3 s) under that load. With the 2 ps step the cell at
+ff_cold, −8 ps, took 355 and 1,725 CPU-s (13.4 s a simulated nanosecond) in 35 minutes, and the two
+cells at ss_cold 606 to 610 and 1,310 to 1,412 CPU-s (12.5 s a nanosecond) in 33 and 35 minutes. The small decks are the
 detector trim deck (about 350 s), the gain runs (52 s), the followers' runs (28 s) and the clock pin
 (6 s). The quad cell at ff_cold, +8 ps, started 34 minutes into
 the run, when the first bench ended, and it set the end of the specification check. Most of the
