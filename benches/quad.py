@@ -26,8 +26,11 @@ TURNS = 1
 QUAD_LIMIT = 240e-9
 TRIM_LIMIT = 440e-9
 # The trim deck gave the same codes at a 5 ps step as at 2 ps at tt, ss_hot and ff_cold, in half the
-# CPU. The quad deck keeps 2 ps, because at 5 ps its spacings move by about 0.1 ps.
+# CPU. A longer step saves it nothing, since the comparator's own edges set its time points.
 TRIM_STEP = 5e-12
+# The quad deck's time points are set by its step. A 2.5 ps step saves 17 % of them, but at tt, +8 ps,
+# it moved error_ps by 0.12 ps, in the period where the last code change lands, so the deck keeps 2 ps.
+QUAD_STEP = 2e-12
 CAPACITANCE_STOP = 2.0e-9
 LIMIT_PS = 3.0
 # averagers' common mode as a share of the supply, from the detector block run at tt (0.324 V at 0.70 V)
@@ -251,10 +254,11 @@ def quad_deck(context, skew_ps, vvp, trim, clock_pin_ff):
     body.append(quad_detector.initial_conditions(vdd, skew_ps * 1e-12))
     saved = [f"ck{k}" for k in range(4)] + ["det"]
     # ngspice lowers trtol to 1 when XSPICE devices are present. We keep the analog default of the
-    # block runs, since the 2 ps step, not the truncation error, sets the time points here.
+    # block runs, since the step, not the truncation error, sets the time points here.
     body.append(".option xtrtol=7")
     commands = [*clock_path.alters(context), stop_line(vdd)]
-    return clock_path.deck_text(context, f"quad bench, skew {skew_ps:+g} ps", body, QUAD_LIMIT, saved, step_s=2e-12,
+    return clock_path.deck_text(context, f"quad bench, skew {skew_ps:+g} ps", body, QUAD_LIMIT, saved,
+                                step_s=QUAD_STEP,
                                 alters=commands), saved
 
 
@@ -344,6 +348,7 @@ def main():
           " ".join(f"{value * 1e12:+.3f}" for value in numpy.mean(deviation, axis=0)))
     print(f"error_ps = {worst:.3f}   (at most {LIMIT_PS})")
     print(f"quad_deck_ns = {stop * 1e9:.1f}")
+    print(f"quad deck CPU a simulated ns = {stages['quad deck'] / (stop * 1e9):.2f} s")
     print(f"simulated_ns = {simulated * 1e9:.0f}")
     print(f"code changes after reset = {len(code_changes(codes)) - 1}")
     for name, seconds in stages.items():

@@ -622,6 +622,28 @@ plates' memory of the last decision), not from a slow decision. In every one of 
 agree within 0.001 ps, so the detector is linear over that span and the model's detector figures
 are taken from the runs at ±2 ps alone.
 
+The quad bench ran once at ss_cold at both skews (`make quad-ss-cold`, the two cells side by side with
+one or two other runs of ours and two or three others on the 8 cores, load average about 6). Schematic,
+fixed-seed mismatch, quad deck at a 2 ps step, as in the sign-off.
+
+| Figure at ss_cold | −8 ps | +8 ps | Limit |
+|---|---|---|---|
+| Detector trim code, trimmed offset | +8, −2.38 mV (−0.43 ps) | +8, −2.38 mV (−0.43 ps) | |
+| Search, F after each decision | 16, 8, 4, 6, 7, 7 | 48, 56, 60, 58, 57, 56 | |
+| Stop, F and coarse I/Q at the end | 104.6 ns, 9, 4/4 | 112.6 ns, 53, 4/4 | |
+| Mean spacing deviations over the last 16 cycles | −0.94, +1.02, −0.99, +0.90 ps | −0.47, +0.49, −0.56, +0.56 ps | |
+| Quadrature error | 1.28 ps | 0.58 ps | 3 ps |
+| CPU, small decks / quad deck | 606 / 1310 s | 610 / 1412 s | |
+| Wall time | 33 min | 35 min | |
+
+Both skews meet the specification's 3 ps, and the trim codes of the two runs agree. The comparator
+decides at ss_cold behind its level shift, and the loop acquires without a coarse move. Its searches
+still overshoot, because the fast averager lags the 8 ns decisions at the cold corner: at −8 ps F ran
+down to 4 and tracking took four decisions back up to 11, and at +8 ps the search ended at 56 and
+tracking took five down to 51. In both runs Q sits 0.5 to 1 ps early between I and Ib. The trimmed
+offset (−0.43 ps) and the detector's null at this crossing with nominal devices (0.374 ps) are of
+that size, and these runs do not separate the causes.
+
 ### Sampled-edge table
 
 The model takes each buffer's T/H turn-off delay against its codes from
@@ -702,8 +724,18 @@ ran the trim codes agree. At tt and ss_hot, +8 ps, the search ended within one c
 tracking settled and the deck stopped at about 81 to 85 ns, against 109 and 157 ns when the loop
 searched on the quiet averager. At ss_hot, −8 ps, the search still ended four codes below the null
 (at F = 7) and tracking needed five decisions to come back, so that deck ran 113 ns. At ff_cold
-both skews need one coarse move, as before, so each deck holds two searches and ran 128.6 ns. The run
-at tt, −8 ps, with this design is not recorded here. The quad deck
+both skews need one coarse move, as before, so each deck holds two searches and ran 128.6 ns. The cell
+at tt, −8 ps, ran once with this design, at a 2.5 ps step in place of 2 ps (a trial of a cheaper deck,
+outside the sign-off, three quad cells and two or three other runs on the 8 cores): trim code +8, a
+trimmed offset of −0.59 mV (−0.10 ps), one coarse move, a stop at 128.6 ns with F = 24 and 3/5 cells,
+mean spacing deviations of +0.03, +0.01, +0.05 and −0.08 ps and an error of 0.58 ps, for 494 CPU-s of
+small decks and 1,829 of quad deck (41 minutes of wall time). The same trial at tt, +8 ps, repeated
+the sign-off's codes and moved its error from 0.48 to 0.60 ps, so the deck keeps its 2 ps step (see
+the failure note on the quad cell's CPU budget). The cell at ff_cold, −8 ps, ran once with this design
+at 2 ps (outside the sign-off, with one other quad cell of ours and two or three other runs): trim
+code +9, a trimmed offset of −0.19 mV (−0.03 ps), a stop at 128.6 ns with F = 7 and 3/5 cells, mean
+spacing deviations of +0.17, −0.04, +0.12 and −0.25 ps and an error of 0.30 ps, the same as the
+design run in the table, for 355 CPU-s of small decks and 1,725 of quad deck (35 minutes). The quad deck
 now costs 15 to 16 CPU-s a simulated nanosecond on this machine under load, against the 8.7 to 9.0
 of the clean-clone sign-off, and the trim deck about 400 CPU-s against 262 to 276. Neither the CPU
 budget of 1,300 s a cell nor the 25-minute wall time is met in these runs. The figures before this
@@ -718,7 +750,8 @@ change, from the clean-clone sign-off of bed2961 with the trim deck at a 2 ps st
 | ff_cold, +8 ps | +1 | 164.6 ns | 53, 5/3 | 0.20 ps | 1981 s |
 | ff_cold, −8 ps | +1 | 140.6 ns | 7, 3/5 | 0.12 ps | 1864 s |
 
-`make quad-ss-cold` runs the bench at ss_cold at −8 and +8 ps, outside the sign-off.
+`make quad-ss-cold` runs the bench at ss_cold at −8 and +8 ps, outside the sign-off. Its figures are with
+the crossed corners of the clock path above.
 
 ### Quadrature generator sweep
 
@@ -1070,7 +1103,15 @@ missed check. The copy with the trim fault took 77 CPU-s and 42 s (two groups at
 261 CPU-s and 2.2 minutes.
 
 The quad cells at tt and ff_cold, −8 ps, reached the bench's limit of 60 minutes in that run and were
-stopped, so their CPU is not in the table. The quad cell at ff_cold, +8 ps, started 34 minutes into
+stopped, so their CPU is not in the table. Single runs of a quad cell outside the sign-off, three
+cells at a time with two or three other runs on the 8 cores (load average 6 to 7), gave at tt, −8 ps,
+494 CPU-s of small decks and 1,829 of quad deck in 41 minutes, and at tt, +8 ps, 500 and 1,151 in
+29 minutes, both with the quad deck at a 2.5 ps step, which saves 17 % of its time points but costs
+as much CPU a simulated nanosecond (14.2 and 14.3 s) under that load. With the 2 ps step the cell at
+ff_cold, −8 ps, took 355 and 1,725 CPU-s (13.4 s a simulated nanosecond) in 35 minutes, and the two
+cells at ss_cold 606 to 610 and 1,310 to 1,412 CPU-s (12.5 s a nanosecond) in 33 and 35 minutes. The small decks are the
+detector trim deck (about 350 s), the gain runs (52 s), the followers' runs (28 s) and the clock pin
+(6 s). The quad cell at ff_cold, +8 ps, started 34 minutes into
 the run, when the first bench ended, and it set the end of the specification check. Most of the
 budgets are missed, and each stands in `signoff/pending` with these figures.
 
