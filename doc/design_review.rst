@@ -258,7 +258,9 @@ Review of the trained lane
        folder, and the CPU comes back from cheaper servo decks, sampled-edge tables, detector runs
        and a faster quadrature search.
      - Every bench prints ``cpu_s_STAGE`` for each stage it ran, in the clean-clone sign-off's logs.
-       The quad bench prints the detector trim code from its own trim deck at each skew.
+       The quad bench prints the detector trim code from its own trim deck at each skew. The
+       clean-clone sign-off of f3e67a5 took 77 minutes against 75, so CI's wall time stays pending
+       with the quad cell's and the model stage's CPU.
    * - T2
      - The detector comparator sat at the averagers' 0.24 to 0.26 V common mode, so it took 285 ps
        at 1 mV at ss_hot and made no decision at ss_cold.

@@ -34,14 +34,14 @@ model in `model/`, built from block runs at the same corner.
 | Eye height at the comparator inputs | 206.7 mV | 206.4 mV | 169.9 mV | | schematic, bench `lane` |
 | Model against transistors, eye height | 0.5 % | 2.0 % | 1.7 % | at most 20 % | bench `lane` |
 | Analog energy, long mode, clock buffers and detector included | 0.377 pJ/bit | 0.320 pJ/bit | 0.462 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
-| Estimated BER, long channel, worse of PRBS7 and PRBS15 on the whole pulse | 2.1e-392 | 1.5e-300 | 2.4e-286 | 1e-12 | model, bench `model` |
+| Estimated BER, long channel, worse of PRBS7 and PRBS15 on the whole pulse | 1.6e-392 | 1.5e-300 | 2.2e-286 | 1e-12 | model, bench `model` |
 | Worst-case eye at the comparator inputs, long and short mode | 143.6, 201.6 mV | 139.8, 212.7 mV | 112.8, 162.0 mV | | model, bench `model` |
-| Estimated BER, short channel, worse of PRBS7 and PRBS15 on the whole pulse | 3.5e-567 | 1.0e-638 | 7.5e-359 | 1e-12 | model, bench `model` |
+| Estimated BER, short channel, worse of PRBS7 and PRBS15 on the whole pulse | 3.2e-567 | 1.0e-638 | 7.5e-359 | 1e-12 | model, bench `model` |
 | Training time from reset, long and short mode | 5.91, 5.91 µs | 5.91, 5.91 µs | 5.96, 5.96 µs | 200 µs | RTL in Icarus against the model, bench `model` |
 | Comparator offset, worst of 28, before and after trim | 42.2, 3.2 mV | 55.4, 4.8 mV | 41.9, 3.9 mV | 12 mV after trim | schematic, bench `offset` |
 | Detector comparator offset alone, before and after trim | +0.5, −0.5 mV | +0.5, +2.5 mV | +0.5, −1.5 mV | | schematic, bench `offset` |
 | Detector comparator with its followers, trim code and offset after trim | +8, −0.10 ps | +7, −0.24 ps | +9, −0.03 ps | | schematic, bench `quad` |
-| Quadrature error after calibration, bench skew −8 and +8 ps | no figure, 0.48 ps | 0.77, 1.04 ps | no figure, 0.34 ps | 3 ps | schematic, bench `quad` |
+| Quadrature error after calibration, bench skew −8 and +8 ps | 0.49, 0.48 ps | 0.77, 1.04 ps | 0.30, 0.34 ps | 3 ps | schematic, bench `quad` |
 | CTLE offset before and after trim (high boost) | −6.81, −2.16 mV | −8.48, −0.06 mV | −4.74, +0.29 mV | 3 mV after trim | schematic, bench `offset` |
 | Differential return loss, 10 MHz to 4 GHz | 17.77 dB | 15.30 dB | 17.83 dB | at least 12 dB | schematic, bench `return_loss` |
 | Comparator delay at 1 mV, largest trim step, trim range (nominal devices) | 98.7 ps, 2.86 mV, ±89.2 mV | 144.8 ps, 2.93 mV, ±90.5 mV | 66.6 ps, 2.39 mV, ±76.4 mV | 150 ps, 3 mV, ±75 mV | schematic, bench `strongarm` |
@@ -50,7 +50,7 @@ model in `model/`, built from block runs at the same corner.
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
 The lane, model, offset, quad, return-loss, comparator, detector comparator and logic figures come
-from the sign-off run of `.ci/run` on a clean clone of commit 24b8377, which runs
+from the sign-off run of `.ci/run` on a clean clone of commit f3e67a5, which runs
 `python3 -m benches.run_lane`, `benches.offset`, `benches.quad`, `benches.blocks.return_loss`,
 `benches.blocks.strongarm` and `benches.blocks.detector_comparator` at each corner (and the quad bench
 at each skew), and `benches/run_logic.py` once. Every bench runs every deck its figures come from, and
@@ -59,23 +59,16 @@ model, with the bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot), as
 side by side that compare consecutive windows of the sequence. A run of 127 bits proves no low error
 rate, and ngspice's devices make no noise in a transient, so the error rate is the model's estimate,
 with 1 ps rms random jitter and 2 mV rms input-referred noise, over the whole pulse and the worse of
-PRBS7 and PRBS15. In that run the quad cells at tt and ff_cold, −8 ps, reached the bench's limit of
-60 minutes on the loaded machine and gave no figure, which is why the limit is now 90 minutes. At
-ff_cold, −8 ps, the bench met the row at 0.30 ps in a run before the level shift was merged (see the
-datasheet). Single runs outside the sign-off gave 0.30 ps at ff_cold, −8 ps, 0.58 ps at tt, −8 ps
-(with the quad deck at a 2.5 ps step, a trial of a cheaper deck), and 1.28 and 0.58 ps at −8 and
-+8 ps at the slow, cold crossing ss_cold (`make quad-ss-cold`). A quad cell still takes 1,650 to
-2,320 CPU-s against its budget of 1,300.
+PRBS7 and PRBS15. Runs outside the sign-off gave 1.28 and 0.58 ps of quadrature error at −8 and
++8 ps at the slow, cold crossing ss_cold (`make quad-ss-cold`).
 
-In that run every row of the specification that the benches measure was met at every corner where
-it gave a figure, and the quadrature error gave none at tt and ff_cold, −8 ps. The logic's flow
-through OpenROAD is not built yet, so its three rows stand in `signoff/pending` with the plan budgets
-and CPU budgets that are still missed. Four planted faults (two in the logic, one in the CTLE, one in
-the comparator's trim bank) each target a row of the sign-off, as the datasheet's section on planted
-faults describes. In the run of 24b8377 three were caught, and the logic's trim fault reached the
-logic bench's limit of 15 minutes before it gave a figure, so that limit is now 30 minutes. The logic
-bench now runs its cases in four Icarus processes side by side and ends a case at its first missed
-check, so the copy with the trim fault took 77 CPU-s and 42 s with two processes. Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md),
+In that run every row of the specification that the benches measure was met at every corner and
+skew, and the sign-off ended SIGNOFF OPEN after 77 minutes on 8 cores. The logic's flow through
+OpenROAD is not built yet, so its three rows stand in `signoff/pending` with the plan budgets and the
+CPU budgets that are still missed (the run's 77 minutes against 75, a quad cell's 1,718 to 2,622
+CPU-s against 1,300). Four planted faults (two in the logic, one in the CTLE, one in the comparator's
+trim bank) each target a row of the sign-off, as the datasheet's section on planted faults
+describes, and all four were caught. Block figures at every corner are in [doc/datasheet.md](doc/datasheet.md),
 and the logic is described in [doc/logic.md](doc/logic.md).
 
 ## Doubled wire loads

@@ -710,7 +710,21 @@ the shared machine (load average about 7.5 on 8 cores). These runs came before t
 merged, so their trim decks saw no followers. With the followers, the same bench gave at tt, +8 ps,
 trim code +8, a trimmed offset of −0.59 mV (−0.10 ps), a stop at 80.6 ns, spacing deviations of
 −0.04, +0.04, −0.05 and +0.05 ps and an error of 0.48 ps, for 541 CPU-s of small decks and 1,162 of
-quad deck (1,773 s of wall time, load 3 to 9). The sign-off figures are in the table after the next.
+quad deck (1,773 s of wall time, load 3 to 9).
+
+The sign-off run of `.ci/run` on a clean clone of f3e67a5 gave, cell by cell (schematic, the six
+cells side by side with the other benches, about 93 % of a core each):
+
+| Corner, bench skew | Trim code | Trimmed offset | Stop | F, coarse I/Q at the end | Mean spacing deviations | Error | CPU, small decks / quad deck | Wall |
+|---|---|---|---|---|---|---|---|---|
+| tt, +8 ps | +8 | −0.59 mV, −0.10 ps | 80.6 ns | 61, 4/4 | −0.04, +0.04, −0.05, +0.05 ps | 0.48 ps | 523 / 1195 s | 1826 s |
+| tt, −8 ps | +8 | −0.59 mV, −0.10 ps | 144.6 ns | 23, 3/5 | −0.25, +0.31, −0.18, +0.11 ps | 0.49 ps | 541 / 2080 s | 2797 s |
+| ss_hot, +8 ps | +7 | −1.37 mV, −0.24 ps | 96.6 ns | 49, 4/4 | −0.67, +0.56, −0.47, +0.57 ps | 1.04 ps | 536 / 1368 s | 2037 s |
+| ss_hot, −8 ps | +7 | −1.37 mV, −0.24 ps | 112.6 ns | 10, 4/4 | −0.38, +0.37, −0.13, +0.13 ps | 0.77 ps | 539 / 1573 s | 2261 s |
+| ff_cold, +8 ps | +9 | −0.19 mV, −0.03 ps | 128.6 ns | 52, 5/3 | +0.20, −0.11, +0.12, −0.20 ps | 0.34 ps | 503 / 1891 s | 2560 s |
+| ff_cold, −8 ps | +9 | −0.19 mV, −0.03 ps | 128.6 ns | 7, 3/5 | +0.17, −0.04, +0.12, −0.25 ps | 0.30 ps | 516 / 1864 s | 2552 s |
+
+The design runs before the level shift gave:
 
 | Corner, bench skew | Trim code | Trimmed offset | Stop | F, coarse I/Q at the end | Mean spacing deviations | Error | CPU, trim and small decks / quad deck | Wall |
 |---|---|---|---|---|---|---|---|---|
@@ -1052,9 +1066,9 @@ Each fault below is a patch in `tests/faults/` that the sign-off's fault check a
 the project. It then reruns the bench of the named row at every corner, and the fault counts as
 caught only when an item of that row turns from pass to fail while the bench still ends normally.
 The figures in the last column come from the bench's command on a patched copy at one corner. In the
-sign-off run of a clean clone of commit bed2961 the fault check caught all four: the CTLE fault with
-ber_long at 2.1e-10 to 2.0e-6 at the three corners (model), the trim capacitor fault with largest
-steps of 19.8 to 21.2 mV (schematic), and the logic faults with 7 and 82 failed checks.
+sign-off run of a clean clone of commit f3e67a5 the fault check caught all four in 812 s: the CTLE
+fault with ber_long at 4.7e-10 to 1.1e-6 at the three corners (model), the trim capacitor fault with
+largest steps of 19.8 to 21.2 mV (schematic), and the logic faults with 25 and 8 failed checks.
 
 | Fault | The slip | Row that catches it | Figure on the patched copy |
 |---|---|---|---|
@@ -1073,122 +1087,53 @@ of the routed logic follows with the logic's flow.
 
 Every bench prints its CPU seconds by stage (`cpu_s_STAGE`, or `cpu_s` with the stage's name for the
 quad bench) and in all (`cpu_s`), ngspice and Icarus included, so a log shows each stage that ran and
-what it cost. No bench takes a result from another. These figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 24b8377, a corner or cell at a time, with eight benches sharing
-the 8 cores (load 8 to 30). Wall time is from the bench's start to its end in that run. The model
-and lane rows are the exception. They come from single runs of commit 30b6566 outside the sign-off,
-after the model stage was made cheaper, and the paragraphs below the table give the sign-off's
-figures for them.
+what it cost. No bench takes a result from another. The figures below come from the sign-off run of
+`.ci/run` on a clean clone of commit f3e67a5 (schematic, 8 cores), a corner or cell at a time. Wall
+time is from the bench's start to its end in that run.
 
 | Bench | CPU by stage | CPU | Wall | Budget |
 |---|---|---|---|---|
-| lane, tt | model stage 1367 s (servo set 466, detector gain and null 278, sampled-edge tables 156, pulses 157, T/H carry 151, AC runs 26, CTLE table and transfer 7, training 47, link model 40 and 39 side by side), clock path 93 s, two transient decks 772 and 761 s | 2998 s | 24.0 min | 1000 + 1200 s, 25 min |
-| model | servo set 426 to 479 s, detector gain and null 229 to 308 s, sampled-edge tables 138 to 280 s, pulses 142 to 177 s, T/H carry 141 to 167 s, AC runs 12 to 36 s, CTLE 6 to 7 s, training 41 to 47 s, link model 34 to 44 s a mode, the two side by side | 1239 to 1489 s | 8.4 to 9.6 min | 1000 s |
-| quad, each corner and skew | clock pin, detector gain and trim decks 462 to 506 s, quad deck 1183 to 1736 s (tt +8, ss_hot ±8, ff_cold +8) | 1685 to 2198 s | 43 to 56 min | 1300 s, 25 min |
-| offset | untrimmed servo set 406 to 421 s, trimmed set 242 to 288 s, CTLE table and trim 5 s | 667 to 714 s | 6 to 10 min | 700 s |
-| strongarm | thresholds 237 to 263 s, delay 5 to 7 s | 242 to 269 s | 4 min | about 250 s |
-| detector_comparator | level shift 46 to 50 s, followers' offset 7 to 9 s, thresholds and delay 13 to 16 s | 67 to 75 s | 1 min | about 100 s |
-| return_loss | one AC run | under 1 s | | |
-| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 58 to 67 s each | 253 s | 2.2 min | about 200 s |
+| lane | model stage 1214 to 1300 s (servo set 383 to 421, detector gain and null 246 to 269, sampled-edge tables 135 to 243, pulses 127 to 151, T/H carry 127 to 151, AC runs 11 to 32, CTLE 7, training 21 to 24, link model 40 to 44 a mode, side by side), clock path 94 to 101 s, two transient decks 746 to 824 s each | 2809 to 3013 s | 60 to 62 min | 1000 + 1200 s, 25 min |
+| model | servo set 357 to 377 s, detector gain and null 223 to 240 s, sampled-edge tables 126 to 229 s, pulses 117 to 140 s, T/H carry 119 to 139 s, AC runs 11 to 31 s, training 20 to 24 s, link model 29 to 41 s a mode | 1084 to 1182 s | 14 to 15 min | 1000 s |
+| quad, each corner and skew | clock pin, detector gain and trim decks 503 to 541 s, quad deck 1195 to 2080 s (80.6 to 144.6 ns) | 1718 to 2622 s | 30 to 47 min | 1300 s, 25 min |
+| offset | untrimmed servo set 351 to 425 s, trimmed set 212 to 247 s, CTLE table and trim 4 s | 572 to 651 s | 11 to 13 min | 700 s |
+| strongarm | thresholds 267 to 284 s, delay 7 to 8 s | 274 to 292 s | 5 min | about 250 s |
+| detector_comparator | level shift 53 to 59 s, followers' offset 9 to 12 s, thresholds and delay 13 to 17 s | 79 to 87 s | 1.5 min | about 100 s |
+| return_loss | one AC run | under 1 s | 1 s | |
+| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 57 to 65 s each | 243 s | 1.2 min | about 200 s |
 
-The logic row is not from that run. It comes from `python3 benches/run_logic.py --jobs 2` at commit
-d250081 on a machine with a load of about 8, where two of the four groups ran at a time. In the
-sign-off all four run side by side, so the bench takes about as long as its longest group, near a
-minute. Beside an unchanged copy of the bench at commit f14eac3, one process each and under the same
-load, the bench took 253 CPU-s against 289. The savings are a stand-in lane that costs half as much
-a word and no assertion rewriting in the simulator, which had recompiled every module the cases
-import, scipy included, at 8 CPU-s a process. A case of a planted fault's copy now ends at its first
-missed check. The copy with the trim fault took 77 CPU-s and 42 s (two groups at a time), against
-553 CPU-s and more than 15 minutes in the sign-off run, and the copy with the coarse cell fault took
-261 CPU-s and 2.2 minutes.
+The whole run took 77 minutes: 2 minutes of project tests on every core, 3698 s of the specification
+check and 812 s of the fault check. It ended SIGNOFF OPEN, with every measured row met at every
+corner and skew and only the flow's three rows failing, as `signoff/pending` lists them, and all four
+planted faults caught. The specification check spent about 470 CPU-minutes, so it was bound by the
+8 cores and not by one bench. The fault check ran the model bench at tt and ss_hot side by side and
+then at ff_cold, and those two waves (8 and 5 minutes) set its length. The 75-minute budget is missed
+by 2 minutes, after runs of 102 minutes (24b8377) and 96 minutes (f14eac3, the landing run, whose log
+is not kept).
 
-The quad cells at tt and ff_cold, −8 ps, reached the bench's limit of 60 minutes in that run and were
-stopped, so their CPU is not in the table. Single runs of a quad cell outside the sign-off, three
-cells at a time with two or three other runs on the 8 cores (load average 6 to 7), gave at tt, −8 ps,
-494 CPU-s of small decks and 1,829 of quad deck in 41 minutes, and at tt, +8 ps, 500 and 1,151 in
-29 minutes, both with the quad deck at a 2.5 ps step, which saves 17 % of its time points but costs
-as much CPU a simulated nanosecond (14.2 and 14.3 s) under that load. With the 2 ps step the cell at
-ff_cold, −8 ps, took 355 and 1,725 CPU-s (13.4 s a simulated nanosecond) in 35 minutes, and the two
-cells at ss_cold 606 to 610 and 1,310 to 1,412 CPU-s (12.5 s a nanosecond) in 33 and 35 minutes. The small decks are the
-detector trim deck (about 350 s), the gain runs (52 s), the followers' runs (28 s) and the clock pin
-(6 s). The quad cell at ff_cold, +8 ps, started 34 minutes into
-the run, when the first bench ended, and it set the end of the specification check. Most of the
-budgets are missed, and each stands in `signoff/pending` with these figures.
+The model, lane and offset benches run their decks at a lower priority (`nice` 10), so the quad
+cells, each one ngspice process, keep whole cores. In this run the quad cells ran at about 93 % of a
+core and ended within 47 minutes, against 43 to 56 minutes and two cells stopped at 60 in the run of
+24b8377. The lane benches took the cores' remainder while the quad cells ran, and their transient
+decks ran last, so a lane bench took 60 minutes of wall time against 33 to 36 before. The sign-off
+starts nine benches at a time, so the model and offset benches started only as the quad cells ended.
+
+A deck's CPU seconds on this machine grow with the other work on it, by about 20 % between runs at
+similar loads and by up to two times at the sign-off's load. Single runs outside the sign-off, at a
+load of 6 to 7, gave the model bench 1239, 1392 and 1489 CPU-s at tt, ss_hot and ff_cold (three
+stages at a time), the lane bench at tt 2998 CPU-s in 24.0 minutes, and quad cells 1650 to 2323 CPU-s
+in 29 to 41 minutes. What was tried on each, with its CPU and figures, is in the failure notes on the
+model stage's CPU, the servo step, the quad deck's step and the logic bench's time-outs.
 
 The model stage runs its block stages side by side in five worker processes, with the servo's four
-decks side by side, so its wall time is that of its longest stage. The lane bench's transient runs as
-two ngspice processes side by side.
+decks side by side, so its wall time is that of its longest stage, the sampled-edge deck at ff_cold
+(1 ps step). The lane bench's transient runs as two ngspice processes side by side, and the logic
+bench's cases as four Icarus processes. A planted fault's copy of the logic ends each case at its
+first missed check, so the trim fault's copy took 105 CPU-s and under a minute in this run, against more than
+15 minutes in the run of 24b8377.
 
-The model row comes from `python3 -m benches.run_lane --model-only --corner CORNER --workers 3
---servo-parallel 1` at tt, ss_hot and ff_cold, one after the other, beside other work that kept the
-load at 6 to 7 on the 8 cores. In the sign-off run of 24b8377 the same bench took 1312 to 1369 CPU-s
-and 8 to 12 minutes. The model stage now runs one detector deck for the servo's common mode, 10
-sampled-edge settings instead of 13 at a 2 ps step at tt and ss_hot, ideal-clock detector runs of
-20 ns instead of 30, a pulse deck with half the idle lead and a carry deck of four periods instead of
-five, and the two modes of the link model side by side. Every code that the logic trained stayed the
-same at the three corners, and so did the training times (5.91, 5.91 and 5.96 µs). Before is the
-model bench of the sign-off run of 24b8377.
+Block results that several benches need were once kept in `build/cache` and shared between benches.
+That cache is gone. A figure that two benches need is now measured by both, each in its own run
+folder: the lane and model benches each run every block stage, the offset bench runs its own
+untrimmed servo set, and each quad run its own detector trim.
 
-| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| ber_long | 2.08e-392 | 1.64e-392 | 1.52e-300 | 1.53e-300 | 2.38e-286 | 2.22e-286 |
-| ber_short | 3.51e-567 | 3.21e-567 | 1.02e-638 | 1.01e-638 | 7.54e-359 | 7.54e-359 |
-| Eye height, long mode | 205.63 mV | 205.64 mV | 202.25 mV | 202.25 mV | 166.91 mV | 166.91 mV |
-
-A deck's CPU seconds on this machine move with the other work on it, by 20 % between runs at similar
-loads and by up to two times at the sign-off's load, so these runs show the work only roughly. The
-same ff_cold bench took more CPU here than in the sign-off, though its sampled-edge deck is 22
-periods long instead of 28 and its ideal-clock runs 20 ns instead of 30. Run one after the other at
-tt at a load of about 5.5, the model bench of f14eac3 took 1287 CPU-s and that of 30b6566 1233 CPU-s,
-and of the stages only the sampled-edge tables clearly moved (244 against 137 s). The budget of 1000 CPU-s is
-still missed, by the servo set (about 430 to 480 s against 300) and the detector's 12 ns clock-path
-run (see the failure notes on the model stage's CPU and on the detector null).
-
-The lane row comes from `python3 -m benches.run_lane --corner tt --workers 3 --servo-parallel 1`,
-run after the three model benches at a load of about 6. It gave 0 errors in 127 bits, an eye of
-206.73 mV, 0.5 % against the model and 0.3765 pJ/bit, the same as in the sign-off run of 24b8377,
-where the lane bench took 3165 to 3374 CPU-s (model stage 1516 to 1544, two transient decks 782 to
-899 s each) and 33 to 36 minutes at each corner. Its wall time of 24.0 minutes holds the model
-stage's 9 minutes with three stages at a time, so the bench meets its 25 minutes at tt on this load
-only just.
-
-The lane bench's model stage took 15 % more CPU than the model bench in the sign-off (1516 to 1544
-against 1312 to 1369 s), with the same decks, netlist and pools. The difference is the load it ran
-under. The servo's two common-mode decks, the only decks of the stage that print their own analysis
-time, took 45 and 76 s in the model bench, 98 and 174 s in the lane bench, and 46 s for both in the
-detector comparator bench of the same run.
-
-Before that run, block results that several benches need were kept in `build/cache` and shared
-between benches. That cache is gone. A figure that two benches need is now measured by both, each in
-its own run folder: the lane and model benches each run every block stage, the offset bench runs its
-own untrimmed servo set, and each quad run its own detector trim. The servo decks and the
-sampled-edge tables were made cheaper to pay for the repeats (see the sections on offsets and on the
-sampled-edge table).
-
-The lane bench at tt (`python3 -m benches.run_lane --corner tt --workers 2 --servo-parallel 1`, on a
-machine with a load of about 8 on 8 cores) gave 0 errors in 144 bits, an eye of 206.80 mV, 0.0 %
-against the model and 0.3765 pJ/bit, as before. Its CPU by stage was 441 s for the servo set, 615 s
-for the detector's gain and null, 304 s for the sampled-edge tables, 178 s for the pulses, 184 s for
-the T/H carry, 7 s for the CTLE table and transfer, 47 s for training both modes side by side and
-15 s for the link model, then 104 s for the lane's clock-path run and 1464 s for the transient, 3364 s
-in all. The transient is one ngspice process and took 27 minutes of wall time on that machine, so the
-lane bench's critical path (the longest model stage, training, the clock-path run and the transient)
-does not fit in 25 minutes on a busy machine until the transient itself gets cheaper. In the
-sign-off the model stages run five at a time with the four servo decks side by side, so the model
-stage's wall time is that of its longest stage.
-
-With the transient split into two decks (see the lane section), the same command with
-`--servo-parallel 2` at a load of 5 to 7 spent 1614 s in the model stage, 78 s in the clock-path
-run, 919 s and 914 s in the two transient decks and 0.4 s in the replays, 3530 s in all. The decks
-took 926 s (15.4 minutes) of wall time side by side, against 27 minutes for the single deck, and
-1833 CPU-s against 1464. The whole bench took 27.0 minutes of wall time, of which about 11 went to
-the model stage, so it still misses 25 minutes with two workers on a busy machine.
-
-The whole `.ci/run` on a clean clone of commit 24b8377 took 102 minutes on 8 cores: 5 minutes of
-project tests, 4717 s of the specification check and 1124 s of the fault check. It ended SIGNOFF
-FAIL, because the quad cells at tt and ff_cold, −8 ps, reached the quad bench's limit of 60 minutes
-and the planted trim fault's logic bench the logic bench's 15 minutes, so those items gave no value.
-Every other item was met or is on the pending list, and the other three planted faults were caught.
-The limits are now 90 and 30 minutes, and the sign-off runs one job more than there are cores, so
-the sixth quad cell no longer waits 34 minutes for a free slot. That configuration has not been run
-in full yet. The 75-minute budget is missed, and the specification's aim of 30 minutes is far off.
