@@ -107,12 +107,17 @@ def offset_deck(context, averager_common, seed=mismatch.SEED):
     return "\n".join(lines) + "\n"
 
 
-def shifter_offset_mv(context, folder, averager_common):
-    """(differential offset across the comparator's inputs, their common mode less the reference pair's), in mV."""
+def offset_measures(context, folder, averager_common):
+    """The level shift's measures with DETCAL asserted and the fixed-seed mismatch, in V."""
     context = with_cells(context)
     log = kit.run(offset_deck(context, averager_common), Path(folder) / "offset", "offset", DECK_TIMEOUT_S,
-                  expect=["shifter_offset", "reference_offset"])
-    values = kit.measures(log)
+                  expect=["shifter_offset", "reference_offset", "reference_level"])
+    return kit.measures(log)
+
+
+def shifter_offset_mv(context, folder, averager_common):
+    """(differential offset across the comparator's inputs, their common mode less the reference pair's), in mV."""
+    values = offset_measures(context, folder, averager_common)
     return values["shifter_offset"] * 1e3, values["reference_offset"] * 1e3
 
 
@@ -120,10 +125,7 @@ def follower_outputs(context, folder):
     """What the level shift puts before the comparator with DETCAL asserted and the fixed-seed mismatch, in V:
     the reference pair's level, the differential across the inputs, and the inputs' common mode less the
     reference pair's."""
-    context = with_cells(context)
-    log = kit.run(offset_deck(context, averager_common(context, folder)), Path(folder) / "offset", "offset",
-                  DECK_TIMEOUT_S, expect=["shifter_offset", "reference_offset", "reference_level"])
-    values = kit.measures(log)
+    values = offset_measures(context, folder, averager_common(with_cells(context), folder))
     return values["reference_level"], values["shifter_offset"], -values["reference_offset"]
 
 
@@ -164,20 +166,21 @@ def operating_point(context, folder):
     return figures
 
 
+def averager_measures(context, folder, names):
+    """The nominal averager deck's measures in exact quadrature, in V."""
+    log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S, expect=names)
+    return kit.measures(log)
+
+
 def averager_common(context, folder):
     """The nominal averagers' output common mode in exact quadrature, in V."""
-    log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S,
-                  expect=["averager_common"])
-    return kit.measures(log)["averager_common"]
+    return averager_measures(context, folder, ["averager_common"])["averager_common"]
 
 
 def comparator_common_mode(context, folder):
     """The comparator's operating common mode in V, midway between its inputs and its reference pair, from the
     averager deck alone. At zero skew the two detectors of the level-shift deck add nothing to it."""
-    context = with_cells(context)
-    log = kit.run(averager_deck(context), Path(folder) / "averagers", "averagers", DECK_TIMEOUT_S,
-                  expect=["input_common", "reference_common"])
-    return pair_midpoint(kit.measures(log))
+    return pair_midpoint(averager_measures(with_cells(context), folder, ["input_common", "reference_common"]))
 
 
 def pair_midpoint(values):
@@ -289,7 +292,7 @@ def main():
 
     if arguments.common_mode is None:
         shift = operating_point(context, folder)
-        common = (shift["input_common"] + shift["reference_common"]) / 2
+        common = pair_midpoint(shift)
         spent["detector_level_shift"], mark = kit.cpu_seconds() - mark, kit.cpu_seconds()
         offset, reference = shifter_offset_mv(context, folder, shift["averager_common"])
         spent["level_shift_offset"], mark = kit.cpu_seconds() - mark, kit.cpu_seconds()
