@@ -59,8 +59,9 @@ model, with the bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot), as
 side by side that compare consecutive windows of the sequence. A run of 127 bits proves no low error
 rate, and ngspice's devices make no noise in a transient, so the error rate is the model's estimate,
 with 1 ps rms random jitter and 2 mV rms input-referred noise, over the whole pulse and the worse of
-PRBS7 and PRBS15. Runs outside the sign-off gave 1.28 and 0.58 ps of quadrature error at −8 and
-+8 ps at the slow, cold crossing ss_cold (`make quad-ss-cold`).
+PRBS7 and PRBS15. At the slow, cold crossing ss_cold, `make quad-ss-cold` (schematic, two single
+runs outside the sign-off with the quad bench of f3e67a5) gave 1.28 and 0.58 ps of quadrature error
+at −8 and +8 ps.
 
 In that run every row of the specification that the benches measure was met at every corner and
 skew, and the sign-off ended SIGNOFF OPEN after 77 minutes on 8 cores. The logic's flow through
