@@ -33,6 +33,10 @@ def main(argv=None):
     taps, phase, margin = presets.choose(time_s, response, three_taps=arguments.mode == "long")
     main_cursor = numpy.interp(phase, time_s, response) * 1e3
     print(f"main_cursor_mv = {main_cursor:.1f}")
+    samples, main_index = presets.cursors(time_s, response, phase, first=-1, last=4)
+    beside = " ".join(f"{index - main_index:+d}:{value * 1e3:.1f}" for index, value in enumerate(samples)
+                      if index != main_index)
+    print(f"cursors_mv = {beside}")
     print(f"sample_phase_ps = {phase * 1e12:.1f}")
     print(f"taps: pre {taps.pre} main {taps.main} post {taps.post} h1 {taps.h1}, worst margin {margin:.2f} LSB")
 

@@ -19,6 +19,10 @@ PHASE_STEP = 2e-12
 CENTER_WINDOW = 10e-12
 PRESET_FILE = ROOT / "rtl" / "presets.svh"
 
+# Taps must beat the plain slicer's worst margin by more than 0.3 LSB (12 mV, the comparator offset
+# that the trim may leave), because a smaller gain is lost to the trim residual on the die.
+TAP_GAIN_LSB = 0.3
+
 
 @dataclasses.dataclass(frozen=True)
 class Taps:
@@ -51,7 +55,8 @@ def worst_margin(codes, bits, taps):
 
 
 def best_taps(codes, bits, three_taps=True):
-    best = (-numpy.inf, None)
+    slicer = Taps(0, MAIN, 0, 0)
+    best = (worst_margin(codes, bits, slicer) + TAP_GAIN_LSB, slicer)
     for pre in PRE_RANGE if three_taps else [0]:
         for post in POST_RANGE:
             y = equalizer.ffe(codes, pre, MAIN, post)[1:-1]
@@ -60,6 +65,8 @@ def best_taps(codes, bits, three_taps=True):
             score = worst[index] / numpy.sqrt(pre ** 2 + MAIN ** 2 + post ** 2)
             if score > best[0]:
                 best = (score, Taps(pre, MAIN, post, int(H1_RANGE[index])))
+    if best[1] == slicer:
+        return best[0] - TAP_GAIN_LSB, slicer
     return best
 
 

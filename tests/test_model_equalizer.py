@@ -2,6 +2,7 @@ import numpy
 import pytest
 
 from model import equalizer, presets
+from model.prbs import prbs7
 
 
 def test_quantize_thresholds():
@@ -45,6 +46,18 @@ def test_best_taps_cancel_a_first_post_cursor():
     score, taps = presets.best_taps(codes, bits)
     assert score > 0
     assert taps.h1 > 0
+
+
+def test_best_taps_keep_the_slicer_for_small_cursors(monkeypatch):
+    # short-mode cursors at tt, mostly clipped codes: taps would win 0.1 LSB on clipping alone
+    bits = numpy.array(prbs7(254))
+    samples = numpy.array([0.0, 0.0001, 0.125, 0.0048, 0.0051, 0.0032, 0.002])
+    codes = equalizer.quantize(presets.sampled(bits, samples, 2) * 1e3)
+    score, taps = presets.best_taps(codes, bits, three_taps=False)
+    assert taps == presets.Taps(0, presets.MAIN, 0, 0)
+    assert score == presets.worst_margin(codes, bits, taps)
+    monkeypatch.setattr(presets, "TAP_GAIN_LSB", 0.0)
+    assert presets.best_taps(codes, bits, three_taps=False)[1] != taps
 
 
 def test_presets_file_round_trip(tmp_path):
