@@ -5,7 +5,7 @@ PYTHON ?= python3
 TEST_JOBS ?= auto
 SETUP_STAMP := build/.setup
 
-.PHONY: all setup build test lane model offset quad quad-ss-cold logic klu-check flow flow-plot presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean touchstone
+.PHONY: all setup build test lane model model-seeds offset quad quad-ss-cold logic klu-check flow flow-plot presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean touchstone
 
 all: build
 
@@ -30,6 +30,10 @@ lane: build
 
 model: build
 	$(PYTHON) -m benches.run_lane --corner $(CORNER) --model-only
+
+# the model bench at three corners on five mismatch seeds, two runs at a time, outside the sign-off
+model-seeds: build
+	$(PYTHON) -m benches.model_seeds
 
 model-figures: build
 	$(PYTHON) -m benches.model_figures --corner $(CORNER)

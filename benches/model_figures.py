@@ -120,9 +120,11 @@ def timed(name, context, folder):
     return found, kit.cpu_seconds() - start
 
 
-def use_servo_parallel(count):
+def use_servo_parallel(count, seed=None):
     global servo_parallel
     servo_parallel = count
+    if seed is not None:
+        mismatch.use_seed(seed)
 
 
 def collect(context, folder, run=None, reuse=False, report=print, workers=WORKERS, parallel=SERVO_PARALLEL):
@@ -132,7 +134,7 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    raw = {"corner": context.corner.name, "seed": mismatch.SEED, "wire_scale": context.wire_scale,
+    raw = {"corner": context.corner.name, "seed": mismatch.current_seed(), "wire_scale": context.wire_scale,
            "source": f"schematic block runs, python3 -m benches.model_figures --corner {context.corner.name}"
                      + ("" if context.wire_scale == 1 else f" --wire-scale {context.wire_scale:g}")}
     cpu, missing, fresh = {}, {}, []
@@ -151,7 +153,8 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
 
     if workers > 1:
         pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(fresh) or 1),
-                                                      initializer=use_servo_parallel, initargs=(parallel,))
+                                                      initializer=use_servo_parallel,
+                                                      initargs=(parallel, mismatch.current_seed()))
     else:
         use_servo_parallel(parallel)
         pool = InProcess()

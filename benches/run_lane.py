@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from benches import lane_stage, link_model, model_figures
-from simulation import kit
+from simulation import kit, mismatch
 
 ROOT = kit.ROOT
 
@@ -26,8 +26,10 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="take block figures saved in the run folder, while designing")
     parser.add_argument("--workers", type=int, default=model_figures.WORKERS, help="block stages at a time")
     parser.add_argument("--servo-parallel", type=int, default=model_figures.SERVO_PARALLEL, help="servo decks at a time")
+    parser.add_argument("--seed", default=mismatch.SEED, help="mismatch seed, for runs outside the sign-off")
     arguments = parser.parse_args(argv)
     kit.yield_cores()
+    mismatch.use_seed(arguments.seed)
     if arguments.corner is None and "SIGNOFF_HEADER" not in os.environ:
         arguments.corner = "tt"
     context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -124,11 +125,17 @@ def spiceinit(folder):
     return folder
 
 
-def run(deck, folder, name, timeout_s=3600, expect=()):
-    """Run one deck in batch mode. Returns the log; raises on any error, abort or missing measure."""
-    folder = spiceinit(folder)
+KLU_OPTION = re.compile(r"(?im)^(\s*\.options?\b[^\n]*?)\s+klu\b")
+OPERATING_POINT_FAILED = re.compile(r"source stepping failed|operating point could not be simulated|transient op failed",
+                                    re.IGNORECASE)
+ANALYSES = {"run", "op", "tran", "ac", "dc", "noise", "pz", "sp", "tf", "disto", "sens", "foreach", "while",
+            "repeat", "dowhile", "if", "source", "reset"}
+SETUP_COMMANDS = {"alter", "altermod", "set", "option", "options"}
+
+
+def _ngspice(text, folder, name, timeout_s):
     path = folder / f"{name}.sp"
-    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
@@ -137,9 +144,111 @@ def run(deck, folder, name, timeout_s=3600, expect=()):
         raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FATAL.search(log):
-        bad = [line for line in log.splitlines() if FATAL.search(line)][:3]
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {bad}; see {folder / name}.log")
+    failed = done.returncode != 0 or FATAL.search(log)
+    return log, done.returncode if failed else None
+
+
+def _failure(name, folder, log, code):
+    bad = [line for line in log.splitlines() if FATAL.search(line)][:3]
+    return SimulationError(f"{name}: ngspice failed (exit {code}): {bad}; see {folder / name}.log")
+
+
+def uses_klu(deck):
+    return bool(KLU_OPTION.search(deck))
+
+
+def without_klu(deck):
+    return KLU_OPTION.sub(r"\1", deck)
+
+
+def operating_point_deck(deck, table):
+    """The deck on the default solver, its control block cut to the setup lines ahead of the first analysis,
+    then an op whose node voltages go to table."""
+    text = without_klu(deck)
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    setup = []
+    if starts:
+        ends = [index for index in range(starts[0], len(lines)) if lines[index].strip().lower() == ".endc"]
+        if not ends:
+            raise SimulationError(".control with no .endc")
+        for line in lines[starts[0] + 1:ends[0]]:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            command = words[0].lower()
+            if command in ANALYSES:
+                break
+            if command in SETUP_COMMANDS:
+                setup.append(line)
+        lines = lines[:starts[0]] + lines[ends[0] + 1:]
+    lines = [line for line in lines if line.strip().lower() != ".end"]
+    return "\n".join(lines + [".control", *setup, "op", f"wrnodev {table}", ".endc", ".end"]) + "\n"
+
+
+def nodesets(table):
+    """.nodeset lines from a wrnodev table; device-internal nodes are left to the solver."""
+    found = []
+    for line in Path(table).read_text().splitlines():
+        match = re.fullmatch(rf"\s*\.ic\s+v\(([^)#\s]+)\)\s*=\s*({NUMBER})\s*", line)
+        if match:
+            found.append(f".nodeset v({match.group(1)})={match.group(2)}")
+        elif line.strip() and not line.lstrip().startswith("*") and "#" not in line:
+            raise SimulationError(f"{table}: unparsed line {line!r}")
+    if not found:
+        raise SimulationError(f"{table}: no node voltages")
+    return found
+
+
+def with_nodesets(deck, lines):
+    """The deck with the nodeset lines ahead of its control block, or ahead of .end without one."""
+    text = deck.rstrip()
+    if text.lower().endswith(".end"):
+        text = text[:-4].rstrip()
+    body = text.splitlines()
+    starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    cut = starts[0] if starts else len(body)
+    return "\n".join(body[:cut] + lines + body[cut:] + [".end"]) + "\n"
+
+
+def start_from_default_op(deck, folder, name, timeout_s=3600):
+    """Run a KLU deck from the default solver's operating point: an op run without KLU writes every node
+    voltage, and the deck runs again with those as nodesets. Without KLU where the nodesets do not help.
+
+    Returns the log of the last run and how the deck got there ("nodesets" or "no klu")."""
+    table = f"{name}_op.ic"
+    log, code = _ngspice(operating_point_deck(deck, table), folder, f"{name}_op", timeout_s)
+    if code is not None:
+        raise _failure(f"{name}_op", folder, log, code)
+    lines = nodesets(folder / table)
+    log, code = _ngspice(with_nodesets(deck, lines), folder, name, timeout_s)
+    if code is None:
+        return log, "nodesets"
+    if not OPERATING_POINT_FAILED.search(log):
+        raise _failure(name, folder, log, code)
+    (folder / f"{name}.log").rename(folder / f"{name}_nodesets.log")
+    log, code = _ngspice(with_nodesets(without_klu(deck), lines), folder, name, timeout_s)
+    if code is not None:
+        raise _failure(name, folder, log, code)
+    return log, "no klu"
+
+
+def run(deck, folder, name, timeout_s=3600, expect=()):
+    """Run one deck in batch mode. Returns the log; raises on any error, abort or missing measure.
+
+    A KLU deck whose operating point fails runs again from the default solver's operating point
+    (start_from_default_op); its first log is kept as NAME_klu.log.
+    """
+    folder = spiceinit(folder)
+    text = deck if deck.rstrip().endswith(".end") else deck + "\n.end\n"
+    log, code = _ngspice(text, folder, name, timeout_s)
+    if code is not None and uses_klu(text) and OPERATING_POINT_FAILED.search(log):
+        (folder / f"{name}.log").rename(folder / f"{name}_klu.log")
+        log, route = start_from_default_op(text, folder, name, timeout_s)
+        print(f"{name}: operating point failed under KLU, ran from the default solver's with {route}; "
+              f"see {folder / name}_klu.log", file=sys.stderr, flush=True)
+    elif code is not None:
+        raise _failure(name, folder, log, code)
     values = measures(log)
     missing = [key for key in expect if key.lower() not in values]
     if missing:

@@ -13,10 +13,24 @@ SEED = "thalweg-rx-1"
 SIGMA_V = 0.010
 LANE = "xlane"
 _NORMAL = statistics.NormalDist()
+_chosen = SEED
 
 
-def shift(path, seed=SEED, sigma=SIGMA_V):
+def use_seed(name):
+    """Draw every later device from this seed instead of the named one, for runs outside the sign-off."""
+    global _chosen
+    if not isinstance(name, str) or not name.strip():
+        raise ValueError(f"a mismatch seed must be a nonempty name, not {name!r}")
+    _chosen = name
+
+
+def current_seed():
+    return _chosen
+
+
+def shift(path, seed=None, sigma=SIGMA_V):
     """The delvtrand of the device at this lane path, in volts."""
+    seed = _chosen if seed is None else seed
     key = f"{seed}\n{path.lower()}".encode()
     word = int.from_bytes(hashlib.sha256(key).digest()[:8], "big")
     uniform = (word + 0.5) / 2 ** 64
@@ -82,7 +96,7 @@ def device_paths(netlist, subcircuit, prefix):
     return paths
 
 
-def alter_lines(netlist, instances, seed=SEED, sigma=SIGMA_V):
+def alter_lines(netlist, instances, seed=None, sigma=SIGMA_V):
     """ngspice alter commands that give every transistor of the named instances its lane value.
 
     instances maps a bench instance to (subcircuit, lane path), for example

@@ -126,7 +126,7 @@ def cell_context(context):
     return kit.Context(context.corner, context.header, kit.cell_netlist(CELLS), context.folder, False, context.wire_scale)
 
 
-def alters(context, detector=True, comparator=True, seed=mismatch.SEED):
+def alters(context, detector=True, comparator=True, seed=None):
     return mismatch.alter_lines(context.netlist, lane_paths(detector, comparator), seed=seed)
 
 

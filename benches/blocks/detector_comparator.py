@@ -91,7 +91,7 @@ def averager_start(tag, common, half):
     return values
 
 
-def offset_deck(context, averager_common, seed=mismatch.SEED):
+def offset_deck(context, averager_common, seed=None):
     """One detector with the fixed-seed mismatch of xlane.xdet and DETCAL asserted, so all three followers
     take cmavg. Measures what the comparator then sees across its inputs, and its reference pair against them."""
     stop = OFFSET_SETTLE_NS
