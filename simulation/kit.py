@@ -240,6 +240,8 @@ def run(deck, folder, name, timeout_s=3600, expect=()):
     (start_from_default_op); its first log is kept as NAME_klu.log.
     """
     folder = spiceinit(folder)
+    for stale in (f"{name}_klu.log", f"{name}_nodesets.log"):
+        (folder / stale).unlink(missing_ok=True)
     text = deck if deck.rstrip().endswith(".end") else deck + "\n.end\n"
     log, code = _ngspice(text, folder, name, timeout_s)
     if code is not None and uses_klu(text) and OPERATING_POINT_FAILED.search(log):

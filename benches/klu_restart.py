@@ -1,0 +1,104 @@
+"""KLU decks run directly and through the default solver's operating point, to show both give the same figures."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from benches import lane_deck, lane_stage
+from benches.blocks import track_hold
+from model.prbs import prbs7
+from simulation import kit, mismatch
+
+
+def node_table(path):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(rf"\s*\.ic\s+v\(([^)\s]+)\)\s*=\s*({kit.NUMBER})\s*", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise kit.SimulationError(f"{path}: no node voltages")
+    return found
+
+
+def restarted(deck, folder, name, timeout_s=3600, expect=()):
+    """kit.run's signature, always through the default solver's operating point."""
+    folder = kit.spiceinit(folder)
+    log, route = kit.start_from_default_op(deck, folder, name, timeout_s)
+    if route != "nodesets":
+        raise kit.SimulationError(f"{name}: the restart ran {route}")
+    return log
+
+
+def ran_directly(folder, name):
+    if (Path(folder) / f"{name}_klu.log").exists():
+        raise kit.SimulationError(f"{name}: the operating point failed under KLU, so there is no direct run to compare")
+
+
+def carry_both(context, folder):
+    direct = track_hold.carry(context, folder / "carry_direct")
+    ran_directly(folder / "carry_direct", "carry")
+    plain = kit.run
+    kit.run = restarted
+    try:
+        forced = track_hold.carry(context, folder / "carry_restarted")
+    finally:
+        kit.run = plain
+    return direct, forced
+
+
+def lane_operating_points(context, folder):
+    """The lane deck's operating point with its mismatch under KLU, directly and from the default solver's."""
+    netlist = lane_stage.lane_netlist(context)
+    alters = mismatch.alter_lines(netlist, mismatch.lane_instances())
+    deck, _ = lane_stage.prbs_deck(context, prbs7(16), 0.8e-9, 0.0, lane_deck.control_levels(),
+                                   "channel_long_ladder", 1e-9, alters)
+    body = deck[:deck.index(".control")]
+    tables = {}
+    for route in ("direct", "restarted"):
+        table = f"lane_{route}.ic"
+        text = body + "\n".join([".control", *alters, "op", f"wrnodev {table}", ".endc", ".end"]) + "\n"
+        run_folder = kit.spiceinit(folder / f"lane_{route}")
+        if route == "direct":
+            kit.run(text, run_folder, "lane_op", timeout_s=3600)
+            ran_directly(run_folder, "lane_op")
+        else:
+            restarted(text, run_folder, "lane_op")
+        tables[route] = node_table(run_folder / table)
+    if tables["direct"].keys() != tables["restarted"].keys():
+        raise kit.SimulationError("the two operating points hold different nodes")
+    return max(abs(tables["direct"][node] - tables["restarted"][node]) for node in tables["direct"]), len(tables["direct"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", default=mismatch.SEED)
+    parser.add_argument("--folder", type=Path)
+    arguments = parser.parse_args(argv)
+    mismatch.use_seed(arguments.seed)
+    context = kit.Context.create(arguments.corner, arguments.folder or kit.ROOT / "build" / "klu_restart" / arguments.corner)
+    folder = Path(context.folder)
+    print(f"corner {context.corner.name}, schematic, seed {arguments.seed}")
+
+    begun = kit.cpu_seconds()
+    direct, forced = carry_both(context, folder)
+    print(f"cpu_s_carry = {kit.cpu_seconds() - begun:.1f}")
+    for key in direct:
+        print(f"{key}_direct = {direct[key]:.6g}")
+        print(f"{key}_restarted = {forced[key]:.6g}")
+
+    begun = kit.cpu_seconds()
+    worst, count = lane_operating_points(context, folder)
+    print(f"cpu_s_lane_operating_point = {kit.cpu_seconds() - begun:.1f}")
+    print(f"lane_nodes = {count}")
+    print(f"lane_worst_node_difference_mv = {worst * 1e3:.4f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
+    (folder / "klu_restart.json").write_text(json.dumps({"direct": direct, "restarted": forced, "lane_worst_v": worst}))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
