@@ -38,6 +38,32 @@ def solve(context, folder, klu):
     return cpu_of_children() - before, time, waves
 
 
+def differences(time_first, first_waves, time_second, second_waves, level):
+    """Worst edge difference (ps) of the clocks and comparator outputs, and worst held-value difference (mV),
+    after the first bench clock edge."""
+    # edges of the clocks and comparator outputs
+    worst_edge_ps = 0.0
+    for node in lane_deck.clock_nodes() + lane_deck.comparator_nodes():
+        for rising in (True, False):
+            first = lane_measure.crossings(time_first, first_waves[node], level, rising)
+            second = lane_measure.crossings(time_second, second_waves[node], level, rising)
+            first, second = first[first > SETTLED], second[second > SETTLED]
+            if len(first) != len(second):
+                raise kit.SimulationError(f"{node}: {len(first)} edges in the first run, {len(second)} in the second")
+            if len(first):
+                worst_edge_ps = max(worst_edge_ps, float(numpy.max(numpy.abs(first - second))) * 1e12)
+
+    # held values at each switch opening
+    worst_held_mv = 0.0
+    for k, (positive, negative) in enumerate(lane_deck.hold_nodes()):
+        moments = lane_measure.crossings(time_first, first_waves[lane_deck.clock_nodes()[k]], level, rising=False)
+        moments = moments[(moments > SETTLED) & (moments + 30e-12 < min(time_first[-1], time_second[-1]))] + 30e-12
+        held_first = numpy.interp(moments, time_first, first_waves[positive] - first_waves[negative])
+        held_second = numpy.interp(moments, time_second, second_waves[positive] - second_waves[negative])
+        worst_held_mv = max(worst_held_mv, float(numpy.max(numpy.abs(held_first - held_second))) * 1e3)
+    return worst_edge_ps, worst_held_mv
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -50,26 +76,7 @@ def main(argv=None):
     charge = {key: numpy.trapezoid(-waves["supply"], time) for key, (_, time, waves) in results.items()}
     level = context.corner.vdd / 2
 
-    # edges of the clocks and comparator outputs
-    worst_edge_ps = 0.0
-    for node in lane_deck.clock_nodes() + lane_deck.comparator_nodes():
-        for rising in (True, False):
-            first = lane_measure.crossings(time_sparse, sparse[node], level, rising)
-            second = lane_measure.crossings(time_klu, klu[node], level, rising)
-            first, second = first[first > SETTLED], second[second > SETTLED]
-            if len(first) != len(second):
-                raise kit.SimulationError(f"{node}: {len(first)} edges without KLU, {len(second)} with it")
-            if len(first):
-                worst_edge_ps = max(worst_edge_ps, float(numpy.max(numpy.abs(first - second))) * 1e12)
-
-    # held values at each switch opening
-    worst_held_mv = 0.0
-    for k, (positive, negative) in enumerate(lane_deck.hold_nodes()):
-        moments = lane_measure.crossings(time_sparse, sparse[lane_deck.clock_nodes()[k]], level, rising=False)
-        moments = moments[(moments > SETTLED) & (moments + 30e-12 < min(time_sparse[-1], time_klu[-1]))] + 30e-12
-        held_sparse = numpy.interp(moments, time_sparse, sparse[positive] - sparse[negative])
-        held_klu = numpy.interp(moments, time_klu, klu[positive] - klu[negative])
-        worst_held_mv = max(worst_held_mv, float(numpy.max(numpy.abs(held_sparse - held_klu))) * 1e3)
+    worst_edge_ps, worst_held_mv = differences(time_sparse, sparse, time_klu, klu, level)
 
     print(f"corner {context.corner.name}, schematic, {STOP * 1e9:.0f} ns lane deck, nominal devices")
     print(f"cpu_sparse_s = {cpu_sparse:.1f}")

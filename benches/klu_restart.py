@@ -1,15 +1,19 @@
 """KLU decks run directly and through the default solver's operating point, to show both give the same figures."""
 
 import argparse
+import concurrent.futures
 import json
 import re
 import sys
 from pathlib import Path
 
-from benches import lane_deck, lane_stage
+from benches import klu_check, lane_deck, lane_stage
 from benches.blocks import track_hold
 from model.prbs import prbs7
 from simulation import kit, mismatch
+
+# data comparators and the detector comparator, whose latches power up either way
+COMPARATOR_NODE = re.compile(r"^(xlane\.xs\d\.xc\d\.|d\d_\d$|xlane\.xs\d\.dn\d$|det$|xlane\.detn$|xlane\.xdetcmp\.)")
 
 
 def node_table(path):
@@ -67,9 +71,35 @@ def lane_operating_points(context, folder):
         else:
             restarted(text, run_folder, "lane_op")
         tables[route] = node_table(run_folder / table)
-    if tables["direct"].keys() != tables["restarted"].keys():
+    direct, forced = tables["direct"], tables["restarted"]
+    if direct.keys() != forced.keys():
         raise kit.SimulationError("the two operating points hold different nodes")
-    return max(abs(tables["direct"][node] - tables["restarted"][node]) for node in tables["direct"]), len(tables["direct"])
+    latches = [node for node in direct if COMPARATOR_NODE.search(node)]
+    others = [node for node in direct if node not in latches]
+    moved = sum(1 for node in latches if abs(direct[node] - forced[node]) > 1e-3)
+    return max(abs(direct[node] - forced[node]) for node in others), len(others), moved, len(latches)
+
+
+def lane_transient(context, folder, route):
+    deck, names = lane_stage.prbs_deck(context, prbs7(48), klu_check.CLOCK_FALLING, 0.0, lane_deck.control_levels(),
+                                       "channel_long_ladder", klu_check.STOP,
+                                       mismatch.alter_lines(lane_stage.lane_netlist(context), mismatch.lane_instances()))
+    run_folder = kit.spiceinit(folder / f"transient_{route}")
+    if route == "direct":
+        kit.run(deck, run_folder, "lane", timeout_s=3600)
+        ran_directly(run_folder, "lane")
+    else:
+        restarted(deck, run_folder, "lane")
+    return lane_deck.read_table(run_folder / "lane.dat", names)
+
+
+def lane_transients(context, folder):
+    """The 6 ns lane deck of the solver comparison with the lane's mismatch, direct and restarted side by side."""
+    lane_stage.lane_netlist(context)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {route: pool.submit(lane_transient, context, folder, route) for route in ("direct", "restarted")}
+        (time_direct, direct), (time_forced, forced) = [runs[key].result() for key in runs]
+    return klu_check.differences(time_direct, direct, time_forced, forced, context.corner.vdd / 2)
 
 
 def main(argv=None):
@@ -77,6 +107,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", default=mismatch.SEED)
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--transient", action="store_true", help="also the 6 ns lane deck both ways, side by side")
     arguments = parser.parse_args(argv)
     mismatch.use_seed(arguments.seed)
     context = kit.Context.create(arguments.corner, arguments.folder or kit.ROOT / "build" / "klu_restart" / arguments.corner)
@@ -91,12 +122,22 @@ def main(argv=None):
         print(f"{key}_restarted = {forced[key]:.6g}")
 
     begun = kit.cpu_seconds()
-    worst, count = lane_operating_points(context, folder)
+    worst, count, moved, latches = lane_operating_points(context, folder)
     print(f"cpu_s_lane_operating_point = {kit.cpu_seconds() - begun:.1f}")
-    print(f"lane_nodes = {count}")
+    print(f"lane_nodes_outside_comparators = {count}")
     print(f"lane_worst_node_difference_mv = {worst * 1e3:.4f}")
+    print(f"lane_comparator_nodes_moved = {moved}   (of {latches}, power-up states of the latches)")
+    found = {"direct": direct, "restarted": forced, "lane_worst_v": worst}
+
+    if arguments.transient:
+        begun = kit.cpu_seconds()
+        edge_ps, held_mv = lane_transients(context, folder)
+        print(f"cpu_s_lane_transients = {kit.cpu_seconds() - begun:.1f}")
+        print(f"worst_edge_difference_ps = {edge_ps:.4f}")
+        print(f"worst_held_difference_mv = {held_mv:.4f}")
+        found.update(edge_ps=edge_ps, held_mv=held_mv)
     print(f"cpu_s = {kit.cpu_seconds():.1f}")
-    (folder / "klu_restart.json").write_text(json.dumps({"direct": direct, "restarted": forced, "lane_worst_v": worst}))
+    (folder / "klu_restart.json").write_text(json.dumps(found))
     return 0
 
 

@@ -78,15 +78,41 @@ def test_nodesets_go_ahead_of_the_control_block():
 # runs on ngspice
 
 def test_deck_with_no_operating_point_on_either_solver_fails(tmp_path):
-    deck = "* floating node\n.option klu\nI1 0 a 1m\nC1 a 0 1p\n.tran 1p 10p\n.end\n"
-    with pytest.raises(kit.SimulationError):
-        kit.run(deck, tmp_path, "floating", timeout_s=60)
-    assert (tmp_path / "floating_klu.log").exists()
-    assert (tmp_path / "floating_op.log").exists()
+    deck = "* two sources\n.option klu\nV1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n.tran 1p 10p\n.control\nrun\n.endc\n.end\n"
+    with pytest.raises(kit.SimulationError, match="sources_op"):
+        kit.run(deck, tmp_path, "sources", timeout_s=60)
+    assert (tmp_path / "sources_klu.log").exists()
 
 
 def test_other_failures_are_not_run_again(tmp_path):
-    deck = "* unknown model\n.option klu\nV1 a 0 1\nQ1 a a 0 nomodel\n.tran 1p 10p\n.end\n"
+    deck = "* unknown model\n.option klu\nV1 a 0 1\nQ1 a a 0 nomodel\n.tran 1p 10p\n.control\nrun\n.endc\n.end\n"
     with pytest.raises(kit.SimulationError):
         kit.run(deck, tmp_path, "bad", timeout_s=60)
     assert not (tmp_path / "bad_op.sp").exists()
+
+
+# The T/H carry deck's operating point on seed thalweg-rx-8 at ff_cold failed under KLU (about 45 CPU-s
+# to fail, 35 more for the default solver's op), so this is the slowest test of the suite.
+def test_carry_deck_reaches_its_operating_point_on_another_seed(tmp_path):
+    from benches.blocks import track_hold
+    from simulation import mismatch
+
+    context = kit.Context.create("ff_cold", tmp_path)
+    mismatch.use_seed("thalweg-rx-8")
+    try:
+        deck = track_hold.carry_deck(context)
+    finally:
+        mismatch.use_seed(mismatch.SEED)
+    assert kit.uses_klu(deck)
+    head, control = deck.split(".control\n")
+    head = "\n".join(line for line in head.splitlines() if not line.startswith(".save")) + "\n"
+    alters = [line for line in control.splitlines() if line.startswith("alter ")]
+    assert len(alters) > 1000
+    operating_point = head + "\n".join([".control", *alters, "op", "let output_level = v(ctp)", "print output_level",
+                                         ".endc", ".end"]) + "\n"
+
+    values = kit.measures(kit.run(operating_point, tmp_path, "carry_op", timeout_s=600, expect=["output_level"]))
+    assert (tmp_path / "carry_op_klu.log").exists()
+    default = next(line for line in kit.nodesets(tmp_path / "carry_op_op.ic") if line.startswith(".nodeset v(ctp)="))
+    assert values["output_level"] == pytest.approx(float(default.split("=")[1]), abs=1e-4)
+    assert 0.3 < values["output_level"] < context.corner.vdd
