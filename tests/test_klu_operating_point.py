@@ -20,6 +20,24 @@ wrdata out.dat v(b)
 """
 
 
+# seed
+
+def test_chosen_seed_moves_every_draw_until_the_named_one_is_back():
+    from simulation import mismatch
+
+    path = "xlane.xs3.xc0.nsp"
+    named = mismatch.shift(path)
+    mismatch.use_seed("thalweg-rx-8")
+    try:
+        assert mismatch.current_seed() == "thalweg-rx-8"
+        assert mismatch.shift(path) == mismatch.shift(path, seed="thalweg-rx-8") != named
+        with pytest.raises(ValueError):
+            mismatch.use_seed(" ")
+    finally:
+        mismatch.use_seed(mismatch.SEED)
+    assert mismatch.shift(path) == named
+
+
 # deck rewriting
 
 def test_operating_point_deck_keeps_the_setup_and_drops_klu_and_the_analyses():
@@ -92,7 +110,7 @@ def test_other_failures_are_not_run_again(tmp_path):
 
 
 # The T/H carry deck's operating point on seed thalweg-rx-8 at ff_cold failed under KLU (about 45 CPU-s
-# to fail, 35 more for the default solver's op), so this is the slowest test of the suite.
+# to fail, 35 more for the default solver's op), so this test takes about 85 s.
 def test_carry_deck_reaches_its_operating_point_on_another_seed(tmp_path):
     from benches.blocks import track_hold
     from simulation import mismatch

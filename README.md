@@ -164,7 +164,7 @@ passives at the other end of their spread), `make duty` runs the 40-seed duty sp
 path, `make logic-figures` rewrites the logic bench's measured block figures, `make quad CORNER=ff_cold SKEW_PS=8` runs the quad bench, `make quad-ss-cold` runs it at the slow and cold crossing at both skews, `make presets` recomputes both
 modes' equalizer presets at tt, `make plots LANE_RUN=build/runs/tt` redraws the datasheet's eye,
 bathtub and training plots from a lane run's folder, `make touchstone` writes both channels' S-parameters into
-`build/touchstone/`, `make klu-check` repeats the solver comparison, `make flow` takes the logic through
+`build/touchstone/`, `make klu-check` repeats the solver comparison, `make model-seeds` runs the model bench on five mismatch seeds at three corners, `make flow` takes the logic through
 OpenROAD-flow-scripts on asap7 (about 35 minutes on 8 cores), and `make flow-plot` draws the routed logic
 from that run.
 

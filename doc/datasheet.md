@@ -1280,6 +1280,42 @@ A deck's CPU seconds on this machine grow with the number of busy cores, by up t
 sign-off's load, so the columns compare the work only roughly. The same T/H carry deck took 116 s
 in another run at a load of about 5.
 
+### Other mismatch seeds
+
+The model bench takes its seed from `--seed` outside the sign-off (`python3 -m benches.run_lane
+--model-only --seed NAME`), and the sign-off runs only the named seed. `make model-seeds` runs the
+model bench at tt, ss_hot and ff_cold on the seeds thalweg-rx-1 to thalweg-rx-5, two runs at a time
+with one block stage and one servo deck at a time each, in `build/model_seeds/CORNER_SEED`. The table
+is that command at commit ff933ac (model, block figures from schematic block runs with each seed's
+mismatch). The last row is the same bench on seed thalweg-rx-8 at ff_cold (`python3 -m
+benches.model_seeds --corners ff_cold --seeds thalweg-rx-8 --jobs 1`, same commit).
+
+| Corner | Seed | ber_long | ber_short | Training, long and short | CPU | Deck run again from the default solver's operating point |
+|---|---|---|---|---|---|---|
+| tt | thalweg-rx-1 | 1.64e-392 | 3.21e-567 | 5.91, 5.91 µs | 494 s | |
+| tt | thalweg-rx-2 | 8.12e-382 | 2.44e-477 | 5.91, 5.91 µs | 518 s | |
+| tt | thalweg-rx-3 | 1.40e-352 | 3.34e-392 | 5.91, 5.91 µs | 453 s | |
+| tt | thalweg-rx-4 | 8.82e-358 | 2.99e-435 | 5.96, 5.96 µs | 460 s | |
+| tt | thalweg-rx-5 | 6.37e-346 | 1.86e-410 | 5.91, 5.91 µs | 450 s | |
+| ss_hot | thalweg-rx-1 | 1.53e-300 | 1.01e-638 | 5.91, 5.91 µs | 478 s | |
+| ss_hot | thalweg-rx-2 | 6.54e-396 | 1.53e-572 | 5.91, 5.91 µs | 494 s | |
+| ss_hot | thalweg-rx-3 | 6.49e-284 | 1.13e-432 | 5.91, 5.91 µs | 475 s | |
+| ss_hot | thalweg-rx-4 | 9.49e-354 | 1.01e-502 | 5.91, 5.91 µs | 467 s | |
+| ss_hot | thalweg-rx-5 | 9.85e-363 | 5.15e-483 | 5.91, 5.91 µs | 445 s | |
+| ff_cold | thalweg-rx-1 | 2.22e-286 | 7.54e-359 | 5.96, 5.96 µs | 555 s | |
+| ff_cold | thalweg-rx-2 | 1.81e-256 | 1.42e-342 | 5.96, 5.96 µs | 574 s | |
+| ff_cold | thalweg-rx-3 | 8.79e-243 | 1.43e-301 | 5.96, 5.96 µs | 686 s | T/H carry |
+| ff_cold | thalweg-rx-4 | 2.67e-258 | 3.34e-334 | 5.96, 5.96 µs | 610 s | |
+| ff_cold | thalweg-rx-5 | 1.62e-257 | 1.42e-331 | 5.96, 5.96 µs | 569 s | |
+| ff_cold | thalweg-rx-8 | 6.01e-249 | 5.90e-332 | 5.96, 5.96 µs | 613 s | T/H carry |
+
+Every run gave all four figures, and every one meets its limit by a wide margin. On the named seed
+the figures are those of the sign-off run in the tables above, to the printed digit. The T/H carry
+deck's operating point failed under KLU at ff_cold on seeds thalweg-rx-3 and thalweg-rx-8, and in both
+runs the deck ran again from the default solver's operating point, as the failure note on the KLU
+operating point describes. That cost the carry stage 139 CPU-s on thalweg-rx-3 against 81 to 93 on
+the other ff_cold seeds. The lane bench was not run on these seeds.
+
 ## Doubled wire loads
 
 No analog block of this design is drawn, so every net carries an estimated wire load of
