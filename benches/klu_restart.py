@@ -80,6 +80,24 @@ def lane_operating_points(context, folder):
     return max(abs(direct[node] - forced[node]) for node in others), len(others), moved, len(latches)
 
 
+def lane_operating_point_route(context, folder, seed):
+    """How the lane deck with the seed's mismatch reaches its operating point through kit.run, and the CTLE output there."""
+    mismatch.use_seed(seed)
+    try:
+        alters = mismatch.alter_lines(lane_stage.lane_netlist(context), mismatch.lane_instances())
+    finally:
+        mismatch.use_seed(mismatch.SEED)
+    deck, _ = lane_stage.prbs_deck(context, prbs7(16), 0.8e-9, 0.0, lane_deck.control_levels(), "channel_long_ladder",
+                                   1e-9, alters)
+    body = [line for line in deck[:deck.index(".control")].splitlines() if not line.startswith(".save")]
+    text = "\n".join(body + [".control", *alters, "op", "let output_level = v(xlane.ctp)", "print output_level",
+                             ".endc", ".end"]) + "\n"
+    run_folder = kit.spiceinit(folder / f"lane_op_{seed}")
+    values = kit.measures(kit.run(text, run_folder, "lane_op", timeout_s=1200, expect=["output_level"]))
+    route = "restarted" if (run_folder / "lane_op_klu.log").exists() else "direct"
+    return route, values["output_level"]
+
+
 def lane_transient(context, folder, route):
     deck, names = lane_stage.prbs_deck(context, prbs7(48), klu_check.CLOCK_FALLING, 0.0, lane_deck.control_levels(),
                                        "channel_long_ladder", klu_check.STOP,
@@ -108,10 +126,18 @@ def main(argv=None):
     parser.add_argument("--seed", default=mismatch.SEED)
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--transient", action="store_true", help="also the 6 ns lane deck both ways, side by side")
+    parser.add_argument("--lane-seeds", nargs="+", help="only the lane deck's operating point through kit.run on these seeds")
     arguments = parser.parse_args(argv)
-    mismatch.use_seed(arguments.seed)
     context = kit.Context.create(arguments.corner, arguments.folder or kit.ROOT / "build" / "klu_restart" / arguments.corner)
     folder = Path(context.folder)
+    if arguments.lane_seeds:
+        for seed in arguments.lane_seeds:
+            begun = kit.cpu_seconds()
+            route, level = lane_operating_point_route(context, folder, seed)
+            print(f"{seed}: {route}, CTLE output {level:.4f} V, {kit.cpu_seconds() - begun:.1f} CPU-s")
+        print(f"cpu_s = {kit.cpu_seconds():.1f}")
+        return 0
+    mismatch.use_seed(arguments.seed)
     print(f"corner {context.corner.name}, schematic, seed {arguments.seed}")
 
     begun = kit.cpu_seconds()
