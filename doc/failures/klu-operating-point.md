@@ -51,6 +51,11 @@ bench clock edge agree within 0.044 ps and the held values within 0.0001 mV (649
 comparison, 431 of them for the two lane decks side by side), so the power-up states do not reach the
 figures.
 
+The lane deck's operating point itself (long channel, control pins at their reset levels, the lane's
+mismatch) converged under KLU without the restart at tt, ss_hot and ff_cold on thalweg-rx-1 to
+thalweg-rx-5 and thalweg-rx-8, in 8 to 35 CPU-s each (`python3 -m benches.klu_restart --corner CORNER
+--lane-seeds SEED ...` at commit 50f5dd2). The lane bench itself was not run on those seeds.
+
 Nodesets on the latch and switched nodes alone were not tried, since the restart covers every deck
 that uses KLU without naming its nodes. `tests/test_klu_operating_point.py` runs the carry deck's
 operating point on thalweg-rx-8 at ff_cold through `kit.run` (about 85 s). The same deck through
