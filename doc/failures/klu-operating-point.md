@@ -11,10 +11,10 @@ for the operating point alone). Seed `thalweg-rx-3` fails the same way at ff_col
 We have not found the exact cause. In the default solver's operating point several comparators of
 that seed sit with their latch nodes near mid-rail (xc3_0 at 0.35 and 0.33 V at ff_cold), where the
 regenerative pair can leave the matrix with a nearly zero pivot, and we take that to be where KLU's
-pivoting stops.
-Decks cut down to one, two or three slices with the front end, or four slices without it, converged
-under KLU, and one of them (slices 1 to 3) ran past 300 s in its operating point, so the failure needs
-the whole carry deck.
+pivoting stops. Decks cut down to one, two or three slices with the front end, or to four slices
+without it, converged under KLU in 0.1 to 13 CPU-s each, except the one of slices 1 to 3, whose
+operating point ran past its 300 s time-out. Only the whole carry deck failed (43 CPU-s), so the
+project test below runs that deck.
 
 `kit.run` now runs such a deck again when its operating point fails under KLU. An op run on the
 default solver, with the deck's mismatch alters, writes every node voltage (`wrnodev`), and the deck
@@ -24,8 +24,11 @@ prints a line naming the deck and the way it took. Only a failed operating point
 deck that converges under KLU runs as before and costs nothing more. A deck whose operating point
 hangs rather than fails is still stopped by its time-out.
 
-The carry deck alone (`benches.blocks.track_hold.carry`, schematic, at commit ff933ac, at a load of
-about 8 on the 8 cores):
+The carry deck alone (`benches.blocks.track_hold.carry`, schematic, at a load of about 8 on the 8
+cores). The rx-8 row was a script around that function at commit ff933ac, and the model bench on that
+seed at the same commit gave the same three figures in a carry stage of 131 CPU-s. The tt rows were a
+script at the same commit, and `python3 -m benches.klu_restart --corner tt --transient` at commit
+bfb302d printed the same figures again (167 CPU-s for both carry runs):
 
 | Run | Carry, kick, window | CPU |
 |---|---|---|
