@@ -173,18 +173,19 @@ def flow_environment():
     return Path(home)
 
 
-def run_stage(make, stage, log_path):
+def run_stage(make, stage, log_path, time_out_s=None):
     """Runs one make target of the flow; returns its CPU and wall seconds."""
+    time_out_s = STAGE_TIME_OUT_S if time_out_s is None else time_out_s
     cpu, wall = kit.cpu_seconds(), time.monotonic()
     # A stage runs in its own process group, so that a time-out also ends the tools under make
     with open(log_path, "w") as log:
         done = subprocess.Popen([*make, stage], stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
         try:
-            done.wait(timeout=STAGE_TIME_OUT_S)
+            done.wait(timeout=time_out_s)
         except subprocess.TimeoutExpired as error:
             os.killpg(done.pid, signal.SIGKILL)
             done.wait()
-            raise FlowError(f"stage {stage} ran past {STAGE_TIME_OUT_S} s") from error
+            raise FlowError(f"stage {stage} ran past {time_out_s:g} s") from error
     if done.returncode != 0:
         tail = Path(log_path).read_text(errors="replace").splitlines()[-20:]
         raise FlowError(f"stage {stage} failed:\n" + "\n".join(tail))

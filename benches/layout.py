@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Bench layout: the lane logic through the flow's global routing, with its overflow and slack."""
+
+import argparse
+import os
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import flow  # noqa: E402
+from benches.flow import FlowError  # noqa: E402
+
+CONFIG = ROOT / "flow" / "layout.mk"
+STAGES = ("synth", "floorplan", "place", "cts", "grt")
+LAYOUT_CORES = 2
+# twice the slowest whole run seen, for all stages together
+TIME_OUT_S = 1800
+
+
+# Global route log
+
+def congestion_reports(log):
+    """Every final congestion report in a global route log, as ({layer: overflow}, total overflow)."""
+    reports, lines = [], log.splitlines()
+    for start, line in enumerate(lines):
+        if "Final congestion report" in line:
+            reports.append(congestion_table(lines[start + 1:]))
+    if not reports:
+        raise FlowError("global route log: no final congestion report")
+    return reports
+
+
+def congestion_table(lines):
+    """One congestion table: a header, a rule, a row a layer, a rule and the total."""
+    if len(lines) < 4 or not lines[0].split() or lines[0].split()[0] != "Layer" or "Overflow" not in lines[0]:
+        raise FlowError("global route log: congestion report without its header")
+    if not re.fullmatch(r"-+", lines[1].strip()):
+        raise FlowError("global route log: congestion report without its rule")
+    layers = {}
+    for line in lines[2:]:
+        text = line.strip()
+        if re.fullmatch(r"-+", text):
+            continue
+        row = re.fullmatch(r"(\S+)\s+(\d+)\s+(\d+)\s+(\d+(?:\.\d+)?)%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)", text)
+        if not row:
+            raise FlowError(f"global route log: unparsed congestion line '{text}'")
+        name, overflow = row.group(1), int(row.group(7))
+        if name == "Total":
+            if overflow != sum(layers.values()):
+                raise FlowError(f"global route log: total overflow {overflow} is not the sum of its layers")
+            return layers, overflow
+        if name in layers:
+            raise FlowError(f"global route log: layer {name} given twice")
+        layers[name] = overflow
+    raise FlowError("global route log: congestion report cut short")
+
+
+def route_overflow(log):
+    """Overflow of the placed route and of the repaired layout's route, and the worse of the two with its layers."""
+    routes = congestion_reports(log)
+    if len(routes) != 2:
+        raise FlowError(f"global route log: {len(routes)} congestion reports where the route and its check give 2")
+    layers, total = max(routes, key=lambda report: report[1])
+    return [each for _, each in routes], layers, total
+
+
+# Bench
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR or build/layout_run)")
+    parser.add_argument("--cores", type=int, default=LAYOUT_CORES)
+    args = parser.parse_args(argv)
+    folder = (args.folder or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "layout_run"))).resolve()
+    work = folder / "work"
+
+    try:
+        home = flow.flow_environment()
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        make = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+                f"NUM_CORES={args.cores}"]
+        os.environ["TMPDIR"] = "/tmp"
+
+        cpu, wall = {}, {}
+        deadline = time.monotonic() + TIME_OUT_S
+        for stage in STAGES:
+            left = deadline - time.monotonic()
+            if left <= 0:
+                raise FlowError(f"the bench ran past {TIME_OUT_S} s before stage {stage}")
+            cpu[stage], wall[stage] = flow.run_stage(make, stage, folder / f"{stage}.log", left)
+            print(f"cpu_s_{stage} = {cpu[stage]:.1f}", flush=True)
+
+        reports = work / "reports" / "asap7" / "thalweg" / "base"
+        logs = work / "logs" / "asap7" / "thalweg" / "base"
+        routes, layers, total = route_overflow(flow.read_report(logs / "5_1_grt.log"))
+        slacks, counts = flow.corner_slacks(flow.read_report(reports / "5_1_corners.rpt"))
+        registers = flow.all_clocked(counts)
+    except FlowError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+
+    setup, setup_corner = flow.worst_slack(slacks, "setup")
+    hold, hold_corner = flow.worst_slack(slacks, "hold")
+    for route, each in zip(("placed", "repaired"), routes):
+        print(f"overflow_{route} = {each}")
+    for layer, value in layers.items():
+        if value:
+            print(f"overflow on {layer}: {value}")
+    for (corner, kind), value in sorted(slacks.items()):
+        print(f"{kind}_slack_{corner}_ps = {value:.2f}")
+    print(f"least setup slack at the {setup_corner} corner, least hold slack at the {hold_corner} corner")
+    print(f"registers = {registers}")
+    print(f"wall_s = {sum(wall.values()):.0f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    print(f"overflow = {total}")
+    print(f"setup_slack_ps = {setup:.2f}")
+    print(f"hold_slack_ps = {hold:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
