@@ -61,12 +61,11 @@ def congestion_table(lines):
 
 
 def route_overflow(log):
-    """Overflow of the placed route and of the repaired layout's route, and the worse of the two with its layers."""
-    routes = congestion_reports(log)
-    if len(routes) != 2:
-        raise FlowError(f"global route log: {len(routes)} congestion reports where the route and its check give 2")
-    layers, total = max(routes, key=lambda report: report[1])
-    return [each for _, each in routes], layers, total
+    """Total overflow of the one global route in the log, with its layers."""
+    reports = congestion_reports(log)
+    if len(reports) != 1:
+        raise FlowError(f"global route log: {len(reports)} congestion reports where the bench routes once")
+    return reports[0]
 
 
 # Bench
@@ -98,7 +97,7 @@ def main(argv=None):
 
         reports = work / "reports" / "asap7" / "thalweg" / "base"
         logs = work / "logs" / "asap7" / "thalweg" / "base"
-        routes, layers, total = route_overflow(flow.read_report(logs / "5_1_grt.log"))
+        layers, total = route_overflow(flow.read_report(logs / "5_1_grt.log"))
         slacks, counts = flow.corner_slacks(flow.read_report(reports / "5_1_corners.rpt"))
         registers = flow.all_clocked(counts)
     except FlowError as error:
@@ -107,8 +106,6 @@ def main(argv=None):
 
     setup, setup_corner = flow.worst_slack(slacks, "setup")
     hold, hold_corner = flow.worst_slack(slacks, "hold")
-    for route, each in zip(("placed", "repaired"), routes):
-        print(f"overflow_{route} = {each}")
     for layer, value in layers.items():
         if value:
             print(f"overflow on {layer}: {value}")

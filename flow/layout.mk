@@ -6,4 +6,10 @@ export FASTROUTE_TCL ?= $(PROJECT_ROOT)/flow/routing.tcl
 # The stock global router stops with an error on overflow. We let it finish so
 # that the overflow is a figure the bench can judge.
 export GLOBAL_ROUTE_ARGS     = -congestion_iterations 30 -congestion_report_iter_step 5 -verbose -allow_congestion
+export PRE_GLOBAL_ROUTE_TCL  = $(PROJECT_ROOT)/flow/layout_congestion.tcl
 export POST_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/layout_corners.tcl
+
+# No timing repair after the global route. Under overflow each incremental route
+# after a repair runs for many minutes, and the slack is then read on the layout
+# as the clock tree's repair left it.
+export SKIP_INCREMENTAL_REPAIR = 1

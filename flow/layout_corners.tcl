@@ -14,9 +14,3 @@ foreach clock [all_clocks] {
 }
 puts $report "registers [llength [all_registers -edge_triggered]] clocked [dict size $clocked]"
 close $report
-
-# Global route of the repaired layout
-# The incremental routes after timing repair print no congestion report, so we
-# route the repaired netlist once more from scratch after the slack is taken.
-# The bench judges the larger overflow of the two full routes in the log.
-global_route {*}$::env(GLOBAL_ROUTE_ARGS)
