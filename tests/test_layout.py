@@ -16,21 +16,19 @@ def read(name):
 # Global route log
 
 def test_overflow_known_answer():
-    routes, layers, total = layout.route_overflow(read("grt.log"))
-    assert routes == [0, 13]
+    layers, total = layout.route_overflow(read("grt.log"))
     assert total == 13
     assert layers == {"M1": 0, "M2": 9, "M3": 4, "M4": 0, "M5": 0, "M6": 0, "M7": 0}
 
 
-def test_overflow_of_the_placed_route_counts_too():
-    routes, layers, total = layout.route_overflow(read("grt_placed_worse.log"))
-    assert routes == [21, 13]
-    assert total == 21
-    assert layers["M2"] == 21
+def test_clean_route_has_no_overflow():
+    layers, total = layout.route_overflow(read("grt_clean.log"))
+    assert total == 0
+    assert set(layers) == {"M1", "M2", "M3", "M4", "M5", "M6", "M7"}
 
 
 @pytest.mark.parametrize("name", ["grt_garbled.log", "grt_total_not_sum.log", "grt_cut_short.log",
-                                  "grt_one_route.log", "grt_no_report.log", "grt_no_header.log"])
+                                  "grt_two_routes.log", "grt_no_report.log", "grt_no_header.log"])
 def test_global_route_log_that_cannot_be_read_fails(name):
     with pytest.raises(flow.FlowError):
         layout.route_overflow(read(name))
