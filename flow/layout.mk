@@ -10,6 +10,6 @@ export PRE_GLOBAL_ROUTE_TCL  = $(PROJECT_ROOT)/flow/layout_congestion.tcl
 export POST_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/layout_corners.tcl
 
 # No timing repair after the global route. Under overflow each incremental route
-# after a repair runs for many minutes, and the slack is then read on the layout
-# as the clock tree's repair left it.
+# after a repair runs for many minutes, so the slack is read on the layout as the
+# clock tree's repair left it.
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -1,11 +1,17 @@
-# Congestion allowed on every global route
-# The stock script gives GLOBAL_ROUTE_ARGS to its first route only, and the
-# incremental route that follows stops with an error on any overflow, so we
-# add -allow_congestion to each call.
+# Global route calls of the layout bench
+# With no repair after the route and no power recovery, nothing changes between
+# the stock script's incremental start and end, so we leave that pair out. Under
+# overflow an empty incremental route searches again for minutes, stops on the
+# overflow unless congestion is allowed, and when allowed it leaves no routes
+# for the parasitics.
+if { $::env(RECOVER_POWER) != 0 } {
+  error "layout_congestion.tcl: power recovery needs the incremental route that the layout bench leaves out"
+}
 rename global_route stock_global_route
 proc global_route { args } {
-  if { "-allow_congestion" ni $args } {
-    set args [linsert $args 0 -allow_congestion]
+  if { "-start_incremental" in $args || "-end_incremental" in $args } {
+    puts "layout bench: global_route $args left out"
+    return
   }
   stock_global_route {*}$args
 }
