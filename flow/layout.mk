@@ -13,3 +13,7 @@ export POST_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/layout_corners.tcl
 # after a repair runs for many minutes, so the slack is read on the layout as the
 # clock tree's repair left it.
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# Antenna repair after an overflowed route leaves no routes for the parasitics.
+# The platform has no diode cell, so on a clean route it changes nothing.
+export SKIP_ANTENNA_REPAIR = 1
