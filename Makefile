@@ -5,7 +5,7 @@ PYTHON ?= python3
 TEST_JOBS ?= auto
 SETUP_STAMP := build/.setup
 
-.PHONY: all setup build test lane model offset quad quad-ss-cold logic klu-check flow flow-plot presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean touchstone
+.PHONY: all setup build test lane model offset quad quad-ss-cold logic klu-check flow layout flow-plot presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean touchstone
 
 all: build
 
@@ -56,6 +56,10 @@ logic: build
 # the lane logic through OpenROAD-flow-scripts, in build/flow_run
 flow: build
 	$(PYTHON) -m benches.flow --folder build/flow_run
+
+# the same logic through global routing only, in build/layout_run
+layout: build
+	$(PYTHON) -m benches.layout --folder build/layout_run
 
 # picture of the routed logic from the last flow run, scaled down from the flow's own
 flow-plot:

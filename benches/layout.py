@@ -18,8 +18,8 @@ from benches.flow import FlowError  # noqa: E402
 CONFIG = ROOT / "flow" / "layout.mk"
 STAGES = ("synth", "floorplan", "place", "cts", "grt")
 LAYOUT_CORES = 2
-# twice the slowest whole run seen, for all stages together
-TIME_OUT_S = 1800
+# twice the slowest whole run seen (725 s, the layout fault's copy), for all stages together
+TIME_OUT_S = 1450
 
 
 # Global route log

@@ -1439,6 +1439,60 @@ the lane and quad benches for cores that are already the bound, and the whole ru
 110 minutes. It runs with `make flow`, and its three rows stay on the pending list with the figures
 above (doc/failures/flow-detailed-route-cost.md).
 
+### Layout bench through global routing
+
+The layout bench (`python3 -m benches.layout`, or `make layout`) takes the same logic and the same
+`flow/config.mk` through synthesis, floorplan, placement, the clock tree and global routing only,
+the flow's targets up to `5_1_grt`, at two threads. It is the sign-off's view of the layout, and it
+carries the layout fault. Its makefile, `flow/layout.mk`, includes the flow's configuration and
+changes only the global route stage:
+
+- The global router runs with `-allow_congestion`, because the stock router stops with an error
+  when overflow remains, and the bench would then have no figure to judge.
+- There is no timing repair after the global route (SKIP_INCREMENTAL_REPAIR), and a hook
+  (`flow/layout_congestion.tcl`) leaves out the stock script's empty incremental route. Under
+  overflow each incremental route ran for minutes and did not leave usable routes
+  (doc/failures/layout-incremental-route-congestion.md).
+- After the route a hook (`flow/layout_corners.tcl`) writes the worst setup and hold slack at the
+  slow and fast corners with the global route's parasitics, so the slack is that of the layout as
+  the clock tree's repair left it.
+
+The routing resources are in `flow/routing.tcl`: signals on M2 to M7, clocks on M4 to M7, and a
+quarter of each layer's tracks held back. These are the platform's own settings, written out so that
+the design owns them. The bench reads the total overflow from the router's final congestion report.
+It fails when a stage fails, when the whole run passes 1,450 s (twice its slowest run), when the
+route log holds other than one congestion report or a line in it that it cannot read, and when the
+corner report is missing, cut short or has a register that no clock reaches.
+
+The figures below come from one run at commit 8cf15a7 (`python3 -m benches.layout --folder
+build/layout_run`, 2 threads, with other flow runs sharing the machine). They are timed on the
+placed netlist with the global route's estimated parasitics (no extraction) and the flow's 5 % derates.
+
+| Figure | Slow corner (WC) | Fast corner (BC) |
+|---|---|---|
+| Worst setup slack | 65.82 ps | 84.58 ps |
+| Worst hold slack | 5.98 ps | 16.53 ps |
+
+| Figure | Value |
+|---|---|
+| Overflow of the global route | 0 (17.80 % of the routing resource used) |
+| Registers, all clocked | 986 |
+
+| Stage | CPU |
+|---|---|
+| Synthesis | 52 s |
+| Floorplan | 35 s |
+| Placement | 180 s |
+| Clock tree and its repair | 117 s |
+| Global route and the corner report | 271 s, of which 196 s are the detailed router's pin-access analysis that the stock stage runs before the route, and 2 s of wall time the route itself |
+| Total | 656 s in 7.3 min |
+
+The hold slack is smaller than the flow's (19.71 ps after detailed routing), because the flow
+repairs hold again on the global route's parasitics and the bench does not. The bench costs about
+7 % of the flow bench's 9,620 CPU-s, and about a sixth of the 3,906 CPU-s that the review measured
+for the whole flow on a machine of the same speed (its synthesis took 49 s there). The plan's tenth
+is missed, mostly because of the pin-access analysis.
+
 ### Netlist check in place of LVS
 
 The flow's `make lvs` fails as installed. On the run above it stopped while writing the CDL netlist (`can't read "::env(CDL_FILE)": no such variable`), because the asap7 platform here sets neither a CDL file nor a KLayout LVS deck. So the bench runs its own check after
@@ -1485,6 +1539,7 @@ largest steps of 19.8 to 21.2 mV (schematic), and the logic faults with 25 and 8
 | ctle_load_decade | CTLE load resistors of 27 Ω instead of 270 Ω, so the gain drops nearly tenfold and the output common mode rises to 0.68 V | ber_long | 2.8e-10 at tt, long-mode eye 24.5 mV (model, `python3 -m benches.run_lane --model-only --corner tt`, 2060 CPU-s) |
 | trim_extra_cap_decade | the extra capacitors of trim bit 0 at 1.738 fF instead of 0.1738 fF | comparator_trim_step | largest step 21.22 mV at tt (schematic, `python3 -m benches.blocks.strongarm`, 231 CPU-s) |
 | coarse_cells_same_way | at the top of the fine range the quadrature loop adds a coarse cell to both buffers | logic_bench | 8 failed checks, the ff_cold acquisition at +8 ps and the coarse exhaustion case (`python3 benches/run_logic.py --jobs 2`, 261 CPU-s, 2.2 min) |
+| layout_track_share_inverted | the global route's layer adjustment at 0.75 in `flow/routing.tcl`, meant as the share of each layer's tracks left to the router, where the command takes the share that it holds back | layout_overflow | overflow 197 (M4 76, M2 49, M6 48, M3 14, M5 5, M7 5), hold slack −13.25 ps at the fast corner and setup slack 27.31 ps at the slow one; the bench ended normally (`python3 -m benches.layout` on a patched copy of commit 8cf15a7, 2 threads, 1,007 CPU-s, 12.1 min) |
 | flow_aspect_ratio_decade | the logic's core drawn with an aspect ratio of 10 instead of 1, a strip 20.7 µm wide and 206.8 µm high | none found | not caught as far as it was run: the patched copy through the clock tree and its repair (`make cts` with the patched configuration, 3 cores, about 9 minutes) kept 50.01 ps of setup slack against 66.06 ps at the same point on the logic itself, and needed 804 hold buffers against 274 to reach 20 ps of hold slack. It is therefore not listed as a fault in the sign-off configuration, and a layout slip that one of the flow's rows catches is still to be found |
 
 Single value slips in the CTLE move the model's BER less than one would expect. A boost capacitor
