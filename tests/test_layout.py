@@ -1,5 +1,7 @@
-"""Global route log and corner report of the layout bench, on small cases."""
+"""Global route log, corner report and global route hook of the layout bench, on small cases."""
 
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -71,3 +73,28 @@ def test_bench_past_its_time_out_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(layout.shutil, "which", lambda tool: "/bin/" + tool)
     assert layout.main(["--folder", str(tmp_path / "run")]) == 1
     assert "ran past" in capsys.readouterr().err
+
+
+# Global route hook
+
+HOOK = Path(__file__).parents[1] / "flow" / "layout_congestion.tcl"
+
+
+def run_hook(tmp_path, recover_power, body=""):
+    script = tmp_path / "hook.tcl"
+    script.write_text(f"source {HOOK}\n{body}\n")
+    environment = {**os.environ, "RECOVER_POWER": recover_power}
+    return subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_hook_leaves_out_the_incremental_route(tmp_path):
+    done = run_hook(tmp_path, "0", "global_route -start_incremental\nglobal_route -end_incremental")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.count("left out") == 2
+
+
+def test_hook_with_power_recovery_fails(tmp_path):
+    done = run_hook(tmp_path, "5")
+    assert done.returncode != 0
+    assert "power recovery" in done.stdout + done.stderr
