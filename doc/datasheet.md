@@ -1540,7 +1540,7 @@ largest steps of 19.8 to 21.2 mV (schematic), and the logic faults with 25 and 8
 | trim_extra_cap_decade | the extra capacitors of trim bit 0 at 1.738 fF instead of 0.1738 fF | comparator_trim_step | largest step 21.22 mV at tt (schematic, `python3 -m benches.blocks.strongarm`, 231 CPU-s) |
 | coarse_cells_same_way | at the top of the fine range the quadrature loop adds a coarse cell to both buffers | logic_bench | 8 failed checks, the ff_cold acquisition at +8 ps and the coarse exhaustion case (`python3 benches/run_logic.py --jobs 2`, 261 CPU-s, 2.2 min) |
 | layout_track_share_inverted | the global route's layer adjustment at 0.75 in `flow/routing.tcl`, meant as the share of each layer's tracks left to the router, where the command takes the share that it holds back | layout_overflow | overflow 197 (M4 76, M2 49, M6 48, M3 14, M5 5, M7 5), hold slack −13.25 ps at the fast corner and setup slack 27.31 ps at the slow one; the bench ended normally (`python3 -m benches.layout` on a patched copy of commit 8cf15a7, 2 threads, 1,007 CPU-s, 12.1 min) |
-| flow_aspect_ratio_decade | the logic's core drawn with an aspect ratio of 10 instead of 1, a strip 20.7 µm wide and 206.8 µm high | none found | not caught as far as it was run: the patched copy through the clock tree and its repair (`make cts` with the patched configuration, 3 cores, about 9 minutes) kept 50.01 ps of setup slack against 66.06 ps at the same point on the logic itself, and needed 804 hold buffers against 274 to reach 20 ps of hold slack. It is therefore not listed as a fault in the sign-off configuration. On the layout bench (a patched copy of commit 2272772, `python3 -m benches.layout`, 2 threads, 772 CPU-s, 8.6 min) it gave no overflow, 44.35 ps of setup slack and −15.49 ps of hold slack at the slow corner (−7.56 ps at the fast one), against 5.98 ps on the logic itself, so it would turn layout_hold_slack from pass to fail. That slack is read before the hold repair that the flow makes after the global route, and the patch stays listed here as a miss of the flow's rows |
+| flow_aspect_ratio_decade | the logic's core drawn with an aspect ratio of 10 instead of 1, a strip 20.7 µm wide and 206.8 µm high | none found | not caught as far as it was run: the patched copy through the clock tree and its repair (`make cts` with the patched configuration, 3 cores, about 9 minutes) kept 50.01 ps of setup slack against 66.06 ps at the same point on the logic itself, and needed 804 hold buffers against 274 to reach 20 ps of hold slack. It is therefore not listed as a fault in the sign-off configuration. On the layout bench (a patched copy of commit a7c8c17, `python3 -m benches.layout`, 2 threads, 772 CPU-s, 8.6 min) it gave no overflow, 44.35 ps of setup slack and −15.49 ps of hold slack at the slow corner (−7.56 ps at the fast one), against 5.98 ps on the logic itself, so it would turn layout_hold_slack from pass to fail. That slack is read before the hold repair that the flow makes after the global route, and the patch stays listed here as a miss of the flow's rows |
 
 Single value slips in the CTLE move the model's BER less than one would expect. A boost capacitor
 of 40 fF instead of 400 fF still gave 4.2e-46 at tt, and a degeneration resistor of 95 Ω or 9.5 kΩ
