@@ -16,6 +16,11 @@ CLOCK_SOURCE_OHM = 200
 BLOCKING_CAP = "10n"
 MAX_STEP = 3e-12           # edges still get the steps that the truncation error asks for
 
+# The PRBS decks take a coarser step of their own. At 4 ps both modes keep their errors, their eyes
+# within 0.8 mV and their held values within 0.31 mV rms of the 3 ps decks at every corner, where 5 ps
+# moved the long-mode eye at ss_hot by 1.3 mV (doc/failures/lane-deck-step.md).
+PRBS_STEP = 4e-12
+
 # A 1 Gohm shunt on every node lets the operating point of the whole lane converge at ff_cold, where
 # bank plates and held nodes leak too little for gmin stepping. It draws under a nanoampere a node.
 # KLU solves a 6 ns tt lane deck in 381 CPU-s against 486 with the default solver, with the same

@@ -107,6 +107,75 @@ def extend_clocks(events, period_ps, periods, clock_mask):
     return extended
 
 
+def clock_edges(events, start_ps, period_ps, clock_mask):
+    """Clock bits at start_ps and each clock's edges within one period after it, as (offset, bit, level).
+
+    Edges are taken bit by bit, because two clocks that cross within a picosecond share an event.
+    """
+    before = [value for moment, value in events if moment <= start_ps]
+    if not before:
+        raise MeasurementError(f"no events before {start_ps} ps")
+    state = before[-1] & clock_mask
+    edges, level = [], state
+    for moment, value in events:
+        if start_ps < moment < start_ps + period_ps:
+            for bit in range(clock_mask.bit_length()):
+                mask = 1 << bit
+                if clock_mask & mask and (value ^ level) & mask:
+                    edges.append((moment - start_ps, bit, int(bool(value & mask))))
+            level = value & clock_mask
+    return state, edges
+
+
+def filled_events(events, pivot_ps, ui_ps, words, clock_mask=0xF, slices=4, first_bit=4, width=7):
+    """The run's events from pivot_ps on, led by periods of clocks and comparator words that fill the logic.
+
+    The lead repeats the run's clock period from pivot_ps back in time, so the clocks must already repeat
+    there. words[i] is the comparator word of the i-th sample of the lead, in slice i % slices, sampled
+    half a UI after the i-th UI of the lead begins; it is set a UI after that, half way to its capture,
+    and a word due at or after the pivot is left to the run. Returns the events, moved so that the lead
+    begins at 0, and the shift.
+    """
+    period_ps = slices * ui_ps
+    if not words or len(words) % slices:
+        raise MeasurementError(f"{len(words)} words do not fill whole periods of {slices} slices")
+    start, edges = clock_edges(events, pivot_ps, period_ps, clock_mask)
+    following = clock_edges(events, pivot_ps + period_ps, period_ps, clock_mask)
+    ordered = sorted(edges, key=lambda edge: (edge[1], edge[0]))
+    repeated = sorted(following[1], key=lambda edge: (edge[1], edge[0]))
+    if following[0] != start or len(ordered) != len(repeated) or any(
+            abs(a[0] - b[0]) > 2 or a[1:] != b[1:] for a, b in zip(ordered, repeated)):
+        raise MeasurementError(f"the clocks do not repeat after {pivot_ps} ps, so no lead can be built from them")
+    if {bit for _, bit, _ in edges} != {bit for bit in range(clock_mask.bit_length()) if clock_mask >> bit & 1}:
+        raise MeasurementError(f"the clocks do not all run after {pivot_ps} ps")
+
+    periods = len(words) // slices
+    begin = pivot_ps - periods * period_ps
+    updates = []
+    for period in range(periods):
+        base = begin + period * period_ps
+        updates.append((base, clock_mask, start))
+        updates += [(base + offset, 1 << bit, level << bit) for offset, bit, level in edges]
+    for index, word in enumerate(words):
+        moment = begin + int(round((index + 1.5) * ui_ps))
+        if moment < pivot_ps:
+            shift = first_bit + width * (index % slices)
+            updates.append((moment, ((1 << width) - 1) << shift, word << shift))
+    updates.sort(key=lambda update: update[0])
+
+    value, lead = 0, []
+    for moment, mask, bits in updates:
+        value = (value & ~mask) | bits
+        if lead and lead[-1][0] == moment:
+            lead[-1] = (moment, value)
+        else:
+            lead.append((moment, value))
+    run = [(moment, value) for moment, value in events if moment > pivot_ps]
+    at_pivot = [value for moment, value in events if moment <= pivot_ps][-1]
+    joined = lead + [(pivot_ps, at_pivot)] + run
+    return [(moment - begin, value) for moment, value in joined], -begin
+
+
 def latency_errors(decisions, sent, max_latency):
     """Errors of decisions against sent at every latency from 0 to max_latency.
 

@@ -24,6 +24,19 @@ TX_START = 0.25e-9
 RESET_RELEASE = 1.0e-9
 CAPTURE_DELAY = 250e-12
 FLUSH_PERIODS = 28
+
+# Time-out of every lane deck in minutes, twice the slowest deck seen (doc/failures/lane-deck-step.md).
+# A slower machine is allowed for through the bench's --minutes.
+DECK_MINUTES = 16
+
+# The lead of fill codes hands the logic over to the run half a UI ahead of this bit's sample, once
+# the clocks repeat and well ahead of every compared bit and its equalizer neighbours.
+HANDOVER_BIT = 8
+
+# Comparator words of a clean one and zero in the lead, about +-100 mV against the +-120 mV flash
+ONE_WORD = 0b0111111
+ZERO_WORD = 0b0000001
+
 RTL_SOURCES = ["capture", "deserializer", "equalizer", "prbs", "rx_datapath"]
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
 BOOST_NAMES = {"high": 1, "low": 0}
@@ -140,13 +153,24 @@ def prbs_deck(context, bits, falling, skew_ps, controls, channel, stop, alters):
     vectors = (lane_deck.clock_nodes() + LOGIC_CLOCKS + lane_deck.comparator_nodes()
                + [node for pair in lane_deck.hold_nodes() for node in pair] + COMPARATOR_CLOCKS)
     probes = [f"v({node})" for node in vectors] + ["i(vsupply)"]
-    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.MAX_STEP:.0e}", ".save " + " ".join(probes)]
+    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.PRBS_STEP:.0e}", ".save " + " ".join(probes)]
     lines += control_block(alters, ["set wr_singlescale", "set wr_vecnames", "run", "wrdata lane.dat " + " ".join(probes)])
     lines.append(".end")
     return "\n".join(lines) + "\n", vectors + ["supply"]
 
 
 # Logic
+
+def lead_events(events, window, phase):
+    """The run's events led by the fill and the deck's bits before the handover, as clean codes."""
+    if window.warmup < HANDOVER_BIT + 2:
+        raise StageError(f"deck {window.name}: a warm-up of {window.warmup} bits leaves no run ahead of the "
+                         f"compared bits after the handover at bit {HANDOVER_BIT}")
+    pivot = int(round((TX_START + phase + (HANDOVER_BIT - 0.5) * UI) * 1e12))
+    bits = lane_windows.replayed(window)[:window.fill + HANDOVER_BIT]
+    words = [ONE_WORD if bit else ZERO_WORD for bit in bits]
+    return lane_measure.filled_events(events, pivot, int(round(UI * 1e12)), words)[0]
+
 
 def replay(folder, events, taps, three_taps):
     """Runs the comparator outputs through the logic in Icarus; returns the decided bits in time order."""
@@ -177,6 +201,14 @@ def replay(folder, events, taps, three_taps):
     if not decided:
         raise kit.SimulationError("the logic decided no word")
     return decided
+
+
+def logic_decisions(folder, events, window, phase, taps, three_taps):
+    """The logic's decisions on a run's events, flushed after the run and filled ahead of it."""
+    events = lane_measure.extend_clocks(events, int(round(lane_deck.CLOCK_PERIOD * 1e12)), FLUSH_PERIODS, clock_mask=0xF)
+    if window.fill:
+        events = lead_events(events, window, phase)
+    return replay(folder, events, taps, three_taps)
 
 
 # Model stage
@@ -224,16 +256,15 @@ def simulate(deck, folder, name, timeout_s, expect=()):
 
 def deck_result(context, window, folder, phase, taps, three_taps, names):
     """Replays one deck through the logic and takes its compared bits, held values and energy."""
-    corner, period = context.corner, lane_deck.CLOCK_PERIOD
+    corner = context.corner
     time, waves = lane_deck.read_table(folder / "lane.dat", names)
     level = corner.vdd / 2
 
     # Logic on the quadrature buffers' clocks
     signals = [waves[node] for node in LOGIC_CLOCKS] + [waves[node] for node in lane_deck.comparator_nodes()]
     events, _ = lane_measure.digital_events(time, signals, level)
-    events = lane_measure.extend_clocks(events, int(round(period * 1e12)), FLUSH_PERIODS, clock_mask=0xF)
     begun = kit.cpu_seconds()
-    decided = replay(folder, events, taps, three_taps)
+    decided = logic_decisions(folder, events, window, phase, taps, three_taps)
     replay_s = kit.cpu_seconds() - begun
 
     # Every compared bit must be sampled and captured within the analog run, because the flushed
@@ -281,6 +312,7 @@ class Mode:
 
 
 def prepare(context, mode, summary_file, windows):
+    """One mode's codes, pulse and windows; windows may be a list or a function of the mode."""
     if mode not in MODES:
         raise StageError(f"no mode {mode!r}")
     folder = Path(context.folder) / f"lane_{mode}"
@@ -292,7 +324,7 @@ def prepare(context, mode, summary_file, windows):
     log(f"lane stage at {context.corner.name}, {mode} mode, codes {source}, "
         f"pulse main cursor {main_cursor_mv:.1f} mV at {phase * 1e12:.1f} ps")
     return Mode(mode, folder, codes, model_eye_mv, source, controls, presets.read_presets(mode=mode), phase,
-                main_cursor_mv, list(windows or lane_windows.plan()))
+                main_cursor_mv, list((windows(mode) if callable(windows) else windows) or lane_windows.plan()))
 
 
 def prbs_decks(context, stage, skew, alters):
@@ -332,7 +364,7 @@ def finish(context, stage, skew, spacing):
     figures = {"corner": context.corner.name, "mode": stage.name, "errors": combined["errors"], "bits": combined["bits"],
                "latency_ui": [result.latency for result in results],
                "windows": [{"name": w.name, "first_sent": w.start, "sent": w.sent, "first_compared": w.first,
-                            "compared": w.compared} for w in stage.windows],
+                            "compared": w.compared, "fill": w.fill} for w in stage.windows],
                "eye_height_mv": eye_mv, "model_eye_height_mv": stage.model_eye_mv,
                "energy_pj_per_bit": combined["energy_per_bit"] * 1e12,
                "main_cursor_mv": stage.main_cursor_mv, "sample_phase_ps": stage.phase * 1e12,
@@ -352,7 +384,7 @@ def finish(context, stage, skew, spacing):
     return figures
 
 
-def run_modes(context, modes=tuple(MODES), minutes=55, summary_file=None, windows=None):
+def run_modes(context, modes=tuple(MODES), minutes=DECK_MINUTES, summary_file=None, windows=None, workers=None):
     """Transistor lane at the context's corner in each mode, with the model stage's codes.
 
     Returns the figures of each mode, or the error that stopped it. The clock decks of every mode run
@@ -374,7 +406,7 @@ def run_modes(context, modes=tuple(MODES), minutes=55, summary_file=None, window
     names = [f"slice{k}_delay" for k in range(4)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, len(stages))) as pool:
         futures = {mode: pool.submit(simulate, clock_delay_deck(context, stage.controls, skew, alters),
-                                     stage.folder / "clock", "clock", 1800, names) for mode, stage in stages.items()}
+                                     stage.folder / "clock", "clock", minutes * 60, names) for mode, stage in stages.items()}
         for mode, future in futures.items():
             try:
                 text, stages[mode].cpu["clock_path"] = future.result()
@@ -387,7 +419,7 @@ def run_modes(context, modes=tuple(MODES), minutes=55, summary_file=None, window
     # Transient decks of every mode side by side, one window of the sequence each
     jobs = [(mode, window, deck) for mode in spacings for window, deck in zip(stages[mode].windows, stages[mode].decks)]
     wall = clock.monotonic()
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, min(workers or len(jobs), len(jobs)))) as pool:
         futures = [pool.submit(simulate, deck, stages[mode].folder / window.name, "lane", minutes * 60)
                    for mode, window, deck in jobs]
         for (mode, window, _), future in zip(jobs, futures):
@@ -410,9 +442,9 @@ def run_modes(context, modes=tuple(MODES), minutes=55, summary_file=None, window
     return {mode: outcome[mode] for mode in modes}
 
 
-def run(context, mode="long", minutes=55, summary_file=None, windows=None):
+def run(context, mode="long", minutes=DECK_MINUTES, summary_file=None, windows=None, workers=None):
     """One mode of the transistor lane; returns its figures and raises what stopped it."""
-    found = run_modes(context, (mode,), minutes, summary_file, windows)[mode]
+    found = run_modes(context, (mode,), minutes, summary_file, windows, workers)[mode]
     if isinstance(found, Exception):
         raise found
     return found
@@ -454,17 +486,22 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path, help="run folder for the lane decks (default build/runs/CORNER)")
     parser.add_argument("--mode", choices=[*sorted(MODES), "both"], default="long")
-    parser.add_argument("--minutes", type=int, default=55)
+    parser.add_argument("--minutes", type=float, default=DECK_MINUTES, help="time-out of each deck")
     parser.add_argument("--summary", type=Path, help="model stage summary (default FOLDER/model/model_summary.json)")
-    parser.add_argument("--max-step-ps", type=int, help="another maximum time step for the lane decks, while designing")
+    parser.add_argument("--workers", type=int, help="transient decks at a time (default all of them)")
+    parser.add_argument("--memory-warmup", action="store_true",
+                        help="decks of the channel's memory with the logic filled in the replay, while designing")
+    parser.add_argument("--max-step-ps", type=int, help="another maximum time step for the PRBS decks, while designing")
     arguments = parser.parse_args(argv)
     context = kit.Context.create(arguments.corner, arguments.folder or ROOT / "build" / "runs" / arguments.corner)
     if arguments.max_step_ps is not None:
-        lane_deck.MAX_STEP = arguments.max_step_ps * 1e-12
+        lane_deck.PRBS_STEP = arguments.max_step_ps * 1e-12
+    windows = lane_windows.memory_plan if arguments.memory_warmup else None
     try:
         if arguments.mode == "both":
-            return report_modes(run_modes(context, tuple(PREFIXES), arguments.minutes, arguments.summary))
-        return report(run(context, arguments.mode, arguments.minutes, arguments.summary))
+            return report_modes(run_modes(context, tuple(PREFIXES), arguments.minutes, arguments.summary, windows,
+                                          arguments.workers))
+        return report(run(context, arguments.mode, arguments.minutes, arguments.summary, windows, arguments.workers))
     except (StageError, kit.SimulationError, lane_measure.MeasurementError, subprocess.CalledProcessError, OSError, ValueError) as error:
         log(f"lane stage failed: {error} {getattr(error, 'stderr', '') or ''}")
         return 1

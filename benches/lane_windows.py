@@ -9,10 +9,25 @@ from model.prbs import prbs7
 
 PERIOD = 127
 
-# Bits sent before a deck's first compared bit. The logic's first decision falls 40 bits after the
-# first bit sent at tt (41 in some sign-off runs), and 4 more bits cover a slice period of shift in
-# the clock alignment at other corners.
+# Bits sent before a deck's first compared bit when the replay starts the logic from reset with
+# the deck. The logic's first decision falls 40 bits after the first bit sent at tt (41 in some
+# sign-off runs), and 4 more bits cover a slice period of shift in the clock alignment at other corners.
 WARMUP = 44
+
+# Position of the first compared bit in the sequence. Every plan compares the same positions
+# whatever its warm-up, so decks of two plans compare bit by bit.
+FIRST_COMPARED = 44
+
+# With the logic's pipeline filled in the replay, a deck need only send the bits that the channel's
+# and the front end's memory needs ahead of its compared bits. These are the shortest warm-ups whose
+# missing tail moves no held value by more than 1 mV and all of them by at most 0.5 mV rms against
+# the 44-bit decks, on the model's whole pulse at every corner (benches/lane_warmup.py). The long
+# channel's skin-effect tail still holds 12 to 14 mV past its 39 bits.
+MEMORY = {"long": 39, "short": 28}
+
+# Sequence bits ahead of a deck's first bit whose codes the replay hands the logic. The logic's start
+# from reset takes about 44 of them, and the rest is margin.
+FILL = 64
 
 
 @dataclasses.dataclass(frozen=True)
@@ -21,6 +36,7 @@ class Window:
     start: int
     warmup: int
     compared: int
+    fill: int = 0
 
     @property
     def sent(self):
@@ -45,50 +61,81 @@ class DeckResult:
     energy: float
 
 
-def plan(names=("first", "second"), total=PERIOD, warmup=WARMUP):
-    """Consecutive windows whose compared bits abut and together cover total positions.
+def plan(names=("first", "second"), total=PERIOD, warmup=WARMUP, first=FIRST_COMPARED, fill=0):
+    """Consecutive windows whose compared bits abut and together cover total positions from first on.
 
-    Each deck after the first starts warmup bits before its first compared bit, so its own warm-up is
-    spent on bits that the deck before it compares.
+    Each deck starts warmup bits before its first compared bit, so the warm-up of a deck after the
+    first is spent on bits that the deck before it compares.
     """
-    if total < 1 or warmup < 0 or not names:
-        raise ValueError("a plan needs bits to compare and a warm-up of zero or more")
+    if total < 1 or warmup < 0 or fill < 0 or not names or first < warmup:
+        raise ValueError("a plan needs bits to compare and a warm-up of zero or more within the sequence")
     share, extra = divmod(total, len(names))
-    windows, first = [], warmup
+    windows = []
     for index, name in enumerate(names):
         compared = share + (1 if index < extra else 0)
-        windows.append(Window(name, first - warmup, warmup, compared))
+        windows.append(Window(name, first - warmup, warmup, compared, fill))
         first += compared
     return windows
+
+
+def memory_plan(mode):
+    """Windows of the channel's memory in one mode, with the logic filled ahead of each deck."""
+    return plan(warmup=MEMORY[mode], fill=FILL)
 
 
 def sequence(window):
     return prbs7(window.start + window.sent)[window.start:]
 
 
-def match(window, decided):
-    """Latency of one deck's decisions against its own window, and the decisions on its compared bits.
+def replayed(window):
+    """The bits that the logic decides in the replay: the fill ahead of the deck, then the deck's own."""
+    whole = prbs7(PERIOD)
+    return [whole[(window.start + index) % PERIOD] for index in range(-window.fill, window.sent)]
 
-    The latency is searched from 0 to the warm-up over the first decisions of the deck, as many as it
-    compares, all of which were sampled within the run at any latency searched.
+
+def latency_errors(window, decided):
+    """Errors on the deck's compared bits at every latency from 0 to the fill and warm-up.
+
+    At latency L the decision decided[i] is taken for bit i + L of the replayed bits, so a latency
+    that cannot place every compared bit within the decisions is left out (None).
     """
     decided = list(decided)
-    sent = sequence(window)
+    if set(decided) - {0, 1}:
+        raise lane_measure.MeasurementError(f"deck {window.name}: decisions other than 0 and 1")
+    truth = replayed(window)
+    first = window.fill + window.warmup
+    compared = truth[first:first + window.compared]
+    errors = []
+    for latency in range(first + 1):
+        begin = first - latency
+        chosen = decided[begin:begin + window.compared]
+        errors.append(sum(a != b for a, b in zip(chosen, compared)) if len(chosen) == window.compared else None)
+    return errors
+
+
+def match(window, decided):
+    """Latency of one deck's decisions against its own replayed bits, and the decisions on its compared bits.
+
+    Every latency is judged on the compared bits alone, which the run sampled, so neither the fill's
+    codes nor the frozen outputs after the run can pass for a match.
+    """
+    decided = list(decided)
     if len(decided) < window.compared:
         raise lane_measure.MeasurementError(f"deck {window.name}: {len(decided)} decisions, "
                                             f"fewer than the {window.compared} bits planned")
-    errors = lane_measure.latency_errors(decided[:window.compared], sent, window.warmup)
-    latency = int(numpy.argmin(errors))
-    ties = errors.count(errors[latency])
-    if ties > 1 or errors[latency] > window.compared // 4:
+    errors = latency_errors(window, decided)
+    counted = [count for count in errors if count is not None]
+    if not counted:
+        raise lane_measure.MeasurementError(f"deck {window.name}: {len(decided)} decisions place the compared "
+                                            f"bits at no latency")
+    least = min(counted)
+    latency = errors.index(least)
+    ties = counted.count(least)
+    if ties > 1 or least > window.compared // 4:
         raise lane_measure.MeasurementError(f"deck {window.name}: no latency matches (least errors "
-                                            f"{errors[latency]} of {window.compared}, {ties} latencies tie)")
-    begin = window.warmup - latency
-    compared = decided[begin:begin + window.compared]
-    if len(compared) != window.compared:
-        raise lane_measure.MeasurementError(f"deck {window.name}: {len(compared)} compared bits at latency "
-                                            f"{latency}, {window.compared} planned")
-    return latency, compared
+                                            f"{least} of {window.compared}, {ties} latencies tie)")
+    begin = window.fill + window.warmup - latency
+    return latency, decided[begin:begin + window.compared]
 
 
 def check_end(window, last_bit):

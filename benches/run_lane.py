@@ -20,7 +20,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run at this corner outside the sign-off tool")
     parser.add_argument("--folder", type=Path, help="run folder (default build/runs/CORNER)")
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
-    parser.add_argument("--minutes", type=int, default=100, help="time-out of each transient deck")
+    parser.add_argument("--minutes", type=float, default=lane_stage.DECK_MINUTES, help="time-out of each lane deck")
     parser.add_argument("--model-only", action="store_true", help="run the link model stage and stop before the transistor deck")
     parser.add_argument("--figures", help="a block figures file instead of the block runs, while designing")
     parser.add_argument("--reuse", action="store_true", help="take block figures saved in the run folder, while designing")

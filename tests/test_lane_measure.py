@@ -174,3 +174,65 @@ def test_held_at_firing_rejects_a_late_or_inverted_comparator_clock():
         lane_measure.held_at_firing(time, switch, 0.7 - firing, held, 0.7, 100e-12)
     with pytest.raises(MeasurementError):
         lane_measure.held_at_firing(time, switch, firing[:-1], held, 0.7, 100e-12)
+
+
+# Lead ahead of the run
+
+def run_clocks(end_ps, first_fall_ps=300, ui_ps=125):
+    """Four clocks, k falling at first_fall_ps + k UI each period, with every comparator bit low."""
+    events, state = [], None
+    for moment in range(0, end_ps, 5):
+        value = sum(1 << k for k in range(4) if (moment - first_fall_ps - k * ui_ps) % (4 * ui_ps) >= 2 * ui_ps)
+        if value != state:
+            events.append((moment, value))
+            state = value
+    return events
+
+
+def test_lead_repeats_the_clocks_and_places_each_word_in_its_slice():
+    events = run_clocks(4000)
+    pivot = 1300 - 62
+    words = [index % 128 for index in range(8)]
+    filled, shift = lane_measure.filled_events(events, pivot, 125, words)
+    assert shift == 1000 - pivot
+    assert filled[0][0] == 0 and all(a[0] < b[0] for a, b in zip(filled, filled[1:]))
+
+    def value_at(moment):
+        return [value for when, value in filled if when <= moment][-1]
+
+    # clocks of the lead are the run's, moved by whole periods
+    for moment in range(0, 1000, 25):
+        assert value_at(moment) & 0xF == value_at(moment + 1000) & 0xF
+    # word i sits in slice i % 4 from 1.5 UI after its UI begins until the next word of that slice
+    for index, word in enumerate(words[:-1]):
+        moment = int(round((index + 1.5) * 125)) + 10
+        assert (value_at(moment) >> (4 + 7 * (index % 4))) & 0x7F == word
+    # the last word falls after the pivot and is left to the run
+    assert value_at(1000 + 200) >> 4 == 0
+    assert [(moment - shift, value) for moment, value in filled if moment > 1000] == [e for e in events if e[0] > pivot]
+
+
+def test_lead_needs_running_clocks_and_whole_periods():
+    events = run_clocks(4000)
+    with pytest.raises(MeasurementError):
+        lane_measure.filled_events(events, 1238, 125, [1] * 6)
+    stopped = [event for event in events if event[0] < 1500] + [(1500, 0)]
+    with pytest.raises(MeasurementError):
+        lane_measure.filled_events(stopped, 1238, 125, [1] * 8)
+    shifted = [(moment + (40 if moment > 1900 else 0), value) for moment, value in events]
+    with pytest.raises(MeasurementError):
+        lane_measure.filled_events(shifted, 1238, 125, [1] * 8)
+
+
+def test_lead_takes_clocks_that_cross_within_a_picosecond():
+    # clock 2 rises and clock 0 falls 1 ps apart in one period and at the same picosecond in the next,
+    # as the lane's clocks did in a short-mode run at tt
+    apart = [(42, 6), (166, 14), (167, 12), (291, 13), (292, 9), (418, 3)]
+    together = [(42, 6), (166, 14), (167, 12), (292, 9), (418, 3)]
+    events = [(0, 3)]
+    for period in range(8):
+        events += [(period * 500 + offset, value) for offset, value in (apart if period % 2 else together)]
+    filled, shift = lane_measure.filled_events(events, 1500, 125, [0] * 8)
+    assert shift == -500
+    lead = [(moment, value & 0xF) for moment, value in filled if moment < 1000]
+    assert (291, 13) in lead and (292, 9) in lead and (791, 13) in lead

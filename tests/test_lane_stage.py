@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy
 import pytest
 
-from benches import frontend_pulse, lane_deck, lane_stage
+from benches import frontend_pulse, lane_deck, lane_stage, lane_windows
 from benches.lane_stage import StageError
 from lane import levels
+from model import presets
 from simulation import kit, mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -338,3 +339,52 @@ def test_run_modes_gives_each_mode_its_own_error(tmp_path):
         lane_stage.run(context(tmp_path), "short", summary_file=partial)
     with pytest.raises(StageError):
         lane_stage.run(context(tmp_path), "medium", summary_file=partial)
+
+
+# Logic filled ahead of a deck
+
+def ideal_run(window, phase, flips=()):
+    """Events of a clean lane run: clock k falls as slice k samples, each word 110 ps after its sample."""
+    ui, first = 125, int(round((lane_stage.TX_START + phase) * 1e12))
+    bits = lane_windows.sequence(window)
+    words = {}
+    for index, bit in enumerate(bits):
+        word = lane_stage.ONE_WORD if bit else lane_stage.ZERO_WORD
+        words[first + index * ui + 110] = (index % 4, word ^ (0b1111111 if index in flips else 0))
+    end = first + (window.sent - 1) * ui + int(lane_stage.CAPTURE_DELAY * 1e12)
+    slices, events = [0] * 4, []
+    for moment in range(0, end + 1):
+        clocks = sum(1 << k for k in range(4) if (moment - first - k * ui) % (4 * ui) >= 2 * ui)
+        if moment in words:
+            k, word = words[moment]
+            slices[k] = word
+        value = clocks | sum(word << (4 + 7 * k) for k, word in enumerate(slices))
+        if not events or events[-1][1] != value:
+            events.append((moment, value))
+    return events
+
+
+@pytest.mark.parametrize("deck", [0, 1])
+def test_filled_logic_decides_every_compared_bit(tmp_path, deck):
+    window = lane_windows.plan(warmup=16, fill=lane_windows.FILL)[deck]
+    phase = 180e-12
+    taps = presets.read_presets(mode="long")
+    flipped = window.warmup + 7
+    decided = lane_stage.logic_decisions(tmp_path, ideal_run(window, phase, flips=(flipped,)), window, phase, taps, True)
+    latency, decisions = lane_windows.match(window, decided)
+    sent = lane_windows.sequence(window)[window.warmup:]
+    assert [index for index, (a, b) in enumerate(zip(decisions, sent)) if a != b] == [7]
+    errors = lane_windows.latency_errors(window, decided)
+    assert all(count > window.compared // 4 for index, count in enumerate(errors) if index != latency and count is not None)
+    # the logic was deciding before the deck's first bit
+    assert latency < window.fill
+
+
+def test_logic_without_fill_starts_inside_the_deck(tmp_path):
+    window = lane_windows.plan()[0]
+    phase = 180e-12
+    decided = lane_stage.logic_decisions(tmp_path, ideal_run(window, phase), window, phase,
+                                         presets.read_presets(mode="long"), True)
+    latency, decisions = lane_windows.match(window, decided)
+    assert latency > 30
+    assert decisions == lane_windows.sequence(window)[window.warmup:]

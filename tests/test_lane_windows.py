@@ -169,3 +169,72 @@ def test_missing_or_doubled_samples_fail():
         lane_windows.held_values(window, samples[:-1])
     with pytest.raises(MeasurementError):
         lane_windows.held_values(window, samples + [(window.warmup + 2, 0.2)])
+
+
+# Decks whose logic is filled ahead of them
+
+def filled_plan():
+    return lane_windows.plan(warmup=16, fill=lane_windows.FILL)
+
+
+def filled_decisions(window, latency, flips=(), extra=32):
+    """decided[i] is the decision on replayed bit i + latency, the fill's bits first."""
+    whole = prbs7(lane_windows.PERIOD)
+    bits = [whole[(window.start + index) % lane_windows.PERIOD]
+            for index in range(-window.fill, window.sent + extra)]
+    decided = bits[latency:]
+    for position in flips:
+        decided[position - (window.start - window.fill) - latency] ^= 1
+    return decided
+
+
+def test_filled_plan_compares_the_same_positions_as_the_plain_one():
+    plain, filled = lane_windows.plan(), filled_plan()
+    assert [w.positions for w in filled] == [w.positions for w in plain]
+    assert [(w.start, w.sent) for w in filled] == [(28, 80), (92, 79)]
+    assert [len(w.positions) for w in filled] == [64, 63]
+
+
+def test_replayed_bits_run_on_through_the_fill_and_the_deck():
+    for window in filled_plan():
+        replayed = lane_windows.replayed(window)
+        assert replayed[window.fill:] == lane_windows.sequence(window)
+        assert replayed == (prbs7(254) * 2)[window.start - window.fill + 127:window.start + window.sent + 127]
+
+
+@pytest.mark.parametrize("latency", [10, 36, 60])
+def test_filled_deck_matches_at_its_latency_only(latency):
+    window = filled_plan()[0]
+    decided = filled_decisions(window, latency)
+    found, decisions = lane_windows.match(window, decided)
+    assert (found, decisions) == (latency, lane_windows.sequence(window)[window.warmup:])
+    errors = lane_windows.latency_errors(window, decided)
+    wrong = [count for index, count in enumerate(errors) if index != latency and count is not None]
+    assert len(wrong) >= 20
+    assert min(wrong) > window.compared // 4
+
+
+def test_filled_deck_counts_a_flipped_compared_bit():
+    window = filled_plan()[1]
+    position = window.positions[3]
+    found, decisions = lane_windows.match(window, filled_decisions(window, 40, flips=(position,)))
+    sent = lane_windows.sequence(window)[window.warmup:]
+    assert found == 40
+    assert [index for index, (a, b) in enumerate(zip(decisions, sent)) if a != b] == [3]
+
+
+def test_fill_and_warmup_decisions_never_stand_in_for_compared_ones():
+    window = filled_plan()[0]
+    decided = filled_decisions(window, 30)
+    first = window.fill + window.warmup - 30
+    scrambled = decided[:first] + [1 - bit for bit in decided[first:first + window.compared]] + decided[first + window.compared:]
+    with pytest.raises(MeasurementError):
+        lane_windows.match(window, scrambled)
+
+
+@pytest.mark.parametrize("mode", ["long", "short"])
+def test_memory_plan_compares_the_bench_positions(mode):
+    windows = lane_windows.memory_plan(mode)
+    assert [w.positions for w in windows] == [w.positions for w in lane_windows.plan()]
+    assert {(w.warmup, w.fill) for w in windows} == {(lane_windows.MEMORY[mode], lane_windows.FILL)}
+    assert {w.fill for w in lane_windows.plan()} == {0}
