@@ -349,21 +349,25 @@ comparator's trim, the CTLE offset word, the fine code and the coarse cells. PRB
 long channel (without its lossless bulk delay) with the bench's I/Q skew at +8 ps (tt, ff_cold) or
 −8 ps (ss_hot). The comparator outputs go through the RTL in Icarus on the quadrature buffers'
 clocks, and the equalizer's decisions are compared with the sent bits at the one latency that
-matches. Schematic, from bench `lane` (`python3 -m benches.run_lane` at each corner) in the
-clean-clone sign-off runs of f3e67a5 and afc9766, which gave the same figures, with the long-mode
-presets of `rtl/presets.svh`. The CPU is that of the run of afc9766.
+matches. Schematic, with the long-mode presets of `rtl/presets.svh`. The model stage is that of
+`python3 -m benches.run_lane --corner CORNER --model-only --workers 3 --servo-parallel 3` at 2b8131d,
+whose model figures equal those of the clean-clone sign-off runs of f3e67a5 and afc9766 to the last
+digit. The transistor figures are from the bench's 4 ps decks on that model stage, run one mode and
+one deck at a time (`python3 -m benches.lane_stage --corner CORNER --mode MODE --max-step-ps 4
+--workers 1 --summary SUMMARY`, the lane stage of 382d2b0) on a machine with a load of 8 to 10 on
+8 cores. Both modes' figures below come from these runs.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 |
 | Bits compared | 127 | 127 | 127 | at least 127 |
-| Eye height at the comparator inputs, transistors | 206.73 mV | 206.43 mV | 169.85 mV | |
+| Eye height at the comparator inputs, transistors | 206.75 mV | 205.66 mV | 169.84 mV | |
 | Eye height at the comparator inputs, model | 205.64 mV | 202.25 mV | 166.91 mV | |
-| Model against transistors | 0.5 % | 2.0 % | 1.7 % | at most 20 % |
+| Model against transistors | 0.5 % | 1.7 % | 1.7 % | at most 20 % |
 | Main cursor at the hold node, long mode (model stage's pulse with mismatch) | 112.3 mV | 116.5 mV | 92.8 mV | 100 mV ± 25 % planned |
-| Analog energy, clock buffers and detector included | 0.3765 pJ/bit | 0.3197 pJ/bit | 0.4615 pJ/bit | 1.5 pJ/bit at tt |
+| Analog energy, clock buffers and detector included | 0.3766 pJ/bit | 0.3198 pJ/bit | 0.4616 pJ/bit | 1.5 pJ/bit at tt |
 | Latency of both decks | 40, 40 bits | 40, 40 bits | 40, 40 bits | |
-| CPU of the whole bench (model stage, lane stage) | 2944 s (1219, 1722) | 2856 s (1224, 1631) | 3130 s (1307, 1821) | |
+| CPU of the long mode's transient decks | 373, 371 s | 360, 340 s | 387, 392 s | |
 
 The eye height is the least gap between held ones and zeros that follow the same bit. Both eyes
 read each slice's held value where its comparator clock first rises, before the comparators' kickback
@@ -387,7 +391,10 @@ The transient is run as two decks side by side, each an ngspice process with one
 own run folder. Each deck starts from an idle line and sends its own consecutive window of the same
 PRBS7 sequence, and only the bits after a 44-bit warm-up are compared. The warm-up covers the channel
 and CTLE settling and the logic's latency, which is 40 bits, with one slice period to spare for the
-clock alignment.
+clock alignment. The decks take a maximum step of 4 ps, while the clock alignment deck and the model
+stage's decks keep 3 ps. Against 3 ps decks on the same model stage, the 4 ps decks keep every
+error count, their held values within 0.31 mV rms and their eyes within 0.8 mV at all three corners
+in both modes, and they take about a fifth fewer time points (doc/failures/lane-deck-step.md).
 
 | Deck | Bits sent | Bits compared | Simulated |
 |---|---|---|---|
@@ -396,10 +403,10 @@ clock alignment.
 
 The second deck's warm-up falls on bits that the first deck compares, so together they compare bits
 44 to 170, every position of the sequence exactly once. Each deck's comparator outputs go through
-the logic in Icarus on their own. Its latency is searched from 0 to 44 bits over its first 64 or 63
-decisions, and the deck fails the bench when the best latency ties with another, leaves more than a
-quarter of those decisions wrong, or gives fewer compared bits than planned. Errors and bits are
-counted over the distinct positions of both decks. The eye height is taken from the held values of
+the logic in Icarus on their own. Its latency is searched from 0 to 44 bits, each latency judged on
+the decisions that it places on the deck's compared bits, and the deck fails the bench when the best
+latency ties with another, leaves more than a quarter of those decisions wrong, or gives fewer
+compared bits than planned. Errors and bits are counted over the distinct positions of both decks. The eye height is taken from the held values of
 both decks in bit order, and the energy per bit is the two decks' supply energy over their compared
 bits, divided by the bits compared.
 
@@ -416,35 +423,30 @@ its decks only share the cores. Short-mode figures print under their own names
 (`short_errors`, `short_bits`, `short_eye_height_mv`, `short_eye_error_pct`,
 `short_energy_pj_per_bit`), and the bench fails when either mode fails.
 
-Schematic, `python3 -m benches.run_lane --corner CORNER --folder build/runs/short_CORNER --workers 3
---servo-parallel 2`, at commit a1349e1 for tt and d8cb6aa for ss_hot, on a machine with a load of 6
-to 11 on 8 cores (the worker counts only keep the model stage within four cores and change no
-figure), and ff_cold from the clean-clone sign-off run of a2c096c. That sign-off run printed the same
-figures at tt and ss_hot.
+Schematic, from the same model stages and 4 ps decks as the long-mode figures above.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 |
 | Bits compared | 127 | 127 | 127 | at least 127 |
-| Eye height at the comparator inputs, transistors | 228.57 mV | 241.98 mV | 191.02 mV | |
+| Eye height at the comparator inputs, transistors | 228.76 mV | 242.11 mV | 190.89 mV | |
 | Eye height at the comparator inputs, model | 228.97 mV | 239.65 mV | 185.49 mV | |
-| Model against transistors | 0.2 % | 1.0 % | 2.9 % | at most 20 % |
+| Model against transistors | 0.1 % | 1.0 % | 2.8 % | at most 20 % |
 | Held values beyond ±120 mV, transistors | 81.1 % | 96.9 % | 23.6 % | |
 | Main cursor at the hold node, short mode (model stage's pulse with mismatch) | 124.7 mV | 136.0 mV | 103.0 mV | 100 mV ± 25 % planned |
-| Analog energy, clock buffers and detector included | 0.3728 pJ/bit | 0.3165 pJ/bit | 0.4580 pJ/bit | |
-| CPU of the short mode's transient decks | 860, 867 s | 808, 796 s | 1019, 1010 s | at most 1200 s each |
-| CPU of the short mode's clock alignment deck | 92.5 s | 88.7 s | 104.6 s | |
+| Analog energy, clock buffers and detector included | 0.3729 pJ/bit | 0.3165 pJ/bit | 0.4581 pJ/bit | |
+| CPU of the short mode's transient decks | 374, 375 s | 326, 345 s | 375, 419 s | at most 1200 s each |
+| CPU of the short mode's clock alignment deck | 45.3 s | 39.4 s | 44.2 s | |
 
-Both decks of both modes matched at a latency of 40 bits at tt and ss_hot. The long-mode figures of
-the same runs are those of the earlier runs, 0 errors in 127 bits with eyes of 206.73 and 206.43 mV
-(0.5 and 2.0 % from the model).
+Every deck of both modes matched at a latency of 40 bits at all three corners.
 
 In the sign-off run of a2c096c the lane bench took 5314 to 5769 CPU-s a corner (model stage 1310 to
 1405, both modes' decks 3992 to 4361) and its four transient decks 51 to 52 minutes of wall time,
 because they ran at a lower priority beside the model and offset benches. 31 minutes into the decks,
 on course to pass the 55-minute time-out that each deck then had, they were moved to normal priority
-by hand, and they ended 51 to 52 minutes after they started. Each deck's time-out is now 100 minutes
-and the bench's limit 115.
+by hand, and they ended 51 to 52 minutes after they started. Each lane deck's time-out is now
+16 minutes, twice the slowest 4 ps deck seen, and the bench's `--minutes` raises it for a
+slower machine.
 
 Single runs outside the sign-off:
 

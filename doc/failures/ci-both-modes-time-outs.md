@@ -19,3 +19,7 @@ set for an idle machine. A deck's time-out is there to catch a hung run, so each
 now has 100 minutes, the lane bench 115, and the model stage's pulse and carry decks an hour. The
 lasting fix is less CPU in the lane and quad benches (see the pending list's CPU rows), and a sign-off
 with these time-outs has not been run yet.
+
+Later the lane decks got 4 ps steps of their own and time-outs of 16 minutes each, twice
+the slowest 4 ps deck seen in single runs (doc/failures/lane-deck-step.md). A slower machine or the
+sign-off's load is allowed for through the bench's `--minutes`.
