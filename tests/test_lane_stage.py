@@ -388,3 +388,9 @@ def test_logic_without_fill_starts_inside_the_deck(tmp_path):
     latency, decisions = lane_windows.match(window, decided)
     assert latency > 30
     assert decisions == lane_windows.sequence(window)[window.warmup:]
+
+
+def test_a_warmup_inside_the_lead_fails():
+    window = lane_windows.plan(warmup=lane_stage.HANDOVER_BIT + 1, fill=lane_windows.FILL)[0]
+    with pytest.raises(StageError):
+        lane_stage.lead_events(ideal_run(window, 180e-12), window, 180e-12)
