@@ -25,9 +25,9 @@ RESET_RELEASE = 1.0e-9
 CAPTURE_DELAY = 250e-12
 FLUSH_PERIODS = 28
 
-# Time-out of every lane deck in minutes, twice the slowest deck seen (doc/failures/lane-deck-step.md).
-# A slower machine is allowed for through the bench's --minutes.
-DECK_MINUTES = 16
+# Time-out of every lane deck in minutes. A 4 ps deck takes up to 8 minutes alone, and under the
+# sign-off's load at nice 10 about three times that, so 50 minutes only catches a hung run.
+DECK_MINUTES = 50
 
 # The lead of fill codes hands the logic over to the run half a UI ahead of this bit's sample, once
 # the clocks repeat and well ahead of every compared bit and its equalizer neighbours.

@@ -451,8 +451,7 @@ In the sign-off run of a2c096c the lane bench took 5314 to 5769 CPU-s a corner (
 because they ran at a lower priority beside the model and offset benches. 31 minutes into the decks,
 on course to pass the 55-minute time-out that each deck then had, they were moved to normal priority
 by hand, and they ended 51 to 52 minutes after they started. Each lane deck's time-out is now
-16 minutes, twice the slowest 4 ps deck seen, and the bench's `--minutes` raises it for a
-slower machine.
+50 minutes, for 4 ps decks of up to 8 minutes alone, and the bench's `--minutes` changes it.
 
 Single runs outside the sign-off:
 

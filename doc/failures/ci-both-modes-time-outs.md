@@ -20,6 +20,5 @@ now has 100 minutes, the lane bench 115, and the model stage's pulse and carry d
 lasting fix is less CPU in the lane and quad benches (see the pending list's CPU rows), and a sign-off
 with these time-outs has not been run yet.
 
-Later the lane decks got 4 ps steps of their own and time-outs of 16 minutes each, twice
-the slowest 4 ps deck seen in single runs (doc/failures/lane-deck-step.md). A slower machine or the
-sign-off's load is allowed for through the bench's `--minutes`.
+Later the lane decks got 4 ps steps of their own and time-outs of 50 minutes each, which allow
+for the sign-off's load on a deck of up to 8 minutes alone (doc/failures/lane-deck-step.md).

@@ -99,10 +99,10 @@ CPU-s.
 
 ## Time-outs
 
-Each lane deck's time-out is now 16 minutes, twice the slowest deck seen with the 4 ps decks
-(466 s, the first long-mode deck at ff_cold, at a load of 8 to 10). The clock alignment decks
-share it. A slower machine is allowed for through the bench's `--minutes`, not through the decks'
-defaults.
+The slowest 4 ps deck seen alone took 466 s (the first long-mode deck at ff_cold, at a load of 8
+to 10). In the sign-off the decks run at nice 10 beside the other benches and take about three
+times as long, so each lane deck's time-out is 50 minutes, which only catches a hung run. The clock
+alignment decks share it.
 
 ## CPU of the attempts
 
