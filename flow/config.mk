@@ -10,9 +10,9 @@ export VERILOG_FILES        = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SDC_FILE             = $(PROJECT_ROOT)/flow/thalweg.sdc
 
-# The platform's adder map makes ripple-carry chains that miss the word clock in the
-# equalizer at the slow corner. Without it, abc restructures the sums for delay.
-export ADDER_MAP_FILE       =
+# Sums go to the platform's full adder cells. The equalizer takes its products from
+# tables, so its ripple-carry chains fit in the word clock at the slow corner.
+export ADDER_MAP_FILE       = $(PLATFORM_DIR)/yoSys/cells_adders_$(PRIMARY_VT_TAG).v
 
 # synthesis at the slow corner, timing repair at both
 export CORNER         = WC

@@ -1,7 +1,10 @@
 // Three-tap FFE on the ADC codes followed by one loop-unrolled DFE tap, one
 // 16-symbol word a cycle. Codes map to odd levels 2c - 7, so y has the units of
-// the taps. Both DFE candidates are compared for every symbol and the previous
-// decision picks one, carried from symbol 15 of one word into symbol 0 of the next.
+// the taps. Each tap's eight products are loaded into a table on every word clock,
+// so a tap change takes effect one word later, and each symbol selects its three
+// products from the tables. Both DFE candidates are compared for every symbol and
+// the previous decision picks one, carried from symbol 15 of one word into symbol 0
+// of the next.
 module equalizer (
     input  logic              word_clk,
     input  logic              rst_n,
@@ -17,17 +20,7 @@ module equalizer (
 );
 
     localparam int W = 12;
-
-    // tap * (2c - 7) as shifts and adds, which synthesizes to half the gates of a multiplier
-    function automatic logic signed [W-1:0] product(input logic signed [5:0] tap, input logic [2:0] code);
-        logic signed [W-1:0] wide, sum;
-        wide = W'(tap);
-        sum  = -(wide <<< 3) + wide;
-        if (code[0]) sum = sum + (wide <<< 1);
-        if (code[1]) sum = sum + (wide <<< 2);
-        if (code[2]) sum = sum + (wide <<< 3);
-        return sum;
-    endfunction
+    localparam int P = 9;
 
     // Word window
     logic [47:0] this_word;
@@ -48,15 +41,35 @@ module equalizer (
         end
     end
 
+    // Product tables
+    logic signed [5:0] pre_tap;
+    logic signed [P-1:0] pre_table [8], main_table [8], post_table [8];
+
+    assign pre_tap = three_taps ? pre : '0;
+
+    always_ff @(posedge word_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int c = 0; c < 8; c++) begin
+                pre_table[c]  <= '0;
+                main_table[c] <= '0;
+                post_table[c] <= '0;
+            end
+        end else begin
+            for (int c = 0; c < 8; c++) begin
+                pre_table[c]  <= P'(pre_tap) * P'(2 * c - 7);
+                main_table[c] <= P'(main) * P'(2 * c - 7);
+                post_table[c] <= P'(post) * P'(2 * c - 7);
+            end
+        end
+    end
+
     // FFE and DFE candidates
-    logic signed [5:0]   pre_tap;
     logic signed [W-1:0] h1_tap;
     logic signed [W-1:0] y [16];
     logic [15:0]         after_one, after_zero;
     logic                candidates_valid;
 
-    assign pre_tap = three_taps ? pre : '0;
-    assign h1_tap  = W'(h1);
+    assign h1_tap = W'(h1);
 
     // The modulo keeps the select of the unused branch in range at the word ends.
     for (genvar n = 0; n < 16; n++) begin : tap
@@ -65,7 +78,7 @@ module equalizer (
         assign now     = this_word[3*n +: 3];
         assign later   = (n == 15) ? word[2:0] : this_word[(3*n + 3) % 48 +: 3];
         assign earlier = (n == 0) ? before_code : this_word[(3*n + 45) % 48 +: 3];
-        assign y[n]    = product(pre_tap, later) + product(main, now) + product(post, earlier);
+        assign y[n]    = W'(pre_table[later]) + W'(main_table[now]) + W'(post_table[earlier]);
     end
 
     always_ff @(posedge word_clk or negedge rst_n) begin
