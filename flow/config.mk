@@ -14,6 +14,15 @@ export SDC_FILE             = $(PROJECT_ROOT)/flow/thalweg.sdc
 # tables, so its ripple-carry chains fit in the word clock at the slow corner.
 export ADDER_MAP_FILE       = $(PLATFORM_DIR)/yoSys/cells_adders_$(PRIMARY_VT_TAG).v
 
+# Cells kept out for pin access
+# These eight start the most detailed-routing violations for each instance placed
+# (end-of-line keep-out on M2 above all). The platform sets its own list with = after
+# this file is read, so the list is restated here under override.
+override DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+                          OA211x2_ASAP7_75t_R AO221x1_ASAP7_75t_R OA33x2_ASAP7_75t_R AO33x2_ASAP7_75t_R \
+                          OA222x2_ASAP7_75t_R AO32x1_ASAP7_75t_R AND5x1_ASAP7_75t_R OA22x2_ASAP7_75t_R
+export DONT_USE_CELLS
+
 # synthesis at the slow corner, timing repair at both
 export CORNER         = WC
 export CORNERS        = slow fast
