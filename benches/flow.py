@@ -21,7 +21,8 @@ CONNECTIVITY = ROOT / "flow" / "connectivity.tcl"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
 FLOW_CORES = 3
-STAGE_TIME_OUT_S = 5400
+# Twice the slowest stage seen, the route stage of the logic before the tables (1,599 s on three cores)
+STAGE_TIME_OUT_S = 3200
 NUMBER = r"[-+]?\d+(?:\.\d+)?"
 
 

@@ -92,6 +92,39 @@ module equalizer_tb;
         repeat (16 * words) codes.push_back(code);
     endtask
 
+    // Main tap flipped together with word `at`: the tables load the new tap with that word, so
+    // decisions change from that word on
+    task automatic tap_change(input string name, input int words, input int at);
+        got.delete();
+        three_taps = 1'b1; pre = 6'sd0; main = 6'sd16; post = 6'sd0; h1 = 8'sd0;
+        rst_n      = 1'b0;
+        word_valid = 1'b0;
+        word       = '0;
+        @(negedge word_clk);
+        rst_n = 1'b1;
+        fork
+            begin
+                for (int w = 0; w < words; w++) begin
+                    word       = {16{3'd5}};
+                    word_valid = 1'b1;
+                    if (w == at) main = -6'sd16;
+                    @(negedge word_clk);
+                end
+                word_valid = 1'b0;
+            end
+            begin
+                while (got.size() < 16 * (words - 2)) begin
+                    @(posedge word_clk);
+                    #1;
+                    if (decisions_valid) for (int n = 0; n < 16; n++) got.push_back(decisions[n]);
+                end
+            end
+        join
+        for (int w = 0; w < words - 2; w++) begin
+            for (int n = 0; n < 16; n++) expect_bit(name, w, n, (w + 1) < at);
+        end
+    endtask
+
     initial begin
         int unsigned seed;
         seed = 7;
@@ -138,6 +171,8 @@ module equalizer_tb;
         run("pre short");
         expect_bit("pre short", 0, 5, 1'b1);
         expect_bit("pre short", 0, 15, 1'b1);
+
+        tap_change("tap change", 6, 3);
 
         if (failures == 0) $display("PASS");
         else $fatal(1, "%0d failures", failures);
