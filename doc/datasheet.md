@@ -1358,20 +1358,28 @@ The logic (`rtl/thalweg_logic.sv` and every module under it) goes through the ki
 OpenROAD-flow-scripts on asap7 with one command, `make flow`, which runs the flow bench
 (`python3 -m benches.flow`). The configuration is `flow/config.mk`, the constraints `flow/thalweg.sdc`,
 and four small hooks in `flow/` handle the word clock and the per-corner report. Yosys reads the
-SystemVerilog through read_slang and synthesizes at the slow corner (CORNER = WC). Placement, the
+SystemVerilog through read_slang and synthesizes at the slow corner (CORNER = WC), with sums on the
+platform's full-adder cells (ADDER_MAP_FILE). Placement, the
 clock tree and routing then repair timing at the slow and the fast corner together (CORNERS = slow
 fast, from the WC and BC NLDM libraries), with a hold margin of 20 ps. The tree is built first, the
 SDC is read again with propagated clocks, and only then is timing repaired (SKIP_CTS_REPAIR_TIMING
 and POST_CTS_TCL). The flow runs in the bench's own folder and writes nothing into the flow's
 installation.
 
+Eight cells are kept out of the whole flow (DONT_USE_CELLS): OA211x2, AO221x1, OA33x2, AO33x2,
+OA222x2, AO32x1, AND5x1 and OA22x2. With them in, the detailed router's first iteration left 0.7 to
+2.5 violations an instance on them, above all end-of-line keep-out on M2. The platform's own list
+is set after the design's configuration is read, so `flow/config.mk` restates it under `override`
+with the eight added.
+
 ### Floorplan
 
-The core is a square of 65.4 µm by 65.3 µm (die 67.5 µm) at 45 % utilization after synthesis, with
-the flow's default pin placement and power grid. Synthesis gives 16,035 instances with 986 flops, all
-of them DFFASRHQNx1, the kit's only flop with an asynchronous reset, and 1,931 µm² of cells. The
-platform's adder map is left out, because its ripple-carry chains missed the word clock in the
-equalizer at the slow corner (doc/failures/flow-word-logic-depth.md).
+The core is a square of about 57.1 µm a side (3,261 µm²) at 45 % utilization after synthesis, with
+the flow's default pin placement and power grid. Synthesis gives 11,888 instances with 1,112 flops,
+all of them DFFASRHQNx1, the kit's only flop with an asynchronous reset, and 1,478 µm² of cells.
+The equalizer takes its FFE products from one eight-entry table a tap, loaded on every word clock,
+so the sums left in each symbol are short enough for the adder map's ripple-carry chains at the slow
+corner. With a sum of shifted taps in every symbol the logic had 16,035 instances and 986 flops.
 
 ### Clocks and constraints
 
@@ -1400,44 +1408,50 @@ The final report counts registers that no clock reaches, and the bench fails if 
 
 ### Results
 
-The figures come from one run of the flow bench at commit d771216 (`python3 -m benches.flow --cores 8`,
-on an otherwise idle machine), which ended normally in 2,004 s. An earlier run on the same logic (3
-cores, a load of about 9) gave the same slack, cells and violations. Slack is from
-OpenSTA in the flow's final report, with parasitics from the routed database and the 5 % derates.
+The figures come from one run of the flow bench at commit 442aa34 (`python3 -m benches.flow --folder
+build/flow_a2`, 3 cores, on a machine shared with other benches), which ended normally in 1,267 s.
+The run had `DETAILED_ROUTE_ARGS` set to the flow's own router arguments with a violation report
+after every iteration, which routes the same way. Slack is from OpenSTA in the flow's final report,
+with parasitics from the routed database and the 5 % derates. They are layout figures of the logic
+alone.
 
 | Figure | Slow corner (WC) | Fast corner (BC) |
 |---|---|---|
-| Worst setup slack | 56.11 ps | 83.31 ps |
-| Worst hold slack | 40.77 ps | 19.71 ps |
+| Worst setup slack | 56.39 ps | 83.58 ps |
+| Worst hold slack | 34.86 ps | 18.54 ps |
 
 | Figure | Value |
 |---|---|
-| Route violations after detailed routing | 0 (4,685 after the router's first iteration, 577, 322, then 0) |
-| Registers, all clocked | 986 |
-| Instances in the final netlist (signal cells) | 17,340 |
-| Instances with taps and fillers | 40,469 |
-| Cell area | 2,027 µm² after the clock tree, core 4,276 µm² |
+| Route violations after detailed routing | 0 (2,621 after the router's first iteration, 332, 158, then 0) |
+| Registers, all clocked | 1,112 |
+| Instances in the final netlist (signal cells) | 13,589 |
+| Instances with taps and fillers | 30,119 |
+| Cell area | 1,601 µm² after the clock tree, core 3,261 µm² |
 | Netlist check | 0 differences, 0 unrouted nets |
 
-| Stage | CPU, 8 cores, idle machine | CPU and wall, 3 cores, load of 9 |
+The same bench on the logic before the tables (2b8131d, `--folder build/flow_base`) ran on the same
+machine just before, so the two columns compare.
+
+| Stage | CPU, logic of 2b8131d | CPU, logic of 442aa34 |
 |---|---|---|
-| Synthesis | 114 s | 123 s, about 2 min |
-| Floorplan | 69 s | 76 s, about 1 min |
-| Placement | 403 s | 427 s, about 6 min |
-| Clock tree and its repair | 226 s | 254 s, about 4 min |
-| Global and detailed route | 8,549 s | 8,602 s, 59 min |
-| Finish (fill, final report, GDS) | 252 s | 201 s, 2.7 min |
-| Netlist check | 7 s | 6 s |
-| Total | 9,620 s in 33 min | about 9,700 s in 73 min |
+| Synthesis | 50.9 s | 27.5 s |
+| Floorplan | 34.1 s | 30.1 s |
+| Placement | 174.7 s | 150.7 s |
+| Clock tree and its repair | 87.5 s | 114.5 s |
+| Global and detailed route | 3,235.0 s (1,599 s of wall time) | 2,380.3 s (952 s of wall time) |
+| Finish (fill, final report, GDS) | 95.3 s | 109.0 s |
+| Netlist check | 2.5 s | 3.2 s |
+| Total | 3,680.0 s in 1,935 s | 2,815.3 s in 1,267 s |
 
-The plan's 15 minutes of wall time are missed by a factor of two to five, and nearly all of it is the
-detailed router's first iterations, which started from 4,685 local violations (end-of-line keep-out
-and spacing on M2 and M3) with no overflow in the global route (17.8 % of the routing resource used).
+The flow's CPU budget is half of the earlier run on the same machine (architecture, section Benches
+and CPU). This run takes 23.5 % less, so the budget is not met. The route stage is still 85 % of it.
+The detailed router's first three iterations take 6 to 12 CPU-minutes each. Fewer cells and fewer
+violations made them cheaper, but far from in proportion. FAx1, the adder map's own cell, now starts
+132 of the 332 violations left after the first iteration (see the failure note on the detailed
+router's cost). The global route has no overflow (15.6 % of the routing resource used).
 
-The flow bench is not part of the sign-off. In the sign-off its 160 CPU-minutes would compete with
-the lane and quad benches for cores that are already the bound, and the whole run would take about
-110 minutes. It runs with `make flow`, and its three rows stay on the pending list with the figures
-above (doc/failures/flow-detailed-route-cost.md).
+The flow bench is not part of the sign-off. It runs with `make flow`, and its three rows stay on the
+pending list with the figures above.
 
 ### Netlist check in place of LVS
 
@@ -1451,7 +1465,7 @@ so it would not catch a short between two routed wires, which the router's own c
 
 ![Routed logic](plots/logic_routed.png)
 
-The picture is the flow's own routing view of the run above, scaled down by `make flow-plot`.
+The picture is the flow's own routing view of the run above, scaled down by `flow/plot.py` as `make flow-plot` does.
 
 ## Budgets not met
 

@@ -8,6 +8,14 @@ The symbol clock is slice 0's capture clock (the falling edge of CLKI). It is di
 
 Every value that goes from the symbol clock to the word clock is loaded at word phase 3, as the phase goes from 3 to 0, while the word clock rises as it goes from 1 to 2. The deserializer's word and the raw comparator bits for the trim are both handed over this way, so they are stable for a whole symbol on either side of the word clock's edge, and RTL simulation and gates take the same symbol.
 
+## Equalizer
+
+The equalizer (`rtl/equalizer.sv`) takes one 16-symbol word of 3-bit codes on every word clock. A code c stands for the odd level 2c − 7, so each tap has only eight products. On every word clock the eight products of each tap are loaded into a table of its own, three tables of eight 9-bit entries (216 bits). Each symbol then picks its pre, main and post products from the tables by the codes of its neighbours and itself, adds them, and compares the sum with +h1 and −h1 for the two DFE candidates. For example, with main = 16 the main table holds −112, −80, −48, −16, 16, 48, 80 and 112, and code 5 picks 48.
+
+A tap change (TAPS, the tap override or a mode's presets) reaches the decisions one word later than it reaches the tables' inputs, and the 32-word wait of step 5 covers it. `tests/rtl/equalizer_tb.sv` checks the equalizer against a symbol-serial reference, and one of its cases flips the main tap together with a word and expects the decisions to change from that word on. The tables sit beside the data path, so a word's decisions leave on the same word clock as before.
+
+The tables take the place of three sums of shifted taps in every symbol. With those sums the equalizer made 10,214 of the logic's 16,769 cells (hierarchical synthesis), and with the platform's adder map they missed the word clock at the slow corner. With the tables the sums that remain are short, so the flow maps them onto the platform's full-adder cells and meets the word clock. The layout figures are in the datasheet, section Logic layout.
+
 ## Training sequence
 
 After reset the sequencer runs six steps in order. Each step shows its number in the status register while it runs.

@@ -11,3 +11,8 @@ The equalizer's sums went through the platform's adder map, which makes ripple-c
 adder cells that abc cannot restructure. Without the map (`ADDER_MAP_FILE` left empty), abc maps the
 sums for delay. Every word-clock path then met with 329 ps to spare before placement, and the area
 grew from 1338 to 1931 um².
+
+The adder map is back since the equalizer takes its FFE products from one eight-entry table a tap
+(see the failure note on the detailed router's cost). Each symbol then adds three table entries and
+compares the sum with ±h1, and with the map those chains left 356 ps at the slow corner after
+placement, ideal clocks, in 11,843 cells.
