@@ -1408,10 +1408,9 @@ The final report counts registers that no clock reaches, and the bench fails if 
 
 ### Results
 
-The figures come from one run of the flow bench at commit 442aa34 (`python3 -m benches.flow --folder
-build/flow_a2`, 3 cores, on a machine shared with other benches), which ended normally in 1,267 s.
-The run had `DETAILED_ROUTE_ARGS` set to the flow's own router arguments with a violation report
-after every iteration, which routes the same way. Slack is from OpenSTA in the flow's final report,
+The figures come from one run of the flow bench at commit 4f40d6e (`python3 -m benches.flow --folder
+build/flow_final`, 3 cores, on a machine shared with other benches), which ended normally in 1,176 s.
+The same flow at 442aa34 gave the same slack, cells and violations. Slack is from OpenSTA in the flow's final report,
 with parasitics from the routed database and the 5 % derates. They are layout figures of the logic
 alone.
 
@@ -1432,20 +1431,20 @@ alone.
 The same bench on the logic before the tables (2b8131d, `--folder build/flow_base`) ran on the same
 machine just before, so the two columns compare.
 
-| Stage | CPU, logic of 2b8131d | CPU, logic of 442aa34 |
+| Stage | CPU, logic of 2b8131d | CPU, logic of 4f40d6e |
 |---|---|---|
-| Synthesis | 50.9 s | 27.5 s |
-| Floorplan | 34.1 s | 30.1 s |
-| Placement | 174.7 s | 150.7 s |
-| Clock tree and its repair | 87.5 s | 114.5 s |
-| Global and detailed route | 3,235.0 s (1,599 s of wall time) | 2,380.3 s (952 s of wall time) |
-| Finish (fill, final report, GDS) | 95.3 s | 109.0 s |
-| Netlist check | 2.5 s | 3.2 s |
-| Total | 3,680.0 s in 1,935 s | 2,815.3 s in 1,267 s |
+| Synthesis | 50.9 s | 38.1 s |
+| Floorplan | 34.1 s | 37.2 s |
+| Placement | 174.7 s | 184.0 s |
+| Clock tree and its repair | 87.5 s | 122.3 s |
+| Global and detailed route | 3,235.0 s (1,599 s of wall time) | 2,376.6 s (848 s of wall time) |
+| Finish (fill, final report, GDS) | 95.3 s | 107.5 s |
+| Netlist check | 2.5 s | 2.0 s |
+| Total | 3,680.0 s in 1,935 s | 2,867.7 s in 1,176 s |
 
 The flow's CPU budget is half of the earlier run on the same machine (architecture, section Benches
-and CPU). This run takes 23.5 % less, so the budget is not met. The route stage is still 85 % of it.
-The detailed router's first three iterations take 6 to 12 CPU-minutes each. Fewer cells and fewer
+and CPU). This run takes 22.1 % less, so the budget is not met. The route stage is still 83 % of it.
+The detailed router's first three iterations take 6 to 13 CPU-minutes each. Fewer cells and fewer
 violations made them cheaper, but far from in proportion. FAx1, the adder map's own cell, now starts
 132 of the 332 violations left after the first iteration (see the failure note on the detailed
 router's cost). The global route has no overflow (15.6 % of the routing resource used).

@@ -84,3 +84,8 @@ so the flow's CPU is not halved. The route stage is 85 % of what is left, and it
 iterations cost 28 CPU-minutes between them, having shrunk far less than the violations did. A
 further cut needs a smaller logic or a cheaper FAx1, which now starts about half of the violations
 that the third iteration has to clear.
+
+The taken configuration at 4f40d6e ran once more with the bench's own command (`python3 -m
+benches.flow --folder build/flow_final`, no `DETAILED_ROUTE_ARGS`). It gave the same cells,
+violations and slacks as attempt 2, in 2,867.7 CPU-s (synth 38.1, floorplan 37.2, place 184.0, cts
+122.3, route 2,376.6, finish 107.5, check 2.0) and 1,176 s, 22.1 % below the unchanged logic.
