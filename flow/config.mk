@@ -10,9 +10,18 @@ export VERILOG_FILES        = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SDC_FILE             = $(PROJECT_ROOT)/flow/thalweg.sdc
 
-# The platform's adder map makes ripple-carry chains that miss the word clock in the
-# equalizer at the slow corner. Without it, abc restructures the sums for delay.
-export ADDER_MAP_FILE       =
+# Sums go to the platform's full adder cells. The equalizer takes its products from
+# tables, so its ripple-carry chains fit in the word clock at the slow corner.
+export ADDER_MAP_FILE       = $(PLATFORM_DIR)/yoSys/cells_adders_$(PRIMARY_VT_TAG).v
+
+# Cells kept out for pin access
+# Each of these eight started 0.7 to 2.5 detailed-routing violations an instance, end-of-line
+# keep-out on M2 above all. The platform sets its own list with = after this file is read, so
+# the list is restated here under override.
+override DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+                          OA211x2_ASAP7_75t_R AO221x1_ASAP7_75t_R OA33x2_ASAP7_75t_R AO33x2_ASAP7_75t_R \
+                          OA222x2_ASAP7_75t_R AO32x1_ASAP7_75t_R AND5x1_ASAP7_75t_R OA22x2_ASAP7_75t_R
+export DONT_USE_CELLS
 
 # synthesis at the slow corner, timing repair at both
 export CORNER         = WC
