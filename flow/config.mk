@@ -36,6 +36,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.60
 
+# routing layers and the global router's track share
+export FASTROUTE_TCL    = $(PROJECT_ROOT)/flow/routing.tcl
+
 # Repair both corners after the tree, with the SDC read again once the tree is built
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL            = $(PROJECT_ROOT)/flow/pre_cts.tcl
