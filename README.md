@@ -131,6 +131,15 @@ The lane decks set `.option rshunt=1e9`, a 1 Gohm shunt from every node to groun
 operating point of the whole lane does not converge at ff_cold without it, and `.option klu`, which
 `python3 -m benches.klu_check` showed to give the same edges (within 0.005 ps) and held values
 (within 0.0001 mV) as the default solver in 381 CPU-s against 486 on a 6 ns lane deck at tt.
+KLU's operating point can fail on a mismatch seed where the default solver's converges (the T/H
+carry deck at ff_cold on seeds `thalweg-rx-3` and `thalweg-rx-8`), so a deck whose operating point
+fails under KLU runs again from the default solver's operating point, and `make model-seeds` runs the
+model bench on five seeds at every corner (see the datasheet's section on other mismatch seeds). The
+lane's PRBS decks take a maximum step of 4 ps, and every other deck 3 ps.
+
+Both modes' equalizer presets are a plain slicer. At tt the cursors beside the main one are under
+4 mV in long mode and under 6 mV in short mode, against a code step of 40 mV, so no FFE tap or DFE
+threshold can move a decision on either specified channel (see the datasheet's channel modes).
 
 ## Bringing up the lane
 
@@ -165,8 +174,8 @@ path, `make logic-figures` rewrites the logic bench's measured block figures, `m
 modes' equalizer presets at tt, `make plots LANE_RUN=build/runs/tt` redraws the datasheet's eye,
 bathtub and training plots from a lane run's folder, `make touchstone` writes both channels' S-parameters into
 `build/touchstone/`, `make klu-check` repeats the solver comparison, `make model-seeds` runs the model bench on five mismatch seeds at three corners, `make flow` takes the logic through
-OpenROAD-flow-scripts on asap7 (about 35 minutes on 8 cores), and `make flow-plot` draws the routed logic
-from that run.
+OpenROAD-flow-scripts on asap7 (about 20 minutes on 3 cores), `make layout` takes it through global routing
+only, and `make flow-plot` draws the routed logic from the flow's run.
 
 ## Tree
 
