@@ -211,21 +211,26 @@ def layout_dump(results, folder):
     return read_report(dump)
 
 
+def prepare(folder, config, cores):
+    """An empty work folder in the run folder, and the flow's make command on config."""
+    home = flow_environment()
+    work = folder / "work"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    os.environ["TMPDIR"] = "/tmp"
+    return work, ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
+                  f"NUM_CORES={cores}"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR or build/flow_run)")
     parser.add_argument("--cores", type=int, default=FLOW_CORES)
     args = parser.parse_args(argv)
     folder = (args.folder or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow_run"))).resolve()
-    work = folder / "work"
 
     try:
-        home = flow_environment()
-        shutil.rmtree(work, ignore_errors=True)
-        work.mkdir(parents=True)
-        make = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-                f"NUM_CORES={args.cores}"]
-        os.environ["TMPDIR"] = "/tmp"
+        work, make = prepare(folder, CONFIG, args.cores)
 
         cpu, wall = {}, {}
         for stage in STAGES:

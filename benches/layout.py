@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -76,15 +75,9 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=LAYOUT_CORES)
     args = parser.parse_args(argv)
     folder = (args.folder or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "layout_run"))).resolve()
-    work = folder / "work"
 
     try:
-        home = flow.flow_environment()
-        shutil.rmtree(work, ignore_errors=True)
-        work.mkdir(parents=True)
-        make = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-                f"NUM_CORES={args.cores}"]
-        os.environ["TMPDIR"] = "/tmp"
+        work, make = flow.prepare(folder, CONFIG, args.cores)
 
         cpu, wall = {}, {}
         deadline = time.monotonic() + TIME_OUT_S

@@ -70,7 +70,7 @@ def test_bench_past_its_time_out_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(layout, "TIME_OUT_S", 0)
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     (tmp_path / "Makefile").write_text("")
-    monkeypatch.setattr(layout.shutil, "which", lambda tool: "/bin/" + tool)
+    monkeypatch.setattr(layout.flow.shutil, "which", lambda tool: "/bin/" + tool)
     assert layout.main(["--folder", str(tmp_path / "run")]) == 1
     assert "ran past" in capsys.readouterr().err
 
