@@ -25,8 +25,8 @@ RESET_RELEASE = 1.0e-9
 CAPTURE_DELAY = 250e-12
 FLUSH_PERIODS = 28
 
-# Time-out of every lane deck in minutes. A 4 ps deck takes up to 8 minutes alone, and under the
-# sign-off's load at nice 10 about three times that, so 50 minutes only catches a hung run.
+# Time-out of every lane deck in minutes. A 4 ps deck takes up to 8 minutes alone and took 21 to
+# 22 minutes under the sign-off's load at nice 10, so 50 minutes only catches a hung run.
 DECK_MINUTES = 50
 
 # The lead of fill codes hands the logic over to the run half a UI ahead of this bit's sample, once

@@ -6,8 +6,9 @@ hand calculation and without simulation. Each finding below names a failing case
 the plan now carries. The last column names the run or test that covers the finding in this tree,
 or says that the part it concerns is not built yet. The second table holds the cases of a second
 reading of the plan, both about the training sequencer. The third holds the findings of a review of
-the first lane, and the fourth those of a review of the amended plan. The last two hold the findings
-of a review of the trained lane and of the plan amended after it.
+the first lane, and the fourth those of a review of the amended plan. The next two hold the findings
+of a review of the trained lane and of the plan amended after it, and the last two those of a review
+of the lane in both modes and of the plan amended after that.
 
 First review
 ------------
@@ -378,3 +379,121 @@ Review of the trained lane
        tail's end.
      - ``tests/test_model_pulse.py`` (the power-law remainder in closed form, a tail that never
        settles), and the model bench's ``tail_remainder_share`` at each corner.
+
+Review of the lane in both modes
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The sign-off's length depends on the machine by a factor of three, and the flow stood outside
+       it. The same benches took 36.8 minutes on one 8-core machine and 110 on another, and declared
+       inside, the flow started 18 minutes in and set the end of the specification check.
+     - serious
+     - The flow inside the sign-off, started among the first benches, with fewer cells and fewer
+       pin-access violations. A short layout bench through global routing carries the layout fault.
+       The lane's PRBS decks take a 5 ps step of their own once shown equal. Every time-out at twice
+       the slowest run seen.
+     - The flow bench is declared in ``signoff/thalweg.toml``, and its locked rows come first, so it
+       started with the first benches in the clean-clone sign-off of a0abc22 and ended after 20
+       minutes. Its CPU fell from 3,680 to 2,807 CPU-s on the same machine, not to half, and
+       cpu_flow_bench stays pending. The layout bench (``benches/layout.py``) carries the layout
+       fault. The lane's PRBS decks take a 4 ps step of their own, because 5 ps missed the eye
+       criterion at ss_hot (doc/failures/lane-deck-step.md). That run ended SIGNOFF PASS in 56.4
+       minutes on 8 cores.
+   * - V2
+     - The digital equalizer changes no decision on either channel. At tt the long-mode cursors
+       beside the main one are under 4 mV against a 40 mV code, so the best presets are a plain
+       slicer in both modes.
+     - serious
+     - After the first release, a reach study on the model that lengthens the twinax until the
+       CTLE alone no longer closes the eye, and a third channel mode run on transistors. The
+       datasheet says now why the presets are a slicer.
+     - The datasheet's channel modes and presets sections, with the cursors from ``make presets``.
+       The preset search keeps the slicer unless taps gain more than 0.3 LSB
+       (``tests/test_model_equalizer.py``). The reach study and the third mode are not built; they
+       come after the first release.
+   * - V3
+     - With seed ``thalweg-rx-8`` at ff_cold the T/H carry deck's operating point fails under
+       ``.option klu``, so the model and lane benches give no figure.
+     - serious
+     - Each deck that uses KLU reaches its operating point on any seed.
+     - A deck whose operating point fails under KLU runs again from the default solver's operating
+       point (``simulation/kit.py``, doc/failures/klu-operating-point.md).
+       ``tests/test_klu_operating_point.py`` runs the carry deck's operating point at ff_cold on
+       ``thalweg-rx-8``. ``make model-seeds`` closed the model bench on ``thalweg-rx-1`` to
+       ``thalweg-rx-5`` at the three corners, and on ``thalweg-rx-8`` at ff_cold. The lane bench has
+       run on the named seed only, and lane_other_seeds stays pending.
+   * - V4
+     - The quadrature error misses 3 ps on further seeds (3.53 and 3.86 ps at ss_hot on
+       ``thalweg-rx-13``), with the Ib–Qb spacing 3.5 ps long.
+     - serious
+     - The duty trims of the four-phase work.
+     - Not built yet. It goes with the duty trim of all four phases, and duty_trim stays pending.
+   * - V5
+     - After the trim, comparators read 2 to 5 mV above what their untrimmed offset and code
+       predict, because each code is decided with every neighbour at code 0.
+     - minor
+     - Find the shared node, then model the interaction or make a second trim pass with the
+       neighbours at their codes.
+     - Not built. It is planned for the first release, with the offset bench on the five seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A cap of 1.15 times the CPU of the run before cannot keep the slower machine inside CI's cut,
+       and the 30-minute aim cannot be met by ordering.
+     - serious
+     - A whole run with the flow, the layout bench and its fault at no more than 0.8 times the
+       earlier CPU on the same machine, never above 1.0 times; the aim restated as about 240
+       CPU-minutes.
+     - The clean-clone ``.ci/run`` of a0abc22 under ``time`` took 416.6 CPU-minutes, about 1.19
+       times the same benches without the flow, the layout bench and its fault, after three
+       recorded attempts (doc/failures/ci-wall-time.md). The budget is missed, and cpu_whole_run
+       stays pending with that figure. The datasheet's simulation cost gives each bench's CPU by
+       stage from that run.
+   * - W2
+     - A quad cell started from codes trained on the model saves almost nothing once the cell
+       makes its own tables, and reads its figure on the fast averager.
+     - serious
+     - The trained start is not a cut. A quad cell gets cheaper only through fewer or shorter
+       decisions on transistors.
+     - The quad bench's ``cpu_s`` by stage in the clean-clone sign-off. No trained start was built,
+       and cpu_quad_cell stays pending.
+   * - W3
+     - A fall-to-fall latch detector has half the XOR detector's gain, so a comparator a full trim
+       step from its null leaves 1.1 ps on each duty pair.
+     - serious
+     - Chop each duty detector, or give it four times the gain ahead of its comparator, and print
+       each duty detector's offset in ps.
+     - Not built yet. It goes with the duty trim of all four phases.
+   * - W4
+     - The stock global router stops on overflow, so a layout bench through global routing gives
+       zero or no figure, and a slack row mostly catches a cut clock period.
+     - serious
+     - The layout bench allows congestion, so overflow is a figure, and the layout fault is a slip
+       in the design's own flow configuration that the bench catches while it ends normally.
+     - The layout bench (``benches/layout.py``) allows congestion and prints the overflow. On a
+       patched copy the fault layout_track_share_inverted raised the overflow from 0 to 142 while
+       the bench ended normally, and the fault check of the clean-clone sign-off counts it.
+   * - W5
+     - A sign-magnitude CTLE offset DAC that sinks from one output only would lower the output
+       common mode by half the corrected offset.
+     - not accepted
+     - None. The built DAC pushes into one output and pulls from the other, with push and pull
+       devices ratioed so the two currents match, so the correction leaves the common mode in place.
+     - The offset bench prints the ladder-to-CTLE common-mode difference at the trained DAC code.

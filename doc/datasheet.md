@@ -246,8 +246,8 @@ from −62 to +62 ps for each mode and pattern (196 CPU-s), from `make plots`.
 |---|---|---|---|---|---|
 | PRBS7 through the long channel, bit errors | 0 | 0 | 0 | 0 | schematic, bench `lane` |
 | Bits compared after the equalizer | 127 | 127 | 127 | at least 127 | schematic, bench `lane` |
-| Eye height at the comparator inputs, long mode | 206.7 mV | 206.4 mV | 169.9 mV | | schematic, bench `lane` |
-| Model against transistors, eye height | 0.5 % | 2.0 % | 1.7 % | at most 20 % | model and schematic, bench `lane` |
+| Eye height at the comparator inputs, long mode | 206.8 mV | 205.7 mV | 169.8 mV | | schematic, bench `lane` |
+| Model against transistors, eye height | 0.5 % | 1.7 % | 1.7 % | at most 20 % | model and schematic, bench `lane` |
 | Analog energy, long mode, clock buffers and detector included | 0.377 pJ/bit | 0.320 pJ/bit | 0.462 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
 | Estimated BER, long channel, worse of PRBS7 and PRBS15 on the whole pulse | 1.6e-392 | 1.5e-300 | 2.2e-286 | 1e-12 | model, bench `model` |
 | Worst-case eye at the comparator inputs, long and short mode | 143.6, 201.6 mV | 139.8, 212.7 mV | 112.8, 162.0 mV | | model, bench `model` |
@@ -259,16 +259,19 @@ from −62 to +62 ps for each mode and pattern (196 CPU-s), from `make plots`.
 | Quadrature error after calibration, bench skew −8 and +8 ps | 0.49, 0.48 ps | 0.77, 1.04 ps | 0.30, 0.34 ps | 3 ps, 1.5 ps stretch | schematic, bench `quad` |
 | CTLE offset before and after trim (high boost) | −6.81, −2.16 mV | −8.48, −0.06 mV | −4.74, +0.29 mV | 3 mV after trim (plan) | schematic, bench `offset` |
 | Differential return loss, 10 MHz to 4 GHz | 17.77 dB | 15.30 dB | 17.83 dB | at least 12 dB | schematic, bench `return_loss` |
-| Comparator delay at 1 mV, largest trim step, trim range (nominal devices) | 98.7 ps, 2.86 mV, ±89.2 mV | 144.8 ps, 2.93 mV, ±90.5 mV | 66.6 ps, 2.39 mV, ±76.4 mV | 150 ps, 3 mV, ±75 mV | schematic, bench `strongarm` |
-| Detector comparator delay at 1 mV at its own input common mode, and that common mode's distance from the data comparators' (nominal devices) | 99.3 ps, 3.8 mV | 147.9 ps, 6.1 mV | 67.5 ps, 4.0 mV | 150 ps, 30 mV | schematic, bench `detector_comparator` |
+| Comparator delay at 1 mV, largest trim step, trim range (nominal devices) | 98.6 ps, 2.86 mV, ±89.2 mV | 143.1 ps, 2.93 mV, ±90.5 mV | 66.6 ps, 2.39 mV, ±76.4 mV | 150 ps, 3 mV, ±75 mV | schematic, bench `strongarm` |
+| Detector comparator delay at 1 mV at its own input common mode, and that common mode's distance from the data comparators' (nominal devices) | 99.6 ps, 3.8 mV | 144.5 ps, 6.1 mV | 67.6 ps, 4.0 mV | 150 ps, 30 mV | schematic, bench `detector_comparator` |
 | Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus on each corner's measured block figures, bench `logic` |
+| Routed logic: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 56.39 ps, 18.54 ps, 0 | | | at least 0, at least 0, 0 | OpenROAD flow, bench `flow` |
+| Globally routed logic: overflow, worst setup and hold slack on the global route's parasitics | 0, 16.55 ps, 19.76 ps | | | 0, at least 0, at least 0 | OpenROAD flow to global routing, bench `layout` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
 The lane runs long mode on transistors with the codes that the logic found on the model, with the
 bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot). A run of 127 bits proves no low error
 rate, and ngspice's devices make no noise in a transient, so the error rate is the model's estimate.
-In the sign-off run every row of the specification that the benches measure was met at every corner
-and skew. The flow's three rows stand open in `signoff/pending`.
+The figures of this table come from the clean-clone sign-off run of a0abc22, which ended SIGNOFF PASS
+with every row met at every corner and skew, the flow's and layout's rows among them, and all five
+planted faults caught. The short-mode lane figures are in the lane section.
 
 ## Offsets before and after trim
 
@@ -361,7 +364,8 @@ whose model figures equal those of the clean-clone sign-off runs of f3e67a5 and 
 digit. The transistor figures are from the bench's 4 ps decks on that model stage, run one mode and
 one deck at a time (`python3 -m benches.lane_stage --corner CORNER --mode MODE --max-step-ps 4
 --workers 1 --summary SUMMARY`, the lane stage of 382d2b0) on a machine with a load of 8 to 10 on
-8 cores. Both modes' figures below come from these runs.
+8 cores. Both modes' figures below come from these runs, and the clean-clone sign-off run of a0abc22
+printed every one of them again.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -1406,7 +1410,8 @@ model's eye heights move by less than 2 % and its phase margins by 2 ps at most.
 The logic (`rtl/thalweg_logic.sv` and every module under it) goes through the kit's stock
 OpenROAD-flow-scripts on asap7 with one command, `make flow`, which runs the flow bench
 (`python3 -m benches.flow`). The configuration is `flow/config.mk`, the constraints `flow/thalweg.sdc`,
-and four small hooks in `flow/` handle the word clock and the per-corner report. Yosys reads the
+four small hooks in `flow/` handle the word clock and the per-corner report, and `flow/routing.tcl`
+sets the routing layers and the global router's track share. Yosys reads the
 SystemVerilog through read_slang and synthesizes at the slow corner (CORNER = WC), with sums on the
 platform's full-adder cells (ADDER_MAP_FILE). Placement, the
 clock tree and routing then repair timing at the slow and the fast corner together (CORNERS = slow
@@ -1498,8 +1503,8 @@ violations made them cheaper, but far from in proportion. FAx1, the adder map's 
 132 of the 332 violations left after the first iteration (see the failure note on the detailed
 router's cost). The global route has no overflow (15.6 % of the routing resource used).
 
-The flow bench is not part of the sign-off. It runs with `make flow`, and its three rows stay on the
-pending list with the figures above.
+The flow bench runs inside the sign-off, once, and its three rows are among the first that the
+sign-off starts, so the router does not set the end of the run. `make flow` runs it alone.
 
 ### Layout bench through global routing
 
@@ -1526,34 +1531,35 @@ It fails when a stage fails, when the whole run passes 1,450 s (twice its slowes
 route log holds other than one congestion report or a line in it that it cannot read, and when the
 corner report is missing, cut short or has a register that no clock reaches.
 
-The figures below come from one run at commit 8cf15a7 (`python3 -m benches.layout --folder
-build/layout_run`, 2 threads, with other flow runs sharing the machine). They are timed on the
-placed netlist with the global route's estimated parasitics (no extraction) and the flow's 5 % derates.
+The figures below come from one run at commit ac98842 (`python3 -m benches.layout --folder
+build/layout_check`, 2 threads, beside the layout fault's copy and a lane bench). They are timed on
+the placed netlist with the global route's estimated parasitics (no extraction) and the flow's 5 %
+derates.
 
 | Figure | Slow corner (WC) | Fast corner (BC) |
 |---|---|---|
-| Worst setup slack | 65.82 ps | 84.58 ps |
-| Worst hold slack | 5.98 ps | 16.53 ps |
+| Worst setup slack | 16.55 ps | 85.26 ps |
+| Worst hold slack | 20.02 ps | 19.76 ps |
 
 | Figure | Value |
 |---|---|
-| Overflow of the global route | 0 (17.80 % of the routing resource used) |
-| Registers, all clocked | 986 |
+| Overflow of the global route | 0 |
+| Registers, all clocked | 1,112 |
 
 | Stage | CPU |
 |---|---|
-| Synthesis | 52 s |
-| Floorplan | 35 s |
-| Placement | 180 s |
-| Clock tree and its repair | 117 s |
-| Global route and the corner report | 271 s, of which 196 s are the detailed router's pin-access analysis that the stock stage runs before the route, and 2 s of wall time the route itself |
-| Total | 656 s in 7.3 min |
+| Synthesis | 32.7 s |
+| Floorplan | 36.0 s |
+| Placement | 151.8 s |
+| Clock tree and its repair | 162.5 s |
+| Global route and the corner report | 319.1 s, most of it the detailed router's pin-access analysis that the stock stage runs before the route |
+| Total | 702.2 s in 441 s |
 
-The hold slack is smaller than the flow's (19.71 ps after detailed routing), because the flow
-repairs hold again on the global route's parasitics and the bench does not. The bench costs about
-7 % of the flow bench's 9,620 CPU-s, and about a sixth of the 3,906 CPU-s that the review measured
-for the whole flow on a machine of the same speed (its synthesis took 49 s there). The plan's tenth
-is missed, mostly because of the pin-access analysis.
+The setup slack at the slow corner is 40 ps below the flow's, because the flow repairs timing again
+on the global route's parasitics and the bench does not. On the logic of 8cf15a7, before the
+equalizer's tables, the same bench gave 65.82 ps of setup and 5.98 ps of hold slack in 656 CPU-s.
+The bench costs about a quarter of the flow's 2,868 CPU-s on the same logic, against the plan's
+tenth, mostly because of the pin-access analysis.
 
 ### Netlist check in place of LVS
 
@@ -1591,9 +1597,10 @@ Each fault below is a patch in `tests/faults/` that the sign-off's fault check a
 the project. It then reruns the bench of the named row at every corner, and the fault counts as
 caught only when an item of that row turns from pass to fail while the bench still ends normally.
 The figures in the last column come from the bench's command on a patched copy at one corner. In the
-sign-off run of a clean clone of commit f3e67a5 the fault check caught all four in 812 s: the CTLE
+sign-off run of a clean clone of commit a0abc22 the fault check caught all five in 626 s: the CTLE
 fault with ber_long at 4.7e-10 to 1.1e-6 at the three corners (model), the trim capacitor fault with
-largest steps of 19.8 to 21.2 mV (schematic), and the logic faults with 25 and 8 failed checks.
+largest steps of 19.8 to 21.2 mV (schematic), the logic faults with 25 and 8 failed checks, and the
+layout fault with an overflow of 142 on the global route (OpenROAD), its bench ending normally.
 
 | Fault | The slip | Row that catches it | Figure on the patched copy |
 |---|---|---|---|
@@ -1601,8 +1608,8 @@ largest steps of 19.8 to 21.2 mV (schematic), and the logic faults with 25 and 8
 | ctle_load_decade | CTLE load resistors of 27 Ω instead of 270 Ω, so the gain drops nearly tenfold and the output common mode rises to 0.68 V | ber_long | 2.8e-10 at tt, long-mode eye 24.5 mV (model, `python3 -m benches.run_lane --model-only --corner tt`, 2060 CPU-s) |
 | trim_extra_cap_decade | the extra capacitors of trim bit 0 at 1.738 fF instead of 0.1738 fF | comparator_trim_step | largest step 21.22 mV at tt (schematic, `python3 -m benches.blocks.strongarm`, 231 CPU-s) |
 | coarse_cells_same_way | at the top of the fine range the quadrature loop adds a coarse cell to both buffers | logic_bench | 8 failed checks, the ff_cold acquisition at +8 ps and the coarse exhaustion case (`python3 benches/run_logic.py --jobs 2`, 261 CPU-s, 2.2 min) |
-| layout_track_share_inverted | the global route's layer adjustment at 0.75 in `flow/routing.tcl`, meant as the share of each layer's tracks left to the router, where the command takes the share that it holds back | layout_overflow | overflow 197 (M4 76, M2 49, M6 48, M3 14, M5 5, M7 5), hold slack −13.25 ps at the fast corner and setup slack 27.31 ps at the slow one; the bench ended normally (`python3 -m benches.layout` on a patched copy of commit 8cf15a7, 2 threads, 1,007 CPU-s, 12.1 min) |
-| flow_aspect_ratio_decade | the logic's core drawn with an aspect ratio of 10 instead of 1, a strip 20.7 µm wide and 206.8 µm high | none found | not caught as far as it was run: the patched copy through the clock tree and its repair (`make cts` with the patched configuration, 3 cores, about 9 minutes) kept 50.01 ps of setup slack against 66.06 ps at the same point on the logic itself, and needed 804 hold buffers against 274 to reach 20 ps of hold slack. It is therefore not listed as a fault in the sign-off configuration. On the layout bench (a patched copy of commit a7c8c17, `python3 -m benches.layout`, 2 threads, 772 CPU-s, 8.6 min) it gave no overflow, 44.35 ps of setup slack and −15.49 ps of hold slack at the slow corner (−7.56 ps at the fast one), against 5.98 ps on the logic itself, so it would turn layout_hold_slack from pass to fail. That slack is read before the hold repair that the flow makes after the global route, and the patch stays listed here as a miss of the flow's rows |
+| layout_track_share_inverted | the global route's layer adjustment at 0.75 in `flow/routing.tcl`, meant as the share of each layer's tracks left to the router, where the command takes the share that it holds back | layout_overflow | overflow 142, hold slack −16.77 ps and setup slack 21.73 ps at the slow corner; the bench ended normally (`python3 -m benches.layout` on a patched copy of commit ac98842, 2 threads, 1,005 CPU-s, 10.4 min). On the logic of 8cf15a7 the overflow was 197 (M4 76, M2 49, M6 48, M3 14, M5 5, M7 5) |
+| flow_aspect_ratio_decade | the logic's core drawn with an aspect ratio of 10 instead of 1, a strip 20.7 µm wide and 206.8 µm high | none found | not caught as far as it was run: the patched copy through the clock tree and its repair (`make cts` with the patched configuration, 3 cores, about 9 minutes) kept 50.01 ps of setup slack against 66.06 ps at the same point on the logic itself, and needed 804 hold buffers against 274 to reach 20 ps of hold slack. It is therefore not listed as a fault in the sign-off configuration. On the layout bench (a patched copy of commit a7c8c17, `python3 -m benches.layout`, 2 threads, 772 CPU-s, 8.6 min) it gave no overflow, 44.35 ps of setup slack and −15.49 ps of hold slack at the slow corner (−7.56 ps at the fast one), against 5.98 ps on that logic itself, so it would have turned layout_hold_slack from pass to fail. That slack is read before the hold repair that the flow makes after the global route, the patch was not run on the logic with the equalizer's tables, and it stays listed here as a miss of the flow's rows |
 
 Single value slips in the CTLE move the model's BER less than one would expect. A boost capacitor
 of 40 fF instead of 400 fF still gave 4.2e-46 at tt, and a degeneration resistor of 95 Ω or 9.5 kΩ
@@ -1613,64 +1620,53 @@ slips tried, only the tenfold loss of gain closes the eye.
 
 Every bench prints its CPU seconds by stage (`cpu_s_STAGE`, or `cpu_s` with the stage's name for the
 quad bench) and in all (`cpu_s`), ngspice and Icarus included, so a log shows each stage that ran and
-what it cost. No bench takes a result from another. The figures below come from the sign-off run of
-`.ci/run` on a clean clone of commit f3e67a5 (schematic, 8 cores), a corner or cell at a time. Wall
-time is from the bench's start to its end in that run.
+what it cost. No bench takes a result from another: the lane and model benches each run every block
+stage, the offset bench runs its own untrimmed servo set, and each quad run its own detector trim.
 
-The clean-clone sign-off run of a2c096c, the first with the lane's short-mode decks, took 5374 s in
-its specification check and ended SIGNOFF FAIL after 110 minutes. The lane benches took 5314 to 5769 CPU-s a corner
-and met every lane row in both modes, but only after their transient decks were moved to normal
-priority by hand, and the model bench at ff_cold then ran its T/H carry deck past its time-out
-(doc/failures/ci-both-modes-time-outs.md). The table below is from the run of f3e67a5, with long
-mode only.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit a0abc22
+(schematic, one 8-core machine without SMT, an empty HOME), a corner or cell at a time. Wall time
+is from the bench's start to its end in that run, and the start is counted from the first bench.
+The run ended SIGNOFF PASS after 56.4 minutes: 1.8 minutes of project tests, 2,651 s of the
+specification check (28 of 28 items) and 626 s of the fault check (5 of 5 faults caught), with
+407.3 minutes of user and 9.3 minutes of system time from `time`.
 
-| Bench | CPU by stage | CPU | Wall | Budget |
+| Bench | CPU by stage | CPU | Start, wall | Budget |
 |---|---|---|---|---|
-| lane | model stage 1214 to 1300 s (servo set 383 to 421, detector gain and null 246 to 269, sampled-edge tables 135 to 243, pulses 127 to 151, T/H carry 127 to 151, AC runs 11 to 32, CTLE 7, training 21 to 24, link model 40 to 44 a mode, side by side), clock path 94 to 101 s, two transient decks 746 to 824 s each | 2809 to 3013 s | 60 to 62 min | 1000 + 1200 s, 25 min |
-| model | servo set 357 to 377 s, detector gain and null 223 to 240 s, sampled-edge tables 126 to 229 s, pulses 117 to 140 s, T/H carry 119 to 139 s, AC runs 11 to 31 s, training 20 to 24 s, link model 29 to 41 s a mode | 1084 to 1182 s | 14 to 15 min | 1000 s |
-| quad, each corner and skew | clock pin, detector gain and trim decks 503 to 541 s, quad deck 1195 to 2080 s (80.6 to 144.6 ns) | 1718 to 2622 s | 30 to 47 min | 1300 s, 25 min |
-| offset | untrimmed servo set 351 to 425 s, trimmed set 212 to 247 s, CTLE table and trim 4 s | 572 to 651 s | 11 to 13 min | 700 s |
-| strongarm | thresholds 267 to 284 s, delay 7 to 8 s | 274 to 292 s | 5 min | about 250 s |
-| detector_comparator | level shift 53 to 59 s, followers' offset 9 to 12 s, thresholds and delay 13 to 17 s | 79 to 87 s | 1.5 min | about 100 s |
-| return_loss | one AC run | under 1 s | 1 s | |
-| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 57 to 65 s each | 243 s | 1.2 min | about 200 s |
+| flow, once | synthesis 31, floorplan 33, placement 147, clock tree 133, route 2,334, finish 128, netlist check 2 s | 2,807 s | 0, 19.8 min | 1,840 s |
+| lane, each corner | model stage 598 to 642 s (servo set 196 to 211, detector gain and null 116 to 129, sampled-edge tables 64 to 121, pulses 68 to 81, T/H carry 67 to 81, AC runs 6 to 18, training 9 to 10, link model 14 to 15 a mode), clock path 46 to 57 s a mode, four transient decks of 390 to 435 s, two a mode, all side by side | 2,291 to 2,479 s | 0, 43.5 to 44.2 min | 1,000 s model stage, 1,200 s a deck, 25 min |
+| quad, each corner and skew | clock pin, detector trim and quad deck in one process | 750 to 1,272 s | 0 (five cells) or 16.3 min, 16.3 to 25.8 min | 1,300 s, 25 min |
+| offset | untrimmed servo set 232 to 248 s, trimmed set 134 to 154 s, CTLE table and trim 2 s | 368 to 397 s | 18.4 to 20.4 min, 8.4 to 9.6 min | 700 s |
+| model | servo set 221 to 241 s, detector gain and null 125 to 143 s, sampled-edge tables 73 to 135 s, pulses 73 to 92 s, T/H carry 78 to 90 s, AC runs 6 to 19 s, training 9 to 12 s, link model 15 to 17 s a mode | 669 to 717 s | 23.3 to 26.7 min, 11.7 to 12.6 min | 1,000 s |
+| return_loss | one AC run | under 1 s | 23.3 min, under 1 min | |
+| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 20 to 24 s | 88 s | 29.1 min, 0.5 min | about 200 s |
+| layout, once | synthesis 33, floorplan 36, placement 138, clock tree 148, global route 335 s | 691 s | 29.6 min, 7.4 min | about 281 s |
+| strongarm | thresholds 173 to 201 s, delay 12 to 15 s | 186 to 216 s | 30.0 to 35.9 min, 3.3 to 3.7 min | about 250 s |
+| detector_comparator | level shift 30 to 38 s, followers' offset 6 to 9 s, thresholds and delay 17 to 22 s | 55 to 67 s | 36.6 to 37.5 min, about 1 min | about 100 s |
 
-The whole run took 77 minutes: 2 minutes of project tests on every core, 3698 s of the specification
-check and 812 s of the fault check. It ended SIGNOFF OPEN, with every measured row met at every
-corner and skew and only the flow's three rows failing, as `signoff/pending` lists them, and all four
-planted faults caught. The specification check spent about 470 CPU-minutes, so it was bound by the
-8 cores and not by one bench. The fault check ran the model bench at tt and ss_hot side by side and
-then at ff_cold, and those two waves (8 and 5 minutes) set its length. The 75-minute budget is missed
-by 2 minutes, after runs of 102 minutes (24b8377) and 96 minutes (f14eac3, the landing run, whose log
-is not kept).
+| Fault | Bench rerun | CPU |
+|---|---|---|
+| ctle_load_decade | model at three corners | 630 to 705 s each, 1,994 s |
+| layout_track_share_inverted | layout | 1,001 s |
+| trim_extra_cap_decade | strongarm at three corners | 197 to 211 s each, 611 s |
+| coarse_cells_same_way, trim_reads_corrected_bits | logic | 97 and 41 s |
 
-The model, lane and offset benches run their decks at a lower priority (`nice` 10), so the quad
-cells, each one ngspice process, keep whole cores. In this run the quad cells ran at about 93 % of a
-core and ended within 47 minutes, against 43 to 56 minutes and two cells stopped at 60 in the run of
-24b8377. The lane benches took the cores' remainder while the quad cells ran, and their transient
-decks ran last, so a lane bench took 60 minutes of wall time against 33 to 36 before. The sign-off
-starts nine benches at a time, so the model and offset benches started only as the quad cells ended.
+The benches together took 20,936 CPU-s in the specification check and the faults 3,744 CPU-s. The
+flow, the layout bench and the layout fault, new in this run, took 75 CPU-minutes of the 416.6.
+The lane's 4 ps decks saved about 10 CPU-minutes against 3 ps decks, so the same benches without the
+flow and layout would have taken about 350 CPU-minutes. The whole run thus took about 1.19 times
+that, against a budget of 0.8 and never more than 1.0 times, so the budget is missed
+(doc/failures/ci-wall-time.md). The benches that did not change took about 30 % more CPU here than
+in a clean-clone run of b21901f on a machine of the same speed (277 CPU-minutes in all, the model
+bench 522 to 550 CPU-s a corner), because the load reached 40 while the model stages ran beside the
+quad cells and the flow. A deck's CPU seconds grow with the other work on the machine.
 
-A deck's CPU seconds on this machine grow with the other work on it, by about 20 % between runs at
-similar loads and by up to two times at the sign-off's load. Single runs outside the sign-off, at a
-load of 6 to 7, gave the model bench 1239, 1392 and 1489 CPU-s at tt, ss_hot and ff_cold (three
-stages at a time), the lane bench at tt 2998 CPU-s in 24.0 minutes, and quad cells 1650 to 2323 CPU-s
-in 29 to 41 minutes. What was tried on each, with its CPU and figures, is in the failure notes on the
-model stage's CPU, the servo step, the quad deck's step and the logic bench's time-outs.
-
-The model stage runs its block stages side by side in five worker processes, with the servo's four
-decks side by side, so its wall time is that of its longest stage, the sampled-edge deck at ff_cold
-(1 ps step). The lane bench's transient runs as two ngspice processes side by side, and the logic
-bench's cases as four Icarus processes. A planted fault's copy of the logic ends each case at its
-first missed check, so the trim fault's copy took 105 CPU-s and under a minute in this run, against more than
-15 minutes in the run of 24b8377.
+The flow's rows come first in the locked limits, so the flow started with the first benches and
+ended after 20 minutes. The lane benches started at the same time and were the longest chain:
+their model stages ran at nice 10 beside the quad cells, and their four transient decks a corner
+took 21 to 22 minutes each. The model and offset benches started as the quad cells ended. The
+time-outs sit at about twice the slowest run seen: 90 minutes for the lane bench, 50 for each lane
+deck, 60 for the flow, 25 for the layout bench.
 
 `make plots` is not part of the sign-off. On the tt lane folder of the sign-off run of afc9766 it took
 about 240 CPU-s: 196 to 210 CPU-s for the bathtub's 252 model estimates in two processes, 10 to
 13 CPU-s for the training in Icarus, and a few seconds each for the channels' AC run and the eyes.
-
-Block results that several benches need were once kept in `build/cache` and shared between benches.
-That cache is gone. A figure that two benches need is now measured by both, each in its own run
-folder: the lane and model benches each run every block stage, the offset bench runs its own
-untrimmed servo set, and each quad run its own detector trim.
-
