@@ -15,3 +15,5 @@ proc global_route { args } {
   }
   stock_global_route {*}$args
 }
+
+source [file join [file dirname [info script]] pre_global_route.tcl]

@@ -98,3 +98,9 @@ def test_hook_with_power_recovery_fails(tmp_path):
     done = run_hook(tmp_path, "5")
     assert done.returncode != 0
     assert "power recovery" in done.stdout + done.stderr
+
+
+def test_hook_leaves_out_pin_access(tmp_path):
+    done = run_hook(tmp_path, "0", "pin_access -via_in_pin_bottom_layer M2")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "pin_access -via_in_pin_bottom_layer M2 left out" in done.stdout
