@@ -38,6 +38,7 @@ export PLACE_DENSITY    = 0.60
 
 # routing layers and the global router's track share
 export FASTROUTE_TCL    = $(PROJECT_ROOT)/flow/routing.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/pre_global_route.tcl
 
 # Repair both corners after the tree, with the SDC read again once the tree is built
 export SKIP_CTS_REPAIR_TIMING = 1
