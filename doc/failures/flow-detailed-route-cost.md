@@ -89,3 +89,20 @@ The taken configuration at 4f40d6e ran once more with the bench's own command (`
 benches.flow --folder build/flow_final`, no `DETAILED_ROUTE_ARGS`). It gave the same cells,
 violations and slacks as attempt 2, in 2,867.7 CPU-s (synth 38.1, floorplan 37.2, place 184.0, cts
 122.3, route 2,376.6, finish 107.5, check 2.0) and 1,176 s, 22.1 % below the unchanged logic.
+
+## Global route without pin access
+
+The stock global route stage runs the detailed router's pin access before the route, and the route
+stage runs it again. `flow/pre_global_route.tcl` now leaves out the first one. One run of the flow
+with it (`python3 -m benches.flow --folder build/flow_c --cores 2`, commit c0d8f0e with the hook in
+place) against the flow bench of the clean-clone sign-off run of bb844f0 (3 cores, under load):
+
+| Run | CPU by stage (synth, floorplan, place, cts, route, finish, check) | CPU | Violations by iteration | Setup, hold slack | Cells |
+|---|---|---|---|---|---|
+| sign-off run of bb844f0 | 37.2, 43.5, 161.2, 128.0, 2,641.3, 116.2, 1.9 | 3,129 s | 2,621, 332, 158, 0 | 56.39, 18.54 ps | 13,589 |
+| no pin access in the global route | 24.9, 27.5, 114.1, 105.5, 1,909.1, 105.1, 1.9 | 2,288 s | 2,595, 296, 166, 2, 0 | 53.52, 18.58 ps | 13,591 |
+
+The global route stage fell from 342 to 118 CPU-s and the detailed router from 33.3 to 26.3
+CPU-minutes. Part of the router's saving is the quieter machine, so only the global route stage's
+224 CPU-s are counted as the hook's. The route ended with no violation and the rows still hold, so
+the hook is taken.
