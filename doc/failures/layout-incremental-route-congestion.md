@@ -33,15 +33,16 @@ so the global route hook now replaces it (`flow/pre_global_route.tcl`). Each run
 |---|---|---|---|---|---|---|
 | before | logic, sign-off run of bb844f0 | 0 | 16.55, 20.02 ps | 85.26, 19.76 ps | 27.9, 31.2, 133.2, 124.5, 273.5 | 590 s |
 | before | fault copy, same run | 142 | 21.73, −16.77 ps | 85.70, −7.35 ps | 33.6, 40.5, 188.8, 139.2, 601.1 | 1,003 s |
-| 6, no pin access | logic (commit 27a1b0c) | 0 | 15.06, 17.63 ps | 85.35, 19.25 ps | 27.6, 30.1, 121.4, 149.3, 75.0 | 403 s |
-| 6, no pin access | fault copy (27a1b0c) | 29 | −310.61, −13.19 ps | 85.88, −33.06 ps | 27.6, 31.2, 150.1, 115.2, 373.6 | 698 s |
+| 6, no pin access | logic (bb844f0 with the hook) | 0 | 15.06, 17.63 ps | 85.35, 19.25 ps | 27.6, 30.1, 121.4, 149.3, 75.0 | 403 s |
+| 6, no pin access | fault copy (bb844f0 with the hook) | 29 | −310.61, −13.19 ps | 85.88, −33.06 ps | 27.6, 31.2, 150.1, 115.2, 373.6 | 698 s |
 | 7, 10 congestion iterations | logic (c0d8f0e, `flow/layout.mk` changed in the copy, 1 thread) | 0 | 15.06, 17.63 ps | 85.35, 19.25 ps | 25.4, 26.7, 81.5, 72.1, 53.2 | 259 s |
 
 The clock tree's database was the same in both runs of the logic, so only the route moved. Without
 the pin access the router's wirelength fell from 65,724 to 65,295 µm and the slacks moved by up to
 2.4 ps. The fault's copy still ended normally with its overflow failing, but the overflow fell from
 142 to 29 and the copy's global route itself took 175 s, three rounds of 30 congestion iterations.
-Attempt 6 is taken.
+Attempt 6 ran with the same stub written in `flow/layout_congestion.tcl` itself, before it was moved
+to its own file in 27a1b0c. Attempt 6 is taken.
 
 Attempt 7 gave the logic's figures unchanged, but its run on the fault's copy was not made, so it is
 not taken and the bench keeps 30 iterations.
