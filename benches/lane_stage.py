@@ -153,7 +153,7 @@ def prbs_deck(context, bits, falling, skew_ps, controls, channel, stop, alters):
     vectors = (lane_deck.clock_nodes() + LOGIC_CLOCKS + lane_deck.comparator_nodes()
                + [node for pair in lane_deck.hold_nodes() for node in pair] + COMPARATOR_CLOCKS)
     probes = [f"v({node})" for node in vectors] + ["i(vsupply)"]
-    lines += [f".tran 1p {stop:.4e} 0 {lane_deck.PRBS_STEP:.0e}", ".save " + " ".join(probes)]
+    lines += [f".tran 1p {stop:.6e} 0 {lane_deck.PRBS_STEP:.0e}", ".save " + " ".join(probes)]
     lines += control_block(alters, ["set wr_singlescale", "set wr_vecnames", "run", "wrdata lane.dat " + " ".join(probes)])
     lines.append(".end")
     return "\n".join(lines) + "\n", vectors + ["supply"]
@@ -489,14 +489,14 @@ def main(argv=None):
     parser.add_argument("--minutes", type=float, default=DECK_MINUTES, help="time-out of each deck")
     parser.add_argument("--summary", type=Path, help="model stage summary (default FOLDER/model/model_summary.json)")
     parser.add_argument("--workers", type=int, help="transient decks at a time (default all of them)")
-    parser.add_argument("--memory-warmup", action="store_true",
-                        help="decks of the channel's memory with the logic filled in the replay, while designing")
     parser.add_argument("--max-step-ps", type=int, help="another maximum time step for the PRBS decks, while designing")
+    parser.add_argument("--one-deck", action="store_true",
+                        help="one deck a mode after the channel's memory, with the logic filled in the replay, while designing")
     arguments = parser.parse_args(argv)
+    windows = lane_windows.deck_plan if arguments.one_deck else None
     context = kit.Context.create(arguments.corner, arguments.folder or ROOT / "build" / "runs" / arguments.corner)
     if arguments.max_step_ps is not None:
         lane_deck.PRBS_STEP = arguments.max_step_ps * 1e-12
-    windows = lane_windows.memory_plan if arguments.memory_warmup else None
     try:
         if arguments.mode == "both":
             return report_modes(run_modes(context, tuple(PREFIXES), arguments.minutes, arguments.summary, windows,

@@ -78,9 +78,9 @@ def plan(names=("first", "second"), total=PERIOD, warmup=WARMUP, first=FIRST_COM
     return windows
 
 
-def memory_plan(mode):
-    """Windows of the channel's memory in one mode, with the logic filled ahead of each deck."""
-    return plan(warmup=MEMORY[mode], fill=FILL)
+def deck_plan(mode):
+    """The bench's one deck a mode: the whole period after the channel's memory, with the logic filled."""
+    return plan(names=("whole",), warmup=MEMORY[mode], fill=FILL)
 
 
 def sequence(window):

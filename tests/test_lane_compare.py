@@ -5,9 +5,9 @@ import pytest
 from benches import lane_compare
 
 
-def summary(held, errors=0, eye=200.0, positions=None, corner="tt"):
+def summary(held, errors=0, eye=200.0, positions=None, corner="tt", energy=0.38):
     positions = positions or list(range(44, 44 + len(held)))
-    return {"corner": corner, "errors": errors, "bits": len(held), "eye_height_mv": eye, "held_positions": positions,
+    return {"corner": corner, "errors": errors, "bits": len(held), "eye_height_mv": eye, "energy_pj_per_bit": energy, "held_positions": positions,
             "held_mv": held, "held_bits": [1 if value > 0 else 0 for value in held],
             "cpu_s_by_stage": {"clock_path": 10.0, "transient_first": 400.0, "transient_second": 390.0, "replay": 2.0}}
 
@@ -28,11 +28,12 @@ def test_equal_runs_pass(tmp_path, capsys):
     assert "held 0.60 mV rms" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("change", ["held", "eye", "errors", "bits"])
+@pytest.mark.parametrize("change", ["held", "eye", "errors", "bits", "energy"])
 def test_each_criterion_fails_a_run(change):
     reference = summary(HELD)
     held = [value + (1.2 if change == "held" else 0.0) for value in HELD]
-    candidate = summary(held, errors=1 if change == "errors" else 0, eye=201.2 if change == "eye" else 200.0)
+    candidate = summary(held, errors=1 if change == "errors" else 0, eye=201.2 if change == "eye" else 200.0,
+                        energy=0.3842 if change == "energy" else 0.3835)
     if change == "bits":
         candidate["bits"] = 126
     assert not lane_compare.compare(reference, candidate)["equal"]

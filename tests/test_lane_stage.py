@@ -71,6 +71,15 @@ def test_lane_decks_alter_before_the_run(tmp_path):
         assert ".option rshunt=1e9 klu" in deck.splitlines()
 
 
+def test_prbs_deck_runs_past_its_stop(tmp_path):
+    run_context = context(tmp_path)
+    controls = lane_stage.lane_controls(long_codes(), "long")
+    stop = 20.0212e-9
+    deck, _ = lane_stage.prbs_deck(run_context, [1, 0, 1, 1], 1e-9, 8.0, controls, "channel_long_ladder", stop, [])
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert float(tran.split()[2]) >= stop - 1e-15
+
+
 def test_comparator_clocks_are_nets_of_the_lane():
     # a slice's comparator clock is a port, so the saved vector is the lane net on that port
     lane_text = (ROOT / "lane" / "lane.sp").read_text().replace("\n+ ", " ")

@@ -233,8 +233,22 @@ def test_fill_and_warmup_decisions_never_stand_in_for_compared_ones():
 
 
 @pytest.mark.parametrize("mode", ["long", "short"])
-def test_memory_plan_compares_the_bench_positions(mode):
-    windows = lane_windows.memory_plan(mode)
-    assert [w.positions for w in windows] == [w.positions for w in lane_windows.plan()]
-    assert {(w.warmup, w.fill) for w in windows} == {(lane_windows.MEMORY[mode], lane_windows.FILL)}
-    assert {w.fill for w in lane_windows.plan()} == {0}
+def test_deck_plan_compares_one_period_in_one_deck(mode):
+    (window,) = lane_windows.deck_plan(mode)
+    assert window.positions == list(range(44, 171))
+    assert (window.warmup, window.fill) == (lane_windows.MEMORY[mode], lane_windows.FILL)
+    assert window.start + window.sent == 171
+    latency, decisions = lane_windows.match(window, filled_decisions(window, 40))
+    sent = lane_windows.sequence(window)[window.warmup:]
+    held = [0.1 if bit else -0.1 for bit in sent]
+    combined = lane_windows.combine([lane_windows.DeckResult(window, latency, decisions, sent, held, 1e-12 * 127)])
+    assert (combined["errors"], combined["bits"], combined["positions"]) == (0, 127, window.positions)
+
+
+def test_deck_plan_fills_the_logic_ahead_of_a_memory_warmup():
+    (window,) = lane_windows.deck_plan("short")
+    decided = filled_decisions(window, 40)
+    found, decisions = lane_windows.match(window, decided)
+    assert (found, decisions) == (40, lane_windows.sequence(window)[window.warmup:])
+    with pytest.raises(MeasurementError):
+        lane_windows.match(window, decided[:window.fill])

@@ -114,3 +114,37 @@ alignment decks share it.
 | 4 ps decks, taken | 12, and 6 clock alignment decks | 4437 s, and 278 s |
 | Short warm-up at 5 ps, tt | 4 and the 2 run again, and 3 clock alignment decks | 541 s long, 559 s short, the failed pair not printed, and 88 s for two of the clock decks |
 | Short warm-up at 4 ps, ss_hot | 4, and 2 clock alignment decks | 1375 s, and 80 s |
+
+## One deck a mode
+
+With the 4 ps step taken, we tried one deck a mode over the whole period, with the memory warm-up
+(39 bits in long mode, 28 in short mode) and the logic filled with 64 bits in the replay
+(`lane_windows.deck_plan`). The deck compares the same positions 44 to 170 as the two decks. Each
+run took the trained codes and model summary of the clean-clone sign-off run of bb844f0 at the same
+corner, with the sign-off's own header and cell netlist, and ran its own clock alignment decks and
+transient decks at the working copy of bb844f0 (schematic). `python3 -m benches.lane_compare`
+compared it with that sign-off's two decks a mode.
+
+The first short-mode run at tt stopped with "deck whole ends at bit 153, before its last bit 154".
+The deck's stop time was written with four decimals (2.0021e-08 for 20.0215 ns), which cut the
+run half a picosecond before the last bit's capture. The stop time now carries six decimals.
+
+| Corner | Mode | Errors in bits | Eye, two decks and one | Held difference, rms and largest | Energy a bit, two decks and one | CPU, two decks and one | Time points, two decks and one |
+|---|---|---|---|---|---|---|---|
+| tt | long | 0 in 127 | 206.75, 206.63 mV | 0.53, 3.75 mV | 0.3766, 0.3764 pJ | 421 + 415, 472 s | 9223, 6947 |
+| tt | short | 0 in 127 | 228.76, 228.75 mV | 0.22, 0.65 mV | 0.3729, 0.3729 pJ | 411 + 402, 437 s | 9007, 6408 |
+| ss_hot | long | 0 in 127 | 205.66, 206.47 mV | 0.87, 5.97 mV | 0.3198, 0.3198 pJ | 400 + 397, 441 s | 9120, 6867 |
+| ss_hot | short | 0 in 127 | 242.11, 242.11 mV | 0.21, 0.64 mV | 0.3165, 0.3165 pJ | 386 + 384, 398 s | 9009, 6409 |
+
+In long mode the largest difference lies at bit 107, the last bit of the first of the two decks,
+whose held value is read within a capture delay of that deck's end. Without that bit the held
+values differ by 0.42 mV rms at tt and 0.69 mV rms at ss_hot. The one deck has no seam there.
+
+The two decks' CPU is from the sign-off, at nice 10 beside the other benches, and the one deck's
+from runs with a load of about 3 on 8 cores, so the time points are the fairer measure. The one deck
+has 71 to 75 % of the two decks' time points and takes 52 to 57 % of their CPU, and its wall time
+alone was 438 to 472 s.
+
+The ff_cold runs had not finished when this was written, so the two decks a mode stay the bench's
+default and the one deck runs with `python3 -m benches.lane_stage --one-deck`. About 430 CPU-s a
+corner would be saved.
