@@ -28,8 +28,8 @@ TRIM_LIMIT = 440e-9
 # The trim deck gave the same codes at a 5 ps step as at 2 ps at tt, ss_hot and ff_cold, in half the
 # CPU. A longer step saves it nothing, since the comparator's own edges set its time points.
 TRIM_STEP = 5e-12
-# The quad deck's time points are set by its step. A 2.5 ps step saves 17 % of them, but at tt, +8 ps,
-# it moved error_ps by 0.12 ps, in the period where the last code change lands, so the deck keeps 2 ps.
+# The quad deck's time points are set by its step. A 2.5 ps step saves 17 % of them, but it changed
+# the tracking decisions at three of the six sign-off cells and error_ps by 0.12 ps at tt, +8 ps.
 QUAD_STEP = 2e-12
 CAPACITANCE_STOP = 2.0e-9
 LIMIT_PS = 3.0
