@@ -25,8 +25,9 @@ RESET_RELEASE = 1.0e-9
 CAPTURE_DELAY = 250e-12
 FLUSH_PERIODS = 28
 
-# Time-out of every lane deck in minutes. A 4 ps deck takes up to 8 minutes alone and took 21 to
-# 22 minutes under the sign-off's load at nice 10, so 50 minutes only catches a hung run.
+# Time-out of every lane deck in minutes. A mode's one 4 ps deck took up to 8.5 minutes under a light
+# load, and the shorter two-deck windows took 21 to 22 minutes under the sign-off's load at nice 10,
+# so 50 minutes only catches a hung run.
 DECK_MINUTES = 50
 
 # The lead of fill codes hands the logic over to the run half a UI ahead of this bit's sample, once
@@ -324,7 +325,7 @@ def prepare(context, mode, summary_file, windows):
     log(f"lane stage at {context.corner.name}, {mode} mode, codes {source}, "
         f"pulse main cursor {main_cursor_mv:.1f} mV at {phase * 1e12:.1f} ps")
     return Mode(mode, folder, codes, model_eye_mv, source, controls, presets.read_presets(mode=mode), phase,
-                main_cursor_mv, list((windows(mode) if callable(windows) else windows) or lane_windows.plan()))
+                main_cursor_mv, list((windows(mode) if callable(windows) else windows) or lane_windows.deck_plan(mode)))
 
 
 def prbs_decks(context, stage, skew, alters):
@@ -490,10 +491,10 @@ def main(argv=None):
     parser.add_argument("--summary", type=Path, help="model stage summary (default FOLDER/model/model_summary.json)")
     parser.add_argument("--workers", type=int, help="transient decks at a time (default all of them)")
     parser.add_argument("--max-step-ps", type=int, help="another maximum time step for the PRBS decks, while designing")
-    parser.add_argument("--one-deck", action="store_true",
-                        help="one deck a mode after the channel's memory, with the logic filled in the replay, while designing")
+    parser.add_argument("--two-decks", action="store_true",
+                        help="the earlier two decks a mode, each with a 44-bit warm-up from reset, for comparisons")
     arguments = parser.parse_args(argv)
-    windows = lane_windows.deck_plan if arguments.one_deck else None
+    windows = lane_windows.plan() if arguments.two_decks else None
     context = kit.Context.create(arguments.corner, arguments.folder or ROOT / "build" / "runs" / arguments.corner)
     if arguments.max_step_ps is not None:
         lane_deck.PRBS_STEP = arguments.max_step_ps * 1e-12

@@ -113,8 +113,9 @@ the fixed-seed mismatch (every comparator's offset by a servo, the detector, the
 bits, the quadrature buffers' sampled-edge delay, the pulse responses and the T/H carry), builds
 the model from them, runs the logic's whole training from reset in Icarus against the model, and
 then runs the transistor lane with the same mismatch and every code that the logic found. The lane's
-transient is two decks run side by side, each sending its own window of the PRBS7 sequence, and
-together they compare every position of the sequence once (127 bits). There is
+transient is one deck a mode, both modes side by side. A deck sends the PRBS7 sequence from the
+bits that the channel's memory needs ahead of its compared bits, the logic's pipeline is filled with
+the sequence before them in the replay, and it compares every position of the sequence once (127 bits). There is
 no CDR. The bench aligns its clocks to the eye center that the pulse response and the clock path's
 delay give, as a CDR would.
 

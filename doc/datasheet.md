@@ -397,28 +397,38 @@ their eye height repeats the run's to 0.01 mV.
 Transistors (schematic) and model, `python3 -m benches.plot_lane` on the tt lane folder of the
 sign-off run of afc9766, from `make plots`.
 
-The transient is run as two decks side by side, each an ngspice process with one thread in its
-own run folder. Each deck starts from an idle line and sends its own consecutive window of the same
-PRBS7 sequence, and only the bits after a 44-bit warm-up are compared. The warm-up covers the channel
-and CTLE settling and the logic's latency, which is 40 bits, with one slice period to spare for the
-clock alignment. The decks take a maximum step of 4 ps, while the clock alignment deck and the model
-stage's decks keep 3 ps. Against 3 ps decks on the same model stage, the 4 ps decks keep every
-error count, their held values within 0.31 mV rms and their eyes within 0.8 mV at all three corners
-in both modes, and they take about a fifth fewer time points (doc/failures/lane-deck-step.md).
+The transient is one deck a mode, an ngspice process with one thread in its own run folder, and
+the decks of both modes run side by side. A deck starts from an idle line and sends the PRBS7
+sequence from the bit that the channel's memory needs ahead of the first compared bit: 39 bits in
+long mode, where the skin-effect tail still holds 12 to 14 mV past them, and 28 in short mode. These
+are the shortest lead-ins whose missing tail moves no held value by more than 1 mV on the model's
+whole pulse at every corner (`benches/lane_warmup.py`). The logic does not start from reset with the
+deck: in the replay it first decides 64 bits of fill, the same sequence ahead of the deck's first bit,
+from clean comparator words, so its 40-bit pipeline is full when the deck's own outputs arrive. The
+decks take a maximum step of 4 ps, while the clock alignment deck and the model stage's decks keep
+3 ps. Against 3 ps decks on the same model stage, 4 ps decks kept every error count, the held values
+within 0.31 mV rms and the eyes within 0.8 mV at all three corners in both modes
+(doc/failures/lane-deck-step.md).
 
-| Deck | Bits sent | Bits compared | Simulated |
+| Mode | Bits sent | Bits compared | Stop |
 |---|---|---|---|
-| first | 0 to 107 | 44 to 107 (64) | 14.50 ns |
-| second | 64 to 170 | 108 to 170 (63) | 14.37 ns |
+| long | 5 to 170 (166) | 44 to 170 (127) | the last bit's capture, about 21 ns plus the sampling phase |
+| short | 16 to 170 (155) | 44 to 170 (127) | the last bit's capture, about 20 ns plus the sampling phase |
 
-The second deck's warm-up falls on bits that the first deck compares, so together they compare bits
-44 to 170, every position of the sequence exactly once. Each deck's comparator outputs go through
-the logic in Icarus on their own. Its latency is searched from 0 to 44 bits, each latency judged on
-the decisions that it places on the deck's compared bits, and the deck fails the bench when the best
-latency ties with another, leaves more than a quarter of those decisions wrong, or gives fewer
-compared bits than planned. Errors and bits are counted over the distinct positions of both decks. The eye height is taken from the held values of
-both decks in bit order, and the energy per bit is the two decks' supply energy over their compared
-bits, divided by the bits compared.
+Each deck compares bits 44 to 170, every position of the sequence exactly once. Its comparator
+outputs go through the logic in Icarus after the fill. The latency is searched from 0 to the fill and
+lead-in, each latency judged only on the decisions that it places on the compared bits, and the deck
+fails the bench when the best latency ties with another, leaves more than a quarter of those
+decisions wrong, or gives fewer compared bits than planned. The eye height is taken from the held
+values in bit order, and the energy per bit is the deck's supply energy over its compared bits,
+divided by the bits compared.
+
+Against the earlier two decks a mode, each with a 44-bit lead-in from reset, the one deck kept every
+error count at 0 of 127, its held values within 0.87 mV rms and its eye within 0.81 mV at tt, ss_hot
+and ff_cold in both modes, its energy per bit within 0.03 %, and it has 71 to 75 % of their time
+points (schematic, on the model stages of the clean-clone sign-off run of bb844f0, `python3 -m
+benches.lane_compare`; doc/failures/lane-deck-step.md). `python3 -m benches.lane_stage --two-decks`
+still runs the two decks for such comparisons.
 
 ### Short mode on transistors
 
@@ -427,9 +437,9 @@ short channel is driven at low boost with the short-mode codes that the logic fo
 the same corner and with the same fixed-seed mismatch (28 comparator trims, detector trim, CTLE
 offset word at low boost, fine and coarse codes), and the logic replays the comparator outputs with
 the short-mode presets, which use the main and post-cursor taps only. Each mode has its own clock
-alignment deck and its own two transient decks of the same windows as above. All four transient
-decks run side by side in one pool, so the short mode adds no stage to the bench's wall time and
-its decks only share the cores. Short-mode figures print under their own names
+alignment deck and its own transient deck as above. Both modes' transient decks run side by side
+in one pool, so the short mode adds no stage to the bench's wall time and its deck only shares the
+cores. Short-mode figures print under their own names
 (`short_errors`, `short_bits`, `short_eye_height_mv`, `short_eye_error_pct`,
 `short_energy_pj_per_bit`), and the bench fails when either mode fails.
 

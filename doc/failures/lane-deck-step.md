@@ -135,6 +135,8 @@ run half a picosecond before the last bit's capture. The stop time now carries s
 | tt | short | 0 in 127 | 228.76, 228.75 mV | 0.22, 0.65 mV | 0.3729, 0.3729 pJ | 411 + 402, 437 s | 9007, 6408 |
 | ss_hot | long | 0 in 127 | 205.66, 206.47 mV | 0.87, 5.97 mV | 0.3198, 0.3198 pJ | 400 + 397, 441 s | 9120, 6867 |
 | ss_hot | short | 0 in 127 | 242.11, 242.11 mV | 0.21, 0.64 mV | 0.3165, 0.3165 pJ | 386 + 384, 398 s | 9009, 6409 |
+| ff_cold | long | 0 in 127 | 169.84, 169.86 mV | 0.43, 1.35 mV | within 0.03 % | 442 + 445, 508 s | not kept |
+| ff_cold | short | 0 in 127 | 190.89, 190.89 mV | 0.21, 0.65 mV | within 0.03 % | 436 + 419, 449 s | not kept |
 
 In long mode the largest difference lies at bit 107, the last bit of the first of the two decks,
 whose held value is read within a capture delay of that deck's end. Without that bit the held
@@ -145,6 +147,12 @@ from runs with a load of about 3 on 8 cores, so the time points are the fairer m
 has 71 to 75 % of the two decks' time points and takes 52 to 57 % of their CPU, and its wall time
 alone was 438 to 472 s.
 
-The ff_cold runs had not finished when this was written, so the two decks a mode stay the bench's
-default and the one deck runs with `python3 -m benches.lane_stage --one-deck`. About 430 CPU-s a
-corner would be saved.
+The ff_cold runs ended later with the same agreement; their energy agreed within 0.03 % and their
+time-point counts were not kept. At all three corners and in both modes the one deck kept every
+error count, its held values within 0.87 mV rms and its eye within 0.81 mV of the two decks, within
+the 1 mV rms and 1 mV that the step change was held to. The bench therefore runs one deck a mode, and
+`python3 -m benches.lane_stage --two-decks` runs the two decks for comparisons. The three corners'
+decks took 909, 839 and 957 CPU-s a corner for both modes against 1,649, 1,567 and 1,742 for the two
+decks a mode in the sign-off, about 37 CPU-minutes over three corners; the one deck ran under a
+lighter load, so the sign-off's own saving is read from its next clean-clone run
+(doc/failures/ci-wall-time.md).
