@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from simulation import slots
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "thalweg.limits.toml"
 CROSSED = ROOT / "simulation" / "crossed_corners.toml"
@@ -56,7 +58,8 @@ def cpu_seconds():
 
 
 # The quad cells are single ngspice processes and set the sign-off's longest chain, so the benches
-# that run many decks side by side lower their priority and leave those cells whole cores.
+# that run many decks side by side lower their priority and leave those cells whole cores; they also
+# wait behind the quad cells for a simulator slot (simulation/slots.py).
 SIDE_BY_SIDE_NICE = 10
 
 
@@ -138,8 +141,9 @@ def _ngspice(text, folder, name, timeout_s):
     path.write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=timeout_s)
+        with slots.held():
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                                  text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from error
     log = done.stdout + done.stderr

@@ -32,6 +32,9 @@ cells and the flow.
 | 1 | The equalizer's FFE products from one eight-entry table a tap, the platform's adder map back, and eight cells that start most pin-access violations kept out of the flow | flow 3,680 to 2,868 CPU-s alone on this machine, 2,807 in the sign-off (doc/failures/flow-detailed-route-cost.md) |
 | 2 | The lane's PRBS decks at a maximum step of 5 ps, then 4 ps | 5 ps missed the eye criterion at ss_hot by 0.34 mV; 4 ps is taken and saves about 11 % of each deck, about 10 CPU-minutes a sign-off (doc/failures/lane-deck-step.md) |
 | 3 | A deck warm-up of the channel's memory with the logic's pipeline filled in the replay | the long channel's tail needs 39 of the 44 bits, so long-mode decks saved nothing measurable and short-mode decks 3 to 7 %; not taken |
+| 4 | The global route stage without the detailed router's pin access, which the route stage runs itself, in the flow and the layout bench | alone on this machine: flow 3,129 to 2,288 CPU-s (224 of them counted as the hook's), layout bench 590 to 403, its fault copy 1,003 to 698 (doc/failures/flow-detailed-route-cost.md, doc/failures/layout-incremental-route-congestion.md) |
+| 5 | One lane deck a mode over the whole period after the channel's memory, the logic filled in the replay, instead of two decks a mode | held values within 0.87 mV rms, the eye within 0.81 mV, no bit error, energy within 0.03 %; 909 to 957 CPU-s of decks a corner against 1,567 to 1,742, about 37 CPU-minutes a sign-off (doc/failures/lane-deck-step.md) |
+| 6 | Simulator slots: at most one ngspice process a core on the whole machine, whichever bench starts it, with the benches at lowered priority waiting behind the quad cells | 16 copies of the detector-comparator block run at tt at once (`scripts/load_cpu.py`): 1,469 CPU-s in all without slots, 1,157 with them, one copy alone 66; wall time 189 s against 183 |
 
 Taking out what was added (flow 2,807, layout bench 691 and layout fault 1,001 CPU-s, 75 CPU-minutes)
 and putting back the lane decks' saving leaves about 350 CPU-minutes for the benches of the run
