@@ -14,15 +14,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from simulation import kit  # noqa: E402
+from simulation import kit, slots  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 CONNECTIVITY = ROOT / "flow" / "connectivity.tcl"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
 FLOW_CORES = 3
-# Twice the slowest stage seen, the route stage of the logic before the tables (1,599 s on three cores)
-STAGE_TIME_OUT_S = 3200
+# Twice the slowest stage seen, the route stage in the clean-clone sign-off run of b9b47f3 (1,794 s on
+# three cores, on a machine about 1.7 times slower than that of a0abc22)
+STAGE_TIME_OUT_S = 3600
 NUMBER = r"[-+]?\d+(?:\.\d+)?"
 
 
@@ -174,12 +175,13 @@ def flow_environment():
     return Path(home)
 
 
-def run_stage(make, stage, log_path, time_out_s=None):
-    """Runs one make target of the flow; returns its CPU and wall seconds."""
+def run_stage(make, stage, log_path, time_out_s=None, threads=1):
+    """Runs one make target of the flow on a simulator slot a thread; returns its CPU and wall seconds
+    (the wait for the slots not counted)."""
     time_out_s = STAGE_TIME_OUT_S if time_out_s is None else time_out_s
-    cpu, wall = kit.cpu_seconds(), time.monotonic()
     # A stage runs in its own process group, so that a time-out also ends the tools under make
-    with open(log_path, "w") as log:
+    with slots.held(needed=threads), open(log_path, "w") as log:
+        cpu, wall = kit.cpu_seconds(), time.monotonic()
         done = subprocess.Popen([*make, stage], stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
         try:
             done.wait(timeout=time_out_s)
@@ -234,7 +236,7 @@ def main(argv=None):
 
         cpu, wall = {}, {}
         for stage in STAGES:
-            cpu[stage], wall[stage] = run_stage(make, stage, folder / f"{stage}.log")
+            cpu[stage], wall[stage] = run_stage(make, stage, folder / f"{stage}.log", threads=args.cores)
             print(f"cpu_s_{stage} = {cpu[stage]:.1f}", flush=True)
 
         results = work / "results" / "asap7" / "thalweg" / "base"

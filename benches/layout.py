@@ -17,8 +17,9 @@ from benches.flow import FlowError  # noqa: E402
 CONFIG = ROOT / "flow" / "layout.mk"
 STAGES = ("synth", "floorplan", "place", "cts", "grt")
 LAYOUT_CORES = 2
-# twice the slowest whole run seen (725 s, the layout fault's copy), for all stages together
-TIME_OUT_S = 1450
+# twice the slowest whole run seen (972 s, the layout fault's copy in the clean-clone sign-off run of
+# b9b47f3), for all stages together
+TIME_OUT_S = 1950
 
 
 # Global route log
@@ -85,7 +86,7 @@ def main(argv=None):
             left = deadline - time.monotonic()
             if left <= 0:
                 raise FlowError(f"the bench ran past {TIME_OUT_S} s before stage {stage}")
-            cpu[stage], wall[stage] = flow.run_stage(make, stage, folder / f"{stage}.log", left)
+            cpu[stage], wall[stage] = flow.run_stage(make, stage, folder / f"{stage}.log", left, threads=args.cores)
             print(f"cpu_s_{stage} = {cpu[stage]:.1f}", flush=True)
 
         reports = work / "reports" / "asap7" / "thalweg" / "base"
