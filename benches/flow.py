@@ -22,7 +22,7 @@ STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
 FLOW_CORES = 3
 # Twice the slowest stage seen, the route stage in the clean-clone sign-off run of b9b47f3 (1,794 s on
-# three cores, on a machine about 1.7 times slower than that of a0abc22)
+# three cores, on a machine that takes about 2.0 times the flow CPU of that of a0abc22)
 STAGE_TIME_OUT_S = 3600
 NUMBER = r"[-+]?\d+(?:\.\d+)?"
 

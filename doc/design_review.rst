@@ -406,8 +406,9 @@ Review of the lane in both modes
        minutes. Its CPU fell from 3,680 to 2,807 CPU-s on the same machine, not to half, and
        cpu_flow_bench stays pending. The layout bench (``benches/layout.py``) carries the layout
        fault. The lane's PRBS decks take a 4 ps step of their own, because 5 ps missed the eye
-       criterion at ss_hot (doc/failures/lane-deck-step.md). That run ended SIGNOFF PASS in 56.4
-       minutes on 8 cores.
+       criterion at ss_hot (doc/failures/lane-deck-step.md), and one deck a mode. That run ended
+       SIGNOFF PASS in 56.4 minutes on 8 cores. The clean-clone sign-off of f9963c8 ended SIGNOFF
+       PASS in 85.9 minutes on a slower 8-core machine, with the flow ending 39 minutes in.
    * - V2
      - The digital equalizer changes no decision on either channel. At tt the long-mode cursors
        beside the main one are under 4 mV against a 40 mV code, so the best presets are a plain
@@ -462,10 +463,12 @@ Review of the lane in both modes
        earlier CPU on the same machine, never above 1.0 times; the aim restated as about 240
        CPU-minutes.
      - The clean-clone ``.ci/run`` of a0abc22 under ``time`` took 416.6 CPU-minutes, about 1.19
-       times the same benches without the flow, the layout bench and its fault, after three
-       recorded attempts (doc/failures/ci-wall-time.md). The budget is missed, and cpu_whole_run
-       stays pending with that figure. The datasheet's simulation cost gives each bench's CPU by
-       stage from that run.
+       times the same benches without the flow, the layout bench and its fault. After six recorded
+       attempts (doc/failures/ci-wall-time.md), the last the simulator slots, the clean-clone
+       ``.ci/run`` of f9963c8 took 616.0 CPU-minutes on a machine that takes about 1.54 times the
+       CPU for the same decks, about 1.14 times the same benches without them there (an estimate
+       through that factor). The budget is missed, and cpu_whole_run stays pending with that
+       figure. The datasheet's simulation cost gives each bench's CPU by stage from that run.
    * - W2
      - A quad cell started from codes trained on the model saves almost nothing once the cell
        makes its own tables, and reads its figure on the fast averager.

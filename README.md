@@ -31,9 +31,9 @@ model in `model/`, built from block runs at the same corner.
 |---|---|---|---|---|---|
 | PRBS7 through the long channel, bit errors | 0 | 0 | 0 | 0 | schematic, bench `lane` |
 | Bits compared after the equalizer | 127 | 127 | 127 | at least 127 | schematic, bench `lane` |
-| Eye height at the comparator inputs, long mode | 206.8 mV | 205.7 mV | 169.8 mV | | schematic, bench `lane` |
-| Model against transistors, eye height | 0.5 % | 1.7 % | 1.7 % | at most 20 % | model and schematic, bench `lane` |
-| Analog energy, long mode, clock buffers and detector included | 0.377 pJ/bit | 0.320 pJ/bit | 0.462 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
+| Eye height at the comparator inputs, long mode | 206.6 mV | 206.5 mV | 169.9 mV | | schematic, bench `lane` |
+| Model against transistors, eye height | 0.5 % | 2.0 % | 1.7 % | at most 20 % | model and schematic, bench `lane` |
+| Analog energy, long mode, clock buffers and detector included | 0.376 pJ/bit | 0.320 pJ/bit | 0.461 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
 | PRBS7 through the short channel at low boost, bit errors in bits compared | 0 in 127 | 0 in 127 | 0 in 127 | 0 in at least 127 | schematic, bench `lane` |
 | Eye height at the comparator inputs, short mode, and model against transistors | 228.8 mV, 0.1 % | 242.1 mV, 1.0 % | 190.9 mV, 2.8 % | at most 20 % | schematic, bench `lane` |
 | Estimated BER, long channel, worse of PRBS7 and PRBS15 on the whole pulse | 1.6e-392 | 1.5e-300 | 2.2e-286 | 1e-12 | model, bench `model` |
@@ -49,31 +49,34 @@ model in `model/`, built from block runs at the same corner.
 | Comparator delay at 1 mV, largest trim step, trim range (nominal devices) | 98.6 ps, 2.86 mV, ±89.2 mV | 143.1 ps, 2.93 mV, ±90.5 mV | 66.6 ps, 2.39 mV, ±76.4 mV | 150 ps, 3 mV, ±75 mV | schematic, bench `strongarm` |
 | Detector comparator delay at 1 mV at its own input common mode, and that common mode's distance from the data comparators' (nominal devices) | 99.6 ps, 3.8 mV | 144.5 ps, 6.1 mV | 67.6 ps, 4.0 mV | 150 ps, 30 mV | schematic, bench `detector_comparator` |
 | Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus on each corner's measured block figures, bench `logic` |
-| Routed logic: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 56.39 ps, 18.54 ps, 0 | | | at least 0, at least 0, 0 | OpenROAD flow, bench `flow` |
-| Globally routed logic: overflow, worst setup and hold slack at both corners on the global route's parasitics | 0, 16.55 ps, 19.76 ps | | | 0, at least 0, at least 0 | OpenROAD flow to global routing, bench `layout` |
+| Routed logic: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 53.52 ps, 18.58 ps, 0 | | | at least 0, at least 0, 0 | OpenROAD flow, bench `flow` |
+| Globally routed logic: overflow, worst setup and hold slack at both corners on the global route's parasitics | 0, 15.06 ps, 17.63 ps | | | 0, at least 0, at least 0 | OpenROAD flow to global routing, bench `layout` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
 Every figure of the table, except the channel loss, comes from the sign-off run of `.ci/run` on a
-clean clone of commit a0abc22 on 8 cores. It runs `python3 -m benches.run_lane`, `benches.offset`,
+clean clone of commit f9963c8 on 8 cores. It runs `python3 -m benches.run_lane`, `benches.offset`,
 `benches.quad`, `benches.blocks.return_loss`, `benches.blocks.strongarm` and
 `benches.blocks.detector_comparator` at each corner (and the quad bench at each skew), and
 `benches/run_logic.py`, `benches.flow` and `benches.layout` once. Every bench runs every deck its
 figures come from, and none takes a result from another. The lane runs both modes with the codes
 that the logic found on the model, with the bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps
-(ss_hot), as four transient decks side by side, two a mode, that compare consecutive windows of the
+(ss_hot), as two transient decks side by side, one a mode, each comparing bits 44 to 170 of the
 sequence. A run of 127 bits proves no low error rate, and ngspice's devices make no noise in a
 transient, so the error rate is the model's estimate, with 1 ps rms random jitter and 2 mV rms
 input-referred noise, over the whole pulse and the worse of PRBS7 and PRBS15. At the slow, cold
 crossing ss_cold, `make quad-ss-cold` (schematic, two single runs outside the sign-off with the quad
 bench of f3e67a5) gave 1.28 and 0.58 ps of quadrature error at −8 and +8 ps.
 
-That run ended SIGNOFF PASS after 56.4 minutes: every row met at every corner and skew, the flow's
+That run ended SIGNOFF PASS after 85.9 minutes: every row met at every corner and skew, the flow's
 three rows and the layout bench's three rows among them, and all five planted faults caught (two in
 the logic, one in the CTLE, one in the comparator's trim bank and one in the logic's routing
-configuration, as the datasheet's section on planted faults describes). It took 416.6 CPU-minutes,
-about 1.19 times what the same benches would take without the flow and the layout bench and its
-fault, against a budget of 0.8 times, so that budget stays in `signoff/pending` with the other plan
-budgets and CPU budgets still missed. The logic goes through the kit's stock OpenROAD flow with
+configuration, as the datasheet's section on planted faults describes). It took 616.0 CPU-minutes on
+a machine that takes about 1.54 times the CPU of the earlier runs' machine for the same decks. That
+is about 1.14 times what the same benches would take here without the flow and the layout bench and
+its fault (an estimate carried over from the run of a0abc22 by that factor), against a budget of 0.8
+times, so that budget stays in `signoff/pending` with the other plan budgets and CPU budgets still
+missed. Every ngspice run and every flow stage waits for a simulator slot, at most one a core on the
+machine (`simulation/slots.py`). The logic goes through the kit's stock OpenROAD flow with
 `make flow` (`python3 -m benches.flow`) and through global routing alone with `make layout`. The
 flow's own `make lvs` fails as installed, and the flow bench's netlist check stands in for it. The
 datasheet's eye, bathtub and training plots come from the run folders of the clean-clone sign-off run

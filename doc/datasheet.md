@@ -246,9 +246,9 @@ from −62 to +62 ps for each mode and pattern (196 CPU-s), from `make plots`.
 |---|---|---|---|---|---|
 | PRBS7 through the long channel, bit errors | 0 | 0 | 0 | 0 | schematic, bench `lane` |
 | Bits compared after the equalizer | 127 | 127 | 127 | at least 127 | schematic, bench `lane` |
-| Eye height at the comparator inputs, long mode | 206.8 mV | 205.7 mV | 169.8 mV | | schematic, bench `lane` |
-| Model against transistors, eye height | 0.5 % | 1.7 % | 1.7 % | at most 20 % | model and schematic, bench `lane` |
-| Analog energy, long mode, clock buffers and detector included | 0.377 pJ/bit | 0.320 pJ/bit | 0.462 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
+| Eye height at the comparator inputs, long mode | 206.6 mV | 206.5 mV | 169.9 mV | | schematic, bench `lane` |
+| Model against transistors, eye height | 0.5 % | 2.0 % | 1.7 % | at most 20 % | model and schematic, bench `lane` |
+| Analog energy, long mode, clock buffers and detector included | 0.376 pJ/bit | 0.320 pJ/bit | 0.461 pJ/bit | 1.5 pJ/bit at tt | schematic, bench `lane` |
 | Estimated BER, long channel, worse of PRBS7 and PRBS15 on the whole pulse | 1.6e-392 | 1.5e-300 | 2.2e-286 | 1e-12 | model, bench `model` |
 | Worst-case eye at the comparator inputs, long and short mode | 143.6, 201.6 mV | 139.8, 212.7 mV | 112.8, 162.0 mV | | model, bench `model` |
 | Estimated BER, short channel, worse of PRBS7 and PRBS15 on the whole pulse | 3.2e-567 | 1.0e-638 | 7.5e-359 | 1e-12 | model, bench `model` |
@@ -262,14 +262,14 @@ from −62 to +62 ps for each mode and pattern (196 CPU-s), from `make plots`.
 | Comparator delay at 1 mV, largest trim step, trim range (nominal devices) | 98.6 ps, 2.86 mV, ±89.2 mV | 143.1 ps, 2.93 mV, ±90.5 mV | 66.6 ps, 2.39 mV, ±76.4 mV | 150 ps, 3 mV, ±75 mV | schematic, bench `strongarm` |
 | Detector comparator delay at 1 mV at its own input common mode, and that common mode's distance from the data comparators' (nominal devices) | 99.6 ps, 3.8 mV | 144.5 ps, 6.1 mV | 67.6 ps, 4.0 mV | 150 ps, 30 mV | schematic, bench `detector_comparator` |
 | Logic bench, failed checks and unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus on each corner's measured block figures, bench `logic` |
-| Routed logic: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 56.39 ps, 18.54 ps, 0 | | | at least 0, at least 0, 0 | OpenROAD flow, bench `flow` |
-| Globally routed logic: overflow, worst setup and hold slack on the global route's parasitics | 0, 16.55 ps, 19.76 ps | | | 0, at least 0, at least 0 | OpenROAD flow to global routing, bench `layout` |
+| Routed logic: worst setup and hold slack at the slow and fast corners with a 5 % derate, route violations | 53.52 ps, 18.58 ps, 0 | | | at least 0, at least 0, 0 | OpenROAD flow, bench `flow` |
+| Globally routed logic: overflow, worst setup and hold slack on the global route's parasitics | 0, 15.06 ps, 17.63 ps | | | 0, at least 0, at least 0 | OpenROAD flow to global routing, bench `layout` |
 | Channel loss at 4 GHz, long and short | 14.00, 6.00 dB | | | 14 ± 0.5, 6 ± 0.5 dB | schematic, `benches.blocks.channel_loss` |
 
 The lane runs long mode on transistors with the codes that the logic found on the model, with the
 bench's I/Q skew at +8 ps (tt, ff_cold) and −8 ps (ss_hot). A run of 127 bits proves no low error
 rate, and ngspice's devices make no noise in a transient, so the error rate is the model's estimate.
-The figures of this table come from the clean-clone sign-off run of a0abc22, which ended SIGNOFF PASS
+The figures of this table come from the clean-clone sign-off run of f9963c8, which ended SIGNOFF PASS
 with every row met at every corner and skew, the flow's and layout's rows among them, and all five
 planted faults caught. The short-mode lane figures are in the lane section.
 
@@ -364,20 +364,21 @@ whose model figures equal those of the clean-clone sign-off runs of f3e67a5 and 
 digit. The transistor figures are from the bench's 4 ps decks on that model stage, run one mode and
 one deck at a time (`python3 -m benches.lane_stage --corner CORNER --mode MODE --max-step-ps 4
 --workers 1 --summary SUMMARY`, the lane stage of 382d2b0) on a machine with a load of 8 to 10 on
-8 cores. Both modes' figures below come from these runs, and the clean-clone sign-off run of a0abc22
-printed every one of them again.
+8 cores. The model rows below come from these runs, and the clean-clone sign-off run of f9963c8
+printed every one of them again. The transistor rows come from that sign-off run, whose lane bench
+runs one deck a mode as described below.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 |
 | Bits compared | 127 | 127 | 127 | at least 127 |
-| Eye height at the comparator inputs, transistors | 206.75 mV | 205.66 mV | 169.84 mV | |
+| Eye height at the comparator inputs, transistors | 206.63 mV | 206.47 mV | 169.86 mV | |
 | Eye height at the comparator inputs, model | 205.64 mV | 202.25 mV | 166.91 mV | |
-| Model against transistors | 0.5 % | 1.7 % | 1.7 % | at most 20 % |
+| Model against transistors | 0.5 % | 2.0 % | 1.7 % | at most 20 % |
 | Main cursor at the hold node, long mode (model stage's pulse with mismatch) | 112.3 mV | 116.5 mV | 92.8 mV | 100 mV ± 25 % planned |
-| Analog energy, clock buffers and detector included | 0.3766 pJ/bit | 0.3198 pJ/bit | 0.4616 pJ/bit | 1.5 pJ/bit at tt |
-| Latency of both decks | 40, 40 bits | 40, 40 bits | 40, 40 bits | |
-| CPU of the long mode's transient decks | 373, 371 s | 360, 340 s | 387, 392 s | |
+| Analog energy, clock buffers and detector included | 0.3764 pJ/bit | 0.3198 pJ/bit | 0.4614 pJ/bit | 1.5 pJ/bit at tt |
+| Latency of the deck | 44 bits | 44 bits | 44 bits | |
+| CPU of the long mode's transient deck (this machine) | 835 s | 909 s | 953 s | at most 1200 s |
 
 The eye height is the least gap between held ones and zeros that follow the same bit. Both eyes
 read each slice's held value where its comparator clock first rises, before the comparators' kickback
@@ -443,7 +444,7 @@ cores. Short-mode figures print under their own names
 (`short_errors`, `short_bits`, `short_eye_height_mv`, `short_eye_error_pct`,
 `short_energy_pj_per_bit`), and the bench fails when either mode fails.
 
-Schematic, from the same model stages and 4 ps decks as the long-mode figures above.
+Schematic, from the same sign-off run as the long-mode figures above.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -455,10 +456,10 @@ Schematic, from the same model stages and 4 ps decks as the long-mode figures ab
 | Held values beyond ±120 mV, transistors | 81.1 % | 96.9 % | 23.6 % | |
 | Main cursor at the hold node, short mode (model stage's pulse with mismatch) | 124.7 mV | 136.0 mV | 103.0 mV | 100 mV ± 25 % planned |
 | Analog energy, clock buffers and detector included | 0.3729 pJ/bit | 0.3165 pJ/bit | 0.4581 pJ/bit | |
-| CPU of the short mode's transient decks | 374, 375 s | 326, 345 s | 375, 419 s | at most 1200 s each |
-| CPU of the short mode's clock alignment deck | 45.3 s | 39.4 s | 44.2 s | |
+| CPU of the short mode's transient deck (this machine) | 800 s | 856 s | 879 s | at most 1200 s |
+| CPU of the short mode's clock alignment deck (this machine) | 107.3 s | 81.8 s | 100.5 s | |
 
-Every deck of both modes matched at a latency of 40 bits at all three corners.
+The deck of each mode matched at a latency of 44 bits at all three corners in the sign-off run of f9963c8; the earlier two decks a mode, each replayed from reset, matched at 40 bits.
 
 In the sign-off run of a2c096c the lane bench took 5314 to 5769 CPU-s a corner (model stage 1310 to
 1405, both modes' decks 3992 to 4361) and its four transient decks 51 to 52 minutes of wall time,
@@ -1633,49 +1634,54 @@ quad bench) and in all (`cpu_s`), ngspice and Icarus included, so a log shows ea
 what it cost. No bench takes a result from another: the lane and model benches each run every block
 stage, the offset bench runs its own untrimmed servo set, and each quad run its own detector trim.
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit a0abc22
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit f9963c8
 (schematic, one 8-core machine without SMT, an empty HOME), a corner or cell at a time. Wall time
 is from the bench's start to its end in that run, and the start is counted from the first bench.
-The run ended SIGNOFF PASS after 56.4 minutes: 1.8 minutes of project tests, 2,651 s of the
-specification check (28 of 28 items) and 626 s of the fault check (5 of 5 faults caught), with
-407.3 minutes of user and 9.3 minutes of system time from `time`.
+The run ended SIGNOFF PASS after 85.9 minutes: 2 minutes of project tests, 4,338 s of the
+specification check (28 of 28 items) and 695 s of the fault check (5 of 5 faults caught), with
+600.5 minutes of user and 15.5 minutes of system time from `time`. This machine takes about 1.54
+times the CPU seconds of the machine of the earlier runs for the same ngspice work, and about 2.0
+times for the flow (doc/failures/ci-wall-time.md).
 
 | Bench | CPU by stage | CPU | Start, wall | Budget |
 |---|---|---|---|---|
-| flow, once | synthesis 31, floorplan 33, placement 147, clock tree 133, route 2,334, finish 128, netlist check 2 s | 2,807 s | 0, 19.8 min | 1,840 s |
-| lane, each corner | model stage 598 to 642 s (servo set 196 to 211, detector gain and null 116 to 129, sampled-edge tables 64 to 121, pulses 68 to 81, T/H carry 67 to 81, AC runs 6 to 18, training 9 to 10, link model 14 to 15 a mode), clock path 46 to 57 s a mode, four transient decks of 390 to 435 s, two a mode, all side by side | 2,291 to 2,479 s | 0, 43.5 to 44.2 min | 1,000 s model stage, 1,200 s a deck, 25 min |
-| quad, each corner and skew | clock pin, detector trim and quad deck in one process | 750 to 1,272 s | 0 (five cells) or 16.3 min, 16.3 to 25.8 min | 1,300 s, 25 min |
-| offset | untrimmed servo set 232 to 248 s, trimmed set 134 to 154 s, CTLE table and trim 2 s | 368 to 397 s | 18.4 to 20.4 min, 8.4 to 9.6 min | 700 s |
-| model | servo set 221 to 241 s, detector gain and null 125 to 143 s, sampled-edge tables 73 to 135 s, pulses 73 to 92 s, T/H carry 78 to 90 s, AC runs 6 to 19 s, training 9 to 12 s, link model 15 to 17 s a mode | 669 to 717 s | 23.3 to 26.7 min, 11.7 to 12.6 min | 1,000 s |
-| return_loss | one AC run | under 1 s | 23.3 min, under 1 min | |
-| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 20 to 24 s | 88 s | 29.1 min, 0.5 min | about 200 s |
-| layout, once | synthesis 33, floorplan 36, placement 138, clock tree 148, global route 335 s | 691 s | 29.6 min, 7.4 min | about 281 s |
-| strongarm | thresholds 173 to 201 s, delay 12 to 15 s | 186 to 216 s | 30.0 to 35.9 min, 3.3 to 3.7 min | about 250 s |
-| detector_comparator | level shift 30 to 38 s, followers' offset 6 to 9 s, thresholds and delay 17 to 22 s | 55 to 67 s | 36.6 to 37.5 min, about 1 min | about 100 s |
+| flow, once | synthesis 46, floorplan 53, placement 242, clock tree 269, route 4,825, finish 203, netlist check 4 s | 5,641 s | 0, 38.8 min | 1,840 s on the earlier machine |
+| lane, each corner | model stage 1,063 to 1,154 s (servo set 369 to 403, detector gain and null 195 to 235, sampled-edge tables 108 to 207, pulses 115 to 143, T/H carry 101 to 128, AC runs 12 to 36, training 16 to 18, link model 26 to 33 a mode), clock path 76 to 107 s a mode, one transient deck of 800 to 953 s a mode, both side by side | 2,920 to 3,189 s | 0, 65.7 to 67.9 min | 1,000 s model stage, 1,200 s a deck, 25 min |
+| quad, each corner and skew | clock pin, detector gain and trim decks 357 to 428 s, quad deck 1,069 to 1,848 s, in one process | 1,426 to 2,148 s | 0 (five cells) or 24.2 min, 24.2 to 38.2 min | 1,300 s, 25 min |
+| offset | untrimmed servo set 375 to 433 s, trimmed set 161 to 192 s, CTLE table and trim 6 s | 572 to 617 s | 25.7 to 34.1 min, 37.8 to 45.6 min | 700 s |
+| model | servo set 274 to 448 s, detector gain and null 195 to 231 s, sampled-edge tables 115 to 173 s, pulses 90 to 147 s, T/H carry 110 to 118 s, AC runs 8 to 35 s, training 9 to 21 s, link model 15 to 35 s a mode | 924 to 1,166 s | 37.6 to 52.8 min, 15.3 to 19.5 min | 1,000 s |
+| return_loss | one AC run | under 1 s | 37.3 min, under 1 min | |
+| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 52 to 59 s | 226 s | 54.6 min, 1.0 min | about 200 s |
+| layout, once | synthesis 48, floorplan 57, placement 233, clock tree 220, global route 134 s | 692 s | 55.7 min, 16.3 min | about 281 s |
+| strongarm | thresholds 196 to 211 s, delay 17 to 28 s | 218 to 228 s | 62.4 to 66.6 min, 3.7 to 6.2 min | about 250 s |
+| detector_comparator | level shift 35 to 37 s, followers' offset 6 to 7 s, thresholds and delay 23 to 28 s | 65 to 69 s | 67.9 to 69.1 min, about 1.3 min | about 100 s |
 
 | Fault | Bench rerun | CPU |
 |---|---|---|
-| ctle_load_decade | model at three corners | 630 to 705 s each, 1,994 s |
-| layout_track_share_inverted | layout | 1,001 s |
-| trim_extra_cap_decade | strongarm at three corners | 197 to 211 s each, 611 s |
-| coarse_cells_same_way, trim_reads_corrected_bits | logic | 97 and 41 s |
+| ctle_load_decade | model at three corners | 696 to 742 s each, 2,173 s |
+| layout_track_share_inverted | layout | 1,004 s |
+| trim_extra_cap_decade | strongarm at three corners | 191 to 208 s each, 595 s |
+| coarse_cells_same_way, trim_reads_corrected_bits | logic | 122 and 50 s |
 
-The benches together took 20,936 CPU-s in the specification check and the faults 3,744 CPU-s. The
-flow, the layout bench and the layout fault, new in this run, took 75 CPU-minutes of the 416.6.
-The lane's 4 ps decks saved about 10 CPU-minutes against 3 ps decks, so the same benches without the
-flow and layout would have taken about 350 CPU-minutes. The whole run thus took about 1.19 times
-that, against a budget of 0.8 and never more than 1.0 times, so the budget is missed
-(doc/failures/ci-wall-time.md). The benches that did not change took about 30 % more CPU here than
-in a clean-clone run of b21901f on a machine of the same speed (277 CPU-minutes in all, the model
-bench 522 to 550 CPU-s a corner), because the load reached 40 while the model stages ran beside the
-quad cells and the flow. A deck's CPU seconds grow with the other work on the machine.
+Every ngspice run, and each of the flow's stages with a slot for each of its threads, waits for a
+simulator slot (`simulation/slots.py`): at most one a core on the machine, served in queue order,
+the quad cells and the small block benches before the benches that run many decks side by side.
+Against the earlier run of b9b47f3 on this machine, whose slots were taken by polling, the whole
+run took 616.0 CPU-minutes against 655.7. The flow, the layout bench and the layout fault took
+122.3 CPU-minutes of the 616.0. The same benches without them, carried over from a0abc22's run by
+the side decks' factor of 1.54, would take about 541 CPU-minutes here, so the whole run took about
+1.14 times that, against a budget of 0.8 and never more than 1.0 times: the budget is missed after
+six recorded attempts (doc/failures/ci-wall-time.md), and that figure is an estimate, since the
+earlier benches were not run on this machine.
 
 The flow's rows come first in the locked limits, so the flow started with the first benches and
-ended after 20 minutes. The lane benches started at the same time and were the longest chain:
-their model stages ran at nice 10 beside the quad cells, and their four transient decks a corner
-took 21 to 22 minutes each. The model and offset benches started as the quad cells ended. The
-time-outs sit at about twice the slowest run seen: 90 minutes for the lane bench, 50 for each lane
-deck, 60 for the flow, 25 for the layout bench.
+ended after 39 minutes. The lane benches started at the same time and were the longest chain: their
+model stages waited for slots behind the quad cells, and their decks ended 66 to 68 minutes in. The
+offset benches' decks waited in the queue behind the lane and model benches' decks, so they took 38
+to 46 minutes for about 600 CPU-s each. The specification check kept about 7.7 cores busy on
+average, so its length here is set by the CPU, not by a chain. The time-outs sit at about twice the
+slowest run seen: 145 minutes for the lane bench, 92 for the offset bench, 83 for the flow, 33 for
+the layout bench.
 
 `make plots` is not part of the sign-off. On the tt lane folder of the sign-off run of afc9766 it took
 about 240 CPU-s: 196 to 210 CPU-s for the bathtub's 252 model estimates in two processes, 10 to

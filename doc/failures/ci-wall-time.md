@@ -34,7 +34,7 @@ cells and the flow.
 | 3 | A deck warm-up of the channel's memory with the logic's pipeline filled in the replay | the long channel's tail needs 39 of the 44 bits, so long-mode decks saved nothing measurable and short-mode decks 3 to 7 %; not taken |
 | 4 | The global route stage without the detailed router's pin access, which the route stage runs itself, in the flow and the layout bench | alone on this machine: flow 3,129 to 2,288 CPU-s (224 of them counted as the hook's), layout bench 590 to 403, its fault copy 1,003 to 698 (doc/failures/flow-detailed-route-cost.md, doc/failures/layout-incremental-route-congestion.md) |
 | 5 | One lane deck a mode over the whole period after the channel's memory, the logic filled in the replay, instead of two decks a mode | held values within 0.87 mV rms, the eye within 0.81 mV, no bit error, energy within 0.03 %; 909 to 957 CPU-s of decks a corner against 1,567 to 1,742, about 37 CPU-minutes a sign-off (doc/failures/lane-deck-step.md) |
-| 6 | Simulator slots: at most one ngspice process a core on the whole machine, whichever bench starts it, with the benches at lowered priority waiting behind the quad cells | 16 copies of the detector-comparator block run at tt at once (`scripts/load_cpu.py`): 1,469 CPU-s in all without slots, 1,157 with them, one copy alone 66; wall time 189 s against 183 |
+| 6 | Simulator slots: at most one ngspice process a core on the whole machine, whichever bench starts it, with the benches at lowered priority waiting behind the quad cells | 16 copies of the detector-comparator block run at tt at once (`scripts/load_cpu.py`): 1,469 CPU-s in all without slots, 1,157 with them, one copy alone 66; wall time 189 s against 183. Taken; in queue order, with the flow's stages on a slot a thread, the sign-off here took 616.0 CPU-minutes against 655.7 with slots taken by polling (below) |
 
 Taking out what was added (flow 2,807, layout bench 691 and layout fault 1,001 CPU-s, 75 CPU-minutes)
 and putting back the lane decks' saving leaves about 350 CPU-minutes for the benches of the run
@@ -44,3 +44,53 @@ example 669 to 717 CPU-s against 522 to 550, because more processes shared the c
 missed, and it stays in `signoff/pending` with this figure. The cuts still in view are a quad cell
 with fewer or shorter decisions and a cheaper model stage, which the model and lane benches and the
 model row's fault each run at every corner.
+
+## On a slower machine
+
+This session's machine (8 cores, AMD EPYC, no SMT) runs the same decks slower than the machine of
+a0abc22's run. The quad cell's side decks at tt, run alone one after another (`PYTHONPATH=. python3
+scripts/quad_side_decks.py tt build/side_tt`), took 293.5 CPU-s here against 190.9 there (clock pin
+4.0 against 2.5, gain decks 34.8 against 22.4, followers and trim 254.7 against 166.0), so this
+machine takes about 1.54 times the CPU seconds for the same ngspice work. The flow took 5,641 CPU-s
+here against 2,807, about 2.0 times.
+
+Two clean-clone runs of `.ci/run` were made here, each under `time` with an empty HOME:
+
+| Run | Wall | User and system time | Specification check | Fault check | Verdict |
+|---|---|---|---|---|---|
+| b9b47f3 (slots taken by polling) | 90.4 min | 655.7 CPU-min | 4,324 s, 27 of 28 (the offset bench at ff_cold stopped at its 30 minutes) | 975 s, 5 of 5 | SIGNOFF FAIL |
+| f9963c8 (slots in queue order, flow stages on a slot a thread) | 85.9 min | 616.0 CPU-min | 4,338 s, 28 of 28 | 695 s, 5 of 5 | SIGNOFF PASS |
+
+The first run's failure and its fix are in doc/failures/ci-slot-starvation.md. Bench by bench, the
+second run against the first (CPU-s on this machine; figures by corner or cell):
+
+| Bench | b9b47f3 | f9963c8 |
+|---|---|---|
+| quad cells | 1,534 to 2,375, 11,631 in all | 1,426 to 2,148, 11,008 in all |
+| lane | 2,811 to 3,224, 9,065 in all | 2,920 to 3,189, 9,097 in all |
+| model | 1,004 to 1,111 | 924 to 1,166 |
+| offset | 551 and 575 (ff_cold stopped) | 572 to 617 |
+| flow | 5,810 | 5,641 |
+| layout, and its fault copy | 893, 1,463 | 692, 1,004 |
+| strongarm, and its fault copies | 249 to 270, 258 to 280 | 218 to 228, 191 to 208 |
+| model in the CTLE fault | 965 to 1,062 | 696 to 742 |
+
+The budget compares a whole run with the flow, the layout bench and its fault inside against the
+same benches without them on the same machine. No run of the earlier benches was made here, so the
+earlier run's CPU is carried over by the side decks' factor: the benches of a0abc22's run without
+the flow, the layout bench and its fault, with 3 ps lane decks, took about 350 CPU-minutes there, and
+1.54 times that is about 541 CPU-minutes here. Counted bench by bench instead, with the benches whose
+code did not change counted as before, the run of f9963c8 less its flow, layout bench and layout
+fault (122.3 CPU-minutes) and less its lane benches (151.6), plus a0abc22's lane benches scaled by
+1.54 with the 3 ps decks' cost put back (about 199), gives the same 541. The whole run thus took
+about 1.14 times that (616.0 against 541), against a budget of 0.8 and never more than 1.0 times.
+Scaled the same way, the review's run of b21901f (277 CPU-minutes) would be about 427 CPU-minutes
+here, and 616.0 is 1.44 times that. Both figures are estimates through the side decks' factor, not a
+measured run of the earlier benches on this machine.
+
+The run ended within the 90 minutes here, but only with 4 minutes to spare: the specification check
+is bound by the cores (about 7.7 cores busy on average), so its length here is about the CPU over 8.
+The budget stays missed after these six recorded attempts, with this figure in `signoff/pending`.
+What remains is where the CPU is: the quad cells (183 CPU-minutes here), the model stage that the
+model and lane benches and the CTLE fault each run at every corner (about 150), and the flow's
+detailed router (80).
