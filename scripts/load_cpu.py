@@ -22,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ["-m", "benches.blocks.detector_comparator", "--corner", "tt"]
 
+
 def command(folder, use_slots):
     module = BENCH[1]
     arguments = BENCH[2:] + ["--folder", str(folder)]

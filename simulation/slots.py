@@ -11,11 +11,11 @@ passes through it.
 
 Waiters queue. Each takes a ticket and holds a lock on its own file in the queue folder while it
 waits, and a waiter takes free slots only once the waiters before it have taken theirs (a waiter
-that needs several slots may be passed over for RESERVE_S, then keeps freed slots until it fits). Waiters at normal
-priority come before those whose priority is lowered (kit.yield_cores: the benches that run many
-decks side by side), and within a priority the first to come is served first, so the quad cells,
-which set the longest chain, take the next freed slot, and no bench at lowered priority waits
-behind later decks of its own kind.
+that needs several slots may be passed over for RESERVE_S, then keeps freed slots until it fits).
+Waiters at normal priority come before those whose priority is lowered (kit.yield_cores: the
+benches that run many decks side by side), and within a priority the first to come is served
+first, so the quad cells, which set the longest chain, take the next freed slot, and no bench at
+lowered priority waits behind later decks of its own kind.
 """
 
 import contextlib
@@ -71,6 +71,11 @@ def _enqueue(folder, behind, needed):
     return queue / name, handle
 
 
+def _needed(entry):
+    """Slots that the waiter of a queue file needs, from the file's name."""
+    return int(entry.name.split("-")[2])
+
+
 def _waiting(queue):
     """The queue files of live waiters in the order of service; files of ended waiters are removed."""
     alive = []
@@ -111,9 +116,8 @@ def _left_after(ahead, free, now):
     freed slot until it fits, so that one that needs several slots is not passed over for good."""
     left = free
     for path in ahead:
-        needed = int(path.name.split("-")[2])
-        if needed <= left:
-            left -= needed
+        if _needed(path) <= left:
+            left -= _needed(path)
             continue
         try:
             waited = now - path.stat().st_mtime
@@ -126,7 +130,7 @@ def _left_after(ahead, free, now):
 
 def _take(folder, slots, poll_s, entry):
     """Polls until this waiter fits in the free slots that the waiters before it leave."""
-    needed = int(entry.name.split("-")[2])
+    needed = _needed(entry)
     while True:
         waiting = _waiting(entry.parent)
         ahead = waiting[:waiting.index(entry)] if entry in waiting else []
