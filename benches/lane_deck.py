@@ -79,7 +79,7 @@ def code_bits(value, width):
 
 
 def control_levels(boost=1, offset=0, fine=32, coarse_i=0x0F, coarse_q=0x0F, hold=0, cal=0, trims=None,
-                   detcal=0, det_trim=0):
+                   detcal=0, det_trim=0, duty_i=32, duty_q=32):
     """Port name -> 0 or 1 for every control pin of the lane. offset, det_trim and trims[(k, j)] are 6-bit sign-magnitude codes."""
     trims = trims or {}
     value = {"BOOST": boost, "HOLD": hold, "DETCAL": detcal, "DETFAST": 0}
@@ -89,6 +89,8 @@ def control_levels(boost=1, offset=0, fine=32, coarse_i=0x0F, coarse_q=0x0F, hol
     value.update(zip(levels.bus("FINEQ", 6), code_bits(63 - fine, 6)))
     value.update(zip(levels.bus("COARSEI", 8), code_bits(coarse_i, 8)))
     value.update(zip(levels.bus("COARSEQ", 8), code_bits(coarse_q, 8)))
+    value.update(zip(levels.bus("DUTYI", 6), code_bits(duty_i, 6)))
+    value.update(zip(levels.bus("DUTYQ", 6), code_bits(duty_q, 6)))
     for k in range(4):
         for j in range(7):
             value[f"CAL{k}_{j}"] = cal

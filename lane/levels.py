@@ -67,6 +67,7 @@ def slice_text():
 def lane_ports():
     ports = ["PADP", "PADN", "CKIP", "CKIN", "CKQP", "CKQN", "BOOST"] + bus("OFS", 6)
     ports += bus("FINEI", 6) + bus("COARSEI", 8) + bus("FINEQ", 6) + bus("COARSEQ", 8) + ["HOLD", "DETCAL", "DETFAST"] + bus("DTRIM", 6)
+    ports += bus("DUTYI", 6) + bus("DUTYQ", 6)
     for k in range(4):
         ports += [f"CAL{k}_{j}" for j in range(7)]
     for k in range(4):
@@ -85,8 +86,8 @@ def lane_text():
              "xbias NBIAS VDD VSS bias",
              f"xctle PADP PADN CTP CTN BOOST {' '.join(bus('OFS', 6))} NBIAS VDD VSS ctle",
              f"xladder NBIAS VCM {' '.join(TAPS)} VDD VSS ref_ladder",
-             f"xqi CKIP CKIN CLKI CLKIB {' '.join(bus('FINEI', 6) + bus('COARSEI', 8))} VDD VSS qbuf",
-             f"xqq CKQP CKQN CLKQ CLKQB {' '.join(bus('FINEQ', 6) + bus('COARSEQ', 8))} VDD VSS qbuf"]
+             f"xqi CKIP CKIN CLKI CLKIB {' '.join(bus('FINEI', 6) + bus('COARSEI', 8) + bus('DUTYI', 6))} VDD VSS qbuf",
+             f"xqq CKQP CKQN CLKQ CLKQB {' '.join(bus('FINEQ', 6) + bus('COARSEQ', 8) + bus('DUTYQ', 6))} VDD VSS qbuf"]
     for k, phase in enumerate(SLICE_PHASES):
         words = ["CTP", "CTN", phase, "HOLD"] + TAPS + [f"CAL{k}_{j}" for j in range(7)]
         for j in range(7):

@@ -1,6 +1,6 @@
 * Load-tuned quadrature clock buffer
 .subckt qbuf INP INN OUTP OUTN FINE5 FINE4 FINE3 FINE2 FINE1 FINE0 COARSE7 COARSE6 COARSE5 COARSE4
-+ COARSE3 COARSE2 COARSE1 COARSE0 VDD VSS
++ COARSE3 COARSE2 COARSE1 COARSE0 DUTY5 DUTY4 DUTY3 DUTY2 DUTY1 DUTY0 VDD VSS
 
 * control complements
 Nbfine5p fine5_b FINE5 VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
@@ -32,6 +32,18 @@ Nbcoarse1n coarse1_b COARSE1 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} ade
 Nbcoarse0p coarse0_b COARSE0 VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
 Nbcoarse0n coarse0_b COARSE0 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
 
+Nbduty5p duty5_b DUTY5 VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty5n duty5_b DUTY5 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty4p duty4_b DUTY4 VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty4n duty4_b DUTY4 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty3p duty3_b DUTY3 VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty3n duty3_b DUTY3 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty2p duty2_b DUTY2 VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty2n duty2_b DUTY2 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty1p duty1_b DUTY1 VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty1n duty1_b DUTY1 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty0p duty0_b DUTY0 VDD VDD pmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
+Nbduty0n duty0_b DUTY0 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ static, smallest
 * chain P
 * Each clock edge falls on one tuned node and rises on the other, so the n/p drive ratio,
 * which moves with temperature, tunes rising and falling edges alike.
@@ -229,6 +241,110 @@ Nc2n0n tune2n COARSE0 s2n_c0 VSS nmos_slvt l=20n nfin=14 asej={14*1.19e-15} adej
 Nc2n0p tune2n coarse0_b s2n_c0 VDD pmos_slvt l=20n nfin=14 asej={14*1.19e-15} adej={14*1.19e-15} psej={14*27e-9+88e-9} pdej={14*27e-9+88e-9} $ 27 units, 14 fins, one fin for 0.8 fF
 Cc2n0 s2n_c0 VSS {5.05f*cap_scale}
 
+* duty trim at tune1p
+Nt1p5n tune1p DUTY5 s1p_d5 VSS nmos_slvt l=20n nfin=26 asej={26*1.19e-15} adej={26*1.19e-15} psej={26*27e-9+88e-9} pdej={26*27e-9+88e-9} $ bit 5, 26 fins
+Nt1p5p tune1p duty5_b s1p_d5 VDD pmos_slvt l=20n nfin=26 asej={26*1.19e-15} adej={26*1.19e-15} psej={26*27e-9+88e-9} pdej={26*27e-9+88e-9} $ bit 5, 26 fins
+Nt1p5r s1p_d5 duty5_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1p5 s1p_d5 VSS {12.05f*cap_scale}
+Nt1p4n tune1p DUTY4 s1p_d4 VSS nmos_slvt l=20n nfin=13 asej={13*1.19e-15} adej={13*1.19e-15} psej={13*27e-9+88e-9} pdej={13*27e-9+88e-9} $ bit 4, 13 fins
+Nt1p4p tune1p duty4_b s1p_d4 VDD pmos_slvt l=20n nfin=13 asej={13*1.19e-15} adej={13*1.19e-15} psej={13*27e-9+88e-9} pdej={13*27e-9+88e-9} $ bit 4, 13 fins
+Nt1p4r s1p_d4 duty4_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1p4 s1p_d4 VSS {5.80f*cap_scale}
+Nt1p3n tune1p DUTY3 s1p_d3 VSS nmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ bit 3, 6 fins
+Nt1p3p tune1p duty3_b s1p_d3 VDD pmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ bit 3, 6 fins
+Nt1p3r s1p_d3 duty3_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1p3 s1p_d3 VSS {2.85f*cap_scale}
+Nt1p2n tune1p DUTY2 s1p_d2 VSS nmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ bit 2, 3 fins
+Nt1p2p tune1p duty2_b s1p_d2 VDD pmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ bit 2, 3 fins
+Nt1p2r s1p_d2 duty2_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1p2 s1p_d2 VSS {1.50f*cap_scale}
+Nt1p1n tune1p DUTY1 s1p_d1 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ bit 1, 2 fins
+Nt1p1p tune1p duty1_b s1p_d1 VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ bit 1, 2 fins
+Nt1p1r s1p_d1 duty1_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1p1 s1p_d1 VSS {0.41f*cap_scale}
+Nt1p0n tune1p DUTY0 s1p_d0 VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ bit 0, 1 fin
+Nt1p0p tune1p duty0_b s1p_d0 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ bit 0, 1 fin
+Nt1p0r s1p_d0 duty0_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1p0 s1p_d0 VSS {0.09f*cap_scale}
+
+* duty trim at tune2p
+Nt2p5n tune2p DUTY5 s2p_d5 VSS nmos_slvt l=20n nfin=26 asej={26*1.19e-15} adej={26*1.19e-15} psej={26*27e-9+88e-9} pdej={26*27e-9+88e-9} $ bit 5, 26 fins
+Nt2p5p tune2p duty5_b s2p_d5 VDD pmos_slvt l=20n nfin=26 asej={26*1.19e-15} adej={26*1.19e-15} psej={26*27e-9+88e-9} pdej={26*27e-9+88e-9} $ bit 5, 26 fins
+Nt2p5r s2p_d5 duty5_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2p5 s2p_d5 VSS {12.05f*cap_scale}
+Nt2p4n tune2p DUTY4 s2p_d4 VSS nmos_slvt l=20n nfin=13 asej={13*1.19e-15} adej={13*1.19e-15} psej={13*27e-9+88e-9} pdej={13*27e-9+88e-9} $ bit 4, 13 fins
+Nt2p4p tune2p duty4_b s2p_d4 VDD pmos_slvt l=20n nfin=13 asej={13*1.19e-15} adej={13*1.19e-15} psej={13*27e-9+88e-9} pdej={13*27e-9+88e-9} $ bit 4, 13 fins
+Nt2p4r s2p_d4 duty4_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2p4 s2p_d4 VSS {5.80f*cap_scale}
+Nt2p3n tune2p DUTY3 s2p_d3 VSS nmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ bit 3, 6 fins
+Nt2p3p tune2p duty3_b s2p_d3 VDD pmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ bit 3, 6 fins
+Nt2p3r s2p_d3 duty3_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2p3 s2p_d3 VSS {2.85f*cap_scale}
+Nt2p2n tune2p DUTY2 s2p_d2 VSS nmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ bit 2, 3 fins
+Nt2p2p tune2p duty2_b s2p_d2 VDD pmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ bit 2, 3 fins
+Nt2p2r s2p_d2 duty2_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2p2 s2p_d2 VSS {1.50f*cap_scale}
+Nt2p1n tune2p DUTY1 s2p_d1 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ bit 1, 2 fins
+Nt2p1p tune2p duty1_b s2p_d1 VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ bit 1, 2 fins
+Nt2p1r s2p_d1 duty1_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2p1 s2p_d1 VSS {0.41f*cap_scale}
+Nt2p0n tune2p DUTY0 s2p_d0 VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ bit 0, 1 fin
+Nt2p0p tune2p duty0_b s2p_d0 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ bit 0, 1 fin
+Nt2p0r s2p_d0 duty0_b VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2p0 s2p_d0 VSS {0.09f*cap_scale}
+
+* duty trim at tune1n
+Nt1n5n tune1n duty5_b s1n_d5 VSS nmos_slvt l=20n nfin=26 asej={26*1.19e-15} adej={26*1.19e-15} psej={26*27e-9+88e-9} pdej={26*27e-9+88e-9} $ bit 5, 26 fins
+Nt1n5p tune1n DUTY5 s1n_d5 VDD pmos_slvt l=20n nfin=26 asej={26*1.19e-15} adej={26*1.19e-15} psej={26*27e-9+88e-9} pdej={26*27e-9+88e-9} $ bit 5, 26 fins
+Nt1n5r s1n_d5 DUTY5 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1n5 s1n_d5 VSS {12.05f*cap_scale}
+Nt1n4n tune1n duty4_b s1n_d4 VSS nmos_slvt l=20n nfin=13 asej={13*1.19e-15} adej={13*1.19e-15} psej={13*27e-9+88e-9} pdej={13*27e-9+88e-9} $ bit 4, 13 fins
+Nt1n4p tune1n DUTY4 s1n_d4 VDD pmos_slvt l=20n nfin=13 asej={13*1.19e-15} adej={13*1.19e-15} psej={13*27e-9+88e-9} pdej={13*27e-9+88e-9} $ bit 4, 13 fins
+Nt1n4r s1n_d4 DUTY4 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1n4 s1n_d4 VSS {5.80f*cap_scale}
+Nt1n3n tune1n duty3_b s1n_d3 VSS nmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ bit 3, 6 fins
+Nt1n3p tune1n DUTY3 s1n_d3 VDD pmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ bit 3, 6 fins
+Nt1n3r s1n_d3 DUTY3 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1n3 s1n_d3 VSS {2.85f*cap_scale}
+Nt1n2n tune1n duty2_b s1n_d2 VSS nmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ bit 2, 3 fins
+Nt1n2p tune1n DUTY2 s1n_d2 VDD pmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ bit 2, 3 fins
+Nt1n2r s1n_d2 DUTY2 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1n2 s1n_d2 VSS {1.50f*cap_scale}
+Nt1n1n tune1n duty1_b s1n_d1 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ bit 1, 2 fins
+Nt1n1p tune1n DUTY1 s1n_d1 VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ bit 1, 2 fins
+Nt1n1r s1n_d1 DUTY1 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1n1 s1n_d1 VSS {0.41f*cap_scale}
+Nt1n0n tune1n duty0_b s1n_d0 VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ bit 0, 1 fin
+Nt1n0p tune1n DUTY0 s1n_d0 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ bit 0, 1 fin
+Nt1n0r s1n_d0 DUTY0 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct1n0 s1n_d0 VSS {0.09f*cap_scale}
+
+* duty trim at tune2n
+Nt2n5n tune2n duty5_b s2n_d5 VSS nmos_slvt l=20n nfin=26 asej={26*1.19e-15} adej={26*1.19e-15} psej={26*27e-9+88e-9} pdej={26*27e-9+88e-9} $ bit 5, 26 fins
+Nt2n5p tune2n DUTY5 s2n_d5 VDD pmos_slvt l=20n nfin=26 asej={26*1.19e-15} adej={26*1.19e-15} psej={26*27e-9+88e-9} pdej={26*27e-9+88e-9} $ bit 5, 26 fins
+Nt2n5r s2n_d5 DUTY5 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2n5 s2n_d5 VSS {12.05f*cap_scale}
+Nt2n4n tune2n duty4_b s2n_d4 VSS nmos_slvt l=20n nfin=13 asej={13*1.19e-15} adej={13*1.19e-15} psej={13*27e-9+88e-9} pdej={13*27e-9+88e-9} $ bit 4, 13 fins
+Nt2n4p tune2n DUTY4 s2n_d4 VDD pmos_slvt l=20n nfin=13 asej={13*1.19e-15} adej={13*1.19e-15} psej={13*27e-9+88e-9} pdej={13*27e-9+88e-9} $ bit 4, 13 fins
+Nt2n4r s2n_d4 DUTY4 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2n4 s2n_d4 VSS {5.80f*cap_scale}
+Nt2n3n tune2n duty3_b s2n_d3 VSS nmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ bit 3, 6 fins
+Nt2n3p tune2n DUTY3 s2n_d3 VDD pmos_slvt l=20n nfin=6 asej={6*1.19e-15} adej={6*1.19e-15} psej={6*27e-9+88e-9} pdej={6*27e-9+88e-9} $ bit 3, 6 fins
+Nt2n3r s2n_d3 DUTY3 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2n3 s2n_d3 VSS {2.85f*cap_scale}
+Nt2n2n tune2n duty2_b s2n_d2 VSS nmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ bit 2, 3 fins
+Nt2n2p tune2n DUTY2 s2n_d2 VDD pmos_slvt l=20n nfin=3 asej={3*1.19e-15} adej={3*1.19e-15} psej={3*27e-9+88e-9} pdej={3*27e-9+88e-9} $ bit 2, 3 fins
+Nt2n2r s2n_d2 DUTY2 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2n2 s2n_d2 VSS {1.50f*cap_scale}
+Nt2n1n tune2n duty1_b s2n_d1 VSS nmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ bit 1, 2 fins
+Nt2n1p tune2n DUTY1 s2n_d1 VDD pmos_slvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ bit 1, 2 fins
+Nt2n1r s2n_d1 DUTY1 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2n1 s2n_d1 VSS {0.41f*cap_scale}
+Nt2n0n tune2n duty0_b s2n_d0 VSS nmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ bit 0, 1 fin
+Nt2n0p tune2n DUTY0 s2n_d0 VDD pmos_slvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ bit 0, 1 fin
+Nt2n0r s2n_d0 DUTY0 VSS VSS nmos_lvt l=20n nfin=1 asej={1*1.19e-15} adej={1*1.19e-15} psej={1*27e-9+88e-9} pdej={1*27e-9+88e-9} $ holds the open plate at VSS
+Ct2n0 s2n_d0 VSS {0.09f*cap_scale}
+
 * keepers
 Nkpp midp midn VDD VDD pmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ 2 fins, a third of the restoring stage
 Nkpn midp midn VSS VSS nmos_lvt l=20n nfin=2 asej={2*1.19e-15} adej={2*1.19e-15} psej={2*27e-9+88e-9} pdej={2*27e-9+88e-9} $ 2 fins, a third of the restoring stage
@@ -310,4 +426,34 @@ Cw_s2n_c3 s2n_c3 VSS {0.15f*cap_scale*wire_scale}
 Cw_s2n_c2 s2n_c2 VSS {0.15f*cap_scale*wire_scale}
 Cw_s2n_c1 s2n_c1 VSS {0.15f*cap_scale*wire_scale}
 Cw_s2n_c0 s2n_c0 VSS {0.15f*cap_scale*wire_scale}
+Cw_duty5_b duty5_b VSS {0.15f*cap_scale*wire_scale}
+Cw_duty4_b duty4_b VSS {0.15f*cap_scale*wire_scale}
+Cw_duty3_b duty3_b VSS {0.15f*cap_scale*wire_scale}
+Cw_duty2_b duty2_b VSS {0.15f*cap_scale*wire_scale}
+Cw_duty1_b duty1_b VSS {0.15f*cap_scale*wire_scale}
+Cw_duty0_b duty0_b VSS {0.15f*cap_scale*wire_scale}
+Cw_s1p_d5 s1p_d5 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1p_d4 s1p_d4 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1p_d3 s1p_d3 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1p_d2 s1p_d2 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1p_d1 s1p_d1 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1p_d0 s1p_d0 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2p_d5 s2p_d5 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2p_d4 s2p_d4 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2p_d3 s2p_d3 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2p_d2 s2p_d2 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2p_d1 s2p_d1 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2p_d0 s2p_d0 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1n_d5 s1n_d5 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1n_d4 s1n_d4 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1n_d3 s1n_d3 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1n_d2 s1n_d2 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1n_d1 s1n_d1 VSS {0.15f*cap_scale*wire_scale}
+Cw_s1n_d0 s1n_d0 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2n_d5 s2n_d5 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2n_d4 s2n_d4 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2n_d3 s2n_d3 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2n_d2 s2n_d2 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2n_d1 s2n_d1 VSS {0.15f*cap_scale*wire_scale}
+Cw_s2n_d0 s2n_d0 VSS {0.15f*cap_scale*wire_scale}
 .ends qbuf

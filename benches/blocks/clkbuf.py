@@ -17,6 +17,7 @@ INPUT_COMMON_MODE = 0.45
 INPUT_SPLIT = 0.02
 FINE_CENTER = 32
 COARSE_CENTER = 4
+DUTY_CENTER = 32
 
 # periods 0-1 warm up, 2-3 run, 4-6 under HOLD, 7-8 run again; HOLD switches while CKIN is low
 HOLD_FROM, HOLD_UNTIL = 4, 7
@@ -57,7 +58,8 @@ def bench(real):
     hold_on, hold_off = HOLD_FROM * PERIOD + HOLD_SWITCH, HOLD_UNTIL * PERIOD + HOLD_SWITCH
     fine = [(FINE_CENTER >> bit) & 1 for bit in range(5, -1, -1)]
     coarse = [int(cell < COARSE_CENTER) for cell in range(7, -1, -1)]
-    codes = " ".join("vdd" if bit else "0" for bit in fine + coarse)
+    duty = [(DUTY_CENTER >> bit) & 1 for bit in range(5, -1, -1)]
+    codes = " ".join("vdd" if bit else "0" for bit in fine + coarse + duty)
     lines = ["Vsupply vdd 0 {vdd}", "Vclock vdd_ck 0 {vdd}",
              f"Vclkp src_p 0 PULSE(0 {{vdd}} {SOURCE_DELAY * 1e12:.1f}p 25p 25p {width * 1e12:.1f}p 500p)",
              f"Vclkn src_n 0 PULSE({{vdd}} 0 {SOURCE_DELAY * 1e12:.1f}p 25p 25p {width * 1e12:.1f}p 500p)",

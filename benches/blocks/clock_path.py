@@ -31,10 +31,13 @@ def lane_paths(detector=True, comparator=True):
     return paths
 
 
-def code_levels(fine, coarse_i, coarse_q):
-    """Pin -> 0 or 1 for the bank controls: I on F, Q on 63 - F, coarse cells thermometer from cell 0."""
+def code_levels(fine, coarse_i, coarse_q, duty_i=32, duty_q=32):
+    """Pin -> 0 or 1 for the bank controls: I on F, Q on 63 - F, coarse cells thermometer from cell 0, and
+    each buffer's own duty code."""
     if not 0 <= fine <= 63 or not 0 <= coarse_i <= 8 or not 0 <= coarse_q <= 8:
         raise ValueError(f"codes out of range: F {fine}, coarse {coarse_i} and {coarse_q}")
+    if not 0 <= duty_i <= 63 or not 0 <= duty_q <= 63:
+        raise ValueError(f"duty codes out of range: {duty_i} and {duty_q}")
     value = {}
     for bit in range(6):
         value[f"finei{bit}"] = (fine >> bit) & 1
@@ -42,12 +45,15 @@ def code_levels(fine, coarse_i, coarse_q):
     for cell in range(8):
         value[f"coarsei{cell}"] = int(cell < coarse_i)
         value[f"coarseq{cell}"] = int(cell < coarse_q)
+    for bit in range(6):
+        value[f"dutyi{bit}"] = (duty_i >> bit) & 1
+        value[f"dutyq{bit}"] = (duty_q >> bit) & 1
     return value
 
 
 def code_sources(schedule, change_at):
-    """PWL sources for the bank pins. schedule is a list of (F, coarse I, coarse Q); entry n takes over
-    at change_at[n - 1], with a 10 ps ramp."""
+    """PWL sources for the bank pins. schedule is a list of (F, coarse I, coarse Q) or (F, coarse I, coarse Q,
+    D_I, D_Q), the duty codes 32 where left out; entry n takes over at change_at[n - 1], with a 10 ps ramp."""
     tables = [code_levels(*entry) for entry in schedule]
     lines = []
     for pin in tables[0]:
@@ -60,17 +66,23 @@ def code_sources(schedule, change_at):
     return lines
 
 
+def duty_pins(buffer):
+    return [f"duty{buffer}{bit}" for bit in range(5, -1, -1)]
+
+
 def bank_pins(buffer):
-    return [f"fine{buffer}{bit}" for bit in range(5, -1, -1)] + [f"coarse{buffer}{cell}" for cell in range(7, -1, -1)]
+    return ([f"fine{buffer}{bit}" for bit in range(5, -1, -1)] + [f"coarse{buffer}{cell}" for cell in range(7, -1, -1)]
+            + duty_pins(buffer))
 
 
 def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, comparator_clock_ff=COMPARATOR_CLOCK_FF,
-         detcal=0, dtrim=0, external_codes=False, detfast=0):
+         detcal=0, dtrim=0, external_codes=False, detfast=0, duty=(32, 32), external_duty=False):
     """Netlist body: bench clocks with I-to-Q skew (Q late for a positive skew), the clock path and its loads.
 
     The T/H inputs sit at the CTLE's common mode, 20 mV apart. Comparator clock pins are a capacitance,
     except the detector comparator on slice 0's comparator clock. With external_codes the bank pins and
-    the detector's DETFAST are left for the caller to drive; otherwise detfast (0 or 1) sets the averager."""
+    the detector's DETFAST are left for the caller to drive; otherwise detfast (0 or 1) sets the averager.
+    The duty pins then hold the codes in duty (D_I, D_Q), unless external_duty leaves them to the caller too."""
     lines = ["Vsupply vdd 0 {vdd}", "Vqbuf vdd_q 0 {vdd}", "Vclock vdd_ck 0 {vdd}", "Vdetector vdd_det 0 {vdd}",
              "Vhold hold 0 0", f"Vcm cm 0 {INPUT_COMMON_MODE}",
              f"Vinp in_p 0 {INPUT_COMMON_MODE + INPUT_SPLIT / 2}", f"Vinn in_n 0 {INPUT_COMMON_MODE - INPUT_SPLIT / 2}"]
@@ -78,6 +90,9 @@ def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, compara
     lines += lane_deck.clock_pair("q", "ckqp", "ckqn", FIRST_FALL + UI + skew_s)
     if not external_codes:
         lines += code_sources(list(schedule), list(change_at))
+    elif not external_duty:
+        held = code_levels(32, 4, 4, *duty)
+        lines += [f"V{pin} {pin} 0 {{{held[pin]}*vdd}}" for pin in duty_pins("i") + duty_pins("q")]
     lines.append(f"xqi ckip ckin clki clkib {' '.join(bank_pins('i'))} vdd_q 0 qbuf")
     lines.append(f"xqq ckqp ckqn clkq clkqb {' '.join(bank_pins('q'))} vdd_q 0 qbuf")
     nets = ["ckip", "ckin", "ckqp", "ckqn", "hold"] + bank_pins("i") + bank_pins("q")

@@ -14,6 +14,8 @@ WARMUP_PERIODS = 2
 FINE_MAX = 63
 COARSE_CELLS = 8
 CENTER_COARSE = 4
+DUTY_MAX = 63
+CENTER_DUTY = 32
 DETECTOR_INPUT_FF = 1.0
 SWITCH_GATE_FF = 1.5
 COMPARATOR_CLOCK_FF = 10.5
@@ -72,12 +74,22 @@ def coarse_bits(cells):
     return {f"COARSE{cell}": int(cell < cells) for cell in range(COARSE_CELLS)}
 
 
+def duty_bits(code):
+    if not isinstance(code, (int, numpy.integer)) or not 0 <= code <= DUTY_MAX:
+        raise ValueError(f"duty code {code!r} outside 0..{DUTY_MAX}")
+    return {f"DUTY{bit}": (int(code) >> bit) & 1 for bit in range(6)}
+
+
 def control_sources(settings):
-    """PWL sources that hold each (fine, coarse) setting for one period, switching while the buffer is quiet."""
-    names = [f"FINE{bit}" for bit in range(5, -1, -1)] + [f"COARSE{cell}" for cell in range(7, -1, -1)]
+    """PWL sources that hold each (fine, coarse) or (fine, coarse, duty) setting for one period, switching
+    while the buffer is quiet. The duty code is 32 where a setting leaves it out."""
+    names = ([f"FINE{bit}" for bit in range(5, -1, -1)] + [f"COARSE{cell}" for cell in range(7, -1, -1)]
+             + [f"DUTY{bit}" for bit in range(5, -1, -1)])
     levels = []
-    for fine, coarse in settings:
-        bits = fine_bits(fine) | coarse_bits(coarse)
+    for setting in settings:
+        fine, coarse = setting[:2]
+        duty = setting[2] if len(setting) > 2 else CENTER_DUTY
+        bits = fine_bits(fine) | coarse_bits(coarse) | duty_bits(duty)
         levels.append([bits[name] for name in names])
     lines = []
     for column, name in enumerate(names):
@@ -115,18 +127,35 @@ def bench(settings):
     return "\n".join(lines) + "\n"
 
 
-def simulate(context, settings, folder, name="qbuf_codes", wire_scale=None):
-    """One transient through the (fine, coarse) settings; returns the edge delays of each in seconds."""
+def sweep(context, settings, folder, name, wire_scale, probes):
+    """One transient through the settings; returns the time axis, the probed waves and the buffer's current."""
     stop = (WARMUP_PERIODS + len(settings)) * PERIOD + 300e-12
     start = (WARMUP_PERIODS - 1) * PERIOD
+    vectors = " ".join(f"v({probe})" for probe in probes)
     deck = "\n".join([f"* qbuf code sweep, {context.corner.name}", context.deck_head(wire_scale), bench(settings),
                       f".tran 1p {stop * 1e12:.0f}p {start * 1e12:.0f}p 1p",
                       f".meas tran qbuf_current avg i(Vqbuf) from={start * 1e12:.0f}p to={stop * 1e12:.0f}p",
-                      ".control", "run", "wrdata qbuf_waves.txt v(outp) v(outn)", ".endc"])
+                      ".control", "run", f"wrdata qbuf_waves.txt {vectors}", ".endc"])
     folder = Path(folder)
     log = kit.run(deck, folder, name, 3600, ["qbuf_current"])
-    time, waves = kit.read_wrdata(folder / "qbuf_waves.txt", 2)
-    return edge_table(time, waves, len(settings), context.corner.vdd), -kit.measures(log)["qbuf_current"]
+    time, waves = kit.read_wrdata(folder / "qbuf_waves.txt", len(probes))
+    return time, waves, -kit.measures(log)["qbuf_current"]
+
+
+def simulate(context, settings, folder, name="qbuf_codes", wire_scale=None):
+    """One transient through the (fine, coarse) or (fine, coarse, duty) settings; returns the edge delays of
+    each in seconds and the buffer's supply current."""
+    time, waves, current = sweep(context, settings, folder, name, wire_scale, ["outp", "outn"])
+    return edge_table(time, waves, len(settings), context.corner.vdd), current
+
+
+def simulate_duty(context, settings, folder, wire_scale=None):
+    """As simulate, with the edge delays of the buffer outputs and of the clkbufs' CK outputs, whose fall
+    turns the T/H switch off."""
+    time, waves, current = sweep(context, settings, folder, "qbuf_duty", wire_scale,
+                                 ["outp", "outn", "ck_outp", "ck_outn"])
+    vdd = context.corner.vdd
+    return edge_table(time, waves[:2], len(settings), vdd), edge_table(time, waves[2:], len(settings), vdd), current
 
 
 def edge_table(time, waves, entries, vdd):
@@ -255,9 +284,14 @@ def main():
     parser.add_argument("--wire-scale", type=float, default=1.0)
     parser.add_argument("--sampled-edge", action="store_true",
                         help="the T/H turn-off table with the fixed-seed mismatch, on the lane's clock path")
+    parser.add_argument("--duty", action="store_true",
+                        help="the duty bank: every duty code at F = 32 and four coarse cells, nominal devices")
     arguments = parser.parse_args()
     if arguments.sampled_edge:
         print_sampled_edge(arguments)
+        return
+    if arguments.duty:
+        print_duty(arguments)
         return
     context = kit.Context.create(arguments.corner, arguments.folder, ["qbuf", "clkbuf"], wire_scale=arguments.wire_scale)
     folder = Path(arguments.folder or context.folder) / "qbuf"
@@ -281,6 +315,98 @@ def main():
     for name, value in results.items():
         unit, budget = BUDGETS[name]
         print(f"{name} = {value:.4g} {unit}   (budget {budget})")
+
+
+# duty bank
+
+def duty_settings():
+    """Every duty code at F = 32 and four coarse cells, a code that switches three or more bits held twice."""
+    settings = []
+    for code in range(DUTY_MAX + 1):
+        if code and (code ^ (code - 1)).bit_count() >= 3:
+            settings.append((32, CENTER_COARSE, code))
+        settings.append((32, CENTER_COARSE, code))
+    return settings
+
+
+def duty_skews(rows):
+    """OUTP's edge less OUTN's edge, each from its own source edge, rising and falling, over the codes."""
+    if len(rows) != DUTY_MAX + 1:
+        raise MeasurementError(f"the duty figures need {DUTY_MAX + 1} codes, got {len(rows)}")
+    return {edge: numpy.array([row[f"p_{edge}"] - row[f"n_{edge}"] for row in rows]) for edge in ("rise", "fall")}
+
+
+def duty_figures(switch_rows, output_rows):
+    """Figures in ps from the 64 settled rows of the duty sweep, codes 0 to 63.
+
+    The range and steps are those of the falling-edge skew at the T/H switch clocks, whose change from
+    D = 32 is the change of the I-to-Ib turn-off spacing with its sign turned. The rise and fall mismatch
+    and the delay are taken at the buffer outputs, as for the fine bank."""
+    results = {}
+    skew = duty_skews(switch_rows)
+    for edge in ("rise", "fall"):
+        largest, least = worst_step(skew[edge])
+        results[f"duty_step_{edge}_ps"] = 1e12 * largest
+        results[f"least_duty_step_{edge}_ps"] = 1e12 * least
+    fall = skew["fall"] - skew["fall"][CENTER_DUTY]
+    results["duty_range_early_ps"] = 1e12 * fall[0]
+    results["duty_range_late_ps"] = 1e12 * fall[-1]
+    results["duty_range_each_way_ps"] = 1e12 * min(-fall[0], fall[-1])
+    results["outp_fall_share"] = ((switch_rows[-1]["p_fall"] - switch_rows[0]["p_fall"])
+                                  / (skew["fall"][-1] - skew["fall"][0]))
+
+    output = duty_skews(output_rows)
+    results["output_range_fall_ps"] = 1e12 * (output["fall"][-1] - output["fall"][0])
+    results["output_range_rise_ps"] = 1e12 * (output["rise"][-1] - output["rise"][0])
+    results["duty_mismatch_pct"] = mismatch_percent(output["rise"][-1] - output["rise"][0],
+                                                    output["fall"][-1] - output["fall"][0])
+    center = output_rows[CENTER_DUTY]
+    results["delay_at_32_ps"] = 1e12 * numpy.mean([center[key] for key in ("p_rise", "p_fall", "n_rise", "n_fall")])
+    results["i_to_ib_error_at_32_ps"] = 1e12 * (switch_rows[CENTER_DUTY]["n_fall"] - switch_rows[CENTER_DUTY]["p_fall"])
+    return results
+
+
+DUTY_BUDGETS = {
+    "duty_step_rise_ps": ("ps", "for reference"),
+    "least_duty_step_rise_ps": ("ps", "> 0, monotonic"),
+    "duty_step_fall_ps": ("ps", "<= 0.3 at ss_hot"),
+    "least_duty_step_fall_ps": ("ps", "> 0, monotonic"),
+    "duty_range_early_ps": ("ps", "D = 0 against 32"),
+    "duty_range_late_ps": ("ps", "D = 63 against 32"),
+    "duty_range_each_way_ps": ("ps", ">= 4.5 duty sigmas of the corner, 6 at ss_hot"),
+    "outp_fall_share": ("", "about 0.5, OUTP's part of the move"),
+    "output_range_fall_ps": ("ps", "D = 0 to 63 at the buffer outputs"),
+    "output_range_rise_ps": ("ps", "D = 0 to 63 at the buffer outputs"),
+    "duty_mismatch_pct": ("%", "<= 5"),
+    "delay_at_32_ps": ("ps", "mean of both edges of both outputs"),
+    "i_to_ib_error_at_32_ps": ("ps", "T/H turn-offs, nominal devices"),
+    "qbuf_power_uw": ("uW", "one buffer, over the sweep"),
+}
+
+
+def print_duty(arguments):
+    started = kit.cpu_seconds()
+    context = kit.Context.create(arguments.corner, arguments.folder, ["qbuf", "clkbuf"], wire_scale=arguments.wire_scale)
+    folder = Path(arguments.folder or context.folder) / "qbuf_duty"
+    settings = duty_settings()
+    output_rows, switch_rows, current = simulate_duty(context, settings, folder, arguments.wire_scale)
+    output_rows, switch_rows = settled(settings, output_rows), settled(settings, switch_rows)
+    print(f"corner {context.corner.name}, schematic, nominal devices, wire_scale {arguments.wire_scale:g}, F = 32, "
+          f"four coarse cells, outputs loaded with clkbufs, {SWITCH_GATE_FF} fF switch gates and "
+          f"{COMPARATOR_CLOCK_FF} fF comparator clocks")
+    print("delay from the bench clock midpoint to the buffer output and to the CK (T/H switch clock) midpoint, ps")
+    print(f"{'duty':>5} {'OUTP rise':>10} {'OUTP fall':>10} {'OUTN rise':>10} {'OUTN fall':>10} "
+          f"{'CKP fall':>10} {'CKN fall':>10}")
+    for code in (0, 1, 2, 4, 8, 16, 31, 32, 33, 63):
+        print(f"{code:5d} " + " ".join(f"{output_rows[code][key] * 1e12:10.2f}" for key in
+                                       ("p_rise", "p_fall", "n_rise", "n_fall"))
+              + " " + " ".join(f"{switch_rows[code][key] * 1e12:10.2f}" for key in ("p_fall", "n_fall")))
+    results = duty_figures(switch_rows, output_rows)
+    results["qbuf_power_uw"] = 1e6 * current * context.corner.vdd
+    for name, value in results.items():
+        unit, budget = DUTY_BUDGETS[name]
+        print(f"{name} = {value:.4g} {unit}   (budget {budget})")
+    print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
 
