@@ -501,6 +501,87 @@ def edge_schedule():
     return fine, coarse
 
 
+def duty_schedule():
+    """Both buffers at each code of EDGE_DUTY_CODES, F = 32 and four coarse cells each."""
+    return [(32, CENTER_COARSE, CENTER_COARSE, code, code) for code in EDGE_DUTY_CODES]
+
+
+def inverse_curve(value, quadratic, cubic):
+    """The u with u + quadratic u^2 + cubic u^3 = value, on the branch through zero."""
+    from scipy.optimize import brentq
+    reach = 4 * abs(value) + 1e-15
+
+    def rest(u):
+        return u + quadratic * u ** 2 + cubic * u ** 3 - value
+
+    try:
+        return brentq(rest, -reach, reach, xtol=1e-18)
+    except ValueError as error:
+        raise MeasurementError(f"the duty curve does not reach {value:.3g} near zero") from error
+
+
+def duty_curve(samples):
+    """Change against all 64 duty codes, from the changes {code: value} against D = 32 at the codes of
+    EDGE_DUTY_CODES.
+
+    The change is a smooth odd-leaning function g(u) = u + a u^2 + b u^3 of the load moved from the N chain
+    to the P chain, u, which is the sum of each bit's own share with the sign of its change from 32. The
+    shares come from the single-bit codes through g, and a and b are fitted on the multi-bit codes, because
+    the keepers between the chains hold the edges together most near balance. Returns the 64 changes (the
+    one at 32 is zero) and the worst residual of the fit."""
+    from scipy.optimize import minimize
+    singles = {bit: CENTER_DUTY ^ (1 << bit) for bit in range(6)}
+    missing = [code for code in list(singles.values()) + DUTY_CHECK_CODES if code not in samples]
+    if missing:
+        raise MeasurementError(f"the duty curve needs codes {missing}")
+    values = {code: float(value) for code, value in samples.items()}
+    if not all(numpy.isfinite(list(values.values()))):
+        raise MeasurementError("a duty sample is not finite")
+    signs = {bit: 1.0 if (singles[bit] >> bit) & 1 else -1.0 for bit in range(6)}
+    scale = sum(abs(values[singles[bit]]) for bit in range(6))
+    if scale == 0:
+        raise MeasurementError("the duty bank moves no edge")
+    for bit in range(6):
+        if values[singles[bit]] * signs[bit] * values[singles[5]] * signs[5] <= 0:
+            raise MeasurementError(f"duty bit {bit} moves the edge against the others")
+
+    def curve(parameters):
+        quadratic, cubic = parameters[0] / scale, parameters[1] / scale ** 2
+        shares = [signs[bit] * inverse_curve(values[singles[bit]], quadratic, cubic) for bit in range(6)]
+        loads = numpy.array([sum(shares[bit] * (((code >> bit) & 1) - ((CENTER_DUTY >> bit) & 1)) for bit in range(6))
+                             for code in range(DUTY_MAX + 1)])
+        return loads + quadratic * loads ** 2 + cubic * loads ** 3
+
+    def misfit(parameters):
+        try:
+            fitted = curve(parameters)
+        except MeasurementError:
+            return 1e6
+        return sum((fitted[code] - values[code]) ** 2 for code in DUTY_CHECK_CODES) / scale ** 2
+
+    best = minimize(misfit, [0.0, 0.0], method="Nelder-Mead",
+                    options={"xatol": 1e-7, "fatol": 1e-14, "maxiter": 4000})
+    fitted = curve(best.x)
+    residual = max(abs(fitted[code] - values[code]) for code in DUTY_CHECK_CODES)
+    return [float(value) for value in fitted], float(residual)
+
+
+def duty_tables(center_delays, duty_delays):
+    """{"i": 64 values, "q": 64 values} in seconds: the change of the I-to-Ib (Q-to-Qb) turn-off spacing at
+    each code against D = 32, from the slice delays at D = 32 and at each code of EDGE_DUTY_CODES."""
+    center_delays = numpy.asarray(center_delays, dtype=float)
+    duty_delays = numpy.asarray(duty_delays, dtype=float)
+    if center_delays.shape != (4,) or duty_delays.shape != (len(EDGE_DUTY_CODES), 4):
+        raise MeasurementError(f"expected 4 slice delays at D = 32 and {len(EDGE_DUTY_CODES)} rows of 4, got "
+                               f"{center_delays.shape} and {duty_delays.shape}")
+    tables = {}
+    for name, (early, late) in (("i", (0, 2)), ("q", (1, 3))):
+        center = center_delays[late] - center_delays[early]
+        samples = {code: row[late] - row[early] - center for code, row in zip(EDGE_DUTY_CODES, duty_delays)}
+        tables[name], _ = duty_curve(samples)
+    return tables
+
+
 def coarse_curve(points):
     """Delay against 0 to COARSE_CELLS cells, from {cells: delay} at three or more settings. Returns the curve
     from 0 cells and the worst residual at the measured settings.
@@ -517,18 +598,26 @@ def coarse_curve(points):
     return [float(value - values[0]) for value in values], residual
 
 
+# Single-bit codes about 32 fix each duty bit's share; 0, 16, 31 and 63 fit the keepers' compression.
+DUTY_CHECK_CODES = [16, 31, 63]
+EDGE_DUTY_CODES = [33, 34, 36, 40, 48, 0, 16, 31, 63]
+
+
 def sampled_edge_table(context, folder):
-    """The T/H turn-off delay against fine code (64, from code 0) and coarse cells (9, from 0 cells), and the
-    static skew of the four turn-offs (slice 0 is 0), with the fixed-seed mismatch, in ps.
+    """The T/H turn-off delay against fine code (64, from code 0) and coarse cells (9, from 0 cells), the
+    static skew of the four turn-offs (slice 0 is 0), and each buffer's duty table, with the fixed-seed
+    mismatch, in ps.
 
     The fine curve is the I buffer's (slices 0 and 2), sampled at EDGE_FINE_CODES and filled in by bit
     weights, because its delay is smooth in bank capacitance, and the coarse curve is the quadratic through
     the cells of EDGE_COARSE_CELLS and four. The path skew is the spacing error at F = 32 and four cells a
-    buffer that the tables do not explain."""
+    buffer that the tables do not explain. The duty tables ("duty_ps", {"i": 64, "q": 64}) are the change of
+    the I-to-Ib and Q-to-Qb turn-off spacings against D = 32, from EDGE_DUTY_CODES through duty_curve."""
     from benches.blocks import clock_path
     context = clock_path.cell_context(context)
     fine, coarse = edge_schedule()
-    schedule = fine + coarse
+    duty = duty_schedule()
+    schedule = fine + coarse + duty
     starts = [(EDGE_WARMUP_PERIODS + EDGE_HOLD_PERIODS * index) * PERIOD + EDGE_CODE_CHANGE
               for index in range(len(schedule))]
     stop = starts[-1] + EDGE_HOLD_PERIODS * PERIOD
@@ -541,7 +630,11 @@ def sampled_edge_table(context, folder):
     time_axis, waves = kit.read_wrdata(folder / "waves.txt", 4)
     offs = [clock_path.turn_off_times(time_axis, wave, context.corner.vdd, starts[0], stop) for wave in waves]
     delays = path_delays(offs, starts)
-    return edge_figures(delays, len(fine))
+    table = edge_figures(delays[:len(fine) + len(coarse)], len(fine))
+    center = delays[fine.index((32, CENTER_COARSE, CENTER_COARSE))]
+    duty_seconds = duty_tables(center, delays[len(fine) + len(coarse):])
+    table["duty_ps"] = {name: [1e12 * value for value in values] for name, values in duty_seconds.items()}
+    return table
 
 
 def edge_figures(delays, fine_count):
@@ -581,6 +674,12 @@ def print_sampled_edge(arguments):
     print("coarse_ps = " + " ".join(f"{value:.3f}" for value in table["coarse_ps"]))
     print("path_skew_ps = " + " ".join(f"{value:+.3f}" for value in table["path_skew_ps"]))
     print(f"q_buffer_residual_ps = {table['q_buffer_residual_ps']:.3f}")
+    for name in ("i", "q"):
+        print(f"duty_{name}_ps = " + " ".join(f"{value:+.3f}" for value in table["duty_ps"][name]))
+    fine, coarse = edge_schedule()
+    share = len(duty_schedule()) / (len(fine) + len(coarse) + len(duty_schedule()) + EDGE_WARMUP_PERIODS / EDGE_HOLD_PERIODS)
+    print(f"duty codes {EDGE_DUTY_CODES} simulated with both buffers at each, the rest from bit shares; "
+          f"they are {100 * share:.0f} % of the simulated time")
     print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
