@@ -82,7 +82,8 @@ def main():
 
     errors = run(context, folder, range(arguments.seeds))
     print(f"corner {context.corner.name}, schematic, {len(errors)} seeds {seed_name(0)} .. "
-          f"{seed_name(len(errors) - 1)}, both qbufs and four clkbufs drawn, F = 32, four coarse cells and D = 32 a buffer")
+          f"{seed_name(len(errors) - 1)}, both qbufs and four clkbufs drawn, F = 32, four coarse cells and "
+          "D = 32 a buffer")
     print(f"{'seed':>5} {'eI ps':>8} {'eQ ps':>8}")
     for index, (i_error, q_error) in errors.items():
         print(f"{index:5d} {i_error * 1e12:8.3f} {q_error * 1e12:8.3f}")

@@ -373,7 +373,7 @@ DUTY_BUDGETS = {
     "least_duty_step_fall_ps": ("ps", "> 0, monotonic"),
     "duty_range_early_ps": ("ps", "D = 0 against 32"),
     "duty_range_late_ps": ("ps", "D = 63 against 32"),
-    "duty_range_each_way_ps": ("ps", ">= 4.5 duty sigmas of the corner, 6 at ss_hot"),
+    "duty_range_each_way_ps": ("ps", ">= 4.5 duty sigmas of the corner, 6.3 at ss_hot"),
     "outp_fall_share": ("", "about 0.5, OUTP's part of the move"),
     "output_range_fall_ps": ("ps", "D = 0 to 63 at the buffer outputs"),
     "output_range_rise_ps": ("ps", "D = 0 to 63 at the buffer outputs"),
@@ -677,7 +677,8 @@ def print_sampled_edge(arguments):
     for name in ("i", "q"):
         print(f"duty_{name}_ps = " + " ".join(f"{value:+.3f}" for value in table["duty_ps"][name]))
     fine, coarse = edge_schedule()
-    share = len(duty_schedule()) / (len(fine) + len(coarse) + len(duty_schedule()) + EDGE_WARMUP_PERIODS / EDGE_HOLD_PERIODS)
+    entries = len(fine) + len(coarse) + len(duty_schedule()) + EDGE_WARMUP_PERIODS / EDGE_HOLD_PERIODS
+    share = len(duty_schedule()) / entries
     print(f"duty codes {EDGE_DUTY_CODES} simulated with both buffers at each, the rest from bit shares; "
           f"they are {100 * share:.0f} % of the simulated time")
     print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
