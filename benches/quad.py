@@ -35,9 +35,10 @@ CAPACITANCE_STOP = 2.0e-9
 LIMIT_PS = 3.0
 # averagers' common mode as a share of the supply, from the detector block run at tt (0.324 V at 0.70 V)
 COMMON_MODE_SHARE = 0.463
-OUTPUT_BITS = ["detcal"] + [f"dtrim{bit}" for bit in range(5, -1, -1)] + \
+OUTPUT_BITS = ["detcal"] + [f"dtrim{pair}{bit}" for pair in ("q", "i", "") for bit in range(5, -1, -1)] + \
     [f"finei{bit}" for bit in range(5, -1, -1)] + [f"fineq{bit}" for bit in range(5, -1, -1)] + \
-    [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)] + ["detfast", "done"]
+    [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)] + \
+    [f"duty{buffer}{bit}" for buffer in ("i", "q") for bit in range(5, -1, -1)] + ["detfast", "chop", "detclr", "done"]
 # After its trim the detector comparator sees a differential ramp from -RAMP_MV to +RAMP_MV, and the
 # input at which DET turns high is its trimmed offset. A 2 GHz decision every 0.2 mV resolves it, and
 # the first and last RAMP_EDGE decisions must agree with the ramp's ends.

@@ -13,6 +13,8 @@ COARSE_CELLS = 8
 DAC_BITS = 5
 MODES = {"long": "high", "short": "low"}
 BOOSTS = ("high", "low")
+BUFFERS = ("i", "q")
+DUTY_KEYS = ("duty_gain_mv_per_ps", "duty_null_ps", "qbuf_duty_ps", "duty_comparator_offset_mv")
 
 
 class FiguresError(ValueError):
@@ -104,7 +106,7 @@ def validate(raw):
             "qbuf_coarse_ps", "clock_path_skew_ps", "track_hold_carry", "track_hold_kick", "track_hold_window_ps",
             "pulse", "ctle_transfer",
             "sample_phase_ps"]
-    _table(raw, "figures", keys, optional=["source", "run", "front_end_ac"])
+    _table(raw, "figures", keys, optional=["source", "run", "front_end_ac", *DUTY_KEYS])
     for key in [name for name in ("corner", "seed", "source", "run") if name in raw]:
         if not isinstance(raw[key], str) or not raw[key]:
             raise FiguresError(f"{key}: expected a name, got {raw[key]!r}")
@@ -177,6 +179,19 @@ def validate(raw):
     if "front_end_ac" in raw:
         tables = _table(raw["front_end_ac"], "front_end_ac", BOOSTS)
         figures["front_end_ac"] = {boost: _front_end_ac(tables[boost], f"front_end_ac.{boost}") for boost in BOOSTS}
+
+    # duty pairs and banks, when the figures carry them
+    for key in [name for name in DUTY_KEYS if name in raw]:
+        table = _table(raw[key], key, BUFFERS)
+        if key == "qbuf_duty_ps":
+            figures[key] = {name: _vector(table[name], f"{key}.{name}", FINE_CODES) for name in BUFFERS}
+            for name, values in figures[key].items():
+                if values[32] != 0 or values[-1] >= 0:
+                    raise FiguresError(f"{key}.{name}: expected 0 at code 32 and a shorter spacing at code 63")
+        else:
+            figures[key] = {name: _number(table[name], f"{key}.{name}") for name in BUFFERS}
+    for name in figures.get("duty_gain_mv_per_ps", {}):
+        _positive(figures["duty_gain_mv_per_ps"][name], f"duty_gain_mv_per_ps.{name}")
     return figures
 
 

@@ -1,109 +1,259 @@
-// Quadrature loop of the two clock buffers. A successive approximation sets the fine
-// code F (I buffer on F, Q buffer on 63 - F) from one detector decision every four
-// words, and a search that ends at either end of the range moves one coarse cell
-// from one buffer to the other and starts again. Once acquired, F tracks by one step
-// a decision. The detector's fast averager is selected until the loop tracks, so each
-// search decision sees an average settled from the last step.
+// Quadrature and duty loops of the two clock buffers. After the detector's toggles are
+// cleared, released and checked, one successive approximation sets the fine code F and
+// the duty codes of I and Q together, once with CHOP low and once with it high, and the
+// loops take the mean of the two codes. A fine search that ends at either end of its
+// range moves one coarse cell and starts again from CHOP low. Tracking then swaps CHOP
+// every decision and steps a code only when both chop states ask for the same direction.
 module quad_loop (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
-    input  logic       det,
+    input  logic       clki,
+    input  logic [3:0] tog,
+    input  logic [2:0] det,
     output logic       acquired,
-    output logic       failed,
+    output logic [1:0] failure,
     output logic       det_fast,
+    output logic       detclr,
+    output logic       chop,
     output logic [5:0] fine_i,
     output logic [5:0] fine_q,
+    output logic [5:0] duty_i,
+    output logic [5:0] duty_q,
     output logic [7:0] coarse_i,
     output logic [7:0] coarse_q
 );
 
-    // One decision every four words (8 ns). In the lane top DET comes through two
-    // synchronizing flops, so the averagers get about 4 ns of that to follow a code change,
-    // about one time constant of the fast averager at the slow corner.
+    // One search decision every four words (8 ns). DET comes through two synchronizing
+    // flops, so each decision sees the averagers about 4 ns after the code changed.
     localparam int DECISION_WORDS = 4;
 
-    typedef enum logic [1:0] {
+    // After a release the toggle latch is armed at word 1 and read at word 3
+    localparam int ARM_WORD   = 1;
+    localparam int CHECK_WORD = 3;
+
+    // Each tracking decision follows a chop swap, which inverts every averager's input.
+    // The quiet averagers get 13 words from the swap, about four of their time constants.
+    localparam int TRACK_WORDS = 8;
+
+    // Failures
+    localparam logic [1:0] CELLS_USED_UP     = 2'd1;
+    localparam logic [1:0] DUTY_OUT_OF_RANGE = 2'd2;
+    localparam logic [1:0] TOGGLES_APART     = 2'd3;
+
+    typedef enum logic [2:0] {
         IDLE,
+        CLEAR,
+        RELEASE,
         SEARCH,
         TRACK,
         FAILED
     } state_t;
 
     state_t     state;
-    logic [5:0] fine;
-    logic [3:0] cells_i, cells_q;
+    logic       tracking;
+    logic [3:0] timer;
     logic [2:0] position;
-    logic [1:0] timer;
+    logic [5:0] fine, duty_i_code, duty_q_code;
+    logic [5:0] fine_first, duty_i_first, duty_q_first;
+    logic [2:0] first_votes;
+    logic [3:0] cells_i, cells_q;
 
-    logic decide;
-    assign decide = timer == 2'(DECISION_WORDS - 1);
+    // Toggle latch
+    // It takes the toggles at the first fall of the I clock with ARM high and holds them
+    // until ARM drops. ARM rises a word after the release and the word logic reads the
+    // latch two words later, so both crossings have at least a word of slack.
+    logic       arm, taken;
+    logic [3:0] latched;
 
-    // Coarse moves
-    // DET high asks for more delay in I. When one buffer has run out of cells in
-    // that direction only the other one moves.
-    logic more_i, fewer_q, more_q, fewer_i;
+    assign arm = state == RELEASE && timer >= 4'(ARM_WORD);
 
-    assign more_i  = cells_i != 4'd8;
-    assign fewer_q = cells_q != 4'd0;
-    assign more_q  = cells_q != 4'd8;
-    assign fewer_i = cells_i != 4'd0;
+    always_ff @(negedge clki or negedge rst_n) begin
+        if (!rst_n) begin
+            taken   <= 1'b0;
+            latched <= '0;
+        end else if (!arm) begin
+            taken <= 1'b0;
+        end else if (!taken) begin
+            taken   <= 1'b1;
+            latched <= tog;
+        end
+    end
 
-    // The decision settles the bit under trial
-    logic [5:0] settled;
+    logic toggles_in_step;
+    assign toggles_in_step = latched == 4'b0000 || latched == 4'b1111;
+
+    // Decisions
+    // Each pair's sense inverts under CHOP, so the decisions are turned back here.
+    logic [2:0] asks;
+    logic       decide;
+
+    assign asks = det ^ {3{chop}};
 
     always_comb begin
-        settled           = fine;
-        settled[position] = det;
-        if (position != 3'd0) settled[position - 3'd1] = 1'b1;
+        case (state)
+            SEARCH:  decide = timer[1:0] == 2'(DECISION_WORDS - 1);
+            TRACK:   decide = timer == 4'(TRACK_WORDS - 1);
+            default: decide = 1'b0;
+        endcase
     end
+
+    // Search trial and its end
+    function automatic logic [5:0] settle(input logic [5:0] code, input logic [2:0] bit_index, input logic keep);
+        logic [5:0] result;
+        result = code;
+        result[bit_index] = keep;
+        if (bit_index != 3'd0) result[bit_index - 3'd1] = 1'b1;
+        return result;
+    endfunction
+
+    function automatic logic at_end(input logic [5:0] code);
+        return code == 6'd0 || code == 6'd63;
+    endfunction
+
+    function automatic logic [5:0] mean(input logic [5:0] first, input logic [5:0] second);
+        return 6'((7'(first) + 7'(second)) >> 1);
+    endfunction
+
+    logic [5:0] fine_next, duty_i_next, duty_q_next;
+
+    assign fine_next   = settle(fine, position, asks[0]);
+    assign duty_i_next = settle(duty_i_code, position, asks[1]);
+    assign duty_q_next = settle(duty_q_code, position, asks[2]);
+
+    // Tracking step, taken only when both chop states agree
+    logic stepping;
+    assign stepping = state == TRACK && decide && chop;
+
+    function automatic logic [5:0] track(input logic [5:0] code, input logic first_ask, input logic second_ask);
+        if (first_ask && second_ask && code != 6'd63)        return code + 6'd1;
+        else if (!first_ask && !second_ask && code != 6'd0)  return code - 6'd1;
+        else                                                 return code;
+    endfunction
+
+    // Coarse moves
+    // A search at 63 asks for more delay in I. When one buffer has run out of cells in
+    // that direction only the other one moves.
+    logic toward_i, more_i, fewer_q, more_q, fewer_i;
+
+    assign toward_i = fine_next == 6'd63;
+    assign more_i   = cells_i != 4'd8;
+    assign fewer_q  = cells_q != 4'd0;
+    assign more_q   = cells_q != 4'd8;
+    assign fewer_i  = cells_i != 4'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state    <= IDLE;
-            fine     <= 6'd32;
-            cells_i  <= 4'd4;
-            cells_q  <= 4'd4;
-            position <= 3'd5;
-            timer    <= '0;
+            state        <= IDLE;
+            tracking     <= 1'b0;
+            chop         <= 1'b0;
+            failure      <= '0;
+            timer        <= '0;
+            position     <= 3'd5;
+            fine         <= 6'd32;
+            duty_i_code  <= 6'd32;
+            duty_q_code  <= 6'd32;
+            fine_first   <= 6'd32;
+            duty_i_first <= 6'd32;
+            duty_q_first <= 6'd32;
+            first_votes  <= '0;
+            cells_i      <= 4'd4;
+            cells_q      <= 4'd4;
         end else if (start) begin
-            state    <= SEARCH;
-            fine     <= 6'd32;
-            position <= 3'd5;
-            timer    <= '0;
+            state       <= CLEAR;
+            tracking    <= 1'b0;
+            chop        <= 1'b0;
+            failure     <= '0;
+            timer       <= '0;
+            position    <= 3'd5;
+            fine        <= 6'd32;
+            duty_i_code <= 6'd32;
+            duty_q_code <= 6'd32;
         end else begin
-            if (state == SEARCH || state == TRACK) timer <= timer + 2'd1;
+            timer <= timer + 4'd1;
 
-            if (decide) begin
-                case (state)
-                    SEARCH: begin
-                        if (position != 3'd0) begin
-                            position <= position - 3'd1;
-                            fine     <= settled;
-                        end else if (settled == 6'd63) begin
-                            position <= 3'd5;
-                            fine     <= 6'd32;
-                            if (more_i)  cells_i <= cells_i + 4'd1;
-                            if (fewer_q) cells_q <= cells_q - 4'd1;
-                            if (!more_i && !fewer_q) state <= FAILED;
-                        end else if (settled == 6'd0) begin
-                            position <= 3'd5;
-                            fine     <= 6'd32;
-                            if (more_q)  cells_q <= cells_q + 4'd1;
-                            if (fewer_i) cells_i <= cells_i - 4'd1;
-                            if (!more_q && !fewer_i) state <= FAILED;
-                        end else begin
-                            fine  <= settled;
+            case (state)
+                CLEAR: begin
+                    state <= RELEASE;
+                    timer <= '0;
+                end
+
+                RELEASE:
+                    if (timer == 4'(CHECK_WORD)) begin
+                        timer <= '0;
+                        if (!toggles_in_step) begin
+                            state   <= FAILED;
+                            failure <= TOGGLES_APART;
+                        end else if (tracking) begin
                             state <= TRACK;
+                        end else begin
+                            state <= SEARCH;
                         end
                     end
 
-                    TRACK:
-                        if (det && fine != 6'd63)       fine <= fine + 6'd1;
-                        else if (!det && fine != 6'd0)  fine <= fine - 6'd1;
+                SEARCH:
+                    if (decide) begin
+                        if (position != 3'd0) begin
+                            position    <= position - 3'd1;
+                            fine        <= fine_next;
+                            duty_i_code <= duty_i_next;
+                            duty_q_code <= duty_q_next;
+                        end else begin
+                            position    <= 3'd5;
+                            timer       <= '0;
+                            state       <= CLEAR;
+                            fine        <= 6'd32;
+                            duty_i_code <= 6'd32;
+                            duty_q_code <= 6'd32;
 
-                    default: ;
-                endcase
+                            if (at_end(duty_i_next) || at_end(duty_q_next)) begin
+                                state       <= FAILED;
+                                failure     <= DUTY_OUT_OF_RANGE;
+                                duty_i_code <= duty_i_next;
+                                duty_q_code <= duty_q_next;
+                            end else if (at_end(fine_next)) begin
+                                chop <= 1'b0;
+                                if (toward_i) begin
+                                    if (more_i)  cells_i <= cells_i + 4'd1;
+                                    if (fewer_q) cells_q <= cells_q - 4'd1;
+                                end else begin
+                                    if (more_q)  cells_q <= cells_q + 4'd1;
+                                    if (fewer_i) cells_i <= cells_i - 4'd1;
+                                end
+                                if (toward_i ? !more_i && !fewer_q : !more_q && !fewer_i) begin
+                                    state   <= FAILED;
+                                    failure <= CELLS_USED_UP;
+                                end
+                            end else if (!chop) begin
+                                chop         <= 1'b1;
+                                fine_first   <= fine_next;
+                                duty_i_first <= duty_i_next;
+                                duty_q_first <= duty_q_next;
+                            end else begin
+                                chop        <= 1'b0;
+                                tracking    <= 1'b1;
+                                fine        <= mean(fine_first, fine_next);
+                                duty_i_code <= mean(duty_i_first, duty_i_next);
+                                duty_q_code <= mean(duty_q_first, duty_q_next);
+                            end
+                        end
+                    end
+
+                TRACK:
+                    if (decide) begin
+                        state <= CLEAR;
+                        timer <= '0;
+                        chop  <= !chop;
+                        if (!chop) first_votes <= asks;
+                    end
+
+                default: timer <= '0;
+            endcase
+
+            if (stepping) begin
+                fine        <= track(fine, first_votes[0], asks[0]);
+                duty_i_code <= track(duty_i_code, first_votes[1], asks[1]);
+                duty_q_code <= track(duty_q_code, first_votes[2], asks[2]);
             end
         end
     end
@@ -115,10 +265,12 @@ module quad_loop (
 
     assign fine_i   = fine;
     assign fine_q   = 6'd63 - fine;
+    assign duty_i   = duty_i_code;
+    assign duty_q   = duty_q_code;
     assign coarse_i = thermometer(cells_i);
     assign coarse_q = thermometer(cells_q);
-    assign acquired = state == TRACK;
-    assign failed   = state == FAILED;
-    assign det_fast = state != TRACK;
+    assign detclr   = state == CLEAR;
+    assign acquired = tracking;
+    assign det_fast = !tracking;
 
 endmodule

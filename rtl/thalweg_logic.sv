@@ -1,25 +1,30 @@
 // Lane logic: capture and equalizer data path with the training sequencer, the
-// comparator and CTLE trims, the quadrature loop and the register block. Every
+// comparator and CTLE trims, the quadrature and duty loops and the register block. Every
 // flop here runs on the quadrature buffers' clocks, which keep running under
 // HOLD, so training and its time-outs go on while the T/H switches are parked.
 module thalweg_logic (
     input  logic [3:0]   ck,
     input  logic         rst_n,
     input  logic [27:0]  comp,
-    input  logic         det,
+    input  logic [2:0]   det,
+    input  logic [3:0]   tog,
 
     output logic         hold,
     output logic [27:0]  cal,
     output logic [167:0] trim,
     output logic         detcal,
-    output logic [5:0]   det_trim,
+    output logic [17:0]  det_trim,
     output logic [5:0]   ctle_offset,
     output logic         boost,
     output logic [5:0]   fine_i,
     output logic [5:0]   fine_q,
     output logic [7:0]   coarse_i,
     output logic [7:0]   coarse_q,
+    output logic [5:0]   duty_i,
+    output logic [5:0]   duty_q,
     output logic         det_fast,
+    output logic         detclr,
+    output logic         chop,
     output logic         partner_idle_req,
     output logic         partner_prbs_req,
 
@@ -58,17 +63,19 @@ module thalweg_logic (
     assign word_rst_n = reset_pipe[1];
 
     // Comparator bits and DET into the word domain
-    // DET comes from a comparator on its own clock, so it gets two flops.
+    // Each DET bit comes from a comparator on its own clock, so it gets two flops.
     logic [27:0] raw, raw_word;
-    logic [1:0]  det_pipe;
+    logic [2:0]  det_first, det_word;
 
     always_ff @(posedge word_clk or negedge word_rst_n) begin
         if (!word_rst_n) begin
-            raw_word <= '0;
-            det_pipe <= '0;
+            raw_word  <= '0;
+            det_first <= '0;
+            det_word  <= '0;
         end else begin
-            raw_word <= raw;
-            det_pipe <= {det_pipe[0], det};
+            raw_word  <= raw;
+            det_first <= det;
+            det_word  <= det_first;
         end
     end
 
@@ -107,6 +114,8 @@ module thalweg_logic (
         .fine               (fine_i),
         .coarse_i           (coarse_i),
         .coarse_q           (coarse_q),
+        .duty_i             (duty_i),
+        .duty_q             (duty_q),
         .check_bits         (check_bits),
         .check_errors       (check_errors),
         .train_words        (train_words),
@@ -121,7 +130,8 @@ module thalweg_logic (
 
     // Sequencer
     logic start_comparators, start_detector, start_ctle, start_quad;
-    logic trim_busy, quad_acquired, quad_failed;
+    logic       trim_busy, quad_acquired;
+    logic [1:0] quad_failure;
     logic applied_mode, prbs_check_enable;
 
     train_seq sequencer (
@@ -131,7 +141,7 @@ module thalweg_logic (
         .retrain          (retrain),
         .trim_busy        (trim_busy),
         .quad_acquired    (quad_acquired),
-        .quad_failed      (quad_failed),
+        .quad_failure     (quad_failure),
         .codes            (codes),
         .codes_valid      (codes_valid),
         .prbs_locked      (prbs_locked),
@@ -164,7 +174,7 @@ module thalweg_logic (
         .start_detector   (start_detector),
         .start_ctle       (start_ctle),
         .raw              (raw_word),
-        .det              (det_pipe[1]),
+        .det              (det_word),
         .busy             (trim_busy),
         .hold             (hold),
         .cal              (cal),
@@ -178,12 +188,18 @@ module thalweg_logic (
         .clk     (word_clk),
         .rst_n   (word_rst_n),
         .start   (start_quad),
-        .det     (det_pipe[1]),
+        .clki    (ck[0]),
+        .tog     (tog),
+        .det     (det_word),
         .acquired(quad_acquired),
-        .failed  (quad_failed),
+        .failure (quad_failure),
         .det_fast(det_fast),
+        .detclr  (detclr),
+        .chop    (chop),
         .fine_i  (fine_i),
         .fine_q  (fine_q),
+        .duty_i  (duty_i),
+        .duty_q  (duty_q),
         .coarse_i(coarse_i),
         .coarse_q(coarse_q)
     );

@@ -1,4 +1,4 @@
-// Training sequencer. From reset it trims the comparators, the detector comparator
+// Training sequencer. From reset it trims the comparators, the detector comparators
 // and the CTLE offset, acquires quadrature, applies the mode's presets and checks
 // 1024 bits of PRBS7 from the partner, each step with its own time-out. A retrain
 // starts again from step 1, and a mode change reruns everything from the CTLE offset
@@ -10,7 +10,7 @@ module train_seq (
     input  logic        retrain,
     input  logic        trim_busy,
     input  logic        quad_acquired,
-    input  logic        quad_failed,
+    input  logic [1:0]  quad_failure,
     input  logic [47:0] codes,
     input  logic        codes_valid,
     input  logic        prbs_locked,
@@ -48,6 +48,8 @@ module train_seq (
     localparam logic [3:0] CALIBRATION_FAIL = 4'd3;
     localparam logic [3:0] PARTNER_TIMEOUT  = 4'd4;
     localparam logic [3:0] CHECK_FAIL       = 4'd5;
+    localparam logic [3:0] DUTY_RANGE       = 4'd6;
+    localparam logic [3:0] TOGGLE_MISMATCH  = 4'd7;
 
     // Waits and time-outs in words (2 ns)
     localparam int COMPARATOR_LIMIT = 4096;
@@ -56,7 +58,7 @@ module train_seq (
     localparam int PARTNER_WAIT     = 256;
     localparam int PARTNER_LIMIT    = 4096;
     localparam int CTLE_LIMIT       = 1024;
-    localparam int QUAD_LIMIT       = 2048;
+    localparam int QUAD_LIMIT       = 4096;
     localparam int PRESET_WAIT      = 32;
     localparam int CHECK_LIMIT      = 256;
     localparam int IDLE_WORDS       = 64;
@@ -222,8 +224,13 @@ module train_seq (
                 if (started && quad_acquired) begin
                     leave = 1'b1;
                     next  = PRESETS;
-                end else if (started && quad_failed) begin
-                    outcome = CALIBRATION_FAIL;
+                end else if (started) begin
+                    case (quad_failure)
+                        2'd1:    outcome = CALIBRATION_FAIL;
+                        2'd2:    outcome = DUTY_RANGE;
+                        2'd3:    outcome = TOGGLE_MISMATCH;
+                        default: ;
+                    endcase
                 end
 
             PRESETS:

@@ -1,9 +1,10 @@
-// Foreground trim of the 28 data comparators, the detector comparator and the CTLE
-// offset DAC. Each code is a successive approximation over six sign-magnitude bits,
+// Foreground trim of the 28 data comparators, the three detector comparators and the
+// CTLE offset DAC. Each code is a successive approximation over six sign-magnitude bits,
 // sign first, with a majority of 16 votes a trial, and two more trials then pick the
 // code on either side of the null whose votes split more evenly. The data comparators
 // go one index at a time in all four slices, with HOLD parking the T/H and CAL tying
-// each comparator to its own reference, and the CTLE trim votes on the four 0 mV
+// each comparator to its own reference. The detector comparators are trimmed side by
+// side under DETCAL, and the CTLE trim votes on the four 0 mV
 // comparators with the line idle. A start always begins its job afresh, ending
 // any job that still runs, so a retrain trims again from the first comparator.
 module trim_fsm (
@@ -13,13 +14,13 @@ module trim_fsm (
     input  logic         start_detector,
     input  logic         start_ctle,
     input  logic [27:0]  raw,
-    input  logic         det,
+    input  logic [2:0]   det,
     output logic         busy,
     output logic         hold,
     output logic [27:0]  cal,
     output logic [167:0] trim,
     output logic         detcal,
-    output logic [5:0]   det_trim,
+    output logic [17:0]  det_trim,
     output logic [5:0]   ctle_offset
 );
 
@@ -49,7 +50,8 @@ module trim_fsm (
     logic [4:0] votes [4];
     logic [6:0] ctle_votes;
     logic [5:0] codes [28];
-    logic [5:0] det_code, ctle_code;
+    logic [5:0] det_codes [3];
+    logic [5:0] ctle_code;
 
     assign busy = job != NONE;
 
@@ -64,7 +66,7 @@ module trim_fsm (
 
     always_comb begin
         for (int k = 0; k < 4; k++) begin
-            vote_bits[k]  = job == DETECTOR ? det : raw[7 * k + int'(index)];
+            vote_bits[k]  = job == DETECTOR && k < 3 ? det[k] : raw[7 * k + int'(index)];
             votes_next[k] = votes[k] + 5'(vote_bits[k]);
         end
     end
@@ -110,7 +112,8 @@ module trim_fsm (
         return {code[5], code[4:0] - 5'd1};
     endfunction
 
-    // One code a slot: the four slices' comparators, or slot 0 for the detector and CTLE
+    // One code a slot: the four slices' comparators, a detector comparator in each of
+    // slots 0 to 2, or the CTLE in slot 0
     logic [5:0] slot_code [4];
     logic [5:0] at_distance [4];
     logic [3:0] stepped;
@@ -119,7 +122,7 @@ module trim_fsm (
     always_comb begin
         for (int k = 0; k < 4; k++) begin
             case (job)
-                DETECTOR: slot_code[k] = det_code;
+                DETECTOR: slot_code[k] = k < 3 ? det_codes[k] : '0;
                 CTLE:     slot_code[k] = ctle_code;
                 default:  slot_code[k] = codes[7 * k + int'(index)];
             endcase
@@ -140,7 +143,6 @@ module trim_fsm (
             position   <= 3'd5;
             count      <= '0;
             ctle_votes <= '0;
-            det_code   <= '0;
             ctle_code  <= '0;
             stepped    <= '0;
             for (int k = 0; k < 4; k++) begin
@@ -148,6 +150,7 @@ module trim_fsm (
                 at_distance[k] <= '0;
             end
             for (int n = 0; n < 28; n++) codes[n] <= '0;
+            for (int n = 0; n < 3; n++)  det_codes[n] <= '0;
         end else if (job == NONE || start_comparators || start_detector || start_ctle) begin
             stage      <= SEARCH;
             index      <= '0;
@@ -161,8 +164,8 @@ module trim_fsm (
                 job <= COMPARATORS;
                 for (int n = 0; n < 28; n++) codes[n] <= '0;
             end else if (start_detector) begin
-                job      <= DETECTOR;
-                det_code <= '0;
+                job <= DETECTOR;
+                for (int n = 0; n < 3; n++) det_codes[n] <= '0;
             end else if (start_ctle) begin
                 job       <= CTLE;
                 ctle_code <= '0;
@@ -179,7 +182,8 @@ module trim_fsm (
             for (int k = 0; k < 4; k++) votes[k] <= '0;
 
             case (job)
-                DETECTOR: det_code  <= next_code[0];
+                DETECTOR:
+                    for (int k = 0; k < 3; k++) det_codes[k] <= next_code[k];
                 CTLE:     ctle_code <= next_code[0];
                 default:
                     for (int k = 0; k < 4; k++) codes[7 * k + int'(index)] <= next_code[k];
@@ -224,7 +228,7 @@ module trim_fsm (
             end
     end
 
-    assign det_trim    = det_code;
+    assign det_trim    = {det_codes[2], det_codes[1], det_codes[0]};
     assign ctle_offset = ctle_code;
 
 endmodule

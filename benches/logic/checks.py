@@ -21,7 +21,7 @@ LEAST_CAL_WORDS = 6 * TRIAL_WORDS
 EDGE_WORDS = 4
 
 # Unused addresses that must read 0
-UNUSED = (0x09, 0x1F, 0x3C, 0xFF)
+UNUSED = (0x0B, 0x1F, 0x3C, 0xFF)
 
 
 class CheckError(ValueError):

@@ -19,18 +19,20 @@ from model import figures as block_figures
 STEPS = {1: "comparator trim", 2: "detector trim", 3: "CTLE offset", 4: "quadrature",
          5: "presets", 6: "PRBS7 check", 7: "trained"}
 RESULTS = {0: "running", 1: "passed", 2: "time-out", 3: "calibration failure", 4: "partner time-out",
-           5: "check failed"}
+           5: "check failed", 6: "duty out of range", 7: "toggles out of step"}
 
 # Register map
 CONTROL, STATUS, TAPS, OFFSETS, QUADRATURE = 0x00, 0x01, 0x02, 0x03, 0x04
 CHECK_BITS, CHECK_ERRORS, TRAIN_TIME, ACTIVE_TAPS, TRIM_BASE = 0x05, 0x06, 0x07, 0x08, 0x20
+DUTY, DET_TRIMS = 0x09, 0x0A
 
 TRAINING_LIMIT_US = 200.0
 
 # Fields of the harness's lane_ports vector, bit 0 first
-LANE_PORTS = (("hold", 1), ("cal", 28), ("trim", 168), ("detcal", 1), ("det_fast", 1), ("det_trim", 6),
+LANE_PORTS = (("hold", 1), ("cal", 28), ("trim", 168), ("detcal", 1), ("det_fast", 1), ("det_trim", 18),
               ("ctle_offset", 6), ("boost", 1), ("fine_i", 6), ("fine_q", 6), ("coarse_i", 8), ("coarse_q", 8),
-              ("partner_idle_req", 1), ("partner_prbs_req", 1), ("status", 8), ("decisions_valid", 1), ("decisions", 16))
+              ("partner_idle_req", 1), ("partner_prbs_req", 1), ("duty_i", 6), ("duty_q", 6), ("detclr", 1),
+              ("chop", 1), ("status", 8), ("decisions_valid", 1), ("decisions", 16))
 WORD_NS = 2.0
 
 
@@ -131,11 +133,14 @@ class Bench:
             self.trim_word = trim
             self.trims = tuple(tuple(block_figures.signed_code(trim >> (6 * (COMPARATORS * k + j)) & 63)
                                      for j in range(COMPARATORS)) for k in range(SLICES))
+        det_trims = [block_figures.signed_code(fields["det_trim"] >> 6 * number & 63) for number in range(3)]
         return Outputs(hold=bool(fields["hold"]), cal=fields["cal"], trims=self.trims, detcal=bool(fields["detcal"]),
-                       det_fast=bool(fields["det_fast"]), det_trim=block_figures.signed_code(fields["det_trim"]), ctle_word=fields["ctle_offset"],
-                       boost="high" if fields["boost"] else "low", fine=fields["fine_i"],
-                       coarse_i=cells(fields["coarse_i"]), coarse_q=cells(fields["coarse_q"]),
-                       idle_req=bool(fields["partner_idle_req"]), prbs_req=bool(fields["partner_prbs_req"]))
+                       det_fast=bool(fields["det_fast"]), det_trim=det_trims[0], det_trim_i=det_trims[1],
+                       det_trim_q=det_trims[2], detclr=bool(fields["detclr"]), chop=bool(fields["chop"]),
+                       ctle_word=fields["ctle_offset"], boost="high" if fields["boost"] else "low", fine=fields["fine_i"],
+                       coarse_i=cells(fields["coarse_i"]), coarse_q=cells(fields["coarse_q"]), duty_i=fields["duty_i"],
+                       duty_q=fields["duty_q"], idle_req=bool(fields["partner_idle_req"]),
+                       prbs_req=bool(fields["partner_prbs_req"]))
 
     async def drive(self):
         previous = None
@@ -147,7 +152,8 @@ class Bench:
                 self.check("Q buffer on 63 - F", False, f"F {outputs.fine}, Q {fields['fine_q']}")
             value, det = self.lane.word(outputs, get_sim_time("ns"))
             self.dut.comp_next.value = value
-            self.dut.det.value = int(det)
+            self.dut.det.value = det
+            self.dut.tog_late.value = self.lane.toggles_late
 
             status = fields["status"]
             if status != previous:
@@ -178,10 +184,12 @@ class Bench:
             moment = get_sim_time("ns") - self.reset_ns
             self.trace.write(" ".join([f"{moment:.1f}"] + [f"{value:x}" for value in codes]) + "\n")
 
-    async def start(self, figures, channel="long", skew_ps=0.0, partner=None, offsets_mv=None, mode=0):
+    async def start(self, figures, channel="long", skew_ps=0.0, partner=None, offsets_mv=None, mode=0,
+                    duty_error_ps=None):
         """Reset the logic and start the stand-in lane."""
         self.figures = figures
-        self.lane = Lane(figures, channel=channel, skew_ps=skew_ps, partner=partner, offsets_mv=offsets_mv)
+        self.lane = Lane(figures, channel=channel, skew_ps=skew_ps, partner=partner, offsets_mv=offsets_mv,
+                         duty_error_ps=duty_error_ps)
         dut = self.dut
         dut.rst_n.value = 0
         dut.reg_write.value = 0
@@ -266,10 +274,14 @@ class Bench:
                           for j in range(COMPARATORS)])
         offsets = await self.read_register(OFFSETS)
         quadrature = await self.read_register(QUADRATURE)
+        duty = await self.read_register(DUTY)
+        det_trims = await self.read_register(DET_TRIMS)
         ports = self.outputs_now
         return {"ports": ports, "trims": trims, "ctle_word": offsets & 63, "det_trim": block_figures.signed_code(offsets >> 8 & 63),
+                "det_trims": [block_figures.signed_code(det_trims >> shift & 63) for shift in (0, 8, 16)],
                 "boost": "high" if offsets >> 16 & 1 else "low", "fine": quadrature & 63,
                 "coarse_i": cells(quadrature >> 8 & 255), "coarse_q": cells(quadrature >> 16 & 255),
+                "duty_i": duty & 63, "duty_q": duty >> 8 & 63,
                 "check_bits": await self.read_register(CHECK_BITS),
                 "check_errors": await self.read_register(CHECK_ERRORS),
                 "train_words": await self.read_register(TRAIN_TIME),
@@ -279,11 +291,16 @@ class Bench:
         figures = self.figures
         comparators = [[self.lane.offsets_mv[k][j] + codes["trims"][k][j] * figures["comparator_trim_step_mv"][k][j]
                         for j in range(COMPARATORS)] for k in range(SLICES)]
-        outputs = Outputs(fine=codes["fine"], coarse_i=codes["coarse_i"], coarse_q=codes["coarse_q"])
+        fine_trim, duty_i_trim, duty_q_trim = codes["det_trims"]
+        outputs = Outputs(fine=codes["fine"], coarse_i=codes["coarse_i"], coarse_q=codes["coarse_q"],
+                          duty_i=codes["duty_i"], duty_q=codes["duty_q"], det_trim=fine_trim, det_trim_i=duty_i_trim,
+                          det_trim_q=duty_q_trim)
         return {"comparator_mv": comparators,
                 "detector_mv": block_figures.detector_offset(figures, codes["det_trim"]),
+                "detectors_mv": self.lane.detector_offsets_mv(outputs),
                 "ctle_mv": block_figures.ctle_offset(figures, codes["boost"], codes["ctle_word"]),
-                "spacing_ps": self.lane.spacing_error_ps(outputs)}
+                "spacing_ps": self.lane.spacing_error_ps(outputs),
+                "duty_ps": self.lane.duty_spacing_ps(outputs)}
 
     def check_trim_end(self, outputs):
         """The trims at the ports as the comparator trim hands over to the detector trim, against the
@@ -309,13 +326,18 @@ class Bench:
         residual = self.residuals(codes)
         worst = worst_steps(residual["comparator_mv"], self.figures["comparator_trim_step_mv"])
         self.check("every comparator within 1.5 trim steps", worst <= 1.5, f"worst {worst:.2f} steps")
-        detector = abs(residual["detector_mv"]) / self.figures["detector_comparator_trim_step_mv"]
-        self.check("detector comparator within 1.5 trim steps", detector <= 1.5, f"{detector:.2f} steps")
+        step = self.figures["detector_comparator_trim_step_mv"]
+        detectors = {pair: abs(offset) / step for pair, offset in residual["detectors_mv"].items()}
+        self.check("every detector comparator within 1.5 trim steps", max(detectors.values()) <= 1.5,
+                   ", ".join(f"{pair} {value:.2f}" for pair, value in detectors.items()) + " steps")
         self.check(f"CTLE offset at {boost} boost within 3 mV", abs(residual["ctle_mv"]) <= 3.0,
                    f"{residual['ctle_mv']:.2f} mV, word {codes['ctle_word']}")
         self.check("boost as the mode asks", codes["boost"] == boost, codes["boost"])
         self.check("I/Q spacing within 1.5 ps", abs(residual["spacing_ps"]) <= 1.5,
                    f"{residual['spacing_ps']:.2f} ps, F {codes['fine']}, cells {codes['coarse_i']}/{codes['coarse_q']}")
+        duty = residual["duty_ps"]
+        self.check("I-Ib and Q-Qb spacings within 1.5 ps", max(abs(duty["i"]), abs(duty["q"])) <= 1.5,
+                   f"{duty['i']:.2f} and {duty['q']:.2f} ps, duty codes {codes['duty_i']} and {codes['duty_q']}")
         self.check("PRBS7 check of 1024 bits without error",
                    codes["check_bits"] >= 1024 and codes["check_errors"] == 0,
                    f"{codes['check_bits']} bits, {codes['check_errors']} errors")
@@ -324,6 +346,9 @@ class Bench:
         self.check("registers agree with the lane ports",
                    ports.trims == tuple(map(tuple, codes["trims"])) and ports.ctle_word == codes["ctle_word"]
                    and ports.det_trim == codes["det_trim"] and abs(ports.fine - codes["fine"]) <= 1
+                   and [ports.det_trim, ports.det_trim_i, ports.det_trim_q] == codes["det_trims"]
+                   and abs(ports.duty_i - codes["duty_i"]) <= 1 and abs(ports.duty_q - codes["duty_q"]) <= 1
                    and (ports.coarse_i, ports.coarse_q) == (codes["coarse_i"], codes["coarse_q"]),
-                   f"ports F {ports.fine}, cells {ports.coarse_i}/{ports.coarse_q}, CTLE word {ports.ctle_word}")
+                   f"ports F {ports.fine}, duty {ports.duty_i}/{ports.duty_q}, cells {ports.coarse_i}/{ports.coarse_q}, "
+                   f"CTLE word {ports.ctle_word}")
         return residual

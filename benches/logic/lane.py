@@ -25,6 +25,14 @@ QUIET_AVERAGER_NS = 6.0
 FAST_AVERAGER_NS = 3.3
 PARTNER_DELAY_NS = 300.0
 
+# Detector pairs: the fine pair, then the duty pairs of I and Q, which get a second pole
+# of the same time constant. The toggles' own offset sits ahead of the chop swap at the
+# comparators, so it changes sign against the signal with CHOP, and a cleared toggle
+# drives each comparator's input toward CLEAR_MV.
+PAIRS = ("fine", "i", "q")
+TOGGLE_OFFSET_PS = {"fine": 0.3, "i": 0.4, "q": -0.4}
+CLEAR_MV = -350.0
+
 
 @dataclasses.dataclass
 class Outputs:
@@ -35,11 +43,17 @@ class Outputs:
     detcal: bool = False
     det_fast: bool = False
     det_trim: int = 0
+    det_trim_i: int = 0
+    det_trim_q: int = 0
+    detclr: bool = False
+    chop: bool = False
     ctle_word: int = 0
     boost: str = "high"
     fine: int = 32
     coarse_i: int = 4
     coarse_q: int = 4
+    duty_i: int = 32
+    duty_q: int = 32
     idle_req: bool = False
     prbs_req: bool = False
 
@@ -102,16 +116,25 @@ class Lane:
     """Comparator and detector outputs, one word (four samples a slice) at a time.
 
     The T/H stops sampling while HOLD is asserted, a comparator under CAL sees its own
-    reference, and the detector comparator sees zero under DETCAL. channel is the mode
+    reference, and the detector comparators see zero under DETCAL. channel is the mode
     whose pulse response is on the line, and skew_ps is the bench's I/Q skew (Q late).
-    Each held sample keeps the link model's T/H carry and kick, and samples holds the
-    last word's held values before jitter and noise.
+    duty_error_ps gives each buffer's I-to-Ib (Q-to-Qb) spacing minus 250 ps at duty
+    code 32, and toggles_late the toggles (bit k for slice k) that a release lets go one
+    event late. Each held sample keeps the link model's T/H carry and kick, and samples
+    holds the last word's held values before jitter and noise.
     """
 
-    def __init__(self, figures, channel="long", skew_ps=0.0, partner=None, seed=7, offsets_mv=None):
+    def __init__(self, figures, channel="long", skew_ps=0.0, partner=None, seed=7, offsets_mv=None,
+                 duty_error_ps=None):
+        missing = [key for key in block_figures.DUTY_KEYS if key not in figures]
+        if missing:
+            raise block_figures.FiguresError(f"the figures carry no {', '.join(missing)}, so the duty pairs cannot "
+                                             f"be modelled")
         self.figures = figures
         self.channel = channel
         self.skew_ps = skew_ps
+        self.duty_error_ps = dict(duty_error_ps or {"i": 0.0, "q": 0.0})
+        self.toggles_late = 0
         self.partner = partner or Partner()
         self.random = numpy.random.default_rng(seed)
         self.offsets_mv = numpy.array(figures["comparator_offset_mv"] if offsets_mv is None else offsets_mv)
@@ -134,7 +157,7 @@ class Lane:
         positions = len(self.stream) - WORD - self.lead + numpy.arange(WORD)
         self.history_index = positions[:, None] + self.lead - numpy.arange(len(self.cursors))[None, :]
         self.thresholds_key, self.thresholds = None, None
-        self.averager_mv = 0.0
+        self.averagers_mv = {pair: [0.0, 0.0] for pair in PAIRS}
         self.boost, self.boost_from_mv, self.boost_changed_ns, self.offset_now_mv = None, 0.0, None, 0.0
         self.weights_key, self.weights = None, None
         self.time_ns = 0.0
@@ -148,15 +171,32 @@ class Lane:
         delay_q = block_figures.qbuf_delay(self.figures, 63 - outputs.fine, outputs.coarse_q)
         return delay_q - delay_i + self.skew_ps
 
+    def duty_spacing_ps(self, outputs):
+        """I-to-Ib and Q-to-Qb spacings minus 250 ps, with each buffer's duty code through its bank."""
+        bank = self.figures["qbuf_duty_ps"]
+        return {"i": self.duty_error_ps["i"] + bank["i"][outputs.duty_i],
+                "q": self.duty_error_ps["q"] + bank["q"][outputs.duty_q]}
+
     def instants_ps(self, outputs):
+        """Sampling instants of slices I, Q, Ib and Qb. A duty error moves a buffer's two edges apart
+        by half of it each, so the fine pair's average does not see it."""
         error = self.spacing_error_ps(outputs)
+        duty = self.duty_spacing_ps(outputs)
         skews = numpy.array(self.figures["clock_path_skew_ps"])
-        return self.figures["sample_phase_ps"][self.channel] + skews + numpy.array([0.0, error, 0.0, error])
+        moved = numpy.array([-duty["i"] / 2, error - duty["q"] / 2, duty["i"] / 2, error + duty["q"] / 2])
+        return self.figures["sample_phase_ps"][self.channel] + skews + moved
+
+    def pair_errors_ps(self, outputs):
+        """What each detector pair measures, from each slice's sampling instant against its nominal one,
+        without the clock paths' skews: the fine pair's mean I-to-Q spacing error and the two duty errors."""
+        skews = numpy.array(self.figures["clock_path_skew_ps"])
+        t_i, t_q, t_ib, t_qb = self.instants_ps(outputs) - skews
+        return {"fine": ((t_q - t_i) + (t_qb - t_ib)) / 2, "i": t_ib - t_i, "q": t_qb - t_q}
 
     def cursor_weights(self, outputs):
         """Weight of the symbol c UI back at each shifted instant of each of the word's samples, indexed
         [shift, sample, c + lead]."""
-        key = (self.channel, outputs.fine, outputs.coarse_i, outputs.coarse_q)
+        key = (self.channel, outputs.fine, outputs.coarse_i, outputs.coarse_q, outputs.duty_i, outputs.duty_q)
         if key != self.weights_key:
             pulse = self.figures["pulse"][self.channel]
             times = numpy.arange(len(pulse["mv"])) * pulse["step_ps"]
@@ -183,9 +223,43 @@ class Lane:
     def comparator_offsets_mv(self, trims):
         return self.offsets_mv + numpy.array(trims) * self.steps_mv
 
+    def detector_offsets_mv(self, outputs):
+        """Offsets of the three detector comparators at their trims, in mV."""
+        step = self.figures["detector_comparator_trim_step_mv"]
+        untrimmed = self.figures["duty_comparator_offset_mv"]
+        return {"fine": block_figures.detector_offset(self.figures, outputs.det_trim),
+                "i": untrimmed["i"] + outputs.det_trim_i * step, "q": untrimmed["q"] + outputs.det_trim_q * step}
+
+    def detectors(self, outputs):
+        """The three detector comparators' outputs as bits 0 (fine), 1 (duty I) and 2 (duty Q).
+
+        CHOP inverts every pair's signal at its comparator, while the toggles' offset keeps its sign,
+        and the logic turns the decision back."""
+        errors = self.pair_errors_ps(outputs)
+        offsets = self.detector_offsets_mv(outputs)
+        pole_ns = FAST_AVERAGER_NS if outputs.det_fast else QUIET_AVERAGER_NS
+        share = 1 - math.exp(-2.0 / pole_ns)
+        bits = 0
+        for number, pair in enumerate(PAIRS):
+            if pair == "fine":
+                gain, null = self.figures["detector_gain_mv_per_ps"], self.figures["detector_null_ps"]
+            else:
+                gain, null = self.figures["duty_gain_mv_per_ps"][pair], self.figures["duty_null_ps"][pair]
+            if outputs.detclr:
+                target = CLEAR_MV
+            else:
+                target = (-1 if outputs.chop else 1) * gain * (errors[pair] - null) + gain * TOGGLE_OFFSET_PS[pair]
+            poles = self.averagers_mv[pair]
+            poles[0] += (target - poles[0]) * share
+            poles[1] += (poles[0] - poles[1]) * share
+            averaged = poles[0] if pair == "fine" else poles[1]
+            detector_input = 0.0 if outputs.detcal else averaged
+            bits |= int(detector_input + self.random.normal(0.0, NOISE_MV) > offsets[pair]) << number
+        return bits
+
     def word(self, outputs, time_ns):
         """Comparator bits of one word as a 112-bit integer (sample m of slice k, comparator j at
-        bit 28m + 7k + j) and the detector comparator's output."""
+        bit 28m + 7k + j) and the three detector comparators' outputs (bit 0 fine, 1 duty I, 2 duty Q)."""
         self.time_ns = time_ns
         offset_mv = self.ctle_offset_mv(outputs)
         symbols = self.partner.symbols(time_ns, outputs.idle_req, outputs.prbs_req)
@@ -228,10 +302,4 @@ class Lane:
         decisions = (inputs + noise > thresholds[None, :, :]).reshape(-1)
         value = int.from_bytes(numpy.packbits(decisions, bitorder="little").tobytes(), "little")
 
-        # Detector and its comparator
-        target = self.figures["detector_gain_mv_per_ps"] * (self.spacing_error_ps(outputs) - self.figures["detector_null_ps"])
-        pole_ns = FAST_AVERAGER_NS if outputs.det_fast else QUIET_AVERAGER_NS
-        self.averager_mv += (target - self.averager_mv) * (1 - math.exp(-2.0 / pole_ns))
-        detector_input = 0.0 if outputs.detcal else self.averager_mv
-        det = detector_input + self.random.normal(0.0, NOISE_MV) > block_figures.detector_offset(self.figures, outputs.det_trim)
-        return value, bool(det)
+        return value, self.detectors(outputs)

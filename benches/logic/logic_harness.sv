@@ -6,16 +6,19 @@ module logic_harness;
     logic [3:0]   ck = 4'b0011;
     logic         rst_n;
     logic [27:0]  comp = '0;
-    logic         det = 1'b0;
+    logic [2:0]   det = '0;
+    logic [3:0]   tog = '0;
+    logic [3:0]   tog_late = '0;
     logic [111:0] comp_next = '0;
     logic [7:0]   reg_addr = '0;
     logic [31:0]  reg_wdata = '0;
     logic         reg_write = 1'b0;
 
-    logic         hold, detcal, det_fast, boost, partner_idle_req, partner_prbs_req;
+    logic         hold, detcal, det_fast, boost, partner_idle_req, partner_prbs_req, detclr, chop;
     logic [27:0]  cal;
     logic [167:0] trim;
-    logic [5:0]   det_trim, ctle_offset, fine_i, fine_q;
+    logic [17:0]  det_trim;
+    logic [5:0]   ctle_offset, fine_i, fine_q, duty_i, duty_q;
     logic [7:0]   coarse_i, coarse_q, status;
     logic [31:0]  reg_rdata;
     logic         word_clk, codes_valid, decisions_valid, prbs_locked, prbs_lock_lost, prbs_pass;
@@ -28,10 +31,11 @@ module logic_harness;
     thalweg_logic logic_top (.*);
 
     // The outputs that the stand-in reads every word, in one vector so that it takes a single read
-    logic [266:0] lane_ports;
+    logic [292:0] lane_ports;
 
-    assign lane_ports = {decisions, decisions_valid, status, partner_prbs_req, partner_idle_req, coarse_q, coarse_i,
-                         fine_q, fine_i, boost, ctle_offset, det_trim, det_fast, detcal, trim, cal, hold};
+    assign lane_ports = {decisions, decisions_valid, status, chop, detclr, duty_q, duty_i, partner_prbs_req,
+                         partner_idle_req, coarse_q, coarse_i, fine_q, fine_i, boost, ctle_offset, det_trim, det_fast,
+                         detcal, trim, cal, hold};
 
     // Quadrature clocks, 2 GHz, slice k falling 125 ps after slice k - 1
     always begin
@@ -39,6 +43,28 @@ module logic_harness;
         #125 ck[1] = 1'b0; ck[3] = 1'b1;
         #125 ck[0] = 1'b1; ck[2] = 1'b0;
         #125 ck[1] = 1'b1; ck[3] = 1'b0;
+    end
+
+    // Detector toggles
+    // DETCLR's release is retimed on the fall of slice 3's clock, so slice 0's toggle moves first.
+    // A toggle in tog_late misses its first event after a release and runs out of step. Each
+    // toggle changes 20 ps after its clock's fall.
+    logic       released = 1'b0;
+    logic [3:0] missing = '0;
+
+    always @(negedge ck[3]) released <= !detclr;
+
+    for (genvar k = 0; k < 4; k++) begin : toggle
+        always @(negedge ck[k]) begin
+            if (!released) begin
+                tog[k] <= #20 1'b0;
+                missing[k] = tog_late[k];
+            end else if (missing[k]) begin
+                missing[k] = 1'b0;
+            end else begin
+                tog[k] <= #20 !tog[k];
+            end
+        end
     end
 
     // Comparator playback

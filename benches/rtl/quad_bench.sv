@@ -1,29 +1,35 @@
-// Quad bench logic: the detector comparator trim or the quadrature loop, from reset
+// Quad bench logic: the detector comparator trims or the quadrature and duty loops, from reset
 `timescale 1ps/1ps
 
-// One 2 GHz clock and the detector decision come in; the word clock is that clock divided by
-// four, as in the logic's own capture. MODE 0 runs the detector comparator trim of trim_fsm,
-// MODE 1 the quadrature loop with the trim code given. Every code change is printed with its
-// time, so the bench reads the codes back from the ngspice log. DONE asks ngspice to stop:
-// when the trim has finished, when the loop has failed, or at the first decision after its
-// tracking has turned back TURNS times, so that the last interval is one of the loop's own
-// dither around the null.
+// The 2 GHz I clock, the three detector decisions and the four toggles come in, and the word
+// clock is that clock divided by four, as in the logic's own capture. MODE 0 runs the detector
+// trim of trim_fsm, MODE 1 the loops with the three trim words given. Every code change is
+// printed with its time, so the bench reads the codes back from the ngspice log. DONE asks
+// ngspice to stop when the trim has finished, when the loop has failed, at the first tracking
+// decision after every loop has turned back TURNS times, or after four tracking decisions in a
+// row that changed no code.
 module quad_bench #(
     parameter MODE = 1,
     parameter [5:0] DET_TRIM = 6'd0,
+    parameter [5:0] DET_TRIM_I = 6'd0,
+    parameter [5:0] DET_TRIM_Q = 6'd0,
     parameter TURNS = 1
 ) (
-    input  wire [1:0]  in,
-    output wire [6:0]  trim_pins,
+    input  wire [7:0]  in,
+    output wire [18:0] trim_pins,
     output wire [27:0] bank_pins,
+    output wire [11:0] duty_pins,
     output wire        det_fast_pin,
+    output wire        chop_pin,
+    output wire        detclr_pin,
     output wire        done
 );
 
     // The Icarus shim of d_cosim hangs on a port wider than 32 bits, so no port is wider.
 
     wire clock = in[0];
-    wire det = in[1];
+    wire [2:0] det = in[3:1];
+    wire [3:0] tog = in[7:4];
 
     reg [1:0] divider = 2'd0;
     reg [3:0] reset_words = 4'd0;
@@ -34,8 +40,8 @@ module quad_bench #(
 
     always @(posedge clock) divider <= divider + 2'd1;
 
-    // Reset for two words, then one start pulse. The loop selects the fast averager from reset, and
-    // the first decision falls four words after the start.
+    // Reset for two words, then one start pulse. The loop selects the fast averagers from
+    // reset and clears the toggles on the word after the start.
     always @(posedge word_clk) begin
         if (reset_words != 4'd2) reset_words <= reset_words + 4'd1;
         rst_n <= reset_words == 4'd2;
@@ -46,9 +52,11 @@ module quad_bench #(
     wire busy, hold, detcal;
     wire [27:0] cal;
     wire [167:0] trim;
-    wire [5:0] det_trim, ctle_offset;
-    wire acquired, failed, det_fast;
-    wire [5:0] fine_i, fine_q;
+    wire [17:0] det_trim;
+    wire [5:0] ctle_offset;
+    wire acquired, det_fast, detclr, chop;
+    wire [1:0] failure;
+    wire [5:0] fine_i, fine_q, duty_i, duty_q;
     wire [7:0] coarse_i, coarse_q;
 
     trim_fsm trim_unit (
@@ -58,16 +66,22 @@ module quad_bench #(
     );
 
     quad_loop loop_unit (
-        .clk(word_clk), .rst_n(rst_n), .start(MODE == 1 && start), .det(det), .acquired(acquired),
-        .failed(failed), .det_fast(det_fast), .fine_i(fine_i), .fine_q(fine_q), .coarse_i(coarse_i), .coarse_q(coarse_q)
+        .clk(word_clk), .rst_n(rst_n), .start(MODE == 1 && start), .clki(clock), .tog(tog), .det(det),
+        .acquired(acquired), .failure(failure), .det_fast(det_fast), .detclr(detclr), .chop(chop),
+        .fine_i(fine_i), .fine_q(fine_q), .duty_i(duty_i), .duty_q(duty_q), .coarse_i(coarse_i),
+        .coarse_q(coarse_q)
     );
 
-    wire [5:0] trim_out = MODE == 0 ? det_trim : DET_TRIM;
-    assign trim_pins = {MODE == 0 ? detcal : 1'b0, trim_out};
+    wire failed = MODE == 1 && failure != 2'd0;
+    wire [17:0] trims_out = MODE == 0 ? det_trim : {DET_TRIM_Q, DET_TRIM_I, DET_TRIM};
+    assign trim_pins = {MODE == 0 ? detcal : 1'b0, trims_out};
     assign bank_pins = {fine_i, fine_q, coarse_i, coarse_q};
+    assign duty_pins = {duty_i, duty_q};
     assign det_fast_pin = MODE == 1 ? det_fast : 1'b0;
+    assign chop_pin = MODE == 1 ? chop : 1'b0;
+    assign detclr_pin = MODE == 1 ? detclr : 1'b0;
 
-    // log and stop request for the bench
+    // Log and stop request
     reg was_busy = 1'b0;
     reg trimmed = 1'b0;
 
@@ -75,40 +89,66 @@ module quad_bench #(
         was_busy <= busy;
         if (MODE == 0 && was_busy && !busy) begin
             trimmed <= 1'b1;
-            $display("quad_bench trim done at %0t ps code %0d", $time, det_trim);
+            $display("quad_bench trim done at %0t ps codes %0d %0d %0d", $time, det_trim[5:0], det_trim[11:6],
+                     det_trim[17:12]);
         end
     end
 
-    // Tracking turns
-    // Decisions fall every four words from acquisition. One word after each, F is compared with
-    // its value after the previous one, and a step against the last step is a turn.
+    // Tracking turns and holds
+    // A tracking decision steps each code on the word clock that ends it, so one word later the
+    // codes are compared with their values after the previous decision, or with the means for the
+    // first one. A step against a loop's last step is a turn.
     reg settled = 1'b0;
-    reg [7:0] track_words = 8'd0;
-    reg [5:0] fine_decided = 6'd0;
-    reg [1:0] direction = 2'd0;
-    reg [3:0] turns = 4'd0;
-    wire [1:0] step = fine_i > fine_decided ? 2'd1 : fine_i < fine_decided ? 2'd2 : 2'd0;
+    reg decided = 1'b0;
+    reg [17:0] codes_decided = 18'd0;
+    reg [1:0] direction [3];
+    reg [3:0] turns [3];
+    reg [2:0] holds = 3'd0;
+    wire [17:0] codes_now = {duty_q, duty_i, fine_i};
+
+    initial
+        for (int n = 0; n < 3; n++) begin
+            direction[n] = 2'd0;
+            turns[n] = 4'd0;
+        end
+
+    function automatic [1:0] step_of(input [5:0] latest, input [5:0] earlier);
+        step_of = latest > earlier ? 2'd1 : latest < earlier ? 2'd2 : 2'd0;
+    endfunction
+
+    reg was_acquired = 1'b0;
 
     always @(posedge word_clk) begin
-        if (MODE == 1 && acquired && !settled) begin
-            track_words <= track_words + 8'd1;
-            if (track_words[1:0] == 2'd0) begin
-                fine_decided <= fine_i;
-                if (track_words != 8'd0 && step != 2'd0) begin
-                    direction <= step;
-                    if (direction != 2'd0 && direction != step) turns <= turns + 4'd1;
+        decided <= MODE == 1 && loop_unit.stepping;
+        was_acquired <= acquired;
+        if (acquired && !was_acquired) codes_decided <= codes_now;
+        if (decided && !settled) begin
+            reg all_turned;
+            reg [1:0] step;
+            all_turned = 1'b1;
+            for (int n = 0; n < 3; n++) begin
+                step = step_of(codes_now[6 * n +: 6], codes_decided[6 * n +: 6]);
+                if (step != 2'd0) begin
+                    if (direction[n] != 2'd0 && direction[n] != step) turns[n] = turns[n] + 4'd1;
+                    direction[n] = step;
                 end
+                if (turns[n] < 4'(TURNS)) all_turned = 1'b0;
             end
-            if (track_words[1:0] == 2'd3 && turns >= 4'(TURNS)) begin
+            holds = codes_now == codes_decided ? holds + 3'd1 : 3'd0;
+            codes_decided <= codes_now;
+            if (all_turned || holds == 3'd4) begin
                 settled <= 1'b1;
                 $display("quad_bench settled at %0t ps", $time);
             end
         end
     end
 
-    assign done = trimmed || settled || (MODE == 1 && failed === 1'b1);
+    assign done = trimmed || settled || failed;
 
-    always @(fine_i or coarse_i or coarse_q or failed)
-        $display("quad_bench codes at %0t ps fine %0d coarse_i %0d coarse_q %0d failed %0d",
-                 $time, fine_i, $countones(coarse_i), $countones(coarse_q), failed);
+    always @(fine_i or coarse_i or coarse_q or duty_i or duty_q or chop or failure)
+        $display("quad_bench codes at %0t ps fine %0d coarse_i %0d coarse_q %0d duty_i %0d duty_q %0d chop %0d failed %0d",
+                 $time, fine_i, $countones(coarse_i), $countones(coarse_q), duty_i, duty_q, chop, failure);
+
+    always @(posedge failed)
+        $display("quad_bench status at %0t ps result %0d", $time, failure == 2'd1 ? 3 : failure == 2'd2 ? 6 : 7);
 endmodule

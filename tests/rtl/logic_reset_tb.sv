@@ -7,15 +7,17 @@ module logic_reset_tb;
     logic [3:0]   ck;
     logic         rst_n;
     logic [27:0]  comp;
-    logic         det;
+    logic [2:0]   det;
+    logic [3:0]   tog;
     logic [7:0]   reg_addr;
     logic [31:0]  reg_wdata;
     logic         reg_write;
 
-    logic         hold, detcal, det_fast, boost, partner_idle_req, partner_prbs_req;
+    logic         hold, detcal, det_fast, boost, partner_idle_req, partner_prbs_req, detclr, chop;
     logic [27:0]  cal;
     logic [167:0] trim;
-    logic [5:0]   det_trim, ctle_offset, fine_i, fine_q;
+    logic [17:0]  det_trim;
+    logic [5:0]   ctle_offset, fine_i, fine_q, duty_i, duty_q;
     logic [7:0]   coarse_i, coarse_q, status;
     logic [31:0]  reg_rdata;
     logic         word_clk, codes_valid, decisions_valid, prbs_locked, prbs_lock_lost, prbs_pass;
@@ -29,8 +31,9 @@ module logic_reset_tb;
     int checks = 0;
 
     task automatic check(input string when);
-        logic [451:0] outputs;
-        outputs = {hold, cal, trim, detcal, det_trim, ctle_offset, boost, fine_i, fine_q, coarse_i, coarse_q, det_fast,
+        logic [477:0] outputs;
+        outputs = {hold, cal, trim, detcal, det_trim, ctle_offset, boost, fine_i, fine_q, coarse_i, coarse_q, duty_i,
+                   duty_q, det_fast, detclr, chop,
                    partner_idle_req, partner_prbs_req, reg_rdata, status, word_clk, codes, codes_valid,
                    decisions, decisions_valid, prbs_word, prbs_locked, prbs_lock_lost, prbs_pass, prbs_bits,
                    prbs_errors};
@@ -43,9 +46,9 @@ module logic_reset_tb;
 
     // Registers
     // Every address of the map is read once, with the data checked one word clock later.
-    int registers [$] = '{8'h00, 8'h01, 8'h02, 8'h03, 8'h04, 8'h05, 8'h06, 8'h07, 8'h08};
+    int registers [$] = '{8'h00, 8'h01, 8'h02, 8'h03, 8'h04, 8'h05, 8'h06, 8'h07, 8'h08, 8'h09, 8'h0a};
     int resets [$];
-    int unused [4] = '{8'h09, 8'h1f, 8'h3c, 8'hff};
+    int unused [4] = '{8'h0b, 8'h1f, 8'h3c, 8'hff};
 
     task automatic read_all();
         foreach (registers[n]) begin
@@ -67,7 +70,8 @@ module logic_reset_tb;
         rst_n     = 1'b0;
         ck        = 4'b0011;
         comp      = '0;
-        det       = 1'b0;
+        det       = '0;
+        tog       = '0;
         reg_addr  = '0;
         reg_wdata = '0;
         reg_write = 1'b0;
@@ -85,6 +89,7 @@ module logic_reset_tb;
             forever #1100 begin
                 comp = {comp[26:0], ~comp[27]};
                 det  = ~det;
+                tog  = ~tog;
             end
             begin
                 #3000 check("in reset, clocks running");

@@ -1,4 +1,5 @@
-// trim_fsm against noiseless comparators: sign convention, codes, CAL and HOLD, and the CTLE vote
+// trim_fsm against noiseless comparators: sign convention, codes, CAL and HOLD, the three detector
+// comparators and the CTLE vote
 `timescale 1ps/1ps
 
 module trim_fsm_tb;
@@ -7,11 +8,12 @@ module trim_fsm_tb;
     logic         rst_n;
     logic         start_comparators = 1'b0, start_detector = 1'b0, start_ctle = 1'b0;
     logic [27:0]  raw;
-    logic         det;
+    logic [2:0]   det;
     logic         busy, hold, detcal;
     logic [27:0]  cal;
     logic [167:0] trim;
-    logic [5:0]   det_trim, ctle_offset;
+    logic [17:0]  det_trim;
+    logic [5:0]   ctle_offset;
 
     trim_fsm dut (.*);
 
@@ -19,7 +21,7 @@ module trim_fsm_tb;
 
     // Offsets in units of 0.1 mV and a 3 mV step; a positive code raises the threshold
     localparam int STEP = 30;
-    int offset [29];
+    int offset [31];
     int ctle_offset_tenths;
     int errors = 0;
 
@@ -35,7 +37,8 @@ module trim_fsm_tb;
     always_comb begin
         for (int n = 0; n < 28; n++)
             raw[n] = cal[n] ? residual(n) < 0 : 1'b0;
-        det = detcal && offset[28] + STEP * signed_code(det_trim) < 0;
+        for (int k = 0; k < 3; k++)
+            det[k] = detcal && offset[28 + k] + STEP * signed_code(det_trim[6 * k +: 6]) < 0;
 
         // Idle line at the CTLE offset, seen by the four 0 mV comparators
         if (!hold && !detcal)
@@ -74,11 +77,13 @@ module trim_fsm_tb;
     endtask
 
     initial begin
-        for (int n = 0; n < 29; n++) offset[n] = (n * 137) % 1400 - 700;
+        for (int n = 0; n < 31; n++) offset[n] = (n * 137) % 1400 - 700;
         offset[0]  = 0;
         offset[1]  = -929;
         offset[2]  = 929;
         offset[28] = -215;
+        offset[29] = 604;
+        offset[30] = -31;
         ctle_offset_tenths = 412;
 
         rst_n = 1'b0;
@@ -88,12 +93,12 @@ module trim_fsm_tb;
         run(CTLE);
 
         // Without noise the search stops on the near side of the null, within one step
-        for (int n = 0; n < 29; n++) begin
+        for (int n = 0; n < 31; n++) begin
             int left;
-            left = n < 28 ? residual(n) : offset[28] + STEP * signed_code(det_trim);
+            left = n < 28 ? residual(n) : offset[n] + STEP * signed_code(det_trim[6 * (n - 28) +: 6]);
             if (!(offset[n] >= 0 ? left >= 0 && left < STEP : left < 0 && left > -STEP)) begin
                 $display("FAIL comparator %0d: offset %0d, code %0d, left %0d", n, offset[n],
-                         n < 28 ? signed_code(trim[6 * n +: 6]) : signed_code(det_trim), left);
+                         n < 28 ? signed_code(trim[6 * n +: 6]) : signed_code(det_trim[6 * (n - 28) +: 6]), left);
                 errors++;
             end
         end

@@ -69,6 +69,8 @@ Writing a new mode from step 3 on, or after training has ended, reruns steps 3 t
 | 0x06 | CHECK_ERRORS | read | 0x00000000 | errors in the last PRBS7 check (three for each line error) |
 | 0x07 | TRAIN_TIME | read | 0x00000000 | words from reset, retrain or mode change until trained or failed |
 | 0x08 | ACTIVE_TAPS | read | long-mode presets | taps in use: pre 5..0, main 13..8, post 21..16, three taps 22, h1 31..24 |
+| 0x09 | DUTY | read | 0x00002020 | duty code of I 5..0, of Q 13..8 |
+| 0x0A | DETECTOR_TRIMS | read | 0x00000000 | detector comparator trims: fine pair 5..0, duty I 13..8, duty Q 21..16 |
 | 0x20 + 7k + j | TRIM | read | 0x00000000 | trim code of slice k comparator j in bits 5..0 |
 
 Every other address reads 0. The reset column gives what a read returns at the first word clock after reset, before training moves anything. Training starts at once, so STATUS shows step 1, QUADRATURE shows F at 32 with four coarse cells on in each buffer, OFFSETS shows the high boost of long mode, and ACTIVE_TAPS shows the long-mode presets of `rtl/presets.svh` with three taps.
