@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from benches.logic import checks, harness  # noqa: E402
+from benches.logic.lane import require_duty  # noqa: E402
 from model import figures as block_figures  # noqa: E402
 from simulation import kit  # noqa: E402
 
@@ -26,9 +27,10 @@ RESET_BENCH = ROOT / "tests" / "rtl" / "logic_reset_tb.sv"
 
 # Cases by group, each group one Icarus process, balanced on their CPU time at tt. The last group
 # takes every case that no other names, so that a new case always runs.
-GROUPS = (r"partner_time_out/.*|mode_change|coarse_exhaustion",
+GROUPS = (r"partner_time_out/.*|mode_change|coarse_exhaustion|duty_out_of_range|toggle_out_of_step",
           r"request_during_training/.*",
-          r"prbs_check_patterns/.*|short_mode_from_reset|acquisition/corner=tt/.*")
+          r"prbs_check_patterns/.*|short_mode_from_reset|acquisition/corner=tt/.*",
+          r"duty_acquisition/.*")
 CASE_NAME = r"^benches\.logic\.cases\.(?:{})$"
 
 
@@ -112,6 +114,7 @@ def main():
     try:
         for corner in harness.CORNERS:
             loaded = block_figures.load(figures / f"{corner}.json")
+            require_duty(loaded)
             origin = "; ".join(loaded[key] for key in ("source", "run") if key in loaded)
             print(f"figures {corner}: {figures / (corner + '.json')} ({origin or 'no source given'})")
         begun = kit.cpu_seconds()

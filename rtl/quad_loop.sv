@@ -28,13 +28,16 @@ module quad_loop (
     // flops, so each decision sees the averagers about 4 ns after the code changed.
     localparam int DECISION_WORDS = 4;
 
-    // After a release the toggle latch is armed at word 1 and read at word 3
-    localparam int ARM_WORD   = 1;
-    localparam int CHECK_WORD = 3;
+    // After a release the toggle latch is armed at word 1 and read at word 3.
+    // While the toggles are cleared every averager runs toward a rail, so no decision is
+    // taken in the 12 words after a release. DET then comes from at least 10 words after
+    // it, about six time constants of the fast averagers.
+    localparam int ARM_WORD      = 1;
+    localparam int CHECK_WORD    = 3;
+    localparam int RELEASE_WORDS = 12;
 
-    // Each tracking decision follows a chop swap, which inverts every averager's input.
-    // The quiet averagers get 13 words from the swap, about four of their time constants.
-    localparam int TRACK_WORDS = 8;
+    // A tracking decision falls 16 words after the release that follows its chop swap
+    localparam int TRACK_WORDS = 4;
 
     // Failures
     localparam logic [1:0] CELLS_USED_UP     = 2'd1;
@@ -179,16 +182,13 @@ module quad_loop (
                 end
 
                 RELEASE:
-                    if (timer == 4'(CHECK_WORD)) begin
+                    if (timer == 4'(CHECK_WORD) && !toggles_in_step) begin
+                        state   <= FAILED;
+                        failure <= TOGGLES_APART;
+                    end else if (timer == 4'(RELEASE_WORDS - 1)) begin
                         timer <= '0;
-                        if (!toggles_in_step) begin
-                            state   <= FAILED;
-                            failure <= TOGGLES_APART;
-                        end else if (tracking) begin
-                            state <= TRACK;
-                        end else begin
-                            state <= SEARCH;
-                        end
+                        if (tracking) state <= TRACK;
+                        else          state <= SEARCH;
                     end
 
                 SEARCH:

@@ -13,6 +13,7 @@ from model import figures as block_figures
 CTLE_TRIM_STATE, PRBS_CHECK_STATE = 5, 10
 STEP_CTLE, STEP_PRBS, STEP_TRAINED = 3, 6, 7
 RETRAIN = 0x10
+QUAD_LIMIT_US = 4096 * 0.002
 
 # The measured CTLE offsets of the two boosts lie well within one DAC step of each other, so the
 # mode change case puts the low boost's 15 mV above the high boost's to see the word follow the boost.
@@ -62,6 +63,71 @@ async def acquisition(dut, corner, skew_ps):
                 bench.requests)
     await bench.stop()
     bench.finish()
+
+
+# Two sigma of the buffers' untrimmed duty error, and an error that no duty code can take out
+DUTY_ERROR_PS = 2.8
+DUTY_BEYOND_PS = 8.0
+
+
+@cocotb.test()
+@cocotb.parametrize(skew_ps=(-8.0, 0.0, 8.0), duty=("+i-q", "-i+q"))
+@ends_when_decided
+async def duty_acquisition(dut, skew_ps, duty):
+    """Whole training at tt with the I and Q buffers' duty errors at two sigma, of opposite signs."""
+    errors = {"i": DUTY_ERROR_PS, "q": -DUTY_ERROR_PS} if duty == "+i-q" else {"i": -DUTY_ERROR_PS, "q": DUTY_ERROR_PS}
+    bench = Bench(dut, f"acquisition tt {skew_ps:+.0f} ps, duty I {errors['i']:+.1f} ps, Q {errors['q']:+.1f} ps",
+                  ends_early=True)
+    await bench.start(load("tt"), skew_ps=skew_ps, duty_error_ps=errors)
+    status, codes = await trained(bench, "high")
+    moved = {name: codes[f"duty_{name}"] - 32 for name in ("i", "q")}
+    bench.check("each duty code moved against its buffer's error",
+                all(moved[name] * errors[name] > 0 for name in moved), moved)
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+@ends_when_decided
+async def duty_out_of_range(dut):
+    """A duty error beyond the bank's range must end in its own failure within the quadrature time-out."""
+    bench = Bench(dut, f"duty error of {DUTY_BEYOND_PS:+.0f} ps on I", ends_early=True)
+    await bench.start(load("tt"), duty_error_ps={"i": DUTY_BEYOND_PS, "q": 0.0})
+    status = await bench.settle(TRAINING_LIMIT_US)
+    bench.check("duty out of range in the quadrature step", status == 0x64,
+                f"{bench.describe(status)} after {bench.elapsed_us():.2f} us")
+    codes = await bench.codes()
+    bench.check("duty I code at the end of its range", codes["duty_i"] == 63, f"code {codes['duty_i']}")
+    bench.check("quadrature failure within its time-out of 8.2 us", quadrature_time(bench, 0x64) <= QUAD_LIMIT_US,
+                f"{quadrature_time(bench, 0x64):.3f} us")
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+@ends_when_decided
+async def toggle_out_of_step(dut):
+    """A toggle that a release lets go one event late must end training with its own status."""
+    bench = Bench(dut, "Ib toggle released out of step", ends_early=True)
+    await bench.start(load("tt"))
+    bench.lane.toggles_late = 0b0100
+    status = await bench.settle(TRAINING_LIMIT_US)
+    bench.check("toggles out of step in the quadrature step", status == 0x74,
+                f"{bench.describe(status)} after {bench.elapsed_us():.2f} us")
+    codes = await bench.codes()
+    bench.check("no search decision taken", (codes["fine"], codes["duty_i"], codes["duty_q"]) == (32, 32, 32),
+                f"F {codes['fine']}, duty {codes['duty_i']} and {codes['duty_q']}")
+    bench.check("failure within the quadrature time-out of 8.2 us", quadrature_time(bench, 0x74) <= QUAD_LIMIT_US,
+                f"{quadrature_time(bench, 0x74):.3f} us")
+    await bench.stop()
+    bench.finish()
+
+
+def quadrature_time(bench, status):
+    """Microseconds from the start of the quadrature step to the status, or infinity without either."""
+    entered = [time for time, value in bench.status_log if value & 15 == 4]
+    ended = [time for time, value in bench.status_log if value == status]
+    return (ended[0] - entered[0]) / 1000 if entered and ended else float("inf")
 
 
 @cocotb.test()
@@ -145,10 +211,8 @@ async def coarse_exhaustion(dut):
     codes = await bench.codes()
     bench.check("every coarse cell moved to I", (codes["coarse_i"], codes["coarse_q"]) == (8, 0),
                 f"{codes['coarse_i']}/{codes['coarse_q']}")
-    entered = [time for time, value in bench.status_log if value & 15 == 4]
-    failed = [time for time, value in bench.status_log if value == 0x34]
-    took = (failed[0] - entered[0]) / 1000 if entered and failed else float("inf")
-    bench.check("failure within the quadrature time-out of 4.1 us", took <= 4.096, f"{took:.3f} us")
+    took = quadrature_time(bench, 0x34)
+    bench.check("failure within the quadrature time-out of 8.2 us", took <= QUAD_LIMIT_US, f"{took:.3f} us")
     await bench.stop()
     bench.finish()
 

@@ -26,12 +26,20 @@ FAST_AVERAGER_NS = 3.3
 PARTNER_DELAY_NS = 300.0
 
 # Detector pairs: the fine pair, then the duty pairs of I and Q, which get a second pole
-# of the same time constant. The toggles' own offset sits ahead of the chop swap at the
+# at a third of the first one's time constant. The toggles' own offset sits ahead of the chop swap at the
 # comparators, so it changes sign against the signal with CHOP, and a cleared toggle
 # drives each comparator's input toward CLEAR_MV.
 PAIRS = ("fine", "i", "q")
 TOGGLE_OFFSET_PS = {"fine": 0.3, "i": 0.4, "q": -0.4}
 CLEAR_MV = -350.0
+
+
+def require_duty(figures):
+    """Raises FiguresError unless the figures carry the duty pairs and banks."""
+    missing = [key for key in block_figures.DUTY_KEYS if key not in figures]
+    if missing:
+        raise block_figures.FiguresError(f"{figures.get('corner', 'figures')}: no {', '.join(missing)}, so the "
+                                         f"stand-in cannot model the duty pairs")
 
 
 @dataclasses.dataclass
@@ -126,10 +134,7 @@ class Lane:
 
     def __init__(self, figures, channel="long", skew_ps=0.0, partner=None, seed=7, offsets_mv=None,
                  duty_error_ps=None):
-        missing = [key for key in block_figures.DUTY_KEYS if key not in figures]
-        if missing:
-            raise block_figures.FiguresError(f"the figures carry no {', '.join(missing)}, so the duty pairs cannot "
-                                             f"be modelled")
+        require_duty(figures)
         self.figures = figures
         self.channel = channel
         self.skew_ps = skew_ps
@@ -239,6 +244,7 @@ class Lane:
         offsets = self.detector_offsets_mv(outputs)
         pole_ns = FAST_AVERAGER_NS if outputs.det_fast else QUIET_AVERAGER_NS
         share = 1 - math.exp(-2.0 / pole_ns)
+        second_share = 1 - math.exp(-6.0 / pole_ns)
         bits = 0
         for number, pair in enumerate(PAIRS):
             if pair == "fine":
@@ -251,7 +257,7 @@ class Lane:
                 target = (-1 if outputs.chop else 1) * gain * (errors[pair] - null) + gain * TOGGLE_OFFSET_PS[pair]
             poles = self.averagers_mv[pair]
             poles[0] += (target - poles[0]) * share
-            poles[1] += (poles[0] - poles[1]) * share
+            poles[1] += (poles[0] - poles[1]) * second_share
             averaged = poles[0] if pair == "fine" else poles[1]
             detector_input = 0.0 if outputs.detcal else averaged
             bits |= int(detector_input + self.random.normal(0.0, NOISE_MV) > offsets[pair]) << number

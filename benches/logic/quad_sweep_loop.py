@@ -10,9 +10,9 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 from benches import quad_sweep
 
 WORD_NS = 2.0
-DECISION_WORDS = 4
-# a search is six decisions, and the loop fails after at most eight coarse moves
-SEARCH_LIMIT_WORDS = DECISION_WORDS * 6 * 20
+# A search in each chop state is 29 words with its toggle clear and check, and the loop fails
+# after at most eight coarse moves
+SEARCH_LIMIT_WORDS = 2 * 29 * 10
 
 
 def cells(thermometer):
@@ -32,11 +32,14 @@ async def close(dut, point):
     """One bench skew from reset: the loop acquires, then tracks for the sweep's count of decisions.
 
     DET is the sign of the averager's output, driven by the detector's line at the spacing error
-    that the tables give for the codes on the pins, and reaches the loop through the logic's flops."""
+    that the tables give for the codes on the pins, and reaches the loop through the logic's flops.
+    CHOP inverts the averager's input. The duty pairs are not in the tables, so each answers as if
+    its null sat between codes 31 and 32, and the toggles are always in step."""
     tables = point["tables"]
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.det.value = 0
+    dut.tog.value = 0
     await ClockCycles(dut.clk, 3)
     dut.rst_n.value = 1
     await ClockCycles(dut.clk, 2)
@@ -48,6 +51,7 @@ async def close(dut, point):
     averager = quad_sweep.SwitchedAverager(point["averager"], WORD_NS * 1e-9)
     flops = [0] * quad_sweep.DETECTOR_FLOPS
     history = []
+    decided = []
     acquired_at = None
     words = 0
     while True:
@@ -55,19 +59,24 @@ async def close(dut, point):
         words += 1
         state = codes(dut)
         history.append(state)
+        chop = int(dut.chop.value)
         target = quad_sweep.detector_output_mv(tables, point["skew_ps"], *state)
-        flops.append(int(averager.step(target, bool(int(dut.det_fast.value))) > 0))
+        fine = int(averager.step(-target if chop else target, bool(int(dut.det_fast.value))) > 0)
+        duty = [int(code < 32) ^ chop for code in (int(dut.duty_i.value), int(dut.duty_q.value))]
+        flops.append(fine | duty[0] << 1 | duty[1] << 2)
         dut.det.value = flops.pop(0)
-        if int(dut.failed.value):
+        if int(dut.failure.value):
             return {"failed": True, "words": words, "codes": list(state), "history": history[-1:]}
         if acquired_at is None and int(dut.acquired.value):
             acquired_at = words
-        if acquired_at is not None and words - acquired_at >= DECISION_WORDS * quad_sweep.TRACK_DECISIONS:
+        if int(dut.stepping.value):
+            decided.append(words)
+        if len(decided) >= quad_sweep.TRACK_DECISIONS:
             break
         if acquired_at is None and words > SEARCH_LIMIT_WORDS:
             raise AssertionError(f"no acquisition within {SEARCH_LIMIT_WORDS} words at {point['skew_ps']} ps")
     await RisingEdge(dut.clk)
-    dither = history[-DECISION_WORDS * quad_sweep.DITHER_DECISIONS:]
+    dither = history[decided[-quad_sweep.DITHER_DECISIONS] - 1:]
     return {"failed": False, "words": words, "acquired_words": acquired_at, "codes": list(codes(dut)),
             "dither": sorted({tuple(entry) for entry in dither})}
 
@@ -78,6 +87,7 @@ async def sweep(dut):
     if not points:
         raise AssertionError("no sweep point given")
     cocotb.start_soon(Clock(dut.clk, WORD_NS, "ns").start())
+    cocotb.start_soon(Clock(dut.clki, WORD_NS / 4, "ns").start())
     results = []
     for point in points:
         found = await close(dut, point)

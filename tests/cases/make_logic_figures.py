@@ -83,7 +83,19 @@ def figures(corner):
                           for boost, gain in (("high", 1.0), ("low", 1.0))},
         "sample_phase_ps": {"long": 250.0, "short": 250.0},
         "source": f"stand-in written by tests/cases/make_logic_figures.py for {corner}, not a measurement",
+        **duty_figures(spec["seed"]),
     }
+
+
+def duty_figures(seed):
+    """Duty pairs and banks: 2.6 mV/ps, nulls at 0 ps, 0.2 ps a code, and comparator offsets drawn like the
+    detector comparator's from a generator of their own, so the other figures keep their values."""
+    draw = numpy.random.default_rng(seed + 100)
+    bank = [round(-0.2 * (code - 32), 4) for code in range(64)]
+    return {"duty_gain_mv_per_ps": {"i": 2.6, "q": 2.6},
+            "duty_null_ps": {"i": 0.0, "q": 0.0},
+            "qbuf_duty_ps": {"i": bank, "q": list(bank)},
+            "duty_comparator_offset_mv": {name: round(float(draw.normal(0.0, 15.0)), 2) for name in ("i", "q")}}
 
 
 def main():

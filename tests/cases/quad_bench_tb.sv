@@ -101,9 +101,9 @@ module quad_bench_tb;
         end
         #995000;
 
-        // Two searches of 29 words, then decisions 26 words apart: a step, a turn and DONE a word later
-        if (acquired_turn == 0 || done_turn_at - acquired_turn != 53 * 2000) begin
-            $display("FAIL: acquired at %0t, DONE at %0t, expected 53 words apart", acquired_turn, done_turn_at);
+        // Tracking decisions 34 words apart: a step, a turn and DONE a word later
+        if (acquired_turn == 0 || done_turn_at - acquired_turn != 69 * 2000) begin
+            $display("FAIL: acquired at %0t, DONE at %0t, expected 69 words apart", acquired_turn, done_turn_at);
             errors = errors + 1;
         end
         if (fine_before_done != 6'd29 || turn.duty_i != 6'd19 || turn.duty_q != 6'd19) begin
@@ -116,7 +116,7 @@ module quad_bench_tb;
             $display("FAIL: %0d toggle clears before DONE, expected 7", clears);
             errors = errors + 1;
         end
-        if (acquired_hold == 0 || done_hold_at - acquired_hold != 105 * 2000 || hold.fine_i != 6'd29
+        if (acquired_hold == 0 || done_hold_at - acquired_hold != 137 * 2000 || hold.fine_i != 6'd29
             || hold.duty_i != 6'd11) begin
             $display("FAIL: held loop acquired at %0t, DONE at %0t, F %0d, duty %0d", acquired_hold, done_hold_at,
                      hold.fine_i, hold.duty_i);

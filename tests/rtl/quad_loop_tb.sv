@@ -89,11 +89,11 @@ module quad_loop_tb;
         expect_state("toggles cleared after the start", detclr === 1'b1);
         @(negedge clk);
         expect_state("toggles released with chop low", detclr === 1'b0 && chop === 1'b0);
-        repeat (25) @(negedge clk);
+        repeat (30) @(negedge clk);
         expect_state("chop low through the first search", !acquired && chop === 1'b0 && det_fast === 1'b1);
-        repeat (10) @(negedge clk);
+        repeat (17) @(negedge clk);
         expect_state("chop high for the second search", !acquired && chop === 1'b1 && clear_words == 2);
-        repeat (25) @(negedge clk);
+        repeat (35) @(negedge clk);
         expect_state("means of the two searches", acquired && det_fast === 1'b0 && fine_i == 6'd44 && duty_i == 6'd21
                      && duty_q == 6'd49 && fine_q == 6'd19);
 
@@ -102,11 +102,11 @@ module quad_loop_tb;
         clear_words = 0;
         chop_words = 0;
         code_changes = 0;
-        repeat (260) @(negedge clk);
+        repeat (272) @(negedge clk);
         expect_state("tracking holds the means", fine_i == 6'd44 && duty_i == 6'd21 && code_changes == 0);
         expect_state("one null for both chop states", duty_q == 6'd49 || duty_q == 6'd50);
-        expect_state("tracking clears the toggles at every swap", clear_words >= 18 && clear_words <= 22);
-        expect_state("half the tracking time in each chop state", chop_words >= 110 && chop_words <= 150);
+        expect_state("tracking clears the toggles at every swap", clear_words >= 15 && clear_words <= 17);
+        expect_state("half the tracking time in each chop state", chop_words >= 120 && chop_words <= 152);
 
         // Both nulls of every pair move up by four codes: the codes follow until they are inside again
         set_nulls(47, 51, 24, 28, 54, 54);
@@ -117,7 +117,7 @@ module quad_loop_tb;
         // F at the top of its range in the second search: one cell toward I and a new start with chop low
         set_nulls(40, 70, 20, 24, 50, 50);
         begin_search();
-        repeat (62) @(negedge clk);
+        repeat (82) @(negedge clk);
         expect_state("cell toward I after the second search", coarse_i == 8'h1f && coarse_q == 8'h07 && chop === 1'b0
                      && !acquired);
 
@@ -131,9 +131,9 @@ module quad_loop_tb;
         dut.cells_i = 4'd0;
         dut.cells_q = 4'd6;
         begin_search();
-        repeat (35) @(negedge clk);
+        repeat (42) @(negedge clk);
         expect_state("only Q takes a cell when I has none", coarse_i == 8'h00 && coarse_q == 8'h7f && failure == 2'd0);
-        repeat (60) @(negedge clk);
+        repeat (80) @(negedge clk);
         expect_state("then neither can and the loop fails", failure == 2'd1 && coarse_q == 8'hff);
 
         // Duty Q beyond its range fails at the end of the first search
@@ -141,7 +141,7 @@ module quad_loop_tb;
         dut.cells_q = 4'd4;
         set_nulls(40, 44, 20, 24, 70, 70);
         begin_search();
-        repeat (35) @(negedge clk);
+        repeat (42) @(negedge clk);
         expect_state("duty out of range", failure == 2'd2 && duty_q == 6'd63 && !acquired);
 
         // A toggle released out of step fails at the check, before any search decision
@@ -154,7 +154,7 @@ module quad_loop_tb;
         // In step again, the same start acquires
         apart = 4'b0000;
         begin_search();
-        repeat (70) @(negedge clk);
+        repeat (82) @(negedge clk);
         expect_state("acquired with the toggles in step", acquired && failure == 2'd0 && fine_i == 6'd44);
 
         if (errors == 0) $display("PASS");
