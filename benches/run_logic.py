@@ -27,7 +27,7 @@ RESET_BENCH = ROOT / "tests" / "rtl" / "logic_reset_tb.sv"
 
 # Cases by group, each group one Icarus process, balanced on their CPU time at tt. The last group
 # takes every case that no other names, so that a new case always runs.
-GROUPS = (r"partner_time_out/.*|mode_change|coarse_exhaustion|duty_out_of_range|toggle_out_of_step",
+GROUPS = (r"partner_time_out/.*|mode_change|coarse_exhaustion|duty_out_of_range|toggle_out_of_step|chop_offsets",
           r"request_during_training/.*",
           r"prbs_check_patterns/.*|short_mode_from_reset|acquisition/corner=tt/.*",
           r"duty_acquisition/.*")

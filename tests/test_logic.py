@@ -12,8 +12,9 @@ import pytest
 
 from benches.logic import checks, harness
 from benches.logic.driver import cells
-from benches.logic.lane import (BOOST_SETTLE_NS, COMPARATORS, FAST_AVERAGER_NS, PRBS7, QUIET_AVERAGER_NS, Lane, Outputs,
-                                Partner)
+from benches.logic import lane as stand_in
+from benches.logic.lane import (BOOST_SETTLE_NS, CLEAR_MV, COMPARATORS, FAST_AVERAGER_NS, PRBS7, QUIET_AVERAGER_NS,
+                                TOGGLE_OFFSET_PS, Lane, Outputs, Partner)
 from model import figures as block_figures
 from model import link
 
@@ -24,6 +25,12 @@ FIGURES = CASES / "logic_figures_tt.json"
 @pytest.fixture
 def figures():
     return block_figures.load(FIGURES)
+
+
+def with_duty(figures):
+    """A copy of figures with the stand-in's duty pairs and banks, for figures that do not carry them yet."""
+    raw = json.loads(FIGURES.read_text())
+    return {**figures, **{key: raw[key] for key in block_figures.DUTY_KEYS}}
 
 
 def votes(lane, outputs, words=8):
@@ -75,8 +82,8 @@ def test_detector_says_q_late_and_f_corrects_it(figures):
     quiet = copy.deepcopy(figures)
     quiet["detector_comparator_offset_mv"] = 0.0
     late, early = Lane(quiet, skew_ps=5.0), Lane(quiet, skew_ps=-5.0)
-    assert all(late.word(Outputs(), 2.0 * n)[1] for n in range(10))
-    assert not any(early.word(Outputs(), 2.0 * n)[1] for n in range(10))
+    assert all(late.word(Outputs(), 2.0 * n)[1] & 1 for n in range(10))
+    assert not any(early.word(Outputs(), 2.0 * n)[1] & 1 for n in range(10))
 
     # A higher F delays I and advances Q, so it shortens the I-to-Q spacing
     assert late.spacing_error_ps(Outputs(fine=40)) < late.spacing_error_ps(Outputs(fine=32))
@@ -85,7 +92,7 @@ def test_detector_says_q_late_and_f_corrects_it(figures):
     # DETCAL cuts the averagers off, so the comparator sees its own offset only
     quiet["detector_comparator_offset_mv"] = 10.0
     shorted = Lane(quiet, skew_ps=5.0)
-    assert not any(shorted.word(Outputs(detcal=True), 2.0 * n)[1] for n in range(10))
+    assert not any(shorted.word(Outputs(detcal=True), 2.0 * n)[1] & 1 for n in range(10))
 
 
 def test_ctle_offset_follows_the_boost_with_its_settling(figures):
@@ -113,7 +120,7 @@ def held_stream(lane, words):
 
 def test_lane_holds_what_the_link_model_holds():
     # Unequal shares of opposite sign, and pre-cursors 3 and 5 UI ahead of the main one
-    figures = block_figures.load(harness.MEASURED / "tt.json")
+    figures = with_duty(block_figures.load(harness.MEASURED / "tt.json"))
     figures["track_hold_carry"], figures["track_hold_kick"] = 0.2, -0.12
     # The stand-in holds the pulse's transient window only, so the model here must not continue it
     figures.pop("front_end_ac", None)
@@ -190,12 +197,21 @@ def test_measured_figures_name_their_run():
 def test_bench_exits_without_figures(tmp_path, monkeypatch, capsys):
     from benches import run_logic
     (tmp_path / "figures").mkdir()
-    (tmp_path / "figures" / "tt.json").write_text((harness.MEASURED / "tt.json").read_text())
+    (tmp_path / "figures" / "tt.json").write_text(json.dumps(with_duty(json.loads((harness.MEASURED / "tt.json").read_text()))))
     monkeypatch.setattr(sys, "argv", ["run_logic.py", "--folder", str(tmp_path / "bench"),
                                       "--figures", str(tmp_path / "figures")])
     assert run_logic.main() == 2
     printed = capsys.readouterr().out
     assert "cannot run" in printed and "ss_hot.json" in printed and "failures = " not in printed
+
+
+def test_bench_exits_on_figures_without_the_duty_pairs(tmp_path, monkeypatch, capsys):
+    from benches import run_logic
+    monkeypatch.setattr(sys, "argv", ["run_logic.py", "--folder", str(tmp_path / "bench"),
+                                      "--figures", str(harness.MEASURED)])
+    assert run_logic.main() == 2
+    printed = capsys.readouterr().out
+    assert "cannot run" in printed and "duty_gain_mv_per_ps" in printed and "failures = " not in printed
 
 
 def test_partner_answers_after_its_delay():
@@ -342,7 +358,8 @@ def test_reset_values_match_the_register_table(tmp_path):
     assert unknown == 0
     assert run_logic.reset_misses(readings) == []
     assert readings[0x04] == 0x000F0F20 and readings[0x03] == 0x00010000 and readings[0x01] == 0x01
-    assert len(readings) == 9 + 28 + len(checks.UNUSED)
+    assert len(readings) == 11 + 28 + len(checks.UNUSED)
+    assert readings[0x09] == 0x00002020 and readings[0x0A] == 0
 
     # A table entry changed in a copy, a register that reads otherwise, and one not read
     table = tmp_path / "logic.md"
@@ -439,9 +456,10 @@ def test_fast_averager_follows_a_step_sooner(figures):
     quiet.word(Outputs(), 0.0)
     fast.word(Outputs(det_fast=True), 0.0)
     target = flat["detector_gain_mv_per_ps"] * (quiet.spacing_error_ps(Outputs()) - flat["detector_null_ps"])
-    assert quiet.averager_mv == pytest.approx(target * (1 - math.exp(-2.0 / QUIET_AVERAGER_NS)))
-    assert fast.averager_mv == pytest.approx(target * (1 - math.exp(-2.0 / FAST_AVERAGER_NS)))
-    assert abs(fast.averager_mv) > abs(quiet.averager_mv)
+    target += flat["detector_gain_mv_per_ps"] * TOGGLE_OFFSET_PS["fine"]
+    assert quiet.averagers_mv["fine"][0] == pytest.approx(target * (1 - math.exp(-2.0 / QUIET_AVERAGER_NS)))
+    assert fast.averagers_mv["fine"][0] == pytest.approx(target * (1 - math.exp(-2.0 / FAST_AVERAGER_NS)))
+    assert abs(fast.averagers_mv["fine"][0]) > abs(quiet.averagers_mv["fine"][0])
 
 
 # Early end of a case and the bench's groups
@@ -518,10 +536,12 @@ def test_decided_case_stops_and_fails(figures):
 
 
 @pytest.mark.parametrize("name, group", [("mode_change", 0), ("partner_time_out/follows=idle", 0),
+                                         ("duty_out_of_range", 0), ("toggle_out_of_step", 0), ("chop_offsets", 0),
                                          ("request_during_training/request=mode/step=3", 1),
                                          ("acquisition/corner=tt/skew_ps=-8.0", 2), ("short_mode_from_reset", 2),
-                                         ("acquisition/corner=ff_cold/skew_ps=8.0", 3),
-                                         ("parked_hold_with_untrimmed_neighbour", 3), ("mode_change_twice", 3)])
+                                         ("duty_acquisition/skew_ps=8.0/duty=1", 3),
+                                         ("acquisition/corner=ff_cold/skew_ps=8.0", 4),
+                                         ("parked_hold_with_untrimmed_neighbour", 4), ("mode_change_twice", 4)])
 def test_every_case_runs_in_exactly_one_group(name, group):
     from benches import run_logic
     filters = run_logic.group_filters()
@@ -535,7 +555,7 @@ def test_bench_ends_a_case_where_its_trim_misses(tmp_path, monkeypatch, capsys):
     from benches import run_logic
     (tmp_path / "figures").mkdir()
     for corner in harness.CORNERS:
-        raw = json.loads((harness.MEASURED / f"{corner}.json").read_text())
+        raw = with_duty(json.loads((harness.MEASURED / f"{corner}.json").read_text()))
         raw["comparator_offset_mv"][1][2] = 200.0
         (tmp_path / "figures" / f"{corner}.json").write_text(json.dumps(raw))
     monkeypatch.setattr(sys, "argv", ["run_logic.py", "--folder", str(tmp_path / "bench"), "--figures",
@@ -569,3 +589,103 @@ def test_steps_in_order_fails_without_a_step_or_out_of_order(steps):
 def test_steps_in_order_needs_steps_to_look_for():
     with pytest.raises(checks.CheckError):
         checks.steps_in_order(status_words([3, 6, 7]), ())
+
+
+# Duty pairs, chop and toggles of the stand-in
+
+def quiet_duty(figures, offset_mv=0.0):
+    """Figures whose three detector comparators sit at offset_mv untrimmed."""
+    changed = copy.deepcopy(figures)
+    changed["detector_comparator_offset_mv"] = offset_mv
+    changed["duty_comparator_offset_mv"] = {"i": offset_mv, "q": offset_mv}
+    return changed
+
+
+def settled_bits(lane, outputs, words=12):
+    """The detector bits of the last word after the averagers have settled."""
+    for n in range(words):
+        _, bits = lane.word(outputs, 2.0 * n)
+    return bits
+
+
+def test_figures_without_duty_pairs_fail(figures):
+    for key in block_figures.DUTY_KEYS:
+        partial = dict(figures)
+        del partial[key]
+        with pytest.raises(block_figures.FiguresError, match=key):
+            Lane(partial)
+
+
+@pytest.mark.parametrize("change", ["short bank", "bank not zero at 32", "bank the wrong way", "gain negative",
+                                    "no q", "not a number"])
+def test_garbled_duty_figures_fail(change):
+    raw = json.loads(FIGURES.read_text())
+    if change == "short bank":
+        raw["qbuf_duty_ps"]["i"] = raw["qbuf_duty_ps"]["i"][:63]
+    elif change == "bank not zero at 32":
+        raw["qbuf_duty_ps"]["q"][32] = 0.1
+    elif change == "bank the wrong way":
+        raw["qbuf_duty_ps"]["i"] = [-value for value in raw["qbuf_duty_ps"]["i"]]
+    elif change == "gain negative":
+        raw["duty_gain_mv_per_ps"]["q"] = -2.6
+    elif change == "no q":
+        del raw["duty_null_ps"]["q"]
+    else:
+        raw["duty_comparator_offset_mv"]["i"] = "2"
+    with pytest.raises(block_figures.FiguresError):
+        block_figures.validate(raw)
+
+
+def test_duty_code_moves_its_own_spacing_through_the_bank(figures):
+    lane = Lane(figures, duty_error_ps={"i": 2.0, "q": -1.0})
+    assert lane.duty_spacing_ps(Outputs()) == pytest.approx({"i": 2.0, "q": -1.0})
+    # 0.2 ps a code, shorter above 32
+    assert lane.duty_spacing_ps(Outputs(duty_i=42, duty_q=27)) == pytest.approx({"i": 0.0, "q": 0.0})
+    errors = lane.pair_errors_ps(Outputs(duty_i=40))
+    assert errors["i"] == pytest.approx(0.4) and errors["q"] == pytest.approx(-1.0)
+
+    # A duty error moves the two edges of a buffer apart, and the fine pair does not see it
+    plain = Lane(figures, skew_ps=3.0)
+    skewed = Lane(figures, skew_ps=3.0, duty_error_ps={"i": 2.0, "q": -1.0})
+    assert skewed.pair_errors_ps(Outputs())["fine"] == pytest.approx(plain.pair_errors_ps(Outputs())["fine"])
+    moved = skewed.instants_ps(Outputs()) - plain.instants_ps(Outputs())
+    assert moved == pytest.approx([-1.0, 0.5, 1.0, -0.5])
+
+
+def test_duty_pairs_ask_for_a_higher_code_when_the_spacing_is_long(figures, monkeypatch):
+    monkeypatch.setattr(stand_in, "NOISE_MV", 1e-9)
+    flat = quiet_duty(figures)
+    long_i = Lane(flat, duty_error_ps={"i": 2.0, "q": -2.0}, toggle_offset_ps={"fine": 0.0, "i": 0.0, "q": 0.0})
+    assert settled_bits(long_i, Outputs()) & 6 == 2
+    # The bank takes the error out at code 42 and goes past it at 43
+    assert settled_bits(long_i, Outputs(duty_i=43, duty_q=21)) & 6 == 4
+
+
+def test_chop_inverts_the_decision_and_the_toggle_offset(figures, monkeypatch):
+    monkeypatch.setattr(stand_in, "NOISE_MV", 1e-9)
+    flat = quiet_duty(figures)
+    offsets = {"fine": 0.0, "i": 1.0, "q": -1.0}
+    # Spacings of 0.6 ps, inside the toggle offset: both chop states see the offset's sign
+    lane = Lane(flat, duty_error_ps={"i": 0.6, "q": 0.6}, toggle_offset_ps=offsets)
+    assert settled_bits(lane, Outputs()) & 6 == 2
+    assert settled_bits(lane, Outputs(chop=True)) & 6 == 2
+    # Beyond it, the raw decision follows the signal in chop state 0 and is inverted in chop state 1
+    lane = Lane(flat, duty_error_ps={"i": 1.4, "q": 1.4}, toggle_offset_ps=offsets)
+    assert settled_bits(lane, Outputs()) & 6 == 6
+    assert settled_bits(lane, Outputs(chop=True)) & 6 == 0
+
+
+def test_cleared_toggles_pull_every_averager_toward_the_rail(figures):
+    lane = Lane(quiet_duty(figures))
+    settled_bits(lane, Outputs(detclr=True), words=40)
+    assert all(pole == pytest.approx(CLEAR_MV, rel=1e-3) for poles in lane.averagers_mv.values() for pole in poles)
+    assert settled_bits(lane, Outputs(detclr=True), words=1) == 0
+
+
+def test_detector_trims_move_each_comparator(figures):
+    lane = Lane(figures)
+    step = figures["detector_comparator_trim_step_mv"]
+    offsets = lane.detector_offsets_mv(Outputs(det_trim=1, det_trim_i=-2, det_trim_q=3))
+    assert offsets["fine"] == pytest.approx(figures["detector_comparator_offset_mv"] + step)
+    assert offsets["i"] == pytest.approx(figures["duty_comparator_offset_mv"]["i"] - 2 * step)
+    assert offsets["q"] == pytest.approx(figures["duty_comparator_offset_mv"]["q"] + 3 * step)

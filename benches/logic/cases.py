@@ -89,6 +89,18 @@ async def duty_acquisition(dut, skew_ps, duty):
 
 @cocotb.test()
 @ends_when_decided
+async def chop_offsets(dut):
+    """Toggle offsets of 2 ps in every pair put the two chop states' nulls 4 ps apart, so only their mean
+    meets the spacing checks."""
+    bench = Bench(dut, "toggle offsets of 2 ps in every pair", ends_early=True)
+    await bench.start(load("tt"), toggle_offset_ps={"fine": 2.0, "i": 2.0, "q": -2.0})
+    await trained(bench, "high")
+    await bench.stop()
+    bench.finish()
+
+
+@cocotb.test()
+@ends_when_decided
 async def duty_out_of_range(dut):
     """A duty error beyond the bank's range must end in its own failure within the quadrature time-out."""
     bench = Bench(dut, f"duty error of {DUTY_BEYOND_PS:+.0f} ps on I", ends_early=True)

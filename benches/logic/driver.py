@@ -185,11 +185,11 @@ class Bench:
             self.trace.write(" ".join([f"{moment:.1f}"] + [f"{value:x}" for value in codes]) + "\n")
 
     async def start(self, figures, channel="long", skew_ps=0.0, partner=None, offsets_mv=None, mode=0,
-                    duty_error_ps=None):
+                    duty_error_ps=None, toggle_offset_ps=None):
         """Reset the logic and start the stand-in lane."""
         self.figures = figures
         self.lane = Lane(figures, channel=channel, skew_ps=skew_ps, partner=partner, offsets_mv=offsets_mv,
-                         duty_error_ps=duty_error_ps)
+                         duty_error_ps=duty_error_ps, toggle_offset_ps=toggle_offset_ps)
         dut = self.dut
         dut.rst_n.value = 0
         dut.reg_write.value = 0

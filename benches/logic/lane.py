@@ -127,18 +127,19 @@ class Lane:
     reference, and the detector comparators see zero under DETCAL. channel is the mode
     whose pulse response is on the line, and skew_ps is the bench's I/Q skew (Q late).
     duty_error_ps gives each buffer's I-to-Ib (Q-to-Qb) spacing minus 250 ps at duty
-    code 32, and toggles_late the toggles (bit k for slice k) that a release lets go one
-    event late. Each held sample keeps the link model's T/H carry and kick, and samples
+    code 32, toggle_offset_ps each pair's toggle offset against the signal in chop state 0,
+    and toggles_late the toggles (bit k for slice k) that a release lets go one event late. Each held sample keeps the link model's T/H carry and kick, and samples
     holds the last word's held values before jitter and noise.
     """
 
     def __init__(self, figures, channel="long", skew_ps=0.0, partner=None, seed=7, offsets_mv=None,
-                 duty_error_ps=None):
+                 duty_error_ps=None, toggle_offset_ps=None):
         require_duty(figures)
         self.figures = figures
         self.channel = channel
         self.skew_ps = skew_ps
         self.duty_error_ps = dict(duty_error_ps or {"i": 0.0, "q": 0.0})
+        self.toggle_offset_ps = dict(toggle_offset_ps or TOGGLE_OFFSET_PS)
         self.toggles_late = 0
         self.partner = partner or Partner()
         self.random = numpy.random.default_rng(seed)
@@ -254,7 +255,7 @@ class Lane:
             if outputs.detclr:
                 target = CLEAR_MV
             else:
-                target = (-1 if outputs.chop else 1) * gain * (errors[pair] - null) + gain * TOGGLE_OFFSET_PS[pair]
+                target = (-1 if outputs.chop else 1) * gain * (errors[pair] - null) + gain * self.toggle_offset_ps[pair]
             poles = self.averagers_mv[pair]
             poles[0] += (target - poles[0]) * share
             poles[1] += (poles[0] - poles[1]) * second_share
