@@ -175,11 +175,13 @@ The check registers keep the last PRBS7 result until the next counted check latc
 | long | 5.96 µs (worst of 11 cases) |
 | short | 5.91 µs |
 
-A retraining after a mode change takes 2.83 µs. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). Every case ended where its comparator trim did, with its worst comparator 38.9 to 51.6 trim steps off, so the bench missed 25 checks in 77 CPU seconds and 42 s. Before cases ended at their first miss, the same copy missed 130 checks in 553 CPU seconds, and in the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
+A retraining after a mode change takes 2.83 µs.
+
+The bench cannot run on the measured figures since the duty loops came in, because they carry no duty keys yet. `python3 benches/run_logic.py --figures FOLDER --jobs 2` at commit 207fecb ran on a development copy of them in the build folder (not committed), with the keys added by hand: 2.6 mV/ps for both duty pairs, nulls at 0 ps, the bank at −0.2 ps a code from code 32, and each duty comparator's untrimmed offset equal to that corner's detector comparator offset (0.5 mV). It gave no failed check and no unknown output in 34 cases, 394 checks and the reset test, in 94.7 CPU seconds and 56 s (model). Training took 6.16 µs in long mode (worst of 18 cases) and 6.01 µs in short mode, and a retraining after a mode change 2.93 µs. The I/Q spacing ended within 0.31 ps and the I-to-Ib and Q-to-Qb spacings within 0.8 ps in every training. These figures must be taken again once `make logic-figures` writes the duty keys. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). Every case ended where its comparator trim did, with its worst comparator 38.9 to 51.6 trim steps off, so the bench missed 25 checks in 77 CPU seconds and 42 s. Before cases ended at their first miss, the same copy missed 130 checks in 553 CPU seconds, and in the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
 
 Two short Icarus testbenches check the modules on their own. `tests/rtl/trim_fsm_tb.sv` trims 28 noiseless data comparators, the three detector comparators and the CTLE offset and checks the sign convention, the codes, and that CAL is one comparator a slice and only under HOLD. `tests/rtl/quad_loop_tb.sv` gives each pair a null in each chop state and checks the clear and release, CHOP through both searches, the means, tracking that holds between the two nulls and follows a drift of both, the move toward I after the second search ends at 63 with the new start in chop state 0, the one-sided move when one bank is at its end, the calibration failure, the duty range failure and the toggle mismatch. The one-sided move cannot happen from the 4 and 4 start, because differential moves bring both banks to their ends together, so that testbench sets the cells directly.
 
-Each new check of the bench was run on a copy of the RTL with a planted fault from `tests/cases/logic_faults/`, with `--cases` on the development copy of the measured figures described below (the last one on the stand-in figures of `tests/cases/`), model:
+Each new check of the bench was run on a copy of the RTL with a planted fault from `tests/cases/logic_faults/`, with `--cases` on the development copy of the measured figures described above (the detector trim fault on the stand-in figures of `tests/cases/`, whose three detector comparators have offsets apart), model:
 
 | Fault | Case | Checks missed |
 |---|---|---|
@@ -188,6 +190,7 @@ Each new check of the bench was run on a copy of the RTL with a planted fault fr
 | duty range reported as used-up cells (`duty_range_as_cells`) | duty error +8 ps | status 0x64 (0x34 instead), failure within the time-out |
 | codes of chop state 1 kept instead of the mean (`chop_one_codes`) | toggle offsets of 2 ps | duty spacings (1.40 and −1.80 ps) |
 | every detector trim voting on the fine pair (`detector_trims_one_vote`) | acquisition at tt, 0 ps | training (0x64), detector comparators (4.61 and 7.40 steps), duty spacings, PRBS7 |
+| DUTY register with I and Q swapped (`duty_register_swapped`) | duty errors ±2.8 ps at 0 ps | registers against the ports, duty spacings and codes moved (both read from the register) |
 
 `tests/test_logic.py` also shows the figures without any of the four duty keys failing, garbled duty figures failing, and the stand-in's duty sign, bank, chop, clear and detector trims against known answers.
 
