@@ -1,13 +1,8 @@
 // Quad bench logic: the detector comparator trims or the quadrature and duty loops, from reset
 `timescale 1ps/1ps
 
-// The 2 GHz I clock, the three detector decisions and the four toggles come in, and the word
-// clock is that clock divided by four, as in the logic's own capture. MODE 0 runs the detector
-// trim of trim_fsm, MODE 1 the loops with the three trim words given. Every code change is
-// printed with its time, so the bench reads the codes back from the ngspice log. DONE asks
-// ngspice to stop when the trim has finished, when the loop has failed, at the first tracking
-// decision after every loop has turned back TURNS times, or after four tracking decisions in a
-// row that changed no code.
+// Every code change is printed with its time, because the bench reads the codes back from the
+// ngspice log, and DONE asks ngspice to stop.
 module quad_bench #(
     parameter MODE = 1,
     parameter [5:0] DET_TRIM = 6'd0,
