@@ -3,7 +3,7 @@
 // the duty codes of I and Q together, once with CHOP low and once with it high, and the
 // loops take the mean of the two codes. A fine search that ends at either end of its
 // range moves one coarse cell and starts again from CHOP low. Tracking then swaps CHOP
-// every decision and steps a code only when both chop states ask for the same direction.
+// at every decision and steps a code only when its last two decisions agree.
 module quad_loop (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,20 +24,16 @@ module quad_loop (
     output logic [7:0] coarse_q
 );
 
-    // One search decision every four words (8 ns). DET comes through two synchronizing
-    // flops, so each decision sees the averagers about 4 ns after the code changed.
+    // One decision every four words (8 ns), the first one four words after the release.
+    // DET comes through two synchronizing flops, so each decision sees the averagers about
+    // 4 ns after the code or the chop state changed. The detector holds its averagers while
+    // DETCLR is asserted, so nothing needs to settle after a clear.
     localparam int DECISION_WORDS = 4;
 
-    // After a release the toggle latch is armed at word 1 and read at word 3.
-    // While the toggles are cleared every averager runs toward a rail, so no decision is
-    // taken in the 12 words after a release. DET then comes from at least 10 words after
-    // it, about six time constants of the fast averagers.
-    localparam int ARM_WORD      = 1;
-    localparam int CHECK_WORD    = 3;
-    localparam int RELEASE_WORDS = 12;
-
-    // A tracking decision falls 16 words after the release that follows its chop swap
-    localparam int TRACK_WORDS = 4;
+    // Toggle latch armed at word 1 after a release and read at word 3. The check falls on
+    // the first decision, and a failed check keeps every code where it is.
+    localparam int ARM_WORD   = 1;
+    localparam int CHECK_WORD = DECISION_WORDS - 1;
 
     // Failures
     localparam logic [1:0] CELLS_USED_UP     = 2'd1;
@@ -49,7 +45,6 @@ module quad_loop (
         CLEAR,
         RELEASE,
         SEARCH,
-        TRACK,
         FAILED
     } state_t;
 
@@ -59,7 +54,8 @@ module quad_loop (
     logic [2:0] position;
     logic [5:0] fine, duty_i_code, duty_q_code;
     logic [5:0] fine_first, duty_i_first, duty_q_first;
-    logic [2:0] first_votes;
+    logic [2:0] last_asks;
+    logic       paired;
     logic [3:0] cells_i, cells_q;
 
     // Toggle latch
@@ -89,17 +85,11 @@ module quad_loop (
     // Decisions
     // Each pair's sense inverts under CHOP, so the decisions are turned back here.
     logic [2:0] asks;
-    logic       decide;
+    logic       checked, decide;
 
-    assign asks = det ^ {3{chop}};
-
-    always_comb begin
-        case (state)
-            SEARCH:  decide = timer[1:0] == 2'(DECISION_WORDS - 1);
-            TRACK:   decide = timer == 4'(TRACK_WORDS - 1);
-            default: decide = 1'b0;
-        endcase
-    end
+    assign asks    = det ^ {3{chop}};
+    assign checked = state != RELEASE || toggles_in_step;
+    assign decide  = (state == RELEASE || state == SEARCH) && timer[1:0] == 2'(DECISION_WORDS - 1) && checked;
 
     // Search trial and its end
     function automatic logic [5:0] settle(input logic [5:0] code, input logic [2:0] bit_index, input logic keep);
@@ -124,14 +114,15 @@ module quad_loop (
     assign duty_i_next = settle(duty_i_code, position, asks[1]);
     assign duty_q_next = settle(duty_q_code, position, asks[2]);
 
-    // Tracking step, taken only when both chop states agree
+    // Tracking step
+    // Successive decisions alternate the chop state, so the previous one is the other state's.
     logic stepping;
-    assign stepping = state == TRACK && decide && chop;
+    assign stepping = decide && tracking;
 
-    function automatic logic [5:0] track(input logic [5:0] code, input logic first_ask, input logic second_ask);
-        if (first_ask && second_ask && code != 6'd63)        return code + 6'd1;
-        else if (!first_ask && !second_ask && code != 6'd0)  return code - 6'd1;
-        else                                                 return code;
+    function automatic logic [5:0] track(input logic [5:0] code, input logic earlier_ask, input logic latest_ask);
+        if (earlier_ask && latest_ask && code != 6'd63)        return code + 6'd1;
+        else if (!earlier_ask && !latest_ask && code != 6'd0)  return code - 6'd1;
+        else                                                   return code;
     endfunction
 
     // Coarse moves
@@ -159,7 +150,8 @@ module quad_loop (
             fine_first   <= 6'd32;
             duty_i_first <= 6'd32;
             duty_q_first <= 6'd32;
-            first_votes  <= '0;
+            last_asks    <= '0;
+            paired       <= 1'b0;
             cells_i      <= 4'd4;
             cells_q      <= 4'd4;
         end else if (start) begin
@@ -181,18 +173,18 @@ module quad_loop (
                     timer <= '0;
                 end
 
-                RELEASE:
-                    if (timer == 4'(CHECK_WORD) && !toggles_in_step) begin
+                RELEASE, SEARCH:
+                    if (state == RELEASE && timer == 4'(CHECK_WORD) && !toggles_in_step) begin
                         state   <= FAILED;
                         failure <= TOGGLES_APART;
-                    end else if (timer == 4'(RELEASE_WORDS - 1)) begin
-                        timer <= '0;
-                        if (tracking) state <= TRACK;
-                        else          state <= SEARCH;
-                    end
-
-                SEARCH:
-                    if (decide) begin
+                    end else if (stepping) begin
+                        state     <= CLEAR;
+                        timer     <= '0;
+                        chop      <= !chop;
+                        last_asks <= asks;
+                        paired    <= 1'b1;
+                    end else if (decide) begin
+                        state <= SEARCH;
                         if (position != 3'd0) begin
                             position    <= position - 3'd1;
                             fine        <= fine_next;
@@ -232,6 +224,7 @@ module quad_loop (
                             end else begin
                                 chop        <= 1'b0;
                                 tracking    <= 1'b1;
+                                paired      <= 1'b0;
                                 fine        <= mean(fine_first, fine_next);
                                 duty_i_code <= mean(duty_i_first, duty_i_next);
                                 duty_q_code <= mean(duty_q_first, duty_q_next);
@@ -239,21 +232,13 @@ module quad_loop (
                         end
                     end
 
-                TRACK:
-                    if (decide) begin
-                        state <= CLEAR;
-                        timer <= '0;
-                        chop  <= !chop;
-                        if (!chop) first_votes <= asks;
-                    end
-
                 default: timer <= '0;
             endcase
 
-            if (stepping) begin
-                fine        <= track(fine, first_votes[0], asks[0]);
-                duty_i_code <= track(duty_i_code, first_votes[1], asks[1]);
-                duty_q_code <= track(duty_q_code, first_votes[2], asks[2]);
+            if (stepping && paired) begin
+                fine        <= track(fine, last_asks[0], asks[0]);
+                duty_i_code <= track(duty_i_code, last_asks[1], asks[1]);
+                duty_q_code <= track(duty_q_code, last_asks[2], asks[2]);
             end
         end
     end

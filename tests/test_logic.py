@@ -13,7 +13,7 @@ import pytest
 from benches.logic import checks, harness
 from benches.logic.driver import cells
 from benches.logic import lane as stand_in
-from benches.logic.lane import (BOOST_SETTLE_NS, CLEAR_MV, COMPARATORS, FAST_AVERAGER_NS, PRBS7, QUIET_AVERAGER_NS,
+from benches.logic.lane import (BOOST_SETTLE_NS, COMPARATORS, FAST_AVERAGER_NS, PRBS7, QUIET_AVERAGER_NS,
                                 TOGGLE_OFFSET_PS, Lane, Outputs, Partner)
 from model import figures as block_figures
 from model import link
@@ -675,11 +675,26 @@ def test_chop_inverts_the_decision_and_the_toggle_offset(figures, monkeypatch):
     assert settled_bits(lane, Outputs(chop=True)) & 6 == 0
 
 
-def test_cleared_toggles_pull_every_averager_toward_the_rail(figures):
-    lane = Lane(quiet_duty(figures))
-    settled_bits(lane, Outputs(detclr=True), words=40)
-    assert all(pole == pytest.approx(CLEAR_MV, rel=1e-3) for poles in lane.averagers_mv.values() for pole in poles)
-    assert settled_bits(lane, Outputs(detclr=True), words=1) == 0
+def test_averagers_hold_while_the_toggles_are_cleared(figures, monkeypatch):
+    monkeypatch.setattr(stand_in, "NOISE_MV", 1e-9)
+    lane = Lane(quiet_duty(figures), duty_error_ps={"i": 2.0, "q": -2.0})
+    before = settled_bits(lane, Outputs(), words=40)
+    held = copy.deepcopy(lane.averagers_mv)
+    # Codes that would turn both duty pairs round do not reach the averagers under DETCLR
+    assert settled_bits(lane, Outputs(detclr=True, duty_i=52, duty_q=12), words=40) == before
+    assert lane.averagers_mv == held
+    assert settled_bits(lane, Outputs(duty_i=52, duty_q=12), words=40) & 6 == 4
+
+
+def test_chop_swaps_the_outputs_and_leaves_the_averagers(figures, monkeypatch):
+    monkeypatch.setattr(stand_in, "NOISE_MV", 1e-9)
+    lane = Lane(quiet_duty(figures), duty_error_ps={"i": 2.0, "q": -2.0},
+                toggle_offset_ps={"fine": 0.0, "i": 0.0, "q": 0.0})
+    assert settled_bits(lane, Outputs(), words=40) & 6 == 2
+    settled = copy.deepcopy(lane.averagers_mv)
+    assert settled_bits(lane, Outputs(chop=True), words=1) & 6 == 4
+    for pair in settled:
+        assert lane.averagers_mv[pair] == pytest.approx(settled[pair], rel=1e-4)
 
 
 def test_detector_trims_move_each_comparator(figures):

@@ -26,12 +26,12 @@ FAST_AVERAGER_NS = 3.3
 PARTNER_DELAY_NS = 300.0
 
 # Detector pairs: the fine pair, then the duty pairs of I and Q, which get a second pole
-# at a third of the first one's time constant. The toggles' own offset sits ahead of the chop swap at the
-# comparators, so it changes sign against the signal with CHOP, and a cleared toggle
-# drives each comparator's input toward CLEAR_MV.
+# at a third of the first one's time constant. The averagers hold their charge while DETCLR
+# is asserted, and CHOP leaves the products' sense alone and swaps only the outputs at the
+# comparators. The toggles' own offset sits ahead of that swap, so it changes sign against
+# the signal with CHOP.
 PAIRS = ("fine", "i", "q")
 TOGGLE_OFFSET_PS = {"fine": 0.3, "i": 0.4, "q": -0.4}
-CLEAR_MV = -350.0
 
 
 def require_duty(figures):
@@ -240,7 +240,7 @@ class Lane:
         """The three detector comparators' outputs as bits 0 (fine), 1 (duty I) and 2 (duty Q).
 
         CHOP inverts every pair's signal at its comparator, while the toggles' offset keeps its sign,
-        and the logic turns the decision back."""
+        and the logic turns the decision back. The averagers stand still for a word with DETCLR."""
         errors = self.pair_errors_ps(outputs)
         offsets = self.detector_offsets_mv(outputs)
         pole_ns = FAST_AVERAGER_NS if outputs.det_fast else QUIET_AVERAGER_NS
@@ -252,15 +252,14 @@ class Lane:
                 gain, null = self.figures["detector_gain_mv_per_ps"], self.figures["detector_null_ps"]
             else:
                 gain, null = self.figures["duty_gain_mv_per_ps"][pair], self.figures["duty_null_ps"][pair]
-            if outputs.detclr:
-                target = CLEAR_MV
-            else:
-                target = (-1 if outputs.chop else 1) * gain * (errors[pair] - null) + gain * self.toggle_offset_ps[pair]
+            sense = -1 if outputs.chop else 1
             poles = self.averagers_mv[pair]
-            poles[0] += (target - poles[0]) * share
-            poles[1] += (poles[0] - poles[1]) * second_share
+            if not outputs.detclr:
+                product = gain * (errors[pair] - null) + sense * gain * self.toggle_offset_ps[pair]
+                poles[0] += (product - poles[0]) * share
+                poles[1] += (poles[0] - poles[1]) * second_share
             averaged = poles[0] if pair == "fine" else poles[1]
-            detector_input = 0.0 if outputs.detcal else averaged
+            detector_input = 0.0 if outputs.detcal else sense * averaged
             bits |= int(detector_input + self.random.normal(0.0, NOISE_MV) > offsets[pair]) << number
         return bits
 

@@ -10,9 +10,9 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 from benches import quad_sweep
 
 WORD_NS = 2.0
-# A search in each chop state is 29 words with its toggle clear and check, and the loop fails
-# after at most eight coarse moves
-SEARCH_LIMIT_WORDS = 2 * 29 * 10
+# A search in each chop state is 25 words with its toggle clear, and the loop fails after at
+# most eight coarse moves
+SEARCH_LIMIT_WORDS = 2 * 25 * 10
 
 
 def cells(thermometer):
@@ -33,7 +33,7 @@ async def close(dut, point):
 
     DET is the sign of the averager's output, driven by the detector's line at the spacing error
     that the tables give for the codes on the pins, and reaches the loop through the logic's flops.
-    CHOP inverts the averager's input. The duty pairs are not in the tables, so each answers as if
+    The averager holds while DETCLR is asserted, and CHOP inverts its output. The duty pairs are not in the tables, so each answers as if
     its null sat between codes 31 and 32, and the toggles are always in step."""
     tables = point["tables"]
     dut.rst_n.value = 0
@@ -49,6 +49,7 @@ async def close(dut, point):
     dut.start.value = 0
 
     averager = quad_sweep.SwitchedAverager(point["averager"], WORD_NS * 1e-9)
+    averaged = 0.0
     flops = [0] * quad_sweep.DETECTOR_FLOPS
     history = []
     decided = []
@@ -61,7 +62,9 @@ async def close(dut, point):
         history.append(state)
         chop = int(dut.chop.value)
         target = quad_sweep.detector_output_mv(tables, point["skew_ps"], *state)
-        fine = int(averager.step(-target if chop else target, bool(int(dut.det_fast.value))) > 0)
+        if not int(dut.detclr.value):
+            averaged = averager.step(target, bool(int(dut.det_fast.value)))
+        fine = int((-averaged if chop else averaged) > 0)
         duty = [int(code < 32) ^ chop for code in (int(dut.duty_i.value), int(dut.duty_q.value))]
         flops.append(fine | duty[0] << 1 | duty[1] << 2)
         dut.det.value = flops.pop(0)

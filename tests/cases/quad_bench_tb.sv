@@ -16,7 +16,7 @@ module quad_bench_tb;
     endfunction
 
     // Loop whose nulls sit at one code for both chop states: F ends at 29 and the duty codes at 19,
-    // and every loop turns back on the second tracking decision
+    // and every loop turns back on the fourth tracking decision
     wire [2:0] det_turn;
     wire [18:0] trim_turn;
     wire [27:0] bank_turn;
@@ -101,9 +101,10 @@ module quad_bench_tb;
         end
         #995000;
 
-        // Tracking decisions 34 words apart: a step, a turn and DONE a word later
-        if (acquired_turn == 0 || done_turn_at - acquired_turn != 69 * 2000) begin
-            $display("FAIL: acquired at %0t, DONE at %0t, expected 69 words apart", acquired_turn, done_turn_at);
+        // Tracking decisions 5 words apart: a first decision with nothing to pair, a step, a hold, a
+        // turn and DONE a word later
+        if (acquired_turn == 0 || done_turn_at - acquired_turn != 21 * 2000) begin
+            $display("FAIL: acquired at %0t, DONE at %0t, expected 21 words apart", acquired_turn, done_turn_at);
             errors = errors + 1;
         end
         if (fine_before_done != 6'd29 || turn.duty_i != 6'd19 || turn.duty_q != 6'd19) begin
@@ -116,7 +117,7 @@ module quad_bench_tb;
             $display("FAIL: %0d toggle clears before DONE, expected 7", clears);
             errors = errors + 1;
         end
-        if (acquired_hold == 0 || done_hold_at - acquired_hold != 137 * 2000 || hold.fine_i != 6'd29
+        if (acquired_hold == 0 || done_hold_at - acquired_hold != 21 * 2000 || hold.fine_i != 6'd29
             || hold.duty_i != 6'd11) begin
             $display("FAIL: held loop acquired at %0t, DONE at %0t, F %0d, duty %0d", acquired_hold, done_hold_at,
                      hold.fine_i, hold.duty_i);

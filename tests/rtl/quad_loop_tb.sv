@@ -89,11 +89,11 @@ module quad_loop_tb;
         expect_state("toggles cleared after the start", detclr === 1'b1);
         @(negedge clk);
         expect_state("toggles released with chop low", detclr === 1'b0 && chop === 1'b0);
-        repeat (30) @(negedge clk);
+        repeat (18) @(negedge clk);
         expect_state("chop low through the first search", !acquired && chop === 1'b0 && det_fast === 1'b1);
-        repeat (17) @(negedge clk);
+        repeat (16) @(negedge clk);
         expect_state("chop high for the second search", !acquired && chop === 1'b1 && clear_words == 2);
-        repeat (35) @(negedge clk);
+        repeat (17) @(negedge clk);
         expect_state("means of the two searches", acquired && det_fast === 1'b0 && fine_i == 6'd44 && duty_i == 6'd21
                      && duty_q == 6'd49 && fine_q == 6'd19);
 
@@ -105,8 +105,8 @@ module quad_loop_tb;
         repeat (272) @(negedge clk);
         expect_state("tracking holds the means", fine_i == 6'd44 && duty_i == 6'd21 && code_changes == 0);
         expect_state("one null for both chop states", duty_q == 6'd49 || duty_q == 6'd50);
-        expect_state("tracking clears the toggles at every swap", clear_words >= 15 && clear_words <= 17);
-        expect_state("half the tracking time in each chop state", chop_words >= 120 && chop_words <= 152);
+        expect_state("tracking clears the toggles at every swap", clear_words >= 53 && clear_words <= 55);
+        expect_state("half the tracking time in each chop state", chop_words >= 128 && chop_words <= 144);
 
         // Both nulls of every pair move up by four codes: the codes follow until they are inside again
         set_nulls(47, 51, 24, 28, 54, 54);
@@ -117,7 +117,7 @@ module quad_loop_tb;
         // F at the top of its range in the second search: one cell toward I and a new start with chop low
         set_nulls(40, 70, 20, 24, 50, 50);
         begin_search();
-        repeat (82) @(negedge clk);
+        repeat (58) @(negedge clk);
         expect_state("cell toward I after the second search", coarse_i == 8'h1f && coarse_q == 8'h07 && chop === 1'b0
                      && !acquired);
 
