@@ -11,7 +11,7 @@ from benches.logic.lane import Partner
 from model import figures as block_figures
 
 CTLE_TRIM_STATE, PRBS_CHECK_STATE = 5, 10
-STEP_CTLE, STEP_PRBS, STEP_TRAINED = 3, 6, 7
+STEP_CTLE, STEP_PRESETS, STEP_PRBS, STEP_TRAINED = 3, 5, 6, 7
 RETRAIN = 0x10
 QUAD_LIMIT_US = 4096 * 0.002
 
@@ -94,6 +94,17 @@ async def chop_offsets(dut):
     meets the spacing checks."""
     bench = Bench(dut, "toggle offsets of 2 ps in every pair", ends_early=True)
     await bench.start(load("tt"), toggle_offset_ps={"fine": 2.0, "i": 2.0, "q": -2.0})
+
+    # Tracking walks codes left at one chop state's null in toward the middle on comparator noise,
+    # so the mean is checked at the ports as the acquisition hands over to the presets.
+    while bench.read(dut.status) & 15 < STEP_PRESETS and bench.read(dut.status) >> 4 == 0:
+        await bench.strobe()
+    spacing = bench.lane.spacing_error_ps(bench.outputs_now)
+    duty = bench.lane.duty_spacing_ps(bench.outputs_now)
+    bench.check("spacings within 1.5 ps as the acquisition ends",
+                max(abs(spacing), abs(duty["i"]), abs(duty["q"])) <= 1.5,
+                f"I/Q {spacing:.2f} ps, I-Ib {duty['i']:.2f} ps, Q-Qb {duty['q']:.2f} ps")
+
     await trained(bench, "high")
     await bench.stop()
     bench.finish()
