@@ -29,25 +29,30 @@ After reset the sequencer runs six steps in order. Each step shows its number in
 
 ## Quadrature and duty loops
 
-`quad_loop` closes three loops on the detector's three pairs: the fine code F (I buffer on F, Q buffer on 63 − F), and the duty codes of the I and Q buffers (`duty_i`, `duty_q`), which move Ib against I and Qb against Q. Every pair decides on falling edges only, through a toggle flop on each phase. A decision of 1 asks for a higher code in chop state 0 (a higher F delays I and advances Q, and a higher duty code shortens the I-to-Ib or Q-to-Qb spacing). CHOP inverts every pair's decision, so the loop inverts DET back while CHOP is high.
+`quad_loop` closes three loops on the detector's three pairs: the fine code F (I buffer on F, Q buffer on 63 − F), and the duty codes of the I and Q buffers (`duty_i`, `duty_q`), which move Ib against I and Qb against Q. Every pair decides on falling edges only, through a toggle flop on each phase. A decision of 1 asks for a higher code in chop state 0 (a higher F delays I and advances Q, and a higher duty code shortens the I-to-Ib or Q-to-Qb spacing). CHOP leaves the products' sense alone and swaps only each output pair at its comparator, so every decision inverts and the loop inverts DET back while CHOP is high.
+
+The detector holds every averager's charge while the toggles are cleared. Series switches between the products and the averagers open while DETCLR is asserted and close again with the retimed release, so a clear does not pull the averagers anywhere and a chop swap does not disturb them. The loop therefore waits after a release only for the DET pipeline and the toggle check.
 
 One acquisition runs as follows, counted in words from the start of step 4:
 
 1. DETCLR is asserted for one word with CHOP low, clearing the four toggles, and then released.
-2. The toggle latch is armed one word after the release and takes TOGI..TOGQB at the next falling edge of the I clock (`ck[0]`). Two words later the loop reads it. The four toggles must be equal. If they are not, training stops with the toggle mismatch status.
-3. No decision is taken until 12 words after the release, because the clear drives every averager toward a rail and the fast averagers need that long to come back.
-4. One successive approximation then sets F and both duty codes in the same decisions, one every 4 words (8 ns), each code from 32, bit 5 first. It takes 24 words, so a search in one chop state takes 37 words with its clear.
-5. If a duty code ends at 0 or 63, training stops with the duty range status, and the register shows the code that ran out. If F ends at 0 or 63, one coarse cell moves as before (toward I after 63, toward Q after 0, only the other buffer when one has no cell left, a calibration failure when neither has), and the acquisition starts again from item 1 with CHOP low.
-6. With every code inside its range after the search in chop state 0, the codes are kept, CHOP is raised, and items 1 to 5 run again from 32.
-7. After the search in chop state 1, each loop takes the mean of its two codes, rounded down, and the step ends.
+2. The toggle latch is armed one word after the release and takes TOGI..TOGQB at the next falling edge of the I clock (`ck[0]`). Two words later the loop reads it. The four toggles must be equal. If they are not, training stops with the toggle mismatch status and no code moves.
+3. One successive approximation sets F and both duty codes in the same decisions, each code from 32, bit 5 first. A decision falls every 4 words (8 ns), and the first one falls 4 words after the release, on the word of the toggle check. The six decisions take 24 words, so a search in one chop state takes 25 words with its clear.
+4. If a duty code ends at 0 or 63, training stops with the duty range status, and the register shows the code that ran out. If F ends at 0 or 63, one coarse cell moves as before (toward I after 63, toward Q after 0, only the other buffer when one has no cell left, a calibration failure when neither has), and the acquisition starts again from item 1 with CHOP low.
+5. With every code inside its range after the search in chop state 0, the codes are kept, CHOP is raised, and items 1 to 4 run again from 32.
+6. After the search in chop state 1, each loop takes the mean of its two codes, rounded down, and the step ends.
 
 For example, with the fine pair's null between codes 42 and 43 in chop state 0 and between 46 and 47 in chop state 1, the searches end at 42 and 46 and F is set to 44. An offset ahead of the chop swap (the toggles' clock-to-output mismatch, a comparator left a trim step from its null) moves the two nulls apart by twice its size, and the mean takes it out.
 
-The loops then track on the quiet averagers. Tracking cannot keep a single chop state, because in one chop state the decisions pull the applied code to that state's null and away from the mean. Instead CHOP swaps at every tracking decision, with the toggles cleared, released and checked as in items 1 and 2, and each decision falls 16 words after its release. A pair of decisions (chop state 0, then 1) steps a code by one only when both ask for the same direction, and holds it otherwise. So a code stays where it is while it lies between its two nulls, and it follows a drift that takes both nulls past it. A tracking step comes every 34 words (68 ns). A toggle mismatch during tracking stops the loops with their codes held.
+A good acquisition without coarse moves takes 50 words (100 ns). Counting the word clock that takes the start as word 0, the first search clears on word 0, releases on word 1 and decides on words 5, 9, 13, 17, 21 and 25. The second search clears on word 25 and decides on words 30 to 50, and the loop tracks from word 50 with its first decision on word 55.
 
-DET reaches the loop through two synchronizing flops, so a decision sees the detector about 4 ns after the code changed. The toggle latch runs on the I clock and the loop on the word clock. The latch is armed a word before it is taken and read two words after, so neither crossing needs a single-cycle path.
+The loops then track on the quiet averagers. Tracking cannot keep a single chop state, because in one chop state the decisions pull the applied code to that state's null and away from the mean. Instead CHOP swaps at every tracking decision. Each swap clears the toggles for one word, releases and checks them as in items 1 and 2, and the decision falls 4 words after that release, so a tracking decision comes every 5 words (10 ns). Successive decisions are in opposite chop states, and a code steps by one at a decision only when that decision and the one before it ask for the same direction. Otherwise it holds. The first decision after the acquisition has no partner, so it steps nothing. A code therefore stays where it is while it lies between its two nulls, and it follows a drift that takes both nulls past it, by at most one code every 10 ns. A step never takes a code past the null of the decision that made it. A toggle mismatch during tracking stops the loops with their codes held.
 
-The step's time-out is 4096 words (8.19 µs). A good acquisition takes 74 words. The longest sequence that still ends by itself moves the coarse cells four times and runs both searches at each of the five settings, 370 words, and 4096 keeps the margin of the earlier 2048 words over its one-search sequence. A loop that keeps moving cells back and forth ends in a time-out.
+Note that comparator noise moves a code that sits near one of its nulls. Near the chop state 1 null, for example, the decisions in chop state 1 come out either way while those in chop state 0 point toward the middle, so the code walks in until both states point apart. A mean that ended at one null would therefore be hidden by tracking within a few hundred nanoseconds, and the chop offsets case checks the spacings as the acquisition ends.
+
+DET reaches the loop through two synchronizing flops, so a decision sees the detector about 4 ns after the code or the chop state changed. The toggle latch runs on the I clock and the loop on the word clock. The latch is armed a word before it is taken and read two words after, so neither crossing needs a single-cycle path.
+
+The step's time-out is 4096 words (8.19 µs). The longest sequence that still ends by itself moves the coarse cells four times and runs both searches at each of the five settings, 250 words (0.5 µs), so the time-out leaves a margin of about 16 times. A loop that keeps moving cells back and forth ends in a time-out.
 
 Every trim ends with two more trials, one at the code found and one a step beyond it, and keeps the code whose votes split more evenly. The successive approximation alone stops on the near side of the null and can leave a whole step. Comparator noise makes the vote count a measure of the distance to the null. In a noiseless simulation both trials vote unanimously and the code found is kept.
 
@@ -111,7 +116,7 @@ Every other address reads 0. The reset column gives what a read returns at the f
 | CTLE offset, boost settling | 3 | 512 words (1.02 µs) | | |
 | CTLE offset, idle partner | 3 | 256 words (0.51 µs) after the request | 4096 words (8.19 µs) after the wait | 64 words |
 | CTLE offset, trim | 3 | | 1024 words (2.05 µs) | 192 words |
-| Quadrature and duty acquisition | 4 | | 4096 words (8.19 µs) | 37 words a search, two searches |
+| Quadrature and duty acquisition | 4 | | 4096 words (8.19 µs) | 25 words a search, two searches |
 | Mode presets | 5 | 32 words | | 32 words |
 | PRBS7, partner | 6 | 256 words (0.51 µs) after the request | 4096 words (8.19 µs) after the wait | |
 | PRBS7, counted check | 6 | | 256 words (0.51 µs) | about 66 words |
@@ -140,7 +145,7 @@ The stand-in is built from each corner's measured block figures in `benches/logi
 
 The stand-in models each comparator's offset and trim step, the T/H parked under HOLD while the logic's clocks keep running, the CTLE offset at both boosts with its DAC table, the bench I/Q skew, the qbufs' sampled-edge delay against code, the detector's gain, null and averager, and the partner. Its held samples are those of the link model. Each sample sees the pulse response at its slice's instant through the CTLE transfer and keeps the model's T/H carry from its own slice and kick from the slice that samples next, through the model's own `track_hold_terms`. The stand-in sums them on plain floats in the order of the model's `carried`, so it gives the same numbers at about half the cost of a word. It adds 1 ps rms of sampling jitter through the held signal's slope, as the model does, and 2 mV rms of noise to every comparator decision. Three figures have no block run yet and are set in the stand-in: the boost's settling time constant (100 ns), the detector averagers' time constants (6 ns quiet and 3.3 ns fast, the slowest pole at tt) and the partner's response time (300 ns).
 
-The detector's three pairs are modelled from the sampling instants of the four slices. Each buffer has a duty error (the I-to-Ib or Q-to-Qb spacing minus 250 ps at code 32, zero unless a case sets it), which moves its two edges apart by half of it each, and its duty code moves the spacing through the bank's table `qbuf_duty_ps`. The fine pair sees the mean of the I-to-Q and Ib-to-Qb spacing errors, so a duty error does not move it. Each pair has its gain and null from the figures, and the duty pairs get a second averager pole at a third of the first one's time constant. Each pair also has a toggle offset ahead of the chop swap (0.3 ps on the fine pair, +0.4 and −0.4 ps on the duty pairs), so CHOP inverts the signal at the comparator but not this offset. While DETCLR is asserted each averager runs toward −350 mV at its comparator. The three comparators take their untrimmed offsets from `detector_comparator_offset_mv` and `duty_comparator_offset_mv`, all with the trim step `detector_comparator_trim_step_mv`. The toggles themselves are flops in `benches/logic/logic_harness.sv` on the four clocks' falling edges, with the release retimed on slice 3's fall. A case can name toggles that the release lets go one event late.
+The detector's three pairs are modelled from the sampling instants of the four slices. Each buffer has a duty error (the I-to-Ib or Q-to-Qb spacing minus 250 ps at code 32, zero unless a case sets it), which moves its two edges apart by half of it each, and its duty code moves the spacing through the bank's table `qbuf_duty_ps`. The fine pair sees the mean of the I-to-Q and Ib-to-Qb spacing errors, so a duty error does not move it. Each pair has its gain and null from the figures, and the duty pairs get a second averager pole at a third of the first one's time constant. Each pair also has a toggle offset ahead of the chop swap (0.3 ps on the fine pair, +0.4 and −0.4 ps on the duty pairs). The averagers are kept in the products' sense, and CHOP inverts only what reaches the comparator, so it inverts the signal there but not this offset. While DETCLR is asserted the averagers do not move. The three comparators take their untrimmed offsets from `detector_comparator_offset_mv` and `duty_comparator_offset_mv`, all with the trim step `detector_comparator_trim_step_mv`. The toggles themselves are flops in `benches/logic/logic_harness.sv` on the four clocks' falling edges, with the release retimed on slice 3's fall. A case can name toggles that the release lets go one event late.
 
 The stand-in needs the figures keys `duty_gain_mv_per_ps`, `duty_null_ps`, `qbuf_duty_ps` and `duty_comparator_offset_mv`, and the bench stops with "cannot run" on a figures file without them. The measured figures in `benches/logic/figures/` do not carry them yet, so the bench does not run on them until `make logic-figures` writes them again.
 
@@ -148,7 +153,7 @@ The stand-in needs the figures keys `duty_gain_mv_per_ps`, `duty_null_ps`, `qbuf
 |---|---|
 | acquisition at tt, ss_hot and ff_cold, at −8, 0 and +8 ps | trained, every comparator within 1.5 trim steps, every detector comparator within 1.5 steps, CTLE offset within 3 mV, I/Q spacing within 1.5 ps, I-to-Ib and Q-to-Qb spacings within 1.5 ps, 1024 PRBS7 bits without error, decisions equal to the partner's bits, registers agree with the ports, HOLD and CAL at the ports, both partner requests made |
 | acquisition at tt, at −8, 0 and +8 ps, with duty errors of +2.8 ps on I and −2.8 ps on Q, or the reverse | every check of a training, and each duty code moved from 32 against its buffer's error |
-| toggle offsets of 2 ps in every pair, so the two chop states' nulls lie 4 ps apart | every check of a training |
+| toggle offsets of 2 ps in every pair, so the two chop states' nulls lie 4 ps apart | I/Q, I-to-Ib and Q-to-Qb spacings within 1.5 ps at the ports on the first word of step 5, every check of a training |
 | duty error of +8 ps on I, beyond the bank's range | duty out of range in step 4 (0x64), duty I code at 63, within the step's time-out |
 | Ib toggle released one event late | toggles out of step in step 4 (0x74), no search decision taken, within the step's time-out |
 | parked T/H with every +40 mV comparator at −45 mV | HOLD and CAL at the ports, the 0 mV comparators trim within 1.5 steps, trained |
@@ -177,19 +182,19 @@ The check registers keep the last PRBS7 result until the next counted check latc
 
 A retraining after a mode change takes 2.83 µs.
 
-The bench cannot run on the measured figures since the duty loops came in, because they carry no duty keys yet. `python3 benches/run_logic.py --figures FOLDER --jobs 2` at commit 207fecb ran on a development copy of them in the build folder (not committed), with the keys added by hand: 2.6 mV/ps for both duty pairs, nulls at 0 ps, the bank at −0.2 ps a code from code 32, and each duty comparator's untrimmed offset equal to that corner's detector comparator offset (0.5 mV). It gave no failed check and no unknown output in 34 cases, 394 checks and the reset test, in 94.7 CPU seconds and 56 s (model). Training took 6.16 µs in long mode (worst of 18 cases) and 6.01 µs in short mode, and a retraining after a mode change 2.93 µs. The I/Q spacing ended within 0.31 ps and the I-to-Ib and Q-to-Qb spacings within 0.8 ps in every training. These figures must be taken again once `make logic-figures` writes the duty keys. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). Every case ended where its comparator trim did, with its worst comparator 38.9 to 51.6 trim steps off, so the bench missed 25 checks in 77 CPU seconds and 42 s. Before cases ended at their first miss, the same copy missed 130 checks in 553 CPU seconds, and in the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
+The bench cannot run on the measured figures since the duty loops came in, because they carry no duty keys yet. `python3 benches/run_logic.py --figures FOLDER --jobs 2` at commit f436d26 ran on a development copy of them in the build folder (not committed), with the keys added by hand: 2.6 mV/ps for both duty pairs, nulls at 0 ps, the bank at −0.2 ps a code from code 32, and each duty comparator's untrimmed offset equal to that corner's detector comparator offset (0.5 mV). It gave no failed check and no unknown output in 34 cases, 395 checks and the reset test, in 92.0 CPU seconds and 54 s (model). Training took 6.01 µs in long mode (worst of 18 cases) and 5.96 µs in short mode, and a retraining after a mode change 2.88 µs. The I/Q spacing ended within 0.71 ps and the I-to-Ib and Q-to-Qb spacings within 0.6 ps in every training. These figures must be taken again once `make logic-figures` writes the duty keys. We also ran the whole bench on a copy of the RTL whose trim reads the bubble-corrected bits (the planted fault `tests/faults/logic_trim_corrected_bits.patch`, measured figures, model). Every case ended where its comparator trim did, with its worst comparator 38.9 to 51.6 trim steps off, so the bench missed 25 checks in 77 CPU seconds and 42 s. Before cases ended at their first miss, the same copy missed 130 checks in 553 CPU seconds, and in the case with the −45 mV neighbour a 0 mV comparator was left 36 trim steps off and the CTLE offset 20.7 mV off. On a copy with the trim block of the earlier release, which took no start while a job ran, the six request cases missed 16 checks, with comparators left 2.88 to 2.98 trim steps off.
 
 Two short Icarus testbenches check the modules on their own. `tests/rtl/trim_fsm_tb.sv` trims 28 noiseless data comparators, the three detector comparators and the CTLE offset and checks the sign convention, the codes, and that CAL is one comparator a slice and only under HOLD. `tests/rtl/quad_loop_tb.sv` gives each pair a null in each chop state and checks the clear and release, CHOP through both searches, the means, tracking that holds between the two nulls and follows a drift of both, the move toward I after the second search ends at 63 with the new start in chop state 0, the one-sided move when one bank is at its end, the calibration failure, the duty range failure and the toggle mismatch. The one-sided move cannot happen from the 4 and 4 start, because differential moves bring both banks to their ends together, so that testbench sets the cells directly.
 
-Each new check of the bench was run on a copy of the RTL with a planted fault from `tests/cases/logic_faults/`, with `--cases` on the development copy of the measured figures described above (the detector trim fault on the stand-in figures of `tests/cases/`, whose three detector comparators have offsets apart), model:
+Each new check of the bench was run on a copy of the RTL with a planted fault from `tests/cases/logic_faults/`, at commit f436d26 with `--cases` on the development copy of the measured figures described above (the detector trim fault on the stand-in figures of `tests/cases/`, whose three detector comparators have offsets apart), model:
 
 | Fault | Case | Checks missed |
 |---|---|---|
 | decisions not inverted under CHOP (`chop_not_undone`) | duty errors ±2.8 ps at 0 ps | training (0x64), duty spacings (9.20 and −9.00 ps), duty codes moved against the errors (−32 and +31), PRBS7 |
 | toggle check never fails (`toggles_unchecked`) | Ib toggle late | status 0x74 (trained instead), no search decision, failure within the time-out |
 | duty range reported as used-up cells (`duty_range_as_cells`) | duty error +8 ps | status 0x64 (0x34 instead), failure within the time-out |
-| codes of chop state 1 kept instead of the mean (`chop_one_codes`) | toggle offsets of 2 ps | duty spacings (1.40 and −1.80 ps) |
-| every detector trim voting on the fine pair (`detector_trims_one_vote`) | acquisition at tt, 0 ps | training (0x64), detector comparators (4.61 and 7.40 steps), duty spacings, PRBS7 |
+| codes of chop state 1 kept instead of the mean (`chop_one_codes`) | toggle offsets of 2 ps | spacings as the acquisition ends (I/Q 1.49 ps, Q-to-Qb −3.20 ps), and only that check, because tracking walks the codes back in before training ends |
+| every detector trim voting on the fine pair (`detector_trims_one_vote`) | acquisition at tt, 0 ps | training (0x64), detector comparators (4.61 and 7.40 steps), duty spacings, PRBS7, partner requests |
 | DUTY register with I and Q swapped (`duty_register_swapped`) | duty errors ±2.8 ps at 0 ps | registers against the ports, duty spacings and codes moved (both read from the register) |
 
 `tests/test_logic.py` also shows the figures without any of the four duty keys failing, garbled duty figures failing, and the stand-in's duty sign, bank, chop, clear and detector trims against known answers.
