@@ -1,4 +1,4 @@
-"""Block run of the quadrature detector on the real clock path: null, gain and ripple at the comparator."""
+"""Block run of the quadrature detector: gain, null, ripple and offset of its three pairs."""
 
 import argparse
 from concurrent.futures import ThreadPoolExecutor
@@ -14,23 +14,30 @@ from simulation import kit, mismatch
 SKEWS_PS = [0.0, 2.0, -2.0]
 STOP = 12e-9
 WINDOW = 1e-9
-SAVED = ["ck0", "ck1", "ck2", "ck3", "avgp", "avgn", "xdet.m3p", "xdet.m3n"]
-AVERAGER_NODES = ["m1p", "m2p", "m3p", "m1n", "m2n", "m3n", "m13", "m14", "cmavg"]
+PAIRS = ("fine", "duty_i", "duty_q")
+# comparator pins in the bench and the last averager stage of each pair
+PAIR_PINS = {"fine": ("avgfp", "avgfn"), "duty_i": ("avgip", "avgin"), "duty_q": ("avgqp", "avgqn")}
+PAIR_LAST = {"fine": ("f3p", "f3n"), "duty_i": ("i4p", "i4n"), "duty_q": ("q4p", "q4n")}
+PAIR_STAGES = {"fine": ("f", 3), "duty_i": ("i", 4), "duty_q": ("q", 4)}
+SAVED = ["ck0", "ck1", "ck2", "ck3"] + [f"{pin}" for pair in PAIRS for pin in PAIR_PINS[pair]] + \
+    [f"xdet.{node}" for pair in PAIRS for node in PAIR_LAST[pair]]
+TOGGLES = ("i", "q", "ib", "qb")
 NULL_BUDGET_PS = 0.3
 GAIN_FLOOR_MV_PER_PS = 5.0
 RIPPLE_BUDGET_MV = 0.2
-# from the tt block run: 0.324 V common mode at 0.70 V, 5.9 mV/ps
-COMMON_MODE_SHARE = 0.463
-EXPECTED_GAIN_V_PER_S = 5.9e9
-# The detector alone on ideal clocks, quiet averager, gives its gain, its own null, its common mode
-# and its slowest time constant for a few CPU seconds. The settled value comes from a fit after 8 ns.
-# Against runs of 30 ns, 20 ns runs gave the gain within 0.3 % and the null within 0.035 ps at tt, ss_hot
-# and ff_cold, and 16 ns runs left the fit at the edge of its grid at ss_hot and ff_cold.
+# from the tt block run of the toggle detector: averagers' common mode as a share of VDD, and the gain
+# at the averagers per ps of each pair's own error
+COMMON_MODE_SHARE = {"fine": 0.482, "duty_i": 0.485, "duty_q": 0.485}
+EXPECTED_GAIN_V_PER_S = {"fine": 5.9e9, "duty_i": 2.8e9, "duty_q": 2.8e9}
+# The detector alone on ideal clocks gives every pair's gain, null and common mode for a few CPU seconds a
+# run. One run moves Q, Ib and Qb together, so each pair reads its own error from the same two runs.
 IDEAL_SKEWS_PS = (-2.0, 2.0)
 IDEAL_STOP = 20e-9
 IDEAL_FIT_START = 8e-9
 IDEAL_WINDOW = 4e-9
 IDEAL_EDGE = 25e-12
+# ideal clocks start low and rise in the order I, Q, Ib, Qb, so the first fall is I's
+IDEAL_FIRST_RISE = 10e-12
 # step runs of the nominal detector for the averagers' time constants and ripple
 AVERAGER_STOP = 50e-9
 # The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts from the
@@ -44,6 +51,9 @@ SETTLED_STOP = 40e-9
 SETTLED_FIT_START = 12e-9
 PATH_STEP = 2e-12
 TAU_GRID = numpy.arange(1e-9, 20e-9, 0.05e-9)
+# With a start close to the final value, the fit's time constant means nothing; the final value then
+# comes from the mean of the last periods.
+LAST_PERIODS = 4
 
 
 def window_mean(time_axis, wave, start, stop):
@@ -68,11 +78,21 @@ def detrended_span(time_axis, wave):
 
 
 def spacing_error(rows):
-    """Half of (I-to-Q spacing less Q-to-Ib spacing), mean over periods: positive when Q is late."""
+    """The fine pair's error, ((I-to-Q less Q-to-Ib) + (Ib-to-Qb less Qb-to-I)) / 4, mean over periods:
+    positive when Q and Qb are late."""
+    return pair_errors(rows)["fine"]
+
+
+def pair_errors(rows):
+    """Each pair's own error from rows of the four spacings, mean over periods: the fine one as in
+    spacing_error, and the I-to-Ib and Q-to-Qb spacings less half a period."""
     rows = numpy.asarray(rows, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != 4 or rows.shape[0] == 0:
         raise MeasurementError(f"spacings must be rows of four, got shape {rows.shape}")
-    return float(numpy.mean((rows[:, 0] - rows[:, 1]) / 2))
+    half = clock_path.PERIOD / 2
+    return {"fine": float(numpy.mean((rows[:, 0] - rows[:, 1] + rows[:, 2] - rows[:, 3]) / 4)),
+            "duty_i": float(numpy.mean(rows[:, 0] + rows[:, 1] - half)),
+            "duty_q": float(numpy.mean(rows[:, 1] + rows[:, 2] - half))}
 
 
 def detector_line(points):
@@ -101,41 +121,69 @@ def period_means(time_axis, wave, start, stop):
                                                       for edge in edges])
 
 
-def settled_value(centres, means):
-    """Final value of a + b exp(-t / tau) fitted to means, with the best tau of TAU_GRID. Returns (a, tau)."""
+def settled_value(centres, means, ripple=None):
+    """Final value of a + b exp(-t / tau) fitted to means, with the best tau of TAU_GRID. Returns (a, tau).
+
+    When the fitted amplitude b is within the ripple (by default the spread of the fit's residuals), the
+    means hold no settling to fit, so the final value is the mean of the last LAST_PERIODS and tau is nan."""
     centres, means = numpy.asarray(centres, dtype=float), numpy.asarray(means, dtype=float)
     if centres.size < 3 or centres.shape != means.shape or not numpy.all(numpy.isfinite(means)):
         raise MeasurementError("need three or more finite means to fit a settling")
+    if ripple is not None and not ripple >= 0:
+        raise MeasurementError(f"ripple must be a nonnegative number, not {ripple}")
     best = None
     for candidate in TAU_GRID:
         basis = numpy.vstack([numpy.ones_like(centres), numpy.exp(-(centres - centres[0]) / candidate)]).T
         solution, _, _, _ = numpy.linalg.lstsq(basis, means, rcond=None)
-        residual = float(numpy.sum((basis @ solution - means) ** 2))
+        fitted = basis @ solution
+        residual = float(numpy.sum((fitted - means) ** 2))
         if best is None or residual < best[0]:
-            best = (residual, candidate, solution[0])
-    if best[1] in (TAU_GRID[0], TAU_GRID[-1]):
-        raise MeasurementError(f"the settling fit ended at the grid's edge, {best[1] * 1e9:.2f} ns")
-    return float(best[2]), float(best[1])
+            best = (residual, candidate, solution[0], solution[1], float(numpy.ptp(means - fitted)))
+    _, tau, final, amplitude, spread = best
+    if abs(amplitude) <= (spread if ripple is None else ripple):
+        return float(numpy.mean(means[-LAST_PERIODS:])), float("nan")
+    if tau in (TAU_GRID[0], TAU_GRID[-1]):
+        raise MeasurementError(f"the settling fit ended at the grid's edge, {tau * 1e9:.2f} ns")
+    return float(final), float(tau)
 
 
-def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None):
-    """Averagers start near where they settle: the common mode at its tt share of the supply, and the
-    differential at the expected gain times the bench skew, or as given. Only the guess's error is left
-    to settle."""
-    common = COMMON_MODE_SHARE * vdd if common is None else common
-    if differential is None:
-        differential = EXPECTED_GAIN_V_PER_S * skew_s * vdd / 0.7
-    half = 0.5 * differential
-    values = {node: common for node in AVERAGER_NODES}
-    for stage in ("m1", "m2", "m3"):
-        values[f"{stage}p"] = common + half
-        values[f"{stage}n"] = common - half
-    nodes = [f"v({prefix}.{node})={value:.5f}" for node, value in values.items()]
-    return ".ic " + " ".join(nodes + [f"v(avgp)={common + half:.5f}", f"v(avgn)={common - half:.5f}"])
+def toggle_state(cleared):
+    """Node -> level (share of VDD) for the toggles just after a clear: every q low, every slave holding it.
+    cleared also holds the clear asserted until the first fall of CKQB; otherwise it is released."""
+    values = {}
+    for slot in TOGGLES:
+        values.update({f"a_{slot}": 0, f"b_{slot}": 1, f"bb_{slot}": 0, f"c_{slot}": 1, f"d_{slot}": 0,
+                       f"tq_{slot}": 0, f"tqb_{slot}": 1})
+    values.update({"rd": 1, "rm": 0 if cleared else 1, "rmb": 1 if cleared else 0,
+                   "rst": 1 if cleared else 0, "rstb": 0 if cleared else 1})
+    return values
+
+
+def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None, cleared=True, pins=True):
+    """Averagers start near where they settle and the toggles in their cleared state, so only the guess's
+    error is left to settle. skew_s is every pair's own error and differential, a number or a dict by
+    pair, overrides the expected gain times it; common likewise overrides each pair's tt share of VDD."""
+    lines = []
+    for pair in PAIRS:
+        level = common.get(pair) if isinstance(common, dict) else common
+        level = COMMON_MODE_SHARE[pair] * vdd if level is None else level
+        split = differential.get(pair) if isinstance(differential, dict) else differential
+        split = EXPECTED_GAIN_V_PER_S[pair] * skew_s * vdd / 0.7 if split is None else split
+        letter, count = PAIR_STAGES[pair]
+        for stage in range(1, count + 1):
+            lines += [f"v({prefix}.{letter}{stage}p)={level + split / 2:.5f}",
+                      f"v({prefix}.{letter}{stage}n)={level - split / 2:.5f}"]
+        if pins:
+            positive, negative = PAIR_PINS[pair]
+            lines += [f"v({positive})={level + split / 2:.5f}", f"v({negative})={level - split / 2:.5f}"]
+    level = common.get("fine") if isinstance(common, dict) else common
+    lines.append(f"v({prefix}.cmavg)={COMMON_MODE_SHARE['fine'] * vdd if level is None else level:.5f}")
+    lines += [f"v({prefix}.{node})={share * vdd:.4f}" for node, share in toggle_state(cleared).items()]
+    return ".ic " + " ".join(lines)
 
 
 def run_point(context, folder, skew_ps, mismatched):
-    """One skew: returns spacing error (s), comparator input (V), ripple at the comparator and before the switches."""
+    """One skew on the real clock path: the fine pair's figures as measure gives them."""
     alters = clock_path.alters(context) if mismatched else []
     body = clock_path.deck(skew_ps * 1e-12, [(32, 4, 4)]) + [initial_conditions(context.corner.vdd, skew_ps * 1e-12)]
     name = f"detector_{'m' if skew_ps < 0 else 'p'}{abs(skew_ps):g}"
@@ -145,21 +193,29 @@ def run_point(context, folder, skew_ps, mismatched):
     return measure(time_axis, waves, context.corner.vdd)
 
 
-def measure(time_axis, waves, vdd, stop=STOP):
-    clocks, (avgp, avgn, m3p, m3n) = waves[:4], waves[4:]
+def measure(time_axis, waves, vdd, stop=STOP, pair="fine"):
+    """A pair's figures over the last WINDOW of a clock-path run saved as SAVED: its own error (s), the
+    comparator input and its drift over the window before (V), the averagers' differential (V), the
+    ripple at the comparator and at the averagers (V) and the averagers' common mode (V)."""
+    if len(waves) != len(SAVED):
+        raise MeasurementError(f"{len(waves)} waves, expected {len(SAVED)}")
+    clocks = waves[:4]
+    index = PAIRS.index(pair)
+    positive, negative = waves[4 + 2 * index], waves[5 + 2 * index]
+    last_p, last_n = waves[10 + 2 * index], waves[11 + 2 * index]
     start = stop - WINDOW
     offs = [clock_path.turn_off_times(time_axis, wave, vdd, start - clock_path.PERIOD, stop) for wave in clocks]
     rows = clock_path.spacings(offs)
     inside = (time_axis >= start) & (time_axis <= stop)
-    comparator = numpy.asarray(avgp) - numpy.asarray(avgn)
-    averager = numpy.asarray(m3p) - numpy.asarray(m3n)
+    comparator = numpy.asarray(positive) - numpy.asarray(negative)
+    averager = numpy.asarray(last_p) - numpy.asarray(last_n)
     early = window_mean(time_axis, comparator, start - WINDOW, start)
     late = window_mean(time_axis, comparator, start, stop)
-    return {"spacing_error": spacing_error(rows), "input": late, "drift": late - early,
+    return {"spacing_error": pair_errors(rows)[pair], "input": late, "drift": late - early,
             "averager_input": window_mean(time_axis, averager, start, stop),
             "ripple_comparator": detrended_span(time_axis[inside], comparator[inside]),
             "ripple_averager": detrended_span(time_axis[inside], averager[inside]),
-            "common_mode": window_mean(time_axis, m3p, start, stop)}
+            "common_mode": window_mean(time_axis, (numpy.asarray(last_p) + numpy.asarray(last_n)) / 2, start, stop)}
 
 
 def characterize(context, folder, mismatched, skews=SKEWS_PS, workers=2):
@@ -170,104 +226,188 @@ def characterize(context, folder, mismatched, skews=SKEWS_PS, workers=2):
     return gain, nulls, results
 
 
-def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_STOP, mismatched=True):
-    """The detector alone on ideal clocks (Q late by skew_ps), by default with its lane mismatch and the
-    quiet averager."""
+def phase_offsets(skew_ps):
+    """Bench offsets (ps) of I, Q, Ib and Qb that give every pair the same error skew_ps: Q and Qb late by
+    it for the fine pair, Ib late by it for duty I, and Qb by it again for duty Q."""
+    return {"cki": 0.0, "ckq": skew_ps, "ckib": skew_ps, "ckqb": 2 * skew_ps}
+
+
+IDEAL_COLUMNS = [f"v({pin})" for pair in PAIRS for pin in PAIR_PINS[pair]] + \
+    [f"v(xdet.{node})" for pair in PAIRS for node in PAIR_LAST[pair]]
+
+
+def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_STOP, mismatched=True, chop=0,
+                     common=None):
+    """The detector alone on ideal clocks, every pair's own error skew_ps, by default with its lane mismatch
+    and the quiet averagers. The clocks start low, so the toggles start from their cleared state with the
+    clear already released."""
     vdd = context.corner.vdd
-    lines = ["Vsupply vdd 0 {vdd}", "Vdetcal detcal 0 0", f"Vdetfast detfast 0 {{{detfast}*vdd}}"]
+    lines = ["Vsupply vdd 0 {vdd}", "Vdetcal detcal 0 0", f"Vdetfast detfast 0 {{{detfast}*vdd}}",
+             "Vdetclr detclr 0 0", f"Vchop chop 0 {{{chop}*vdd}}"]
+    offsets = phase_offsets(skew_ps)
     for k, phase in enumerate(["cki", "ckq", "ckib", "ckqb"]):
-        delay = clock_path.FIRST_FALL + k * clock_path.UI + (skew_ps * 1e-12 if phase in ("ckq", "ckqb") else 0.0)
+        delay = IDEAL_FIRST_RISE + k * clock_path.UI + offsets[phase] * 1e-12
         high = clock_path.PERIOD / 2 - IDEAL_EDGE
         lines += [f"V{phase} {phase}_src 0 PULSE(0 {{vdd}} {delay * 1e12:.3f}p {IDEAL_EDGE * 1e12:g}p {IDEAL_EDGE * 1e12:g}p "
                   f"{high * 1e12:g}p {clock_path.PERIOD * 1e12:g}p)", f"R{phase} {phase}_src {phase} 200"]
-    lines += ["xdet cki ckib ckq ckqb detcal detfast avgp avgn avgcm vdd 0 quad_detector",
-              "Cavgp avgp 0 {2f*cap_scale}", "Cavgn avgn 0 {2f*cap_scale}",
-              initial_conditions(vdd, skew_ps * 1e-12, differential)]
+    pins = " ".join(pin for pair in PAIRS for pin in PAIR_PINS[pair])
+    lines += [f"xdet cki ckib ckq ckqb detclr chop detcal detfast {pins} avgcm togi togq togib togqb vdd 0 quad_detector"]
+    lines += [f"C{pin} {pin} 0 {{2f*cap_scale}}" for pair in PAIRS for pin in PAIR_PINS[pair]]
+    lines += [f"Ctog{slot} tog{slot} 0 {{0.6f*cap_scale}}" for slot in TOGGLES]
+    split = differential
+    if split is None:
+        split = {pair: EXPECTED_GAIN_V_PER_S[pair] * skew_ps * 1e-12 * vdd / 0.7 * (1 - 2 * chop) for pair in PAIRS}
+    lines.append(initial_conditions(vdd, differential=split, common=common, cleared=False, pins=False))
     alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}) if mismatched else []
-    return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, {context.corner.name}", context.deck_head(),
-                      lane_deck.OPTIONS, *lines, f".tran 2p {stop * 1e12:.0f}p 0 2p",
-                      ".save v(avgp) v(avgn) v(xdet.m3p) v(xdet.m3n)", ".control", *alters, "run",
-                      "wrdata ideal.txt v(avgp)-v(avgn) (v(xdet.m3p)+v(xdet.m3n))/2 v(xdet.m3p)-v(xdet.m3n)",
-                      ".endc"]) + "\n"
+    columns = IDEAL_COLUMNS + ["v(xdet.cmavg)"]
+    return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, chop {chop}, {context.corner.name}",
+                      context.deck_head(), lane_deck.OPTIONS, *lines, f".tran 2p {stop * 1e12:.0f}p 0 2p",
+                      ".save " + " ".join(columns), ".control", *alters, "run",
+                      "wrdata ideal.txt " + " ".join(columns), ".endc"]) + "\n"
+
+
+def ideal_waves(folder, name):
+    """Per pair: comparator differential, averager differential, true and complement averager nodes; and cmavg."""
+    time_axis, waves = kit.read_wrdata(Path(folder) / name / "ideal.txt", len(IDEAL_COLUMNS) + 1)
+    found = {}
+    for index, pair in enumerate(PAIRS):
+        positive, negative = waves[2 * index], waves[2 * index + 1]
+        true, complement = waves[6 + 2 * index], waves[7 + 2 * index]
+        found[pair] = {"comparator": positive - negative, "averager": true - complement, "true": true,
+                       "complement": complement}
+    return time_axis, found, waves[-1]
 
 
 def averager_step(context, folder, detfast, skew_ps=8.0):
-    """Nominal detector on ideal clocks from zero differential to the skew's value: the slowest time
-    constant (s) fitted after 8 ns, the time (s) until the one-period mean stays within 1 % of the
-    settled value, and the ripple (V) peak to peak at the comparator inputs over the last nanosecond."""
+    """Nominal detector on ideal clocks from zero differential to the skew's value. Per pair: the slowest time
+    constant (s) fitted after 8 ns, the time (s) until the one-period mean stays within 1 % of the settled
+    value, and the ripple (V) peak to peak at the comparator over the last nanosecond."""
     name = f"averager_{'fast' if detfast else 'quiet'}"
     kit.run(ideal_clock_deck(clock_path.cell_context(context), skew_ps, differential=0.0, detfast=detfast,
                              stop=AVERAGER_STOP, mismatched=False), Path(folder) / name, name, timeout_s=3600)
-    time_axis, (differential, _, _) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 3)
-    centres, means = period_means(time_axis, differential, 0.0, AVERAGER_STOP)
-    final, tau = settled_value(centres[centres >= IDEAL_FIT_START], means[centres >= IDEAL_FIT_START])
-    outside = numpy.nonzero(numpy.abs(means - final) > 0.01 * abs(final))[0]
-    settle = centres[outside[-1] + 1] if outside.size and outside[-1] + 1 < centres.size else centres[0]
-    last = time_axis >= AVERAGER_STOP - 1e-9
-    return tau, settle, detrended_span(time_axis[last], differential[last])
+    time_axis, waves, _ = ideal_waves(folder, name)
+    found = {}
+    for pair in PAIRS:
+        differential = waves[pair]["comparator"]
+        centres, means = period_means(time_axis, differential, 0.0, AVERAGER_STOP)
+        late = centres >= IDEAL_FIT_START
+        final, tau = settled_value(centres[late], means[late])
+        outside = numpy.nonzero(numpy.abs(means - final) > 0.01 * abs(final))[0]
+        settle = centres[outside[-1] + 1] if outside.size and outside[-1] + 1 < centres.size else centres[0]
+        last = time_axis >= AVERAGER_STOP - 1e-9
+        found[pair] = (tau, settle, detrended_span(time_axis[last], differential[last]))
+    return found
 
 
-def ideal_clock_line(context, folder, workers=1, stop=IDEAL_STOP, mismatched=True):
-    """The detector alone on ideal clocks: gain at the comparator inputs (V/s), the null (s) and gain (V/s)
-    of the averagers ahead of the level shift, from the settled inputs at two skews, and the common mode (V).
-    The null is taken ahead of the followers because the comparator trim covers their offset. A stop before
-    IDEAL_STOP takes the mean of the last window instead of the fit, which leaves the gain within about 2 %
-    and the null unsettled."""
+def product_nulls(points, half_supply):
+    """The sum of the two products' own nulls (s), each where its averager node crosses half the supply, on
+    the line through the two outer (error, true, complement) points. Zero for a complement that switches
+    exactly as the true product does; a complement late by d on one edge gives about d."""
+    if len(points) < 2:
+        raise MeasurementError("need two or more points for the products' nulls")
+    low, high = min(points), max(points)
+    span = high[0] - low[0]
+    if span < 1e-13:
+        raise MeasurementError("points span less than 0.1 ps of error")
+    true_slope, complement_slope = (high[1] - low[1]) / span, (high[2] - low[2]) / span
+    if not true_slope > 0 or not complement_slope < 0:
+        raise MeasurementError(f"product slopes {true_slope:.3g} and {complement_slope:.3g} V/s: wrong sign")
+    true_null = low[0] + (half_supply - low[1]) / true_slope
+    complement_null = low[0] + (half_supply - low[2]) / complement_slope
+    return true_null + complement_null
+
+
+def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=True, chop=0):
+    """Every pair on ideal clocks at IDEAL_SKEWS_PS: the gain at the comparator (V/s, in the sense of the
+    signal), the averagers' null (s) and gain (V/s), the products' null sum (s) and the common mode (V).
+    The null is read ahead of the followers, because the comparator trim covers their offset, and CHOP
+    leaves the averagers' sense alone. A stop before IDEAL_STOP takes the mean of the last window instead
+    of the fit, which leaves the gain within about 2 % and the null unsettled."""
     context = clock_path.cell_context(context)
+    vdd = context.corner.vdd
 
     def settled(time_axis, wave):
         if stop < IDEAL_STOP:
             return window_mean(time_axis, wave, stop - IDEAL_WINDOW / 2, stop)
-        return settled_value(*period_means(time_axis, wave, IDEAL_FIT_START, stop))[0]
+        centres, means = period_means(time_axis, wave, IDEAL_FIT_START, stop)
+        return settled_value(centres, means)[0]
 
     def point(skew):
-        name = f"ideal_{'m' if skew < 0 else 'p'}{abs(skew):g}"
-        kit.run(ideal_clock_deck(context, skew, stop=stop, mismatched=mismatched), Path(folder) / name, name,
-                timeout_s=3600)
-        time_axis, (comparator, common, averager) = kit.read_wrdata(Path(folder) / name / "ideal.txt", 3)
-        return (skew * 1e-12, settled(time_axis, comparator), settled(time_axis, averager),
-                window_mean(time_axis, common, stop - IDEAL_WINDOW / 2, stop))
+        name = f"ideal{'_chop' if chop else ''}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
+        kit.run(ideal_clock_deck(context, skew, stop=stop, mismatched=mismatched, chop=chop), Path(folder) / name,
+                name, timeout_s=3600)
+        time_axis, waves, cmavg = ideal_waves(folder, name)
+        found = {}
+        for pair, wave in waves.items():
+            # The single-ended nodes drift with cmavg for a microsecond, so each is fitted against cmavg and
+            # put back on cmavg's late mean.
+            late = window_mean(time_axis, cmavg, stop - IDEAL_WINDOW / 2, stop)
+            found[pair] = (skew * 1e-12, settled(time_axis, wave["comparator"]), settled(time_axis, wave["averager"]),
+                           late + settled(time_axis, wave["true"] - cmavg),
+                           late + settled(time_axis, wave["complement"] - cmavg),
+                           window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop))
+        return found
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         points = list(pool.map(point, IDEAL_SKEWS_PS))
-    gain, _, _ = detector_line([(point[0], point[1]) for point in points])
-    averager_gain, nulls, _ = detector_line([(point[0], point[2]) for point in points])
-    return gain, float(numpy.mean(nulls)), float(numpy.mean([point[3] for point in points])), averager_gain
+    sense = -1 if chop else 1
+    figures = {}
+    for pair in PAIRS:
+        rows = [found[pair] for found in points]
+        gain, _, _ = detector_line([(row[0], sense * row[1]) for row in rows])
+        averager_gain, nulls, _ = detector_line([(row[0], row[2]) for row in rows])
+        figures[pair] = {"gain": gain, "null": float(numpy.mean(nulls)), "averager_gain": averager_gain,
+                         "products": product_nulls([(row[0], row[3], row[4]) for row in rows], vdd / 2),
+                         "common": float(numpy.mean([row[5] for row in rows]))}
+    return figures
 
 
-def path_null(context, folder, averager_gain, ideal_null, common):
-    """Null (s) of the averagers on the real clock path with the fixed-seed mismatch: one run at zero bench
-    skew, the averagers started at the ideal-clock null and common mode."""
+def ideal_clock_line(context, folder, workers=1, stop=IDEAL_STOP, mismatched=True):
+    """The fine pair on ideal clocks: gain at the comparator (V/s), the averagers' null (s), common mode (V)
+    and the averagers' gain (V/s)."""
+    fine = ideal_clock_pairs(context, folder, workers, stop, mismatched)["fine"]
+    return fine["gain"], fine["null"], fine["common"], fine["averager_gain"]
+
+
+def path_null(context, folder, figures):
+    """Every pair's null (s) on the real clock path with the fixed-seed mismatch: one run at zero bench skew,
+    the averagers started at the ideal-clock nulls and common modes and the toggles held cleared until the
+    first fall of CKQB. Returns the nulls and the fine pair's measures."""
     vdd = context.corner.vdd
-    body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=-averager_gain * ideal_null,
-                                                                    common=common)]
+    split = {pair: -figures[pair]["averager_gain"] * figures[pair]["null"] for pair in PAIRS}
+    common = {pair: figures[pair]["common"] for pair in PAIRS}
+    body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=split, common=common)]
     text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
                                 alters=clock_path.alters(context), save_only=True)
     kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(Path(folder) / "path" / "waves.txt", len(SAVED))
-    found = measure(time_axis, waves, vdd, PATH_STOP)
-    return found["spacing_error"] - found["averager_input"] / averager_gain, found
+    nulls, found = {}, {}
+    for pair in PAIRS:
+        found[pair] = measure(time_axis, waves, vdd, PATH_STOP, pair)
+        nulls[pair] = found[pair]["spacing_error"] - found[pair]["averager_input"] / figures[pair]["averager_gain"]
+    return nulls, found
 
 
 def detector_figures(context, folder):
-    """Gain in mV per ps of spacing error and the null in ps, with the fixed-seed mismatch of the detector,
-    both qbufs, the clkbufs and the detector comparator.
+    """Gain in mV per ps of each pair's own error and its null in ps, with the fixed-seed mismatch of the
+    detector, both qbufs, the clkbufs and the detector comparators.
 
-    The gain, a first null and the common mode come from the detector alone on ideal clocks, which
-    costs little. The null then comes from one run of the whole clock path at zero skew, started there."""
+    The gains, first nulls and common modes come from the detector alone on ideal clocks, which costs
+    little. The nulls then come from one run of the whole clock path at zero skew, started there."""
     context = clock_path.cell_context(context)
     folder = Path(folder) / "detector_mismatch"
-    gain, ideal_null, common, averager_gain = ideal_clock_line(context, folder, workers=2)
-    null, found = path_null(context, folder, averager_gain, ideal_null, common)
-    return {"gain_mv_per_ps": gain * 1e3 * 1e-12, "null_ps": null * 1e12, "ideal_null_ps": ideal_null * 1e12,
-            "drift_mv": found["drift"] * 1e3}
+    figures = ideal_clock_pairs(context, folder, workers=2)
+    nulls, found = path_null(context, folder, figures)
+    pairs = {pair: {"gain_mv_per_ps": figures[pair]["gain"] * 1e-9, "null_ps": nulls[pair] * 1e12} for pair in PAIRS}
+    return {"gain_mv_per_ps": pairs["fine"]["gain_mv_per_ps"], "null_ps": pairs["fine"]["null_ps"],
+            "ideal_null_ps": figures["fine"]["null"] * 1e12, "drift_mv": found["fine"]["drift"] * 1e3, "pairs": pairs}
 
 
 def settled_null(context, folder, workers=2):
-    """The null at zero skew, nominal devices, from one SETTLED_STOP run of the clock path and a fit of its
-    comparator input's settling after SETTLED_FIT_START. The gain comes from the nominal detector alone on
-    ideal clocks. Returns the gain (V/s), the settled null and time constant (s), and the null the block
-    run's last-nanosecond reading gives at STOP and at the end of this run (s)."""
+    """The fine pair's null at zero skew, nominal devices, from one SETTLED_STOP run of the clock path and a
+    fit of its comparator input's settling after SETTLED_FIT_START. The gain comes from the nominal detector
+    alone on ideal clocks. Returns the gain (V/s), the settled null and time constant (s), and the null the
+    block run's last-nanosecond reading gives at STOP and at the end of this run (s)."""
     context = clock_path.cell_context(context)
     folder = Path(folder) / "settled"
     gain = ideal_clock_line(context, folder, workers=workers, mismatched=False)[0]
@@ -283,32 +423,33 @@ def settled_null(context, folder, workers=2):
             "null_at_end": at_end["spacing_error"] - at_end["input"] / gain, "drift_at_end": at_end["drift"]}
 
 
+def block_figures(context, folder, workers=2):
+    """The block run on ideal clocks: per pair the nominal gain, null and products' null sum, the averagers'
+    step figures in both modes, and the mismatched nulls in both chop states."""
+    context = clock_path.cell_context(context)
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        quiet, fast = pool.map(lambda detfast: averager_step(context, folder / "steps", detfast), (0, 1))
+    nominal = ideal_clock_pairs(context, folder / "nominal", workers, mismatched=False)
+    chopped = [ideal_clock_pairs(context, folder / f"mismatch_chop{chop}", workers, chop=chop) for chop in (0, 1)]
+    return {"nominal": nominal, "quiet": quiet, "fast": fast, "chop": chopped}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
-    parser.add_argument("--mismatch", action="store_true", help="fixed-seed mismatch of the lane instances")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
-    parser.add_argument("--averagers", action="store_true",
-                        help="only the fast and quiet averagers' step runs on ideal clocks, nominal devices")
+    parser.add_argument("--path", action="store_true",
+                        help="also the nulls on the real clock path at zero skew with the fixed-seed mismatch")
     parser.add_argument("--settled", action="store_true",
-                        help=f"only the null at zero skew from one {SETTLED_STOP * 1e9:g} ns run and a fit of its settling, "
-                             "nominal devices")
+                        help=f"only the fine null at zero skew from one {SETTLED_STOP * 1e9:g} ns run and a fit of its "
+                             "settling, nominal devices")
     arguments = parser.parse_args()
     started = kit.cpu_seconds()
     context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
     folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"detector_{context.run_name}")
-    if arguments.averagers:
-        print(f"corner {context.corner.name}, schematic, nominal detector on ideal clocks ({IDEAL_EDGE * 1e12:g} ps "
-              f"edges), +8 ps, averagers from zero differential, {AVERAGER_STOP * 1e9:g} ns")
-        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-            found = dict(zip(("quiet", "fast"), pool.map(lambda fast: averager_step(context, folder, fast), (0, 1))))
-        for mode, (tau, settle, ripple) in found.items():
-            print(f"{mode}_slowest_pole_ns = {tau * 1e9:.2f}   {mode}_settle_1pct_ns = {settle * 1e9:.1f}   "
-                  f"{mode}_ripple_mv = {ripple * 1e3:.3f}")
-        print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
-        return
     if arguments.settled:
         found = settled_null(context, folder, arguments.workers)
         print(f"corner {context.corner.name}, schematic, nominal devices, zero bench skew, one {SETTLED_STOP * 1e9:g} ns run, "
@@ -316,27 +457,35 @@ def main():
         print(f"settled_null_ps = {found['null'] * 1e12:.3f}   (fit after {SETTLED_FIT_START * 1e9:g} ns, "
               f"time constant {found['tau'] * 1e9:.1f} ns, budget ±{NULL_BUDGET_PS})")
         print(f"null_at_{STOP * 1e9:g}ns_ps = {found['null_at_stop'] * 1e12:.3f}   (the block run's reading)")
-        print(f"null_at_{SETTLED_STOP * 1e9:g}ns_ps = {found['null_at_end'] * 1e12:.3f}   "
-              f"(input still moving {found['drift_at_end'] * 1e3:.3f} mV/ns)")
         print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
         return
-    gain, nulls, results = characterize(context, folder, arguments.mismatch, workers=arguments.workers)
-
-    drawn = "fixed-seed mismatch" if arguments.mismatch else "nominal devices"
-    print(f"corner {context.corner.name}, schematic, {drawn}, qbufs at F = 32 with four coarse cells each, "
-          f"{STOP * 1e9:g} ns with the averagers started near their final values, last {WINDOW * 1e9:g} ns measured")
-    print(f"{'skew ps':>8} {'error ps':>9} {'input mV':>9} {'drift mV':>9} {'null ps':>8} {'ripple mV':>10} "
-          f"{'before sw mV':>13} {'cm V':>6}")
-    for skew, result, null in zip(SKEWS_PS, results, nulls):
-        print(f"{skew:8.1f} {result['spacing_error'] * 1e12:9.3f} {result['input'] * 1e3:9.3f} "
-              f"{result['drift'] * 1e3:9.3f} {null * 1e12:8.3f} {result['ripple_comparator'] * 1e3:10.3f} "
-              f"{result['ripple_averager'] * 1e3:13.3f} {result['common_mode']:6.3f}")
-    print(f"gain_mv_per_ps = {gain * 1e-9:.3f}   (at least {GAIN_FLOOR_MV_PER_PS})")
-    print(f"null_ps = {max((null * 1e12 for null in nulls), key=abs):.3f}   (worst of the three, within ±{NULL_BUDGET_PS})")
-    print(f"ripple_mv = {max(result['ripple_averager'] for result in results) * 1e3:.3f}   "
-          f"(before the output switches, at most {RIPPLE_BUDGET_MV})")
-    print(f"comparator_input_ripple_mv = {max(result['ripple_comparator'] for result in results) * 1e3:.3f}   "
-          "(kickback included)")
+    found = block_figures(context, folder, arguments.workers)
+    print(f"corner {context.corner.name}, schematic, detector alone on ideal clocks ({IDEAL_EDGE * 1e12:g} ps edges), "
+          f"each pair's own error at {IDEAL_SKEWS_PS[0]:g} and {IDEAL_SKEWS_PS[1]:g} ps, {IDEAL_STOP * 1e9:g} ns, "
+          f"settled value fitted after {IDEAL_FIT_START * 1e9:g} ns; ripple and settling from +8 ps steps of "
+          f"{AVERAGER_STOP * 1e9:g} ns from zero differential, nominal devices")
+    print(f"{'pair':>7} {'gain mV/ps':>10} {'null ps':>8} {'xor+xnor ps':>11} {'quiet mV':>9} {'fast mV':>8} "
+          f"{'quiet pole ns':>13} {'fast pole ns':>12} {'fast 1% ns':>10} {'offset0 ps':>10} {'offset1 ps':>10} "
+          f"{'offset ps':>9} {'cm V':>6}")
+    for pair in PAIRS:
+        nominal, quiet, fast = found["nominal"][pair], found["quiet"][pair], found["fast"][pair]
+        offsets = [chopped[pair]["null"] * 1e12 for chopped in found["chop"]]
+        print(f"{pair:>7} {nominal['gain'] * 1e-9:10.3f} {nominal['null'] * 1e12:8.3f} {nominal['products'] * 1e12:11.3f} "
+              f"{quiet[2] * 1e3:9.3f} {fast[2] * 1e3:8.3f} {quiet[0] * 1e9:13.2f} {fast[0] * 1e9:12.2f} "
+              f"{fast[1] * 1e9:10.1f} {offsets[0]:10.3f} {offsets[1]:10.3f} {numpy.mean(offsets):9.3f} "
+              f"{nominal['common']:6.3f}")
+    print("offset0 and offset1: fixed-seed mismatch of xlane.xdet, CHOP low and high, read ahead of the followers; "
+          "offset: their mean, which the loop holds")
+    for pair in PAIRS:
+        nominal = found["nominal"][pair]
+        quiet_ripple = found["quiet"][pair][2] * 1e3
+        print(f"{pair}_gain_mv_per_ps = {nominal['gain'] * 1e-9:.3f}   {pair}_null_ps = {nominal['null'] * 1e12:.3f}   "
+              f"{pair}_quiet_ripple_mv = {quiet_ripple:.3f}   (at most {RIPPLE_BUDGET_MV})")
+    if arguments.path:
+        figures = detector_figures(context, folder)
+        for pair, values in figures["pairs"].items():
+            print(f"{pair}_path_null_ps = {values['null_ps']:.3f}   {pair}_path_gain_mv_per_ps = {values['gain_mv_per_ps']:.3f}"
+                  "   (real clock path, fixed-seed mismatch, zero skew)")
     print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
