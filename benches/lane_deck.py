@@ -84,6 +84,8 @@ def control_levels(boost=1, offset=0, fine=32, coarse_i=0x0F, coarse_q=0x0F, hol
     trims = trims or {}
     value = {"BOOST": boost, "HOLD": hold, "DETCAL": detcal, "DETFAST": 0}
     value.update(zip(levels.bus("DTRIM", 6), code_bits(det_trim, 6)))
+    value.update({"DETCLR": 0, "CHOP": 0})
+    value.update(zip(levels.bus("DTRIMI", 6) + levels.bus("DTRIMQ", 6), [0] * 12))
     value.update(zip(levels.bus("OFS", 6), code_bits(offset, 6)))
     value.update(zip(levels.bus("FINEI", 6), code_bits(fine, 6)))
     value.update(zip(levels.bus("FINEQ", 6), code_bits(63 - fine, 6)))

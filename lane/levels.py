@@ -9,6 +9,11 @@ SLICE_PHASES = ["CLKI", "CLKQ", "CLKIB", "CLKQB"]
 FLOP_INPUT_FF = 0.6
 TAP_WIRE_OHM = 20
 WIRE = "{0.15f*cap_scale*wire_scale}"
+DETECTOR_OUTPUTS = ["DETI", "DETQ", "TOGI", "TOGQ", "TOGIB", "TOGQB"]
+# detector comparator, its pair's nets, trim bus, output and comparator clock
+DETECTOR_COMPARATORS = [("xdetcmp", "AVGP", "AVGN", "DTRIM", "DET", "CMPCK0"),
+                        ("xdetcmpi", "AVGIP", "AVGIN", "DTRIMI", "DETI", "CMPCK1"),
+                        ("xdetcmpq", "AVGQP", "AVGQN", "DTRIMQ", "DETQ", "CMPCK2")]
 
 
 def reference_pair(threshold_mv):
@@ -67,6 +72,7 @@ def slice_text():
 def lane_ports():
     ports = ["PADP", "PADN", "CKIP", "CKIN", "CKQP", "CKQN", "BOOST"] + bus("OFS", 6)
     ports += bus("FINEI", 6) + bus("COARSEI", 8) + bus("FINEQ", 6) + bus("COARSEQ", 8) + ["HOLD", "DETCAL", "DETFAST"] + bus("DTRIM", 6)
+    ports += ["DETCLR", "CHOP"] + bus("DTRIMI", 6) + bus("DTRIMQ", 6)
     for k in range(4):
         ports += [f"CAL{k}_{j}" for j in range(7)]
     for k in range(4):
@@ -74,7 +80,7 @@ def lane_ports():
             ports += [f"TRIM{k}_{j}_{bit}" for bit in range(5, -1, -1)]
     for k in range(4):
         ports += [f"D{k}_{j}" for j in range(7)]
-    return ports + ["DET", "VDD", "VSS"]
+    return ports + ["DET"] + DETECTOR_OUTPUTS + ["VDD", "VSS"]
 
 
 def lane_text():
@@ -93,14 +99,17 @@ def lane_text():
             words += [f"TRIM{k}_{j}_{bit}" for bit in range(5, -1, -1)]
         words += [f"D{k}_{j}" for j in range(7)] + [f"CKTAP{k}", f"CMPCK{k}", "VDD", "VSS", "slice"]
         lines.append(f"xs{k} {wrap(words)}")
-    lines.append("* quadrature detector on the switch clocks, its comparator on slice 0's comparator clock")
-    lines.append("xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCAL DETFAST AVGP AVGN AVGCM VDD VSS quad_detector")
-    # DETCAL ties the detector's followers to one input, so the trim covers their offset too. The comparator's
+    lines.append("* quadrature detector on the switch clocks, its comparators on the comparator clocks of slices 0 to 2")
+    lines.append("xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCLR CHOP DETCAL DETFAST AVGP AVGN AVGIP AVGIN AVGQP AVGQN AVGCM")
+    lines.append("+ TOGI TOGQ TOGIB TOGQB VDD VSS quad_detector")
+    # DETCAL ties the detector's followers to one input, so the trim covers their offset too. The comparators'
     # own CAL would short that offset out, so it is never asserted.
-    lines.append(f"xdetcmp AVGP AVGN AVGCM AVGCM CMPCK0 VSS {' '.join(bus('DTRIM', 6))} DET DETN VDD VSS strongarm")
-    lines.append(f"Cflop_det DET VSS {{{FLOP_INPUT_FF}f*cap_scale}}")
+    for name, positive, negative, trim, out, clock in DETECTOR_COMPARATORS:
+        lines.append(f"{name} {positive} {negative} AVGCM AVGCM {clock} VSS {' '.join(bus(trim, 6))} {out} {out}N VDD VSS strongarm")
+    lines += [f"Cflop_{out.lower()} {out} VSS {{{FLOP_INPUT_FF}f*cap_scale}}" for out in ["DET"] + DETECTOR_OUTPUTS]
     lines.append("* wire loads")
     detector_nets = [f"CKTAP{k}" for k in range(4)] + [f"CMPCK{k}" for k in range(4)] + ["AVGP", "AVGN", "AVGCM", "DETN"]
+    detector_nets += ["AVGIP", "AVGIN", "AVGQP", "AVGQN", "DETIN", "DETQN"]
     lines += wires(["VCM", "NBIAS", "CTP", "CTN"] + TAPS + SLICE_PHASES + detector_nets + lane_ports()[:-2])
     lines.append(".ends lane")
     return "\n".join(lines) + "\n"

@@ -16,6 +16,10 @@ WIRE = "{0.15f*cap_scale*wire_scale}"
 
 # bench I clock falls at mid-rail here; slice k's turn-off follows about k UI later
 FIRST_FALL = 300e-12
+# detector comparator -> its pair's nets, trim code's position in dtrim, output and comparator clock
+DETECTOR_COMPARATORS = {"xdetcmp": ("avgfp", "avgfn", 0, "det", "cmp0"),
+                        "xdetcmpi": ("avgip", "avgin", 1, "deti", "cmp1"),
+                        "xdetcmpq": ("avgqp", "avgqn", 2, "detq", "cmp2")}
 
 
 def lane_paths(detector=True, comparator=True):
@@ -27,7 +31,8 @@ def lane_paths(detector=True, comparator=True):
     if detector:
         paths["xdet"] = ("quad_detector", "xlane.xdet")
     if comparator:
-        paths["xdetcmp"] = ("strongarm", "xlane.xdetcmp")
+        for name in DETECTOR_COMPARATORS:
+            paths[name] = ("strongarm", f"xlane.{name}")
     return paths
 
 
@@ -65,12 +70,14 @@ def bank_pins(buffer):
 
 
 def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, comparator_clock_ff=COMPARATOR_CLOCK_FF,
-         detcal=0, dtrim=0, external_codes=False, detfast=0):
+         detcal=0, dtrim=0, external_codes=False, detfast=0, chop=0, detclr=0, external_detector=False):
     """Netlist body: bench clocks with I-to-Q skew (Q late for a positive skew), the clock path and its loads.
 
     The T/H inputs sit at the CTLE's common mode, 20 mV apart. Comparator clock pins are a capacitance,
-    except the detector comparator on slice 0's comparator clock. With external_codes the bank pins and
-    the detector's DETFAST are left for the caller to drive; otherwise detfast (0 or 1) sets the averager."""
+    except the three detector comparators on slices 0 to 2. dtrim is one code for all three comparators
+    or a (fine, duty I, duty Q) triple. With external_codes the bank pins and DETFAST are left for the
+    caller to drive, and with external_detector DETCLR and CHOP too; otherwise detfast, chop and detclr
+    (0 or 1) hold them."""
     lines = ["Vsupply vdd 0 {vdd}", "Vqbuf vdd_q 0 {vdd}", "Vclock vdd_ck 0 {vdd}", "Vdetector vdd_det 0 {vdd}",
              "Vhold hold 0 0", f"Vcm cm 0 {INPUT_COMMON_MODE}",
              f"Vinp in_p 0 {INPUT_COMMON_MODE + INPUT_SPLIT / 2}", f"Vinn in_n 0 {INPUT_COMMON_MODE - INPUT_SPLIT / 2}"]
@@ -90,16 +97,26 @@ def deck(skew_s, schedule, change_at=(), detector=True, comparator=True, compara
         nets += [phase, f"ck{k}", f"ckb{k}", f"cmp{k}", f"holdp{k}", f"holdn{k}", f"tap{k}"]
     if detector:
         lines += [f"Vdetcal detcal 0 {{{detcal}*vdd}}",
-                  "xdet tap0 tap2 tap1 tap3 detcal detfast avgp avgn avgcm vdd_det 0 quad_detector"]
+                  "xdet tap0 tap2 tap1 tap3 detclr chop detcal detfast avgfp avgfn avgip avgin avgqp avgqn avgcm",
+                  "+ togi togq togib togqb vdd_det 0 quad_detector"]
+        lines += [f"Cflop_tog{slot} tog{slot} 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}" for slot in ("i", "q", "ib", "qb")]
         if not external_codes:
             lines.append(f"Vdetfast detfast 0 {{{detfast}*vdd}}")
-        nets += ["detcal", "detfast", "avgp", "avgn", "avgcm"]
+        if not external_detector:
+            lines += [f"Vchop chop 0 {{{chop}*vdd}}", f"Vdetclr detclr 0 {{{detclr}*vdd}}"]
+        nets += ["detcal", "detfast", "detclr", "chop", "avgfp", "avgfn", "avgip", "avgin", "avgqp", "avgqn", "avgcm",
+                 "togi", "togq", "togib", "togqb"]
         if comparator:
-            trim = [(abs(dtrim) >> bit) & 1 for bit in range(4, -1, -1)]
-            pins = ["vdd" if dtrim > 0 else "0"] + ["vdd" if bit else "0" for bit in trim]
-            lines += [f"xdetcmp avgp avgn avgcm avgcm cmp0 0 {' '.join(pins)} det detn vdd_det 0 strongarm",
-                      f"Cflop_det det 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
-            nets += ["det", "detn"]
+            codes = tuple(dtrim) if isinstance(dtrim, (tuple, list)) else (dtrim,) * 3
+            if len(codes) != 3:
+                raise ValueError(f"dtrim takes one code or three, not {len(codes)}")
+            for name, (positive, negative, index, out, clock) in DETECTOR_COMPARATORS.items():
+                code = codes[index]
+                trim = [(abs(code) >> bit) & 1 for bit in range(4, -1, -1)]
+                pins = ["vdd" if code > 0 else "0"] + ["vdd" if bit else "0" for bit in trim]
+                lines += [f"{name} {positive} {negative} avgcm avgcm {clock} 0 {' '.join(pins)} {out} {out}n vdd_det 0 strongarm",
+                          f"Cflop_{out} {out} 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
+                nets += [out, f"{out}n"]
     else:
         lines += [f"Cdet{k} tap{k} 0 {{1.0f*cap_scale}}" for k in range(4)]
     lines += [f"Cw_{net} {net} 0 {WIRE}" for net in nets]

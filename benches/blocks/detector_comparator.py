@@ -21,8 +21,9 @@ MEAN_NS = 2
 # The followers settle in well under a nanosecond, and cmavg starts where it stays.
 OFFSET_SETTLE_NS = 6
 SKEW_PS = 2.0
-AVERAGER_NODES = ["m1p", "m2p", "m3p", "m1n", "m2n", "m3n", "m13", "m14", "cmavg"]
-DIFFERENTIAL_NODES = {"m1p", "m2p", "m3p", "m1n", "m2n", "m3n"}
+# pair -> its comparator pins' suffix in these decks and its last averager nodes
+PAIR_PINS = {"fine": ("AVGP", "AVGN"), "duty_i": ("AVGIP", "AVGIN"), "duty_q": ("AVGQP", "AVGQN")}
+PAIR_SUFFIX = {"fine": "", "duty_i": "_i", "duty_q": "_q"}
 # Each comparator input sees a follower, about 5 kohm at tt, and the cell's 20 fF.
 SOURCE_OHMS = 5000
 INPUT_FF = 20
@@ -45,21 +46,27 @@ def quadrature_clocks(tag, skew_ps):
 
 
 def detector(tag):
-    return f"xdet{tag} CKI{tag} CKIB{tag} CKQ{tag} CKQB{tag} DETCAL 0 AVGP{tag} AVGN{tag} AVGCM{tag} VDD 0 quad_detector"
+    pins = " ".join(f"{pin}{tag}" for pair in quad_detector.PAIRS for pin in PAIR_PINS[pair])
+    toggles = " ".join(f"TOG{slot.upper()}{tag}" for slot in quad_detector.TOGGLES)
+    return (f"xdet{tag} CKI{tag} CKIB{tag} CKQ{tag} CKQB{tag} 0 0 DETCAL 0 {pins} AVGCM{tag} {toggles} VDD 0 "
+            "quad_detector")
 
 
 def averager_deck(context):
     """The nominal detector in exact quadrature, its averagers started at their tt share of the supply; their
     mean output at the end."""
     stop = AVERAGER_SETTLE_NS
-    start = averager_start("", quad_detector.COMMON_MODE_SHARE * context.corner.vdd, 0.0)
+    vdd = context.corner.vdd
+    start = averager_start("", quad_detector.COMMON_MODE_SHARE["fine"] * vdd, 0.0, vdd)
     lines = ["detector averagers", context.deck_head(), lane_deck.OPTIONS, "Vdd VDD 0 {vdd}", "Vdetcal DETCAL 0 0"]
     window = f"FROM={stop - MEAN_NS}n TO={stop}n"
     lines += quadrature_clocks("", 0.0) + [detector(""), ".ic " + " ".join(start), f".tran 1p {stop}n 0 2p",
-                                            f".meas tran averager_common AVG par('(v(xdet.m3p)+v(xdet.m3n))/2') {window}",
-                                            f".meas tran input_common AVG par('(v(AVGP)+v(AVGN))/2') {window}",
+                                            f".meas tran averager_common AVG par('(v(xdet.f3p)+v(xdet.f3n))/2') {window}",
+                                            *[f".meas tran input_common{PAIR_SUFFIX[pair]} AVG "
+                                              f"par('(v({PAIR_PINS[pair][0]})+v({PAIR_PINS[pair][1]}))/2') {window}"
+                                              for pair in quad_detector.PAIRS],
                                             f".meas tran reference_common AVG v(AVGCM) {window}",
-                                            ".save v(xdet.m3p) v(xdet.m3n) v(AVGP) v(AVGN) v(AVGCM)"]
+                                            ".save v(xdet.f3p) v(xdet.f3n) v(AVGP) v(AVGN) v(AVGCM)"]
     return "\n".join(lines) + "\n"
 
 
@@ -72,23 +79,22 @@ def shifted_deck(context, averager_common):
     start = []
     for tag, sign in (("late", 1), ("early", -1)):
         lines += quadrature_clocks(tag, sign * SKEW_PS) + [detector(tag)]
-        start += averager_start(tag, averager_common, sign * half)
+        start += averager_start(tag, averager_common, sign * half, context.corner.vdd)
         window = f"FROM={stop - MEAN_NS}n TO={stop}n"
         lines += [f".meas tran input_{tag} AVG par('(v(AVGP{tag})+v(AVGN{tag}))/2') {window}",
                   f".meas tran reference_{tag} AVG v(AVGCM{tag}) {window}",
                   f".meas tran differential_{tag} AVG par('v(AVGP{tag})-v(AVGN{tag})') {window}",
-                  f".meas tran averager_{tag} AVG par('v(xdet{tag}.m3p)-v(xdet{tag}.m3n)') {window}"]
+                  f".meas tran averager_{tag} AVG par('v(xdet{tag}.f3p)-v(xdet{tag}.f3n)') {window}"]
     lines += [".ic " + " ".join(start), f".tran 1p {stop}n 0 2p"]
     return "\n".join(lines) + "\n"
 
 
-def averager_start(tag, common, half):
-    """Initial values of every averager node and cmavg: common, with half the differential on each side."""
-    values = []
-    for node in AVERAGER_NODES:
-        offset = half if node in DIFFERENTIAL_NODES else 0.0
-        values.append(f"v(xdet{tag}.{node})={common + (offset if node.endswith('p') else -offset):.5f}")
-    return values
+def averager_start(tag, common, half, vdd):
+    """Initial values of every averager node, cmavg and the toggles: common, with half the fine pair's
+    differential on each side of it. These clocks move Q and Qb together, which leaves the duty pairs at zero."""
+    line = quad_detector.initial_conditions(vdd, differential={"fine": 2 * half, "duty_i": 0.0, "duty_q": 0.0},
+                                            prefix=f"xdet{tag}", common=common, cleared=False, pins=False)
+    return line.split()[1:]
 
 
 def offset_deck(context, averager_common, seed=None):
@@ -98,20 +104,28 @@ def offset_deck(context, averager_common, seed=None):
     alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}, seed=seed)
     lines = ["detector level shift offset", context.deck_head(), lane_deck.OPTIONS, "Vdd VDD 0 {vdd}",
              "Vdetcal DETCAL 0 {vdd}"] + quadrature_clocks("", 0.0) + [detector("")]
-    lines += [".ic " + " ".join(averager_start("", averager_common, 0.0)), ".control", *alters, f"tran 1p {stop}n 0 2p",
-              "let inputs = v(AVGP)-v(AVGN)", "let reference = v(AVGCM)-(v(AVGP)+v(AVGN))/2",
-              f"meas tran shifter_offset AVG inputs FROM={stop - MEAN_NS}n TO={stop}n",
-              f"meas tran reference_offset AVG reference FROM={stop - MEAN_NS}n TO={stop}n",
+    lines += [".ic " + " ".join(averager_start("", averager_common, 0.0, context.corner.vdd)), ".control", *alters, f"tran 1p {stop}n 0 2p",
+              *[command for pair in quad_detector.PAIRS for command in offset_measures_of(pair, stop)],
               f"meas tran reference_level AVG v(AVGCM) FROM={stop - MEAN_NS}n TO={stop}n",
               ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def offset_measures_of(pair, stop):
+    positive, negative = PAIR_PINS[pair]
+    suffix = PAIR_SUFFIX[pair]
+    return [f"let inputs{suffix} = v({positive})-v({negative})",
+            f"let reference{suffix} = v(AVGCM)-(v({positive})+v({negative}))/2",
+            f"meas tran shifter_offset{suffix} AVG inputs{suffix} FROM={stop - MEAN_NS}n TO={stop}n",
+            f"meas tran reference_offset{suffix} AVG reference{suffix} FROM={stop - MEAN_NS}n TO={stop}n"]
 
 
 def offset_measures(context, folder, averager_common):
     """The level shift's measures with DETCAL asserted and the fixed-seed mismatch, in V."""
     context = with_cells(context)
     log = kit.run(offset_deck(context, averager_common), Path(folder) / "offset", "offset", DECK_TIMEOUT_S,
-                  expect=["shifter_offset", "reference_offset", "reference_level"])
+                  expect=[f"{kind}{PAIR_SUFFIX[pair]}" for kind in ("shifter_offset", "reference_offset")
+                          for pair in quad_detector.PAIRS] + ["reference_level"])
     return kit.measures(log)
 
 
@@ -122,16 +136,19 @@ def shifter_offset_mv(context, folder, averager_common):
 
 
 def follower_outputs(context, folder):
-    """What the level shift puts before the comparator with DETCAL asserted and the fixed-seed mismatch, in V:
-    the reference pair's level, the differential across the inputs, and the inputs' common mode less the
-    reference pair's."""
+    """What the level shift puts before each detector comparator with DETCAL asserted and the fixed-seed
+    mismatch, in V: {"reference_level": AVGCM, "pairs": {pair: {"differential": across the inputs,
+    "inputs_less_reference": the inputs' common mode less the reference pair's}}} for fine, duty_i, duty_q."""
     values = offset_measures(context, folder, averager_common(with_cells(context), folder))
-    return values["reference_level"], values["shifter_offset"], -values["reference_offset"]
+    pairs = {pair: {"differential": values[f"shifter_offset{PAIR_SUFFIX[pair]}"],
+                    "inputs_less_reference": -values[f"reference_offset{PAIR_SUFFIX[pair]}"]}
+             for pair in quad_detector.PAIRS}
+    return {"reference_level": values["reference_level"], "pairs": pairs}
 
 
 def quadrature_detector_gain(context):
     """The detector's expected gain before the shift, in V/s, scaled to this corner's supply."""
-    return quad_detector.EXPECTED_GAIN_V_PER_S * context.corner.vdd / 0.7
+    return quad_detector.EXPECTED_GAIN_V_PER_S["fine"] * context.corner.vdd / 0.7
 
 
 def shift_figures(values):
@@ -157,13 +174,29 @@ def common_mode_distance_mv(shift, data_common):
 
 
 def operating_point(context, folder):
-    """The averagers' common mode, then the comparator's inputs behind the level shift, both nominal."""
+    """The averagers' common mode, then the comparator's inputs behind the level shift, both nominal. The duty
+    pairs' input common modes come from the averager deck in exact quadrature, under "pair_inputs"."""
     context = with_cells(context)
-    common = averager_common(context, folder)
+    names = ["averager_common"] + [f"input_common{PAIR_SUFFIX[pair]}" for pair in quad_detector.PAIRS]
+    averagers = averager_measures(context, folder, names)
+    common = averagers["averager_common"]
     log = kit.run(shifted_deck(context, common), Path(folder) / "shift", "shift", DECK_TIMEOUT_S)
     figures = shift_figures(kit.measures(log))
     figures["averager_common"] = common
+    figures["pair_inputs"] = {pair: averagers[f"input_common{PAIR_SUFFIX[pair]}"] for pair in quad_detector.PAIRS}
+    figures["pair_inputs"]["fine"] = figures["input_common"]
     return figures
+
+
+def worst_pair(shift, data_common):
+    """The pair whose inputs or reference sit farthest from the data comparators' common mode, with that
+    distance in mV and the shift figures as that pair sees them."""
+    distances = {}
+    for pair, inputs in shift["pair_inputs"].items():
+        seen = dict(shift, input_common=inputs)
+        distances[pair] = (common_mode_distance_mv(seen, data_common), seen)
+    pair = max(distances, key=lambda name: distances[name][0])
+    return pair, distances[pair][0], distances[pair][1]
 
 
 def averager_measures(context, folder, names):
@@ -285,7 +318,8 @@ def main():
     spent["ctle_operating_point"], mark = kit.cpu_seconds() - mark, kit.cpu_seconds()
 
     if arguments.common_mode is None:
-        shift = operating_point(context, folder)
+        fine = operating_point(context, folder)
+        pair, distance, shift = worst_pair(fine, data_common)
         common = pair_midpoint(shift)
         spent["detector_level_shift"], mark = kit.cpu_seconds() - mark, kit.cpu_seconds()
         offset, reference = shifter_offset_mv(context, folder, shift["averager_common"])
@@ -300,9 +334,11 @@ def main():
     if shift is None:
         print(f"common_mode_given = {common:.4f} V   (design run: the detector's own common mode was not measured)")
     else:
-        distance = common_mode_distance_mv(shift, data_common)
+        for name, inputs in shift["pair_inputs"].items():
+            print(f"input_common_mode_{name} = {inputs:.4f} V")
+        print(f"worst_pair = {pair}   (its inputs' common mode below, and the delay at its midpoint)")
         print(f"averager_common_mode = {shift['averager_common']:.4f} V   (last averager nodes, before the shift)")
-        print(f"input_common_mode = {shift['input_common']:.4f} V   (comparator inputs AVGP and AVGN)")
+        print(f"input_common_mode = {shift['input_common']:.4f} V   (comparator inputs of the worst pair)")
         print(f"reference_common_mode = {shift['reference_common']:.4f} V   (comparator reference pair AVGCM)")
         print(f"common_mode_distance_mv = {distance:.1f}   (worse pair against the data comparators', "
               f"at most {DISTANCE_BUDGET_MV})")
