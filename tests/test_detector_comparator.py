@@ -93,11 +93,12 @@ def test_quadrature_clocks_put_q_and_qb_late_by_the_skew():
 
 
 def test_averager_start_splits_the_differential_and_keeps_cmavg_on_the_common_mode():
-    values = dict(item.split("=") for item in detector_comparator.averager_start("a", 0.3, 0.005))
-    assert float(values["v(xdeta.m3p)"]) == pytest.approx(0.305)
-    assert float(values["v(xdeta.m1n)"]) == pytest.approx(0.295)
+    values = dict(item.split("=") for item in detector_comparator.averager_start("a", 0.3, 0.005, 0.7))
+    assert float(values["v(xdeta.f3p)"]) == pytest.approx(0.305)
+    assert float(values["v(xdeta.f1n)"]) == pytest.approx(0.295)
     assert float(values["v(xdeta.cmavg)"]) == pytest.approx(0.3)
-    assert float(values["v(xdeta.m13)"]) == pytest.approx(0.3)
+    assert float(values["v(xdeta.i4p)"]) == pytest.approx(0.3) and float(values["v(xdeta.q1n)"]) == pytest.approx(0.3)
+    assert float(values["v(xdeta.c_qb)"]) == pytest.approx(0.7) and float(values["v(xdeta.rst)"]) == pytest.approx(0.0)
 
 
 def test_offset_deck_asserts_detcal_and_draws_the_lane_detector(tmp_path):
@@ -106,17 +107,20 @@ def test_offset_deck_asserts_detcal_and_draws_the_lane_detector(tmp_path):
     assert "Vdetcal DETCAL 0 {vdd}" in deck
     alters = [line for line in deck.splitlines() if line.startswith("alter ")]
     paths = mismatch.device_paths(context.netlist, "quad_detector", "xdet")
-    assert len(alters) == len(paths) and any(".nfolp[" in line for line in alters)
-    device, volts = mismatch.parse_alter(next(line for line in alters if ".nfolp[" in line))
-    assert volts == pytest.approx(mismatch.shift("xlane.xdet.nfolp"), abs=1e-9)
+    assert len(alters) == len(paths) and any(".nfolfp[" in line for line in alters)
+    device, volts = mismatch.parse_alter(next(line for line in alters if ".nfolfp[" in line))
+    assert volts == pytest.approx(mismatch.shift("xlane.xdet.nfolfp"), abs=1e-9)
+    for suffix in ("", "_i", "_q"):
+        assert f"meas tran shifter_offset{suffix} AVG inputs{suffix}" in deck
 
 
 def test_level_shift_deck_starts_two_detectors_apart_by_the_expected_gain(tmp_path):
     context = kit.Context.create("tt", tmp_path, cells=detector_comparator.CELLS)
     deck = detector_comparator.shifted_deck(context, 0.32)
     start = dict(item.split("=") for item in re.search(r"^\.ic (.*)$", deck, re.M).group(1).split())
-    half = float(start["v(xdetlate.m3p)"]) - 0.32
-    assert half > 0 and float(start["v(xdetearly.m3p)"]) == pytest.approx(0.32 - half)
+    half = float(start["v(xdetlate.f3p)"]) - 0.32
+    assert half > 0 and float(start["v(xdetearly.f3p)"]) == pytest.approx(0.32 - half)
+    assert float(start["v(xdetlate.i4p)"]) == pytest.approx(0.32)
     assert "Vdetcal DETCAL 0 0" in deck
 
 
@@ -128,21 +132,44 @@ def test_lane_never_asserts_the_detector_comparators_cal():
     assert line.split()[6] == "VSS"
 
 
-def test_detcal_moves_both_followers_from_the_averagers_to_their_common_mode():
+def test_detcal_moves_every_follower_from_the_averagers_to_their_common_mode():
     cell = (kit.ROOT / "lane" / "quad_detector.sp").read_text()
     devices = {line.split()[0]: line.split()[1:5] for line in cell.splitlines() if line.startswith("N")}
-    for side in "pn":
-        gate = f"fg{side}"
-        normal = [name for name, (drain, control, source, _) in devices.items()
-                  if {drain, source} == {gate, f"m3{side}"}]
-        calibrate = [name for name, (drain, control, source, _) in devices.items()
-                     if {drain, source} == {gate, "cmavg"}]
-        assert sorted(devices[name][1] for name in normal) == ["DETCAL", "detcal_b"]
-        assert sorted(devices[name][1] for name in calibrate) == ["DETCAL", "detcal_b"]
-        # each NMOS is on in its own phase: the normal one on detcal_b, the calibration one on DETCAL
-        assert {devices[name][1] for name in normal if name.endswith("n")} == {"detcal_b"}
-        assert {devices[name][1] for name in calibrate if name.endswith("n")} == {"DETCAL"}
+    for pair, last in (("f", "f3"), ("i", "i4"), ("q", "q4")):
+        for side in "pn":
+            gate = f"g{pair}{side}"
+            normal = [name for name, (drain, control, source, _) in devices.items()
+                      if {drain, source} == {gate, f"{last}{side}"}]
+            calibrate = [name for name, (drain, control, source, _) in devices.items()
+                         if {drain, source} == {gate, "cmavg"}]
+            assert sorted(devices[name][1] for name in normal) == ["DETCAL", "detcal_b"]
+            assert sorted(devices[name][1] for name in calibrate) == ["DETCAL", "detcal_b"]
+            # each NMOS is on in its own phase: the normal one on detcal_b, the calibration one on DETCAL
+            assert {devices[name][1] for name in normal if name.endswith("n")} == {"detcal_b"}
+            assert {devices[name][1] for name in calibrate if name.endswith("n")} == {"DETCAL"}
+            assert devices[f"Nfol{pair}{side}"][1] == gate
     assert devices["Nfolr"][1] == "cmavg"
+
+
+def test_follower_outputs_give_every_pair(monkeypatch, tmp_path):
+    values = {"reference_level": 0.46, "shifter_offset": 0.02, "reference_offset": 0.001,
+              "shifter_offset_i": -0.01, "reference_offset_i": -0.002, "shifter_offset_q": 0.003,
+              "reference_offset_q": 0.0}
+    monkeypatch.setattr(detector_comparator, "offset_measures", lambda context, folder, common: values)
+    monkeypatch.setattr(detector_comparator, "averager_common", lambda context, folder: 0.33)
+    context = kit.Context.create("tt", tmp_path, cells=detector_comparator.CELLS)
+    found = detector_comparator.follower_outputs(context, tmp_path)
+    assert found["reference_level"] == 0.46
+    assert found["pairs"]["duty_i"] == {"differential": -0.01, "inputs_less_reference": 0.002}
+    assert found["pairs"]["fine"]["differential"] == 0.02 and found["pairs"]["duty_q"]["differential"] == 0.003
+
+
+@pytest.mark.parametrize("inputs, expected", [({"fine": 0.46, "duty_i": 0.49, "duty_q": 0.45}, "duty_i"),
+                                              ({"fine": 0.46, "duty_i": 0.45, "duty_q": 0.49}, "duty_q")])
+def test_worst_pair_takes_the_farthest_inputs_in_either_order(inputs, expected):
+    shift = {"input_common": 0.46, "reference_common": 0.465, "pair_inputs": inputs}
+    pair, distance, seen = detector_comparator.worst_pair(shift, 0.46)
+    assert pair == expected and distance == pytest.approx(30.0) and seen["input_common"] == 0.49
 
 
 def test_servo_biases_the_detector_comparator_between_its_two_pairs(monkeypatch, tmp_path):

@@ -49,7 +49,7 @@ def test_alter_lines_cover_every_lane_device(tmp_path):
     paths = [mismatch.parse_alter(line)[0] for line in alters]
     slice_devices = leaf_devices("clkbuf") + leaf_devices("track_hold") + 7 * leaf_devices("strongarm")
     expected = (leaf_devices("rx_term") + leaf_devices("bias") + leaf_devices("ctle") + leaf_devices("ref_ladder")
-                + 2 * leaf_devices("qbuf") + 4 * slice_devices + leaf_devices("quad_detector") + leaf_devices("strongarm"))
+                + 2 * leaf_devices("qbuf") + 4 * slice_devices + leaf_devices("quad_detector") + 3 * leaf_devices("strongarm"))
     assert len(paths) == len(set(paths)) == expected
     assert "xlane.xs2.xc5.nsp" in paths or any(path.startswith("xlane.xs2.xc5.") for path in paths)
     assert any(path.startswith("xlane.xdetcmp.") for path in paths)

@@ -23,12 +23,26 @@ def test_spacings_of_a_late_q():
     rows = clock_path.spacings(turn_offs(4, (0, 3 * PS, 0, 0)))
     assert rows.shape == (3, 4)
     assert rows[0] == pytest.approx([128 * PS, 122 * PS, 125 * PS, 125 * PS])
-    assert quad_detector.spacing_error(rows) == pytest.approx(3 * PS)
+    # Q alone moves half of the parity's high time
+    assert quad_detector.spacing_error(rows) == pytest.approx(1.5 * PS)
+    both = clock_path.spacings(turn_offs(4, (0, 3 * PS, 0, 3 * PS)))
+    assert quad_detector.spacing_error(both) == pytest.approx(3 * PS)
 
 
 def test_spacing_error_sign_follows_q():
-    early = clock_path.spacings(turn_offs(3, (0, -2 * PS, 0, 0)))
+    early = clock_path.spacings(turn_offs(3, (0, -2 * PS, 0, -2 * PS)))
     assert quad_detector.spacing_error(early) == pytest.approx(-2 * PS)
+
+
+def test_pair_errors_read_each_pair_on_its_own():
+    errors = quad_detector.pair_errors(clock_path.spacings(turn_offs(4, (0, 1 * PS, 2 * PS, -0.5 * PS))))
+    assert errors["duty_i"] == pytest.approx(2 * PS)
+    assert errors["duty_q"] == pytest.approx(-1.5 * PS)
+    # ((126 - 126) + (122.5 - 125.5)) / 4
+    assert errors["fine"] == pytest.approx(-0.75 * PS)
+    # a symmetric duty step leaves the fine pair alone
+    assert quad_detector.pair_errors(clock_path.spacings(turn_offs(4, (0, 1 * PS, 0, -1 * PS))))["fine"] == \
+        pytest.approx(0.0, abs=1e-18)
 
 
 def test_spacings_need_two_periods_and_every_slice():
@@ -200,17 +214,46 @@ def test_lane_holds_the_detector_with_its_ports():
     assert ["DETCAL", "DETFAST", "DTRIM5", "DTRIM4", "DTRIM3", "DTRIM2", "DTRIM1", "DTRIM0"] == \
         ports[ports.index("DETCAL"):ports.index("DETCAL") + 8]
     assert "DET" in ports
+    for name in ["DETCLR", "CHOP", "DTRIMI0", "DTRIMQ5", "DETI", "DETQ", "TOGI", "TOGQ", "TOGIB", "TOGQB"]:
+        assert name in ports
     text = levels.lane_text()
-    assert "xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCAL DETFAST AVGP AVGN AVGCM VDD VSS quad_detector" in text
-    assert "Cdet_" not in text
+    assert ("xdet CKTAP0 CKTAP2 CKTAP1 CKTAP3 DETCLR CHOP DETCAL DETFAST AVGP AVGN AVGIP AVGIN AVGQP AVGQN AVGCM\n"
+            "+ TOGI TOGQ TOGIB TOGQB VDD VSS quad_detector") in text
+    clocks = {line.split()[0]: line.split()[5] for line in text.splitlines() if line.startswith("xdetcmp")}
+    assert clocks == {"xdetcmp": "CMPCK0", "xdetcmpi": "CMPCK1", "xdetcmpq": "CMPCK2"}
+    for out in ["DET", "DETI", "DETQ", "TOGI", "TOGQ", "TOGIB", "TOGQB"]:
+        assert f"Cflop_{out.lower()} {out} VSS" in text
     paths = mismatch.device_paths(kit.cell_netlist() + levels.slice_text() + text, "lane", "xlane")
-    assert "xlane.xdet.nna1" in paths and "xlane.xdetcmp.nsp" in paths
+    assert "xlane.xdet.nxin1" in paths and "xlane.xdetcmpi.nsp" in paths and "xlane.xdetcmpq.nsp" in paths
 
 
-def test_detector_gates_take_the_earlier_phase_on_pin_a():
+def test_clock_path_draws_all_three_detector_comparators():
+    paths = clock_path.lane_paths()
+    assert paths["xdetcmpi"] == ("strongarm", "xlane.xdetcmpi") and paths["xdetcmpq"] == ("strongarm", "xlane.xdetcmpq")
+    body = "\n".join(clock_path.deck(0.0, [(32, 4, 4)], dtrim=(3, -2, 0), chop=1))
+    assert "Vchop chop 0 {1*vdd}" in body and "Vdetclr detclr 0 {0*vdd}" in body
+    assert "xdetcmpi avgip avgin avgcm avgcm cmp1 0 0 0 0 0 vdd 0 deti detin" in body
+    assert "xdetcmp avgfp avgfn avgcm avgcm cmp0 0 vdd 0 0 0 vdd vdd det detn" in body
+    with pytest.raises(ValueError):
+        clock_path.deck(0.0, [(32, 4, 4)], dtrim=(1, 2))
+
+
+def test_each_product_takes_the_phase_that_starts_its_high_time_on_pin_a():
     cell = (kit.ROOT / "lane" / "quad_detector.sp").read_text()
-    assert "Nna1 X1 CKI sa1" in cell and "Nnb1 sa1 CKQ VSS" in cell
-    assert "Nna2 X2 CKQ sa2" in cell and "Nnb2 sa2 CKIB VSS" in cell
+    assert "Nxin1 gx_i tq_i " in cell and "Nnin1 gn_i tq_ib " in cell
+    assert "Nxqn1 gx_q tq_q " in cell and "Nnqn1 gn_q tq_qb " in cell
+    assert "Nxfn1 fp gx_i " in cell and "Nnfn1 fn gx_q " in cell
+
+
+def test_toggles_start_cleared_and_the_clear_held_or_released():
+    held = quad_detector.initial_conditions(0.7, cleared=True)
+    released = quad_detector.initial_conditions(0.7, cleared=False)
+    for slot in quad_detector.TOGGLES:
+        assert f"v(xdet.c_{slot})=0.7000" in held and f"v(xdet.tq_{slot})=0.0000" in held
+    assert "v(xdet.rst)=0.7000" in held and "v(xdet.rst)=0.0000" in released
+    values = dict(item.split("=") for item in quad_detector.initial_conditions(
+        0.7, differential={"fine": 0.01, "duty_i": -0.004, "duty_q": 0.0}, common=0.34).split()[1:])
+    assert float(values["v(xdet.f3p)"]) == pytest.approx(0.345) and float(values["v(xdet.i4n)"]) == pytest.approx(0.342)
 
 
 def test_ripple_leaves_out_the_settling_slope():
@@ -252,8 +295,41 @@ def test_settled_value_fails_on_too_few_or_garbled_means():
         quad_detector.settled_value([1e-9, 2e-9], [0.0, 1.0])
     with pytest.raises(MeasurementError):
         quad_detector.settled_value([1e-9, 2e-9, 3e-9], [0.0, numpy.nan, 1.0])
+    # a steady ramp is no settling: the best time constant is the grid's longest
     with pytest.raises(MeasurementError):
-        quad_detector.settled_value([1e-9, 2e-9, 3e-9, 4e-9], [0.0, 1.0, 0.0, 1.0])
+        quad_detector.settled_value(numpy.arange(1, 11) * 1e-9, numpy.arange(10) * 1e-3)
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_value([1e-9, 2e-9, 3e-9], [0.0, 0.1, 0.2], ripple=-1.0)
+
+
+def test_settled_start_takes_the_last_periods():
+    """Averagers started at their final value: only ripple and a trace of settling are left to fit."""
+    period = 500e-12
+    time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
+    wave = 6e-3 + 2e-6 * numpy.exp(-time_axis / 5e-9) + 0.05e-3 * numpy.sin(2 * numpy.pi * time_axis / (2 * period))
+    centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, tau = quad_detector.settled_value(centres, means, ripple=0.1e-3)
+    assert final == pytest.approx(6e-3, abs=5e-6) and numpy.isnan(tau)
+    # a real settling well above the ripple still goes through the fit
+    slow = wave - 3e-3 * numpy.exp(-time_axis / 8e-9)
+    centres, means = quad_detector.period_means(time_axis, slow, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, tau = quad_detector.settled_value(centres, means, ripple=0.1e-3)
+    assert final == pytest.approx(6e-3, abs=2e-5) and tau == pytest.approx(8e-9, rel=0.05)
+
+
+def test_products_nulls_sum_to_the_complements_delay():
+    gain = 1.4e-3 / PS
+    late = 3 * PS
+    points = [(error, 0.35 + gain * error, 0.35 - gain * (error - late)) for error in (-2 * PS, 2 * PS)]
+    for ordered in (points, points[::-1]):
+        assert quad_detector.product_nulls(ordered, 0.35) / PS == pytest.approx(3.0)
+    # both products shortened alike leave the sum alone
+    short = [(error, 0.34 + gain * error, 0.34 - gain * error) for error in (-2 * PS, 2 * PS)]
+    assert quad_detector.product_nulls(short, 0.35) / PS == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        quad_detector.product_nulls([(error, true, complement) for error, complement, true in points], 0.35)
+    with pytest.raises(MeasurementError):
+        quad_detector.product_nulls(points[:1], 0.35)
 
 
 def test_period_means_of_a_square_are_its_duty():
@@ -270,7 +346,9 @@ def test_ideal_clock_deck_keeps_the_quiet_averager_and_delays_q():
     context = kit.Context.create("tt", None)
     text = quad_detector.ideal_clock_deck(clock_path.cell_context(context), 2.0)
     assert "Vdetfast detfast 0 {0*vdd}" in text
-    assert "xdet cki ckib ckq ckqb detcal detfast avgp avgn avgcm vdd 0 quad_detector" in text
+    assert ("xdet cki ckib ckq ckqb detclr chop detcal detfast avgfp avgfn avgip avgin avgqp avgqn avgcm "
+            "togi togq togib togqb vdd 0 quad_detector") in text
+    assert "Vdetclr detclr 0 0" in text and "Vchop chop 0 {0*vdd}" in text
     delays = dict(re.findall(r"(?m)^V(ck\w+) \w+ 0 PULSE\(0 \{vdd\} ([0-9.]+)p", text))
     assert float(delays["ckq"]) - float(delays["cki"]) == pytest.approx(127.0)
     assert float(delays["ckqb"]) - float(delays["ckib"]) == pytest.approx(127.0)

@@ -253,7 +253,7 @@ def test_detector_common_mode_deck_drives_four_phases_in_quadrature(tmp_path):
     delays = [float(re.search(rf"^V{phase} {phase}_src 0 PULSE\(0 {{vdd}} ([0-9.]+)p", deck, re.M).group(1))
               for phase in ["CKI", "CKQ", "CKIB", "CKQB"]]
     assert delays == [0.0, 125.0, 250.0, 375.0]
-    assert "xdet CKI CKIB CKQ CKQB DETCAL" in deck
+    assert "xdet CKI CKIB CKQ CKQB 0 0 DETCAL" in deck
 
 
 def test_no_detector_in_the_netlist_gives_no_common_mode(tmp_path):

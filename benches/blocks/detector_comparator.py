@@ -66,7 +66,7 @@ def averager_deck(context):
                                               f"par('(v({PAIR_PINS[pair][0]})+v({PAIR_PINS[pair][1]}))/2') {window}"
                                               for pair in quad_detector.PAIRS],
                                             f".meas tran reference_common AVG v(AVGCM) {window}",
-                                            ".save v(xdet.f3p) v(xdet.f3n) v(AVGP) v(AVGN) v(AVGCM)"]
+                                            ".save v(xdet.f3p) v(xdet.f3n) v(AVGP) v(AVGN) v(AVGIP) v(AVGIN) v(AVGQP) v(AVGQN) v(AVGCM)"]
     return "\n".join(lines) + "\n"
 
 
