@@ -336,15 +336,15 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
         name = f"ideal{'_chop' if chop else ''}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
         kit.run(ideal_clock_deck(context, skew, stop=stop, mismatched=mismatched, chop=chop), Path(folder) / name,
                 name, timeout_s=3600)
-        time_axis, waves, cmavg = ideal_waves(folder, name)
+        time_axis, waves, _ = ideal_waves(folder, name)
         found = {}
         for pair, wave in waves.items():
-            # The single-ended nodes drift with cmavg for a microsecond, so each is fitted against cmavg and
-            # put back on cmavg's late mean.
-            late = window_mean(time_axis, cmavg, stop - IDEAL_WINDOW / 2, stop)
-            found[pair] = (skew * 1e-12, settled(time_axis, wave["comparator"]), settled(time_axis, wave["averager"]),
-                           late + settled(time_axis, wave["true"] - cmavg),
-                           late + settled(time_axis, wave["complement"] - cmavg),
+            # The common mode drifts for a microsecond through the 10 Mohm ties, so each product is read as
+            # the common mode's late mean and half the fitted differential on either side of it.
+            middle = window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop)
+            differential = settled(time_axis, wave["averager"])
+            found[pair] = (skew * 1e-12, settled(time_axis, wave["comparator"]), differential,
+                           middle + differential / 2, middle - differential / 2,
                            window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop))
         return found
 
