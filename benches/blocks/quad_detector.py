@@ -343,7 +343,12 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
             # the common mode's late mean and half the fitted differential on either side of it.
             middle = window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop)
             differential = settled(time_axis, wave["averager"])
-            found[pair] = (skew * 1e-12, settled(time_axis, wave["comparator"]), differential,
+            # The followers' common-mode loop leaves the comparator input a slow drift at ss_hot that the fit
+            # cannot place, so the comparator reading is the settled averager value times the level shift's
+            # gain over the late window.
+            window = (stop - IDEAL_WINDOW / 2, stop)
+            shift = window_mean(time_axis, wave["comparator"], *window) / window_mean(time_axis, wave["averager"], *window)
+            found[pair] = (skew * 1e-12, shift * differential, differential,
                            middle + differential / 2, middle - differential / 2,
                            window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop))
         return found
