@@ -344,13 +344,12 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
             middle = window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop)
             differential = settled(time_axis, wave["averager"])
             # The followers' common-mode loop leaves the comparator input a slow drift at ss_hot that the fit
-            # cannot place, so the comparator reading is the settled averager value times the level shift's
-            # gain over the late window.
+            # cannot place, so the comparator's gain is the settled averagers' times the level shift's gain
+            # between the two skews over the late window.
             window = (stop - IDEAL_WINDOW / 2, stop)
-            shift = window_mean(time_axis, wave["comparator"], *window) / window_mean(time_axis, wave["averager"], *window)
-            found[pair] = (skew * 1e-12, shift * differential, differential,
-                           middle + differential / 2, middle - differential / 2,
-                           window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop))
+            found[pair] = (skew * 1e-12, window_mean(time_axis, wave["comparator"], *window), differential,
+                           middle + differential / 2, middle - differential / 2, middle,
+                           window_mean(time_axis, wave["averager"], *window))
         return found
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -359,8 +358,10 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
     figures = {}
     for pair in PAIRS:
         rows = [found[pair] for found in points]
-        gain, _, _ = detector_line([(row[0], sense * row[1]) for row in rows])
         averager_gain, nulls, _ = detector_line([(row[0], row[2]) for row in rows])
+        shift = detector_line([(row[0], sense * row[1]) for row in rows])[0] / \
+            detector_line([(row[0], row[6]) for row in rows])[0]
+        gain = shift * averager_gain
         figures[pair] = {"gain": gain, "null": float(numpy.mean(nulls)), "averager_gain": averager_gain,
                          "products": product_nulls([(row[0], row[3], row[4]) for row in rows], vdd / 2),
                          "common": float(numpy.mean([row[5] for row in rows]))}
