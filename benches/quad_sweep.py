@@ -38,6 +38,8 @@ FAST_BRANCHES = ["Rf2p", "Rf3p"]
 # adds its transmission gate's. These values put the slowest poles at the 6 ns (quiet) and 3.3 ns
 # (fast) that the averagers showed at tt on ideal clocks; they scale with the corner's res_scale.
 GATE_OHM = 16e3
+# the averager hold's transmission gates, in series with the first two stages in both modes
+HOLD_OHM = 3e3
 GATE_ON_OHM = {1: 1.5e3, 2: 3e3, 3: 6e3}
 UNITS = {"": 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # the error is the worst over the codes of the last decisions, as the loop dithers about its null
@@ -297,12 +299,14 @@ def loop_ladders(ladder, netlist, corner):
             raise SweepError(f"no {name} in the quad_detector cell")
         branches.append(float(found.group(1)) * UNITS[found.group(2).lower()] * scale)
     quiet = list(ladder["resistors_ohm"])
-    quiet[0] += GATE_OHM * scale
+    quiet[0] += (GATE_OHM + HOLD_OHM) * scale
+    quiet[1] += HOLD_OHM * scale
     fast = []
     for stage, (resistor, branch) in enumerate(zip(ladder["resistors_ohm"], branches), start=1):
         shunt = branch + GATE_ON_OHM[stage] * scale
         fast.append(resistor * shunt / (resistor + shunt))
-    fast[0] += GATE_OHM * scale
+    fast[0] += (GATE_OHM + HOLD_OHM) * scale
+    fast[1] += HOLD_OHM * scale
     capacitors = list(ladder["capacitors_f"])
     return {"quiet": {"resistors_ohm": quiet, "capacitors_f": capacitors},
             "fast": {"resistors_ohm": fast, "capacitors_f": capacitors}}

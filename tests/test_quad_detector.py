@@ -348,7 +348,54 @@ def test_ideal_clock_deck_keeps_the_quiet_averager_and_delays_q():
     assert "Vdetfast detfast 0 {0*vdd}" in text
     assert ("xdet cki ckib ckq ckqb detclr chop detcal detfast avgfp avgfn avgip avgin avgqp avgqn avgcm "
             "togi togq togib togqb vdd 0 quad_detector") in text
-    assert "Vdetclr detclr 0 0" in text and "Vchop chop 0 {0*vdd}" in text
+    assert "Vdetclr detclr 0 PWL(0 {0*vdd})" in text and "Vchop chop 0 PWL(0 {0*vdd})" in text
     delays = dict(re.findall(r"(?m)^V(ck\w+) \w+ 0 PULSE\(0 \{vdd\} ([0-9.]+)p", text))
     assert float(delays["ckq"]) - float(delays["cki"]) == pytest.approx(127.0)
     assert float(delays["ckqb"]) - float(delays["ckib"]) == pytest.approx(127.0)
+
+
+def test_ideal_clock_deck_flips_the_clear_and_chop_at_their_times():
+    context = kit.Context.create("tt", None)
+    text = quad_detector.ideal_clock_deck(clock_path.cell_context(context), 2.0, chop=1, clear=(28e-9, 30e-9),
+                                          chop_flips=(29e-9,))
+    assert "Vdetclr detclr 0 PWL(0 {0*vdd} 28000.0p {0*vdd} 28010.0p {1*vdd} 30000.0p {1*vdd} 30010.0p {0*vdd})" in text
+    assert "Vchop chop 0 PWL(0 {1*vdd} 29000.0p {1*vdd} 29010.0p {0*vdd})" in text
+
+
+def held_run(shift_mv=0.0, drift_mv=0.0, clear=(4e-9, 6e-9), sense=1):
+    """A settling wave, its copy held flat over clear and then delayed by the clear's length, plus shift_mv
+    after the release and a ramp of drift_mv over the clear."""
+    time_axis = numpy.arange(0, 20e-9, 1e-12)
+    settling = 10e-3 * (1 - numpy.exp(-time_axis / 3e-9)) + 1e-3 * numpy.sin(2 * numpy.pi * time_axis / 0.5e-9)
+    begin, end = clear
+    length = end - begin
+    held = numpy.interp(time_axis - length, time_axis, settling)
+    held[time_axis < begin] = settling[time_axis < begin]
+    inside = (time_axis >= begin) & (time_axis < end)
+    held[inside] = numpy.interp(begin, time_axis, settling) + drift_mv * 1e-3 * (time_axis[inside] - begin) / length
+    held[time_axis >= end] += shift_mv * 1e-3
+    return (time_axis, settling), (time_axis, sense * held)
+
+
+def test_hold_error_is_zero_for_a_seamless_hold_and_reads_a_shift():
+    reference, cleared = held_run()
+    after, held = quad_detector.hold_error(reference, cleared, (4e-9, 6e-9))
+    assert after < 2e-5 and held < 1.1e-3
+    reference, cleared = held_run(shift_mv=0.5)
+    assert quad_detector.hold_error(reference, cleared, (4e-9, 6e-9))[0] == pytest.approx(0.5e-3, abs=2e-5)
+
+
+def test_hold_error_reads_the_drift_while_held_and_the_swapped_sense():
+    # the held level is read half a period into the clear, an eighth of the way up this ramp
+    reference, cleared = held_run(drift_mv=2.0)
+    assert quad_detector.hold_error(reference, cleared, (4e-9, 6e-9))[1] == pytest.approx(1.75e-3, abs=0.05e-3)
+    reference, cleared = held_run(shift_mv=0.3, sense=-1)
+    assert quad_detector.hold_error(reference, cleared, (4e-9, 6e-9), sense=-1)[0] == pytest.approx(0.3e-3, abs=2e-5)
+    assert quad_detector.hold_error(reference, cleared, (4e-9, 6e-9))[0] > 10e-3
+
+
+def test_hold_error_fails_without_samples_in_the_clear():
+    reference, cleared = held_run()
+    short = (cleared[0][cleared[0] < 3e-9], cleared[1][cleared[0] < 3e-9])
+    with pytest.raises(MeasurementError):
+        quad_detector.hold_error(reference, short, (4e-9, 6e-9))

@@ -126,7 +126,7 @@ def test_averager_ladder_from_the_cell_at_each_corner():
     netlist = kit.cell_netlist(["quad_detector"])
     corners = kit.corners()
     typical = quad_sweep.averager_ladder(netlist, corners["tt"], 1.0)
-    assert typical["resistors_ohm"] == pytest.approx([10e3, 30e3, 90e3])
+    assert typical["resistors_ohm"] == pytest.approx([7e3, 27e3, 90e3])
     assert typical["capacitors_f"] == pytest.approx([130.15e-15, 43.15e-15, 14.55e-15])
     slow = quad_sweep.averager_ladder(netlist, corners["ss_hot"], 2.0)
     assert slow["resistors_ohm"][2] == pytest.approx(1.15 * 90e3)
@@ -205,8 +205,8 @@ def test_loop_ladders_add_the_gates_and_shunt_in_fast():
     corner = kit.corners()["tt"]
     ladders = quad_sweep.loop_ladders(quad_sweep.averager_ladder(netlist, corner, 1.0), netlist, corner)
     quiet, fast = ladders["quiet"]["resistors_ohm"], ladders["fast"]["resistors_ohm"]
-    assert quiet == pytest.approx([10e3 + quad_sweep.GATE_OHM, 30e3, 90e3])
-    assert fast[1] == pytest.approx(30e3 * 6e3 / 36e3)
+    assert quiet == pytest.approx([7e3 + quad_sweep.GATE_OHM + quad_sweep.HOLD_OHM, 27e3 + quad_sweep.HOLD_OHM, 90e3])
+    assert fast[1] == pytest.approx(27e3 * 6e3 / 33e3 + quad_sweep.HOLD_OHM)
     assert fast[2] == pytest.approx(90e3 * 21e3 / 111e3)
     assert all(low < high for low, high in zip(fast, quiet))
     assert ladders["fast"]["capacitors_f"] == ladders["quiet"]["capacitors_f"]

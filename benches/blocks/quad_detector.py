@@ -51,6 +51,10 @@ SETTLED_STOP = 40e-9
 SETTLED_FIT_START = 12e-9
 PATH_STEP = 2e-12
 TAU_GRID = numpy.arange(1e-9, 20e-9, 0.05e-9)
+# one word of DETCLR once the averagers have settled, the loop's decision four words after its release
+HOLD_CLEAR = (28.03e-9, 30.03e-9)
+HOLD_AFTER = 8e-9
+HOLD_STOP = 39e-9
 # With a start close to the final value, the fit's time constant means nothing; the final value then
 # comes from the mean of the last periods.
 LAST_PERIODS = 4
@@ -236,14 +240,23 @@ IDEAL_COLUMNS = [f"v({pin})" for pair in PAIRS for pin in PAIR_PINS[pair]] + \
     [f"v(xdet.{node})" for pair in PAIRS for node in PAIR_LAST[pair]]
 
 
+def step_source(name, node, start_level, events):
+    """A PWL source from start_level (0 or 1, share of vdd) that flips at each time of events (s), 10 ps ramps."""
+    points, level = [f"0 {{{start_level}*vdd}}"], start_level
+    for at in sorted(events):
+        points += [f"{at * 1e12:.1f}p {{{level}*vdd}}", f"{at * 1e12 + 10:.1f}p {{{1 - level}*vdd}}"]
+        level = 1 - level
+    return f"V{name} {node} 0 PWL({' '.join(points)})"
+
+
 def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_STOP, mismatched=True, chop=0,
-                     common=None):
+                     common=None, clear=(), chop_flips=()):
     """The detector alone on ideal clocks, every pair's own error skew_ps, by default with its lane mismatch
     and the quiet averagers. The clocks start low, so the toggles start from their cleared state with the
-    clear already released."""
+    clear already released. clear and chop_flips are times (s) at which DETCLR and CHOP flip."""
     vdd = context.corner.vdd
     lines = ["Vsupply vdd 0 {vdd}", "Vdetcal detcal 0 0", f"Vdetfast detfast 0 {{{detfast}*vdd}}",
-             "Vdetclr detclr 0 0", f"Vchop chop 0 {{{chop}*vdd}}"]
+             step_source("detclr", "detclr", 0, clear), step_source("chop", "chop", chop, chop_flips)]
     offsets = phase_offsets(skew_ps)
     for k, phase in enumerate(["cki", "ckq", "ckib", "ckqb"]):
         delay = IDEAL_FIRST_RISE + k * clock_path.UI + offsets[phase] * 1e-12
@@ -296,6 +309,59 @@ def averager_step(context, folder, detfast, skew_ps=8.0):
         settle = centres[outside[-1] + 1] if outside.size and outside[-1] + 1 < centres.size else centres[0]
         last = time_axis >= AVERAGER_STOP - 1e-9
         found[pair] = (tau, settle, detrended_span(time_axis[last], differential[last]))
+    return found
+
+
+def hold_error(reference, cleared, clear, after=HOLD_AFTER, sense=1):
+    """How far a run with the averagers held over clear = (assert, release) strays from a reference run
+    without the clear. A seamless hold only delays the averagers by the clear's length, so each period mean
+    up to after (s) past the release is set against the reference's that much earlier. Each run is a
+    pair of time axis and wave, and the cleared run's wave counts times sense. Returns (V) the largest
+    difference after the release and the largest move of the held wave while the clear lasts."""
+    begin, end = clear
+    _, kept = period_means(*reference, begin, begin + after)
+    _, held = period_means(cleared[0], sense * numpy.asarray(cleared[1]), end, end + after)
+    time_axis, wave = numpy.asarray(cleared[0]), sense * numpy.asarray(cleared[1])
+    inside = (time_axis >= begin + clock_path.PERIOD) & (time_axis <= end)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasurementError("no samples while the clear lasts")
+    at_open = numpy.interp(begin + clock_path.PERIOD / 2, time_axis, wave)
+    return float(numpy.max(numpy.abs(held - kept))), float(numpy.max(numpy.abs(wave[inside] - at_open)))
+
+
+def clear_hold(context, folder, skew_ps=2.0, workers=3):
+    """DETCLR held for one word once the averagers have settled, alone and with a CHOP flip inside it, on
+    the nominal detector at skew_ps, and once more a period later, where the toggles stand the other way
+    up. Per case and pair: the averagers' and comparator's largest difference after the release and the
+    averagers' largest move while held (V), as hold_error gives them."""
+    context = clock_path.cell_context(context)
+    start, release = HOLD_CLEAR
+    late = clock_path.PERIOD
+    cases = {"reference": ((), ()), "clear": ((start, release), ()),
+             "clear_chop": ((start, release), ((start + release) / 2,)),
+             "late": ((start + late, release + late), ())}
+
+    def run(case):
+        clear, flips = cases[case]
+        kit.run(ideal_clock_deck(context, skew_ps, stop=HOLD_STOP, mismatched=False, clear=clear, chop_flips=flips),
+                Path(folder) / case, case, timeout_s=3600)
+        return ideal_waves(folder, case)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = dict(zip(cases, pool.map(run, cases)))
+    reference_time, reference, _ = runs["reference"]
+    found = {}
+    for case, (clear, flips) in cases.items():
+        if case == "reference":
+            continue
+        time_axis, waves, _ = runs[case]
+        sense = -1 if flips else 1
+        for pair in PAIRS:
+            after, held = hold_error((reference_time, reference[pair]["averager"]),
+                                     (time_axis, waves[pair]["averager"]), clear)
+            comparator, _ = hold_error((reference_time, reference[pair]["comparator"]),
+                                       (time_axis, waves[pair]["comparator"]), clear, sense=sense)
+            found[(case, pair)] = {"averager": after, "held": held, "comparator": comparator}
     return found
 
 
@@ -452,10 +518,25 @@ def main():
     parser.add_argument("--settled", action="store_true",
                         help=f"only the fine null at zero skew from one {SETTLED_STOP * 1e9:g} ns run and a fit of its "
                              "settling, nominal devices")
+    parser.add_argument("--hold", action="store_true",
+                        help="only the averagers' hold through one word of DETCLR, alone and with a CHOP flip")
     arguments = parser.parse_args()
     started = kit.cpu_seconds()
     context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
     folder = Path(arguments.folder or kit.ROOT / "build" / "clocking" / f"detector_{context.run_name}")
+    if arguments.hold:
+        found = clear_hold(context, folder / "hold", workers=min(arguments.workers, 3))
+        start, release = HOLD_CLEAR
+        print(f"corner {context.corner.name}, schematic, nominal detector on ideal clocks at +2 ps, DETCLR from "
+              f"{start * 1e9:g} to {release * 1e9:g} ns, against the same run without it, up to "
+              f"{HOLD_AFTER * 1e9:g} ns after the release")
+        print(f"{'case':>10} {'pair':>7} {'held mV':>8} {'after mV':>8} {'after ps':>8} {'comparator mV':>13}")
+        for (case, pair), values in found.items():
+            gain = EXPECTED_GAIN_V_PER_S[pair] * context.corner.vdd / 0.7
+            print(f"{case:>10} {pair:>7} {values['held'] * 1e3:8.3f} {values['averager'] * 1e3:8.3f} "
+                  f"{values['averager'] / gain * 1e12:8.3f} {values['comparator'] * 1e3:13.3f}")
+        print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
+        return
     if arguments.settled:
         found = settled_null(context, folder, arguments.workers)
         print(f"corner {context.corner.name}, schematic, nominal devices, zero bench skew, one {SETTLED_STOP * 1e9:g} ns run, "
