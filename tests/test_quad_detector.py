@@ -399,3 +399,23 @@ def test_hold_error_fails_without_samples_in_the_clear():
     short = (cleared[0][cleared[0] < 3e-9], cleared[1][cleared[0] < 3e-9])
     with pytest.raises(MeasurementError):
         quad_detector.hold_error(reference, short, (4e-9, 6e-9))
+
+
+def test_ideal_clock_deck_starts_held_until_the_first_fall_of_qb():
+    context = kit.Context.create("tt", None)
+    text = quad_detector.ideal_clock_deck(clock_path.cell_context(context), 2.0)
+    values = dict(item.split("=") for item in re.search(r"(?m)^\.ic (.*)$", text).group(1).split())
+    assert float(values["v(xdet.rst)"]) == pytest.approx(0.7) and float(values["v(xdet.rstb)"]) == 0.0
+    assert float(values["v(xdet.rm)"]) == 0.0
+
+
+def test_duty_settling_at_ss_hot_reads_its_final_value():
+    """The duty pairs at ss_hot from a held start: a 7.8 ns pole with 2 mV left at 8 ns and a trace of the
+    ladder's next pole."""
+    period = 500e-12
+    time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
+    wave = (-2.6e-3 - 2e-3 * numpy.exp(-(time_axis - 8e-9) / 7.8e-9) + 0.05e-3 * numpy.exp(-(time_axis - 8e-9) / 1.5e-9)
+            + 0.1e-3 * numpy.sin(2 * numpy.pi * time_axis / period))
+    centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, tau = quad_detector.settled_value(centres, means)
+    assert final == pytest.approx(-2.6e-3, abs=0.1e-3) and 6e-9 < tau < 10e-9

@@ -252,8 +252,8 @@ def step_source(name, node, start_level, events):
 def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_STOP, mismatched=True, chop=0,
                      common=None, clear=(), chop_flips=()):
     """The detector alone on ideal clocks, every pair's own error skew_ps, by default with its lane mismatch
-    and the quiet averagers. The clocks start low, so the toggles start from their cleared state with the
-    clear already released. clear and chop_flips are times (s) at which DETCLR and CHOP flip."""
+    and the quiet averagers. The clocks start low and the toggles and averagers held by the clear, which
+    the first fall of CKQB releases. clear and chop_flips are times (s) at which DETCLR and CHOP flip."""
     vdd = context.corner.vdd
     lines = ["Vsupply vdd 0 {vdd}", "Vdetcal detcal 0 0", f"Vdetfast detfast 0 {{{detfast}*vdd}}",
              step_source("detclr", "detclr", 0, clear), step_source("chop", "chop", chop, chop_flips)]
@@ -270,7 +270,9 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
     split = differential
     if split is None:
         split = {pair: EXPECTED_GAIN_V_PER_S[pair] * skew_ps * 1e-12 * vdd / 0.7 * (1 - 2 * chop) for pair in PAIRS}
-    lines.append(initial_conditions(vdd, differential=split, common=common, cleared=False, pins=False))
+    # The clear is held until the first fall of CKQB, so the averagers stay at their start through the
+    # clocks' first partial period, which kicked the duty pairs by some 15 mV at ss_hot.
+    lines.append(initial_conditions(vdd, differential=split, common=common, cleared=True, pins=False))
     alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}) if mismatched else []
     columns = IDEAL_COLUMNS + ["v(xdet.cmavg)"]
     return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, chop {chop}, {context.corner.name}",
