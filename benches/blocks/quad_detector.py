@@ -269,7 +269,7 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
     lines += [f"Ctog{slot} tog{slot} 0 {{0.6f*cap_scale}}" for slot in TOGGLES]
     split = differential
     if split is None:
-        split = {pair: EXPECTED_GAIN_V_PER_S[pair] * skew_ps * 1e-12 * vdd / 0.7 * (1 - 2 * chop) for pair in PAIRS}
+        split = {pair: EXPECTED_GAIN_V_PER_S[pair] * skew_ps * 1e-12 * vdd / 0.7 for pair in PAIRS}
     # The clear is held until the first fall of CKQB, so the averagers stay at their start through the
     # clocks' first partial period, which kicked the duty pairs by some 15 mV at ss_hot.
     lines.append(initial_conditions(vdd, differential=split, common=common, cleared=True, pins=False))
