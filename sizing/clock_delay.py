@@ -20,6 +20,8 @@ STEP_FF = 4.0
 SWITCH_FINS = 16
 
 WIRE_FF = 0.15
+# drain of the 1-fin plate tie, charged 0 to VDD (tt, ss_hot and ff_cold within 0.001 fF)
+TIE_FF = 0.06
 RELATIVE_STEP_TARGET_PS = 0.45
 RATIO_TARGET = 0.43
 FINE_CODES = 63
@@ -134,11 +136,12 @@ def main():
           f"{coarse_units / FINE_CODES:.3f} of the fine range, under 0.45)")
     reach = fast * unit * (FINE_CODES + COARSE_CELLS * coarse_units)
     print(f"predicted_range_ff_cold = {reach:.1f} ps   (relative, each way, needs 20)")
-    print("bank capacitor per tuned node: units less the 0.15 fF switch-node wire and the switch's own load,")
+    print(f"bank capacitor per tuned node: units less the {WIRE_FF} fF switch-node wire, the switch's own load "
+          f"and the {TIE_FF} fF plate tie,")
     print("against the value in lane/qbuf.sp, which the block run trimmed")
     placed = cell_capacitors()
     for name, units, nodes, fins, instance in BANK:
-        derived = units * unit * 2 / nodes - WIRE_FF - fins * parasitic
+        derived = units * unit * 2 / nodes - WIRE_FF - fins * parasitic - TIE_FF
         print(f"  {name:6}: {units:2d} unit{'s' if units > 1 else ' '} on {nodes} node{'s' if nodes > 1 else ' '}, "
               f"{fins:2d} fin{'s' if fins > 1 else ' '}, "
               f"derived {derived:5.2f} fF, placed {placed[instance]:5.2f} fF")

@@ -25,6 +25,9 @@ TABLE_CODES = [0, 1, 31, 32, 62, 63]
 SOURCE_DELAY = 100e-12
 CODE_CHANGE = 40e-12
 
+# the lane decks' node shunt, without their solver choice
+SHUNT_OPTION = ".option rshunt=1e9"
+
 
 class MeasurementError(ValueError):
     pass
@@ -127,12 +130,13 @@ def bench(settings):
     return "\n".join(lines) + "\n"
 
 
-def sweep(context, settings, folder, name, wire_scale, probes):
+def sweep(context, settings, folder, name, wire_scale, probes, shunt=False):
     """One transient through the settings; returns the time axis, the probed waves and the buffer's current."""
     stop = (WARMUP_PERIODS + len(settings)) * PERIOD + 300e-12
     start = (WARMUP_PERIODS - 1) * PERIOD
     vectors = " ".join(f"v({probe})" for probe in probes)
-    deck = "\n".join([f"* qbuf code sweep, {context.corner.name}", context.deck_head(wire_scale), bench(settings),
+    options = [SHUNT_OPTION] if shunt else []
+    deck = "\n".join([f"* qbuf code sweep, {context.corner.name}", context.deck_head(wire_scale), *options, bench(settings),
                       f".tran 1p {stop * 1e12:.0f}p {start * 1e12:.0f}p 1p",
                       f".meas tran qbuf_current avg i(Vqbuf) from={start * 1e12:.0f}p to={stop * 1e12:.0f}p",
                       ".control", "run", f"wrdata qbuf_waves.txt {vectors}", ".endc"])
@@ -142,10 +146,10 @@ def sweep(context, settings, folder, name, wire_scale, probes):
     return time, waves, -kit.measures(log)["qbuf_current"]
 
 
-def simulate(context, settings, folder, name="qbuf_codes", wire_scale=None):
+def simulate(context, settings, folder, name="qbuf_codes", wire_scale=None, shunt=False):
     """One transient through the (fine, coarse) or (fine, coarse, duty) settings; returns the edge delays of
     each in seconds and the buffer's supply current."""
-    time, waves, current = sweep(context, settings, folder, name, wire_scale, ["outp", "outn"])
+    time, waves, current = sweep(context, settings, folder, name, wire_scale, ["outp", "outn"], shunt)
     return edge_table(time, waves, len(settings), context.corner.vdd), current
 
 
@@ -282,6 +286,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--wire-scale", type=float, default=1.0)
+    parser.add_argument("--shunt", action="store_true",
+                        help="the fine and coarse sweep with the lane decks' 1 Gohm shunt on every node")
     parser.add_argument("--sampled-edge", action="store_true",
                         help="the T/H turn-off table with the fixed-seed mismatch, on the lane's clock path")
     parser.add_argument("--duty", action="store_true",
@@ -293,15 +299,18 @@ def main():
     if arguments.duty:
         print_duty(arguments)
         return
+    started = kit.cpu_seconds()
     context = kit.Context.create(arguments.corner, arguments.folder, ["qbuf", "clkbuf"], wire_scale=arguments.wire_scale)
-    folder = Path(arguments.folder or context.folder) / "qbuf"
+    folder = Path(arguments.folder or context.folder) / ("qbuf_shunt" if arguments.shunt else "qbuf")
 
     fine = fine_settings()
-    rows, current = simulate(context, fine + coarse_settings(), folder, wire_scale=arguments.wire_scale)
+    rows, current = simulate(context, fine + coarse_settings(), folder, wire_scale=arguments.wire_scale,
+                             shunt=arguments.shunt)
     fine_rows, coarse_rows = settled(fine, rows[:len(fine)]), rows[len(fine):]
 
-    print(f"corner {context.corner.name}, schematic, wire_scale {arguments.wire_scale:g}, outputs loaded with clkbufs, "
-          f"{SWITCH_GATE_FF} fF switch gates and {COMPARATOR_CLOCK_FF} fF comparator clocks")
+    shunt = ", 1 Gohm node shunt" if arguments.shunt else ""
+    print(f"corner {context.corner.name}, schematic, wire_scale {arguments.wire_scale:g}{shunt}, outputs loaded with "
+          f"clkbufs, {SWITCH_GATE_FF} fF switch gates and {COMPARATOR_CLOCK_FF} fF comparator clocks")
     print("delay from the bench clock midpoint to the output midpoint, ps")
     print(f"{'fine':>5} {'coarse':>7} {'OUTP rise':>10} {'OUTP fall':>10} {'OUTN rise':>10} {'OUTN fall':>10}")
     shown = [(code, CENTER_COARSE, fine_rows[code]) for code in TABLE_CODES]
@@ -315,6 +324,7 @@ def main():
     for name, value in results.items():
         unit, budget = BUDGETS[name]
         print(f"{name} = {value:.4g} {unit}   (budget {budget})")
+    print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
 # duty bank
