@@ -228,3 +228,38 @@ def test_clkbuf_hold_and_comparator_clock(context, tmp_path):
     edges = clkbuf.measure_edges(time, waves, vdd)
     assert edges["ck_fall_to_ckcmp_rise_ps"] > 0
     assert abs(edges["ck_ckb_skew_ps"]) < 5
+
+
+# plate ties
+
+def untied_plates(text):
+    """Plates of the transmission gates on tuned nodes, and those of them with no NMOS to VSS that the
+    gate's open level turns on."""
+    devices = [line.split()[:6] for line in text.splitlines() if line[:1].upper() == "N"]
+    plates, untied = set(), []
+    for name, drain, gate, source, _, model in devices:
+        if not (drain.startswith("tune") and model == "pmos_slvt"):
+            continue
+        plates.add(source)
+        tied = any(other[1] == source and other[2] == gate and other[3] == "VSS" and other[5].startswith("nmos")
+                   for other in devices)
+        if not tied:
+            untied.append(source)
+    if not plates:
+        raise ValueError("no switched plate found")
+    return plates, untied
+
+
+def test_every_qbuf_plate_is_tied():
+    plates, untied = untied_plates((kit.ROOT / "lane" / "qbuf.sp").read_text())
+    assert len(plates) == 2 * (11 + 16 + 12)
+    assert untied == []
+
+
+def test_plate_check_finds_a_missing_or_misdriven_tie():
+    text = (kit.ROOT / "tests" / "cases" / "qbuf" / "plate_ties.sp").read_text()
+    plates, untied = untied_plates(text)
+    assert plates == {"plate1", "plate2", "plate3"}
+    assert sorted(untied) == ["plate2", "plate3"]
+    with pytest.raises(ValueError):
+        untied_plates(text.replace("tune", "out"))
