@@ -305,7 +305,10 @@ Review of the trained lane
        depend on a simulator option.
      - minor
      - A designed DC level for every switched plate, with the buffers' rework for the duty trim.
-     - Not built yet. It goes with the duty trim of all four phases.
+     - Every bank and duty plate of the quadrature buffer is tied to VSS while its switch is open,
+       and ``python3 -m benches.blocks.qbuf --corner tt`` gives the same figures with and without
+       ``--shunt`` (edges within 0.01 ps). ``test_every_qbuf_plate_is_tied`` checks the netlist.
+       The strongarm's trim plates are not done yet.
    * - T7
      - The bias takes most of its current from a resistor to the supply, so the tails move with
        VDD.

@@ -771,21 +771,22 @@ edges.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| Relative fine step, worst | 0.297 ps | 0.481 ps | 0.190 ps | at most 0.5 ps at ss_hot |
-| Fine range | 16.6 ps | 26.3 ps | 10.8 ps | |
-| Coarse step over fine range, worst | 0.401 | 0.407 | 0.393 | at most 0.45 |
-| Total relative range, each way | 32.9 ps | 51.0 ps | 21.8 ps | at least 20 ps at ff_cold, 24 ps planned |
-| Rise and fall tuning mismatch, fine and total | 1.2, 1.1 % | 1.9, 2.3 % | 0.5, 0.6 % | at most 5 % |
-| I duty error | 0.09 ps | 0.15 ps | 0.11 ps | 0.5 ps with Ib |
-| Power a quadrature buffer | 222 µW | 214 µW | 237 µW | |
+| Relative fine step, worst | 0.289 ps | **0.508 ps** | 0.180 ps | at most 0.5 ps at ss_hot |
+| Fine range | 16.7 ps | 26.2 ps | 10.7 ps | |
+| Coarse step over fine range, worst | 0.381 | 0.381 | 0.382 | at most 0.45 |
+| Total relative range, each way | 33.3 ps | 52.0 ps | 21.7 ps | at least 20 ps at ff_cold, 24 ps planned |
+| Rise and fall tuning mismatch, fine and total | 1.4, 2.3 % | 1.6, 4.2 % | 1.0, 1.5 % | at most 5 % |
+| I duty error | 0.13 ps | 0.25 ps | 0.12 ps | 0.5 ps with Ib |
+| Power a quadrature buffer | 289 µW | 282 µW | 307 µW | |
 | CKIN to CK fall (clkbuf) | 19.7 ps | 27.7 ps | 14.5 ps | |
 | CK fall to CKCMP rise | 28.1 ps | 38.1 ps | 21.8 ps | |
 | CKB rise after CK fall | 1.81 ps | 2.55 ps | 1.32 ps | |
 | HOLD = 1, CK peak | 13.6 mV | 11.7 mV | 17.1 mV | |
 
-The mismatch is the difference between the rise and fall corrections over their mean. The ff_cold
-qbuf figures come from the bench before it held multi-bit code changes for a second period. The
-clkbuf run at ff_cold reached an operating point with its real loads only after it took the lane
+The mismatch is the difference between the rise and fall corrections over their mean. The qbuf
+figures come from commit 7f558f4, with the duty bank at D = 32 and every bank plate tied to VSS while
+its switch is open. At ss_hot the worst fine step (0.508 ps, at the carries into bit 4) is over its
+budget. The clkbuf run at ff_cold reached an operating point with its real loads only after it took the lane
 decks' 1 Gohm node shunt, so its ff_cold column comes from that later run. Both runs predate the
 detector and load each qbuf output with 1 fF in its place. The detector now sits on the CK nets, and
 these two tables have not been rerun with it.

@@ -1,0 +1,45 @@
+# Clocking: the fine and coarse plates had no DC level
+
+Every fine and coarse cell of the quadrature buffer is a capacitor behind a transmission gate. While
+the gate was open the plate had no designed DC path, so its level came from junction leakage and, in
+the lane decks, from the 1 Gohm node shunt (design review finding T6). The duty cells already tied
+their plates to VSS, but the other 54 cells of each buffer did not.
+
+Every fine and coarse cell now has the duty cells' tie, a 1-fin NMOS from the plate to VSS whose gate
+is the cell's existing complement node (fine5_b, coarse7_b and so on), so no control net was added.
+The tie's drain adds 0.06 fF to the plate when it swings from 0 to VDD (0.064 to 0.065 fF at tt,
+ss_hot and ff_cold), and we took 0.06 fF out of every fine and coarse capacitor. Each cell then keeps
+its weight. A one-cell deck at ss_hot gives the tied cells within 0.005 fF of the floating ones, on
+and off, from bit 0 to bit 5. The sizing script subtracts the tie as well.
+
+## Results
+
+Schematic, `python3 -m benches.blocks.qbuf --corner CORNER` at commit 7f558f4 (now). The earlier
+figures are those of the clock path table in the datasheet, from a run before the duty bank was placed.
+The untied column is the same bench at ss_hot on the netlist of commit cd8dfc6, with the duty bank and
+no fine or coarse ties. Fine step and range are given for the rising and falling edges.
+
+| Figure | tt earlier | tt now | ss_hot earlier | ss_hot untied | ss_hot now | ff_cold earlier | ff_cold now | Budget |
+|---|---|---|---|---|---|---|---|---|
+| Relative fine step, worst | 0.297 ps | 0.278, 0.289 ps | 0.481 ps | 0.477, 0.484 ps | 0.480, **0.508** ps | 0.190 ps | 0.180, 0.177 ps | at most 0.5 ps at ss_hot |
+| Fine range | 16.6 ps | 16.45, 16.68 ps | 26.3 ps | 25.74, 26.29 ps | 25.78, 26.18 ps | 10.8 ps | 10.60, 10.71 ps | |
+| Coarse step over fine range, worst | 0.401 | 0.381 | 0.407 | 0.380 | 0.381 | 0.393 | 0.382 | at most 0.45 |
+| Total relative range, each way | 32.9 ps | 33.3 ps | 51.0 ps | 52.1 ps | 52.0 ps | 21.8 ps | 21.7 ps | at least 20 ps at ff_cold |
+| Rise and fall mismatch, fine | 1.2 % | 1.4 % | 1.9 % | 2.1 % | 1.6 % | 0.5 % | 1.0 % | at most 5 % |
+| Rise and fall mismatch, total | 1.1 % | 2.3 % | 2.3 % | 2.9 % | 4.2 % | 0.6 % | 1.5 % | at most 5 % |
+
+The duty bank's load at D = 32 is what moved the coarse ratio and most of the other figures from the
+earlier run. The ties themselves moved the falling-edge fine step at ss_hot from 0.484 to 0.508 ps,
+over its budget. The worst steps are the carries into bit 4 (15 to 16 and 47 to 48), so bits 0 to 3
+now weigh a little less against bit 4 on the falling edge. The tie's junction is not linear, and
+taking its mean charge out of each capacitor does not hold the weights at mid-rail. In the untied
+netlist the same carries gave 0.484 ps. This is not fixed yet. The falling carry needs about 0.012 ps
+more from bits 0 to 3 of each buffer, which is about 0.03 fF over its two tuned nodes (bit 3's
+capacitor from 1.63 to 1.65 fF, for example), and the trim must then be checked at all three corners.
+
+## Node shunt
+
+With the plates tied, the block run at tt gives the same figures with and without the 1 Gohm shunt on
+every node (`python3 -m benches.blocks.qbuf --corner tt --shunt`). Every edge in its table agrees
+within 0.01 ps, the fine steps and ranges within 0.001 and 0.01 ps, the mismatches within 0.001 %,
+and the power within 0.2 µW. Both decks reach their operating point.
