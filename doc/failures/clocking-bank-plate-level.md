@@ -8,9 +8,9 @@ their plates to VSS, but the other 54 cells of each buffer did not.
 Every fine and coarse cell now has the duty cells' tie, a 1-fin NMOS from the plate to VSS whose gate
 is the cell's existing complement node (fine5_b, coarse7_b and so on), so no control net was added.
 The tie's drain adds 0.06 fF to the plate when it swings from 0 to VDD (0.064 to 0.065 fF at tt,
-ss_hot and ff_cold), and we took 0.06 fF out of every fine and coarse capacitor. Each cell then keeps
-its weight. A one-cell deck at ss_hot gives the tied cells within 0.005 fF of the floating ones, on
-and off, from bit 0 to bit 5. The sizing script subtracts the tie as well.
+ss_hot and ff_cold), and we took 0.06 fF out of every fine and coarse capacitor. A one-cell deck at
+ss_hot that charges the tuned node from 0 to VDD gives each tied cell's weight (on less off) within
+0.005 fF of the floating cell's, from bit 0 to bit 5. The sizing script subtracts the tie as well.
 
 ## Results
 
@@ -31,11 +31,16 @@ no fine or coarse ties. Fine step and range are given for the rising and falling
 The duty bank's load at D = 32 is what moved the coarse ratio and most of the other figures from the
 earlier run. The ties themselves moved the falling-edge fine step at ss_hot from 0.484 to 0.508 ps,
 over its budget. The worst steps are the carries into bit 4 (15 to 16 and 47 to 48), so bits 0 to 3
-now weigh a little less against bit 4 on the falling edge. The tie's junction is not linear, and
-taking its mean charge out of each capacitor does not hold the weights at mid-rail. In the untied
-netlist the same carries gave 0.484 ps. This is not fixed yet. The falling carry needs about 0.012 ps
+now weigh a little less against bit 4 on the falling edge. We think the cause is the tie's junction,
+which is not linear, so taking its mean charge out of each capacitor does not hold the weights at
+mid-rail. This is not fixed yet. The falling carry needs about 0.012 ps
 more from bits 0 to 3 of each buffer, which is about 0.03 fF over its two tuned nodes (bit 3's
 capacitor from 1.63 to 1.65 fF, for example), and the trim must then be checked at all three corners.
+
+The duty sweep (`--duty`, same commit) barely moves. The worst falling-edge duty step is 0.223,
+0.348 and 0.149 ps at tt, ss_hot and ff_cold (0.222, 0.358 and 0.150 ps untied), the range each way
+4.74, 6.83 and 3.38 ps (unchanged), and the rise and fall mismatch 23.3, 34.8 and 11.3 % (23.3, 34.2
+and 11.3 % untied).
 
 ## Node shunt
 
