@@ -102,11 +102,14 @@ crossed: build
 wire-load: build
 	$(PYTHON) -m benches.wire_load --wire-scale 2
 
-# measured block figures of the logic's bench at each locked corner, about 30 CPU-minutes a corner
+# measured block figures of the logic's bench at each locked corner. By default only the stages whose keys the
+# four-phase detector and the duty banks changed are run and taken into the committed files, about a third of
+# the 30 CPU-minutes a corner of the whole set; LOGIC_STAGES= (empty) runs every stage.
+LOGIC_STAGES ?= detector clock_path comparators
 logic-figures: build
 	for corner in tt ss_hot ff_cold; do \
 		$(PYTHON) -m benches.model_figures --corner $$corner --folder build/logic_figures/$$corner \
-			&& cp build/logic_figures/$$corner/figures.json benches/logic/figures/$$corner.json || exit 1; \
+			$(foreach stage,$(LOGIC_STAGES),--stage $(stage)) --merge benches/logic/figures/$$corner.json || exit 1; \
 	done
 
 # the quadrature generator alone: transistor tables at each corner and wire scale, the RTL loop at 11 skews

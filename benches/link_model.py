@@ -27,7 +27,8 @@ def settings_from(found, mode, skew_ps):
     three_taps = mode == "long"
     return link.Settings(taps=presets.read_presets(mode=mode), trims=tuple(tuple(row) for row in found["trims"]),
                          ctle_word=found["ctle_word"], fine=found["fine"], coarse_i=found["coarse_i"],
-                         coarse_q=found["coarse_q"], bench_skew_ps=skew_ps, three_taps=three_taps)
+                         coarse_q=found["coarse_q"], duty_i=found["duty_i"], duty_q=found["duty_q"],
+                         bench_skew_ps=skew_ps, three_taps=three_taps)
 
 
 def train(figures_file, mode, skew_ps, folder):

@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +16,7 @@ from model import figures, presets
 from simulation import kit, mismatch
 
 MODES = {"long": ("channel_long_ladder", 1), "short": ("channel_short_ladder", 0)}
+PAIRS = figures.PAIRS
 BOOSTS = {"high": 1, "low": 0}
 # The five long stages start together, so the lane bench's critical path is its longest stage and not
 # the sum of all stages. Each worker runs one ngspice process at a time except the servo's, which runs
@@ -34,11 +36,14 @@ def comparators(context, folder):
     found = servo.comparator_offsets(context, folder, parallel=servo_parallel)
     result = {"comparator_offset_mv": found["offset_mv"], "comparator_trim_step_mv": found["trim_step_mv"],
               "comparator_trim_range_mv": found["trim_range_mv"]}
-    if found.get("detector_offset_mv") is None:
-        result["missing"] = found.get("missing", "the servo gave no detector comparator offset")
-    else:
+    if found.get("detector_offset_mv") is not None:
         result.update(detector_comparator_offset_mv=found["detector_offset_mv"],
                       detector_comparator_trim_step_mv=found["detector_trim_step_mv"])
+    if found.get("duty_offset_mv") is not None:
+        result.update(duty_comparator_offset_mv=found["duty_offset_mv"],
+                      duty_comparator_trim_step_mv=found["duty_trim_step_mv"])
+    if found.get("detector_offset_mv") is None or found.get("duty_offset_mv") is None:
+        result["missing"] = found.get("missing", "the servo gave no offset for a detector comparator")
     return result
 
 
@@ -52,12 +57,15 @@ def ctle_offsets(context, folder):
 def clock_path(context, folder):
     table = qbuf.sampled_edge_table(context, folder)
     return {"qbuf_fine_ps": table["fine_ps"], "qbuf_coarse_ps": table["coarse_ps"],
-            "clock_path_skew_ps": table["path_skew_ps"]}
+            "clock_path_skew_ps": table["path_skew_ps"], "qbuf_duty_ps": {pair: table["duty_ps"][pair] for pair in PAIRS}}
 
 
 def detector(context, folder):
     found = quad_detector.detector_figures(context, folder)
-    return {"detector_gain_mv_per_ps": found["gain_mv_per_ps"], "detector_null_ps": found["null_ps"]}
+    pairs = found["pairs"]
+    return {"detector_gain_mv_per_ps": found["gain_mv_per_ps"], "detector_null_ps": found["null_ps"],
+            "duty_gain_mv_per_ps": {pair: pairs[pair]["gain_mv_per_ps"] for pair in PAIRS},
+            "duty_null_ps": {pair: pairs[pair]["null_ps"] for pair in PAIRS}}
 
 
 # the model's own runs
@@ -176,6 +184,37 @@ def collect(context, folder, run=None, reuse=False, report=print, workers=WORKER
     return raw, cpu, missing
 
 
+def commit_name():
+    """The checkout's short commit, marked when tracked files differ from it."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=kit.ROOT, capture_output=True, text=True)
+
+    found = git("rev-parse", "--short", "HEAD")
+    if found.returncode != 0:
+        return "an unknown commit"
+    changed = git("diff", "--quiet", "HEAD", "--").returncode != 0
+    return found.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
+def merged(old, raw, folder, stages, command):
+    """The figures of an earlier file with the keys of the given stages taken from this run's stage files.
+
+    The earlier file must be of the same corner, seed and wire scale, and its run note gains a line that
+    names the stages taken and the command."""
+    for key in ("corner", "seed", "wire_scale"):
+        if old.get(key) != raw[key]:
+            raise figures.FiguresError(f"the file to merge into has {key} {old.get(key)!r}, this run {raw[key]!r}")
+    found = dict(old)
+    for name in stages:
+        taken = json.loads((Path(folder) / f"stage_{name}.json").read_text())
+        taken.pop("missing", None)
+        found.update(taken)
+    found["source"] = raw["source"]
+    note = f"stages {', '.join(stages)} taken from {command} at commit {commit_name()}"
+    found["run"] = f"{old['run']}; {note}" if old.get("run") else note
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -183,27 +222,53 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire load times this (2 in the wire-load study)")
     parser.add_argument("--stage", action="append", choices=sorted(STAGES), help="run only these stages")
     parser.add_argument("--reuse", action="store_true", help="take stages already saved in the folder")
+    parser.add_argument("--merge", type=Path, metavar="FILE",
+                        help="take the stages of this run into an earlier figures file and write it back; "
+                             "the stages neither run nor reused keep their keys from that file")
     parser.add_argument("--workers", type=int, default=WORKERS, help="stages at a time")
     parser.add_argument("--servo-parallel", type=int, default=SERVO_PARALLEL, help="servo decks at a time")
     arguments = parser.parse_args(argv)
     context = kit.Context.create(arguments.corner, arguments.folder, wire_scale=arguments.wire_scale)
     folder = arguments.folder or kit.ROOT / "build" / "model" / context.run_name
     context = in_folder(context, folder)
+    old = None
+    if arguments.merge:
+        try:
+            old = figures.read(arguments.merge)
+        except (figures.FiguresError, OSError) as error:
+            print(f"cannot merge into {arguments.merge}: {error}")
+            return 1
     raw, cpu, missing = collect(context, folder, arguments.stage, arguments.reuse, workers=arguments.workers,
                                 parallel=arguments.servo_parallel)
     for name, seconds in cpu.items():
         print(f"cpu_s_{name} = {seconds:.1f}")
     print(f"cpu_s = {kit.cpu_seconds():.1f}")
+    if old is not None:
+        missing = {name: reason for name, reason in missing.items() if reason != "not run"}
     if missing:
         for name, reason in missing.items():
             print(f"missing {name}: {reason}")
         return 1
+
+    command = " ".join(["python3 -m benches.model_figures", *(argv if argv is not None else sys.argv[1:])])
+    if old is None:
+        raw["run"] = f"{command} at commit {commit_name()}"
+        target = folder / "figures.json"
+    else:
+        taken = [name for name in STAGES if name in cpu or (arguments.reuse and name not in (arguments.stage or ())
+                                                             and (Path(folder) / f"stage_{name}.json").exists())]
+        try:
+            raw = merged(old, raw, folder, taken, command)
+        except (figures.FiguresError, OSError, ValueError) as error:
+            print(f"cannot merge into {arguments.merge}: {error}")
+            return 1
+        target = arguments.merge
     try:
-        figures.save(raw, folder / "figures.json")
+        figures.save(raw, target)
     except figures.FiguresError as error:
         print(f"figures incomplete: {error}")
         return 1
-    print(f"figures written to {folder / 'figures.json'}")
+    print(f"figures written to {target}")
     return 0
 
 

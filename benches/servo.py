@@ -42,6 +42,10 @@ MAX_CHANNELS = 8
 # 15.6 and 25.9 ns, so a code-law sweep holds two searches a deck, which end at 14.6 ns.
 LAW_PHASES = 2
 DETECTOR = "xlane.xdetcmp"
+# Each duty comparator shares a deck with the slice whose comparator clock fires it in the lane, so the
+# two add a channel to two decks and no deck of their own.
+DUTY_DETECTORS = {"i": ("xlane.xdetcmpi", 1), "q": ("xlane.xdetcmpq", 2)}
+DETECTORS = {DETECTOR} | {path for path, _ in DUTY_DETECTORS.values()}
 FRONT_END = {"xterm": ("rx_term", "xlane.xterm"), "xbias": ("bias", "xlane.xbias"), "xctle": ("ctle", "xlane.xctle")}
 
 
@@ -91,8 +95,20 @@ def slice_channels(k):
             for j, threshold in enumerate(levels.THRESHOLDS_MV)]
 
 
-def detector_channel():
-    return Channel(DETECTOR, 0.0, ("DETREF", "DETREF"))
+def detector_channel(path=DETECTOR):
+    return Channel(path, 0.0, ("DETREF", "DETREF"))
+
+
+def has_duty_pairs(netlist):
+    """Whether the detector cell has the duty pairs' outputs, and so the lane their comparators."""
+    match = re.search(r"(?im)^\.subckt\s+quad_detector\s+(.*)$", netlist)
+    return bool(match) and {"AVGIP", "AVGQP"} <= set(match.group(1).upper().split())
+
+
+def slice_detectors(k, duty):
+    """The detector comparators that share slice k's servo deck."""
+    found = [DETECTOR] if k == 0 else []
+    return found + [path for path, slice_index in DUTY_DETECTORS.values() if duty and slice_index == k]
 
 
 def detector_common_deck(context):
@@ -211,14 +227,14 @@ def deck(context, channels, phases, vvp_file, name, front_end, detector_common=N
         trim = " ".join(f"TR{k}_{bit}" for bit in range(5, -1, -1))
         level = "+".join(f"v(dac{k}_{bit})*{2 ** bit}" for bit in range(bits))
         half = f"(({search.center(channel, k):.4f}+({level}-{2 ** (bits - 1)})*{LSB_MV:g})/2000)"
-        center = f"{detector_common}" if channel.lane_path == DETECTOR else common
+        center = f"{detector_common}" if channel.lane_path in DETECTORS else common
         lines += [f"Bdp{k} SP{k} 0 V={center}+{half}", f"Bdn{k} SN{k} 0 V={center}-{half}",
                   f"Rsp{k} SP{k} HP{k} {{{SOURCE_OHMS}*res_scale}}", f"Rsn{k} SN{k} HN{k} {{{SOURCE_OHMS}*res_scale}}",
                   f"xc{k} HP{k} HN{k} {refp} {refn} CKCMP 0 {trim} D{k} DN{k} VDD 0 strongarm",
                   f"Cflop{k} D{k} 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
         lines += [f"Cw_{net}{k} {net}{k} 0 {{0.15f*cap_scale*wire_scale}}" for net in ("HP", "HN", "D", "DN")]
         instances[f"xc{k}"] = ("strongarm", channel.lane_path)
-        if channel.lane_path != DETECTOR:
+        if channel.lane_path not in DETECTORS:
             slice_path = channel.lane_path.rsplit(".", 1)[0]
             lines += [f"xth{k} CTP CTN HP{k} HN{k} CK CKB VDD 0 track_hold",
                       f"Cnbp{k} HP{k} 0 {{{NEIGHBOUR_FF:g}f*cap_scale}}", f"Cnbn{k} HN{k} 0 {{{NEIGHBOUR_FF:g}f*cap_scale}}"]
@@ -396,23 +412,28 @@ def line_error(law):
 
 
 def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
-    """Offsets of the 28 data comparators (and the detector comparator once its cell exists) at the fixed seed.
+    """Offsets of the 28 data comparators and the detector comparators that the netlist holds, at the fixed seed.
 
     Without codes each comparator is searched at trim code +0 and then, in a deck of its own, at magnitude 31
-    with the sign that trims its offset. With codes ({(k, j): signed code}, optionally "detector"), only the offsets at those
-    codes are measured. offset_mv is taken from the nominal threshold and offset_to_tap_mv from the
-    comparator's own reference pair as the ladder sets it. The returned cpu_s covers ngspice and Icarus.
+    with the sign that trims its offset. With codes ({(k, j): signed code}, optionally "detector", "detector_i"
+    and "detector_q"), only the offsets at those codes are measured. offset_mv is taken from the nominal
+    threshold and offset_to_tap_mv from the comparator's own reference pair as the ladder sets it. The duty
+    comparators come as duty_offset_mv and duty_trim_step_mv, {"i": .., "q": ..}. The returned cpu_s covers
+    ngspice and Icarus.
     """
     folder = Path(folder)
     detector_common = detector_common_mode(context, folder)
+    duty = detector_common is not None and has_duty_pairs(context.netlist)
     trimmed = codes is not None
+    code_names = {DETECTOR: "detector", **{path: f"detector_{pair}" for pair, (path, _) in DUTY_DETECTORS.items()}}
     groups = {}
     for k in range(4):
         channels = slice_channels(k)
-        if k == 0 and detector_common is not None:
-            channels.append(detector_channel())
+        if detector_common is not None:
+            channels += [detector_channel(path) for path in slice_detectors(k, duty)]
         if trimmed:
-            row = [codes[(k, j)] for j in range(7)] + ([codes.get("detector", 0)] if len(channels) == 8 else [])
+            row = [codes[(k, j)] for j in range(7)] + [codes.get(code_names[channel.lane_path], 0)
+                                                       for channel in channels[7:]]
         else:
             row = ["+0"] * len(channels)
         groups[f"slice{k}"] = (channels, [row], detector_common, TRIMMED if trimmed else ZERO)
@@ -441,6 +462,7 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
     if not trimmed:
         result.update(trim_step_mv=[], trim_range_by_comparator_mv=[], trim_code_used=[])
     result["operating_mv"] = found["slice0"][1]
+    detectors = {}
     for k in range(4):
         channels = groups[f"slice{k}"][0]
         rows = found[f"slice{k}"][0]
@@ -449,8 +471,7 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
             values = [rows[0][index][1] - channel.threshold_mv for index, channel in enumerate(channels)]
             result["offset_mv"].append(values[:7])
             result["offset_to_tap_mv"].append([rows[0][j][1] - taps[j] for j in range(7)])
-            if len(channels) == 8:
-                result["detector_offset_mv"] = values[7]
+            detectors.update({channel.lane_path: (value, None) for channel, value in zip(channels[7:], values[7:])})
             continue
         summaries = [summarize(channel, rows[0][index], rows[1][index], (taps + [None])[index])
                      for index, channel in enumerate(channels)]
@@ -459,15 +480,22 @@ def comparator_offsets(context, folder, codes=None, parallel=PARALLEL):
         result["trim_step_mv"].append([summary["trim_step_mv"] for summary in summaries[:7]])
         result["trim_range_by_comparator_mv"].append([summary["range_mv"] for summary in summaries[:7]])
         result["trim_code_used"].append([summary["code"] for summary in summaries[:7]])
-        if len(channels) == 8:
-            result["detector_offset_mv"] = summaries[7]["offset_mv"]
-            result["detector_trim_step_mv"] = summaries[7]["trim_step_mv"]
+        detectors.update({channel.lane_path: (summary["offset_mv"], summary["trim_step_mv"])
+                          for channel, summary in zip(channels[7:], summaries[7:])})
     if not trimmed:
         result["trim_range_mv"] = min(min(row) for row in result["trim_range_by_comparator_mv"])
+
+    # detector comparators
+    result["detector_offset_mv"], result["detector_trim_step_mv"] = detectors.get(DETECTOR, (None, None))
+    if duty:
+        result["duty_offset_mv"] = {pair: detectors[path][0] for pair, (path, _) in DUTY_DETECTORS.items()}
+        result["duty_trim_step_mv"] = {pair: detectors[path][1] for pair, (path, _) in DUTY_DETECTORS.items()}
+    else:
+        result["duty_offset_mv"] = result["duty_trim_step_mv"] = None
     if detector_common is None:
-        result["detector_offset_mv"] = None
-        result["detector_trim_step_mv"] = None
         result["missing"] = "detector comparator: the netlist holds no quad_detector"
+    elif not duty:
+        result["missing"] = "duty comparators: the quad_detector cell has no duty pairs (AVGIP, AVGQP)"
     return result
 
 
@@ -507,6 +535,8 @@ def main():
     print(f"untrimmed_mv = {worst:.1f}   (worst of 28 at code +0, against each comparator's reference pair)")
     print(f"trim_range_mv = {result['trim_range_mv']:.1f}   (least range toward the sign each comparator needs)")
     print(f"detector_offset_mv = {result['detector_offset_mv']}")
+    for pair, value in (result["duty_offset_mv"] or {}).items():
+        print(f"duty_{pair}_offset_mv = {value:+.1f}   trim step {result['duty_trim_step_mv'][pair]:.3f} mV")
     if "missing" in result:
         print(f"missing: {result['missing']}")
     print(f"cpu_s_per_comparator = {result['cpu_s'] / result['comparators']:.1f}")

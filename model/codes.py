@@ -3,6 +3,7 @@
 import itertools
 
 from model import figures as block_figures
+from model import link
 
 TRIM_LIMIT = 31
 
@@ -16,13 +17,26 @@ def ctle_word(figures, boost):
     return min(range(64), key=lambda word: (abs(block_figures.ctle_offset(figures, boost, word)), word))
 
 
-def quadrature(figures, skew_ps):
-    """Fine code and coarse cells that bring Q closest to the detector's null; coarse split kept near even."""
+def duty(figures):
+    """Duty codes that bring each I-to-Ib and Q-to-Qb spacing closest to its pair's null, from 32 on a tie."""
+    found = {}
+    for pair in block_figures.PAIRS:
+        def error(code):
+            codes = {"duty_i": 32, "duty_q": 32, f"duty_{pair}": code}
+            instants = link.clock_instants_ps(figures, 32, 4, 4, **codes)
+            return abs(link.pair_errors_ps(instants)[pair] - figures["duty_null_ps"][pair])
+
+        found[f"duty_{pair}"] = min(range(block_figures.DUTY_CODES), key=lambda code: (round(error(code), 3),
+                                                                                         abs(code - 32)))
+    return found
+
+
+def quadrature(figures, skew_ps, duty_i=32, duty_q=32):
+    """Fine code and coarse cells that bring the fine pair closest to its null; coarse split kept near even."""
     def error(choice):
         fine, coarse_i = choice
-        delay_i = block_figures.qbuf_delay(figures, fine, coarse_i)
-        delay_q = block_figures.qbuf_delay(figures, 63 - fine, 8 - coarse_i)
-        return abs(delay_q - delay_i + skew_ps - figures["detector_null_ps"])
+        instants = link.clock_instants_ps(figures, fine, coarse_i, 8 - coarse_i, duty_i, duty_q, skew_ps)
+        return abs(link.pair_errors_ps(instants)["fine"] - figures["detector_null_ps"])
 
     choices = itertools.product(range(64), range(9))
     fine, coarse_i = min(choices, key=lambda choice: (round(error(choice), 3), abs(choice[1] - 4), abs(choice[0] - 32)))
@@ -35,5 +49,9 @@ def nearest(figures, mode, skew_ps):
     trims = [[nearest_trim(figures["comparator_offset_mv"][k][j], figures["comparator_trim_step_mv"][k][j])
               for j in range(7)] for k in range(4)]
     detector = nearest_trim(figures["detector_comparator_offset_mv"], figures["detector_comparator_trim_step_mv"])
-    return {"trims": trims, "det_trim": detector, "ctle_word": ctle_word(figures, boost), "boost": boost,
-            **quadrature(figures, skew_ps)}
+    pairs = {f"det_trim_{pair}": nearest_trim(figures["duty_comparator_offset_mv"][pair],
+                                              figures["duty_comparator_trim_step_mv"][pair])
+             for pair in block_figures.PAIRS}
+    duties = duty(figures)
+    return {"trims": trims, "det_trim": detector, **pairs, "ctle_word": ctle_word(figures, boost), "boost": boost,
+            **duties, **quadrature(figures, skew_ps, duties["duty_i"], duties["duty_q"])}

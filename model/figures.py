@@ -10,6 +10,11 @@ SLICES = 4
 COMPARATORS = 7
 FINE_CODES = 64
 COARSE_CELLS = 8
+DUTY_CODES = 64
+DUTY_RESET = 32
+PAIRS = ("i", "q")
+DUTY_KEYS = ("duty_gain_mv_per_ps", "duty_null_ps", "qbuf_duty_ps", "duty_comparator_offset_mv",
+             "duty_comparator_trim_step_mv")
 DAC_BITS = 5
 MODES = {"long": "high", "short": "low"}
 BOOSTS = ("high", "low")
@@ -96,14 +101,42 @@ def _front_end_ac(value, key):
     return table
 
 
+def _pairs(value, key):
+    table = _table(value, key, PAIRS)
+    return {pair: _number(table[pair], f"{key}.{pair}") for pair in PAIRS}
+
+
+def _duty(raw):
+    found = {"duty_gain_mv_per_ps": _pairs(raw["duty_gain_mv_per_ps"], "duty_gain_mv_per_ps"),
+             "duty_null_ps": _pairs(raw["duty_null_ps"], "duty_null_ps"),
+             "duty_comparator_offset_mv": _pairs(raw["duty_comparator_offset_mv"], "duty_comparator_offset_mv"),
+             "duty_comparator_trim_step_mv": _pairs(raw["duty_comparator_trim_step_mv"],
+                                                    "duty_comparator_trim_step_mv")}
+    for key in ("duty_gain_mv_per_ps", "duty_comparator_trim_step_mv"):
+        for pair in PAIRS:
+            _positive(found[key][pair], f"{key}.{pair}")
+    tables = _table(raw["qbuf_duty_ps"], "qbuf_duty_ps", PAIRS)
+    found["qbuf_duty_ps"] = {}
+    for pair in PAIRS:
+        key = f"qbuf_duty_ps.{pair}"
+        values = _vector(tables[pair], key, DUTY_CODES)
+        if values[DUTY_RESET] != 0:
+            raise FiguresError(f"{key}: code {DUTY_RESET} is the reference and must be 0, got {values[DUTY_RESET]}")
+        # D up delays OUTP and speeds OUTN, so the spacing to the complement shrinks
+        if not values[-1] < 0 < values[0]:
+            raise FiguresError(f"{key}: the spacing must shrink as the code rises, got {values[0]} at 0 and "
+                               f"{values[-1]} at {DUTY_CODES - 1}")
+        found["qbuf_duty_ps"][pair] = values
+    return found
+
+
 def validate(raw):
     """A checked copy of the figures with every number as a float; raises FiguresError."""
     keys = ["corner", "seed", "wire_scale", "comparator_offset_mv", "comparator_trim_step_mv",
             "comparator_trim_range_mv", "detector_comparator_offset_mv", "detector_comparator_trim_step_mv",
             "ctle_offset_mv", "ctle_dac_mv", "detector_gain_mv_per_ps", "detector_null_ps", "qbuf_fine_ps",
             "qbuf_coarse_ps", "clock_path_skew_ps", "track_hold_carry", "track_hold_kick", "track_hold_window_ps",
-            "pulse", "ctle_transfer",
-            "sample_phase_ps"]
+            "pulse", "ctle_transfer", "sample_phase_ps", *DUTY_KEYS]
     _table(raw, "figures", keys, optional=["source", "run", "front_end_ac"])
     for key in [name for name in ("corner", "seed", "source", "run") if name in raw]:
         if not isinstance(raw[key], str) or not raw[key]:
@@ -152,6 +185,9 @@ def validate(raw):
     figures["clock_path_skew_ps"] = _relative(_vector(raw["clock_path_skew_ps"], "clock_path_skew_ps", SLICES),
                                               "clock_path_skew_ps")
 
+    # duty pairs, their comparators and the duty banks
+    figures.update(_duty(raw))
+
     # front end
     for key in ("track_hold_carry", "track_hold_kick"):
         share = _number(raw[key], key)
@@ -184,7 +220,8 @@ def _no_constant(name):
     raise FiguresError(f"{name} is not a figure")
 
 
-def load(path):
+def read(path):
+    """The figures of a file as written, not yet checked; raises FiguresError when it is no JSON table."""
     path = Path(path)
     try:
         raw = json.loads(path.read_text(), parse_constant=_no_constant)
@@ -192,6 +229,13 @@ def load(path):
         raise FiguresError(f"{path}: no figures file") from error
     except json.JSONDecodeError as error:
         raise FiguresError(f"{path}: not JSON ({error})") from error
+    if not isinstance(raw, dict):
+        raise FiguresError(f"{path}: not a table of figures")
+    return raw
+
+
+def load(path):
+    raw = read(path)
     try:
         return validate(raw)
     except FiguresError as error:
@@ -222,6 +266,10 @@ def detector_offset(figures, code=0):
     return figures["detector_comparator_offset_mv"] + code * figures["detector_comparator_trim_step_mv"]
 
 
+def duty_comparator_offset(figures, pair, code=0):
+    return figures["duty_comparator_offset_mv"][pair] + code * figures["duty_comparator_trim_step_mv"][pair]
+
+
 def ctle_offset(figures, boost, word=0):
     """CTLE offset at the hold node for a 6-bit DAC word (OFS5 set lowers OUTP - OUTN), in mV."""
     table = figures["ctle_dac_mv"][boost]
@@ -234,3 +282,12 @@ def qbuf_delay(figures, fine, coarse_cells):
     if not 0 <= fine < FINE_CODES or not 0 <= coarse_cells <= COARSE_CELLS:
         raise ValueError(f"fine code {fine} or coarse count {coarse_cells} out of range")
     return figures["qbuf_fine_ps"][fine] + figures["qbuf_coarse_ps"][coarse_cells]
+
+
+def duty_spacing(figures, pair, code):
+    """Change of the I-to-Ib (pair "i") or Q-to-Qb ("q") spacing at a duty code against code 32, in ps."""
+    if pair not in PAIRS:
+        raise ValueError(f"no duty pair {pair!r}")
+    if isinstance(code, bool) or not 0 <= code < DUTY_CODES:
+        raise ValueError(f"duty code {code!r} out of range")
+    return figures["qbuf_duty_ps"][pair][code]

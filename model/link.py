@@ -30,8 +30,38 @@ class Settings:
     fine: int = 32
     coarse_i: int = 4
     coarse_q: int = 4
+    duty_i: int = block_figures.DUTY_RESET
+    duty_q: int = block_figures.DUTY_RESET
     bench_skew_ps: float = 0.0
     three_taps: bool = True
+
+
+def clock_instants_ps(figures, fine, coarse_i, coarse_q, duty_i=block_figures.DUTY_RESET,
+                      duty_q=block_figures.DUTY_RESET, bench_skew_ps=0.0):
+    """Each slice's T/H turn-off against slice 0 and its nominal place k UI later, in ps.
+
+    The path skews come first, then the I-Q term of the fine and coarse codes and the bench skew on Q and Qb.
+    A duty code moves a buffer's complement against its own output. The tables give only that spacing, and
+    the bank loads the P and N chains alike, so we split each change evenly between the two outputs, as the
+    fine table is the mean of both. A duty step then leaves the fine pair's average where it was.
+    """
+    delay_i = block_figures.qbuf_delay(figures, fine, coarse_i)
+    delay_q = block_figures.qbuf_delay(figures, 63 - fine, coarse_q)
+    quadrature = delay_q - delay_i + bench_skew_ps
+    spread_i = block_figures.duty_spacing(figures, "i", duty_i) / 2
+    spread_q = block_figures.duty_spacing(figures, "q", duty_q) / 2
+    instants = numpy.array(figures["clock_path_skew_ps"], dtype=float)
+    instants += [-spread_i, quadrature - spread_q, spread_i, quadrature + spread_q]
+    return instants - instants[0]
+
+
+def pair_errors_ps(instants_ps):
+    """What each detector pair reads from the four instants, in ps: the fine pair's
+    ((tQ - tI) + (tQb - tIb)) / 2 and the I-to-Ib and Q-to-Qb spacings, each less its nominal value."""
+    t = numpy.asarray(instants_ps, dtype=float)
+    if t.shape != (SLICES,):
+        raise ValueError(f"expected {SLICES} instants, got shape {t.shape}")
+    return {"fine": float((t[1] - t[0] + t[3] - t[2]) / 2), "i": float(t[2] - t[0]), "q": float(t[3] - t[1])}
 
 
 def majority(decisions):
@@ -239,12 +269,9 @@ class Link:
               for j, threshold in enumerate(equalizer.THRESHOLDS_MV)] for k in range(SLICES)])
 
     def instants_ps(self):
-        """Each slice's sampling instant against slice 0, from the path skews and the buffers' codes."""
         settings = self.settings
-        delay_i = block_figures.qbuf_delay(self.figures, settings.fine, settings.coarse_i)
-        delay_q = block_figures.qbuf_delay(self.figures, 63 - settings.fine, settings.coarse_q)
-        quadrature = delay_q - delay_i + settings.bench_skew_ps
-        return numpy.array(self.figures["clock_path_skew_ps"]) + numpy.array([0.0, quadrature, 0.0, quadrature])
+        return clock_instants_ps(self.figures, settings.fine, settings.coarse_i, settings.coarse_q, settings.duty_i,
+                                 settings.duty_q, settings.bench_skew_ps)
 
     def tail_share(self):
         """Sum of the cursors past the transient window, over the main cursor, at slice 0's instant."""

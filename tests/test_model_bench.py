@@ -7,6 +7,7 @@ import pytest
 from benches import link_model, model_figures
 from model import codes, figures
 from simulation import kit
+from test_model_link import duty_figures
 
 STANDIN = Path(__file__).parent / "cases" / "model_figures_tt_standin.json"
 FRONT_END_AC = Path(__file__).parent / "cases" / "front_end_ac_tt.json"
@@ -17,9 +18,11 @@ def measured_with_ac(folder):
     """The measured figures at tt with the front end's AC table at tt, so the model can continue its pulses.
 
     The stand-in's pulses come from an earlier CTLE, which the cascade of today's front end does not meet.
+    The duty figures come from the stand-in, so the file holds them whatever the measured one holds.
     """
     raw = json.loads(MEASURED.read_text())
     raw["front_end_ac"] = json.loads(FRONT_END_AC.read_text())["front_end_ac"]
+    raw.update(duty_figures())
     path = Path(folder) / "figures_with_ac.json"
     path.write_text(json.dumps(raw))
     return str(path)

@@ -11,6 +11,12 @@ STANDIN = Path(__file__).parent / "cases" / "model_figures_tt_standin.json"
 MAIN_ONLY = presets.Taps(0, 16, 0, 0)
 
 
+def duty_figures():
+    """The stand-in's duty figures, for tests that take the rest from a measured file."""
+    raw = json.loads(STANDIN.read_text())
+    return {key: raw[key] for key in figures.DUTY_KEYS}
+
+
 def ideal_figures(top_mv, slope_mv_per_ps=0.0, carry=0.0, kick=0.0, window_ps=250.0):
     """One-UI pulse sampled in its middle, so no neighbour reaches the sample; an ideal flash."""
     raw = copy.deepcopy(json.loads(STANDIN.read_text()))
@@ -184,6 +190,35 @@ def test_bench_skew_and_fine_code_move_the_q_slices():
     settings = link.Settings(MAIN_ONLY, fine=40, bench_skew_ps=8.0)
     # I on 40 is 10 ps late, Q on 23 is 5.75 ps late
     assert link.Link(loaded, "long", settings).instants_ps() == pytest.approx([0.0, 3.75, 0.0, 3.75])
+
+
+def test_duty_codes_move_each_complement_against_its_own_output():
+    loaded = ideal_figures(100.0)
+    loaded["qbuf_duty_ps"] = {"i": [0.25 * (32 - code) for code in range(64)],
+                              "q": [0.1 * (32 - code) for code in range(64)]}
+
+    # I-to-Ib 2 ps short at D_I = 40 (I 1 ps late, Ib 1 ps early), Q-to-Qb 1 ps long at D_Q = 22
+    settings = link.Settings(MAIN_ONLY, duty_i=40, duty_q=22, bench_skew_ps=8.0)
+    instants = link.Link(loaded, "long", settings).instants_ps()
+    assert instants == pytest.approx([0.0, 8.0 - 1.0 - 0.5, -2.0, 8.0 - 1.0 + 0.5])
+    errors = link.pair_errors_ps(instants)
+    assert errors["i"] == pytest.approx(-2.0) and errors["q"] == pytest.approx(1.0)
+    assert errors["fine"] == pytest.approx(8.0)
+
+    # the Q bank alone leaves slices 0 and 2 where they were
+    alone = link.Link(loaded, "long", link.Settings(MAIN_ONLY, duty_q=22)).instants_ps()
+    assert alone == pytest.approx([0.0, -0.5, 0.0, 0.5])
+    with pytest.raises(ValueError):
+        link.clock_instants_ps(loaded, 32, 4, 4, duty_i=64)
+
+
+def test_path_skews_reach_the_pairs():
+    loaded = ideal_figures(100.0)
+    loaded["clock_path_skew_ps"] = [0.0, 1.0, -0.6, 0.4]
+    errors = link.pair_errors_ps(link.clock_instants_ps(loaded, 32, 4, 4))
+    assert errors == pytest.approx({"fine": (1.0 + 0.4 + 0.6) / 2, "i": -0.6, "q": -0.6})
+    with pytest.raises(ValueError):
+        link.pair_errors_ps([0.0, 1.0, 2.0])
 
 
 def test_trims_and_ctle_code_reach_the_decisions():

@@ -6,7 +6,7 @@ import pytest
 
 from channel import elements
 from model import channel, figures, link, presets, pulse
-from test_model_link import ideal_figures
+from test_model_link import duty_figures, ideal_figures
 
 CASES = Path(__file__).parent / "cases"
 STANDIN = CASES / "model_figures_tt_standin.json"
@@ -181,6 +181,7 @@ def test_figures_without_an_ac_table_give_no_bench_figures():
 def measured_with_ac():
     raw = json.loads(MEASURED.read_text())
     raw["front_end_ac"] = json.loads(FRONT_END_AC.read_text())["front_end_ac"]
+    raw.update(duty_figures())
     return raw
 
 

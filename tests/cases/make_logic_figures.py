@@ -17,14 +17,14 @@ from model import figures as block_figures  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
-# Trim step, relative fine range, T/H carry, kick and window, and CTLE DAC step at each corner
+# Trim step, relative fine range, T/H carry, kick and window, CTLE DAC step and duty bank span at each corner
 CORNERS = {
     "tt": {"trim_step": 2.86, "fine_range": 16.6, "carry": 0.017, "kick": 0.0039, "window": 226.3, "dac_step": 2.97,
-           "seed": 11},
+           "duty_range": 8.0, "seed": 11},
     "ss_hot": {"trim_step": 2.93, "fine_range": 26.3, "carry": 0.051, "kick": 0.0144, "window": 217.8,
-               "dac_step": 2.87, "seed": 12},
+               "dac_step": 2.87, "duty_range": 12.0, "seed": 12},
     "ff_cold": {"trim_step": 2.47, "fine_range": 10.8, "carry": 0.0034, "kick": 0.0013, "window": 232.0,
-                "dac_step": 3.14, "seed": 13},
+                "dac_step": 3.14, "duty_range": 6.0, "seed": 13},
 }
 COARSE_RATIO = 0.40
 
@@ -82,6 +82,12 @@ def figures(corner):
                                                 for value in range(-400, 401, 20)]}
                           for boost, gain in (("high", 1.0), ("low", 1.0))},
         "sample_phase_ps": {"long": 250.0, "short": 250.0},
+        "duty_gain_mv_per_ps": {"i": 2.5, "q": 2.5},
+        "duty_null_ps": {"i": 0.1, "q": -0.15},
+        "duty_comparator_offset_mv": {pair: round(float(draw.normal(0.0, 15.0)), 2) for pair in ("i", "q")},
+        "duty_comparator_trim_step_mv": {"i": spec["trim_step"], "q": spec["trim_step"]},
+        "qbuf_duty_ps": {pair: [round(-spec["duty_range"] * scale * (code - 32) / 63, 4) + 0.0 for code in range(64)]
+                         for pair, scale in (("i", 1.0), ("q", 0.95))},
         "source": f"stand-in written by tests/cases/make_logic_figures.py for {corner}, not a measurement",
     }
 

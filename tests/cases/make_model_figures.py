@@ -23,6 +23,19 @@ def eye_center_ps(pulse, mode):
     return round(presets.eye_center(phases, scores)[0] * 1e12, 3)
 
 
+def duty_figures(generator):
+    """Duty pairs at half the fine pair's gain, banks of 0.2 ps a code, comparator offsets drawn like the others."""
+    codes = numpy.arange(figures.DUTY_CODES) - figures.DUTY_RESET
+    return {
+        "duty_gain_mv_per_ps": {"i": 3.0, "q": 3.0},
+        "duty_null_ps": {"i": 0.0, "q": 0.0},
+        "duty_comparator_offset_mv": {pair: round(float(generator.normal(0.0, 15.0)), 3) for pair in figures.PAIRS},
+        "duty_comparator_trim_step_mv": {"i": 2.9, "q": 2.9},
+        "qbuf_duty_ps": {"i": [round(-0.2 * code, 3) + 0.0 for code in codes],
+                         "q": [round(-0.19 * code, 3) + 0.0 for code in codes]},
+    }
+
+
 def build(measured):
     generator = numpy.random.default_rng(7)
     offsets = generator.normal(0.0, 15.0, (4, 7))
@@ -41,6 +54,7 @@ def build(measured):
         "detector_gain_mv_per_ps": 6.0,
         "detector_null_ps": 0.0,
     }
+    raw.update(duty_figures(generator))
     for stage in MEASURED:
         raw.update(json.loads((Path(measured) / f"stage_{stage}.json").read_text()))
     raw["sample_phase_ps"] = {mode: eye_center_ps(raw["pulse"][mode], mode) for mode in ("long", "short")}
