@@ -58,6 +58,23 @@ def test_nearest_quadrature_follows_the_bench_skew():
     assert late["fine"] > 32 > early["fine"] or late["coarse_i"] > 4 > early["coarse_i"]
 
 
+def test_nearest_duty_codes_null_each_pair():
+    loaded = figures.load(STANDIN)
+    loaded["clock_path_skew_ps"] = [0.0, 0.5, 1.5, -1.0]
+    loaded["qbuf_duty_ps"] = {"i": [0.2 * (32 - code) for code in range(64)],
+                              "q": [0.25 * (32 - code) for code in range(64)]}
+    loaded["duty_null_ps"] = {"i": 0.3, "q": -0.5}
+    found = codes.duty(loaded)
+    # I-to-Ib 1.5 ps long needs 1.2 ps off, six codes up; Q-to-Qb 1.5 ps short needs 1.0 ps on, four codes down
+    assert found == {"duty_i": 38, "duty_q": 28}
+
+    loaded["duty_comparator_offset_mv"] = {"i": 9.0, "q": -6.0}
+    loaded["duty_comparator_trim_step_mv"] = {"i": 3.0, "q": 2.0}
+    nearest = codes.nearest(loaded, "short", 8.0)
+    assert (nearest["duty_i"], nearest["duty_q"]) == (38, 28)
+    assert (nearest["det_trim_i"], nearest["det_trim_q"]) == (-3, 3)
+
+
 def test_a_failed_block_run_is_missing(tmp_path, monkeypatch):
     def broken(context, folder):
         raise kit.SimulationError("deck failed")
@@ -200,3 +217,83 @@ def test_a_mode_without_a_whole_pulse_prints_no_ber_and_fails(tmp_path, monkeypa
     assert status == 1
     assert float(printed["eye_height_mv_long"]) > 0 and "cpu_s_link_long" in printed
     assert "eye_height_mv_short" not in printed and "log10_ber_short" not in printed
+
+
+def merge_case(tmp_path, monkeypatch, corner="tt", detector=None):
+    """A figures file to merge into, and the detector stage replaced by one that returns known figures."""
+    raw = json.loads(STANDIN.read_text())
+    raw.update(corner=corner, seed=model_figures.mismatch.current_seed(), run="an earlier run")
+    target = tmp_path / "figures.json"
+    target.write_text(json.dumps(raw))
+    found = {"detector_gain_mv_per_ps": 7.0, "detector_null_ps": -0.4, "duty_gain_mv_per_ps": {"i": 2.5, "q": 2.7},
+             "duty_null_ps": {"i": 0.2, "q": -0.1}}
+    monkeypatch.setattr(model_figures, "STAGES", {**model_figures.STAGES,
+                                                  "detector": detector or (lambda context, folder: found)})
+    arguments = ["--corner", "tt", "--folder", str(tmp_path / "run"), "--stage", "detector", "--merge", str(target),
+                 "--workers", "1"]
+    return raw, target, found, arguments
+
+
+def test_merge_takes_only_the_rerun_stages(tmp_path, monkeypatch, capsys):
+    raw, target, found, arguments = merge_case(tmp_path, monkeypatch)
+    assert model_figures.main(arguments) == 0
+    written = figures.load(target)
+    for key, value in found.items():
+        assert written[key] == value
+    assert written["pulse"] == figures.validate(raw)["pulse"]
+    assert written["qbuf_duty_ps"] == raw["qbuf_duty_ps"]
+    assert written["run"].startswith("an earlier run; stages detector taken from python3 -m benches.model_figures")
+    assert "--merge" in written["run"] and "at commit" in written["run"]
+    assert written["source"].endswith("benches.model_figures --corner tt")
+    assert "cpu_s_detector = " in capsys.readouterr().out
+
+
+def test_merge_into_another_corner_fails(tmp_path, monkeypatch, capsys):
+    raw, target, _, arguments = merge_case(tmp_path, monkeypatch, corner="ss_hot")
+    before = target.read_text()
+    assert model_figures.main(arguments) == 1
+    assert "corner 'ss_hot'" in capsys.readouterr().out and target.read_text() == before
+
+
+def test_merge_with_a_failed_stage_fails(tmp_path, monkeypatch, capsys):
+    def broken(context, folder):
+        raise KeyError("pairs")
+
+    raw, target, _, arguments = merge_case(tmp_path, monkeypatch, detector=broken)
+    before = target.read_text()
+    assert model_figures.main(arguments) == 1
+    assert "missing detector" in capsys.readouterr().out and target.read_text() == before
+    target.unlink()
+    assert model_figures.main(arguments) == 1
+    assert "no figures file" in capsys.readouterr().out
+
+
+def test_stages_take_the_duty_figures(monkeypatch):
+    pairs = {"fine": {"gain_mv_per_ps": 5.3, "null_ps": 0.1}, "i": {"gain_mv_per_ps": 2.6, "null_ps": -0.2},
+             "q": {"gain_mv_per_ps": 2.7, "null_ps": 0.3}}
+    monkeypatch.setattr(model_figures.quad_detector, "detector_figures",
+                        lambda context, folder: {"gain_mv_per_ps": 5.3, "null_ps": 0.1, "pairs": pairs})
+    found = model_figures.detector(None, None)
+    assert found["duty_gain_mv_per_ps"] == {"i": 2.6, "q": 2.7} and found["duty_null_ps"] == {"i": -0.2, "q": 0.3}
+    monkeypatch.setattr(model_figures.quad_detector, "detector_figures",
+                        lambda context, folder: {"gain_mv_per_ps": 5.3, "null_ps": 0.1})
+    with pytest.raises(KeyError):
+        model_figures.detector(None, None)
+
+    table = {"fine_ps": [0.0], "coarse_ps": [0.0], "path_skew_ps": [0.0] * 4,
+             "duty_ps": {"i": [1.0, 0.0, -1.0], "q": [2.0, 0.0, -2.0]}}
+    monkeypatch.setattr(model_figures.qbuf, "sampled_edge_table", lambda context, folder: table)
+    assert model_figures.clock_path(None, None)["qbuf_duty_ps"] == table["duty_ps"]
+    del table["duty_ps"]
+    with pytest.raises(KeyError):
+        model_figures.clock_path(None, None)
+
+    servo_found = {"offset_mv": [], "trim_step_mv": [], "trim_range_mv": 80.0, "detector_offset_mv": 1.5,
+                   "detector_trim_step_mv": 2.8, "duty_offset_mv": {"i": -4.0, "q": 6.0},
+                   "duty_trim_step_mv": {"i": 2.9, "q": 2.7}}
+    monkeypatch.setattr(model_figures.servo, "comparator_offsets", lambda context, folder, parallel: dict(servo_found))
+    found = model_figures.comparators(None, None)
+    assert found["duty_comparator_offset_mv"] == {"i": -4.0, "q": 6.0} and "missing" not in found
+    assert found["duty_comparator_trim_step_mv"] == {"i": 2.9, "q": 2.7}
+    servo_found.update(duty_offset_mv=None, missing="duty comparators: none")
+    assert model_figures.comparators(None, None)["missing"] == "duty comparators: none"

@@ -95,3 +95,47 @@ def test_buffer_delay_adds_fine_and_coarse(raw):
     with pytest.raises(ValueError):
         figures.qbuf_delay(loaded, 64, 0)
     assert math.isclose(figures.qbuf_delay(loaded, 0, 0), 0.0)
+
+
+@pytest.mark.parametrize("key", figures.DUTY_KEYS)
+def test_missing_duty_figure_fails(raw, key):
+    broken = copy.deepcopy(raw)
+    del broken[key]
+    with pytest.raises(figures.FiguresError, match=key):
+        figures.validate(broken)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["duty_gain_mv_per_ps"].pop("q"),
+    lambda data: data["duty_gain_mv_per_ps"].__setitem__("i", -2.6),
+    lambda data: data["duty_null_ps"].__setitem__("i", "0.1"),
+    lambda data: data["duty_null_ps"].__setitem__("fine", 0.1),
+    lambda data: data.__setitem__("duty_comparator_offset_mv", 3.0),
+    lambda data: data["duty_comparator_trim_step_mv"].__setitem__("q", 0.0),
+    lambda data: data["qbuf_duty_ps"]["i"].pop(),
+    lambda data: data["qbuf_duty_ps"]["q"].__setitem__(32, 0.1),
+    lambda data: data["qbuf_duty_ps"]["i"].reverse(),
+    lambda data: data["qbuf_duty_ps"]["q"].__setitem__(7, None),
+    lambda data: data["qbuf_duty_ps"].__setitem__("q", data["qbuf_duty_ps"]["q"][:32]),
+])
+def test_garbled_duty_figure_fails(raw, change):
+    broken = copy.deepcopy(raw)
+    change(broken)
+    with pytest.raises(figures.FiguresError):
+        figures.validate(broken)
+
+
+def test_duty_codes_to_figures(raw):
+    loaded = figures.validate(raw)
+    loaded["qbuf_duty_ps"]["q"] = [0.3 * (32 - code) for code in range(64)]
+    assert figures.duty_spacing(loaded, "q", 42) == pytest.approx(-3.0)
+    assert figures.duty_spacing(loaded, "q", 32) == 0.0
+    assert figures.duty_spacing(loaded, "i", 0) == pytest.approx(6.4)
+    for pair, code in (("fine", 32), ("i", 64), ("q", -1)):
+        with pytest.raises(ValueError):
+            figures.duty_spacing(loaded, pair, code)
+
+    loaded["duty_comparator_offset_mv"] = {"i": -7.0, "q": 4.0}
+    loaded["duty_comparator_trim_step_mv"] = {"i": 2.0, "q": 3.0}
+    assert figures.duty_comparator_offset(loaded, "i", 3) == pytest.approx(-1.0)
+    assert figures.duty_comparator_offset(loaded, "q", -1) == pytest.approx(1.0)

@@ -374,3 +374,48 @@ def test_untrimmed_offsets_take_the_range_end_from_decks_of_its_own(monkeypatch,
     assert result["offset_mv"][0][:2] == [pytest.approx(1.5), pytest.approx(-3.5)]
     assert result["trim_step_mv"][0][:2] == [pytest.approx(3.0), pytest.approx(3.0)]
     assert result["trim_step_mv"][0][6] == pytest.approx(2.5)
+
+
+FOUR_PHASE = (".subckt quad_detector CKI CKIB CKQ CKQB DETCLR CHOP DETCAL DETFAST AVGFP AVGFN AVGIP AVGIN AVGQP AVGQN "
+              "AVGCM TOGI TOGQ TOGIB TOGQB VDD VSS\n.ends\n")
+
+
+def test_duty_comparators_ride_in_the_decks_of_their_comparator_clocks(monkeypatch, tmp_path):
+    # Known offsets and steps for the three detector comparators, unequal so a swap shows
+    detector = {"xlane.xdetcmp": (1.5, 2.0), "xlane.xdetcmpi": (-7.0, 2.5), "xlane.xdetcmpq": (9.0, 3.0)}
+    decks = {}
+
+    def fake_groups(context, folder, groups, parallel):
+        found = {}
+        for name, (channels, plan, common, _) in groups.items():
+            decks[name] = [channel.lane_path for channel in channels]
+            assert common == 0.35
+            rows = []
+            for row in plan:
+                values = []
+                for channel, code in zip(channels, row):
+                    offset, step = detector.get(channel.lane_path, (0.0, 2.8))
+                    values.append((code_value(code), channel.threshold_mv + offset + step * int(code)))
+                rows.append(values)
+            found[name] = (rows, {f"tap{j}": float(value) for j, value in enumerate(servo.levels.THRESHOLDS_MV)})
+        return found
+
+    class Context:
+        netlist = FOUR_PHASE
+
+    monkeypatch.setattr(servo, "run_groups", fake_groups)
+    monkeypatch.setattr(servo, "detector_common_mode", lambda context, folder: 0.35)
+    result = servo.comparator_offsets(Context, tmp_path)
+    assert decks["slice0"][7:] == ["xlane.xdetcmp"]
+    assert decks["slice1"][7:] == ["xlane.xdetcmpi"] and decks["slice2"][7:] == ["xlane.xdetcmpq"]
+    assert len(decks["slice3"]) == 7 and decks["slice1_end"] == decks["slice1"]
+    assert result["detector_offset_mv"] == pytest.approx(1.5)
+    assert result["duty_offset_mv"] == {"i": pytest.approx(-7.0), "q": pytest.approx(9.0)}
+    assert result["duty_trim_step_mv"] == {"i": pytest.approx(2.5), "q": pytest.approx(3.0)}
+    assert "missing" not in result and result["comparators"] == 31
+
+    # an older detector cell without the duty pairs leaves them missing
+    Context.netlist = ".subckt quad_detector CKI CKIB CKQ CKQB DETCAL DETFAST AVGP AVGN AVGCM VDD VSS\n"
+    result = servo.comparator_offsets(Context, tmp_path)
+    assert result["duty_offset_mv"] is None and "duty pairs" in result["missing"]
+    assert result["detector_offset_mv"] == pytest.approx(1.5)
