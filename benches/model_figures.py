@@ -64,8 +64,8 @@ def detector(context, folder):
     found = quad_detector.detector_figures(context, folder)
     pairs = found["pairs"]
     return {"detector_gain_mv_per_ps": found["gain_mv_per_ps"], "detector_null_ps": found["null_ps"],
-            "duty_gain_mv_per_ps": {pair: pairs[pair]["gain_mv_per_ps"] for pair in PAIRS},
-            "duty_null_ps": {pair: pairs[pair]["null_ps"] for pair in PAIRS}}
+            "duty_gain_mv_per_ps": {pair: pairs[f"duty_{pair}"]["gain_mv_per_ps"] for pair in PAIRS},
+            "duty_null_ps": {pair: pairs[f"duty_{pair}"]["null_ps"] for pair in PAIRS}}
 
 
 # the model's own runs

@@ -269,8 +269,8 @@ def test_merge_with_a_failed_stage_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_stages_take_the_duty_figures(monkeypatch):
-    pairs = {"fine": {"gain_mv_per_ps": 5.3, "null_ps": 0.1}, "i": {"gain_mv_per_ps": 2.6, "null_ps": -0.2},
-             "q": {"gain_mv_per_ps": 2.7, "null_ps": 0.3}}
+    pairs = {"fine": {"gain_mv_per_ps": 5.3, "null_ps": 0.1}, "duty_i": {"gain_mv_per_ps": 2.6, "null_ps": -0.2},
+             "duty_q": {"gain_mv_per_ps": 2.7, "null_ps": 0.3}}
     monkeypatch.setattr(model_figures.quad_detector, "detector_figures",
                         lambda context, folder: {"gain_mv_per_ps": 5.3, "null_ps": 0.1, "pairs": pairs})
     found = model_figures.detector(None, None)
