@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy
 
 from benches import lane_deck, lane_measure, lane_windows
+from lane import levels
 from model import figures as block_figures
 from model import presets
 from simulation import kit, mismatch
@@ -89,9 +90,23 @@ def word(value, name):
     return value
 
 
+def detector_trims(codes):
+    """The three detector comparators' signed trims (fine pair, duty I, duty Q) of a training result."""
+    trims = codes["det_trims"]
+    if not isinstance(trims, list) or len(trims) != 3:
+        raise StageError(f"det_trims {trims!r} is not one trim for each of the three detector comparators")
+    if trims[0] != codes["det_trim"]:
+        raise StageError(f"det_trims {trims!r} disagrees with det_trim {codes['det_trim']!r}")
+    return [sign_magnitude(code) for code in trims]
+
+
 def lane_controls(codes, mode):
-    """Pin levels of the lane for the codes of a training result, with HOLD, CAL and DETCAL low."""
-    missing = [key for key in ("trims", "det_trim", "ctle_word", "boost", "fine", "coarse_i", "coarse_q") if key not in codes]
+    """Pin levels of the lane for the codes of a training result, with HOLD, CAL and DETCAL low.
+
+    The detector runs as it does while the loops track, toggles released (DETCLR low) and CHOP low. The lane
+    decks hold every code still, so the detector's decisions reach nothing and only its loading counts."""
+    missing = [key for key in ("trims", "det_trim", "det_trims", "ctle_word", "boost", "fine", "coarse_i", "coarse_q",
+                               "duty_i", "duty_q") if key not in codes]
     if missing:
         raise StageError(f"codes without {missing}")
     trims = codes["trims"]
@@ -100,11 +115,17 @@ def lane_controls(codes, mode):
     boost = boost_level(codes["boost"])
     if boost != MODES[mode][1]:
         raise StageError(f"boost {codes['boost']!r} does not belong to {mode} mode")
-    return lane_deck.control_levels(
+    fine_trim, trim_i, trim_q = detector_trims(codes)
+    controls = lane_deck.control_levels(
         boost=boost, offset=word(codes["ctle_word"], "ctle_word"), fine=word(codes["fine"], "fine"),
         coarse_i=thermometer(codes["coarse_i"]), coarse_q=thermometer(codes["coarse_q"]),
         trims={(k, j): sign_magnitude(trims[k][j]) for k in range(4) for j in range(7)},
-        det_trim=sign_magnitude(codes["det_trim"]), hold=0, cal=0, detcal=0)
+        det_trim=fine_trim, hold=0, cal=0, detcal=0, duty_i=word(codes["duty_i"], "duty_i"),
+        duty_q=word(codes["duty_q"], "duty_q"))
+    controls.update(zip(levels.bus("DTRIMI", 6), lane_deck.code_bits(trim_i, 6)))
+    controls.update(zip(levels.bus("DTRIMQ", 6), lane_deck.code_bits(trim_q, 6)))
+    controls.update(DETCLR=0, CHOP=0)
+    return controls
 
 
 # Deck pieces

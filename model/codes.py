@@ -49,9 +49,8 @@ def nearest(figures, mode, skew_ps):
     trims = [[nearest_trim(figures["comparator_offset_mv"][k][j], figures["comparator_trim_step_mv"][k][j])
               for j in range(7)] for k in range(4)]
     detector = nearest_trim(figures["detector_comparator_offset_mv"], figures["detector_comparator_trim_step_mv"])
-    pairs = {f"det_trim_{pair}": nearest_trim(figures["duty_comparator_offset_mv"][pair],
-                                              figures["duty_comparator_trim_step_mv"][pair])
-             for pair in block_figures.PAIRS}
+    pairs = [nearest_trim(figures["duty_comparator_offset_mv"][pair], figures["duty_comparator_trim_step_mv"][pair])
+             for pair in block_figures.PAIRS]
     duties = duty(figures)
-    return {"trims": trims, "det_trim": detector, **pairs, "ctle_word": ctle_word(figures, boost), "boost": boost,
-            **duties, **quadrature(figures, skew_ps, duties["duty_i"], duties["duty_q"])}
+    return {"trims": trims, "det_trim": detector, "det_trims": [detector, *pairs], "ctle_word": ctle_word(figures, boost),
+            "boost": boost, **duties, **quadrature(figures, skew_ps, duties["duty_i"], duties["duty_q"])}

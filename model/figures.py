@@ -18,6 +18,7 @@ DUTY_KEYS = ("duty_gain_mv_per_ps", "duty_null_ps", "qbuf_duty_ps", "duty_compar
 DAC_BITS = 5
 MODES = {"long": "high", "short": "low"}
 BOOSTS = ("high", "low")
+BUFFERS = PAIRS
 
 
 class FiguresError(ValueError):
@@ -185,9 +186,6 @@ def validate(raw):
     figures["clock_path_skew_ps"] = _relative(_vector(raw["clock_path_skew_ps"], "clock_path_skew_ps", SLICES),
                                               "clock_path_skew_ps")
 
-    # duty pairs, their comparators and the duty banks
-    figures.update(_duty(raw))
-
     # front end
     for key in ("track_hold_carry", "track_hold_kick"):
         share = _number(raw[key], key)
@@ -213,6 +211,9 @@ def validate(raw):
     if "front_end_ac" in raw:
         tables = _table(raw["front_end_ac"], "front_end_ac", BOOSTS)
         figures["front_end_ac"] = {boost: _front_end_ac(tables[boost], f"front_end_ac.{boost}") for boost in BOOSTS}
+
+    # duty pairs, their comparators and the duty banks
+    figures.update(_duty(raw))
     return figures
 
 

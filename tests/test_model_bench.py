@@ -72,7 +72,7 @@ def test_nearest_duty_codes_null_each_pair():
     loaded["duty_comparator_trim_step_mv"] = {"i": 3.0, "q": 2.0}
     nearest = codes.nearest(loaded, "short", 8.0)
     assert (nearest["duty_i"], nearest["duty_q"]) == (38, 28)
-    assert (nearest["det_trim_i"], nearest["det_trim_q"]) == (-3, 3)
+    assert nearest["det_trims"][1:] == [-3, 3] and nearest["det_trims"][0] == nearest["det_trim"]
 
 
 def test_a_failed_block_run_is_missing(tmp_path, monkeypatch):
