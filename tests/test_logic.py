@@ -120,7 +120,7 @@ def held_stream(lane, words):
 
 def test_lane_holds_what_the_link_model_holds():
     # Unequal shares of opposite sign, and pre-cursors 3 and 5 UI ahead of the main one
-    figures = with_duty(block_figures.load(harness.MEASURED / "tt.json"))
+    figures = block_figures.validate(with_duty(json.loads((harness.MEASURED / "tt.json").read_text())))
     figures["track_hold_carry"], figures["track_hold_kick"] = 0.2, -0.12
     # The stand-in holds the pulse's transient window only, so the model here must not continue it
     figures.pop("front_end_ac", None)
