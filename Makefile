@@ -102,9 +102,8 @@ crossed: build
 wire-load: build
 	$(PYTHON) -m benches.wire_load --wire-scale 2
 
-# measured block figures of the logic's bench at each locked corner. By default only the stages whose keys the
-# four-phase detector and the duty banks changed are run and taken into the committed files, about a third of
-# the 30 CPU-minutes a corner of the whole set; LOGIC_STAGES= (empty) runs every stage.
+# measured block figures of the logic's bench at each locked corner. Only the detector, clock path and comparator
+# stages run by default, and their keys are merged into the committed files; LOGIC_STAGES= runs every stage.
 LOGIC_STAGES ?= detector clock_path comparators
 logic-figures: build
 	for corner in tt ss_hot ff_cold; do \

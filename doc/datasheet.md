@@ -1201,12 +1201,19 @@ One JSON file a corner holds the figures, and `model/figures.py` loads it and re
 | `detector_gain_mv_per_ps`, `detector_null_ps` | detector comparator input per ps of spacing error (positive when Q is late), and its null | `benches.blocks.quad_detector.detector_figures` |
 | `qbuf_fine_ps`, `qbuf_coarse_ps` | one buffer's sampled-edge delay against fine code (64) and coarse cells on (9), from 0 | `benches.blocks.qbuf.sampled_edge_table` |
 | `clock_path_skew_ps` | static T/H turn-off error of each slice, slice 0 is 0 | same |
+| `qbuf_duty_ps` | `i` and `q`, change of the I-to-Ib (Q-to-Qb) turn-off spacing at duty code 0 to 63 against code 32, negative above 32 | same |
+| `duty_gain_mv_per_ps`, `duty_null_ps` | `i` and `q`, duty pair's comparator input per ps of the I-to-Ib (Q-to-Qb) spacing's deviation from 250 ps, and its null | `benches.blocks.quad_detector.detector_figures`, its `pairs` |
+| `duty_comparator_offset_mv`, `duty_comparator_trim_step_mv` | `i` and `q`, the duty comparators (xdetcmpi, xdetcmpq) at trim code 0 and their mean step | `benches.servo.comparator_offsets` |
 | `track_hold_carry`, `track_hold_kick`, `track_hold_window_ps` | c, k and W above | `benches.blocks.track_hold.carry`, the front end with four clocked slices and the lane's mismatch |
 | `pulse` | `long` and `short`, step in ps and response in mV from the pulse's bit start | `benches.frontend_pulse.pulse_response` |
 | `ctle_transfer` | per boost, differential input and output of a DC sweep in mV | `benches.blocks.ctle.run_sweep` |
 | `sample_phase_ps` | per mode, the eye center with that mode's presets | `model/presets.py` |
 | `front_end_ac` | per boost, the sweep's frequencies, the pads' differential impedance (real and imaginary) and the hold node over the pads (real and imaginary) | `benches.frontend_ac`, the pulse deck's front end and slices in AC with the lane's mismatch |
-| `source` | optional, where the file came from | |
+| `source`, `run` | optional, the generator and the run (command and commit) that wrote the file | |
+
+The model places each slice's T/H turn-off from these figures: the path skews, then the I-Q term of the fine and coarse codes and the bench skew on Q and Qb. A duty code moves a buffer's complement against its own output by its `qbuf_duty_ps` entry. The table gives only that spacing and the bank loads both chains alike, so we split the change evenly between the two outputs, the same way the fine table is the mean of both. For example, D_I = 40 with −0.25 ps a code puts I 1 ps late and Ib 1 ps early, which leaves the fine pair's average where it was. Every detector pair reads its spacing from these turn-offs, clock path skews included, because its nulls are taken against the T/H turn-offs of the real clock path.
+
+`python3 -m benches.model_figures --corner CORNER --stage NAME ... --merge FILE` runs only the named stages and takes their keys into an earlier file of the same corner and seed, keeping the rest, and adds the stages and the command to its `run` note. `make logic-figures` does this for the detector, clock path and comparator stages by default, and `make logic-figures LOGIC_STAGES=` runs every stage.
 
 The detector's gain comes from the detector alone on ideal clocks at −2 and +2 ps (20 ns each, quiet
 averager, its lane mismatch, the settled input fitted over the last 12 ns). Runs of 30 ns, fitted
