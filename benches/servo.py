@@ -101,7 +101,7 @@ def detector_channel(path=DETECTOR):
 
 def has_duty_pairs(netlist):
     """Whether the detector cell has the duty pairs' outputs, and so the lane their comparators."""
-    match = re.search(r"(?im)^\.subckt\s+quad_detector\s+(.*)$", netlist)
+    match = re.search(r"(?im)^\.subckt\s+quad_detector\s+(.*)$", re.sub(r"\n\+", " ", netlist))
     return bool(match) and {"AVGIP", "AVGQP"} <= set(match.group(1).upper().split())
 
 

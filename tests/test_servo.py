@@ -376,8 +376,8 @@ def test_untrimmed_offsets_take_the_range_end_from_decks_of_its_own(monkeypatch,
     assert result["trim_step_mv"][0][6] == pytest.approx(2.5)
 
 
-FOUR_PHASE = (".subckt quad_detector CKI CKIB CKQ CKQB DETCLR CHOP DETCAL DETFAST AVGFP AVGFN AVGIP AVGIN AVGQP AVGQN "
-              "AVGCM TOGI TOGQ TOGIB TOGQB VDD VSS\n.ends\n")
+FOUR_PHASE = (".subckt quad_detector CKI CKIB CKQ CKQB DETCLR CHOP DETCAL DETFAST AVGFP AVGFN\n"
+              "+ AVGIP AVGIN AVGQP AVGQN AVGCM TOGI TOGQ TOGIB TOGQB VDD VSS\n.ends\n")
 
 
 def test_duty_comparators_ride_in_the_decks_of_their_comparator_clocks(monkeypatch, tmp_path):
