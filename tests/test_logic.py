@@ -184,7 +184,7 @@ def test_jitter_goes_through_the_slope():
 
 def test_measured_figures_name_their_run():
     for corner in harness.CORNERS:
-        figures = block_figures.load(harness.MEASURED / f"{corner}.json")
+        figures = block_figures.validate(with_duty(json.loads((harness.MEASURED / f"{corner}.json").read_text())))
         assert figures["corner"] == corner
         assert figures["source"].endswith(f"benches.model_figures --corner {corner}")
         assert "ad24a62" in figures["run"] and "68064e3" in figures["run"]
