@@ -15,10 +15,19 @@ The detector stage belongs to the detector's block run, so it is not changed her
 decks run longer for the duty pairs (each takes about a minute), or the duty followers start near their
 settled level, so that the fit sees only the averagers' own settling.
 
-The same tt run also shows a second point for the model. Its duty nulls are +3.94 ps (I) and +4.54 ps (Q),
-read on the clock path at CHOP low only. The loop holds the mean of the codes found in both chop states,
-and the detector's own offsets (toggles, gates, followers and comparator) change sign with CHOP, so that
-part of the null cancels in the loop. The model
-takes `duty_null_ps` as a null that the loop keeps, so with a CHOP-low reading the trained duty codes
-put each spacing about 4 ps from where the transistor loop would put it. The null the model needs is
-the mean of the two chop states' nulls.
+The same tt run gave duty nulls of +3.94 ps (I) and +4.54 ps (Q) on the clock path, against +0.78 and
+−0.35 ps for the detector alone on ideal clocks. With CHOP high the same two runs gave +4.16 and +4.82 ps
+on the clock path and +1.04 and −0.12 ps on ideal clocks (a study script in the build folder that calls
+the block run's own functions, 537 CPU-s), so the chop mean does not take the difference out. The model
+nulls each duty pair at these figures. Its nearest codes were D_I = 5 and D_Q = 2, three and two codes
+from the bank's end, and the logic's training on the stand-in ended in both modes with "quadrature, duty
+out of range", so the lane bench stopped before its transistor decks. The lane stage run alone on those
+codes (`python3 -m benches.lane_stage --corner tt --mode both`) put the four spacings at 125.1, 129.1,
+125.7 and 120.1 ps, so the transistors agree with the model's duty figures within 0.3 ps, and a loop
+closed on these nulls would leave Qb to I 4.9 ps short.
+
+The clock-path run lasts 12 ns and starts the averagers at the ideal-clock nulls. The duty averagers
+settle with 14 to 17.5 ns at tt, and earlier clock-path runs kicked the first averager stage by about
+6 mV in their first nanosecond, so the 4 ps may be the run's start still decaying and not a null of the
+loop. The detector's block run has to settle this, with a longer clock-path run for the duty pairs or
+the quad bench's closed loop, before the model can take these nulls.
