@@ -26,8 +26,17 @@ codes (`python3 -m benches.lane_stage --corner tt --mode both`) put the four spa
 125.7 and 120.1 ps, so the transistors agree with the model's duty figures within 0.3 ps, and a loop
 closed on these nulls would leave Qb to I 4.9 ps short.
 
-The clock-path run lasts 12 ns and starts the averagers at the ideal-clock nulls. The duty averagers
-settle with 14 to 17.5 ns at tt, and earlier clock-path runs kicked the first averager stage by about
-6 mV in their first nanosecond, so the 4 ps may be the run's start still decaying and not a null of the
-loop. The detector's block run has to settle this, with a longer clock-path run for the duty pairs or
-the quad bench's closed loop, before the model can take these nulls.
+The clock-path run lasts 12 ns and starts the averagers at the ideal-clock nulls, while the duty averagers
+settle with 14 to 17.5 ns at tt. The same run taken to 32 ns (CHOP low, same study script, 685 CPU-s with
+its ideal-clock runs) read the nulls below at the end of each window, so the 4 ps is the run's start still
+decaying and not a null of the loop. The fine pair's null moves too.
+
+| End of the read window | Fine | Duty I | Duty Q |
+|---|---|---|---|
+| 12 ns | +0.25 ps | +3.94 ps | +4.54 ps |
+| 20 ns | −0.74 ps | +1.47 ps | +1.07 ps |
+| 26 ns | −0.87 ps | +1.04 ps | +0.46 ps |
+| 32 ns | −0.90 ps | +0.91 ps | +0.29 ps |
+
+The detector's block run has to read its nulls on a settled clock path (a longer run, or a fit of the
+settling as the ideal-clock runs have) before the model can train the duty codes on them.
