@@ -102,11 +102,13 @@ crossed: build
 wire-load: build
 	$(PYTHON) -m benches.wire_load --wire-scale 2
 
-# measured block figures of the logic's bench at each locked corner, about 30 CPU-minutes a corner
+# measured block figures of the logic's bench at each locked corner. Only the detector, clock path and comparator
+# stages run by default, and their keys are merged into the committed files; LOGIC_STAGES= runs every stage.
+LOGIC_STAGES ?= detector clock_path comparators
 logic-figures: build
 	for corner in tt ss_hot ff_cold; do \
 		$(PYTHON) -m benches.model_figures --corner $$corner --folder build/logic_figures/$$corner \
-			&& cp build/logic_figures/$$corner/figures.json benches/logic/figures/$$corner.json || exit 1; \
+			$(foreach stage,$(LOGIC_STAGES),--stage $(stage)) --merge benches/logic/figures/$$corner.json || exit 1; \
 	done
 
 # the quadrature generator alone: transistor tables at each corner and wire scale, the RTL loop at 11 skews

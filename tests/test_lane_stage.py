@@ -199,6 +199,34 @@ def test_known_codes_give_known_pins():
     assert all(controls[f"CAL{k}_{j}"] == 0 for k in range(4) for j in range(7))
 
 
+def test_duty_codes_and_detector_trims_reach_their_pins():
+    # long-mode case: D_I 29, D_Q 37, detector trims -1 (fine), +4 (duty I), -6 (duty Q)
+    controls = lane_stage.lane_controls(long_codes(), "long")
+    assert pins(controls, "DUTYI", 6) == "011101"
+    assert pins(controls, "DUTYQ", 6) == "100101"
+    assert pins(controls, "DTRIM", 6) == "000001"
+    assert pins(controls, "DTRIMI", 6) == "100100"
+    assert pins(controls, "DTRIMQ", 6) == "000110"
+    assert controls["DETCLR"] == controls["CHOP"] == 0
+
+
+@pytest.mark.parametrize("key, value", [("duty_i", 64), ("duty_q", -1), ("duty_i", 31.5), ("det_trims", [-1, 4]),
+                                        ("det_trims", [-1, 4, 40]), ("det_trims", [2, 4, -6]), ("det_trims", 4)])
+def test_bad_duty_codes_fail(key, value):
+    codes = long_codes()
+    codes[key] = value
+    with pytest.raises(StageError):
+        lane_stage.lane_controls(codes, "long")
+
+
+@pytest.mark.parametrize("key", ["duty_i", "duty_q", "det_trims"])
+def test_missing_duty_code_fails(key):
+    codes = long_codes()
+    del codes[key]
+    with pytest.raises(StageError, match=key):
+        lane_stage.lane_controls(codes, "long")
+
+
 def test_trim_sign_is_not_swapped():
     codes = long_codes()
     codes["trims"][2][6] = -10

@@ -120,7 +120,7 @@ def held_stream(lane, words):
 
 def test_lane_holds_what_the_link_model_holds():
     # Unequal shares of opposite sign, and pre-cursors 3 and 5 UI ahead of the main one
-    figures = with_duty(block_figures.load(harness.MEASURED / "tt.json"))
+    figures = block_figures.validate(with_duty(json.loads((harness.MEASURED / "tt.json").read_text())))
     figures["track_hold_carry"], figures["track_hold_kick"] = 0.2, -0.12
     # The stand-in holds the pulse's transient window only, so the model here must not continue it
     figures.pop("front_end_ac", None)
@@ -184,7 +184,7 @@ def test_jitter_goes_through_the_slope():
 
 def test_measured_figures_name_their_run():
     for corner in harness.CORNERS:
-        figures = block_figures.load(harness.MEASURED / f"{corner}.json")
+        figures = block_figures.validate(with_duty(json.loads((harness.MEASURED / f"{corner}.json").read_text())))
         assert figures["corner"] == corner
         assert figures["source"].endswith(f"benches.model_figures --corner {corner}")
         assert "ad24a62" in figures["run"] and "68064e3" in figures["run"]

@@ -84,6 +84,7 @@ def figures(corner):
         "sample_phase_ps": {"long": 250.0, "short": 250.0},
         "source": f"stand-in written by tests/cases/make_logic_figures.py for {corner}, not a measurement",
         **duty_figures(spec["seed"]),
+        "duty_comparator_trim_step_mv": {"i": spec["trim_step"], "q": spec["trim_step"]},
     }
 
 
