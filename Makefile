@@ -5,7 +5,7 @@ PYTHON ?= python3
 TEST_JOBS ?= auto
 SETUP_STAMP := build/.setup
 
-.PHONY: all setup build test lane model model-seeds offset quad quad-ss-cold logic klu-check flow layout flow-plot presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean touchstone
+.PHONY: all setup build test lane model model-seeds offset quad quad-ss-cold quad-seeds logic klu-check flow layout flow-plot presets model-figures blocks crossed wire-load logic-figures quad-sweep sizing plots signoff clean touchstone
 
 all: build
 
@@ -53,6 +53,10 @@ quad-ss-cold: build
 	$(PYTHON) -m benches.quad --corner ss_cold --skew-ps -8 --jobs 1 > build/quad_ss_cold_m8.log 2>&1 & \
 	$(PYTHON) -m benches.quad --corner ss_cold --skew-ps 8 --jobs 1 > build/quad_ss_cold_p8.log 2>&1; \
 	status=$$?; wait $$! || status=1; cat build/quad_ss_cold_m8.log build/quad_ss_cold_p8.log; exit $$status
+
+# the quad bench at ss_hot, -8 and +8 ps, on five mismatch seeds, two cells at a time, outside the sign-off
+quad-seeds: build
+	$(PYTHON) -m benches.quad_seeds
 
 logic: build
 	$(PYTHON) benches/run_logic.py

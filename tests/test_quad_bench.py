@@ -5,7 +5,7 @@ import subprocess
 import numpy
 import pytest
 
-from benches import quad
+from benches import quad, quad_seeds
 from benches.blocks.qbuf import MeasurementError
 
 PS = 1e-12
@@ -41,13 +41,90 @@ def test_error_needs_sixteen_cycles():
         quad.error_ps(turn_offs(10, (0, 0, 0, 0)))
 
 
+CASES = quad.ROOT / "tests" / "cases"
+
+
 def test_code_log_reads_every_change_and_fails_on_none():
-    log = ("noise\nquad_bench codes at 2000 ps fine 32 coarse_i 4 coarse_q 4 failed 0\n"
-           "quad_bench codes at 18000 ps fine 48 coarse_i 4 coarse_q 4 failed 0\n")
-    rows = quad.code_log(log)
-    assert rows[-1] == (pytest.approx(18e-9), 48, 4, 4, 0)
+    rows = quad.code_log((CASES / "quad_bench_new_log.txt").read_text())
+    assert len(rows) == 5
+    assert rows[-1][0] == pytest.approx(66.6e-9)
+    assert rows[-1][1] == {"fine": 37, "coarse_i": 4, "coarse_q": 4, "duty_i": 35, "duty_q": 29, "chop": 1, "failed": 0}
     with pytest.raises(quad.QuadError):
         quad.code_log("ngspice said nothing")
+
+
+def test_code_log_fails_on_a_missing_or_garbled_field():
+    line = "quad_bench codes at 600 ps fine 32 coarse_i 4 coarse_q 4 duty_i 32 duty_q 32 chop 0 failed 0\n"
+    with pytest.raises(quad.QuadError, match="duty_q"):
+        quad.code_log(line.replace(" duty_q 32", ""))
+    for garbled in (line.replace("duty_i 32", "duty_i x2"), line.replace("chop 0 ", "chop "),
+                    line.replace("600 ps", "6e2 ps"), line.replace("fine 32", "fine 32 fine 33")):
+        with pytest.raises(quad.QuadError):
+            quad.code_log(garbled)
+
+
+def test_trim_report_gives_each_pair_its_signed_code():
+    log = "quad_bench trim done at 406750 ps fine 37 duty_i 5 duty_q 32\n"
+    assert quad.trim_result(log) == {"fine": 5, "duty_i": -5, "duty_q": 0}
+    with pytest.raises(quad.QuadError):
+        quad.trim_result(log + log)
+    with pytest.raises(quad.QuadError):
+        quad.trim_result(log.replace(" duty_q 32", ""))
+    with pytest.raises(ValueError):
+        quad.trim_result(log.replace("duty_q 32", "duty_q 64"))
+
+
+def test_trim_bus_places_each_pair_in_its_six_bits():
+    assert quad.trim_bus({"fine": 5, "duty_i": 0, "duty_q": 0}) == 0b100101
+    assert quad.trim_bus({"fine": 0, "duty_i": -3, "duty_q": 0}) == 0b000011 << 6
+    assert quad.trim_bus({"fine": 0, "duty_i": 0, "duty_q": 1}) == 0b100001 << 12
+    with pytest.raises(ValueError):
+        quad.trim_bus({"fine": 0, "duty_i": 0})
+    assert quad.trim_pins(-5) == ["0", "0", "0", "vdd", "0", "vdd"]
+    assert quad.trim_pins(5)[0] == "vdd"
+
+
+def test_offsets_in_ps_take_each_pair_over_its_own_gain():
+    gains = {"fine": 5.3e9, "duty_i": 2.66e9, "duty_q": 2.5e9}
+    found = quad.offsets_ps({"fine": 1.06e-3, "duty_i": -1.33e-3, "duty_q": 0.5e-3}, gains)
+    assert found["fine"] == pytest.approx(0.2)
+    assert found["duty_i"] == pytest.approx(-0.5)
+    assert found["duty_q"] == pytest.approx(0.2)
+    assert quad.offsets_ps({"fine": -1.06e-3, "duty_i": 1.33e-3, "duty_q": 0.0}, gains)["duty_i"] == pytest.approx(0.5)
+
+
+def test_offsets_in_ps_fail_on_a_missing_pair_or_a_bad_gain():
+    offsets = {"fine": 1e-3, "duty_i": 1e-3, "duty_q": 1e-3}
+    gains = {"fine": 5e9, "duty_i": 2.6e9, "duty_q": 2.6e9}
+    with pytest.raises(MeasurementError):
+        quad.offsets_ps({"fine": 1e-3, "duty_i": 1e-3}, gains)
+    with pytest.raises(MeasurementError):
+        quad.offsets_ps(offsets, {"fine": 5e9, "duty_i": 2.6e9})
+    for bad in (0.0, -2.6e9, float("nan")):
+        with pytest.raises(MeasurementError):
+            quad.offsets_ps(offsets, dict(gains, duty_q=bad))
+    with pytest.raises(MeasurementError):
+        quad.offsets_ps(dict(offsets, fine=float("inf")), gains)
+
+
+def test_worst_offset_is_the_largest_in_size_in_either_order():
+    assert quad.worst_offset({"fine": 0.2, "duty_i": -0.7, "duty_q": 0.5}) == ("duty_i", -0.7)
+    assert quad.worst_offset({"fine": -0.2, "duty_i": 0.5, "duty_q": -0.7}) == ("duty_q", -0.7)
+    assert quad.worst_offset({"fine": 0.9, "duty_i": 0.5, "duty_q": -0.7}) == ("fine", 0.9)
+    with pytest.raises(MeasurementError):
+        quad.worst_offset({})
+
+
+def test_mean_spacings_keep_their_order_and_sign():
+    late_q = turn_offs(20, (0, 2.5 * PS, 0, 0))
+    _, deviation = quad.error_ps(late_q)
+    assert quad.mean_spacings_ps(deviation) == pytest.approx([2.5, -2.5, 0.0, 0.0])
+    early_ib = turn_offs(20, (0, 0, -1.0 * PS, 0))
+    assert quad.mean_spacings_ps(quad.error_ps(early_ib)[1]) == pytest.approx([0.0, -1.0, 1.0, 0.0])
+    with pytest.raises(MeasurementError):
+        quad.mean_spacings_ps(numpy.zeros((16, 3)))
+    with pytest.raises(MeasurementError):
+        quad.mean_spacings_ps(numpy.full((16, 4), numpy.nan))
 
 
 def test_rising_charge_of_a_known_capacitor():
@@ -80,25 +157,32 @@ def test_stop_time_reads_the_logic_and_fails_at_the_limit():
 
 def test_stop_line_sits_above_the_undefined_level():
     assert quad.stop_line(0.7) == "stop when v(x_done) > 0.5250"
-    deck = "\n".join(quad.bridges(0.7, "clki", "logic.vvp", ["finei5"]))
+    deck = "\n".join(quad.bridges(0.7, {"clock": "clki", "det": "det"}, "logic.vvp", ["finei5"]))
     assert "out_undef=0.3500" in deck
     assert "Rdrive_done x_done 0 1meg" in deck
     assert "Rdrive_finei5 x_finei5 finei5 100" in deck
 
 
+def test_bridges_sense_in_port_order_and_ground_what_the_deck_lacks():
+    deck = quad.bridges(0.7, {"clock": "clki", "det": "det", "togi": "togi"}, "logic.vvp", [])
+    assert deck[0] == "asense [0 0 0 togi 0 0 det clki] [d_togqb d_togib d_togq d_togi d_detq d_deti d_det d_clock] sense"
+
+
 def test_logic_ports_fit_the_icarus_shim():
-    text = (quad.ROOT / "benches" / "rtl" / "quad_bench.sv").read_text()
+    text = quad.BENCH_RTL.read_text()
     widths = [int(high) + 1 for high in re.findall(r"(?m)^\s*(?:input|output)\s+wire\s+\[(\d+):0\]", text)]
     assert widths and max(widths) <= 32
-    outputs = sum(int(high) + 1 for high in re.findall(r"(?m)^\s*output\s+wire\s+\[(\d+):0\]", text))
-    outputs += len(re.findall(r"(?m)^\s*output\s+wire\s+\w+\s*,?\s*$", text))
-    assert outputs == len(quad.OUTPUT_BITS)
+    for direction, bits in (("input", quad.INPUT_BITS), ("output", quad.OUTPUT_BITS)):
+        count = sum(int(high) + 1 for high in re.findall(rf"(?m)^\s*{direction}\s+wire\s+\[(\d+):0\]", text))
+        count += len(re.findall(rf"(?m)^\s*{direction}\s+wire\s+\w+\s*,?\s*$", text))
+        assert count == len(bits), direction
 
 
 def test_logic_stops_after_tracking_and_on_failure(tmp_path):
     image = tmp_path / "quad_bench_tb.vvp"
-    sources = [quad.ROOT / "tests" / "cases" / "quad_bench_tb.sv", *quad.RTL]
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
+    sources = [quad.ROOT / "tests" / "cases" / "quad_bench_tb.sv", *quad.logic_sources()]
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(quad.ROOT / "rtl"), "-s", "quad_bench_tb", "-o", str(image),
+                            *map(str, sources)], capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
     assert ran.returncode == 0, ran.stderr
@@ -106,9 +190,25 @@ def test_logic_stops_after_tracking_and_on_failure(tmp_path):
 
 
 def test_code_changes_keep_the_last_row_of_each_instant():
-    rows = [(0.6e-9, 32, 0, 0, 0), (0.6e-9, 32, 4, 4, 0), (28.6e-9, 48, 4, 4, 0), (36.6e-9, 56, 4, 4, 0)]
-    assert quad.code_changes(rows) == [rows[1], rows[2], rows[3]]
-    assert quad.code_changes(rows[::-1]) == [rows[0], rows[2], rows[3]]
+    rows = quad.code_log((CASES / "quad_bench_new_log.txt").read_text())
+    changes = quad.code_changes(rows)
+    assert [row[0] for row in changes] == pytest.approx([0.0, 0.6e-9, 18.6e-9, 66.6e-9])
+    assert changes[2][1]["fine"] == 40
+    assert quad.code_changes(rows[::-1])[2][1]["fine"] == 48
+
+
+def test_seed_table_reads_the_bench_and_lists_each_miss():
+    found = quad_seeds.figures((CASES / "quad_seeds_stdout.txt").read_text())
+    assert found == {"spacings_ps": "-0.412 +0.388 -0.071 +0.095", "error_ps": "0.977", "duty_codes": "35 29",
+                     "cpu_s": "1611.2"}
+    assert quad_seeds.verdict(0, found, "") == "pass"
+    assert quad_seeds.verdict(0, dict(found, error_ps="3.214"), "").startswith("error_ps 3.214 above 3")
+    assert quad_seeds.verdict(0, dict(found, error_ps="nan"), "").startswith("error_ps nan above")
+    assert "unreadable" in quad_seeds.verdict(0, dict(found, error_ps="x"), "")
+    missing = dict(found)
+    del missing["duty_codes"]
+    assert quad_seeds.verdict(0, missing, "") == "bench printed no duty_codes"
+    assert quad_seeds.verdict(1, found, "QuadError: the logic printed no codes").startswith("bench failed (exit 1)")
 
 
 def ramp_record(offset_v, flip_back=None, start_v=-6e-3, stop_v=6e-3, dither_v=0.0):
