@@ -393,16 +393,18 @@ def ramp_offset(time_axis, differential, det, clock, vdd):
     return float((inputs[first_high] + inputs[last_low]) / 2)
 
 
-def lane_paths():
-    paths = clock_path.lane_paths(detector=True, comparator=True)
-    paths.update({"xdetcmpi": ("strongarm", "xlane.xdetcmpi"), "xdetcmpq": ("strongarm", "xlane.xdetcmpq")})
+def lane_paths(comparators=True):
+    """Bench instance -> (cell, lane path) for the quad body, so every device takes its lane mismatch."""
+    paths = clock_path.lane_paths(detector=True, comparator=False)
+    if comparators:
+        paths.update({COMPARATORS[pair][0]: ("strongarm", f"xlane.{COMPARATORS[pair][0]}") for pair in PAIRS})
     return paths
 
 
-def quad_body(skew_s, trims, comparator_clock_ff):
+def quad_body(skew_s, trims, comparator_clock_ff, comparators=True):
     """Bench clocks with I-to-Q skew (Q late for a positive skew), both qbufs with their duty pins, the four
-    clkbufs and T/H switches, the detector and its three comparators. The bank, duty, CHOP, DETCLR and DETFAST
-    nets are left for the logic to drive."""
+    clkbufs and T/H switches, the detector and, unless left out, its three comparators. The bank, duty, CHOP,
+    DETCLR and DETFAST nets are left for the caller to drive."""
     lines = ["Vsupply vdd 0 {vdd}", "Vqbuf vdd_q 0 {vdd}", "Vclock vdd_ck 0 {vdd}", "Vdetector vdd_det 0 {vdd}",
              "Vhold hold 0 0", "Vdetcal detcal 0 0", f"Vcm cm 0 {clock_path.INPUT_COMMON_MODE}",
              f"Vinp in_p 0 {clock_path.INPUT_COMMON_MODE + clock_path.INPUT_SPLIT / 2}",
@@ -425,14 +427,14 @@ def quad_body(skew_s, trims, comparator_clock_ff):
     lines.append("xdet tap0 tap2 tap1 tap3 detclr chop detcal detfast avgfp avgfn avgip avgin avgqp avgqn avgcm "
                  f"{' '.join(toggles)} vdd_det 0 quad_detector")
     lines += [f"Cflop_{toggle} {toggle} 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}" for toggle in toggles]
-    nets += ["avgcm"] + toggles
-    for pair in PAIRS:
+    nets += ["avgcm"] + toggles + [net for pair in PAIRS for net in COMPARATORS[pair][2:4]]
+    for pair in PAIRS if comparators else ():
         instance, slice_index, positive, negative, _ = COMPARATORS[pair]
         decision = {"fine": "det", "duty_i": "deti", "duty_q": "detq"}[pair]
         lines += [f"{instance} {positive} {negative} avgcm avgcm cmp{slice_index} 0 {' '.join(trim_pins(trims[pair]))} "
                   f"{decision} {decision}n vdd_det 0 strongarm",
                   f"Cflop_{decision} {decision} 0 {{{levels.FLOP_INPUT_FF}f*cap_scale}}"]
-        nets += [positive, negative, decision, f"{decision}n"]
+        nets += [decision, f"{decision}n"]
     lines += [f"Cw_{net} {net} 0 {clock_path.WIRE}" for net in nets]
     return lines
 

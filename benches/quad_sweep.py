@@ -10,14 +10,18 @@ from pathlib import Path
 
 import numpy
 
-from benches.blocks import clock_path, detector_comparator, qbuf, quad_detector
-from simulation import kit
+from benches import quad
+from benches.blocks import clock_path, qbuf, quad_detector
+from simulation import kit, mismatch
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 WIRE_SCALES = (1.0, 2.0)
 SKEWS_PS = [float(skew) for skew in range(-10, 11, 2)]
-DETECTOR_SKEWS_PS = (2.0, -2.0)
-TABLE_KINDS = ["edge", "followers"] + [f"{skew:g}" for skew in DETECTOR_SKEWS_PS]
+PAIRS = quad.PAIRS
+# Detector runs: bench skew, both buffers' duty code, CHOP. The two chop-low runs give each pair's gain
+# and null, and the chopped one how much of that null turns over with CHOP.
+DETECTOR_RUNS = {"late": (2.0, 42, 0), "early": (-2.0, 22, 0), "chopped": (2.0, 42, 1)}
+TABLE_KINDS = ["edge", "followers"] + list(DETECTOR_RUNS)
 FOLDER = kit.ROOT / "build" / "sweep"
 JOBS = 3
 # The tables run at a 2 ps step, as the quad bench's deck does, for half the CPU of 1 ps. At tt and
@@ -26,9 +30,19 @@ JOBS = 3
 # keeps the block runs' 1 ps.
 STEP = 2e-12
 CORNER_STEPS = {"ff_cold": 1e-12}
-RESET_CODES = (32, 4, 4)
+DUTY_MAX = 63
+DUTY_RESET = 32
+RESET_CODES = (32, 4, 4, DUTY_RESET, DUTY_RESET)
+# detector runs release DETCLR here, once the bench clocks run
+DETECTOR_RELEASE = 0.4e-9
+# duty codes of the edge run, both buffers together, beside code 32 from the fine schedule
+DUTY_CODES = [0, 1, 2, 4, 8, 16, 63]
 STRETCH_PS = 1.5
 TRACK_DECISIONS = 32
+# Each pair's averager in the quad_detector cell, and its fast branches.
+PAIR_AVERAGERS = {"fine": (["R1p", "C1p", "R2p", "C2p", "R3p", "C3p"], ["Rf2p", "Rf3p"]),
+                  "duty_i": (["R1p", "C1p", "R2p", "C2p", "R3p", "C3p"], ["Rf2p", "Rf3p"]),
+                  "duty_q": (["R1p", "C1p", "R2p", "C2p", "R3p", "C3p"], ["Rf2p", "Rf3p"])}
 # thalweg_logic passes DET through two flops on the word clock
 DETECTOR_FLOPS = 2
 WORD = 2e-9
@@ -59,36 +73,119 @@ def context_for(corner, wire_scale, folder):
     return clock_path.cell_context(context)
 
 
-def edge_table(context, folder):
-    """The sampled-edge table of qbuf.sampled_edge_table, from the same schedule at the sweep's step."""
+def setting_levels(fine, coarse_i, coarse_q, duty_i=DUTY_RESET, duty_q=DUTY_RESET):
+    """Pin -> 0 or 1 for both buffers' bank and duty pins."""
+    if not 0 <= duty_i <= DUTY_MAX or not 0 <= duty_q <= DUTY_MAX:
+        raise ValueError(f"duty codes {duty_i} and {duty_q} out of range")
+    value = clock_path.code_levels(fine, coarse_i, coarse_q)
+    for bit in range(6):
+        value[f"dutyi{bit}"] = (duty_i >> bit) & 1
+        value[f"dutyq{bit}"] = (duty_q >> bit) & 1
+    return value
+
+
+def pin_sources(settings, change_at=()):
+    """PWL sources for every bank and duty pin; setting n takes over at change_at[n - 1], with a 10 ps ramp."""
+    tables = [setting_levels(*setting) for setting in settings]
+    lines = []
+    for pin in tables[0]:
+        points = [f"0 {{{tables[0][pin]}*vdd}}"]
+        for index in range(1, len(tables)):
+            if tables[index][pin] != tables[index - 1][pin]:
+                at = change_at[index - 1] * 1e12
+                points += [f"{at:.1f}p {{{tables[index - 1][pin]}*vdd}}", f"{at + 10:.1f}p {{{tables[index][pin]}*vdd}}"]
+        lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
+    return lines
+
+
+def detector_controls(chop, release_s=0.0):
+    """CHOP held, DETFAST low (quiet averagers), DETCLR asserted until release_s."""
+    lines = [f"Vchop chop 0 {{{chop}*vdd}}", "Vdetfast detfast 0 0"]
+    if release_s > 0:
+        lines.append(f"Vdetclr detclr 0 PWL(0 {{vdd}} {release_s * 1e12:.0f}p {{vdd}} {release_s * 1e12 + 20:.0f}p 0)")
+    else:
+        lines.append("Vdetclr detclr 0 0")
+    return lines
+
+
+def edge_schedule():
+    """The sampled-edge schedule of the qbuf block run, then each of DUTY_CODES on both buffers at F 32."""
     fine, coarse = qbuf.edge_schedule()
-    schedule = fine + coarse
+    duty = [(32, qbuf.CENTER_COARSE, qbuf.CENTER_COARSE, code, code) for code in DUTY_CODES]
+    return fine, coarse, duty
+
+
+def edge_table(context, folder):
+    """The sampled-edge table of qbuf.sampled_edge_table, and each buffer's duty table, from one run at the
+    sweep's step."""
+    fine, coarse, duty = edge_schedule()
+    schedule = fine + coarse + duty
     starts = [(qbuf.EDGE_WARMUP_PERIODS + qbuf.EDGE_HOLD_PERIODS * index) * qbuf.PERIOD + qbuf.EDGE_CODE_CHANGE
               for index in range(len(schedule))]
     stop = starts[-1] + qbuf.EDGE_HOLD_PERIODS * qbuf.PERIOD
-    body = clock_path.deck(0.0, schedule, starts[1:], comparator=False)
-    text = clock_path.deck_text(context, "quadrature sweep, sampled-edge table", body, stop,
+    body = quad.quad_body(0.0, {pair: 0 for pair in PAIRS}, clock_path.COMPARATOR_CLOCK_FF, comparators=False)
+    body += pin_sources(schedule, starts[1:]) + detector_controls(0)
+    text = clock_path.deck_text(context, "quadrature sweep, sampled-edge and duty tables", body, stop,
                                 [f"ck{k}" for k in range(4)], step_s=step_for(context.corner.name), start_s=starts[0],
-                                alters=clock_path.alters(context, comparator=False))
+                                alters=mismatch.alter_lines(context.netlist, quad.lane_paths(comparators=False)),
+                                save_only=True)
     folder = Path(folder)
     kit.run(text, folder, "sampled_edge", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(folder / "waves.txt", 4)
     offs = [clock_path.turn_off_times(time_axis, wave, context.corner.vdd, starts[0], stop) for wave in waves]
-    return qbuf.edge_figures(qbuf.path_delays(offs, starts), len(fine))
+    delays = qbuf.path_delays(offs, starts)
+    edges = len(fine) + len(coarse)
+    found = qbuf.edge_figures(delays[:edges], len(fine))
+    center = delays[fine.index((32, qbuf.CENTER_COARSE, qbuf.CENTER_COARSE))]
+    found["duty_ps"] = {buffer: duty_curve(center, delays[edges:], slices) for buffer, slices in (("i", (0, 2)), ("q", (1, 3)))}
+    return found
 
 
-def detector_point(context, folder, skew_ps):
-    """One run of quad_detector's bench at the sweep's step: spacing error (ps) and comparator input (mV)."""
-    body = clock_path.deck(skew_ps * 1e-12, [RESET_CODES])
-    body.append(quad_detector.initial_conditions(context.corner.vdd, skew_ps * 1e-12))
-    name = f"detector_{'m' if skew_ps < 0 else 'p'}{abs(skew_ps):g}"
-    text = clock_path.deck_text(context, "quadrature sweep, detector", body, quad_detector.STOP, quad_detector.SAVED,
-                                step_s=step_for(context.corner.name), alters=clock_path.alters(context))
+def duty_curve(center, rows, slices):
+    """A buffer's change of its P-to-N turn-off spacing at every duty code against code 32, in ps, from the
+    rows at DUTY_CODES. The duty bank is binary like the fine bank, so the same bit-weight law fills it in."""
+    first, second = slices
+    samples = {code: row[second] - row[first] for code, row in zip(DUTY_CODES, rows)}
+    samples[DUTY_RESET] = center[second] - center[first]
+    curve, _ = qbuf.bit_weight_curve(samples)
+    return [1e12 * (value - curve[DUTY_RESET]) for value in curve]
+
+
+def detector_point(context, folder, kind):
+    """One run of the clock path with the detector and its untrimmed comparators, held at one bench skew,
+    duty code and chop state: the four spacing deviations (ps) and each pair's comparator input (mV)."""
+    skew_ps, duty, chop = DETECTOR_RUNS[kind]
+    vdd = context.corner.vdd
+    body = quad.quad_body(skew_ps * 1e-12, {pair: 0 for pair in PAIRS}, clock_path.COMPARATOR_CLOCK_FF)
+    body += pin_sources([(32, 4, 4, duty, duty)]) + detector_controls(chop, release_s=DETECTOR_RELEASE)
+    body.append(quad_detector.initial_conditions(vdd, skew_ps * 1e-12))
+    saved = [f"ck{k}" for k in range(4)] + [net for pair in PAIRS for net in quad.COMPARATORS[pair][2:4]]
+    name = f"detector_{kind}"
+    text = clock_path.deck_text(context, "quadrature sweep, detector", body, quad_detector.STOP, saved,
+                                step_s=step_for(context.corner.name),
+                                alters=mismatch.alter_lines(context.netlist, quad.lane_paths()))
     kit.run(text, Path(folder) / name, name, timeout_s=7200)
-    time_axis, waves = kit.read_wrdata(Path(folder) / name / "waves.txt", len(quad_detector.SAVED))
-    found = quad_detector.measure(time_axis, waves, context.corner.vdd)
-    return {"skew_ps": skew_ps, "error_ps": found["spacing_error"] * 1e12, "input_mv": found["input"] * 1e3,
-            "drift_mv": found["drift"] * 1e3}
+    time_axis, waves = kit.read_wrdata(Path(folder) / name / "waves.txt", len(saved))
+    return point_figures(time_axis, waves, vdd, kind)
+
+
+def point_figures(time_axis, waves, vdd, kind, stop=None):
+    """Spacing deviations over the last WINDOW and each pair's comparator input there and its change
+    from the window before."""
+    stop = quad_detector.STOP if stop is None else stop
+    start = stop - quad_detector.WINDOW
+    offs = [clock_path.turn_off_times(time_axis, wave, vdd, start - clock_path.PERIOD, stop) for wave in waves[:4]]
+    rows = clock_path.spacings(offs)
+    deviations = quad.mean_spacings_ps(rows - clock_path.UI)
+    inputs, drift = {}, {}
+    for index, pair in enumerate(PAIRS):
+        differential = numpy.asarray(waves[4 + 2 * index]) - numpy.asarray(waves[5 + 2 * index])
+        late = quad_detector.window_mean(time_axis, differential, start, stop)
+        early = quad_detector.window_mean(time_axis, differential, start - quad_detector.WINDOW, start)
+        inputs[pair], drift[pair] = late * 1e3, (late - early) * 1e3
+    skew_ps, duty, chop = DETECTOR_RUNS[kind]
+    return {"kind": kind, "skew_ps": skew_ps, "duty": duty, "chop": chop, "deviations_ps": deviations,
+            "input_mv": inputs, "drift_mv": drift}
 
 
 def table_task(corner, wire_scale, kind, folder):
@@ -100,31 +197,59 @@ def table_task(corner, wire_scale, kind, folder):
     elif kind == "followers":
         found = followers_offset_mv(context, folder)
     else:
-        found = detector_point(context, folder, float(kind))
+        found = detector_point(context, folder, kind)
     return found, kit.cpu_seconds() - started
 
 
 def followers_offset_mv(context, folder):
-    """What the comparator sees across its inputs with DETCAL asserted and the fixed-seed mismatch, in mV."""
-    _, differential, _ = detector_comparator.follower_outputs(context, Path(folder) / "followers")
-    return differential * 1e3
+    """What each comparator sees across its inputs with DETCAL asserted and the fixed-seed mismatch, in mV."""
+    return {pair: values[1] * 1e3 for pair, values in quad.follower_levels(context, folder).items()}
 
 
-def detector_summary(points, trimmed_mv=0.0):
-    """Gain (mV/ps) and null (ps) from the detector points, as quad_detector.detector_line takes them.
+def pair_error_ps(deviations, pair):
+    """What a pair nulls, from the four spacing deviations (I-Q, Q-Ib, Ib-Qb, Qb-I): the fine pair half of
+    I-Q plus Ib-Qb, the duty pairs the I-to-Ib and Q-to-Qb spacings less half a period."""
+    if len(deviations) != 4:
+        raise SweepError(f"need four spacing deviations, got {len(deviations)}")
+    if pair == "fine":
+        return (deviations[0] + deviations[2]) / 2
+    if pair == "duty_i":
+        return deviations[0] + deviations[1]
+    if pair == "duty_q":
+        return deviations[1] + deviations[2]
+    raise SweepError(f"no detector pair {pair!r}")
 
-    The lane's comparator is trimmed with DETCAL asserted, which takes the followers' offset (trimmed_mv)
-    out of its inputs, so the null is that of the inputs less it.
-    """
-    pairs = [(point["error_ps"] * 1e-12, (point["input_mv"] - trimmed_mv) * 1e-3) for point in points]
-    gain, nulls, _ = quad_detector.detector_line(pairs)
-    return gain * 1e-9, float(numpy.mean(nulls)) * 1e12
+
+def detector_summary(points, trimmed_mv):
+    """Each pair's gain (mV/ps) and its null split by CHOP, from the detector runs.
+
+    The lane's comparators are trimmed with DETCAL asserted, which takes the followers' offset
+    (trimmed_mv by pair) out of their inputs. The comparator input is taken as s g (e - n) + g o, with
+    s = +1 for CHOP low and -1 for CHOP high, so a chop-low null of n - o and a chop-high one of n + o.
+    Returns {pair: {gain_mv_per_ps, null_ps, fixed_null_ps, chopped_ps}}, null_ps the chop-low null."""
+    plain = [point for point in points if point["chop"] == 0]
+    chopped = [point for point in points if point["chop"] == 1]
+    if not chopped:
+        raise SweepError("no detector run with CHOP high")
+    found = {}
+    for pair in PAIRS:
+        if pair not in trimmed_mv:
+            raise SweepError(f"no followers' offset for the {pair} pair")
+        line = [(pair_error_ps(point["deviations_ps"], pair) * 1e-12, (point["input_mv"][pair] - trimmed_mv[pair]) * 1e-3)
+                for point in plain]
+        gain, nulls, _ = quad_detector.detector_line(line)
+        gain_mv_per_ps = gain * 1e-9
+        low = float(numpy.mean(nulls)) * 1e12
+        high = float(numpy.mean([pair_error_ps(point["deviations_ps"], pair)
+                                 + (point["input_mv"][pair] - trimmed_mv[pair]) / gain_mv_per_ps for point in chopped]))
+        found[pair] = {"gain_mv_per_ps": gain_mv_per_ps, "null_ps": low, "fixed_null_ps": (low + high) / 2,
+                       "chopped_ps": (high - low) / 2}
+    return found
 
 
 def measure_tables(pairs, folder, jobs=JOBS, report=print):
-    """Transistor tables for every (corner, wire scale): sampled-edge table, detector points, gain and null.
-
-    A pair whose runs fail is reported and left out."""
+    """Transistor tables for every (corner, wire scale): sampled-edge and duty tables, detector runs,
+    each pair's gain and null. A (corner, wire scale) whose runs fail is reported and left out."""
     tasks = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         for corner, scale in sorted(pairs, key=lambda pair: step_for(pair[0])):
@@ -133,10 +258,11 @@ def measure_tables(pairs, folder, jobs=JOBS, report=print):
                 tasks[(corner, scale, kind)] = pool.submit(table_task, corner, scale, kind, where)
         results = {}
         for key, future in tasks.items():
-            what = {"edge": "sampled-edge table", "followers": "followers' offset"}.get(key[2], f"detector at {key[2]} ps")
+            what = {"edge": "sampled-edge and duty tables", "followers": "followers' offsets"}.get(
+                key[2], f"detector run {key[2]}")
             try:
                 results[key] = future.result()
-            except (kit.SimulationError, ValueError, OSError) as error:
+            except (kit.SimulationError, ValueError, OSError, RuntimeError) as error:
                 report(f"# {key[0]} wire_scale {key[1]:g} {what}: failed, {type(error).__name__}: {error}")
                 continue
             report(f"# {key[0]} wire_scale {key[1]:g} {what}: {results[key][1]:.0f} CPU-s")
@@ -147,18 +273,17 @@ def measure_tables(pairs, folder, jobs=JOBS, report=print):
             continue
         edge, _ = results[(corner, scale, "edge")]
         followers, _ = results[(corner, scale, "followers")]
-        points = [results[(corner, scale, kind)][0] for kind in TABLE_KINDS[2:]]
+        points = [results[(corner, scale, kind)][0] for kind in DETECTOR_RUNS]
         cpu = sum(results[(corner, scale, kind)][1] for kind in TABLE_KINDS)
         try:
-            gain, null = detector_summary(points, followers)
+            detector = detector_summary(points, followers)
         except ValueError as error:
-            report(f"# {corner} wire_scale {scale:g} detector line: failed, {error}")
+            report(f"# {corner} wire_scale {scale:g} detector lines: failed, {error}")
             continue
         table = {"corner": corner, "wire_scale": scale, "fine_ps": edge["fine_ps"], "coarse_ps": edge["coarse_ps"],
-                 "path_skew_ps": edge["path_skew_ps"],
+                 "path_skew_ps": edge["path_skew_ps"], "duty_ps": edge["duty_ps"],
                  "q_buffer_residual_ps": edge["q_buffer_residual_ps"], "detector_points": points,
-                 "followers_offset_mv": followers,
-                 "gain_mv_per_ps": gain, "null_ps": null, "step_ps": step_for(corner) * 1e12, "cpu_s": cpu}
+                 "followers_offset_mv": followers, "pairs": detector, "step_ps": step_for(corner) * 1e12, "cpu_s": cpu}
         where = Path(folder) / run_name(corner, scale)
         where.mkdir(parents=True, exist_ok=True)
         (where / "tables.json").write_text(json.dumps(table, indent=1))
@@ -168,21 +293,33 @@ def measure_tables(pairs, folder, jobs=JOBS, report=print):
 
 # figures from the tables
 
+def finite_list(values, length):
+    return isinstance(values, list) and len(values) == length and all(
+        isinstance(value, (int, float)) and math.isfinite(value) for value in values)
+
+
 def check_tables(tables):
     """Raises on a table that is missing, short, or holds a value that is not a finite number."""
     lengths = {"fine_ps": qbuf.FINE_MAX + 1, "coarse_ps": qbuf.COARSE_CELLS + 1, "path_skew_ps": 4}
     for key, length in lengths.items():
-        values = tables.get(key)
-        if not isinstance(values, list) or len(values) != length:
-            raise SweepError(f"{key} must be a list of {length} values")
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-            raise SweepError(f"{key} holds a value that is not a finite number")
-    for key in ("gain_mv_per_ps", "null_ps"):
-        value = tables.get(key)
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SweepError(f"{key} must be a finite number")
-    if tables["gain_mv_per_ps"] <= 0:
-        raise SweepError(f"detector gain {tables['gain_mv_per_ps']} mV/ps has the wrong sign")
+        if not finite_list(tables.get(key), length):
+            raise SweepError(f"{key} must be a list of {length} finite numbers")
+    duty = tables.get("duty_ps")
+    if not isinstance(duty, dict) or not all(finite_list(duty.get(buffer), DUTY_MAX + 1) for buffer in ("i", "q")):
+        raise SweepError(f"duty_ps must hold a list of {DUTY_MAX + 1} finite numbers for each of i and q")
+    detector = tables.get("pairs")
+    if not isinstance(detector, dict):
+        raise SweepError("no detector pairs in the tables")
+    for pair in PAIRS:
+        values = detector.get(pair)
+        if not isinstance(values, dict):
+            raise SweepError(f"no figures for the {pair} pair")
+        for key in ("gain_mv_per_ps", "fixed_null_ps", "chopped_ps"):
+            value = values.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SweepError(f"{pair} {key} must be a finite number")
+        if values["gain_mv_per_ps"] <= 0:
+            raise SweepError(f"{pair} gain {values['gain_mv_per_ps']} mV/ps has the wrong sign")
 
 
 def buffer_delay_ps(tables, fine, cells):
@@ -191,45 +328,49 @@ def buffer_delay_ps(tables, fine, cells):
     return tables["fine_ps"][fine] + tables["coarse_ps"][cells]
 
 
-def deviations_ps(tables, skew_ps, fine, coarse_i, coarse_q):
+def duty_shift_ps(tables, buffer, code):
+    if not 0 <= code <= DUTY_MAX:
+        raise SweepError(f"duty code {code} out of range")
+    return tables["duty_ps"][buffer][code]
+
+
+def deviations_ps(tables, skew_ps, fine, coarse_i, coarse_q, duty_i=DUTY_RESET, duty_q=DUTY_RESET):
     """Each of the four T/H turn-off spacings (I-Q, Q-Ib, Ib-Qb, Qb-I) less a quarter period.
 
     Slices 1 and 3 move by the bench skew (Q late for a positive skew) and the Q buffer's delay at
-    63 - F, slices 0 and 2 by the I buffer's at F, and every slice by its static path skew."""
+    63 - F, slices 0 and 2 by the I buffer's at F, and every slice by its static path skew. A duty
+    code moves its buffer's P-to-N spacing by its table's value, taken as half on each edge, since
+    the bank loads the two chains against each other."""
     late = skew_ps + buffer_delay_ps(tables, qbuf.FINE_MAX - fine, coarse_q) - buffer_delay_ps(tables, fine, coarse_i)
+    shift_i, shift_q = duty_shift_ps(tables, "i", duty_i) / 2, duty_shift_ps(tables, "q", duty_q) / 2
     path = tables["path_skew_ps"]
-    instants = [path[0], late + path[1], path[2], late + path[3]]
+    instants = [path[0] - shift_i, late + path[1] - shift_q, path[2] + shift_i, late + path[3] + shift_q]
     return [instants[(k + 1) % 4] - instants[k] for k in range(4)]
 
 
-def spacing_error_ps(tables, skew_ps, fine, coarse_i, coarse_q):
-    """What the detector nulls: half of the I-to-Q spacing less the Q-to-Ib spacing, as quad_detector measures it."""
-    deviations = deviations_ps(tables, skew_ps, fine, coarse_i, coarse_q)
-    return (deviations[0] - deviations[1]) / 2
-
-
-def detector_output_mv(tables, skew_ps, fine, coarse_i, coarse_q):
-    """Comparator input on the detector's line, positive when Q is late."""
-    error = spacing_error_ps(tables, skew_ps, fine, coarse_i, coarse_q)
-    return tables["gain_mv_per_ps"] * (error - tables["null_ps"])
+def detector_input_mv(tables, skew_ps, codes, pair, chop=0):
+    """A pair's comparator input after its trim: s g (e - n) + g o, positive (CHOP low) when the pair asks
+    for more delay in I."""
+    figures = tables["pairs"][pair]
+    error = pair_error_ps(deviations_ps(tables, skew_ps, *codes), pair)
+    sense = -1 if chop else 1
+    return figures["gain_mv_per_ps"] * (sense * (error - figures["fixed_null_ps"]) + figures["chopped_ps"])
 
 
 def error_ps(tables, skew_ps, settings):
-    """Worst spacing deviation over the given (F, coarse I, coarse Q) settings, in ps."""
+    """Worst spacing deviation over the given (F, coarse I, coarse Q, duty I, duty Q) settings, in ps."""
     if not settings:
         raise SweepError("no codes to take the error at")
     return max(max(abs(value) for value in deviations_ps(tables, skew_ps, *setting)) for setting in settings)
 
 
-def budget_terms(tables, skew_ps, fine, coarse_i, coarse_q):
-    """The error's parts at one setting, in ps: the detector's null, the fine step left over beyond the
-    null, and the duty of the I and Q chains as they reach the worst spacing."""
-    path = tables["path_skew_ps"]
-    duty_i = path[2] - path[0]
-    duty_q = path[3] - path[1]
-    error = spacing_error_ps(tables, skew_ps, fine, coarse_i, coarse_q)
-    return {"detector null with tap to switch": abs(tables["null_ps"]), "fine step": abs(error - tables["null_ps"]),
-            "duty": max(abs(duty_i / 2), abs(duty_q - duty_i / 2))}
+def budget_terms(tables, skew_ps, codes):
+    """The error's parts at one setting, in ps: the detector's nulls that CHOP leaves, and what the
+    codes leave beyond them on the fine pair and on the worse duty pair."""
+    deviations = deviations_ps(tables, skew_ps, *codes)
+    left = {pair: pair_error_ps(deviations, pair) - tables["pairs"][pair]["fixed_null_ps"] for pair in PAIRS}
+    return {"detector nulls after chopping": max(abs(tables["pairs"][pair]["fixed_null_ps"]) for pair in PAIRS),
+            "fine step": abs(left["fine"]), "duty steps": max(abs(left["duty_i"]), abs(left["duty_q"]))}
 
 
 def sweep_points(tables_by_pair, ladders, skews=SKEWS_PS):
@@ -237,14 +378,14 @@ def sweep_points(tables_by_pair, ladders, skews=SKEWS_PS):
     for (corner, scale), tables in tables_by_pair.items():
         check_tables(tables)
         for skew in skews:
-            points.append({"key": [corner, scale], "skew_ps": skew, "averager": ladders[(corner, scale)],
-                           "tables": {key: tables[key] for key in ("fine_ps", "coarse_ps", "path_skew_ps",
-                                                                  "gain_mv_per_ps", "null_ps")}})
+            points.append({"key": [corner, scale], "skew_ps": skew, "averagers": ladders[(corner, scale)],
+                           "tables": {key: tables[key] for key in ("fine_ps", "coarse_ps", "path_skew_ps", "duty_ps",
+                                                                  "pairs")}})
     return points
 
 
 def rows_from(points, results):
-    """One row a point: the detector output at the reset codes, the end codes and the error after calibration."""
+    """One row a point: the fine pair's input at the reset codes, the end codes and the error after calibration."""
     if len(results) != len(points):
         raise SweepError(f"the loop returned {len(results)} points for {len(points)}")
     rows = []
@@ -253,26 +394,27 @@ def rows_from(points, results):
             raise SweepError(f"loop result {result['key']} {result['skew_ps']} out of order")
         tables, skew = point["tables"], point["skew_ps"]
         row = {"corner": point["key"][0], "wire_scale": point["key"][1], "skew_ps": skew,
-               "detector_mv": detector_output_mv(tables, skew, *RESET_CODES), "failed": result["failed"]}
-        row["fine"], row["coarse_i"], row["coarse_q"] = result["codes"]
+               "detector_mv": detector_input_mv(tables, skew, RESET_CODES, "fine"), "failed": result["failed"],
+               "failure": result.get("failure", 0)}
+        row["fine"], row["coarse_i"], row["coarse_q"], row["duty_i"], row["duty_q"] = result["codes"]
         if result["failed"]:
             row["error_ps"] = None
         else:
             settings = [tuple(entry) for entry in result["dither"]]
             row["error_ps"] = error_ps(tables, skew, settings)
             worst = max(settings, key=lambda setting: max(abs(value) for value in deviations_ps(tables, skew, *setting)))
-            row["terms"] = budget_terms(tables, skew, *worst)
+            row["terms"] = budget_terms(tables, skew, worst)
         rows.append(row)
     return rows
 
 
 # the averager as the loop sees it
 
-def averager_ladder(netlist, corner, wire_scale):
+def averager_ladder(netlist, corner, wire_scale, names=AVERAGER):
     """Series resistors (ohm) and shunt capacitors (F) of one detector averager at the corner, from the
     quad_detector cell, each node with its wire load."""
     values = {}
-    for name in AVERAGER:
+    for name in names:
         found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[kmunpf]?)\*(res_scale|cap_scale)\}}",
                           netlist, re.MULTILINE | re.IGNORECASE)
         if not found:
@@ -281,16 +423,16 @@ def averager_ladder(netlist, corner, wire_scale):
         values[name] = float(number) * UNITS[unit.lower()] * corner.param(scale)
         if name.startswith("C"):
             values[name] += 0.15e-15 * corner.param("cap_scale") * wire_scale
-    return {"resistors_ohm": [values[name] for name in AVERAGER[0::2]],
-            "capacitors_f": [values[name] for name in AVERAGER[1::2]]}
+    return {"resistors_ohm": [values[name] for name in names[0::2]],
+            "capacitors_f": [values[name] for name in names[1::2]]}
 
 
-def loop_ladders(ladder, netlist, corner):
+def loop_ladders(ladder, netlist, corner, fast_branches=FAST_BRANCHES):
     """The quiet and fast ladders as the loop sees them: the cell's ladder with the gates' output
     resistance, and in the fast one every resistor shunted by its transmission gate branch."""
     scale = corner.param("res_scale")
     branches = [0.0]
-    for name in FAST_BRANCHES:
+    for name in fast_branches:
         found = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[kmunpf]?)\*res_scale\}}", netlist,
                           re.MULTILINE | re.IGNORECASE)
         if not found:
@@ -300,12 +442,18 @@ def loop_ladders(ladder, netlist, corner):
     quiet[0] += GATE_OHM * scale
     fast = []
     for stage, (resistor, branch) in enumerate(zip(ladder["resistors_ohm"], branches), start=1):
-        shunt = branch + GATE_ON_OHM[stage] * scale
+        shunt = branch + GATE_ON_OHM[min(stage, max(GATE_ON_OHM))] * scale
         fast.append(resistor * shunt / (resistor + shunt))
     fast[0] += GATE_OHM * scale
     capacitors = list(ladder["capacitors_f"])
     return {"quiet": {"resistors_ohm": quiet, "capacitors_f": capacitors},
             "fast": {"resistors_ohm": fast, "capacitors_f": capacitors}}
+
+
+def pair_ladders(netlist, corner, wire_scale):
+    """Each pair's quiet and fast ladders as the loop sees them."""
+    return {pair: loop_ladders(averager_ladder(netlist, corner, wire_scale, names), netlist, corner, branches)
+            for pair, (names, branches) in PAIR_AVERAGERS.items()}
 
 
 class Averager:
@@ -397,7 +545,7 @@ def plot(rows, path):
 
     figure, axes = pyplot.subplots(2, 2, figsize=(7.5, 5.6), sharex=True)
     panels = [("error_ps", "error after calibration (ps)"), ("fine", "fine code F"),
-              ("coarse_i", "coarse cells, I buffer"), ("coarse_q", "coarse cells, Q buffer")]
+              ("duty_i", "duty code, I buffer"), ("duty_q", "duty code, Q buffer")]
     colours = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
     for axis, (key, label) in zip(axes.flat, panels):
         for corner in colours:
@@ -447,7 +595,8 @@ def load_tables(pairs, folder):
         if not saved.exists():
             raise SweepError(f"no saved tables at {saved}")
         table = json.loads(saved.read_text())
-        missing = {"detector_points", "followers_offset_mv", "q_buffer_residual_ps", "step_ps", "cpu_s"} - set(table)
+        missing = {"detector_points", "followers_offset_mv", "q_buffer_residual_ps", "duty_ps", "pairs", "step_ps",
+                   "cpu_s"} - set(table)
         if missing:
             raise SweepError(f"{saved} lacks {sorted(missing)}; run the sweep again without --reuse")
         tables[(corner, scale)] = table
@@ -455,38 +604,50 @@ def load_tables(pairs, folder):
 
 
 def detector_check_ps(tables):
-    """Worst distance between the spacing error measured in the detector runs and the one the tables give."""
-    return max((point["error_ps"] - spacing_error_ps(tables, point["skew_ps"], *RESET_CODES)
-                for point in tables["detector_points"]), key=abs)
+    """Worst distance between a spacing deviation measured in the detector runs and the one the tables give."""
+    differences = []
+    for point in tables["detector_points"]:
+        expected = deviations_ps(tables, point["skew_ps"], 32, 4, 4, point["duty"], point["duty"])
+        differences += [found - given for found, given in zip(point["deviations_ps"], expected)]
+    return max(differences, key=abs)
 
 
 def report(rows, tables, say):
     say(f"{'corner':8} {'wire_scale':>10} {'skew_ps':>8} {'detector_mv':>12} {'fine':>5} {'coarse_i':>9} "
-        f"{'coarse_q':>9} {'error_ps':>9}")
+        f"{'coarse_q':>9} {'duty_i':>7} {'duty_q':>7} {'error_ps':>9}")
     for row in rows:
-        error = "failed" if row["error_ps"] is None else f"{row['error_ps']:.3f}"
+        error = f"failed {row['failure']}" if row["error_ps"] is None else f"{row['error_ps']:.3f}"
         say(f"{row['corner']:8} {row['wire_scale']:10g} {row['skew_ps']:+8.0f} {row['detector_mv']:12.2f} "
-            f"{row['fine']:5d} {row['coarse_i']:9d} {row['coarse_q']:9d} {error:>9}")
+            f"{row['fine']:5d} {row['coarse_i']:9d} {row['coarse_q']:9d} {row['duty_i']:7d} {row['duty_q']:7d} {error:>9}")
     say()
-    say(f"{'corner':8} {'wire_scale':>10} {'gain_mv_per_ps':>15} {'null_ps':>8} {'table_check_ps':>15} "
-        f"{'q_residual_ps':>14} {'path_skew_ps, slices 1 to 3':>28} {'step_ps':>8} {'cpu_s':>7}")
+    say(f"{'corner':8} {'wire_scale':>10} {'table_check_ps':>15} {'q_residual_ps':>14} "
+        f"{'path_skew_ps, slices 1 to 3':>28} {'duty_range_i_ps':>16} {'duty_range_q_ps':>16} {'step_ps':>8} {'cpu_s':>7}")
     for (corner, scale), table in tables.items():
         skews = " ".join(f"{value:+.3f}" for value in table["path_skew_ps"][1:])
-        say(f"{corner:8} {scale:10g} {table['gain_mv_per_ps']:15.3f} {table['null_ps']:+8.3f} "
-            f"{detector_check_ps(table):+15.3f} {table['q_buffer_residual_ps']:14.3f} {skews:>28} "
-            f"{table['step_ps']:8g} {table['cpu_s']:7.0f}")
+        ranges = [f"{table['duty_ps'][buffer][-1]:+.2f}/{table['duty_ps'][buffer][0]:+.2f}" for buffer in ("i", "q")]
+        say(f"{corner:8} {scale:10g} {detector_check_ps(table):+15.3f} {table['q_buffer_residual_ps']:14.3f} {skews:>28} "
+            f"{ranges[0]:>16} {ranges[1]:>16} {table['step_ps']:8g} {table['cpu_s']:7.0f}")
+    say()
+    say(f"{'corner':8} {'wire_scale':>10} {'pair':>7} {'gain_mv_per_ps':>15} {'null_ps':>8} {'fixed_null_ps':>14} "
+        f"{'chopped_ps':>11} {'followers_mv':>13}")
+    for (corner, scale), table in tables.items():
+        for pair in PAIRS:
+            figures = table["pairs"][pair]
+            say(f"{corner:8} {scale:10g} {pair:>7} {figures['gain_mv_per_ps']:15.3f} {figures['null_ps']:+8.3f} "
+                f"{figures['fixed_null_ps']:+14.3f} {figures['chopped_ps']:+11.3f} {table['followers_offset_mv'][pair]:+13.2f}")
     say()
     for (corner, scale), table in tables.items():
         for point in table["detector_points"]:
-            say(f"detector run {corner} wire_scale {scale:g} skew {point['skew_ps']:+g} ps: spacing error "
-                f"{point['error_ps']:+.3f} ps, comparator input {point['input_mv']:+.3f} mV, "
-                f"moved {point['drift_mv']:+.3f} mV in its last ns")
-        say(f"followers' offset {corner} wire_scale {scale:g}: {table['followers_offset_mv']:+.2f} mV with DETCAL "
-            f"asserted, taken out of the comparator input as the trim takes it out")
+            say(f"detector run {corner} wire_scale {scale:g} {point['kind']}: skew {point['skew_ps']:+g} ps, duty "
+                f"{point['duty']}, chop {point['chop']}, spacings "
+                + " ".join(f"{value:+.3f}" for value in point["deviations_ps"]) + " ps, inputs "
+                + ", ".join(f"{pair} {point['input_mv'][pair]:+.2f} mV (moved {point['drift_mv'][pair]:+.3f})"
+                            for pair in PAIRS))
     say()
     failed = [row for row in rows if row["error_ps"] is None]
     for row in failed:
-        say(f"calibration failed: {row['corner']} wire_scale {row['wire_scale']:g} skew {row['skew_ps']:+g} ps")
+        say(f"calibration failed: {row['corner']} wire_scale {row['wire_scale']:g} skew {row['skew_ps']:+g} ps, "
+            f"failure code {row['failure']}")
     done = [row for row in rows if row["error_ps"] is not None]
     if done:
         worst = max(done, key=lambda row: row["error_ps"])
@@ -519,16 +680,18 @@ def main(argv=None):
     say = Printer(folder / "sweep.log")
 
     say("# quadrature generator sweep, schematic, fixed-seed mismatch")
-    say("# transistor level (ngspice, 2 ps step, 1 ps at ff_cold): both qbufs, four clkbufs with their T/H switches and the detector;"
-        " the sampled-edge table at skew 0 and the detector with its comparator at -2 and +2 ps")
-    say("# tables: the buffers' delay at each code and the detector's line through those two points")
-    say("# RTL: rtl/quad_loop.sv in Icarus from reset at each skew; DET is the sign of the detector's line through the"
-        f" averager's three RC poles (the cell's R and C at the corner with the gates' output resistance), fast while the"
-        f" loop searches and quiet while it tracks, an ideal comparator trimmed against the followers' offset with"
-        f" DETCAL asserted, and {DETECTOR_FLOPS} flops;"
-        f" {TRACK_DECISIONS} tracking decisions")
-    say(f"# detector_mv at the reset codes F 32, four cells a buffer; error_ps the worst T/H spacing error at the"
-        f" codes of the last {DITHER_DECISIONS} decisions, from the tables")
+    say("# transistor level (ngspice, 2 ps step, 1 ps at ff_cold): both qbufs with their duty banks, four clkbufs with"
+        " their T/H switches and the four-phase detector; the sampled-edge and duty tables at skew 0, and the detector"
+        " with its three comparators at " + ", ".join(f"{skew:+g} ps, duty {duty}, chop {chop}"
+                                                       for skew, duty, chop in DETECTOR_RUNS.values()))
+    say("# tables: the buffers' delay at each code, each buffer's duty shift at each code, and each pair's line through"
+        " the chop-low runs with the part of its null that turns over with CHOP")
+    say("# RTL: rtl/quad_loop.sv in Icarus from reset at each skew; each pair's DET is the sign of its line through its"
+        " averager's RC poles (the cell's R and C at the corner with the gates' output resistance), fast while the"
+        " loop searches and quiet while it tracks, an ideal comparator trimmed against its followers' offset with"
+        f" DETCAL asserted, and {DETECTOR_FLOPS} flops; toggles in step; {TRACK_DECISIONS} tracking decisions")
+    say(f"# detector_mv the fine pair at the reset codes (F 32, four cells a buffer, duty 32); error_ps the worst T/H"
+        f" spacing error at the codes of the last {DITHER_DECISIONS} tracking decisions, from the tables")
     if arguments.reuse:
         tables = load_tables(pairs, folder)
         say(f"# tables reused from {folder}, not simulated in this run")
@@ -539,8 +702,7 @@ def main(argv=None):
         say(f"cpu_s = {kit.cpu_seconds():.1f}")
         return 1
     netlist = kit.cell_netlist(["quad_detector"])
-    ladders = {(corner, scale): loop_ladders(averager_ladder(netlist, kit.corners()[corner], scale), netlist,
-                                             kit.corners()[corner]) for corner, scale in tables}
+    ladders = {(corner, scale): pair_ladders(netlist, kit.corners()[corner], scale) for corner, scale in tables}
     points = sweep_points(tables, ladders)
     results = close_loops(points, folder / "loop")
     rows = rows_from(points, results)

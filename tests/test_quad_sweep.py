@@ -10,10 +10,18 @@ from simulation import kit
 LADDER = {"resistors_ohm": [10e3, 30e3, 90e3], "capacitors_f": [130e-15, 43e-15, 14.4e-15]}
 
 
-def tables(fine_step=0.1, cell=3.0, path=(0.0, 0.0, 0.0, 0.0), gain=6.0, null=0.0):
-    """One buffer's delay rising by fine_step a code and cell a coarse cell."""
+def pairs(gain=6.0, null=0.0, chopped=0.0, duty_gain=2.7):
+    return {"fine": {"gain_mv_per_ps": gain, "null_ps": null - chopped, "fixed_null_ps": null, "chopped_ps": chopped},
+            "duty_i": {"gain_mv_per_ps": duty_gain, "null_ps": 0.0, "fixed_null_ps": 0.0, "chopped_ps": 0.0},
+            "duty_q": {"gain_mv_per_ps": duty_gain, "null_ps": 0.0, "fixed_null_ps": 0.0, "chopped_ps": 0.0}}
+
+
+def tables(fine_step=0.1, cell=3.0, path=(0.0, 0.0, 0.0, 0.0), gain=6.0, null=0.0, chopped=0.0, duty_step=0.2):
+    """One buffer's delay rising by fine_step a code and cell a coarse cell; each duty code above 32
+    shortens the P-to-N spacing by duty_step."""
+    duty = [duty_step * (32 - code) for code in range(64)]
     return {"fine_ps": [fine_step * code for code in range(64)], "coarse_ps": [cell * cells for cells in range(9)],
-            "path_skew_ps": list(path), "gain_mv_per_ps": gain, "null_ps": null}
+            "path_skew_ps": list(path), "duty_ps": {"i": duty, "q": list(duty)}, "pairs": pairs(gain, null, chopped)}
 
 
 # spacings from the tables
@@ -22,53 +30,93 @@ def test_late_q_widens_the_i_to_q_spacing():
     # Q on 31 is 0.1 ps earlier than I on 32, so 2 ps of bench skew leaves 1.9 ps
     found = quad_sweep.deviations_ps(tables(), 2.0, 32, 4, 4)
     assert found == pytest.approx([1.9, -1.9, 1.9, -1.9])
-    assert quad_sweep.spacing_error_ps(tables(), 2.0, 32, 4, 4) == pytest.approx(1.9)
+    assert quad_sweep.pair_error_ps(found, "fine") == pytest.approx(1.9)
+    assert quad_sweep.pair_error_ps(found, "duty_i") == pytest.approx(0.0)
 
 
 def test_early_q_and_the_codes_move_the_other_way():
-    assert quad_sweep.spacing_error_ps(tables(), -2.0, 32, 4, 4) == pytest.approx(-2.1)
+    fine = lambda *codes: quad_sweep.pair_error_ps(quad_sweep.deviations_ps(tables(), *codes), "fine")
+    assert fine(-2.0, 32, 4, 4) == pytest.approx(-2.1)
     # one more cell on I and one fewer on Q pull Q 6 ps earlier against I
-    assert quad_sweep.spacing_error_ps(tables(), 0.0, 32, 5, 3) == pytest.approx(-6.1)
+    assert fine(0.0, 32, 5, 3) == pytest.approx(-6.1)
     # F 42 puts I 1 ps later and Q 1 ps earlier
-    assert quad_sweep.spacing_error_ps(tables(), 2.0, 42, 4, 4) == pytest.approx(-0.1)
+    assert fine(2.0, 42, 4, 4) == pytest.approx(-0.1)
+
+
+def test_duty_codes_move_their_own_buffer_and_not_the_fine_pair():
+    # duty I at 37 shortens I to Ib by 1 ps, I 0.5 ps later and Ib 0.5 ps earlier
+    found = quad_sweep.deviations_ps(tables(), 0.1, 32, 4, 4, 37, 32)
+    assert found == pytest.approx([-0.5, -0.5, 0.5, 0.5])
+    assert quad_sweep.pair_error_ps(found, "duty_i") == pytest.approx(-1.0)
+    assert quad_sweep.pair_error_ps(found, "duty_q") == pytest.approx(0.0)
+    assert quad_sweep.pair_error_ps(found, "fine") == pytest.approx(0.0)
+    # duty Q at 27 lengthens Q to Qb by 1 ps
+    found = quad_sweep.deviations_ps(tables(), 0.1, 32, 4, 4, 32, 27)
+    assert found == pytest.approx([-0.5, 0.5, 0.5, -0.5])
+    assert quad_sweep.pair_error_ps(found, "duty_q") == pytest.approx(1.0)
+    assert quad_sweep.pair_error_ps(found, "fine") == pytest.approx(0.0)
 
 
 def test_path_skews_enter_each_spacing():
-    # Ib 0.4 ps late: the I duty error, which the detector halves
+    # Ib 0.4 ps late: the I duty error, which the fine pair leaves alone
     found = quad_sweep.deviations_ps(tables(path=(0.0, 0.0, 0.4, 0.0)), 0.1, 32, 4, 4)
     assert found == pytest.approx([0.0, 0.4, -0.4, 0.0])
-    assert quad_sweep.spacing_error_ps(tables(path=(0.0, 0.0, 0.4, 0.0)), 0.1, 32, 4, 4) == pytest.approx(-0.2)
+    assert quad_sweep.pair_error_ps(found, "fine") == pytest.approx(-0.2)
+    assert quad_sweep.pair_error_ps(found, "duty_i") == pytest.approx(0.4)
     found = quad_sweep.deviations_ps(tables(path=(0.0, 0.0, 0.0, 0.6)), 0.1, 32, 4, 4)
     assert found == pytest.approx([0.0, 0.0, 0.6, -0.6])
+    assert quad_sweep.pair_error_ps(found, "duty_q") == pytest.approx(0.6)
+    with pytest.raises(SweepError):
+        quad_sweep.pair_error_ps(found, "fine_q")
+    with pytest.raises(SweepError):
+        quad_sweep.pair_error_ps(found[:3], "fine")
 
 
-def test_detector_output_on_its_line():
-    assert quad_sweep.detector_output_mv(tables(gain=6.0, null=0.5), 2.0, 32, 4, 4) == pytest.approx(8.4)
-    assert quad_sweep.detector_output_mv(tables(gain=6.0, null=0.5), -2.0, 32, 4, 4) == pytest.approx(-15.6)
+def test_detector_input_turns_with_chop_and_its_offset_does_not():
+    table = tables(gain=6.0, null=0.5, chopped=0.25)
+    codes = (32, 4, 4, 32, 32)
+    # e = 1.9 ps: chop low 6 (1.9 - 0.5) + 1.5, chop high -6 (1.9 - 0.5) + 1.5
+    assert quad_sweep.detector_input_mv(table, 2.0, codes, "fine") == pytest.approx(9.9)
+    assert quad_sweep.detector_input_mv(table, 2.0, codes, "fine", chop=1) == pytest.approx(-6.9)
+    assert quad_sweep.detector_input_mv(table, -2.0, codes, "fine") == pytest.approx(-14.1)
+    # the two chop states null 0.25 ps either side of the fixed null
+    for chop, null in ((0, 0.25), (1, 0.75)):
+        skew = null + 0.1
+        assert quad_sweep.detector_input_mv(table, skew, codes, "fine", chop) == pytest.approx(0.0, abs=1e-9)
+    assert quad_sweep.detector_input_mv(table, 0.0, (32, 4, 4, 37, 32), "duty_i") == pytest.approx(-2.7)
 
 
 def test_error_is_the_worst_setting_in_either_order():
-    settings = [(42, 4, 4), (43, 4, 4), (41, 4, 4)]
+    settings = [(42, 4, 4, 32, 32), (43, 4, 4, 32, 32), (41, 4, 4, 32, 32)]
     for ordered in (settings, settings[::-1]):
         assert quad_sweep.error_ps(tables(), 2.0, ordered) == pytest.approx(0.3)
+    with_duty = [(42, 4, 4, 32, 32), (42, 4, 4, 36, 32)]
+    for ordered in (with_duty, with_duty[::-1]):
+        assert quad_sweep.error_ps(tables(), 2.0, ordered) == pytest.approx(0.5)
     with pytest.raises(SweepError):
         quad_sweep.error_ps(tables(), 2.0, [])
 
 
 def test_budget_terms_split_the_error():
-    found = quad_sweep.budget_terms(tables(path=(0.0, 0.0, 0.4, 1.0), null=0.3), 2.0, 42, 4, 4)
-    # Q 0.1 ps early from the codes and Ib 0.4 ps late give a spacing error of -0.3 ps
-    assert found["detector null with tap to switch"] == pytest.approx(0.3)
-    assert found["fine step"] == pytest.approx(0.6)
-    assert found["duty"] == pytest.approx(0.8)
+    table = tables(path=(0.0, 0.0, 0.4, 1.0), null=0.3)
+    found = quad_sweep.budget_terms(table, 2.0, (42, 4, 4, 32, 32))
+    # Q 0.1 ps early from the codes, Ib 0.4 ps late and Qb 1 ps late: a fine error of +0.2 ps, I to Ib
+    # 0.4 ps long and Q to Qb 1.0 ps long
+    assert found["detector nulls after chopping"] == pytest.approx(0.3)
+    assert found["fine step"] == pytest.approx(0.1)
+    assert found["duty steps"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("change", [
     lambda table: table.pop("fine_ps"),
     lambda table: table.update(coarse_ps=table["coarse_ps"][:8]),
     lambda table: table.update(path_skew_ps=[0.0, math.nan, 0.0, 0.0]),
-    lambda table: table.update(null_ps="0.1"),
-    lambda table: table.update(gain_mv_per_ps=-6.0),
+    lambda table: table["duty_ps"].pop("q"),
+    lambda table: table["duty_ps"].update(i=table["duty_ps"]["i"][:63]),
+    lambda table: table["pairs"]["fine"].update(fixed_null_ps="0.1"),
+    lambda table: table["pairs"]["duty_q"].update(chopped_ps=math.inf),
+    lambda table: table["pairs"].pop("duty_i"),
+    lambda table: table["pairs"]["duty_i"].update(gain_mv_per_ps=-2.7),
 ])
 def test_garbled_tables_fail(change):
     table = tables()
@@ -82,42 +130,94 @@ def test_codes_out_of_range_fail():
         quad_sweep.deviations_ps(tables(), 0.0, 64, 4, 4)
     with pytest.raises(SweepError):
         quad_sweep.deviations_ps(tables(), 0.0, 32, 9, 4)
+    with pytest.raises(SweepError):
+        quad_sweep.deviations_ps(tables(), 0.0, 32, 4, 4, 64, 32)
 
 
 # detector figures
 
-def test_detector_summary_in_either_order():
-    points = [{"skew_ps": 2.0, "error_ps": 1.3, "input_mv": 6.0 * (1.3 - 0.2)},
-              {"skew_ps": -2.0, "error_ps": -2.7, "input_mv": 6.0 * (-2.7 - 0.2)}]
-    for ordered in (points, points[::-1]):
-        gain, null = quad_sweep.detector_summary(ordered)
-        assert gain == pytest.approx(6.0)
-        assert null == pytest.approx(0.2)
+def point(kind, deviations, inputs):
+    skew, duty, chop = quad_sweep.DETECTOR_RUNS[kind]
+    return {"kind": kind, "skew_ps": skew, "duty": duty, "chop": chop, "deviations_ps": deviations,
+            "input_mv": dict(zip(quad_sweep.PAIRS, inputs))}
+
+
+def known_points(followers=(0.0, 0.0, 0.0)):
+    """Fine pair: gain 6, chop-low null 0.2 and chop-high null 0.6 (fixed 0.4, chopped 0.2). Duty I: gain
+    2.7, null -0.3 in both states. Duty Q: gain 2.5, null 0 low and 0.4 high."""
+    late = [1.3, -1.5, 1.5, -1.3]
+    early = [-2.7, 1.2, -2.9, 4.4]
+    rows = []
+    for kind, deviations in (("late", late), ("early", early), ("chopped", late)):
+        sense = -1 if kind == "chopped" else 1
+        fine = (deviations[0] + deviations[2]) / 2
+        duty_i, duty_q = deviations[0] + deviations[1], deviations[1] + deviations[2]
+        offsets = {"fine": 0.2 if sense > 0 else 0.6, "duty_i": -0.3, "duty_q": 0.0 if sense > 0 else 0.4}
+        inputs = [sense * 6.0 * (fine - offsets["fine"]) + followers[0],
+                  sense * 2.7 * (duty_i - offsets["duty_i"]) + followers[1],
+                  sense * 2.5 * (duty_q - offsets["duty_q"]) + followers[2]]
+        rows.append(point(kind, deviations, inputs))
+    return rows
+
+
+def test_detector_summary_splits_each_null_by_chop_in_either_order():
+    for ordered in (known_points(), known_points()[::-1]):
+        found = quad_sweep.detector_summary(ordered, {"fine": 0.0, "duty_i": 0.0, "duty_q": 0.0})
+        assert found["fine"]["gain_mv_per_ps"] == pytest.approx(6.0)
+        assert found["fine"]["null_ps"] == pytest.approx(0.2)
+        assert found["fine"]["fixed_null_ps"] == pytest.approx(0.4)
+        assert found["fine"]["chopped_ps"] == pytest.approx(0.2)
+        assert found["duty_i"]["gain_mv_per_ps"] == pytest.approx(2.7)
+        assert found["duty_i"]["fixed_null_ps"] == pytest.approx(-0.3)
+        assert found["duty_i"]["chopped_ps"] == pytest.approx(0.0, abs=1e-9)
+        assert found["duty_q"]["gain_mv_per_ps"] == pytest.approx(2.5)
+        assert found["duty_q"]["chopped_ps"] == pytest.approx(0.2)
 
 
 def test_detector_summary_takes_out_the_followers_offset():
-    # 23.4 mV of follower offset at 6 mV/ps would put the untrimmed null 3.9 ps early
-    points = [{"skew_ps": 2.0, "error_ps": 1.3, "input_mv": 6.0 * (1.3 - 0.2) + 23.4},
-              {"skew_ps": -2.0, "error_ps": -2.7, "input_mv": 6.0 * (-2.7 - 0.2) + 23.4}]
-    gain, null = quad_sweep.detector_summary(points, trimmed_mv=23.4)
-    assert gain == pytest.approx(6.0)
-    assert null == pytest.approx(0.2)
-    assert quad_sweep.detector_summary(points)[1] == pytest.approx(0.2 - 3.9)
-    assert quad_sweep.detector_summary(points, trimmed_mv=-23.4)[1] == pytest.approx(0.2 - 7.8)
+    followers = (23.4, -12.0, 5.0)
+    points = known_points(followers)
+    found = quad_sweep.detector_summary(points, dict(zip(quad_sweep.PAIRS, followers)))
+    assert found["fine"]["null_ps"] == pytest.approx(0.2)
+    assert found["duty_i"]["fixed_null_ps"] == pytest.approx(-0.3)
+    # left in, 23.4 mV at 6 mV/ps moves the chop-low null 3.9 ps early and the chop-high one 3.9 ps late
+    untrimmed = quad_sweep.detector_summary(points, {"fine": 0.0, "duty_i": -12.0, "duty_q": 5.0})
+    assert untrimmed["fine"]["null_ps"] == pytest.approx(0.2 - 3.9)
+    assert untrimmed["fine"]["chopped_ps"] == pytest.approx(0.2 + 3.9)
 
 
-def test_detector_summary_fails_on_one_point_or_a_wrong_sign():
+def test_detector_summary_fails_without_a_chopped_run_a_pair_or_a_right_sign():
+    points = known_points()
+    trimmed = {"fine": 0.0, "duty_i": 0.0, "duty_q": 0.0}
+    with pytest.raises(SweepError):
+        quad_sweep.detector_summary(points[:2], trimmed)
     with pytest.raises(ValueError):
-        quad_sweep.detector_summary([{"skew_ps": 2.0, "error_ps": 1.3, "input_mv": 6.0}])
+        quad_sweep.detector_summary(points[:1] + points[2:], trimmed)
+    with pytest.raises(SweepError):
+        quad_sweep.detector_summary(points, {"fine": 0.0, "duty_i": 0.0})
+    flipped = [dict(entry, input_mv={pair: -value for pair, value in entry["input_mv"].items()}) for entry in points]
     with pytest.raises(ValueError):
-        quad_sweep.detector_summary([{"skew_ps": 2.0, "error_ps": 2.0, "input_mv": -12.0},
-                                     {"skew_ps": -2.0, "error_ps": -2.0, "input_mv": 12.0}])
+        quad_sweep.detector_summary(flipped, trimmed)
+
+
+def test_duty_curve_from_single_bits_against_code_32():
+    # I on slice 0 and Ib on slice 2: each code bit shortens the spacing by 0.2 ps a unit
+    center = [100e-12, 0.0, 100e-12 + 250e-12 - 32 * 0.2e-12, 0.0]
+    rows = [[100e-12, 0.0, 100e-12 + 250e-12 - code * 0.2e-12, 0.0] for code in quad_sweep.DUTY_CODES]
+    curve = quad_sweep.duty_curve(center, rows, (0, 2))
+    assert len(curve) == 64
+    assert curve[32] == pytest.approx(0.0, abs=1e-6)
+    assert curve[37] == pytest.approx(-1.0, abs=1e-3)
+    assert curve[0] == pytest.approx(6.4, abs=1e-3)
+    with pytest.raises(ValueError):
+        quad_sweep.duty_curve(center, rows[:3], (0, 2))
 
 
 def test_detector_check_against_the_tables():
     table = tables()
-    table["detector_points"] = [{"skew_ps": 2.0, "error_ps": 1.95}, {"skew_ps": -2.0, "error_ps": -2.1}]
-    assert quad_sweep.detector_check_ps(table) == pytest.approx(0.05)
+    table["detector_points"] = [{"skew_ps": 2.0, "duty": 32, "deviations_ps": [1.95, -1.9, 1.9, -1.9]},
+                                {"skew_ps": -2.0, "duty": 37, "deviations_ps": [-2.1, 1.1, -2.1, 3.0]}]
+    assert quad_sweep.detector_check_ps(table) == pytest.approx(-0.1)
 
 
 # averager
@@ -164,15 +264,19 @@ def test_garbled_averager_fails(ladder):
 
 # rows
 
+def ladders():
+    return {pair: {"quiet": LADDER, "fast": LADDER} for pair in quad_sweep.PAIRS}
+
+
 def test_rows_take_the_worst_of_the_dither_and_keep_failures():
-    points = quad_sweep.sweep_points({("tt", 1.0): tables()}, {("tt", 1.0): LADDER}, skews=[2.0, 60.0])
-    results = [{"key": ["tt", 1.0], "skew_ps": 2.0, "failed": False, "codes": [42, 4, 4],
-                "dither": [[42, 4, 4], [43, 4, 4]]},
-               {"key": ["tt", 1.0], "skew_ps": 60.0, "failed": True, "codes": [0, 8, 0]}]
+    points = quad_sweep.sweep_points({("tt", 1.0): tables()}, {("tt", 1.0): ladders()}, skews=[2.0, 60.0])
+    results = [{"key": ["tt", 1.0], "skew_ps": 2.0, "failed": False, "codes": [42, 4, 4, 32, 32],
+                "dither": [[42, 4, 4, 32, 32], [43, 4, 4, 32, 32]]},
+               {"key": ["tt", 1.0], "skew_ps": 60.0, "failed": True, "failure": 1, "codes": [0, 8, 0, 32, 32]}]
     rows = quad_sweep.rows_from(points, results)
     assert rows[0]["error_ps"] == pytest.approx(0.3)
     assert rows[0]["detector_mv"] == pytest.approx(6.0 * 1.9)
-    assert rows[1]["error_ps"] is None
+    assert rows[1]["error_ps"] is None and rows[1]["failure"] == 1
     with pytest.raises(SweepError):
         quad_sweep.rows_from(points, results[:1])
     with pytest.raises(SweepError):
@@ -184,19 +288,22 @@ def test_rows_take_the_worst_of_the_dither_and_keep_failures():
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is not installed")
 def test_rtl_loop_settles_where_the_tables_say(tmp_path):
     netlist, corner = kit.cell_netlist(["quad_detector"]), kit.corners()["tt"]
-    ladders = quad_sweep.loop_ladders(quad_sweep.averager_ladder(netlist, corner, 1.0), netlist, corner)
-    points = quad_sweep.sweep_points({("tt", 1.0): tables()}, {("tt", 1.0): ladders}, skews=[2.0, -2.0, 60.0])
+    table = tables(path=(0.0, 0.0, 0.6, -0.4))
+    points = quad_sweep.sweep_points({("tt", 1.0): table}, {("tt", 1.0): quad_sweep.pair_ladders(netlist, corner, 1.0)},
+                                     skews=[2.0, -2.0, 60.0])
     results = quad_sweep.close_loops(points, tmp_path)
     rows = quad_sweep.rows_from(points, results)
     late, early, beyond = rows
 
-    # 0.2 ps of relative skew a code puts the null at F 41.5 for +2 ps and 21.5 for -2 ps. The
-    # averager's lag and the two flops leave a dither of two codes either side.
-    for row, result, null in ((late, results[0], 41.5), (early, results[1], 21.5)):
-        visited = [fine for fine, _, _ in result["dither"]]
-        assert min(visited) < null < max(visited) and max(visited) - min(visited) <= 4
-        assert abs(row["fine"] - null) <= 2.5 and (row["coarse_i"], row["coarse_q"]) == (4, 4)
-        assert row["error_ps"] <= 0.5
+    # Ib 0.6 ps late and Qb 0.4 ps early take 0.5 ps off the fine error, so 0.2 ps of relative skew a
+    # code puts the fine null at F 39 for +2 ps and 19 for -2 ps. At 0.2 ps a duty code, I to Ib wants
+    # duty I at 35 and Q to Qb duty Q at 30.
+    for row, result, null in ((late, results[0], 39), (early, results[1], 19)):
+        visited = [entry[0] for entry in result["dither"]]
+        assert min(visited) <= null <= max(visited) and max(visited) - min(visited) <= 4
+        assert abs(row["fine"] - null) <= 1 and (row["coarse_i"], row["coarse_q"]) == (4, 4)
+        assert abs(row["duty_i"] - 35) <= 1 and abs(row["duty_q"] - 30) <= 1
+        assert row["error_ps"] <= 0.4
     assert beyond["error_ps"] is None and (beyond["coarse_i"], beyond["coarse_q"]) == (8, 0)
 
 

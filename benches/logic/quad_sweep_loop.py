@@ -10,9 +10,13 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 from benches import quad_sweep
 
 WORD_NS = 2.0
-DECISION_WORDS = 4
-# a search is six decisions, and the loop fails after at most eight coarse moves
-SEARCH_LIMIT_WORDS = DECISION_WORDS * 6 * 20
+SLICE_CLOCK_PS = 500
+# A search is a clear, a release and six decisions of four words, twice for the two chop states,
+# and the loop fails after at most eight coarse moves.
+SEARCH_LIMIT_WORDS = (5 + 4 * 6) * 2 * 20
+# A tracking decision takes a clear, a release and eight words. A gap of this many words between
+# swaps means the loop has stopped deciding.
+TRACK_LIMIT_WORDS = 64
 
 
 def cells(thermometer):
@@ -25,18 +29,20 @@ def codes(dut):
     fine, fine_q = int(dut.fine_i.value), int(dut.fine_q.value)
     if fine_q != 63 - fine:
         raise AssertionError(f"Q buffer on {fine_q} with F {fine}")
-    return fine, cells(int(dut.coarse_i.value)), cells(int(dut.coarse_q.value))
+    return (fine, cells(int(dut.coarse_i.value)), cells(int(dut.coarse_q.value)), int(dut.duty_i.value),
+            int(dut.duty_q.value))
 
 
 async def close(dut, point):
-    """One bench skew from reset: the loop acquires, then tracks for the sweep's count of decisions.
+    """One bench skew from reset: the loops acquire, then track for the sweep's count of decisions.
 
-    DET is the sign of the averager's output, driven by the detector's line at the spacing error
-    that the tables give for the codes on the pins, and reaches the loop through the logic's flops."""
+    Each pair's DET is the sign of its averager's output, driven by the pair's line at the codes and
+    chop state on the pins, and reaches the loop through the logic's flops. The toggles stay in step."""
     tables = point["tables"]
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.det.value = 0
+    dut.tog.value = 0
     await ClockCycles(dut.clk, 3)
     dut.rst_n.value = 1
     await ClockCycles(dut.clk, 2)
@@ -45,30 +51,43 @@ async def close(dut, point):
     await FallingEdge(dut.clk)
     dut.start.value = 0
 
-    averager = quad_sweep.SwitchedAverager(point["averager"], WORD_NS * 1e-9)
+    averagers = {pair: quad_sweep.SwitchedAverager(point["averagers"][pair], WORD_NS * 1e-9) for pair in quad_sweep.PAIRS}
     flops = [0] * quad_sweep.DETECTOR_FLOPS
     history = []
+    swaps = []
     acquired_at = None
+    chop = 0
     words = 0
     while True:
         await FallingEdge(dut.clk)
         words += 1
         state = codes(dut)
         history.append(state)
-        target = quad_sweep.detector_output_mv(tables, point["skew_ps"], *state)
-        flops.append(int(averager.step(target, bool(int(dut.det_fast.value))) > 0))
+        fast = bool(int(dut.det_fast.value))
+        now = int(dut.chop.value)
+        if acquired_at is not None and now != chop:
+            swaps.append(words)
+        chop = now
+        bits = 0
+        for index, pair in enumerate(quad_sweep.PAIRS):
+            target = quad_sweep.detector_input_mv(tables, point["skew_ps"], state, pair, chop)
+            bits |= int(averagers[pair].step(target, fast) > 0) << index
+        flops.append(bits)
         dut.det.value = flops.pop(0)
-        if int(dut.failed.value):
-            return {"failed": True, "words": words, "codes": list(state), "history": history[-1:]}
+        if int(dut.failure.value):
+            return {"failed": True, "failure": int(dut.failure.value), "words": words, "codes": list(state),
+                    "history": history[-1:]}
         if acquired_at is None and int(dut.acquired.value):
             acquired_at = words
-        if acquired_at is not None and words - acquired_at >= DECISION_WORDS * quad_sweep.TRACK_DECISIONS:
+        if acquired_at is not None and len(swaps) >= quad_sweep.TRACK_DECISIONS:
             break
         if acquired_at is None and words > SEARCH_LIMIT_WORDS:
             raise AssertionError(f"no acquisition within {SEARCH_LIMIT_WORDS} words at {point['skew_ps']} ps")
+        if acquired_at is not None and words - (swaps[-1] if swaps else acquired_at) > TRACK_LIMIT_WORDS:
+            raise AssertionError(f"no tracking decision for {TRACK_LIMIT_WORDS} words at {point['skew_ps']} ps")
     await RisingEdge(dut.clk)
-    dither = history[-DECISION_WORDS * quad_sweep.DITHER_DECISIONS:]
-    return {"failed": False, "words": words, "acquired_words": acquired_at, "codes": list(codes(dut)),
+    dither = history[swaps[-quad_sweep.DITHER_DECISIONS] - 1:]
+    return {"failed": False, "failure": 0, "words": words, "acquired_words": acquired_at, "codes": list(codes(dut)),
             "dither": sorted({tuple(entry) for entry in dither})}
 
 
@@ -78,6 +97,7 @@ async def sweep(dut):
     if not points:
         raise AssertionError("no sweep point given")
     cocotb.start_soon(Clock(dut.clk, WORD_NS, "ns").start())
+    cocotb.start_soon(Clock(dut.clki, SLICE_CLOCK_PS, "ps").start())
     results = []
     for point in points:
         found = await close(dut, point)
