@@ -47,7 +47,8 @@ OUTPUT_BITS = (["detcal"] + [f"dtrim{pair}{bit}" for pair in ("q", "i", "") for 
                + [f"finei{bit}" for bit in range(5, -1, -1)] + [f"fineq{bit}" for bit in range(5, -1, -1)]
                + [f"coarsei{cell}" for cell in range(7, -1, -1)] + [f"coarseq{cell}" for cell in range(7, -1, -1)]
                + [f"dutyi{bit}" for bit in range(5, -1, -1)] + [f"dutyq{bit}" for bit in range(5, -1, -1)]
-               + ["chop", "detclr", "detfast", "done"])
+               + ["detfast", "chop", "detclr", "done"])
+TRIM_PARAMETERS = ("DET_TRIM", "DET_TRIM_I", "DET_TRIM_Q")
 CODE_FIELDS = ("fine", "coarse_i", "coarse_q", "duty_i", "duty_q", "chop", "failed")
 
 # After the trim each comparator sees a differential ramp from -RAMP_MV to +RAMP_MV, and the input at
@@ -73,9 +74,10 @@ def compile_logic(folder, mode, trims=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / f"quad_bench_{mode}.vvp"
-    word = trim_bus(trims or {pair: 0 for pair in PAIRS})
+    trims = trims or {pair: 0 for pair in PAIRS}
+    words = [f"-Pquad_bench.{name}={trim_word(trims[pair])}" for pair, name in zip(PAIRS, TRIM_PARAMETERS)]
     command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "quad_bench", f"-Pquad_bench.MODE={mode}",
-               f"-Pquad_bench.DET_TRIM={word}", "-o", str(vvp)] + [str(path) for path in logic_sources()]
+               *words, "-o", str(vvp)] + [str(path) for path in logic_sources()]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise QuadError(f"iverilog failed: {done.stderr.strip()}")
@@ -98,14 +100,6 @@ def trim_code(word):
     if not 0 <= word <= 63:
         raise ValueError(f"trim word {word} outside 0..63")
     return (word & 31) if word & 32 else -(word & 31)
-
-
-def trim_bus(trims):
-    """Signed codes by pair -> the 18-bit det_trim word (fine in bits 5:0, duty I 11:6, duty Q 17:12)."""
-    missing = [pair for pair in PAIRS if pair not in trims]
-    if missing:
-        raise ValueError(f"no trim code for {missing}")
-    return sum(trim_word(trims[pair]) << (6 * index) for index, pair in enumerate(PAIRS))
 
 
 def trim_pins(code):
@@ -185,16 +179,14 @@ def code_changes(rows):
 
 
 def trim_result(log):
-    """Signed trim codes by pair from the logic's single trim report."""
-    found = re.findall(r"(?m)^quad_bench trim done at (\d+) ps(.*)$", log)
+    """Signed trim codes by pair from the logic's single trim report, its words in PAIRS order."""
+    found = re.findall(r"(?m)^quad_bench trim done at (\d+) ps codes(.*)$", log)
     if len(found) != 1:
         raise QuadError(f"the detector trim finished {len(found)} times, expected once")
-    words = fields(found[0][1])
-    names = {"fine": "fine", "duty_i": "duty_i", "duty_q": "duty_q"}
-    missing = [name for name in names.values() if name not in words]
-    if missing:
-        raise QuadError(f"the trim report lacks {missing}")
-    return {pair: trim_code(words[name]) for pair, name in names.items()}
+    words = found[0][1].split()
+    if len(words) != len(PAIRS) or not all(word.isdigit() for word in words):
+        raise QuadError(f"the trim report holds {found[0][1].strip()!r}, not {len(PAIRS)} words")
+    return {pair: trim_code(int(word)) for pair, word in zip(PAIRS, words)}
 
 
 def error_ps(turn_offs, last=LAST_CYCLES):

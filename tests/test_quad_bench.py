@@ -64,22 +64,20 @@ def test_code_log_fails_on_a_missing_or_garbled_field():
 
 
 def test_trim_report_gives_each_pair_its_signed_code():
-    log = "quad_bench trim done at 406750 ps fine 37 duty_i 5 duty_q 32\n"
+    log = "quad_bench trim done at 406750 ps codes 37 5 32\n"
     assert quad.trim_result(log) == {"fine": 5, "duty_i": -5, "duty_q": 0}
+    assert quad.trim_result(log.replace("37 5 32", "5 37 40")) == {"fine": -5, "duty_i": 5, "duty_q": 8}
     with pytest.raises(quad.QuadError):
         quad.trim_result(log + log)
     with pytest.raises(quad.QuadError):
-        quad.trim_result(log.replace(" duty_q 32", ""))
+        quad.trim_result(log.replace(" 32\n", "\n"))
+    with pytest.raises(quad.QuadError):
+        quad.trim_result(log.replace(" 5 ", " x "))
     with pytest.raises(ValueError):
-        quad.trim_result(log.replace("duty_q 32", "duty_q 64"))
+        quad.trim_result(log.replace(" 32\n", " 64\n"))
 
 
-def test_trim_bus_places_each_pair_in_its_six_bits():
-    assert quad.trim_bus({"fine": 5, "duty_i": 0, "duty_q": 0}) == 0b100101
-    assert quad.trim_bus({"fine": 0, "duty_i": -3, "duty_q": 0}) == 0b000011 << 6
-    assert quad.trim_bus({"fine": 0, "duty_i": 0, "duty_q": 1}) == 0b100001 << 12
-    with pytest.raises(ValueError):
-        quad.trim_bus({"fine": 0, "duty_i": 0})
+def test_trim_pins_are_sign_and_magnitude():
     assert quad.trim_pins(-5) == ["0", "0", "0", "vdd", "0", "vdd"]
     assert quad.trim_pins(5)[0] == "vdd"
 
