@@ -405,7 +405,7 @@ def quad_body(skew_s, trims, comparator_clock_ff, comparators=True):
     lines += lane_deck.clock_pair("q", "ckqp", "ckqn", clock_path.FIRST_FALL + clock_path.UI + skew_s)
     nets = ["ckip", "ckin", "ckqp", "ckqn", "hold", "detcal", "detclr", "chop", "detfast"]
     for buffer in ("i", "q"):
-        pins = clock_path.bank_pins(buffer) + [f"duty{buffer}{bit}" for bit in range(5, -1, -1)]
+        pins = clock_path.bank_pins(buffer)
         lines.append(f"xq{buffer} ck{buffer}p ck{buffer}n clk{buffer} clk{buffer}b {' '.join(pins)} vdd_q 0 qbuf")
         nets += pins
     for k, phase in enumerate(["clki", "clkq", "clkib", "clkqb"]):

@@ -30,9 +30,7 @@ JOBS = 3
 # keeps the block runs' 1 ps.
 STEP = 2e-12
 CORNER_STEPS = {"ff_cold": 1e-12}
-DUTY_MAX = 63
-DUTY_RESET = 32
-RESET_CODES = (32, 4, 4, DUTY_RESET, DUTY_RESET)
+RESET_CODES = (32, 4, 4, qbuf.CENTER_DUTY, qbuf.CENTER_DUTY)
 # detector runs release DETCLR here, once the bench clocks run
 DETECTOR_RELEASE = 0.4e-9
 # duty codes of the edge run, both buffers together, beside code 32 from the fine schedule
@@ -73,31 +71,6 @@ def context_for(corner, wire_scale, folder):
     return clock_path.cell_context(context)
 
 
-def setting_levels(fine, coarse_i, coarse_q, duty_i=DUTY_RESET, duty_q=DUTY_RESET):
-    """Pin -> 0 or 1 for both buffers' bank and duty pins."""
-    if not 0 <= duty_i <= DUTY_MAX or not 0 <= duty_q <= DUTY_MAX:
-        raise ValueError(f"duty codes {duty_i} and {duty_q} out of range")
-    value = clock_path.code_levels(fine, coarse_i, coarse_q)
-    for bit in range(6):
-        value[f"dutyi{bit}"] = (duty_i >> bit) & 1
-        value[f"dutyq{bit}"] = (duty_q >> bit) & 1
-    return value
-
-
-def pin_sources(settings, change_at=()):
-    """PWL sources for every bank and duty pin; setting n takes over at change_at[n - 1], with a 10 ps ramp."""
-    tables = [setting_levels(*setting) for setting in settings]
-    lines = []
-    for pin in tables[0]:
-        points = [f"0 {{{tables[0][pin]}*vdd}}"]
-        for index in range(1, len(tables)):
-            if tables[index][pin] != tables[index - 1][pin]:
-                at = change_at[index - 1] * 1e12
-                points += [f"{at:.1f}p {{{tables[index - 1][pin]}*vdd}}", f"{at + 10:.1f}p {{{tables[index][pin]}*vdd}}"]
-        lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
-    return lines
-
-
 def detector_controls(chop, release_s=0.0):
     """CHOP held, DETFAST low (quiet averagers), DETCLR asserted until release_s."""
     lines = [f"Vchop chop 0 {{{chop}*vdd}}", "Vdetfast detfast 0 0"]
@@ -124,7 +97,7 @@ def edge_table(context, folder):
               for index in range(len(schedule))]
     stop = starts[-1] + qbuf.EDGE_HOLD_PERIODS * qbuf.PERIOD
     body = quad.quad_body(0.0, {pair: 0 for pair in PAIRS}, clock_path.COMPARATOR_CLOCK_FF, comparators=False)
-    body += pin_sources(schedule, starts[1:]) + detector_controls(0)
+    body += clock_path.code_sources(schedule, starts[1:]) + detector_controls(0)
     text = clock_path.deck_text(context, "quadrature sweep, sampled-edge and duty tables", body, stop,
                                 [f"ck{k}" for k in range(4)], step_s=step_for(context.corner.name), start_s=starts[0],
                                 alters=mismatch.alter_lines(context.netlist, quad.lane_paths(comparators=False)),
@@ -146,9 +119,9 @@ def duty_curve(center, rows, slices):
     rows at DUTY_CODES. The duty bank is binary like the fine bank, so the same bit-weight law fills it in."""
     first, second = slices
     samples = {code: row[second] - row[first] for code, row in zip(DUTY_CODES, rows)}
-    samples[DUTY_RESET] = center[second] - center[first]
+    samples[qbuf.CENTER_DUTY] = center[second] - center[first]
     curve, _ = qbuf.bit_weight_curve(samples)
-    return [1e12 * (value - curve[DUTY_RESET]) for value in curve]
+    return [1e12 * (value - curve[qbuf.CENTER_DUTY]) for value in curve]
 
 
 def detector_point(context, folder, kind):
@@ -157,7 +130,7 @@ def detector_point(context, folder, kind):
     skew_ps, duty, chop = DETECTOR_RUNS[kind]
     vdd = context.corner.vdd
     body = quad.quad_body(skew_ps * 1e-12, {pair: 0 for pair in PAIRS}, clock_path.COMPARATOR_CLOCK_FF)
-    body += pin_sources([(32, 4, 4, duty, duty)]) + detector_controls(chop, release_s=DETECTOR_RELEASE)
+    body += clock_path.code_sources([(32, 4, 4, duty, duty)], []) + detector_controls(chop, release_s=DETECTOR_RELEASE)
     body.append(quad_detector.initial_conditions(vdd, skew_ps * 1e-12))
     saved = [f"ck{k}" for k in range(4)] + [net for pair in PAIRS for net in quad.COMPARATORS[pair][2:4]]
     name = f"detector_{kind}"
@@ -305,8 +278,8 @@ def check_tables(tables):
         if not finite_list(tables.get(key), length):
             raise SweepError(f"{key} must be a list of {length} finite numbers")
     duty = tables.get("duty_ps")
-    if not isinstance(duty, dict) or not all(finite_list(duty.get(buffer), DUTY_MAX + 1) for buffer in ("i", "q")):
-        raise SweepError(f"duty_ps must hold a list of {DUTY_MAX + 1} finite numbers for each of i and q")
+    if not isinstance(duty, dict) or not all(finite_list(duty.get(buffer), qbuf.DUTY_MAX + 1) for buffer in ("i", "q")):
+        raise SweepError(f"duty_ps must hold a list of {qbuf.DUTY_MAX + 1} finite numbers for each of i and q")
     detector = tables.get("pairs")
     if not isinstance(detector, dict):
         raise SweepError("no detector pairs in the tables")
@@ -329,12 +302,12 @@ def buffer_delay_ps(tables, fine, cells):
 
 
 def duty_shift_ps(tables, buffer, code):
-    if not 0 <= code <= DUTY_MAX:
+    if not 0 <= code <= qbuf.DUTY_MAX:
         raise SweepError(f"duty code {code} out of range")
     return tables["duty_ps"][buffer][code]
 
 
-def deviations_ps(tables, skew_ps, fine, coarse_i, coarse_q, duty_i=DUTY_RESET, duty_q=DUTY_RESET):
+def deviations_ps(tables, skew_ps, fine, coarse_i, coarse_q, duty_i=qbuf.CENTER_DUTY, duty_q=qbuf.CENTER_DUTY):
     """Each of the four T/H turn-off spacings (I-Q, Q-Ib, Ib-Qb, Qb-I) less a quarter period.
 
     Slices 1 and 3 move by the bench skew (Q late for a positive skew) and the Q buffer's delay at
