@@ -22,7 +22,7 @@ BENCH_RTL = ROOT / "benches" / "rtl" / "quad_bench.sv"
 COMPARATORS_PER_SLICE = 7
 LAST_CYCLES = 16
 # the decks stop when the logic asserts DONE, so these are only limits
-QUAD_LIMIT = 240e-9
+QUAD_LIMIT = 800e-9
 TRIM_LIMIT = 440e-9
 # The trim deck gave the same codes at a 5 ps step as at 2 ps at tt, ss_hot and ff_cold, in half the
 # CPU. A longer step saves it nothing, since the comparators' own edges set its time points.
@@ -279,11 +279,18 @@ def follower_levels(context, folder):
 
 def pair_gains(context, folder):
     """pair -> gain at its comparator's inputs (V/s) from the detector alone on ideal clocks, quiet averagers."""
-    found = quad_detector.ideal_clock_gains(context, folder, stop=GAIN_STOP)
+    found = quad_detector.ideal_clock_pairs(context, folder, stop=GAIN_STOP)
     missing = [pair for pair in PAIRS if pair not in found]
     if missing:
         raise QuadError(f"no detector gain for {missing}")
-    return {pair: found[pair] for pair in PAIRS}
+    return {pair: found[pair]["gain"] for pair in PAIRS}
+
+
+def detector_start(vdd, skew_s):
+    """The averagers started where the bench skew puts the fine pair and the duty pairs at their null,
+    the toggles cleared."""
+    fine = quad_detector.EXPECTED_GAIN_V_PER_S["fine"] * skew_s * vdd / 0.7
+    return quad_detector.initial_conditions(vdd, differential={"fine": fine, "duty_i": 0.0, "duty_q": 0.0})
 
 
 def comparator_clock(slice_index):
@@ -439,7 +446,7 @@ def quad_deck(context, skew_ps, vvp, trims, clock_pin_ff):
     sensed = {"clock": "clki", "det": "det", "deti": "deti", "detq": "detq",
               "togi": "togi", "togq": "togq", "togib": "togib", "togqb": "togqb"}
     body += bridges(vdd, sensed, vvp, driven)
-    body.append(quad_detector.initial_conditions(vdd, skew_ps * 1e-12))
+    body.append(detector_start(vdd, skew_ps * 1e-12))
     saved = [f"ck{k}" for k in range(4)]
     # ngspice lowers trtol to 1 when XSPICE devices are present. We keep the analog default of the
     # block runs, since the step, not the truncation error, sets the time points here.

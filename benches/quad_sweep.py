@@ -38,9 +38,9 @@ DUTY_CODES = [0, 1, 2, 4, 8, 16, 63]
 STRETCH_PS = 1.5
 TRACK_DECISIONS = 32
 # Each pair's averager in the quad_detector cell, and its fast branches.
-PAIR_AVERAGERS = {"fine": (["R1p", "C1p", "R2p", "C2p", "R3p", "C3p"], ["Rf2p", "Rf3p"]),
-                  "duty_i": (["R1p", "C1p", "R2p", "C2p", "R3p", "C3p"], ["Rf2p", "Rf3p"]),
-                  "duty_q": (["R1p", "C1p", "R2p", "C2p", "R3p", "C3p"], ["Rf2p", "Rf3p"])}
+PAIR_AVERAGERS = {"fine": (["Rf1p", "Cf1p", "Rf2p", "Cf2p", "Rf3p", "Cf3p"], ["Rf2fp", "Rf3fp"]),
+                  "duty_i": (["Ri1p", "Ci1p", "Ri2p", "Ci2p", "Ri3p", "Ci3p", "Ri4p", "Ci4p"], ["Rf2ip", "Rf3ip"]),
+                  "duty_q": (["Rq1p", "Cq1p", "Rq2p", "Cq2p", "Rq3p", "Cq3p", "Rq4p", "Cq4p"], ["Rf2qp", "Rf3qp"])}
 # thalweg_logic passes DET through two flops on the word clock
 DETECTOR_FLOPS = 2
 WORD = 2e-9
@@ -131,7 +131,7 @@ def detector_point(context, folder, kind):
     vdd = context.corner.vdd
     body = quad.quad_body(skew_ps * 1e-12, {pair: 0 for pair in PAIRS}, clock_path.COMPARATOR_CLOCK_FF)
     body += clock_path.code_sources([(32, 4, 4, duty, duty)], []) + detector_controls(chop, release_s=DETECTOR_RELEASE)
-    body.append(quad_detector.initial_conditions(vdd, skew_ps * 1e-12))
+    body.append(quad.detector_start(vdd, skew_ps * 1e-12))
     saved = [f"ck{k}" for k in range(4)] + [net for pair in PAIRS for net in quad.COMPARATORS[pair][2:4]]
     name = f"detector_{kind}"
     text = clock_path.deck_text(context, "quadrature sweep, detector", body, quad_detector.STOP, saved,
@@ -402,7 +402,7 @@ def averager_ladder(netlist, corner, wire_scale, names=AVERAGER):
 
 def loop_ladders(ladder, netlist, corner, fast_branches=FAST_BRANCHES):
     """The quiet and fast ladders as the loop sees them: the cell's ladder with the gates' output
-    resistance, and in the fast one every resistor shunted by its transmission gate branch."""
+    resistance, and in the fast one each of the first three resistors shunted by its transmission gate branch."""
     scale = corner.param("res_scale")
     branches = [0.0]
     for name in fast_branches:
@@ -414,8 +414,11 @@ def loop_ladders(ladder, netlist, corner, fast_branches=FAST_BRANCHES):
     quiet = list(ladder["resistors_ohm"])
     quiet[0] += GATE_OHM * scale
     fast = []
-    for stage, (resistor, branch) in enumerate(zip(ladder["resistors_ohm"], branches), start=1):
-        shunt = branch + GATE_ON_OHM[min(stage, max(GATE_ON_OHM))] * scale
+    for stage, resistor in enumerate(ladder["resistors_ohm"], start=1):
+        if stage > len(branches):
+            fast.append(resistor)
+            continue
+        shunt = branches[stage - 1] + GATE_ON_OHM[stage] * scale
         fast.append(resistor * shunt / (resistor + shunt))
     fast[0] += GATE_OHM * scale
     capacitors = list(ladder["capacitors_f"])
