@@ -165,7 +165,7 @@ Other targets: `make model`, `make offset` and `make logic` run those benches al
 `make blocks CORNER=ss_hot` runs the block characterizations at a corner, `make crossed` runs them
 at the crossings of the corners (slow and cold, fast and hot at 0.665 V, each process with the
 passives at the other end of their spread), `make duty` runs the 40-seed duty spread of the clock
-path, `make logic-figures` rewrites the logic bench's measured block figures, `make quad CORNER=ff_cold SKEW_PS=8` runs the quad bench, `make quad-ss-cold` runs it at the slow and cold crossing at both skews, `make presets` recomputes both
+path, `make logic-figures` rewrites the logic bench's measured block figures, `make quad CORNER=ff_cold SKEW_PS=8` runs the quad bench, `make quad-ss-cold` runs it at the slow and cold crossing at both skews, `make quad-seeds` runs it at ss_hot and both skews on mismatch seeds thalweg-rx-1 to thalweg-rx-5 and prints a table of spacings, duty codes and misses, `make presets` recomputes both
 modes' equalizer presets at tt, `make plots LANE_RUN=build/runs/tt` redraws the datasheet's eye,
 bathtub and training plots from a lane run's folder, `make touchstone` writes both channels' S-parameters into
 `build/touchstone/`, `make klu-check` repeats the solver comparison, `make model-seeds` runs the model bench on five mismatch seeds at three corners, `make flow` takes the logic through
