@@ -321,13 +321,20 @@ def deviations_ps(tables, skew_ps, fine, coarse_i, coarse_q, duty_i=qbuf.CENTER_
     return [instants[(k + 1) % 4] - instants[k] for k in range(4)]
 
 
-def detector_input_mv(tables, skew_ps, codes, pair, chop=0):
-    """A pair's comparator input after its trim: s g (e - n) + g o, positive (CHOP low) when the pair asks
-    for more delay in I."""
+def averager_input_mv(tables, skew_ps, codes, pair, chop=0):
+    """What a pair's averagers integrate, referred to its trimmed comparator: g (e - n) + s g o. CHOP
+    swaps the phases ahead of the toggles, which turns the toggles' share o against the signal, and
+    swaps the averagers' outputs, which the comparator input then carries as s times this."""
     figures = tables["pairs"][pair]
     error = pair_error_ps(deviations_ps(tables, skew_ps, *codes), pair)
     sense = -1 if chop else 1
-    return figures["gain_mv_per_ps"] * (sense * (error - figures["fixed_null_ps"]) + figures["chopped_ps"])
+    return figures["gain_mv_per_ps"] * (error - figures["fixed_null_ps"] + sense * figures["chopped_ps"])
+
+
+def detector_input_mv(tables, skew_ps, codes, pair, chop=0):
+    """A pair's settled comparator input after its trim: s g (e - n) + g o, positive (CHOP low) when the
+    pair asks for more delay in I."""
+    return (-1 if chop else 1) * averager_input_mv(tables, skew_ps, codes, pair, chop)
 
 
 def error_ps(tables, skew_ps, settings):

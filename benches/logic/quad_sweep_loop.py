@@ -11,11 +11,11 @@ from benches import quad_sweep
 
 WORD_NS = 2.0
 SLICE_CLOCK_PS = 500
-# A search is a clear, a release and six decisions of four words, twice for the two chop states,
-# and the loop fails after at most eight coarse moves.
-SEARCH_LIMIT_WORDS = (5 + 4 * 6) * 2 * 20
-# A tracking decision takes a clear, a release and eight words. A gap of this many words between
-# swaps means the loop has stopped deciding.
+# A search is 25 words with its toggle clear, twice for the two chop states, and the loop fails
+# after at most eight coarse moves.
+SEARCH_LIMIT_WORDS = 25 * 2 * 20
+# A tracking decision takes a few words. A gap of this many words between swaps means the loop has
+# stopped deciding.
 TRACK_LIMIT_WORDS = 64
 
 
@@ -37,7 +37,8 @@ async def close(dut, point):
     """One bench skew from reset: the loops acquire, then track for the sweep's count of decisions.
 
     Each pair's DET is the sign of its averager's output, driven by the pair's line at the codes and
-    chop state on the pins, and reaches the loop through the logic's flops. The toggles stay in step."""
+    chop state on the pins, and reaches the loop through the logic's flops. The averagers hold while
+    DETCLR is asserted, CHOP turns their outputs, and the toggles stay in step."""
     tables = point["tables"]
     dut.rst_n.value = 0
     dut.start.value = 0
@@ -52,6 +53,7 @@ async def close(dut, point):
     dut.start.value = 0
 
     averagers = {pair: quad_sweep.SwitchedAverager(point["averagers"][pair], WORD_NS * 1e-9) for pair in quad_sweep.PAIRS}
+    averaged = {pair: 0.0 for pair in quad_sweep.PAIRS}
     flops = [0] * quad_sweep.DETECTOR_FLOPS
     history = []
     swaps = []
@@ -70,8 +72,10 @@ async def close(dut, point):
         chop = now
         bits = 0
         for index, pair in enumerate(quad_sweep.PAIRS):
-            target = quad_sweep.detector_input_mv(tables, point["skew_ps"], state, pair, chop)
-            bits |= int(averagers[pair].step(target, fast) > 0) << index
+            if not int(dut.detclr.value):
+                averaged[pair] = averagers[pair].step(
+                    quad_sweep.averager_input_mv(tables, point["skew_ps"], state, pair, chop), fast)
+            bits |= int((-averaged[pair] if chop else averaged[pair]) > 0) << index
         flops.append(bits)
         dut.det.value = flops.pop(0)
         if int(dut.failure.value):
