@@ -271,10 +271,11 @@ def follower_levels(context, folder):
     """pair -> (reference level, differential across the inputs, inputs' common mode less the reference's),
     in V, as the detector's followers put them with DETCAL asserted and the fixed-seed mismatch."""
     found = detector_comparator.follower_outputs(context, Path(folder) / "followers")
-    missing = [pair for pair in PAIRS if pair not in found]
-    if missing:
-        raise QuadError(f"no follower outputs for {missing}")
-    return {pair: found[pair] for pair in PAIRS}
+    missing = [pair for pair in PAIRS if pair not in found.get("pairs", {})]
+    if missing or "reference_level" not in found:
+        raise QuadError(f"no follower outputs for {missing or 'the reference pair'}")
+    return {pair: (found["reference_level"], found["pairs"][pair]["differential"],
+                   found["pairs"][pair]["inputs_less_reference"]) for pair in PAIRS}
 
 
 def pair_gains(context, folder):
