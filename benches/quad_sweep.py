@@ -37,10 +37,6 @@ DETECTOR_RELEASE = 0.4e-9
 DUTY_CODES = [0, 1, 2, 4, 8, 16, 63]
 STRETCH_PS = 1.5
 TRACK_DECISIONS = 32
-# Each pair's averager in the quad_detector cell, and its fast branches.
-PAIR_AVERAGERS = {"fine": (["Rf1p", "Cf1p", "Rf2p", "Cf2p", "Rf3p", "Cf3p"], ["Rf2fp", "Rf3fp"]),
-                  "duty_i": (["Ri1p", "Ci1p", "Ri2p", "Ci2p", "Ri3p", "Ci3p", "Ri4p", "Ci4p"], ["Rf2ip", "Rf3ip"]),
-                  "duty_q": (["Rq1p", "Cq1p", "Rq2p", "Cq2p", "Rq3p", "Cq3p", "Rq4p", "Cq4p"], ["Rf2qp", "Rf3qp"])}
 # thalweg_logic passes DET through two flops on the word clock
 DETECTOR_FLOPS = 2
 WORD = 2e-9
@@ -51,6 +47,10 @@ FAST_BRANCHES = ["Rf2p", "Rf3p"]
 # (fast) that the averagers showed at tt on ideal clocks; they scale with the corner's res_scale.
 GATE_OHM = 16e3
 GATE_ON_OHM = {1: 1.5e3, 2: 3e3, 3: 6e3}
+# Each pair's averager in the quad_detector cell, and its fast branches.
+PAIR_AVERAGERS = {"fine": (AVERAGER, FAST_BRANCHES),
+                  "duty_i": (["Ri1p", "Ci1p", "Ri2p", "Ci2p", "Ri3p", "Ci3p", "Ri4p", "Ci4p"], ["Rf2ip", "Rf3ip"]),
+                  "duty_q": (["Rq1p", "Cq1p", "Rq2p", "Cq2p", "Rq3p", "Cq3p", "Rq4p", "Cq4p"], ["Rf2qp", "Rf3qp"])}
 UNITS = {"": 1.0, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # the error is the worst over the codes of the last decisions, as the loop dithers about its null
 DITHER_DECISIONS = 8

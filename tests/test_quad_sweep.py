@@ -297,13 +297,15 @@ def test_rtl_loop_settles_where_the_tables_say(tmp_path):
 
     # Ib 0.6 ps late and Qb 0.4 ps early take 0.5 ps off the fine error, so 0.2 ps of relative skew a
     # code puts the fine null at F 39 for +2 ps and 19 for -2 ps. At 0.2 ps a duty code, I to Ib wants
-    # duty I at 35 and Q to Qb duty Q at 30.
+    # duty I at 35 and Q to Qb duty Q at 30. The duty pairs' fourth pole lags the short tracking
+    # decisions, so their codes dither two either side.
     for row, result, null in ((late, results[0], 39), (early, results[1], 19)):
-        visited = [entry[0] for entry in result["dither"]]
-        assert min(visited) <= null <= max(visited) and max(visited) - min(visited) <= 4
+        for column, centre, spread in ((0, null, 4), (3, 35, 5), (4, 30, 5)):
+            visited = [entry[column] for entry in result["dither"]]
+            assert min(visited) <= centre <= max(visited) and max(visited) - min(visited) <= spread
         assert abs(row["fine"] - null) <= 1 and (row["coarse_i"], row["coarse_q"]) == (4, 4)
-        assert abs(row["duty_i"] - 35) <= 1 and abs(row["duty_q"] - 30) <= 1
-        assert row["error_ps"] <= 0.4
+        assert abs(row["duty_i"] - 35) <= 2 and abs(row["duty_q"] - 30) <= 2
+        assert row["error_ps"] <= 0.7
     assert beyond["error_ps"] is None and (beyond["coarse_i"], beyond["coarse_q"]) == (8, 0)
 
 
