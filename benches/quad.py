@@ -60,9 +60,10 @@ RAMP_EDGE = 3
 # Near its offset a slow comparator can dither over a step or two of the ramp, so the offset is the
 # middle of the band from the first high to the last low decision, which must stay this narrow.
 RAMP_BAND_MV = 1.0
-# The gains only turn the trimmed offsets into ps, so their ideal-clock runs stop after two of the
-# quiet averager's slowest time constants.
-GAIN_STOP = 16e-9
+# The gains only turn the trimmed offsets into ps, so their ideal-clock runs stop early. At ff_cold,
+# against 16 ns runs, 12 ns ones gave the fine gain within 1.1 % and the duty gains within 1.5 and
+# 2.8 % for 60 instead of 88 CPU-s, and 8 ns ones were up to 7 % low.
+GAIN_STOP = 12e-9
 
 
 class QuadError(RuntimeError):
