@@ -466,6 +466,13 @@ def skew_from(arguments):
     raise QuadError("give --skew-ps or SIGNOFF_SKEW_PS")
 
 
+def print_cost(stages, started):
+    for name, seconds in stages.items():
+        print(f"cpu_s {name} = {seconds:.1f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    print(f"cpu_s = {kit.cpu_seconds():.1f}")
+
+
 def code_text(row):
     values = row[1]
     return (f"F {values['fine']}, coarse I {values['coarse_i']}, coarse Q {values['coarse_q']}, "
@@ -538,7 +545,9 @@ def main(argv=None):
     for row in changes:
         print(f"codes at {row[0] * 1e9:6.1f} ns: {code_text(row)}")
     if codes[-1][1]["failed"]:
-        raise QuadError(f"the quadrature loop failed at {codes[-1][0] * 1e9:.1f} ns with {code_text(codes[-1])}")
+        print_cost(stages, started)
+        raise QuadError(f"the quadrature loop failed (status {codes[-1][1]['failed']}) at {codes[-1][0] * 1e9:.1f} ns "
+                        f"with {code_text(codes[-1])}")
     settled = stop_time(log, QUAD_LIMIT)
     time_axis, waves = kit.read_wrdata(folder / "waves.txt", len(saved))
     stop = float(time_axis[-1])
@@ -564,10 +573,7 @@ def main(argv=None):
     print(f"quad deck CPU a simulated ns = {stages['quad deck'] / (stop * 1e9):.2f} s")
     print(f"simulated_ns = {simulated * 1e9:.0f}")
     print(f"code changes after reset = {len(changes) - 1}")
-    for name, seconds in stages.items():
-        print(f"cpu_s {name} = {seconds:.1f}")
-    print(f"wall_s = {time.time() - started:.0f}")
-    print(f"cpu_s = {kit.cpu_seconds():.1f}")
+    print_cost(stages, started)
 
 
 if __name__ == "__main__":
