@@ -23,8 +23,18 @@ and duty Q came back to 31. Second, with CHOP high the duty I pair asked for les
 decisions while its spacing was 2 to 3.5 ps long, so it ran to code 0. With CHOP low its last three
 decisions had the right sense.
 
-We have not found the cause. The first point suggests that the decision four words after a release
-does not yet see the held averagers, and the second that the duty I pair does not turn its sense
-with CHOP as the fine and duty Q pairs do, or carries an offset of several ps in that state. The
-next runs are the detector block run of the duty I pair on ideal clocks with CHOP high at ±2 ps, and
-the quad deck with the three comparator inputs saved over the first release.
+The first point comes from the clear. A 22 ns run of the same deck with the comparator inputs saved
+(same commit and trims, `v(avgfp)-v(avgfn)` and the other two pairs) shows the fast averagers pulled
+hard negative while DETCLR is asserted, although the logic expects them held there. Just before the
+clear (8.5 ns) the fine pair sat at +50 mV. One word into the clear it was at −155 mV and at the
+release −226 mV, with duty I at −217 mV and duty Q at −108 mV. The fine pair was still at −103 mV at
+18.5 ns, where the first decision falls, and it crossed zero only after 22 ns. So the first decision
+of every search reads the clear and not the spacing. The detector must hold its averagers (or at
+least the fast ones) while DETCLR is asserted, as the logic assumes, or the logic must wait until
+they have recovered.
+
+We have not found the cause of the second point. The duty I pair may not turn its sense with CHOP as
+the fine and duty Q pairs do, or it may carry an offset of several ps in that state. Its comparator
+input also moved from −4 to −42 mV in the 8 ns before the first clear, while the I-to-Ib spacing was
+within 0.05 ps of 250 ps, and duty Q moved to +36 mV. The next run is the detector block run of each
+duty pair on ideal clocks with CHOP high and low at ±2 ps.
