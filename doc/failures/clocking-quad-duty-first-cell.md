@@ -24,7 +24,8 @@ decisions while its spacing was 2 to 3.5 ps long, so it ran to code 0. With CHOP
 decisions had the right sense.
 
 The first point comes from the clear. A 22 ns run of the same deck with the comparator inputs saved
-(same commit and trims, `v(avgfp)-v(avgfn)` and the other two pairs) shows the fast averagers pulled
+(`quad.quad_deck` of commit 44be314 with the run's trims, the limit at 22 ns and `v(avgfp)-v(avgfn)`
+and the other two pairs saved) shows the fast averagers pulled
 hard negative while DETCLR is asserted, although the logic expects them held there. Just before the
 clear (8.5 ns) the fine pair sat at +50 mV. One word into the clear it was at −155 mV and at the
 release −226 mV, with duty I at −217 mV and duty Q at −108 mV. The fine pair was still at −103 mV at
