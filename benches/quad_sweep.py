@@ -21,7 +21,7 @@ PAIRS = quad.PAIRS
 # Detector runs: bench skew, both buffers' duty code, CHOP. The two chop-low runs give each pair's gain
 # and null, and the chopped one how much of that null turns over with CHOP.
 DETECTOR_RUNS = {"late": (2.0, 42, 0), "early": (-2.0, 22, 0), "chopped": (2.0, 42, 1)}
-TABLE_KINDS = ["edge", "followers"] + list(DETECTOR_RUNS)
+TABLE_KINDS = ["edge", "followers", "detector"]
 FOLDER = kit.ROOT / "build" / "sweep"
 JOBS = 3
 # The tables run at a 2 ps step, as the quad bench's deck does, for half the CPU of 1 ps. At tt and
@@ -31,8 +31,6 @@ JOBS = 3
 STEP = 2e-12
 CORNER_STEPS = {"ff_cold": 1e-12}
 RESET_CODES = (32, 4, 4, qbuf.CENTER_DUTY, qbuf.CENTER_DUTY)
-# detector runs release DETCLR here, once the bench clocks run
-DETECTOR_RELEASE = 0.4e-9
 # duty codes of the edge run, both buffers together, beside code 32 from the fine schedule
 DUTY_CODES = [0, 1, 2, 4, 8, 16, 63]
 STRETCH_PS = 1.5
@@ -71,14 +69,10 @@ def context_for(corner, wire_scale, folder):
     return clock_path.cell_context(context)
 
 
-def detector_controls(chop, release_s=0.0):
-    """CHOP held, DETFAST low (quiet averagers), DETCLR asserted until release_s."""
-    lines = [f"Vchop chop 0 {{{chop}*vdd}}", "Vdetfast detfast 0 0"]
-    if release_s > 0:
-        lines.append(f"Vdetclr detclr 0 PWL(0 {{vdd}} {release_s * 1e12:.0f}p {{vdd}} {release_s * 1e12 + 20:.0f}p 0)")
-    else:
-        lines.append("Vdetclr detclr 0 0")
-    return lines
+def detector_controls(chop):
+    """CHOP held, DETFAST low (quiet averagers) and DETCLR low. The toggles start cleared from their
+    initial conditions, since asserting DETCLR would pull the averagers away from their start."""
+    return [f"Vchop chop 0 {{{chop}*vdd}}", "Vdetfast detfast 0 0", "Vdetclr detclr 0 0"]
 
 
 def edge_schedule():
@@ -124,14 +118,29 @@ def duty_curve(center, rows, slices):
     return [1e12 * (value - curve[qbuf.CENTER_DUTY]) for value in curve]
 
 
-def detector_point(context, folder, kind):
+def detector_points(context, folder):
+    """The detector alone on ideal clocks, then every one of DETECTOR_RUNS started from its figures."""
+    figures = quad_detector.ideal_clock_pairs(context, Path(folder) / "ideal")
+    return [detector_point(context, folder, kind, figures) for kind in DETECTOR_RUNS]
+
+
+def averager_start(vdd, skew_ps, figures):
+    """The averagers where the ideal-clock line puts them for the fine pair's error skew_ps and the duty
+    pairs' zero, the toggles cleared. CHOP swaps only the outputs, so the start holds in both states."""
+    errors = {"fine": skew_ps * 1e-12, "duty_i": 0.0, "duty_q": 0.0}
+    split = {pair: figures[pair]["averager_gain"] * (errors[pair] - figures[pair]["null"]) for pair in PAIRS}
+    common = {pair: figures[pair]["common"] for pair in PAIRS}
+    return quad_detector.initial_conditions(vdd, differential=split, common=common, pins=False)
+
+
+def detector_point(context, folder, kind, figures):
     """One run of the clock path with the detector and its untrimmed comparators, held at one bench skew,
     duty code and chop state: the four spacing deviations (ps) and each pair's comparator input (mV)."""
     skew_ps, duty, chop = DETECTOR_RUNS[kind]
     vdd = context.corner.vdd
     body = quad.quad_body(skew_ps * 1e-12, {pair: 0 for pair in PAIRS}, clock_path.COMPARATOR_CLOCK_FF)
-    body += clock_path.code_sources([(32, 4, 4, duty, duty)], []) + detector_controls(chop, release_s=DETECTOR_RELEASE)
-    body.append(quad.detector_start(vdd, skew_ps * 1e-12))
+    body += clock_path.code_sources([(32, 4, 4, duty, duty)], []) + detector_controls(chop)
+    body.append(averager_start(vdd, skew_ps, figures))
     saved = [f"ck{k}" for k in range(4)] + [net for pair in PAIRS for net in quad.COMPARATORS[pair][2:4]]
     name = f"detector_{kind}"
     text = clock_path.deck_text(context, "quadrature sweep, detector", body, quad_detector.STOP, saved,
@@ -170,7 +179,7 @@ def table_task(corner, wire_scale, kind, folder):
     elif kind == "followers":
         found = followers_offset_mv(context, folder)
     else:
-        found = detector_point(context, folder, kind)
+        found = detector_points(context, folder)
     return found, kit.cpu_seconds() - started
 
 
@@ -231,8 +240,8 @@ def measure_tables(pairs, folder, jobs=JOBS, report=print):
                 tasks[(corner, scale, kind)] = pool.submit(table_task, corner, scale, kind, where)
         results = {}
         for key, future in tasks.items():
-            what = {"edge": "sampled-edge and duty tables", "followers": "followers' offsets"}.get(
-                key[2], f"detector run {key[2]}")
+            what = {"edge": "sampled-edge and duty tables", "followers": "followers' offsets",
+                    "detector": "detector runs"}[key[2]]
             try:
                 results[key] = future.result()
             except (kit.SimulationError, ValueError, OSError, RuntimeError) as error:
@@ -246,7 +255,7 @@ def measure_tables(pairs, folder, jobs=JOBS, report=print):
             continue
         edge, _ = results[(corner, scale, "edge")]
         followers, _ = results[(corner, scale, "followers")]
-        points = [results[(corner, scale, kind)][0] for kind in DETECTOR_RUNS]
+        points = results[(corner, scale, "detector")][0]
         cpu = sum(results[(corner, scale, kind)][1] for kind in TABLE_KINDS)
         try:
             detector = detector_summary(points, followers)
