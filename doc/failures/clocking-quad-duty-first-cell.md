@@ -39,3 +39,13 @@ the fine and duty Q pairs do, or it may carry an offset of several ps in that st
 input also moved from −4 to −42 mV in the 8 ns before the first clear, while the I-to-Ib spacing was
 within 0.05 ps of 250 ps, and duty Q moved to +36 mV. The next run is the detector block run of each
 duty pair on ideal clocks with CHOP high and low at ±2 ps.
+
+The quad sweep at tt and wire scale 1 (`python3 -m benches.quad_sweep --corner tt --wire-scale 1 --jobs 2`,
+commit ceaa87e, schematic, 929 CPU-s) points the same way. Its detector runs hold the codes for
+12 ns, started from the detector's ideal-clock line, and their comparator inputs still moved by about
+2 mV in the last nanosecond. With CHOP high the three inputs were the negatives of those with CHOP
+low to within 0.4 mV (fine +13.50 against −13.09 mV, duty I +43.58 against −43.28 mV, duty Q −3.92
+against +4.19 mV), so in this cell CHOP turns every offset with the signal and cancels none ahead of
+the comparator. With the followers' offset taken out, duty I still read −15.5 mV at an I-to-Ib
+error of −1.45 ps, a null of about +5.7 ps against a duty range of ±5 ps at tt, and the RTL loop
+closed on these tables ran duty I out of range (status 2) at all eleven skews.
