@@ -45,7 +45,8 @@ commit ceaa87e, schematic, 929 CPU-s) points the same way. Its detector runs hol
 12 ns, started from the detector's ideal-clock line, and their comparator inputs still moved by about
 2 mV in the last nanosecond. With CHOP high the three inputs were the negatives of those with CHOP
 low to within 0.4 mV (fine +13.50 against −13.09 mV, duty I +43.58 against −43.28 mV, duty Q −3.92
-against +4.19 mV), so in this cell CHOP turns every offset with the signal and cancels none ahead of
-the comparator. With the followers' offset taken out, duty I still read −15.5 mV at an I-to-Ib
+against +4.19 mV). So here CHOP turned the averagers' and followers' offsets together with the
+signal, while the interface has them change sign against it, and the mean of the two chop codes
+cannot cancel them. With the followers' offset taken out, duty I still read −15.5 mV at an I-to-Ib
 error of −1.45 ps, a null of about +5.7 ps against a duty range of ±5 ps at tt, and the RTL loop
 closed on these tables ran duty I out of range (status 2) at all eleven skews.
