@@ -10,9 +10,13 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 from benches import quad_sweep
 
 WORD_NS = 2.0
-# A search in each chop state is 25 words with its toggle clear, and the loop fails after at
-# most eight coarse moves
-SEARCH_LIMIT_WORDS = 2 * 25 * 10
+SLICE_CLOCK_PS = 500
+# A search is 25 words with its toggle clear, twice for the two chop states, and the loop fails
+# after at most eight coarse moves.
+SEARCH_LIMIT_WORDS = 25 * 2 * 20
+# A tracking decision takes a few words. A gap of this many words between swaps means the loop has
+# stopped deciding.
+TRACK_LIMIT_WORDS = 64
 
 
 def cells(thermometer):
@@ -25,16 +29,16 @@ def codes(dut):
     fine, fine_q = int(dut.fine_i.value), int(dut.fine_q.value)
     if fine_q != 63 - fine:
         raise AssertionError(f"Q buffer on {fine_q} with F {fine}")
-    return fine, cells(int(dut.coarse_i.value)), cells(int(dut.coarse_q.value))
+    return (fine, cells(int(dut.coarse_i.value)), cells(int(dut.coarse_q.value)), int(dut.duty_i.value),
+            int(dut.duty_q.value))
 
 
 async def close(dut, point):
-    """One bench skew from reset: the loop acquires, then tracks for the sweep's count of decisions.
+    """One bench skew from reset: the loops acquire, then track for the sweep's count of decisions.
 
-    DET is the sign of the averager's output, driven by the detector's line at the spacing error
-    that the tables give for the codes on the pins, and reaches the loop through the logic's flops.
-    The averager holds while DETCLR is asserted, and CHOP inverts its output. The duty pairs are not in the tables, so each answers as if
-    its null sat between codes 31 and 32, and the toggles are always in step."""
+    Each pair's DET is the sign of its averager's output, driven by the pair's line at the codes and
+    chop state on the pins, and reaches the loop through the logic's flops. The averagers hold while
+    DETCLR is asserted, CHOP turns their outputs, and the toggles stay in step."""
     tables = point["tables"]
     dut.rst_n.value = 0
     dut.start.value = 0
@@ -48,39 +52,46 @@ async def close(dut, point):
     await FallingEdge(dut.clk)
     dut.start.value = 0
 
-    averager = quad_sweep.SwitchedAverager(point["averager"], WORD_NS * 1e-9)
-    averaged = 0.0
+    averagers = {pair: quad_sweep.SwitchedAverager(point["averagers"][pair], WORD_NS * 1e-9) for pair in quad_sweep.PAIRS}
+    averaged = {pair: 0.0 for pair in quad_sweep.PAIRS}
     flops = [0] * quad_sweep.DETECTOR_FLOPS
     history = []
-    decided = []
+    swaps = []
     acquired_at = None
+    chop = 0
     words = 0
     while True:
         await FallingEdge(dut.clk)
         words += 1
         state = codes(dut)
         history.append(state)
-        chop = int(dut.chop.value)
-        target = quad_sweep.detector_output_mv(tables, point["skew_ps"], *state)
-        if not int(dut.detclr.value):
-            averaged = averager.step(target, bool(int(dut.det_fast.value)))
-        fine = int((-averaged if chop else averaged) > 0)
-        duty = [int(code < 32) ^ chop for code in (int(dut.duty_i.value), int(dut.duty_q.value))]
-        flops.append(fine | duty[0] << 1 | duty[1] << 2)
+        fast = bool(int(dut.det_fast.value))
+        now = int(dut.chop.value)
+        if acquired_at is not None and now != chop:
+            swaps.append(words)
+        chop = now
+        bits = 0
+        for index, pair in enumerate(quad_sweep.PAIRS):
+            if not int(dut.detclr.value):
+                averaged[pair] = averagers[pair].step(
+                    quad_sweep.averager_input_mv(tables, point["skew_ps"], state, pair, chop), fast)
+            bits |= int((-averaged[pair] if chop else averaged[pair]) > 0) << index
+        flops.append(bits)
         dut.det.value = flops.pop(0)
         if int(dut.failure.value):
-            return {"failed": True, "words": words, "codes": list(state), "history": history[-1:]}
+            return {"failed": True, "failure": int(dut.failure.value), "words": words, "codes": list(state),
+                    "history": history[-1:]}
         if acquired_at is None and int(dut.acquired.value):
             acquired_at = words
-        if int(dut.stepping.value):
-            decided.append(words)
-        if len(decided) >= quad_sweep.TRACK_DECISIONS:
+        if acquired_at is not None and len(swaps) >= quad_sweep.TRACK_DECISIONS:
             break
         if acquired_at is None and words > SEARCH_LIMIT_WORDS:
             raise AssertionError(f"no acquisition within {SEARCH_LIMIT_WORDS} words at {point['skew_ps']} ps")
+        if acquired_at is not None and words - (swaps[-1] if swaps else acquired_at) > TRACK_LIMIT_WORDS:
+            raise AssertionError(f"no tracking decision for {TRACK_LIMIT_WORDS} words at {point['skew_ps']} ps")
     await RisingEdge(dut.clk)
-    dither = history[decided[-quad_sweep.DITHER_DECISIONS] - 1:]
-    return {"failed": False, "words": words, "acquired_words": acquired_at, "codes": list(codes(dut)),
+    dither = history[swaps[-quad_sweep.DITHER_DECISIONS] - 1:]
+    return {"failed": False, "failure": 0, "words": words, "acquired_words": acquired_at, "codes": list(codes(dut)),
             "dither": sorted({tuple(entry) for entry in dither})}
 
 
@@ -90,7 +101,7 @@ async def sweep(dut):
     if not points:
         raise AssertionError("no sweep point given")
     cocotb.start_soon(Clock(dut.clk, WORD_NS, "ns").start())
-    cocotb.start_soon(Clock(dut.clki, WORD_NS / 4, "ns").start())
+    cocotb.start_soon(Clock(dut.clki, SLICE_CLOCK_PS, "ps").start())
     results = []
     for point in points:
         found = await close(dut, point)
