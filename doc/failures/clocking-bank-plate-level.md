@@ -48,3 +48,14 @@ With the plates tied, the block run at tt gives the same figures with and withou
 every node (`python3 -m benches.blocks.qbuf --corner tt --shunt`). Every edge in its table agrees
 within 0.01 ps, the fine steps and ranges within 0.001 and 0.01 ps, the mismatches within 0.001 %,
 and the power within 0.2 µW. Both decks reach their operating point.
+
+## Small bits trimmed
+
+With the ties the worst falling-edge fine step at ss_hot was 0.508 ps, at the carries into bit 4
+(15 to 16 and 47 to 48), so bits 0 to 3 had lost a little weight against bit 4. We raised bit 3's
+capacitor from 1.63 to 1.66 fF, bit 2's from 0.67 to 0.68 fF and bits 1 and 0 from 0.19 to 0.20 fF on
+every tuned node. The block run at ss_hot then gave a relative fine step of 0.445 ps rising and
+0.465 ps falling (budget 0.5 ps), a fine range of 25.85 and 26.25 ps, a coarse ratio of 0.380, a
+total range of 52.1 ps each way and a rise and fall mismatch of 1.5 % fine and 4.2 % total
+(schematic, nominal devices, `python3 -m benches.blocks.qbuf --corner ss_hot`, 587 CPU-s). tt and
+ff_cold were not rerun after the trim. Their steps had more margin (0.289 and 0.180 ps).
