@@ -7,8 +7,9 @@ the plan now carries. The last column names the run or test that covers the find
 or says that the part it concerns is not built yet. The second table holds the cases of a second
 reading of the plan, both about the training sequencer. The third holds the findings of a review of
 the first lane, and the fourth those of a review of the amended plan. The next two hold the findings
-of a review of the trained lane and of the plan amended after it, and the last two those of a review
-of the lane in both modes and of the plan amended after that.
+of a review of the trained lane and of the plan amended after it, the next two those of a review of
+the lane in both modes and of the plan amended after that, and the last three those of a review of
+the whole sign-off and of the plan amended after it.
 
 First review
 ------------
@@ -305,7 +306,8 @@ Review of the trained lane
        depend on a simulator option.
      - minor
      - A designed DC level for every switched plate, with the buffers' rework for the duty trim.
-     - Not built yet. It goes with the duty trim of all four phases.
+     - Not in this tree. The plate ties were built with the duty trim and gave the same qbuf figures
+       with and without the shunt at tt (doc/failures/clocking-four-phase-not-taken.md).
    * - T7
      - The bias takes most of its current from a resistor to the supply, so the tails move with
        VDD.
@@ -328,8 +330,9 @@ Review of the trained lane
      - serious
      - A duty trim in each buffer closed by a fall-to-fall detector, and search decisions on
        settled averages.
-     - The search on settled averages is built (the fast averager below, U3). The duty trim is not
-       built yet, and duty_trim stays pending until the four-phase work and its five-seed sweep.
+     - The search on settled averages is built (the fast averager below, U3). The duty trim is built
+       with the four-phase detector but not in this tree
+       (doc/failures/clocking-four-phase-not-taken.md), and duty_trim stays pending.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +348,8 @@ Review of the trained lane
        mismatch moves its two edges apart.
      - serious
      - Duty trims closed on the spacing between falling edges, run before the I–Q search.
-     - Not built yet. It goes with the duty trim of all four phases.
+     - Not in this tree. Toggles on each phase's falling edge feed the four-phase detector, which is
+       built but not taken (doc/failures/clocking-four-phase-not-taken.md).
    * - U2
      - A divider cannot make the level shift without losing 45 % of the gain, and a follower a
        side adds 14 to 20 mV of offset that no trim sees if CAL shorts the comparator after it.
@@ -437,7 +441,8 @@ Review of the lane in both modes
        ``thalweg-rx-13``), with the Ib–Qb spacing 3.5 ps long.
      - serious
      - The duty trims of the four-phase work.
-     - Not built yet. It goes with the duty trim of all four phases, and duty_trim stays pending.
+     - Not in this tree. The duty trims are built but not taken
+       (doc/failures/clocking-four-phase-not-taken.md), and duty_trim stays pending.
    * - V5
      - After the trim, comparators read 2 to 5 mV above what their untrimmed offset and code
        predict, because each code is decided with every neighbour at code 0.
@@ -483,7 +488,9 @@ Review of the lane in both modes
      - serious
      - Chop each duty detector, or give it four times the gain ahead of its comparator, and print
        each duty detector's offset in ps.
-     - Not built yet. It goes with the duty trim of all four phases.
+     - Not in this tree. The chop built with the four-phase detector changes the sign of the
+       comparator's offset and the duty pairs' toggle delays only (detector block run at tt,
+       doc/failures/clocking-four-phase-not-taken.md).
    * - W4
      - The stock global router stops on overflow, so a layout bench through global routing gives
        zero or no figure, and a slack row mostly catches a cut clock period.
@@ -500,3 +507,160 @@ Review of the lane in both modes
      - None. The built DAC pushes into one output and pulls from the other, with push and pull
        devices ratioed so the two currents match, so the correction leaves the common mode in place.
      - The offset bench prints the ladder-to-CTLE common-mode difference at the trained DAC code.
+
+Review of the whole sign-off
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The quadrature row misses 3 ps at ss_hot on two held-out dies (3.40 and 3.60 ps at −8 ps),
+       once because the I–Q loop nulls its XOR products with the falling-edge spacings 5.5 ps apart,
+       once because the Ib–Qb spacing carries a duty error that no loop sees.
+     - serious
+     - Every loop on falling edges: toggles on each phase's fall feeding the XOR/XNOR detector, the
+       parity of the four toggles for the fine code, I–Ib and Q–Qb pairs for two duty trims, chopped.
+     - Not in this tree. Built, with ``make quad-seeds`` for the five-seed sweep, but not taken
+       (doc/failures/clocking-four-phase-not-taken.md); duty_trim stays pending.
+   * - X2
+     - The model and lane benches stop at ss_hot on a held-out die, because the detector's settling
+       fit returns its grid's smallest time constant when the averagers start near their final value.
+     - serious
+     - A settling read that holds for a settled start, with a test of one.
+     - Not in this tree. The four-phase detector's read takes the last periods when the fitted
+       amplitude is within the ripple, with a test, but its duty pairs still miss their fit at ss_hot.
+   * - X3
+     - Two more searches would add about 3,500 CPU-s to the six quad cells, and CI on the slower
+       machine would pass 90 minutes.
+     - serious
+     - The duty searches decide in the same words as the fine search, bit by bit.
+     - Not in this tree. The built loop searches all three codes in the same decisions, but a cell
+       projects to about 3,800 CPU-s against 1,062 on the landed design on the same machine.
+   * - X4
+     - On the held-out dies the lane at tt closes both modes and the offset bench at ss_hot gives
+       6.03 mV after the trim (worst of 28).
+     - none
+     - V3's restart stands.
+     - Not rerun here. ``make lane-seeds`` and ``make offset-seeds`` are not built yet, and
+       lane_other_seeds stays pending.
+   * - X5
+     - The pending row track_hold_bandwidth states 4.28 GHz at ss_hot but no budget.
+     - minor
+     - Give the number that the model's carry assumes, or drop the row.
+     - Not done. The row stays pending as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Adaptation placed after the CTLE trim runs on an idle line, where no tap can reach a value that
+       changes a decision.
+     - serious
+     - Ask the partner for PRBS7 before adaptation and adapt against the locked checker's reference.
+     - Not built. Adaptation comes after the first release.
+   * - Y2
+     - The FFE post tap and the DFE tap move in lockstep, many tap values give the same decisions, and
+       clipped codes push the side taps toward zero.
+     - serious
+     - Adapt the DFE tap with the post tap at its preset, skip clipped codes, and judge by the model's
+       BER and worst eye and by agreement with the model's LMS.
+     - Not built. Adaptation comes after the first release.
+   * - Y3
+     - An agreement taken on the equalized eye in tap units is quantized by a whole code step.
+     - serious
+     - Agree on each held value's distance in mV from its threshold, with the count of differing
+       codes beside it.
+     - Not built. It goes with the reach mode.
+   * - Y4
+     - A third lane deck at every corner adds 40 to 48 CPU-minutes on the slower machines.
+     - serious
+     - Pay for the deck with cuts first, and run it at tt in CI until then.
+     - Not built. It goes with the reach mode.
+   * - Y5
+     - A flash-range rule checked at tt alone misses short mode, whose main cursor is 136 mV at
+       ss_hot, and a ladder scaled on a mode change leaves every comparator trimmed at its old
+       threshold.
+     - serious
+     - The main cursor within 100 mV ± 25 % at every corner in every mode, and a mode change that
+       moves the ladder reruns the comparator trim.
+     - Not met. main_cursor_short stays pending with two recorded attempts.
+   * - Y6
+     - A release that must end SIGNOFF PASS cannot carry a row out of reach.
+     - minor
+     - A release ends SIGNOFF PASS, or OPEN with only rows out of reach, whose ``out_of_reach``
+       entries the lock's owner writes.
+     - No release is cut yet.
+   * - Y7
+     - The source tree gave no home to the shared cocotb harness and left out tests/, signoff/ and
+       scripts/.
+     - minor
+     - measure/cosim/ for the harness, and the three folders listed.
+     - Not done. The tree keeps its present layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - Chopping with one-bit decisions only makes a dead band as wide as the comparator's offset, and
+       a swap behind the toggles never reaches their own mismatch.
+     - serious
+     - One search in each chop state, the swap ahead of the toggles and at the comparator together,
+       and the mean of the two codes held.
+     - Not in this tree. Built, but the swap of I with Ib and Q with Qb leaves the gates', averagers'
+       and followers' offsets unchopped (detector block run at tt,
+       doc/failures/clocking-four-phase-not-taken.md).
+   * - Z2
+     - A fine pair of I–Q against Q–Ib moves with every trial step of the Q duty search.
+     - serious
+     - The fine code from the parity of the four toggles, which a symmetric duty step does not move.
+     - Not in this tree. Built as the parity pair of the four-phase detector.
+   * - Z3
+     - A duty pair at 2 GHz through averagers sized for 4 GHz has 7.9 times the ripple.
+     - serious
+     - One more pole on the duty averagers and tracking on the quiet averager.
+     - Not in this tree. Built with a fourth pole; the quiet ripple read 0.004 mV at tt and 0.001 mV at
+       ss_hot, and ff_cold was not run.
+   * - Z4
+     - An XNOR fed from an inverted toggle output nulls half an inverter delay from half a period.
+     - serious
+     - Complements built symmetric, with XOR plus XNOR printed in ps.
+     - Not in this tree. Built, with XOR plus XNOR of −0.30, +1.09 and −0.08 ps at tt (fine, duty I,
+       duty Q).
+   * - Z5
+     - Stepping on pairs of decisions, a search again after a coarse move, a stop only on a turn and
+       two more trim decks make a cell cost 3,100 to 3,400 CPU-s.
+     - serious
+     - A search a chop state, one deck that trims every detector comparator, a stop on a turn or four
+       decisions that hold, and the cell at most 1.5 times today's.
+     - Not in this tree. Built, but the cell projects to 2.4 times the landed cell on the same machine.
+   * - Z6
+     - A fine pair of XOR outputs averages near a quarter of VDD, twice the level shift of the duty
+       pairs.
+     - minor
+     - The parity pair, at half VDD with the duty pairs.
+     - Not in this tree. Built; every pair's averagers sit at 0.322 to 0.324 V at tt.
+   * - Z7
+     - An out-of-step toggle inverts its pairs' sense, and no decision can tell.
+     - minor
+     - Latch the four toggles once after release and compare them with the expected pattern.
+     - Not in this tree. Built in the logic, with a status code of its own and a cocotb case with a
+       toggle released out of step (model).
