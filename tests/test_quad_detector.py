@@ -247,6 +247,32 @@ def test_ideal_clock_run_settles_a_slow_averager_by_its_fit():
     assert abs(means[-1] - 6e-3) > 0.2e-3
 
 
+def test_settled_start_takes_the_last_periods():
+    """Averagers started at their final value leave only ripple and a trace of settling to fit."""
+    period = 500e-12
+    time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
+    wave = 6e-3 + 2e-6 * numpy.exp(-time_axis / 5e-9) + 0.05e-3 * numpy.sin(2 * numpy.pi * time_axis / (2 * period))
+    centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, tau = quad_detector.settled_value(centres, means)
+    assert final == pytest.approx(6e-3, abs=5e-6) and numpy.isnan(tau)
+    # settled before the first mean, from far off
+    fast = 6e-3 - 4e-3 * numpy.exp(-time_axis / 0.3e-9)
+    centres, means = quad_detector.period_means(time_axis, fast, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, tau = quad_detector.settled_value(centres, means)
+    assert final == pytest.approx(6e-3, abs=5e-6) and numpy.isnan(tau)
+    # a real settling well above the ripple still goes through the fit
+    slow = wave - 3e-3 * numpy.exp(-time_axis / 8e-9)
+    centres, means = quad_detector.period_means(time_axis, slow, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, tau = quad_detector.settled_value(centres, means)
+    assert final == pytest.approx(6e-3, abs=2e-5) and tau == pytest.approx(8e-9, rel=0.05)
+
+
+def test_settled_value_fails_on_a_drift_beyond_its_grid():
+    centres = numpy.arange(8e-9, 20e-9, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_value(centres, 4e-3 - 3e-3 * numpy.exp(-(centres - centres[0]) / 60e-9))
+
+
 def test_settled_value_fails_on_too_few_or_garbled_means():
     with pytest.raises(MeasurementError):
         quad_detector.settled_value([1e-9, 2e-9], [0.0, 1.0])

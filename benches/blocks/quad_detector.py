@@ -44,6 +44,9 @@ SETTLED_STOP = 40e-9
 SETTLED_FIT_START = 12e-9
 PATH_STEP = 2e-12
 TAU_GRID = numpy.arange(1e-9, 20e-9, 0.05e-9)
+# mean of the last periods where the averagers started settled, which must hold within the ripple budget
+LAST_PERIODS = 4
+SETTLED_TAIL_V = 0.2e-3
 
 
 def window_mean(time_axis, wave, start, stop):
@@ -102,7 +105,12 @@ def period_means(time_axis, wave, start, stop):
 
 
 def settled_value(centres, means):
-    """Final value of a + b exp(-t / tau) fitted to means, with the best tau of TAU_GRID. Returns (a, tau)."""
+    """Final value of a + b exp(-t / tau) fitted to means, with the best tau of TAU_GRID. Returns (a, tau).
+
+    Averagers that start at their final value leave nothing to fit, and the best tau is then arbitrary.
+    When the fitted amplitude b is within the spread of the fit's residuals, or the best tau is the
+    grid's shortest (the settling is over before the first mean), the final value is the mean of the
+    last LAST_PERIODS means and tau is nan."""
     centres, means = numpy.asarray(centres, dtype=float), numpy.asarray(means, dtype=float)
     if centres.size < 3 or centres.shape != means.shape or not numpy.all(numpy.isfinite(means)):
         raise MeasurementError("need three or more finite means to fit a settling")
@@ -110,12 +118,20 @@ def settled_value(centres, means):
     for candidate in TAU_GRID:
         basis = numpy.vstack([numpy.ones_like(centres), numpy.exp(-(centres - centres[0]) / candidate)]).T
         solution, _, _, _ = numpy.linalg.lstsq(basis, means, rcond=None)
-        residual = float(numpy.sum((basis @ solution - means) ** 2))
+        fitted = basis @ solution
+        residual = float(numpy.sum((fitted - means) ** 2))
         if best is None or residual < best[0]:
-            best = (residual, candidate, solution[0])
-    if best[1] in (TAU_GRID[0], TAU_GRID[-1]):
-        raise MeasurementError(f"the settling fit ended at the grid's edge, {best[1] * 1e9:.2f} ns")
-    return float(best[2]), float(best[1])
+            best = (residual, candidate, solution[0], solution[1], float(numpy.ptp(means - fitted)))
+    _, tau, final, amplitude, spread = best
+    if abs(amplitude) <= spread or tau == TAU_GRID[0]:
+        tail = means[-LAST_PERIODS:]
+        if numpy.ptp(tail) > SETTLED_TAIL_V:
+            raise MeasurementError(f"the means move by {numpy.ptp(tail) * 1e3:.3f} mV over the last periods, "
+                                   "with no settling to fit")
+        return float(numpy.mean(tail)), float("nan")
+    if tau == TAU_GRID[-1]:
+        raise MeasurementError(f"the settling fit ended at the grid's edge, {tau * 1e9:.2f} ns")
+    return float(final), float(tau)
 
 
 def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None):
