@@ -534,8 +534,13 @@ Review of the whole sign-off
        fit returns its grid's smallest time constant when the averagers start near their final value.
      - serious
      - A settling read that holds for a settled start, with a test of one.
-     - Not in this tree. The four-phase detector's read takes the last periods when the fitted
-       amplitude is within the ripple, with a test, but its duty pairs still miss their fit at ss_hot.
+     - ``settled_value`` in ``benches/blocks/quad_detector.py`` takes the mean of the last four
+       periods when the fitted amplitude is within the residuals' spread or the best time constant is
+       the grid's shortest, and refuses when those periods move by more than 0.2 mV; tests of a
+       settled start, a start settled before the first mean and a drift beyond the grid. The
+       detector stage alone at ss_hot gave 6.061 mV/ps and +0.138 ps on ``thalweg-rx-1`` and
+       6.037 mV/ps and +1.015 ps on ``thalweg-rx-2`` (schematic, ``detector_figures`` at 83be9e8).
+       The die of the finding is not named in the project, so it was not rerun.
    * - X3
      - Two more searches would add about 3,500 CPU-s to the six quad cells, and CI on the slower
        machine would pass 90 minutes.
