@@ -285,9 +285,62 @@ def test_ideal_clock_run_settles_a_slow_averager_by_its_fit():
     time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
     wave = 6e-3 - 3e-3 * numpy.exp(-time_axis / 8e-9) + 0.2e-3 * numpy.sin(2 * numpy.pi * time_axis / period)
     centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
-    final, tau = quad_detector.settled_value(centres, means)
-    assert final == pytest.approx(6e-3, abs=5e-6) and tau == pytest.approx(8e-9, abs=0.1e-9)
-    assert abs(means[-1] - 6e-3) > 0.2e-3
+    final, slow = quad_detector.settled_two_poles(centres, means)
+    assert final == pytest.approx(6e-3, abs=10e-6) and 5e-9 < slow < 15e-9
+    assert abs(means[-1] - 6e-3) > 0.05e-3
+
+
+def hump(time_axis, final, height, slow, fast):
+    """A held start at the wrong common mode: the differential leaves its final value and comes back."""
+    return final + height * (numpy.exp(-time_axis / slow) - numpy.exp(-time_axis / fast))
+
+
+def test_two_poles_read_the_duty_hump_at_ss_hot():
+    """Duty I at ss_hot from a held start: up by about 4 mV near 6 ns, back with the 7.8 ns pole."""
+    period = 500e-12
+    time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
+    wave = hump(time_axis, 3.4e-3, 8e-3, 7.8e-9, 2.5e-9) + 0.1e-3 * numpy.sin(2 * numpy.pi * time_axis / period)
+    centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, slow = quad_detector.settled_two_poles(centres, means)
+    assert final == pytest.approx(3.4e-3, abs=20e-6) and slow == pytest.approx(7.8e-9, rel=0.1)
+    # the last periods are still 0.17 mV off, and the same hump falling instead reads as well
+    assert abs(numpy.mean(means[-4:]) - 3.4e-3) > 0.1e-3
+    centres, means = quad_detector.period_means(time_axis, 2 * 3.4e-3 - wave, quad_detector.IDEAL_FIT_START,
+                                                quad_detector.IDEAL_STOP)
+    assert quad_detector.settled_two_poles(centres, means)[0] == pytest.approx(3.4e-3, abs=20e-6)
+    # twice the hump moves nothing but the fitted heights
+    centres, means = quad_detector.period_means(time_axis, hump(time_axis, 3.4e-3, 16e-3, 7.8e-9, 2.5e-9),
+                                                quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    assert quad_detector.settled_two_poles(centres, means)[0] == pytest.approx(3.4e-3, abs=20e-6)
+
+
+def test_two_poles_take_the_last_periods_of_a_settled_start():
+    period = 500e-12
+    time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
+    wave = -2.6e-3 + 2e-6 * numpy.exp(-time_axis / 5e-9) + 0.05e-3 * numpy.sin(2 * numpy.pi * time_axis / (2 * period))
+    centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
+    final, slow = quad_detector.settled_two_poles(centres, means, ripple=0.1e-3)
+    assert final == pytest.approx(-2.6e-3, abs=5e-6) and numpy.isnan(slow)
+    # without a stated ripple the fit's own residuals set it
+    final, slow = quad_detector.settled_two_poles(centres, means)
+    assert final == pytest.approx(-2.6e-3, abs=5e-6)
+
+
+def test_two_poles_fail_on_too_few_garbled_or_endless_means():
+    centres = numpy.arange(6, 30) * 1e-9
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_two_poles(centres[:5], numpy.zeros(5))
+    garbled = numpy.zeros(centres.size)
+    garbled[7] = numpy.nan
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_two_poles(centres, garbled)
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_two_poles(centres, numpy.zeros(centres.size - 1))
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_two_poles(centres, numpy.zeros(centres.size), ripple=-1.0)
+    # a steady ramp is no settling: the slow pole runs to the grid's edge
+    with pytest.raises(MeasurementError):
+        quad_detector.settled_two_poles(centres, centres * 1e6)
 
 
 def test_settled_value_fails_on_too_few_or_garbled_means():
@@ -419,3 +472,96 @@ def test_duty_settling_at_ss_hot_reads_its_final_value():
     centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
     final, tau = quad_detector.settled_value(centres, means)
     assert final == pytest.approx(-2.6e-3, abs=0.1e-3) and 6e-9 < tau < 10e-9
+
+
+def path_waves(offsets_ps, settling, vdd=0.7, stop=quad_detector.PATH_STOP):
+    """Saved waves of a clock-path run: slice k falls at 300 ps + k UI + its offset every period, and each
+    pair's averagers follow settling(time) by pair, split evenly about 0.33 V."""
+    time_axis = numpy.arange(0.0, stop + 1e-12, 2e-12)
+    waves = []
+    for k, offset in enumerate(offsets_ps):
+        fall = 300e-12 + k * UI + offset * PS
+        phase = numpy.mod(time_axis - fall, 4 * UI)
+        waves.append(vdd * numpy.clip(numpy.where(phase < 2 * UI, phase / 10e-12 - 2 * UI / 10e-12 + 1,
+                                                  1 - (phase - 2 * UI) / 10e-12), 0, 1))
+    for pair in quad_detector.PAIRS:
+        waves += [0.4 + settling[pair](time_axis) / 2, 0.4 - settling[pair](time_axis) / 2]
+    for pair in quad_detector.PAIRS:
+        waves += [0.33 + settling[pair](time_axis) / 2, 0.33 - settling[pair](time_axis) / 2]
+    return time_axis, waves
+
+
+def ladder_step(time_axis, slow, fast):
+    """What is left of a step through two poles: 1 at the start, flat there, then down to 0."""
+    return (slow * numpy.exp(-time_axis / slow) - fast * numpy.exp(-time_axis / fast)) / (slow - fast)
+
+
+def test_path_figures_read_the_settled_null_of_each_pair():
+    gains = {"fine": 6e9, "duty_i": 2.8e9, "duty_q": 2.8e9}
+    figures = {pair: {"averager_gain": gain} for pair, gain in gains.items()}
+    release = quad_detector.PATH_RELEASE
+    # Q late by 1 ps: the fine pair sees +0.5 ps and duty Q -1 ps; the pairs null at +0.3, +0.5 and -0.2 ps
+    expected = {"fine": 0.5 - 0.3, "duty_i": 0.0 - 0.5, "duty_q": -1.0 + 0.2}
+    settling = {pair: (lambda t, pair=pair: gains[pair] * expected[pair] * PS
+                       + 1.5e-3 * ladder_step(numpy.maximum(t - release, 0), 7e-9, 2e-9)) for pair in quad_detector.PAIRS}
+    time_axis, waves = path_waves([0.0, 1.0, 0.0, 0.0], settling)
+    nulls, found = quad_detector.path_figures(time_axis, waves, 0.7, figures)
+    assert found["fine"]["spacing_error"] == pytest.approx(0.5 * PS, abs=0.02 * PS)
+    assert found["duty_q"]["spacing_error"] == pytest.approx(-1.0 * PS, abs=0.02 * PS)
+    for pair, null in {"fine": 0.3, "duty_i": 0.5, "duty_q": -0.2}.items():
+        assert nulls[pair] == pytest.approx(null * PS, abs=0.02 * PS)
+        assert found[pair]["slow_pole"] == pytest.approx(7e-9, rel=0.2)
+    # the last window alone would be 0.1 ps off on the duty pairs
+    assert abs(found["duty_i"]["averager_input"] / 2.8e9 + 0.5 * PS) > 0.08 * PS
+
+
+def test_path_figures_fail_on_a_missing_or_garbled_wave():
+    figures = {pair: {"averager_gain": 3e9} for pair in quad_detector.PAIRS}
+    settling = {pair: (lambda t: 1e-3 + 0 * t) for pair in quad_detector.PAIRS}
+    time_axis, waves = path_waves([0.0, 0.0, 0.0, 0.0], settling)
+    with pytest.raises(MeasurementError):
+        quad_detector.path_figures(time_axis, waves[:-1], 0.7, figures)
+    waves[11] = waves[11].copy()
+    waves[11][-3000] = numpy.nan
+    with pytest.raises(MeasurementError):
+        quad_detector.path_figures(time_axis, waves, 0.7, figures)
+    time_axis, waves = path_waves([0.0, 0.0, 0.0, 0.0], settling)
+    waves[2] = numpy.zeros_like(waves[2])
+    with pytest.raises(MeasurementError):
+        quad_detector.path_figures(time_axis, waves, 0.7, figures)
+
+
+def test_ideal_waves_fail_on_a_missing_or_short_file(tmp_path):
+    with pytest.raises(OSError):
+        quad_detector.ideal_waves(tmp_path, "absent")
+    (tmp_path / "short").mkdir()
+    columns = len(quad_detector.IDEAL_COLUMNS) + 1
+    numpy.savetxt(tmp_path / "short" / "ideal.txt", numpy.ones((5, 2 * columns)))
+    with pytest.raises(kit.SimulationError):
+        quad_detector.ideal_waves(tmp_path, "short")
+
+
+def test_path_deck_holds_the_averagers_at_the_ideal_clock_state(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name, timeout_s=3600, expect=()):
+        decks.append(deck)
+        raise kit.SimulationError("deck written")
+
+    monkeypatch.setattr(quad_detector.kit, "run", run)
+    figures = {pair: {"averager_gain": 3e9, "null": 1e-12, "stages": [0.29 + 0.001 * k for k in range(PAIR_COUNT[pair])]}
+               for pair in quad_detector.PAIRS}
+    context = kit.Context.create("tt", None)
+    with pytest.raises(kit.SimulationError):
+        quad_detector.path_null(clock_path.cell_context(context), tmp_path, figures)
+    text = decks[0]
+    values = dict(item.split("=") for item in re.search(r"(?m)^\.ic (.*)$", text).group(1).split())
+    assert float(values["v(xdet.i4p)"]) == pytest.approx(0.293 - 1.5e-3) and float(values["v(xdet.i4n)"]) == pytest.approx(0.293 + 1.5e-3)
+    assert float(values["v(xdet.f1p)"]) == pytest.approx(0.29 - 1.5e-3)
+    assert "v(avgip)" not in values and float(values["v(xdet.rst)"]) == pytest.approx(0.7)
+    release = quad_detector.PATH_RELEASE * 1e12
+    assert f"Vdetclr detclr 0 PWL(0 {{1*vdd}} {release:.1f}p {{1*vdd}} {release + 10:.1f}p {{0*vdd}})" in text
+    assert "Vchop chop 0 0" in text and len(re.findall(r"(?m)^Vdetclr ", text)) == 1
+
+
+PAIR_COUNT = {pair: quad_detector.PAIR_STAGES[pair][1] for pair in quad_detector.PAIRS}

@@ -32,7 +32,7 @@ EXPECTED_GAIN_V_PER_S = {"fine": 5.9e9, "duty_i": 2.8e9, "duty_q": 2.8e9}
 # The detector alone on ideal clocks gives every pair's gain, null and common mode for a few CPU seconds a
 # run. One run moves Q, Ib and Qb together, so each pair reads its own error from the same two runs.
 IDEAL_SKEWS_PS = (-2.0, 2.0)
-IDEAL_STOP = 20e-9
+IDEAL_STOP = 30e-9
 IDEAL_FIT_START = 8e-9
 IDEAL_WINDOW = 4e-9
 IDEAL_EDGE = 25e-12
@@ -40,10 +40,12 @@ IDEAL_EDGE = 25e-12
 IDEAL_FIRST_RISE = 10e-12
 # step runs of the nominal detector for the averagers' time constants and ripple
 AVERAGER_STOP = 50e-9
-# The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts from the
-# ideal-clock null and common mode. Its input still drifts by about 0.2 mV/ns at 12 ns, because the
-# clock path's own spacing settles too, and a fit over its first 6 ns did not find where it ends.
-PATH_STOP = 12e-9
+# The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts every averager
+# stage at the ideal-clock runs' late common mode and the ideal-clock null, held by DETCLR until the
+# clock path has settled. Only the path's own null is then left to settle, and two poles fit it.
+PATH_STOP = 14e-9
+PATH_RELEASE = 1.2e-9
+PATH_FIT_DELAY = 1.5e-9
 # Every run of the clock path kicks the first averager stage by about 6 mV in its first nanosecond, and
 # the averagers' common mode settles with them, so a restart from a run's end state settles no better
 # than the first run. The settled null comes from one long run instead.
@@ -51,6 +53,11 @@ SETTLED_STOP = 40e-9
 SETTLED_FIT_START = 12e-9
 PATH_STEP = 2e-12
 TAU_GRID = numpy.arange(1e-9, 20e-9, 0.05e-9)
+# Two poles for the quiet averagers. A held start at the tt common mode leaves the duty pairs at ss_hot
+# some 25 mV above their own, and the ladder's common-mode settling reaches the differential as a hump
+# of a few mV, which no single pole follows.
+POLE_GRID = numpy.geomspace(0.3e-9, 40e-9, 90)
+POLE_RATIO = 1.3
 # one word of DETCLR once the averagers have settled, the loop's decision four words after its release
 HOLD_CLEAR = (28.03e-9, 30.03e-9)
 HOLD_AFTER = 8e-9
@@ -151,6 +158,39 @@ def settled_value(centres, means, ripple=None):
     return float(final), float(tau)
 
 
+def settled_two_poles(centres, means, ripple=None):
+    """Final value of a + b exp(-t / fast) + c exp(-t / slow) fitted to means, both time constants from
+    POLE_GRID and slow at least POLE_RATIO times fast. Returns (a, slow).
+
+    A fit whose curve stays within the ripple (by default the spread of its residuals) holds no settling,
+    so the final value is then the mean of the last LAST_PERIODS and slow is nan."""
+    centres, means = numpy.asarray(centres, dtype=float), numpy.asarray(means, dtype=float)
+    if centres.size < 6 or centres.shape != means.shape or not numpy.all(numpy.isfinite(means)):
+        raise MeasurementError("need six or more finite means to fit two poles")
+    if ripple is not None and not ripple >= 0:
+        raise MeasurementError(f"ripple must be a nonnegative number, not {ripple}")
+    offset = centres - centres[0]
+    decays = numpy.exp(-offset[None, :] / POLE_GRID[:, None])
+    best = None
+    for first, fast in enumerate(POLE_GRID):
+        for second in range(first + 1, POLE_GRID.size):
+            if POLE_GRID[second] < POLE_RATIO * fast:
+                continue
+            basis = numpy.vstack([numpy.ones_like(offset), decays[first], decays[second]]).T
+            solution, _, _, _ = numpy.linalg.lstsq(basis, means, rcond=None)
+            fitted = basis @ solution
+            residual = float(numpy.sum((fitted - means) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, second, solution[0], fitted)
+    _, second, final, fitted = best
+    spread = float(numpy.ptp(means - fitted))
+    if numpy.max(numpy.abs(fitted - final)) <= (spread if ripple is None else ripple):
+        return float(numpy.mean(means[-LAST_PERIODS:])), float("nan")
+    if second == POLE_GRID.size - 1:
+        raise MeasurementError(f"the slow pole ended at the grid's edge, {POLE_GRID[-1] * 1e9:.1f} ns")
+    return float(final), float(POLE_GRID[second])
+
+
 def toggle_state(cleared):
     """Node -> level (share of VDD) for the toggles just after a clear: every q low, every slave holding it.
     cleared also holds the clear asserted until the first fall of CKQB; otherwise it is released."""
@@ -163,10 +203,12 @@ def toggle_state(cleared):
     return values
 
 
-def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None, cleared=True, pins=True):
+def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None, cleared=True, pins=True,
+                       stages=None):
     """Averagers start near where they settle and the toggles in their cleared state, so only the guess's
     error is left to settle. skew_s is every pair's own error and differential, a number or a dict by
-    pair, overrides the expected gain times it; common likewise overrides each pair's tt share of VDD."""
+    pair, overrides the expected gain times it; common likewise overrides each pair's tt share of VDD,
+    and stages, a dict of each pair's common mode stage by stage (V), overrides common."""
     lines = []
     for pair in PAIRS:
         level = common.get(pair) if isinstance(common, dict) else common
@@ -174,9 +216,12 @@ def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common
         split = differential.get(pair) if isinstance(differential, dict) else differential
         split = EXPECTED_GAIN_V_PER_S[pair] * skew_s * vdd / 0.7 if split is None else split
         letter, count = PAIR_STAGES[pair]
-        for stage in range(1, count + 1):
-            lines += [f"v({prefix}.{letter}{stage}p)={level + split / 2:.5f}",
-                      f"v({prefix}.{letter}{stage}n)={level - split / 2:.5f}"]
+        levels = [level] * count if stages is None else list(stages[pair])
+        if len(levels) != count:
+            raise ValueError(f"{pair} has {count} averager stages, not {len(levels)}")
+        for stage, middle in enumerate(levels, start=1):
+            lines += [f"v({prefix}.{letter}{stage}p)={middle + split / 2:.5f}",
+                      f"v({prefix}.{letter}{stage}n)={middle - split / 2:.5f}"]
         if pins:
             positive, negative = PAIR_PINS[pair]
             lines += [f"v({positive})={level + split / 2:.5f}", f"v({negative})={level - split / 2:.5f}"]
@@ -238,6 +283,10 @@ def phase_offsets(skew_ps):
 
 IDEAL_COLUMNS = [f"v({pin})" for pair in PAIRS for pin in PAIR_PINS[pair]] + \
     [f"v(xdet.{node})" for pair in PAIRS for node in PAIR_LAST[pair]]
+# every averager stage, true side then complement, after cmavg
+STAGE_NODES = {pair: [f"{PAIR_STAGES[pair][0]}{stage}{side}" for stage in range(1, PAIR_STAGES[pair][1] + 1)
+                      for side in "pn"] for pair in PAIRS}
+STAGE_COLUMNS = [f"v(xdet.{node})" for pair in PAIRS for node in STAGE_NODES[pair]]
 
 
 def step_source(name, node, start_level, events):
@@ -274,7 +323,7 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
     # clocks' first partial period, which kicked the duty pairs by some 15 mV at ss_hot.
     lines.append(initial_conditions(vdd, differential=split, common=common, cleared=True, pins=False))
     alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}) if mismatched else []
-    columns = IDEAL_COLUMNS + ["v(xdet.cmavg)"]
+    columns = IDEAL_COLUMNS + ["v(xdet.cmavg)"] + STAGE_COLUMNS
     return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, chop {chop}, {context.corner.name}",
                       context.deck_head(), lane_deck.OPTIONS, *lines, f".tran 2p {stop * 1e12:.0f}p 0 2p",
                       ".save " + " ".join(columns), ".control", *alters, "run",
@@ -282,15 +331,19 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
 
 
 def ideal_waves(folder, name):
-    """Per pair: comparator differential, averager differential, true and complement averager nodes; and cmavg."""
-    time_axis, waves = kit.read_wrdata(Path(folder) / name / "ideal.txt", len(IDEAL_COLUMNS) + 1)
+    """Per pair: comparator differential, averager differential, true and complement averager nodes and
+    every stage's common mode in order; and cmavg."""
+    time_axis, waves = kit.read_wrdata(Path(folder) / name / "ideal.txt",
+                                       len(IDEAL_COLUMNS) + 1 + len(STAGE_COLUMNS))
+    stages = iter(waves[len(IDEAL_COLUMNS) + 1:])
     found = {}
     for index, pair in enumerate(PAIRS):
         positive, negative = waves[2 * index], waves[2 * index + 1]
         true, complement = waves[6 + 2 * index], waves[7 + 2 * index]
+        middles = [(next(stages) + next(stages)) / 2 for _ in range(PAIR_STAGES[pair][1])]
         found[pair] = {"comparator": positive - negative, "averager": true - complement, "true": true,
-                       "complement": complement}
-    return time_axis, found, waves[-1]
+                       "complement": complement, "stages": middles}
+    return time_axis, found, waves[len(IDEAL_COLUMNS)]
 
 
 def averager_step(context, folder, detfast, skew_ps=8.0):
@@ -398,7 +451,7 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
         if stop < IDEAL_STOP:
             return window_mean(time_axis, wave, stop - IDEAL_WINDOW / 2, stop)
         centres, means = period_means(time_axis, wave, IDEAL_FIT_START, stop)
-        return settled_value(centres, means)[0]
+        return settled_two_poles(centres, means)[0]
 
     def point(skew):
         name = f"ideal{'_chop' if chop else ''}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
@@ -417,7 +470,8 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
             window = (stop - IDEAL_WINDOW / 2, stop)
             found[pair] = (skew * 1e-12, window_mean(time_axis, wave["comparator"], *window), differential,
                            middle + differential / 2, middle - differential / 2, middle,
-                           window_mean(time_axis, wave["averager"], *window))
+                           window_mean(time_axis, wave["averager"], *window),
+                           [window_mean(time_axis, stage, *window) for stage in wave["stages"]])
         return found
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -432,7 +486,8 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
         gain = shift * averager_gain
         figures[pair] = {"gain": gain, "null": float(numpy.mean(nulls)), "averager_gain": averager_gain,
                          "products": product_nulls([(row[0], row[3], row[4]) for row in rows], vdd / 2),
-                         "common": float(numpy.mean([row[5] for row in rows]))}
+                         "common": float(numpy.mean([row[5] for row in rows])),
+                         "stages": [float(value) for value in numpy.mean([row[7] for row in rows], axis=0)]}
     return figures
 
 
@@ -445,20 +500,32 @@ def ideal_clock_line(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tru
 
 def path_null(context, folder, figures):
     """Every pair's null (s) on the real clock path with the fixed-seed mismatch: one run at zero bench skew,
-    the averagers started at the ideal-clock nulls and common modes and the toggles held cleared until the
-    first fall of CKQB. Returns the nulls and the fine pair's measures."""
+    each averager stage started at the ideal-clock common mode and the differential of the ideal-clock
+    null, the clear held until PATH_RELEASE. The averagers' final value comes from a two-pole fit after
+    the release. Returns the nulls and each pair's measures, with the fitted final value and slow pole."""
     vdd = context.corner.vdd
     split = {pair: -figures[pair]["averager_gain"] * figures[pair]["null"] for pair in PAIRS}
-    common = {pair: figures[pair]["common"] for pair in PAIRS}
-    body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=split, common=common)]
+    stages = {pair: figures[pair]["stages"] for pair in PAIRS}
+    body = clock_path.deck(0.0, [(32, 4, 4)], external_detector=True) + [
+        "Vchop chop 0 0", step_source("detclr", "detclr", 1, (PATH_RELEASE,)),
+        initial_conditions(vdd, differential=split, stages=stages, pins=False)]
     text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
                                 alters=clock_path.alters(context), save_only=True)
     kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(Path(folder) / "path" / "waves.txt", len(SAVED))
+    return path_figures(time_axis, waves, vdd, figures)
+
+
+def path_figures(time_axis, waves, vdd, figures):
+    """The nulls and measures of path_null from its saved waves."""
     nulls, found = {}, {}
-    for pair in PAIRS:
+    for index, pair in enumerate(PAIRS):
         found[pair] = measure(time_axis, waves, vdd, PATH_STOP, pair)
-        nulls[pair] = found[pair]["spacing_error"] - found[pair]["averager_input"] / figures[pair]["averager_gain"]
+        averager = numpy.asarray(waves[10 + 2 * index]) - numpy.asarray(waves[11 + 2 * index])
+        centres, means = period_means(time_axis, averager, PATH_RELEASE + PATH_FIT_DELAY, PATH_STOP)
+        final, slow = settled_two_poles(centres, means)
+        found[pair].update(settled=final, slow_pole=slow)
+        nulls[pair] = found[pair]["spacing_error"] - final / figures[pair]["averager_gain"]
     return nulls, found
 
 
@@ -472,7 +539,9 @@ def detector_figures(context, folder):
     folder = Path(folder) / "detector_mismatch"
     figures = ideal_clock_pairs(context, folder, workers=2)
     nulls, found = path_null(context, folder, figures)
-    pairs = {pair: {"gain_mv_per_ps": figures[pair]["gain"] * 1e-9, "null_ps": nulls[pair] * 1e12} for pair in PAIRS}
+    pairs = {pair: {"gain_mv_per_ps": figures[pair]["gain"] * 1e-9, "null_ps": nulls[pair] * 1e12,
+                    "ideal_null_ps": figures[pair]["null"] * 1e12, "slow_pole_ns": found[pair]["slow_pole"] * 1e9,
+                    "ripple_mv": found[pair]["ripple_comparator"] * 1e3} for pair in PAIRS}
     return {"gain_mv_per_ps": pairs["fine"]["gain_mv_per_ps"], "null_ps": pairs["fine"]["null_ps"],
             "ideal_null_ps": figures["fine"]["null"] * 1e12, "drift_mv": found["fine"]["drift"] * 1e3, "pairs": pairs}
 
