@@ -541,7 +541,7 @@ def test_ideal_waves_fail_on_a_missing_or_short_file(tmp_path):
         quad_detector.ideal_waves(tmp_path, "short")
 
 
-def test_path_deck_holds_the_averagers_at_the_ideal_clock_state(monkeypatch, tmp_path):
+def test_path_deck_starts_every_capacitor_where_the_clear_left_it(monkeypatch, tmp_path):
     decks = []
 
     def run(deck, folder, name, timeout_s=3600, expect=()):
@@ -549,19 +549,37 @@ def test_path_deck_holds_the_averagers_at_the_ideal_clock_state(monkeypatch, tmp
         raise kit.SimulationError("deck written")
 
     monkeypatch.setattr(quad_detector.kit, "run", run)
-    figures = {pair: {"averager_gain": 3e9, "null": 1e-12, "stages": [0.29 + 0.001 * k for k in range(PAIR_COUNT[pair])]}
+    levels = {node: 0.29 + 0.001 * index for index, node in enumerate(quad_detector.STAGE_COLUMNS)}
+    figures = {pair: {"averager_gain": 3e9, "null": 1e-12,
+                      "held": {node: levels[f"v(xdet.{node})"] for node in quad_detector.STAGE_NODES[pair]}}
                for pair in quad_detector.PAIRS}
     context = kit.Context.create("tt", None)
     with pytest.raises(kit.SimulationError):
         quad_detector.path_null(clock_path.cell_context(context), tmp_path, figures)
     text = decks[0]
     values = dict(item.split("=") for item in re.search(r"(?m)^\.ic (.*)$", text).group(1).split())
-    assert float(values["v(xdet.i4p)"]) == pytest.approx(0.293 - 1.5e-3) and float(values["v(xdet.i4n)"]) == pytest.approx(0.293 + 1.5e-3)
-    assert float(values["v(xdet.f1p)"]) == pytest.approx(0.29 - 1.5e-3)
+    for column, level in levels.items():
+        assert float(values[column]) == pytest.approx(level)
     assert "v(avgip)" not in values and float(values["v(xdet.rst)"]) == pytest.approx(0.7)
     release = quad_detector.PATH_RELEASE * 1e12
     assert f"Vdetclr detclr 0 PWL(0 {{1*vdd}} {release:.1f}p {{1*vdd}} {release + 10:.1f}p {{0*vdd}})" in text
     assert "Vchop chop 0 0" in text and len(re.findall(r"(?m)^Vdetclr ", text)) == 1
 
 
-PAIR_COUNT = {pair: quad_detector.PAIR_STAGES[pair][1] for pair in quad_detector.PAIRS}
+def test_fitted_ideal_clock_runs_end_held(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name, timeout_s=3600, expect=()):
+        decks.append(deck)
+        raise kit.SimulationError("deck written")
+
+    monkeypatch.setattr(quad_detector.kit, "run", run)
+    context = kit.Context.create("tt", None)
+    with pytest.raises(kit.SimulationError):
+        quad_detector.ideal_clock_pairs(context, tmp_path)
+    stop = quad_detector.IDEAL_STOP * 1e12
+    assert f"Vdetclr detclr 0 PWL(0 {{0*vdd}} {stop:.1f}p {{0*vdd}} {stop + 10:.1f}p {{1*vdd}})" in decks[0]
+    assert f".tran 2p {stop + quad_detector.IDEAL_HOLD * 1e12:.0f}p" in decks[0]
+    with pytest.raises(kit.SimulationError):
+        quad_detector.ideal_clock_pairs(context, tmp_path, stop=10e-9)
+    assert "Vdetclr detclr 0 PWL(0 {0*vdd})" in decks[-1] and ".tran 2p 10000p" in decks[-1]

@@ -60,7 +60,7 @@ def test_clock_path_decks_of_the_model_save_their_tables(monkeypatch, tmp_path):
     monkeypatch.setattr(quad_detector.kit, "run", run)
     with pytest.raises(kit.SimulationError):
         figures = {pair: {"averager_gain": 6e9, "null": 0.1e-12, "common": 0.32,
-                          "stages": [0.32] * quad_detector.PAIR_STAGES[pair][1]} for pair in quad_detector.PAIRS}
+                          "held": dict.fromkeys(quad_detector.STAGE_NODES[pair], 0.32)} for pair in quad_detector.PAIRS}
         quad_detector.path_null(context(tmp_path, clock_path.CELLS), tmp_path, figures)
     with pytest.raises(kit.SimulationError):
         qbuf.sampled_edge_table(context(tmp_path, clock_path.CELLS), tmp_path)

@@ -33,6 +33,9 @@ EXPECTED_GAIN_V_PER_S = {"fine": 5.9e9, "duty_i": 2.8e9, "duty_q": 2.8e9}
 # run. One run moves Q, Ib and Qb together, so each pair reads its own error from the same two runs.
 IDEAL_SKEWS_PS = (-2.0, 2.0)
 IDEAL_STOP = 30e-9
+# fitted runs assert the clear at IDEAL_STOP, and the held levels are read at the end of IDEAL_HOLD
+IDEAL_HOLD = 0.8e-9
+HELD_READ = 0.2e-9
 IDEAL_FIT_START = 8e-9
 IDEAL_WINDOW = 4e-9
 IDEAL_EDGE = 25e-12
@@ -41,8 +44,10 @@ IDEAL_FIRST_RISE = 10e-12
 # step runs of the nominal detector for the averagers' time constants and ripple
 AVERAGER_STOP = 50e-9
 # The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts every averager
-# stage at the ideal-clock runs' late common mode and the ideal-clock null, held by DETCLR until the
-# clock path has settled. Only the path's own null is then left to settle, and two poles fit it.
+# capacitor where the ideal-clock runs' final clear left it, and DETCLR holds it there until the clock
+# path has settled. Only the path's own null is then left to settle, and two poles fit it. A start at
+# the mean of each stage instead misses the first capacitor's ripple, some 25 mV peak to peak, and
+# the duty pairs then swing by 5 mV after the release.
 PATH_STOP = 14e-9
 PATH_RELEASE = 1.2e-9
 PATH_FIT_DELAY = 1.5e-9
@@ -204,11 +209,11 @@ def toggle_state(cleared):
 
 
 def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None, cleared=True, pins=True,
-                       stages=None):
+                       held=None):
     """Averagers start near where they settle and the toggles in their cleared state, so only the guess's
     error is left to settle. skew_s is every pair's own error and differential, a number or a dict by
-    pair, overrides the expected gain times it; common likewise overrides each pair's tt share of VDD,
-    and stages, a dict of each pair's common mode stage by stage (V), overrides common."""
+    pair, overrides the expected gain times it; common likewise overrides each pair's tt share of VDD.
+    held, levels (V) by stage node as a clear leaves them, overrides both for every stage."""
     lines = []
     for pair in PAIRS:
         level = common.get(pair) if isinstance(common, dict) else common
@@ -216,12 +221,12 @@ def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common
         split = differential.get(pair) if isinstance(differential, dict) else differential
         split = EXPECTED_GAIN_V_PER_S[pair] * skew_s * vdd / 0.7 if split is None else split
         letter, count = PAIR_STAGES[pair]
-        levels = [level] * count if stages is None else list(stages[pair])
-        if len(levels) != count:
-            raise ValueError(f"{pair} has {count} averager stages, not {len(levels)}")
-        for stage, middle in enumerate(levels, start=1):
-            lines += [f"v({prefix}.{letter}{stage}p)={middle + split / 2:.5f}",
-                      f"v({prefix}.{letter}{stage}n)={middle - split / 2:.5f}"]
+        for stage in range(1, count + 1):
+            if held is None:
+                lines += [f"v({prefix}.{letter}{stage}p)={level + split / 2:.5f}",
+                          f"v({prefix}.{letter}{stage}n)={level - split / 2:.5f}"]
+            else:
+                lines += [f"v({prefix}.{letter}{stage}{side})={held[f'{letter}{stage}{side}']:.5f}" for side in "pn"]
         if pins:
             positive, negative = PAIR_PINS[pair]
             lines += [f"v({positive})={level + split / 2:.5f}", f"v({negative})={level - split / 2:.5f}"]
@@ -332,7 +337,7 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
 
 def ideal_waves(folder, name):
     """Per pair: comparator differential, averager differential, true and complement averager nodes and
-    every stage's common mode in order; and cmavg."""
+    every stage node by name; and cmavg."""
     time_axis, waves = kit.read_wrdata(Path(folder) / name / "ideal.txt",
                                        len(IDEAL_COLUMNS) + 1 + len(STAGE_COLUMNS))
     stages = iter(waves[len(IDEAL_COLUMNS) + 1:])
@@ -340,9 +345,9 @@ def ideal_waves(folder, name):
     for index, pair in enumerate(PAIRS):
         positive, negative = waves[2 * index], waves[2 * index + 1]
         true, complement = waves[6 + 2 * index], waves[7 + 2 * index]
-        middles = [(next(stages) + next(stages)) / 2 for _ in range(PAIR_STAGES[pair][1])]
+        nodes = {node: next(stages) for node in STAGE_NODES[pair]}
         found[pair] = {"comparator": positive - negative, "averager": true - complement, "true": true,
-                       "complement": complement, "stages": middles}
+                       "complement": complement, "nodes": nodes}
     return time_axis, found, waves[len(IDEAL_COLUMNS)]
 
 
@@ -453,10 +458,15 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
         centres, means = period_means(time_axis, wave, IDEAL_FIT_START, stop)
         return settled_two_poles(centres, means)[0]
 
+    fitted = stop >= IDEAL_STOP
+
     def point(skew):
         name = f"ideal{'_chop' if chop else ''}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
-        kit.run(ideal_clock_deck(context, skew, stop=stop, mismatched=mismatched, chop=chop), Path(folder) / name,
-                name, timeout_s=3600)
+        # A fitted run ends with the clear asserted, so its last samples hold every capacitor as a clear
+        # leaves it, ripple included, for the clock-path run to start from.
+        deck = ideal_clock_deck(context, skew, stop=stop + IDEAL_HOLD if fitted else stop, mismatched=mismatched,
+                                chop=chop, clear=(stop,) if fitted else ())
+        kit.run(deck, Path(folder) / name, name, timeout_s=3600)
         time_axis, waves, _ = ideal_waves(folder, name)
         found = {}
         for pair, wave in waves.items():
@@ -471,7 +481,8 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
             found[pair] = (skew * 1e-12, window_mean(time_axis, wave["comparator"], *window), differential,
                            middle + differential / 2, middle - differential / 2, middle,
                            window_mean(time_axis, wave["averager"], *window),
-                           [window_mean(time_axis, stage, *window) for stage in wave["stages"]])
+                           {node: window_mean(time_axis, level, stop + IDEAL_HOLD - HELD_READ, stop + IDEAL_HOLD)
+                            for node, level in wave["nodes"].items()} if fitted else {})
         return found
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -487,7 +498,7 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
         figures[pair] = {"gain": gain, "null": float(numpy.mean(nulls)), "averager_gain": averager_gain,
                          "products": product_nulls([(row[0], row[3], row[4]) for row in rows], vdd / 2),
                          "common": float(numpy.mean([row[5] for row in rows])),
-                         "stages": [float(value) for value in numpy.mean([row[7] for row in rows], axis=0)]}
+                         "held": {node: float(numpy.mean([row[7][node] for row in rows])) for node in rows[0][7]}}
     return figures
 
 
@@ -500,15 +511,15 @@ def ideal_clock_line(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tru
 
 def path_null(context, folder, figures):
     """Every pair's null (s) on the real clock path with the fixed-seed mismatch: one run at zero bench skew,
-    each averager stage started at the ideal-clock common mode and the differential of the ideal-clock
-    null, the clear held until PATH_RELEASE. The averagers' final value comes from a two-pole fit after
-    the release. Returns the nulls and each pair's measures, with the fitted final value and slow pole."""
+    every averager capacitor started where a clear left it at the end of the ideal-clock runs (the mean
+    of the two skews), the clear held until PATH_RELEASE. The averagers' final value comes from a two-pole
+    fit after the release. Returns the nulls and each pair's measures, with the fitted final value and
+    slow pole."""
     vdd = context.corner.vdd
-    split = {pair: -figures[pair]["averager_gain"] * figures[pair]["null"] for pair in PAIRS}
-    stages = {pair: figures[pair]["stages"] for pair in PAIRS}
+    held = {node: level for pair in PAIRS for node, level in figures[pair]["held"].items()}
     body = clock_path.deck(0.0, [(32, 4, 4)], external_detector=True) + [
         "Vchop chop 0 0", step_source("detclr", "detclr", 1, (PATH_RELEASE,)),
-        initial_conditions(vdd, differential=split, stages=stages, pins=False)]
+        initial_conditions(vdd, held=held, pins=False)]
     text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
                                 alters=clock_path.alters(context), save_only=True)
     kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
@@ -640,10 +651,13 @@ def main():
         print(f"{pair}_gain_mv_per_ps = {nominal['gain'] * 1e-9:.3f}   {pair}_null_ps = {nominal['null'] * 1e12:.3f}   "
               f"{pair}_quiet_ripple_mv = {quiet_ripple:.3f}   (at most {RIPPLE_BUDGET_MV})")
     if arguments.path:
+        begun = kit.cpu_seconds()
         figures = detector_figures(context, folder)
         for pair, values in figures["pairs"].items():
             print(f"{pair}_path_null_ps = {values['null_ps']:.3f}   {pair}_path_gain_mv_per_ps = {values['gain_mv_per_ps']:.3f}"
-                  "   (real clock path, fixed-seed mismatch, zero skew)")
+                  f"   (real clock path, fixed-seed mismatch, zero skew; ideal-clock null {values['ideal_null_ps']:.3f} ps, "
+                  f"slow pole {values['slow_pole_ns']:.2f} ns, ripple {values['ripple_mv']:.3f} mV)")
+        print(f"detector_figures_cpu_s = {kit.cpu_seconds() - begun:.1f}")
     print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
