@@ -285,7 +285,7 @@ def test_ideal_clock_run_settles_a_slow_averager_by_its_fit():
     time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
     wave = 6e-3 - 3e-3 * numpy.exp(-time_axis / 8e-9) + 0.2e-3 * numpy.sin(2 * numpy.pi * time_axis / period)
     centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
-    final, slow = quad_detector.settled_two_poles(centres, means)
+    final, _, slow = quad_detector.settled_two_poles(centres, means)
     assert final == pytest.approx(6e-3, abs=10e-6) and 5e-9 < slow < 15e-9
     assert abs(means[-1] - 6e-3) > 0.05e-3
 
@@ -301,7 +301,7 @@ def test_two_poles_read_the_duty_hump_at_ss_hot():
     time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
     wave = hump(time_axis, 3.4e-3, 8e-3, 7.8e-9, 2.5e-9) + 0.1e-3 * numpy.sin(2 * numpy.pi * time_axis / period)
     centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
-    final, slow = quad_detector.settled_two_poles(centres, means)
+    final, _, slow = quad_detector.settled_two_poles(centres, means)
     assert final == pytest.approx(3.4e-3, abs=20e-6) and slow == pytest.approx(7.8e-9, rel=0.1)
     # the last periods are still 0.17 mV off, and the same hump falling instead reads as well
     assert abs(numpy.mean(means[-4:]) - 3.4e-3) > 0.1e-3
@@ -314,15 +314,42 @@ def test_two_poles_read_the_duty_hump_at_ss_hot():
     assert quad_detector.settled_two_poles(centres, means)[0] == pytest.approx(3.4e-3, abs=20e-6)
 
 
+def test_two_poles_fixed_from_a_longer_run_read_a_short_one():
+    """The path run's 13 ns after the release at ss_hot: a 1 mV kick from the release and a 0.8 mV step,
+    through the poles that the ideal-clock runs found."""
+    centres = numpy.arange(2.95e-9, 14e-9, 0.5e-9)
+    offset = centres - 1.2e-9
+    means = -1.28e-3 + 3e-3 * (numpy.exp(-offset / 7e-9) - numpy.exp(-offset / 2.8e-9)) + 0.8e-3 * ladder_step(offset, 7e-9, 2.8e-9)
+    final, fast, slow = quad_detector.settled_two_poles(centres, means, poles=(2.8e-9, 7e-9))
+    assert final == pytest.approx(-1.28e-3, abs=2e-6) and (fast, slow) == (2.8e-9, 7e-9)
+    assert abs(means[-1] + 1.28e-3) > 0.5e-3
+    for poles in [(7e-9, 2.8e-9), (0.0, 7e-9), (2.8e-9, numpy.nan)]:
+        with pytest.raises(MeasurementError):
+            quad_detector.settled_two_poles(centres, means, poles=poles)
+
+
+def test_two_poles_fall_back_to_one_under_a_slow_drift():
+    """The fine pair at ff_cold: nearly settled by 8 ns but for the 4 uV/ns drift of cmavg, which drives
+    the slow pole to the grid's edge. The final value is read where the drift line ends."""
+    centres = numpy.arange(8.25e-9, 30e-9, 0.5e-9)
+    means = -8.6e-3 - 0.3e-3 * numpy.exp(-(centres - 8e-9) / 2.8e-9) + 4e3 * (centres - 30e-9)
+    final, fast, slow = quad_detector.settled_two_poles(centres, means)
+    assert final == pytest.approx(-8.6e-3, abs=30e-6) and numpy.isnan(slow) and 1e-9 < fast < 20e-9
+    # a larger settling under the same drift keeps both poles
+    means = -8.6e-3 - 4e-3 * numpy.exp(-(centres - 8e-9) / 2.8e-9) + 4e3 * (centres - 30e-9)
+    final, fast, slow = quad_detector.settled_two_poles(centres, means)
+    assert final == pytest.approx(-8.6e-3, abs=30e-6) and fast == pytest.approx(2.8e-9, rel=0.1)
+
+
 def test_two_poles_take_the_last_periods_of_a_settled_start():
     period = 500e-12
     time_axis = numpy.arange(0.0, quad_detector.IDEAL_STOP + 1e-12, 2e-12)
     wave = -2.6e-3 + 2e-6 * numpy.exp(-time_axis / 5e-9) + 0.05e-3 * numpy.sin(2 * numpy.pi * time_axis / (2 * period))
     centres, means = quad_detector.period_means(time_axis, wave, quad_detector.IDEAL_FIT_START, quad_detector.IDEAL_STOP)
-    final, slow = quad_detector.settled_two_poles(centres, means, ripple=0.1e-3)
+    final, _, slow = quad_detector.settled_two_poles(centres, means, ripple=0.1e-3)
     assert final == pytest.approx(-2.6e-3, abs=5e-6) and numpy.isnan(slow)
     # without a stated ripple the fit's own residuals set it
-    final, slow = quad_detector.settled_two_poles(centres, means)
+    final, _, slow = quad_detector.settled_two_poles(centres, means)
     assert final == pytest.approx(-2.6e-3, abs=5e-6)
 
 

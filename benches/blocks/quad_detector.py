@@ -163,37 +163,47 @@ def settled_value(centres, means, ripple=None):
     return float(final), float(tau)
 
 
-def settled_two_poles(centres, means, ripple=None):
-    """Final value of a + b exp(-t / fast) + c exp(-t / slow) fitted to means, both time constants from
-    POLE_GRID and slow at least POLE_RATIO times fast. Returns (a, slow).
+def settled_two_poles(centres, means, ripple=None, poles=None):
+    """Final value of a + b exp(-t / fast) + c exp(-t / slow) fitted to means. Returns (a, fast, slow).
 
-    A fit whose curve stays within the ripple (by default the spread of its residuals) holds no settling,
-    so the final value is then the mean of the last LAST_PERIODS and slow is nan."""
+    poles, a (fast, slow) pair in s, fixes both time constants; otherwise both come from POLE_GRID, slow
+    at least POLE_RATIO times fast. A fit whose curve stays within the ripple (by default the spread of
+    its residuals) holds no settling, so the final value is then the mean of the last LAST_PERIODS and
+    both poles are nan. A wave that one pole fits better returns that pole as fast and nan as slow."""
     centres, means = numpy.asarray(centres, dtype=float), numpy.asarray(means, dtype=float)
     if centres.size < 6 or centres.shape != means.shape or not numpy.all(numpy.isfinite(means)):
         raise MeasurementError("need six or more finite means to fit two poles")
     if ripple is not None and not ripple >= 0:
         raise MeasurementError(f"ripple must be a nonnegative number, not {ripple}")
+    if poles is not None and not (numpy.all(numpy.isfinite(poles)) and 0 < poles[0] < poles[1]):
+        raise MeasurementError(f"fixed poles must be finite, positive and in order, not {poles}")
+    grid = POLE_GRID if poles is None else numpy.asarray(poles, dtype=float)
     offset = centres - centres[0]
-    decays = numpy.exp(-offset[None, :] / POLE_GRID[:, None])
+    decays = numpy.exp(-offset[None, :] / grid[:, None])
     best = None
-    for first, fast in enumerate(POLE_GRID):
-        for second in range(first + 1, POLE_GRID.size):
-            if POLE_GRID[second] < POLE_RATIO * fast:
+    for first, fast in enumerate(grid):
+        for second in range(first + 1, grid.size):
+            if poles is None and grid[second] < POLE_RATIO * fast:
                 continue
             basis = numpy.vstack([numpy.ones_like(offset), decays[first], decays[second]]).T
             solution, _, _, _ = numpy.linalg.lstsq(basis, means, rcond=None)
             fitted = basis @ solution
             residual = float(numpy.sum((fitted - means) ** 2))
             if best is None or residual < best[0]:
-                best = (residual, second, solution[0], fitted)
-    _, second, final, fitted = best
+                best = (residual, first, second, solution[0], fitted)
+    _, first, second, final, fitted = best
     spread = float(numpy.ptp(means - fitted))
     if numpy.max(numpy.abs(fitted - final)) <= (spread if ripple is None else ripple):
-        return float(numpy.mean(means[-LAST_PERIODS:])), float("nan")
-    if second == POLE_GRID.size - 1:
-        raise MeasurementError(f"the slow pole ended at the grid's edge, {POLE_GRID[-1] * 1e9:.1f} ns")
-    return float(final), float(POLE_GRID[second])
+        return float(numpy.mean(means[-LAST_PERIODS:])), float("nan"), float("nan")
+    if poles is None and second == grid.size - 1:
+        # A pair that has settled inside the window keeps only the microsecond drift of cmavg, which the
+        # slow pole then chases to the grid's edge. One pole still fits such a wave.
+        try:
+            final, tau = settled_value(centres, means, ripple)
+        except MeasurementError:
+            raise MeasurementError(f"the slow pole ended at the grid's edge, {grid[-1] * 1e9:.1f} ns") from None
+        return final, tau, float("nan")
+    return float(final), float(grid[first]), float(grid[second])
 
 
 def toggle_state(cleared):
@@ -454,9 +464,10 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
 
     def settled(time_axis, wave):
         if stop < IDEAL_STOP:
-            return window_mean(time_axis, wave, stop - IDEAL_WINDOW / 2, stop)
+            return window_mean(time_axis, wave, stop - IDEAL_WINDOW / 2, stop), (numpy.nan, numpy.nan)
         centres, means = period_means(time_axis, wave, IDEAL_FIT_START, stop)
-        return settled_two_poles(centres, means)[0]
+        final, fast, slow = settled_two_poles(centres, means)
+        return final, (fast, slow)
 
     fitted = stop >= IDEAL_STOP
 
@@ -473,7 +484,7 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
             # The common mode drifts for a microsecond through the 10 Mohm ties, so each product is read as
             # the common mode's late mean and half the fitted differential on either side of it.
             middle = window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop)
-            differential = settled(time_axis, wave["averager"])
+            differential, poles = settled(time_axis, wave["averager"])
             # The followers' common-mode loop leaves the comparator input a slow drift at ss_hot that the fit
             # cannot place, so the comparator's gain is the settled averagers' times the level shift's gain
             # between the two skews over the late window.
@@ -482,7 +493,7 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
                            middle + differential / 2, middle - differential / 2, middle,
                            window_mean(time_axis, wave["averager"], *window),
                            {node: window_mean(time_axis, level, stop + IDEAL_HOLD - HELD_READ, stop + IDEAL_HOLD)
-                            for node, level in wave["nodes"].items()} if fitted else {})
+                            for node, level in wave["nodes"].items()} if fitted else {}, poles)
         return found
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -498,7 +509,8 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
         figures[pair] = {"gain": gain, "null": float(numpy.mean(nulls)), "averager_gain": averager_gain,
                          "products": product_nulls([(row[0], row[3], row[4]) for row in rows], vdd / 2),
                          "common": float(numpy.mean([row[5] for row in rows])),
-                         "held": {node: float(numpy.mean([row[7][node] for row in rows])) for node in rows[0][7]}}
+                         "held": {node: float(numpy.mean([row[7][node] for row in rows])) for node in rows[0][7]},
+                         "poles": tuple(float(value) for value in numpy.exp(numpy.mean(numpy.log([row[8] for row in rows]), axis=0)))}
     return figures
 
 
@@ -534,7 +546,7 @@ def path_figures(time_axis, waves, vdd, figures):
         found[pair] = measure(time_axis, waves, vdd, PATH_STOP, pair)
         averager = numpy.asarray(waves[10 + 2 * index]) - numpy.asarray(waves[11 + 2 * index])
         centres, means = period_means(time_axis, averager, PATH_RELEASE + PATH_FIT_DELAY, PATH_STOP)
-        final, slow = settled_two_poles(centres, means)
+        final, _, slow = settled_two_poles(centres, means)
         found[pair].update(settled=final, slow_pole=slow)
         nulls[pair] = found[pair]["spacing_error"] - final / figures[pair]["averager_gain"]
     return nulls, found
@@ -544,8 +556,9 @@ def detector_figures(context, folder):
     """Gain in mV per ps of each pair's own error and its null in ps, with the fixed-seed mismatch of the
     detector, both qbufs, the clkbufs and the detector comparators.
 
-    The gains, first nulls and common modes come from the detector alone on ideal clocks, which costs
-    little. The nulls then come from one run of the whole clock path at zero skew, started there."""
+    The gains and first nulls come from the detector alone on ideal clocks, fitted with two poles, which
+    costs little. The nulls then come from one run of the whole clock path at zero skew, started with
+    every averager capacitor where the ideal-clock runs' final clear left it."""
     context = clock_path.cell_context(context)
     folder = Path(folder) / "detector_mismatch"
     figures = ideal_clock_pairs(context, folder, workers=2)
