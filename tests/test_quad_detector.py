@@ -523,9 +523,10 @@ def ladder_step(time_axis, slow, fast):
     return (slow * numpy.exp(-time_axis / slow) - fast * numpy.exp(-time_axis / fast)) / (slow - fast)
 
 
-def test_path_figures_read_the_settled_null_of_each_pair():
+@pytest.mark.parametrize("poles", [None, (2e-9, 7e-9), (2e-9, numpy.nan)])
+def test_path_figures_read_the_settled_null_of_each_pair(poles):
     gains = {"fine": 6e9, "duty_i": 2.8e9, "duty_q": 2.8e9}
-    figures = {pair: {"averager_gain": gain} for pair, gain in gains.items()}
+    figures = {pair: {"averager_gain": gain, "poles": poles} for pair, gain in gains.items()}
     release = quad_detector.PATH_RELEASE
     # Q late by 1 ps: the fine pair sees +0.5 ps and duty Q -1 ps; the pairs null at +0.3, +0.5 and -0.2 ps
     expected = {"fine": 0.5 - 0.3, "duty_i": 0.0 - 0.5, "duty_q": -1.0 + 0.2}
@@ -610,3 +611,18 @@ def test_fitted_ideal_clock_runs_end_held(monkeypatch, tmp_path):
     with pytest.raises(kit.SimulationError):
         quad_detector.ideal_clock_pairs(context, tmp_path, stop=10e-9)
     assert "Vdetclr detclr 0 PWL(0 {0*vdd})" in decks[-1] and ".tran 2p 10000p" in decks[-1]
+
+
+def test_held_errors_read_each_pair_on_the_short_run():
+    settling = {pair: (lambda t: 0 * t) for pair in quad_detector.PAIRS}
+    time_axis, waves = path_waves([0.0, 1.0, 0.0, -0.5], settling, stop=quad_detector.ERROR_STOP)
+    errors = quad_detector.held_errors(time_axis, waves, 0.7)
+    # spacings 126, 124, 124.5 and 125.5 ps
+    assert errors["fine"] == pytest.approx(0.25 * PS, abs=0.02 * PS)
+    assert errors["duty_i"] == pytest.approx(0.0, abs=0.02 * PS)
+    assert errors["duty_q"] == pytest.approx(-1.5 * PS, abs=0.02 * PS)
+    with pytest.raises(MeasurementError):
+        quad_detector.held_errors(time_axis, waves[:-1], 0.7)
+    waves[3] = numpy.zeros_like(waves[3])
+    with pytest.raises(MeasurementError):
+        quad_detector.held_errors(time_axis, waves, 0.7)

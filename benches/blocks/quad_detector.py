@@ -44,12 +44,14 @@ IDEAL_FIRST_RISE = 10e-12
 # step runs of the nominal detector for the averagers' time constants and ripple
 AVERAGER_STOP = 50e-9
 # The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts every averager
-# capacitor where the ideal-clock runs' final clear left it, and DETCLR holds it there until the clock
-# path has settled. Only the path's own null is then left to settle, and two poles fit it. A start at
-# the mean of each stage instead misses the first capacitor's ripple, some 25 mV peak to peak, and
-# the duty pairs then swing by 5 mV after the release.
+# capacitor where the ideal-clock runs' final clear left it, moved to the path's own errors, and DETCLR
+# holds it there until the clock path has settled. Only the path's own null and the release's kick are
+# then left to settle, and two poles fit them. A start at the mean of each stage instead misses the
+# first capacitor's ripple, some 25 mV peak to peak, and the duty pairs then swing by 5 mV.
 PATH_STOP = 14e-9
 PATH_RELEASE = 1.2e-9
+# the short run for the path's errors reads the period that starts at the third fall of I
+ERROR_STOP = 1.7e-9
 PATH_FIT_DELAY = 1.5e-9
 # Every run of the clock path kicks the first averager stage by about 6 mV in its first nanosecond, and
 # the averagers' common mode settles with them, so a restart from a run's end state settles no better
@@ -510,6 +512,8 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
                          "products": product_nulls([(row[0], row[3], row[4]) for row in rows], vdd / 2),
                          "common": float(numpy.mean([row[5] for row in rows])),
                          "held": {node: float(numpy.mean([row[7][node] for row in rows])) for node in rows[0][7]},
+                         "held_slope": {node: float((max(rows)[7][node] - min(rows)[7][node]) / (max(rows)[0] - min(rows)[0]))
+                                        for node in rows[0][7]},
                          "poles": tuple(float(value) for value in numpy.exp(numpy.mean(numpy.log([row[8] for row in rows]), axis=0)))}
     return figures
 
@@ -522,21 +526,41 @@ def ideal_clock_line(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tru
 
 
 def path_null(context, folder, figures):
-    """Every pair's null (s) on the real clock path with the fixed-seed mismatch: one run at zero bench skew,
-    every averager capacitor started where a clear left it at the end of the ideal-clock runs (the mean
-    of the two skews), the clear held until PATH_RELEASE. The averagers' final value comes from a two-pole
-    fit after the release. Returns the nulls and each pair's measures, with the fitted final value and
-    slow pole."""
+    """Every pair's null (s) on the real clock path with the fixed-seed mismatch, at zero bench skew. A short
+    run held by the clear gives each pair's own error on the path, and the settling run starts every
+    averager capacitor where a clear at that error leaves it, from the two ideal-clock runs' held levels,
+    and holds it until PATH_RELEASE. The averagers' final value comes from a two-pole fit after the
+    release. Returns the nulls and each pair's measures, with the fitted final value and slow pole."""
     vdd = context.corner.vdd
-    held = {node: level for pair in PAIRS for node, level in figures[pair]["held"].items()}
     body = clock_path.deck(0.0, [(32, 4, 4)], external_detector=True) + [
-        "Vchop chop 0 0", step_source("detclr", "detclr", 1, (PATH_RELEASE,)),
-        initial_conditions(vdd, held=held, pins=False)]
+        "Vchop chop 0 0", step_source("detclr", "detclr", 1, (PATH_RELEASE,))]
+
+    # path errors while held
+    held = {node: level for pair in PAIRS for node, level in figures[pair]["held"].items()}
+    text = clock_path.deck_text(context, "quad_detector held path", body + [initial_conditions(vdd, held=held, pins=False)],
+                                ERROR_STOP, SAVED, step_s=PATH_STEP, alters=clock_path.alters(context), save_only=True)
+    kit.run(text, Path(folder) / "path_held", "path_held", timeout_s=3600)
+    time_axis, waves = kit.read_wrdata(Path(folder) / "path_held" / "waves.txt", len(SAVED))
+    errors = held_errors(time_axis, waves, vdd)
+
+    # settling run from the levels at those errors
+    held = {node: level + figures[pair]["held_slope"][node] * errors[pair]
+            for pair in PAIRS for node, level in figures[pair]["held"].items()}
+    body.append(initial_conditions(vdd, held=held, pins=False))
     text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
                                 alters=clock_path.alters(context), save_only=True)
     kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(Path(folder) / "path" / "waves.txt", len(SAVED))
     return path_figures(time_axis, waves, vdd, figures)
+
+
+def held_errors(time_axis, waves, vdd):
+    """Each pair's own error (s) over the last period of a held clock-path run saved as SAVED."""
+    if len(waves) != len(SAVED):
+        raise MeasurementError(f"{len(waves)} waves, expected {len(SAVED)}")
+    stop = float(time_axis[-1])
+    offs = [clock_path.turn_off_times(time_axis, wave, vdd, stop - 2 * clock_path.PERIOD, stop) for wave in waves[:4]]
+    return pair_errors(clock_path.spacings(offs))
 
 
 def path_figures(time_axis, waves, vdd, figures):
@@ -546,7 +570,11 @@ def path_figures(time_axis, waves, vdd, figures):
         found[pair] = measure(time_axis, waves, vdd, PATH_STOP, pair)
         averager = numpy.asarray(waves[10 + 2 * index]) - numpy.asarray(waves[11 + 2 * index])
         centres, means = period_means(time_axis, averager, PATH_RELEASE + PATH_FIT_DELAY, PATH_STOP)
-        final, _, slow = settled_two_poles(centres, means)
+        # The run ends within two slow poles of the release at ss_hot, too soon for a free fit, so it
+        # takes the two poles that the same detector showed on ideal clocks when it has both.
+        poles = figures[pair].get("poles")
+        poles = poles if poles is not None and numpy.all(numpy.isfinite(poles)) else None
+        final, _, slow = settled_two_poles(centres, means, poles=poles)
         found[pair].update(settled=final, slow_pole=slow)
         nulls[pair] = found[pair]["spacing_error"] - final / figures[pair]["averager_gain"]
     return nulls, found
