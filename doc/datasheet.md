@@ -1216,23 +1216,34 @@ The model places each slice's T/H turn-off from these figures: the path skews, t
 
 `python3 -m benches.model_figures --corner CORNER --stage NAME ... --merge FILE` runs only the named stages and takes their keys into an earlier file of the same corner and seed, keeping the rest, and adds the stages and the command to its `run` note. `make logic-figures` does this for the detector, clock path and comparator stages by default, and `make logic-figures LOGIC_STAGES=` runs every stage.
 
-The detector's gain comes from the detector alone on ideal clocks at −2 and +2 ps (20 ns each, quiet
-averager, its lane mismatch, the settled input fitted over the last 12 ns). Runs of 30 ns, fitted
-over their last 22 ns, gave the gain within 0.3 % and the ideal-clock null within 0.035 ps at the
-three corners (waveforms of the clean-clone sign-off run of 24b8377 cut at 20 ns), and 16 ns left the
-fit at the edge of its grid at ss_hot and ff_cold. The null comes from one
-12 ns run of the whole clock path with its mismatch at zero bench skew, the averagers started at the
-ideal-clock null and common mode, with that gain. At tt (schematic, `detector_figures` as it stood
-with 40 ns ideal-clock runs, 294 CPU-s) this gave 6.37 mV/ps and +0.12 ps, against 6.11 mV/ps and
-+0.01 ps from the two 12 ns clock-path runs it replaces. The comparator input of the clock-path run
-was still moving by 0.23 mV over its last nanosecond (0.04 ps), because the clock path's own spacing
-settles over tens of nanoseconds. A 6 ns run extrapolated with the ideal-clock time constant gave
-+0.73 ps at 197 CPU-s, which the 12 ns trajectory does not support, so the 12 ns run stays.
-Read period by period in the sign-off run of 24b8377, that run's averager input swings 5 to 6 mV
-away from its start within 4 ns and then returns with a pole near 10 ns, so the null it gives can
-sit several fine steps from the settled one (a fit over 4 to 12 ns gives −0.51 ps at tt against the
-+0.065 ps it printed). The figure is repeatable but not settled (see the failure note on the
-detector null read before the averagers settle).
+The detector's figures come from the detector alone on ideal clocks at −2 and +2 ps (30 ns each,
+quiet averager, its lane mismatch) and from the whole clock path with its mismatch at zero bench skew.
+Each ideal-clock run's averager differential is fitted with two poles after 8 ns, which gives the gain
+and a first null, and the run ends with DETCLR asserted, so that the hold keeps every capacitor where a
+clear leaves it, ripple included. A 1.7 ns run of the clock path, held by the clear, gives each pair's
+own error on the path. The 14 ns settling run then starts every capacitor at the held level for that
+error, interpolated between the two skews, releases the clear at 1.2 ns and is fitted with the poles
+of the ideal-clock runs. The null is the path error at which the fitted averager differential would be
+zero. A start at each stage's mean instead of its held level misses the first capacitor's ripple and
+swings the duty pairs by about 5 mV, which a 14 ns run cannot fit. The failure note on detector
+figures read before the averagers settled gives the checks against 32 and 34 ns runs, which agree
+within 0.09 ps.
+
+At commit a6934f7 (schematic, fixed-seed mismatch) `detector_figures` gave these figures, in
+389, 371 and 392 CPU-s at tt, ss_hot and ff_cold. The gain is at the comparator and both nulls are
+taken with CHOP low, ahead of the followers.
+
+| Corner | Pair | Gain (mV/ps) | Null on the path (ps) | Null on ideal clocks (ps) |
+|--------|------|--------------|-----------------------|---------------------------|
+| tt | fine | 5.845 | −0.953 | −0.914 |
+| tt | duty I | 2.787 | +1.151 | +1.240 |
+| tt | duty Q | 2.800 | +0.412 | +0.155 |
+| ss_hot | fine | 5.749 | −1.249 | −1.297 |
+| ss_hot | duty I | 2.655 | +1.163 | +1.234 |
+| ss_hot | duty Q | 2.666 | +0.279 | +0.169 |
+| ff_cold | fine | 5.951 | −0.628 | −0.618 |
+| ff_cold | duty I | 2.893 | +1.036 | +1.212 |
+| ff_cold | duty Q | 2.906 | +0.338 | +0.019 |
 
 The CTLE offset is taken at the CTLE output, which differs from the hold node only by the T/H's pedestal. The pulse, AC and carry runs carry the lane's fixed-seed mismatch, because the bias cell's mismatch moves every CTLE tail and changes the pulse's shape, not only its offset. The pulse deck keeps two T/Hs tracking, since in the lane only the sampling slice and the next one track as a sample is taken. The transfer is run with nominal devices.
 

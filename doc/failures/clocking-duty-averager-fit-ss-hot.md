@@ -13,3 +13,6 @@ node ties all six last stages through 10 Mohm, so a common-mode error settles ov
 microsecond and reaches the differential through any asymmetry between a pair's two sides. The next
 step is a 60 ns run of the nominal detector at ss_hot with the averagers started at that corner's own
 common mode, and a fit with a slow drift term.
+
+The cause was the held start at the tt common mode, and the note "Clocking: detector figures read
+before the averagers settled" gives it with the fix.

@@ -40,3 +40,6 @@ decaying and not a null of the loop. The fine pair's null moves too.
 
 The detector's block run has to read its nulls on a settled clock path (a longer run, or a fit of the
 settling as the ideal-clock runs have) before the model can train the duty codes on them.
+
+The note "Clocking: detector figures read before the averagers settled" gives the settled figures and
+how the block run now reads them.
