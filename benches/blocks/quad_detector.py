@@ -32,7 +32,10 @@ EXPECTED_GAIN_V_PER_S = {"fine": 5.9e9, "duty_i": 2.8e9, "duty_q": 2.8e9}
 # The detector alone on ideal clocks gives every pair's gain, null and common mode for a few CPU seconds a
 # run. One run moves Q, Ib and Qb together, so each pair reads its own error from the same two runs.
 IDEAL_SKEWS_PS = (-2.0, 2.0)
-IDEAL_STOP = 20e-9
+IDEAL_STOP = 30e-9
+# fitted runs assert the clear at IDEAL_STOP, and the held levels are read at the end of IDEAL_HOLD
+IDEAL_HOLD = 0.8e-9
+HELD_READ = 0.2e-9
 IDEAL_FIT_START = 8e-9
 IDEAL_WINDOW = 4e-9
 IDEAL_EDGE = 25e-12
@@ -40,10 +43,16 @@ IDEAL_EDGE = 25e-12
 IDEAL_FIRST_RISE = 10e-12
 # step runs of the nominal detector for the averagers' time constants and ripple
 AVERAGER_STOP = 50e-9
-# The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts from the
-# ideal-clock null and common mode. Its input still drifts by about 0.2 mV/ns at 12 ns, because the
-# clock path's own spacing settles too, and a fit over its first 6 ns did not find where it ends.
-PATH_STOP = 12e-9
+# The run on the real clock path, at zero bench skew and the quad deck's 2 ps step, starts every averager
+# capacitor where the ideal-clock runs' final clear left it, moved to the path's own errors, and DETCLR
+# holds it there until the clock path has settled. Only the path's own null and the release's kick are
+# then left to settle, and two poles fit them. A start at the mean of each stage instead misses the
+# first capacitor's ripple, some 25 mV peak to peak, and the duty pairs then swing by 5 mV.
+PATH_STOP = 14e-9
+PATH_RELEASE = 1.2e-9
+# the short run for the path's errors reads the period that starts at the third fall of I
+ERROR_STOP = 1.7e-9
+PATH_FIT_DELAY = 1.5e-9
 # Every run of the clock path kicks the first averager stage by about 6 mV in its first nanosecond, and
 # the averagers' common mode settles with them, so a restart from a run's end state settles no better
 # than the first run. The settled null comes from one long run instead.
@@ -51,6 +60,11 @@ SETTLED_STOP = 40e-9
 SETTLED_FIT_START = 12e-9
 PATH_STEP = 2e-12
 TAU_GRID = numpy.arange(1e-9, 20e-9, 0.05e-9)
+# Two poles for the quiet averagers. A held start at the tt common mode leaves the duty pairs at ss_hot
+# some 25 mV above their own, and the ladder's common-mode settling reaches the differential as a hump
+# of a few mV, which no single pole follows.
+POLE_GRID = numpy.geomspace(0.3e-9, 40e-9, 90)
+POLE_RATIO = 1.3
 # one word of DETCLR once the averagers have settled, the loop's decision four words after its release
 HOLD_CLEAR = (28.03e-9, 30.03e-9)
 HOLD_AFTER = 8e-9
@@ -151,6 +165,49 @@ def settled_value(centres, means, ripple=None):
     return float(final), float(tau)
 
 
+def settled_two_poles(centres, means, ripple=None, poles=None):
+    """Final value of a + b exp(-t / fast) + c exp(-t / slow) fitted to means. Returns (a, fast, slow).
+
+    poles, a (fast, slow) pair in s, fixes both time constants; otherwise both come from POLE_GRID, slow
+    at least POLE_RATIO times fast. A fit whose curve stays within the ripple (by default the spread of
+    its residuals) holds no settling, so the final value is then the mean of the last LAST_PERIODS and
+    both poles are nan. A wave that one pole fits better returns that pole as fast and nan as slow."""
+    centres, means = numpy.asarray(centres, dtype=float), numpy.asarray(means, dtype=float)
+    if centres.size < 6 or centres.shape != means.shape or not numpy.all(numpy.isfinite(means)):
+        raise MeasurementError("need six or more finite means to fit two poles")
+    if ripple is not None and not ripple >= 0:
+        raise MeasurementError(f"ripple must be a nonnegative number, not {ripple}")
+    if poles is not None and not (numpy.all(numpy.isfinite(poles)) and 0 < poles[0] < poles[1]):
+        raise MeasurementError(f"fixed poles must be finite, positive and in order, not {poles}")
+    grid = POLE_GRID if poles is None else numpy.asarray(poles, dtype=float)
+    offset = centres - centres[0]
+    decays = numpy.exp(-offset[None, :] / grid[:, None])
+    best = None
+    for first, fast in enumerate(grid):
+        for second in range(first + 1, grid.size):
+            if poles is None and grid[second] < POLE_RATIO * fast:
+                continue
+            basis = numpy.vstack([numpy.ones_like(offset), decays[first], decays[second]]).T
+            solution, _, _, _ = numpy.linalg.lstsq(basis, means, rcond=None)
+            fitted = basis @ solution
+            residual = float(numpy.sum((fitted - means) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, first, second, solution[0], fitted)
+    _, first, second, final, fitted = best
+    spread = float(numpy.ptp(means - fitted))
+    if numpy.max(numpy.abs(fitted - final)) <= (spread if ripple is None else ripple):
+        return float(numpy.mean(means[-LAST_PERIODS:])), float("nan"), float("nan")
+    if poles is None and second == grid.size - 1:
+        # A pair that has settled inside the window keeps only the microsecond drift of cmavg, which the
+        # slow pole then chases to the grid's edge. One pole still fits such a wave.
+        try:
+            final, tau = settled_value(centres, means, ripple)
+        except MeasurementError:
+            raise MeasurementError(f"the slow pole ended at the grid's edge, {grid[-1] * 1e9:.1f} ns") from None
+        return final, tau, float("nan")
+    return float(final), float(grid[first]), float(grid[second])
+
+
 def toggle_state(cleared):
     """Node -> level (share of VDD) for the toggles just after a clear: every q low, every slave holding it.
     cleared also holds the clear asserted until the first fall of CKQB; otherwise it is released."""
@@ -163,10 +220,12 @@ def toggle_state(cleared):
     return values
 
 
-def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None, cleared=True, pins=True):
+def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common=None, cleared=True, pins=True,
+                       held=None):
     """Averagers start near where they settle and the toggles in their cleared state, so only the guess's
     error is left to settle. skew_s is every pair's own error and differential, a number or a dict by
-    pair, overrides the expected gain times it; common likewise overrides each pair's tt share of VDD."""
+    pair, overrides the expected gain times it; common likewise overrides each pair's tt share of VDD.
+    held, levels (V) by stage node as a clear leaves them, overrides both for every stage."""
     lines = []
     for pair in PAIRS:
         level = common.get(pair) if isinstance(common, dict) else common
@@ -175,8 +234,11 @@ def initial_conditions(vdd, skew_s=0.0, differential=None, prefix="xdet", common
         split = EXPECTED_GAIN_V_PER_S[pair] * skew_s * vdd / 0.7 if split is None else split
         letter, count = PAIR_STAGES[pair]
         for stage in range(1, count + 1):
-            lines += [f"v({prefix}.{letter}{stage}p)={level + split / 2:.5f}",
-                      f"v({prefix}.{letter}{stage}n)={level - split / 2:.5f}"]
+            if held is None:
+                lines += [f"v({prefix}.{letter}{stage}p)={level + split / 2:.5f}",
+                          f"v({prefix}.{letter}{stage}n)={level - split / 2:.5f}"]
+            else:
+                lines += [f"v({prefix}.{letter}{stage}{side})={held[f'{letter}{stage}{side}']:.5f}" for side in "pn"]
         if pins:
             positive, negative = PAIR_PINS[pair]
             lines += [f"v({positive})={level + split / 2:.5f}", f"v({negative})={level - split / 2:.5f}"]
@@ -238,6 +300,10 @@ def phase_offsets(skew_ps):
 
 IDEAL_COLUMNS = [f"v({pin})" for pair in PAIRS for pin in PAIR_PINS[pair]] + \
     [f"v(xdet.{node})" for pair in PAIRS for node in PAIR_LAST[pair]]
+# every averager stage, true side then complement, after cmavg
+STAGE_NODES = {pair: [f"{PAIR_STAGES[pair][0]}{stage}{side}" for stage in range(1, PAIR_STAGES[pair][1] + 1)
+                      for side in "pn"] for pair in PAIRS}
+STAGE_COLUMNS = [f"v(xdet.{node})" for pair in PAIRS for node in STAGE_NODES[pair]]
 
 
 def step_source(name, node, start_level, events):
@@ -274,7 +340,7 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
     # clocks' first partial period, which kicked the duty pairs by some 15 mV at ss_hot.
     lines.append(initial_conditions(vdd, differential=split, common=common, cleared=True, pins=False))
     alters = mismatch.alter_lines(context.netlist, {"xdet": ("quad_detector", "xlane.xdet")}) if mismatched else []
-    columns = IDEAL_COLUMNS + ["v(xdet.cmavg)"]
+    columns = IDEAL_COLUMNS + ["v(xdet.cmavg)"] + STAGE_COLUMNS
     return "\n".join([f"* detector on ideal clocks, skew {skew_ps:+g} ps, chop {chop}, {context.corner.name}",
                       context.deck_head(), lane_deck.OPTIONS, *lines, f".tran 2p {stop * 1e12:.0f}p 0 2p",
                       ".save " + " ".join(columns), ".control", *alters, "run",
@@ -282,15 +348,19 @@ def ideal_clock_deck(context, skew_ps, differential=None, detfast=0, stop=IDEAL_
 
 
 def ideal_waves(folder, name):
-    """Per pair: comparator differential, averager differential, true and complement averager nodes; and cmavg."""
-    time_axis, waves = kit.read_wrdata(Path(folder) / name / "ideal.txt", len(IDEAL_COLUMNS) + 1)
+    """Per pair: comparator differential, averager differential, true and complement averager nodes and
+    every stage node by name; and cmavg."""
+    time_axis, waves = kit.read_wrdata(Path(folder) / name / "ideal.txt",
+                                       len(IDEAL_COLUMNS) + 1 + len(STAGE_COLUMNS))
+    stages = iter(waves[len(IDEAL_COLUMNS) + 1:])
     found = {}
     for index, pair in enumerate(PAIRS):
         positive, negative = waves[2 * index], waves[2 * index + 1]
         true, complement = waves[6 + 2 * index], waves[7 + 2 * index]
+        nodes = {node: next(stages) for node in STAGE_NODES[pair]}
         found[pair] = {"comparator": positive - negative, "averager": true - complement, "true": true,
-                       "complement": complement}
-    return time_axis, found, waves[-1]
+                       "complement": complement, "nodes": nodes}
+    return time_axis, found, waves[len(IDEAL_COLUMNS)]
 
 
 def averager_step(context, folder, detfast, skew_ps=8.0):
@@ -396,28 +466,36 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
 
     def settled(time_axis, wave):
         if stop < IDEAL_STOP:
-            return window_mean(time_axis, wave, stop - IDEAL_WINDOW / 2, stop)
+            return window_mean(time_axis, wave, stop - IDEAL_WINDOW / 2, stop), (numpy.nan, numpy.nan)
         centres, means = period_means(time_axis, wave, IDEAL_FIT_START, stop)
-        return settled_value(centres, means)[0]
+        final, fast, slow = settled_two_poles(centres, means)
+        return final, (fast, slow)
+
+    fitted = stop >= IDEAL_STOP
 
     def point(skew):
         name = f"ideal{'_chop' if chop else ''}_{'m' if skew < 0 else 'p'}{abs(skew):g}"
-        kit.run(ideal_clock_deck(context, skew, stop=stop, mismatched=mismatched, chop=chop), Path(folder) / name,
-                name, timeout_s=3600)
+        # A fitted run ends with the clear asserted, so its last samples hold every capacitor as a clear
+        # leaves it, ripple included, for the clock-path run to start from.
+        deck = ideal_clock_deck(context, skew, stop=stop + IDEAL_HOLD if fitted else stop, mismatched=mismatched,
+                                chop=chop, clear=(stop,) if fitted else ())
+        kit.run(deck, Path(folder) / name, name, timeout_s=3600)
         time_axis, waves, _ = ideal_waves(folder, name)
         found = {}
         for pair, wave in waves.items():
             # The common mode drifts for a microsecond through the 10 Mohm ties, so each product is read as
             # the common mode's late mean and half the fitted differential on either side of it.
             middle = window_mean(time_axis, (wave["true"] + wave["complement"]) / 2, stop - IDEAL_WINDOW / 2, stop)
-            differential = settled(time_axis, wave["averager"])
+            differential, poles = settled(time_axis, wave["averager"])
             # The followers' common-mode loop leaves the comparator input a slow drift at ss_hot that the fit
             # cannot place, so the comparator's gain is the settled averagers' times the level shift's gain
             # between the two skews over the late window.
             window = (stop - IDEAL_WINDOW / 2, stop)
             found[pair] = (skew * 1e-12, window_mean(time_axis, wave["comparator"], *window), differential,
                            middle + differential / 2, middle - differential / 2, middle,
-                           window_mean(time_axis, wave["averager"], *window))
+                           window_mean(time_axis, wave["averager"], *window),
+                           {node: window_mean(time_axis, level, stop + IDEAL_HOLD - HELD_READ, stop + IDEAL_HOLD)
+                            for node, level in wave["nodes"].items()} if fitted else {}, poles)
         return found
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -432,7 +510,11 @@ def ideal_clock_pairs(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tr
         gain = shift * averager_gain
         figures[pair] = {"gain": gain, "null": float(numpy.mean(nulls)), "averager_gain": averager_gain,
                          "products": product_nulls([(row[0], row[3], row[4]) for row in rows], vdd / 2),
-                         "common": float(numpy.mean([row[5] for row in rows]))}
+                         "common": float(numpy.mean([row[5] for row in rows])),
+                         "held": {node: float(numpy.mean([row[7][node] for row in rows])) for node in rows[0][7]},
+                         "held_slope": {node: float((max(rows)[7][node] - min(rows)[7][node]) / (max(rows)[0] - min(rows)[0]))
+                                        for node in rows[0][7]},
+                         "poles": tuple(float(value) for value in numpy.exp(numpy.mean(numpy.log([row[8] for row in rows]), axis=0)))}
     return figures
 
 
@@ -444,21 +526,57 @@ def ideal_clock_line(context, folder, workers=1, stop=IDEAL_STOP, mismatched=Tru
 
 
 def path_null(context, folder, figures):
-    """Every pair's null (s) on the real clock path with the fixed-seed mismatch: one run at zero bench skew,
-    the averagers started at the ideal-clock nulls and common modes and the toggles held cleared until the
-    first fall of CKQB. Returns the nulls and the fine pair's measures."""
+    """Every pair's null (s) on the real clock path with the fixed-seed mismatch, at zero bench skew. A short
+    run held by the clear gives each pair's own error on the path, and the settling run starts every
+    averager capacitor where a clear at that error leaves it, from the two ideal-clock runs' held levels,
+    and holds it until PATH_RELEASE. The averagers' final value comes from a two-pole fit after the
+    release. Returns the nulls and each pair's measures, with the fitted final value and slow pole."""
     vdd = context.corner.vdd
-    split = {pair: -figures[pair]["averager_gain"] * figures[pair]["null"] for pair in PAIRS}
-    common = {pair: figures[pair]["common"] for pair in PAIRS}
-    body = clock_path.deck(0.0, [(32, 4, 4)]) + [initial_conditions(vdd, differential=split, common=common)]
+    body = clock_path.deck(0.0, [(32, 4, 4)], external_detector=True) + [
+        "Vchop chop 0 0", step_source("detclr", "detclr", 1, (PATH_RELEASE,))]
+
+    # path errors while held
+    held = {node: level for pair in PAIRS for node, level in figures[pair]["held"].items()}
+    text = clock_path.deck_text(context, "quad_detector held path", body + [initial_conditions(vdd, held=held, pins=False)],
+                                ERROR_STOP, SAVED, step_s=PATH_STEP, alters=clock_path.alters(context), save_only=True)
+    kit.run(text, Path(folder) / "path_held", "path_held", timeout_s=3600)
+    time_axis, waves = kit.read_wrdata(Path(folder) / "path_held" / "waves.txt", len(SAVED))
+    errors = held_errors(time_axis, waves, vdd)
+
+    # settling run from the levels at those errors
+    held = {node: level + figures[pair]["held_slope"][node] * errors[pair]
+            for pair in PAIRS for node, level in figures[pair]["held"].items()}
+    body.append(initial_conditions(vdd, held=held, pins=False))
     text = clock_path.deck_text(context, "quad_detector null", body, PATH_STOP, SAVED, step_s=PATH_STEP,
                                 alters=clock_path.alters(context), save_only=True)
     kit.run(text, Path(folder) / "path", "path", timeout_s=7200)
     time_axis, waves = kit.read_wrdata(Path(folder) / "path" / "waves.txt", len(SAVED))
+    return path_figures(time_axis, waves, vdd, figures)
+
+
+def held_errors(time_axis, waves, vdd):
+    """Each pair's own error (s) over the last period of a held clock-path run saved as SAVED."""
+    if len(waves) != len(SAVED):
+        raise MeasurementError(f"{len(waves)} waves, expected {len(SAVED)}")
+    stop = float(time_axis[-1])
+    offs = [clock_path.turn_off_times(time_axis, wave, vdd, stop - 2 * clock_path.PERIOD, stop) for wave in waves[:4]]
+    return pair_errors(clock_path.spacings(offs))
+
+
+def path_figures(time_axis, waves, vdd, figures):
+    """The nulls and measures of path_null from its saved waves."""
     nulls, found = {}, {}
-    for pair in PAIRS:
+    for index, pair in enumerate(PAIRS):
         found[pair] = measure(time_axis, waves, vdd, PATH_STOP, pair)
-        nulls[pair] = found[pair]["spacing_error"] - found[pair]["averager_input"] / figures[pair]["averager_gain"]
+        averager = numpy.asarray(waves[10 + 2 * index]) - numpy.asarray(waves[11 + 2 * index])
+        centres, means = period_means(time_axis, averager, PATH_RELEASE + PATH_FIT_DELAY, PATH_STOP)
+        # The run ends within two slow poles of the release at ss_hot, too soon for a free fit, so it
+        # takes the two poles that the same detector showed on ideal clocks when it has both.
+        poles = figures[pair].get("poles")
+        poles = poles if poles is not None and numpy.all(numpy.isfinite(poles)) else None
+        final, _, slow = settled_two_poles(centres, means, poles=poles)
+        found[pair].update(settled=final, slow_pole=slow)
+        nulls[pair] = found[pair]["spacing_error"] - final / figures[pair]["averager_gain"]
     return nulls, found
 
 
@@ -466,13 +584,16 @@ def detector_figures(context, folder):
     """Gain in mV per ps of each pair's own error and its null in ps, with the fixed-seed mismatch of the
     detector, both qbufs, the clkbufs and the detector comparators.
 
-    The gains, first nulls and common modes come from the detector alone on ideal clocks, which costs
-    little. The nulls then come from one run of the whole clock path at zero skew, started there."""
+    The gains and first nulls come from the detector alone on ideal clocks, fitted with two poles, which
+    costs little. The nulls then come from one run of the whole clock path at zero skew, started with
+    every averager capacitor where the ideal-clock runs' final clear left it."""
     context = clock_path.cell_context(context)
     folder = Path(folder) / "detector_mismatch"
     figures = ideal_clock_pairs(context, folder, workers=2)
     nulls, found = path_null(context, folder, figures)
-    pairs = {pair: {"gain_mv_per_ps": figures[pair]["gain"] * 1e-9, "null_ps": nulls[pair] * 1e12} for pair in PAIRS}
+    pairs = {pair: {"gain_mv_per_ps": figures[pair]["gain"] * 1e-9, "null_ps": nulls[pair] * 1e12,
+                    "ideal_null_ps": figures[pair]["null"] * 1e12, "slow_pole_ns": found[pair]["slow_pole"] * 1e9,
+                    "ripple_mv": found[pair]["ripple_comparator"] * 1e3} for pair in PAIRS}
     return {"gain_mv_per_ps": pairs["fine"]["gain_mv_per_ps"], "null_ps": pairs["fine"]["null_ps"],
             "ideal_null_ps": figures["fine"]["null"] * 1e12, "drift_mv": found["fine"]["drift"] * 1e3, "pairs": pairs}
 
@@ -571,10 +692,13 @@ def main():
         print(f"{pair}_gain_mv_per_ps = {nominal['gain'] * 1e-9:.3f}   {pair}_null_ps = {nominal['null'] * 1e12:.3f}   "
               f"{pair}_quiet_ripple_mv = {quiet_ripple:.3f}   (at most {RIPPLE_BUDGET_MV})")
     if arguments.path:
+        begun = kit.cpu_seconds()
         figures = detector_figures(context, folder)
         for pair, values in figures["pairs"].items():
             print(f"{pair}_path_null_ps = {values['null_ps']:.3f}   {pair}_path_gain_mv_per_ps = {values['gain_mv_per_ps']:.3f}"
-                  "   (real clock path, fixed-seed mismatch, zero skew)")
+                  f"   (real clock path, fixed-seed mismatch, zero skew; ideal-clock null {values['ideal_null_ps']:.3f} ps, "
+                  f"slow pole {values['slow_pole_ns']:.2f} ns, ripple {values['ripple_mv']:.3f} mV)")
+        print(f"detector_figures_cpu_s = {kit.cpu_seconds() - begun:.1f}")
     print(f"cpu_s = {kit.cpu_seconds() - started:.1f}")
 
 
