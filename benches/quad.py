@@ -142,6 +142,21 @@ def stop_time(log, limit):
     return float(found[0]) * 1e-12
 
 
+def trace_summary(log):
+    """When the acquisition ended (s), how many tracking decisions fell and why the logic stopped."""
+    acquired = re.findall(r"(?m)^quad_bench acquired at (\d+) ps\s*$", log)
+    settled = re.findall(r"(?m)^quad_bench settled at (\d+) ps decisions (\d+) reason (turns|holds)\s*$", log)
+    if len(acquired) != 1 or len(settled) != 1:
+        raise QuadError(f"the logic reported {len(acquired)} acquisitions and {len(settled)} stops, expected one each")
+    return float(acquired[0]) * 1e-12, int(settled[0][1]), settled[0][2]
+
+
+def coarse_moves(rows):
+    """Coarse cell moves in the code trace, after the reset value has been loaded."""
+    cells = [(row[1]["coarse_i"], row[1]["coarse_q"]) for row in rows if row[1]["coarse_i"] or row[1]["coarse_q"]]
+    return sum(1 for before, after in zip(cells, cells[1:]) if before != after)
+
+
 def fields(text):
     """'name value name value ...' -> {name: int}; raises on anything else."""
     words = text.split()
@@ -549,6 +564,7 @@ def main(argv=None):
         raise QuadError(f"the quadrature loop failed (status {codes[-1][1]['failed']}) at {codes[-1][0] * 1e9:.1f} ns "
                         f"with {code_text(codes[-1])}")
     settled = stop_time(log, QUAD_LIMIT)
+    acquired_at, decisions, reason = trace_summary(log)
     time_axis, waves = kit.read_wrdata(folder / "waves.txt", len(saved))
     stop = float(time_axis[-1])
     if stop < settled:
@@ -564,6 +580,9 @@ def main(argv=None):
     print(f"corner {context.corner.name}, schematic, mismatch seed {mismatch.current_seed()}, skew {skew:+g} ps, "
           f"{COMPARATORS_PER_SLICE} x {clock_pin_ff:.3f} fF on each comparator clock")
     print(f"stopped at {stop * 1e9:.2f} ns, when the logic asserted DONE")
+    print(f"acquisition_ns = {acquired_at * 1e9:.1f}   coarse_moves = {coarse_moves(changes)}")
+    print(f"tracking_decisions = {decisions}   stop_reason = {reason}"
+          f"   ({'every loop turned' if reason == 'turns' else 'four decisions held every code'})")
     print("spacings_ps = " + " ".join(f"{value:+.3f}" for value in spacings)
           + "   (I-Q, Q-Ib, Ib-Qb, Qb-I, mean deviation over the last 16 cycles)")
     print(f"error_ps = {worst:.3f}   (at most {LIMIT_PS})")

@@ -153,6 +153,25 @@ def test_stop_time_reads_the_logic_and_fails_at_the_limit():
         quad.stop_time(log.replace("settled", "stalled"), 240e-9)
 
 
+def test_trace_summary_reads_acquisition_decisions_and_reason():
+    log = ("quad_bench acquired at 110750 ps\n"
+           "quad_bench settled at 150750 ps decisions 4 reason holds\n")
+    assert quad.trace_summary(log) == (pytest.approx(110.75e-9), 4, "holds")
+    assert quad.trace_summary(log.replace("4 reason holds", "12 reason turns"))[1:] == (12, "turns")
+    for broken in (log.replace("acquired", "started"), log + log.splitlines()[1] + "\n",
+                   log.replace("holds", "stalled"), log.replace("decisions 4", "decisions x")):
+        with pytest.raises(quad.QuadError):
+            quad.trace_summary(broken)
+
+
+def test_coarse_moves_skip_the_reset_load():
+    rows = quad.code_log((CASES / "quad_bench_new_log.txt").read_text())
+    assert quad.coarse_moves(rows) == 0
+    moved = [(0.0, dict(rows[1][1])), (1.0, dict(rows[1][1], coarse_i=5, coarse_q=3)),
+             (2.0, dict(rows[1][1], coarse_i=5, coarse_q=3, fine=40)), (3.0, dict(rows[1][1], coarse_i=4, coarse_q=4))]
+    assert quad.coarse_moves(rows[:1] + moved) == 2
+
+
 def test_stop_line_sits_above_the_undefined_level():
     assert quad.stop_line(0.7) == "stop when v(x_done) > 0.5250"
     deck = "\n".join(quad.bridges(0.7, {"clock": "clki", "det": "det"}, "logic.vvp", ["finei5"]))

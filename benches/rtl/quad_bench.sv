@@ -99,6 +99,7 @@ module quad_bench #(
     reg [1:0] direction [3];
     reg [3:0] turns [3];
     reg [2:0] holds = 3'd0;
+    reg [7:0] decisions = 8'd0;
     wire [17:0] codes_now = {duty_q, duty_i, fine_i};
 
     initial
@@ -116,7 +117,10 @@ module quad_bench #(
     always @(posedge word_clk) begin
         decided <= MODE == 1 && loop_unit.stepping;
         was_acquired <= acquired;
-        if (acquired && !was_acquired) codes_decided <= codes_now;
+        if (acquired && !was_acquired) begin
+            codes_decided <= codes_now;
+            $display("quad_bench acquired at %0t ps", $time);
+        end
         if (decided && !settled) begin
             reg all_turned;
             reg [1:0] step;
@@ -130,10 +134,12 @@ module quad_bench #(
                 if (turns[n] < 4'(TURNS)) all_turned = 1'b0;
             end
             holds = codes_now == codes_decided ? holds + 3'd1 : 3'd0;
+            decisions = decisions + 8'd1;
             codes_decided <= codes_now;
             if (all_turned || holds == 3'd4) begin
                 settled <= 1'b1;
-                $display("quad_bench settled at %0t ps", $time);
+                $display("quad_bench settled at %0t ps decisions %0d reason %s", $time, decisions,
+                         all_turned ? "turns" : "holds");
             end
         end
     end
