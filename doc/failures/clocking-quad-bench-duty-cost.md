@@ -38,3 +38,21 @@ These runs used `quad.pair_gains` at ff_cold on commit 3f4d4e5. The 2.5 ps quad 
 rejected earlier because it changed tracking decisions, and it would save at most 17 % here. The
 cuts that could close the gap are fewer decisions on transistors (fewer trim trials in the trim
 deck, a shorter hold after each release) and a cheaper deck a point. Neither has been tried.
+
+## With the averager hold and the plate ties
+
+The ff_cold, +8 ps cell of commit 0c246aa (the same command, `--jobs 2`, with the sign-off and other
+runs on the machine and a load of about 9 on its 8 cores) again failed in its chop state 1 search
+(see the note on the duty loops out of range in chop state 1). The bench printed its CPU by stage
+before it raised.
+
+| Stage | Before (d8cdc42) | After (0c246aa) | Ratio |
+|---|---|---|---|
+| clock pin, gain and trim decks | 238.6 CPU-s | 952.6 CPU-s | 4.0 |
+| quad deck | 823.2 CPU-s, 128.6 ns | 2,411.7 CPU-s, 158.6 ns to the failure | 2.9 |
+| quad deck a simulated ns | 6.40 CPU-s | 15.2 CPU-s | 2.4 |
+| cell | 1,062.0 CPU-s, 1,029 s of wall time | 3,364.3 CPU-s, 3,485 s of wall time | 3.2 |
+
+The cell used twice its budget of 1,593 CPU-s before its loops had acquired. The ss_hot, −8 ps cell
+of the same commit (`--jobs 1`) took 825.2 CPU-s of small decks and 1,478.1 of quad deck to its
+failure at 108.6 ns (13.6 a simulated ns), 2,303.4 CPU-s and 3,059 s of wall time in all.
