@@ -31,13 +31,37 @@ asked for a lower F at every decision, to +3.7 ps, and at ff_cold its search set
 error of +5 ps against −0.8 ps in chop state 0. A chop state 1 null of several ps is far beyond
 twice any trimmed offset of the table above, so the chop mean cannot take it out.
 
-Each duty pair therefore reads, with CHOP high, either the wrong sense or an offset larger than its
-range (about 17 mV at the comparator for 6 ps). The same sign was seen on the tt quad sweep, where
-duty I read about ±43 mV in the two chop states with the codes held. The retime is taken from the
-buffered CKQB ahead of the chop swap and the toggle check passed every release, so the toggles start
-in the designed order in both chop states.
+## Cause
 
-The cause is not yet known. The next run is the ss_hot deck again to 77 ns with the averagers,
-comparator inputs, toggles and DET outputs saved (`build/probe_ss_hot_m8/probe.py`, the bench's own
-deck with a shorter limit and more saved vectors), to tell a wrong sense at the products from an
-offset that appears only with CHOP high.
+The chop swap of the outputs sits behind the followers (the slvt pass gates from sfp, sfn and the
+other follower outputs to the AVG pins), so each follower pair's offset is swapped together with the
+signal. The comparator trims run with CHOP low and cancel the followers' offset only in that state.
+With CHOP high the comparator sees the signal and the follower offset both inverted, and the loop
+inverts DET back, so the pair nulls where the signal cancels twice the follower offset. The mean of
+the two chop codes keeps one follower offset.
+
+We ran the ss_hot, −8 ps deck of the same commit again to 77 ns with the AVG pins, the toggles and
+the DET outputs saved (the bench's own deck with the trims −6, −8 and +11, 979 CPU-s). The table
+gives the differential at the AVG pins, the mean of the half nanosecond before each instant.
+
+| Time | CHOP | Fine | Duty I | Duty Q | DET, DETI, DETQ |
+|---|---|---|---|---|---|
+| 58.5 ns, end of the chop state 0 search | 0 | −16.3 mV | −24.1 mV | +16.1 mV | 1, 0, 1 |
+| 62 ns | 1 | +31.1 mV | +23.5 mV | −8.8 mV | 1, 1, 0 |
+| 68 ns | 1 | +62.3 mV | +24.2 mV | −9.2 mV | 1, 1, 0 |
+| 76 ns | 1 | +36.0 mV | +21.8 mV | −9.4 mV | 1, 1, 0 |
+
+At the end of the chop state 0 search every pair sat near its null, so these readings are mostly
+the followers' offsets, which the trims cancel. Once CHOP rose they changed sign, and the comparators
+then saw about twice them, 48 mV on duty I (18 ps at 2.65 mV/ps) and 32 mV on duty Q (12 ps), both
+far beyond the ±6 ps range, and 32 mV on the fine pair (5.7 ps). The toggles started in the designed
+order after both releases (I's toggle first at 10.96 ns with CHOP low, Ib's toggle, clocked by I,
+first at 60.96 ns with CHOP high).
+
+## Fix
+
+The detector must swap each pair ahead of its followers, between the averagers and the follower
+inputs, so that only the products' and averagers' offsets move with the signal and the followers'
+and comparator's offsets change sign against it, as the interface states. The tt quad sweep, where
+duty I read about ±43 mV in the two chop states with the codes held, pointed the same way. This is
+a change to the detector, which has not been made.
