@@ -5,30 +5,35 @@ toggle flops (one on each phase's falling edge) with a fine pair on their parity
 (I against Ib, Q against Qb), a chop swap ahead of the toggles, three detector comparators, the
 logic that searches all three codes in each chop state and holds the mean, the model's duty terms,
 and a quad bench that trims the three comparators in one deck. The work is kept whole in the history
-at commit df22ba5 (merged into main with the ours strategy, so `git checkout
-df22ba5` gives it), and the tree that signs off keeps the landed clock path. It did not go
-in because the detector's figures could not be read at every corner, the first quad cell failed, and
-the cell costs well over its CPU budget. Every figure below is schematic unless it says model, from
+at commit ca5808c (merged into main with the ours strategy, so `git checkout
+ca5808c` gives it), and the tree that signs off keeps the landed clock path. It did not go
+in because both quad cells run fail in the second chop state, and a cell costs well over its CPU
+budget. Every figure below is schematic unless it says model, from
 runs on the commits of that branch.
 
 ## What failed
 
-- Detector figures. The block run's settling fit ended at its 19.95 ns grid edge on the duty pairs at
-  ss_hot (slowest quiet pole about 7.8 ns, `python3 -m benches.blocks.quad_detector --corner ss_hot`),
-  so the model bench's detector stage stops there. At tt the pairs' nulls were read from a 12 ns run
-  of the clock path, where the duty averagers are still moving: +3.94 and +4.54 ps at 12 ns against
-  +0.91 and +0.29 ps in the same run carried to 32 ns. With the 12 ns nulls the logic's training on
-  the model ran the duty codes out of range at tt (model, `python3 -m benches.run_lane --corner tt`).
-- First quad cell. At ff_cold, +8 ps the loop failed at 108.6 ns with duty I out of range in chop
-  state 1 (`python3 -m benches.quad --corner ff_cold --skew-ps 8`). That run predates the averager
-  hold, and the clear had pulled the fine pair's fast averager from +50 to −226 mV, still −103 mV at
-  the first decision.
-- CPU. The same cell used about 2,100 CPU-s up to the failure against 1,062 for the whole cell on the
-  landed design on the same machine (238.6 in the side decks and 823.2 in a 128.6 ns quad deck). The
-  trim deck of three comparators alone took 655 CPU-s against 177, and the quad deck costs 12.4 CPU-s a
-  simulated ns against 6.4, with the same time points a ns, because the detector grew from 100 to 358
-  devices and two comparators joined the deck. A complete cell projects to about 3,800 CPU-s, 2.4 times
-  the cell and against a limit of 1.5 times.
+- Detector figures. The block run's single-pole settling fit ended at its grid edge on the duty
+  pairs at ss_hot, and the pairs' nulls were first read from a 12 ns run of the clock path, where
+  the duty averagers are still moving: +3.94 and +4.54 ps at tt against +1.15 and +0.41 ps settled.
+  With the 12 ns nulls the logic's training on the model ran the duty codes out of range at tt
+  (model, `python3 -m benches.run_lane --corner tt`). On the branch, detector_figures now fits two
+  poles on 30 ns ideal-clock runs that end held, and starts the clock-path run at the held levels, so
+  it reads settled gains and nulls at tt, ss_hot and ff_cold in 371 to 392 CPU-s a corner (nulls
+  within 0.09 ps of 32 and 34 ns runs).
+- Quad cells. At ff_cold, +8 ps and at ss_hot, −8 ps the loop ended its chop-0 search within about
+  1.2 ps on every pair, then ran duty I to code 0 and duty Q to 63 in chop state 1 and failed with the
+  duty range (`python3 -m benches.quad --corner C --skew-ps S` on the branch). The detector swaps its
+  outputs behind the level-shift followers, so their offsets (up to about 24 mV) turn with the signal
+  under CHOP. The comparator trims cancel them in chop state 0 only, and in chop state 1 the nulls
+  move 6 to 18 ps. The swap belongs between the averagers and the followers.
+- CPU. The ff_cold, +8 ps cell took 3,364 CPU-s before it failed (952.6 in the clock pin, gain and
+  trim decks and 2,411.7 in 158.6 ns of quad deck) against 1,062 for the whole cell on the landed
+  design on the same machine (238.6 and 823.2 in a 128.6 ns deck), 3.2 times against a limit of 1.5.
+  The machine carried about nine simulators on eight cores then, so these figures are somewhat high.
+  The trim deck of three comparators costs four times the trim deck of one, and the quad deck 13.6 to
+  15.2 CPU-s a simulated ns against 6.4, with the same time points a ns, because the detector grew
+  from 100 to 358 devices and two comparators joined the deck.
 - Chop. Swapping I with Ib and Q with Qb ahead of the toggles leaves every XOR waveform the same, so
   the swap changes the sign of only the duty pairs' toggle delays and, through the output swap, the
   comparator's offset. The gates', averagers' and followers' offsets keep their sign: the detector
@@ -56,11 +61,9 @@ runs on the commits of that branch.
 
 ## What comes next
 
-- Read the detector's gains and nulls settled at every corner (on the fast averagers, from starts at
-  the final values, or with a two-pole fit), with a test of a settled start.
-- Make the chop reverse the products themselves, for example by starting one toggle of each pair
-  inverted under CHOP, and swap ahead of the followers, so every offset ahead of the comparator
-  changes sign.
+- Swap each pair ahead of its followers, and make the chop reverse the products themselves (for
+  example by starting one toggle of each pair inverted under CHOP), so every offset ahead of the
+  comparator changes sign.
 - Pay for the cell: fewer toggle devices, fewer trim decisions, and the trim deck's three comparators
   at the cost of one.
 - Rebalance the keepers for the duty bank's rise and fall tuning.
