@@ -546,8 +546,9 @@ Review of the whole sign-off
        machine would pass 90 minutes.
      - serious
      - The duty searches decide in the same words as the fine search, bit by bit.
-     - Not in this tree. The built loop searches all three codes in the same decisions, but a cell
-       projects to about 3,800 CPU-s against 1,062 on the landed design on the same machine.
+     - Not in this tree. The built loop searches all three codes in the same decisions, but the
+       ff_cold, +8 ps cell took 3,364 CPU-s before it failed, against 1,062 for the whole cell on the
+       landed design on the same machine.
    * - X4
      - On the held-out dies the lane at tt closes both modes and the offset bench at ss_hot gives
        6.03 mV after the trim (worst of 28).
@@ -630,9 +631,10 @@ Review of the whole sign-off
      - serious
      - One search in each chop state, the swap ahead of the toggles and at the comparator together,
        and the mean of the two codes held.
-     - Not in this tree. Built, but the swap of I with Ib and Q with Qb leaves the gates', averagers'
-       and followers' offsets unchopped (detector block run at tt,
-       doc/failures/clocking-four-phase-not-taken.md).
+     - Not in this tree. Built, but the swap of I with Ib and Q with Qb leaves the gates' and
+       averagers' offsets unchopped, and the output swap behind the followers turns their offsets with
+       the signal, so both quad cells run failed in chop state 1
+       (doc/failures/clocking-four-phase-not-taken.md).
    * - Z2
      - A fine pair of I–Q against Q–Ib moves with every trial step of the Q duty search.
      - serious
@@ -656,7 +658,8 @@ Review of the whole sign-off
      - serious
      - A search a chop state, one deck that trims every detector comparator, a stop on a turn or four
        decisions that hold, and the cell at most 1.5 times today's.
-     - Not in this tree. Built, but the cell projects to 2.4 times the landed cell on the same machine.
+     - Not in this tree. Built, but the ff_cold, +8 ps cell took 3.2 times the landed cell on the
+       same machine before it failed.
    * - Z6
      - A fine pair of XOR outputs averages near a quarter of VDD, twice the level shift of the duty
        pairs.
