@@ -1634,6 +1634,15 @@ quad bench) and in all (`cpu_s`), ngspice and Icarus included, so a log shows ea
 what it cost. No bench takes a result from another: the lane and model benches each run every block
 stage, the offset bench runs its own untrimmed servo set, and each quad run its own detector trim.
 
+The last clean-clone sign-off, of commit 83be9e8 (the landed clock path, with the detector's
+settling read of design-review finding X2), ran on an 8-core machine of the faster kind while about
+four other simulations shared it. It ended SIGNOFF PASS after 67.5 minutes: 707 project tests in
+104 s, 3,489 s of the specification check (28 of 28 items) and 456 s of the fault check (5 of 5
+faults caught), with 317.8 minutes of user and 9.5 minutes of system time from `time`. Its benches
+printed, in CPU seconds: quad cells 785 to 1,203 (error 0.303 to 1.043 ps), lane 1,563 to 1,705 a
+corner, model 503 to 529, offset 264 to 287, strongarm 131 to 158, detector comparator 45 to 50,
+flow 2,556, layout 375 and logic 70. The table below is still that of the earlier run.
+
 The figures below come from the sign-off run of `.ci/run` on a clean clone of commit f9963c8
 (schematic, one 8-core machine without SMT, an empty HOME), a corner or cell at a time. Wall time
 is from the bench's start to its end in that run, and the start is counted from the first bench.
