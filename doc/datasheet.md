@@ -1635,7 +1635,7 @@ what it cost. No bench takes a result from another: the lane and model benches e
 stage, the offset bench runs its own untrimmed servo set, and each quad run its own detector trim.
 
 The last clean-clone sign-off, of commit 83be9e8 (the landed clock path, with the detector's
-settling read of design-review finding X2), ran on an 8-core machine of the faster kind while about
+settling read of design-review finding X2), ran on an 8-core machine while about
 four other simulations shared it. It ended SIGNOFF PASS after 67.5 minutes: 707 project tests in
 104 s, 3,489 s of the specification check (28 of 28 items) and 456 s of the fault check (5 of 5
 faults caught), with 317.8 minutes of user and 9.5 minutes of system time from `time`. Its benches
