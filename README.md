@@ -146,6 +146,9 @@ make lane CORNER=tt     # block figures, training on the model, then the whole l
 make test               # the project's own tests, one process a core (TEST_JOBS=2 for two)
 ```
 
+The line must be AC coupled through blocking capacitors on the board, because the termination
+sets the pads' common mode itself.
+
 After training, read STATUS (address 0x01). 0x17 means trained and passed. The step is in bits 3..0
 and the result in bits 7..4 (1 passed, 2 time-out, 3 calibration failure, 4 partner time-out, 5
 check failed). The codes that training found are in OFFSETS (0x03), QUADRATURE (0x04) and TRIM

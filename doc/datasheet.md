@@ -29,6 +29,7 @@ are not kept, so the commit of such a run is not recorded.
 | Supply | 0.70 V ± 5 % |
 | Temperature | −40 to 125 °C |
 | Transmitter | 0.45 Vppd into 100 Ω differential, 50 Ω a side, 25 ps edges |
+| Line coupling | AC, through blocking capacitors on the board (10 nF in the benches). The termination biases each pad at 0.676 VDD. |
 | Pad and ESD capacitance | 200 fF a pad |
 | Sampling clocks | differential 2 GHz I and Q, up to ±8 ps off quadrature |
 | Logic | 500 MHz word clock divided from CLKI in the logic, 16 symbols a word |
@@ -55,7 +56,7 @@ so slices 0 and 2 run on the I buffer and slices 1 and 3 on the Q buffer.
 
 | Port | Direction | Function |
 |---|---|---|
-| PADP, PADN | in | line input, terminated by 2 × 50 Ω |
+| PADP, PADN | in | line input, AC coupled, terminated by 2 × 50 Ω to a center tap at 0.676 VDD |
 | CKIP, CKIN | in | differential 2 GHz I clock |
 | CKQP, CKQN | in | differential 2 GHz Q clock |
 | BOOST | in | 1 selects high CTLE boost (long mode), 0 low boost (short mode) |
