@@ -1635,60 +1635,55 @@ quad bench) and in all (`cpu_s`), ngspice and Icarus included, so a log shows ea
 what it cost. No bench takes a result from another: the lane and model benches each run every block
 stage, the offset bench runs its own untrimmed servo set, and each quad run its own detector trim.
 
-The last clean-clone sign-off, of commit 83be9e8 (the landed clock path, with the detector's
-settling read of design-review finding X2), ran on an 8-core machine while about
-four other simulations shared it. It ended SIGNOFF PASS after 67.5 minutes: 707 project tests in
-104 s, 3,489 s of the specification check (28 of 28 items) and 456 s of the fault check (5 of 5
-faults caught), with 317.8 minutes of user and 9.5 minutes of system time from `time`. Its benches
-printed, in CPU seconds: quad cells 785 to 1,203 (error 0.303 to 1.043 ps), lane 1,563 to 1,705 a
-corner, model 503 to 529, offset 264 to 287, strongarm 131 to 158, detector comparator 45 to 50,
-flow 2,556, layout 375 and logic 70. The table below is still that of the earlier run.
-
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit f9963c8
-(schematic, one 8-core machine without SMT, an empty HOME), a corner or cell at a time. Wall time
-is from the bench's start to its end in that run, and the start is counted from the first bench.
-The run ended SIGNOFF PASS after 85.9 minutes: 2 minutes of project tests, 4,338 s of the
-specification check (28 of 28 items) and 695 s of the fault check (5 of 5 faults caught), with
-600.5 minutes of user and 15.5 minutes of system time from `time`. This machine takes about 1.54
-times the CPU seconds of the machine of the earlier runs for the same ngspice work, and about 2.0
-times for the flow (doc/failures/ci-wall-time.md).
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 094e305
+(schematic, one 8-core machine without SMT, an empty HOME, nothing else running), a corner or cell
+at a time. Wall time is from the bench's start to its end in that run, and the start is counted from
+the first bench. The run ended SIGNOFF PASS after 81.1 minutes: 707 project tests in 111 s, 3,971 s
+of the specification check (28 of 28 items) and 780 s of the fault check (5 of 5 faults caught),
+with 563.3 minutes of user and 15.5 minutes of system time from `time`. An earlier clean-clone run
+of the same commit on the same machine ended SIGNOFF PASS after 92.8 minutes, with 633.4 and 18.3
+minutes of user and system time, 4,560 s of specification check and 879 s of fault check, so the
+same decks cost about 13 % more CPU in that run. Its bench logs were not kept. This machine takes
+about 1.54 times the CPU seconds of the machine of the earlier runs for the same ngspice work, and
+about 2.0 times for the flow (doc/failures/ci-wall-time.md). The clean-clone run of 83be9e8 on a
+faster machine, shared with about four other simulations, ended after 67.5 minutes with 317.8
+minutes of user time.
 
 | Bench | CPU by stage | CPU | Start, wall | Budget |
 |---|---|---|---|---|
-| flow, once | synthesis 46, floorplan 53, placement 242, clock tree 269, route 4,825, finish 203, netlist check 4 s | 5,641 s | 0, 38.8 min | 1,840 s on the earlier machine |
-| lane, each corner | model stage 1,063 to 1,154 s (servo set 369 to 403, detector gain and null 195 to 235, sampled-edge tables 108 to 207, pulses 115 to 143, T/H carry 101 to 128, AC runs 12 to 36, training 16 to 18, link model 26 to 33 a mode), clock path 76 to 107 s a mode, one transient deck of 800 to 953 s a mode, both side by side | 2,920 to 3,189 s | 0, 65.7 to 67.9 min | 1,000 s model stage, 1,200 s a deck, 25 min |
-| quad, each corner and skew | clock pin, detector gain and trim decks 357 to 428 s, quad deck 1,069 to 1,848 s, in one process | 1,426 to 2,148 s | 0 (five cells) or 24.2 min, 24.2 to 38.2 min | 1,300 s, 25 min |
-| offset | untrimmed servo set 375 to 433 s, trimmed set 161 to 192 s, CTLE table and trim 6 s | 572 to 617 s | 25.7 to 34.1 min, 37.8 to 45.6 min | 700 s |
-| model | servo set 274 to 448 s, detector gain and null 195 to 231 s, sampled-edge tables 115 to 173 s, pulses 90 to 147 s, T/H carry 110 to 118 s, AC runs 8 to 35 s, training 9 to 21 s, link model 15 to 35 s a mode | 924 to 1,166 s | 37.6 to 52.8 min, 15.3 to 19.5 min | 1,000 s |
-| return_loss | one AC run | under 1 s | 37.3 min, under 1 min | |
-| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 52 to 59 s | 226 s | 54.6 min, 1.0 min | about 200 s |
-| layout, once | synthesis 48, floorplan 57, placement 233, clock tree 220, global route 134 s | 692 s | 55.7 min, 16.3 min | about 281 s |
-| strongarm | thresholds 196 to 211 s, delay 17 to 28 s | 218 to 228 s | 62.4 to 66.6 min, 3.7 to 6.2 min | about 250 s |
-| detector_comparator | level shift 35 to 37 s, followers' offset 6 to 7 s, thresholds and delay 23 to 28 s | 65 to 69 s | 67.9 to 69.1 min, about 1.3 min | about 100 s |
+| flow, once | synthesis 42, floorplan 53, placement 232, clock tree 242, route 4,505, finish 196, netlist check 4 s | 5,275 s | 0, 36.6 min | 1,840 s on the earlier machine |
+| lane, each corner | model stage 1,014 to 1,062 s (servo set 325 to 365, detector gain and null 193 to 211, sampled-edge tables 116 to 191, pulses 115 to 144, T/H carry 118 to 138, CTLE offsets and transfer 7 to 10, AC runs 10 to 25, training 13 to 21, link model 24 to 34 a mode), clock path 61 to 68 s a mode, one transient deck a mode of 733 to 833 s (long) and 655 to 751 s (short), both side by side | 2,580 to 2,775 s | 0, 59.5 to 62.2 min | 1,000 s model stage, 1,200 s a deck, 25 min |
+| quad, each corner and skew | clock pin, detector gain and trim decks 333 to 405 s, quad deck 978 to 1,719 s, in one process | 1,327 to 2,068 s | 0 (five cells) or 22.5 min, 22.5 to 34.9 min | 1,300 s, 25 min |
+| offset | untrimmed servo set 296 to 343 s, trimmed set 161 to 212 s, CTLE table and trim about 3 s | 461 to 558 s | 25.2 to 32.0 min, 32.9 to 38.9 min | 700 s |
+| model | servo set 264 to 355 s, detector gain and null 177 to 212 s, sampled-edge tables 106 to 176 s, pulses 93 to 131 s, T/H carry 104 to 148 s, CTLE offsets and transfer 8 to 9 s, AC runs 7 to 25 s, training 11 to 12 s, link model 21 s a mode | 926 to 982 s | 35.2 to 47.8 min, 11.8 to 18.4 min | 1,000 s |
+| return_loss | one AC run | under 1 s | 34.9 min, under 1 min | |
+| logic, once | reset test and build 1 s, 25 cocotb cases in four Icarus groups of 27 to 32 s | 123 s | 48.4 min, 0.6 min | about 200 s |
+| layout, once | synthesis 46, floorplan 55, placement 264, clock tree 207, global route 137 s | 708 s | 49.0 min, 16.5 min | about 281 s |
+| strongarm | thresholds 202 to 245 s, delay 19 to 21 s | 221 to 267 s | 54.7 to 61.4 min, 4.0 to 7.6 min | about 250 s |
+| detector_comparator | level shift 40 to 41 s, followers' offset 7 to 8 s, thresholds and delay 23 to 25 s | 70 to 73 s | 62.2 to 63.4 min, 1.2 min | about 100 s |
 
-| Fault | Bench rerun | CPU |
-|---|---|---|
-| ctle_load_decade | model at three corners | 696 to 742 s each, 2,173 s |
-| layout_track_share_inverted | layout | 1,004 s |
-| trim_extra_cap_decade | strongarm at three corners | 191 to 208 s each, 595 s |
-| coarse_cells_same_way, trim_reads_corrected_bits | logic | 122 and 50 s |
+| Fault | Bench rerun | CPU by stage | CPU |
+|---|---|---|---|
+| ctle_load_decade | model at three corners | servo set 280 to 291 s, detector gain and null 157 to 184 s, sampled-edge tables 93 to 175 s, pulses 94 to 116 s, T/H carry 89 to 125 s, AC runs 10 to 27 s, training 11 to 12 s, link model 2 to 13 s a mode | 763 to 866 s each, 2,484 s |
+| layout_track_share_inverted | layout | synthesis 53, floorplan 60, placement 253, clock tree 195, global route 599 s | 1,159 s |
+| trim_extra_cap_decade | strongarm at three corners | thresholds 202 to 203 s, delay 18 to 20 s | 220 to 223 s each, 665 s |
+| coarse_cells_same_way, trim_reads_corrected_bits | logic | four Icarus groups of 38 to 40 s and of 11 to 20 s | 158 and 65 s |
 
 Every ngspice run, and each of the flow's stages with a slot for each of its threads, waits for a
 simulator slot (`simulation/slots.py`): at most one a core on the machine, served in queue order,
 the quad cells and the small block benches before the benches that run many decks side by side.
-Against the earlier run of b9b47f3 on this machine, whose slots were taken by polling, the whole
-run took 616.0 CPU-minutes against 655.7. The flow, the layout bench and the layout fault took
-122.3 CPU-minutes of the 616.0. The same benches without them, carried over from a0abc22's run by
-the side decks' factor of 1.54, would take about 541 CPU-minutes here, so the whole run took about
-1.14 times that, against a budget of 0.8 and never more than 1.0 times: the budget is missed after
-six recorded attempts (doc/failures/ci-wall-time.md), and that figure is an estimate, since the
-earlier benches were not run on this machine.
+The flow, the layout bench and the layout fault took 119.0 CPU-minutes of the 578.9. The same
+benches without them, carried over from a0abc22's run by the side decks' factor of 1.54, would take
+about 541 CPU-minutes here, so the whole run took about 1.07 times that, against a budget of 0.8 and
+never more than 1.0 times. The budget is missed after six recorded attempts
+(doc/failures/ci-wall-time.md), and that figure is an estimate, since the earlier benches were not
+run on this machine.
 
 The flow's rows come first in the locked limits, so the flow started with the first benches and
-ended after 39 minutes. The lane benches started at the same time and were the longest chain: their
-model stages waited for slots behind the quad cells, and their decks ended 66 to 68 minutes in. The
-offset benches' decks waited in the queue behind the lane and model benches' decks, so they took 38
-to 46 minutes for about 600 CPU-s each. The specification check kept about 7.7 cores busy on
+ended after 37 minutes. The lane benches started at the same time and were the longest chain: their
+model stages waited for slots behind the quad cells, and their decks ended 60 to 62 minutes in. The
+offset benches' decks waited in the queue behind the lane and model benches' decks, so they took 33
+to 39 minutes for about 500 CPU-s each. The specification check kept about 7.5 cores busy on
 average, so its length here is set by the CPU, not by a chain. The time-outs sit at about twice the
 slowest run seen: 145 minutes for the lane bench, 92 for the offset bench, 83 for the flow, 33 for
 the layout bench.

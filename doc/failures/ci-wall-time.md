@@ -94,3 +94,36 @@ The budget stays missed after these six recorded attempts, with this figure in `
 What remains is where the CPU is: the quad cells (183 CPU-minutes here), the model stage that the
 model and lane benches and the CTLE fault each run at every corner (about 150), and the flow's
 detailed router (80).
+
+## Over 90 minutes on a rerun
+
+Two clean-clone runs of `.ci/run` at 094e305, whose benches are those of 83be9e8, were made one after
+the other on the machine of f9963c8's run, each under `time` with an empty HOME and nothing else of
+the project running:
+
+| Run | Wall | User and system time | Specification check | Fault check | Verdict |
+|---|---|---|---|---|---|
+| first | 92.8 min | 651.7 CPU-min | 4,560 s, 28 of 28 | 879 s, 5 of 5 | SIGNOFF PASS |
+| second | 81.1 min | 578.9 CPU-min | 3,971 s, 28 of 28 | 780 s, 5 of 5 | SIGNOFF PASS |
+
+The first run missed the 90 minutes. The same decks cost 13 % more CPU in it, and because the
+specification check is bound by the cores (about 7.5 busy on average in the second run) its length
+follows the CPU. The first run's bench logs were not kept, so the benches that cost more are not
+known, and the cause of the machine's slower run is not found. The second run's benches, against
+f9963c8's (CPU-s):
+
+| Bench | f9963c8 | 094e305, second run |
+|---|---|---|
+| quad cells | 1,426 to 2,148, 11,008 in all | 1,327 to 2,068, 10,253 in all |
+| lane | 2,920 to 3,189, 9,097 in all | 2,580 to 2,775, 8,024 in all |
+| model | 924 to 1,166 | 926 to 982 |
+| offset | 572 to 617 | 461 to 558 |
+| flow | 5,641 | 5,275 |
+| layout, and its fault copy | 692, 1,004 | 708, 1,159 |
+| strongarm, and its fault copies | 218 to 228, 191 to 208 | 221 to 267, 220 to 223 |
+| model in the CTLE fault | 696 to 742 | 763 to 866 |
+
+No fix is taken. Read between the two runs, a run on this machine ends within the 90 minutes only
+while it spends less than about 630 CPU-minutes, so the margin comes from the cuts named above: the
+quad cells (171 CPU-minutes in the second run), the model stage at every corner of the model and
+lane benches and the CTLE fault (about 140) and the flow's detailed router (75).
